@@ -2,18 +2,24 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LEAF_BENCHES := coarse_cell mux_level fine1 fine2 dco_ring tdc divider detector_sign bias buffer
+LEAF_BENCHES := coarse_cell mux_level tap_select_mux4 tap_select_inject fine1 fine2 dco_ring tdc divider detector_sign twin bias buffer
 CORNER ?= tt
 
-.PHONY: all test pytest lock benches signoff pending
+.PHONY: all test pytest lock benches signoff pending python-packages
 
 all: rtl
 
 include tables/Makefile.inc
 include rtl/Makefile.inc
 
+# Install the Python packages where any is missing
+python-packages:
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || { \
+	  echo "make: installing requirements.txt"; \
+	  $(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt; }
+
 # Tests, then sign-off on every configuration
-test: rtl
+test: rtl python-packages
 	@echo "make test: unit tests"
 	$(PYTHON) -m pytest -q tests
 	@echo "make test: logic smoke bench"
@@ -24,7 +30,7 @@ test: rtl
 	@cat signoff/pending
 
 # Closed transistor loop at typical
-lock: rtl
+lock: python-packages
 	$(PYTHON) scripts/loop_bench.py --corner tt --plot doc/img/lock_tt.png
 
 # Leaf benches at one corner

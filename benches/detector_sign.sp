@@ -2,14 +2,19 @@
 .include $ROOT/benches/lib/driver.sp
 .include $ROOT/circuits/detector.sp
 
-* Skew of the measured div edge and the source time that puts skew 0 on the zero point
+* Skew of the measured div edge from the flop clock, and the source time that puts skew 0 on it
 .param skew = 0
 .param first = -3n
-.param tzero = 24.9n
+.param tzero = 25.5n
 
 * Supplies, detector on its own
 Vdd vdd 0 {vdd}
 Vdet vdet 0 {vdd}
+
+* Bias for the twin's clk buffer
+Xbias vdd 0 0 vbn vbp bias_beta
+Cwire_vbn vbn 0 20f $ 100 um across the ring and the TDC
+Cwire_vbp vbp 0 20f $ 100 um across the ring and the TDC
 
 * Gate load of one small inverter
 .subckt gate_load node vdd vss
@@ -22,34 +27,29 @@ Vref refsrc 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)
 Xref_driver refsrc ref vdd 0 bench_driver
 
 * Divider output, first edge set to give the opposite decision
-Vdiv divsrc 0 pwl(0 0 {tzero-20n+first} 0 {tzero-20n+first+50p} {vdd}
-+ {tzero-15n+first} {vdd} {tzero-15n+first+50p} 0
-+ {tzero+skew} 0 {tzero+skew+50p} {vdd} {tzero+skew+5n} {vdd} {tzero+skew+5.05n} 0)
-Xdiv_driver divsrc div vdd 0 bench_driver
+* The source is inverted, because div comes through an inverter sized like the divider's output.
+Vdiv divsrc 0 pwl(0 {vdd} {tzero-20n+first} {vdd} {tzero-20n+first+50p} 0
++ {tzero-15n+first} 0 {tzero-15n+first+50p} {vdd}
++ {tzero+skew} {vdd} {tzero+skew+50p} 0 {tzero+skew+5n} 0 {tzero+skew+5.05n} {vdd})
+Xdiv_driver divsrc divb_source vdd 0 bench_driver
+XMDP div divb_source vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ the divider's output inverter
+XMDN div divb_source 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* Load div like the divider's bit 1 input and the wire to the detector
+Xdiv_load div vdd 0 gate_load
+Cdiv_wire div 0 3f $ 15 um of Metal2 at 0.2 fF/um
 
 * Track high through the second decision, low from 9 ns after it
 Vtrack tracksrc 0 pwl(0 {vdd} {tzero+9n} {vdd} {tzero+9.05n} 0)
 Xtrack_driver tracksrc track vdd 0 bench_driver
 
-Xdet ref div track early kick vdet 0 detector
+Xdet ref div track early kick vbn vbp vdet 0 detector
 
-* Start the twin stopped
+* Start the twin stopped, its clock copy low and its output stage reset
 * With its start latch set, the twin and its delay chain form a ring of seven inversions, and the
-* operating point would rest on that ring's metastable midpoint until the stop catches it.
-.ic v(xdet.twin_run)=0
-
-* Run a divider at this corner for its clock-to-div delay
-* Three gate loads match the detector's div input, the complement inverter and one side of the pair.
-* Nine clock cycles are enough, and the divider then rests, which keeps every later run short.
-Vdivider_clock dividerclksrc 0 pulse({vdd} 0 3.225n 50p 50p 1.2n 2.5n 9)
-Vdivider_run dividerrunsrc 0 pwl(0 0 1.975n 0 2.025n {vdd})
-Xdivider_clock_driver dividerclksrc divider_clk vdd 0 bench_driver
-Xdivider_run_driver dividerrunsrc divider_run vdd 0 bench_driver
-Xdivider divider_clk vdd vdd 0 divider_run divider_div divider_tc vdd 0 div_tspc
-Xdivider_load1 divider_div vdd 0 gate_load
-Xdivider_load2 divider_div vdd 0 gate_load
-Xdivider_load3 divider_div vdd 0 gate_load
-Cdivider_wire divider_div 0 3f $ 15 um of Metal2 at 0.2 fF/um
+* operating point would rest on that ring's metastable midpoint until the stop catches it. The
+* output stage's qb floats while the clock copy is low, so the operating point sets it too.
+.ic v(xdet.twin_run)=0 v(xdet.twin_qb)={vdd}
 
 * Load kick like the enables of two fine-2 kick loads and early like a logic input
 Xkick_load kick vdd 0 gate_load
@@ -63,51 +63,35 @@ Cearly_wire early 0 10f $ 50 um to the logic at 0.2 fF/um
 .control
 set num_threads=1
 
-* Locate the zero point with div far from the edge
-* The zero point is the twin's ring start plus the divider's clock-to-div delay.
+* Locate the flop clock with div far from the edge
+* Skews count from the flop clock's rising edge, so the flip point is the flop's aperture.
 run
 let vhigh = v(vdd)[0]
 let vmid = 0.5*vhigh
-let tzero_old = 24.9e-9
+let tzero_old = 25.5e-9
 let t_ref2 = -1
-let t_twin2 = -1
+let t_copy2 = -1
 let t_clk2 = -1
 let t_div2 = -1
 let t_retime2 = -1
 meas tran t_ref2 when v(ref)=$&vmid rise=1 td=20n
-meas tran t_twin2 when v(xdet.twin_out)=$&vmid fall=1 td=20n
+meas tran t_copy2 when v(xdet.twin_clk)=$&vmid rise=1 td=20n
 meas tran t_clk2 when v(xdet.sa_clk)=$&vmid rise=1 td=20n
 meas tran t_retime2 when v(xdet.retime_clk)=$&vmid rise=1 td=20n
 meas tran t_div2 when v(div)=$&vmid rise=1 td=20n
-if t_ref2 lt 0 or t_twin2 lt 0 or t_clk2 lt 0 or t_div2 lt 0 or t_retime2 lt 0
+if t_ref2 lt 0 or t_copy2 lt 0 or t_clk2 lt 0 or t_div2 lt 0 or t_retime2 lt 0
   echo "zero_point_failed = 1"
   quit 1
 end
-
-* Take the clock edge that made the divider's second rising output edge
-let t_divider = -1
-let t_divider_clk = -1
-meas tran t_divider when v(divider_div)=$&vmid rise=2
-let t_window = t_divider - 1.2e-9
-meas tran t_divider_clk when v(divider_clk)=$&vmid rise=1 td=$&t_window
-if t_divider lt 0 or t_divider_clk lt 0
-  echo "clock_to_div_failed = 1"
-  quit 1
-end
-let clk_to_div = t_divider - t_divider_clk
-let clk_to_div_ps = clk_to_div*1e12
-echo "clk_to_div_ps = $&clk_to_div_ps"
 let div_driver = t_div2 - tzero_old - 25e-12
-let zero = t_twin2 + clk_to_div
+let zero = t_clk2
 let tzero_new = zero - div_driver - 25e-12
 let twin_delay_ps = (t_clk2 - t_ref2)*1e12
-let start_delay_ps = (t_twin2 - t_ref2)*1e12
+let clock_copy_delay_ps = (t_copy2 - t_ref2)*1e12
 let retime_delay_ns = (t_retime2 - t_clk2)*1e9
-let clock_lead_ps = (zero - t_clk2)*1e12
 echo "twin_delay_ps = $&twin_delay_ps"
-echo "start_delay_ps = $&start_delay_ps"
+echo "clock_copy_delay_ps = $&clock_copy_delay_ps"
 echo "retime_delay_ns = $&retime_delay_ns"
-echo "clock_lead_ps = $&clock_lead_ps"
 
 * Keep sample times as variables, because every run opens a new plot
 let t_early2 = zero + 8e-9
@@ -121,13 +105,14 @@ set vmid = $&vmid
 alterparam tzero=$&tzero_new
 
 * Decide at each known skew
+* Leads of 100 and 20 ps and lags of 100 and 200 ps, since the flop decides after its clock.
 set failed = 0
 set sign_ok = 1
 set kick_track0 = -1
 set kick_track1 = -1
 set kick_delay_ps = -1
 set supply_ua = -1
-foreach skew_ps -100 -20 20 100
+foreach skew_ps -100 -20 100 200
   let skew_s = $skew_ps*1e-12
   if $skew_ps lt 0
     alterparam first=3n
@@ -163,11 +148,11 @@ foreach skew_ps -100 -20 20 100
   if $skew_ps eq -20
     set tag = m20ps
   end
-  if $skew_ps eq 20
-    set tag = p20ps
-  end
   if $skew_ps eq 100
     set tag = p100ps
+  end
+  if $skew_ps eq 200
+    set tag = p200ps
   end
   echo "early_at_$tag = $&decision"
 
@@ -195,13 +180,13 @@ foreach skew_ps -100 -20 20 100
   end
 end
 
-* Bisect the flip point between the two inner skews
+* Bisect the flip point between the lead of 20 ps and the lag of 100 ps
 set low = -20
-set high = 20
-set threshold_ps = nan
+set high = 100
+set aperture_ps = nan
 if $sign_ok eq 1
   alterparam first=3n
-  repeat 4
+  repeat 6
     let middle = ($low + $high)/2
     let skew_s = middle*1e-12
     set middle = $&middle
@@ -219,8 +204,8 @@ if $sign_ok eq 1
       set high = $middle
     end
   end
-  let threshold_ps = ($low + $high)/2
-  set threshold_ps = $&threshold_ps
+  let aperture_ps = ($low + $high)/2
+  set aperture_ps = $&aperture_ps
 end
 
 * Report figures
@@ -233,6 +218,6 @@ echo "kick_track0 = $kick_track0"
 echo "kick_track1 = $kick_track1"
 echo "kick_delay_ps = $kick_delay_ps"
 echo "supply_ua = $supply_ua"
-echo "threshold_ps = $threshold_ps"
+echo "aperture_ps = $aperture_ps"
 .endc
 .end

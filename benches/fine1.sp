@@ -1,132 +1,235 @@
 * fine-1 chain bench
 .include $ROOT/benches/lib/driver.sp
-.include $ROOT/benches/lib/bias_bench.sp
 
 * Supplies and bias
 VDD vdd 0 {vdd}
 VSS vss 0 0
-XBIAS vbn vbp vdd vss bias_bench
+XBIAS vdd vss vss vbn vbp bias_beta
 
-* Set the thermometer setting
-.param setting=0
-VEN0 en0 0 {vdd*(setting>0)}
-VEN1 en1 0 {vdd*(setting>1)}
-VEN2 en2 0 {vdd*(setting>2)}
-VEN3 en3 0 {vdd*(setting>3)}
-VEN4 en4 0 {vdd*(setting>4)}
-VEN5 en5 0 {vdd*(setting>5)}
-VEN6 en6 0 {vdd*(setting>6)}
-VEN7 en7 0 {vdd*(setting>7)}
+* Set the fine-1 thermometer and the fine-2 count
+* f1_0 to f1_3 turn off the wide tri-state of stages 1 to 4, f1_4 to f1_7 the narrow one.
+.param setting=0 count=0
+VF0 f1_0 0 {vdd*(setting>0)}
+VF1 f1_1 0 {vdd*(setting>1)}
+VF2 f1_2 0 {vdd*(setting>2)}
+VF3 f1_3 0 {vdd*(setting>3)}
+VF4 f1_4 0 {vdd*(setting>4)}
+VF5 f1_5 0 {vdd*(setting>5)}
+VF6 f1_6 0 {vdd*(setting>6)}
+VF7 f1_7 0 {vdd*(setting>7)}
+VF2ON f2on 0 {vdd*(count>0)}
 
-* Drive the chain through a shaping cell
-VIN src 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
+* Shape a ring edge and stand in for the ring gate
+* Two coarse cells in parallel give the ring gate's 0.3u output devices.
+VIN src 0 pulse(0 {vdd} 0.5n 50p 50p 1.45n 3n)
 XDRV src drv vdd vss bench_driver
-XS drv f0 vss vbn vbp vdd vss fine1_cell
+XG1 drv vdd f0 vbn vbp vdd vss coarse_cell
+XG2 drv vdd f0 vbn vbp vdd vss coarse_cell
 
-* Chain under test
-XF1 f0 f1 en0 vbn vbp vdd vss fine1_cell
-XF2 f1 f2 en1 vbn vbp vdd vss fine1_cell
-XF3 f2 f3 en2 vbn vbp vdd vss fine1_cell
-XF4 f3 f4 en3 vbn vbp vdd vss fine1_cell
-XF5 f4 f5 en4 vbn vbp vdd vss fine1_cell
-XF6 f5 f6 en5 vbn vbp vdd vss fine1_cell
-XF7 f6 f7 en6 vbn vbp vdd vss fine1_cell
-XF8 f7 f8 en7 vbn vbp vdd vss fine1_cell
+* Fine-1 chain under test
+XF1 f0 f1 f1_4 f1_0 vbn vbp vdd vss fine1_cell
+XF2 f1 f2 f1_5 f1_1 vbn vbp vdd vss fine1_cell
+XF3 f2 f3 f1_6 f1_2 vbn vbp vdd vss fine1_cell
+XF4 f3 f4 f1_7 f1_3 vbn vbp vdd vss fine1_cell
+CW0 f0 vss 0.5f $ 2.5 um from the ring gate
+CW1 f1 vss 0.5f $ 2.5 um between abutted stages
+CW2 f2 vss 0.5f $ 2.5 um between abutted stages
+CW3 f3 vss 0.5f $ 2.5 um between abutted stages
+CW4 f4 vss 0.5f $ 2.5 um to the abutted node driver
 
-* Load the chain with the fine-2 node driver
-XD1 f8 node vbn vbp vdd vss coarse_cell
-XD2 f8 node vbn vbp vdd vss coarse_cell
-XD3 f8 node vbn vbp vdd vss coarse_cell
-
-* Fine-2 node with half its loads on
-XL0 node vdd vbn vbp vdd vss fine2_load
-XL1 node vdd vbn vbp vdd vss fine2_load
-XL2 node vdd vbn vbp vdd vss fine2_load
-XL3 node vdd vbn vbp vdd vss fine2_load
-XL4 node vdd vbn vbp vdd vss fine2_load
-XL5 node vdd vbn vbp vdd vss fine2_load
-XL6 node vdd vbn vbp vdd vss fine2_load
-XL7 node vdd vbn vbp vdd vss fine2_load
-XL8 node vdd vbn vbp vdd vss fine2_load
-XL9 node vdd vbn vbp vdd vss fine2_load
-XL10 node vdd vbn vbp vdd vss fine2_load
-XL11 node vdd vbn vbp vdd vss fine2_load
-XL12 node vdd vbn vbp vdd vss fine2_load
-XL13 node vdd vbn vbp vdd vss fine2_load
-XL14 node vdd vbn vbp vdd vss fine2_load
-XL15 node vdd vbn vbp vdd vss fine2_load
-XL16 node vss vbn vbp vdd vss fine2_load
-XL17 node vss vbn vbp vdd vss fine2_load
-XL18 node vss vbn vbp vdd vss fine2_load
-XL19 node vss vbn vbp vdd vss fine2_load
-XL20 node vss vbn vbp vdd vss fine2_load
-XL21 node vss vbn vbp vdd vss fine2_load
-XL22 node vss vbn vbp vdd vss fine2_load
-XL23 node vss vbn vbp vdd vss fine2_load
-XL24 node vss vbn vbp vdd vss fine2_load
-XL25 node vss vbn vbp vdd vss fine2_load
-XL26 node vss vbn vbp vdd vss fine2_load
-XL27 node vss vbn vbp vdd vss fine2_load
-XL28 node vss vbn vbp vdd vss fine2_load
-XL29 node vss vbn vbp vdd vss fine2_load
-XL30 node vss vbn vbp vdd vss fine2_load
-XL31 node vss vbn vbp vdd vss fine2_load
+* Fine-2 node with its driver, 48 loads and two kick loads
+XD f4 node vbn vbp vdd vss fine2_driver
+XL0 node f2on vbn vbp vdd vss fine2_load
+XL1 node f2on vbn vbp vdd vss fine2_load
+XL2 node f2on vbn vbp vdd vss fine2_load
+XL3 node f2on vbn vbp vdd vss fine2_load
+XL4 node f2on vbn vbp vdd vss fine2_load
+XL5 node f2on vbn vbp vdd vss fine2_load
+XL6 node f2on vbn vbp vdd vss fine2_load
+XL7 node f2on vbn vbp vdd vss fine2_load
+XL8 node f2on vbn vbp vdd vss fine2_load
+XL9 node f2on vbn vbp vdd vss fine2_load
+XL10 node f2on vbn vbp vdd vss fine2_load
+XL11 node f2on vbn vbp vdd vss fine2_load
+XL12 node f2on vbn vbp vdd vss fine2_load
+XL13 node f2on vbn vbp vdd vss fine2_load
+XL14 node f2on vbn vbp vdd vss fine2_load
+XL15 node f2on vbn vbp vdd vss fine2_load
+XL16 node f2on vbn vbp vdd vss fine2_load
+XL17 node f2on vbn vbp vdd vss fine2_load
+XL18 node f2on vbn vbp vdd vss fine2_load
+XL19 node f2on vbn vbp vdd vss fine2_load
+XL20 node f2on vbn vbp vdd vss fine2_load
+XL21 node f2on vbn vbp vdd vss fine2_load
+XL22 node f2on vbn vbp vdd vss fine2_load
+XL23 node f2on vbn vbp vdd vss fine2_load
+XL24 node f2on vbn vbp vdd vss fine2_load
+XL25 node f2on vbn vbp vdd vss fine2_load
+XL26 node f2on vbn vbp vdd vss fine2_load
+XL27 node f2on vbn vbp vdd vss fine2_load
+XL28 node f2on vbn vbp vdd vss fine2_load
+XL29 node f2on vbn vbp vdd vss fine2_load
+XL30 node f2on vbn vbp vdd vss fine2_load
+XL31 node f2on vbn vbp vdd vss fine2_load
+XL32 node f2on vbn vbp vdd vss fine2_load
+XL33 node f2on vbn vbp vdd vss fine2_load
+XL34 node f2on vbn vbp vdd vss fine2_load
+XL35 node f2on vbn vbp vdd vss fine2_load
+XL36 node f2on vbn vbp vdd vss fine2_load
+XL37 node f2on vbn vbp vdd vss fine2_load
+XL38 node f2on vbn vbp vdd vss fine2_load
+XL39 node f2on vbn vbp vdd vss fine2_load
+XL40 node f2on vbn vbp vdd vss fine2_load
+XL41 node f2on vbn vbp vdd vss fine2_load
+XL42 node f2on vbn vbp vdd vss fine2_load
+XL43 node f2on vbn vbp vdd vss fine2_load
+XL44 node f2on vbn vbp vdd vss fine2_load
+XL45 node f2on vbn vbp vdd vss fine2_load
+XL46 node f2on vbn vbp vdd vss fine2_load
+XL47 node f2on vbn vbp vdd vss fine2_load
 XK0 node vss vbn vbp vdd vss fine2_load
 XK1 node vss vbn vbp vdd vss fine2_load
-* Estimate 25 um of Metal1 and Metal2 along the loads at 0.2 fF/um
-CW node vss 5f
+CNODE node vss 8f $ 40 um of Metal1 and Metal2 along 50 loads
 
-* Coarse cells for the step reference
-XC1 node c1 vbn vbp vdd vss coarse_cell
-XMC1 c1 vss vss mc1 vdd vss mux2_tri
-XC2 c1 c2 vbn vbp vdd vss coarse_cell
-XMC2 c2 vss vss mc2 vdd vss mux2_tri
-XC3 c2 c3 vbn vbp vdd vss coarse_cell
-XMC3 c3 vss vss mc3 vdd vss mux2_tri
+* Broadcast to eight group gates, group 0 selected
+XB0 node vdd bus0 vdd vss select_group
+XB1 node vss bus1 vdd vss select_group
+XB2 node vss bus2 vdd vss select_group
+XB3 node vss bus3 vdd vss select_group
+XB4 node vss bus4 vdd vss select_group
+XB5 node vss bus5 vdd vss select_group
+XB6 node vss bus6 vdd vss select_group
+XB7 node vss bus7 vdd vss select_group
+CBC node vss 2f $ 10 um across the clustered group gates
 
+* Group bus 0 with its eight entry gates, entry 0 selected
+XE0 bus0 vdd inj0 vdd vss select_entry
+XE1 bus0 vss inj1 vdd vss select_entry
+XE2 bus0 vss inj2 vdd vss select_entry
+XE3 bus0 vss inj3 vdd vss select_entry
+XE4 bus0 vss inj4 vdd vss select_entry
+XE5 bus0 vss inj5 vdd vss select_entry
+XE6 bus0 vss inj6 vdd vss select_entry
+XE7 bus0 vss inj7 vdd vss select_entry
+CBUS0 bus0 vss 5.6f $ 28 um along row 0
+
+* Entry cell and the next line cell
+XC0 vdd inj0 line0 vbn vbp vdd vss coarse_cell
+CINJ0 inj0 vss 0.5f $ 2.5 um from the entry gate to its cell
+XC1 line0 vdd line1 vbn vbp vdd vss coarse_cell
+CL0 line0 vss 0.5f $ 2.5 um between abutted cells
+CL1 line1 vss 0.5f $ 2.5 um to the next cell
+
+* Coarse line for the step reference, inject high
+VCS csrc 0 pulse(0 {vdd} 0.5n 50p 50p 1.45n 3n)
+XCDRV csrc cdrv vdd vss bench_driver
+XR1 cdrv vdd r1 vbn vbp vdd vss coarse_cell
+XR2 r1 vdd r2 vbn vbp vdd vss coarse_cell
+XR3 r2 vdd r3 vbn vbp vdd vss coarse_cell
+XR4 r3 vdd r4 vbn vbp vdd vss coarse_cell
+CR1 r1 vss 0.5f $ 2.5 um between abutted cells
+CR2 r2 vss 0.5f $ 2.5 um between abutted cells
+CR3 r3 vss 0.5f $ 2.5 um between abutted cells
+CR4 r4 vss 0.5f $ 2.5 um between abutted cells
+
+* Use KLU, because the default solver's factorisation took seven times as long at slow-cold
 .csparam vmid={vdd/2}
-.option method=trap
-.tran 5p 11n
-.save v(f0) v(f8) v(c1) v(c2)
+.option method=trap klu
+.tran 5p 6.5n
+.save v(drv) v(f0) v(f4) v(node) v(line0) v(r2) v(r3)
 
 .control
 set num_threads=1
 setplot const
-let delay_ps = vector(9)
-let coarse_ps = vector(9)
+let path_ps = vector(10)
+let chain_ps = vector(10)
+let node_ps = vector(10)
+let coarse_ps = vector(10)
+let failures = 0
 let k = 0
 
-* Sweep the setting from 0 to 8
-while k < 9
-  alterparam setting = $&k
+* Run settings 0 to 8 with the fine-2 loads off, then setting 0 with all 48 on
+while k < 10
+  if k < 9
+    alterparam setting = $&k
+    alterparam count = 0
+  else
+    alterparam setting = 0
+    alterparam count = 48
+  end
   reset
   run
-  meas tran t_rise trig v(f0) val=$&vmid rise=2 targ v(f8) val=$&vmid rise=2
-  meas tran t_fall trig v(f0) val=$&vmid fall=2 targ v(f8) val=$&vmid fall=2
-  meas tran tc_rise trig v(c1) val=$&vmid rise=2 targ v(c2) val=$&vmid rise=2
-  meas tran tc_fall trig v(c1) val=$&vmid fall=2 targ v(c2) val=$&vmid fall=2
-  let const.delay_ps[k] = (t_rise + t_fall)*0.5e12
-  let const.coarse_ps[k] = (tc_rise + tc_fall)*0.5e12
+  echo "run $&k of 10 done"
+  * Time the second pulse of each edge, so the bias has settled
+  let pr = -1
+  let pf = -1
+  let cr = -1
+  let cf = -1
+  let nr = -1
+  let nf = -1
+  let rr = -1
+  let rf = -1
+  meas tran pr trig v(drv) val=$&vmid rise=2 targ v(line0) val=$&vmid rise=2
+  meas tran pf trig v(drv) val=$&vmid fall=2 targ v(line0) val=$&vmid fall=2
+  meas tran cr trig v(f0) val=$&vmid rise=2 targ v(f4) val=$&vmid rise=2
+  meas tran cf trig v(f0) val=$&vmid fall=2 targ v(f4) val=$&vmid fall=2
+  meas tran nr trig v(f4) val=$&vmid rise=2 targ v(node) val=$&vmid fall=2
+  meas tran nf trig v(f4) val=$&vmid fall=2 targ v(node) val=$&vmid rise=2
+  meas tran rr trig v(r2) val=$&vmid rise=2 targ v(r3) val=$&vmid rise=2
+  meas tran rf trig v(r2) val=$&vmid fall=2 targ v(r3) val=$&vmid fall=2
+  * Count a measure that failed or went backwards
+  if pr <= 0 or pf <= 0 or cr <= 0 or cf <= 0 or nr <= 0 or nf <= 0 or rr <= 0 or rf <= 0
+    echo "measure failed in run $&k"
+    let const.failures = const.failures + 1
+  end
+  let const.path_ps[k] = (pr + pf)*0.5e12
+  let const.chain_ps[k] = (cr + cf)*0.5e12
+  let const.node_ps[k] = (nr + nf)*0.5e12
+  let const.coarse_ps[k] = (rr + rf)*0.5e12
   setplot const
   destroy all
-  let d = delay_ps[k]
-  echo "fine1_setting$&k = $&d"
   let k = k + 1
 end
 
-* Find the largest step and the range against one coarse cell
-let steps = delay_ps[1,8] - delay_ps[0,7]
-let step_ps = vecmax(steps)
-let step_min_ps = vecmin(steps)
-let range_ps = delay_ps[8] - delay_ps[0]
-let min_ps = delay_ps[0]
-let coarse_cell_ps = coarse_ps[0]
-let overlap = range_ps/coarse_cell_ps
-echo "fine1_min_ps = $&min_ps"
-echo "fine1_step_ps = $&step_ps"
-echo "fine1_step_min_ps = $&step_min_ps"
-echo "fine1_range_ps = $&range_ps"
-echo "fine1_coarse_ps = $&coarse_cell_ps"
-echo "fine1_overlap = $&overlap"
+* Report every setting and step
+let j = 0
+while j < 9
+  let d = path_ps[j]
+  echo "fine1_path_ps_$&j = $&d"
+  let j = j + 1
+end
+let steps = path_ps[1,8] - path_ps[0,7]
+let j = 0
+while j < 8
+  let s = steps[j]
+  let n = j + 1
+  echo "fine1_step_ps_$&n = $&s"
+  let j = j + 1
+end
+
+* Find the range, the extreme steps and the overlaps
+let fine1_min_ps = chain_ps[0]
+let fine1_range_ps = path_ps[8] - path_ps[0]
+let fine1_step_max_ps = vecmax(steps)
+let fine1_step_min_ps = vecmin(steps)
+let fine2_range_ps = path_ps[9] - path_ps[0]
+let coarse_step_ps = coarse_ps[0]
+let fine_overlap = (fine1_range_ps + fine2_range_ps)/coarse_step_ps
+let fine2_overlap = fine2_range_ps/fine1_step_max_ps
+let node_delay_ps = node_ps[0]
+echo "fine1_min_ps = $&fine1_min_ps"
+echo "fine1_range_ps = $&fine1_range_ps"
+echo "fine1_step_max_ps = $&fine1_step_max_ps"
+echo "fine1_step_min_ps = $&fine1_step_min_ps"
+echo "fine2_range_ps = $&fine2_range_ps"
+echo "fine2_node_delay_ps = $&node_delay_ps"
+echo "coarse_step_ps = $&coarse_step_ps"
+echo "fine_overlap = $&fine_overlap"
+echo "fine2_overlap = $&fine2_overlap"
+if fine1_step_min_ps <= 0
+  echo "fine-1 delay is not monotonic"
+  let failures = failures + 1
+end
+echo "fine1_failures = $&failures"
 .endc
 .end

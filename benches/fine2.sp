@@ -1,145 +1,268 @@
 * fine-2 node bench
 .include $ROOT/benches/lib/driver.sp
-.include $ROOT/benches/lib/bias_bench.sp
 
 * Supplies and bias
 VDD vdd 0 {vdd}
 VSS vss 0 0
-XBIAS vbn vbp vdd vss bias_bench
+XBIAS vdd vss vss vbn vbp bias_beta
 
-* Set the thermometer load count
+* Set the fine-2 thermometer count
 .param count=0
-VEN0 en0 0 {vdd*(count>0)}
-VEN1 en1 0 {vdd*(count>1)}
-VEN2 en2 0 {vdd*(count>2)}
-VEN3 en3 0 {vdd*(count>3)}
-VEN4 en4 0 {vdd*(count>4)}
-VEN5 en5 0 {vdd*(count>5)}
-VEN6 en6 0 {vdd*(count>6)}
-VEN7 en7 0 {vdd*(count>7)}
-VEN8 en8 0 {vdd*(count>8)}
-VEN9 en9 0 {vdd*(count>9)}
-VEN10 en10 0 {vdd*(count>10)}
-VEN11 en11 0 {vdd*(count>11)}
-VEN12 en12 0 {vdd*(count>12)}
-VEN13 en13 0 {vdd*(count>13)}
-VEN14 en14 0 {vdd*(count>14)}
-VEN15 en15 0 {vdd*(count>15)}
-VEN16 en16 0 {vdd*(count>16)}
-VEN17 en17 0 {vdd*(count>17)}
-VEN18 en18 0 {vdd*(count>18)}
-VEN19 en19 0 {vdd*(count>19)}
-VEN20 en20 0 {vdd*(count>20)}
-VEN21 en21 0 {vdd*(count>21)}
-VEN22 en22 0 {vdd*(count>22)}
-VEN23 en23 0 {vdd*(count>23)}
-VEN24 en24 0 {vdd*(count>24)}
-VEN25 en25 0 {vdd*(count>25)}
-VEN26 en26 0 {vdd*(count>26)}
-VEN27 en27 0 {vdd*(count>27)}
-VEN28 en28 0 {vdd*(count>28)}
-VEN29 en29 0 {vdd*(count>29)}
-VEN30 en30 0 {vdd*(count>30)}
-VEN31 en31 0 {vdd*(count>31)}
+VF0 f2_0 0 {vdd*(count>0)}
+VF1 f2_1 0 {vdd*(count>1)}
+VF2 f2_2 0 {vdd*(count>2)}
+VF3 f2_3 0 {vdd*(count>3)}
+VF4 f2_4 0 {vdd*(count>4)}
+VF5 f2_5 0 {vdd*(count>5)}
+VF6 f2_6 0 {vdd*(count>6)}
+VF7 f2_7 0 {vdd*(count>7)}
+VF8 f2_8 0 {vdd*(count>8)}
+VF9 f2_9 0 {vdd*(count>9)}
+VF10 f2_10 0 {vdd*(count>10)}
+VF11 f2_11 0 {vdd*(count>11)}
+VF12 f2_12 0 {vdd*(count>12)}
+VF13 f2_13 0 {vdd*(count>13)}
+VF14 f2_14 0 {vdd*(count>14)}
+VF15 f2_15 0 {vdd*(count>15)}
+VF16 f2_16 0 {vdd*(count>16)}
+VF17 f2_17 0 {vdd*(count>17)}
+VF18 f2_18 0 {vdd*(count>18)}
+VF19 f2_19 0 {vdd*(count>19)}
+VF20 f2_20 0 {vdd*(count>20)}
+VF21 f2_21 0 {vdd*(count>21)}
+VF22 f2_22 0 {vdd*(count>22)}
+VF23 f2_23 0 {vdd*(count>23)}
+VF24 f2_24 0 {vdd*(count>24)}
+VF25 f2_25 0 {vdd*(count>25)}
+VF26 f2_26 0 {vdd*(count>26)}
+VF27 f2_27 0 {vdd*(count>27)}
+VF28 f2_28 0 {vdd*(count>28)}
+VF29 f2_29 0 {vdd*(count>29)}
+VF30 f2_30 0 {vdd*(count>30)}
+VF31 f2_31 0 {vdd*(count>31)}
+VF32 f2_32 0 {vdd*(count>32)}
+VF33 f2_33 0 {vdd*(count>33)}
+VF34 f2_34 0 {vdd*(count>34)}
+VF35 f2_35 0 {vdd*(count>35)}
+VF36 f2_36 0 {vdd*(count>36)}
+VF37 f2_37 0 {vdd*(count>37)}
+VF38 f2_38 0 {vdd*(count>38)}
+VF39 f2_39 0 {vdd*(count>39)}
+VF40 f2_40 0 {vdd*(count>40)}
+VF41 f2_41 0 {vdd*(count>41)}
+VF42 f2_42 0 {vdd*(count>42)}
+VF43 f2_43 0 {vdd*(count>43)}
+VF44 f2_44 0 {vdd*(count>44)}
+VF45 f2_45 0 {vdd*(count>45)}
+VF46 f2_46 0 {vdd*(count>46)}
+VF47 f2_47 0 {vdd*(count>47)}
 
-* Drive the node driver through a fine-1 cell
-VIN src 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
+* Shape a ring edge through the last two fine-1 stages at their minimum delay
+VIN src 0 pulse(0 {vdd} 0.5n 50p 50p 1.15n 2.4n)
 XDRV src drv vdd vss bench_driver
-XS drv n1 vss vbn vbp vdd vss fine1_cell
+XF3 drv f3 vss vss vbn vbp vdd vss fine1_cell
+XF4 f3 f4 vss vss vbn vbp vdd vss fine1_cell
+CW3 f3 vss 0.5f $ 2.5 um between abutted stages
+CW4 f4 vss 0.5f $ 2.5 um to the abutted node driver
 
-* Drive the node with three coarse cells in parallel
-XD1 n1 node vbn vbp vdd vss coarse_cell
-XD2 n1 node vbn vbp vdd vss coarse_cell
-XD3 n1 node vbn vbp vdd vss coarse_cell
-
-* Loads on the node, kick loads off
-XF0 node en0 vbn vbp vdd vss fine2_load
-XF1 node en1 vbn vbp vdd vss fine2_load
-XF2 node en2 vbn vbp vdd vss fine2_load
-XF3 node en3 vbn vbp vdd vss fine2_load
-XF4 node en4 vbn vbp vdd vss fine2_load
-XF5 node en5 vbn vbp vdd vss fine2_load
-XF6 node en6 vbn vbp vdd vss fine2_load
-XF7 node en7 vbn vbp vdd vss fine2_load
-XF8 node en8 vbn vbp vdd vss fine2_load
-XF9 node en9 vbn vbp vdd vss fine2_load
-XF10 node en10 vbn vbp vdd vss fine2_load
-XF11 node en11 vbn vbp vdd vss fine2_load
-XF12 node en12 vbn vbp vdd vss fine2_load
-XF13 node en13 vbn vbp vdd vss fine2_load
-XF14 node en14 vbn vbp vdd vss fine2_load
-XF15 node en15 vbn vbp vdd vss fine2_load
-XF16 node en16 vbn vbp vdd vss fine2_load
-XF17 node en17 vbn vbp vdd vss fine2_load
-XF18 node en18 vbn vbp vdd vss fine2_load
-XF19 node en19 vbn vbp vdd vss fine2_load
-XF20 node en20 vbn vbp vdd vss fine2_load
-XF21 node en21 vbn vbp vdd vss fine2_load
-XF22 node en22 vbn vbp vdd vss fine2_load
-XF23 node en23 vbn vbp vdd vss fine2_load
-XF24 node en24 vbn vbp vdd vss fine2_load
-XF25 node en25 vbn vbp vdd vss fine2_load
-XF26 node en26 vbn vbp vdd vss fine2_load
-XF27 node en27 vbn vbp vdd vss fine2_load
-XF28 node en28 vbn vbp vdd vss fine2_load
-XF29 node en29 vbn vbp vdd vss fine2_load
-XF30 node en30 vbn vbp vdd vss fine2_load
-XF31 node en31 vbn vbp vdd vss fine2_load
+* Fine-2 node with its driver, 48 loads and two kick loads
+XD f4 node vbn vbp vdd vss fine2_driver
+XL0 node f2_0 vbn vbp vdd vss fine2_load
+XL1 node f2_1 vbn vbp vdd vss fine2_load
+XL2 node f2_2 vbn vbp vdd vss fine2_load
+XL3 node f2_3 vbn vbp vdd vss fine2_load
+XL4 node f2_4 vbn vbp vdd vss fine2_load
+XL5 node f2_5 vbn vbp vdd vss fine2_load
+XL6 node f2_6 vbn vbp vdd vss fine2_load
+XL7 node f2_7 vbn vbp vdd vss fine2_load
+XL8 node f2_8 vbn vbp vdd vss fine2_load
+XL9 node f2_9 vbn vbp vdd vss fine2_load
+XL10 node f2_10 vbn vbp vdd vss fine2_load
+XL11 node f2_11 vbn vbp vdd vss fine2_load
+XL12 node f2_12 vbn vbp vdd vss fine2_load
+XL13 node f2_13 vbn vbp vdd vss fine2_load
+XL14 node f2_14 vbn vbp vdd vss fine2_load
+XL15 node f2_15 vbn vbp vdd vss fine2_load
+XL16 node f2_16 vbn vbp vdd vss fine2_load
+XL17 node f2_17 vbn vbp vdd vss fine2_load
+XL18 node f2_18 vbn vbp vdd vss fine2_load
+XL19 node f2_19 vbn vbp vdd vss fine2_load
+XL20 node f2_20 vbn vbp vdd vss fine2_load
+XL21 node f2_21 vbn vbp vdd vss fine2_load
+XL22 node f2_22 vbn vbp vdd vss fine2_load
+XL23 node f2_23 vbn vbp vdd vss fine2_load
+XL24 node f2_24 vbn vbp vdd vss fine2_load
+XL25 node f2_25 vbn vbp vdd vss fine2_load
+XL26 node f2_26 vbn vbp vdd vss fine2_load
+XL27 node f2_27 vbn vbp vdd vss fine2_load
+XL28 node f2_28 vbn vbp vdd vss fine2_load
+XL29 node f2_29 vbn vbp vdd vss fine2_load
+XL30 node f2_30 vbn vbp vdd vss fine2_load
+XL31 node f2_31 vbn vbp vdd vss fine2_load
+XL32 node f2_32 vbn vbp vdd vss fine2_load
+XL33 node f2_33 vbn vbp vdd vss fine2_load
+XL34 node f2_34 vbn vbp vdd vss fine2_load
+XL35 node f2_35 vbn vbp vdd vss fine2_load
+XL36 node f2_36 vbn vbp vdd vss fine2_load
+XL37 node f2_37 vbn vbp vdd vss fine2_load
+XL38 node f2_38 vbn vbp vdd vss fine2_load
+XL39 node f2_39 vbn vbp vdd vss fine2_load
+XL40 node f2_40 vbn vbp vdd vss fine2_load
+XL41 node f2_41 vbn vbp vdd vss fine2_load
+XL42 node f2_42 vbn vbp vdd vss fine2_load
+XL43 node f2_43 vbn vbp vdd vss fine2_load
+XL44 node f2_44 vbn vbp vdd vss fine2_load
+XL45 node f2_45 vbn vbp vdd vss fine2_load
+XL46 node f2_46 vbn vbp vdd vss fine2_load
+XL47 node f2_47 vbn vbp vdd vss fine2_load
 XK0 node vss vbn vbp vdd vss fine2_load
 XK1 node vss vbn vbp vdd vss fine2_load
+CNODE node vss 8f $ 40 um of Metal1 and Metal2 along 50 loads
 
-* Estimate 25 um of Metal1 and Metal2 along the loads at 0.2 fF/um
-CW node vss 5f
+* Broadcast to eight group gates, group 0 selected
+XB0 node vdd bus0 vdd vss select_group
+XB1 node vss bus1 vdd vss select_group
+XB2 node vss bus2 vdd vss select_group
+XB3 node vss bus3 vdd vss select_group
+XB4 node vss bus4 vdd vss select_group
+XB5 node vss bus5 vdd vss select_group
+XB6 node vss bus6 vdd vss select_group
+XB7 node vss bus7 vdd vss select_group
+CBC node vss 2f $ 10 um across the clustered group gates
 
-* First coarse cell and its next stage
-XC1 node c1 vbn vbp vdd vss coarse_cell
-XMC1 c1 vss vss mc1 vdd vss mux2_tri
-XC2 c1 c2 vbn vbp vdd vss coarse_cell
-XMC2 c2 vss vss mc2 vdd vss mux2_tri
+* Group bus 0 with its eight entry gates, entry 0 selected
+XE0 bus0 vdd inj0 vdd vss select_entry
+XE1 bus0 vss inj1 vdd vss select_entry
+XE2 bus0 vss inj2 vdd vss select_entry
+XE3 bus0 vss inj3 vdd vss select_entry
+XE4 bus0 vss inj4 vdd vss select_entry
+XE5 bus0 vss inj5 vdd vss select_entry
+XE6 bus0 vss inj6 vdd vss select_entry
+XE7 bus0 vss inj7 vdd vss select_entry
+CBUS0 bus0 vss 5.6f $ 28 um along row 0
 
+* Entry cell and the next line cell
+XC0 vdd inj0 line0 vbn vbp vdd vss coarse_cell
+CINJ0 inj0 vss 0.5f $ 2.5 um from the entry gate to its cell
+XC1 line0 vdd line1 vbn vbp vdd vss coarse_cell
+CL0 line0 vss 0.5f $ 2.5 um between abutted cells
+CL1 line1 vss 0.5f $ 2.5 um to the next cell
+
+* Coarse line for the step reference, inject high
+XR1 drv vdd r1 vbn vbp vdd vss coarse_cell
+XR2 r1 vdd r2 vbn vbp vdd vss coarse_cell
+XR3 r2 vdd r3 vbn vbp vdd vss coarse_cell
+XR4 r3 vdd r4 vbn vbp vdd vss coarse_cell
+CR1 r1 vss 0.5f $ 2.5 um between abutted cells
+CR2 r2 vss 0.5f $ 2.5 um between abutted cells
+CR3 r3 vss 0.5f $ 2.5 um between abutted cells
+CR4 r4 vss 0.5f $ 2.5 um between abutted cells
+
+* Use KLU, because the default solver's factorisation took seven times as long at slow-cold
+* Tie every node to ground through 1 Tohm, because a disabled load's inner nodes float.
+* Without it the operating point failed at one count at slow-cold, and with it the slow steps moved by 0.002 ps.
 .csparam vmid={vdd/2}
-.option method=trap
-.tran 5p 9n
-.save v(n1) v(node) v(c1)
+.csparam vlow={0.1*vdd}
+.csparam vhigh={0.9*vdd}
+.option method=trap klu rshunt=1e12
+.tran 5p 5.6n
+.save v(f4) v(node) v(line0) v(r2) v(r3)
 
 .control
 set num_threads=1
 setplot const
-let delay_ps = vector(33)
-let node_ps = vector(33)
+let path_ps = vector(49)
+let node_ps = vector(49)
+let coarse_ps = vector(49)
+let failures = 0
+let node_rise_ps = -1
+let node_fall_ps = -1
 let k = 0
 
-* Sweep the load count from 0 to 32
-while k < 33
+* Sweep the count from 0 to 48
+while k < 49
   alterparam count = $&k
   reset
   run
-  meas tran t_rise trig v(n1) val=$&vmid rise=2 targ v(c1) val=$&vmid rise=2
-  meas tran t_fall trig v(n1) val=$&vmid fall=2 targ v(c1) val=$&vmid fall=2
-  meas tran tn_rise trig v(n1) val=$&vmid rise=2 targ v(node) val=$&vmid rise=2
-  meas tran tn_fall trig v(n1) val=$&vmid fall=2 targ v(node) val=$&vmid fall=2
-  let const.delay_ps[k] = (t_rise + t_fall)*0.5e12
-  let const.node_ps[k] = (tn_rise + tn_fall)*0.5e12
+  * Time the second pulse of each edge
+  let pr = -1
+  let pf = -1
+  let nr = -1
+  let nf = -1
+  let rr = -1
+  let rf = -1
+  meas tran pr trig v(f4) val=$&vmid rise=2 targ v(line0) val=$&vmid rise=2
+  meas tran pf trig v(f4) val=$&vmid fall=2 targ v(line0) val=$&vmid fall=2
+  meas tran nr trig v(f4) val=$&vmid rise=2 targ v(node) val=$&vmid fall=2
+  meas tran nf trig v(f4) val=$&vmid fall=2 targ v(node) val=$&vmid rise=2
+  meas tran rr trig v(r2) val=$&vmid rise=2 targ v(r3) val=$&vmid rise=2
+  meas tran rf trig v(r2) val=$&vmid fall=2 targ v(r3) val=$&vmid fall=2
+  * Count a measure that failed or went backwards
+  if pr <= 0 or pf <= 0 or nr <= 0 or nf <= 0 or rr <= 0 or rf <= 0
+    echo "measure failed at count $&k"
+    let const.failures = const.failures + 1
+  end
+  let const.path_ps[k] = (pr + pf)*0.5e12
+  let const.node_ps[k] = (nr + nf)*0.5e12
+  let const.coarse_ps[k] = (rr + rf)*0.5e12
+  * Time the node's edges at the lowest count
+  if k = 0
+    let er1 = -1
+    let er9 = -1
+    let ef9 = -1
+    let ef1 = -1
+    meas tran er1 when v(node)=$&vlow rise=2
+    meas tran er9 when v(node)=$&vhigh rise=2
+    meas tran ef9 when v(node)=$&vhigh fall=2
+    meas tran ef1 when v(node)=$&vlow fall=2
+    if er1 <= 0 or er9 <= 0 or ef9 <= 0 or ef1 <= 0
+      echo "node edge measure failed"
+      let const.failures = const.failures + 1
+    end
+    let const.node_rise_ps = (er9 - er1)*1e12
+    let const.node_fall_ps = (ef1 - ef9)*1e12
+  end
   setplot const
   destroy all
-  let d = delay_ps[k]
-  echo "fine2_count$&k = $&d"
+  echo "count $&k of 48 done"
   let k = k + 1
 end
 
-* Find the largest single step
-let steps = delay_ps[1,32] - delay_ps[0,31]
-let step_ps = vecmax(steps)
-let step_min_ps = vecmin(steps)
-let period_step_ps = 2*step_ps
-let range_ps = delay_ps[32] - delay_ps[0]
-let node_min_ps = node_ps[0]
-let delay_min_ps = delay_ps[0]
-echo "fine2_node_min_ps = $&node_min_ps"
-echo "fine2_delay_min_ps = $&delay_min_ps"
-echo "fine2_step_ps = $&step_ps"
-echo "fine2_step_min_ps = $&step_min_ps"
-echo "fine2_period_step_ps = $&period_step_ps"
-echo "fine2_range_ps = $&range_ps"
+* Report every step
+let steps = path_ps[1,48] - path_ps[0,47]
+let j = 0
+while j < 48
+  let s = steps[j]
+  let n = j + 1
+  echo "fine2_step_ps_$&n = $&s"
+  let j = j + 1
+end
+
+* Find the range and the extreme steps
+let fine2_delay_min_ps = path_ps[0]
+let fine2_node_delay_ps = node_ps[0]
+let fine2_range_ps = path_ps[48] - path_ps[0]
+let fine2_step_max_ps = vecmax(steps)
+let fine2_step_min_ps = vecmin(steps)
+let fine2_period_step_ps = 2*fine2_step_max_ps
+let coarse_step_ps = coarse_ps[0]
+let fine2_over_coarse = fine2_range_ps/coarse_step_ps
+echo "fine2_delay_min_ps = $&fine2_delay_min_ps"
+echo "fine2_node_delay_ps = $&fine2_node_delay_ps"
+let fine2_node_range_ps = node_ps[48] - node_ps[0]
+echo "fine2_node_range_ps = $&fine2_node_range_ps"
+echo "fine2_node_rise_ps = $&node_rise_ps"
+echo "fine2_node_fall_ps = $&node_fall_ps"
+echo "fine2_range_ps = $&fine2_range_ps"
+echo "fine2_step_max_ps = $&fine2_step_max_ps"
+echo "fine2_step_min_ps = $&fine2_step_min_ps"
+echo "fine2_period_step_ps = $&fine2_period_step_ps"
+echo "coarse_step_ps = $&coarse_step_ps"
+echo "fine2_over_coarse = $&fine2_over_coarse"
+if fine2_step_min_ps <= 0
+  echo "fine-2 delay is not monotonic"
+  let failures = failures + 1
+end
+echo "fine2_failures = $&failures"
 .endc
 .end

@@ -16,11 +16,21 @@ XA2 a1 vss vss a2 vdd vss mux2_tri
 XA3 a2 vss vss a3 vdd vss mux2_tri
 XA4 a3 vss vss a4 vdd vss mux2_tri
 
+* Estimate 7 um of Metal2 on each level output, the mean of the six tree levels
+CA1 a1 vss 1.4f
+CA2 a2 vss 1.4f
+CA3 a3 vss 1.4f
+CA4 a4 vss 1.4f
+
 * Chain through input b with sel high
 XB1 vss drvb vdd b1 vdd vss mux2_tri
 XB2 vss b1 vdd b2 vdd vss mux2_tri
 XB3 vss b2 vdd b3 vdd vss mux2_tri
 XB4 vss b3 vdd b4 vdd vss mux2_tri
+CB1 b1 vss 1.4f
+CB2 b2 vss 1.4f
+CB3 b3 vss 1.4f
+CB4 b4 vss 1.4f
 
 .csparam vmid={vdd/2}
 .option method=trap
@@ -51,5 +61,9 @@ echo "mux_b_fall_ps = $&b_fall_ps"
 echo "mux_a_delay_ps = $&a_ps"
 echo "mux_b_delay_ps = $&b_ps"
 echo "mux_delay_ps = $&mux_ps"
+
+* Estimate the six-level select path for 64 codes
+let path_ps = 6*mux_ps
+echo "mux_path_ps = $&path_ps"
 .endc
 .end

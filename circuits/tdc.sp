@@ -5,14 +5,14 @@
 xgate r8 r0 ref tdc_go run vdd vss tdc_gate
 
 * Ring of eight coarse cells
-xcell1 r0 r1 vbn vbp vdd vss coarse_cell
-xcell2 r1 r2 vbn vbp vdd vss coarse_cell
-xcell3 r2 r3 vbn vbp vdd vss coarse_cell
-xcell4 r3 r4 vbn vbp vdd vss coarse_cell
-xcell5 r4 r5 vbn vbp vdd vss coarse_cell
-xcell6 r5 r6 vbn vbp vdd vss coarse_cell
-xcell7 r6 r7 vbn vbp vdd vss coarse_cell
-xcell8 r7 r8 vbn vbp vdd vss coarse_cell
+xcell1 r0 vdd r1 vbn vbp vdd vss coarse_cell
+xcell2 r1 vdd r2 vbn vbp vdd vss coarse_cell
+xcell3 r2 vdd r3 vbn vbp vdd vss coarse_cell
+xcell4 r3 vdd r4 vbn vbp vdd vss coarse_cell
+xcell5 r4 vdd r5 vbn vbp vdd vss coarse_cell
+xcell6 r5 vdd r6 vbn vbp vdd vss coarse_cell
+xcell7 r6 vdd r7 vbn vbp vdd vss coarse_cell
+xcell8 r7 vdd r8 vbn vbp vdd vss coarse_cell
 
 * Tap captures, closed when run falls
 xcap1 r1 run t0 vdd vss tdc_capture

@@ -109,3 +109,85 @@ A second reading of the plan and the specification added the cases 14 to 19. The
      - Serious
      - Carry only within a tenth of the fine range from either end, and check that the landing point lies outside the opposite zone at every corner.
      - Not built yet (pending key ``logic-carry``, with drift cases in both directions).
+
+A review of the first transistor loop read its netlists, benches, logic and runs, reran parts of them at typical, slow-cold and fast-hot, and then read the revised plan. Its findings continue the numbering at 20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Code 0 at ss, 1.14 V, 125 C. The loop bench's fit gave a fixed half period of 1485 ps (337 MHz), of which the six-level mux tree was 610 ps and the eight fine-1 cells 406 ps.
+     - Serious
+     - The ring's edge is injected at the selected cell of the coarse line through a two-level gated tree, and fine-1 is four stages of an inverter with two weighted tri-states.
+     - The dco_ring bench at tt and slow, and the loop bench's fit (``fmax_fit_mhz``) at every corner. The range rows themselves wait for the model bench (pending key ``model``).
+   * - 21
+     - Two 8:1 tri-state levels carry 16 drains on each bus node and cost about as much as six 2:1 levels.
+     - Serious
+     - The tap select was chosen by benches of one level of each candidate at slow and slow-cold.
+     - The tap_select benches and the mux_level bench.
+   * - 22
+     - Slow-cold on the bias block's 20.8 uA instead of the bench's fixed 30 uA. The hard-starved fine-1 tri-state gives a fine-1 overlap of about 0.85.
+     - Serious
+     - Fine-1 is starved no harder than a coarse cell, and every DCO bench runs on bias_beta.
+     - The fine1 and fine2 benches at tt, slow, fast and both crossings. The overlap rows wait for the model bench (pending key ``model``).
+   * - 23
+     - An aligned start at typical. sa_clk rose 331 ps after ref, but div came 176 to 178 ps later than a perfect start predicts, because the twin's one inverter stood in for the clk buffer and the in-circuit clk-to-div delay.
+     - Serious
+     - The twin copies the ring gate, the clk buffer loaded like clk, and the divider's output stage.
+     - The twin bench and its row ``twin_error`` at tt, slow and fast.
+   * - 24
+     - The transistor run under uic. The PSP devices drop the .ic values, vbp starts at 1.17 V, the ring stalls, and the divider leaves its wrap state, so div ends 2.7 ns late.
+     - Serious
+     - The bench holds the bias nodes until they settle, releases them before anything is judged, and checks the bias and the divider's wrap state at the first reference edge.
+     - The loop bench's start check and its row ``loop_start``.
+   * - 25
+     - A kick of one fine-2 step for all M periods at M = 8 with 2 ps of jitter at the detector gives about 16 MHz of bandwidth at tt and 29 MHz at slow.
+     - Serious
+     - The gear sets the kick's size too, and the finest kick acts for a fraction of the M periods or the fine-2 step becomes finer.
+     - Not built yet. The tracking law is designed in the model first (pending keys ``model`` and ``logic-tracking-law``).
+   * - 26
+     - M = 8 with a detector offset of 10 to 20 ps. A gear whose ceiling is half a kick cannot slew the frequency error, and the loop limit-cycles at 649 ps at tt.
+     - Serious
+     - A 32:1 gear acting on both paths that starts tracking at its ceiling, and the learned bias.
+     - Not built yet (pending keys ``logic-tracking-law`` and ``logic-learned-bias``).
+   * - 27
+     - A carry with a fine range of 1.25 coarse steps lands past the end or inside the opposite zone, and a fixed coarse-to-fine ratio is 20 codes off.
+     - Serious
+     - A fine range of 1.5 coarse steps or more, a carry zone of (R - 1)/2, and the coarse step measured in fine-2 codes by the search.
+     - The fine1 and fine2 benches print the fine range over the coarse step at five conditions. The carry is not built yet (pending key ``logic-carry``).
+   * - 28
+     - The smoke bench still passed with the gear's halving or doubling removed, a zero ceiling or a wrong estimate.
+     - Serious
+     - The logic's self-checking bench closes its loop around the model at every corner.
+     - Not built yet (pending key ``vertick:spec:logic_bench``).
+   * - 29
+     - CI ran twelve ngspice processes on eight cores and took about 90 minutes.
+     - Serious
+     - The settling run starts in tracking, the transistor run takes its codes from the fit and its own calibration so both go at once, and the bench's pool is the cores divided by the corners that run at once.
+     - The loop bench prints its pool and the CPU time of each run, and CI's log gives the wall time.
+   * - 30
+     - Two equal fine-1 tri-states give unequal steps (18.7 and 11.8 ps at slow), because the delay goes as C/I.
+     - Minor
+     - The second tri-state is weighted about 1.6 times the first, and the logic maps the word by the measured steps.
+     - The fine1 bench prints every step.
+   * - 31
+     - Trial 13 at least 6% slow at M = 8. ALIGN drops acq before the ring has stopped, so no aligned start happens.
+     - Minor
+     - Code changes and ALIGN wait for run low.
+     - Not built yet (pending key ``logic-search-stop``).
+   * - 32
+     - A write of M. The sequencer restarts only through en, and m follows the register while the ring runs.
+     - Minor
+     - A write of M stops the ring, goes to the preset and reuses the stored N.
+     - Not built yet (pending key ``logic-registers``).
+   * - 33
+     - The output buffer's 6 mA edges into 200 fF sit on the ring's supply.
+     - Minor
+     - The output buffer has its own supply pair, vddo and vsso.
+     - The analog top's ports. The loop bench's power figure counts both supplies.

@@ -1,15 +1,16 @@
 // Fine word to thermometer codes
 module code_map #(
-    parameter int FINE1_IN_FINE2 = 20
+    parameter int FINE1_IN_FINE2 = 20,
+    parameter int FINE2_LOADS    = 48
 ) (
-    input  logic [7:0]  word,
-    output logic [7:0]  fine1,
-    output logic [31:0] fine2,
-    output logic [5:0]  fine2_count
+    input  logic [7:0]             word,
+    output logic [7:0]             fine1,
+    output logic [FINE2_LOADS-1:0] fine2,
+    output logic [5:0]             fine2_count
 );
 
     // Keep fine-2 centred between fine-1 steps
-    localparam int LOW = (32 - FINE1_IN_FINE2) / 2;
+    localparam int LOW = (FINE2_LOADS - FINE1_IN_FINE2) / 2;
 
     logic [3:0] steps;
     logic [9:0] remainder;
@@ -23,14 +24,14 @@ module code_map #(
         end
     end
 
-    // Put the rest on fine-2, which saturates at its 32 loads
+    // Put the rest on fine-2, which saturates at its last load
     assign remainder = {2'b00, word} - 10'(FINE1_IN_FINE2) * {6'd0, steps};
 
     always_comb begin
-        for (int j = 0; j < 32; j++)
+        for (int j = 0; j < FINE2_LOADS; j++)
             fine2[j] = remainder > 10'(j);
     end
 
-    assign fine2_count = remainder > 10'd32 ? 6'd32 : remainder[5:0];
+    assign fine2_count = remainder > 10'(FINE2_LOADS) ? 6'(FINE2_LOADS) : remainder[5:0];
 
 endmodule

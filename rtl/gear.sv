@@ -1,6 +1,6 @@
 // Tracking gear
 module gear #(
-    parameter int WORD_MAX = 192,
+    parameter int WORD_MAX = 48,
     parameter int FLOOR    = 0,
     parameter int CEILING  = 3
 ) (

@@ -5,27 +5,34 @@ import concurrent.futures
 import json
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
+import threading
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
+import loop_measure
 import phase_error
+from phase_error import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
-KIT_MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+CONFIG = ROOT / "signoff" / "vertick.toml"
+KIT = "ihp-sg13g2"
 
-LEAVES = [
-    "bias_beta", "coarse_cell", "mux2_tri", "fine1_cell", "fine2_load", "dco_gate",
-    "tdc_gate", "tdc_capture", "lap_counter", "div_tspc", "sa_flop", "retime_flop", "out_buffer",
-]
-LEVELS = ["circuits/dco.sp", "circuits/tdc.sp", "circuits/detector.sp"]
-DRIVER = "benches/lib/driver.sp"
-CONTROL = "benches/lib/ctrl_cosim.sp"
-BEHAVIOURAL = {"dco": "dco_behavioural", "div": "div_behavioural"}
+# Levels above the leaves, bench libraries and the logic
+DCO = ROOT / "circuits" / "dco.sp"
+TDC = ROOT / "circuits" / "tdc.sp"
+DETECTOR = ROOT / "circuits" / "detector.sp"
+ANALOG = ROOT / "circuits" / "vertick_analog.sp"
+DRIVER = ROOT / "benches" / "lib" / "driver.sp"
+COSIM_WRITER = ROOT / "benches" / "lib" / "ctrl_cosim.py"
+RTL = ROOT / "rtl"
+LOGIC_TOP = ROOT / "benches" / "rtl" / "vertick_ctrl_cosim.sv"
+TRACKING = ROOT / "benches" / "rtl" / "vertick_ctrl_tracking.sv"
+BEHAVIOURAL = {"dco": "dco_behavioural", "div_tspc": "div_behavioural"}
 
 CORNERS = {
     "tt": dict(mos="mos_tt", res="res_typ", cap="cap_typ", hbt="hbt_typ", dio="dio_tt", vdd=1.2, temp=25),
@@ -33,7 +40,11 @@ CORNERS = {
     "fast": dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", hbt="hbt_bcs", dio="dio_ff", vdd=1.26, temp=-40),
 }
 
+# Corners that signoff runs at once, which share the machine's cores
+CONCURRENT_CORNERS = 3
+
 REFERENCE_PERIOD = 20e-9
+FIRST_EDGE = 12e-9
 RATIO = 8
 CYCLES_JUDGED = 10
 
@@ -43,34 +54,228 @@ CYCLES_JUDGED = 10
 RING_STEP = 20e-12
 SETTLE_STEP = 100e-12
 
-# TDC gate delay in quarter coarse cells, from the tdc bench at typical (1.71 cells)
-GATE_QUARTERS = 7
-
-# Calibration runs of the transistor ring before the judged run
-# A 30 ns ring run at the 20 ps step measures the period to about 1 ps, so the calibration stops
-# within one and a half fine-2 steps, which the kick of one step nearly holds.
-CALIBRATION_RUNS = 4
-CALIBRATION_TOLERANCE = 1.5
-
-# Bias nodes whose settled values start the larger runs
-# A run without an operating point must start the bias's inner nodes settled too, or the
-# power-down inverter and the start-up pull vbp away and the ring runs slow for a hundred ns.
+# Start of every run
+# The supplies ramp from zero, where the operating point is trivial, because uic loses the PSP
+# devices' .ic values and the whole top's operating point at full supply does not converge. The
+# bench holds the bias at its settled values and the run latches low through 10 Ohm while the
+# ring's rest state runs down the 64 coarse cells to clk and the divider, about 4 ns at typical
+# and 6 ns at slow, and lets go well before the first reference edge. The bias must then be
+# within 1 mV of its settled value.
+SUPPLY_RAMP = 1e-9
 BIAS_NODES = ["vbn", "vbp", "xbias.pdb", "xbias.src", "xbias.stup"]
+HOLD_RELEASE = 8e-9
+HOLD_CONDUCTANCE = 0.1
+GO_RISE = 9e-9
+BIAS_START_LIMIT = 1e-3
+BIAS_RUN = 800e-9
+BIAS_WINDOW = 100e-9
+BIAS_DRIFT = 0.1e-3
 
-# Fit runs long enough for M periods of the slowest fit code at the slow corner
-FIT_STOP = 70e-9
+# Fit
+# Two ring runs find the coarse code nearest M times the reference, and four more about that
+# code give the fine steps there, from the fine codes at mid-range.
+FIT_COARSE = (4, 20)
+FIT_COARSE_STOP = 45e-9
+FIT_STOP = 35e-9
+FIT_FINE1_STEP = 4
+FIT_FINE2_STEP = 24
 
-# Fit codes about a base coarse code
-FIT_BASE = dict(coarse=8, fine1=0, fine2=0)
-FIT_STEPS = dict(coarse=8, fine1=8, fine2=32)
+# Calibration in the whole top
+# Each run measures the drift of div against the detector clock over three cycles at static
+# codes, M times finer than a ring period. Where the correction is six fine-2 steps or fewer and
+# keeps the coarse and fine-1 codes, the fit's fine-2 step, known to about 5%, corrects it to
+# within half a step, so no further run is made.
+CALIBRATION_RUNS = 3
+CALIBRATION_CYCLES = 3
+CALIBRATION_ACCEPT = 6.0
 
-CODE_NAMES = (
-    [f"c{i}" for i in range(6)] + [f"f1_{i}" for i in range(8)] + [f"f2_{i}" for i in range(32)]
-)
+# Tracking entry
+# The logic enters tracking on the first reference edge after reset, and the ring starts on the next.
+ENTRY_CYCLE = 1
+
+# Settling run
+# It enters tracking a few fine-2 steps off, with its start a nanosecond late.
+SETTLE_CODE_OFFSET = 4
+SETTLE_PHASE_OFFSET = 1e-9
+SETTLE_TRACKING_CYCLES = 40
+
+# Transistor run
+# The first cycle after the start holds the gear, and the ten after it are judged.
+LOCKED_CYCLES = CYCLES_JUDGED + 1
+
+# The retimed decision of an edge is read this long after it
+DECISION_DELAY = 0.4 * REFERENCE_PERIOD
 
 
 class BenchError(Exception):
     pass
+
+
+# Project files
+
+def library():
+    """Leaf cells and their schematic pattern from the sign-off configuration."""
+    config = tomllib.loads(CONFIG.read_text())
+    cells = config["library"]["cells"]
+    benches = [bench for bench in config.get("bench", []) if bench["name"] == "loop"]
+    if len(benches) != 1:
+        raise BenchError(f"{CONFIG.name} holds {len(benches)} benches named loop")
+    listed = benches[0].get("cell", [])
+    if sorted(listed) != sorted(cells):
+        raise BenchError(f"the loop bench's cells differ from [library] cells: "
+                         f"{sorted(set(cells) ^ set(listed))}")
+    return cells, config["library"]["schematic"]
+
+
+def spice_lines(text):
+    """Lines of a SPICE file with continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt_ports(path, name):
+    """Port list of a subcircuit, without its parameters."""
+    for line in spice_lines(path.read_text()):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return [word for word in words[2:] if "=" not in word]
+    raise BenchError(f"no subcircuit {name} in {path}")
+
+
+def subckt_nodes(path, name):
+    """Every node name used inside a subcircuit, for checking probe and hold nodes."""
+    nodes, inside = set(), False
+    for line in spice_lines(path.read_text()):
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == name
+            nodes.update(words[2:] if inside else [])
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0].lower() in "xcrmvb":
+            nodes.update(word for word in words[1:] if "=" not in word)
+    return nodes
+
+
+def bus(prefix, count):
+    return " ".join(f"{prefix}{i}" for i in range(count))
+
+
+def bus_width(ports, prefix):
+    return sum(bool(re.fullmatch(rf"{prefix}\d+", port)) for port in ports)
+
+
+def instance(name, ports, model, rename=None):
+    """An instance connecting each port to the node of the same name, or its renaming."""
+    rename = rename or {}
+    words = [rename.get(port, port) for port in ports] + model.split()
+    lines = [name]
+    for word in words:
+        if len(lines[-1]) + len(word) > 95:
+            lines.append("+")
+        lines[-1] += " " + word
+    return "\n".join(lines)
+
+
+# Codes
+
+class Codes:
+    """Coarse, fine-1 and fine-2 codes as the DCO's one-hot and thermometer ports take them."""
+
+    def __init__(self, dco_ports):
+        self.groups = bus_width(dco_ports, "group")
+        self.entries = bus_width(dco_ports, "entry")
+        self.fine1_cells = bus_width(dco_ports, "f1_")
+        self.fine2_loads = bus_width(dco_ports, "f2_")
+        if min(self.groups, self.entries, self.fine1_cells, self.fine2_loads) == 0:
+            raise BenchError(f"the dco's ports hold no coarse or fine bus: {dco_ports}")
+        self.coarse_codes = self.groups * self.entries
+
+    def check(self, codes):
+        limits = dict(coarse=self.coarse_codes - 1, fine1=self.fine1_cells, fine2=self.fine2_loads)
+        for name, top in limits.items():
+            if not 0 <= codes[name] <= top:
+                raise BenchError(f"{name} code {codes[name]} lies outside 0 to {top}")
+
+    def levels(self, codes):
+        """Logic level of every code port."""
+        self.check(codes)
+        group, entry = divmod(codes["coarse"], self.entries)
+        levels = {f"group{i}": int(i == group) for i in range(self.groups)}
+        levels.update({f"entry{i}": int(i == entry) for i in range(self.entries)})
+        levels.update({f"f1_{i}": int(i < codes["fine1"]) for i in range(self.fine1_cells)})
+        levels.update({f"f2_{i}": int(i < codes["fine2"]) for i in range(self.fine2_loads)})
+        return levels
+
+    def names(self):
+        return (bus("group", self.groups) + " " + bus("entry", self.entries) + " "
+                + bus("f1_", self.fine1_cells) + " " + bus("f2_", self.fine2_loads)).split()
+
+    def decode(self, high):
+        """Codes from a function that tells whether a port is high."""
+        groups = [i for i in range(self.groups) if high(f"group{i}")]
+        entries = [i for i in range(self.entries) if high(f"entry{i}")]
+        if len(groups) != 1 or len(entries) != 1:
+            raise BenchError(f"the coarse selects are not one-hot: groups {groups}, entries {entries}")
+        return dict(
+            coarse=groups[0] * self.entries + entries[0],
+            fine1=sum(high(f"f1_{i}") for i in range(self.fine1_cells)),
+            fine2=sum(high(f"f2_{i}") for i in range(self.fine2_loads)),
+        )
+
+    def delay(self, fit, codes):
+        """The codes' half-period delay above code zero, from the fitted steps.
+
+        Fine-1 codes below the middle take the step fitted below it.
+        """
+        middle = self.fine1_cells // 2
+        fine1 = (min(codes["fine1"], middle) * fit["fine1_low"]
+                 + max(codes["fine1"] - middle, 0) * fit["fine1"])
+        return codes["coarse"] * fit["coarse"] + fine1 + codes["fine2"] * fit["fine2"]
+
+    def units(self, fit, codes):
+        """The codes' delay above code zero, in fitted fine-2 steps."""
+        return self.delay(fit, codes) / fit["fine2"]
+
+    def nearest(self, fit, total, around=None):
+        """Codes whose fitted delay is nearest total fine-2 steps.
+
+        Codes within half a fine-2 step of total come first, then those with fine-2 in the middle
+        half of its range. Without around, fine-1 then goes as near its middle as it can. With
+        around, the codes that move coarse and fine-1 least from it win. Where fine-2 cannot
+        bridge two fine-1 codes, the nearest reachable codes are returned.
+        """
+        middle = self.fine2_loads / 2
+        choices = []
+        for coarse in range(self.coarse_codes):
+            for fine1 in range(self.fine1_cells + 1):
+                below = self.units(fit, dict(coarse=coarse, fine1=fine1, fine2=0))
+                fine2 = int(np.clip(round(total - below), 0, self.fine2_loads))
+                codes = dict(coarse=coarse, fine1=fine1, fine2=fine2)
+                miss = max(abs(self.units(fit, codes) - total) - 0.5, 0.0)
+                outside = max(0.0, abs(fine2 - middle) - self.fine2_loads / 4)
+                if around is None:
+                    moves = abs(fine1 - self.fine1_cells / 2)
+                else:
+                    moves = abs(coarse - around["coarse"]) * 10 + abs(fine1 - around["fine1"])
+                choices.append(((miss, outside, moves, abs(fine2 - middle)), codes))
+        return min(choices, key=lambda choice: choice[0])[1]
+
+
+def static_inputs(levels, vdd):
+    """Hold each input at its level through 1 kOhm, the output resistance of a small logic cell."""
+    lines = []
+    for name, level in levels.items():
+        lines.append(f"v{name} {name}_level 0 {ramp(vdd) if level else 0}")
+        lines.append(f"r{name} {name}_level {name} 1k")
+    return "\n".join(lines)
 
 
 # Deck pieces
@@ -78,21 +283,21 @@ class BenchError(Exception):
 def write_header(path, corner):
     """Write the corner's model lines as signoff does, for runs outside signoff."""
     setting = CORNERS[corner]
-    models = Path(os.environ["PDK_ROOT"]) / KIT_MODELS
+    models = Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech" / "ngspice" / "models"
     lines = [f"* {corner}"]
-    for library, section in [
+    for name, section in [
         ("cornerMOSlv.lib", setting["mos"]), ("cornerMOShv.lib", setting["mos"]),
         ("cornerRES.lib", setting["res"]), ("cornerCAP.lib", setting["cap"]),
         ("cornerHBT.lib", setting["hbt"]), ("cornerDIO.lib", setting["dio"]),
     ]:
-        lines.append(f".lib {models / library} {section}")
+        lines.append(f".lib {models / name} {section}")
     lines += [f".temp {setting['temp']}", f".param vdd={setting['vdd']}"]
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_netlist(path):
+def write_netlist(path, cells, schematic):
     """Concatenate the leaf cells, as signoff's netlist does, for runs outside signoff."""
-    path.write_text("".join((ROOT / "circuits" / f"{leaf}.sp").read_text() + "\n" for leaf in LEAVES))
+    path.write_text("".join((ROOT / schematic.format(cell=cell)).read_text() + "\n" for cell in cells))
 
 
 def inline(path, seen):
@@ -110,101 +315,21 @@ def inline(path, seen):
     return "\n".join(lines) + "\n"
 
 
-def bus(prefix, count):
-    return " ".join(f"{prefix}{i}" for i in range(count))
-
-
-def code_levels(codes):
-    """Logic levels of the coarse, fine-1 and fine-2 ports for a code set."""
-    levels = {f"c{i}": (codes["coarse"] >> i) & 1 for i in range(6)}
-    levels.update({f"f1_{i}": int(i < codes["fine1"]) for i in range(8)})
-    levels.update({f"f2_{i}": int(i < codes["fine2"]) for i in range(32)})
-    return levels
-
-
-def static_inputs(levels, vdd):
-    """Hold each input at its level through 1 kOhm, the output resistance of a small logic cell."""
-    lines = []
-    for name, level in levels.items():
-        lines.append(f"v{name} {name}_level 0 {vdd * level}")
-        lines.append(f"r{name} {name}_level {name} 1k")
+def hold(prefix, values):
+    """Hold nodes at their values until HOLD_RELEASE, then let go over 200 ps."""
+    lines = [f"vhold hold 0 pwl(0 1 {HOLD_RELEASE:.4g} 1 {HOLD_RELEASE + 200e-12:.4g} 0)"]
+    for index, (node, value) in enumerate(values.items()):
+        name = f"{prefix}{node}"
+        lines.append(f"bhold{index} {name} 0 i = v(hold) * (v({name}) - {value:.6f}) * {HOLD_CONDUCTANCE}")
     return "\n".join(lines)
 
 
-ANALOG_PORTS = " ".join([
-    "ref tdc_go tdc_clear", bus("c", 6), bus("f1_", 8), bus("f2_", 32),
-    "go acq track m0 m1 m2 bias_pd early", bus("l", 6), bus("t", 8), "clk_out",
-])
-DCO_PORTS = " ".join(["ref go acq tc kick", bus("c", 6), bus("f1_", 8), bus("f2_", 32),
-                      "vbn vbp clk run"])
-
-
-# Runs
-
-class Setup:
-    """The corner's header, leaf netlist and run folder."""
-
-    def __init__(self, corner):
-        self.corner = corner
-        if "SIGNOFF_DIR" in os.environ:
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        else:
-            self.folder = ROOT / "build" / "loop" / corner
-            self.folder.mkdir(parents=True, exist_ok=True)
-            self.header, self.netlist = self.folder / "header.spice", self.folder / "cells.spice"
-            write_header(self.header, corner)
-            write_netlist(self.netlist)
-            self.vdd = CORNERS[corner]["vdd"]
-        self.cpu_seconds = 0.0
-
-    def preamble(self, extra=()):
-        seen = set()
-        text = "".join(inline(ROOT / name, seen) for name in LEVELS + [DRIVER] + list(extra))
-        analog = (ROOT / "circuits" / "vertick_analog.sp").read_text()
-        return f".include {self.header}\n.include {self.netlist}\n{text}{analog}"
-
-    def run(self, name, deck):
-        """Run one deck in its own folder and return the folder."""
-        folder = self.folder / name
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "run.sp").write_text(deck)
-        shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
-        environment = dict(os.environ, PDK="ihp-sg13g2")
-        with open(folder / "ngspice.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                                    stdout=log, stderr=subprocess.STDOUT)
-        check_log(folder, result.returncode)
-        return folder
-
-    def run_all(self, decks):
-        """Run several decks at once, one ngspice thread each."""
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
-            folders = list(pool.map(lambda item: self.run(*item), decks.items()))
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu_seconds += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        return dict(zip(decks, folders))
-
-
-def check_log(folder, returncode):
-    """Fail on any ngspice error but the co-simulation's time reversals, which are counted."""
-    lines = (folder / "ngspice.log").read_text(errors="replace").replace("\r", "\n").splitlines()
-
-    # The Icarus shim reports a reversal when ngspice's accepted step ends a few picoseconds
-    # before the logic's last output event. The reference-clocked logic tolerates that much.
-    reversal = lambda line: "time reversal" in line and "Icarus Shim" in line
-    (folder / "reversals").write_text(str(sum(reversal(line) for line in lines)))
-    failed = [line for line in lines if "error" in line.lower() and not reversal(line)]
-    failed += [line for line in lines if "aborted" in line or "too small" in line]
-    if returncode != 0 or failed:
-        raise BenchError(f"ngspice failed in {folder}: {failed[:1]}")
+def ramp(vdd):
+    return f"pwl(0 0 {SUPPLY_RAMP:.4g} {vdd})"
 
 
 def control(lines, vectors):
-    """A control block that runs, checks its measures and writes the named vectors."""
+    """A control block that runs and writes the named vectors."""
     return "\n".join([
         ".control",
         "set num_threads=1",
@@ -218,10 +343,165 @@ def control(lines, vectors):
     ]) + "\n"
 
 
+# Runs
+
+class Setup:
+    """The corner's header, leaf netlist, run folder, pool and CPU record."""
+
+    def __init__(self, corner, folder=None, pool=None):
+        self.corner = corner
+        self.cells, schematic = library()
+        if "SIGNOFF_DIR" in os.environ:
+            self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        else:
+            self.folder = Path(folder).resolve() if folder else ROOT / "build" / "loop" / corner
+            self.folder.mkdir(parents=True, exist_ok=True)
+            self.header, self.netlist = self.folder / "header.spice", self.folder / "cells.spice"
+            write_header(self.header, corner)
+            write_netlist(self.netlist, self.cells, schematic)
+            self.vdd = CORNERS[corner]["vdd"]
+
+        self.dco_ports = subckt_ports(DCO, "dco")
+        self.analog_ports = subckt_ports(ANALOG, "vertick_analog")
+        self.codes = Codes(self.dco_ports)
+
+        # Share the cores with the other corners, which signoff runs at once
+        cores = len(os.sched_getaffinity(0))
+        self.pool_size = max(1, cores // CONCURRENT_CORNERS)
+        if pool:
+            self.pool_size = max(1, min(pool, self.pool_size))
+        self.pool = concurrent.futures.ThreadPoolExecutor(max_workers=self.pool_size)
+        self.cores = cores
+        self.cpu = {}
+        self.lock = threading.Lock()
+        self.start_errors = []
+        self.bias = None
+
+    def report(self, name, value):
+        """Print one figure as signoff reads it."""
+        with self.lock:
+            print(f"{name} = {value:.3f}", flush=True)
+
+    def levels(self, extra=()):
+        """The levels above the leaves and the bench driver, as text."""
+        seen = set()
+        return "".join(inline(path, seen) for path in [DCO, TDC, DETECTOR, DRIVER, *extra])
+
+    def preamble(self, extra=()):
+        return (f".include {self.header}\n.include {self.netlist}\n{self.levels(extra)}"
+                f"{inline(ANALOG, set())}")
+
+    def folder_for(self, name):
+        """An empty folder for one run, so no stale result can pass."""
+        folder = self.folder / name
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        return folder
+
+    def run(self, name, deck, kind):
+        """Run one deck in its folder and return the folder."""
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        for stale in ["waves.dat", "codes.dat", "ngspice.log", "reversals"]:
+            (folder / stale).unlink(missing_ok=True)
+        (folder / "run.sp").write_text(deck)
+        shutil.copy(Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
+        environment = dict(os.environ, PDK=KIT)
+        print(f"loop: {name} started", flush=True)
+        with open(folder / "ngspice.log", "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                                       stdout=log, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        seconds = usage.ru_utime + usage.ru_stime
+        with self.lock:
+            self.cpu[kind] = self.cpu.get(kind, 0.0) + seconds
+        print(f"loop: {name} ended, {seconds:.0f} s CPU", flush=True)
+        check_log(folder, process.returncode)
+        return folder
+
+    def run_all(self, decks, kind):
+        """Run several decks through the pool and return their folders."""
+        futures = {name: self.pool.submit(self.run, name, deck, kind) for name, deck in decks.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def check_log(folder, returncode):
+    """Fail on any ngspice error but the co-simulation's time reversals, which are counted."""
+    text = (folder / "ngspice.log").read_text(errors="replace").replace("\r", "\n")
+    lines = text.splitlines()
+
+    # Fail where d_cosim could not load the logic, which ngspice does not count as an error
+    if "Unable to open input file" in text:
+        raise BenchError(f"d_cosim could not open the logic's image in {folder}")
+
+    # The Icarus shim reports a reversal when ngspice's accepted step ends a few picoseconds
+    # before the logic's last output event. The reference-clocked logic tolerates that much.
+    reversal = lambda line: "time reversal" in line and "Icarus Shim" in line
+    (folder / "reversals").write_text(str(sum(reversal(line) for line in lines)))
+    failed = [line for line in lines if "error" in line.lower() and not reversal(line)]
+    failed += [line for line in lines if "aborted" in line or "too small" in line]
+    if returncode != 0 or failed:
+        raise BenchError(f"ngspice failed in {folder} (exit {returncode}): {failed[:1]}")
+    if not (folder / "waves.dat").exists():
+        raise BenchError(f"ngspice wrote no waves in {folder}")
+
+
+def read_waves(folder):
+    return phase_error.read_waves(folder / "waves.dat")
+
+
+# Logic
+
+def build_logic(folder, parameters):
+    """Compile the tracking entry into the run's folder and write its d_cosim subcircuit.
+
+    The image path stays relative and lower case, because d_cosim lower-cases it.
+    """
+    module = re.search(r"^\s*module\s+(\w+)", LOGIC_TOP.read_text(), re.MULTILINE)
+    if not module:
+        raise BenchError(f"no module in {LOGIC_TOP}")
+    top = module.group(1)
+    timescale = folder / "timescale.cf"
+    timescale.write_text("+timescale+1ps/1ps\n")
+    sources = [str(LOGIC_TOP), str(TRACKING)] + sorted(str(path) for path in RTL.glob("*.sv"))
+    command = ["iverilog", "-g2012", "-c", str(timescale), "-s", top, "-o", str(folder / "ctrl.vvp")]
+    command += [f"-P{top}.{name}={value}" for name, value in dict(TRACKING=1, **parameters).items()]
+    result = subprocess.run(command + sources, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed for {folder}: {result.stderr.strip()[:400]}")
+
+    result = subprocess.run([sys.executable, str(COSIM_WRITER), "--image", "ctrl.vvp",
+                             "--output", str(folder / "ctrl_cosim.sp")], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"the d_cosim writer failed: {result.stderr.strip()[:400]}")
+    text = (folder / "ctrl_cosim.sp").read_text()
+    if 'sim_args=["ctrl.vvp"]' not in text:
+        raise BenchError("the d_cosim subcircuit does not load the run's own image")
+    return text.replace("$ROOT", str(ROOT))
+
+
+def logic_instance(cosim_text, extra):
+    """The ctrl_cosim instance, each port on the node of its name but bias_pd."""
+    ports = None
+    for line in spice_lines(cosim_text):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == "ctrl_cosim":
+            ports = [word for word in words[2:] if "=" not in word]
+    if ports is None:
+        raise BenchError("no ctrl_cosim subcircuit in the d_cosim file")
+    return instance("xctrl", ports, "ctrl_cosim " + extra,
+                    dict(vdd="vddl", vss="0", bias_pd="bias_pd_logic"))
+
+
 # Bias
 
 def bias_levels(setup):
-    """Settle the bias alone and return vbn and vbp, the start values of the larger runs."""
+    """Settle the bias alone and return its node values, the start values of the larger runs."""
     deck = f"""* bias settling
 .include {setup.header}
 .include {setup.netlist}
@@ -232,298 +512,404 @@ xbias vdd 0 pd vbn vbp bias_beta
 * Load the bias lines like the rings' starving gates
 cvbn vbn 0 200f
 cvbp vbp 0 200f
-.tran 1n 800n
+.tran 1n {BIAS_RUN:.4g}
 {control([], " ".join(f"v({node})" for node in BIAS_NODES))}"""
-    folder = setup.run_all({"bias": deck})["bias"]
-    waves = phase_error.read_waves(folder / "waves.dat")
-    return {node: float(waves[f"v({node})"][-1]) for node in BIAS_NODES}
+    folder = setup.run_all({"bias": deck}, "bias")["bias"]
+    waves = read_waves(folder)
+    values = loop_measure.settled_values(waves["time"], waves, [f"v({node})" for node in BIAS_NODES],
+                                         BIAS_WINDOW, BIAS_DRIFT)
+    return {node: values[f"v({node})"] for node in BIAS_NODES}
 
 
-def initial_conditions(prefix, bias):
-    """Start values of the settled bias and the stopped ring, for the operating point or uic."""
-    nodes = {f"{prefix}{node}": value for node, value in bias.items()}
-    nodes[f"{prefix}run"] = 0
-    return ".ic " + " ".join(f"v({node})={value}" for node, value in nodes.items())
+def start_checks(setup, waves, prefix, name):
+    """Bias error and wrong levels at the first reference edge of a transistor run."""
+    settled = {f"v({prefix}{node})": setup.bias[node] for node in ["vbn", "vbp"]}
+    divider = {f"v({prefix}div)": 1, **{f"v({prefix}xdiv.q{i})": 0 for i in range(1, 4)}}
+    stopped = {f"v({prefix}run)": 0, f"v({prefix}clk)": 1}
+    error, wrong = loop_measure.start_state(waves["time"], waves, waves["v(ref)"], settled, divider,
+                                            stopped, setup.vdd)
+    print(f"loop: {name} starts with the bias {error * 1e3:.3f} mV off"
+          + (f", wrong levels {wrong}" if wrong else ", the ring stopped and the divider in its wrap state"),
+          flush=True)
+    return error, wrong
+
+
+def start_vectors(prefix):
+    names = ["vbn", "vbp", "div", "xdiv.q1", "xdiv.q2", "xdiv.q3", "run", "clk"]
+    return " ".join(f"v({prefix}{name})" for name in names)
+
+
+def held_nodes(bias, latches):
+    values = dict(bias)
+    values.update({latch: 0 for latch in latches})
+    return values
+
+
+def check_nodes(path, subckt, nodes):
+    """Fail where a probed or held node is missing, since ngspice would quietly make it."""
+    known = subckt_nodes(path, subckt)
+    missing = [node for node in nodes if node not in known]
+    if missing:
+        raise BenchError(f"{subckt} in {path.name} has no node {missing}")
 
 
 # Fit
 
-def ring_deck(setup, bias, codes, stop, acq=0):
-    """The transistor ring with its divider and output buffer at fixed codes."""
-    levels = code_levels(codes)
-    levels.update(dict(acq=acq, kick=0, m0=1, m1=1, m2=1, pd=0))
+def ring_deck(setup, codes, stop):
+    """The transistor ring with its bias, divider and output buffer at fixed codes."""
+    levels = setup.codes.levels(codes)
+    levels.update(dict(acq=0, kick=0, m0=1, m1=1, m2=1, pd=0))
+    vdd = setup.vdd
     return f"""* ring at coarse {codes['coarse']}, fine-1 {codes['fine1']}, fine-2 {codes['fine2']}
+.include {setup.header}
+.include {setup.netlist}
+{setup.levels()}
+.option method=trap klu
+vsupply vdd 0 {ramp(vdd)}
+vbuffer vddo 0 {ramp(vdd)}
+vreference reference_source 0 pulse(0 {vdd} {FIRST_EDGE:.4g} 50p 50p 9.95n {REFERENCE_PERIOD:.4g})
+xreference reference_source ref vdd 0 bench_driver
+vgo go_source 0 pwl(0 0 {GO_RISE:.4g} 0 {GO_RISE + 50e-12:.4g} {vdd})
+xgo go_source go vdd 0 bench_driver
+{static_inputs(levels, vdd)}
+xbias vdd 0 pd vbn vbp bias_beta
+{instance("xdco", setup.dco_ports, "dco", dict(vss="0"))}
+xdiv clk m0 m1 m2 run div tc vdd 0 div_tspc
+xout clk clk_out vddo 0 out_buffer
+cload clk_out 0 200f
+{hold("", held_nodes(setup.bias, ["run"]))}
+.tran 10p {stop:.4g} 0 {RING_STEP:.4g}
+{control([], "v(ref) v(clk) v(div) " + start_vectors(""))}"""
+
+
+def fit_ring(setup, target):
+    """Half-period delays, start latency and clk-to-div delay about the code nearest target."""
+    middle = dict(fine1=setup.codes.fine1_cells // 2, fine2=setup.codes.fine2_loads // 2)
+    coarse_runs = {f"fit_coarse{code}": dict(coarse=code, **middle) for code in FIT_COARSE}
+    folders = setup.run_all({name: ring_deck(setup, codes, FIT_COARSE_STOP)
+                             for name, codes in coarse_runs.items()}, "fit")
+    periods = {}
+    for name, folder in folders.items():
+        waves = read_waves(folder)
+        check_start(setup, waves, "", name)
+        figures = loop_measure.ring_figures(waves["time"], waves["v(ref)"], waves["v(clk)"],
+                                            waves["v(div)"], setup.vdd)
+        periods[name] = figures["period"]
+        print(f"loop: {name} period {figures['period'] * 1e12:.1f} ps", flush=True)
+    coarse_step, code = loop_measure.coarse_for_period(
+        *[(coarse_runs[name]["coarse"], periods[name]) for name in coarse_runs], target)
+    coarse = int(np.clip(round(code), 0, setup.codes.coarse_codes - 1))
+    print(f"loop: coarse step {coarse_step * 1e12:.2f} ps, code {code:.2f} gives "
+          f"{target * 1e12:.0f} ps with the fine codes at mid-range", flush=True)
+
+    # Measure fine-1 below and above its middle, where different tri-states switch
+    base = dict(coarse=coarse, **middle)
+    runs = {
+        "fit_base": base,
+        "fit_fine1_low": dict(base, fine1=middle["fine1"] - FIT_FINE1_STEP),
+        "fit_fine1": dict(base, fine1=middle["fine1"] + FIT_FINE1_STEP),
+        "fit_fine2": dict(base, fine2=middle["fine2"] + FIT_FINE2_STEP),
+    }
+    folders = setup.run_all({name: ring_deck(setup, codes, FIT_STOP) for name, codes in runs.items()}, "fit")
+    figures = {}
+    for name, folder in folders.items():
+        waves = read_waves(folder)
+        check_start(setup, waves, "", name)
+        figures[name] = loop_measure.ring_figures(waves["time"], waves["v(ref)"], waves["v(clk)"],
+                                                  waves["v(div)"], setup.vdd)
+        if "clk_to_div" not in figures[name]:
+            raise BenchError(f"{name} ended before div rose")
+    fit = loop_measure.fit_steps(base, figures["fit_base"]["period"], {
+        name[len("fit_"):]: (codes, figures[name]["period"]) for name, codes in runs.items() if name != "fit_base"})
+    fit["coarse"] = coarse_step / 2
+    fit["fixed"] = figures["fit_base"]["period"] / 2 - setup.codes.delay(fit, base)
+    fit["start"] = float(np.mean([figure["start"] for figure in figures.values()]))
+    fit["clk_to_div"] = float(np.mean([figure["clk_to_div"] for figure in figures.values()]))
+    fit["base"] = base
+    fit["base_period"] = figures["fit_base"]["period"]
+    return fit
+
+
+# Start record
+
+def check_start(setup, waves, prefix, name):
+    """Record a run's start and fail it where the ring, divider or bias was off."""
+    error, wrong = start_checks(setup, waves, prefix, name)
+    setup.start_errors.append(error)
+    if wrong or error > BIAS_START_LIMIT:
+        raise BenchError(f"{name} did not start from rest with its bias settled "
+                         f"({error * 1e3:.3f} mV, {wrong})")
+
+
+# Whole top
+
+def analog_instance(setup):
+    return instance("xana", setup.analog_ports, "vertick_analog",
+                    dict(vdd="vdda", vss="0", vddo="vddo", vsso="0"))
+
+
+def top_sources(vdd):
+    """Supplies and reference, with the analog blocks and the output buffer on their own sources."""
+    return f"""vanalog vdda 0 {ramp(vdd)}
+vbuffer vddo 0 {ramp(vdd)}
+vlogic vddl 0 {ramp(vdd)}
+vreference reference_source 0 pulse(0 {vdd} {FIRST_EDGE:.4g} 50p 50p 9.95n {REFERENCE_PERIOD:.4g})
+xreference reference_source ref vddl 0 bench_driver"""
+
+
+TOP_LATCHES = ["run", "xdet.twin_run", "xtdc.run"]
+
+
+def calibration_deck(setup, codes, stop):
+    """The whole top at static codes, started on the first reference edge and never kicked."""
+    levels = setup.codes.levels(codes)
+    levels.update(dict(tdc_go=0, tdc_clear=0, acq=0, track=0, m0=1, m1=1, m2=1, bias_pd=0))
+    vdd = setup.vdd
+    return f"""* whole top at coarse {codes['coarse']}, fine-1 {codes['fine1']}, fine-2 {codes['fine2']}
 {setup.preamble()}
 .option method=trap klu
-vsupply vdd 0 {setup.vdd}
-vreference reference_source 0 pulse(0 {setup.vdd} 5n 50p 50p 9.95n {REFERENCE_PERIOD})
-xreference reference_source ref vdd 0 bench_driver
-vgo go_source 0 pwl(0 0 2n 0 2.05n {setup.vdd})
-xgo go_source go vdd 0 bench_driver
-{static_inputs(levels, setup.vdd)}
-xbias vdd 0 pd vbn vbp bias_beta
-xdco {DCO_PORTS} vdd 0 dco
-xdiv clk m0 m1 m2 run div tc vdd 0 div_tspc
-xout clk clk_out vdd 0 out_buffer
+{top_sources(vdd)}
+vgo go_source 0 pwl(0 0 {GO_RISE:.4g} 0 {GO_RISE + 50e-12:.4g} {vdd})
+xgo go_source go vddl 0 bench_driver
+{static_inputs(levels, vdd)}
+{analog_instance(setup)}
 cload clk_out 0 200f
-{initial_conditions("", bias)}
-.tran 10p {stop} 0 {RING_STEP}
-{control([], "v(ref) v(xdco.gate) v(clk) v(div)")}"""
+{hold("xana.", held_nodes(setup.bias, TOP_LATCHES))}
+.tran 10p {stop:.4g} 0 {RING_STEP:.4g}
+{control([], "v(ref) v(xana.xdet.sa_clk) " + start_vectors("xana."))}"""
 
 
-def rising(waves, vector, vdd):
-    """Rising edges of one written vector between 30% and 70% of the supply."""
-    return phase_error.rising_edges(waves["time"], waves[vector], 0.3 * vdd, 0.7 * vdd)
+def top_drift(setup, folder):
+    """Drift of div against the detector clock after the start on the first reference edge."""
+    waves = read_waves(folder)
+    time = waves["time"]
+    sample = loop_measure.rising(time, waves["v(xana.xdet.sa_clk)"], setup.vdd)
+    divided = loop_measure.rising(time, waves["v(xana.div)"], setup.vdd)
+    sample = sample[(sample > FIRST_EDGE + 0.5 * REFERENCE_PERIOD) & (sample < time[-1] - 0.5 * REFERENCE_PERIOD)]
+    return waves, loop_measure.drift(sample, divided, REFERENCE_PERIOD)
 
 
-def ring_figures(folder, vdd):
-    """Period, start latency and clk-to-div delay of one free ring run."""
-    waves = phase_error.read_waves(folder / "waves.dat")
-    waves["gate_inverted"] = vdd - waves["v(xdco.gate)"]
-    reference, clock, divided, gate_falls = (
-        rising(waves, vector, vdd) for vector in ["v(ref)", "v(clk)", "v(div)", "gate_inverted"])
-    if len(reference) < 1 or len(clock) < 4 or len(divided) < 1 or len(gate_falls) < 1:
-        raise BenchError(f"the ring in {folder} made too few edges")
+def calibrate(setup, fit, codes):
+    """Correct the codes in the whole top from the drift of div.
 
-    # Skip the first period, which starts from rest
-    period = float(np.mean(np.diff(clock[1:])))
-    start = float(gate_falls[0] - reference[0])
-    before = clock[clock <= divided[0]]
-    if len(before) == 0:
-        raise BenchError(f"div rose before any clock edge in {folder}")
-    return dict(period=period, start=start, clk_to_div=float(divided[0] - before[-1]))
+    Returns the codes, the fine-2 steps that they still lie from the target, and a record.
+    """
+    stop = FIRST_EDGE + (CALIBRATION_CYCLES + 0.6) * REFERENCE_PERIOD
+    for attempt in range(CALIBRATION_RUNS):
+        name = f"calibrate{attempt}"
+        setup.folder_for(name)
+        folder = setup.pool.submit(setup.run, name, calibration_deck(setup, codes, stop), "calibrate").result()
+        waves, (slope, errors) = top_drift(setup, folder)
+        check_start(setup, waves, "xana.", name)
+        steps = loop_measure.drift_steps(slope, RATIO, fit["fine2"])
+        print(f"loop: {name} at {codes}: phase errors " + ", ".join(f"{e * 1e12:.1f}" for e in errors)
+              + f" ps, drift {slope * 1e12:+.2f} ps a cycle, {steps:+.2f} fine-2 steps", flush=True)
+        # The logic's fraction never reaches the DCO, so the codes take the nearest whole step
+        total = setup.codes.units(fit, codes) + steps
+        corrected = setup.codes.nearest(fit, total, around=codes)
+        rest = total - setup.codes.units(fit, corrected)
+        kept = all(corrected[name] == codes[name] for name in ["coarse", "fine1"])
+        if abs(steps) <= CALIBRATION_ACCEPT and kept:
+            return corrected, rest, dict(slope=slope, steps=steps, runs=attempt + 1)
+
+        # Stop where the fit knows no nearer codes, which happens where fine-2 cannot bridge a
+        # fine-1 step, and leave the rest to the loop
+        if corrected == codes:
+            print(f"loop: no codes nearer than {codes}, {rest:+.1f} fine-2 steps off", flush=True)
+            return corrected, rest, dict(slope=slope, steps=steps, runs=attempt + 1)
+        codes = corrected
+    raise BenchError(f"the ring is still {steps:+.1f} fine-2 steps off after {CALIBRATION_RUNS} calibration runs")
 
 
-def fit_ring(setup, bias):
-    """Half-period delays of the ring from four transistor runs about one code."""
-    decks = {}
-    for stage in ["base", "coarse", "fine1", "fine2"]:
-        codes = dict(FIT_BASE)
-        if stage != "base":
-            codes[stage] += FIT_STEPS[stage]
-        decks[f"fit_{stage}"] = ring_deck(setup, bias, codes, stop=FIT_STOP)
-    folders = setup.run_all(decks)
-    figures = {name: ring_figures(folder, setup.vdd) for name, folder in folders.items()}
+# Logic runs
 
-    base = figures["fit_base"]["period"]
-    step = {stage: (figures[f"fit_{stage}"]["period"] - base) / (2 * FIT_STEPS[stage])
-            for stage in ["coarse", "fine1", "fine2"]}
-    if min(step.values()) <= 0:
-        raise BenchError(f"a code step does not lengthen the period: {step}")
+def tracking_parameters(codes):
+    """Parameters of the tracking entry: the entry cycle and the codes, with the gear at fine-2."""
+    return dict(ENTRY_CYCLE=ENTRY_CYCLE, COARSE=codes["coarse"], FINE1=codes["fine1"], FINE2=codes["fine2"])
 
-    return dict(
-        fixed=base / 2 - FIT_BASE["coarse"] * step["coarse"],
-        coarse=step["coarse"], fine1=step["fine1"], fine2=step["fine2"],
-        start=float(np.mean([figure["start"] for figure in figures.values()])),
-        clk_to_div=float(np.mean([figure["clk_to_div"] for figure in figures.values()])),
+
+def logic_runs(setup, logic, latches):
+    """Reset, enable, the logic and the start of a run that enters tracking.
+
+    The logic's bias_pd stays unconnected and the bench holds the bias on, because the logic
+    raises it from reset to the first reference edge, which would lose the held bias.
+    """
+    vdd = setup.vdd
+    return f"""vreset reset_source 0 pwl(0 0 1n 0 1.05n {vdd})
+xreset reset_source rst_n vddl 0 bench_driver
+venable enable_source 0 {ramp(vdd)}
+xenable enable_source en vddl 0 bench_driver
+vbias_pd bias_pd_level 0 0
+rbias_pd bias_pd_level bias_pd 1k
+{logic_instance(logic, f"M={RATIO}")}
+{analog_instance(setup)}
+cload clk_out 0 200f
+{hold("xana.", held_nodes(setup.bias, latches))}"""
+
+
+def locked_deck(setup, logic, stop):
+    """Every analog block as transistors, with the logic entered in tracking."""
+    return f"""* transistor loop entered in tracking
+{setup.preamble()}
+{logic}
+.option method=trap klu
+{top_sources(setup.vdd)}
+{logic_runs(setup, logic, TOP_LATCHES)}
+.tran 10p {stop:.4g} 0 {RING_STEP:.4g}
+{control([], "v(ref) v(xana.xdet.sa_clk) v(early) v(track) i(vanalog) i(vbuffer) " + start_vectors("xana."))}"""
+
+
+def judge_locked(setup, folder):
+    """Phase error, count, kick sign and power over the last cycles of the transistor run."""
+    waves = read_waves(folder)
+    time, vdd = waves["time"], setup.vdd
+    sample = loop_measure.rising(time, waves["v(xana.xdet.sa_clk)"], vdd)
+    divided = loop_measure.rising(time, waves["v(xana.div)"], vdd)
+    judged = loop_measure.judged_edges(sample, time[-1], REFERENCE_PERIOD, CYCLES_JUDGED)
+    errors = phase_error.phase_errors(judged, divided, REFERENCE_PERIOD)
+    early = loop_measure.decisions(time, waves["v(early)"], judged, vdd, DECISION_DELAY)
+    current = waves["i(vanalog)"] + waves["i(vbuffer)"]
+    power = phase_error.average_power(time, current, vdd, judged[0], judged[-1])
+    figures = dict(
+        lock_error_ps=phase_error.worst_magnitude(errors) * 1e12,
+        count_ok=int(loop_measure.count_ok(judged, divided, REFERENCE_PERIOD, RATIO)),
+        kick_sign_ok=int(loop_measure.kick_sign_ok(errors, early)),
+        power_mw=power * 1e3,
     )
+    return waves, figures, errors, early
 
 
 # Settling run
 
-def fixed_cells(fit):
-    """K, the ring's fixed half period in coarse cells."""
-    return min(max(int(round(fit["fixed"] / fit["coarse"])), 0), 63)
-
-
-def settle_deck(setup, fit, stop):
-    """The loop from enable, with the oscillator and divider behavioural and fitted."""
+def settle_deck(setup, fit, codes, logic, stop):
+    """The loop in tracking, with the oscillator and divider behavioural and fitted."""
     behavioural = "".join((ROOT / "benches" / "behavioural" / f"{name}.sp").read_text()
                           for name in BEHAVIOURAL.values())
-    analog = setup.preamble([CONTROL]) + behavioural
+    analog = setup.preamble() + behavioural
+
+    # Give the behavioural ring one fine-1 step and move the difference at the entry codes into
+    # its fixed delay, since the fine-1 code does not change in tracking
+    uniform = codes["coarse"] * fit["coarse"] + codes["fine1"] * fit["fine1"] + codes["fine2"] * fit["fine2"]
+    fixed = fit["fixed"] + setup.codes.delay(fit, codes) - uniform
+    start = fit["start"] + SETTLE_PHASE_OFFSET
     analog = re.sub(r"(\s)dco$", (
-        rf"\g<1>dco_behavioural FIXED={fit['fixed']:.5e} COARSE={fit['coarse']:.5e} "
-        rf"FINE1={fit['fine1']:.5e} FINE2={fit['fine2']:.5e} START={fit['start']:.5e}"),
+        rf"\g<1>dco_behavioural FIXED={fixed:.5e} COARSE={fit['coarse']:.5e} "
+        rf"FINE1={fit['fine1']:.5e} FINE2={fit['fine2']:.5e} START={start:.5e}"),
         analog, flags=re.MULTILINE)
     analog = re.sub(r"(\s)div_tspc$", rf"\g<1>div_behavioural DELAY={fit['clk_to_div']:.5e}",
                     analog, flags=re.MULTILINE)
-    codes = " ".join(f"v({name})" for name in CODE_NAMES)
-    vdd = setup.vdd
-    return f"""* settling run
+    codes = " ".join(f"v({name})" for name in setup.codes.names())
+
+    # Start as the transistor runs do, but for the behavioural ring's latch, which starts stopped
+    return f"""* settling run entered in tracking
 {analog}
+{logic}
 .option method=trap
-
-* Supplies
-* Both ramp from zero, where the operating point of the latches is trivial.
-vanalog vdda 0 pwl(0 0 2n {vdd})
-vlogic vddl 0 pwl(0 0 2n {vdd})
-
-* Reference, reset and enable
-vreference reference_source 0 pulse(0 {vdd} 5n 50p 50p 9.95n {REFERENCE_PERIOD})
-xreference reference_source ref vddl 0 bench_driver
-vreset reset_source 0 pwl(0 0 12n 0 12.05n {vdd})
-xreset reset_source rst_n vddl 0 bench_driver
-venable enable_source 0 pwl(0 0 32n 0 32.05n {vdd})
-xenable enable_source en vddl 0 bench_driver
-
-* Logic
-xctrl ref rst_n en early {bus("l", 6)} {bus("t", 8)} tdc_go tdc_clear {bus("c", 6)}
-+ {bus("f1_", 8)} {bus("f2_", 32)} go acq track m0 m1 m2 bias_pd vddl 0
-+ ctrl_cosim M={RATIO} K={fixed_cells(fit)} G={GATE_QUARTERS}
-
-xana {ANALOG_PORTS} vdda 0 vertick_analog
-cload clk_out 0 200f
-
-.tran 1n {stop} 0 {SETTLE_STEP}
+{top_sources(setup.vdd)}
+{logic_runs(setup, logic, ["xdet.twin_run", "xtdc.run"])}
+.tran 1n {stop:.4g} 0 {SETTLE_STEP:.4g}
 {control(["linearize " + codes, "wrdata codes.dat " + codes],
          "v(ref) v(xana.xdet.sa_clk) v(xana.div) v(track)")}"""
 
 
-def codes_at_end(folder, vdd):
-    codes = phase_error.read_waves(folder / "codes.dat")
-    high = lambda name: bool(codes[f"v({name})"][-1] > vdd / 2)
-    return dict(
-        coarse=sum(high(f"c{i}") << i for i in range(6)),
-        fine1=sum(high(f"f1_{i}") for i in range(8)),
-        fine2=sum(high(f"f2_{i}") for i in range(32)),
-    )
-
-
-# Calibration
-
-def fine2_units(fit, codes):
-    """The codes' delay above code zero, in fitted fine-2 steps."""
-    return (codes["coarse"] * fit["coarse"] + codes["fine1"] * fit["fine1"]) / fit["fine2"] + codes["fine2"]
-
-
-def nearest_codes(fit, codes, total):
-    """Codes whose fitted delay is nearest total, keeping coarse and fine-1 where fine-2 can reach it."""
-    choices = []
-    for coarse in range(max(codes["coarse"] - 1, 0), min(codes["coarse"] + 1, 63) + 1):
-        for fine1 in range(9):
-            fine2 = int(round(total - fine2_units(fit, dict(coarse=coarse, fine1=fine1, fine2=0))))
-            if 0 <= fine2 <= 32:
-                moves = abs(coarse - codes["coarse"]) * 100 + abs(fine1 - codes["fine1"]) * 10
-                choices.append((moves + abs(fine2 - 16) * (fine2 < 4 or fine2 > 28),
-                                dict(coarse=coarse, fine1=fine1, fine2=fine2)))
-    if not choices:
-        raise BenchError(f"no code near {total:.0f} fine-2 steps from {codes}")
-    return min(choices, key=lambda choice: choice[0])[1]
-
-
-def calibrate(setup, bias, fit, codes):
-    """Correct the settled codes on the transistor ring, so it starts within a fine-2 step."""
-    target = REFERENCE_PERIOD / RATIO
-    for attempt in range(CALIBRATION_RUNS):
-        folder = setup.run_all({f"calibrate_{attempt}": ring_deck(setup, bias, codes, stop=30e-9)})
-        period = ring_figures(folder[f"calibrate_{attempt}"], setup.vdd)["period"]
-        steps = (target - period) / (2 * fit["fine2"])
-        print(f"loop: calibration {attempt}: codes {codes}, period {period * 1e12:.1f} ps, "
-              f"{steps:+.1f} fine-2 steps", flush=True)
-        if abs(steps) <= CALIBRATION_TOLERANCE:
-            return codes, period
-        codes = nearest_codes(fit, codes, fine2_units(fit, codes) + steps)
-    raise BenchError(f"the ring is still {steps:+.1f} fine-2 steps off after {CALIBRATION_RUNS} runs")
-
-
-# Transistor run
-
-def locked_deck(setup, bias, codes, stop):
-    """Every analog block as transistors, started in lock at the calibrated codes."""
-    levels = code_levels(codes)
-    levels.update(dict(tdc_go=0, tdc_clear=0, acq=0, track=1, m0=1, m1=1, m2=1, bias_pd=0))
-    vdd = setup.vdd
-    return f"""* transistor loop started in lock
-{setup.preamble()}
-.option method=trap klu
-
-* The analog blocks have their own source, so its current is their power.
-vanalog vdda 0 {vdd}
-vlogic vddl 0 {vdd}
-vreference reference_source 0 pulse(0 {vdd} 5n 50p 50p 9.95n {REFERENCE_PERIOD})
-xreference reference_source ref vddl 0 bench_driver
-vgo go_source 0 pwl(0 0 2n 0 2.05n {vdd})
-xgo go_source go vddl 0 bench_driver
-{static_inputs(levels, vdd)}
-xana {ANALOG_PORTS} vdda 0 vertick_analog
-cload clk_out 0 200f
-{initial_conditions("xana.", bias)} v(xana.xdet.twin_run)=0 v(xana.xtdc.run)=0
-* Start from these values without an operating point, which does not converge for the whole top
-* because the latches of the detector's twin and the TDC have no preferred state.
-.tran 10p {stop} 0 {RING_STEP} uic
-{control([], "v(ref) v(xana.xdet.sa_clk) v(xana.div) v(xana.kick) i(vanalog)")}"""
-
-
-def detector_errors(folder, vdd):
-    """Waves, judged detector clock edges, div edges and phase errors of a loop run."""
-    waves = phase_error.read_waves(folder / "waves.dat")
-    time = waves["time"]
-    sample = rising(waves, "v(xana.xdet.sa_clk)", vdd)
-    divided = rising(waves, "v(xana.div)", vdd)
-
-    # Judge the sampling edges that have a whole cycle after them
-    judged = sample[sample < time[-1] - 0.5 * REFERENCE_PERIOD][-CYCLES_JUDGED:]
-    if len(judged) < CYCLES_JUDGED:
-        raise BenchError(f"only {len(judged)} detector clock edges in {folder}")
+def judge_settle(setup, folder):
+    """Worst phase error of the last ten cycles, after at least 40 cycles of tracking."""
+    waves = read_waves(folder)
+    time, vdd = waves["time"], setup.vdd
+    sample = loop_measure.rising(time, waves["v(xana.xdet.sa_clk)"], vdd)
+    divided = loop_measure.rising(time, waves["v(xana.div)"], vdd)
+    judged = loop_measure.judged_edges(sample, time[-1], REFERENCE_PERIOD, CYCLES_JUDGED)
+    tracking = loop_measure.rising(time, waves["v(track)"], vdd)
+    if len(tracking) == 0:
+        raise BenchError("the settling run never entered tracking")
+    cycles = (judged[0] - tracking[0]) / REFERENCE_PERIOD
+    if cycles < SETTLE_TRACKING_CYCLES:
+        raise BenchError(f"the settling run judges after {cycles:.0f} tracking cycles, "
+                         f"{SETTLE_TRACKING_CYCLES} are needed")
     errors = phase_error.phase_errors(judged, divided, REFERENCE_PERIOD)
-    return waves, judged, divided, errors
+    return phase_error.worst_magnitude(errors), cycles
 
 
-def judge_locked(folder, vdd):
-    """Phase error, count, kick sign and power over the last cycles of the transistor run."""
-    waves, judged, divided, errors = detector_errors(folder, vdd)
-    time = waves["time"]
+# Paths that go at once
 
-    # Count M periods a reference period
-    spacing = np.diff(divided[divided >= judged[0] - 0.5 * REFERENCE_PERIOD])
-    count_ok = bool(np.all(np.abs(spacing - REFERENCE_PERIOD) < REFERENCE_PERIOD / (2 * RATIO)))
-
-    # Check the kick's sign: div must move later after early decisions than after late ones
-    # A residual frequency error adds the same drift to both, so only their difference shows the kick.
-    kick = waves["v(xana.kick)"]
-    early = np.interp(judged[:-1] + 2e-9, time, kick) > vdd / 2
-    change = np.diff(errors)
-    sign_ok = bool(early.any() and (~early).any() and change[early].mean() > change[~early].mean())
-
-    power = phase_error.average_power(time, waves["i(vanalog)"], vdd, judged[0], judged[-1])
-    return dict(
-        lock_error_ps=phase_error.worst_magnitude(errors) * 1e12,
-        count_ok=int(count_ok),
-        kick_sign_ok=int(sign_ok),
-        power_mw=power * 1e3,
-    ), errors
+def settle_path(setup, fit, codes):
+    """Build the logic for the settling run, run it and judge it."""
+    folder = setup.folder_for("settle")
+    logic = build_logic(folder, tracking_parameters(codes))
+    stop = run_stop(SETTLE_TRACKING_CYCLES + CYCLES_JUDGED)
+    setup.run("settle", settle_deck(setup, fit, codes, logic, stop), "settle")
+    error, cycles = judge_settle(setup, folder)
+    print(f"loop: settling run judged after {cycles:.0f} tracking cycles", flush=True)
+    setup.report("settle_error_ps", error * 1e12)
+    setup.report("cosim_reversals", int((folder / "reversals").read_text()))
+    return folder
 
 
-def settle_error(folder, vdd):
-    return phase_error.worst_magnitude(detector_errors(folder, vdd)[3])
+def transistor_path(setup, fit, codes):
+    """Calibrate in the whole top, then run the loop on transistors and judge it."""
+    codes, rest, calibration = calibrate(setup, fit, codes)
+    setup.report("calibration_runs", calibration["runs"])
+    print(f"loop: calibrated codes {codes}, {rest:+.2f} fine-2 steps from the target", flush=True)
+
+    folder = setup.folder_for("locked")
+    logic = build_logic(folder, tracking_parameters(codes))
+    # The ring starts on the edge after the entry, and its first sample means nothing
+    stop = run_stop(1 + LOCKED_CYCLES)
+    setup.pool.submit(setup.run, "locked", locked_deck(setup, logic, stop), "locked").result()
+    waves, figures, errors, early = judge_locked(setup, folder)
+    for name, value in figures.items():
+        setup.report(name, value)
+    check_start(setup, waves, "xana.", "locked")
+    return errors
+
+
+def run_stop(cycles):
+    """End of a run whose last judged edge comes cycles after the entry, with its decision read."""
+    last_edge = FIRST_EDGE + (ENTRY_CYCLE - 1 + cycles) * REFERENCE_PERIOD
+    return last_edge + 0.6 * REFERENCE_PERIOD
 
 
 # Plot
 
-def plot(settle_folder, locked_errors, vdd, image, corner):
+def plot(settle_folder, locked_errors, setup, image):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    waves = phase_error.read_waves(settle_folder / "waves.dat")
+    vdd = setup.vdd
+    waves = read_waves(settle_folder)
     time = waves["time"]
-    sample = rising(waves, "v(xana.xdet.sa_clk)", vdd)
-    divided = rising(waves, "v(xana.div)", vdd)
-    track = waves["v(track)"]
+    sample = loop_measure.rising(time, waves["v(xana.xdet.sa_clk)"], vdd)
+    divided = loop_measure.rising(time, waves["v(xana.div)"], vdd)
     cycles, errors = [], []
     for edge in sample:
+        if len(divided) == 0:
+            break
         nearest = divided[np.argmin(np.abs(divided - edge))]
-        tracking = np.interp(edge, time, track) > vdd / 2
+        tracking = np.interp(edge, time, waves["v(track)"]) > vdd / 2
         if tracking and abs(nearest - edge) < 0.5 * REFERENCE_PERIOD:
             cycles.append(edge / REFERENCE_PERIOD)
             errors.append((nearest - edge) * 1e12)
 
+    # Decode the codes from the logic's entry on, before which no coarse select is high
     codes = phase_error.read_waves(settle_folder / "codes.dat")
-    code_cycles = codes["time"] / REFERENCE_PERIOD
-    bit = lambda name: (codes[f"v({name})"] > vdd / 2).astype(int)
-    coarse = sum(bit(f"c{i}") << i for i in range(6))
-    fine1 = sum(bit(f"f1_{i}") for i in range(8))
-    fine2 = sum(bit(f"f2_{i}") for i in range(32))
+    code_cycles, decoded = [], []
+    for index, moment in enumerate(codes["time"]):
+        try:
+            decoded.append(setup.codes.decode(lambda name: codes[f"v({name})"][index] > vdd / 2))
+            code_cycles.append(moment / REFERENCE_PERIOD)
+        except BenchError:
+            continue
 
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(7, 7))
     top.plot(cycles, errors, "o-", markersize=3)
     top.set_ylabel("phase error (ps)")
-    top.set_title(f"Settling run at {corner}: fitted behavioural ring and divider, RTL, schematic bias, TDC and detector",
-                  fontsize=8)
-    middle.step(code_cycles, coarse, where="post", label="coarse code")
-    middle.step(code_cycles, fine1, where="post", label="fine-1 ones")
-    middle.step(code_cycles, fine2, where="post", label="fine-2 ones")
-    middle.set_xlabel("reference cycles from reset")
+    top.set_title(f"Settling run at {setup.corner}: fitted behavioural ring and divider, RTL, "
+                  "schematic bias, TDC and detector", fontsize=8)
+    for name in ["coarse", "fine1", "fine2"]:
+        middle.step(code_cycles, [codes_now[name] for codes_now in decoded], where="post",
+                    label={"coarse": "coarse code", "fine1": "fine-1 ones", "fine2": "fine-2 ones"}[name])
+    middle.set_xlabel("reference cycles")
     middle.set_ylabel("code")
     middle.legend(loc="upper left", fontsize=7)
     bottom.plot(np.arange(len(locked_errors)), np.array(locked_errors) * 1e12, "o-", markersize=3)
@@ -531,71 +917,126 @@ def plot(settle_folder, locked_errors, vdd, image, corner):
     bottom.axhline(-100, color="grey", linestyle=":")
     bottom.set_xlabel("judged reference cycles")
     bottom.set_ylabel("phase error (ps)")
-    bottom.set_title("Transistor run started in lock: every analog block as schematic transistors", fontsize=8)
+    bottom.set_title("Transistor run entered in tracking: every analog block as schematic transistors, RTL",
+                     fontsize=8)
     figure.tight_layout()
     figure.savefig(image, dpi=80)
-    print(f"loop: wrote {image}")
+    print(f"loop: wrote {image}", flush=True)
+
+
+# Bench
+
+def check_probes():
+    """Fail where a node that the bench probes or holds is missing from the netlists."""
+    check_nodes(ANALOG, "vertick_analog", ["vbn", "vbp", "run", "clk", "div"])
+    check_nodes(ROOT / "circuits" / "bias_beta.sp", "bias_beta", ["pdb", "src", "stup"])
+    check_nodes(ROOT / "circuits" / "div_tspc.sp", "div_tspc", ["q1", "q2", "q3"])
+    check_nodes(DETECTOR, "detector", ["sa_clk", "twin_run"])
+    check_nodes(TDC, "tdc", ["run"])
+
+
+def run_bench(setup, arguments):
+    """Every run of the bench, with each figure printed as soon as it is known."""
+    target = REFERENCE_PERIOD / RATIO
+    setup.bias = bias_levels(setup)
+    print(f"loop: settled bias vbn {setup.bias['vbn']:.4f} V, vbp {setup.bias['vbp']:.4f} V", flush=True)
+
+    if arguments.fit:
+        fit = json.loads(arguments.fit.read_text())
+        print(f"loop: fit taken from {arguments.fit}", flush=True)
+    else:
+        fit = fit_ring(setup, target)
+    (setup.folder / "fit.json").write_text(json.dumps(fit, indent=1))
+    print("loop: fitted half-period delays " + ", ".join(
+        f"{name} {fit[name] * 1e12:.3f} ps" for name in ["fixed", "coarse", "fine1_low", "fine1", "fine2", "start", "clk_to_div"]),
+        flush=True)
+    setup.report("fmax_fit_mhz", 1e-6 / (2 * fit["fixed"]))
+    setup.report("fine2_step_fit_ps", 2 * fit["fine2"] * 1e12)
+    if 1 / (2 * fit["fixed"]) < 1 / target:
+        raise BenchError(f"the ring's fastest code gives {1e-6 / (2 * fit['fixed']):.0f} MHz, below "
+                         f"{1e-6 / target:.0f} MHz, so the loop cannot lock here")
+
+    # Start both paths from the code that the fit puts nearest M times the reference
+    codes = setup.codes.nearest(fit, (target / 2 - fit["fixed"]) / fit["fine2"])
+    settle_codes = dict(codes, fine2=codes["fine2"] + SETTLE_CODE_OFFSET)
+    print(f"loop: the fit gives codes {codes}; the settling run enters at {settle_codes}", flush=True)
+    if not arguments.skip_settle:
+        settle = setup.pool.submit(settle_path, setup, fit, settle_codes)
+
+    failures = []
+    try:
+        locked_errors = transistor_path(setup, fit, codes)
+    except (BenchError, MeasurementError, KeyError, OSError) as error:
+        failures.append(error)
+    if arguments.skip_settle:
+        failures.append(BenchError("the settling run was skipped"))
+    else:
+        try:
+            settle_folder = settle.result()
+        except (BenchError, MeasurementError, KeyError, OSError) as error:
+            failures.append(error)
+    if failures:
+        raise BenchError("; ".join(str(failure) for failure in failures))
+    if arguments.plot:
+        plot(settle_folder, locked_errors, setup, ROOT / arguments.plot)
+
+
+def judge_again(folder, corner):
+    """Print the figures of an earlier transistor run without running it again."""
+    setup = argparse.Namespace(vdd=CORNERS[corner]["vdd"])
+    try:
+        _, figures, errors, early = judge_locked(setup, folder.resolve())
+    except (BenchError, MeasurementError, KeyError, OSError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    print("loop: phase errors " + ", ".join(f"{error * 1e12:.1f}" for error in errors) + " ps, early "
+          + "".join("1" if decision else "0" for decision in early), flush=True)
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}", flush=True)
+    return 0
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--settle-stop", type=float, default=2.1e-6)
-    parser.add_argument("--locked-cycles", type=int, default=CYCLES_JUDGED + 2)
-    parser.add_argument("--plot")
-    parser.add_argument("--resume", action="store_true",
-                        help="take the fit and the settling run from an earlier run in the same folder")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=list(CORNERS))
+    parser.add_argument("--folder", help="run folder outside signoff (default build/loop/CORNER)")
+    parser.add_argument("--plot", help="image of the settling and transistor runs to write")
+    parser.add_argument("--pool", type=int, help="fewer ngspice runs at once than the cores allow")
+    parser.add_argument("--judge", type=Path, help="judge the waves of an earlier transistor run's folder")
+    parser.add_argument("--fit", type=Path, help="take the fit from an earlier run's fit.json while designing")
+    parser.add_argument("--skip-settle", action="store_true",
+                        help="leave out the settling run while designing; the bench then fails")
     arguments = parser.parse_args()
+    if arguments.judge:
+        return judge_again(arguments.judge, arguments.corner)
 
-    setup = Setup(arguments.corner)
-    print(f"loop: {arguments.corner}, M = {RATIO}, runs in {setup.folder}", flush=True)
     try:
-        bias = bias_levels(setup)
-        print(f"loop: bias vbn {bias['vbn']:.3f} V, vbp {bias['vbp']:.3f} V", flush=True)
-
-        fit_file = setup.folder / "fit.json"
-        if arguments.resume and fit_file.exists():
-            fit = json.loads(fit_file.read_text())
-        else:
-            fit = fit_ring(setup, bias)
-            fit_file.write_text(json.dumps(fit))
-        print("loop: fitted half-period delays " + ", ".join(
-            f"{name} {value * 1e12:.2f} ps" for name, value in fit.items()), flush=True)
-
-        # Stop where the ring cannot reach M times the reference at code 0
-        fastest = 1 / (2 * fit["fixed"])
-        print(f"fmax_fit_mhz = {fastest * 1e-6:.1f}", flush=True)
-        if fastest < RATIO / REFERENCE_PERIOD:
-            raise BenchError(f"the ring's fastest code gives {fastest * 1e-6:.0f} MHz, below "
-                             f"{RATIO / REFERENCE_PERIOD * 1e-6:.0f} MHz, so the loop cannot lock here")
-
-        settle_folder = setup.folder / "settle"
-        if not (arguments.resume and (settle_folder / "codes.dat").exists()):
-            setup.run_all({"settle": settle_deck(setup, fit, arguments.settle_stop)})
-        settled = codes_at_end(settle_folder, setup.vdd)
-        settled_error = settle_error(settle_folder, setup.vdd)
-        print(f"loop: settling run ends at codes {settled}, worst of the last ten cycles "
-              f"{settled_error * 1e12:.1f} ps", flush=True)
-
-        codes, period = calibrate(setup, bias, fit, settled)
-        stop = 5e-9 + arguments.locked_cycles * REFERENCE_PERIOD + 2e-9
-        locked_folder = setup.run_all({"locked": locked_deck(setup, bias, codes, stop)})["locked"]
-        figures, errors = judge_locked(locked_folder, setup.vdd)
-    except (BenchError, phase_error.MeasurementError, KeyError) as error:
+        setup = Setup(arguments.corner, arguments.folder, arguments.pool)
+        check_probes()
+    except (BenchError, KeyError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
+    print(f"loop: {arguments.corner}, M = {RATIO}, runs in {setup.folder}", flush=True)
+    print(f"loop: a pool of {setup.pool_size} ngspice runs, {setup.cores} cores shared by "
+          f"{CONCURRENT_CORNERS} corners", flush=True)
+    setup.report("pool_runs", setup.pool_size)
 
-    reversals = int((settle_folder / "reversals").read_text())
-    print(f"loop: transistor run at codes {codes}, ring period {period * 1e12:.1f} ps", flush=True)
-    for name, value in figures.items():
-        print(f"{name} = {value:.3f}")
-    print(f"settle_error_ps = {settled_error * 1e12:.3f}")
-    print(f"fine2_step_fit_ps = {2 * fit['fine2'] * 1e12:.3f}")
-    print(f"cosim_reversals = {reversals}")
-    print(f"cpu_s = {setup.cpu_seconds:.0f}")
+    failure = None
+    try:
+        run_bench(setup, arguments)
+    except (BenchError, MeasurementError, KeyError, OSError) as error:
+        failure = error
+    finally:
+        setup.pool.shutdown()
 
-    if arguments.plot:
-        plot(settle_folder, errors, setup.vdd, ROOT / arguments.plot, arguments.corner)
+    if setup.start_errors:
+        setup.report("bias_start_mv", max(setup.start_errors) * 1e3)
+    for kind in ["fit", "settle", "calibrate", "locked"]:
+        setup.report(f"cpu_{kind}_s", setup.cpu.get(kind, 0.0))
+    setup.report("cpu_s", sum(setup.cpu.values()))
+    if failure:
+        print(f"loop: {failure}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -130,3 +130,33 @@ def test_no_edges_fails():
 def test_command_fails_on_garbled_input():
     sys.argv = ["phase_error", str(CASES / "waves_garbled.dat")]
     assert phase_error.main() == 1
+
+
+# Printed figures
+
+def test_command_prints_the_worst_error_of_the_last_cycles(tmp_path, capsys):
+    time = np.arange(0, 12 * PERIOD, 5e-12)
+    reference = clock(time, 1e-9)
+    # div lags by 37 ps, except one early cycle of 60 ps among the last ten and a 500 ps lag before them
+    delays = [37e-12, 500e-12] + [37e-12] * 4 + [-60e-12] + [37e-12] * 5
+    feedback = np.zeros_like(time)
+    for cycle, delay in enumerate(delays):
+        start = 1e-9 + cycle * PERIOD + delay
+        window = (time >= start - PERIOD / 2 + 1e-9) & (time < start + PERIOD / 2 + 1e-9)
+        feedback[window] = clock(time[window], start)
+    write_waves(tmp_path / "w.dat", ["time", "v(sample)", "v(div)"], [time, reference, feedback])
+
+    sys.argv = ["phase_error", str(tmp_path / "w.dat"), "--cycles", "10"]
+    assert phase_error.main() == 0
+    printed = capsys.readouterr().out.strip()
+    print(printed)
+    assert printed == "lock_error_ps = 60.00"
+
+
+def test_command_fails_with_fewer_edges_than_cycles(tmp_path, capsys):
+    time = np.arange(0, 5 * PERIOD, 5e-12)
+    write_waves(tmp_path / "w.dat", ["time", "v(sample)", "v(div)"],
+                [time, clock(time, 1e-9), clock(time, 1.02e-9)])
+    sys.argv = ["phase_error", str(tmp_path / "w.dat"), "--cycles", "10"]
+    assert phase_error.main() == 1
+    assert "lock_error_ps" not in capsys.readouterr().out

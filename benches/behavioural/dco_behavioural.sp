@@ -1,9 +1,11 @@
 * behavioural DCO
 .subckt dco_behavioural
-+ ref go acq tc kick c0 c1 c2 c3 c4 c5 f1_0 f1_1 f1_2 f1_3 f1_4 f1_5 f1_6 f1_7 f2_0 f2_1 f2_2
-+ f2_3 f2_4 f2_5 f2_6 f2_7 f2_8 f2_9 f2_10 f2_11 f2_12 f2_13 f2_14 f2_15 f2_16 f2_17 f2_18
-+ f2_19 f2_20 f2_21 f2_22 f2_23 f2_24 f2_25 f2_26 f2_27 f2_28 f2_29 f2_30 f2_31 vbn vbp clk
-+ run vdd vss
++ ref go acq tc kick group0 group1 group2 group3 group4 group5 group6 group7 entry0 entry1
++ entry2 entry3 entry4 entry5 entry6 entry7 f1_0 f1_1 f1_2 f1_3 f1_4 f1_5 f1_6 f1_7 f2_0 f2_1
++ f2_2 f2_3 f2_4 f2_5 f2_6 f2_7 f2_8 f2_9 f2_10 f2_11 f2_12 f2_13 f2_14 f2_15 f2_16 f2_17 f2_18
++ f2_19 f2_20 f2_21 f2_22 f2_23 f2_24 f2_25 f2_26 f2_27 f2_28 f2_29 f2_30 f2_31 f2_32 f2_33
++ f2_34 f2_35 f2_36 f2_37 f2_38 f2_39 f2_40 f2_41 f2_42 f2_43 f2_44 f2_45 f2_46 f2_47 vbn vbp
++ clk run vdd vss
 + FIXED=600p COARSE=50p FINE1=8p FINE2=0.3p START=1p
 
 * Bridge and gate models
@@ -45,14 +47,18 @@
 
 * Sample the inputs
 Ainputs
-+ [ ref go acq tc kick c0 c1 c2 c3 c4 c5 f1_0 f1_1 f1_2 f1_3 f1_4 f1_5 f1_6 f1_7 f2_0 f2_1
-+ f2_2 f2_3 f2_4 f2_5 f2_6 f2_7 f2_8 f2_9 f2_10 f2_11 f2_12 f2_13 f2_14 f2_15 f2_16 f2_17
-+ f2_18 f2_19 f2_20 f2_21 f2_22 f2_23 f2_24 f2_25 f2_26 f2_27 f2_28 f2_29 f2_30 f2_31 ]
-+ [ d_ref d_go d_acq d_tc d_kick d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_f1_0 d_f1_1 d_f1_2 d_f1_3
-+ d_f1_4 d_f1_5 d_f1_6 d_f1_7 d_f2_0 d_f2_1 d_f2_2 d_f2_3 d_f2_4 d_f2_5 d_f2_6 d_f2_7 d_f2_8
-+ d_f2_9 d_f2_10 d_f2_11 d_f2_12 d_f2_13 d_f2_14 d_f2_15 d_f2_16 d_f2_17 d_f2_18 d_f2_19
-+ d_f2_20 d_f2_21 d_f2_22 d_f2_23 d_f2_24 d_f2_25 d_f2_26 d_f2_27 d_f2_28 d_f2_29 d_f2_30
-+ d_f2_31 ]
++ [ ref go acq tc kick group0 group1 group2 group3 group4 group5 group6 group7 entry0 entry1
++ entry2 entry3 entry4 entry5 entry6 entry7 f1_0 f1_1 f1_2 f1_3 f1_4 f1_5 f1_6 f1_7 f2_0 f2_1
++ f2_2 f2_3 f2_4 f2_5 f2_6 f2_7 f2_8 f2_9 f2_10 f2_11 f2_12 f2_13 f2_14 f2_15 f2_16 f2_17 f2_18
++ f2_19 f2_20 f2_21 f2_22 f2_23 f2_24 f2_25 f2_26 f2_27 f2_28 f2_29 f2_30 f2_31 f2_32 f2_33
++ f2_34 f2_35 f2_36 f2_37 f2_38 f2_39 f2_40 f2_41 f2_42 f2_43 f2_44 f2_45 f2_46 f2_47 ]
++ [ d_ref d_go d_acq d_tc d_kick d_group0 d_group1 d_group2 d_group3 d_group4 d_group5 d_group6
++ d_group7 d_entry0 d_entry1 d_entry2 d_entry3 d_entry4 d_entry5 d_entry6 d_entry7 d_f1_0
++ d_f1_1 d_f1_2 d_f1_3 d_f1_4 d_f1_5 d_f1_6 d_f1_7 d_f2_0 d_f2_1 d_f2_2 d_f2_3 d_f2_4 d_f2_5
++ d_f2_6 d_f2_7 d_f2_8 d_f2_9 d_f2_10 d_f2_11 d_f2_12 d_f2_13 d_f2_14 d_f2_15 d_f2_16 d_f2_17
++ d_f2_18 d_f2_19 d_f2_20 d_f2_21 d_f2_22 d_f2_23 d_f2_24 d_f2_25 d_f2_26 d_f2_27 d_f2_28
++ d_f2_29 d_f2_30 d_f2_31 d_f2_32 d_f2_33 d_f2_34 d_f2_35 d_f2_36 d_f2_37 d_f2_38 d_f2_39
++ d_f2_40 d_f2_41 d_f2_42 d_f2_43 d_f2_44 d_f2_45 d_f2_46 d_f2_47 ]
 + logic_adc
 
 * Start on a rising reference edge while go is high
@@ -72,6 +78,14 @@ Astop [clk_n clk_late d_acq d_tc] stop gate_and
 Alatch zero zero start stop latch latch_n flop
 Azero zero low
 .model low d_pulldown
+
+* Decode the one-hot group and entry into the binary coarse code
+Acoarse_bit0 [d_entry1 d_entry3 d_entry5 d_entry7] coarse_bit0 gate_or
+Acoarse_bit1 [d_entry2 d_entry3 d_entry6 d_entry7] coarse_bit1 gate_or
+Acoarse_bit2 [d_entry4 d_entry5 d_entry6 d_entry7] coarse_bit2 gate_or
+Acoarse_bit3 [d_group1 d_group3 d_group5 d_group7] coarse_bit3 gate_or
+Acoarse_bit4 [d_group2 d_group3 d_group6 d_group7] coarse_bit4 gate_or
+Acoarse_bit5 [d_group4 d_group5 d_group6 d_group7] coarse_bit5 gate_or
 
 * Count the thermometer codes in binary
 Afine1_bit0_0 [d_f1_0 ~d_f1_1] fine1_bit0_0 gate_and
@@ -103,10 +117,19 @@ Afine2_bit0_12 [d_f2_24 ~d_f2_25] fine2_bit0_12 gate_and
 Afine2_bit0_13 [d_f2_26 ~d_f2_27] fine2_bit0_13 gate_and
 Afine2_bit0_14 [d_f2_28 ~d_f2_29] fine2_bit0_14 gate_and
 Afine2_bit0_15 [d_f2_30 ~d_f2_31] fine2_bit0_15 gate_and
+Afine2_bit0_16 [d_f2_32 ~d_f2_33] fine2_bit0_16 gate_and
+Afine2_bit0_17 [d_f2_34 ~d_f2_35] fine2_bit0_17 gate_and
+Afine2_bit0_18 [d_f2_36 ~d_f2_37] fine2_bit0_18 gate_and
+Afine2_bit0_19 [d_f2_38 ~d_f2_39] fine2_bit0_19 gate_and
+Afine2_bit0_20 [d_f2_40 ~d_f2_41] fine2_bit0_20 gate_and
+Afine2_bit0_21 [d_f2_42 ~d_f2_43] fine2_bit0_21 gate_and
+Afine2_bit0_22 [d_f2_44 ~d_f2_45] fine2_bit0_22 gate_and
+Afine2_bit0_23 [d_f2_46 ~d_f2_47] fine2_bit0_23 gate_and
 Afine2_bit0
 + [ fine2_bit0_0 fine2_bit0_1 fine2_bit0_2 fine2_bit0_3 fine2_bit0_4 fine2_bit0_5 fine2_bit0_6
 + fine2_bit0_7 fine2_bit0_8 fine2_bit0_9 fine2_bit0_10 fine2_bit0_11 fine2_bit0_12
-+ fine2_bit0_13 fine2_bit0_14 fine2_bit0_15 ] fine2_bit0 gate_or
++ fine2_bit0_13 fine2_bit0_14 fine2_bit0_15 fine2_bit0_16 fine2_bit0_17 fine2_bit0_18
++ fine2_bit0_19 fine2_bit0_20 fine2_bit0_21 fine2_bit0_22 fine2_bit0_23 ] fine2_bit0 gate_or
 Afine2_bit1_0 [d_f2_1 ~d_f2_3] fine2_bit1_0 gate_and
 Afine2_bit1_1 [d_f2_5 ~d_f2_7] fine2_bit1_1 gate_and
 Afine2_bit1_2 [d_f2_9 ~d_f2_11] fine2_bit1_2 gate_and
@@ -115,38 +138,47 @@ Afine2_bit1_4 [d_f2_17 ~d_f2_19] fine2_bit1_4 gate_and
 Afine2_bit1_5 [d_f2_21 ~d_f2_23] fine2_bit1_5 gate_and
 Afine2_bit1_6 [d_f2_25 ~d_f2_27] fine2_bit1_6 gate_and
 Afine2_bit1_7 [d_f2_29 ~d_f2_31] fine2_bit1_7 gate_and
+Afine2_bit1_8 [d_f2_33 ~d_f2_35] fine2_bit1_8 gate_and
+Afine2_bit1_9 [d_f2_37 ~d_f2_39] fine2_bit1_9 gate_and
+Afine2_bit1_10 [d_f2_41 ~d_f2_43] fine2_bit1_10 gate_and
+Afine2_bit1_11 [d_f2_45 ~d_f2_47] fine2_bit1_11 gate_and
 Afine2_bit1
 + [ fine2_bit1_0 fine2_bit1_1 fine2_bit1_2 fine2_bit1_3 fine2_bit1_4 fine2_bit1_5 fine2_bit1_6
-+ fine2_bit1_7 ] fine2_bit1 gate_or
++ fine2_bit1_7 fine2_bit1_8 fine2_bit1_9 fine2_bit1_10 fine2_bit1_11 ] fine2_bit1 gate_or
 Afine2_bit2_0 [d_f2_3 ~d_f2_7] fine2_bit2_0 gate_and
 Afine2_bit2_1 [d_f2_11 ~d_f2_15] fine2_bit2_1 gate_and
 Afine2_bit2_2 [d_f2_19 ~d_f2_23] fine2_bit2_2 gate_and
 Afine2_bit2_3 [d_f2_27 ~d_f2_31] fine2_bit2_3 gate_and
+Afine2_bit2_4 [d_f2_35 ~d_f2_39] fine2_bit2_4 gate_and
+Afine2_bit2_5 [d_f2_43 ~d_f2_47] fine2_bit2_5 gate_and
 Afine2_bit2
-+ [ fine2_bit2_0 fine2_bit2_1 fine2_bit2_2 fine2_bit2_3 ] fine2_bit2 gate_or
++ [ fine2_bit2_0 fine2_bit2_1 fine2_bit2_2 fine2_bit2_3 fine2_bit2_4 fine2_bit2_5 ] fine2_bit2
++ gate_or
 Afine2_bit3_0 [d_f2_7 ~d_f2_15] fine2_bit3_0 gate_and
 Afine2_bit3_1 [d_f2_23 ~d_f2_31] fine2_bit3_1 gate_and
+Afine2_bit3_2 [d_f2_39 ~d_f2_47] fine2_bit3_2 gate_and
 Afine2_bit3
-+ [ fine2_bit3_0 fine2_bit3_1 ] fine2_bit3 gate_or
++ [ fine2_bit3_0 fine2_bit3_1 fine2_bit3_2 ] fine2_bit3 gate_or
 Afine2_bit4_0 [d_f2_15 ~d_f2_31] fine2_bit4_0 gate_and
-Afine2_bit4 fine2_bit4_0 fine2_bit4 gate_buf
+Afine2_bit4
++ [ fine2_bit4_0 d_f2_47 ] fine2_bit4 gate_or
 Afine2_bit5 d_f2_31 fine2_bit5 gate_buf
 
 * Close the ring through binary-weighted stages, so each half period costs few events
 Agate [latch clk_d] ring0 gate_nand
 Afixed ring0 ring1 fixed_delay
 Acoarse0 ring1 coarse0_late coarse_delay0
-Acoarse0_select [d_c0 coarse0_late ring1] coarse0_out path_select
+Acoarse0_select [coarse_bit0 coarse0_late ring1] coarse0_out path_select
 Acoarse1 coarse0_out coarse1_late coarse_delay1
-Acoarse1_select [d_c1 coarse1_late coarse0_out] coarse1_out path_select
+Acoarse1_select [coarse_bit1 coarse1_late coarse0_out] coarse1_out path_select
 Acoarse2 coarse1_out coarse2_late coarse_delay2
-Acoarse2_select [d_c2 coarse2_late coarse1_out] coarse2_out path_select
+Acoarse2_select [coarse_bit2 coarse2_late coarse1_out] coarse2_out path_select
 Acoarse3 coarse2_out coarse3_late coarse_delay3
-Acoarse3_select [d_c3 coarse3_late coarse2_out] coarse3_out path_select
+Acoarse3_select [coarse_bit3 coarse3_late coarse2_out] coarse3_out path_select
 Acoarse4 coarse3_out coarse4_late coarse_delay4
-Acoarse4_select [d_c4 coarse4_late coarse3_out] coarse4_out path_select
+Acoarse4_select [coarse_bit4 coarse4_late coarse3_out] coarse4_out path_select
 Acoarse5 coarse4_out coarse5_late coarse_delay5
-Acoarse5_select [d_c5 coarse5_late coarse4_out] coarse5_out path_select
+Acoarse5_select [coarse_bit5 coarse5_late coarse4_out] coarse5_out path_select
 Afine1_0 coarse5_out fine1_0_late fine1_delay0
 Afine1_0_select [fine1_bit0 fine1_0_late coarse5_out] fine1_0_out path_select
 Afine1_1 fine1_0_out fine1_1_late fine1_delay1

@@ -25,9 +25,9 @@ module vertick_ctrl_tb;
     logic [5:0]  g_quarter = 6'(G_QUARTER);
 
     logic        tdc_go, tdc_clear, go, acq, track, bias_pd, lock, lol, unreachable;
-    logic [5:0]  coarse;
+    logic [7:0]  coarse_group, coarse_entry;
     logic [7:0]  fine1;
-    logic [31:0] fine2;
+    logic [47:0] fine2;
     logic [2:0]  m;
 
     int passed = 0;
@@ -35,7 +35,7 @@ module vertick_ctrl_tb;
 
     vertick_ctrl dut (
         .ref_clk, .rst_n, .en, .early, .laps, .taps, .m_ratio, .k_offset, .g_quarter,
-        .tdc_go, .tdc_clear, .coarse, .fine1, .fine2, .go, .acq, .track, .m, .bias_pd,
+        .tdc_go, .tdc_clear, .coarse_group, .coarse_entry, .fine1, .fine2, .go, .acq, .track, .m, .bias_pd,
         .lock, .lol, .unreachable
     );
 
@@ -54,15 +54,49 @@ module vertick_ctrl_tb;
 
     // Test every output bit for x or z by reduction, because Icarus 13 reports any concatenation over 32 bits as unknown
     function automatic bit outputs_known();
-        outputs_known = (^{tdc_go, tdc_clear, coarse, fine1, fine2, go, acq, track, m, bias_pd,
-                          lock, lol, unreachable}) !== 1'bx;
+        outputs_known = (^{tdc_go, tdc_clear, coarse_group, coarse_entry, fine1, fine2, go, acq,
+                          track, m, bias_pd, lock, lol, unreachable}) !== 1'bx;
     endfunction
 
-    function automatic int ones(input logic [31:0] word);
+    function automatic int ones(input logic [63:0] word);
         ones = 0;
-        for (int i = 0; i < 32; i++)
+        for (int i = 0; i < 64; i++)
             ones += word[i];
     endfunction
+
+    // Position of the one high bit, or -1 unless exactly one bit is high
+    function automatic int one_hot_index(input logic [7:0] select);
+        one_hot_index = -1;
+        if ($countones(select) == 1 && ^select !== 1'bx)
+            for (int i = 0; i < 8; i++)
+                if (select[i])
+                    one_hot_index = i;
+    endfunction
+
+    // Coarse code as the DCO reads it from the two one-hot ports
+    int coarse;
+
+    always_comb begin
+        int group, entry;
+        group = one_hot_index(coarse_group);
+        entry = one_hot_index(coarse_entry);
+        coarse = (group < 0 || entry < 0) ? -1 : 8 * group + entry;
+    end
+
+    // Compare the ports with the coarse code register at every reference edge
+    int decode_checks = 0;
+    int decode_failures = 0;
+
+    always @(ref_clk) begin
+        #1;
+        decode_checks++;
+        if (coarse !== int'(dut.coarse_code)) begin
+            decode_failures++;
+            if (decode_failures <= 5)
+                $display("coarse ports %b %b decode to %0d, coarse code %0d at %0.1f ns",
+                         coarse_group, coarse_entry, coarse, dut.coarse_code, $realtime / 1000.0);
+        end
+    end
 
     // DCO model
     real  fixed_half = 600.0;
@@ -75,8 +109,8 @@ module vertick_ctrl_tb;
     event start_ring;
 
     function automatic real half_period();
-        half_period = fixed_half + coarse * COARSE_STEP + ones({24'd0, fine1}) * FINE1_STEP
-                    + (ones(fine2) + kick) * FINE2_STEP;
+        half_period = fixed_half + coarse * COARSE_STEP + ones({56'd0, fine1}) * FINE1_STEP
+                    + (ones({16'd0, fine2}) + kick) * FINE2_STEP;
     endfunction
 
     // Arm the start latch on a reference edge while go is high
@@ -172,6 +206,24 @@ module vertick_ctrl_tb;
         end
     end
 
+    // Drive every coarse code onto the decoder and read it back from the ports
+    logic [5:0] forced_code;
+
+    task automatic sweep_coarse_codes();
+        int wrong = 0;
+        force dut.coarse_code = forced_code;
+        for (int code = 0; code < 64; code++) begin
+            forced_code = 6'(code);
+            #1;
+            if (coarse !== code || $countones(coarse_group) != 1 || $countones(coarse_entry) != 1)
+                wrong++;
+        end
+        release dut.coarse_code;
+        #1;
+        $display("coarse decoder: %0d of 64 codes read back wrong", wrong);
+        check("coarse ports one-hot and decoding to every code 0 to 63", wrong == 0);
+    endtask
+
     // One run from enable to tracking
     task automatic run_case(input string name, input real fixed, output int preset,
                             output int final_coarse);
@@ -182,6 +234,8 @@ module vertick_ctrl_tb;
         en = 1'b0;
         tracked = 0;
         worst_error = 0.0;
+        decode_checks = 0;
+        decode_failures = 0;
         #1;
         check({name, ": outputs known in reset"}, outputs_known());
         repeat (3) @(posedge ref_clk);
@@ -228,6 +282,8 @@ module vertick_ctrl_tb;
                  name, phase_error, worst_error, coarse, dut.gear_word);
         check({name, ": phase error under 100 ps in tracking"}, tracked > 50 && worst_error < 100.0);
         check({name, ": outputs known in tracking"}, outputs_known());
+        check({name, ": coarse ports decode to the coarse code at every reference edge"},
+              decode_checks > 100 && decode_failures == 0);
         final_coarse = coarse;
     endtask
 
@@ -236,6 +292,7 @@ module vertick_ctrl_tb;
         int preset, nominal, fast, slow;
 
         $display("vertick_ctrl smoke bench at M = 8");
+        sweep_coarse_codes();
         run_case("nominal DCO", 600.0, preset, nominal);
         check("nominal DCO: search ends near code 13", nominal >= 12 && nominal <= 14);
 

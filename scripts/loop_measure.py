@@ -1,0 +1,197 @@
+"""Loop bench measurements."""
+
+import numpy as np
+
+from phase_error import MeasurementError, phase_errors, rising_edges
+
+# Digital levels as shares of the supply
+LOW_LEVEL = 0.1
+HIGH_LEVEL = 0.9
+
+
+# Edges
+
+def rising(time, voltage, vdd):
+    """Rising edges between 30% and 70% of the supply."""
+    return rising_edges(time, voltage, 0.3 * vdd, 0.7 * vdd)
+
+
+def falling(time, voltage, vdd):
+    """Falling edges between 70% and 30% of the supply."""
+    return rising_edges(time, vdd - voltage, 0.3 * vdd, 0.7 * vdd)
+
+
+# Ring figures
+
+def ring_figures(time, reference, clock, divided, vdd):
+    """Period, start latency and clk-to-div delay of a ring started on its first reference edge.
+
+    The start latency is the time from the reference edge to the first falling clk edge less half
+    a period, which is how the behavioural ring places its first edge.
+    """
+    reference_edges = rising(time, reference, vdd)
+    clock_rises = rising(time, clock, vdd)
+    clock_falls = falling(time, clock, vdd)
+    divided_edges = rising(time, divided, vdd)
+    if len(reference_edges) < 1:
+        raise MeasurementError("the ring run has no reference edge")
+    start_edge = reference_edges[0]
+    clock_rises = clock_rises[clock_rises > start_edge]
+    clock_falls = clock_falls[clock_falls > start_edge]
+    if len(clock_rises) < 4 or len(clock_falls) < 1:
+        raise MeasurementError(f"the ring made {len(clock_rises)} clk edges, 4 are needed")
+
+    # Skip the first period, which starts from rest
+    period = float(np.mean(np.diff(clock_rises[1:])))
+    start = float(clock_falls[0] - start_edge - period / 2)
+
+    figures = dict(period=period, start=start)
+    divided_edges = divided_edges[divided_edges > start_edge]
+    if len(divided_edges):
+        before = clock_rises[clock_rises <= divided_edges[0]]
+        if len(before) == 0:
+            raise MeasurementError("div rose before any clk edge")
+        figures["clk_to_div"] = float(divided_edges[0] - before[-1])
+    return figures
+
+
+def coarse_for_period(first, second, target):
+    """Coarse code whose period, interpolated between two ring runs, is nearest target.
+
+    Each argument is a pair of coarse code and period.
+    """
+    (code_a, period_a), (code_b, period_b) = sorted([first, second])
+    if code_a == code_b:
+        raise MeasurementError("two ring runs at one coarse code give no step")
+    step = (period_b - period_a) / (code_b - code_a)
+    if step <= 0:
+        raise MeasurementError(f"a longer coarse code gives a shorter period ({step * 1e12:.2f} ps)")
+    return step, code_a + (target - period_a) / step
+
+
+def fit_steps(base_codes, base_period, varied):
+    """Half-period delay of one code step, from runs that each move one code from the base.
+
+    varied maps a name to the code set of a run and its period. Steps below and above the base
+    can take two names, since the fine-1 cells are not all alike.
+    """
+    steps = {}
+    for name, (codes, period) in varied.items():
+        moved = [stage for stage in ["coarse", "fine1", "fine2"] if codes[stage] != base_codes[stage]]
+        if len(moved) != 1:
+            raise MeasurementError(f"the {name} run moves {moved or 'no code'}, not one code")
+        stage = moved[0]
+        steps[name] = (period - base_period) / (2 * (codes[stage] - base_codes[stage]))
+    if min(steps.values()) <= 0:
+        raise MeasurementError("a longer code does not lengthen the period: " + ", ".join(
+            f"{name} {value * 1e12:.3f} ps" for name, value in steps.items()))
+    return steps
+
+
+# Start state
+
+def start_state(time, waves, reference, settled, divider_state, stopped, vdd, margin=100e-12):
+    """Bias error and logic levels just before the first reference edge.
+
+    settled maps each bias vector to its settled value. divider_state maps each divider vector to
+    the level of the wrap state, and stopped maps the ring's vectors to their level at rest.
+    Returns the worst bias error in volts and a list of the vectors at the wrong level.
+    """
+    edges = rising(time, reference, vdd)
+    if len(edges) == 0:
+        raise MeasurementError("no reference edge to check the start at")
+    instant = edges[0] - margin
+    if instant < time[0]:
+        raise MeasurementError("the first reference edge comes before the run")
+
+    errors = [abs(float(np.interp(instant, time, waves[name])) - value) for name, value in settled.items()]
+    if not errors:
+        raise MeasurementError("no bias vector to check")
+    wrong = []
+    for name, level in {**divider_state, **stopped}.items():
+        value = float(np.interp(instant, time, waves[name]))
+        if (level and value < HIGH_LEVEL * vdd) or (not level and value > LOW_LEVEL * vdd):
+            wrong.append(f"{name} at {value:.3f} V")
+    return max(errors), wrong
+
+
+def settled_values(time, waves, names, window, tolerance):
+    """Final value of each named vector, checking that it moved less than tolerance over window."""
+    if time[-1] - time[0] <= window:
+        raise MeasurementError("the bias run is shorter than its settling window")
+    inside = time >= time[-1] - window
+    values = {}
+    for name in names:
+        tail = waves[name][inside]
+        if np.ptp(tail) > tolerance:
+            raise MeasurementError(
+                f"{name} still moves {np.ptp(tail) * 1e3:.3f} mV over the last {window * 1e9:.0f} ns")
+        values[name] = float(waves[name][-1])
+    return values
+
+
+# Drift of div against the detector clock
+
+def drift(sample_edges, divided_edges, period):
+    """Phase drift per reference cycle, by a straight-line fit over the given detector clock edges.
+
+    Returns the drift in seconds per cycle (positive when div falls behind) and the phase errors.
+    """
+    errors = phase_errors(sample_edges, divided_edges, period)
+    if len(errors) < 3:
+        raise MeasurementError(f"{len(errors)} cycles give no drift, 3 are needed")
+    cycles = np.arange(len(errors))
+    slope, _ = np.polyfit(cycles, errors, 1)
+    return float(slope), errors
+
+
+def drift_steps(slope, ratio, fine2_half):
+    """Fine-2 codes that cancel a drift, from the fitted half-period step."""
+    if fine2_half <= 0:
+        raise MeasurementError("the fine-2 step is not positive")
+    return -slope / (ratio * 2 * fine2_half)
+
+
+# Judged cycles
+
+def judged_edges(sample_edges, stop, period, count):
+    """The last count detector clock edges with a whole half cycle after them."""
+    judged = sample_edges[sample_edges < stop - 0.5 * period][-count:]
+    if len(judged) < count:
+        raise MeasurementError(f"only {len(judged)} detector clock edges, {count} are needed")
+    return judged
+
+
+def count_ok(judged, divided_edges, period, ratio):
+    """Whether div rose exactly once in every judged reference cycle, a whole count apart."""
+    window = divided_edges[(divided_edges >= judged[0] - 0.5 * period)
+                           & (divided_edges < judged[-1] + 0.5 * period)]
+    if len(window) != len(judged):
+        return False
+    spacing = np.diff(window)
+    return bool(np.all(np.abs(spacing - period) < period / (2 * ratio)))
+
+
+def kick_sign_ok(errors, early):
+    """Whether div moves later after early decisions than after late ones.
+
+    errors holds the phase error at each judged edge and early the decision taken at it. A
+    residual frequency error adds the same drift after both, so only their difference shows the
+    sign of the correction.
+    """
+    errors = np.asarray(errors)
+    early = np.asarray(early, dtype=bool)
+    if len(errors) != len(early) or len(errors) < 3:
+        raise MeasurementError("the kick check needs a decision at every judged edge")
+    change = np.diff(errors)
+    decided = early[:-1]
+    if decided.all() or not decided.any():
+        return False
+    return bool(change[decided].mean() > change[~decided].mean())
+
+
+def decisions(time, early, judged, vdd, delay):
+    """The retimed decision of each judged edge, read delay after it."""
+    if judged[-1] + delay > time[-1]:
+        raise MeasurementError("the run ends before the last decision is retimed")
+    return np.interp(judged + delay, time, early) > vdd / 2

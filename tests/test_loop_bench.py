@@ -1,0 +1,180 @@
+# Loop bench deck and code tests
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+
+import loop_bench  # noqa: E402
+from loop_bench import BenchError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+DCO_PORTS = (["ref", "go", "acq", "tc", "kick"] + [f"group{i}" for i in range(8)]
+             + [f"entry{i}" for i in range(8)] + [f"f1_{i}" for i in range(8)]
+             + [f"f2_{i}" for i in range(48)] + ["vbn", "vbp", "clk", "run", "vdd", "vss"])
+
+
+# Port lists
+
+def test_subckt_ports_follow_continuations_and_skip_parameters():
+    ports = loop_bench.subckt_ports(CASES / "loop_subckt.sp", "sample_top")
+    assert ports == ["ref", "go", "f2_0", "f2_1", "f2_2", "clk", "vdd", "vss", "vddo", "vsso"]
+
+
+def test_subckt_nodes_hold_inner_nodes_only_of_that_subcircuit():
+    nodes = loop_bench.subckt_nodes(CASES / "loop_subckt.sp", "sample_top")
+    assert {"inner", "ref", "clk"} <= nodes
+    assert "other_inner" not in nodes
+
+
+def test_missing_subckt_fails():
+    with pytest.raises(BenchError, match="no subcircuit"):
+        loop_bench.subckt_ports(CASES / "loop_subckt.sp", "absent")
+
+
+def test_missing_probe_node_fails():
+    with pytest.raises(BenchError, match="no node"):
+        loop_bench.check_nodes(CASES / "loop_subckt.sp", "sample_top", ["inner", "twin_run"])
+
+
+# Codes
+
+def test_codes_drive_one_group_one_entry_and_thermometers():
+    codes = loop_bench.Codes(DCO_PORTS)
+    levels = codes.levels(dict(coarse=19, fine1=3, fine2=30))
+    assert [name for name, level in levels.items() if name.startswith("group") and level] == ["group2"]
+    assert [name for name, level in levels.items() if name.startswith("entry") and level] == ["entry3"]
+    assert sum(levels[f"f1_{i}"] for i in range(8)) == 3 and levels["f1_2"] and not levels["f1_3"]
+    assert sum(levels[f"f2_{i}"] for i in range(48)) == 30 and levels["f2_29"] and not levels["f2_30"]
+
+
+def test_codes_decode_what_they_drive():
+    codes = loop_bench.Codes(DCO_PORTS)
+    for case in [dict(coarse=0, fine1=0, fine2=0), dict(coarse=63, fine1=8, fine2=48),
+                 dict(coarse=9, fine1=4, fine2=17)]:
+        levels = codes.levels(case)
+        assert codes.decode(lambda name: bool(levels[name])) == case
+
+
+def test_codes_outside_the_line_fail():
+    codes = loop_bench.Codes(DCO_PORTS)
+    for case in [dict(coarse=64, fine1=0, fine2=0), dict(coarse=0, fine1=9, fine2=0),
+                 dict(coarse=0, fine1=0, fine2=-1)]:
+        with pytest.raises(BenchError, match="outside"):
+            codes.levels(case)
+
+
+def test_codes_decode_fails_on_two_groups():
+    codes = loop_bench.Codes(DCO_PORTS)
+    levels = codes.levels(dict(coarse=9, fine1=0, fine2=0))
+    levels["group3"] = 1
+    with pytest.raises(BenchError, match="one-hot"):
+        codes.decode(lambda name: bool(levels[name]))
+
+
+FIT = dict(coarse=60e-12, fine1_low=11e-12, fine1=16e-12, fine2=0.34e-12)
+
+
+def test_delay_takes_each_fine1_step_on_its_side_of_the_middle():
+    codes = loop_bench.Codes(DCO_PORTS)
+    delay = codes.delay(FIT, dict(coarse=9, fine1=6, fine2=10))
+    assert delay == pytest.approx(9 * 60e-12 + 4 * 11e-12 + 2 * 16e-12 + 10 * 0.34e-12)
+    delay = codes.delay(FIT, dict(coarse=2, fine1=3, fine2=0))
+    assert delay == pytest.approx(2 * 60e-12 + 3 * 11e-12)
+
+
+def test_nearest_codes_keep_coarse_and_fine1_where_fine2_reaches():
+    codes = loop_bench.Codes(DCO_PORTS)
+    fit = FIT
+    around = dict(coarse=9, fine1=4, fine2=24)
+    total = codes.units(fit, around)
+    assert codes.nearest(fit, total + 5.4, around) == dict(coarse=9, fine1=4, fine2=29)
+    assert codes.nearest(fit, total - 3.6, around) == dict(coarse=9, fine1=4, fine2=20)
+
+
+def test_nearest_codes_move_fine1_where_fine2_cannot_reach():
+    codes = loop_bench.Codes(DCO_PORTS)
+    around = dict(coarse=9, fine1=4, fine2=24)
+    chosen = codes.nearest(FIT, codes.units(FIT, around) - 40.0, around)
+    assert chosen["coarse"] == 9 and chosen["fine1"] == 3
+    assert codes.units(FIT, chosen) == pytest.approx(codes.units(FIT, around) - 40.0, abs=0.5)
+
+
+def test_nearest_codes_without_a_start_centre_fine2():
+    codes = loop_bench.Codes(DCO_PORTS)
+    fit = FIT
+    chosen = codes.nearest(fit, 2500.0)
+    assert abs(chosen["fine2"] - 24) <= 15
+    assert codes.units(fit, chosen) == pytest.approx(2500.0, abs=0.5)
+
+
+# Configuration
+
+def test_library_reads_the_cells(monkeypatch, tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text((CASES / "loop_config.toml").read_text())
+    monkeypatch.setattr(loop_bench, "CONFIG", config)
+    cells, schematic = loop_bench.library()
+    assert cells == ["bias_beta", "coarse_cell", "dco_gate"]
+    assert schematic == "circuits/{cell}.sp"
+
+
+def test_library_fails_where_the_bench_lacks_a_cell(monkeypatch, tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text((CASES / "loop_config.toml").read_text().replace(', "dco_gate"]', "]", 1))
+    monkeypatch.setattr(loop_bench, "CONFIG", config)
+    with pytest.raises(BenchError, match="dco_gate"):
+        loop_bench.library()
+
+
+# Logs
+
+def test_log_of_a_logic_that_could_not_load_fails(tmp_path):
+    (tmp_path / "ngspice.log").write_text((CASES / "loop_log_no_image.txt").read_text())
+    (tmp_path / "waves.dat").write_text("time v(ref)\n0 0\n1 1\n")
+    with pytest.raises(BenchError, match="could not open"):
+        loop_bench.check_log(tmp_path, 0)
+
+
+def test_log_counts_reversals_and_passes(tmp_path):
+    (tmp_path / "ngspice.log").write_text(
+        "Note: time reversal 5.13e-09 in Icarus Shim VPI\nNo. of Data Rows : 100\n")
+    (tmp_path / "waves.dat").write_text("time v(ref)\n0 0\n1 1\n")
+    loop_bench.check_log(tmp_path, 0)
+    assert (tmp_path / "reversals").read_text() == "1"
+
+
+def test_log_of_an_aborted_run_fails(tmp_path):
+    (tmp_path / "ngspice.log").write_text("doAnalyses: TRAN:  Timestep too small\nsimulation(s) aborted\n")
+    (tmp_path / "waves.dat").write_text("time v(ref)\n0 0\n1 1\n")
+    with pytest.raises(BenchError):
+        loop_bench.check_log(tmp_path, 0)
+
+
+def test_run_without_waves_fails(tmp_path):
+    (tmp_path / "ngspice.log").write_text("No. of Data Rows : 100\n")
+    with pytest.raises(BenchError, match="no waves"):
+        loop_bench.check_log(tmp_path, 0)
+
+
+# Hold
+
+def test_hold_pulls_each_node_to_its_value_and_lets_go():
+    text = loop_bench.hold("xana.", dict(vbn=0.68, run=0))
+    assert "bhold0 xana.vbn 0 i = v(hold) * (v(xana.vbn) - 0.680000)" in text
+    assert "bhold1 xana.run 0 i = v(hold) * (v(xana.run) - 0.000000)" in text
+    assert "pwl(0 1 8e-09 1 8.2e-09 0)" in text
+
+
+def test_nearest_codes_where_fine2_cannot_bridge_fine1():
+    # A fine-2 step of 0.035 ps leaves gaps between fine-1 codes, so no code is exact
+    codes = loop_bench.Codes(DCO_PORTS)
+    fit = dict(coarse=43.8e-12, fine1_low=9.5e-12, fine1=7.3e-12, fine2=0.035e-12)
+    total = codes.units(fit, dict(coarse=17, fine1=3, fine2=0)) + 100.0
+    chosen = codes.nearest(fit, total)
+    best = min(abs(codes.units(fit, dict(coarse=c, fine1=f, fine2=g)) - total)
+               for c in range(64) for f in range(9) for g in range(49))
+    assert abs(codes.units(fit, chosen) - total) == pytest.approx(best, abs=0.5)

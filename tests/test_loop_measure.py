@@ -1,0 +1,280 @@
+# Loop bench measurement tests
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+
+import loop_measure  # noqa: E402
+from phase_error import MeasurementError  # noqa: E402
+
+VDD = 1.2
+PERIOD = 20e-9
+STEP = 2e-12
+
+
+def edges_to_wave(time, rises, falls, start_high=False, edge=40e-12):
+    """A logic wave with ramps of the given length centred on each rise and fall."""
+    wave = np.full_like(time, VDD if start_high else 0.0)
+    events = sorted([(t, 1) for t in rises] + [(t, 0) for t in falls])
+    level = 1.0 if start_high else 0.0
+    for moment, new in events:
+        ramp = np.clip((time - (moment - edge / 2)) / edge, 0, 1)
+        wave = np.where(time >= moment - edge / 2, VDD * (level + (new - level) * ramp), wave)
+        level = new
+    return wave
+
+
+def ring_waves(period, start, clk_to_div, ratio=8, first=5e-9, stop=40e-9):
+    """Reference, clk and div of a ring started from rest (clk high) on the first reference edge."""
+    time = np.arange(0, stop, STEP)
+    reference = edges_to_wave(time, [first, first + PERIOD], [first + PERIOD / 2])
+    falls = first + start + period / 2 + period * np.arange(20)
+    rises = falls + period / 2
+    keep = lambda values: values[values < stop - 0.2e-9]
+    clock = edges_to_wave(time, keep(rises), keep(falls), start_high=True)
+    divided_rise = rises[ratio - 1] + clk_to_div
+    divided = edges_to_wave(time, [divided_rise], [first + 1e-9], start_high=True)
+    return time, reference, clock, divided
+
+
+# Ring figures
+
+@pytest.mark.parametrize("period, start, clk_to_div", [
+    (2.5e-9, 300e-12, 96e-12),
+    (1.25e-9, 150e-12, 192e-12),
+])
+def test_ring_figures_known_answer(period, start, clk_to_div):
+    time, reference, clock, divided = ring_waves(period, start, clk_to_div)
+    figures = loop_measure.ring_figures(time, reference, clock, divided, VDD)
+    print(f"period {figures['period'] * 1e12:.3f} ps, start {figures['start'] * 1e12:.3f} ps, "
+          f"clk to div {figures['clk_to_div'] * 1e12:.3f} ps")
+    assert figures["period"] == pytest.approx(period, abs=0.05e-12)
+    assert figures["start"] == pytest.approx(start, abs=0.2e-12)
+    assert figures["clk_to_div"] == pytest.approx(clk_to_div, abs=0.2e-12)
+
+
+def test_ring_without_div_has_no_clk_to_div():
+    time, reference, clock, _ = ring_waves(2.5e-9, 300e-12, 96e-12, stop=20e-9)
+    divided = np.full_like(time, VDD)
+    figures = loop_measure.ring_figures(time, reference, clock, divided, VDD)
+    assert "clk_to_div" not in figures
+
+
+def test_ring_with_too_few_edges_fails():
+    time, reference, clock, divided = ring_waves(2.5e-9, 300e-12, 96e-12, stop=12e-9)
+    with pytest.raises(MeasurementError, match="clk edges"):
+        loop_measure.ring_figures(time, reference, clock, divided, VDD)
+
+
+def test_ring_without_reference_fails():
+    time, _, clock, divided = ring_waves(2.5e-9, 300e-12, 96e-12)
+    with pytest.raises(MeasurementError, match="reference"):
+        loop_measure.ring_figures(time, np.zeros_like(time), clock, divided, VDD)
+
+
+# Fit
+
+def test_coarse_code_for_a_period_in_either_order():
+    for runs in [((4, 2.0e-9), (20, 4.0e-9)), ((20, 4.0e-9), (4, 2.0e-9))]:
+        step, code = loop_measure.coarse_for_period(*runs, 2.5e-9)
+        assert step == pytest.approx(125e-12)
+        assert code == pytest.approx(8.0)
+
+
+def test_coarse_code_fails_on_a_shorter_period_or_one_code():
+    with pytest.raises(MeasurementError, match="shorter"):
+        loop_measure.coarse_for_period((4, 4.0e-9), (20, 2.0e-9), 2.5e-9)
+    with pytest.raises(MeasurementError, match="one coarse code"):
+        loop_measure.coarse_for_period((4, 2.0e-9), (4, 2.1e-9), 2.5e-9)
+
+
+def fit_case():
+    """Periods of a ring with known half-period steps, two of them for fine-1."""
+    half = dict(fixed=700e-12, coarse=60e-12, fine1_low=11e-12, fine1=16e-12, fine2=0.34e-12)
+
+    def period(codes):
+        fine1 = min(codes["fine1"], 4) * half["fine1_low"] + max(codes["fine1"] - 4, 0) * half["fine1"]
+        return 2 * (half["fixed"] + codes["coarse"] * half["coarse"] + fine1 + codes["fine2"] * half["fine2"])
+
+    base = dict(coarse=9, fine1=4, fine2=24)
+    varied = {"fine1_low": dict(base, fine1=0), "fine1": dict(base, fine1=8),
+              "fine2": dict(base, fine2=48), "coarse": dict(base, coarse=13)}
+    return half, period, base, varied
+
+
+def test_fit_steps_known_answer():
+    half, period, base, varied = fit_case()
+    steps = loop_measure.fit_steps(base, period(base),
+                                   {name: (codes, period(codes)) for name, codes in varied.items()})
+    print(", ".join(f"{name} {value * 1e12:.3f} ps" for name, value in steps.items()))
+    assert set(steps) == set(varied)
+    for name, value in steps.items():
+        assert value == pytest.approx(half[name], rel=1e-9)
+
+
+def test_fit_steps_fail_on_a_run_that_moves_two_codes():
+    half, period, base, varied = fit_case()
+    varied["fine1"] = dict(base, fine1=8, fine2=30)
+    with pytest.raises(MeasurementError, match="not one code"):
+        loop_measure.fit_steps(base, period(base), {name: (codes, period(codes)) for name, codes in varied.items()})
+
+
+def test_fit_steps_fail_on_a_step_that_shortens_the_period():
+    half, period, base, varied = fit_case()
+    runs = {name: (codes, period(codes)) for name, codes in varied.items()}
+    runs["fine2"] = (varied["fine2"], period(base) - 1e-12)
+    with pytest.raises(MeasurementError, match="does not lengthen"):
+        loop_measure.fit_steps(base, period(base), runs)
+
+
+# Start state
+
+def start_waves(bias_error=0.0, divider_high=True, run_high=False):
+    time = np.arange(0, 8e-9, 10e-12)
+    reference = edges_to_wave(time, [5e-9], [])
+    waves = {
+        "vbn": np.full_like(time, 0.68 + bias_error),
+        "vbp": np.full_like(time, 0.38),
+        "div": np.full_like(time, VDD if divider_high else 0.0),
+        "q1": np.zeros_like(time),
+        # The ring starts just after the edge, which must not count against the start
+        "run": edges_to_wave(time, [4.0e-9 if run_high else 5.05e-9], []),
+    }
+    return time, reference, waves
+
+
+def check_start(time, reference, waves):
+    return loop_measure.start_state(time, waves, reference, dict(vbn=0.68, vbp=0.38),
+                                    dict(div=1, q1=0), dict(run=0), VDD)
+
+
+def test_start_state_of_a_clean_start():
+    error, wrong = check_start(*start_waves(bias_error=0.4e-3))
+    assert error == pytest.approx(0.4e-3, abs=1e-9)
+    assert wrong == []
+
+
+def test_start_state_reports_a_bias_error_of_either_sign():
+    assert check_start(*start_waves(bias_error=2e-3))[0] == pytest.approx(2e-3, abs=1e-9)
+    assert check_start(*start_waves(bias_error=-2e-3))[0] == pytest.approx(2e-3, abs=1e-9)
+
+
+def test_start_state_reports_the_divider_and_the_ring():
+    _, wrong = check_start(*start_waves(divider_high=False))
+    assert [item.split()[0] for item in wrong] == ["div"]
+    _, wrong = check_start(*start_waves(run_high=True))
+    assert [item.split()[0] for item in wrong] == ["run"]
+
+
+def test_start_state_without_a_reference_edge_fails():
+    time, reference, waves = start_waves()
+    with pytest.raises(MeasurementError, match="reference edge"):
+        check_start(time, np.zeros_like(time), waves)
+
+
+def test_settled_values_reject_a_moving_bias():
+    time = np.linspace(0, 800e-9, 801)
+    moving = {"v(vbn)": 0.68 - 0.1 * np.exp(-time / 200e-9)}
+    with pytest.raises(MeasurementError, match="still moves"):
+        loop_measure.settled_values(time, moving, ["v(vbn)"], 100e-9, 0.1e-3)
+    settled = {"v(vbn)": 0.68 - 0.1 * np.exp(-time / 20e-9)}
+    values = loop_measure.settled_values(time, settled, ["v(vbn)"], 100e-9, 0.1e-3)
+    assert values["v(vbn)"] == pytest.approx(0.68, abs=1e-9)
+
+
+# Drift
+
+@pytest.mark.parametrize("slope", [4.8e-12, -4.8e-12, 0.3e-12])
+def test_drift_known_answer(slope):
+    sample = 25.3e-9 + PERIOD * np.arange(5)
+    divided = sample + 40e-12 + slope * np.arange(5)
+    measured, errors = loop_measure.drift(sample, divided, PERIOD)
+    print(f"drift {measured * 1e12:+.4f} ps a cycle, expected {slope * 1e12:+.4f}")
+    assert measured == pytest.approx(slope, abs=1e-15)
+    assert errors[0] == pytest.approx(40e-12, abs=1e-15)
+
+
+def test_drift_steps_sign_and_scale():
+    # A slow ring lets div fall behind, and fewer fine-2 loads shorten its period
+    assert loop_measure.drift_steps(4.8e-12, 8, 0.3e-12) == pytest.approx(-1.0)
+    assert loop_measure.drift_steps(-9.6e-12, 8, 0.3e-12) == pytest.approx(2.0)
+    with pytest.raises(MeasurementError):
+        loop_measure.drift_steps(1e-12, 8, 0.0)
+
+
+def test_drift_needs_three_cycles():
+    sample = 25e-9 + PERIOD * np.arange(2)
+    with pytest.raises(MeasurementError, match="3 are needed"):
+        loop_measure.drift(sample, sample + 1e-12, PERIOD)
+
+
+# Judged cycles
+
+def test_judged_edges_keep_the_last_whole_cycles():
+    sample = 5.3e-9 + PERIOD * np.arange(13)
+    judged = loop_measure.judged_edges(sample, 5.3e-9 + 12 * PERIOD + 2e-9, PERIOD, 10)
+    assert judged[0] == pytest.approx(5.3e-9 + 2 * PERIOD)
+    assert judged[-1] == pytest.approx(5.3e-9 + 11 * PERIOD)
+    with pytest.raises(MeasurementError, match="10 are needed"):
+        loop_measure.judged_edges(sample[:5], sample[4] + PERIOD, PERIOD, 10)
+
+
+def test_count_accepts_one_div_a_cycle():
+    judged = 45e-9 + PERIOD * np.arange(10)
+    assert loop_measure.count_ok(judged, judged + 30e-12, PERIOD, 8)
+
+
+def test_count_rejects_a_wrong_count():
+    judged = 45e-9 + PERIOD * np.arange(10)
+    # Nine periods of 2.5 ns a count drift 2.5 ns a cycle
+    assert not loop_measure.count_ok(judged, judged + 2.5e-9 * np.arange(10), PERIOD, 8)
+    # A missing and an extra div edge
+    assert not loop_measure.count_ok(judged, np.delete(judged, 4) + 30e-12, PERIOD, 8)
+    assert not loop_measure.count_ok(judged, np.sort(np.append(judged, judged[3] + 5e-9)), PERIOD, 8)
+
+
+# Kick sign
+
+def kick_case(effect):
+    """Phase errors that move by effect after an early decision and against it after a late one."""
+    early = np.array([1, 0, 1, 1, 0, 0, 1, 0, 1, 0], dtype=bool)
+    errors = [0.0]
+    for decision in early[:-1]:
+        errors.append(errors[-1] + 2e-12 + (effect if decision else -effect))
+    return np.array(errors), early
+
+
+def test_kick_sign_of_a_right_correction():
+    errors, early = kick_case(5e-12)
+    assert loop_measure.kick_sign_ok(errors, early)
+
+
+def test_kick_sign_of_a_swapped_correction():
+    errors, early = kick_case(-5e-12)
+    assert not loop_measure.kick_sign_ok(errors, early)
+
+
+def test_kick_sign_needs_both_decisions():
+    errors, _ = kick_case(5e-12)
+    assert not loop_measure.kick_sign_ok(errors, np.ones(10, dtype=bool))
+    assert not loop_measure.kick_sign_ok(errors, np.zeros(10, dtype=bool))
+    with pytest.raises(MeasurementError):
+        loop_measure.kick_sign_ok(errors, np.ones(9, dtype=bool))
+
+
+def test_decisions_are_read_after_each_edge():
+    time = np.arange(0, 120e-9, 10e-12)
+    judged = 5.3e-9 + PERIOD * np.arange(5)
+    # The retimed decision follows each edge by 3 ns and holds for a cycle
+    levels = [1, 0, 0, 1, 0]
+    early = np.zeros_like(time)
+    for edge, level in zip(judged, levels):
+        early[time >= edge + 3e-9] = VDD * level
+    decided = loop_measure.decisions(time, early, judged, VDD, 8e-9)
+    assert list(decided) == [True, False, False, True, False]
+    with pytest.raises(MeasurementError):
+        loop_measure.decisions(time[time < 90e-9], early[time < 90e-9], judged, VDD, 8e-9)

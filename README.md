@@ -59,19 +59,21 @@ The project is signed off by the command `signoff` (`signoff help`), which runs 
 
 ## Use
 
-Two commands do all the work on a fresh machine.
+Two commands do all the work on a fresh machine. Each first installs the Python packages of requirements.txt with pip where any of them is missing.
 
 | Command | What it does |
 |---|---|
-| `make lock` | runs the closed loop at the typical corner, prints its figures and writes doc/img/lock_tt.png |
-| `make test` | runs the unit tests and the logic's smoke bench, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make lock` | runs the loop bench at the typical corner, prints its figures and writes doc/img/lock_tt.png |
+| `make test` | runs the unit tests and the logic's benches, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+
+`make lock` takes about an hour of wall time on an 8-core machine (doc/notes/loop_cpu_time.md). To run the loop bench at another corner, or in a folder of your own, call it directly, for example `python3 scripts/loop_bench.py --corner slow --folder build/work/loop/slow`. `--judge FOLDER` prints the figures of an earlier transistor run again from its waves.
 
 Other targets serve the design work.
 
 | Command | What it does |
 |---|---|
 | `make rtl` | compiles the logic for d_cosim into build/rtl/ |
-| `make rtl-test` | runs the logic's Icarus smoke bench |
+| `make rtl-test` | runs the logic's Icarus benches |
 | `make rtl-synth` | synthesises the logic with Yosys |
 | `make loop-behavioural` | runs the loop with behavioural blocks and the RTL through d_cosim |
 | `make tables` | remakes the gm/ID and delay tables in tables/ at the corners and crossings |
@@ -79,7 +81,38 @@ Other targets serve the design work.
 
 ## The loop bench
 
-The closed loop of transistors from enable takes several hours of ngspice at each corner (see doc/notes/loop_cpu_time.md), so the bench `loop` uses the specification's two-run form. scripts/loop_bench.py first settles the bias alone and fits the ring's half-period delays and the divider's delay from four transistor runs of the ring at that corner. The settling run then goes from enable through the bias wait, TDC, preset, search, alignment and tracking, with the RTL through d_cosim, the fitted behavioural ring and divider, and the bias, TDC and detector as transistors. Up to four transistor runs of the ring then correct the settled codes to within one and a half fine-2 steps, the accuracy of a 30 ns ring run. Where the fit shows that the ring's fastest code cannot reach 400 MHz, the bench stops there and fails. The last run has every analog block as transistors, starts the ring with an aligned start at those codes with the kick active, and runs twelve reference cycles. lock_error_ps is the largest phase error of div against the detector's clock over its last ten cycles, and power_mw is the analog supply over the same cycles with the TDC stopped.
+The closed transistor loop from enable would take hours of ngspice at each corner, so the bench `loop` (scripts/loop_bench.py) uses the specification's two-run form. `signoff` runs it at tt, slow and fast, and `make lock` at tt. At each corner it makes the runs below.
+
+| Run | Blocks | What it gives |
+|---|---|---|
+| bias | bias_beta alone, 800 ns | the settled vbn, vbp and inner bias nodes, which start every larger run |
+| fit, six runs | DCO, divider, output buffer and bias as transistors, static codes | the coarse step from codes 4 and 20, then, about the coarse code nearest 400 MHz, the fine-1 steps below and above mid-range, the fine-2 step, the start latency and the clk-to-div delay |
+| calibration, up to three runs | the whole analog top as transistors, static codes, no kick | the drift of div against the detector's clock over three reference cycles after an aligned start, in fine-2 steps of the fit |
+| transistor run | the whole analog top as transistors, the RTL through d_cosim | the loop entered in tracking at the calibrated codes, with the ring started on the next reference edge and the last ten of eleven cycles judged |
+| settling run | the RTL through d_cosim, the ring and divider behavioural and fitted, bias, TDC and detector as transistors | the loop entered in tracking four fine-2 steps long with its start 1 ns late, judged over its last ten cycles after 40 cycles of tracking |
+
+The fit's code goes to the first calibration run. A run that finds the ring within six fine-2 steps of 400 MHz, with no change of the coarse or fine-1 code needed, is corrected by the fit's fine-2 step and ends the calibration. So does a run after which the fit knows no nearer codes, and the bench fails where three runs do neither. After the fit, the settling run and the transistor path (calibration, then the transistor run) go at once.
+
+Every transistor run starts the same way. Its supplies ramp from zero over 1 ns, and the bench holds the bias nodes at their settled values and the run latches of the ring gate, the detector's twin and the TDC low, through 10 Ohm, until 8 ns. The first reference edge comes at 12 ns. Just before it the bench reads vbn, vbp, run, clk, div and the divider's bits, and the run fails unless the bias is within 1 mV of its settled value, the ring is stopped with clk high and the divider is in its wrap state.
+
+The logic runs as the tracking entry (benches/rtl/vertick_ctrl_tracking.sv inside benches/rtl/vertick_ctrl_cosim.sv), which leaves the sequencer in tracking with the given codes on the first reference edge, so the kick and the integral word both act. The bench compiles one image for each run into the run's own folder and loads it by the relative path ctrl.vvp, and it fails every run whose log says "Unable to open input file". The logic's bias_pd output is left open and the bench holds the bias on, because the logic raises bias_pd from reset to its first reference edge. The gear's fraction does not reach the DCO, so the calibrated codes are rounded to whole fine-2 steps.
+
+| Figure | Run | Meaning |
+|---|---|---|
+| fmax_fit_mhz | fit | frequency at code 0 with the fine codes at zero, from the fitted fixed half period |
+| fine2_step_fit_ps | fit | fine-2 step of the period |
+| calibration_runs | calibration | runs made |
+| lock_error_ps | transistor run | largest phase error of div against the detector's clock over the judged cycles |
+| count_ok | transistor run | 1 where div rises exactly once a reference period, a whole period apart within 1/(2M) |
+| kick_sign_ok | transistor run | 1 where div moves later after the detector's early decisions than after its late ones, both present |
+| power_mw | transistor run | the analog supply and the output buffer's vddo over the judged cycles, TDC stopped |
+| settle_error_ps | settling run | largest phase error over its last ten cycles |
+| cosim_reversals | settling run | d_cosim's time reversals (doc/notes/cosim_time_reversal.md) |
+| bias_start_mv | every transistor run | the largest distance of vbn or vbp from its settled value at the first reference edge |
+| pool_runs | | ngspice runs at once: the machine's cores divided by the three corners that signoff runs at once, at least one |
+| cpu_fit_s, cpu_settle_s, cpu_calibrate_s, cpu_locked_s, cpu_s | | CPU time (user and system) of the runs of each kind, and of all |
+
+Each run prints its CPU time as it ends, and the bench prints every figure that it has before it stops on a later failure. The leaf cells come from [library] cells in signoff/vertick.toml, whose loop bench must list the same cells. The bench's measurements have known-answer tests in tests/test_loop_measure.py and tests/test_loop_bench.py.
 
 ## Layout
 

@@ -1,110 +1,163 @@
 # DCO
 
-The DCO is a ring of one NAND gate, a fine-1 chain, a fine-2 node, a coarse line of 64 cells and a 64:1 tri-state mux tree. The NAND is the only inversion, so the period is twice the sum of the stage delays. Every ring stage except the NAND and the mux is lightly starved from vbn and vbp, so the fine steps follow the coarse cell over corners. At rest the gate output and clk are high.
+The DCO is a ring of the ring gate, a fine-1 chain of four stages, the fine-2 node driver with its loads, a coarse select that injects the ring edge into one cell of a coarse line, and the line itself. The edge entering at the selected cell runs to the line's end, which closes the ring into the ring gate and feeds the clk buffer. Code 0 enters the last cell, so the fixed path holds one coarse cell and three select gates in place of the six-level mux tree of the first loop.
 
-| Order | Stage | Leaf | Instances |
-|---|---|---|---|
-| 1 | Ring gate and start latch | dco_gate | 1 |
-| 2 | Fine-1 chain | fine1_cell | 8 in series |
-| 3 | Fine-2 node driver | coarse_cell | 3 in parallel |
-| 4 | Fine-2 loads and kick loads | fine2_load | 32 and 2 on one node |
-| 5 | Coarse line | coarse_cell | 64 in series |
-| 6 | Mux tree, levels 0 to 5 | mux2_tri | 32, 16, 8, 4x2, 2x3, 1x4 |
-| 7 | clk buffer, outside the loop | coarse_cell | 4 in parallel |
+Every ring stage except the ring gate and the select gates is lightly starved from vbn and vbp, so the coarse and fine steps follow one bias over corners. At rest (run low) the gate output is high, every line node is high and clk is high, so a code change while the ring is stopped moves no line node.
 
-The mux tree's output (net tree) closes the ring into dco_gate in. The clk port is a buffered copy of it, because the output buffer and the divider load clk with about 15 fF. Levels 3 to 5 repeat their mux in parallel (two, three and four copies) to drive the longer wires of the upper tree.
+| Order | Stage | Leaf | Instances | Inverts |
+|---|---|---|---|---|
+| 1 | Ring gate and start latch | dco_gate | 1 | yes |
+| 2 | Fine-1 chain | fine1_cell | 4 in series | yes, each |
+| 3 | Fine-2 node driver | fine2_driver | 1 | yes |
+| 4 | Fine-2 loads and kick loads | fine2_load | 48 and 2 on the node | |
+| 5 | Group gates, NAND2 and inverter | select_group | 8 on the node | no |
+| 6 | Entry gates, NAND2 | select_entry | 8 on each group bus | yes |
+| 7 | Coarse line, first input tied high | coarse_cell | 64 in series | no |
+| 8 | clk buffer, outside the loop | clk_buffer | 1 | no |
 
-## Leaves
+The ring gate, the four fine-1 stages, the node driver and the entry gate make seven inversions, so the ring has an odd count. Between the fine-2 node and a cell's inject input there are three (group NAND, group inverter, entry NAND), and a node resting low leaves every group bus low and every inject input high.
 
-| Leaf | Devices | Switching devices | Starving devices |
-|---|---|---|---|
-| coarse_cell | 6 | two inverters of 0.15u, l = 0.13u | one head of 4u and one foot of 2u, l = 0.26u, shared by both inverters |
-| mux2_tri | 10 | data devices of 0.15u at the output | select devices of 0.3u (n) and 0.6u (p) at the rails, no starving |
-| fine1_cell | 12 | inverter and tri-state inverter of 0.15u | inverter starved like a coarse cell, tri-state starved by 0.3u (p) and 0.15u (n) |
-| fine2_load | 8 | node devices of 0.2u at the rails, enables of 0.15u at the output | 2u (p) and 1u (n) |
-| dco_gate | 56 | NAND of 0.3u, two static master-slave flops of 0.15u | none |
+## Ports
 
-The switching devices use l = 0.13u. At l = 0.26u a coarse cell measured 270 ps, because the fan-out-of-4 delay at that length is 186 ps at tt against 80 ps at 0.13u (doc/device_tables.md). The starving devices, whose noise modulates the current, keep l = 0.26u. The minimum width is used wherever speed matters, because the kit's devices carry about 40% more current per um at 0.15u than at 1u.
+| Port | Direction | Purpose |
+|---|---|---|
+| ref, go, acq, tc | in | start and stop, as in dco_gate |
+| kick | in | high enables the two kick loads and lengthens the period |
+| group0 .. group7 | in | one-hot, coarse code divided by 8 |
+| entry0 .. entry7 | in | one-hot, coarse code modulo 8 |
+| f1_0 .. f1_7 | in | fine-1 thermometer, more ones give a longer period |
+| f2_0 .. f2_47 | in | fine-2 thermometer, more ones give a longer period |
+| vbn, vbp | in | ring bias from bias_beta |
+| clk | out | the line's end through clk_buffer |
+| run | out | the start latch's state |
+| vdd, vss | supply | |
 
-A disabled fine2_load already shows the full gate capacitance of its node devices, because their sources sit at the rails. Enabling it adds only the Miller charge of the inner nodes, so one load moves the node by a fraction of a picosecond. En = 1 gives the longer delay in both fine leaves.
+Group g and entry e feed cell 64 - (8g + e), so code c = 8g + e leaves c cells after the entry cell. The fine-1 thermometer drives en2, the larger tri-state, of stages 0 to 3 first (f1_0 to f1_3) and then en1 of stages 0 to 3 (f1_4 to f1_7), so codes below the middle and above it have different steps. The fine-1 and fine-2 steps at each setting belong to their own benches, and the logic maps its word by the measured steps.
 
-dco_gate holds a run flop clocked by ref, with D = go OR run, and a stop flop clocked on the falling edge of in, with D = acq. The stop flop is cleared while tc is low, and its output clears the run flop. The NAND output is already high when run falls, so the last pulse is whole.
+## Leaves of the select and the line
+
+| Leaf | Devices | Sizes and reasons |
+|---|---|---|
+| coarse_cell | 8 | NAND2 of the line input and inject, then an inverter, all switching devices 0.15u at l = 0.13u. One head of 6u and one foot of 3u at l = 0.26u, six times the bias diodes. |
+| select_group | 6 | NAND2 of the node and the group select with 1.2u node devices, then an inverter of 5u (p) and 2.5u (n) onto the group bus. Not starved. |
+| select_entry | 4 | NAND2 of the group bus and the entry select, bus devices 0.15u, static select nmos 0.3u. Not starved. |
+| clk_buffer | 8 | Two starved inverters, 0.15u at the input and 1.6u (p) and 1.0u (n) at the output, each stage with its own head and foot. |
+
+In the coarse cell the line input sits next to the output, since inject rests high in every cell but the entry. Wider devices made the cell slower, because the head and foot limit the current and a wider device only adds charge (doc/notes/dco_coarse_cell_inject.md). The clk buffer's input is minimal because the line end also drives the ring gate, and its latency lies outside the ring.
+
+## Wire estimates
+
+Every estimate is Metal1 or Metal2 at 0.2 fF/um. The floorplan behind them folds the line into eight rows of eight cells that run back and forth, with the entry gates beside their cells and the group gates together beside the fine-2 node. Group 0's row, which holds codes 0 to 7 and the line's end, is the nearest to the node and the ring gate.
+
+| Net | Estimate | Length |
+|---|---|---|
+| gate output | 1 fF | 5 um to the first fine-1 stage |
+| fine-1 nodes | 0.6 fF each | 3 um |
+| fine-2 node | 7 fF | 25 um along the loads and 10 um across the group gates |
+| group bus g | (28 + 5g) x 0.2 fF, 5.6 to 12.6 fF | 3 + 5g um to row g and 25 um along it |
+| inject nets | 0.5 fF each | 2.5 um from the entry gate to its cell |
+| line nodes | 0.5 fF, 1 fF at each row end | 2.5 um, 5 um around a row end |
+| line end | 1 fF | 5 um to the ring gate and the clk buffer |
+| clk | 6 fF | 30 um to the output buffer and the divider |
+
+Because the group buses grow with g, a code in group g sees about g fF more on its bus than code 0. The coarse step at a group boundary is therefore a few picoseconds longer than inside a group, and the search's measured step absorbs that only as a mean.
+
+## Choice of the tap select
+
+One bench for each candidate loads one level as the ring would and prints its delay. mux_level chains 2:1 tri-state levels (mux2_tri) with 1.4 fF (7 um, the mean of the six tree levels) on each output. tap_select_mux4 chains 4:1 tri-state levels, each branch a mux2_tri branch, so each output carries eight data drains, with 2.4 fF (12 um, the mean of three levels) on each output. tap_select_inject drives a fine-2 node through fine2_driver with its 50 loads, broadcasts it through the eight group gates, and enters group 0's bus with eight entry gates, then the entry cell, loaded by the ring gate, the clk buffer and 15 fF of clk. The path of 64 codes is six 2:1 levels, three 4:1 levels, or the broadcast, one entry gate and the entry cell.
+
+Each figure below comes from `signoff sim signoff/vertick.toml BENCH --corner slow`, with `--at temp=-40` for slow-cold, on the schematic with wire estimates.
+
+| Candidate | Level, slow | Level, slow-cold | Path for 64 codes, slow | Path, slow-cold | CPU, slow and slow-cold |
+|---|---|---|---|---|---|
+| 2:1 tri-state tree | 118.9 ps | 108.2 ps | 713.5 ps | 649.1 ps | 30 s, 27 s |
+| 4:1 tri-state tree | 212.6 ps | 189.9 ps | 637.9 ps | 569.8 ps | 52 s, 53 s |
+| Edge injection | 198.1 ps (broadcast 146.5, entry gate 51.6) | 220.5 ps (broadcast 170.9, entry gate 49.6) | 344.3 ps with the entry cell (146.2) | 352.4 ps with the entry cell (131.9) | 77 s, 767 s |
+
+Edge injection is the fastest at both corners, so the DCO uses it. None of the three meets the 330 ps that the budget gives the select path with its entry cell at slow. The injection bench at slow-cold costs ten times the CPU of slow, because of the 50 fine-2 loads on its node (a run without them took 26 s for what took 600 s with them), so it steps at 2 ps at most and stops after its second pulse. The 4:1 level is slower than two 2:1 levels because its output node carries twice the drains and a longer wire, as the design review's arithmetic for the 8:1 bus predicted. Both tree paths leave out the clk buffer and ring gate load at the top of the tree, so they are, if anything, optimistic.
+
+The injection's sizes came from four hand runs of the same bench at slow (build/work/dco, schematic, about 195 s of CPU each), all with one version of the fine-2 driver. Group gates of 0.5u and 2.4u gave a path of 376 ps and a node driver of 245 ps, gates of 0.8u and 3.6u gave 358 and 249 ps, and 1.2u and 5u gave 344 and 255 ps. A minimum pmos on the static group input then gave 341 ps. Larger gates still would load the node more for less gain.
 
 ## Bias
 
-The benches make vbn and vbp with benches/lib/bias_bench.sp, a fixed 30 uA into a diode-connected nmos of 0.5u and a pmos of 1u, both at l = 0.26u, with a 20 um by 20 um cap_cmim on each. The starving devices of a coarse cell mirror four times that current.
+Every DCO bench uses the ring's own bias block, bias_beta, with pd tied low, and not the fixed bench current. The ring bench checks vbn and vbp at rest and at the third clk edge.
 
-| Figure | Value | Run |
+| Figure | tt | slow |
 |---|---|---|
-| Bias current, each diode | 30 uA | bench source |
-| vbn | 0.689 V | coarse_cell, tt, schematic |
-| vbp | 0.383 V (0.817 V below vdd) | coarse_cell, tt, schematic |
+| vbn at rest | 0.681 V | 0.718 V |
+| vbp at rest | 0.383 V | 0.300 V |
+| vbn and vbp drift to the third clk edge | +0.20 mV, -0.53 mV | +0.11 mV, -0.39 mV |
 
-A fixed current leaves out the temperature drift of a beta multiplier, so the slow and fast figures below hold the bias current constant.
+## Ring
 
-## Measured figures
+`signoff sim signoff/vertick.toml dco_ring --corner CORNER` runs the ring at code 0 with the fine codes at their minimum, at code 32 with the fine codes at their minimum, and at code 63 with the fine codes at their maximum, each free running with acq low. The coarse step of the half period is the difference of the code 32 and code 0 periods over 64. clk drives the output buffer into 200 fF and the divider. All figures come from the schematic with wire estimates, and both runs used the same versions of every leaf. Earlier runs with older fine leaves gave 785.4 and 545.9 MHz at code 0 and the same coarse step to 0.1 ps.
 
-All figures come from the schematic with estimated wire loads. No layout was extracted and no mismatch was run. CPU is the user time of the single-threaded ngspice run.
-
-| Bench | Corner | Figure | Value | CPU |
-|---|---|---|---|---|
-| coarse_cell | tt | coarse_delay_ps (rise, fall) | 50.6 (51.8, 49.3) | 11 s |
-| mux_level | tt | mux_delay_ps, sel low and high | 38.8, 38.8 | 10 s |
-| fine1 | tt | fine1_min_ps | 263.6 | 190 s |
-| fine1 | tt | fine1_step_ps (largest, smallest) | 8.84, 6.43 | |
-| fine1 | tt | fine1_range_ps | 66.3 | |
-| fine1 | tt | fine1_overlap (range over its bench coarse cell) | 1.29 | |
-| fine2 | tt | fine2_delay_min_ps (driver input to first cell output) | 235.9 | 439 s |
-| fine2 | tt | fine2_step_ps (largest, smallest) | 0.387, 0.325 | |
-| fine2 | tt | fine2_period_step_ps | 0.774 | |
-| fine2 | tt | fine2_range_ps | 11.43 | |
-| dco_ring | tt | freq_mhz_code0 (fine 0, 0) | 524.6 | 707 s |
-| dco_ring | tt | freq_mhz_code20 (fine 4, 16) | 223.4 | |
-| dco_ring | tt | freq_mhz_code63 (fine 8, 32) | 104.4 | |
-| dco_ring | tt | runt_count, min_pulse_ps | 0, 900.9 | |
-| dco_ring | slow | freq_mhz_code0, code20, code63 | 342.1, 145.7, 67.9 | 801 s |
-| dco_ring | slow | runt_count (min_pulse_ps of this run was not kept) | 0 | |
-| dco_ring | fast | freq_mhz_code0, code20, code63 | 732.7, 310.0, 144.9 | 823 s |
-| dco_ring | fast | runt_count, min_pulse_ps | 0, 642.9 | |
-
-The dco_ring bench splits the half period at code 0 into its stages.
-
-| Stage at code 0 | tt (ps) | slow (ps) | fast (ps) |
+| Figure | tt | slow | Budget |
 |---|---|---|---|
-| Fine-1 chain at its minimum | 269.5 | 405.6 | 196.1 |
-| Fine-2 driver to the node | 131.4 | 189.4 | 100.8 |
-| First coarse cell | 87.6 | 136.1 | 60.5 |
-| Mux tree | 387.8 | 610.1 | 270.1 |
-| Ring gate | 46.7 | 68.7 | 32.6 |
-| Half period, sum of the above | 922.9 (953 from the period) | 1409.9 (1461 from the period) | 660.1 (682 from the period) |
-| clk buffer, outside the loop | 97.2 | 147.6 | 70.3 |
+| Frequency at code 0, fine at minimum | 779.4 MHz | 542.1 MHz | 560 MHz or higher at slow |
+| Half period at code 0 | 642.1 ps | 923.1 ps | 890 ps or less at slow |
+| Frequency at code 32, fine at minimum | 199.4 MHz | 130.0 MHz | |
+| Frequency at code 63, fine at maximum | 113.2 MHz | 73.4 MHz | 182 MHz or lower at fast |
+| Coarse step of the half period | 58.3 ps | 91.4 ps | about 55 ps at tt, about 80 ps at slow |
+| CPU time of the run | 1174 s | 1394 s | |
 
-## Budget against measurement
+The bench splits both half periods of the second cycle at code 0 along the ring and gives the mean of the two edges. The parts add up to the half period that the gate's own edges give.
 
-The table below replaces the first targets of the DCO budget with measured figures. The steps and the fixed half period come from the loop bench's fit, four transistor runs of the ring with its divider, output buffer and the real bias_beta at each corner (schematic, 20 ps step). The frequencies come from the dco_ring bench with the bench bias mirror (schematic).
+| Stage at code 0 | tt | slow | Budget at slow |
+|---|---|---|---|
+| Ring gate, line end to gate output | 99.2 ps | 144.4 ps | about 70 ps |
+| Fine-1 chain at its minimum | 156.1 ps | 224.3 ps | 250 ps or less |
+| Fine-2 driver to the node | 148.9 ps | 205.7 ps | 170 ps or less |
+| Select path, node to the inject input | 141.3 ps | 199.3 ps | 330 ps or less for these two rows |
+| Line end, the entry cell | 96.6 ps | 149.4 ps | |
+| Half period | 642.1 ps | 923.1 ps | 890 ps or less |
+| clk buffer, outside the loop | 198.4 ps | 290.0 ps | |
 
-| Quantity | Fast | Typical | Slow | Budget |
-|---|---|---|---|---|
-| Coarse step of the half period in the ring | 46.6 ps | 63.6 ps | 97.6 ps | 36 ps or more at fast, 75 ps or less at slow |
-| Fixed half period | 689 ps | 968 ps | 1485 ps | about 0.6 ns at typical, 1.0 ns or less at slow |
-| Fine-1 range over the coarse step | 1.12 | 1.10 | 1.14 | 1.25 or more (row limit 1.0) |
-| Fine-2 range over the fine-1 step | 1.43 | 1.14 | 1.34 | 1.25 or more (row limit 1.0) |
-| Fine-2 period step | 0.58 ps | 0.62 ps | 1.16 ps | about 0.6 ps at typical, 1.0 ps target at slow (row limit 1.5 ps) |
-| Frequency at code 0, fine at minimum | 732.7 MHz | 524.6 MHz | 342.1 MHz | 500 MHz or higher at slow |
-| Frequency at code 63, fine at maximum | 144.9 MHz | 104.4 MHz | 67.9 MHz | 182 MHz or lower at fast |
+The select path with its entry cell takes 348.7 ps at slow, 19 ps over its budget. The ring gate is 74 ps over and the fine-2 driver 36 ps over. The ring gate drives the new fine-1 stage, whose input carries the main inverter and both tri-states, about 1.4u of gate against 0.6u in the first loop. At slow code 0 therefore reaches 542.1 MHz against 560 MHz (doc/notes/dco_fixed_delay_injection.md).
 
-The slow column misses the range. The fixed half period at slow is longer than the 1.25 ns half period of 400 MHz, so no code reaches 400 MHz there, and the coarse step at slow exceeds its budget. The fine-1 overlap meets the row's limit of 1.0 at every corner but not the budget's margin of 1.25. The crossings (fast and hot, slow and cold, at both supply limits) were not run.
+The coarse step in the ring is 58.3 ps at tt and 91.4 ps at slow, near the coarse_cell bench's 56.4 and 88.9 ps. At slow it is 11 ps over the target of 80 ps. The coarse_cell bench gives 39.9 ps at fast, so the step's spread from fast to slow is 2.2, and a faster cell that brings slow to 80 ps would bring fast to about 36 ps, the least that lets code 63 reach 2.75 ns. The ring at fast was not run.
 
 ## Stop without a runt
 
-The dco_ring bench starts the ring from rest on the ref edge at 2 ns with go high, drops go at 5 ns, and raises acq. A bench pulse on tc, placed a quarter period after the 7th and after the 8th rising clk edge, stands in for the divider's terminal count. The bench times the 16 crossings that a clean stop leaves on the gate output and on clk, counts any pulse shorter than 0.75 of a half period as a runt, and counts any crossing after the 16th as a runt too. At tt run falls, clk rests high, runt_count is 0 and the shortest pulse is 900.9 ps against a half period of 953 ps.
+The stop run starts the ring at code 0 on the ref edge at 2 ns with go high, drops go at 5 ns and raises acq. A bench pulse on tc, placed a quarter period after the 7th and after the 8th rising clk edge, stands in for the divider's terminal count. The bench times the 16 crossings that a clean stop leaves on the gate output and on clk. A pulse shorter than 0.375 of the code-0 period (0.75 of a half period) counts as a runt, and so does any crossing after the 16th. The bench prints that threshold as runt_limit_ps.
+
+| Figure | tt | slow |
+|---|---|---|
+| runt_limit_ps | 481.1 | 691.8 |
+| runt_count | 0 | 0 |
+| min_pulse_ps | 599.5 | 854.4 |
+| run at the end | 0.00 V | 0.00 V |
+| clk at the end | 1.200 V | 1.140 V |
+| line nodes below 0.9 vdd, before the start and after the stop | 0 and 0 | 0 and 0 |
+
+## Coarse cell
+
+`signoff sim signoff/vertick.toml coarse_cell --corner CORNER` drives a chain of four cells, each loaded by the next cell and 0.5 fF of wire, and times the third on its second pulse. It also times an entry cell from its inject input. The bias is bias_beta.
+
+| Figure | tt | slow | fast | slow-cold |
+|---|---|---|---|---|
+| coarse_delay_ps (rise, fall) | 56.4 (62.2, 50.7) ps | 88.9 (98.3, 79.5) ps | 39.9 (44.0, 35.7) ps | 81.2 (90.0, 72.4) ps |
+| inject to output (fall, rise) | 53.8, 59.4 ps | 83.8, 92.3 ps | 38.4, 42.6 ps | 75.6, 83.5 ps |
+| CPU time | 27 s | 27 s | 28 s | 30 s |
+
+The TDC ring uses the same cell with inject tied to vdd. Its bench at tt after the change gave t_coarse_ps 69.8, t_gate_ps 53.6, 16 laps and 4 taps, N = 284.6 against 285.9 expected (n_error -1.25) and no failures, in 72 s of CPU (`signoff sim signoff/vertick.toml tdc --corner tt`).
+
+## Benches
+
+| Bench | Deck | What it prints |
+|---|---|---|
+| coarse_cell | benches/coarse_cell.sp | coarse_delay_ps, inject_fall_ps, inject_rise_ps |
+| mux_level | benches/mux_level.sp | mux_delay_ps, mux_path_ps for six 2:1 levels |
+| tap_select_mux4 | benches/tap_select_mux4.sp | mux4_delay_ps, mux4_path_ps for three 4:1 levels |
+| tap_select_inject | benches/tap_select_inject.sp | inject_broadcast_ps, inject_entry_gate_ps, inject_entry_cell_ps, inject_path_ps, inject_node_driver_ps |
+| dco_ring | benches/dco_ring.sp | frequencies at codes 0, 32 and 63, coarse_step_ps, the split at code 0, runt_count |
+
+The ring bench needs a hint for its operating point (doc/notes/dco_ring_operating_point.md).
 
 ## What was not run
 
-The fine1 and fine2 benches ran at tt only with the final sizes, and coarse_cell and mux_level at tt only. The crossings (slow and cold, fast and hot) were not run. Power was not measured. The real bias_beta was not used, and no extracted layout or mismatch run exists.
+The ring ran at tt and slow only. Fast, fast-hot and slow-cold ring runs, the crossings, power and phase noise were not run, and no mismatch or extracted layout exists. The fine-1 and fine-2 steps in the ring were not measured here. The 4:1 candidate exists only inside its bench.
 
 ## Open items
 
-At slow, code 0 reaches only 342 MHz, so the range row (400 MHz covered at every corner) fails there. At fast, code 63 with the fine codes at maximum gives 144.9 MHz, which meets the 182 MHz bound.
-
-The fixed half period is 0.95 ns at tt against a budget of about 0.6 ns, so code 0 reaches 525 MHz at tt. The mux tree and the fine-1 chain take two thirds of it. In the ring a coarse cell adds about 60 ps to the half period, more than the 50.6 ps of the leaf bench, because the ring adds a wire estimate on every line node and every mux input toggles. Between codes 0 and 20, and between 20 and 63, the dco_ring periods at tt give 62.3 and 58.4 ps for each coarse cell once the fine-1 and fine-2 steps from their benches are taken out. The fine-1 range of 66.3 ps is then only 1.07 to 1.14 times the coarse step in the ring, against 1.29 in the fine1 bench. The fine-2 range of 11.43 ps is 1.29 times the largest fine-1 step of 8.84 ps. The fine-1 tri-state must therefore be made stronger, which needs a larger fine-2 range and so a larger fine-2 step than the 0.77 ps period step at tt. A faster coarse line in the ring (shorter wires from each cell to its mux input) would ease both rows.
+The fixed half period at slow is 923.1 ps against 890 ps, so code 0 gives 542.1 MHz against 560 MHz. The ring gate and the fine-2 driver are the largest excesses, and the select path with its entry cell is 19 ps over. The coarse step at slow is 91.4 ps against about 80 ps, and the fast end of the range is not yet measured in the ring.

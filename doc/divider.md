@@ -10,6 +10,8 @@ The feedback divider (circuits/div_tspc.sp) counts rising edges of the DCO clock
 | 7 | 110 | q2, q3 | 1000 1100 1110 0111 0011 0001 0000 |
 | 8 | 111 | q3, q3 | 1000 1100 1110 1111 0111 0011 0001 0000 |
 
+Bit 0's second and third stages and its output inverter form their own leaf, divider_output (circuits/divider_output.sp, ports clk x y qb out vdd vss). The detector's twin instantiates the same leaf, so its copy of the clock-to-div path holds the very devices that drive div. The split changes no device size or connection of the divider.
+
 div is q0, so it rises when the ring wraps and stays high for 2, 2, 3, 3 and 4 counts at M = 4 to 8. tc is the feedback bit AND NOT q0, which is high only in the last state of the count. Bits beyond the selected length are shifted along and ignored.
 
 While run is low, the wrap state (q0 high, q1 to q3 low) is forced. Bits 1 to 3 are pulled low through the clock-gated foot of their second stage, so that force acts only while clk is high. Bit 0 has its first-stage node pulled low and its second-stage node pulled high, but its output stage can only change while clk is high. A stop on the falling ring edge after tc therefore cannot raise div early, and the M-th rising edge still moves the divider to the wrap state. The force also sets the state at power-up and keeps the dynamic nodes static while the ring rests with clk high.
@@ -39,6 +41,8 @@ Every figure comes from the schematic, run with `signoff sim signoff/vertick.tom
 | div_failures | 0 | 0 | 0 |
 | CPU time of the run | 234 s | 667 s | 583 s |
 
-The divider's delay lies outside the ring's start path. The detector's twin path should include a copy of the divider's output stage, or the learned bias must cover about 100 ps at tt.
+After bit 0's output stage became the leaf divider_output, the bench was rerun at tt. It gave clk_to_div_ps 95.97 free-running and 97.24 from rest (worst M), early_div_count 0, div_held 1 and div_failures 0, the figures of the table within 0.1 ps, in 351 s of CPU. Slow and fast were not rerun after the split.
+
+The divider's clock-to-div delay lies on the ring's start path, and the detector's twin copies it with its own divider_output (Phase detector, section Clock path).
 
 The crossings (slow and cold, fast and hot at low supply) were not run.

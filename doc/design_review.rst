@@ -191,3 +191,30 @@ A review of the first transistor loop read its netlists, benches, logic and runs
      - Minor
      - The output buffer has its own supply pair, vddo and vsso.
      - The analog top's ports. The loop bench's power figure counts both supplies.
+
+A fault-hunting reading of the rebuilt DCO, by a reader who had no part in it, worked the inversion count, the rest state, a code change while stopped, the code map and the stop through the netlists, and found them as designed. It showed the cases below, 34 by one ngspice run of 20 coarse cells and the rest by arithmetic on the project's own figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - 400 MHz at ff, 1.26 V, -40 C, about 20 cells after the entry. The coarse cell's output rises through the NAND's stacked nmos and falls through one pmos, and the line does not invert, so the skews add up. A pulse through 20 cells lost 166 ps of high time, 46.7% duty from the line alone.
+     - Serious
+     - Give both edges of the cell one stacked and one single pull (a second NAND2 with a tied input in place of the inverter), or size the cell until rise and fall agree within about 1 ps, and print rise less fall in the coarse_cell bench.
+     - Not built yet (pending key ``dco-line-duty``). The duty bench is not built yet either (pending key ``vertick:spec:duty_cycle``).
+   * - 35
+     - The tap-select comparison at slow-cold held placeholders when the choice was written.
+     - Minor
+     - The injection bench was run at slow-cold and the table filled in (352.4 ps against 569.8 and 649.1 ps for the tri-state trees).
+     - The tap_select benches.
+   * - 36
+     - The fine-1 stage is drawn with tri-states of weight 1 and 3.5, not 1 and 1.6, so its two steps differ by about 1.4 to 1.
+     - Minor
+     - The weights follow the measured steps. The fine1 bench prints all eight steps in the chain (largest over smallest 1.27 to 1.34 at the five conditions), and the logic maps its word by the measured steps.
+     - The fine1 bench at five conditions.

@@ -216,5 +216,5 @@ A fault-hunting reading of the rebuilt DCO, by a reader who had no part in it, w
    * - 36
      - The fine-1 stage is drawn with tri-states of weight 1 and 3.5, not 1 and 1.6, so its two steps differ by about 1.4 to 1.
      - Minor
-     - The weights follow the measured steps. The fine1 bench prints all eight steps in the chain (largest over smallest 1.27 to 1.34 at the five conditions), and the logic maps its word by the measured steps.
+     - The weights follow the measured steps. The fine1 bench prints all eight steps in the chain (largest over smallest 1.27 to 1.53 at the five conditions), and the logic maps its word by the measured steps.
      - The fine1 bench at five conditions.

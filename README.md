@@ -8,11 +8,11 @@ Every analog block is a hand-written SPICE subcircuit of sg13_lv devices under c
              +----------------------- vertick_ctrl (rtl/, clocked by ref) -----------------------+
  ref ------->| sequencer | tdc_decode | search | gear | code_map                                 |
    |         +---^-------------^---------------------|--------------------------------------------+
-   |        early|   laps, taps|     tdc_go, tdc_clear, coarse, fine1, fine2, go, acq, track, m, bias_pd
+   |        early|   laps, taps|     tdc_go, tdc_clear, coarse group and entry, fine1, fine2, go, acq, track, m
    |   +---------+--------+  +-+----------+   +------v---------------------------------+   +------------+
-   +-->| detector: twin,  |  | tdc: gate, |   | dco: dco_gate -> fine-1 (8) -> fine-2  |-->| out_buffer |--> clk_out
-   +-->| sa_flop, retime, |  | 8 coarse,  |   | node (32 + 2 kick loads) -> coarse     |   +------------+    200 fF
-   |   | kick gate        |  | captures,  |   | line (64) -> 64:1 mux tree             |
+   +-->| detector: twin,  |  | tdc: gate, |   | dco: dco_gate -> fine-1 (4) -> fine-2  |-->| out_buffer |--> clk_out
+   +-->| sa_flop, retime, |  | 8 coarse,  |   | node (48 + 2 kick loads) -> entry tree |   | vddo, vsso |    200 fF
+   |   | kick gate        |  | captures,  |   | -> coarse line (64) -> clk_buffer      |   +------------+
    |   +---^-------+------+  | laps       |   +-------------^---------------+----------+
    |    div|       | kick    +-----^------+                 | vbn, vbp      | clk
    |   +---+-------v--+            |                        |               |
@@ -22,30 +22,30 @@ Every analog block is a hand-written SPICE subcircuit of sg13_lv devices under c
                              +------------+
 ```
 
+The DCO injects the ring's edge at the selected cell of its coarse line. The fine-2 node is broadcast through eight group gates and 64 entry gates, and the one enabled entry gate passes the edge into its cell, from which it runs to the line's end. The fixed part of the ring therefore holds one entry gate and one cell in place of a six-level mux tree (doc/dco.md).
+
 ## Results
 
 Each figure names the run that made it. Every figure here is from the schematic (no block is drawn yet) or from a behavioural run, as the table says. Open rows stand in signoff/pending.
 
 | Figure | Value | Corner | Run | Source |
 |---|---|---|---|---|
-| Closed loop, largest phase error over the last ten cycles (lock_typical) | 3118.2 ps (limit 100 ps) | tt | loop bench, transistor run started in lock | schematic |
-| Closed loop, settling run from enable, last ten cycles | 55.9 ps | tt | loop bench, settling run | schematic bias, TDC and detector, behavioural ring and divider fitted at the corner |
-| Analog power at 400 MHz in lock, TDC stopped | 0.59 mW (limit 10 mW) | tt | loop bench, transistor run | schematic |
-| Ring frequency at code 0, fine codes at minimum | 524.6 MHz, 342.1 MHz, 732.7 MHz | tt, slow, fast | dco_ring bench | schematic |
-| Ring frequency at code 63, fine codes at maximum | 104.4 MHz, 67.9 MHz, 144.9 MHz | tt, slow, fast | dco_ring bench | schematic |
-| Coarse step, fine-1 step and fine-2 step of the period in the ring | 127.3, 17.5 and 0.62 ps | tt | loop bench fit | schematic |
-| Fine-2 period step | 1.16 ps | slow | loop bench fit | schematic |
-| Fine-1 range over the coarse step, fine-2 range over the fine-1 step | 1.10 and 1.14 | tt | loop bench fit | schematic |
-| Pulses shorter than half a period when the ring stops | 0 | tt, slow, fast | dco_ring bench | schematic |
-| Divider clk-to-div delay | 96, 134, 71 ps | tt, slow, fast | divider bench | schematic |
-| TDC count of one reference period against its period in cells | 306.0 against 307.6 | tt | tdc bench | schematic |
-| Detector decision on a 20 ps lead and a 20 ps lag | early, late | tt, slow, fast | detector_sign bench | schematic |
-| Bias settling to 0.5% | 111, 291, 170 ns | tt, slow, fast | bias bench | schematic |
-| Output buffer rise and fall into 200 fF, duty | 41.2 ps, 41.1 ps, 49.8% | tt | buffer bench | schematic |
-| Logic smoke bench | 25 passed, 0 failed | | make rtl-test | RTL with behavioural models |
-| Behavioural loop, last ten cycles | 42 ps | tt | make loop-behavioural | behavioural blocks, RTL |
+| Closed loop, largest phase error over the judged cycles (lock_typical, lock) | 60.8 ps, 65.9 ps (limit 100 ps); no transistor run at fast | tt, slow | loop bench run outside CI, transistor run entered in tracking (at tt with the fine leaves before their last sizing) | schematic |
+| Closed loop, settling run, last ten cycles after 40 of tracking | 1216 ps (limit 100 ps) | tt | loop bench, settling run | schematic bias, TDC and detector, behavioural ring and divider fitted at the corner |
+| Analog power at 400 MHz in lock, TDC stopped, both supplies | 0.469 mW, 0.399 mW (limit 10 mW) | tt, slow | loop bench run outside CI, transistor run | schematic |
+| Ring frequency at code 0, fine codes at minimum | 779.4 MHz, 542.1 MHz | tt, slow | dco_ring bench on bias_beta | schematic |
+| Ring frequency at code 63, fine codes at maximum | 113.2 MHz, 73.4 MHz | tt, slow | dco_ring bench on bias_beta | schematic |
+| Half period at code 0 | 642.1 ps, 923.1 ps (budget 890 ps at slow) | tt, slow | dco_ring bench | schematic |
+| Coarse step of the half period | 58.3 ps, 91.4 ps | tt, slow | dco_ring bench | schematic |
+| Tap select path for 64 codes: 2:1 tree, 4:1 tree, injection | 713.5, 637.9 and 344.3 ps | slow | mux_level and tap_select benches | schematic |
+| Pulses shorter than 0.375 of the code-0 period when the ring stops | 0 | tt, slow | dco_ring bench | schematic |
+| Twin error, div against the detector's clock after an aligned start of 8 periods | 12.68, 15.08, 7.53 ps (limit 20 ps) | tt, slow, fast | twin bench | schematic |
+| Sense flop aperture | 29.7, 42.8, 22.2 ps | tt, slow, fast | detector_sign bench | schematic |
+| TDC count of one reference period against its period in cells | 284.6 against 285.9 | tt | tdc bench | schematic |
+| Logic benches | 29 and 10 passed, 0 failed | | make rtl-test | RTL |
+| Behavioural loop, last ten cycles | 39.4 ps | tt | make loop-behavioural | behavioural blocks, RTL |
 
-The ring misses the specification's range at slow: its fastest code gives 342 MHz, so M = 8 cannot lock there. The fixed half period is 0.95 ns at tt against a budget of 0.6 ns (doc/dco.md). The fine-1 overlap of 1.10 meets its row's limit of 1.0 but not the budget's 1.25.
+The fit of the loop bench finds a fine-2 period step of about 1.07 ps at tt and 1.05 ps at slow but only 0.07 ps at fast, where fine-2 cannot bridge two fine-1 codes (doc/notes/loop_fast_fine2_step.md). The settling run overshoots with today's gear, whose redesign in the model comes next (doc/notes/loop_settling_overshoot.md). The DCO's fast, slow-cold and fast-hot ring runs were not made.
 
 ![Settling run and transistor run of the loop at typical](doc/img/lock_tt.png)
 
@@ -66,7 +66,7 @@ Two commands do all the work on a fresh machine. Each first installs the Python 
 | `make lock` | runs the loop bench at the typical corner, prints its figures and writes doc/img/lock_tt.png |
 | `make test` | runs the unit tests and the logic's benches, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-`make lock` takes about an hour of wall time on an 8-core machine (doc/notes/loop_cpu_time.md). To run the loop bench at another corner, or in a folder of your own, call it directly, for example `python3 scripts/loop_bench.py --corner slow --folder build/work/loop/slow`. `--judge FOLDER` prints the figures of an earlier transistor run again from its waves.
+`make lock` takes about an hour of wall time on an 8-core machine (doc/notes/loop_cpu_time.md). To run the loop bench at another corner, or in a folder of your own, call it directly, for example `python3 scripts/loop_bench.py --corner slow --folder build/work/loop/slow`. `--judge FOLDER` prints the figures of an earlier transistor run again from its waves. While designing, `--pool N` runs fewer ngspice processes at once, `--fit FILE` takes the fit from an earlier run's fit.json, and `--skip-settle` leaves out the settling run, after which the bench fails.
 
 Other targets serve the design work.
 
@@ -112,6 +112,22 @@ The logic runs as the tracking entry (benches/rtl/vertick_ctrl_tracking.sv insid
 | pool_runs | | ngspice runs at once: the machine's cores divided by the three corners that signoff runs at once, at least one |
 | cpu_fit_s, cpu_settle_s, cpu_calibrate_s, cpu_locked_s, cpu_s | | CPU time (user and system) of the runs of each kind, and of all |
 
+The figures below come from the loop bench's own runs, all schematic (doc/notes/loop_cpu_time.md gives their CPU time). The typical column is one whole run of the bench. The slow column left out the settling run, which ran on its own from the same fit. At fast the bench stops after three calibration runs, because the fine-2 step nearly vanishes there (doc/notes/loop_fast_fine2_step.md). A transistor run started by hand outside the bench at the codes that the calibration measured nearest had not finished when these figures were taken.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| fmax_fit_mhz | 759.6 | 545.3 | 1048.1 |
+| fine2_step_fit_ps | 1.074 | 1.049 | 0.069 |
+| calibration_runs | 1 | 1 | 3, not settled |
+| lock_error_ps (limit 100) | 60.8 | 66.0 | not finished |
+| count_ok | 1 | 1 | not finished |
+| kick_sign_ok | 1 | 1 | not finished |
+| power_mw | 0.469 | 0.399 | not finished |
+| bias_start_mv (limit 1) | 0.077 | 0.057 | not finished |
+| settle_error_ps (limit 100) | 1215.8 | not finished | not run |
+
+The settling run misses its row because the logic's gear overshoots a 1 ns phase error (doc/notes/loop_settling_overshoot.md).
+
 Each run prints its CPU time as it ends, and the bench prints every figure that it has before it stops on a later failure. The leaf cells come from [library] cells in signoff/vertick.toml, whose loop bench must list the same cells. The bench's measurements have known-answer tests in tests/test_loop_measure.py and tests/test_loop_bench.py.
 
 ## Layout
@@ -121,7 +137,7 @@ Each run prints its CPU time as it ends, and the bench prints every figure that 
 | circuits/ | one leaf subcircuit a file, and the levels dco, tdc, detector and vertick_analog |
 | benches/ | leaf benches, the behavioural loop and its models, and bench libraries |
 | rtl/ | the control logic |
-| scripts/ | the loop bench and the phase-error measurement |
+| scripts/ | the loop bench, its measurements, the phase-error measurement and the DCO level's generator |
 | tables/ | gm/ID and delay tables and their generator |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, the logic's smoke bench and their cases |

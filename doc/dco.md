@@ -142,6 +142,24 @@ The stop run starts the ring at code 0 on the ref edge at 2 ns with go high, dro
 
 The TDC ring uses the same cell with inject tied to vdd. Its bench at tt after the change gave t_coarse_ps 69.8, t_gate_ps 53.6, 16 laps and 4 taps, N = 284.6 against 285.9 expected (n_error -1.25) and no failures, in 72 s of CPU (`signoff sim signoff/vertick.toml tdc --corner tt`).
 
+## Fine stages
+
+The fine-1 stage is a starved inverter with two switched starved inverters beside it, drawn 1 and 3.5 by width, and a high enable turns a switched inverter off. The weights follow the steps measured in the chain rather than the architecture's 1 and 1.6, so the eight steps are unequal by the ratios below, and the logic maps its word by the measured steps. fine2_load keeps its port list and has wire estimates on its inner nodes. fine2_driver is three starved inverters tapered by about 2.3.
+
+The figures below come from the fine1 bench on bias_beta with the committed leaves, loading the chain with the fine-2 node's 48 + 2 loads and the group gates (schematic, runs made while the leaves were sized). They are half-period terms in ps. The coarse step beside them is the coarse_cell bench's.
+
+| Figure | tt | slow | fast | slow-cold | fast-hot |
+|---|---|---|---|---|---|
+| fine-1 chain at its minimum | 134.7 | 194.0 | 96.8 | 190.4 | 120.2 |
+| fine-1 range | 86.4 | 118.9 | 63.1 | 142.8 | 83.0 |
+| largest and smallest fine-1 step | 12.7, 9.3 | 17.3, 12.9 | 9.9, 6.5 | 19.8, 15.6 | 12.2, 8.8 |
+| fine-2 range | 19.6 | 24.2 | 18.0 | 45.8 | 16.2 |
+| coarse step (coarse_cell bench) | 56.4 | 88.9 | 39.9 | 81.2 | not run |
+| fine range over the coarse step | 1.88 | 1.61 | 2.03 | 2.32 | |
+| fine-2 range over the largest fine-1 step | 1.54 | 1.40 | 1.82 | 2.32 | 1.33 |
+
+The loop bench's fit in the whole ring disagrees at fast. There 24 more fine-2 loads lengthen the period by only 1.7 ps (doc/notes/loop_fast_fine2_step.md), against about 25 ps at tt and slow, so the bench's fine-2 range at fast does not hold in the ring. The cause is not found yet and stands in signoff/pending.
+
 ## Benches
 
 | Bench | Deck | What it prints |

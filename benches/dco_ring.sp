@@ -110,11 +110,14 @@ XDIV clk vdd vdd vdd run div div_tc vdd vss div_tspc
 
 * Start from rest
 * The beta multiplier and the run latch need a hint, or the operating point fails.
-.nodeset v(vbn)=0.7 v(vbp)=0.35
+* The hint reaches the bias block's inner nodes, because at slow-cold code 0 failed with vbn and vbp alone.
+.nodeset v(vbn)=0.7 v(vbp)=0.35 v(xbias.src)=0.1 v(xbias.stup)=0.02 v(xbias.pdb)={vdd}
 .ic v(run)=0 v(clk)={vdd}
 
 .csparam vmid={vdd/2}
-.option method=trap
+* Use KLU, because with the default solver the operating point at slow-cold had not finished after 30 minutes
+* Tie every node to ground through 1 Tohm, because at slow-cold the matrix was singular at the start and gmin stepping ran the bias to nan at one code or another.
+.option method=trap klu rshunt=1e12
 .tran 10p 12n
 .save v(clk) v(run) v(vbn) v(vbp) v(xdco.line64) v(xdco.gate) v(xdco.f1n3) v(xdco.node) v(xdco.inj64)
 .save v(xdco.line1) v(xdco.line2) v(xdco.line3) v(xdco.line4) v(xdco.line5) v(xdco.line6) v(xdco.line7) v(xdco.line8) v(xdco.line9) v(xdco.line10) v(xdco.line11) v(xdco.line12) v(xdco.line13) v(xdco.line14) v(xdco.line15) v(xdco.line16) v(xdco.line17) v(xdco.line18) v(xdco.line19) v(xdco.line20) v(xdco.line21) v(xdco.line22) v(xdco.line23) v(xdco.line24) v(xdco.line25) v(xdco.line26) v(xdco.line27) v(xdco.line28) v(xdco.line29) v(xdco.line30) v(xdco.line31) v(xdco.line32) v(xdco.line33) v(xdco.line34) v(xdco.line35) v(xdco.line36) v(xdco.line37) v(xdco.line38) v(xdco.line39) v(xdco.line40) v(xdco.line41) v(xdco.line42) v(xdco.line43) v(xdco.line44) v(xdco.line45) v(xdco.line46) v(xdco.line47) v(xdco.line48) v(xdco.line49) v(xdco.line50) v(xdco.line51) v(xdco.line52) v(xdco.line53) v(xdco.line54) v(xdco.line55) v(xdco.line56) v(xdco.line57) v(xdco.line58) v(xdco.line59) v(xdco.line60) v(xdco.line61) v(xdco.line62) v(xdco.line63) v(xdco.line64)

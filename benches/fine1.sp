@@ -5,6 +5,8 @@
 VDD vdd 0 {vdd}
 VSS vss 0 0
 XBIAS vdd vss vss vbn vbp bias_beta
+* Hint the bias, whose beta multiplier also has a zero-current solution, as the fine2 bench needed at slow-cold.
+.nodeset v(vbn)=0.7 v(vbp)=0.35
 
 * Set the fine-1 thermometer and the fine-2 count
 * f1_0 to f1_3 turn off the wide tri-state of stages 1 to 4, f1_4 to f1_7 the narrow one.
@@ -132,7 +134,7 @@ CR2 r2 vss 0.5f $ 2.5 um between abutted cells
 CR3 r3 vss 0.5f $ 2.5 um between abutted cells
 CR4 r4 vss 0.5f $ 2.5 um between abutted cells
 
-* Use KLU, because the default solver's factorisation took seven times as long at slow-cold
+* Use KLU, which gave the same delays as the default solver and ran up to seven times faster at slow-cold
 .csparam vmid={vdd/2}
 .option method=trap klu
 .tran 5p 6.5n

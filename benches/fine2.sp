@@ -5,6 +5,9 @@
 VDD vdd 0 {vdd}
 VSS vss 0 0
 XBIAS vdd vss vss vbn vbp bias_beta
+* Hint the bias, whose beta multiplier also has a zero-current solution.
+* Without it the operating point failed at counts 25 and 39 at slow-cold, with every bias node at nan.
+.nodeset v(vbn)=0.7 v(vbp)=0.35
 
 * Set the fine-2 thermometer count
 .param count=0
@@ -158,13 +161,11 @@ CR2 r2 vss 0.5f $ 2.5 um between abutted cells
 CR3 r3 vss 0.5f $ 2.5 um between abutted cells
 CR4 r4 vss 0.5f $ 2.5 um between abutted cells
 
-* Use KLU, because the default solver's factorisation took seven times as long at slow-cold
-* Tie every node to ground through 1 Tohm, because a disabled load's inner nodes float.
-* Without it the operating point failed at one count at slow-cold, and with it the slow steps moved by 0.002 ps.
+* Use KLU, which gave the same delays as the default solver and ran up to seven times faster at slow-cold
 .csparam vmid={vdd/2}
 .csparam vlow={0.1*vdd}
 .csparam vhigh={0.9*vdd}
-.option method=trap klu rshunt=1e12
+.option method=trap klu
 .tran 5p 5.6n
 .save v(f4) v(node) v(line0) v(r2) v(r3)
 

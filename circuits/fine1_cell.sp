@@ -10,10 +10,12 @@ XMPI2 enb2 en2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u
 XMNI2 enb2 en2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * Main inverter, starved like a coarse cell
-XMPS vp vbp vdd vdd sg13_lv_pmos w=11.2u l=0.26u as=3.808p ad=3.808p ps=23.08u pd=23.08u $ coarse cell ratio, head 27 times the switching width
-XMNS vn vbn vss vss sg13_lv_nmos w=5.6u l=0.26u as=1.904p ad=1.904p ps=11.88u pd=11.88u $ coarse cell ratio, foot 13 times the switching width
-XMP out in vp vdd sg13_lv_pmos w=0.42u l=0.13u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u $ 2.8 times the narrow tri-state, sets the range near 118 ps at slow
-XMN out in vn vss sg13_lv_nmos w=0.42u l=0.13u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+* Heads wider than 10u are split into fingers, because the kit's pmos model loses current per um on wider single fingers.
+* A split device's junction areas are the whole device's, from the kit's formula for shared diffusions, since the model divides them by ng.
+XMPS vp vbp vdd vdd sg13_lv_pmos w=12.3u l=0.26u ng=2 as=4.182p ad=2.337p ps=25.96u pd=13.06u $ coarse cell ratio, head 27 times the switching width
+XMNS vn vbn vss vss sg13_lv_nmos w=6.1u l=0.26u as=2.074p ad=2.074p ps=12.88u pd=12.88u $ coarse cell ratio, foot 13 times the switching width
+XMP out in vp vdd sg13_lv_pmos w=0.46u l=0.13u as=0.1564p ad=0.1564p ps=1.6u pd=1.6u $ three times the narrow tri-state, sets the range near 118 ps at slow
+XMN out in vn vss sg13_lv_nmos w=0.46u l=0.13u as=0.1564p ad=0.1564p ps=1.6u pd=1.6u
 
 * Switch the first starving pair
 * The head and foot are the tri-state's switches, so no stack sits in the ring path.
@@ -40,7 +42,7 @@ XMTN2P gn2 en2 vbn vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u 
 XMDN2 gn2 en2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * Tri-state inverter of weight 3.5, on while en2 is low
-XMPS2 vp2 gp2 vdd vdd sg13_lv_pmos w=14.0u l=0.26u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ coarse cell ratio
+XMPS2 vp2 gp2 vdd vdd sg13_lv_pmos w=14.0u l=0.26u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u $ coarse cell ratio
 XMNS2 vn2 gn2 vss vss sg13_lv_nmos w=7.0u l=0.26u as=2.38p ad=2.38p ps=14.68u pd=14.68u $ coarse cell ratio
 XMP2 out in vp2 vdd sg13_lv_pmos w=0.52u l=0.13u as=0.1768p ad=0.1768p ps=1.72u pd=1.72u $ turned off first, 3.5 times the narrow one for an equal step
 XMN2 out in vn2 vss sg13_lv_nmos w=0.52u l=0.13u as=0.1768p ad=0.1768p ps=1.72u pd=1.72u

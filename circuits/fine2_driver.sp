@@ -3,13 +3,15 @@
 .subckt fine2_driver in out vbn vbp vdd vss
 
 * Starve each stage through its own head and foot
-* Every head is lighter than a coarse cell's, for speed, and the output pmos head most of all.
-XMPS1 vp1 vbp vdd vdd sg13_lv_pmos w=44.0u l=0.26u as=14.96p ad=14.96p ps=88.68u pd=88.68u $ 40 times the 1.1u pmos, lighter than a coarse cell for speed
-XMNS1 vn1 vbn vss vss sg13_lv_nmos w=18.0u l=0.26u as=6.12p ad=6.12p ps=36.68u pd=36.68u $ 20 times the 0.9u nmos
-XMPS2 vp2 vbp vdd vdd sg13_lv_pmos w=104.0u l=0.26u as=35.36p ad=35.36p ps=208.68u pd=208.68u
-XMNS2 vn2 vbn vss vss sg13_lv_nmos w=40.0u l=0.26u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XMPS3 vp3 vbp vdd vdd sg13_lv_pmos w=300.0u l=0.26u as=102.0p ad=102.0p ps=600.68u pd=600.68u $ 60 times the switch, so the node still rises fast at slow-cold where vbp leaves the head little overdrive
-XMNS3 vn3 vbn vss vss sg13_lv_nmos w=100.0u l=0.26u as=34.0p ad=34.0p ps=200.68u pd=200.68u $ 26 times the switch, the coarse cell ratio
+* Each head is a coarse cell's ratio to its switch, split into fingers of 10u or less.
+* The kit's models lose pmos current and gain nmos current on single fingers much wider than 10u.
+* Junction areas are the whole device's, from the kit's formula for shared diffusions, since the model divides them by ng.
+XMPS1 vp1 vbp vdd vdd sg13_lv_pmos w=30.0u l=0.26u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ coarse cell ratio, 27 times the switch
+XMNS1 vn1 vbn vss vss sg13_lv_nmos w=12.0u l=0.26u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ coarse cell ratio, 13 times the switch
+XMPS2 vp2 vbp vdd vdd sg13_lv_pmos w=70.0u l=0.26u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XMNS2 vn2 vbn vss vss sg13_lv_nmos w=27.0u l=0.26u ng=3 as=6.48p ad=6.48p ps=37.44u pd=37.44u
+XMPS3 vp3 vbp vdd vdd sg13_lv_pmos w=130.0u l=0.26u ng=13 as=26.2p ad=26.2p ps=145.2u pd=145.2u $ coarse cell ratio, so the range follows the bias
+XMNS3 vn3 vbn vss vss sg13_lv_nmos w=50.0u l=0.26u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
 
 * Input stage, loading the fine-1 chain like a fine-1 stage
 XMP1 m1 in vp1 vdd sg13_lv_pmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u $ 2u of gate, near a fine1_cell input

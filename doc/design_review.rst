@@ -218,3 +218,25 @@ A fault-hunting reading of the rebuilt DCO, by a reader who had no part in it, w
      - Minor
      - The weights follow the measured steps. The fine1 bench prints all eight steps in the chain (largest over smallest 1.27 to 1.53 at the five conditions), and the logic maps its word by the measured steps.
      - The fine1 bench at five conditions.
+
+The loop bench's runs with the repaired fine-2 load showed the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - The ring fit's fine-2 step at fast. Two calibration runs of the whole top at fine-2 codes 28 and 35 drifted by -50.3 and +42.4 ps a cycle, a step of 1.66 ps a period, 1.7 times the ring fit's 0.96 ps, so a correction by the fit's step left the codes about three steps off.
+     - Serious
+     - The calibration runs two fine-2 codes at once in the whole top and takes the step and the code of zero drift from their drifts.
+     - The loop bench's calibration, which prints fine2_step_ps at every corner, and known-answer tests of the step and the zero crossing.
+   * - 38
+     - The settling run at fast. The detector's twin started on the reference edge at 430 ns and never stopped, so the detector's clock stopped and the loop ran open.
+     - Serious
+     - None yet, as the cause is not found.
+     - The loop bench judges such a run against the reference and prints settle_clock_stop_ns. No fix is built (pending key ``detector-twin-stop``).

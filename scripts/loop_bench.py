@@ -44,7 +44,7 @@ CORNERS = {
 CONCURRENT_CORNERS = 3
 
 REFERENCE_PERIOD = 20e-9
-FIRST_EDGE = 12e-9
+FIRST_EDGE = 10e-9
 RATIO = 8
 CYCLES_JUDGED = 10
 
@@ -72,26 +72,37 @@ BIAS_WINDOW = 100e-9
 BIAS_DRIFT = 0.1e-3
 
 # Fit
-# Two ring runs find the coarse code nearest M times the reference, and four more about that
-# code give the fine steps there, from the fine codes at mid-range.
+# Two ring runs find the coarse code nearest M times the reference with fine-1 at its middle and
+# fine-2 at zero, and two more at that code give the fine-1 steps below and above the middle.
+# The base period there comes from the coarse runs, so the fit takes two rounds of two runs.
+# The fine-2 step comes from the calibration's two runs in the whole top.
 FIT_COARSE = (4, 20)
-FIT_COARSE_STOP = 45e-9
+FIT_COARSE_STOP = 35e-9
 FIT_STOP = 35e-9
 FIT_FINE1_STEP = 4
-FIT_FINE2_STEP = 24
+
+# Fine-2 codes that the logic's code map takes for one fine-1 code, which place the first
+# calibration codes before the fine-2 step is measured
+FINE2_PER_FINE1 = 20
 
 # Calibration in the whole top
-# Each run measures the drift of div against the detector clock over three cycles at static
-# codes, M times finer than a ring period. Where the correction is six fine-2 steps or fewer and
-# keeps the coarse and fine-1 codes, the fit's fine-2 step, known to about 5%, corrects it to
-# within half a step, so no further run is made.
-CALIBRATION_RUNS = 3
+# Each round makes two runs at once, at fine-2 codes CALIBRATION_SPAN apart, and each run measures
+# the drift of div against the detector clock over three cycles at static codes, M times finer
+# than a ring period. The two drifts give the fine-2 step in the whole top and the code of zero
+# drift. A ring fit's fine-2 step missed the whole top's by a factor of 1.7 at fast, so the
+# calibration does not take it from the fit. Where the code of zero drift keeps the coarse and
+# fine-1 codes, the calibration ends, and otherwise a second round runs about the new codes.
+CALIBRATION_ROUNDS = 2
 CALIBRATION_CYCLES = 3
-CALIBRATION_ACCEPT = 6.0
+CALIBRATION_SPAN = 8
+
+# A calibration run ends this long after its last sample, which leaves room for div's edge
+CALIBRATION_TAIL = 4e-9
 
 # Tracking entry
-# The logic enters tracking on the first reference edge after reset, and the ring starts on the next.
-ENTRY_CYCLE = 1
+# The logic enters tracking at the release of reset, before the first reference edge, and the ring
+# starts on that edge, as it starts on the edge after the sequencer's entry.
+ENTRY_CYCLE = 0
 
 # Settling run
 # It enters tracking a few fine-2 steps off, with its start a nanosecond late.
@@ -100,8 +111,8 @@ SETTLE_PHASE_OFFSET = 1e-9
 SETTLE_TRACKING_CYCLES = 40
 
 # Transistor run
-# The first cycle after the start holds the gear, and the ten after it are judged.
-LOCKED_CYCLES = CYCLES_JUDGED + 1
+# The ten edges after the start are judged, from the first whose sample means anything.
+LOCKED_CYCLES = CYCLES_JUDGED
 
 # The retimed decision of an edge is read this long after it
 DECISION_DELAY = 0.4 * REFERENCE_PERIOD
@@ -583,51 +594,64 @@ cload clk_out 0 200f
 
 
 def fit_ring(setup, target):
-    """Half-period delays, start latency and clk-to-div delay about the code nearest target."""
-    middle = dict(fine1=setup.codes.fine1_cells // 2, fine2=setup.codes.fine2_loads // 2)
+    """Coarse and fine-1 half-period delays, start latency and clk-to-div delay near target.
+
+    The delays hold with fine-2 at zero, and the fit's fine-2 step is left to the calibration.
+    """
+    middle = dict(fine1=setup.codes.fine1_cells // 2, fine2=0)
     coarse_runs = {f"fit_coarse{code}": dict(coarse=code, **middle) for code in FIT_COARSE}
     folders = setup.run_all({name: ring_deck(setup, codes, FIT_COARSE_STOP)
                              for name, codes in coarse_runs.items()}, "fit")
-    periods = {}
-    for name, folder in folders.items():
-        waves = read_waves(folder)
-        check_start(setup, waves, "", name)
-        figures = loop_measure.ring_figures(waves["time"], waves["v(ref)"], waves["v(clk)"],
-                                            waves["v(div)"], setup.vdd)
-        periods[name] = figures["period"]
-        print(f"loop: {name} period {figures['period'] * 1e12:.1f} ps", flush=True)
-    coarse_step, code = loop_measure.coarse_for_period(
-        *[(coarse_runs[name]["coarse"], periods[name]) for name in coarse_runs], target)
-    coarse = int(np.clip(round(code), 0, setup.codes.coarse_codes - 1))
-    print(f"loop: coarse step {coarse_step * 1e12:.2f} ps, code {code:.2f} gives "
-          f"{target * 1e12:.0f} ps with the fine codes at mid-range", flush=True)
-
-    # Measure fine-1 below and above its middle, where different tri-states switch
-    base = dict(coarse=coarse, **middle)
-    runs = {
-        "fit_base": base,
-        "fit_fine1_low": dict(base, fine1=middle["fine1"] - FIT_FINE1_STEP),
-        "fit_fine1": dict(base, fine1=middle["fine1"] + FIT_FINE1_STEP),
-        "fit_fine2": dict(base, fine2=middle["fine2"] + FIT_FINE2_STEP),
-    }
-    folders = setup.run_all({name: ring_deck(setup, codes, FIT_STOP) for name, codes in runs.items()}, "fit")
     figures = {}
     for name, folder in folders.items():
         waves = read_waves(folder)
         check_start(setup, waves, "", name)
         figures[name] = loop_measure.ring_figures(waves["time"], waves["v(ref)"], waves["v(clk)"],
                                                   waves["v(div)"], setup.vdd)
+        print(f"loop: {name} period {figures[name]['period'] * 1e12:.1f} ps", flush=True)
+    measured = [(coarse_runs[name]["coarse"], figures[name]["period"]) for name in coarse_runs]
+    coarse_step, code = loop_measure.coarse_for_period(*measured, target)
+    coarse = int(np.clip(round(code), 0, setup.codes.coarse_codes - 1))
+    print(f"loop: coarse step {coarse_step * 1e12:.2f} ps, code {code:.2f} gives "
+          f"{target * 1e12:.0f} ps with fine-1 at its middle and fine-2 at zero", flush=True)
+
+    # Take the base period between the coarse runs, which the line's equal cells allow
+    base = dict(coarse=coarse, **middle)
+    first_code, first_period = min(measured)
+    base_period = first_period + (coarse - first_code) * coarse_step
+
+    # Measure fine-1 below and above its middle, where different tri-states switch
+    runs = {
+        "fit_fine1_low": dict(base, fine1=middle["fine1"] - FIT_FINE1_STEP),
+        "fit_fine1": dict(base, fine1=middle["fine1"] + FIT_FINE1_STEP),
+    }
+    folders = setup.run_all({name: ring_deck(setup, codes, FIT_STOP) for name, codes in runs.items()}, "fit")
+    for name, folder in folders.items():
+        waves = read_waves(folder)
+        check_start(setup, waves, "", name)
+        figures[name] = loop_measure.ring_figures(waves["time"], waves["v(ref)"], waves["v(clk)"],
+                                                  waves["v(div)"], setup.vdd)
+        print(f"loop: {name} period {figures[name]['period'] * 1e12:.1f} ps", flush=True)
         if "clk_to_div" not in figures[name]:
             raise BenchError(f"{name} ended before div rose")
-    fit = loop_measure.fit_steps(base, figures["fit_base"]["period"], {
-        name[len("fit_"):]: (codes, figures[name]["period"]) for name, codes in runs.items() if name != "fit_base"})
+    fit = loop_measure.fit_steps(base, base_period, {
+        name[len("fit_"):]: (codes, figures[name]["period"]) for name, codes in runs.items()})
     fit["coarse"] = coarse_step / 2
-    fit["fixed"] = figures["fit_base"]["period"] / 2 - setup.codes.delay(fit, base)
+    fit["fine2"] = 0.0
+    fit["fixed"] = base_period / 2 - setup.codes.delay(fit, base)
     fit["start"] = float(np.mean([figure["start"] for figure in figures.values()]))
-    fit["clk_to_div"] = float(np.mean([figure["clk_to_div"] for figure in figures.values()]))
+    fit["clk_to_div"] = float(np.mean([figures[name]["clk_to_div"] for name in runs]))
     fit["base"] = base
-    fit["base_period"] = figures["fit_base"]["period"]
+    fit["base_period"] = base_period
     return fit
+
+
+def with_fine2(fit, step):
+    """The fit with a fine-2 half-period step.
+
+    The fit ran with fine-2 at zero, so its fixed delay holds no fine-2 term and stays as it is.
+    """
+    return dict(fit, fine2=step)
 
 
 # Start record
@@ -685,40 +709,62 @@ def top_drift(setup, folder):
     time = waves["time"]
     sample = loop_measure.rising(time, waves["v(xana.xdet.sa_clk)"], setup.vdd)
     divided = loop_measure.rising(time, waves["v(xana.div)"], setup.vdd)
-    sample = sample[(sample > FIRST_EDGE + 0.5 * REFERENCE_PERIOD) & (sample < time[-1] - 0.5 * REFERENCE_PERIOD)]
+    sample = sample[(sample > FIRST_EDGE + 0.5 * REFERENCE_PERIOD) & (sample < time[-1] - 0.5 * CALIBRATION_TAIL)]
     return waves, loop_measure.drift(sample, divided, REFERENCE_PERIOD)
 
 
-def calibrate(setup, fit, codes):
-    """Correct the codes in the whole top from the drift of div.
+def calibration_pair(setup, codes):
+    """The codes and the same codes with fine-2 CALIBRATION_SPAN nearer its middle."""
+    direction = 1 if codes["fine2"] <= setup.codes.fine2_loads // 2 else -1
+    return codes, dict(codes, fine2=codes["fine2"] + direction * CALIBRATION_SPAN)
 
-    Returns the codes, the fine-2 steps that they still lie from the target, and a record.
+
+def calibrate(setup, fit, codes):
+    """Measure the fine-2 step and correct the codes in the whole top from the drift of div.
+
+    Returns the fit with the measured fine-2 step, the codes, the fine-2 steps that they still lie
+    from the target, and a record.
     """
-    stop = FIRST_EDGE + (CALIBRATION_CYCLES + 0.6) * REFERENCE_PERIOD
-    for attempt in range(CALIBRATION_RUNS):
-        name = f"calibrate{attempt}"
-        setup.folder_for(name)
-        folder = setup.pool.submit(setup.run, name, calibration_deck(setup, codes, stop), "calibrate").result()
-        waves, (slope, errors) = top_drift(setup, folder)
-        check_start(setup, waves, "xana.", name)
-        steps = loop_measure.drift_steps(slope, RATIO, fit["fine2"])
-        print(f"loop: {name} at {codes}: phase errors " + ", ".join(f"{e * 1e12:.1f}" for e in errors)
-              + f" ps, drift {slope * 1e12:+.2f} ps a cycle, {steps:+.2f} fine-2 steps", flush=True)
+    stop = FIRST_EDGE + CALIBRATION_CYCLES * REFERENCE_PERIOD + CALIBRATION_TAIL
+    measured = []
+    for attempt in range(CALIBRATION_ROUNDS):
+        pair = calibration_pair(setup, codes)
+        names = [f"calibrate{attempt}{letter}" for letter in "ab"]
+        for name in names:
+            setup.folder_for(name)
+        folders = setup.run_all({name: calibration_deck(setup, run_codes, stop)
+                                 for name, run_codes in zip(names, pair)}, "calibrate")
+        slopes = []
+        for name, run_codes in zip(names, pair):
+            waves, (slope, errors) = top_drift(setup, folders[name])
+            check_start(setup, waves, "xana.", name)
+            slopes.append(slope)
+            print(f"loop: {name} at {run_codes}: phase errors " + ", ".join(f"{e * 1e12:.1f}" for e in errors)
+                  + f" ps, drift {slope * 1e12:+.2f} ps a cycle", flush=True)
+
+        # Take the step and the code of zero drift from the two runs
+        step, zero = loop_measure.fine2_from_drifts(slopes[0], pair[0]["fine2"], slopes[1], pair[1]["fine2"], RATIO)
+        fit = with_fine2(fit, step)
+        print(f"loop: fine-2 step {2 * step * 1e12:.3f} ps in the whole top, zero drift at fine-2 {zero:.2f}", flush=True)
+        for slope, run_codes in zip(slopes, pair):
+            measured.append((abs(slope), run_codes, slope))
+
         # The logic's fraction never reaches the DCO, so the codes take the nearest whole step
-        total = setup.codes.units(fit, codes) + steps
+        total = setup.codes.units(fit, codes) + zero - codes["fine2"]
         corrected = setup.codes.nearest(fit, total, around=codes)
         rest = total - setup.codes.units(fit, corrected)
-        kept = all(corrected[name] == codes[name] for name in ["coarse", "fine1"])
-        if abs(steps) <= CALIBRATION_ACCEPT and kept:
-            return corrected, rest, dict(slope=slope, steps=steps, runs=attempt + 1)
-
-        # Stop where the fit knows no nearer codes, which happens where fine-2 cannot bridge a
-        # fine-1 step, and leave the rest to the loop
-        if corrected == codes:
-            print(f"loop: no codes nearer than {codes}, {rest:+.1f} fine-2 steps off", flush=True)
-            return corrected, rest, dict(slope=slope, steps=steps, runs=attempt + 1)
+        if all(corrected[name] == codes[name] for name in ["coarse", "fine1"]):
+            return fit, corrected, rest, dict(step=step, rounds=attempt + 1, settled=True)
+        print(f"loop: zero drift needs codes {corrected}, so the calibration runs about them", flush=True)
         codes = corrected
-    raise BenchError(f"the ring is still {steps:+.1f} fine-2 steps off after {CALIBRATION_RUNS} calibration runs")
+
+    # Go on from the measured codes nearest the target, so the transistor run still shows what
+    # the loop does with the rest, and print how far off they are
+    _, codes, slope = min(measured, key=lambda run: run[0])
+    rest = loop_measure.drift_steps(slope, RATIO, fit["fine2"])
+    print(f"loop: the ring is still off after {CALIBRATION_ROUNDS} calibration rounds; the transistor run "
+          f"takes {codes}, measured {rest:+.1f} fine-2 steps off", flush=True)
+    return fit, codes, rest, dict(step=fit["fine2"], rounds=CALIBRATION_ROUNDS, settled=False)
 
 
 # Logic runs
@@ -728,7 +774,7 @@ def tracking_parameters(codes):
     return dict(ENTRY_CYCLE=ENTRY_CYCLE, COARSE=codes["coarse"], FINE1=codes["fine1"], FINE2=codes["fine2"])
 
 
-def logic_runs(setup, logic, latches):
+def logic_runs(setup, logic, latches, load="cload clk_out 0 200f"):
     """Reset, enable, the logic and the start of a run that enters tracking.
 
     The logic's bias_pd stays unconnected and the bench holds the bias on, because the logic
@@ -743,7 +789,7 @@ vbias_pd bias_pd_level 0 0
 rbias_pd bias_pd_level bias_pd 1k
 {logic_instance(logic, f"M={RATIO}")}
 {analog_instance(setup)}
-cload clk_out 0 200f
+{load}
 {hold("xana.", held_nodes(setup.bias, latches))}"""
 
 
@@ -798,6 +844,14 @@ def settle_deck(setup, fit, codes, logic, stop):
         analog, flags=re.MULTILINE)
     analog = re.sub(r"(\s)div_tspc$", rf"\g<1>div_behavioural DELAY={fit['clk_to_div']:.5e}",
                     analog, flags=re.MULTILINE)
+
+    # Leave out the output buffer, which lies outside the loop and cannot act on it here, because
+    # the behavioural ring drives clk as an ideal source. Its edges into 200 fF cost 44% of the CPU
+    # time of a 150 ns trial at typical.
+    analog, buffers = re.subn(r"^xout clk clk_out .* out_buffer$", "* output buffer left out of the settling run",
+                              analog, flags=re.MULTILINE)
+    if buffers != 1:
+        raise BenchError(f"the analog top holds {buffers} output buffers where the settling run expects one")
     codes = " ".join(f"v({name})" for name in setup.codes.names())
 
     # Start as the transistor runs do, but for the behavioural ring's latch, which starts stopped
@@ -806,7 +860,7 @@ def settle_deck(setup, fit, codes, logic, stop):
 {logic}
 .option method=trap
 {top_sources(setup.vdd)}
-{logic_runs(setup, logic, ["xdet.twin_run", "xtdc.run"])}
+{logic_runs(setup, logic, ["xdet.twin_run", "xtdc.run"], "rclk_out clk_out 0 1meg")}
 .tran 1n {stop:.4g} 0 {SETTLE_STEP:.4g}
 {control(["linearize " + codes, "wrdata codes.dat " + codes],
          "v(ref) v(xana.xdet.sa_clk) v(xana.div) v(track)")}"""
@@ -818,6 +872,14 @@ def judge_settle(setup, folder):
     time, vdd = waves["time"], setup.vdd
     sample = loop_measure.rising(time, waves["v(xana.xdet.sa_clk)"], vdd)
     divided = loop_measure.rising(time, waves["v(xana.div)"], vdd)
+
+    # Judge against the reference where the detector's clock stopped, which leaves the loop open
+    reference = loop_measure.rising(time, waves["v(ref)"], vdd)
+    sample, stopped = loop_measure.complete_clock(sample, reference, time[-1], REFERENCE_PERIOD)
+    if stopped is not None:
+        print(f"loop: the detector's clock stopped after its edge at {stopped * 1e9:.2f} ns; the later "
+              "cycles are judged against the reference at the clock's delay", flush=True)
+        setup.report("settle_clock_stop_ns", stopped * 1e9)
     judged = loop_measure.judged_edges(sample, time[-1], REFERENCE_PERIOD, CYCLES_JUDGED)
     tracking = loop_measure.rising(time, waves["v(track)"], vdd)
     if len(tracking) == 0:
@@ -836,7 +898,7 @@ def settle_path(setup, fit, codes):
     """Build the logic for the settling run, run it and judge it."""
     folder = setup.folder_for("settle")
     logic = build_logic(folder, tracking_parameters(codes))
-    stop = run_stop(SETTLE_TRACKING_CYCLES + CYCLES_JUDGED)
+    stop = run_stop(SETTLE_TRACKING_CYCLES + CYCLES_JUDGED - 1)
     setup.run("settle", settle_deck(setup, fit, codes, logic, stop), "settle")
     error, cycles = judge_settle(setup, folder)
     print(f"loop: settling run judged after {cycles:.0f} tracking cycles", flush=True)
@@ -846,16 +908,11 @@ def settle_path(setup, fit, codes):
 
 
 def transistor_path(setup, fit, codes):
-    """Calibrate in the whole top, then run the loop on transistors and judge it."""
-    codes, rest, calibration = calibrate(setup, fit, codes)
-    setup.report("calibration_runs", calibration["runs"])
-    print(f"loop: calibrated codes {codes}, {rest:+.2f} fine-2 steps from the target", flush=True)
-
+    """Run the loop on transistors at calibrated codes and judge it."""
     folder = setup.folder_for("locked")
     logic = build_logic(folder, tracking_parameters(codes))
-    # The ring starts on the edge after the entry, and its first sample means nothing
-    stop = run_stop(1 + LOCKED_CYCLES)
-    setup.pool.submit(setup.run, "locked", locked_deck(setup, logic, stop), "locked").result()
+    stop = run_stop(LOCKED_CYCLES)
+    setup.run("locked", locked_deck(setup, logic, stop), "locked")
     waves, figures, errors, early = judge_locked(setup, folder)
     for name, value in figures.items():
         setup.report(name, value)
@@ -864,9 +921,13 @@ def transistor_path(setup, fit, codes):
 
 
 def run_stop(cycles):
-    """End of a run whose last judged edge comes cycles after the entry, with its decision read."""
-    last_edge = FIRST_EDGE + (ENTRY_CYCLE - 1 + cycles) * REFERENCE_PERIOD
-    return last_edge + 0.6 * REFERENCE_PERIOD
+    """End of a run whose last judged edge comes cycles after the ring's start, with its decision read.
+
+    The ring starts on the edge after the entry, which is the first edge where the entry comes
+    at the release of reset.
+    """
+    start_edge = FIRST_EDGE + max(ENTRY_CYCLE, 0) * REFERENCE_PERIOD
+    return start_edge + cycles * REFERENCE_PERIOD + 0.6 * REFERENCE_PERIOD
 
 
 # Plot
@@ -905,7 +966,7 @@ def plot(settle_folder, locked_errors, setup, image):
     top.plot(cycles, errors, "o-", markersize=3)
     top.set_ylabel("phase error (ps)")
     top.set_title(f"Settling run at {setup.corner}: fitted behavioural ring and divider, RTL, "
-                  "schematic bias, TDC and detector", fontsize=8)
+                  "schematic bias, TDC and detector, no output buffer", fontsize=8)
     for name in ["coarse", "fine1", "fine2"]:
         middle.step(code_cycles, [codes_now[name] for codes_now in decoded], where="post",
                     label={"coarse": "coarse code", "fine1": "fine-1 ones", "fine2": "fine-2 ones"}[name])
@@ -948,24 +1009,36 @@ def run_bench(setup, arguments):
         fit = fit_ring(setup, target)
     (setup.folder / "fit.json").write_text(json.dumps(fit, indent=1))
     print("loop: fitted half-period delays " + ", ".join(
-        f"{name} {fit[name] * 1e12:.3f} ps" for name in ["fixed", "coarse", "fine1_low", "fine1", "fine2", "start", "clk_to_div"]),
+        f"{name} {fit[name] * 1e12:.3f} ps" for name in ["fixed", "coarse", "fine1_low", "fine1", "start", "clk_to_div"]),
         flush=True)
     setup.report("fmax_fit_mhz", 1e-6 / (2 * fit["fixed"]))
-    setup.report("fine2_step_fit_ps", 2 * fit["fine2"] * 1e12)
     if 1 / (2 * fit["fixed"]) < 1 / target:
         raise BenchError(f"the ring's fastest code gives {1e-6 / (2 * fit['fixed']):.0f} MHz, below "
                          f"{1e-6 / target:.0f} MHz, so the loop cannot lock here")
 
-    # Start both paths from the code that the fit puts nearest M times the reference
-    codes = setup.codes.nearest(fit, (target / 2 - fit["fixed"]) / fit["fine2"])
-    settle_codes = dict(codes, fine2=codes["fine2"] + SETTLE_CODE_OFFSET)
-    print(f"loop: the fit gives codes {codes}; the settling run enters at {settle_codes}", flush=True)
+    # Calibrate in the whole top from the codes that the fit puts nearest M times the reference,
+    # with fine-2 placed by the logic's code map until its step is measured
+    provisional = with_fine2(fit, min(fit["fine1_low"], fit["fine1"]) / FINE2_PER_FINE1)
+    codes = setup.codes.nearest(provisional, (target / 2 - fit["fixed"]) / provisional["fine2"])
+    print(f"loop: the fit gives codes {codes}", flush=True)
+    fit, codes, rest, calibration = calibrate(setup, fit, codes)
+    (setup.folder / "fit.json").write_text(json.dumps(fit, indent=1))
+    setup.report("fine2_step_ps", 2 * fit["fine2"] * 1e12)
+    setup.report("calibration_rounds", calibration["rounds"])
+    setup.report("calibration_settled", int(calibration["settled"]))
+    setup.report("calibration_rest_steps", rest)
+    print(f"loop: calibrated codes {codes}, {rest:+.2f} fine-2 steps from the target", flush=True)
+
+    # Run the settling run beside the transistor run, a few fine-2 steps long where there is room
+    offset = SETTLE_CODE_OFFSET if codes["fine2"] + SETTLE_CODE_OFFSET <= setup.codes.fine2_loads else -SETTLE_CODE_OFFSET
+    settle_codes = dict(codes, fine2=codes["fine2"] + offset)
+    print(f"loop: the settling run enters at {settle_codes}", flush=True)
     if not arguments.skip_settle:
         settle = setup.pool.submit(settle_path, setup, fit, settle_codes)
 
     failures = []
     try:
-        locked_errors = transistor_path(setup, fit, codes)
+        locked_errors = setup.pool.submit(transistor_path, setup, fit, codes).result()
     except (BenchError, MeasurementError, KeyError, OSError) as error:
         failures.append(error)
     if arguments.skip_settle:

@@ -145,6 +145,20 @@ def drift(sample_edges, divided_edges, period):
     return float(slope), errors
 
 
+def fine2_from_drifts(slope_a, code_a, slope_b, code_b, ratio):
+    """Half-period fine-2 step and the fine-2 code of zero drift, from the drifts at two codes.
+
+    Each drift is in seconds a cycle, positive when div falls behind, and is ratio times the
+    period's error, so a longer code gives a larger drift.
+    """
+    if code_a == code_b:
+        raise MeasurementError("two drifts at one fine-2 code give no step")
+    step = (slope_b - slope_a) / (ratio * 2 * (code_b - code_a))
+    if step <= 0:
+        raise MeasurementError(f"a longer fine-2 code does not slow the ring ({2 * step * 1e12:+.3f} ps a code)")
+    return step, code_a - slope_a / (ratio * 2 * step)
+
+
 def drift_steps(slope, ratio, fine2_half):
     """Fine-2 codes that cancel a drift, from the fitted half-period step."""
     if fine2_half <= 0:
@@ -153,6 +167,31 @@ def drift_steps(slope, ratio, fine2_half):
 
 
 # Judged cycles
+
+def complete_clock(sample_edges, reference_edges, stop, period):
+    """The detector clock's edges, carried on from the reference where the clock stopped.
+
+    Where no clock edge follows a reference edge by the end of the run, the clock stopped. The
+    missing edges are then placed after each later reference edge at the clock's median delay
+    from the reference edge before it, so the loop's phase can still be judged. Returns the edges
+    and the time of the last real clock edge, or None where the clock kept running.
+    """
+    sample_edges = np.asarray(sample_edges)
+    reference_edges = np.asarray(reference_edges)
+    if len(sample_edges) < 2:
+        raise MeasurementError(f"the detector clock has {len(sample_edges)} edges, 2 are needed")
+    last_reference = reference_edges[reference_edges < stop - 0.5 * period]
+    if len(last_reference) == 0 or sample_edges[-1] > last_reference[-1]:
+        return sample_edges, None
+    before = np.searchsorted(reference_edges, sample_edges) - 1
+    if min(before) < 0:
+        raise MeasurementError("a detector clock edge comes before any reference edge")
+    delay = float(np.median(sample_edges - reference_edges[before]))
+    if not 0 < delay < 0.5 * period:
+        raise MeasurementError(f"the detector clock follows the reference by {delay * 1e12:.0f} ps")
+    later = last_reference[last_reference > sample_edges[-1]]
+    return np.concatenate([sample_edges, later + delay]), float(sample_edges[-1])
+
 
 def judged_edges(sample_edges, stop, period, count):
     """The last count detector clock edges with a whole half cycle after them."""

@@ -178,3 +178,77 @@ def test_nearest_codes_where_fine2_cannot_bridge_fine1():
     best = min(abs(codes.units(fit, dict(coarse=c, fine1=f, fine2=g)) - total)
                for c in range(64) for f in range(9) for g in range(49))
     assert abs(codes.units(fit, chosen) - total) == pytest.approx(best, abs=0.5)
+
+
+# Calibration in the whole top
+
+class SyncPool:
+    """Runs each submitted call at once, as a pool of one would in turn."""
+
+    def submit(self, function, *arguments):
+        class Done:
+            def __init__(self, value):
+                self.value = value
+
+            def result(self):
+                return self.value
+        return Done(function(*arguments))
+
+
+def calibration_setup(monkeypatch, tmp_path, true_fit, target):
+    """A setup whose runs measure the drift of a ring that true_fit describes, target in fine-2 steps."""
+    setup = loop_bench.argparse.Namespace(codes=loop_bench.Codes(DCO_PORTS), folder=tmp_path, vdd=1.2,
+                                          start_errors=[], runs=[])
+    setup.folder_for = lambda name: tmp_path / name
+    setup.run_all = lambda decks, kind: {name: deck for name, deck in decks.items()}
+    monkeypatch.setattr(loop_bench, "calibration_deck", lambda setup, codes, stop: codes)
+
+    def drift(setup, codes):
+        setup.runs.append(dict(codes))
+        error = setup.codes.units(true_fit, codes) - target
+        return {}, (8 * 2 * true_fit["fine2"] * error, [0.0, 0.0, 0.0])
+    monkeypatch.setattr(loop_bench, "top_drift", drift)
+    monkeypatch.setattr(loop_bench, "check_start", lambda *arguments: None)
+    return setup
+
+
+def test_calibration_measures_the_step_and_settles_in_one_round(monkeypatch, tmp_path):
+    # The whole top's fine-2 step is 1.7 times the ring fit's, as found at fast
+    true_fit = dict(FIT, fine2=1.7 * FIT["fine2"])
+    codes = loop_bench.Codes(DCO_PORTS)
+    start = dict(coarse=9, fine1=4, fine2=24)
+    target = codes.units(true_fit, dict(start, fine2=27)) + 0.3
+    setup = calibration_setup(monkeypatch, tmp_path, true_fit, target)
+    fit, found, rest, record = loop_bench.calibrate(setup, dict(FIT, fine2=0.0), start)
+    assert setup.runs == [start, dict(start, fine2=32)]
+    assert fit["fine2"] == pytest.approx(true_fit["fine2"])
+    assert found == dict(start, fine2=27)
+    assert rest == pytest.approx(0.3)
+    assert record["rounds"] == 1 and record["settled"]
+
+
+def test_calibration_runs_a_second_round_where_fine1_must_move(monkeypatch, tmp_path):
+    codes = loop_bench.Codes(DCO_PORTS)
+    start = dict(coarse=9, fine1=4, fine2=40)
+    target = codes.units(FIT, dict(start, fine1=2, fine2=30))
+    setup = calibration_setup(monkeypatch, tmp_path, FIT, target)
+    fit, found, rest, record = loop_bench.calibrate(setup, dict(FIT, fine2=0.0), start)
+    assert setup.runs[:2] == [start, dict(start, fine2=32)]
+    assert len(setup.runs) == 4 and setup.runs[2]["fine1"] != 4
+    assert codes.units(FIT, found) == pytest.approx(target, abs=0.5)
+    assert record["rounds"] == 2 and record["settled"]
+
+
+def test_calibration_goes_on_from_the_nearest_measured_codes(monkeypatch, tmp_path):
+    # Fine-1 steps twice the fit's keep the second round off as well
+    true_fit = dict(FIT, fine1_low=2 * FIT["fine1_low"], fine1=2 * FIT["fine1"])
+    codes = loop_bench.Codes(DCO_PORTS)
+    start = dict(coarse=9, fine1=4, fine2=40)
+    target = codes.units(true_fit, dict(start, fine1=1, fine2=20))
+    setup = calibration_setup(monkeypatch, tmp_path, true_fit, target)
+    fit, found, rest, record = loop_bench.calibrate(setup, dict(FIT, fine2=0.0), start)
+    assert len(setup.runs) == 4
+    nearest = min(setup.runs, key=lambda run: abs(codes.units(true_fit, run) - target))
+    assert found == nearest
+    assert rest == pytest.approx(target - codes.units(true_fit, nearest))
+    assert record["rounds"] == 2 and not record["settled"]

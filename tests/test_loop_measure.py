@@ -206,6 +206,49 @@ def test_drift_steps_sign_and_scale():
         loop_measure.drift_steps(1e-12, 8, 0.0)
 
 
+def test_fine2_from_drifts_known_answer_in_both_orders():
+    # A half-period step of 0.5 ps at M = 8 moves the drift by 8 ps a cycle for each code
+    step, zero = 0.5e-12, 30.3
+    slope = lambda code: 8 * 2 * step * (code - zero)
+    for first, second in [(28, 36), (36, 28)]:
+        found, crossing = loop_measure.fine2_from_drifts(slope(first), first, slope(second), second, 8)
+        assert found == pytest.approx(step, rel=1e-9)
+        assert crossing == pytest.approx(zero, rel=1e-9)
+
+
+def test_fine2_from_drifts_fails_on_a_swapped_sign_or_one_code():
+    with pytest.raises(MeasurementError, match="does not slow"):
+        loop_measure.fine2_from_drifts(20e-12, 28, -20e-12, 36, 8)
+    with pytest.raises(MeasurementError, match="one fine-2 code"):
+        loop_measure.fine2_from_drifts(20e-12, 28, 30e-12, 28, 8)
+
+
+def test_complete_clock_carries_a_stopped_clock_on_from_the_reference():
+    reference = 10e-9 + PERIOD * np.arange(12)
+    sample = reference[:5] + np.array([330e-12, 331e-12, 329e-12, 330e-12, 332e-12])
+    edges, stopped = loop_measure.complete_clock(sample, reference, reference[-1] + 0.6 * PERIOD, PERIOD)
+    assert stopped == pytest.approx(sample[-1])
+    assert len(edges) == 12
+    assert edges[:5] == pytest.approx(sample)
+    assert edges[5:] == pytest.approx(reference[5:] + 330e-12)
+
+
+def test_complete_clock_keeps_a_running_clock():
+    reference = 10e-9 + PERIOD * np.arange(12)
+    sample = reference + 330e-12
+    edges, stopped = loop_measure.complete_clock(sample, reference, reference[-1] + 0.6 * PERIOD, PERIOD)
+    assert stopped is None
+    assert edges == pytest.approx(sample)
+
+
+def test_complete_clock_fails_on_too_few_edges_or_a_clock_before_the_reference():
+    reference = 10e-9 + PERIOD * np.arange(12)
+    with pytest.raises(MeasurementError, match="2 are needed"):
+        loop_measure.complete_clock(reference[:1] + 330e-12, reference, reference[-1] + 0.6 * PERIOD, PERIOD)
+    with pytest.raises(MeasurementError, match="before any reference edge"):
+        loop_measure.complete_clock(reference[:4] - 1e-9, reference, reference[-1] + 0.6 * PERIOD, PERIOD)
+
+
 def test_drift_needs_three_cycles():
     sample = 25e-9 + PERIOD * np.arange(2)
     with pytest.raises(MeasurementError, match="3 are needed"):

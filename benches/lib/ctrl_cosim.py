@@ -123,11 +123,17 @@ def deck(image):
     lines += instance("Alogic", vector(inputs, "d_"), vector(outputs, "d_"), "ctrl_logic")
     lines += ["", "* Convert the outputs"]
     lines += instance("Aoutputs", vector(driven, "d_"), vector(driven, "a_"), "ctrl_dac")
-    lines += ["", "* Drive each output through two inverters"]
+    lines += [
+        "",
+        "* Drive each output through 1 kOhm",
+        "* A logic cell's output is a source of about 1 kOhm with edges of tens of picoseconds, which the",
+        "* bridge's 20 ps edges and a resistor give. Two transistor inverters on each output took 13% of",
+        "* the CPU time of a 50 ns trial of the loop bench's transistor run at typical.",
+    ]
     for port in OUTPUTS:
         for node in port:
             if node not in STATUS:
-                lines.append(f"Xdrive_{node} a_{node} {node} vdd vss bench_driver")
+                lines.append(f"Rdrive_{node} a_{node} {node} 1k")
     lines += ["", ".ends ctrl_cosim"]
     return "\n".join(lines) + "\n"
 

@@ -56,7 +56,7 @@ module vertick_ctrl_tracking #(
 
     // Check the parameters
     initial begin
-        if (ENTRY_CYCLE < 1 || COARSE < 0 || COARSE > 63 || FINE1 < 0 || FINE1 > 8
+        if (ENTRY_CYCLE < 0 || COARSE < 0 || COARSE > 63 || FINE1 < 0 || FINE1 > 8
             || FINE2 < 0 || FINE2 > 48 || BIAS_WAIT < 2 || SEARCH_WORD > 255)
             $fatal(1, "vertick_ctrl_tracking: error, parameters out of range");
     end
@@ -69,6 +69,7 @@ module vertick_ctrl_tracking #(
     end
 
     // Enter tracking on the ENTRY_CYCLE-th rising reference edge after reset
+    // ENTRY_CYCLE 0 enters at the release of reset, so the ring starts on the first edge.
     // The deposits come 1 ps after the edge, after the logic's own updates at that edge.
     initial begin
         wait (rst_n === 1'b0);

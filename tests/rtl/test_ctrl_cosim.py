@@ -111,7 +111,7 @@ def test_every_driven_output_has_a_driver():
     text = DECK.read_text()
     _, converted = vectors(deck_words(text, "Aoutputs"))
     for node in converted:
-        assert f"Xdrive_{node[2:]} {node} {node[2:]} vdd vss bench_driver" in text
+        assert f"Rdrive_{node[2:]} {node} {node[2:]} 1k" in text
 
 
 def test_image_with_capitals_is_refused(tmp_path):

@@ -30,22 +30,22 @@ Each figure names the run that made it. Every figure here is from the schematic 
 
 | Figure | Value | Corner | Run | Source |
 |---|---|---|---|---|
-| Closed loop, largest phase error over the judged cycles (lock_typical, lock) | 60.8 ps, 65.9 ps (limit 100 ps); no transistor run at fast | tt, slow | loop bench run outside CI, transistor run entered in tracking (at tt with the fine leaves before their last sizing) | schematic |
-| Closed loop, settling run, last ten cycles after 40 of tracking | 1216 ps (limit 100 ps) | tt | loop bench, settling run | schematic bias, TDC and detector, behavioural ring and divider fitted at the corner |
-| Analog power at 400 MHz in lock, TDC stopped, both supplies | 0.469 mW, 0.399 mW (limit 10 mW) | tt, slow | loop bench run outside CI, transistor run | schematic |
-| Ring frequency at code 0, fine codes at minimum | 779.4 MHz, 542.1 MHz | tt, slow | dco_ring bench on bias_beta | schematic |
-| Ring frequency at code 63, fine codes at maximum | 113.2 MHz, 73.4 MHz | tt, slow | dco_ring bench on bias_beta | schematic |
-| Half period at code 0 | 642.1 ps, 923.1 ps (budget 890 ps at slow) | tt, slow | dco_ring bench | schematic |
-| Coarse step of the half period | 58.3 ps, 91.4 ps | tt, slow | dco_ring bench | schematic |
+| Closed loop, largest phase error over the judged cycles (lock_typical, lock) | 26.4 ps, 77.1 ps, 173.4 ps (limit 100 ps) | tt, slow, fast | loop bench runs tt_r, slow_r and fast_new, transistor run entered in tracking | schematic |
+| Closed loop, settling run, last ten cycles after 40 of tracking | 1179.1 ps, 1212.5 ps, 7532.7 ps (limit 100 ps) | tt, slow, fast | loop bench, settling run | schematic bias, TDC and detector, behavioural ring and divider fitted at the corner |
+| Analog power at 400 MHz in lock, TDC stopped, both supplies | 0.463 mW, 0.399 mW, 0.550 mW (limit 10 mW at tt) | tt, slow, fast | loop bench, transistor run | schematic |
+| Ring frequency at code 0, fine codes at minimum | 778.2, 540.5, 1072.5, 560.9, 850.0 MHz | tt, slow, fast, slow-cold, fast-hot | dco_ring bench on bias_beta | schematic |
+| Ring frequency at code 63, fine codes at maximum | 113.1, 73.3, 158.0, 79.2, 122.1 MHz | tt, slow, fast, slow-cold, fast-hot | dco_ring bench on bias_beta | schematic |
+| Half period at code 0 | 925.8 ps at slow (budget 890 ps) | slow | dco_ring bench | schematic |
+| Coarse step of the half period | 58.3, 91.4, 41.6, 83.6, 54.0 ps | tt, slow, fast, slow-cold, fast-hot | dco_ring bench | schematic |
 | Tap select path for 64 codes: 2:1 tree, 4:1 tree, injection | 713.5, 637.9 and 344.3 ps | slow | mux_level and tap_select benches | schematic |
 | Pulses shorter than 0.375 of the code-0 period when the ring stops | 0 | tt, slow | dco_ring bench | schematic |
-| Twin error, div against the detector's clock after an aligned start of 8 periods | 12.68, 15.08, 7.53 ps (limit 20 ps) | tt, slow, fast | twin bench | schematic |
+| Twin error, div against the detector's clock after an aligned start of 8 periods | 12.68, 13.38, 7.53 ps (limit 20 ps) | tt, slow, fast | twin bench, slow with the repaired fine-2 load, tt and fast before it | schematic |
 | Sense flop aperture | 29.7, 42.8, 22.2 ps | tt, slow, fast | detector_sign bench | schematic |
 | TDC count of one reference period against its period in cells | 284.6 against 285.9 | tt | tdc bench | schematic |
 | Logic benches | 29 and 10 passed, 0 failed | | make rtl-test | RTL |
 | Behavioural loop, last ten cycles | 39.4 ps | tt | make loop-behavioural | behavioural blocks, RTL |
 
-The fit of the loop bench finds a fine-2 period step of about 1.07 ps at tt and 1.05 ps at slow but only 0.07 ps at fast, where fine-2 cannot bridge two fine-1 codes (doc/notes/loop_fast_fine2_step.md). The settling run overshoots with today's gear, whose redesign in the model comes next (doc/notes/loop_settling_overshoot.md). The DCO's fast, slow-cold and fast-hot ring runs were not made.
+The loop bench's calibration measures a fine-2 period step of 0.956, 1.176 and 1.616 ps in the whole top at tt, slow and fast. The fast step had nearly vanished with the earlier fine-2 load, whose inner nodes floated, and the load is now a pair of MOS capacitors (doc/notes/loop_fast_fine2_step.md). The settling run overshoots with today's gear, whose redesign in the model comes next (doc/notes/loop_settling_overshoot.md), and at fast the transistor run drifts out of lock with it.
 
 ![Settling run and transistor run of the loop at typical](doc/img/lock_tt.png)
 
@@ -86,22 +86,24 @@ The closed transistor loop from enable would take hours of ngspice at each corne
 | Run | Blocks | What it gives |
 |---|---|---|
 | bias | bias_beta alone, 800 ns | the settled vbn, vbp and inner bias nodes, which start every larger run |
-| fit, six runs | DCO, divider, output buffer and bias as transistors, static codes | the coarse step from codes 4 and 20, then, about the coarse code nearest 400 MHz, the fine-1 steps below and above mid-range, the fine-2 step, the start latency and the clk-to-div delay |
-| calibration, up to three runs | the whole analog top as transistors, static codes, no kick | the drift of div against the detector's clock over three reference cycles after an aligned start, in fine-2 steps of the fit |
-| transistor run | the whole analog top as transistors, the RTL through d_cosim | the loop entered in tracking at the calibrated codes, with the ring started on the next reference edge and the last ten of eleven cycles judged |
-| settling run | the RTL through d_cosim, the ring and divider behavioural and fitted, bias, TDC and detector as transistors | the loop entered in tracking four fine-2 steps long with its start 1 ns late, judged over its last ten cycles after 40 cycles of tracking |
+| fit, four runs | DCO, divider, output buffer and bias as transistors, static codes | the coarse step from two runs of 35 ns at codes 4 and 20, with fine-1 at its middle and fine-2 at zero, then, in two runs of 35 ns at the coarse code nearest 400 MHz, the fine-1 steps below and above the middle, against a base period taken between the coarse runs, with the start latency and the clk-to-div delay |
+| calibration, one or two rounds of two runs at once | the whole analog top as transistors, static codes, no kick | the drift of div against the detector's clock over three reference cycles after an aligned start, at two fine-2 codes eight apart, which gives the fine-2 step in the whole top and the code of zero drift |
+| transistor run | the whole analog top as transistors, the RTL through d_cosim | the loop entered in tracking at the calibrated codes at the release of reset, with the ring started on the first reference edge and the ten cycles after it judged |
+| settling run | the RTL through d_cosim, the ring and divider behavioural and fitted, bias, TDC and detector as transistors, the output buffer left out | the loop entered in tracking four fine-2 steps long with its start 1 ns late, judged over its last ten cycles after 40 cycles of tracking |
 
-The fit's code goes to the first calibration run. A run that finds the ring within six fine-2 steps of 400 MHz, with no change of the coarse or fine-1 code needed, is corrected by the fit's fine-2 step and ends the calibration. So does a run after which the fit knows no nearer codes, and the bench fails where three runs do neither. After the fit, the settling run and the transistor path (calibration, then the transistor run) go at once.
+The fit's codes go to the first calibration round, with fine-2 placed by the logic's code map of 20 fine-2 codes to a fine-1 code. A round whose code of zero drift keeps the coarse and fine-1 codes ends the calibration with that code rounded to a whole step. Otherwise a second round runs about the corrected codes. Where two rounds do not settle, the transistor run takes the measured codes nearest 400 MHz, and the bench prints calibration_settled as 0 with the steps still off. The calibration measures the fine-2 step itself, because at fast the ring fit's step missed the whole top's by a factor of 1.7. After the calibration the settling run and the transistor run go at once, and the settling run's behavioural ring takes the fine-2 step of the whole top.
 
-Every transistor run starts the same way. Its supplies ramp from zero over 1 ns, and the bench holds the bias nodes at their settled values and the run latches of the ring gate, the detector's twin and the TDC low, through 10 Ohm, until 8 ns. The first reference edge comes at 12 ns. Just before it the bench reads vbn, vbp, run, clk, div and the divider's bits, and the run fails unless the bias is within 1 mV of its settled value, the ring is stopped with clk high and the divider is in its wrap state.
+Every transistor run starts the same way. Its supplies ramp from zero over 1 ns, and the bench holds the bias nodes at their settled values and the run latches of the ring gate, the detector's twin and the TDC low, through 10 Ohm, until 8 ns. The first reference edge comes at 10 ns. Just before it the bench reads vbn, vbp, run, clk, div and the divider's bits, and the run fails unless the bias is within 1 mV of its settled value, the ring is stopped with clk high and the divider is in its wrap state.
 
-The logic runs as the tracking entry (benches/rtl/vertick_ctrl_tracking.sv inside benches/rtl/vertick_ctrl_cosim.sv), which leaves the sequencer in tracking with the given codes on the first reference edge, so the kick and the integral word both act. The bench compiles one image for each run into the run's own folder and loads it by the relative path ctrl.vvp, and it fails every run whose log says "Unable to open input file". The logic's bias_pd output is left open and the bench holds the bias on, because the logic raises bias_pd from reset to its first reference edge. The gear's fraction does not reach the DCO, so the calibrated codes are rounded to whole fine-2 steps.
+The logic runs as the tracking entry (benches/rtl/vertick_ctrl_tracking.sv inside benches/rtl/vertick_ctrl_cosim.sv), which leaves the sequencer in tracking with the given codes at the release of reset (ENTRY_CYCLE 0), so the ring starts on the first reference edge and the kick and the integral word both act. The bench compiles one image for each run into the run's own folder and loads it by the relative path ctrl.vvp, and it fails every run whose log says "Unable to open input file". The logic's bias_pd output is left open and the bench holds the bias on, because the logic raises bias_pd from reset to its first reference edge. The gear's fraction does not reach the DCO, so the calibrated codes are rounded to whole fine-2 steps.
 
 | Figure | Run | Meaning |
 |---|---|---|
-| fmax_fit_mhz | fit | frequency at code 0 with the fine codes at zero, from the fitted fixed half period |
-| fine2_step_fit_ps | fit | fine-2 step of the period |
-| calibration_runs | calibration | runs made |
+| fmax_fit_mhz | fit | frequency at code 0 with the fine codes at zero, from the fitted fixed half period of the ring alone |
+| fine2_step_ps | calibration | fine-2 step of the period in the whole top, from the drifts of one round |
+| calibration_rounds | calibration | rounds made |
+| calibration_settled | calibration | 1 where a round ended the calibration, 0 where the transistor run took the nearest measured codes |
+| calibration_rest_steps | calibration | fine-2 steps that the transistor run's codes still lie from 400 MHz, by the measured step |
 | lock_error_ps | transistor run | largest phase error of div against the detector's clock over the judged cycles |
 | count_ok | transistor run | 1 where div rises exactly once a reference period, a whole period apart within 1/(2M) |
 | kick_sign_ok | transistor run | 1 where div moves later after the detector's early decisions than after its late ones, both present |
@@ -112,21 +114,21 @@ The logic runs as the tracking entry (benches/rtl/vertick_ctrl_tracking.sv insid
 | pool_runs | | ngspice runs at once: the machine's cores divided by the three corners that signoff runs at once, at least one |
 | cpu_fit_s, cpu_settle_s, cpu_calibrate_s, cpu_locked_s, cpu_s | | CPU time (user and system) of the runs of each kind, and of all |
 
-The figures below come from the loop bench's own runs, all schematic (doc/notes/loop_cpu_time.md gives their CPU time). The typical column is one whole run of the bench. The slow column left out the settling run, which ran on its own from the same fit. At fast the bench stops after three calibration runs, because the fine-2 step nearly vanishes there (doc/notes/loop_fast_fine2_step.md). A transistor run started by hand outside the bench at the codes that the calibration measured nearest had not finished when these figures were taken.
+The figures below come from the loop bench's own runs, all schematic, one whole run of the bench at each corner (build/work/loop/tt_r, slow_r and fast_new, doc/notes/loop_cpu_time.md gives their CPU time). doc/img/lock_tt.png plots the typical run.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| fmax_fit_mhz | 759.6 | 545.3 | 1048.1 |
-| fine2_step_fit_ps | 1.074 | 1.049 | 0.069 |
-| calibration_runs | 1 | 1 | 3, not settled |
-| lock_error_ps (limit 100) | 60.8 | 66.0 | not finished |
-| count_ok | 1 | 1 | not finished |
-| kick_sign_ok | 1 | 1 | not finished |
-| power_mw | 0.469 | 0.399 | not finished |
-| bias_start_mv (limit 1) | 0.077 | 0.057 | not finished |
-| settle_error_ps (limit 100) | 1215.8 | not finished | not run |
+| fmax_fit_mhz | 773.3 | 542.5 | 1069.7 |
+| fine2_step_ps, whole top | 0.956 | 1.176 | 1.616 |
+| calibration_rounds, settled | 1, yes | 1, yes | 1, yes |
+| lock_error_ps (limit 100) | 26.4 | 77.1 | 173.4 |
+| count_ok | 1 | 1 | 1 |
+| kick_sign_ok | 0 | 1 | 0 |
+| power_mw | 0.463 | 0.399 | 0.550 |
+| bias_start_mv (limit 1) | 0.107 | 0.048 | 0.167 |
+| settle_error_ps (limit 100) | 1179.1 | 1212.5 | 7532.7, the detector's clock stopped at 430 ns |
 
-The settling run misses its row because the logic's gear overshoots a 1 ns phase error (doc/notes/loop_settling_overshoot.md).
+The settling run misses its row because the logic's gear overshoots a 1 ns phase error (doc/notes/loop_settling_overshoot.md). At fast the detector's twin also stuck running at 430 ns in that run (doc/notes/detector_twin_stuck.md). kick_sign_ok is 0 where every judged decision is early, which leaves the check nothing to compare, and at tt the phase error of the judged cycles stays within the detector's offset of about 17 ps. At fast the transistor run drifts early by about 17 ps a cycle from codes within 0.1 fine-2 step of the calibration and ends 173.4 ps off.
 
 Each run prints its CPU time as it ends, and the bench prints every figure that it has before it stops on a later failure. The leaf cells come from [library] cells in signoff/vertick.toml, whose loop bench must list the same cells. The bench's measurements have known-answer tests in tests/test_loop_measure.py and tests/test_loop_bench.py.
 

@@ -93,7 +93,7 @@ A short ngspice run of the tracking image through ctrl_cosim (entry at cycle 10 
 
 ## Tracking entry for benches
 
-benches/rtl/vertick_ctrl_tracking.sv is a bench-only stand-in for vertick_ctrl with the same ports in the same order. It holds the sequencer in its bias wait, so no TDC step or trial runs. On the ENTRY_CYCLE-th rising reference edge after rst_n rises, it sets the search's code register to COARSE and to a word that gives FINE1 fine-1 cells, loads the gear with the word FINE2 at its ceiling, and leaves the sequencer in TRACK with go and track high and acq low, as the sequencer leaves it after ALIGN and FIRST. The ring starts on the next reference edge. The gear's first decision takes the detector's sample one more edge on, after the ring has run one reference period, as in the sequence. The kick can act one cycle earlier than in the sequence, because track is already high at the ring's first edge. It uses hierarchical assignments and forces from the wrapper, and the product RTL has no switch or port for it. en must be high by the entry cycle, and the entry cycle must leave the bias its settling time.
+benches/rtl/vertick_ctrl_tracking.sv is a bench-only stand-in for vertick_ctrl with the same ports in the same order. It holds the sequencer in its bias wait, so no TDC step or trial runs. On the ENTRY_CYCLE-th rising reference edge after rst_n rises, or at that rise where ENTRY_CYCLE is 0, it sets the search's code register to COARSE and to a word that gives FINE1 fine-1 cells, loads the gear with the word FINE2 at its ceiling, and leaves the sequencer in TRACK with go and track high and acq low, as the sequencer leaves it after ALIGN and FIRST. The ring starts on the next reference edge, which is the first where ENTRY_CYCLE is 0. The gear's first decision takes the detector's sample one more edge on, after the ring has run one reference period, as in the sequence. The kick can act one cycle earlier than in the sequence, because track is already high at the ring's first edge. It uses hierarchical assignments and forces from the wrapper, and the product RTL has no switch or port for it. en must be high by the entry cycle, and the entry cycle must leave the bias its settling time.
 
 | Parameter | Default | Meaning |
 |---|---|---|

@@ -1,21 +1,42 @@
 # CPU time of the loop bench
 
-The closed loop with every analog block as transistors costs 8 to 10 CPU seconds a nanosecond in ngspice once the ring runs at 400 MHz (the calibration and transistor runs below). A run from enable through the bias wait, TDC, preset, search and 50 tracking cycles is about 2 us, which would take four to six CPU hours at each corner. The bench therefore uses the specification's two-run form (README, "The loop bench").
+The closed loop with every analog block as transistors costs 7 to 9 CPU seconds a nanosecond in ngspice once the ring runs at 400 MHz. A run from enable through the bias wait, TDC, preset, search and 50 tracking cycles is about 2 us, which would take four to five CPU hours at each corner. The bench therefore uses the specification's two-run form (README, "The loop bench").
 
-The table gives the CPU time (user and system) of each run of the loop bench, as the bench printed it. Every run is schematic, on one ngspice thread, on the 8-core machine, which other work shared. The typical column comes from one whole run of the bench with a pool of two runs, whose wall time was 63 minutes. The slow column comes from a run with `--pool 1 --skip-settle` (60 minutes of wall time), which leaves out the settling run and so fails by design. At fast the fit came from one such run and the calibration from a second, which took the first run's fit, and the transistor run was started by hand at the codes that the calibration measured nearest (doc/notes/loop_fast_fine2_step.md).
+## Where the time goes
+
+Device evaluation is 90% of a whole-top run (ngspice's rusage over 3 ns of the calibration deck at typical: 14.3 s of matrix load in 15.9 s). Every run steps at the bench's 20 ps at most, which keeps the ring's period within about 1% (note "Ring period depends on the largest time step"), so a nanosecond costs about the same whether the ring runs or rests.
+
+Four changes cut the bench's CPU time and its wall time at a corner.
+
+| Change | Run it touches | Trial that measured it (schematic, typical) |
+|---|---|---|
+| The output buffer is left out of the settling run, where the behavioural ring drives clk as an ideal source, so the buffer cannot act on the loop | settling run | 150 ns of the settling deck took 145 s without the buffer and 257 s with it |
+| The logic's outputs drive the analog top through 1 kOhm from the bridges in place of two transistor inverters each | transistor and settling runs | 50 ns of the transistor deck took 264 s with resistors and 302 s with inverters, with the same 2756 time points |
+| The logic enters tracking at the release of reset, so the ring starts on the first reference edge, and the ten cycles after it are judged, so the transistor run ends at 222 ns in place of 264 ns | transistor run | by the run's length |
+| The fit takes its base period between the two coarse runs and leaves the fine-2 step to the calibration, so it makes four runs in two rounds in place of six in three. The calibration runs two fine-2 codes at once and needs one round where one to three runs came before | fit and calibration | by the runs' count |
+
+A larger step was tried and dropped, because 25 ps moved the period by 23 ps (note "Ring period depends on the largest time step").
+
+The transistor run costs more a nanosecond than a calibration run of the same top. Any XSPICE instance in a deck adds time points while the ring runs. The calibration deck at typical for 40 ns took 2053 time points and 238 s as it is, and 2320 points and 250 to 288 s with one adc_bridge alone, one dac_bridge alone, or a small bridge chain added and connected to nothing that the ring sees. The transistor run needs d_cosim, so it keeps that cost.
+
+## Runs at each corner
+
+The table gives each run's CPU time (user and system) as the bench printed it, on one ngspice thread, on the 8-core machine.
+The runs are build/work/loop/tt_r, slow_r and fast_new, one whole run of the bench at each corner with a pool of two runs, while up to four other ngspice processes shared the machine. Their calibration runs ended 82 ns after the start. The bench now ends them 74 ns after it, 4 ns after the last sample, which leaves the drift the same (the three runs' waves cut at 74 ns gave the same drifts to 0.01 ps) and saves about a tenth of a calibration run.
 
 | Run | tt | slow | fast |
 |---|---|---|---|
 | bias, 800 ns | 1 s | 1 s | 1 s |
-| fit, two coarse runs of 45 ns | 194 + 193 s | 166 + 180 s | 187 + 213 s |
-| fit, four runs of 35 ns | 149 + 150 + 147 + 147 s | 121 + 124 + 139 + 142 s | 158 + 161 + 170 + 173 s |
-| calibration, 77 ns each | 531 s, one run | 462 s, one run | 602 + 593 + 613 s, three runs |
-| transistor run, 257 ns | 2208 s | 1969 s | not finished |
-| settling run, 1.03 us | 2231 s | not finished | not run |
-| cpu_s printed by the bench | 5950 s | 3306 s, without the settling run | see the rows |
+| fit, two coarse runs of 35 ns at once | 133 + 140 s | 145 + 147 s | 153 + 154 s |
+| fit, two fine-1 runs of 35 ns at once | 143 + 143 s | 142 + 143 s | 156 + 154 s |
+| calibration, one round of two runs of 82 ns at once | 468 + 465 s | 423 + 426 s | 513 + 515 s |
+| transistor run, 222 ns | 1659 s | 1108 s | 1870 s |
+| settling run, 1.00 us, beside the transistor run | 690 s | 631 s | 644 s |
+| cpu_s printed by the bench | 3841 s | 3165 s | 4159 s |
+| wall time, start to the transistor run's end | 41.2 min | 30.6 min | 46.0 min |
 
-With a pool of two runs the settling run goes beside the calibration and the transistor run, so the wall time at a corner is about the fit's three rounds and the transistor path. From the CPU times above that is about 54 minutes at tt and 48 at slow. At fast the bench stops after its three calibration runs, about 40 minutes in. These are estimates from CPU time on an idle machine, not measured wall times. signoff runs the three corners at once, each with two runs, on 6 of 8 cores. The bench's minutes are set to 90, so a hung run fails 30 minutes before CI's limit. CI's wall time is therefore set by the transistor path at tt, about 55 minutes on 8 cores, which misses the aim of 45 minutes. On 2 cores the pool is one run a corner and the three corners share two cores, so the roughly 18,000 CPU seconds of the loop and twin benches would take about 150 minutes, past CI's limit of 120.
+The wall time at a corner is the fit's two rounds, one calibration round and the transistor run, since the settling run ends first. The fast corner sets it, at about 154 + 156 + 515 + 1870 s of CPU and 46 minutes of wall time with up to ten ngspice processes on the machine, against 41 minutes at tt. The shorter calibration runs save about 50 s of that. signoff runs the three corners at once with two runs each and the twin bench at three corners beside them, nine ngspice processes on eight cores until the twin runs end, so CI's wall time lies near the 45 minutes that it must stay under. The CI run's own figure is in the section below.
 
-Not run: the whole bench in one piece at slow and fast, and the settling run at fast.
+On 2 cores the pool is one run a corner, and the loop and twin benches hold about 11,200 + 2,100 CPU seconds, about 111 minutes on two cores, within CI's 120 minutes by a small margin. This is an estimate from CPU time, not a measured run.
 
-The first loop bench ran the whole transistor loop from enable and reached 68 ns in 3.5 CPU minutes with the ring still stopped. The operating point of the whole analog top at full supply does not converge either, through gmin and source stepping, because the ring gates' start latches and the detector's twin have no preferred state. Every run of the bench therefore starts from a supply ramp with its bias held (doc/notes/transistor_run_bias_start.md).
+Not run here: a clean clone's CI on 2 cores.

@@ -39,7 +39,7 @@ Each figure names the run that made it. Every figure here is from the schematic 
 | Coarse step of the half period | 58.3, 91.4, 41.6, 83.6, 54.0 ps | tt, slow, fast, slow-cold, fast-hot | dco_ring bench | schematic |
 | Tap select path for 64 codes: 2:1 tree, 4:1 tree, injection | 713.5, 637.9 and 344.3 ps | slow | mux_level and tap_select benches | schematic |
 | Pulses shorter than 0.375 of the code-0 period when the ring stops | 0 | tt, slow | dco_ring bench | schematic |
-| Twin error, div against the detector's clock after an aligned start of 8 periods | 12.68, 13.38, 7.53 ps (limit 20 ps) | tt, slow, fast | twin bench, slow with the repaired fine-2 load, tt and fast before it | schematic |
+| Twin error, div against the detector's clock after an aligned start of 8 periods | 11.34, 13.38, 5.52 ps (limit 20 ps) | tt, slow, fast | twin bench in the CI run of doc/notes/loop_cpu_time.md | schematic |
 | Sense flop aperture | 29.7, 42.8, 22.2 ps | tt, slow, fast | detector_sign bench | schematic |
 | TDC count of one reference period against its period in cells | 284.6 against 285.9 | tt | tdc bench | schematic |
 | Logic benches | 29 and 10 passed, 0 failed | | make rtl-test | RTL |
@@ -128,7 +128,7 @@ The figures below come from the loop bench's own runs, all schematic, one whole 
 | bias_start_mv (limit 1) | 0.107 | 0.048 | 0.167 |
 | settle_error_ps (limit 100) | 1179.1 | 1212.5 | 7532.7, the detector's clock stopped at 430 ns |
 
-The settling run misses its row because the logic's gear overshoots a 1 ns phase error (doc/notes/loop_settling_overshoot.md). At fast the detector's twin also stuck running at 430 ns in that run (doc/notes/detector_twin_stuck.md). kick_sign_ok is 0 where every judged decision is early, which leaves the check nothing to compare, and at tt the phase error of the judged cycles stays within the detector's offset of about 17 ps. At fast the transistor run drifts early by about 17 ps a cycle from codes within 0.1 fine-2 step of the calibration and ends 173.4 ps off.
+The settling run misses its row because the logic's gear overshoots a 1 ns phase error (doc/notes/loop_settling_overshoot.md). At fast the detector's twin also stuck running at 430 ns in that run (doc/notes/detector_twin_stuck.md). kick_sign_ok is 0 where every judged decision is early, which leaves the check nothing to compare, and at tt the phase error of the judged cycles stays within the detector's offset of about 18 ps. At fast the transistor run drifts early by about 17 ps a cycle from codes within 0.1 fine-2 step of the calibration and ends 173.4 ps off.
 
 Each run prints its CPU time as it ends, and the bench prints every figure that it has before it stops on a later failure. The leaf cells come from [library] cells in signoff/vertick.toml, whose loop bench must list the same cells. The bench's measurements have known-answer tests in tests/test_loop_measure.py and tests/test_loop_bench.py.
 

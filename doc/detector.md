@@ -60,7 +60,7 @@ The coarse code is set in the deck by the corner's supply, from a first run at e
 | twin_error_ps (row twin_error, at most 20) | 12.68 | 15.08 | 7.53 |
 | CPU time of the run (user and sys) | 663 s | 755 s | 673 s |
 
-The twin leads div by 8 to 15 ps over the corners, so the row holds with 5 ps to spare at slow. All three columns come from the same circuit files, checked by checksum, and the tt run came last. An earlier run at tt, started while the fine-1 and fine-2 leaves were being replaced, gave 12.84 ps. The counting edge comes 11 to 22 ps before the ring's period would put it, since the divider's state at that edge changes the load on clk (the cause was not examined further). The twin's clock copy carries its gate loads as they sit at the counting edge, so that shift is part of what the twin must match.
+The table comes from the leaves before the fine-2 load became a pair of MOS capacitors. With the repaired load the twin bench in the CI run of the note "CPU time of the loop bench" gave twin_error_ps of 11.34, 13.38 and 5.52 at tt, slow and fast. The twin leads div by 5 to 15 ps over the corners, so the row holds with 5 ps or more to spare at slow. All three columns come from the same circuit files, checked by checksum, and the tt run came last. An earlier run at tt, started while the fine-1 and fine-2 leaves were being replaced, gave 12.84 ps. The counting edge comes 11 to 22 ps before the ring's period would put it, since the divider's state at that edge changes the load on clk (the cause was not examined further). The twin's clock copy carries its gate loads as they sit at the counting edge, so that shift is part of what the twin must match.
 
 The crossings (fast and hot, slow and cold) and mismatch were not run.
 
@@ -93,7 +93,9 @@ After an aligned start of exact periods, div reaches the flop twin_error_ps afte
 | aperture_ps (detector sign bench) | 29.69 | 42.81 | 22.19 |
 | twin_error_ps (twin bench) | 12.68 | 15.08 | 7.53 |
 | offset at an aligned start, ps | 17.0 | 27.7 | 14.7 |
+| twin_error_ps with the repaired fine-2 load (twin bench in CI) | 11.34 | 13.38 | 5.52 |
+| offset at an aligned start with it, ps | 18.4 | 29.4 | 16.7 |
 
-The twin row holds at every corner, but the offset at slow is 8 ps past the 20 ps of systematic offset that the detector's budget allows. A twin that led by the whole aperture would leave no offset and would read about 30 ps at tt and 43 ps at slow in the twin bench, past that row's 20 ps. The two limits cannot both hold with this sense flop, whose aperture alone is 22 to 43 ps. The trim sits where the twin row keeps 5 ps in hand at slow.
+The twin row holds at every corner, but the offset at slow is 8 to 9 ps past the 20 ps of systematic offset that the detector's budget allows. A twin that led by the whole aperture would leave no offset and would read about 30 ps at tt and 43 ps at slow in the twin bench, past that row's 20 ps. The two limits cannot both hold with this sense flop, whose aperture alone is 22 to 43 ps. The trim sits where the twin row keeps 5 ps in hand at slow.
 
 The twin's gate output carries no load of its own, since it lies off the clock path. The mismatch offset (the detector bench with 30 samples), the crossings and the noise of the flop were not run.

@@ -40,3 +40,18 @@ The wall time at a corner is the fit's two rounds, one calibration round and the
 On 2 cores the pool is one run a corner, and the loop and twin benches hold about 11,200 + 2,100 CPU seconds, about 111 minutes on two cores, within CI's 120 minutes by a small margin. This is an estimate from CPU time, not a measured run.
 
 Not run here: a clean clone's CI on 2 cores.
+
+## CI on a clean clone
+
+`bash .ci/run` on a clean clone of the commit that brought these changes, with an empty HOME and no other work on the 8-core machine, passed in 41 minutes 32 seconds of wall time (197.6 minutes of user CPU), and signoff ended SIGNOFF OPEN. The loop bench printed these CPU times (user and system, one ngspice thread each). They are 10 to 25% below the table above, which ran beside other work.
+
+| Run | tt | slow | fast |
+|---|---|---|---|
+| fit, two coarse runs at once | 108 + 109 s | 100 + 104 s | 116 + 115 s |
+| fit, two fine-1 runs at once | 111 + 113 s | 102 + 106 s | 124 + 123 s |
+| calibration, one round of two runs of 74 ns at once | 393 + 396 s | 358 + 363 s | 451 + 437 s |
+| transistor run, 222 ns | 1518 s | 1199 s | 1719 s |
+| settling run, 1.00 us | 712 s | 679 s | 624 s |
+| cpu_s | 3460 s | 3012 s | 3710 s |
+
+The fast corner's transistor run ended last, 41 minutes in. A CI run on 2 cores was not made. The CPU time above, 10,182 s for the loop bench and about 2,100 s for the twin bench at three corners, would take about 103 minutes on two cores if the work packed perfectly, an estimate only.

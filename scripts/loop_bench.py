@@ -754,7 +754,7 @@ def calibrate(setup, fit, codes):
         corrected = setup.codes.nearest(fit, total, around=codes)
         rest = total - setup.codes.units(fit, corrected)
         if all(corrected[name] == codes[name] for name in ["coarse", "fine1"]):
-            return fit, corrected, rest, dict(step=step, rounds=attempt + 1, settled=True)
+            return fit, corrected, rest, dict(rounds=attempt + 1, settled=True)
         print(f"loop: zero drift needs codes {corrected}, so the calibration runs about them", flush=True)
         codes = corrected
 
@@ -764,7 +764,7 @@ def calibrate(setup, fit, codes):
     rest = loop_measure.drift_steps(slope, RATIO, fit["fine2"])
     print(f"loop: the ring is still off after {CALIBRATION_ROUNDS} calibration rounds; the transistor run "
           f"takes {codes}, measured {rest:+.1f} fine-2 steps off", flush=True)
-    return fit, codes, rest, dict(step=fit["fine2"], rounds=CALIBRATION_ROUNDS, settled=False)
+    return fit, codes, rest, dict(rounds=CALIBRATION_ROUNDS, settled=False)
 
 
 # Logic runs
@@ -926,7 +926,7 @@ def run_stop(cycles):
     The ring starts on the edge after the entry, which is the first edge where the entry comes
     at the release of reset.
     """
-    start_edge = FIRST_EDGE + max(ENTRY_CYCLE, 0) * REFERENCE_PERIOD
+    start_edge = FIRST_EDGE + ENTRY_CYCLE * REFERENCE_PERIOD
     return start_edge + cycles * REFERENCE_PERIOD + 0.6 * REFERENCE_PERIOD
 
 

@@ -90,7 +90,7 @@ def deck(image):
         "",
     ]
     lines += wrap(subcircuit_ports(), ".subckt ctrl_cosim")
-    lines += ["+ M=8 K=12 G=4", "", ".include $ROOT/benches/lib/driver.sp", ""]
+    lines += ["+ M=8 K=12 G=4", ""]
 
     # Constant levels
     lines.append("* Ratio, fixed delay and gate delay as constant logic levels")

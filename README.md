@@ -43,7 +43,7 @@ Each figure names the run that made it. Every figure here is from the schematic 
 | Sense flop aperture | 29.7, 42.8, 22.2 ps | tt, slow, fast | detector_sign bench | schematic |
 | TDC count of one reference period against its period in cells | 284.6 against 285.9 | tt | tdc bench | schematic |
 | Logic benches | 29 and 10 passed, 0 failed | | make rtl-test | RTL |
-| Behavioural loop, last ten cycles | 39.4 ps | tt | make loop-behavioural | behavioural blocks, RTL |
+| Behavioural loop, last ten cycles | 41.6 ps, with the logic driving through 1 kOhm (39.4 ps with two inverters on each output) | tt | make loop-behavioural | behavioural blocks, RTL |
 
 The loop bench's calibration measures a fine-2 period step of 0.956, 1.176 and 1.616 ps in the whole top at tt, slow and fast. The fast step had nearly vanished with the earlier fine-2 load, whose inner nodes floated, and the load is now a pair of MOS capacitors (doc/notes/loop_fast_fine2_step.md). The settling run overshoots with today's gear, whose redesign in the model comes next (doc/notes/loop_settling_overshoot.md), and at fast the transistor run drifts out of lock with it.
 

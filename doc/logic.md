@@ -84,7 +84,7 @@ In tracking, fine-1 holds its search result and the integral word acts on fine-2
 | make rtl-test, smoke bench (M = 8) | behavioural models in SystemVerilog | 29 passed, 0 failed; track rises on the 65th reference edge after en; worst phase error after 30 tracking cycles 4.0 ps | 1.4 s for both benches |
 | make rtl-test, tracking entry bench | the wrapper alone, no DCO | 10 passed, 0 failed | (above) |
 | make rtl-synth (Yosys synth -top vertick_ctrl) | generic gates | passes; 1,320 cells, 69 flops | 3.5 s |
-| make loop-behavioural (ngspice with d_cosim, M = 8, typical header) | behavioural blocks, logic in Icarus | worst phase error over the last 10 of 80 cycles 39.4 ps | 187 s |
+| make loop-behavioural (ngspice with d_cosim, M = 8, typical header) | behavioural blocks, logic in Icarus | worst phase error over the last 10 of 80 cycles 41.6 ps with the logic driving through 1 kOhm, 39.4 ps with two inverters on each output | 17 s user CPU with 1 kOhm, 187 s with the inverters |
 | make loop-behavioural-tracking (the same deck, entry at cycle 12 with coarse 12, fine-1 5, fine-2 30) | behavioural blocks, tracking entry in Icarus | entry at 230.1 ns; worst phase error over the last 10 cycles 29.1 ps | 237 s |
 
 The smoke bench checks the reset values, the order of clear and TDC run, a stopped ring at the first trial, the 13 trials, the cycles to tracking and the phase error, with a nominal DCO and with DCOs 150 ps a half period fast and slow. The fast DCO moves the coarse code up from the preset and the slow one moves it down. It drives all 64 coarse codes onto the decoder and reads them back from the two one-hot ports, and at every reference edge it checks that the ports decode to the code register. No transistor block has been run with this logic yet.

@@ -55,3 +55,5 @@ Not run here: a clean clone's CI on 2 cores.
 | cpu_s | 3460 s | 3012 s | 3710 s |
 
 The fast corner's transistor run ended last, 41 minutes in. A CI run on 2 cores was not made. The CPU time above, 10,182 s for the loop bench and about 2,100 s for the twin bench at three corners, would take about 103 minutes on two cores if the work packed perfectly, an estimate only.
+
+A second clean-clone CI run, on the commit that dropped the unused include and record state (no change to any deck's circuit and the same figures to the last digit), passed in 45 minutes 59 seconds (212.8 minutes of user CPU) with nothing else running. Its runs took 10 to 35% more CPU time than the first run's for the same work, for example 146 s against 108 s for a coarse fit run at tt and 1835 s against 1719 s for the transistor run at fast, which ended last at 45.7 minutes. CI's wall time therefore lies at the 45-minute limit, within the spread of the machine's speed, and the fast corner's transistor run sets it. A margin needs a shorter critical path: the twin bench's 22 ns lead at a 5 ps step, which shares the cores with the fit and calibration, and the transistor run's cost of about 8 CPU seconds a nanosecond at fast are the next places to cut.

@@ -95,14 +95,16 @@ VM0 m0 0 {vdd}
 VM1 m1 0 {vdd}
 VM2 m2 0 {vdd}
 
-* Reference at 50 MHz, rising at 2, 22 and 42 ns
-* The edge at 2 ns runs the twin once with the ring at rest, the edge at 22 ns starts the ring,
-* and the edge at 42 ns clocks the sense flop on which div's first edge is judged.
-VREF refsrc 0 pulse(0 {vdd} 2n 50p 50p 9.95n 20n)
+* Reference rising at 2, 12 and 32 ns
+* The edge at 2 ns runs the twin once with the ring at rest, the edge at 12 ns starts the ring,
+* and the edge at 32 ns, one 50 MHz period later, clocks the sense flop on which div's first edge
+* is judged. The twin stops about 3 ns after the first edge, so 10 ns lets it rest before the start.
+VREF refsrc 0 pwl(0 0 2n 0 2.05n {vdd} 7n {vdd} 7.05n 0 12n 0 12.05n {vdd} 22n {vdd} 22.05n 0
++ 32n 0 32.05n {vdd})
 XREF refsrc ref vdd vss bench_driver
 
 * Arm one start, stop on the count, no kick
-VGO gosrc 0 pwl(0 0 10n 0 10.05n {vdd} 30n {vdd} 30.05n 0)
+VGO gosrc 0 pwl(0 0 10n 0 10.05n {vdd} 20n {vdd} 20.05n 0)
 XGO gosrc go vdd vss bench_driver
 VACQ acqsrc 0 {vdd}
 XACQ acqsrc acq vdd vss bench_driver
@@ -136,7 +138,7 @@ CEARLY early vss 10f $ 50 um to the logic
 .ic v(run)=0 v(clk)={vdd} v(xdet.twin_run)=0 v(xdet.twin_qb)={vdd}
 
 .option method=trap
-.tran 5p 44.5n
+.tran 5p 34.5n
 
 .control
 set num_threads=1

@@ -42,7 +42,7 @@ Every figure below comes from the schematic with wire estimates. No layout was e
 
 ### Twin against the start path
 
-The twin bench (benches/twin.sp, with benches/twin.py as its measurement) runs the real dco, div_tspc at M = 8, the detector, bias_beta and the output buffer into 200 fF on its own supply pair, with the wire loads of the analog top. The ring starts stopped and the divider in its wrap state from the operating point. go rises before the reference edge at 22 ns, acq is high, so the ring runs exactly M periods and stops on the terminal count. The measurement checks the start (run low, clk high, div high, tc low, and vbn and vbp within 1 mV of their operating point at the start edge) and fails otherwise. It takes the ring's period from the first M - 1 rising clk edges, because the counting edge meets the divider in its last state and its buffer delay belongs to the path. It checks that div's first rising edge follows the M-th clk edge and that div fell during the count. twin_error_ps is div's rising edge less sa_clk's rising edge after the reference edge at 42 ns, less M times the period less the reference period. Positive means div comes after the detector's clock.
+The twin bench (benches/twin.sp, with benches/twin.py as its measurement) runs the real dco, div_tspc at M = 8, the detector, bias_beta and the output buffer into 200 fF on its own supply pair, with the wire loads of the analog top. The ring starts stopped and the divider in its wrap state from the operating point. go rises before the reference edge at 12 ns, acq is high, so the ring runs exactly M periods and stops on the terminal count. The measurement checks the start (run low, clk high, div high, tc low, and vbn and vbp within 1 mV of their operating point at the start edge) and fails otherwise. It takes the ring's period from the first M - 1 rising clk edges, because the counting edge meets the divider in its last state and its buffer delay belongs to the path. It checks that div's first rising edge follows the M-th clk edge and that div fell during the count. twin_error_ps is div's rising edge less sa_clk's rising edge after the reference edge at 32 ns, less M times the period less the reference period. Positive means div comes after the detector's clock.
 
 The coarse code is set in the deck by the corner's supply, from a first run at each corner: 10 at tt, 3 at slow and 18 at fast, with fine-1 at 4 and fine-2 at 24. Run with `signoff sim signoff/vertick.toml twin --corner CORNER`.
 

@@ -2,10 +2,10 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LEAF_BENCHES := coarse_cell mux_level tap_select_mux4 tap_select_inject fine1 fine2 dco_ring tdc divider detector_sign twin bias buffer
+LEAF_BENCHES := coarse_cell mux_level tap_select_mux4 tap_select_inject fine1 fine2 dco_ring tdc divider detector_sign twin bias buffer kick
 CORNER ?= tt
 
-.PHONY: all test pytest lock benches signoff pending python-packages
+.PHONY: all test pytest lock benches signoff pending python-packages logic logic-bench model
 
 all: rtl
 
@@ -14,7 +14,7 @@ include rtl/Makefile.inc
 
 # Install the Python packages where any is missing
 python-packages:
-	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || { \
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest, cocotb" 2>/dev/null || { \
 	  echo "make: installing requirements.txt"; \
 	  $(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt; }
 
@@ -32,6 +32,18 @@ test: rtl python-packages
 # Closed transistor loop at typical
 lock: python-packages
 	$(PYTHON) scripts/loop_bench.py --corner tt --plot doc/img/lock_tt.png
+
+# Logic closed around the model at every corner's parameter set, after its reset test
+logic: rtl python-packages
+	@$(MAKE) --no-print-directory logic-reset
+	$(PYTHON) scripts/logic_bench.py
+
+logic-bench: python-packages
+	$(PYTHON) scripts/logic_bench.py
+
+# Model figures at one corner
+model: python-packages
+	$(PYTHON) -m model.run --corner $(CORNER)
 
 # Leaf benches at one corner
 benches:

@@ -18,17 +18,17 @@ A second reading of the plan and the specification added the cases 14 to 19. The
      - Relock from M = 4 to M = 7 at the fast corner, with a preset 12 coarse codes off. Two cycles a decision and a gear that halves only on reversals need 47 to 70 cycles.
      - Serious
      - Successive approximation over aligned period comparisons (13 decisions, two cycles each). The code register takes the decision on the falling reference edge.
-     - The relock row of the model over all 20 ratio pairs at every corner, and a logic bench case counting cycles per decision. Not built yet (pending keys ``model`` and ``logic-bench``).
+     - The relock row, which the model bench takes from the RTL over all 20 ratio pairs at each corner, and the logic bench's relock cases. The row is not met (80 cycles at offsets of plus and minus 60 ps, pending row ``relock``).
    * - 2
      - Lock at M = 8, slow, proportional gain of one and one cycle of delay. The limit cycle reaches 1 to 2 ns and the gear diverges.
      - Serious
      - A zero-delay proportional kick of one fine-2 step from the detector's latch onto two kick loads, and an integral word between 1/16 step and half the kick.
-     - The kick is in the transistor loop (``loop`` bench, detector and dco levels). The limit_cycle row and a model case at a 1.5 ps fine step are not built yet (pending key ``model``).
+     - The limit_cycle row, which the model bench takes from the RTL at slow, and the logic bench's limit_cycle case at every corner. The kick follows the gear in the model, but not yet in the DCO (pending key ``dco-kick-bank``).
    * - 3
      - Relock to M = 4 at typical with a 20 ps detector offset, or with the go flop's delay outside the detector's replica. Pull-in takes 28 to over 400 cycles.
      - Serious
      - The reference edge starts the ring inside dco_gate, the detector is clocked through a twin of that path, and the logic learns the search bias at each lock.
-     - The twin is built (detector level). The learned bias, the model case at 60 ps offset and the loop check of the learned sign are not built yet (pending keys ``logic-learned-bias`` and ``model``).
+     - The twin (detector level), the learned bias in the logic, and the logic bench's cases at plus and minus 60 ps of detector offset, which fail at +60 ps (pending row ``logic_bench``). The loop check of the learned sign is not built yet.
    * - 4
      - Any enable. The lap counter cleared when the ring stopped, so the logic read zero laps and raised unreachable every time.
      - Serious
@@ -48,12 +48,12 @@ A second reading of the plan and the specification added the cases 14 to 19. The
      - Lock at M = 4, fast, with the target just below a coarse boundary. The fine word ends at its end and the same search repeats forever.
      - Serious
      - The search ends on the coarse code that centres the fine word, and tracking carries one coarse step while the ring is stopped.
-     - A model case with a temperature ramp and a logic bench case at a coarse boundary. Not built yet (pending keys ``logic-carry``, ``model`` and ``logic-bench``).
+     - The logic bench's temperature-ramp and coarse-boundary cases, which fail because the carry is not built (pending key ``logic-carry``).
    * - 8
      - Power-up with en at edge 0. The TDC runs before the bias has settled, no lap completes and unreachable parks the DCO near 1 GHz.
      - Serious
      - A bias step that waits twice the bias bench's settling time, one TDC retry before unreachable, and the ring stopped while unreachable is up.
-     - The bias wait is in the logic and the bias bench measures the settling time. The retry, unreachable and the logic bench case with a ramping bias are not built yet (pending keys ``logic-unreachable`` and ``logic-bench``).
+     - The bias wait, the TDC retry and unreachable are in the logic, the bias bench measures the settling time, and the logic bench runs a case with the bias still ramping at enable. The ramping-bias case fails at slow on relock time and lock (pending row ``logic_bench``).
    * - 9
      - The TDC decode ignores the ring gate, a scale error that K cannot correct.
      - Minor
@@ -68,7 +68,7 @@ A second reading of the plan and the specification added the cases 14 to 19. The
      - M = 8 at slow with a preset of 4. The first step clamps at code 0 and looks like saturation.
      - Minor
      - Saturation is two decisions past an end while the code is there.
-     - A logic bench case. Not built yet (pending keys ``logic-unreachable`` and ``logic-bench``).
+     - The saturation rule in the logic at coarse codes 0 and 63 and the logic bench's unreachable cases. The rule does not watch the search window's ends (pending key ``logic-unreachable``).
    * - 12
      - Starved cells are fastest when hot, so the range limits lie at the crossings.
      - Minor
@@ -78,17 +78,17 @@ A second reading of the plan and the specification added the cases 14 to 19. The
      - Retiming on the falling reference edge depends on the reference's duty cycle.
      - Minor
      - The retime flop takes the detector's clock delayed a few nanoseconds, and the reference duty cycle is specified as 40 to 60%.
-     - The retime delay is in the detector level. A logic bench case at 40 and 60% duty is not built yet (pending key ``logic-bench``).
+     - The retime delay is in the detector level, and the logic bench runs the reference at 40 and 60% duty.
    * - 14
      - First enable at typical, M = 4, detector offset 60 ps. The search bias drifts the phase by 60 ps a cycle, the gear reaches its ceiling, loss of lock restarts the TDC, and no bias is ever learned. The divider's delay is outside the twin.
      - Serious
      - The twin now holds a copy of the divider's clock-to-output delay. The gear-ceiling restart must wait for the first learned bias, with a longer time-out, and first lock must be run in the model at plus and minus 60 ps.
-     - The twin is built (detector level, detector_sign bench). The rest is not built yet (pending keys ``logic-learned-bias`` and ``model``).
+     - The twin (detector level, detector_sign bench), the learned bias and its longer ceiling time-out in the logic, and the logic bench's first-lock cases at plus and minus 60 ps, which fail at +60 ps (pending row ``logic_bench``).
    * - 15
      - Lock at M = 8 and a supply step that moves the period by 8%. The phase slips 1.6 ns a cycle, decisions alternate in runs of six, the gear sits at its floor, and lock stays high at the wrong frequency.
      - Serious
      - Lock detection must sample div again about 5 ns after each reference edge and require it high in tracking, or clear lock, raise lol and restart from the TDC step.
-     - Not built yet (pending key ``logic-lock-detect``, with a frequency-jump case in the logic bench).
+     - Lock detection in the logic reads div_late on the falling edge and raises lol when it is low. The detector has no retimed div yet (pending key ``logic-lock-detect``).
    * - 16
      - M = 8, T = 2.5 ns. A divider whose hold acts asynchronously on run makes div rise at 18.75 ns, so the search settles at 375 MHz.
      - Serious
@@ -103,7 +103,7 @@ A second reading of the plan and the specification added the cases 14 to 19. The
      - A write of M. The phase error is under 100 ps at about cycle 36, but lock needs 16 cycles at the gear's floor and rises at cycle 47 or later.
      - Serious
      - A valid-clock signal by cycle 40 from a shorter test, and relock_cycles taken at the later of that signal and the 100 ps condition.
-     - Not built yet (pending keys ``logic-lock-detect`` and ``model``).
+     - Lock rises at the first reversal of a relock once a bias has been learned. The smoke bench relocks 8 to 6, 6 to 4 and 4 to 8 with lock by cycle 34, and the logic bench's relock cases count cycles to 100 ps.
    * - 19
      - Slow corner with a fine range of about 1.45 coarse steps. A carry at a quarter of the range lands inside the opposite carry zone, and the coarse code toggles.
      - Serious
@@ -150,12 +150,12 @@ A review of the first transistor loop read its netlists, benches, logic and runs
      - A kick of one fine-2 step for all M periods at M = 8 with 2 ps of jitter at the detector gives about 16 MHz of bandwidth at tt and 29 MHz at slow.
      - Serious
      - The gear sets the kick's size too, and the finest kick acts for a fraction of the M periods or the fine-2 step becomes finer.
-     - Not built yet. The tracking law is designed in the model first (pending keys ``model`` and ``logic-tracking-law``).
+     - The law scales the kick with the gear down to a quarter of a fine-2 load (doc/model.md), and the bandwidth row, which the model bench takes from the RTL, is met at tt, slow and fast. The kick loads are not yet in the DCO (pending key ``dco-kick-bank``).
    * - 26
      - M = 8 with a detector offset of 10 to 20 ps. A gear whose ceiling is half a kick cannot slew the frequency error, and the loop limit-cycles at 649 ps at tt.
      - Serious
      - A 32:1 gear acting on both paths that starts tracking at its ceiling, and the learned bias.
-     - Not built yet (pending keys ``logic-tracking-law`` and ``logic-learned-bias``).
+     - The gear of the RTL (16:1 on the integral, 31:1 on the kick, starting at its ceiling) and the learned bias, with the limit_cycle row from the model bench and the logic bench's offset cases.
    * - 27
      - A carry with a fine range of 1.25 coarse steps lands past the end or inside the opposite zone, and a fixed coarse-to-fine ratio is 20 codes off.
      - Serious
@@ -165,7 +165,7 @@ A review of the first transistor loop read its netlists, benches, logic and runs
      - The smoke bench still passed with the gear's halving or doubling removed, a zero ceiling or a wrong estimate.
      - Serious
      - The logic's self-checking bench closes its loop around the model at every corner.
-     - Not built yet (pending key ``vertick:spec:logic_bench``).
+     - The logic bench, which the patch tests/faults/gear_no_halving.patch raises from 67 to 193 failed cases. The bench does not pass on the clean logic yet (pending row ``logic_bench`` and key ``fault-logic``).
    * - 29
      - CI ran twelve ngspice processes on eight cores and took about 90 minutes.
      - Serious
@@ -180,12 +180,12 @@ A review of the first transistor loop read its netlists, benches, logic and runs
      - Trial 13 at least 6% slow at M = 8. ALIGN drops acq before the ring has stopped, so no aligned start happens.
      - Minor
      - Code changes and ALIGN wait for run low.
-     - Not built yet (pending key ``logic-search-stop``).
+     - The alignment keeps acq high, so a slow last trial stops. The logic cannot see the ring stop, and the logic bench catches a coarse change while the ring runs (pending key ``logic-search-stop``).
    * - 32
      - A write of M. The sequencer restarts only through en, and m follows the register while the ring runs.
      - Minor
      - A write of M stops the ring, goes to the preset and reuses the stored N.
-     - Not built yet (pending key ``logic-registers``).
+     - A write of M stops the ring, changes m while it is stopped, reuses the stored N and goes to the preset (smoke bench relocks, logic bench).
    * - 33
      - The output buffer's 6 mA edges into 200 fF sit on the ring's supply.
      - Minor

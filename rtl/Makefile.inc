@@ -23,7 +23,7 @@ TRACKING_TEST_PARAMETERS := -P vertick_ctrl_tracking_tb.ENTRY_CYCLE=40 \
 	-P vertick_ctrl_tracking_tb.COARSE=37 -P vertick_ctrl_tracking_tb.FINE1=3 \
 	-P vertick_ctrl_tracking_tb.FINE2=30
 
-.PHONY: rtl rtl-test rtl-synth rtl-tracking loop-behavioural loop-behavioural-tracking
+.PHONY: rtl rtl-test rtl-synth rtl-tracking logic-reset loop-behavioural loop-behavioural-tracking
 
 rtl: $(RTL_BUILD)/vertick_ctrl.vvp
 
@@ -43,20 +43,36 @@ rtl-tracking:
 	  -P vertick_ctrl_cosim.FINE2=$(TRACKING_FINE2) \
 	  -o $(TRACKING_IMAGE) $(COSIM_SOURCES)
 
-$(RTL_BUILD)/vertick_ctrl_tb.vvp: $(RTL_SOURCES) tests/rtl/vertick_ctrl_tb.sv
+$(RTL_BUILD)/vertick_ctrl_tb.vvp: $(RTL_SOURCES) tests/rtl/vertick_ctrl_tb.sv tests/rtl/vertick_loop_model.svh
 	@mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -s vertick_ctrl_tb -o $@ tests/rtl/vertick_ctrl_tb.sv $(RTL_SOURCES)
+	$(IVERILOG) -g2012 -I tests/rtl -s vertick_ctrl_tb -o $@ tests/rtl/vertick_ctrl_tb.sv $(RTL_SOURCES)
 
 $(RTL_BUILD)/vertick_ctrl_tracking_tb.vvp: $(TRACKING_SOURCES) tests/rtl/vertick_ctrl_tracking_tb.sv
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -s vertick_ctrl_tracking_tb $(TRACKING_TEST_PARAMETERS) -o $@ \
 	  tests/rtl/vertick_ctrl_tracking_tb.sv $(TRACKING_SOURCES)
 
-rtl-test: $(RTL_BUILD)/vertick_ctrl_tb.vvp $(RTL_BUILD)/vertick_ctrl_tracking_tb.vvp
+$(RTL_BUILD)/vertick_ctrl_cosim_tb.vvp: $(COSIM_SOURCES) tests/rtl/vertick_ctrl_cosim_tb.sv
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -s vertick_ctrl_cosim_tb -o $@ tests/rtl/vertick_ctrl_cosim_tb.sv $(COSIM_SOURCES)
+
+$(RTL_BUILD)/vertick_ctrl_reset_tb.vvp: $(RTL_SOURCES) tests/rtl/vertick_ctrl_reset_tb.sv tests/rtl/vertick_loop_model.svh
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -I tests/rtl -s vertick_ctrl_reset_tb -o $@ tests/rtl/vertick_ctrl_reset_tb.sv $(RTL_SOURCES)
+
+# Reset test: prints unknown_outputs and fails when it cannot run or never locks
+logic-reset: $(RTL_BUILD)/vertick_ctrl_reset_tb.vvp
+	@echo "logic-reset: reset test in Icarus"
+	$(VVP) -n $(RTL_BUILD)/vertick_ctrl_reset_tb.vvp
+
+rtl-test: $(RTL_BUILD)/vertick_ctrl_tb.vvp $(RTL_BUILD)/vertick_ctrl_tracking_tb.vvp \
+	  $(RTL_BUILD)/vertick_ctrl_cosim_tb.vvp
 	@echo "rtl-test: smoke bench"
 	$(VVP) -n $(RTL_BUILD)/vertick_ctrl_tb.vvp
 	@echo "rtl-test: tracking entry bench"
 	$(VVP) -n $(RTL_BUILD)/vertick_ctrl_tracking_tb.vvp
+	@echo "rtl-test: d_cosim top bench"
+	$(VVP) -n $(RTL_BUILD)/vertick_ctrl_cosim_tb.vvp
 	@echo "rtl-test: tracking entry image as a bench builds it"
 	$(MAKE) --no-print-directory rtl-tracking TRACKING_IMAGE=$(RTL_BUILD)/tracking_test/vertick_ctrl_tracking.vvp \
 	  TRACKING_CYCLE=40 TRACKING_COARSE=37 TRACKING_FINE1=3 TRACKING_FINE2=30

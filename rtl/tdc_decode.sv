@@ -1,17 +1,25 @@
 // TDC decode and preset
-module tdc_decode (
+module tdc_decode #(
+    parameter int MIN_LAPS = 8
+) (
+    input  logic       ref_clk,
+    input  logic       rst_n,
+    input  logic       capture,
+    input  logic       use_stored,
     input  logic [5:0] laps,
     input  logic [7:0] taps,
-    input  logic [3:0] m_ratio,
+    input  logic [3:0] ratio,
     input  logic [5:0] k_offset,
     input  logic [5:0] g_quarter,
-    output logic [5:0] preset
+    output logic [5:0] preset,
+    output logic       preset_bad
 );
 
     logic [3:0]  ones;
     logic [4:0]  position;
     logic [12:0] count_quarters;
-    logic [10:0] count;
+    logic [10:0] count, measured, stored;
+    logic [5:0]  stored_laps, used_laps;
     logic [10:0] estimate;
     logic signed [12:0] difference;
 
@@ -29,11 +37,24 @@ module tdc_decode (
 
     // Sum laps and position in quarter cells, then drop the quarters
     assign count_quarters = {7'd0, laps} * (13'd64 + {7'd0, g_quarter}) + {6'd0, position, 2'b00};
-    assign count = count_quarters[12:2];
+    assign measured = count_quarters[12:2];
+
+    // Keep N from the last TDC step, so a relock needs no new one
+    always_ff @(negedge ref_clk or negedge rst_n)
+        if (!rst_n) begin
+            stored      <= '0;
+            stored_laps <= '0;
+        end else if (capture) begin
+            stored      <= measured;
+            stored_laps <= laps;
+        end
+
+    assign count     = use_stored ? stored : measured;
+    assign used_laps = use_stored ? stored_laps : laps;
 
     // Shift and average: N / 2M exactly for M = 4 and 8, else the mean of two shifts
     always_comb begin
-        case (m_ratio)
+        case (ratio)
             4'd4:    estimate = count >> 3;
             4'd8:    estimate = count >> 4;
             4'd5, 4'd6, 4'd7:
@@ -44,6 +65,9 @@ module tdc_decode (
 
     // Subtract the fixed delay and clamp to the line
     assign difference = $signed({2'b00, estimate}) - $signed({7'd0, k_offset});
+
+    // Refuse a preset off the line, or a count from too few laps for a running ring
+    assign preset_bad = difference < 0 || difference > 13'sd63 || used_laps < 6'(MIN_LAPS);
 
     assign preset = difference < 0       ? 6'd0 :
                     difference > 13'sd63 ? 6'd63 :

@@ -1,24 +1,26 @@
 // vertick control logic
 module vertick_ctrl #(
-    parameter int BIAS_WAIT      = 32,
-    parameter int FINE1_IN_FINE2 = 20,
-    parameter int COARSE_IN_FINE2 = 128
+    parameter int BIAS_WAIT = 32,
+    parameter int FINE2_LOW = 12
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        en,
+    input  logic        reg_we,
+    input  logic [3:0]  reg_addr,
+    input  logic [7:0]  reg_wdata,
+    output logic [7:0]  reg_rdata,
     input  logic        early,
+    input  logic        div_late,
     input  logic [5:0]  laps,
     input  logic [7:0]  taps,
-    input  logic [3:0]  m_ratio,
-    input  logic [5:0]  k_offset,
-    input  logic [5:0]  g_quarter,
     output logic        tdc_go,
     output logic        tdc_clear,
     output logic [7:0]  coarse_group,
     output logic [7:0]  coarse_entry,
     output logic [7:0]  fine1,
     output logic [47:0] fine2,
+    output logic [4:0]  kick_weight,
     output logic        go,
     output logic        acq,
     output logic        track,
@@ -29,73 +31,111 @@ module vertick_ctrl #(
     output logic        unreachable
 );
 
-    // Fine word range: fine-1 at four, fine-2 at the middle of its loads
     localparam int FINE2_LOADS = 48;
-    localparam int FINE_MIDDLE = 4 * FINE1_IN_FINE2 + FINE2_LOADS / 2;
 
-    logic        load_preset, decide, load_gear, update;
+    logic        load_preset, use_stored, decide, load_gear, update, halted;
+    logic [3:0]  state_code;
+    logic [3:0]  ratio;
+    logic [5:0]  k_offset, g_quarter;
+    logic [2:0]  gear_floor, gear_ceiling;
+    logic [4:0]  kick_ceiling, kick_per_code;
+    logic [5:0]  lock_window;
+    logic        ratio_write;
     logic [5:0]  preset;
+    logic        preset_bad, saturated, lost;
     // Keep the coarse code a net, so a bench can force it onto the decoder
     wire  [5:0]  coarse_code;
-    logic [7:0]  search_word, gear_word;
-    logic [7:0]  search_fine1;
-    logic [FINE2_LOADS-1:0] search_fine2;
-    logic [5:0]  search_fine2_count;
+    logic [5:0]  gear_word, gear_fine2_count, gear_start, search_result;
+    logic [2:0]  gear_level, gear_run_next, gear_level_next, gear_floor_bound, gear_ceiling_bound;
+    logic        gear_active, gear_deciding, gear_reversal, gear_pushed_end;
+    logic [3:0]  search_fine1_count;
+    logic [5:0]  search_fine2_count, fine2_count;
+    logic signed [7:0] bias;
+    logic        learned, lock_seen, settled;
+
+    regs regs (
+        .ref_clk, .rst_n, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+        .ratio, .k_offset, .g_quarter, .gear_floor, .gear_ceiling, .kick_ceiling, .kick_per_code, .lock_window,
+        .ratio_write, .learned_bias(bias), .coarse_step(8'd0), .lock, .lol,
+        .unreachable, .coarse_code, .fine1_count(search_fine1_count),
+        .fine2_count, .gear_level, .state(state_code)
+    );
 
     sequencer #(
         .BIAS_WAIT(BIAS_WAIT)
     ) sequencer (
-        .ref_clk, .rst_n, .en, .bias_pd, .tdc_clear, .tdc_go, .go, .acq, .track,
-        .load_preset, .decide, .load_gear, .update
+        .ref_clk, .rst_n, .en, .ratio, .ratio_write, .preset_bad, .saturated, .lost, .bias_pd,
+        .tdc_clear, .tdc_go, .go, .acq, .track, .m, .load_preset, .use_stored, .decide, .load_gear,
+        .update, .halted, .state_code
     );
 
     tdc_decode tdc_decode (
-        .laps, .taps, .m_ratio, .k_offset, .g_quarter, .preset
+        .ref_clk, .rst_n, .capture(load_preset && !use_stored), .use_stored, .laps, .taps, .ratio,
+        .k_offset, .g_quarter, .preset, .preset_bad
     );
 
     search #(
-        .FINE_MIDDLE(FINE_MIDDLE),
-        .CHOICE_OFFSET(COARSE_IN_FINE2 / 2)
+        .FINE2_LOW(FINE2_LOW),
+        .LOADS(FINE2_LOADS)
     ) search (
         .ref_clk, .rst_n, .load(load_preset), .decide, .early, .preset, .coarse(coarse_code),
-        .word(search_word)
+        .fine1_count(search_fine1_count), .fine2_count(search_fine2_count), .saturated
     );
 
-    code_map #(
-        .FINE1_IN_FINE2(FINE1_IN_FINE2),
-        .FINE2_LOADS(FINE2_LOADS)
-    ) code_map (
-        .word(search_word), .fine1(search_fine1), .fine2(search_fine2),
-        .fine2_count(search_fine2_count)
+    // Correct the search's fine-2 result by the learned bias over the new M
+    learned_bias #(
+        .LOADS(FINE2_LOADS)
+    ) learned_bias (
+        .ref_clk, .rst_n, .clear(bias_pd), .ratio({1'b0, m} + 4'd1), .search_count(search_fine2_count),
+        .start(gear_start), .learn(settled && !lock_seen), .tracked(gear_word), .entered(search_result),
+        .bias, .learned
     );
 
     // Track on fine-2 alone from where the search left it
     // Fine-1 holds its search result, because the ratio of the fine steps is not calibrated and
     // every fine-1 change in tracking would land with that ratio's error as a phase step.
     gear #(
-        .WORD_MAX(FINE2_LOADS)
+        .LOADS(FINE2_LOADS)
     ) gear (
-        .ref_clk, .rst_n, .load(load_gear), .update, .early, .start({2'b00, search_fine2_count}),
-        .word(gear_word)
+        .ref_clk, .rst_n, .load(load_gear), .update, .leave(!track && !load_gear), .early,
+        .start(gear_start), .gear_floor, .gear_ceiling, .kick_ceiling, .kick_per_code,
+        .fine2_count(gear_fine2_count), .kick_weight, .level(gear_level), .word(gear_word),
+        .active(gear_active), .deciding(gear_deciding), .reversal(gear_reversal),
+        .run_next(gear_run_next), .level_next(gear_level_next), .pushed_end(gear_pushed_end),
+        .level_floor(gear_floor_bound), .level_ceiling(gear_ceiling_bound)
     );
 
-    // Decode the coarse code into one group and one entry of the line
-    assign coarse_group = 8'b1 << coarse_code[5:3];
-    assign coarse_entry = 8'b1 << coarse_code[2:0];
+    lock_detect lock_detect (
+        .ref_clk, .rst_n, .tracking(track && gear_active), .deciding(gear_deciding),
+        .reversal(gear_reversal), .run(gear_run_next), .level(gear_level_next),
+        .level_floor(gear_floor_bound), .level_ceiling(gear_ceiling_bound),
+        .pushed_end(gear_pushed_end),
+        .div_late, .learned, .window(lock_window), .lock, .lol, .lost, .settled
+    );
 
-    assign fine1 = search_fine1;
+    // Remember the search's own fine-2 result, and learn once the floor test of lock passes
+    // The bias is taken against the uncorrected result, so each lock learns the whole bias again.
+    // The first reversal that locks a relock comes before the word has settled, so it learns nothing.
+    always_ff @(negedge ref_clk or negedge rst_n)
+        if (!rst_n) begin
+            search_result <= '0;
+            lock_seen     <= 1'b0;
+        end else begin
+            if (load_gear)
+                search_result <= search_fine2_count;
+            lock_seen <= settled;
+        end
 
-    always_comb begin
-        for (int j = 0; j < FINE2_LOADS; j++)
-            fine2[j] = track ? gear_word > 8'(j) : search_fine2[j];
-    end
+    // Take fine-2 from the gear once it is loaded, which happens on a falling edge
+    assign fine2_count = gear_active ? gear_fine2_count : search_fine2_count;
 
-    // Divider ratio as the divider takes it
-    assign m = 3'(m_ratio - 4'd1);
+    code_map #(
+        .LOADS(FINE2_LOADS)
+    ) code_map (
+        .coarse(coarse_code), .fine1_count(search_fine1_count), .fine2_count, .coarse_group,
+        .coarse_entry, .fine1, .fine2
+    );
 
-    // Status is not built yet
-    assign lock        = 1'b0;
-    assign lol         = 1'b0;
-    assign unreachable = 1'b0;
+    assign unreachable = halted;
 
 endmodule

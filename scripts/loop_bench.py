@@ -73,13 +73,14 @@ BIAS_DRIFT = 0.1e-3
 
 # Fit
 # Two ring runs find the coarse code nearest M times the reference with fine-1 at its middle and
-# fine-2 at zero, and two more at that code give the fine-1 steps below and above the middle.
-# The base period there comes from the coarse runs, so the fit takes two rounds of two runs.
-# The fine-2 step comes from the calibration's two runs in the whole top.
+# fine-2 at zero, and give the base period there, the start latency and the clk-to-div delay.
+# The fine-1 step is taken as a share of the coarse step, because the calibration in the whole
+# top measures where the codes must lie and only needs fine-1 near enough for fine-2 to reach.
+# The loop bench's earlier fits at tt, slow and fast (doc/notes/loop_fit_fine1_share.md) gave
+# fine-1 steps of 0.16 to 0.21 of the coarse step below and above the middle.
 FIT_COARSE = (4, 20)
 FIT_COARSE_STOP = 35e-9
-FIT_STOP = 35e-9
-FIT_FINE1_STEP = 4
+FINE1_PER_COARSE = 0.19
 
 # Fine-2 codes that the logic's code map takes for one fine-1 code, which place the first
 # calibration codes before the fine-2 step is measured
@@ -109,6 +110,11 @@ ENTRY_CYCLE = 0
 SETTLE_CODE_OFFSET = 4
 SETTLE_PHASE_OFFSET = 1e-9
 SETTLE_TRACKING_CYCLES = 40
+
+# Kick units a fine-2 code in the logic's compensation of the kick's mean
+# The DCO's kick is still two fixed fine-2 loads that the detector's latch drives, and the logic's
+# kick_weight reaches no load, so the compensation stays off and the word enters at the codes.
+KICK_UNITS = 0
 
 # Transistor run
 # The ten edges after the start are judged, from the first whose sample means anything.
@@ -594,9 +600,10 @@ cload clk_out 0 200f
 
 
 def fit_ring(setup, target):
-    """Coarse and fine-1 half-period delays, start latency and clk-to-div delay near target.
+    """Coarse step, base period, start latency and clk-to-div delay near target.
 
-    The delays hold with fine-2 at zero, and the fit's fine-2 step is left to the calibration.
+    The fine-1 steps are FINE1_PER_COARSE of the coarse step, and the fine-2 step is left to the
+    calibration.
     """
     middle = dict(fine1=setup.codes.fine1_cells // 2, fine2=0)
     coarse_runs = {f"fit_coarse{code}": dict(coarse=code, **middle) for code in FIT_COARSE}
@@ -620,27 +627,15 @@ def fit_ring(setup, target):
     first_code, first_period = min(measured)
     base_period = first_period + (coarse - first_code) * coarse_step
 
-    # Measure fine-1 below and above its middle, where different tri-states switch
-    runs = {
-        "fit_fine1_low": dict(base, fine1=middle["fine1"] - FIT_FINE1_STEP),
-        "fit_fine1": dict(base, fine1=middle["fine1"] + FIT_FINE1_STEP),
-    }
-    folders = setup.run_all({name: ring_deck(setup, codes, FIT_STOP) for name, codes in runs.items()}, "fit")
-    for name, folder in folders.items():
-        waves = read_waves(folder)
-        check_start(setup, waves, "", name)
-        figures[name] = loop_measure.ring_figures(waves["time"], waves["v(ref)"], waves["v(clk)"],
-                                                  waves["v(div)"], setup.vdd)
-        print(f"loop: {name} period {figures[name]['period'] * 1e12:.1f} ps", flush=True)
-        if "clk_to_div" not in figures[name]:
-            raise BenchError(f"{name} ended before div rose")
-    fit = loop_measure.fit_steps(base, base_period, {
-        name[len("fit_"):]: (codes, figures[name]["period"]) for name, codes in runs.items()})
-    fit["coarse"] = coarse_step / 2
-    fit["fine2"] = 0.0
+    # Only the faster coarse run's div rises before its end
+    divided = [figure["clk_to_div"] for figure in figures.values() if "clk_to_div" in figure]
+    if not divided:
+        raise BenchError("no fit run lasted until div rose")
+    fine1 = FINE1_PER_COARSE * coarse_step / 2
+    fit = dict(coarse=coarse_step / 2, fine1_low=fine1, fine1=fine1, fine2=0.0)
     fit["fixed"] = base_period / 2 - setup.codes.delay(fit, base)
     fit["start"] = float(np.mean([figure["start"] for figure in figures.values()]))
-    fit["clk_to_div"] = float(np.mean([figures[name]["clk_to_div"] for name in runs]))
+    fit["clk_to_div"] = float(np.mean(divided))
     fit["base"] = base
     fit["base_period"] = base_period
     return fit
@@ -684,23 +679,16 @@ xreference reference_source ref vddl 0 bench_driver"""
 TOP_LATCHES = ["run", "xdet.twin_run", "xtdc.run"]
 
 
-def calibration_deck(setup, codes, stop):
-    """The whole top at static codes, started on the first reference edge and never kicked."""
-    levels = setup.codes.levels(codes)
-    levels.update(dict(tdc_go=0, tdc_clear=0, acq=0, track=0, m0=1, m1=1, m2=1, bias_pd=0))
-    vdd = setup.vdd
-    return f"""* whole top at coarse {codes['coarse']}, fine-1 {codes['fine1']}, fine-2 {codes['fine2']}
-{setup.preamble()}
-.option method=trap klu
-{top_sources(vdd)}
-vgo go_source 0 pwl(0 0 {GO_RISE:.4g} 0 {GO_RISE + 50e-12:.4g} {vdd})
-xgo go_source go vddl 0 bench_driver
-{static_inputs(levels, vdd)}
-{analog_instance(setup)}
-cload clk_out 0 200f
-{hold("xana.", held_nodes(setup.bias, TOP_LATCHES))}
-.tran 10p {stop:.4g} 0 {RING_STEP:.4g}
-{control([], "v(ref) v(xana.xdet.sa_clk) " + start_vectors("xana."))}"""
+def calibration_deck(setup, name, codes, stop):
+    """The transistor run's deck with the logic holding the codes and the kick off.
+
+    The ring's period moves with the time steps that ngspice takes, and the logic's XSPICE
+    instances add and reject steps, so a deck without them ran about 4 ps a period slower at the
+    same codes (doc/notes/calibration_deck_steps.md). The calibration therefore runs the same deck
+    as the transistor run.
+    """
+    logic = build_logic(setup.folder / name, dict(tracking_parameters(codes), HOLD=1))
+    return locked_deck(setup, logic, stop)
 
 
 def top_drift(setup, folder):
@@ -732,7 +720,7 @@ def calibrate(setup, fit, codes):
         names = [f"calibrate{attempt}{letter}" for letter in "ab"]
         for name in names:
             setup.folder_for(name)
-        folders = setup.run_all({name: calibration_deck(setup, run_codes, stop)
+        folders = setup.run_all({name: calibration_deck(setup, name, run_codes, stop)
                                  for name, run_codes in zip(names, pair)}, "calibrate")
         slopes = []
         for name, run_codes in zip(names, pair):
@@ -771,7 +759,8 @@ def calibrate(setup, fit, codes):
 
 def tracking_parameters(codes):
     """Parameters of the tracking entry: the entry cycle and the codes, with the gear at fine-2."""
-    return dict(ENTRY_CYCLE=ENTRY_CYCLE, COARSE=codes["coarse"], FINE1=codes["fine1"], FINE2=codes["fine2"])
+    return dict(ENTRY_CYCLE=ENTRY_CYCLE, COARSE=codes["coarse"], FINE1=codes["fine1"], FINE2=codes["fine2"],
+                KICK_UNITS=KICK_UNITS)
 
 
 def logic_runs(setup, logic, latches, load="cload clk_out 0 200f"):
@@ -781,7 +770,9 @@ def logic_runs(setup, logic, latches, load="cload clk_out 0 200f"):
     raises it from reset to the first reference edge, which would lose the held bias.
     """
     vdd = setup.vdd
-    return f"""vreset reset_source 0 pwl(0 0 1n 0 1.05n {vdd})
+    return f"""* Pulse reset low once the logic supply is up, because d_cosim passes no edge at time zero and
+* a reset that is low from the start never resets the registers that the tracking entry leaves
+vreset reset_source 0 pwl(0 0 0.1n {vdd} 0.75n {vdd} 0.8n 0 1n 0 1.05n {vdd})
 xreset reset_source rst_n vddl 0 bench_driver
 venable enable_source 0 {ramp(vdd)}
 xenable enable_source en vddl 0 bench_driver
@@ -1029,12 +1020,15 @@ def run_bench(setup, arguments):
     setup.report("calibration_rest_steps", rest)
     print(f"loop: calibrated codes {codes}, {rest:+.2f} fine-2 steps from the target", flush=True)
 
+    # Anchor the behavioural ring's fixed delay where the calibration found zero drift
+    anchored = dict(fit, fixed=target / 2 - (setup.codes.units(fit, codes) + rest) * fit["fine2"])
+
     # Run the settling run beside the transistor run, a few fine-2 steps long where there is room
     offset = SETTLE_CODE_OFFSET if codes["fine2"] + SETTLE_CODE_OFFSET <= setup.codes.fine2_loads else -SETTLE_CODE_OFFSET
     settle_codes = dict(codes, fine2=codes["fine2"] + offset)
     print(f"loop: the settling run enters at {settle_codes}", flush=True)
     if not arguments.skip_settle:
-        settle = setup.pool.submit(settle_path, setup, fit, settle_codes)
+        settle = setup.pool.submit(settle_path, setup, anchored, settle_codes)
 
     failures = []
     try:

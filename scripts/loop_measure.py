@@ -69,25 +69,6 @@ def coarse_for_period(first, second, target):
     return step, code_a + (target - period_a) / step
 
 
-def fit_steps(base_codes, base_period, varied):
-    """Half-period delay of one code step, from runs that each move one code from the base.
-
-    varied maps a name to the code set of a run and its period. Steps below and above the base
-    can take two names, since the fine-1 cells are not all alike.
-    """
-    steps = {}
-    for name, (codes, period) in varied.items():
-        moved = [stage for stage in ["coarse", "fine1", "fine2"] if codes[stage] != base_codes[stage]]
-        if len(moved) != 1:
-            raise MeasurementError(f"the {name} run moves {moved or 'no code'}, not one code")
-        stage = moved[0]
-        steps[name] = (period - base_period) / (2 * (codes[stage] - base_codes[stage]))
-    if min(steps.values()) <= 0:
-        raise MeasurementError("a longer code does not lengthen the period: " + ", ".join(
-            f"{name} {value * 1e12:.3f} ps" for name, value in steps.items()))
-    return steps
-
-
 # Start state
 
 def start_state(time, waves, reference, settled, divider_state, stopped, vdd, margin=100e-12):

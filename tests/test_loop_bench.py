@@ -201,7 +201,7 @@ def calibration_setup(monkeypatch, tmp_path, true_fit, target):
                                           start_errors=[], runs=[])
     setup.folder_for = lambda name: tmp_path / name
     setup.run_all = lambda decks, kind: {name: deck for name, deck in decks.items()}
-    monkeypatch.setattr(loop_bench, "calibration_deck", lambda setup, codes, stop: codes)
+    monkeypatch.setattr(loop_bench, "calibration_deck", lambda setup, name, codes, stop: codes)
 
     def drift(setup, codes):
         setup.runs.append(dict(codes))

@@ -92,44 +92,6 @@ def test_coarse_code_fails_on_a_shorter_period_or_one_code():
         loop_measure.coarse_for_period((4, 2.0e-9), (4, 2.1e-9), 2.5e-9)
 
 
-def fit_case():
-    """Periods of a ring with known half-period steps, two of them for fine-1."""
-    half = dict(fixed=700e-12, coarse=60e-12, fine1_low=11e-12, fine1=16e-12, fine2=0.34e-12)
-
-    def period(codes):
-        fine1 = min(codes["fine1"], 4) * half["fine1_low"] + max(codes["fine1"] - 4, 0) * half["fine1"]
-        return 2 * (half["fixed"] + codes["coarse"] * half["coarse"] + fine1 + codes["fine2"] * half["fine2"])
-
-    base = dict(coarse=9, fine1=4, fine2=24)
-    varied = {"fine1_low": dict(base, fine1=0), "fine1": dict(base, fine1=8),
-              "fine2": dict(base, fine2=48), "coarse": dict(base, coarse=13)}
-    return half, period, base, varied
-
-
-def test_fit_steps_known_answer():
-    half, period, base, varied = fit_case()
-    steps = loop_measure.fit_steps(base, period(base),
-                                   {name: (codes, period(codes)) for name, codes in varied.items()})
-    print(", ".join(f"{name} {value * 1e12:.3f} ps" for name, value in steps.items()))
-    assert set(steps) == set(varied)
-    for name, value in steps.items():
-        assert value == pytest.approx(half[name], rel=1e-9)
-
-
-def test_fit_steps_fail_on_a_run_that_moves_two_codes():
-    half, period, base, varied = fit_case()
-    varied["fine1"] = dict(base, fine1=8, fine2=30)
-    with pytest.raises(MeasurementError, match="not one code"):
-        loop_measure.fit_steps(base, period(base), {name: (codes, period(codes)) for name, codes in varied.items()})
-
-
-def test_fit_steps_fail_on_a_step_that_shortens_the_period():
-    half, period, base, varied = fit_case()
-    runs = {name: (codes, period(codes)) for name, codes in varied.items()}
-    runs["fine2"] = (varied["fine2"], period(base) - 1e-12)
-    with pytest.raises(MeasurementError, match="does not lengthen"):
-        loop_measure.fit_steps(base, period(base), runs)
-
 
 # Start state
 

@@ -27,13 +27,15 @@ def bus(prefix, count):
 # Logic ports in order, each as SPICE nodes least significant first
 # d_cosim takes one input and one output vector, each port most significant bit first. The image's
 # top, vertick_ctrl_cosim, splits fine2 into fine2_high and fine2_low, which gives the same vector.
+# The register port stays inside the image, whose top writes M, K and G from the constant inputs.
 INPUTS = [
-    ["ref"], ["rst_n"], ["en"], ["early"], bus("l", 6), bus("t", 8),
+    ["ref"], ["rst_n"], ["en"], ["early"], ["div_late"], bus("l", 6), bus("t", 8),
     bus("m_bit", 4), bus("k_bit", 6), bus("g_bit", 6),
 ]
 OUTPUTS = [
     ["tdc_go"], ["tdc_clear"], bus("group", 8), bus("entry", 8), bus("f1_", 8), bus("f2_", 48),
-    ["go"], ["acq"], ["track"], bus("m", 3), ["bias_pd"], ["lock"], ["lol"], ["unreachable"],
+    bus("kick_weight", 5), ["go"], ["acq"], ["track"], bus("m", 3), ["bias_pd"], ["lock"], ["lol"],
+    ["unreachable"],
 ]
 
 # Outputs that the bench does not bring out as nodes
@@ -68,7 +70,7 @@ def msb_first(ports):
 
 def subcircuit_ports():
     """Port list of ctrl_cosim: the logic's nodes, without the constant inputs and status."""
-    ports = ["ref", "rst_n", "en", "early"] + bus("l", 6) + bus("t", 8)
+    ports = ["ref", "rst_n", "en", "early", "div_late"] + bus("l", 6) + bus("t", 8)
     for port in OUTPUTS:
         if port[0] not in STATUS:
             ports += port
@@ -101,6 +103,15 @@ def deck(image):
                          f"{{floor({name} / {weight}) - 2 * floor({name} / {2 * weight})}}")
             lines.append(f"B{prefix}{bit} {prefix}{bit} vss V = {prefix}{bit}_level * V(vdd, vss)")
     lines.append("")
+
+    # Weak tie of div_late
+    lines += [
+        "* Hold div_late high through 100 kOhm where a bench leaves it open",
+        "* The detector has no retimed copy of div yet. An open div_late would float, and a low one",
+        "* reads as a lost lock in tracking, so the tie keeps the lock detector's div check idle.",
+        "Rdiv_late_tie div_late vdd 100k",
+        "",
+    ]
 
     # Bridge and logic models
     lines += [

@@ -1,7 +1,9 @@
 // vertick_ctrl top for d_cosim
 // ngspice's Icarus shim keeps one 32-bit word a port, and a wider port hangs it or loses its
-// upper bits. This top splits fine2 into two 24-bit ports in the same bit order, so the d_cosim
-// vectors are those of vertick_ctrl itself. With TRACKING set it runs the tracking entry instead.
+// upper bits. This top splits fine2 into two 24-bit ports in the same bit order. It keeps the
+// register port inside and writes M, K and G from constant inputs after reset, so a deck sets them
+// as levels, and the kick units a code from KICK_UNITS. With TRACKING set it runs the tracking entry
+// instead.
 `timescale 1ps/1ps
 
 module vertick_ctrl_cosim #(
@@ -10,14 +12,15 @@ module vertick_ctrl_cosim #(
     parameter int COARSE          = 12,
     parameter int FINE1           = 4,
     parameter int FINE2           = 24,
-    parameter int BIAS_WAIT       = 32,
-    parameter int FINE1_IN_FINE2  = 20,
-    parameter int COARSE_IN_FINE2 = 128
+    parameter int HOLD            = 0,
+    parameter int KICK_UNITS      = 4,
+    parameter int BIAS_WAIT       = 32
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        en,
     input  logic        early,
+    input  logic        div_late,
     input  logic [5:0]  laps,
     input  logic [7:0]  taps,
     input  logic [3:0]  m_ratio,
@@ -30,6 +33,7 @@ module vertick_ctrl_cosim #(
     output logic [7:0]  fine1,
     output logic [23:0] fine2_high,
     output logic [23:0] fine2_low,
+    output logic [4:0]  kick_weight,
     output logic        go,
     output logic        acq,
     output logic        track,
@@ -41,29 +45,50 @@ module vertick_ctrl_cosim #(
 );
 
     logic [47:0] fine2;
+    logic        reg_we;
+    logic [3:0]  reg_addr;
+    logic [7:0]  reg_wdata, reg_rdata;
+    logic [2:0]  written;
 
     assign fine2_high = fine2[47:24];
     assign fine2_low  = fine2[23:0];
 
+    // Write M, K, G and the kick units on the first four rising edges after reset
+    // The writes land in the bias wait, where a write of M starts no relock.
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n)
+            written <= 3'd0;
+        else if (written != 3'd4)
+            written <= written + 3'd1;
+
+    always_comb begin
+        reg_we    = written != 3'd4;
+        reg_addr  = written == 3'd3 ? 4'd15 : {2'b00, written[1:0]};
+        case (written)
+            3'd0:    reg_wdata = {4'd0, m_ratio};
+            3'd1:    reg_wdata = {2'd0, k_offset};
+            3'd2:    reg_wdata = {2'd0, g_quarter};
+            default: reg_wdata = 8'(KICK_UNITS);
+        endcase
+    end
+
     // Run the logic or its tracking entry
     if (TRACKING != 0) begin : entry
         vertick_ctrl_tracking #(
-            .ENTRY_CYCLE(ENTRY_CYCLE), .COARSE(COARSE), .FINE1(FINE1), .FINE2(FINE2),
-            .BIAS_WAIT(BIAS_WAIT), .FINE1_IN_FINE2(FINE1_IN_FINE2),
-            .COARSE_IN_FINE2(COARSE_IN_FINE2)
+            .ENTRY_CYCLE(ENTRY_CYCLE), .COARSE(COARSE), .FINE1(FINE1), .FINE2(FINE2), .HOLD(HOLD),
+            .BIAS_WAIT(BIAS_WAIT)
         ) logic_top (
-            .ref_clk, .rst_n, .en, .early, .laps, .taps, .m_ratio, .k_offset, .g_quarter,
-            .tdc_go, .tdc_clear, .coarse_group, .coarse_entry, .fine1, .fine2, .go, .acq,
-            .track, .m, .bias_pd, .lock, .lol, .unreachable
+            .ref_clk, .rst_n, .en, .reg_we, .reg_addr, .reg_wdata, .reg_rdata, .early, .div_late,
+            .laps, .taps, .tdc_go, .tdc_clear, .coarse_group, .coarse_entry, .fine1, .fine2,
+            .kick_weight, .go, .acq, .track, .m, .bias_pd, .lock, .lol, .unreachable
         );
     end else begin : plain
         vertick_ctrl #(
-            .BIAS_WAIT(BIAS_WAIT), .FINE1_IN_FINE2(FINE1_IN_FINE2),
-            .COARSE_IN_FINE2(COARSE_IN_FINE2)
+            .BIAS_WAIT(BIAS_WAIT)
         ) logic_top (
-            .ref_clk, .rst_n, .en, .early, .laps, .taps, .m_ratio, .k_offset, .g_quarter,
-            .tdc_go, .tdc_clear, .coarse_group, .coarse_entry, .fine1, .fine2, .go, .acq,
-            .track, .m, .bias_pd, .lock, .lol, .unreachable
+            .ref_clk, .rst_n, .en, .reg_we, .reg_addr, .reg_wdata, .reg_rdata, .early, .div_late,
+            .laps, .taps, .tdc_go, .tdc_clear, .coarse_group, .coarse_entry, .fine1, .fine2,
+            .kick_weight, .go, .acq, .track, .m, .bias_pd, .lock, .lol, .unreachable
         );
     end
 

@@ -9,25 +9,27 @@ module vertick_ctrl_tracking #(
     parameter int COARSE          = 12,
     parameter int FINE1           = 4,
     parameter int FINE2           = 24,
-    parameter int BIAS_WAIT       = 32,
-    parameter int FINE1_IN_FINE2  = 20,
-    parameter int COARSE_IN_FINE2 = 128
+    parameter int HOLD            = 0,
+    parameter int BIAS_WAIT       = 32
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        en,
+    input  logic        reg_we,
+    input  logic [3:0]  reg_addr,
+    input  logic [7:0]  reg_wdata,
+    output logic [7:0]  reg_rdata,
     input  logic        early,
+    input  logic        div_late,
     input  logic [5:0]  laps,
     input  logic [7:0]  taps,
-    input  logic [3:0]  m_ratio,
-    input  logic [5:0]  k_offset,
-    input  logic [5:0]  g_quarter,
     output logic        tdc_go,
     output logic        tdc_clear,
     output logic [7:0]  coarse_group,
     output logic [7:0]  coarse_entry,
     output logic [7:0]  fine1,
     output logic [47:0] fine2,
+    output logic [4:0]  kick_weight,
     output logic        go,
     output logic        acq,
     output logic        track,
@@ -38,26 +40,18 @@ module vertick_ctrl_tracking #(
     output logic        unreachable
 );
 
-    // Search word that gives FINE1 fine-1 cells, with fine-2 at the middle of its 48 loads
-    localparam int SEARCH_WORD = FINE1 * FINE1_IN_FINE2 + 24;
-
-    // Sequencer state TRACK, as numbered in its state type
-    localparam logic [3:0] TRACK_STATE = 4'd10;
-
     vertick_ctrl #(
-        .BIAS_WAIT(BIAS_WAIT),
-        .FINE1_IN_FINE2(FINE1_IN_FINE2),
-        .COARSE_IN_FINE2(COARSE_IN_FINE2)
+        .BIAS_WAIT(BIAS_WAIT)
     ) ctrl (
-        .ref_clk, .rst_n, .en, .early, .laps, .taps, .m_ratio, .k_offset, .g_quarter,
-        .tdc_go, .tdc_clear, .coarse_group, .coarse_entry, .fine1, .fine2, .go, .acq, .track,
-        .m, .bias_pd, .lock, .lol, .unreachable
+        .ref_clk, .rst_n, .en, .reg_we, .reg_addr, .reg_wdata, .reg_rdata, .early, .div_late,
+        .laps, .taps, .tdc_go, .tdc_clear, .coarse_group, .coarse_entry, .fine1, .fine2,
+        .kick_weight, .go, .acq, .track, .m, .bias_pd, .lock, .lol, .unreachable
     );
 
     // Check the parameters
     initial begin
         if (ENTRY_CYCLE < 0 || COARSE < 0 || COARSE > 63 || FINE1 < 0 || FINE1 > 8
-            || FINE2 < 0 || FINE2 > 48 || BIAS_WAIT < 2 || SEARCH_WORD > 255)
+            || FINE2 < 0 || FINE2 > 48 || BIAS_WAIT < 2)
             $fatal(1, "vertick_ctrl_tracking: error, parameters out of range");
     end
 
@@ -71,9 +65,11 @@ module vertick_ctrl_tracking #(
     // Enter tracking on the ENTRY_CYCLE-th rising reference edge after reset
     // ENTRY_CYCLE 0 enters at the release of reset, so the ring starts on the first edge.
     // The deposits come 1 ps after the edge, after the logic's own updates at that edge.
+    // Wait for a falling reset, because a d_cosim run's rst_n reads low from time zero with no
+    // edge, rises as the logic supply comes up, and only then pulses low to reset the registers.
     initial begin
-        wait (rst_n === 1'b0);
-        wait (rst_n === 1'b1);
+        @(negedge rst_n);
+        @(posedge rst_n);
         repeat (ENTRY_CYCLE) @(posedge ref_clk);
         #1;
         if (en !== 1'b1)
@@ -93,31 +89,56 @@ module vertick_ctrl_tracking #(
         ctrl.sequencer.load_preset = 1'b0;
         ctrl.sequencer.decide      = 1'b0;
         ctrl.sequencer.load_gear   = 1'b0;
+        ctrl.sequencer.use_stored  = 1'b0;
+        ctrl.sequencer.halted      = 1'b0;
+
+        // Set the divider's ratio from M, as the preset does
+        ctrl.sequencer.m           = 3'(ctrl.ratio - 4'd1);
 
         // Set the search's code register as a finished search leaves it
-        ctrl.search.base  = 8'(COARSE);
-        ctrl.search.trial = '0;
-        ctrl.search.raise = 1'b0;
-        ctrl.search.index = 4'd13;
-        ctrl.search.word  = 8'(SEARCH_WORD);
+        ctrl.search.base     = 8'(COARSE);
+        ctrl.search.trial    = '0;
+        ctrl.search.index    = 4'd13;
+        ctrl.search.fine1    = 4'(FINE1);
+        ctrl.search.fine2    = 6'(FINE2);
+        ctrl.search.past_end = '0;
 
         // Load the gear as FIRST does, at its ceiling with no decision yet
-        ctrl.gear.integral = 12'(FINE2 * 16);
-        ctrl.gear.shift    = 2'(ctrl.gear.CEILING);
-        ctrl.gear.run      = '0;
-        ctrl.gear.last     = 1'b0;
-        ctrl.gear.first    = 1'b1;
+        // The word enters at FINE2 less the kick's mean at the ceiling, as the gear's own load does,
+        // which is FINE2 with a zero fraction where the kick or its compensation is off.
+        ctrl.gear.integral    = FINE2 * 32 > ctrl.gear.mean_entry ? 12'(FINE2 * 32 - ctrl.gear.mean_entry) : '0;
+        ctrl.gear.level       = ctrl.gear.bound_high;
+        ctrl.gear.run         = '0;
+        ctrl.gear.last        = 1'b0;
+        ctrl.gear.first       = 1'b1;
+        ctrl.gear.accumulator = '0;
+        ctrl.gear.carry       = 1'b0;
+        ctrl.gear.kick_weight = ctrl.kick_ceiling;
+        ctrl.gear.active      = 1'b1;
 
-        // Hold the gear until the detector has seen one reference period of the running ring
+        // Hold the codes with track low where HOLD is set, so the ring free-runs at them with no kick
+        // The gear stays unloaded, so fine-2 is the search register's FINE2 and kick_weight is 0.
+        if (HOLD != 0) begin
+            ctrl.gear.active      = 1'b0;
+            ctrl.gear.kick_weight = '0;
+            force ctrl.sequencer.track  = 1'b0;
+            force ctrl.sequencer.update = 1'b0;
+            $display("vertick_ctrl_tracking: holding at %0.3f ns, coarse %0d, fine-1 %0d, fine-2 %0d",
+                     $realtime / 1000.0, COARSE, FINE1, FINE2);
+        end
+
+        // Otherwise hold the gear until the detector has seen one reference period of the running ring
         // The ring starts on the next edge, so the first sample that means anything is two edges
         // on, as in the sequence. The release keeps update low until the sequencer's next edge.
-        force ctrl.sequencer.update = 1'b0;
-        $display("vertick_ctrl_tracking: tracking at %0.3f ns, coarse %0d, fine-1 %0d, fine-2 %0d",
-                 $realtime / 1000.0, COARSE, FINE1, FINE2);
-        @(posedge ref_clk);
-        @(negedge ref_clk);
-        #1;
-        release ctrl.sequencer.update;
+        else begin
+            force ctrl.sequencer.update = 1'b0;
+            $display("vertick_ctrl_tracking: tracking at %0.3f ns, coarse %0d, fine-1 %0d, fine-2 %0d",
+                     $realtime / 1000.0, COARSE, FINE1, FINE2);
+            @(posedge ref_clk);
+            @(negedge ref_clk);
+            #1;
+            release ctrl.sequencer.update;
+        end
     end
 
 endmodule

@@ -78,13 +78,23 @@ def test_image_ports_fit_the_icarus_shim():
     assert all(width <= 32 for _, _, width in rtl_ports(COSIM_TOP, "vertick_ctrl_cosim"))
 
 
-def test_image_top_splits_fine2_alone():
+REGISTER_PORT = [("input", "reg_we", 1), ("input", "reg_addr", 4), ("input", "reg_wdata", 8),
+                 ("output", "reg_rdata", 8)]
+SETTINGS = [("input", "m_ratio", 4), ("input", "k_offset", 6), ("input", "g_quarter", 6)]
+
+
+def test_image_top_splits_fine2_and_replaces_the_register_port():
     product = rtl_ports(PRODUCT, "vertick_ctrl")
     top = rtl_ports(COSIM_TOP, "vertick_ctrl_cosim")
     assert ("output", "fine2", 48) in product
+    assert all(port in product for port in REGISTER_PORT)
+    product = [port for port in product if port not in REGISTER_PORT]
     split = [("output", "fine2_high", 24), ("output", "fine2_low", 24)]
     index = product.index(("output", "fine2", 48))
-    assert top == product[:index] + split + product[index + 1:]
+    product = product[:index] + split + product[index + 1:]
+    inputs = [port for port in product if port[0] == "input"]
+    outputs = [port for port in product if port[0] == "output"]
+    assert top == inputs + SETTINGS + outputs
 
 
 def test_tracking_entry_has_the_product_ports_in_order():
@@ -96,14 +106,17 @@ def test_one_hot_and_fine_bits_sit_most_significant_first():
     assert outputs[2:10] == [f"d_group{i}" for i in reversed(range(8))]
     assert outputs[10:18] == [f"d_entry{i}" for i in reversed(range(8))]
     assert outputs[26:74] == [f"d_f2_{i}" for i in reversed(range(48))]
+    assert outputs[74:79] == [f"d_kick_weight{i}" for i in reversed(range(5))]
     # Swapped group and entry ports would pass a count check, so compare the order too
     assert outputs[2] != "d_entry7"
 
 
 def test_subcircuit_ports_match_the_dco_names():
     ports = deck_words(DECK.read_text(), ".subckt ctrl_cosim")
-    assert [f"group{i}" for i in range(8)] + [f"entry{i}" for i in range(8)] == ports[20:36]
-    assert ports[44:92] == [f"f2_{i}" for i in range(48)]
+    assert ports[:5] == ["ref", "rst_n", "en", "early", "div_late"]
+    assert [f"group{i}" for i in range(8)] + [f"entry{i}" for i in range(8)] == ports[21:37]
+    assert ports[45:93] == [f"f2_{i}" for i in range(48)]
+    assert ports[93:98] == [f"kick_weight{i}" for i in range(5)]
     assert ports[-5:] == ["vdd", "vss", "M=8", "K=12", "G=4"]
 
 

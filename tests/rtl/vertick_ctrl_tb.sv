@@ -3,26 +3,18 @@
 
 module vertick_ctrl_tb;
 
-    // Reference and loop figures in picoseconds
-    localparam real REF_HALF      = 10000.0;
-    localparam real COARSE_STEP   = 50.0;
-    localparam real FINE1_STEP    = 8.0;
-    localparam real FINE2_STEP    = 0.3;
-    localparam real TDC_CELL      = 50.0;
-    localparam real START_LATENCY = 150.0;
-    localparam real RETIME_DELAY  = 3000.0;
-    localparam int  G_QUARTER     = 4;
-    localparam int  K_OFFSET      = 12;
-
-    logic        ref_clk = 1'b0;
+    logic        ref_clk;
     logic        rst_n = 1'b1;
     logic        en = 1'b0;
     logic        early = 1'b0;
+    logic        div_late = 1'b1;
     logic [5:0]  laps = '0;
     logic [7:0]  taps = '1;
-    logic [3:0]  m_ratio = 4'd8;
-    logic [5:0]  k_offset = 6'(K_OFFSET);
-    logic [5:0]  g_quarter = 6'(G_QUARTER);
+    logic        reg_we = 1'b0;
+    logic [3:0]  reg_addr = 4'd7;
+    logic [7:0]  reg_wdata = '0;
+    logic [7:0]  reg_rdata;
+    logic [4:0]  kick_weight;
 
     logic        tdc_go, tdc_clear, go, acq, track, bias_pd, lock, lol, unreachable;
     logic [7:0]  coarse_group, coarse_entry;
@@ -34,12 +26,12 @@ module vertick_ctrl_tb;
     int failed = 0;
 
     vertick_ctrl dut (
-        .ref_clk, .rst_n, .en, .early, .laps, .taps, .m_ratio, .k_offset, .g_quarter,
-        .tdc_go, .tdc_clear, .coarse_group, .coarse_entry, .fine1, .fine2, .go, .acq, .track, .m, .bias_pd,
-        .lock, .lol, .unreachable
+        .ref_clk, .rst_n, .en, .reg_we, .reg_addr, .reg_wdata, .reg_rdata, .early, .div_late,
+        .laps, .taps, .tdc_go, .tdc_clear, .coarse_group, .coarse_entry, .fine1, .fine2,
+        .kick_weight, .go, .acq, .track, .m, .bias_pd, .lock, .lol, .unreachable
     );
 
-    always #(REF_HALF) ref_clk = ~ref_clk;
+    `include "vertick_loop_model.svh"
 
     // Checks
     task automatic check(input string name, input bit condition);
@@ -53,35 +45,34 @@ module vertick_ctrl_tb;
     endtask
 
     // Test every output bit for x or z by reduction, because Icarus 13 reports any concatenation over 32 bits as unknown
+    // Each group stays under 32 bits, and a reduction over an x or z bit is x.
     function automatic bit outputs_known();
-        outputs_known = (^{tdc_go, tdc_clear, coarse_group, coarse_entry, fine1, fine2, go, acq,
-                          track, m, bias_pd, lock, lol, unreachable}) !== 1'bx;
+        outputs_known = (^{tdc_go, tdc_clear, go, acq, track, m, bias_pd, lock, lol, unreachable}) !== 1'bx
+                        && (^{coarse_group, coarse_entry, fine1}) !== 1'bx
+                        && (^fine2[23:0]) !== 1'bx && (^fine2[47:24]) !== 1'bx
+                        && (^{kick_weight, reg_rdata}) !== 1'bx;
     endfunction
 
-    function automatic int ones(input logic [63:0] word);
-        ones = 0;
-        for (int i = 0; i < 64; i++)
-            ones += word[i];
+    // Write a register on the next rising reference edge, then rest the address on the status
+    task automatic write_register(input logic [3:0] address, input logic [7:0] data);
+        @(negedge ref_clk);
+        reg_we = 1'b1;
+        reg_addr = address;
+        reg_wdata = data;
+        @(posedge ref_clk);
+        #1;
+        reg_we = 1'b0;
+        reg_addr = 4'd7;
+    endtask
+
+    function automatic int read_register(input logic [3:0] address);
+        read_register = -1;
+        case (address)
+            4'd0: read_register = dut.regs.ratio;
+            4'd6: read_register = int'($signed(dut.bias));
+            default: ;
+        endcase
     endfunction
-
-    // Position of the one high bit, or -1 unless exactly one bit is high
-    function automatic int one_hot_index(input logic [7:0] select);
-        one_hot_index = -1;
-        if ($countones(select) == 1 && ^select !== 1'bx)
-            for (int i = 0; i < 8; i++)
-                if (select[i])
-                    one_hot_index = i;
-    endfunction
-
-    // Coarse code as the DCO reads it from the two one-hot ports
-    int coarse;
-
-    always_comb begin
-        int group, entry;
-        group = one_hot_index(coarse_group);
-        entry = one_hot_index(coarse_entry);
-        coarse = (group < 0 || entry < 0) ? -1 : 8 * group + entry;
-    end
 
     // Compare the ports with the coarse code register at every reference edge
     int decode_checks = 0;
@@ -98,107 +89,26 @@ module vertick_ctrl_tb;
         end
     end
 
-    // DCO model
-    real  fixed_half = 600.0;
-    logic latch = 1'b0;
-    logic active = 1'b0;
-    logic clk_dco = 1'b1;
-    logic kick;
-    logic [2:0] count = '0;
-    logic div, tc;
-    event start_ring;
+    // Watch m and go against the ring, and codes against the ring's edges
+    int m_changes_running = 0;
+    int code_changes_rising = 0;
+    logic [2:0] m_seen = 3'd7;
 
-    function automatic real half_period();
-        half_period = fixed_half + coarse * COARSE_STEP + ones({56'd0, fine1}) * FINE1_STEP
-                    + (ones({16'd0, fine2}) + kick) * FINE2_STEP;
-    endfunction
-
-    // Arm the start latch on a reference edge while go is high
-    always @(posedge ref_clk)
-        if (go && !latch && !active) begin
-            latch = 1'b1;
-            -> start_ring;
-        end
-
-    // Run the ring until the latch clears on a falling edge in the last count
-    initial forever begin
-        @(start_ring);
-        active = 1'b1;
-        #(START_LATENCY);
-        do begin
-            #(half_period()) clk_dco = 1'b0;
-            if (acq && tc)
-                latch = 1'b0;
-            #(half_period()) clk_dco = 1'b1;
-        end while (latch);
-        #1 active = 1'b0;
+    always @(m) begin
+        if (active)
+            m_changes_running++;
     end
 
-    // Divider model: wraps on the M-th rising edge and rests in the wrap state
-    always @(posedge clk_dco or negedge active)
-        if (!active)
-            count <= '0;
-        else
-            count <= (count == m) ? 3'd0 : count + 3'd1;
-
-    assign div = count <= (m >> 1);
-    assign tc  = count == m;
-
-    // Detector model: sample div through the twin start path, then retime
-    logic sample = 1'b0;
-
-    always @(posedge ref_clk) begin
-        #(START_LATENCY);
-        sample = div;
+    always @(coarse_group or coarse_entry or fine1 or fine2 or kick_weight) begin
+        if (ref_clk === 1'b1 && $realtime > 0)
+            code_changes_rising++;
     end
 
-    always @(posedge ref_clk) begin
-        #(RETIME_DELAY);
-        early = sample;
-    end
-
-    assign kick = sample && track;
-
-    // TDC model: one reference period in cells, with the gate delay in each lap
-    real tdc_start;
-    bit  tdc_running = 1'b0;
-
-    always @(posedge ref_clk) begin
-        if (tdc_clear)
-            laps = '0;
-        if (tdc_running) begin
-            real cells, lap, rest;
-            int  position;
-            tdc_running = 1'b0;
-            cells = ($realtime - tdc_start) / TDC_CELL;
-            lap = 16.0 + G_QUARTER / 4.0;
-            laps = 6'($rtoi(cells / lap));
-            rest = cells - laps * lap;
-            position = $rtoi(rest);
-            for (int i = 0; i < 8; i++)
-                taps[i] = position < 8  ? (i >= position) :
-                          position < 16 ? (i < position - 8) : 1'b1;
-        end else if (tdc_go) begin
-            tdc_running = 1'b1;
-            tdc_start = $realtime;
-        end
-    end
-
-    // Phase error of div against the nearest twin-delayed reference edge
-    real last_sample = 0.0;
-    real phase_error = 0.0;
-    real worst_error = 0.0;
+    // Worst phase error in tracking after a settling count
     int  tracked = 0;
-
-    always @(posedge ref_clk) begin
-        #(START_LATENCY);
-        last_sample = $realtime;
-    end
+    real worst_error = 0.0;
 
     always @(posedge div) begin
-        phase_error = $realtime - last_sample;
-        if (phase_error > REF_HALF)
-            phase_error -= 2.0 * REF_HALF;
         if (track) begin
             tracked++;
             if (tracked > 30 && (phase_error > 0 ? phase_error : -phase_error) > worst_error)
@@ -224,24 +134,42 @@ module vertick_ctrl_tb;
         check("coarse ports one-hot and decoding to every code 0 to 63", wrong == 0);
     endtask
 
-    // One run from enable to tracking
-    task automatic run_case(input string name, input real fixed, output int preset,
-                            output int final_coarse);
-        int cycles, trials, clears, starts;
-        bit ordered;
-        fixed_half = fixed;
+    // Reset the logic and the case settings
+    task automatic reset_logic();
         rst_n = 1'b0;
         en = 1'b0;
         tracked = 0;
         worst_error = 0.0;
+        #1;
+        check("outputs known in reset", outputs_known());
+        repeat (3) @(posedge ref_clk);
+        check("bias powered down and ring disarmed in reset", bias_pd === 1'b1 && go === 1'b0);
+        #1000 rst_n = 1'b1;
         decode_checks = 0;
         decode_failures = 0;
-        #1;
-        check({name, ": outputs known in reset"}, outputs_known());
-        repeat (3) @(posedge ref_clk);
-        check({name, ": bias powered down in reset"}, bias_pd === 1'b1 && go === 1'b0);
-        #1000 rst_n = 1'b1;
+        code_changes_rising = 0;
+        m_changes_running = 0;
         @(posedge ref_clk);
+    endtask
+
+    // Cycles from a rising edge until lock, or the limit
+    task automatic wait_lock(input int limit, output int cycles);
+        cycles = 0;
+        while (!lock && cycles < limit) begin
+            @(posedge ref_clk);
+            #1;
+            cycles++;
+        end
+    endtask
+
+    // One run from enable to tracking, then on to the first lock
+    task automatic run_case(input string name, input real fixed, input int lock_limit, output int preset,
+                            output int final_coarse);
+        int cycles, trials, clears, starts, lock_cycles;
+        real search_error;
+        bit ordered;
+        fixed_half = fixed;
+        reset_logic();
         #1000 en = 1'b1;
         $display("%s: enable at %0.1f ns, fixed half period %0.1f ps", name, $realtime / 1000.0, fixed);
 
@@ -262,46 +190,276 @@ module vertick_ctrl_tb;
                 starts++;
             if (go && acq && trials == 0 && active)
                 ordered = 1'b0;
-            if (go && acq)
+            if (dut.sequencer.state == dut.sequencer.TRIAL)
                 trials++;
             if (dut.load_preset)
                 preset = dut.preset;
             if (cycles == 2 && bias_pd !== 1'b0)
                 ordered = 1'b0;
         end
-        $display("%s: tracking after %0d cycles, %0d trials, preset %0d, coarse %0d, fine word %0d",
-                 name, cycles, trials, preset, coarse, dut.search_word);
+        $display("%s: tracking after %0d cycles, %0d trials, preset %0d, coarse %0d, fine-1 %0d, fine-2 %0d",
+                 name, cycles, trials, preset, coarse, dut.search_fine1_count, dut.search_fine2_count);
         check({name, ": clear, one TDC run, then a search from a stopped ring"},
               clears == 1 && starts == 1 && ordered);
         check({name, ": thirteen aligned trials"}, trials == 13);
+
+        // Compare M periods at the search's codes with the reference period
+        // A detector offset shifts the search by itself, so it is taken out.
+        search_error = 8.0 * 2.0 * (fixed_half + coarse * COARSE_STEP + dut.search_fine1_count * FINE1_STEP
+                                    + dut.search_fine2_count * FINE2_STEP) - 2.0 * REF_HALF - detector_offset;
+        $display("%s: M periods at the search's codes differ from the reference period by %0.1f ps", name,
+                 search_error);
+        check({name, ": search ends within two fine-2 steps of M periods, with fine-2 inside 8 to 40"},
+              (search_error > 0 ? search_error : -search_error) <= 2.0 * 2.0 * FINE2_STEP * 8.0
+              && dut.search_fine2_count >= 8 && dut.search_fine2_count <= 40);
         check({name, ": tracking within 40 cycles of the bias wait's end"}, cycles - dut.BIAS_WAIT <= 40);
 
-        repeat (60) @(posedge ref_clk);
+        wait_lock(lock_limit, lock_cycles);
+        @(posedge ref_clk);
+        #1;
+        $display("%s: lock %0d cycles after tracking began, gear level %0d, learned bias %0d", name,
+                 lock_cycles, dut.gear_level, read_register(4'd6));
+        check({name, $sformatf(": first lock within %0d cycles of tracking, with the bias learned", lock_limit)},
+              lock === 1'b1 && lol === 1'b0 && dut.learned === 1'b1);
+
+        repeat (40) @(posedge ref_clk);
         #(2 * START_LATENCY);
         $display("%s: phase error %0.1f ps, worst after 30 tracking cycles %0.1f ps, coarse %0d, word %0d",
                  name, phase_error, worst_error, coarse, dut.gear_word);
-        check({name, ": phase error under 100 ps in tracking"}, tracked > 50 && worst_error < 100.0);
+        check({name, ": phase error under 100 ps in tracking, lock held"},
+              tracked > 50 && worst_error < 100.0 && lock === 1'b1);
         check({name, ": outputs known in tracking"}, outputs_known());
         check({name, ": coarse ports decode to the coarse code at every reference edge"},
               decode_checks > 100 && decode_failures == 0);
+        check({name, ": codes change only while the reference is low"}, code_changes_rising == 0);
         final_coarse = coarse;
+    endtask
+
+    // Write M in lock and follow the relock
+    task automatic relock_case(input string name, input int ratio);
+        int cycles, clears, presets, go_while_running, lock_cycle, stopped_cycle;
+        bit  stopped, unlocked;
+        unlocked = 1'b0;
+        clears = 0;
+        presets = 0;
+        go_while_running = 0;
+        lock_cycle = -1;
+        stopped_cycle = -1;
+        stopped = 1'b0;
+        tracked = 0;
+        worst_error = 0.0;
+        m_changes_running = 0;
+        code_changes_rising = 0;
+        write_register(4'd0, 8'(ratio));
+        $display("%s: M written to %0d at %0.1f ns", name, ratio, $realtime / 1000.0);
+
+        // Count cycles from the edge that took the write
+        for (cycles = 1; cycles <= 60; cycles++) begin
+            @(posedge ref_clk);
+            #1;
+            if (!lock)
+                unlocked = 1'b1;
+            if (!stopped && go)
+                go_while_running++;
+            if (!stopped && !active && acq && cycles > 1) begin
+                stopped = 1'b1;
+                stopped_cycle = cycles;
+            end
+            if (tdc_clear || tdc_go)
+                clears++;
+            if (dut.load_preset)
+                presets++;
+            if (lock && unlocked && lock_cycle < 0)
+                lock_cycle = cycles;
+            if (lock_cycle > 0 && (phase_error > 0 ? phase_error : -phase_error) > worst_error)
+                worst_error = phase_error > 0 ? phase_error : -phase_error;
+        end
+        #(2 * START_LATENCY);
+        $display("%s: ring stopped by cycle %0d, %0d presets, %0d TDC pulses, lock at cycle %0d, worst error %0.1f ps, m %0d",
+                 name, stopped_cycle, presets, clears, lock_cycle, worst_error, m);
+        check({name, ": ring stopped with go low and acq high before anything else"},
+              stopped && go_while_running == 0);
+        check({name, ": m set to the new M while the ring is stopped"},
+              m == 3'(ratio - 1) && m_changes_running == 0);
+        check({name, ": stored N reused, no TDC step, one preset"}, clears == 0 && presets == 1);
+        check({name, ": lock high by cycle 40 of the relock"}, lock_cycle > 0 && lock_cycle <= 40);
+        check({name, ": phase error under 100 ps from the lock on, and lock held"},
+              unlocked && worst_error < 100.0 && lock === 1'b1);
+        check({name, ": codes change only while the reference is low"}, code_changes_rising == 0);
     endtask
 
     // Cases
     initial begin
-        int preset, nominal, fast, slow;
+        int preset, nominal, fast, slow, cycles, clears, state, lock_cycles;
+        int bias, search_count, start;
 
         $display("vertick_ctrl smoke bench at M = 8");
         sweep_coarse_codes();
-        run_case("nominal DCO", 600.0, preset, nominal);
+
+        // Reset values
+        reset_logic();
+        check("reset values: M 8, K 12, G 4, floor 0, ceiling 4, kick 31, 4 kick units a code, window 16",
+              dut.regs.ratio == 8 && dut.regs.k_offset == 12 && dut.regs.g_quarter == 4
+              && dut.regs.gear_floor == 0 && dut.regs.gear_ceiling == 4 && dut.regs.kick_per_code == 4
+              && dut.regs.kick_ceiling == 31 && dut.regs.lock_window == 16 && m == 3'd7
+              && reg_rdata == 8'd0);
+
+        run_case("nominal DCO", 600.0, 60, preset, nominal);
         check("nominal DCO: search ends near code 13", nominal >= 12 && nominal <= 14);
 
-        run_case("fast DCO", 450.0, preset, fast);
+        // Relock to another M and back
+        relock_case("relock 8 to 6", 6);
+        relock_case("relock 6 to 4", 4);
+        relock_case("relock 4 to 8", 8);
+
+        // Refuse a write of M outside 4 to 8
+        state = dut.state_code;
+        write_register(4'd0, 8'd9);
+        repeat (3) @(posedge ref_clk);
+        #1;
+        $display("refused write: status %b, M %0d", reg_rdata, read_register(4'd0));
+        check("a write of M = 9 is refused with the error bit, without a relock",
+              reg_rdata[4] === 1'b1 && read_register(4'd0) == 8 && dut.state_code == state
+              && lock === 1'b1);
+        write_register(4'd0, 8'd3);
+        #1;
+        check("a write of M = 3 is refused too", reg_rdata[4] === 1'b1 && read_register(4'd0) == 8);
+        write_register(4'd7, 8'h10);
+        #1;
+        check("a write of 1 to status bit 4 clears the error bit", reg_rdata[4] === 1'b0 && lock === 1'b1);
+        write_register(4'd4, 8'd6);
+        #1;
+        check("a ceiling of 6 is refused", reg_rdata[4] === 1'b1 && dut.regs.gear_ceiling == 4);
+        write_register(4'd7, 8'h10);
+        write_register(4'd1, 8'd64);
+        #1;
+        check("a K of 64 is refused", reg_rdata[4] === 1'b1 && dut.regs.k_offset == 12);
+        write_register(4'd7, 8'h10);
+        #1;
+        check("the error bit clears again", reg_rdata[4] === 1'b0 && lock === 1'b1);
+
+        // Lose lock when div reads low after the edge, then restart from the TDC step
+        force div_late = 1'b0;
+        clears = 0;
+        for (cycles = 0; cycles < 4; cycles++) begin
+            @(posedge ref_clk);
+            #1;
+            if (tdc_clear)
+                clears++;
+        end
+        check("div low after the edge in tracking raises lol and drops lock",
+              lol === 1'b1 && lock === 1'b0 && reg_rdata[1:0] == 2'b10);
+        release div_late;
+        for (cycles = 0; cycles < 10; cycles++) begin
+            @(posedge ref_clk);
+            #1;
+            if (tdc_clear)
+                clears++;
+        end
+        check("after lol the sequencer restarts from the TDC step", clears == 1);
+        wait_lock(80, lock_cycles);
+        check("lock returns after the restart and clears lol", lock === 1'b1 && lol === 1'b0);
+
+        // Lose lock when the word is pushed past the end of fine-2, where a carry would be needed
+        @(negedge ref_clk);
+        #1;
+        dut.gear.integral = 12'(47 * 32 + 31);
+        force early = 1'b1;
+        clears = 0;
+        for (cycles = 0; cycles < 6; cycles++) begin
+            @(posedge ref_clk);
+            #1;
+            if (tdc_clear)
+                clears++;
+        end
+        release early;
+        $display("fine-2 end: lol %b, lock %b, %0d TDC clears", lol, lock, clears);
+        check("a word pushed past the last fine-2 load raises lol and restarts from the TDC step",
+              lol === 1'b1 && lock === 1'b0 && clears == 1);
+        wait_lock(100, lock_cycles);
+        check("lock returns after the fine-2 end", lock === 1'b1 && lol === 1'b0);
+
+        run_case("fast DCO", 450.0, 60, preset, fast);
         check("fast DCO: coarse code moves up from the preset", fast > preset);
         check("fast DCO: coarse code above the nominal one", fast > nominal);
 
-        run_case("slow DCO", 750.0, preset, slow);
+        run_case("slow DCO", 750.0, 60, preset, slow);
         check("slow DCO: coarse code moves down from the preset", slow < preset);
+
+        // Reference duty cycles at the ends of the allowed range
+        ref_duty = 0.4;
+        run_case("40% reference duty", 600.0, 60, preset, nominal);
+        ref_duty = 0.6;
+        run_case("60% reference duty", 600.0, 60, preset, nominal);
+        ref_duty = 0.5;
+
+        // Learn the search's bias at the first lock and apply it at the relock
+        detector_offset = -20.0;
+        // The search's bias leaves a frequency error of about 4 fine-2 codes, which the gear at its floor
+        // takes longer to remove, so the first lock gets 200 cycles.
+        run_case("detector offset -20 ps", 600.0, 200, preset, nominal);
+        bias = read_register(4'd6);
+        write_register(4'd0, 8'd5);
+        while (!dut.load_gear)
+            @(posedge ref_clk);
+        @(negedge ref_clk);
+        #1;
+        search_count = dut.search_fine2_count;
+        start = dut.gear_start;
+        $display("detector offset -20 ps: learned bias %0d, relock to M = 5 starts the gear at %0d from the search's %0d",
+                 bias, start, search_count);
+        check("detector offset -20 ps: a positive bias is learned, since an early sample ends the search fast", bias > 0);
+        check("detector offset -20 ps: the relock starts the gear at the search's result plus the bias over M",
+              start - search_count == (bias + 2) / 5 || start - search_count == bias / 5);
+        wait_lock(60, lock_cycles);
+        for (cycles = 0; cycles < 80 && !dut.settled; cycles++)
+            @(posedge ref_clk);
+        @(posedge ref_clk);
+        #1;
+        $display("detector offset -20 ps: bias learned again when the floor test passes %0d cycles after the relock's lock: %0d",
+                 cycles, read_register(4'd6));
+        check("detector offset -20 ps: lock after the relock", lock === 1'b1);
+        check("detector offset -20 ps: the relock learns the whole bias again, not the residual",
+              dut.settled && read_register(4'd6) >= bias / 2);
+        detector_offset = 0.0;
+
+        // Raise unreachable after a TDC retry when the TDC ring completes too few laps
+        tdc_cell = 1000.0;
+        reset_logic();
+        #1000 en = 1'b1;
+        clears = 0;
+        for (cycles = 0; cycles < 60; cycles++) begin
+            @(posedge ref_clk);
+            #1;
+            if (tdc_clear)
+                clears++;
+        end
+        $display("too few laps: %0d TDC steps, unreachable %b, go %b, acq %b, ring %b",
+                 clears, unreachable, go, acq, active);
+        check("too few laps: one TDC retry, then unreachable with the ring stopped and lock low",
+              clears == 2 && unreachable === 1'b1 && go === 1'b0 && acq === 1'b1 && active === 1'b0
+              && lock === 1'b0 && reg_rdata[2] === 1'b1);
+        tdc_cell = 50.0;
+
+        // Raise unreachable when the search points past code 0 twice while it is there, with 8 periods at code 0 about 22 ns
+        // Slow the TDC cells as a slow corner does, which brings the preset to 4 and code 0 into the window
+        fixed_half = 1350.0;
+        tdc_cell = 75.0;
+        reset_logic();
+        #1000 en = 1'b1;
+        for (cycles = 0; cycles < 80 && !unreachable; cycles++) begin
+            @(posedge ref_clk);
+            #1;
+        end
+        repeat (3) @(posedge ref_clk);
+        #1;
+        $display("DCO too slow: unreachable %b after %0d cycles, coarse %0d, ring %b", unreachable,
+                 cycles, coarse, active);
+        check("DCO too slow at code 0: unreachable, ring stopped, lock low",
+              unreachable === 1'b1 && coarse == 0 && go === 1'b0 && active === 1'b0 && lock === 1'b0
+              && track === 1'b0);
+        fixed_half = 600.0;
+        tdc_cell = 50.0;
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed > 0)

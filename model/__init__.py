@@ -1,0 +1,7 @@
+# vertick loop model
+
+from . import figures, law
+from .analog import Analog, AnalogError
+from .parameters import ParameterError, Parameters
+
+__all__ = ["Analog", "AnalogError", "Parameters", "ParameterError", "figures", "law"]

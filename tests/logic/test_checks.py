@@ -1,0 +1,213 @@
+# Logic bench check tests
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT))
+
+import logic_bench  # noqa: E402
+from logic_bench import check_carry, check_limit, check_relock, check_unreachable, settled_error  # noqa: E402
+from model.cocotb_loop import LoopError, relock_cycles, relocks  # noqa: E402
+
+PS = 1e-12
+
+
+def trace_of(cycles, **columns):
+    """A trace of the harness's columns, every one at a constant unless given."""
+    trace = {name: [0] * cycles for name in ("lock", "lol", "unreachable", "track", "coarse", "m")}
+    trace["phase_error"] = [None] * cycles
+    trace.update(writes=[], faults=[], running_changes=[])
+    trace.update(columns)
+    return trace
+
+
+def test_relock_cycles_counts_from_the_write_to_the_last_entry_under_the_limit():
+    errors = [None] * 10 + [500 * PS, 300 * PS, 150 * PS, 90 * PS, 40 * PS, 10 * PS, -20 * PS, 5 * PS]
+    assert relock_cycles(errors, 10, len(errors)) == 3
+
+
+def test_relock_cycles_ignores_an_early_dip_that_does_not_stay():
+    errors = [0.0] * 4 + [50 * PS, 200 * PS, 80 * PS, 20 * PS]
+    assert relock_cycles(errors, 4, 8) == 2
+    errors = [0.0] * 4 + [200 * PS, 50 * PS, 80 * PS, 20 * PS]
+    assert relock_cycles(errors, 4, 8) == 1
+
+
+def test_relock_cycles_treats_both_signs_and_a_stopped_ring_alike():
+    assert relock_cycles([0.0, -150 * PS, 10 * PS], 0, 3) == 2
+    assert relock_cycles([0.0, 150 * PS, 10 * PS], 0, 3) == 2
+    assert relock_cycles([0.0, 10 * PS, None, 10 * PS], 0, 4) == 3
+
+
+def test_relock_cycles_is_none_when_the_last_cycle_is_off():
+    assert relock_cycles([0.0, 10 * PS, 120 * PS], 0, 3) is None
+    assert relock_cycles([0.0, 10 * PS, None], 0, 3) is None
+
+
+def test_relock_cycles_fails_without_cycles():
+    with pytest.raises(LoopError):
+        relock_cycles([0.0] * 5, 5, 5)
+    with pytest.raises(LoopError):
+        relock_cycles([0.0] * 5, 6, 8)
+
+
+def test_relocks_pairs_each_write_with_its_source_and_stop():
+    errors = [None] * 10 + [400 * PS] * 2 + [10 * PS] * 8 + [300 * PS] * 4 + [10 * PS] * 6
+    trace = {"phase_error": errors, "writes": [[10, 0, 5], [20, 0, 7], [25, 3, 1]]}
+    result = relocks(trace, 8)
+    assert [(r["source"], r["target"], r["cycle"], r["stop"], r["cycles"]) for r in result] == [
+        (8, 5, 10, 20, 2), (5, 7, 20, 30, 4)]
+
+
+def test_settled_error_takes_the_largest_magnitude():
+    errors = [0.0] * 10 + [10 * PS, -60 * PS, 30 * PS]
+    assert settled_error(errors, 13, cycles=3) == pytest.approx(60 * PS)
+    errors = [0.0] * 10 + [10 * PS, 60 * PS, -30 * PS]
+    assert settled_error(errors, 13, cycles=3) == pytest.approx(60 * PS)
+
+
+def test_settled_error_is_none_for_a_stopped_ring_or_a_short_trace():
+    assert settled_error([10 * PS, None, 10 * PS], 3, cycles=3) is None
+    assert settled_error([10 * PS], 1, cycles=3) is None
+
+
+def relock_trace(second_settles_at=5, lock_at_end=True):
+    """Lock at M = 8, a write of 5 at cycle 40 and of 8 at cycle 80, 120 cycles in all."""
+    errors = [None] * 10 + [5 * PS] * 30
+    errors += [400 * PS] * 3 + [20 * PS] * 37
+    errors += [400 * PS] * second_settles_at + [20 * PS] * (40 - second_settles_at)
+    lock = [0] * 30 + [1] * 10 + [0] * 20 + [1] * 20 + [0] * 20 + [int(lock_at_end)] * 20
+    m = [7] * 40 + [4] * 40 + [7] * 40
+    return trace_of(120, phase_error=errors, lock=lock, m=m, writes=[[40, 0, 5], [80, 0, 8]])
+
+
+def test_check_relock_passes_a_clean_trace(monkeypatch):
+    monkeypatch.setattr(logic_bench, "SETTLED_CYCLES", 10)
+    results = check_relock({"ratio": 8}, relock_trace())
+    assert [name for name, *_ in results] == ["first_lock", "8_to_5", "5_to_8"]
+    assert all(passed for _, passed, _, _ in results)
+    assert [cycles for *_, cycles in results] == [None, 3, 5]
+
+
+def test_check_relock_fails_a_slow_relock_and_a_low_lock(monkeypatch):
+    monkeypatch.setattr(logic_bench, "SETTLED_CYCLES", 10)
+    monkeypatch.setattr(logic_bench, "RELOCK_MAX", 4)
+    results = dict((name, (passed, reason)) for name, passed, reason, _ in
+                   check_relock({"ratio": 8}, relock_trace(second_settles_at=5, lock_at_end=False)))
+    assert results["8_to_5"][0]
+    assert not results["5_to_8"][0]
+    assert "relock 5 cycles" in results["5_to_8"][1]
+    assert "lock low" in results["5_to_8"][1]
+
+
+def test_check_relock_fails_a_wrong_divider_ratio(monkeypatch):
+    monkeypatch.setattr(logic_bench, "SETTLED_CYCLES", 10)
+    trace = relock_trace()
+    trace["m"] = [7] * 120
+    results = dict((name, passed) for name, passed, _, _ in check_relock({"ratio": 8}, trace))
+    assert not results["8_to_5"]
+    assert results["5_to_8"]
+
+
+def test_check_unreachable_wants_the_flag_a_stopped_ring_and_no_lock():
+    good = trace_of(60, unreachable=[0] * 30 + [1] * 30)
+    assert check_unreachable({}, good)[0][1]
+    running = trace_of(60, unreachable=[1] * 60, phase_error=[10 * PS] * 60)
+    assert "still runs" in check_unreachable({}, running)[0][2]
+    locked = trace_of(60, unreachable=[1] * 60, lock=[0] * 10 + [1] + [0] * 49)
+    assert "lock rose" in check_unreachable({}, locked)[0][2]
+    assert "low at the end" in check_unreachable({}, trace_of(60))[0][2]
+
+
+def carry_trace(coarse, track, tdc_go=None, lol=None):
+    cycles = len(coarse)
+    return trace_of(cycles, coarse=coarse, track=track, lock=[1] * cycles, phase_error=[10 * PS] * cycles,
+                    tdc_go=tdc_go or [0] * cycles, lol=lol or [0] * cycles)
+
+
+def test_check_carry_wants_a_coarse_step_of_one_within_tracking(monkeypatch):
+    monkeypatch.setattr(logic_bench, "TEMPERATURE_START", 10)
+    monkeypatch.setattr(logic_bench, "SETTLED_CYCLES", 10)
+    track = [1] * 29 + [0] + [1] * 30
+    assert check_carry({}, carry_trace([20] * 30 + [21] * 30, track))[0][1]
+    assert check_carry({}, carry_trace([20] * 30 + [19] * 30, track))[0][1]
+    assert check_carry({}, carry_trace([20] * 30 + [21] * 30, [1] * 60))[0][1]
+    assert "no carry" in check_carry({}, carry_trace([20] * 60, [1] * 60))[0][2]
+
+
+def test_check_carry_refuses_a_restart(monkeypatch):
+    monkeypatch.setattr(logic_bench, "TEMPERATURE_START", 10)
+    monkeypatch.setattr(logic_bench, "SETTLED_CYCLES", 10)
+
+    # A jump of several codes, a long stop, a TDC step or loss of lock is a restart
+    track = [1] * 29 + [0] + [1] * 30
+    assert "no carry" in check_carry({}, carry_trace([20] * 30 + [25] * 30, track))[0][2]
+    long_stop = [1] * 25 + [0] * 10 + [1] * 25
+    assert "no carry" in check_carry({}, carry_trace([20] * 30 + [21] * 30, long_stop))[0][2]
+    tdc = [0] * 29 + [1] + [0] * 30
+    assert "no carry" in check_carry({}, carry_trace([20] * 30 + [21] * 30, track, tdc_go=tdc))[0][2]
+    assert "no carry" in check_carry({}, carry_trace([20] * 30 + [21] * 30, track, lol=tdc))[0][2]
+
+
+def test_judge_fails_a_run_without_a_trace_and_a_port_fault():
+    spec = {"name": "case", "check": "unreachable"}
+    assert logic_bench.judge(spec, None, "crashed") == [("case", False, "crashed", None)]
+    trace = trace_of(40, unreachable=[1] * 40, faults=["cycle 3: fine2 reads 'x'"])
+    results = logic_bench.judge(spec, trace, None)
+    assert [(name, passed) for name, passed, _, _ in results] == [("case_flag", True), ("case_ports", False)]
+    trace = trace_of(40, unreachable=[1] * 40, running_changes=[12, 30])
+    results = logic_bench.judge(spec, trace, None)
+    assert [(name, passed) for name, passed, _, _ in results] == [("case_flag", True), ("case_ring_stopped", False)]
+    assert "at 2 cycles, the first 12" in results[1][2]
+
+
+def test_every_case_name_is_unique_and_seeded():
+    cases = logic_bench.all_cases(logic_bench.CORNERS)
+    names = [spec["name"] for spec in cases]
+    assert len(names) == len(set(names))
+    seeds = [spec["seed"] for spec in cases]
+    assert len(seeds) == len(set(seeds))
+    assert sum(name.startswith("relock_") for name in names) == 3
+
+
+def test_check_limit_takes_the_peak_to_peak_of_the_last_window(monkeypatch):
+    monkeypatch.setattr(logic_bench, "LIMIT_WINDOW", 4)
+    base = dict(track=[1] * 10, lock=[1] * 10)
+    swing = [0.0] * 6 + [10 * PS, -20 * PS, 30 * PS, 0.0]
+    assert check_limit({}, trace_of(10, phase_error=swing, **base))[0][1]
+    wide = [0.0] * 6 + [-40 * PS, 30 * PS, 0.0, 0.0]
+    assert "limit cycle 70.0 ps" in check_limit({}, trace_of(10, phase_error=wide, **base))[0][2]
+    wide_reversed = [0.0] * 6 + [30 * PS, -40 * PS, 0.0, 0.0]
+    assert "limit cycle 70.0 ps" in check_limit({}, trace_of(10, phase_error=wide_reversed, **base))[0][2]
+
+
+def test_check_limit_fails_a_window_out_of_tracking(monkeypatch):
+    monkeypatch.setattr(logic_bench, "LIMIT_WINDOW", 4)
+    trace = trace_of(10, phase_error=[0.0] * 10, track=[1] * 8 + [0] * 2, lock=[1] * 10)
+    assert "left tracking at cycle 8" in check_limit({}, trace)[0][2]
+    trace = trace_of(10, phase_error=[0.0] * 10, track=[1] * 10, lock=[1] * 9 + [0])
+    assert "lock low" in check_limit({}, trace)[0][2]
+
+
+def test_resolve_sets_the_fine_ratio_the_boundary_and_the_fastest_code():
+    import model
+    from model.dco import Dco
+
+    parameters = model.Parameters.load("slow")
+    spec = dict(name="case", corner="slow", fine_ratio=16)
+    values = logic_bench.resolve(spec)["values_s"]
+    mean = 0.5 * (values["fine1_low"] + values["fine1_high"])
+    assert mean / parameters.fine2 == pytest.approx(16)
+    assert values["fine1_low"] / values["fine1_high"] == pytest.approx(parameters.fine1_low / parameters.fine1_high)
+
+    values = logic_bench.resolve(dict(name="case", corner="slow", coarse_share=-0.25))["values_s"]
+    assert values == {"fixed": pytest.approx(parameters.fixed - 0.25 * parameters.coarse)}
+
+    for scale_all in (False, True):
+        spec = dict(name="case", corner="slow", fastest_mhz=390.0, scale_all=scale_all)
+        changed = parameters.with_values(**logic_bench.resolve(spec)["values_s"])
+        assert 1 / Dco(changed).period(0, 0, 0) == pytest.approx(390e6)

@@ -2,13 +2,13 @@
 
 vertick is an all-digital PLL for one tile of a many-core accelerator on IHP SG13G2 at 1.2 V. It multiplies a 50 MHz reference by M = 4 to 8 to give a 200 to 400 MHz clock. A recirculating TDC measures the reference period in the ring's own coarse cells, so the logic presets the DCO in two reference cycles. A successive-approximation search over aligned period comparisons then sets the codes, and a sense-amplifier bang-bang detector tracks phase through the published step gear, with a zero-delay proportional kick on the fine-2 node. The technique follows Sheng, Chung and Lee, "A Fast-Lock-In ADPLL with High-Resolution and Low-Power DCO for SoC Applications", sections III and IV.
 
-Every analog block is a hand-written SPICE subcircuit of sg13_lv devices under circuits/. The logic is synthesisable SystemVerilog under rtl/, clocked by the reference.
+Every analog block is a hand-written SPICE subcircuit of sg13_lv devices under circuits/. The logic is synthesisable SystemVerilog under rtl/, clocked by the reference. The loop model under model/ is an edge-by-edge loop in Python around the shipped RTL, which cocotb runs in Icarus (doc/model.md).
 
 ```
-             +----------------------- vertick_ctrl (rtl/, clocked by ref) -----------------------+
- ref ------->| sequencer | tdc_decode | search | gear | code_map                                 |
-   |         +---^-------------^---------------------|--------------------------------------------+
-   |        early|   laps, taps|     tdc_go, tdc_clear, coarse group and entry, fine1, fine2, go, acq, track, m
+             +---------------------------- vertick_ctrl (rtl/, clocked by ref) ----------------------+
+ ref ------->| sequencer | tdc_decode | search | gear | code_map | lock_detect | learned_bias | regs |
+   |         +---^-------------^---------------------|-----------------------------------------------+
+   |        early|   laps, taps|     tdc_go, tdc_clear, coarse group and entry, fine1, fine2, kick_weight, go, acq, track, m
    |   +---------+--------+  +-+----------+   +------v---------------------------------+   +------------+
    +-->| detector: twin,  |  | tdc: gate, |   | dco: dco_gate -> fine-1 (4) -> fine-2  |-->| out_buffer |--> clk_out
    +-->| sa_flop, retime, |  | 8 coarse,  |   | node (48 + 2 kick loads) -> entry tree |   | vddo, vsso |    200 fF
@@ -42,8 +42,13 @@ Each figure names the run that made it. Every figure here is from the schematic 
 | Twin error, div against the detector's clock after an aligned start of 8 periods | 11.34, 13.38, 5.52 ps (limit 20 ps) | tt, slow, fast | twin bench in the CI run of doc/notes/loop_cpu_time.md | schematic |
 | Sense flop aperture | 29.7, 42.8, 22.2 ps | tt, slow, fast | detector_sign bench | schematic |
 | TDC count of one reference period against its period in cells | 284.6 against 285.9 | tt | tdc bench | schematic |
-| Logic benches | 29 and 10 passed, 0 failed | | make rtl-test | RTL |
-| Behavioural loop, last ten cycles | 41.6 ps, with the logic driving through 1 kOhm (39.4 ps with two inverters on each output) | tt | make loop-behavioural | behavioural blocks, RTL |
+| Logic's Icarus benches | 113, 22 and 6 passed, 0 failed | | make rtl-test | RTL |
+| Logic's reset test, outputs unknown on a reference edge from reset through the first lock | 0 | | make logic-reset, logic bench in signoff | RTL |
+| Logic bench, failed cases around the model | 67 of 200 (listed in signoff/pending) | tt, slow, fast parameter sets | make logic | model with the RTL |
+| Relock, worst of the 20 ratio pairs at detector offsets of -60, 0 and +60 ps (limit 40 cycles) | 80 cycles, a floor, at every corner; 31, 57 and 31 cycles at zero offset | tt, slow, fast parameter sets | model bench (python3 -m model.run) | model with the RTL |
+| Limit cycle at M = 8, peak to peak (limit 60 ps at slow) | 10.7, 13.2, 24.8 ps | tt, slow, fast parameter sets | model bench | model with the RTL |
+| Effective bandwidth from the jitter transfer of a 5 ps tone (limit 5 MHz) | 3.11, 3.42, 4.11 MHz | tt, slow, fast parameter sets | model bench | model with the RTL |
+| Behavioural loop, last ten cycles | 29.8 ps | tt | make loop-behavioural | behavioural blocks, RTL |
 
 The loop bench's calibration measures a fine-2 period step of 0.956, 1.176 and 1.616 ps in the whole top at tt, slow and fast. The fast step had nearly vanished with the earlier fine-2 load, whose inner nodes floated, and the load is now a pair of MOS capacitors (doc/notes/loop_fast_fine2_step.md). The settling run overshoots with today's gear, whose redesign in the model comes next (doc/notes/loop_settling_overshoot.md), and at fast the transistor run drifts out of lock with it.
 
@@ -53,7 +58,7 @@ The plot is written by `make lock` (scripts/loop_bench.py). Its upper panels com
 
 ## Tools
 
-You need the machine's kit and tools: the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys with read_slang, and Python 3 with numpy, scipy, matplotlib and pytest (requirements.txt).
+You need the machine's kit and tools: the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys with read_slang, and Python 3 with numpy, scipy, matplotlib, pytest and cocotb (requirements.txt).
 
 The project is signed off by the command `signoff` (`signoff help`), which runs the benches at the corners of the specification and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
@@ -76,6 +81,8 @@ Other targets serve the design work.
 | `make rtl-test` | runs the logic's Icarus benches |
 | `make rtl-synth` | synthesises the logic with Yosys |
 | `make loop-behavioural` | runs the loop with behavioural blocks and the RTL through d_cosim |
+| `make logic` | runs the logic's reset test in Icarus and its bench around the model at every corner's parameter set, as the signoff bench `logic` does |
+| `make model CORNER=tt` | prints the model's relock, limit cycle and bandwidth through the RTL at one corner, as the signoff bench `model` does |
 | `make tables` | remakes the gm/ID and delay tables in tables/ at the corners and crossings |
 | `make benches CORNER=tt` | runs every leaf bench at one corner with `signoff sim` |
 
@@ -86,12 +93,12 @@ The closed transistor loop from enable would take hours of ngspice at each corne
 | Run | Blocks | What it gives |
 |---|---|---|
 | bias | bias_beta alone, 800 ns | the settled vbn, vbp and inner bias nodes, which start every larger run |
-| fit, four runs | DCO, divider, output buffer and bias as transistors, static codes | the coarse step from two runs of 35 ns at codes 4 and 20, with fine-1 at its middle and fine-2 at zero, then, in two runs of 35 ns at the coarse code nearest 400 MHz, the fine-1 steps below and above the middle, against a base period taken between the coarse runs, with the start latency and the clk-to-div delay |
-| calibration, one or two rounds of two runs at once | the whole analog top as transistors, static codes, no kick | the drift of div against the detector's clock over three reference cycles after an aligned start, at two fine-2 codes eight apart, which gives the fine-2 step in the whole top and the code of zero drift |
+| fit, two runs at once | DCO, divider, output buffer and bias as transistors, static codes | the coarse step from two runs of 35 ns at codes 4 and 20, with fine-1 at its middle and fine-2 at zero, the base period at the coarse code nearest 400 MHz taken between them, the start latency and the clk-to-div delay; the fine-1 steps are taken as 0.19 of the coarse step (doc/notes/loop_fit_fine1_share.md) |
+| calibration, one or two rounds of two runs at once | the transistor run's deck, with the logic holding the codes and the kick off | the drift of div against the detector's clock over three reference cycles after an aligned start, at two fine-2 codes eight apart, which gives the fine-2 step in the whole top and the code of zero drift |
 | transistor run | the whole analog top as transistors, the RTL through d_cosim | the loop entered in tracking at the calibrated codes at the release of reset, with the ring started on the first reference edge and the ten cycles after it judged |
 | settling run | the RTL through d_cosim, the ring and divider behavioural and fitted, bias, TDC and detector as transistors, the output buffer left out | the loop entered in tracking four fine-2 steps long with its start 1 ns late, judged over its last ten cycles after 40 cycles of tracking |
 
-The fit's codes go to the first calibration round, with fine-2 placed by the logic's code map of 20 fine-2 codes to a fine-1 code. A round whose code of zero drift keeps the coarse and fine-1 codes ends the calibration with that code rounded to a whole step. Otherwise a second round runs about the corrected codes. Where two rounds do not settle, the transistor run takes the measured codes nearest 400 MHz, and the bench prints calibration_settled as 0 with the steps still off. The calibration measures the fine-2 step itself, because at fast the ring fit's step missed the whole top's by a factor of 1.7. After the calibration the settling run and the transistor run go at once, and the settling run's behavioural ring takes the fine-2 step of the whole top.
+The fit's codes go to the first calibration round, with fine-2 placed by the logic's code map of 20 fine-2 codes to a fine-1 code. A round whose code of zero drift keeps the coarse and fine-1 codes ends the calibration with that code rounded to a whole step. Otherwise a second round runs about the corrected codes. Where two rounds do not settle, the transistor run takes the measured codes nearest 400 MHz, and the bench prints calibration_settled as 0 with the steps still off. The calibration measures the fine-2 step itself, because at fast the ring fit's step missed the whole top's by a factor of 1.7. The calibration runs the transistor run's own deck, because the logic's XSPICE instances change ngspice's time steps and with them the ring's period by about 4 ps at typical (doc/notes/calibration_deck_steps.md). After the calibration the settling run and the transistor run go at once. The settling run's behavioural ring takes the fine-2 step of the whole top, and its fixed delay is set so that it runs at 400 MHz at the calibration's code of zero drift.
 
 Every transistor run starts the same way. Its supplies ramp from zero over 1 ns, and the bench holds the bias nodes at their settled values and the run latches of the ring gate, the detector's twin and the TDC low, through 10 Ohm, until 8 ns. The first reference edge comes at 10 ns. Just before it the bench reads vbn, vbp, run, clk, div and the divider's bits, and the run fails unless the bias is within 1 mV of its settled value, the ring is stopped with clk high and the divider is in its wrap state.
 

@@ -1,55 +1,82 @@
 # Control logic
 
-The control logic, vertick_ctrl, is synthesisable SystemVerilog clocked by the 50 MHz reference. It powers up the bias, measures the reference period with the TDC, presets the coarse code, searches the DCO codes by successive approximation over aligned period comparisons, makes one aligned start and then tracks phase through the step gear. This first cut takes M, K and G as plain inputs. The register port, lock and loss-of-lock detection, carries, the learned search bias and the unreachable flag are not built yet, and lock, lol and unreachable are tied low.
+The control logic, vertick_ctrl, is synthesisable SystemVerilog clocked by the 50 MHz reference. It powers up the bias, measures the reference period with the TDC, presets the coarse code, searches the DCO codes by successive approximation over aligned period comparisons, makes one aligned start and then tracks phase through the gear. It detects lock and loss of lock, relocks on a write of M with the stored TDC count, learns the search's bias once each lock has settled, and raises `unreachable` when the line cannot reach the ratio.
 
 The design is split into one module a file under rtl/.
 
 | Module | Clock edge | Contents |
 |---|---|---|
-| sequencer | rising | state, cycle counts and every output to the analog blocks, all registered |
-| tdc_decode | none | edge position from the taps, N and the shift-and-average preset |
-| search | falling | coarse and fine-word trials and the code register |
-| gear | falling | integral word (fine-2 steps with four fractional bits) and its step |
-| code_map | none | search word to the fine-1 and fine-2 thermometers |
-| vertick_ctrl | none | the coarse code decoded into one group and one entry, and fine-2 taken from the gear in tracking |
+| regs | rising | the register block |
+| sequencer | rising | state, cycle counts and every output to the analog blocks but the codes, all registered |
+| tdc_decode | falling, for the stored count | edge position from the taps, N, the stored N and the shift-and-average preset |
+| search | falling | coarse, fine-1 and fine-2 trials and the code register |
+| gear | falling | integral word, gear level, sigma-delta and kick weight |
+| lock_detect | falling | lock, loss of lock and the restart request |
+| learned_bias | falling | the learned bias and the corrected start of the gear |
+| code_map | none | coarse code to one group and one entry, counts to thermometers |
+| vertick_ctrl | none | the top |
 
-The search and the gear update on the falling reference edge, so new codes settle while the ring is stopped and before the next aligned start.
+The sequencer's outputs change on the rising reference edge. The codes (coarse, fine1, fine2, kick_weight) change only on the falling edge, and early and div_late are read there, so new codes settle while the ring is stopped and before the next aligned start.
 
 ## Ports
 
-The reference port is named ref_clk in the RTL, because ref is a SystemVerilog keyword. The d_cosim wrapper keeps the name ref.
+The reference port is named ref_clk, because ref is a SystemVerilog keyword.
 
 | Port | Direction | Width | Purpose |
 |---|---|---|---|
 | ref_clk | in | 1 | 50 MHz reference, the logic's clock |
 | rst_n | in | 1 | asynchronous reset, active low |
-| en | in | 1 | enable; low returns to power-down |
-| early | in | 1 | retimed detector decision, 1 when the DCO is fast |
-| laps | in | 6 | TDC lap count |
+| en | in | 1 | enable, whose fall returns to power-down |
+| reg_we | in | 1 | register write strobe, taken on the rising edge |
+| reg_addr | in | 4 | register address |
+| reg_wdata | in | 8 | write data |
+| reg_rdata | out | 8 | read data of reg_addr, combinational |
+| early | in | 1 | retimed detector decision, 1 when div came before the detector's clock (DCO fast) |
+| div_late | in | 1 | div sampled by the retime clock about 3 ns after the rising edge, for lock detection |
+| laps | in | 6 | TDC lap count, held after the TDC step |
 | taps | in | 8 | frozen TDC taps, taps[i] is ring tap i+1 |
-| m_ratio | in | 4 | M, 4 to 8 |
-| k_offset | in | 6 | K, the ring's fixed delay in coarse cells |
-| g_quarter | in | 6 | G, the TDC gate delay in quarter cells |
 | tdc_go, tdc_clear | out | 1, 1 | run and clear the TDC |
 | coarse_group | out | 8 | one-hot, coarse code div 8 |
 | coarse_entry | out | 8 | one-hot, coarse code mod 8 |
-| fine1, fine2 | out | 8, 48 | thermometer fine codes, counted from bit 0 |
+| fine1 | out | 8 | thermometer, counted from bit 0 |
+| fine2 | out | 48 | thermometer, its count is the fine-2 code including the sigma-delta bit |
+| kick_weight | out | 5 | binary kick weight, 0 until the gear loads and after tracking |
 | go, acq, track | out | 1, 1, 1 | arm a start, stop on the terminal count, enable the kick loads |
 | m | out | 3 | M - 1 for the divider |
 | bias_pd | out | 1 | bias power-down |
-| lock, lol, unreachable | out | 1, 1, 1 | status, tied low in this cut |
+| lock, lol, unreachable | out | 1, 1, 1 | status |
+
+## Registers
+
+A write outside a register's range is refused and sets the error bit. Writes to read-only registers are ignored.
+
+| Address | Name | Access | Reset | Range and meaning |
+|---|---|---|---|---|
+| 0 | M | read, write | 8 | 4 to 8. A valid write once N is known starts a relock. |
+| 1 | K | read, write | 12 | 0 to 63, the ring's fixed delay in coarse cells |
+| 2 | G | read, write | 4 | 0 to 63, the TDC gate delay in quarter cells |
+| 3 | gear floor | read, write | 0 | 0 to 5 |
+| 4 | gear ceiling | read, write | 4 | 0 to 5. The ceiling wins where the floor is above it. |
+| 5 | kick at the ceiling | read, write | 31 | 0 to 31, 0 disables the kick |
+| 6 | learned bias | read | 0 | signed, M times the fine-2 codes the gear moved from the search's result |
+| 7 | status | read, write | 0 | {3'b0, error, 1'b0, unreachable, lol, lock}. Writing 1 to bit 4 clears error. |
+| 8 | coarse step | read | 0 | the coarse step in fine-2 codes, not measured yet, reads 0 |
+| 9 | lock window | read, write | 16 | 4 to 63, decisions at the floor for the floor test of lock |
+| 10 | coarse code | read | | 0 to 63 |
+| 11 | fine-1 code | read | | 0 to 8 |
+| 12 | fine-2 code | read | | 0 to 48, the count on the fine2 port |
+| 13 | gear level | read | | 0 to 5 |
+| 14 | sequencer state | read | | OFF 0, BIAS 1, CLEAR 2, TDC_GO 3, TDC_RUN 4, PRESET 5, TRIAL 6, WAIT 7, ALIGN 8, FIRST 9, TRACK 10, STOP 11, HALT 12 |
+| 15 | kick units a code | read, write | 4 | 0, 1, 2, 4, 8 or 16 kick units in one fine-2 load, for the kick's mean. 0 turns the compensation off. |
+
+The reset values of the gear floor, ceiling, kick and kick units are the tracking law the model chose (floor 0, ceiling 4, kick 31, a kick unit of a quarter of a fine-2 load).
 
 ## Parameters
 
 | Parameter | Default | Meaning |
 |---|---|---|
 | BIAS_WAIT | 32 | reference cycles from bias power-up to the TDC clear, twice the bias bench's settling time at slow (291 ns, schematic) |
-| FINE1_IN_FINE2 | 20 | fine-1 step in fine-2 steps, used by code_map |
-| COARSE_IN_FINE2 | 128 | coarse step in fine-word units, used by the coarse choice |
-
-The coarse code c runs from 0 (the shortest ring) to 63. Exactly one bit of coarse_group is high, bit c div 8, and exactly one of coarse_entry, bit c mod 8. Both come from the search's code register, which changes only on the falling reference edge while the ring is stopped.
-
-The fine word runs from 0 to 8 x FINE1_IN_FINE2 + 48 (208 by default), and its middle is 4 x FINE1_IN_FINE2 + 24 (fine-1 at four, fine-2 at 24 of its 48 loads). code_map raises one fine-1 cell each time the word passes (48 - FINE1_IN_FINE2) / 2 + FINE1_IN_FINE2 x k and puts the rest on fine-2, so fine-2 stays near its middle between fine-1 steps.
+| FINE2_LOW | 12 | fine-2 code while the coarse code and fine-1 are searched |
 
 ## Sequence
 
@@ -57,52 +84,96 @@ Counts are reference cycles from the edge where en is seen high.
 
 | Step | Cycles | Outputs | What happens |
 |---|---|---|---|
-| Power-down | while en is low | bias_pd, acq | the ring stops on its next terminal count |
+| Power-down | while en is low | bias_pd, acq | the ring stops on its next terminal count, and the learned bias is cleared |
 | Bias | BIAS_WAIT | | the bias settles |
 | TDC | 3 | tdc_clear, then tdc_go | the counter clears, the ring runs for the next reference period, then stops |
-| Preset | 1 | | coarse = S(N, 2M) - K, clamped to 0 to 63, fine word at its middle |
+| Preset | 1 | m | coarse = S(N, 2M) - K, m takes M - 1, and N is stored |
 | Search | 26 | go with acq in every other cycle | 13 decisions, each taken on the falling edge one cycle after the trial |
-| Alignment | 1 | go, acq low | one last aligned start, after which the ring runs on |
-| Tracking | from then on | go, track | the gear moves the integral word once a cycle |
+| Alignment | 1 | go, acq | one last aligned start, with acq still high so a slow last trial stops on its count |
+| First | 1 | go | the gear loads its start word |
+| Tracking | from then on | go, track | the gear takes one decision a cycle |
 
 N = laps x (16 + G) + pos, with pos the number of zeros when taps[0] is 0, zero when every tap is 1, and otherwise 8 plus the number of ones. S(N, 2M) is N >> 3 for M = 4, N >> 4 for M = 8, and the mean of N >> 3 and N >> 4 for M = 5 to 7 (the shift-and-average estimate of Sheng, Chung and Lee, A Fast-Lock-In ADPLL with High-Resolution and Low-Power DCO, section III.A).
 
-Each search trial raises go with acq high for one cycle. The next reference edge starts the ring, the divider's terminal count stops it after M periods, and the detector samples div at the following reference edge. early = 1 keeps the trial bit. The decisions are:
+A preset outside 0 to 63, or a count of fewer than 8 laps, repeats the TDC step once. A second failure stops the sequencer in HALT with `unreachable` high, go low and acq high, so the ring stays stopped and lock stays low. HALT is left by a write of M or by en low.
+
+Each search trial raises go with acq high for one cycle. The next reference edge starts the ring, the divider's terminal count stops it after M periods, and the detector samples div at the following reference edge. early = 1 keeps the trial bit.
 
 | Decisions | Trial | Result |
 |---|---|---|
-| 1 to 5 | coarse = preset - 12 + u, u from 16 down by bits, fine word at its middle | coarse within -12 to +19 of the preset |
-| 6 | fine word at its middle plus COARSE_IN_FINE2 / 2 | one coarse step up when the DCO is still fast, so the fine word lands nearer its middle |
-| 7 to 13 | fine word from 128 down by bits to bit 1 | fine word within two fine-2 steps, then set to the middle of the last pair |
+| 1 to 5 | coarse = preset - 12 + u, u from 16 down by bits, fine-1 at 0, fine-2 at FINE2_LOW | coarse within -12 to +19 of the preset |
+| 6 to 8 | fine-1 from 4 down by bits, fine-2 at FINE2_LOW | the fine-1 code below the target, so fine-2 lands between FINE2_LOW and FINE2_LOW plus one fine-1 step |
+| 9 to 13 | fine-2 from 32 down by bits to bit 1 | fine-2 within two codes, then set to the middle of the last pair |
 
-In tracking, fine-1 holds its search result and the integral word acts on fine-2 alone, starting from the fine-2 count that the search left and clamped to the 48 loads. The ratio of the fine-1 step to the fine-2 step is not calibrated, so a fine-1 change in tracking would land with that ratio's error as a phase step (doc/notes/fine1_boundary_in_tracking.md). early = 1 raises the integral word by the gear's step, and early = 0 lowers it. The step starts at half a fine-2 step, halves on each reversal and doubles after eight decisions in one direction, between 1/16 and 1/2 of a fine-2 step. The kick loads act in the same cycle through the detector's own track input.
+With FINE2_LOW at 12, a fine-1 step of 16 to 30 fine-2 codes leaves fine-2 between 12 and 42, near its middle, and the tracking word has room both ways. Two decisions that point past code 0 or 63 while the coarse code is already there stop the search in HALT with `unreachable` high. A first step that clamps at an end counts only when the decision points further out.
+
+## Tracking
+
+Fine-1 holds its search result in tracking and the integral word W acts on fine-2. W is in fine-2 codes with five fractional bits. It starts from the search's fine-2 code plus the learned bias over M, less the mean of the ceiling's kick, and the gear level g starts at the ceiling. The kick only adds delay, so its mean is half its weight, which is weight / (2U) codes for U kick units a code (register 15). On each falling edge in tracking the gear does the following, in this order.
+
+1. A reversal (early differs from the last decision) lowers g by one, down to the floor, and restarts the run count at 1. Otherwise the run count rises, and on the eighth decision in one direction g rises by one, up to the ceiling, and the count restarts at 0. The first decision after the gear loads is never a reversal.
+2. W moves by 2^g / 32 code with the new g, up when early and down when late. It also moves by the old kick's mean less the new kick's mean, so a change of level does not step the frequency, and it saturates at 0 and 48.
+3. A five-bit accumulator adds the new fraction of W, and its carry adds one load for this cycle. The fine-2 count is floor(W) + carry, and the carry is dropped at 48.
+4. kick_weight becomes max(1, KICK >> (ceiling - g)) with KICK from register 5, or 0 where KICK is 0.
+
+This is the model's stand-in of the law (model/law.py), and the tracking entry bench checks the gear against its own copy of it, decision by decision.
+
+The detector's latch gates kick_weight units of kick load onto the fine-2 node for the whole next reference period while track is high. kick_weight is KICK from the gear's load until its first decision.
+
+Lock rises when the gear has sat at its floor for the lock window (register 9) of decisions. Eight decisions one way would raise it, so the gear sits there only while reversals come at least every eight decisions. After a relock whose bias is learned, lock rises at the first reversal, because the gear cannot reach its floor by cycle 40 of a relock. A reversal is a phase crossing, so the phase error is then within one cycle's move of the kick and the frequency error.
+
+Loss of lock drops lock, raises lol and restarts the sequencer from the TDC step through two cycles with go low and acq high. It is declared on any of these.
+
+| Condition | Reason |
+|---|---|
+| the gear at its ceiling for 16 decisions, or 48 before the first learned bias | a frequency error the gear cannot hold. The first search is biased, so it gets longer. |
+| div_late low when read on a falling edge in tracking | the phase has slipped past the retime clock, as a supply step does while the decisions still alternate |
+| a decision that would move W past 0 or 48 | the word needs a carry, which is not built yet |
+
+lol stays high until the next lock.
+
+A valid write of M, once N is known, starts a relock at the edge that takes the write. Lock falls, go falls and acq rises for two cycles, so the ring stops on its terminal count. The preset then reuses the stored N with the new M, m changes at the preset while the ring is stopped, and the search follows. No TDC step runs. Each time the floor test of lock passes, the logic stores M times the distance the gear's word moved from the search's own fine-2 result (register 6), and the next gear start adds that bias divided by the new M. The first reversal that locks a relock comes before the word has settled, so it learns nothing.
 
 ## Results
 
-| Run | Kind | Figure | CPU time |
-|---|---|---|---|
-| make rtl-test, smoke bench (M = 8) | behavioural models in SystemVerilog | 29 passed, 0 failed; track rises on the 65th reference edge after en; worst phase error after 30 tracking cycles 4.0 ps | 1.4 s for both benches |
-| make rtl-test, tracking entry bench | the wrapper alone, no DCO | 10 passed, 0 failed | (above) |
-| make rtl-synth (Yosys synth -top vertick_ctrl) | generic gates | passes; 1,320 cells, 69 flops | 3.5 s |
-| make loop-behavioural (ngspice with d_cosim, M = 8, typical header) | behavioural blocks, logic in Icarus | worst phase error over the last 10 of 80 cycles 41.6 ps with the logic driving through 1 kOhm, 39.4 ps with two inverters on each output | 17 s user CPU with 1 kOhm, 187 s with the inverters |
-| make loop-behavioural-tracking (the same deck, entry at cycle 12 with coarse 12, fine-1 5, fine-2 30) | behavioural blocks, tracking entry in Icarus | entry at 230.1 ns; worst phase error over the last 10 cycles 29.1 ps | 237 s |
+Every figure below comes from the RTL in Icarus 13 against behavioural models in SystemVerilog, or from Yosys. No transistor block has been run with this logic.
 
-The smoke bench checks the reset values, the order of clear and TDC run, a stopped ring at the first trial, the 13 trials, the cycles to tracking and the phase error, with a nominal DCO and with DCOs 150 ps a half period fast and slow. The fast DCO moves the coarse code up from the preset and the slow one moves it down. It drives all 64 coarse codes onto the decoder and reads them back from the two one-hot ports, and at every reference edge it checks that the ports decode to the code register. No transistor block has been run with this logic yet.
+| Run | Figure | CPU time |
+|---|---|---|
+| make rtl-test, smoke bench | 113 passed, 0 failed, and the same with the noise seed 1 to 10 each | 3.6 s |
+| make rtl-test, tracking entry bench | 22 passed, 0 failed | 0.2 s |
+| make rtl-test, d_cosim top bench | 6 passed, 0 failed | 0.05 s |
+| make logic-reset | unknown_outputs = 0, lock 91 cycles after enable, 187 edges checked | 0.3 s |
+| make rtl-synth (Yosys synth -top vertick_ctrl) | passes, 2,499 cells, 176 flops, no latches | 5.2 s |
+| python3 -m pytest tests/rtl | 12 passed | 1.0 s |
 
-A short ngspice run of the tracking image through ctrl_cosim (entry at cycle 10 with coarse 37, fine-1 3, fine-2 30 and M = 6, K = 12, with rst_n low from time zero so the logic missed its reset) read go and track low and acq high before the entry. After it, group4, entry5, f1_0 to f1_2, f2_0 to f2_29, go, track, m0 and m2 were high and every other output node low. It took 30 s of CPU and is not a make target.
+The smoke bench runs the loop model in tests/rtl/vertick_loop_model.svh. Its DCO has a fixed half period, a coarse step of 50 ps, fine-1 and fine-2 steps of 8 and 0.3 ps and a kick unit of 0.075 ps (a quarter of a fine-2 load), all of half period. Its detector samples div 150 ps after the reference edge with 2 ps rms of seeded noise, and its TDC cell is 50 ps. The bench checks the reset values, the order of clear and TDC run, the 13 trials, that M periods at the search's codes lie within two fine-2 steps of the reference period with fine-2 inside 8 to 40, the first lock and the learned bias, the bias learned again after a relock, a phase error under 100 ps, that codes change only while the reference is low, and that the coarse ports decode to the code register at every edge. It runs nominal, fast and slow DCOs, reference duty cycles of 40 and 60%, and a detector offset of -20 ps, which gets 200 cycles for its first lock and 60 for the others. Relocks from 8 to 6, 6 to 4 and 4 to 8 check that the ring stops with go low, that m changes only while the ring is stopped, that no TDC step runs, and that lock is high by cycle 40 (cycles 33 to 34 with seed 1). Refused writes of M = 9 and 3, of a ceiling of 6 and of a K of 64, the error bit and its clearing, loss of lock on div_late low and on a word pushed past fine-2's end with the restart from the TDC step, unreachable after a TDC retry with too few laps, and unreachable on a DCO too slow at code 0 are each a case. The tracking entry bench compares the gear with a reference model of the law from the entry on and over 400 random decisions, with the compensation at 4 and 8 units a code and off, and checks loss of lock at the ceiling. The d_cosim top bench checks that the image's top writes M, K and G from its constant inputs and enters tracking at M = 6 with fine-2 at FINE2 less the kick's mean, that an image built with KICK_UNITS at 0 enters at FINE2, and that an image built with HOLD keeps fine-2, the kick and track over 20 toggled decisions.
+
+The gear's structure alone, without the compensation of the kick's mean, hunted between levels 1 and 4 in this loop and seldom locked (note "Gear hunting in the smoke bench's loop"). A detector offset of +60 ps fails the first lock in the same loop, because the search then leaves fine-2 near its fast end and W runs into 0, while -60 ps locks 93 cycles into tracking (note "First lock at a detector offset of +60 ps").
+
+Not built yet:
+
+| Item | What is missing |
+|---|---|
+| carry | the coarse step in fine-2 codes is not measured by the search, register 8 reads 0, and W saturates, so a word at a fine-2 end raises lol instead of carrying |
+| codes only while the ring is stopped | ALIGN keeps acq high so a slow last trial stops, but a search trial more than about 10 ns slow still changes the code register on the falling edge while its ring runs |
+| saturation at a fine end | the saturation rule watches the coarse code at 0 and 63 only, not the search window's ends or the fine codes |
+
+make loop-behavioural and make loop-behavioural-tracking were not run with these ports, and benches/loop_behavioural.sp still lists the old ctrl_cosim nodes.
 
 ## Tracking entry for benches
 
-benches/rtl/vertick_ctrl_tracking.sv is a bench-only stand-in for vertick_ctrl with the same ports in the same order. It holds the sequencer in its bias wait, so no TDC step or trial runs. On the ENTRY_CYCLE-th rising reference edge after rst_n rises, or at that rise where ENTRY_CYCLE is 0, it sets the search's code register to COARSE and to a word that gives FINE1 fine-1 cells, loads the gear with the word FINE2 at its ceiling, and leaves the sequencer in TRACK with go and track high and acq low, as the sequencer leaves it after ALIGN and FIRST. The ring starts on the next reference edge, which is the first where ENTRY_CYCLE is 0. The gear's first decision takes the detector's sample one more edge on, after the ring has run one reference period, as in the sequence. The kick can act one cycle earlier than in the sequence, because track is already high at the ring's first edge. It uses hierarchical assignments and forces from the wrapper, and the product RTL has no switch or port for it. en must be high by the entry cycle, and the entry cycle must leave the bias its settling time.
+benches/rtl/vertick_ctrl_tracking.sv is a bench-only stand-in for vertick_ctrl with the same ports in the same order. It holds the sequencer in its bias wait, so no TDC step or trial runs. On the ENTRY_CYCLE-th rising reference edge after rst_n rises, or at that rise where ENTRY_CYCLE is 0, it sets the search's code register to COARSE, FINE1 and FINE2, sets m from M, loads the gear at its ceiling with W at FINE2 less the ceiling's kick mean (FINE2 with a zero fraction where the kick or its compensation is off) and the kick at KICK, and leaves the sequencer in TRACK with go and track high and acq low, as the sequencer leaves it after ALIGN and FIRST. The ring starts on the next reference edge, which is the first where ENTRY_CYCLE is 0. The gear's first decision takes the detector's sample one more edge on, after the ring has run one reference period, as in the sequence. The kick can act one cycle earlier than in the sequence, because track is already high at the ring's first edge. It uses hierarchical assignments and forces from the wrapper, and the product RTL has no switch or port for it. en must be high by the entry cycle, and the entry cycle must leave the bias its settling time. Lock detection runs as in the product, so a word pushed past a fine-2 end restarts the sequencer. With HOLD set the gear stays unloaded and track and the gear's update are forced low, so fine-2 stays at FINE2 and kick_weight at 0. A calibration run uses this to measure the drift at given codes in the same deck as the transistor run.
 
 | Parameter | Default | Meaning |
 |---|---|---|
 | ENTRY_CYCLE | 40 | rising reference edges after rst_n rises |
 | COARSE | 12 | coarse code, 0 to 63 |
 | FINE1 | 4 | fine-1 cells on, 0 to 8 |
-| FINE2 | 24 | gear word, fine-2 loads on, 0 to 48 |
+| FINE2 | 24 | integral word, fine-2 loads on, 0 to 48 |
+| HOLD | 0 | 1 holds the codes with track low, so the ring free-runs at them with no kick and no gear move |
 
-d_cosim cannot load vertick_ctrl or the wrapper directly. ngspice's Icarus shim keeps one 32-bit word a port, and the 48-bit fine2 port hangs it. Both images are therefore built under benches/rtl/vertick_ctrl_cosim.sv, which splits fine2 into fine2_high and fine2_low in the same bit order and runs the wrapper when TRACKING is 1. ctrl_cosim loads either image with the same vectors. Build a tracking image with
+d_cosim cannot load vertick_ctrl or the wrapper directly. ngspice's Icarus shim keeps one 32-bit word a port, and the 48-bit fine2 port hangs it. Both images are therefore built under benches/rtl/vertick_ctrl_cosim.sv, which splits fine2 into fine2_high and fine2_low in the same bit order and runs the wrapper when TRACKING is 1. That top keeps the register port inside. It takes M, K and G as constant inputs (m_ratio, k_offset and g_quarter) and writes them into registers 0 to 2 on the first three rising edges after reset, and its parameter KICK_UNITS (default 4) into register 15 on the fourth. These edges fall in the bias wait, where a write of M starts no relock. A DCO whose kick loads do not follow kick_weight needs KICK_UNITS at 0, so the word enters at FINE2 with a zero fraction and no change of level moves it by a kick mean that the ring does not have. ctrl_cosim loads either image with the same vectors. Build a tracking image with
 
 ```
 make rtl-tracking TRACKING_IMAGE=path/ctrl_tracking.vvp TRACKING_CYCLE=40 TRACKING_COARSE=12 TRACKING_FINE1=4 TRACKING_FINE2=24
@@ -125,11 +196,14 @@ The cosim top comes first, so its 1 ps time unit holds for every file. Point ctr
 |---|---|
 | make rtl | compiles build/rtl/vertick_ctrl.vvp for d_cosim under vertick_ctrl_cosim, with a 1 ps time unit |
 | make rtl-tracking | compiles a tracking image, TRACKING_IMAGE, at the entry cycle and codes given |
-| make rtl-test | runs the smoke bench and the tracking entry bench in tests/rtl/, and builds a tracking image |
+| make rtl-test | runs the smoke bench, the tracking entry bench and the d_cosim top bench in tests/rtl/, and builds a tracking image |
+| make logic-reset | runs the reset test and prints unknown_outputs |
 | make rtl-synth | runs Yosys synthesis, with its log in build/rtl/synth.log |
 | make loop-behavioural | runs benches/loop_behavioural.sp in build/loop_behavioural/ and prints lock_error_ps |
 | make loop-behavioural-tracking | runs the same deck with a tracking image in build/loop_behavioural_tracking/ |
 
-The wrapper benches/lib/ctrl_cosim.sp (subcircuit ctrl_cosim, parameters M, K and G) loads $ROOT/build/rtl/vertick_ctrl.vvp. It is written by benches/lib/ctrl_cosim.py, and tests/rtl/test_ctrl_cosim.py checks that the committed file is the script's output and that its vectors match the image's ports. ngspice does not expand $ROOT or $PDK_ROOT, so make loop-behavioural copies the decks into the run folder with both filled in. Both loop targets fail when the log holds "aborted", "too small", "error" or "Unable to open input file".
+The reset test, tests/rtl/vertick_ctrl_reset_tb.sv, holds the reference low until reset has fallen, so no clock edge defines a flop before the reset does. From the fall of reset through the first lock in the loop model, it tests every output bit on both reference edges and counts the edges where any bit is x or z. It fails when it cannot build or run, or when lock is not reached within 400 cycles. You can give the loop model another noise seed with +seed=N on the vvp command line.
 
-A bench that instances ctrl_cosim must keep two things in mind. Its supply pair is the 100th and 101st node on the instance line, where ngspice braces a node name that matches a .param (such as vdd), so connect the supply under another name (the loop deck uses vdd_logic). And d_cosim passes no input edge at time zero, so rst_n must fall after time zero for the logic's asynchronous reset to act.
+The wrapper benches/lib/ctrl_cosim.sp (subcircuit ctrl_cosim, parameters M, K and G) loads $ROOT/build/rtl/vertick_ctrl.vvp. It is written by benches/lib/ctrl_cosim.py, and tests/rtl/test_ctrl_cosim.py checks that the committed file is the script's output and that its vectors match the image's ports. It holds div_late high through 100 kOhm, so a bench that leaves the node open keeps the lock detector's div check idle, because the detector has no retimed copy of div yet. ngspice does not expand $ROOT or $PDK_ROOT, so make loop-behavioural copies the decks into the run folder with both filled in. Both loop targets fail when the log holds "aborted", "too small", "error" or "Unable to open input file".
+
+A bench that instances ctrl_cosim must keep two things in mind. Its supply pair comes after the hundredth node on the instance line, where ngspice braces a node name that matches a .param (such as vdd), so connect the supply under another name (the loop deck uses vdd_logic). And d_cosim passes no input edge at time zero, so rst_n must fall after time zero for the logic's asynchronous reset to act.

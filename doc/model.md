@@ -1,0 +1,138 @@
+# Loop model
+
+The model (model/) is an edge-by-edge time-domain loop of the analog side in Python. It times every clk edge of the ring, every count of the divider, the TDC ring's laps and taps, and the detector's decision on each reference edge, from delays that the block benches measured at each corner. The logic stays outside it. Once a reference cycle the logic hands the model its registered outputs on the rising edge and its codes on the falling edge, and the model hands back what the detector and the TDC give the logic. The model bench's relock, limit cycle and bandwidth come from the RTL driven this way (model/cocotb_loop.py). For the design of the tracking law the model also holds a Python stand-in of the gear (model/law.py), which gives the same fine-2 codes and kick weights as the RTL for the same decisions (tests/logic/test_law_rtl.py).
+
+You import it with the repository root on sys.path. Times are in seconds inside the model, and the parameter files give picoseconds.
+
+```python
+import model
+parameters = model.Parameters.load("tt")
+analog = model.Analog(parameters, ratio=8, offset=0.0, noise=None, seed=1, reference=None)
+inputs = analog.posedge(controls)   # just after each rising reference edge
+analog.negedge(codes)               # just after each falling reference edge
+```
+
+## Interface
+
+| Call | Takes | Returns |
+|---|---|---|
+| `Parameters.load(corner)` | tt, slow or fast, or SIGNOFF_CORNER when no corner is given | the corner's parameter set |
+| `Analog(parameters, ratio, offset, noise, seed, reference, bias_on=False)` | ratio M of 4 to 8, the detector's offset (s), noise as a dict of `detector` and `ring` (s rms) overriding the set's, a seed, and a callable giving reference edge n's offset (s) | the analog side at rest, bias down unless bias_on |
+| `analog.posedge(controls)` | go, acq, track, tdc_go, tdc_clear, bias_pd and m as they stood before the edge | early, div_late, laps, taps and phase_error (s, None where div did not rise near the edge) |
+| `analog.negedge(codes)` | coarse 0 to 63, fine1 0 to 8, fine2 0 to 48, kick_weight 0 to 31 | nothing, and the codes hold from this falling edge |
+| `analog.lock_point` | | the phase error at which the detector's decisions balance |
+| `analog.shift(seconds)` | | delays the running ring, a phase step |
+| `model.loop.cycle(analog, logic, controls)` | any logic with `negedge(inputs)` returning codes | one reference cycle |
+
+The first posedge call is reference edge 0 at time 0, and edge n lies at n x 20 ns plus the reference's offset. A code outside its range, a missing name or a value that is not an integer raises AnalogError.
+
+## Equations
+
+### Ring
+
+One half period of the ring is the sum of its stage delays at the codes in force when the half period starts:
+
+H = t_fixed + t_top + c t_coarse + f1(n1) + n2 t_fine2 + k t_kick
+
+Here c is the coarse code and n2 the count of fine-2 loads. f1(n1) is min(n1, 4) t_fine1_low + max(n1 - 4, 0) t_fine1_high, since the fine-1 thermometer turns off the larger tri-states first. k is the kick weight while the kick is on and zero otherwise. t_top is the whole top's correction to the ring bench's fit, from the calibration. The period is 2H. With jitter each half period gains a normal draw of sigma_ring sqrt(H / 2.5 ns), white frequency noise.
+
+A start on reference edge t_ref puts the first falling clk edge at t_ref + t_start + H, and clk then toggles every half period. clk rests high.
+
+### Divider
+
+The divider counts rising clk edges from its wrap state. On the M-th it wraps, and div rises t_clk_to_div later. div falls t_clk_to_div after the (M div 2)-th edge of the count. tc is high from edge M - 1 to edge M. A falling clk edge that finds tc high while acq is high clears the run latch, so the ring makes its M-th rising edge and stops with the divider in its wrap state and div high. M is m + 1 as the logic drives it.
+
+### Detector
+
+The twin clocks the sense flop at t_ref + t_start + t_clk_to_div - t_twin, so div from an aligned start of exact periods reaches the flop t_twin after its clock, as in the twin bench. The flop decides early when div is high at
+
+t_sample = t_clock + t_aperture + offset + sigma_detector x N(0, 1)
+
+which compares div's last rising edge with that instant and wraps as a sampler does. early is what the retiming flop passes on, and div_late is div's level at t_clock + t_retime. The latch's decision holds from t_ref + t_kick_delay to the next reference edge's kick delay, and while track is high and the latch holds early, the ring carries kick_weight units of kick.
+
+The phase error is div's rising edge less t_ref + t_start + t_clk_to_div, so an aligned start of exact periods gives zero. The decisions balance at the lock point t_aperture + offset - t_twin, 18.4, 29.4 and 16.7 ps at tt, slow and fast with no offset. You judge tracking and relock by the error less the lock point.
+
+### TDC
+
+tdc_go high before an edge starts the TDC ring on it, and the ring stops on the first edge before which tdc_go was low. A lap takes 2 (8 t_cell + t_gate). Within a lap the falling wave leaves the gate after t_gate and clears tap i + 1 after i + 1 more cells, and the rising wave follows a gate delay after the last tap falls. The lap counter adds whole laps and wraps at 64, and tdc_clear high before an edge empties it. N = laps (16 + G) + pos with G = 2 t_gate / t_cell, as the logic decodes it. The model gives N of 307.0, 199.0 and 420.8 against the TDC bench's 306.0, 199.0 and 418.8.
+
+### Bias
+
+Neither ring runs while bias_pd is high or until the bias bench's settling time has passed since bias_pd fell. A ring that loses its bias stops at its next clk edge, and its divider returns to the wrap state.
+
+## Parameters
+
+Each corner has one file in model/parameters/, with the run that made each number beside it. All figures are from the schematic with wire estimates. The ring's delays come from the loop bench's fit and calibration in the CI run of commit 1acceee (build/work/loop/tt_r, slow_r and fast_new), which made the same figures as the runs recorded in the note "CPU time of the loop bench".
+
+| Parameter | tt | slow | fast | Source |
+|---|---|---|---|---|
+| t_fixed | 646.547 ps | 921.678 ps | 467.433 ps | loop bench fit |
+| t_coarse | 59.518 ps | 92.225 ps | 43.902 ps | loop bench fit |
+| t_fine1_low, t_fine1_high | 10.649, 12.693 ps | 17.043, 14.962 ps | 8.964, 7.863 ps | loop bench fit |
+| t_fine2 | 0.478 ps | 0.588 ps | 0.808 ps | loop bench calibration in the whole top (0.956, 1.176, 1.616 ps a period) |
+| t_top | 2.079 ps | 0.284 ps | -14.993 ps | loop bench calibration, code of zero drift against the fit |
+| t_start | 338.657 ps | 509.140 ps | 227.416 ps | loop bench fit |
+| t_kick | 0.1195 ps | 0.1471 ps | 0.2021 ps | law design, a quarter of t_fine2 |
+| sigma_ring | 2.22 ps a 2.5 ns period | same | same | budget, -95 dBc/Hz at 1 MHz from 400 MHz |
+| t_clk_to_div | 105.920 ps | 145.448 ps | 78.963 ps | loop bench fit |
+| t_cell, t_gate | 64.9, 55.4 ps | 99.9, 81.8 ps | 47.3, 38.9 ps | TDC bench |
+| t_twin | 11.34 ps | 13.38 ps | 5.52 ps | twin bench in the same CI run |
+| t_aperture | 29.69 ps | 42.81 ps | 22.19 ps | detector sign bench |
+| t_kick_delay | 890 ps | 1290 ps | 633 ps | detector sign bench, ref to kick |
+| t_retime | 3.45 ns | 5.26 ns | 2.47 ns | detector sign bench |
+| sigma_detector | 1 ps | 1 ps | 1 ps | budget, no bench yet |
+| bias settling | 111 ns | 291 ns | 170 ns | bias bench |
+
+At fast the whole top runs 15 ps a half period faster than the ring bench's fit at the calibrated codes, about a third of a coarse step, and t_top carries that difference. At tt and slow the two agree within 2 ps. The twin's clock lands 433, 641 and 301 ps after the reference edge in the model, against 540, 768 and 385 ps in the detector sign bench, because the model places it by the start path less the twin error, which is what the loop sees. The kick unit has no leaf yet, since the DCO today carries two whole fine-2 loads as its kick.
+
+## Tracking law
+
+The gear holds an integral word W in fine-2 codes with 5 fractional bits and a level g between the floor and the ceiling, starting at the ceiling. Each decision, read on the falling edge, lowers g by one on a reversal and raises it after eight decisions one way. W then moves by 2^g / 32 code, up when early. The fine-2 count is floor(W) plus the carry of a 5-bit accumulator of frac(W), and the kick weight is max(1, KICK_CEILING >> (CEILING - g)). Fine-1 holds the search's code.
+
+The law adds one term to this structure. The kick only adds delay, so in lock, with half the decisions early, its mean is half its weight, and every change of gear would step the ring's frequency by half the change of weight. When the weight changes by dw units, W moves by dw x 32 / (2 x 4) in 1/32 code the other way (4 units make one fine-2 load), and the entry loads the search's code less the ceiling's mean. Without this term no law of 168 tried tracked from the search's residual within 7 cycles (note "Tracking law design").
+
+| Register | Value |
+|---|---|
+| FLOOR | 0 (1/32 code) |
+| CEILING | 4 (1/2 code) |
+| KICK_CEILING | 31 units (one unit a quarter of a fine-2 load, so 7.75 loads) |
+| Kick units a fine-2 code | 4 |
+
+## Bandwidth method
+
+The effective bandwidth comes from the jitter transfer. The reference's edges carry a sinusoidal phase of 5 ps amplitude from the 300th cycle on, at 0.5, 1, 2, 3.125, 4, 5, 6.25, 8, 10 and 12.5 MHz, one run a frequency. Over the next 2000 cycles, a whole number of modulation periods at each frequency, the output phase is div's edge against the unmodulated reference edge. The mean and a straight-line drift are removed, and a lock-in at the modulation frequency gives the gain. The bandwidth is where the gain last falls through 1/sqrt(2), by interpolation on log frequency. The loop runs at M = 8 with the detector's 1 ps noise and the ring silent, since the ring's jitter lowers a bang-bang loop's gain.
+
+A bang-bang loop's gain depends on the tone's size. A 2.5 ps tone gives 3.7 to 5.1 MHz, past the aim of 4 MHz at tt and slow, and with the ring's budget jitter a 5 ps tone gives 2.2 to 2.5 MHz (note "Tracking law design"). The transfer peaks at 1.6 to 2.0 near 2 MHz with a 5 ps tone.
+
+## Results
+
+The model bench (`python3 -m model.run`, run by signoff at each corner and by `make model CORNER=...`) prints the rows' figures from the shipped RTL, which cocotb runs in Icarus around the model with the corner's committed parameter set. Relock is the worst of the 20 ratio pairs from the write of M until the phase error stays under 100 ps, at detector offsets of -60, 0 and +60 ps, held for 80 cycles. The limit cycle and the bandwidth are taken at M = 8, worst of the three offsets, by the methods above.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| relock_cycles | 80 | 80 | 80 | 40 |
+| relock_cycles at zero offset | 31 | 57 | 31 | |
+| limit_cycle_ps | 10.7 | 13.2 | 24.8 | 60 at slow |
+| bandwidth_mhz | 3.11 | 3.42 | 4.11 | 5 |
+| CPU time of the three | 66.6 s | 58.9 s | 57.8 s | |
+
+80 cycles is the hold of the run, so a relock that never settles within it prints 80. At -60 and +60 ps some pairs never settle, and at slow the search leaves fine-2 6 to 10 codes off, which the tracking then takes up to 57 cycles to remove (doc/notes/logic_bench_slow_relock.md).
+
+The bench also prints the Python stand-in's figures under the prefix law_, from which the law was designed. With the detector offset at -60, 0 and +60 ps and the stand-in entered at the search's code:
+
+| Figure | tt | slow | fast | Aim |
+|---|---|---|---|---|
+| law_limit_cycle_ps | 10.6 | 11.4 | 16.1 | 40 or less |
+| law_bandwidth_mhz | 3.14 | 3.51 | 3.52 | 4 or less |
+| law_tracking_cycles | 2 | 2 | 2 | 7 or less |
+| CPU time of the stand-in's run (user and sys) | 6.5 s | 8.6 s | 9.2 s | under 60 s |
+
+Over 20 detector noise seeds tracking held in 180 of 180 cases at tt and slow and 179 of 180 at fast, where one case peaked at 106 ps and stayed inside after 18 cycles. At ratios 4 to 7 the limit cycle stayed within 7.1 to 15.9 ps. Tracking there took 2 cycles or fewer in every case of 3 seeds, except at M = 5 at fast, where 5 of 27 cases missed the row and the worst took 15 cycles. The row is therefore not met at every ratio.
+
+## Check against the loop bench
+
+The loop bench's settling run at tt (build/work/loop/tt_r, CI run of commit 1acceee) ran the first RTL gear around the behavioural ring and divider fitted at tt, with the schematic bias, TDC and detector. It entered tracking at fine-2 code 26 with the ring's start 1 ns late. The model ran the same case with the fit's ring (t_top of zero), a kick of one fine-2 step and a stand-in of that gear. Its fine-2 code matched the run's, read 5 ns after each reference edge, at every one of the 50 cycles, falling from 26 to 15 and climbing back to 26. The worst phase error of the ten judged cycles was 1106 ps in the model against 1179 ps in the run, 6% less. The test test_model_repeats_the_loop_bench_settling_run keeps this case. It checks the model against a behavioural run, not against transistors.
+
+## What was run and what was not
+
+The model's tests (tests/model) check the analog side against known answers and the figures against known signals. The law was designed in the Python stand-in, and the RTL then ran in the model through cocotb for the relock between every pair of ratios, the limit cycle, the bandwidth and the logic bench's cases (doc/notes/logic_bench_results.md). The carry is not built in the RTL, so no run covers it. The model was compared with the behavioural settling run above, but not with a transistor loop on a phase step. The ring's jitter is a budget, not a simulated noise, and the detector's noise is a budget too. The crossings (slow and cold, fast and hot) have no parameter set.

@@ -19,6 +19,9 @@ LAW = Settings()
 # Figures that the rows take from the RTL through cocotb
 RTL_FIGURES = ("relock_cycles", "limit_cycle_ps", "bandwidth_mhz")
 
+# Scheduling priority below the loop bench's
+NICENESS = 10
+
 # Conditions of every figure
 # The ring's budget jitter is left out, because it lowers a bang-bang loop's gain and would hide
 # both the limit cycle and the highest bandwidth. The detector keeps its budget noise.
@@ -160,4 +163,6 @@ def main(arguments=None):
 
 
 if __name__ == "__main__":
+    # Yield the cores to the loop bench, whose transistor runs beside this one set CI's wall time
+    os.nice(NICENESS)
     sys.exit(main())

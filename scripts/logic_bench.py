@@ -19,6 +19,7 @@ from model.cocotb_loop import (  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 POOL_MAX = 2
+NICENESS = 10
 HOLD = cocotb_loop.RELOCK_HOLD
 RELOCK_MAX = 40
 PHASE_LIMIT = 100e-12
@@ -390,4 +391,6 @@ def main():
 
 
 if __name__ == "__main__":
+    # Yield the cores to the loop bench, whose transistor runs beside this one set CI's wall time
+    os.nice(NICENESS)
     sys.exit(main())

@@ -30,9 +30,9 @@ Each figure names the run that made it. Every figure here is from the schematic 
 
 | Figure | Value | Corner | Run | Source |
 |---|---|---|---|---|
-| Closed loop, largest phase error over the judged cycles (lock_typical, lock) | 26.4 ps, 77.1 ps, 173.4 ps (limit 100 ps) | tt, slow, fast | loop bench runs tt_r, slow_r and fast_new, transistor run entered in tracking | schematic |
-| Closed loop, settling run, last ten cycles after 40 of tracking | 1179.1 ps, 1212.5 ps, 7532.7 ps (limit 100 ps) | tt, slow, fast | loop bench, settling run | schematic bias, TDC and detector, behavioural ring and divider fitted at the corner |
-| Analog power at 400 MHz in lock, TDC stopped, both supplies | 0.463 mW, 0.399 mW, 0.550 mW (limit 10 mW at tt) | tt, slow, fast | loop bench, transistor run | schematic |
+| Closed loop, largest phase error over the judged cycles (lock_typical, lock) | 32.4 ps, 43.9 ps, 179.9 ps (limit 100 ps) | tt, slow, fast | loop bench in CI, transistor run entered in tracking | schematic |
+| Closed loop, settling run, last ten cycles after 40 of tracking | 1069.6 ps, 1024.0 ps, 1110.3 ps (limit 100 ps) | tt, slow, fast | loop bench in CI, settling run | schematic bias, TDC and detector, behavioural ring and divider fitted at the corner |
+| Analog power at 400 MHz in lock, TDC stopped, both supplies | 0.463 mW, 0.398 mW, 0.549 mW (limit 10 mW at tt) | tt, slow, fast | loop bench in CI, transistor run | schematic |
 | Ring frequency at code 0, fine codes at minimum | 778.2, 540.5, 1072.5, 560.9, 850.0 MHz | tt, slow, fast, slow-cold, fast-hot | dco_ring bench on bias_beta | schematic |
 | Ring frequency at code 63, fine codes at maximum | 113.1, 73.3, 158.0, 79.2, 122.1 MHz | tt, slow, fast, slow-cold, fast-hot | dco_ring bench on bias_beta | schematic |
 | Half period at code 0 | 925.8 ps at slow (budget 890 ps) | slow | dco_ring bench | schematic |
@@ -46,11 +46,11 @@ Each figure names the run that made it. Every figure here is from the schematic 
 | Logic's reset test, outputs unknown on a reference edge from reset through the first lock | 0 | | make logic-reset, logic bench in signoff | RTL |
 | Logic bench, failed cases around the model | 67 of 200 (listed in signoff/pending) | tt, slow, fast parameter sets | make logic | model with the RTL |
 | Relock, worst of the 20 ratio pairs at detector offsets of -60, 0 and +60 ps (limit 40 cycles) | 80 cycles, a floor, at every corner; 31, 57 and 31 cycles at zero offset | tt, slow, fast parameter sets | model bench (python3 -m model.run) | model with the RTL |
-| Limit cycle at M = 8, peak to peak (limit 60 ps at slow) | 10.7, 13.2, 24.8 ps | tt, slow, fast parameter sets | model bench | model with the RTL |
-| Effective bandwidth from the jitter transfer of a 5 ps tone (limit 5 MHz) | 3.11, 3.42, 4.11 MHz | tt, slow, fast parameter sets | model bench | model with the RTL |
+| Limit cycle at M = 8, peak to peak (limit 60 ps at slow; the row waits for parameters from the corner's own runs) | 10.7, 13.2, 24.8 ps | tt, slow, fast parameter sets | model bench | model with the RTL |
+| Effective bandwidth from the jitter transfer of a 5 ps tone (limit 5 MHz; the row waits for parameters from the corner's own runs) | 3.11, 3.42, 4.11 MHz | tt, slow, fast parameter sets | model bench | model with the RTL |
 | Behavioural loop, last ten cycles | 29.8 ps | tt | make loop-behavioural | behavioural blocks, RTL |
 
-The loop bench's calibration measures a fine-2 period step of 0.956, 1.176 and 1.616 ps in the whole top at tt, slow and fast. The fast step had nearly vanished with the earlier fine-2 load, whose inner nodes floated, and the load is now a pair of MOS capacitors (doc/notes/loop_fast_fine2_step.md). The settling run overshoots with today's gear, whose redesign in the model comes next (doc/notes/loop_settling_overshoot.md), and at fast the transistor run drifts out of lock with it.
+The loop bench's calibration, now in the transistor run's own deck, measures a fine-2 period step of 1.082, 1.211 and 1.379 ps in the whole top at tt, slow and fast (loop bench in CI). The settling run still overshoots, and at fast the transistor run drifts early from calibrated codes for a cause not yet found (signoff/pending). signoff takes none of the model bench's figures as this circuit's, because the model runs on committed parameter sets and reads no netlist of the corner.
 
 ![Settling run and transistor run of the loop at typical](doc/img/lock_tt.png)
 
@@ -102,7 +102,7 @@ The fit's codes go to the first calibration round, with fine-2 placed by the log
 
 Every transistor run starts the same way. Its supplies ramp from zero over 1 ns, and the bench holds the bias nodes at their settled values and the run latches of the ring gate, the detector's twin and the TDC low, through 10 Ohm, until 8 ns. The first reference edge comes at 10 ns. Just before it the bench reads vbn, vbp, run, clk, div and the divider's bits, and the run fails unless the bias is within 1 mV of its settled value, the ring is stopped with clk high and the divider is in its wrap state.
 
-The logic runs as the tracking entry (benches/rtl/vertick_ctrl_tracking.sv inside benches/rtl/vertick_ctrl_cosim.sv), which leaves the sequencer in tracking with the given codes at the release of reset (ENTRY_CYCLE 0), so the ring starts on the first reference edge and the kick and the integral word both act. The bench compiles one image for each run into the run's own folder and loads it by the relative path ctrl.vvp, and it fails every run whose log says "Unable to open input file". The logic's bias_pd output is left open and the bench holds the bias on, because the logic raises bias_pd from reset to its first reference edge. The gear's fraction does not reach the DCO, so the calibrated codes are rounded to whole fine-2 steps.
+The logic runs as the tracking entry (benches/rtl/vertick_ctrl_tracking.sv inside benches/rtl/vertick_ctrl_cosim.sv), which leaves the sequencer in tracking with the given codes at the release of reset (ENTRY_CYCLE 0), so the ring starts on the first reference edge and the kick and the integral word both act. The bench compiles one image for each run into the run's own folder and loads it by the relative path ctrl.vvp, and it fails every run whose log says "Unable to open input file". The logic's bias_pd output is left open and the bench holds the bias on, because the logic raises bias_pd from reset to its first reference edge. The bench pulses rst_n low once the logic supply is up, because d_cosim passes no edge at time zero and the logic's registers would otherwise never reset. The word enters at the calibrated whole fine-2 code, and the gear's sigma-delta then carries its fraction onto fine-2. The DCO's kick is still two fixed fine-2 loads, so the bench builds the logic with its compensation of the kick's mean off (KICK_UNITS 0) and the logic's kick_weight drives no load. The logic's div_late input is tied high, since the detector has no retimed copy of div yet.
 
 | Figure | Run | Meaning |
 |---|---|---|

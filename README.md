@@ -121,21 +121,21 @@ The logic runs as the tracking entry (benches/rtl/vertick_ctrl_tracking.sv insid
 | pool_runs | | ngspice runs at once: the machine's cores divided by the three corners that signoff runs at once, at least one |
 | cpu_fit_s, cpu_settle_s, cpu_calibrate_s, cpu_locked_s, cpu_s | | CPU time (user and system) of the runs of each kind, and of all |
 
-The figures below come from the loop bench's own runs, all schematic, one whole run of the bench at each corner (build/work/loop/tt_r, slow_r and fast_new, doc/notes/loop_cpu_time.md gives their CPU time). doc/img/lock_tt.png plots the typical run.
+The figures below come from the loop bench in a clean clone's CI run, all schematic (doc/notes/loop_cpu_time.md gives its CPU time). doc/img/lock_tt.png plots an earlier typical run of the first gear (run tt_r).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| fmax_fit_mhz | 773.3 | 542.5 | 1069.7 |
-| fine2_step_ps, whole top | 0.956 | 1.176 | 1.616 |
+| fmax_fit_mhz | 776.5 | 543.6 | 1064.0 |
+| fine2_step_ps, whole top, transistor run's deck | 1.082 | 1.211 | 1.379 |
 | calibration_rounds, settled | 1, yes | 1, yes | 1, yes |
-| lock_error_ps (limit 100) | 26.4 | 77.1 | 173.4 |
+| lock_error_ps (limit 100) | 32.4 | 43.9 | 179.9 |
 | count_ok | 1 | 1 | 1 |
-| kick_sign_ok | 0 | 1 | 0 |
-| power_mw | 0.463 | 0.399 | 0.550 |
+| kick_sign_ok | 0 | 0 | 0 |
+| power_mw | 0.463 | 0.398 | 0.549 |
 | bias_start_mv (limit 1) | 0.107 | 0.048 | 0.167 |
-| settle_error_ps (limit 100) | 1179.1 | 1212.5 | 7532.7, the detector's clock stopped at 430 ns |
+| settle_error_ps (limit 100) | 1069.6 | 1024.0 | 1110.3 |
 
-The settling run misses its row because the logic's gear overshoots a 1 ns phase error (doc/notes/loop_settling_overshoot.md). At fast the detector's twin also stuck running at 430 ns in that run (doc/notes/detector_twin_stuck.md). kick_sign_ok is 0 where every judged decision is early, which leaves the check nothing to compare, and at tt the phase error of the judged cycles stays within the detector's offset of about 18 ps. At fast the transistor run drifts early by about 17 ps a cycle from codes within 0.1 fine-2 step of the calibration and ends 173.4 ps off.
+The settling run misses its row because the gear, entered at its ceiling with the behavioural ring's fixed kick, overshoots a 1 ns phase error (doc/notes/loop_settling_overshoot.md). kick_sign_ok is 0 where every judged decision is early, which leaves the check nothing to compare. At fast the transistor run drifts early from codes that the calibration in the same deck put within 0.4 fine-2 step of zero drift, and it ends 179.9 ps off. The cause is not found.
 
 Each run prints its CPU time as it ends, and the bench prints every figure that it has before it stops on a later failure. The leaf cells come from [library] cells in signoff/vertick.toml, whose loop bench must list the same cells. The bench's measurements have known-answer tests in tests/test_loop_measure.py and tests/test_loop_bench.py.
 

@@ -57,3 +57,19 @@ Not run here: a clean clone's CI on 2 cores.
 The fast corner's transistor run ended last, 41 minutes in. A CI run on 2 cores was not made. The CPU time above, 10,182 s for the loop bench and about 2,100 s for the twin bench at three corners, would take about 103 minutes on two cores if the work packed perfectly, an estimate only.
 
 A second clean-clone CI run, on the commit that dropped the unused include and record state (no change to any deck's circuit and the same figures to the last digit), passed in 45 minutes 59 seconds (212.8 minutes of user CPU) with nothing else running. Its runs took 10 to 35% more CPU time than the first run's for the same work, for example 146 s against 108 s for a coarse fit run at tt and 1835 s against 1719 s for the transistor run at fast, which ended last at 45.7 minutes. CI's wall time therefore lies at the 45-minute limit, within the spread of the machine's speed, and the fast corner's transistor run sets it. A margin needs a shorter critical path: the twin bench's 22 ns lead at a 5 ps step, which shares the cores with the fit and calibration, and the transistor run's cost of about 8 CPU seconds a nanosecond at fast are the next places to cut.
+
+## Calibration in the transistor run's deck
+
+The calibration now runs the transistor run's own deck (note "Calibration deck ran slower than the transistor run at the same codes"), and the fit makes one round of two runs where it made two (note "Fit takes the fine-1 step as a share of the coarse step"). signoff also runs two new command benches beside the loop bench from the start, model at three corners and logic once. A clean clone's CI on the commit that brought these changes ran 50 minutes 3 seconds of wall time (218.7 minutes of user CPU) and ended SIGNOFF FAIL, because two rows that it now printed were not in signoff/pending. The loop bench printed these CPU times.
+
+| Run | tt | slow | fast |
+|---|---|---|---|
+| fit, two coarse runs at once | 146 + 150 s | 138 + 140 s | 160 + 162 s |
+| calibration, two runs of 74 ns at once in the transistor run's deck | 518 + 527 s | 442 + 445 s | 610 + 612 s |
+| transistor run, 222 ns | 1683 s | 1348 s | 1889 s |
+| settling run, 1.00 us | 719 s | 699 s | 741 s |
+| cpu_s | 3745 s | 3214 s | 4176 s |
+
+The model bench took 85.1, 86.5 and 85.5 s of CPU at tt, slow and fast, and the logic bench 85.1 s as it printed it. The twin bench's three runs took 10.6 to 11.4 minutes of wall time each. For the first twelve minutes fourteen processes shared the eight cores, so the fast corner's calibration took 12 minutes of wall time for 612 s of CPU, and its transistor run began 16 minutes in and ended at 47.7 minutes. The fit's and calibration's CPU times rose by a third over the same runs made alone (104 s for a coarse fit run and 472 s for a calibration run at tt in run tt8).
+
+The model and logic benches now run at a lower scheduling priority, so the loop bench's runs take the cores first. A clean clone's CI on that commit, with the two rows back in signoff/pending, passed with SIGNOFF OPEN in 51 minutes 0 seconds (223.8 minutes of user CPU) and printed the same figures. The fast corner's transistor run again began 16.3 minutes in and took 1934 s of CPU, so the lower priority did not move the path. CI's wall time therefore lies above the 45 minutes that it must stay under. The next cuts are the twin bench, whose aligned start and drift the calibration runs already hold, and the fast corner's transistor run, which sets the path.

@@ -169,14 +169,17 @@ def tour_case(corner, seed, offset_ps=0.0, name=None):
 
 
 def relock_cycles(phase_errors, write_cycle, stop, limit=RELOCK_LIMIT):
-    """Cycles from a write until the phase error stays under limit up to stop, or None if it never does."""
-    from model.figures import FigureError, relock_cycles as measure
+    """Cycles from a write until the phase error stays under limit up to stop, or None if it never does.
+
+    A garbled phase error still raises, so it cannot pass for a relock that never settled.
+    """
+    from model.figures import NotSettledError, relock_cycles as measure
 
     if not 0 <= write_cycle < min(stop, len(phase_errors)):
         raise LoopError(f"no cycles after the write at {write_cycle}")
     try:
         return measure(phase_errors[:stop], write_cycle, limit)
-    except FigureError:
+    except NotSettledError:
         return None
 
 

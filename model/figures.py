@@ -9,6 +9,10 @@ class FigureError(Exception):
     pass
 
 
+class NotSettledError(FigureError):
+    """The phase error is still outside the limit at the end of the run."""
+
+
 def as_errors(phase_errors, least=2):
     """Phase errors as a finite float array, refusing a cycle without one."""
     if phase_errors is None:
@@ -59,7 +63,7 @@ def relock_cycles(phase_errors, write_cycle, limit=100e-12):
             raise FigureError("a phase error is not finite")
         inside.append(abs(number) < limit)
     if not inside[-1]:
-        raise FigureError("the phase error is still outside the limit at the end of the run")
+        raise NotSettledError("the phase error is still outside the limit at the end of the run")
     outside = [i for i, ok in enumerate(inside) if not ok]
     return outside[-1] + 1 if outside else 0
 

@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 import logic_bench  # noqa: E402
 from logic_bench import check_carry, check_limit, check_relock, check_unreachable, settled_error  # noqa: E402
 from model.cocotb_loop import LoopError, relock_cycles, relocks  # noqa: E402
+from model.figures import FigureError  # noqa: E402
 
 PS = 1e-12
 
@@ -46,6 +47,13 @@ def test_relock_cycles_treats_both_signs_and_a_stopped_ring_alike():
 def test_relock_cycles_is_none_when_the_last_cycle_is_off():
     assert relock_cycles([0.0, 10 * PS, 120 * PS], 0, 3) is None
     assert relock_cycles([0.0, 10 * PS, None], 0, 3) is None
+
+
+def test_relock_cycles_fails_on_a_garbled_phase_error():
+    with pytest.raises(FigureError):
+        relock_cycles([0.0, "late", 10 * PS], 0, 3)
+    with pytest.raises(FigureError):
+        relock_cycles([0.0, float("nan"), 10 * PS], 0, 3)
 
 
 def test_relock_cycles_fails_without_cycles():

@@ -97,12 +97,12 @@ class Analog:
     the detector's decision. negedge(codes) takes the codes that hold from the falling edge on.
     """
 
-    def __init__(self, parameters, ratio=8, offset=0.0, noise=None, seed=1, reference=None, *, bias_on=False):
+    def __init__(self, parameters, ratio=8, lock_point=None, noise=None, seed=1, reference=None, *, bias_on=False):
         self.parameters = parameters
         self.dco = Dco(parameters)
         self.divider = Divider(parameters)
         self.tdc = Tdc(parameters)
-        self.detector = Detector(parameters, offset)
+        self.detector = Detector(parameters, lock_point)
         self.reference = reference
         self.period = parameters.reference_period
         if not 4 <= ratio <= 8:
@@ -116,6 +116,7 @@ class Analog:
         self.ring_jitter = noise.get("ring", parameters.jitter)
         self.ring_noise = NormalStream([seed, 1])
         self.decision_noise = NormalStream([seed, 2])
+        self.window_noise = (NormalStream([seed, 3]), NormalStream([seed, 4]))
 
         self.edge = -1
         self.ring = Ring()
@@ -172,19 +173,28 @@ class Analog:
         self.advance(self.ring, now)
         self.edge_actions(now, controls)
 
-        # Look ahead on a copy for the decision, div at the retiming clock and the phase error
+        # Look ahead on a copy for the decision, the window, div at the retiming clock and the phase error
         ahead = self.ring.copy()
         noise = self.detector_noise * self.decision_noise[self.edge]
         sample = self.detector.sample(now, noise)
-        self.advance(ahead, sample)
+        early_side = self.detector.window(now, -1, self.detector_noise * self.window_noise[0][self.edge])
+        late_side = self.detector.window(now, 1, self.detector_noise * self.window_noise[1][self.edge])
+        self.advance(ahead, max(sample, early_side, late_side))
         early = ahead.div_level(sample)
         self.decisions.add(self.detector.kick_start(now), early)
         horizon = now + self.period / 2
         self.advance(ahead, horizon)
         div_late = ahead.div_level(self.detector.retime(now))
         self.prune(previous)
+
+        # Read the window samplers as the sense flop reads div, and the run latch as the falling edge finds it
+        # The early sampler finds div already high when div leads the lock point by more than the
+        # window, and the late one finds it still low when div lags by more than the window.
+        window_early = ahead.div_level(early_side)
+        window_late = not ahead.div_level(late_side)
         return dict(early=int(early), div_late=int(div_late), laps=self.laps, taps=self.taps,
-                    phase_error=self.phase_error(ahead, now))
+                    window_early=int(window_early), window_late=int(window_late),
+                    ring_stopped=int(not ahead.running), phase_error=self.phase_error(ahead, now))
 
     def check_controls(self, controls):
         clean = {}

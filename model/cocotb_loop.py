@@ -20,6 +20,7 @@ CODE_PORTS = ("coarse_group", "coarse_entry", "fine1", "fine2", "kick_weight")
 CONTROL_PORTS = ("go", "acq", "track", "tdc_go", "tdc_clear", "bias_pd", "m")
 SAFE_CONTROLS = dict(go=0, acq=1, track=0, tdc_go=0, tdc_clear=0, bias_pd=1, m=7)
 STATUS_PORTS = ("lock", "lol", "unreachable")
+DETECTOR_PORTS = ("early", "div_late", "window_early", "window_late", "ring_stopped")
 RATIOS = (4, 5, 6, 7, 8)
 REGISTER_M = 0
 RELOCK_LIMIT = 100e-12
@@ -160,11 +161,11 @@ def enable_events(writes=(), enable_cycle=ENABLE_CYCLE):
     return events
 
 
-def tour_case(corner, seed, offset_ps=0.0, name=None):
+def tour_case(corner, seed, lock_point_ps=0.0, name=None):
     """Lock at M = 8 from enable, then write every ordered pair of ratios once, RELOCK_HOLD cycles apart."""
     tour = ratio_tour(RATIOS, start=8)
     writes = [(FIRST_WRITE + RELOCK_HOLD * index, ratio) for index, ratio in enumerate(tour[1:])]
-    return dict(name=name or f"relock_{corner}", corner=corner, seed=seed, ratio=8, offset_ps=offset_ps,
+    return dict(name=name or f"relock_{corner}", corner=corner, seed=seed, ratio=8, lock_point_ps=lock_point_ps,
                 cycles=FIRST_WRITE + RELOCK_HOLD * len(writes), events=enable_events(writes))
 
 
@@ -246,7 +247,7 @@ def relock_figure(corner, rtl=None, folder=None, progress=print, offsets=None):
     build(rtl, folder / "sim_build")
     worst = 0
     for index, offset in enumerate(model_run.OFFSETS if offsets is None else offsets):
-        case = tour_case(corner, model_run.SEED + index, offset_ps=offset * 1e12,
+        case = tour_case(corner, model_run.SEED + index, lock_point_ps=offset * 1e12,
                          name=f"relock_{corner}_{index}")
         trace, cpu = run_figure_case(case, rtl, folder)
         measured = relocks(trace)
@@ -271,7 +272,7 @@ def limit_cycle_figure(corner, rtl=None, folder=None, progress=print, offsets=No
     for index, offset in enumerate(model_run.OFFSETS if offsets is None else offsets):
         cycles = TRACK_LATEST + model_run.SETTLE_CYCLES + model_run.LIMIT_CYCLES
         case = dict(name=f"limit_cycle_{corner}_{index}", corner=corner, seed=model_run.SEED + index, ratio=8,
-                    offset_ps=offset * 1e12, noise_ps=noise, cycles=cycles, events=enable_events())
+                    lock_point_ps=offset * 1e12, noise_ps=noise, cycles=cycles, events=enable_events())
         trace, cpu = run_figure_case(case, rtl, folder)
         start = tracking_start(trace) + model_run.SETTLE_CYCLES
         if start > TRACK_LATEST + model_run.SETTLE_CYCLES:
@@ -327,7 +328,7 @@ def bandwidth_figure(corner, rtl=None, folder=None, progress=print, offsets=None
     for index, offset in enumerate(model_run.OFFSETS if offsets is None else offsets):
         reference = dict(amplitude_ps=model_run.TRANSFER_AMPLITUDE * 1e12, segments=segments, length=length)
         case = dict(name=f"bandwidth_{corner}_{index}", corner=corner, seed=model_run.SEED + index, ratio=8,
-                    offset_ps=offset * 1e12, noise_ps=noise, reference=reference,
+                    lock_point_ps=offset * 1e12, noise_ps=noise, reference=reference,
                     cycles=segments[-1][0] + length + 1, events=enable_events())
         trace, cpu = run_figure_case(case, rtl, folder)
         if tracking_start(trace) > TRACK_LATEST:
@@ -373,12 +374,17 @@ def load_analog(case):
     if case.get("reference"):
         reference = modulation(case["reference"], parameters.reference_period)
 
+    # Take the detector's natural lock point unless the case gives a total lock point in ps
+    lock_point = case.get("lock_point_ps")
+    if lock_point is not None:
+        lock_point *= 1e-12
+
     # Take the parameter set's noise unless the case gives its own in ps
     noise = case.get("noise_ps")
     if noise is not None:
         noise = {name: value * 1e-12 for name, value in noise.items()}
     analog = model.Analog(
-        parameters, ratio=case.get("ratio", 8), offset=case.get("offset_ps", 0.0) * 1e-12,
+        parameters, ratio=case.get("ratio", 8), lock_point=lock_point,
         noise=noise, seed=case.get("seed", 1), reference=reference,
     )
     return analog, parameters
@@ -410,7 +416,7 @@ def retune(analog, parameters):
     analog.dco = Dco(parameters)
     analog.tdc = Tdc(parameters)
     analog.divider = Divider(parameters)
-    analog.detector = Detector(parameters, analog.detector.offset)
+    analog.detector = Detector(parameters, analog.detector.lock_point)
 
 
 class Harness:
@@ -431,9 +437,10 @@ class Harness:
         self.tracking_script = [int(value) for value in case.get("tracking_early", [])]
         self.tracking_taken = 0
         self.trace = {name: [] for name in (
-            "phase_error", "early", "div_late", "laps", "coarse", "fine1", "fine2", "kick_weight",
+            "phase_error", *DETECTOR_PORTS, "laps", "coarse", "fine1", "fine2", "kick_weight",
             *CONTROL_PORTS, *STATUS_PORTS)}
-        self.trace.update(writes=[], reads=[], faults=[], drift=[], running_changes=[])
+        self.trace.update(writes=[], reads=[], faults=[], drift=[], running_changes=[],
+                          lock_point=self.analog.lock_point)
 
     def read(self, port):
         return str(getattr(self.dut, port).value)
@@ -475,15 +482,15 @@ class Harness:
     def drive(self, port, value):
         getattr(self.dut, port).value = value
 
-    def scripted(self, cycle, early, div_late):
-        """Replace the model's decision from the first tracking cycle on, with div_late held high."""
+    def scripted(self, cycle, detector):
+        """Replace the model's decision from the first tracking cycle on, with div_late held high and the window held."""
         if self.tracking_taken >= len(self.tracking_script):
-            return early, div_late
+            return detector
         if self.tracking_taken == 0 and self.read("track") != "1":
-            return early, div_late
+            return detector
         early = self.tracking_script[self.tracking_taken]
         self.tracking_taken += 1
-        return early, 1
+        return dict(detector, early=early, div_late=1, window_early=0, window_late=0)
 
     def check_ring_stopped(self, cycle, codes):
         """Note a coarse or fine-1 change while the model's ring runs, which would switch the line under an edge."""
@@ -547,7 +554,8 @@ class Harness:
     async def run(self):
         dut = self.dut
         for port, value in (("ref_clk", 0), ("rst_n", 0), ("en", 0), ("reg_we", 0), ("reg_addr", 0),
-                            ("reg_wdata", 0), ("early", 0), ("div_late", 0), ("laps", 0), ("taps", 0)):
+                            ("reg_wdata", 0), ("early", 0), ("div_late", 0), ("window_early", 0),
+                            ("window_late", 0), ("ring_stopped", 1), ("laps", 0), ("taps", 0)):
             self.drive(port, value)
 
         # Hold reset through the first cycle
@@ -561,7 +569,6 @@ class Harness:
             self.drive("ref_clk", 1)
             self.apply_drift(cycle)
             inputs = self.analog.posedge(controls)
-            early, div_late = inputs["early"], inputs["div_late"]
             laps = self.case.get("laps", inputs["laps"])
 
             # Check that the codes held through the rising edge
@@ -573,14 +580,13 @@ class Harness:
                     self.fault(cycle, f"{', '.join(moved)} changed on the rising edge")
 
             # Detector and TDC outputs settle after the edge
-            early, div_late = self.scripted(cycle, early, div_late)
+            detector = self.scripted(cycle, {port: int(inputs[port]) for port in DETECTOR_PORTS})
             self.trace["phase_error"].append(inputs["phase_error"])
-            self.trace["early"].append(int(early))
-            self.trace["div_late"].append(int(div_late))
+            for port, value in detector.items():
+                self.trace[port].append(value)
+                self.drive(port, value)
             self.trace["laps"].append(int(laps))
             self.drive("reg_we", 0)
-            self.drive("early", int(early))
-            self.drive("div_late", int(div_late))
             self.drive("laps", int(laps))
             self.drive("taps", int(inputs["taps"]))
 

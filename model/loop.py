@@ -44,11 +44,11 @@ class Tracking:
     first comparison's phase error from the lock point (both as the search may leave them).
     """
 
-    def __init__(self, parameters, settings, ratio=8, offset=0.0, noise=None, seed=1, reference=None,
+    def __init__(self, parameters, settings, ratio=8, lock_point=None, noise=None, seed=1, reference=None,
                  code_error=0, error=None):
         self.parameters = parameters
         self.ratio = ratio
-        self.analog = Analog(parameters, ratio=ratio, offset=offset, noise=noise, seed=seed,
+        self.analog = Analog(parameters, ratio=ratio, lock_point=lock_point, noise=noise, seed=seed,
                              reference=reference, bias_on=True)
         coarse, fine1, exact = self.analog.dco.codes_for(parameters.reference_period / ratio)
         self.exact = exact

@@ -39,6 +39,7 @@ class Parameters:
     kick_delay: float
     retime_delay: float
     detector_noise: float
+    window: float
     bias_settle: float
 
     # Fields taken from each section, with the file's name beside the model's
@@ -55,6 +56,7 @@ class Parameters:
         "detector": {
             "twin_error_ps": "twin_error", "aperture_ps": "aperture", "kick_delay_ps": "kick_delay",
             "retime_delay_ps": "retime_delay", "noise_ps": "detector_noise",
+            "window_ps": "window",
         },
         "bias": {"settle_ps": "bias_settle"},
     }
@@ -99,7 +101,7 @@ class Parameters:
     def check(self):
         """Refuse a set that no ring or detector could have."""
         positive = ["reference_period", "fixed", "coarse", "fine1_low", "fine1_high", "fine2", "start",
-                    "clk_to_div", "tdc_cell", "tdc_gate", "aperture", "kick_delay", "retime_delay"]
+                    "clk_to_div", "tdc_cell", "tdc_gate", "aperture", "kick_delay", "retime_delay", "window"]
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ParameterError(f"{self.corner}: {name} must be positive")

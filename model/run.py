@@ -48,7 +48,7 @@ ENTRY_CYCLES = 60
 
 def limit_cycle(parameters, settings, ratio=8, offset=0.0, noise=LOCK_NOISE, seed=SEED):
     """Peak-to-peak phase error in lock, after settling from the nearest whole code."""
-    loop = Tracking(parameters, settings, ratio=ratio, offset=offset, noise=noise, seed=seed)
+    loop = Tracking(parameters, settings, ratio=ratio, lock_point=offset, noise=noise, seed=seed)
     errors = loop.run(SETTLE_CYCLES + LIMIT_CYCLES)
     return figures.limit_cycle_ps(errors[SETTLE_CYCLES:])
 
@@ -64,7 +64,7 @@ def transfer_gain(parameters, settings, frequency, ratio=8, offset=0.0, noise=LO
         cycle = n - start
         return amplitude * math.sin(2 * math.pi * frequency * period * cycle) if cycle >= 0 else 0.0
 
-    loop = Tracking(parameters, settings, ratio=ratio, offset=offset, noise=noise, seed=seed, reference=reference)
+    loop = Tracking(parameters, settings, ratio=ratio, lock_point=offset, noise=noise, seed=seed, reference=reference)
     errors = loop.run(start + TRANSFER_CYCLES)
 
     # The output phase is div's edge against the unmodulated edge, the phase error plus the input
@@ -89,7 +89,7 @@ def bandwidth(parameters, settings, ratio=8, offset=0.0, noise=LOCK_NOISE, seed=
 
 def entry_cycles(parameters, settings, ratio=8, offset=0.0, code_error=0, error=0.0, noise=None, seed=SEED):
     """Cycles from the aligned start until the phase error stays within 100 ps of the lock point."""
-    loop = Tracking(parameters, settings, ratio=ratio, offset=offset, noise=noise, seed=seed,
+    loop = Tracking(parameters, settings, ratio=ratio, lock_point=offset, noise=noise, seed=seed,
                     code_error=code_error, error=error)
     errors = loop.run(ENTRY_CYCLES) - loop.analog.lock_point
     return figures.relock_cycles(list(errors), 0, ENTRY_LIMIT), errors

@@ -90,7 +90,7 @@ def all_cases(corners):
         for offset in DETECTOR_OFFSETS_PS:
             seed += 1
             cases.append(case(f"offset_{offset:+.0f}ps_{corner}", corner, seed, standard_cycles,
-                              enable_events(standard_writes()), "relock", offset_ps=offset))
+                              enable_events(standard_writes()), "relock", lock_point_ps=offset))
 
         # Fine-1 step over fine-2 step
         for ratio in FINE_RATIOS:

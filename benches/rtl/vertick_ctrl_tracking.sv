@@ -21,6 +21,9 @@ module vertick_ctrl_tracking #(
     output logic [7:0]  reg_rdata,
     input  logic        early,
     input  logic        div_late,
+    input  logic        window_early,
+    input  logic        window_late,
+    input  logic        ring_stopped,
     input  logic [5:0]  laps,
     input  logic [7:0]  taps,
     output logic        tdc_go,
@@ -44,7 +47,8 @@ module vertick_ctrl_tracking #(
         .BIAS_WAIT(BIAS_WAIT)
     ) ctrl (
         .ref_clk, .rst_n, .en, .reg_we, .reg_addr, .reg_wdata, .reg_rdata, .early, .div_late,
-        .laps, .taps, .tdc_go, .tdc_clear, .coarse_group, .coarse_entry, .fine1, .fine2,
+        .window_early, .window_late, .ring_stopped, .laps, .taps, .tdc_go, .tdc_clear, .coarse_group,
+        .coarse_entry, .fine1, .fine2,
         .kick_weight, .go, .acq, .track, .m, .bias_pd, .lock, .lol, .unreachable
     );
 

@@ -19,10 +19,10 @@ def codes_at(analog, offset, kick_weight=0):
     return dict(coarse=coarse, fine1=fine1, fine2=round(exact) + offset, kick_weight=kick_weight)
 
 
-def aligned(corner="tt", offset=-10, detector_offset=0.0, acq=1):
+def aligned(corner="tt", offset=-10, lock_point=None, acq=1):
     """An analog side at the given codes, started on edge 0 with acq as given."""
     p = Parameters.load(corner)
-    analog = Analog(p, offset=detector_offset, noise=SILENT, bias_on=True)
+    analog = Analog(p, lock_point=lock_point, noise=SILENT, bias_on=True)
     codes = codes_at(analog, offset)
     analog.negedge(codes)
     analog.posedge(controls(go=1, acq=acq))
@@ -63,11 +63,51 @@ def test_free_running_ring_drifts_by_its_period_error():
     assert errors[0] == pytest.approx(8 * period - analog.period, abs=1e-15)
 
 
-def test_detector_offset_moves_the_decision():
-    analog, _, _ = aligned(offset=-10, detector_offset=-120e-12)
+def test_lock_point_moves_the_decision():
+    analog, _, _ = aligned(offset=-10, lock_point=-120e-12)
     assert analog.posedge(controls(acq=1))["early"] == 0
-    analog, _, _ = aligned(offset=10, detector_offset=120e-12)
+    analog, _, _ = aligned(offset=10, lock_point=120e-12)
     assert analog.posedge(controls(acq=1))["early"] == 1
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_lock_point_is_the_aperture_less_the_twin_unless_given(corner):
+    p = Parameters.load(corner)
+    assert Analog(p).lock_point == pytest.approx(p.aperture - p.twin_error, abs=1e-18)
+    given = Analog(p, lock_point=-60e-12)
+    assert given.lock_point == -60e-12
+    assert given.detector.offset == pytest.approx(-60e-12 - p.aperture + p.twin_error, abs=1e-18)
+
+
+@pytest.mark.parametrize("fine2, early, window_early, window_late", [
+    (-10, 1, 1, 0),   # div about 76 ps ahead of a lock point of 0, past the 70 ps window
+    (-8, 1, 0, 0),    # about 61 ps ahead, inside the window
+    (8, 0, 0, 0),     # about 61 ps behind, inside
+    (10, 0, 0, 1),    # about 76 ps behind, past the window
+])
+def test_window_samplers_flag_a_phase_outside_70_ps(fine2, early, window_early, window_late):
+    analog, codes, period = aligned("tt", fine2, lock_point=0.0)
+    inputs = analog.posedge(controls(acq=1))
+    print(f"fine-2 {fine2:+d}: phase error {inputs['phase_error'] * 1e12:.1f} ps, window "
+          f"{inputs['window_early']}{inputs['window_late']}")
+    assert (inputs["early"], inputs["window_early"], inputs["window_late"]) == (early, window_early, window_late)
+
+
+def test_window_follows_the_lock_point():
+    # 76 ps ahead of zero is only 36 ps ahead of a lock point of -40 ps
+    analog, _, _ = aligned("tt", -10, lock_point=-40e-12)
+    inputs = analog.posedge(controls(acq=1))
+    assert (inputs["early"], inputs["window_early"], inputs["window_late"]) == (1, 0, 0)
+
+
+def test_ring_stopped_reads_the_run_latch_at_the_falling_edge():
+    analog, _, _ = aligned(acq=0)
+    running = analog.posedge(controls(go=1, acq=0))
+    assert running["ring_stopped"] == 0
+    analog, _, _ = aligned(acq=1)
+    analog.posedge(controls(acq=1))
+    stopped = analog.posedge(controls(acq=1))
+    assert stopped["ring_stopped"] == 1
 
 
 def test_reference_edge_offset_moves_the_phase_error():

@@ -13,7 +13,7 @@ QUIET = dict(ring=0.0)
 
 @pytest.mark.parametrize("offset", [-60e-12, 60e-12])
 def test_loop_locks_at_the_lock_point(offset):
-    loop = Tracking(Parameters.load("tt"), Settings(), offset=offset, noise=QUIET)
+    loop = Tracking(Parameters.load("tt"), Settings(), lock_point=offset, noise=QUIET)
     errors = loop.run(500)[300:]
     mean = np.mean(errors) - loop.analog.lock_point
     print(f"offset {offset * 1e12:+.0f} ps: mean {mean * 1e12:+.1f} ps from the lock point, "

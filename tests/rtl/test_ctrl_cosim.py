@@ -81,14 +81,17 @@ def test_image_ports_fit_the_icarus_shim():
 REGISTER_PORT = [("input", "reg_we", 1), ("input", "reg_addr", 4), ("input", "reg_wdata", 8),
                  ("output", "reg_rdata", 8)]
 SETTINGS = [("input", "m_ratio", 4), ("input", "k_offset", 6), ("input", "g_quarter", 6)]
+# The analog top has no window samplers or retimed run latch yet, so the image top ties them inside
+TIED = [("input", "window_early", 1), ("input", "window_late", 1), ("input", "ring_stopped", 1)]
 
 
 def test_image_top_splits_fine2_and_replaces_the_register_port():
     product = rtl_ports(PRODUCT, "vertick_ctrl")
     top = rtl_ports(COSIM_TOP, "vertick_ctrl_cosim")
     assert ("output", "fine2", 48) in product
-    assert all(port in product for port in REGISTER_PORT)
-    product = [port for port in product if port not in REGISTER_PORT]
+    assert all(port in product for port in REGISTER_PORT + TIED)
+    assert not any(port in top for port in TIED)
+    product = [port for port in product if port not in REGISTER_PORT + TIED]
     split = [("output", "fine2_high", 24), ("output", "fine2_low", 24)]
     index = product.index(("output", "fine2", 48))
     product = product[:index] + split + product[index + 1:]

@@ -10,6 +10,9 @@ module vertick_ctrl_reset_tb;
     logic        en = 1'b0;
     logic        early = 1'b0;
     logic        div_late = 1'b1;
+    logic        window_early = 1'b0;
+    logic        window_late = 1'b0;
+    logic        ring_stopped = 1'b1;
     logic [5:0]  laps = '0;
     logic [7:0]  taps = '1;
     logic        reg_we = 1'b0;
@@ -26,6 +29,7 @@ module vertick_ctrl_reset_tb;
 
     vertick_ctrl dut (
         .ref_clk, .rst_n, .en, .reg_we, .reg_addr, .reg_wdata, .reg_rdata, .early, .div_late,
+        .window_early, .window_late, .ring_stopped,
         .laps, .taps, .tdc_go, .tdc_clear, .coarse_group, .coarse_entry, .fine1, .fine2,
         .kick_weight, .go, .acq, .track, .m, .bias_pd, .lock, .lol, .unreachable
     );

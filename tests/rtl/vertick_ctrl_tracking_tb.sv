@@ -17,6 +17,9 @@ module vertick_ctrl_tracking_tb #(
     logic [5:0]  laps = '0;
     logic [7:0]  taps = '1;
     logic        div_late = 1'b1;
+    logic        window_early = 1'b0;
+    logic        window_late = 1'b0;
+    logic        ring_stopped = 1'b1;
     logic        reg_we = 1'b0;
     logic [3:0]  reg_addr = 4'd13;
     logic [7:0]  reg_wdata = '0;
@@ -34,7 +37,8 @@ module vertick_ctrl_tracking_tb #(
     vertick_ctrl_tracking #(
         .ENTRY_CYCLE(ENTRY_CYCLE), .COARSE(COARSE), .FINE1(FINE1), .FINE2(FINE2)
     ) dut (
-        .ref_clk, .rst_n, .en, .reg_we, .reg_addr, .reg_wdata, .reg_rdata, .early, .div_late, .laps, .taps,
+        .ref_clk, .rst_n, .en, .reg_we, .reg_addr, .reg_wdata, .reg_rdata, .early, .div_late,
+        .window_early, .window_late, .ring_stopped, .laps, .taps,
         .tdc_go, .tdc_clear, .coarse_group, .coarse_entry, .fine1, .fine2, .kick_weight, .go, .acq, .track,
         .m, .bias_pd, .lock, .lol, .unreachable
     );

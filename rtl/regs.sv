@@ -7,12 +7,15 @@ module regs #(
     parameter int CEILING_RESET      = 4,
     parameter int KICK_RESET         = 31,
     parameter int KICK_UNITS_RESET   = 4,
-    parameter int LOCK_WINDOW_RESET  = 16
+    parameter int LOCK_WINDOW_RESET  = 16,
+    parameter int LOCK_POINT_RESET   = 0,
+    parameter int FINE1_STEP_RESET   = 20,
+    parameter int LOCK_DRIFT_RESET   = 4
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,
     input  logic       reg_we,
-    input  logic [3:0] reg_addr,
+    input  logic [4:0] reg_addr,
     input  logic [7:0] reg_wdata,
     output logic [7:0] reg_rdata,
 
@@ -25,6 +28,9 @@ module regs #(
     output logic [4:0] kick_ceiling,
     output logic [4:0] kick_per_code,
     output logic [5:0] lock_window,
+    output logic signed [7:0] lock_point,
+    output logic [5:0] fine1_step,
+    output logic [5:0] lock_drift,
     output logic       ratio_write,
 
     // Read-only values
@@ -41,22 +47,25 @@ module regs #(
 );
 
     // Register map
-    localparam logic [3:0] RATIO        = 4'd0;
-    localparam logic [3:0] K_OFFSET     = 4'd1;
-    localparam logic [3:0] G_QUARTER    = 4'd2;
-    localparam logic [3:0] FLOOR        = 4'd3;
-    localparam logic [3:0] CEILING      = 4'd4;
-    localparam logic [3:0] KICK         = 4'd5;
-    localparam logic [3:0] BIAS         = 4'd6;
-    localparam logic [3:0] STATUS       = 4'd7;
-    localparam logic [3:0] COARSE_STEP  = 4'd8;
-    localparam logic [3:0] LOCK_WINDOW  = 4'd9;
-    localparam logic [3:0] COARSE_CODE  = 4'd10;
-    localparam logic [3:0] FINE1_COUNT  = 4'd11;
-    localparam logic [3:0] FINE2_COUNT  = 4'd12;
-    localparam logic [3:0] GEAR_LEVEL   = 4'd13;
-    localparam logic [3:0] STATE        = 4'd14;
-    localparam logic [3:0] KICK_UNITS   = 4'd15;
+    localparam logic [4:0] RATIO        = 5'd0;
+    localparam logic [4:0] K_OFFSET     = 5'd1;
+    localparam logic [4:0] G_QUARTER    = 5'd2;
+    localparam logic [4:0] FLOOR        = 5'd3;
+    localparam logic [4:0] CEILING      = 5'd4;
+    localparam logic [4:0] KICK         = 5'd5;
+    localparam logic [4:0] BIAS         = 5'd6;
+    localparam logic [4:0] STATUS       = 5'd7;
+    localparam logic [4:0] COARSE_STEP  = 5'd8;
+    localparam logic [4:0] LOCK_WINDOW  = 5'd9;
+    localparam logic [4:0] COARSE_CODE  = 5'd10;
+    localparam logic [4:0] FINE1_COUNT  = 5'd11;
+    localparam logic [4:0] FINE2_COUNT  = 5'd12;
+    localparam logic [4:0] GEAR_LEVEL   = 5'd13;
+    localparam logic [4:0] STATE        = 5'd14;
+    localparam logic [4:0] KICK_UNITS   = 5'd15;
+    localparam logic [4:0] LOCK_POINT   = 5'd16;
+    localparam logic [4:0] FINE1_STEP   = 5'd17;
+    localparam logic [4:0] LOCK_DRIFT   = 5'd18;
 
     logic error;
     logic valid;
@@ -74,6 +83,8 @@ module regs #(
             KICK_UNITS:  valid = reg_wdata == 8'd0 || reg_wdata == 8'd1 || reg_wdata == 8'd2
                                  || reg_wdata == 8'd4 || reg_wdata == 8'd8 || reg_wdata == 8'd16;
             LOCK_WINDOW: valid = reg_wdata >= 8'd4 && reg_wdata <= 8'd63;
+            FINE1_STEP:  valid = reg_wdata >= 8'd1 && reg_wdata <= 8'd48;
+            LOCK_DRIFT:  valid = reg_wdata >= 8'd1 && reg_wdata <= 8'd63;
             default:     valid = 1'b1;
         endcase
     end
@@ -92,6 +103,9 @@ module regs #(
             kick_ceiling   <= 5'(KICK_RESET);
             kick_per_code  <= 5'(KICK_UNITS_RESET);
             lock_window    <= 6'(LOCK_WINDOW_RESET);
+            lock_point     <= 8'(LOCK_POINT_RESET);
+            fine1_step     <= 6'(FINE1_STEP_RESET);
+            lock_drift     <= 6'(LOCK_DRIFT_RESET);
             error          <= 1'b0;
         end else begin
             if (reg_we && !valid)
@@ -106,6 +120,9 @@ module regs #(
                     KICK:        kick_ceiling   <= reg_wdata[4:0];
                     KICK_UNITS:  kick_per_code  <= reg_wdata[4:0];
                     LOCK_WINDOW: lock_window    <= reg_wdata[5:0];
+                    LOCK_POINT:  lock_point     <= reg_wdata;
+                    FINE1_STEP:  fine1_step     <= reg_wdata[5:0];
+                    LOCK_DRIFT:  lock_drift     <= reg_wdata[5:0];
                     STATUS:
                         if (reg_wdata[4])
                             error <= 1'b0;
@@ -134,6 +151,9 @@ module regs #(
             GEAR_LEVEL:  reg_rdata = {5'd0, gear_level};
             STATE:       reg_rdata = {4'd0, state};
             KICK_UNITS:  reg_rdata = {3'd0, kick_per_code};
+            LOCK_POINT:  reg_rdata = lock_point;
+            FINE1_STEP:  reg_rdata = {2'd0, fine1_step};
+            LOCK_DRIFT:  reg_rdata = {2'd0, lock_drift};
             default:     reg_rdata = 8'd0;
         endcase
     end

@@ -7,7 +7,7 @@ module vertick_ctrl #(
     input  logic        rst_n,
     input  logic        en,
     input  logic        reg_we,
-    input  logic [3:0]  reg_addr,
+    input  logic [4:0]  reg_addr,
     input  logic [7:0]  reg_wdata,
     output logic [7:0]  reg_rdata,
     input  logic        early,
@@ -43,6 +43,8 @@ module vertick_ctrl #(
     logic [2:0]  gear_floor, gear_ceiling;
     logic [4:0]  kick_ceiling, kick_per_code;
     logic [5:0]  lock_window;
+    logic signed [7:0] lock_point;
+    logic [5:0]  fine1_step, lock_drift;
     logic        ratio_write;
     logic [5:0]  preset;
     logic        preset_bad, saturated, lost;
@@ -59,6 +61,7 @@ module vertick_ctrl #(
     regs regs (
         .ref_clk, .rst_n, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
         .ratio, .k_offset, .g_quarter, .gear_floor, .gear_ceiling, .kick_ceiling, .kick_per_code, .lock_window,
+        .lock_point, .fine1_step, .lock_drift,
         .ratio_write, .learned_bias(bias), .coarse_step(8'd0), .lock, .lol,
         .unreachable, .coarse_code, .fine1_count(search_fine1_count),
         .fine2_count, .gear_level, .state(state_code)

@@ -46,7 +46,7 @@ module vertick_ctrl_cosim #(
 
     logic [47:0] fine2;
     logic        reg_we;
-    logic [3:0]  reg_addr;
+    logic [4:0]  reg_addr;
     logic [7:0]  reg_wdata, reg_rdata;
     logic [2:0]  written;
 
@@ -63,7 +63,7 @@ module vertick_ctrl_cosim #(
 
     always_comb begin
         reg_we    = written != 3'd4;
-        reg_addr  = written == 3'd3 ? 4'd15 : {2'b00, written[1:0]};
+        reg_addr  = written == 3'd3 ? 5'd15 : {3'b000, written[1:0]};
         case (written)
             3'd0:    reg_wdata = {4'd0, m_ratio};
             3'd1:    reg_wdata = {2'd0, k_offset};

@@ -16,7 +16,7 @@ module vertick_ctrl_tracking #(
     input  logic        rst_n,
     input  logic        en,
     input  logic        reg_we,
-    input  logic [3:0]  reg_addr,
+    input  logic [4:0]  reg_addr,
     input  logic [7:0]  reg_wdata,
     output logic [7:0]  reg_rdata,
     input  logic        early,

@@ -78,7 +78,7 @@ def test_image_ports_fit_the_icarus_shim():
     assert all(width <= 32 for _, _, width in rtl_ports(COSIM_TOP, "vertick_ctrl_cosim"))
 
 
-REGISTER_PORT = [("input", "reg_we", 1), ("input", "reg_addr", 4), ("input", "reg_wdata", 8),
+REGISTER_PORT = [("input", "reg_we", 1), ("input", "reg_addr", 5), ("input", "reg_wdata", 8),
                  ("output", "reg_rdata", 8)]
 SETTINGS = [("input", "m_ratio", 4), ("input", "k_offset", 6), ("input", "g_quarter", 6)]
 # The analog top has no window samplers or retimed run latch yet, so the image top ties them inside

@@ -16,7 +16,7 @@ module vertick_ctrl_reset_tb;
     logic [5:0]  laps = '0;
     logic [7:0]  taps = '1;
     logic        reg_we = 1'b0;
-    logic [3:0]  reg_addr = 4'd7;
+    logic [4:0]  reg_addr = 4'd7;
     logic [7:0]  reg_wdata = '0;
     logic [7:0]  reg_rdata;
     logic [4:0]  kick_weight;

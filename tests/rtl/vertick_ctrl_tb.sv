@@ -14,7 +14,7 @@ module vertick_ctrl_tb;
     logic [5:0]  laps = '0;
     logic [7:0]  taps = '1;
     logic        reg_we = 1'b0;
-    logic [3:0]  reg_addr = 4'd7;
+    logic [4:0]  reg_addr = 4'd7;
     logic [7:0]  reg_wdata = '0;
     logic [7:0]  reg_rdata;
     logic [4:0]  kick_weight;
@@ -58,7 +58,7 @@ module vertick_ctrl_tb;
     endfunction
 
     // Write a register on the next rising reference edge, then rest the address on the status
-    task automatic write_register(input logic [3:0] address, input logic [7:0] data);
+    task automatic write_register(input logic [4:0] address, input logic [7:0] data);
         @(negedge ref_clk);
         reg_we = 1'b1;
         reg_addr = address;
@@ -69,7 +69,7 @@ module vertick_ctrl_tb;
         reg_addr = 4'd7;
     endtask
 
-    function automatic int read_register(input logic [3:0] address);
+    function automatic int read_register(input logic [4:0] address);
         read_register = -1;
         case (address)
             4'd0: read_register = dut.regs.ratio;

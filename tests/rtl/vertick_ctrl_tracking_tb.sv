@@ -21,7 +21,7 @@ module vertick_ctrl_tracking_tb #(
     logic        window_late = 1'b0;
     logic        ring_stopped = 1'b1;
     logic        reg_we = 1'b0;
-    logic [3:0]  reg_addr = 4'd13;
+    logic [4:0]  reg_addr = 4'd13;
     logic [7:0]  reg_wdata = '0;
     logic [7:0]  reg_rdata;
     logic [4:0]  kick_weight;
@@ -91,7 +91,7 @@ module vertick_ctrl_tracking_tb #(
     endfunction
 
     // Write a register on the next rising reference edge
-    task automatic write_register(input logic [3:0] address, input logic [7:0] data);
+    task automatic write_register(input logic [4:0] address, input logic [7:0] data);
         @(negedge ref_clk);
         reg_we = 1'b1;
         reg_addr = address;

@@ -3,7 +3,7 @@
 // upper bits. This top splits fine2 into two 24-bit ports in the same bit order. It keeps the
 // register port inside and writes M, K and G from constant inputs after reset, so a deck sets them
 // as levels, and the kick units a code from KICK_UNITS. With TRACKING set it runs the tracking entry
-// instead.
+// instead, and loads the same values into the register block at the release of reset.
 `timescale 1ps/1ps
 
 module vertick_ctrl_cosim #(
@@ -54,7 +54,8 @@ module vertick_ctrl_cosim #(
     assign fine2_low  = fine2[23:0];
 
     // Write M, K, G and the kick units on the first four rising edges after reset
-    // The writes land in the bias wait, where a write of M starts no relock.
+    // A write of M starts no relock before the first TDC step, whether it lands in the bias wait or
+    // in a tracking entry's TRACK.
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n)
             written <= 3'd0;
@@ -84,6 +85,33 @@ module vertick_ctrl_cosim #(
             .window_early(1'b0), .window_late(1'b0), .ring_stopped(1'b1), .laps, .taps, .tdc_go, .tdc_clear, .coarse_group, .coarse_entry, .fine1, .fine2,
             .kick_weight, .go, .acq, .track, .m, .bias_pd, .lock, .lol, .unreachable
         );
+
+        // Load M, K, G and the kick units at the release of reset
+        // An entry at cycle 0 reads the register block 1 ps after the release, before the writes
+        // above reach it, so without this load it took m and the kick's mean from the reset values.
+        // A value that the write refuses is not loaded, and its write then sets the error bit.
+        // Only a rise after a fall counts, because a d_cosim run's rst_n first rises with the logic
+        // supply, while the levels of M, K and G may still be coming up.
+        initial forever begin
+            @(negedge rst_n);
+            @(posedge rst_n);
+            if (m_ratio >= 4'd4 && m_ratio <= 4'd8)
+                logic_top.ctrl.regs.ratio = m_ratio;
+            else
+                $display("vertick_ctrl_cosim: error, M of %0d is outside 4 to 8 at the release of reset",
+                         m_ratio);
+            if (!$isunknown(k_offset) && !$isunknown(g_quarter)) begin
+                logic_top.ctrl.regs.k_offset  = k_offset;
+                logic_top.ctrl.regs.g_quarter = g_quarter;
+            end else
+                $display("vertick_ctrl_cosim: error, K or G is unknown at the release of reset");
+            if (KICK_UNITS == 0 || KICK_UNITS == 1 || KICK_UNITS == 2 || KICK_UNITS == 4
+                || KICK_UNITS == 8 || KICK_UNITS == 16)
+                logic_top.ctrl.regs.kick_per_code = 5'(KICK_UNITS);
+            else
+                $display("vertick_ctrl_cosim: error, %0d kick units a code is not 0 or a power of two to 16",
+                         KICK_UNITS);
+        end
     end else begin : plain
         vertick_ctrl #(
             .BIAS_WAIT(BIAS_WAIT)

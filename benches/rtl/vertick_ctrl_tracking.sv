@@ -71,6 +71,9 @@ module vertick_ctrl_tracking #(
     // The deposits come 1 ps after the edge, after the logic's own updates at that edge.
     // Wait for a falling reset, because a d_cosim run's rst_n reads low from time zero with no
     // edge, rises as the logic supply comes up, and only then pulses low to reset the registers.
+    // The entry takes M and the kick units from the register block as it stands. At cycle 0 no
+    // write through the register port has landed yet, so a top that sets them by writes must load
+    // them into the registers at the release of reset, as vertick_ctrl_cosim does.
     initial begin
         @(negedge rst_n);
         @(posedge rst_n);

@@ -66,6 +66,41 @@ module vertick_ctrl_cosim_tb;
 
     always #(REF_HALF) ref_clk = ~ref_clk;
 
+    // Entries at cycle 0, reset and enabled as the loop deck does it
+    // The supply ramp raises en and rst_n, reset pulses low from 0.8 to 1.05 ns, and the first
+    // reference edge comes at 10 ns, so the entry comes before any write of the registers.
+    localparam int ZERO_FINE2 = 30;
+
+    logic        zero_rst_n = 1'b0;
+    logic        zero_en = 1'b0;
+    logic [23:0] zero_fine2_high[3], zero_fine2_low[3];
+    logic [4:0]  zero_kick[3];
+    logic [2:0]  zero_m[3];
+    logic        zero_track[3], zero_lol[3], zero_tdc_clear[3];
+    bit          zero_done = 1'b0;
+
+    initial begin
+        #500 zero_en = 1'b1;
+        #50 zero_rst_n = 1'b1;
+        #250 zero_rst_n = 1'b0;
+        #250 zero_rst_n = 1'b1;
+    end
+
+    // Build one image with the compensation off and two with it on at 4 and 8 units a code
+    for (genvar image = 0; image < 3; image++) begin : zero
+        vertick_ctrl_cosim #(
+            .TRACKING(1), .ENTRY_CYCLE(0), .COARSE(20), .FINE1(3), .FINE2(ZERO_FINE2),
+            .KICK_UNITS(4 * image)
+        ) entry_image (
+            .ref_clk, .rst_n(zero_rst_n), .en(zero_en), .early, .div_late, .laps, .taps, .m_ratio,
+            .k_offset, .g_quarter, .tdc_go(), .tdc_clear(zero_tdc_clear[image]), .coarse_group(),
+            .coarse_entry(), .fine1(), .fine2_high(zero_fine2_high[image]),
+            .fine2_low(zero_fine2_low[image]), .kick_weight(zero_kick[image]), .go(), .acq(),
+            .track(zero_track[image]), .m(zero_m[image]), .bias_pd(), .lock(), .lol(zero_lol[image]),
+            .unreachable()
+        );
+    end
+
     // Count changes of the held fine-2 code after the entry
     int hold_changes = 0;
     bit hold_watch = 1'b0;
@@ -83,6 +118,85 @@ module vertick_ctrl_cosim_tb;
             $display("FAIL %s", name);
         end
     endtask
+
+    // Half the ceiling's kick weight of 31 in 1/32 code, at the given kick units a fine-2 code
+    function automatic int ceiling_mean(input int units);
+        ceiling_mean = units == 0 ? 0 : 31 * 16 / units;
+    endfunction
+
+    // The same entry given an M of 9, which the register refuses
+    logic [3:0] bad_ratio = 4'd9;
+    logic [2:0] bad_m;
+
+    vertick_ctrl_cosim #(
+        .TRACKING(1), .ENTRY_CYCLE(0), .COARSE(20), .FINE1(3), .FINE2(ZERO_FINE2), .KICK_UNITS(0)
+    ) refused (
+        .ref_clk, .rst_n(zero_rst_n), .en(zero_en), .early, .div_late, .laps, .taps,
+        .m_ratio(bad_ratio), .k_offset, .g_quarter, .tdc_go(), .tdc_clear(), .coarse_group(),
+        .coarse_entry(), .fine1(), .fine2_high(), .fine2_low(), .kick_weight(), .go(), .acq(),
+        .track(), .m(bad_m), .bias_pd(), .lock(), .lol(), .unreachable()
+    );
+
+    // Check the entries at cycle 0 on the first falling edge and after the four writes
+    // The gear takes no decision on that edge, so its word is still the entry's.
+    initial begin
+        int word, fine2_ones, expected;
+        @(posedge zero_rst_n);
+        @(negedge zero_rst_n);
+        @(posedge zero_rst_n);
+        @(negedge ref_clk);
+        #2;
+        $display("cycle 0 entries: first falling edge after reset at %0.3f ns", $realtime / 1000.0);
+        word = zero[0].entry_image.entry.logic_top.ctrl.gear.integral;
+        fine2_ones = $countones(zero_fine2_high[0]) + $countones(zero_fine2_low[0]);
+        $display("cycle 0, KICK_UNITS 0: word %0d/32, fine-2 %0d, kick %0d, m %0d, track %b",
+                 word, fine2_ones, zero_kick[0], zero_m[0], zero_track[0]);
+        check("cycle 0, KICK_UNITS 0: word exactly FINE2 with a zero fraction at the first falling edge",
+              word == ZERO_FINE2 * 32);
+        check("cycle 0, KICK_UNITS 0: fine-2 at FINE2 on the ports, the kick at the ceiling's 31",
+              fine2_ones == ZERO_FINE2 && zero_fine2_low[0][23] === 1'b1 && zero_fine2_high[0][5] === 1'b1
+              && zero_fine2_high[0][6] === 1'b0 && zero_kick[0] === 5'd31 && zero_track[0] === 1'b1);
+        check("cycle 0: m is 5 for M = 6 on m_ratio at the first falling edge",
+              zero_m[0] === 3'd5 && zero_m[1] === 3'd5 && zero_m[2] === 3'd5);
+        check("cycle 0: M, K, G and the kick units in the registers at the first falling edge",
+              zero[0].entry_image.entry.logic_top.ctrl.ratio == 6
+              && zero[0].entry_image.entry.logic_top.ctrl.k_offset == 14
+              && zero[0].entry_image.entry.logic_top.ctrl.g_quarter == 5
+              && zero[0].entry_image.entry.logic_top.ctrl.kick_per_code == 0
+              && zero[1].entry_image.entry.logic_top.ctrl.kick_per_code == 4
+              && zero[2].entry_image.entry.logic_top.ctrl.kick_per_code == 8);
+
+        // The compensation on takes half the ceiling's weight off, 3.875 codes at 4 units, 1.9375 at 8
+        for (int image = 1; image < 3; image++) begin
+            case (image)
+                1: word = zero[1].entry_image.entry.logic_top.ctrl.gear.integral;
+                default: word = zero[2].entry_image.entry.logic_top.ctrl.gear.integral;
+            endcase
+            expected = ZERO_FINE2 * 32 - ceiling_mean(4 * image);
+            fine2_ones = $countones(zero_fine2_high[image]) + $countones(zero_fine2_low[image]);
+            $display("cycle 0, KICK_UNITS %0d: word %0d/32 against %0d/32, fine-2 %0d, kick %0d",
+                     4 * image, word, expected, fine2_ones, zero_kick[image]);
+            check($sformatf("cycle 0, KICK_UNITS %0d: word FINE2 less the ceiling's mean, fine-2 its whole part",
+                            4 * image),
+                  word == expected && fine2_ones == expected / 32 && zero_kick[image] === 5'd31);
+        end
+
+        // Let the four writes land, then check that none moved m or the registers or restarted
+        repeat (5) @(posedge ref_clk);
+        #2;
+        check("cycle 0: m, registers and no restart kept through the four writes",
+              zero_m[0] === 3'd5 && zero_m[1] === 3'd5 && zero_m[2] === 3'd5
+              && zero[0].entry_image.entry.logic_top.ctrl.ratio == 6
+              && zero[0].entry_image.entry.logic_top.ctrl.regs.error === 1'b0
+              && zero[1].entry_image.entry.logic_top.ctrl.regs.error === 1'b0
+              && zero[2].entry_image.entry.logic_top.ctrl.regs.error === 1'b0
+              && zero_lol[0] === 1'b0 && zero_tdc_clear[0] === 1'b0 && zero_track[0] === 1'b1
+              && zero[1].entry_image.entry.logic_top.ctrl.kick_per_code == 4);
+        check("cycle 0: an M of 9 is not loaded, and its write sets the error bit",
+              refused.entry.logic_top.ctrl.ratio == 8 && bad_m === 3'd7
+              && refused.entry.logic_top.ctrl.regs.error === 1'b1);
+        zero_done = 1'b1;
+    end
 
     initial begin
         $display("vertick_ctrl_cosim bench: M 6, K 14, G 5 as constant inputs, entry at cycle 10");
@@ -125,6 +239,7 @@ module vertick_ctrl_cosim_tb;
         check("HOLD: codes, kick and track held over 20 toggled decisions",
               hold_changes == 0 && hold_lol === 1'b0 && hold_tdc_clear === 1'b0);
 
+        wait (zero_done);
         $display("%0d passed, %0d failed", passed, failed);
         if (failed > 0)
             $fatal(1, "d_cosim top bench failed");

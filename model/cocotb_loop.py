@@ -169,8 +169,9 @@ def tour_case(corner, seed, lock_point_ps=0.0, name=None):
                 cycles=FIRST_WRITE + RELOCK_HOLD * len(writes), events=enable_events(writes))
 
 
-def relock_cycles(phase_errors, write_cycle, stop, limit=RELOCK_LIMIT):
-    """Cycles from a write until the phase error stays under limit up to stop, or None if it never does.
+def relock_cycles(phase_errors, write_cycle, stop, limit=RELOCK_LIMIT, lock_point=0.0):
+    """Cycles from a write until the phase error, less the lock point, stays under limit up to stop,
+    or None if it never does.
 
     A garbled phase error still raises, so it cannot pass for a relock that never settled.
     """
@@ -178,21 +179,36 @@ def relock_cycles(phase_errors, write_cycle, stop, limit=RELOCK_LIMIT):
 
     if not 0 <= write_cycle < min(stop, len(phase_errors)):
         raise LoopError(f"no cycles after the write at {write_cycle}")
+
+    # Refuse a lock point that is not a finite number
+    def number(value):
+        return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+    if not number(lock_point) or not math.isfinite(lock_point):
+        raise LoopError(f"the lock point {lock_point!r} is not a finite number")
+
+    # Take the lock point off each number, and leave None and garbled values for the measure
+    errors = [error - lock_point if number(error) else error for error in phase_errors[:stop]]
     try:
-        return measure(phase_errors[:stop], write_cycle, limit)
+        return measure(errors, write_cycle, limit)
     except NotSettledError:
         return None
 
 
 def relocks(trace, start_ratio=8):
-    """Each write of M in a trace, with the cycles to relock before the next write or the end."""
+    """Each write of M in a trace, with the cycles to relock before the next write or the end.
+
+    The phase errors are judged less the trace's lock point.
+    """
+    if "lock_point" not in trace:
+        raise LoopError("the trace has no lock point")
     errors = trace["phase_error"]
     writes = [(cycle, data) for cycle, address, data in trace["writes"] if address == REGISTER_M]
     stops = [cycle for cycle, _ in writes[1:]] + [len(errors)]
     results, previous = [], start_ratio
     for (cycle, ratio), stop in zip(writes, stops):
         results.append(dict(source=previous, target=ratio, cycle=cycle, stop=stop,
-                            cycles=relock_cycles(errors, cycle, stop)))
+                            cycles=relock_cycles(errors, cycle, stop, lock_point=trace["lock_point"])))
         previous = ratio
     return results
 
@@ -439,7 +455,7 @@ class Harness:
         self.trace = {name: [] for name in (
             "phase_error", *DETECTOR_PORTS, "laps", "coarse", "fine1", "fine2", "kick_weight",
             *CONTROL_PORTS, *STATUS_PORTS)}
-        self.trace.update(writes=[], reads=[], faults=[], drift=[], running_changes=[],
+        self.trace.update(writes=[], reads=[], faults=[], drift=[], running_changes=[], shifts=[],
                           lock_point=self.analog.lock_point)
 
     def read(self, port):
@@ -519,6 +535,18 @@ class Harness:
             if "en" in event:
                 self.drive("en", int(event["en"]))
 
+    def apply_shifts(self, cycle):
+        """Delay the ring by each phase step of this cycle, before the model runs to its rising edge.
+
+        The ring's pending edge and every edge after it move, so the step shows first in this
+        cycle's phase error. A step that finds the ring stopped moves nothing and is noted so.
+        """
+        for event in self.events.get(cycle, []):
+            if "shift_ps" in event:
+                running = self.analog.ring.running
+                self.analog.shift(float(event["shift_ps"]) * 1e-12)
+                self.trace["shifts"].append([cycle, float(event["shift_ps"]), int(running)])
+
     async def read_registers(self, cycle):
         """Read the registers that the case asks for at this cycle, 1 ps each, and return the time spent."""
         spent = 0
@@ -568,6 +596,7 @@ class Harness:
             # Rising edge: the model advances with the controls held before it
             self.drive("ref_clk", 1)
             self.apply_drift(cycle)
+            self.apply_shifts(cycle)
             inputs = self.analog.posedge(controls)
             laps = self.case.get("laps", inputs["laps"])
 

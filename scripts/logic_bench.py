@@ -3,6 +3,7 @@
 import argparse
 import concurrent.futures
 import hashlib
+import math
 import os
 import resource
 import sys
@@ -25,11 +26,24 @@ RELOCK_MAX = 40
 PHASE_LIMIT = 100e-12
 SETTLED_CYCLES = 20
 STOPPED_CYCLES = 20
-DETECTOR_OFFSETS_PS = (-60.0, 60.0)
+LOCK_POINTS_PS = (-60.0, 60.0)
 FINE_RATIOS = (16, 23, 30)
 BOUNDARY_SHARES = (-0.5, -0.25, 0.0, 0.25, 0.5)
 DUTIES = (0.4, 0.6)
 UNREACHABLE_MHZ = 390.0
+
+# Lock against the phase
+# Lock may read high in the cycle where the phase error, less the lock point, first passes
+# PHASE_LIMIT and in the next one, and must read low from the second cycle after it.
+LOCK_GRACE = 2
+
+# Phase and frequency steps in lock at M = 8
+# The frequency step slows every ring delay by 30 ps over M periods, 30/8 ps of a 2.5 ns period.
+STEP_CYCLE = FIRST_WRITE
+STEP_HOLD = 2 * HOLD
+PHASE_STEPS_PS = (150.0, -150.0)
+FREQUENCY_STEP_PS = 30.0
+STEP_SEED = 500
 
 # Limit cycle in lock at M = 8, with the ring's jitter off as in the model's figure
 LIMIT_CYCLE_MAX = 60e-12
@@ -53,6 +67,7 @@ RING_DELAYS = ("fixed", "coarse", "fine1_low", "fine1_high", "fine2")
 BIAS_SWING = 0.2
 BIAS_CYCLES = 60
 BIAS_DELAYS = RING_DELAYS + ("tdc_cell", "tdc_gate")
+STEP_DELAYS = RING_DELAYS + ("top", "kick_unit")
 
 
 # Case lists
@@ -86,11 +101,11 @@ def all_cases(corners):
         cases.append(case(f"limit_cycle_{corner}", corner, seed, LIMIT_CYCLES, enable_events(), "limit",
                           noise_ps={"ring": 0.0}))
 
-        # Detector offset, with the parameter set's noise as in every case
-        for offset in DETECTOR_OFFSETS_PS:
+        # Detector's total lock point, with the parameter set's noise as in every case
+        for lock_point in LOCK_POINTS_PS:
             seed += 1
-            cases.append(case(f"offset_{offset:+.0f}ps_{corner}", corner, seed, standard_cycles,
-                              enable_events(standard_writes()), "relock", lock_point_ps=offset))
+            cases.append(case(f"lock_point_{lock_point:+.0f}ps_{corner}", corner, seed, standard_cycles,
+                              enable_events(standard_writes()), "relock", lock_point_ps=lock_point))
 
         # Fine-1 step over fine-2 step
         for ratio in FINE_RATIOS:
@@ -136,6 +151,25 @@ def all_cases(corners):
         seed += 1
         cases.append(case(f"unreachable_slow_ring_{corner}", corner, seed, 300, enable_events(), "unreachable",
                           fastest_mhz=UNREACHABLE_MHZ, scale_all=True))
+        cases.extend(step_cases(corner, STEP_SEED + 10 * CORNERS.index(corner)))
+    return cases
+
+
+def step_cases(corner, seed):
+    """Phase steps of both signs and a frequency step in lock at M = 8, each on cycle STEP_CYCLE."""
+    cases = []
+    stop = STEP_CYCLE + STEP_HOLD
+    for shift in PHASE_STEPS_PS:
+        seed += 1
+        events = enable_events() + [{"cycle": STEP_CYCLE, "shift_ps": shift}]
+        cases.append(case(f"phase_step_{shift:+.0f}ps_{corner}", corner, seed, stop, events, "step",
+                          step_cycle=STEP_CYCLE))
+
+    # Hold every ring delay at the slower value from the step on
+    seed += 1
+    factor = 1.0 + FREQUENCY_STEP_PS / cocotb_loop.REFERENCE_PS
+    cases.append(case(f"frequency_step_{FREQUENCY_STEP_PS:.0f}ps_{corner}", corner, seed, stop, enable_events(),
+                      "step", step_cycle=STEP_CYCLE, ramps=ramp(STEP_DELAYS, STEP_CYCLE, STEP_CYCLE, factor, factor)))
     return cases
 
 
@@ -170,27 +204,43 @@ def resolve(case_spec):
 
 # Checks
 
-def settled_error(phase_errors, stop, cycles=None):
-    """Largest phase error magnitude over the cycles before stop, or None if the ring stopped in them."""
+def lock_point_of(trace):
+    """The trace's total lock point (s), which every phase error is judged against."""
+    if "lock_point" not in trace:
+        raise LoopError("the trace has no lock point")
+    value = trace["lock_point"]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise LoopError(f"the lock point {value!r} is not a finite number")
+    return float(value)
+
+
+def settled_error(phase_errors, stop, cycles=None, lock_point=0.0):
+    """Largest magnitude of the phase error less the lock point over the cycles before stop, or None
+    if the ring stopped in them."""
     cycles = cycles or SETTLED_CYCLES
     window = phase_errors[max(0, stop - cycles):stop]
     if len(window) < cycles or any(error is None for error in window):
         return None
-    return max(abs(error) for error in window)
+    return max(abs(error - lock_point) for error in window)
+
+
+def describe(error):
+    return "ring stopped" if error is None else f"{error / 1e-12:.1f} ps"
 
 
 def check_relock(spec, trace):
     """Lock from enable, then each write relocked within RELOCK_MAX cycles with lock high before the next."""
     results = []
     errors = trace["phase_error"]
+    lock_point = lock_point_of(trace)
     writes = [cycle for cycle, address, _ in trace["writes"] if address == REGISTER_M]
     first = writes[0] if writes else len(errors)
 
     # First lock from enable
     reasons = []
-    error = settled_error(errors, first)
+    error = settled_error(errors, first, lock_point=lock_point)
     if error is None or error >= PHASE_LIMIT:
-        reasons.append(f"phase error before the first write {'ring stopped' if error is None else f'{error / 1e-12:.1f} ps'}")
+        reasons.append(f"phase error before the first write {describe(error)}")
     if not trace["lock"][first - 1]:
         reasons.append("lock low before the first write")
     results.append(("first_lock", not reasons, "; ".join(reasons), None))
@@ -206,6 +256,106 @@ def check_relock(spec, trace):
         if trace["m"][stop - 1] != relock["target"] - 1:
             reasons.append(f"m reads {trace['m'][stop - 1]} for M = {relock['target']}")
         results.append((f"{relock['source']}_to_{relock['target']}", not reasons, "; ".join(reasons), cycles))
+    return results
+
+
+def lock_phase_misses(trace):
+    """Cycles at which lock reads high two or more cycles after the phase error, less the lock point,
+    first passed PHASE_LIMIT, each with the cycle at which it passed.
+
+    Cycle n of the harness's trace holds the phase error of div's edge near reference edge n, on
+    which the sense flop and the window samplers decide after that edge, and lock as read after
+    the falling edge of cycle n. Logic that judges on its falling edge therefore has one sample
+    outside the window at the falling edge of the first cycle n0 beyond the limit, and a second
+    at n0 + 1. Lock may read high at n0 and n0 + 1, which leaves one cycle for a retiming flop,
+    and must read low from n0 + 2 until it rises again. An excursion that began while lock was
+    low counts from its own first cycle once lock rises in it. A cycle without a phase error, the
+    ring not running, counts as outside while lock is high.
+    """
+    for name in ("phase_error", "lock"):
+        if name not in trace:
+            raise LoopError(f"the trace has no {name}")
+    errors, lock = trace["phase_error"], trace["lock"]
+    lock_point = lock_point_of(trace)
+    if len(errors) != len(lock):
+        raise LoopError(f"the trace holds {len(errors)} phase errors against {len(lock)} lock readings")
+
+    misses, first, run_start = [], None, None
+    for cycle, (error, high) in enumerate(zip(errors, lock)):
+        if high not in (0, 1):
+            raise LoopError(f"lock reads {high!r} at cycle {cycle}")
+        if error is not None and (isinstance(error, bool) or not isinstance(error, (int, float))
+                                  or not math.isfinite(error)):
+            raise LoopError(f"the phase error {error!r} at cycle {cycle} is not a finite number")
+
+        # Note where the present run of cycles beyond the limit began
+        if error is None:
+            outside = bool(high)
+        else:
+            outside = abs(error - lock_point) > PHASE_LIMIT
+        run_start = (cycle if run_start is None else run_start) if outside else None
+
+        # Judge each stretch of lock from the first cycle beyond the limit
+        if not high:
+            first = None
+            continue
+        if first is None and outside:
+            first = run_start
+        if first is not None and cycle - first >= LOCK_GRACE:
+            misses.append((cycle, first))
+    return misses
+
+
+def check_lock_phase(trace):
+    """Lock low by the second cycle after the phase error, less the lock point, passes PHASE_LIMIT."""
+    try:
+        misses = lock_phase_misses(trace)
+    except LoopError as error:
+        return False, f"lock against the phase could not be judged: {error}"
+    if not misses:
+        return True, ""
+    cycle, first = misses[0]
+    return False, (f"lock high at {len(misses)} cycles two or more after the phase error less the lock point "
+                   f"passed {PHASE_LIMIT / 1e-12:.0f} ps, the first at cycle {cycle} after cycle {first}")
+
+
+def check_step(spec, trace):
+    """Lock before the step, loss of lock after it, and lock again at the end with the phase error settled."""
+    results = []
+    errors, lock, lol = trace["phase_error"], trace["lock"], trace["lol"]
+    lock_point = lock_point_of(trace)
+    step, stop = spec["step_cycle"], len(errors)
+    if not SETTLED_CYCLES <= step < stop:
+        raise LoopError(f"the step at cycle {step} lies outside the judged run of {stop} cycles")
+
+    # Lock before the step, and a phase step that found the ring running
+    reasons = []
+    error = settled_error(errors, step, lock_point=lock_point)
+    if error is None or error >= PHASE_LIMIT:
+        reasons.append(f"phase error before the step {describe(error)}")
+    if not lock[step - 1]:
+        reasons.append("lock low before the step")
+    asked = [event for event in spec["events"] if "shift_ps" in event]
+    made = [shift for shift in trace["shifts"] if shift[0] == step] if asked else []
+    if asked and not made:
+        reasons.append("the phase step was not made")
+    elif asked and not all(running for *_, running in made):
+        reasons.append("the phase step found the ring stopped")
+    results.append(("before", not reasons, "; ".join(reasons), None))
+
+    # Loss of lock raised after the step
+    raised = any(lol[cycle] and not lol[cycle - 1] for cycle in range(step, stop))
+    results.append(("lol", raised, "" if raised else "lol did not rise after the step", None))
+
+    # Lock again, with the phase error settled over the last cycles
+    reasons = []
+    error = settled_error(errors, stop, lock_point=lock_point)
+    if error is None or error >= PHASE_LIMIT:
+        reasons.append(f"phase error at the end {describe(error)}")
+    low = sum(1 for high in lock[stop - SETTLED_CYCLES:] if not high)
+    if low:
+        reasons.append(f"lock low in {low} of the last {SETTLED_CYCLES} cycles")
+    results.append(("relocked", not reasons, "; ".join(reasons), None))
     return results
 
 
@@ -265,6 +415,8 @@ def check_limit(spec, trace):
         errors = cocotb_loop.tracked_errors(trace, stop - LIMIT_WINDOW, stop)
         if any(error is None for error in errors):
             raise LoopError("the ring stopped in the judged window")
+        lock_point = lock_point_of(trace)
+        errors = [error - lock_point for error in errors]
         swing = max(errors) - min(errors)
         if swing > LIMIT_CYCLE_MAX:
             reasons.append(f"limit cycle {swing / 1e-12:.1f} ps")
@@ -276,7 +428,7 @@ def check_limit(spec, trace):
 
 
 CHECKS = {"relock": check_relock, "unreachable": check_unreachable, "carry": check_carry,
-          "limit": check_limit}
+          "limit": check_limit, "step": check_step}
 
 
 def judge(spec, trace, error):
@@ -292,6 +444,10 @@ def judge(spec, trace, error):
         where = f"at cycle {cycles[0]}" if len(cycles) == 1 else f"at {len(cycles)} cycles, the first {cycles[0]}"
         results.append((f"{spec['name']}_ring_stopped", False,
                         f"the coarse or fine-1 code changed while the ring ran, {where}", None))
+
+    # Lock against the phase in every case
+    passed, reason = check_lock_phase(trace)
+    results.append((f"{spec['name']}_lock_phase", passed, reason, None))
     return results
 
 

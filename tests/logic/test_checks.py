@@ -21,7 +21,7 @@ def trace_of(cycles, **columns):
     """A trace of the harness's columns, every one at a constant unless given."""
     trace = {name: [0] * cycles for name in ("lock", "lol", "unreachable", "track", "coarse", "m")}
     trace["phase_error"] = [None] * cycles
-    trace.update(writes=[], faults=[], running_changes=[])
+    trace.update(writes=[], faults=[], running_changes=[], lock_point=0.0)
     trace.update(columns)
     return trace
 
@@ -65,7 +65,7 @@ def test_relock_cycles_fails_without_cycles():
 
 def test_relocks_pairs_each_write_with_its_source_and_stop():
     errors = [None] * 10 + [400 * PS] * 2 + [10 * PS] * 8 + [300 * PS] * 4 + [10 * PS] * 6
-    trace = {"phase_error": errors, "writes": [[10, 0, 5], [20, 0, 7], [25, 3, 1]]}
+    trace = {"phase_error": errors, "writes": [[10, 0, 5], [20, 0, 7], [25, 3, 1]], "lock_point": 0.0}
     result = relocks(trace, 8)
     assert [(r["source"], r["target"], r["cycle"], r["stop"], r["cycles"]) for r in result] == [
         (8, 5, 10, 20, 2), (5, 7, 20, 30, 4)]
@@ -166,10 +166,12 @@ def test_judge_fails_a_run_without_a_trace_and_a_port_fault():
     assert logic_bench.judge(spec, None, "crashed") == [("case", False, "crashed", None)]
     trace = trace_of(40, unreachable=[1] * 40, faults=["cycle 3: fine2 reads 'x'"])
     results = logic_bench.judge(spec, trace, None)
-    assert [(name, passed) for name, passed, _, _ in results] == [("case_flag", True), ("case_ports", False)]
+    assert [(name, passed) for name, passed, _, _ in results] == [
+        ("case_flag", True), ("case_ports", False), ("case_lock_phase", True)]
     trace = trace_of(40, unreachable=[1] * 40, running_changes=[12, 30])
     results = logic_bench.judge(spec, trace, None)
-    assert [(name, passed) for name, passed, _, _ in results] == [("case_flag", True), ("case_ring_stopped", False)]
+    assert [(name, passed) for name, passed, _, _ in results] == [
+        ("case_flag", True), ("case_ring_stopped", False), ("case_lock_phase", True)]
     assert "at 2 cycles, the first 12" in results[1][2]
 
 
@@ -180,6 +182,10 @@ def test_every_case_name_is_unique_and_seeded():
     seeds = [spec["seed"] for spec in cases]
     assert len(seeds) == len(set(seeds))
     assert sum(name.startswith("relock_") for name in names) == 3
+    for corner in logic_bench.CORNERS:
+        for name in (f"lock_point_-60ps_{corner}", f"lock_point_+60ps_{corner}", f"phase_step_+150ps_{corner}",
+                     f"phase_step_-150ps_{corner}", f"frequency_step_30ps_{corner}"):
+            assert name in names
 
 
 def test_check_limit_takes_the_peak_to_peak_of_the_last_window(monkeypatch):
@@ -219,3 +225,240 @@ def test_resolve_sets_the_fine_ratio_the_boundary_and_the_fastest_code():
         spec = dict(name="case", corner="slow", fastest_mhz=390.0, scale_all=scale_all)
         changed = parameters.with_values(**logic_bench.resolve(spec)["values_s"])
         assert 1 / Dco(changed).period(0, 0, 0) == pytest.approx(390e6)
+
+
+# Lock against the phase, the lock point, and the step cases
+
+def excursion_trace(lock, error=150 * PS, lock_point=0.0, start=10, cycles=20):
+    """Phase error 5 ps from the lock point, then error from cycle start on, with the given lock column."""
+    errors = [lock_point + 5 * PS] * start + [error] * (cycles - start)
+    return trace_of(cycles, phase_error=errors, lock=lock, lock_point=lock_point)
+
+
+def lock_until(last_high, cycles=20, first_high=0):
+    """Lock high from first_high through last_high, low elsewhere."""
+    return [int(first_high <= cycle <= last_high) for cycle in range(cycles)]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lock_may_read_high_in_the_first_two_cycles_beyond_the_limit(sign):
+    # The error passes 100 ps at cycle 10, and lock falls on cycle 12, the second after it
+    trace = excursion_trace(lock_until(11), error=sign * 150 * PS)
+    assert logic_bench.lock_phase_misses(trace) == []
+    assert logic_bench.check_lock_phase(trace) == (True, "")
+
+    # Lock falling on cycle 13 leaves it high for a third cycle
+    trace = excursion_trace(lock_until(12), error=sign * 150 * PS)
+    assert logic_bench.lock_phase_misses(trace) == [(12, 10)]
+    passed, reason = logic_bench.check_lock_phase(trace)
+    assert not passed
+    assert "the first at cycle 12 after cycle 10" in reason
+
+    # Lock that never falls misses every cycle from the second on
+    trace = excursion_trace([1] * 20, error=sign * 150 * PS)
+    assert [cycle for cycle, _ in logic_bench.lock_phase_misses(trace)] == list(range(12, 20))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_an_excursion_with_lock_already_low_passes(sign):
+    trace = excursion_trace(lock_until(8), error=sign * 150 * PS)
+    assert logic_bench.lock_phase_misses(trace) == []
+
+    # Lock rising inside the excursion counts from the excursion's first cycle
+    trace = excursion_trace(lock_until(8)[:11] + [1] * 9, error=sign * 150 * PS)
+    assert logic_bench.lock_phase_misses(trace)[0] == (12, 10)
+    trace = excursion_trace(lock_until(8)[:15] + [1] * 5, error=sign * 150 * PS)
+    assert logic_bench.lock_phase_misses(trace)[0] == (15, 10)
+
+
+def test_lock_falls_for_an_excursion_that_returns_inside():
+    # A first cycle beyond the limit starts the count even when the next is back inside
+    errors = [5 * PS] * 10 + [150 * PS, 50 * PS, 50 * PS, 150 * PS] + [5 * PS] * 6
+    trace = trace_of(20, phase_error=errors, lock=[1] * 20, lock_point=0.0)
+    assert logic_bench.lock_phase_misses(trace)[0] == (12, 10)
+
+
+def test_the_lock_point_moves_the_judgement_both_ways():
+    # 130 ps is beyond the limit from zero and inside it from a lock point of +60 ps
+    lock = [1] * 20
+    assert logic_bench.lock_phase_misses(excursion_trace(lock, error=130 * PS))
+    assert not logic_bench.lock_phase_misses(excursion_trace(lock, error=130 * PS, lock_point=60 * PS))
+
+    # 50 ps is inside the limit from zero and beyond it from a lock point of -60 ps
+    assert not logic_bench.lock_phase_misses(trace_of(20, phase_error=[50 * PS] * 20, lock=lock))
+    moved = trace_of(20, phase_error=[50 * PS] * 20, lock=lock, lock_point=-60 * PS)
+    assert logic_bench.lock_phase_misses(moved)[0] == (2, 0)
+
+
+def test_a_stopped_ring_counts_as_outside_while_lock_is_high():
+    errors = [5 * PS] * 10 + [None] * 10
+    assert logic_bench.lock_phase_misses(trace_of(20, phase_error=errors, lock=lock_until(11))) == []
+    assert logic_bench.lock_phase_misses(trace_of(20, phase_error=errors, lock=lock_until(12))) == [(12, 10)]
+
+    # A stopped ring with lock low is no excursion, so lock may rise as it starts again
+    errors = [None] * 10 + [5 * PS] * 10
+    assert logic_bench.lock_phase_misses(trace_of(20, phase_error=errors, lock=lock_until(19, first_high=10))) == []
+
+
+@pytest.mark.parametrize("garble", ["no lock point", "no lock", "no phase error", "unequal", "lock unknown",
+                                    "error text", "error nan", "lock point none"])
+def test_a_garbled_trace_fails_the_lock_rule(garble):
+    trace = excursion_trace(lock_until(11))
+    if garble == "no lock point":
+        del trace["lock_point"]
+    elif garble == "no lock":
+        del trace["lock"]
+    elif garble == "no phase error":
+        del trace["phase_error"]
+    elif garble == "unequal":
+        trace["lock"] = trace["lock"][:-1]
+    elif garble == "lock unknown":
+        trace["lock"][3] = None
+    elif garble == "error text":
+        trace["phase_error"][3] = "late"
+    elif garble == "error nan":
+        trace["phase_error"][3] = float("nan")
+    else:
+        trace["lock_point"] = None
+    with pytest.raises(LoopError):
+        logic_bench.lock_phase_misses(trace)
+    passed, reason = logic_bench.check_lock_phase(trace)
+    assert not passed
+    assert "could not be judged" in reason
+
+
+def test_judge_applies_the_lock_rule_to_every_case():
+    spec = {"name": "case", "check": "unreachable"}
+    trace = trace_of(40, unreachable=[1] * 40, lock=[0] * 10 + [1] * 4 + [0] * 26,
+                     phase_error=[None] * 10 + [300 * PS] * 4 + [None] * 26)
+    results = dict((name, passed) for name, passed, _, _ in logic_bench.judge(spec, trace, None))
+    assert not results["case_flag"]
+    assert not results["case_lock_phase"]
+
+
+def test_settled_error_is_judged_less_the_lock_point():
+    errors = [0.0] * 10 + [70 * PS, 90 * PS]
+    assert settled_error(errors, 12, cycles=2, lock_point=60 * PS) == pytest.approx(30 * PS)
+    assert settled_error(errors, 12, cycles=2, lock_point=-60 * PS) == pytest.approx(150 * PS)
+    errors = [0.0] * 10 + [90 * PS, 70 * PS]
+    assert settled_error(errors, 12, cycles=2, lock_point=60 * PS) == pytest.approx(30 * PS)
+
+
+def test_relock_cycles_and_relocks_judge_less_the_lock_point():
+    errors = [0.0, 500 * PS, 150 * PS, 130 * PS, 130 * PS]
+    assert relock_cycles(errors, 0, 5) is None
+    assert relock_cycles(errors, 0, 5, lock_point=60 * PS) == 2
+    errors = [0.0, 500 * PS, 50 * PS, 50 * PS]
+    assert relock_cycles(errors, 0, 4) == 2
+    assert relock_cycles(errors, 0, 4, lock_point=-60 * PS) is None
+
+    # relocks takes the lock point from the trace, which must hold one
+    trace = {"phase_error": [0.0] * 10 + [400 * PS] * 2 + [130 * PS] * 8, "writes": [[10, 0, 5]]}
+    with pytest.raises(LoopError):
+        relocks(trace)
+    assert relocks(dict(trace, lock_point=60 * PS))[0]["cycles"] == 2
+    assert relocks(dict(trace, lock_point=0.0))[0]["cycles"] is None
+    with pytest.raises(LoopError):
+        relocks(dict(trace, lock_point=float("nan")))
+    with pytest.raises(LoopError):
+        relocks(dict(trace, lock_point=None))
+
+
+def test_check_relock_judges_the_first_lock_less_the_lock_point(monkeypatch):
+    monkeypatch.setattr(logic_bench, "SETTLED_CYCLES", 10)
+    trace = relock_trace()
+    trace["phase_error"] = [None if error is None else error + 100 * PS for error in trace["phase_error"]]
+    results = dict((name, passed) for name, passed, _, _ in check_relock({"ratio": 8}, trace))
+    assert not results["first_lock"]
+    trace["lock_point"] = 100 * PS
+    results = dict((name, passed) for name, passed, _, _ in check_relock({"ratio": 8}, trace))
+    assert results["first_lock"] and results["8_to_5"] and results["5_to_8"]
+
+
+def test_check_limit_wants_a_lock_point():
+    base = dict(track=[1] * 300, lock=[1] * 300, phase_error=[40 * PS] * 300)
+    assert check_limit({}, trace_of(300, lock_point=40 * PS, **base))[0][1]
+    trace = trace_of(300, **base)
+    del trace["lock_point"]
+    assert "no lock point" in check_limit({}, trace)[0][2]
+
+
+def step_trace(lol_rises=True, lock_before=True, end_error=20 * PS, lock_at_end=True, made=True, running=1):
+    """Lock from cycle 40, a step at 60 with lol from 62 to 90, then lock again from 100 to 140."""
+    errors = [None] * 20 + [400 * PS] * 20 + [10 * PS] * 20 + [160 * PS] * 10 + [None] * 20 + [300 * PS] * 10
+    errors += [end_error] * 40
+    lock = [0] * 40 + [int(lock_before)] * 22 + [0] * 38 + [int(lock_at_end)] * 40
+    lol = [0] * 62 + [int(lol_rises)] * 28 + [0] * 50
+    shifts = [[60, 150.0, running]] if made else []
+    return trace_of(140, phase_error=errors, lock=lock, lol=lol, shifts=shifts)
+
+
+STEP_SPEC = dict(step_cycle=60, events=[{"cycle": 2, "en": 1}, {"cycle": 60, "shift_ps": 150.0}])
+
+
+def step_results(trace, spec=STEP_SPEC):
+    return dict((name, (passed, reason)) for name, passed, reason, _ in logic_bench.check_step(spec, trace))
+
+
+def test_check_step_passes_a_clean_step():
+    results = step_results(step_trace())
+    assert list(results) == ["before", "lol", "relocked"]
+    assert all(passed for passed, _ in results.values())
+    assert logic_bench.check_lock_phase(step_trace())[0]
+
+
+def test_check_step_fails_each_missing_part():
+    assert "lol did not rise" in step_results(step_trace(lol_rises=False))["lol"][1]
+    assert "lock low before" in step_results(step_trace(lock_before=False))["before"][1]
+    assert "not made" in step_results(step_trace(made=False))["before"][1]
+    assert "ring stopped" in step_results(step_trace(running=0))["before"][1]
+    assert "120.0 ps" in step_results(step_trace(end_error=120 * PS))["relocked"][1]
+    assert "120.0 ps" in step_results(step_trace(end_error=-120 * PS))["relocked"][1]
+    assert "lock low in 20 of the last 20" in step_results(step_trace(lock_at_end=False))["relocked"][1]
+
+    # A frequency step asks for no phase step
+    spec = dict(step_cycle=60, events=[{"cycle": 2, "en": 1}])
+    assert step_results(step_trace(made=False), spec)["before"][0]
+
+
+def test_check_step_judges_less_the_lock_point():
+    trace = step_trace(end_error=130 * PS)
+    assert not step_results(trace)["relocked"][0]
+    trace["lock_point"] = 60 * PS
+    results = step_results(trace)
+    assert results["relocked"][0]
+    assert results["before"][0]
+    trace["lock_point"] = -95 * PS
+    assert "phase error before the step 105.0 ps" in step_results(trace)["before"][1]
+
+
+def test_check_step_refuses_a_step_outside_the_run():
+    with pytest.raises(LoopError):
+        logic_bench.check_step(dict(STEP_SPEC, step_cycle=140), step_trace())
+    with pytest.raises(LoopError):
+        logic_bench.check_step(dict(STEP_SPEC, step_cycle=5), step_trace())
+
+
+def test_step_cases_make_the_steps_asked_for():
+    import model
+    from model.dco import Dco
+
+    cases = {spec["name"]: spec for spec in logic_bench.all_cases(["slow"])}
+    for sign in ("+", "-"):
+        spec = cases[f"phase_step_{sign}150ps_slow"]
+        assert spec["check"] == "step" and spec["step_cycle"] == logic_bench.STEP_CYCLE
+        assert {"cycle": logic_bench.STEP_CYCLE, "shift_ps": float(f"{sign}150")} in spec["events"]
+        assert spec["cycles"] == logic_bench.STEP_CYCLE + logic_bench.STEP_HOLD
+        assert spec.get("ratio", 8) == 8
+
+    # Every ring delay slows from the step on, which moves M = 8 periods at the lock codes by 30 ps
+    spec = cases["frequency_step_30ps_slow"]
+    assert {ramp["parameter"] for ramp in spec["ramps"]} == set(logic_bench.RING_DELAYS) | {"top", "kick_unit"}
+    assert all(ramp["start"] == ramp["stop"] == logic_bench.STEP_CYCLE for ramp in spec["ramps"])
+    parameters = model.Parameters.load("slow")
+    slowed = parameters.with_values(**{ramp["parameter"]: getattr(parameters, ramp["parameter"]) * ramp["to"]
+                                       for ramp in spec["ramps"]})
+    coarse, fine1, fine2 = Dco(parameters).codes_for(parameters.reference_period / 8)
+    codes = (coarse, fine1, round(fine2))
+    drift = 8 * (Dco(slowed).period(*codes) - Dco(parameters).period(*codes))
+    assert drift == pytest.approx(30 * PS, abs=0.1 * PS)

@@ -314,9 +314,15 @@ def check_lock_phase(trace):
         return False, f"lock against the phase could not be judged: {error}"
     if not misses:
         return True, ""
+
+    # Count the missed cycles whose own error lies beyond the limit, or whose ring stopped
+    lock_point = trace["lock_point"]
+    beyond = sum(1 for cycle, _ in misses if trace["phase_error"][cycle] is None
+                 or abs(trace["phase_error"][cycle] - lock_point) > PHASE_LIMIT)
     cycle, first = misses[0]
-    return False, (f"lock high at {len(misses)} cycles two or more after the phase error less the lock point "
-                   f"passed {PHASE_LIMIT / 1e-12:.0f} ps, the first at cycle {cycle} after cycle {first}")
+    return False, (f"lock still high at cycle {cycle}, {cycle - first} cycles after the phase error less the lock "
+                   f"point passed {PHASE_LIMIT / 1e-12:.0f} ps at cycle {first}; lock high too long in "
+                   f"{len(misses)} cycles, {beyond} of them beyond the limit")
 
 
 def check_step(spec, trace):

@@ -252,7 +252,8 @@ def test_lock_may_read_high_in_the_first_two_cycles_beyond_the_limit(sign):
     assert logic_bench.lock_phase_misses(trace) == [(12, 10)]
     passed, reason = logic_bench.check_lock_phase(trace)
     assert not passed
-    assert "the first at cycle 12 after cycle 10" in reason
+    assert "lock still high at cycle 12, 2 cycles after the phase error less the lock point passed 100 ps at " \
+        "cycle 10; lock high too long in 1 cycles, 1 of them beyond the limit" in reason
 
     # Lock that never falls misses every cycle from the second on
     trace = excursion_trace([1] * 20, error=sign * 150 * PS)
@@ -276,6 +277,7 @@ def test_lock_falls_for_an_excursion_that_returns_inside():
     errors = [5 * PS] * 10 + [150 * PS, 50 * PS, 50 * PS, 150 * PS] + [5 * PS] * 6
     trace = trace_of(20, phase_error=errors, lock=[1] * 20, lock_point=0.0)
     assert logic_bench.lock_phase_misses(trace)[0] == (12, 10)
+    assert "in 8 cycles, 1 of them beyond the limit" in logic_bench.check_lock_phase(trace)[1]
 
 
 def test_the_lock_point_moves_the_judgement_both_ways():

@@ -8,6 +8,6 @@ The logic bench's step cases lock at M = 8 and then delay the ring by 150 ps, ad
 | phase step -150 ps | 15 cycles | lock low before the step | 10 cycles |
 | frequency step 30 ps | 39 cycles, then lol as fine-2 reached code 0 | 33 cycles | 29 cycles |
 
-The cause is the lock detector's rules. It drops lock after 16 decisions at the gear's ceiling, on div_late low, or on a word pushed past a fine-2 end. After a step the gear climbs from its floor and corrects the error before it reaches the ceiling, so none of the rules fires. The window_early and window_late inputs reach the logic but no rule reads them.
+The cause is the lock detector's rules. It drops lock after 16 decisions at the gear's ceiling, on div_late low, or on a word pushed past a fine-2 end. In these runs div_late never fell and the gear never held its ceiling for 16 decisions, and only the frequency step at tt drove fine-2 to code 0, at the cycle before lol rose. The window_early and window_late inputs reach the logic but no rule reads them. The design review's finding 54 found the same with a model of the gear's rules.
 
 The fix is the one of the vertick architecture, section "Revision after the second review": lock drops on two consecutive window samples outside, on a run of equal decisions two or more levels above the floor, or on the word moving more than a set count of codes since lock. It is not made here, and the cases stay in the bench as failures until the logic meets them.

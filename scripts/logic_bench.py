@@ -37,14 +37,6 @@ UNREACHABLE_MHZ = 390.0
 # PHASE_LIMIT and in the next one, and must read low from the second cycle after it.
 LOCK_GRACE = 2
 
-# Phase and frequency steps in lock at M = 8
-# The frequency step slows every ring delay by 30 ps over M periods, 30/8 ps of a 2.5 ns period.
-STEP_CYCLE = FIRST_WRITE
-STEP_HOLD = 2 * HOLD
-PHASE_STEPS_PS = (150.0, -150.0)
-FREQUENCY_STEP_PS = 30.0
-STEP_SEED = 500
-
 # Limit cycle in lock at M = 8, with the ring's jitter off as in the model's figure
 LIMIT_CYCLE_MAX = 60e-12
 LIMIT_WINDOW = 200
@@ -67,7 +59,16 @@ RING_DELAYS = ("fixed", "coarse", "fine1_low", "fine1_high", "fine2")
 BIAS_SWING = 0.2
 BIAS_CYCLES = 60
 BIAS_DELAYS = RING_DELAYS + ("tdc_cell", "tdc_gate")
+
+# Phase and frequency steps in lock at M = 8
+# The frequency step slows every ring delay by 30 ps over M periods, 30/8 ps of a 2.5 ns period.
+# The step cases take their seeds from STEP_SEED on, so the other cases keep the seeds they had.
+STEP_CYCLE = FIRST_WRITE
+STEP_HOLD = 2 * HOLD
+PHASE_STEPS_PS = (150.0, -150.0)
+FREQUENCY_STEP_PS = 30.0
 STEP_DELAYS = RING_DELAYS + ("top", "kick_unit")
+STEP_SEED = 500
 
 
 # Case lists

@@ -64,6 +64,39 @@ These are runs of the bench on the RTL as it stood before the lock rules of the 
 | phase_step -150 ps | no lol, lock high beyond 100 ps | lock low before the step (first lock at cycle 240), no lol, lock high at a later excursion | no lol, lock high beyond 100 ps |
 | frequency_step 30 ps | lol raised, but lock high beyond 100 ps | no lol, lock high beyond 100 ps | no lol, lock high beyond 100 ps |
 
+The bench printed these lines for the step cases.
+
+```
+logic bench: [21/69] phase_step_+150ps_tt: 2 of 4 passed, 1.5 s CPU
+    FAILED phase_step_+150ps_tt_lol: lol did not rise after the step
+    FAILED phase_step_+150ps_tt_lock_phase: lock still high at cycle 162, 2 cycles after the phase error less the lock point passed 100 ps at cycle 160; lock high too long in 158 cycles, 10 of them beyond the limit
+logic bench: [22/69] phase_step_-150ps_tt: 2 of 4 passed, 1.7 s CPU
+    FAILED phase_step_-150ps_tt_lol: lol did not rise after the step
+    FAILED phase_step_-150ps_tt_lock_phase: lock still high at cycle 162, 2 cycles after the phase error less the lock point passed 100 ps at cycle 160; lock high too long in 158 cycles, 13 of them beyond the limit
+logic bench: [23/69] frequency_step_30ps_tt: 3 of 4 passed, 1.9 s CPU
+    FAILED frequency_step_30ps_tt_lock_phase: lock still high at cycle 166, 2 cycles after the phase error less the lock point passed 100 ps at cycle 164; lock high too long in 37 cycles, 37 of them beyond the limit
+logic bench: [44/69] phase_step_+150ps_slow: 2 of 4 passed, 1.7 s CPU
+    FAILED phase_step_+150ps_slow_lol: lol did not rise after the step
+    FAILED phase_step_+150ps_slow_lock_phase: lock still high at cycle 162, 2 cycles after the phase error less the lock point passed 100 ps at cycle 160; lock high too long in 158 cycles, 16 of them beyond the limit
+logic bench: [45/69] phase_step_-150ps_slow: 1 of 4 passed, 1.7 s CPU
+    FAILED phase_step_-150ps_slow_before: lock low before the step
+    FAILED phase_step_-150ps_slow_lol: lol did not rise after the step
+    FAILED phase_step_-150ps_slow_lock_phase: lock still high at cycle 295, 2 cycles after the phase error less the lock point passed 100 ps at cycle 293; lock high too long in 25 cycles, 0 of them beyond the limit
+logic bench: [46/69] frequency_step_30ps_slow: 2 of 4 passed, 1.9 s CPU
+    FAILED frequency_step_30ps_slow_lol: lol did not rise after the step
+    FAILED frequency_step_30ps_slow_lock_phase: lock still high at cycle 165, 2 cycles after the phase error less the lock point passed 100 ps at cycle 163; lock high too long in 155 cycles, 31 of them beyond the limit
+logic bench: [67/69] phase_step_+150ps_fast: 2 of 4 passed, 2.2 s CPU
+    FAILED phase_step_+150ps_fast_lol: lol did not rise after the step
+    FAILED phase_step_+150ps_fast_lock_phase: lock still high at cycle 162, 2 cycles after the phase error less the lock point passed 100 ps at cycle 160; lock high too long in 158 cycles, 12 of them beyond the limit
+logic bench: [68/69] phase_step_-150ps_fast: 2 of 4 passed, 2.2 s CPU
+    FAILED phase_step_-150ps_fast_lol: lol did not rise after the step
+    FAILED phase_step_-150ps_fast_lock_phase: lock still high at cycle 162, 2 cycles after the phase error less the lock point passed 100 ps at cycle 160; lock high too long in 158 cycles, 8 of them beyond the limit
+logic bench: [69/69] frequency_step_30ps_fast: 2 of 4 passed, 2.0 s CPU
+    FAILED frequency_step_30ps_fast_lol: lol did not rise after the step
+    FAILED frequency_step_30ps_fast_lock_phase: lock still high at cycle 165, 2 cycles after the phase error less the lock point passed 100 ps at cycle 163; lock high too long in 155 cycles, 27 of them beyond the limit
+logic bench: 296 cases in 115 s wall, 131.6 s CPU in all
+```
+
 Every step case ended relocked, with lock high and the phase error within 68 ps of the lock point over its last 20 cycles. The table below reads the same run's traces from the step on. Lock high counts the cycles with lock high and the phase error, less the lock point, beyond 100 ps, the two cycles that the rule allows included.
 
 | Case | Peak error less the lock point | Lock high beyond 100 ps | lol |

@@ -116,3 +116,51 @@ def bandwidth_mhz(frequencies, gains):
     low, high = frequencies[above], frequencies[above + 1]
     fraction = (gains[above] - corner) / (gains[above] - gains[above + 1])
     return float(math.exp(math.log(low) + fraction * (math.log(high) - math.log(low)))) * 1e-6
+
+
+def rms_ps(phase_errors):
+    """Rms phase error in ps about zero, for errors already taken less the lock point."""
+    errors = as_errors(phase_errors)
+    return float(np.sqrt(np.mean(errors ** 2))) * 1e12
+
+
+def as_decisions(decisions, least=2):
+    """Decisions as a list of 0 and 1, refusing anything else."""
+    if decisions is None:
+        raise FigureError("no decisions")
+    values = list(decisions)
+    if len(values) < least:
+        raise FigureError(f"{len(values)} decisions, {least} are needed")
+    clean = []
+    for value in values:
+        if isinstance(value, (bool, np.bool_)):
+            value = int(value)
+        if not isinstance(value, (int, np.integer)) or value not in (0, 1):
+            raise FigureError(f"a decision is not 0 or 1: {value!r}")
+        clean.append(int(value))
+    return clean
+
+
+def longest_run(decisions):
+    """Length of the longest run of equal decisions."""
+    values = as_decisions(decisions)
+    longest = run = 1
+    for previous, value in zip(values, values[1:]):
+        run = run + 1 if value == previous else 1
+        longest = max(longest, run)
+    return longest
+
+
+def level_share(levels, floor, above=0):
+    """Share of the cycles with the gear's level at most above levels over the floor."""
+    if levels is None:
+        raise FigureError("no gear levels")
+    values = list(levels)
+    if not values:
+        raise FigureError("no gear levels")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+            raise FigureError(f"a gear level is not an integer: {value!r}")
+        if value < floor:
+            raise FigureError(f"gear level {value} lies below the floor {floor}")
+    return sum(1 for value in values if value <= floor + above) / len(values)

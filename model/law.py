@@ -14,12 +14,14 @@ class Settings:
     kick_per_code is the number of kick units that one fine-2 load equals. Where it is not zero the
     word follows each change of the kick weight by half that change, in codes, the other way, so
     the one-sided kick's mean never steps the frequency. Zero leaves the mean to the integral.
+    kick_least is the least kick weight at any level, which the RTL fixes at one unit.
     """
 
-    floor: int = 0
+    floor: int = 1
     ceiling: int = 4
     kick_ceiling: int = 31
     kick_per_code: int = 4
+    kick_least: int = 1
 
     def check(self):
         if not 0 <= self.floor <= self.ceiling <= FRACTION_BITS:
@@ -28,6 +30,8 @@ class Settings:
             raise ValueError("the kick weight at the ceiling lies in 0 to 31")
         if self.kick_per_code < 0:
             raise ValueError("the kick units in a fine-2 code cannot be negative")
+        if not 0 <= self.kick_least <= 31:
+            raise ValueError("the least kick weight lies in 0 to 31")
 
     def mean_kick(self, weight):
         """Half a kick weight in 1/32 fine-2 code, or zero without the compensation."""
@@ -41,7 +45,7 @@ class Gear:
 
     Each decision lowers g by one on a reversal and raises it after eight decisions one way, then
     moves W by 2^g / 32 code, up when early. The fine-2 count is floor(W) plus the carry of a
-    5-bit accumulator of frac(W), and the kick weight is max(1, kick_ceiling >> (ceiling - g)).
+    5-bit accumulator of frac(W), and the kick weight is max(kick_least, kick_ceiling >> (ceiling - g)).
     """
 
     def __init__(self, settings, loads=48):
@@ -66,7 +70,7 @@ class Gear:
         s = self.settings
         if s.kick_ceiling == 0:
             return 0
-        return max(1, s.kick_ceiling >> (s.ceiling - self.level))
+        return min(31, max(s.kick_least, s.kick_ceiling >> (s.ceiling - self.level)))
 
     def decide(self, early):
         """Take one retimed decision on the falling reference edge."""

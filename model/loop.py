@@ -30,10 +30,14 @@ class GearLogic:
         self.coarse = coarse
         self.fine1 = fine1
         self.tracking = False
+        self.decisions = []
+        self.levels = []
 
     def negedge(self, inputs):
         if self.tracking:
             self.gear.decide(inputs["early"])
+            self.decisions.append(int(inputs["early"]))
+            self.levels.append(self.gear.level)
         return self.gear.codes(self.coarse, self.fine1)
 
 

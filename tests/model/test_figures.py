@@ -5,7 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from model.figures import FigureError, bandwidth_mhz, limit_cycle_ps, relock_cycles, transfer
+from model.figures import (FigureError, bandwidth_mhz, level_share, limit_cycle_ps, longest_run, relock_cycles, rms_ps,
+                           transfer)
 
 PERIOD = 20e-9
 
@@ -131,3 +132,59 @@ def test_bandwidth_takes_the_last_crossing_after_peaking():
 def test_bandwidth_refuses_a_range_that_misses_the_corner_or_garbled_input(frequencies, gains):
     with pytest.raises(FigureError):
         bandwidth_mhz(frequencies, gains)
+
+
+# Rms phase error
+
+def test_rms_of_a_sine_is_its_amplitude_over_root_two():
+    assert rms_ps(sine(10e-12, 2.5e6, 400)) == pytest.approx(10 / math.sqrt(2), rel=1e-3)
+
+
+def test_rms_counts_a_constant_error():
+    # An offset from the lock point is part of the error, not removed as a mean
+    assert rms_ps([6e-12, 6e-12, -6e-12, 6e-12]) == pytest.approx(6.0)
+    assert rms_ps([3e-12, 4e-12]) == pytest.approx(math.sqrt(12.5))
+
+
+@pytest.mark.parametrize("errors", [None, [1e-12], [1e-12, None], [1e-12, math.inf]])
+def test_rms_refuses_missing_or_garbled_errors(errors):
+    with pytest.raises(FigureError):
+        rms_ps(errors)
+
+
+# Runs of equal decisions
+
+def test_longest_run_in_both_orders():
+    decisions = [1, 0, 0, 0, 1, 1, 0, 1, 1, 1, 1, 1, 0]
+    assert longest_run(decisions) == 5
+    assert longest_run(decisions[::-1]) == 5
+    assert longest_run([1 - value for value in decisions]) == 5
+
+
+def test_longest_run_at_either_end():
+    assert longest_run([0, 0, 0, 0, 1, 0]) == 4
+    assert longest_run([1, 0, 1, 1, 1, 1, 1, 1, 1, 1, 1]) == 9
+    assert longest_run([0, 1, 0, 1]) == 1
+    assert longest_run([True, True, False]) == 2
+
+
+@pytest.mark.parametrize("decisions", [None, [], [1], [1, 2], [1, None], [0, 0.5], ["early", 0]])
+def test_longest_run_refuses_missing_or_garbled_decisions(decisions):
+    with pytest.raises(FigureError):
+        longest_run(decisions)
+
+
+# Gear levels
+
+def test_level_share_counts_the_floor_and_one_above():
+    levels = [1, 1, 2, 1, 3, 2, 1, 1, 4, 1]
+    assert level_share(levels, 1) == pytest.approx(0.6)
+    assert level_share(levels, 1, above=1) == pytest.approx(0.8)
+    assert level_share(levels[::-1], 1, above=1) == pytest.approx(0.8)
+    assert level_share([0, 0, 1, 2], 0, above=1) == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("levels, floor", [(None, 0), ([], 0), ([1, 0, 1], 1), ([1, 1.5], 0), ([1, None], 0)])
+def test_level_share_refuses_missing_or_garbled_levels(levels, floor):
+    with pytest.raises(FigureError):
+        level_share(levels, floor)

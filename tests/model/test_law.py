@@ -90,7 +90,24 @@ def test_zero_kick_ceiling_disables_the_kick():
 
 
 def test_defaults_are_the_designed_law():
-    assert Settings() == Settings(floor=0, ceiling=4, kick_ceiling=31, kick_per_code=4)
+    assert Settings() == Settings(floor=1, ceiling=4, kick_ceiling=31, kick_per_code=4, kick_least=1)
+
+
+@pytest.mark.parametrize("level, weight", [(4, 31), (3, 15), (2, 7), (1, 3), (0, 1)])
+def test_designed_kick_ladder(level, weight):
+    g = gear(floor=0, ceiling=4, kick_ceiling=31)
+    g.level = level
+    assert g.kick_weight() == weight
+
+
+def test_least_kick_lifts_the_low_levels_only():
+    g = Gear(Settings(floor=0, ceiling=4, kick_ceiling=31, kick_per_code=0, kick_least=3))
+    g.load(24)
+    weights = []
+    for level in range(5):
+        g.level = level
+        weights.append(g.kick_weight())
+    assert weights == [3, 3, 7, 15, 31]
 
 
 def test_entry_takes_the_mean_kick_off_the_word():
@@ -126,3 +143,5 @@ def test_bad_settings_fail():
         gear().load(49)
     with pytest.raises(ValueError):
         Gear(Settings(kick_per_code=-1))
+    with pytest.raises(ValueError):
+        Gear(Settings(kick_least=32))

@@ -251,7 +251,7 @@ module vertick_ctrl_tracking_tb #(
         check("at the entry: fine-1 thermometer at FINE1", thermometer({56'd0, fine1}, 8) == FINE1);
         // Start the reference law as the gear loads, at the ceiling of 4 with the kick at 31
         // The word enters at FINE2 less the kick's mean, half of 31 units at 4 units a code.
-        law_floor = 0;
+        law_floor = 1;
         law_ceiling = 4;
         law_kick_ceiling = 31;
         law_units = 4;
@@ -302,8 +302,8 @@ module vertick_ctrl_tracking_tb #(
 
         // Compare the gear with the reference law over random decisions
         // Decisions of even odds reverse often, so the gear falls to its floor and the fraction moves.
-        compare_law("even odds, floor 0", 32'd11, 2, 200);
-        check("the gear reaches its floor of 0 under even odds", lowest_level == 0);
+        compare_law("even odds, floor 1", 32'd11, 2, 200);
+        check("the gear reaches its floor of 1 under even odds", lowest_level == 1);
 
         // Raise the floor and the kick register, then run mostly one way so the gear climbs
         write_register(4'd3, 8'd2);

@@ -55,7 +55,7 @@ A write outside a register's range is refused and sets the error bit. Writes to 
 | 0 | M | read, write | 8 | 4 to 8. A valid write once N is known starts a relock. |
 | 1 | K | read, write | 12 | 0 to 63, the ring's fixed delay in coarse cells |
 | 2 | G | read, write | 4 | 0 to 63, the TDC gate delay in quarter cells |
-| 3 | gear floor | read, write | 0 | 0 to 5 |
+| 3 | gear floor | read, write | 1 | 0 to 5 |
 | 4 | gear ceiling | read, write | 4 | 0 to 5. The ceiling wins where the floor is above it. |
 | 5 | kick at the ceiling | read, write | 31 | 0 to 31, 0 disables the kick |
 | 6 | learned bias | read | 0 | signed, M times the fine-2 codes the gear moved from the search's result |
@@ -69,7 +69,7 @@ A write outside a register's range is refused and sets the error bit. Writes to 
 | 14 | sequencer state | read | | OFF 0, BIAS 1, CLEAR 2, TDC_GO 3, TDC_RUN 4, PRESET 5, TRIAL 6, WAIT 7, ALIGN 8, FIRST 9, TRACK 10, STOP 11, HALT 12 |
 | 15 | kick units a code | read, write | 4 | 0, 1, 2, 4, 8 or 16 kick units in one fine-2 load, for the kick's mean. 0 turns the compensation off. |
 
-The reset values of the gear floor, ceiling, kick and kick units are the tracking law the model chose (floor 0, ceiling 4, kick 31, a kick unit of a quarter of a fine-2 load).
+The reset values of the gear floor, ceiling, kick and kick units are the tracking law that the model chose with the ring's and the detector's budget noise on (floor 1, ceiling 4, kick 31, a kick unit of a quarter of a fine-2 load). At the floor of 1 the integral step is 2/32 code and the kick 3 units, so an early decision moves the phase about 6 to 10 ps more than a late one at M = 8, about the ring's walk in a reference cycle.
 
 ## Parameters
 
@@ -114,7 +114,7 @@ Fine-1 holds its search result in tracking and the integral word W acts on fine-
 1. A reversal (early differs from the last decision) lowers g by one, down to the floor, and restarts the run count at 1. Otherwise the run count rises, and on the eighth decision in one direction g rises by one, up to the ceiling, and the count restarts at 0. The first decision after the gear loads is never a reversal.
 2. W moves by 2^g / 32 code with the new g, up when early and down when late. It also moves by the old kick's mean less the new kick's mean, so a change of level does not step the frequency, and it saturates at 0 and 48.
 3. A five-bit accumulator adds the new fraction of W, and its carry adds one load for this cycle. The fine-2 count is floor(W) + carry, and the carry is dropped at 48.
-4. kick_weight becomes max(1, KICK >> (ceiling - g)) with KICK from register 5, or 0 where KICK is 0.
+4. kick_weight becomes max(1, KICK >> (ceiling - g)) with KICK from register 5, or 0 where KICK is 0. With the reset values the kick is 31, 15, 7 and 3 units at levels 4 to 1.
 
 This is the model's stand-in of the law (model/law.py), and the tracking entry bench checks the gear against its own copy of it, decision by decision.
 
@@ -147,7 +147,7 @@ Every figure below comes from the RTL in Icarus 13 against behavioural models in
 | make rtl-synth (Yosys synth -top vertick_ctrl) | passes, 2,499 cells, 176 flops, no latches | 5.2 s |
 | python3 -m pytest tests/rtl | 12 passed | 1.0 s |
 
-The smoke bench runs the loop model in tests/rtl/vertick_loop_model.svh. Its DCO has a fixed half period, a coarse step of 50 ps, fine-1 and fine-2 steps of 8 and 0.3 ps and a kick unit of 0.075 ps (a quarter of a fine-2 load), all of half period. Its detector samples div 150 ps after the reference edge with 2 ps rms of seeded noise, and its TDC cell is 50 ps. The bench checks the reset values, the order of clear and TDC run, the 13 trials, that M periods at the search's codes lie within two fine-2 steps of the reference period with fine-2 inside 8 to 40, the first lock and the learned bias, the bias learned again after a relock, a phase error under 100 ps, that codes change only while the reference is low, and that the coarse ports decode to the code register at every edge. It runs nominal, fast and slow DCOs, reference duty cycles of 40 and 60%, and a detector offset of -20 ps, which gets 200 cycles for its first lock and 60 for the others. Relocks from 8 to 6, 6 to 4 and 4 to 8 check that the ring stops with go low, that m changes only while the ring is stopped, that no TDC step runs, and that lock is high by cycle 40 (cycles 33 to 34 with seed 1). Refused writes of M = 9 and 3, of a ceiling of 6 and of a K of 64, the error bit and its clearing, loss of lock on div_late low and on a word pushed past fine-2's end with the restart from the TDC step, unreachable after a TDC retry with too few laps, and unreachable on a DCO too slow at code 0 are each a case. The tracking entry bench compares the gear with a reference model of the law from the entry on and over 400 random decisions, with the compensation at 4 and 8 units a code and off, and checks loss of lock at the ceiling. The d_cosim top bench checks that the image's top writes M, K and G from its constant inputs and enters tracking at M = 6 with fine-2 at FINE2 less the kick's mean, that an image built with KICK_UNITS at 0 enters at FINE2, and that an image built with HOLD keeps fine-2, the kick and track over 20 toggled decisions.
+The smoke bench runs the loop model in tests/rtl/vertick_loop_model.svh. Its DCO has a fixed half period, a coarse step of 50 ps, fine-1 and fine-2 steps of 8 and 0.3 ps and a kick unit of 0.075 ps (a quarter of a fine-2 load), all of half period. Its detector samples div 150 ps after the reference edge with 2 ps rms of seeded noise, and its TDC cell is 50 ps. The bench checks the reset values, the order of clear and TDC run, the 13 trials, that M periods at the search's codes lie within two fine-2 steps of the reference period with fine-2 inside 8 to 40, the first lock and the learned bias, the bias learned again after a relock, a phase error under 100 ps, that codes change only while the reference is low, and that the coarse ports decode to the code register at every edge. It runs nominal, fast and slow DCOs, reference duty cycles of 40 and 60%, and a detector offset of -20 ps, which gets 200 cycles for its first lock and 60 for the others. Relocks from 8 to 6, 6 to 4 and 4 to 8 check that the ring stops with go low, that m changes only while the ring is stopped, that no TDC step runs, and that lock is high by cycle 40 (cycles 33 to 36 with seed 1 and the floor of 1). Refused writes of M = 9 and 3, of a ceiling of 6 and of a K of 64, the error bit and its clearing, loss of lock on div_late low and on a word pushed past fine-2's end with the restart from the TDC step, unreachable after a TDC retry with too few laps, and unreachable on a DCO too slow at code 0 are each a case. The tracking entry bench compares the gear with a reference model of the law from the entry on and over 400 random decisions, with the compensation at 4 and 8 units a code and off, and checks loss of lock at the ceiling. The d_cosim top bench checks that the image's top writes M, K and G from its constant inputs and enters tracking at M = 6 with fine-2 at FINE2 less the kick's mean, that an image built with KICK_UNITS at 0 enters at FINE2, and that an image built with HOLD keeps fine-2, the kick and track over 20 toggled decisions.
 
 The gear's structure alone, without the compensation of the kick's mean, hunted between levels 1 and 4 in this loop and seldom locked (note "Gear hunting in the smoke bench's loop"). A detector offset of +60 ps fails the first lock in the same loop, because the search then leaves fine-2 near its fast end and W runs into 0, while -60 ps locks 93 cycles into tracking (note "First lock at a detector offset of +60 ps").
 

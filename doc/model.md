@@ -91,22 +91,37 @@ The gear holds an integral word W in fine-2 codes with 5 fractional bits and a l
 
 The law adds one term to this structure. The kick only adds delay, so in lock, with half the decisions early, its mean is half its weight, and every change of gear would step the ring's frequency by half the change of weight. When the weight changes by dw units, W moves by dw x 32 / (2 x 4) in 1/32 code the other way (4 units make one fine-2 load), and the entry loads the search's code less the ceiling's mean. Without this term no law of 168 tried tracked from the search's residual within 7 cycles (note "Tracking law design").
 
+The floor is set by the ring's and the detector's noise. The ring's budget jitter walks the phase 6.3 ps rms a reference cycle at M = 8, and the floor must correct about that much. You measure the floor by the phase that an early decision moves less that moved by a late one in one reference cycle, 2 M k t_kick for a kick of k units plus the integral's share. A floor of 1 gives 3 units and 6.2, 7.6 and 10.5 ps at tt, slow and fast. A floor of 0 (one unit, 2.2 to 3.6 ps) let the phase wander in runs of up to 24 decisions, and a floor of 2 (7 units) took the bandwidth to 7 MHz and more (note "Tracking law with the ring's and the detector's noise").
+
 | Register | Value |
 |---|---|
-| FLOOR | 0 (1/32 code) |
-| CEILING | 4 (1/2 code) |
+| FLOOR | 1 (2/32 code, a kick of 3 units) |
+| CEILING | 4 (1/2 code, a kick of 31 units) |
 | KICK_CEILING | 31 units (one unit a quarter of a fine-2 load, so 7.75 loads) |
 | Kick units a fine-2 code | 4 |
 
-## Bandwidth method
+The kick unit must be a quarter of a fine-2 load within 5%. The built bank's unit of 0.154 to 0.173 of a load left every kick at two thirds of its design, and the rms phase error rose to 15 to 21 ps with a quarter of the entries missing 7 cycles, whether the logic took the kick's mean at 4 units a code or at the measured ratio. A unit 5% off either way kept the figures of a quarter load.
 
-The effective bandwidth comes from the jitter transfer. The reference's edges carry a sinusoidal phase of 5 ps amplitude from the 300th cycle on, at 0.5, 1, 2, 3.125, 4, 5, 6.25, 8, 10 and 12.5 MHz, one run a frequency. Over the next 2000 cycles, a whole number of modulation periods at each frequency, the output phase is div's edge against the unmodulated reference edge. The mean and a straight-line drift are removed, and a lock-in at the modulation frequency gives the gain. The bandwidth is where the gain last falls through 1/sqrt(2), by interpolation on log frequency. The loop runs at M = 8 with the detector's 1 ps noise and the ring silent, since the ring's jitter lowers a bang-bang loop's gain.
+## Methods
 
-A bang-bang loop's gain depends on the tone's size. A 2.5 ps tone gives 3.7 to 5.1 MHz, past the aim of 4 MHz at tt and slow, and with the ring's budget jitter a 5 ps tone gives 2.2 to 2.5 MHz (note "Tracking law design"). The transfer peaks at 1.6 to 2.0 near 2 MHz with a 5 ps tone.
+Every figure of the law is taken with the ring's and the detector's budget noise on, at total lock points of -60, 0 and +60 ps. The model's offset adds to the detector's own lock point, so the bench passes offset = lp - (t_aperture - t_twin) (model.run.offset_for), and every phase error is taken less the lock point. A bang-bang detector has no gain of its own. Its gain is set by the jitter at its input, so a loop measured without the noise shows a bandwidth and a limit cycle that it does not have in use.
+
+| Figure | Noise | Window |
+|---|---|---|
+| Lock (rms, peak to peak, longest run, gear levels) | ring 2.22 ps and detector 1 ps | 2000 cycles after 300 of settling, one seed |
+| Limit cycle | ring silent, detector 1 ps | the same window, peak to peak |
+| Bandwidth | ring 2.22 ps and detector 1 ps | 2000 cycles a frequency after 300 of settling, four seeds |
+| Tracking from the search's residual | ring 2.22 ps and detector 1 ps | 60 cycles from the aligned start, 9 entry cases |
+
+The limit cycle is deterministic jitter, which the specification's random jitter row excludes. It is the peak-to-peak phase error with the ring silent and the detector's noise on. The detector's 1 ps keeps the gear from falling into a repeating pattern that a real sense flop would break. The bench also prints the peak to peak with both noises on (law_noise_pp_ps), which is random jitter and no limit cycle.
+
+The effective bandwidth comes from the jitter transfer. The reference's edges carry a sinusoidal phase of 5 ps amplitude from the 300th cycle on, at 0.5, 1, 2, 3.125, 4, 5, 6.25, 8, 10 and 12.5 MHz, one run a frequency and seed. Over the next 2000 cycles, a whole number of modulation periods at each frequency, the output phase is div's edge against the unmodulated reference edge. The mean and a straight-line drift are removed, and a lock-in at the modulation frequency gives the complex gain. The gain at each frequency is the magnitude of the mean of four seeds' complex gains, because one seed's bandwidth scatters by about 15% with the noise on. The bandwidth is where the gain last falls through 1/sqrt(2), by interpolation on log frequency.
+
+The bandwidth rises as the noise falls. At half the budget the chosen law gave 4.6, 6.4 and 7.7 MHz at tt, slow and fast (one seed), so the law must be checked again once the corners' noise estimate replaces the budget. A smaller tone also sees a higher gain, as it does in any bang-bang loop, and a 2.5 ps tone gave 4.8 to 9.0 MHz at fast over four seeds.
 
 ## Results
 
-The model bench (`python3 -m model.run`, run by signoff at each corner and by `make model CORNER=...`) prints the rows' figures from the shipped RTL, which cocotb runs in Icarus around the model with the corner's committed parameter set. Relock is the worst of the 20 ratio pairs from the write of M until the phase error stays under 100 ps, at detector offsets of -60, 0 and +60 ps, held for 80 cycles. The limit cycle and the bandwidth are taken at M = 8, worst of the three offsets, by the methods above.
+The model bench (`python3 -m model.run`, run by signoff at each corner and by `make model CORNER=...`) prints the rows' figures from the shipped RTL, which cocotb runs in Icarus around the model with the corner's committed parameter set. Relock is the worst of the 20 ratio pairs from the write of M until the phase error stays under 100 ps, at detector offsets of -60, 0 and +60 ps, held for 80 cycles. The RTL's limit cycle and bandwidth are taken at M = 8, worst of the three offsets, with the ring silent over 500 and 2000 cycles (model.run.OFFSETS, LOCK_NOISE and LIMIT_CYCLES). These RTL figures come from the law with a floor of 0 and have not been run with the conditions of the methods above.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -118,16 +133,21 @@ The model bench (`python3 -m model.run`, run by signoff at each corner and by `m
 
 80 cycles is the hold of the run, so a relock that never settles within it prints 80. At -60 and +60 ps some pairs never settle, and at slow the search leaves fine-2 6 to 10 codes off, which the tracking then takes up to 57 cycles to remove (doc/notes/logic_bench_slow_relock.md).
 
-The bench also prints the Python stand-in's figures under the prefix law_, from which the law was designed. With the detector offset at -60, 0 and +60 ps and the stand-in entered at the search's code:
+The bench also prints the Python stand-in's figures under the prefix law_, by the methods above, worst of the three lock points at M = 8 with the stand-in entered at the search's code. `python3 -m model.run --corner C --law-only` prints them alone. The figures below are from that command with `--ratios 8,7,6,5,4`, whose M = 8 lines give the same values.
 
 | Figure | tt | slow | fast | Aim |
 |---|---|---|---|---|
-| law_limit_cycle_ps | 10.6 | 11.4 | 16.1 | 40 or less |
-| law_bandwidth_mhz | 3.14 | 3.51 | 3.52 | 4 or less |
-| law_tracking_cycles | 2 | 2 | 2 | 7 or less |
-| CPU time of the stand-in's run (user and sys) | 6.5 s | 8.6 s | 9.2 s | under 60 s |
+| law_limit_cycle_ps (ring silent) | 17.6 | 17.5 | 19.8 | 40 or less |
+| law_noise_pp_ps | 124.9 | 110.2 | 97.2 | |
+| law_noise_rms_ps | 13.4 | 12.6 | 10.8 | 15 (random jitter row) |
+| law_longest_run | 17 | 16 | 11 | 8 or less |
+| law_floor_share | 0.870 | 0.915 | 0.972 | |
+| law_near_floor_share | 0.998 | 1.000 | 1.000 | 1 |
+| law_bandwidth_mhz | 2.98 | 3.47 | 4.63 | 4 or less |
+| law_tracking_cycles | 20 | 1 | 7 | 7 or less |
+| CPU time of the stand-in's run at ratios 4 to 8 (user and sys) | 21.6 s | 24.9 s | 35.6 s | |
 
-Over 20 detector noise seeds tracking held in 180 of 180 cases at tt and slow and 179 of 180 at fast, where one case peaked at 106 ps and stayed inside after 18 cycles. At ratios 4 to 7 the limit cycle stayed within 7.1 to 15.9 ps. Tracking there took 2 cycles or fewer in every case of 3 seeds, except at M = 5 at fast, where 5 of 27 cases missed the row and the worst took 15 cycles. The row is therefore not met at every ratio.
+The law meets the limit cycle and, at M = 8, the random jitter row's 15 ps, although the rms here is taken over the whole 2000 cycles at the reference rate rather than over 10 kHz to 25 MHz. It misses the aim of no run longer than 8 at every corner, the bandwidth aim at fast (within the specification's 5 MHz), and tracking within 7 cycles at tt in this seed. Over five seeds 2 to 7% of the entries at each corner and ratio took longer than 7 cycles, the worst 26. At ratios 4 and 5 the rms reaches 15.0 to 17.7 ps at tt and slow, and at M = 4 the gear leaves the floor or one above in up to 6.5% of the cycles. The note "Tracking law with the ring's and the detector's noise" holds every law tried and the sweeps (`python3 -m model.sweep`).
 
 ## Check against the loop bench
 
@@ -135,4 +155,4 @@ The loop bench's settling run at tt (build/work/loop/tt_r, CI run of commit 1acc
 
 ## What was run and what was not
 
-The model's tests (tests/model) check the analog side against known answers and the figures against known signals. The law was designed in the Python stand-in, and the RTL then ran in the model through cocotb for the relock between every pair of ratios, the limit cycle, the bandwidth and the logic bench's cases (doc/notes/logic_bench_results.md). The carry is not built in the RTL, so no run covers it. The model was compared with the behavioural settling run above, but not with a transistor loop on a phase step. The ring's jitter is a budget, not a simulated noise, and the detector's noise is a budget too. The crossings (slow and cold, fast and hot) have no parameter set.
+The model's tests (tests/model) check the analog side against known answers and the figures against known signals. The law was designed in the Python stand-in with the ring's and the detector's budget noise on. The RTL ran in the model through cocotb for the relock between every pair of ratios, the limit cycle, the bandwidth and the logic bench's cases (doc/notes/logic_bench_results.md), with the earlier floor of 0 and the ring silent. The model bench's RTL figures have not been run with the floor of 1, while the Icarus benches and the comparison of the RTL gear with the stand-in (tests/logic/test_law_rtl.py) ran with it. The carry is not built in the RTL, so no run covers it. The model was compared with the behavioural settling run above, but not with a transistor loop on a phase step. The ring's jitter is a budget, not a simulated noise, and the detector's noise is a budget too. The crossings (slow and cold, fast and hot) have no parameter set.

@@ -49,8 +49,8 @@ TRANSFER_AMPLITUDE = 5e-12
 TRANSFER_CYCLES = 2000
 TRANSFER_FREQUENCIES = (0.5e6, 1e6, 2e6, 3.125e6, 4e6, 5e6, 6.25e6, 8e6, 10e6, 12.5e6)
 
-# The noise scatters one run's transfer by about 15% at 4 MHz, so each gain is the mean of the
-# complex transfers of several noise seeds
+# Average the complex transfers of several noise seeds, since one seed's bandwidth scatters by
+# about 15% with the noise on
 TRANSFER_SEEDS = (1, 2, 3, 4)
 
 # Tracking from the search's residual

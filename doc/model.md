@@ -121,7 +121,7 @@ The bandwidth rises as the noise falls. At half the budget the chosen law gave 4
 
 ## Results
 
-The model bench (`python3 -m model.run`, run by signoff at each corner and by `make model CORNER=...`) prints the rows' figures from the shipped RTL, which cocotb runs in Icarus around the model with the corner's committed parameter set. Relock is the worst of the 20 ratio pairs from the write of M until the phase error stays under 100 ps, at detector offsets of -60, 0 and +60 ps, held for 80 cycles. The RTL's limit cycle and bandwidth are taken at M = 8, worst of the three offsets, with the ring silent over 500 and 2000 cycles (model.run.OFFSETS, LOCK_NOISE and LIMIT_CYCLES). These RTL figures come from the law with a floor of 0 and have not been run with the conditions of the methods above.
+The model bench (`python3 -m model.run`, run by signoff at each corner and by `make model CORNER=...`) prints the rows' figures from the shipped RTL, which cocotb runs in Icarus around the model with the corner's committed parameter set. Relock is the worst of the 20 ratio pairs from the write of M until the phase error stays under 100 ps, at detector offsets of -60, 0 and +60 ps, held for 80 cycles. The RTL's limit cycle and bandwidth are taken at M = 8, worst of the three offsets, with the ring silent over 500 and 2000 cycles (model.run.OFFSETS, LOCK_NOISE and LIMIT_CYCLES). The table's RTL figures come from the law with a floor of 0. With the floor of 1 under the same conditions the RTL gave relock 80 cycles (31 at zero offset at each corner), limit cycles of 16.0, 22.8 and 20.5 ps, and bandwidths of 7.56 and 8.97 MHz at tt and slow, while at fast the transfer stayed above -3 dB at 12.5 MHz and the bench failed. With the noise on at total lock points the RTL's bandwidth was 3.26, 3.75 and 4.80 MHz at worst, one seed a lock point (note "Tracking law with the ring's and the detector's noise"). The RTL's limit cycle and bandwidth must take the conditions of the methods above before the rows read them.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -147,7 +147,7 @@ The bench also prints the Python stand-in's figures under the prefix law_, by th
 | law_tracking_cycles | 20 | 1 | 7 | 7 or less |
 | CPU time of the stand-in's run at ratios 4 to 8 (user and sys) | 21.6 s | 24.9 s | 35.6 s | |
 
-The law meets the limit cycle and, at M = 8, the random jitter row's 15 ps, although the rms here is taken over the whole 2000 cycles at the reference rate rather than over 10 kHz to 25 MHz. It misses the aim of no run longer than 8 at every corner, the bandwidth aim at fast (within the specification's 5 MHz), and tracking within 7 cycles at tt in this seed. Over five seeds 2 to 7% of the entries at each corner and ratio took longer than 7 cycles, the worst 26. At ratios 4 and 5 the rms reaches 15.0 to 17.7 ps at tt and slow, and at M = 4 the gear leaves the floor or one above in up to 6.5% of the cycles. The note "Tracking law with the ring's and the detector's noise" holds every law tried and the sweeps (`python3 -m model.sweep`).
+The law meets the limit cycle and, at M = 8, the random jitter row's 15 ps, although the rms here is taken over the whole 2000 cycles at the reference rate rather than over 10 kHz to 25 MHz. It misses the aim of no run longer than 8 at every corner, which no loop under about 8 MHz can meet against the ring's walk, the bandwidth aim at fast (within the specification's 5 MHz), and tracking within 7 cycles at tt in this seed. Over five seeds 2 to 7% of the entries at each corner and ratio took longer than 7 cycles, the worst 26. At ratios 4 and 5 the rms reaches 15.0 to 17.7 ps at tt and slow, and at M = 4 the gear leaves the floor or one above in up to 6.5% of the cycles. The note "Tracking law with the ring's and the detector's noise" holds every law tried and the sweeps (`python3 -m model.sweep`).
 
 ## Check against the loop bench
 

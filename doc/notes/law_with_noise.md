@@ -27,6 +27,10 @@ The sweep was 12 laws at three corners and two noise levels, 252 cases and 170 s
 
 No law of the sweep gives both a bandwidth of 4 MHz or less and no run longer than 8 at every corner. Runs of 9 to 17 remain with the chosen law at the budget. A kick of 6 units cuts them to 8 to 11 but brings the bandwidth to 7 MHz and more. The runs come from the walk itself, which moves the phase 6.3 ps rms a cycle against a correction of 3.1 ps each way at the floor, so the phase can sit on one side for 10 or more cycles before the kick brings it back.
 
+## Runs against bandwidth
+
+The aim of no run longer than 8 cannot be met together with a bandwidth of 4 MHz against this walk. A linear proportional loop with gain K a cycle has a bandwidth of about K f_ref / 2 pi, and its phase error's correlation from one cycle to the next is 1 - K. A loop of 4 MHz (K = 0.5) under white frequency noise therefore repeats the sign of its error two times in three, and 20 runs of such a loop over 2000 cycles (numpy, seed 1) gave a longest run of 16 to 25. The longest run fell to 8 to 18 only at 8 MHz and 8 to 14 at 9.5 MHz. The stand-in agrees, with runs of 8 to 11 only for the laws whose bandwidth passes 6 MHz.
+
 ## Targets of the chosen law
 
 The table holds the chosen law (floor 1, ceiling 4, kick ceiling 31, 4 kick units a code) with the kick unit at a quarter load. Rms, longest run and the share of cycles at the floor or one above are the worst of two seeds and three lock points. The limit cycle is taken with the ring silent and the detector's noise on. Tracking is the count of the 135 entries (three lock points, five seeds and the nine entry cases) that took more than 7 cycles to stay within 100 ps, and the worst of them. The bandwidth is the highest of the three lock points with seed 1. This sweep was 2169 cases at ratios 4 to 8, 51 s of CPU.
@@ -54,7 +58,7 @@ Against the targets the chosen law meets the limit cycle (8.9 to 20.4 ps against
 | Target | Result |
 |---|---|
 | gear at its floor or one above in lock | met at M = 7 and 8 at slow and fast within 0.1% of the cycles, 0.2% at tt; at M = 4 the gear spends 0.4 to 6.5% of the cycles two or more levels up |
-| no run of more than 8 equal decisions over 2000 cycles | missed everywhere, runs of 11 to 25 |
+| no run of more than 8 equal decisions over 2000 cycles | missed everywhere, runs of 11 to 25, and out of reach below about 8 MHz (section above) |
 | bandwidth 4 MHz or less with the noise on | met at tt and slow (2.97 and 3.47 MHz), missed at fast (4.63 MHz), over four seeds in `python3 -m model.run` |
 | limit cycle at M = 8 of 40 ps or less | met, 17.6, 17.5 and 19.8 ps |
 | tracking from the search's residual within 7 cycles | missed in 2 to 7% of the entries with the noise on, the worst taking 26 cycles |
@@ -81,6 +85,12 @@ Compensating by the measured ratio does not help, because the built unit leaves 
 ## Bandwidth method
 
 One seed's bandwidth scattered by about 15% with the noise on. At fast with the chosen law a 5 ps tone gave 3.98, 4.78, 4.50 and 5.24 MHz over seeds 1 to 4, and a 2.5 ps tone 6.27, 4.82, 6.48 and 8.95 MHz. At tt the 5 ps tone gave 2.85, 3.21, 2.38 and 3.13 MHz, and at slow 3.17, 3.81, 3.45 and 3.78 MHz (24 runs, 41 s of CPU). The model bench therefore takes the mean of the complex transfers of four seeds at each frequency. The 2.5 ps tone sees a higher gain, as a bang-bang detector does for a smaller input, and needs more seeds for the same scatter, so the 5 ps tone stays.
+
+## RTL with the floor of 1
+
+`python3 -m model.run --corner C` ran the RTL through cocotb with the floor of 1 and the conditions that model/cocotb_loop.py still takes, detector offsets of -60, 0 and +60 ps with the ring silent (61.7, 59.8 and 79.0 s of CPU at tt, slow and fast). Relock printed 80 cycles, the hold, at every corner, and 31 cycles at zero offset at each corner, where the floor of 0 took 57 at slow. The limit cycle was 16.0, 22.8 and 20.5 ps. The bandwidth with the ring silent was 7.56 and 8.97 MHz at tt and slow, and at fast the transfer stayed above -3 dB at 12.5 MHz, so the bench printed no bandwidth and failed. With the ring silent the detector sees only its own 1 ps, its gain rises several times, and the floor's kick of 3 units acts as a far wider loop.
+
+The same RTL bandwidth run with the ring's and the detector's budget noise on and at total lock points of -60, 0 and +60 ps, one seed a lock point and the complex transfers not averaged, gave 2.84 to 3.26 MHz at tt, 2.96 to 3.75 MHz at slow and 4.31 to 4.80 MHz at fast (40.5, 35.7 and 34.0 s of CPU). That agrees with the stand-in's 2.98, 3.47 and 4.63 MHz within a single seed's scatter. The run set the module's noise and offsets from a script without changing model/cocotb_loop.py.
 
 ## Runs
 

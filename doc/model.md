@@ -117,7 +117,7 @@ The limit cycle is deterministic jitter, which the specification's random jitter
 
 The effective bandwidth comes from the jitter transfer. The reference's edges carry a sinusoidal phase of 5 ps amplitude from the 300th cycle on, at 0.5, 1, 2, 3.125, 4, 5, 6.25, 8, 10 and 12.5 MHz, one run a frequency and seed. Over the next 2000 cycles, a whole number of modulation periods at each frequency, the output phase is div's edge against the unmodulated reference edge. The mean and a straight-line drift are removed, and a lock-in at the modulation frequency gives the complex gain. The gain at each frequency is the magnitude of the mean of four seeds' complex gains, because one seed's bandwidth scatters by about 15% with the noise on. The bandwidth is where the gain last falls through 1/sqrt(2), by interpolation on log frequency.
 
-The bandwidth rises as the noise falls. At half the budget the chosen law gave 4.6, 6.4 and 7.7 MHz at tt, slow and fast (one seed), so the law must be checked again once the corners' noise estimate replaces the budget. A smaller tone also sees a higher gain, as it does in any bang-bang loop, and a 2.5 ps tone gave 4.8 to 9.0 MHz at fast over four seeds.
+The bandwidth rises as the noise falls. At half the budget the chosen law gave 4.87, 6.33 and 8.53 MHz at tt, slow and fast (four seeds), so the law must be checked again once the corners' noise estimate replaces the budget. A smaller tone also sees a higher gain, as it does in any bang-bang loop, and a 2.5 ps tone gave 4.8 to 9.0 MHz at fast over four seeds.
 
 ## Results
 

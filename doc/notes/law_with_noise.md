@@ -23,7 +23,18 @@ The floor is defined by the phase that an early decision moves less that moved b
 | 1, 1, kick ceiling 16 | 2 | 4.3, 5.3, 7.3 ps | 2.67, 2.83, 3.20 MHz | 18.8, 17.0, 14.7 ps | 21, 18, 15 | 0.943, 0.987, 1.000 | 3.09, 3.86, 4.50 MHz | 6.7, 5.9, 6.0 ps |
 | 2, 1 | 7 | 14.3, 17.7, 24.3 ps | 7.25, 10.44, over 12.5 MHz | 9.0, 8.9, 10.2 ps | 10, 8, 7 | 1.000, 1.000, 1.000 | over 12.5, over 12.5, over 12.5 MHz | 5.6, 6.3, 7.9 ps |
 
-The sweep was 12 laws at three corners and two noise levels, 252 cases and 170 s of CPU. An early-less-late difference near the ring's walk (6.2 ps at tt for the chosen law) is the smallest that keeps the gear at its floor or one above and the rms within 15 ps at tt. Twice the walk (least kick 6) puts tt near 7 MHz, as the review model found. The kick unit is a quarter of each corner's fine-2 load, so the same registers give 1.7 times tt's difference at fast, where the chosen law's bandwidth already reaches 4 MHz. At half the noise every law's bandwidth rises by 1.6 to 2 times, and the chosen law's reaches 4.6 to 7.7 MHz, past the specification's 5 MHz at slow and fast.
+The sweep was 12 laws at three corners and two noise levels, 252 cases and 170 s of CPU. An early-less-late difference near the ring's walk (6.2 ps at tt for the chosen law) is the smallest that keeps the gear at its floor or one above and the rms within 15 ps at tt. Twice the walk (least kick 6) puts tt near 7 MHz, as the review model found. The kick unit is a quarter of each corner's fine-2 load, so the same registers give 1.7 times tt's difference at fast, where the chosen law's bandwidth already reaches 4 MHz. At half the noise every law's bandwidth rises by 1.6 to 2 times, and the chosen law's reaches 4.6 to 7.7 MHz with one seed, past the specification's 5 MHz at slow and fast.
+
+Four laws near the choice ran again with each bandwidth from the mean of four seeds' complex transfers (144 cases, 166 s of CPU).
+
+| Law (F, least kick) | Bandwidth at the budget, tt, slow, fast | Bandwidth at half the budget |
+|---|---|---|
+| 0, 2 | 1.76, 2.00, 2.73 MHz | 2.90, 3.45, 4.72 MHz |
+| 0, 3 | 1.89, 1.94, 4.22 MHz | 4.65, 5.76, 8.68 MHz |
+| 1, 1 (chosen) | 2.97, 3.47, 4.57 MHz | 4.87, 6.33, 8.53 MHz |
+| 1, 4 | 3.32, 4.39, 7.54 MHz | 7.02, 8.61, 12.14 MHz |
+
+A kick of 2 units would hold fast within 4 MHz, and tt needs 3 to keep its rms within 15 ps and the gear near its floor. A kick unit of equal picoseconds at every corner, rather than a quarter of each corner's fine-2 load, would allow both, but the logic would then have to take the kick's mean by a ratio that changes with the corner.
 
 No law of the sweep gives both a bandwidth of 4 MHz or less and no run longer than 8 at every corner. Runs of 9 to 17 remain with the chosen law at the budget. A kick of 6 units cuts them to 8 to 11 but brings the bandwidth to 7 MHz and more. The runs come from the walk itself, which moves the phase 6.3 ps rms a cycle against a correction of 3.1 ps each way at the floor, so the phase can sit on one side for 10 or more cycles before the kick brings it back.
 

@@ -6,7 +6,7 @@ Every figure here comes from the model on the committed parameter sets of tt, sl
 
 ## Floor against the noise
 
-The floor is defined by the phase that an early decision moves less that moved by a late one in one reference cycle at M = 8. That is 2 M k t_kick for a kick of k units, plus the integral's share, 2 x 2^F / 32 code acting from the falling edge over half the cycle. The table sweeps it through the floor F and a least kick weight (a trial register that the RTL does not have), at the noise budget and at half of it, at a lock point of 0. Each bandwidth here is one noise seed's, which scatters by about 15% (see "Bandwidth method" below), and "over 12.5" means that the transfer was still above -3 dB at the grid's last frequency.
+The floor is defined by the phase that an early decision moves less that moved by a late one in one reference cycle at M = 8. That is 2 M k t_kick for a kick of k units, plus the integral's share, 2 x 2^F / 32 code acting from the falling edge over half the cycle. The table sweeps it through the floor F and a least kick weight (a trial register that the RTL does not have), at the noise budget and at half of it, at a lock point of 0. Each bandwidth here is one noise seed's, which scatters by about 15% (see "Bandwidth method" below), and "over 12.5" means that the transfer was still above -3 dB at the grid's last frequency. The rms is the mean of the two seeds, the run the longer and the shares the smaller.
 
 | Law (F, least kick) | Floor kick, units | Early less late tt, slow, fast | Bandwidth at the budget | Rms at the budget | Longest run at the budget | Floor or one above at the budget | Bandwidth at half | Rms at half |
 |---|---|---|---|---|---|---|---|---|
@@ -70,7 +70,7 @@ Against the targets the chosen law meets the limit cycle (8.9 to 20.4 ps against
 |---|---|
 | gear at its floor or one above in lock | met at M = 7 and 8 at slow and fast within 0.1% of the cycles, 0.2% at tt; at M = 4 the gear spends 0.4 to 6.5% of the cycles two or more levels up |
 | no run of more than 8 equal decisions over 2000 cycles | missed everywhere, runs of 11 to 25, and out of reach below about 8 MHz (section above) |
-| bandwidth 4 MHz or less with the noise on | met at tt and slow (2.97 and 3.47 MHz), missed at fast (4.63 MHz), over four seeds in `python3 -m model.run` |
+| bandwidth 4 MHz or less with the noise on | met at tt and slow (2.98 and 3.47 MHz), missed at fast (4.63 MHz), over four seeds in `python3 -m model.run` |
 | limit cycle at M = 8 of 40 ps or less | met, 17.6, 17.5 and 19.8 ps |
 | tracking from the search's residual within 7 cycles | missed in 2 to 7% of the entries with the noise on, the worst taking 26 cycles |
 | rms phase error in lock (random jitter row 15 ps) | 13.4, 12.6 and 10.8 ps at M = 8; 15.0 to 17.7 ps at M = 4 and 5 at tt and slow |
@@ -95,7 +95,7 @@ Compensating by the measured ratio does not help, because the built unit leaves 
 
 ## Bandwidth method
 
-One seed's bandwidth scattered by about 15% with the noise on. At fast with the chosen law a 5 ps tone gave 3.98, 4.78, 4.50 and 5.24 MHz over seeds 1 to 4, and a 2.5 ps tone 6.27, 4.82, 6.48 and 8.95 MHz. At tt the 5 ps tone gave 2.85, 3.21, 2.38 and 3.13 MHz, and at slow 3.17, 3.81, 3.45 and 3.78 MHz (24 runs, 41 s of CPU). The model bench therefore takes the mean of the complex transfers of four seeds at each frequency. The 2.5 ps tone sees a higher gain, as a bang-bang detector does for a smaller input, and needs more seeds for the same scatter, so the 5 ps tone stays.
+One seed's bandwidth scattered by about 15% with the noise on. At fast with the chosen law a 5 ps tone gave 3.98, 4.78, 4.50 and 5.24 MHz over seeds 1 to 4, and a 2.5 ps tone 6.27, 4.82, 6.48 and 8.95 MHz. At tt the 5 ps tone gave 2.85, 3.21, 2.38 and 3.13 MHz, and at slow 3.17, 3.81, 3.45 and 3.78 MHz (24 runs from a short script around model.sweep.job, one seed a run, 41 s of CPU). The model bench therefore takes the mean of the complex transfers of four seeds at each frequency. The 2.5 ps tone sees a higher gain, as a bang-bang detector does for a smaller input, and needs more seeds for the same scatter, so the 5 ps tone stays.
 
 ## RTL with the floor of 1
 

@@ -65,6 +65,12 @@ def offset_for(parameters, lock_point):
     return lock_point - (parameters.aperture - parameters.twin_error)
 
 
+def noise_of(parameters, noise):
+    """Ring and detector noise in seconds rms, the set's budget wherever a condition leaves it out."""
+    noise = {} if noise is None else noise
+    return dict(ring=noise.get("ring", parameters.jitter), detector=noise.get("detector", parameters.detector_noise))
+
+
 def lock_run(parameters, settings, ratio=8, lock_point=0.0, noise=NOISE, seed=SEED):
     """Phase errors less the lock point, decisions and gear levels over the judged window of lock."""
     loop = Tracking(parameters, settings, ratio=ratio, offset=offset_for(parameters, lock_point), noise=noise,

@@ -68,3 +68,10 @@ def test_bandwidth_needs_a_seed():
 def test_sweep_job_reports_a_kind_it_does_not_know():
     with pytest.raises(ValueError):
         sweep.job(dict(kind="nothing", corner="tt", law={}))
+
+
+def test_noise_of_fills_in_the_budget():
+    p = Parameters.load("slow")
+    assert run.noise_of(p, run.NOISE) == dict(ring=p.jitter, detector=p.detector_noise)
+    assert run.noise_of(p, run.LIMIT_NOISE) == dict(ring=0.0, detector=p.detector_noise)
+    assert run.noise_of(p, dict(detector=0.5e-12)) == dict(ring=p.jitter, detector=0.5e-12)

@@ -251,19 +251,20 @@ def run_figure_case(case, rtl, folder):
     return trace, cpu
 
 
-def relock_figure(corner, rtl=None, folder=None, progress=print, offsets=None):
-    """Worst relock in cycles over every ordered pair of ratios and detector offset, through the RTL.
+def relock_figure(corner, rtl=None, folder=None, progress=print, lock_points=None):
+    """Worst relock in cycles over every ordered pair of ratios and total lock point, through the RTL.
 
-    A pair that never settles under 100 ps before the next write counts as RELOCK_HOLD cycles, a
-    bound below its true value.
+    Each lock point is one run with the ring's and the detector's budget noise, so every relock
+    starts from the bias that the lock before it learned. A pair that never settles under 100 ps of
+    the lock point before the next write counts as RELOCK_HOLD cycles, a bound below its true value.
     """
     from model import run as model_run
 
     rtl, folder = rtl_folder(rtl), figure_folder(corner, folder)
     build(rtl, folder / "sim_build")
     worst = 0
-    for index, offset in enumerate(model_run.OFFSETS if offsets is None else offsets):
-        case = tour_case(corner, model_run.SEED + index, lock_point_ps=offset * 1e12,
+    for index, lock_point in enumerate(model_run.LOCK_POINTS if lock_points is None else lock_points):
+        case = tour_case(corner, model_run.SEED + index, lock_point_ps=lock_point * 1e12,
                          name=f"relock_{corner}_{index}")
         trace, cpu = run_figure_case(case, rtl, folder)
         measured = relocks(trace)
@@ -271,49 +272,57 @@ def relock_figure(corner, rtl=None, folder=None, progress=print, offsets=None):
         cycles = RELOCK_HOLD if slowest["cycles"] is None else slowest["cycles"]
         worst = max(worst, cycles)
         took = f"{cycles} cycles" if slowest["cycles"] is not None else f"no settling within {RELOCK_HOLD} cycles"
-        progress(f"model: relock through the RTL at offset {offset * 1e12:+.0f} ps, slowest "
+        progress(f"model: relock through the RTL at lock point {lock_point * 1e12:+.0f} ps, slowest "
                  f"{slowest['source']} to {slowest['target']} with {took}, {cpu:.1f} s CPU")
     return worst
 
 
-def limit_cycle_figure(corner, rtl=None, folder=None, progress=print, offsets=None):
-    """Worst peak-to-peak phase error in lock at M = 8 over the detector offsets, through the RTL (ps)."""
+def noise_case(noise):
+    """A case's noise in ps from a model condition, leaving out what takes the set's budget."""
+    return None if noise is None else {name: value * 1e12 for name, value in noise.items()}
+
+
+def limit_cycle_figure(corner, rtl=None, folder=None, progress=print, lock_points=None):
+    """Worst peak-to-peak phase error in lock at M = 8 over the total lock points, through the RTL (ps).
+
+    The ring is silent and the detector keeps its noise, the model's condition for deterministic jitter.
+    """
     from model import figures
     from model import run as model_run
 
     rtl, folder = rtl_folder(rtl), figure_folder(corner, folder)
     build(rtl, folder / "sim_build")
-    noise = {name: value * 1e12 for name, value in model_run.LOCK_NOISE.items()}
     worst = 0.0
-    for index, offset in enumerate(model_run.OFFSETS if offsets is None else offsets):
-        cycles = TRACK_LATEST + model_run.SETTLE_CYCLES + model_run.LIMIT_CYCLES
+    for index, lock_point in enumerate(model_run.LOCK_POINTS if lock_points is None else lock_points):
+        cycles = TRACK_LATEST + model_run.SETTLE_CYCLES + model_run.LOCK_CYCLES
         case = dict(name=f"limit_cycle_{corner}_{index}", corner=corner, seed=model_run.SEED + index, ratio=8,
-                    lock_point_ps=offset * 1e12, noise_ps=noise, cycles=cycles, events=enable_events())
+                    lock_point_ps=lock_point * 1e12, noise_ps=noise_case(model_run.LIMIT_NOISE), cycles=cycles,
+                    events=enable_events())
         trace, cpu = run_figure_case(case, rtl, folder)
         start = tracking_start(trace) + model_run.SETTLE_CYCLES
         if start > TRACK_LATEST + model_run.SETTLE_CYCLES:
             raise LoopError(f"tracking started at cycle {start - model_run.SETTLE_CYCLES}, too late to judge")
-        value = figures.limit_cycle_ps(tracked_errors(trace, start, start + model_run.LIMIT_CYCLES))
-        progress(f"model: limit cycle through the RTL at M = 8, offset {offset * 1e12:+.0f} ps: "
+        value = figures.limit_cycle_ps(tracked_errors(trace, start, start + model_run.LOCK_CYCLES))
+        progress(f"model: limit cycle through the RTL at M = 8, lock point {lock_point * 1e12:+.0f} ps: "
                  f"{value:.1f} ps, {cpu:.1f} s CPU")
         worst = max(worst, value)
     return worst
 
 
-def transfer_gains(trace, segments, amplitude, length, period):
-    """Jitter transfer magnitude of each modulated segment of a trace."""
+def transfers(trace, segments, amplitude, length, period):
+    """Complex jitter transfer of each modulated segment of a trace."""
     import numpy as np
 
     from model import figures
 
     reference = modulation(dict(amplitude_ps=amplitude * 1e12, segments=segments, length=length), period)
-    gains = []
+    values = []
     for start, frequency in segments:
         cycles = range(start, start + length)
         inputs = np.array([reference(n) for n in cycles])
         errors = figures.as_errors(tracked_errors(trace, start, start + length), least=8)
-        gains.append(abs(figures.transfer(inputs, errors + inputs, frequency, period)))
-    return gains
+        values.append(figures.transfer(inputs, errors + inputs, frequency, period))
+    return values
 
 
 def gains_kept(gains):
@@ -321,11 +330,13 @@ def gains_kept(gains):
     return next((count + 1 for count, gain in enumerate(gains) if gain < 0.5), len(gains))
 
 
-def bandwidth_figure(corner, rtl=None, folder=None, progress=print, offsets=None):
-    """Worst effective bandwidth (MHz) over the detector offsets, from the RTL's jitter transfer at M = 8.
+def bandwidth_figure(corner, rtl=None, folder=None, progress=print, lock_points=None):
+    """Worst effective bandwidth (MHz) over the total lock points, from the RTL's jitter transfer at M = 8.
 
-    Each offset is one run: lock, settle, then each frequency of the model's grid in turn for the
-    model's count of cycles, with TRANSFER_GAP unmodulated cycles between them.
+    The ring's and the detector's budget noise are on. Each seed is one run: lock, settle, then each
+    frequency of the model's grid in turn for the model's count of cycles, with TRANSFER_GAP
+    unmodulated cycles between them. The gain at each frequency is the magnitude of the mean of the
+    seeds' complex transfers, as the model takes it.
     """
     from model import figures
     from model import run as model_run
@@ -335,26 +346,29 @@ def bandwidth_figure(corner, rtl=None, folder=None, progress=print, offsets=None
     import model
 
     period = model.Parameters.load(corner).reference_period
-    noise = {name: value * 1e12 for name, value in model_run.LOCK_NOISE.items()}
     length = model_run.TRANSFER_CYCLES
     first = TRACK_LATEST + model_run.SETTLE_CYCLES
     segments = [[first + index * (length + TRANSFER_GAP), frequency]
                 for index, frequency in enumerate(model_run.TRANSFER_FREQUENCIES)]
+    reference = dict(amplitude_ps=model_run.TRANSFER_AMPLITUDE * 1e12, segments=segments, length=length)
     worst = 0.0
-    for index, offset in enumerate(model_run.OFFSETS if offsets is None else offsets):
-        reference = dict(amplitude_ps=model_run.TRANSFER_AMPLITUDE * 1e12, segments=segments, length=length)
-        case = dict(name=f"bandwidth_{corner}_{index}", corner=corner, seed=model_run.SEED + index, ratio=8,
-                    lock_point_ps=offset * 1e12, noise_ps=noise, reference=reference,
-                    cycles=segments[-1][0] + length + 1, events=enable_events())
-        trace, cpu = run_figure_case(case, rtl, folder)
-        if tracking_start(trace) > TRACK_LATEST:
-            raise LoopError(f"tracking started at cycle {tracking_start(trace)}, after the modulation")
-        gains = transfer_gains(trace, segments, model_run.TRANSFER_AMPLITUDE, length, period)
+    for index, lock_point in enumerate(model_run.LOCK_POINTS if lock_points is None else lock_points):
+        runs, cpu = [], 0.0
+        for seed in model_run.TRANSFER_SEEDS:
+            case = dict(name=f"bandwidth_{corner}_{index}_{seed}", corner=corner, seed=seed, ratio=8,
+                        lock_point_ps=lock_point * 1e12, noise_ps=noise_case(model_run.NOISE), reference=reference,
+                        cycles=segments[-1][0] + length + 1, events=enable_events())
+            trace, seconds = run_figure_case(case, rtl, folder)
+            cpu += seconds
+            if tracking_start(trace) > TRACK_LATEST:
+                raise LoopError(f"tracking started at cycle {tracking_start(trace)}, after the modulation")
+            runs.append(transfers(trace, segments, model_run.TRANSFER_AMPLITUDE, length, period))
+        gains = [abs(sum(values) / len(values)) for values in zip(*runs)]
 
         kept = gains_kept(gains)
         value = figures.bandwidth_mhz(model_run.TRANSFER_FREQUENCIES[:kept], gains[:kept])
-        progress(f"model: bandwidth through the RTL at offset {offset * 1e12:+.0f} ps: {value:.2f} MHz "
-                 f"(gains {', '.join(f'{gain:.2f}' for gain in gains[:kept])}), {cpu:.1f} s CPU")
+        progress(f"model: bandwidth through the RTL at lock point {lock_point * 1e12:+.0f} ps: {value:.2f} MHz "
+                 f"(gains {', '.join(f'{gain:.2f}' for gain in gains[:kept])}, {len(runs)} seeds), {cpu:.1f} s CPU")
         worst = max(worst, value)
     return worst
 

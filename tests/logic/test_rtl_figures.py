@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from model.cocotb_loop import LoopError, gains_kept, modulation, tracked_errors, transfer_gains  # noqa: E402
+from model.cocotb_loop import LoopError, gains_kept, modulation, tracked_errors, transfers  # noqa: E402
 from model.figures import FigureError  # noqa: E402
 
 PERIOD = 20e-9
@@ -34,31 +34,37 @@ def test_modulation_is_zero_outside_its_segments():
     assert reference(10 + 12) == pytest.approx(5e-12 * math.sin(2 * math.pi * 1e6 * PERIOD * 12))
 
 
-def test_transfer_gains_reads_each_segment_gain():
+def gains(trace, segments):
+    return [abs(value) for value in transfers(trace, segments, AMPLITUDE, LENGTH, PERIOD)]
+
+
+def test_transfers_read_each_segment_gain():
     segments = [[100, 1e6], [2200, 4e6]]
     trace = modulated_trace(segments, [0.9, 0.3], 4300)
-    gains = transfer_gains(trace, segments, AMPLITUDE, LENGTH, PERIOD)
-    assert gains == pytest.approx([0.9, 0.3], abs=1e-3)
+    assert gains(trace, segments) == pytest.approx([0.9, 0.3], abs=1e-3)
     trace = modulated_trace(segments, [0.3, 0.9], 4300)
-    assert transfer_gains(trace, segments, AMPLITUDE, LENGTH, PERIOD) == pytest.approx([0.3, 0.9], abs=1e-3)
+    assert gains(trace, segments) == pytest.approx([0.3, 0.9], abs=1e-3)
 
 
-def test_transfer_gains_keeps_the_magnitude_under_a_delay():
+def test_transfers_keep_the_magnitude_and_the_phase_of_a_delay():
     segments = [[100, 2e6]]
     trace = modulated_trace(segments, [0.8], 2200, delay_cycles=3)
-    assert transfer_gains(trace, segments, AMPLITUDE, LENGTH, PERIOD) == pytest.approx([0.8], abs=1e-3)
+    value = transfers(trace, segments, AMPLITUDE, LENGTH, PERIOD)[0]
+    assert abs(value) == pytest.approx(0.8, abs=1e-3)
+    # A lag of three cycles turns the transfer back by 2 pi f T x 3, which the mean over seeds keeps
+    assert math.atan2(value.imag, value.real) == pytest.approx(-2 * math.pi * 2e6 * PERIOD * 3, abs=1e-3)
 
 
-def test_transfer_gains_fails_a_stopped_ring_or_a_restart():
+def test_transfers_fail_a_stopped_ring_or_a_restart():
     segments = [[100, 1e6]]
     trace = modulated_trace(segments, [0.9], 2200)
     trace["phase_error"][500] = None
     with pytest.raises(FigureError):
-        transfer_gains(trace, segments, AMPLITUDE, LENGTH, PERIOD)
+        transfers(trace, segments, AMPLITUDE, LENGTH, PERIOD)
     trace = modulated_trace(segments, [0.9], 2200)
     trace["track"][700] = 0
     with pytest.raises(LoopError):
-        transfer_gains(trace, segments, AMPLITUDE, LENGTH, PERIOD)
+        transfers(trace, segments, AMPLITUDE, LENGTH, PERIOD)
 
 
 def test_tracked_errors_needs_the_whole_window():

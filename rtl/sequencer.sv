@@ -12,6 +12,11 @@ module sequencer #(
     input  logic       preset_bad,
     input  logic       saturated,
     input  logic       lost,
+    input  logic       locked,
+    input  logic       decision_held,
+    input  logic       stopped_seen,
+    input  logic       carry_request,
+    input  logic       carry_applied,
     output logic       bias_pd,
     output logic       tdc_clear,
     output logic       tdc_go,
@@ -25,11 +30,13 @@ module sequencer #(
     output logic       load_gear,
     output logic       update,
     output logic       halted,
+    output logic       carrying,
+    output logic       hold_gear,
     output logic [3:0] state_code
 );
 
     typedef enum logic [3:0] {
-        OFF, BIAS, CLEAR, TDC_GO, TDC_RUN, PRESET, TRIAL, WAIT, ALIGN, FIRST, TRACK, STOP, HALT
+        OFF, BIAS, CLEAR, TDC_GO, TDC_RUN, PRESET, TRIAL, WAIT, ALIGN, FIRST, TRACK, STOP, HALT, HOLD, CARRY
     } state_t;
 
     state_t     state, state_next;
@@ -38,6 +45,10 @@ module sequencer #(
     logic       retried, retried_next;
     logic       relock, relock_next;
     logic       stop_to_preset, stop_to_preset_next;
+    logic       restarted, restarted_next;
+    logic       resume_align, resume_align_next;
+    logic       no_decision, no_decision_next;
+    logic       carried, carried_next;
 
     // Step through the sequence
     // A write of M before the first TDC step needs no relock, because the preset reads M anyway.
@@ -48,12 +59,17 @@ module sequencer #(
         retried_next        = retried;
         relock_next         = relock;
         stop_to_preset_next = stop_to_preset;
+        restarted_next      = restarted && !locked;
+        resume_align_next   = resume_align;
+        no_decision_next    = no_decision;
+        carried_next        = carried;
         case (state)
             OFF: begin
-                state_next    = BIAS;
-                count_next    = '0;
-                measured_next = 1'b0;
-                retried_next  = 1'b0;
+                state_next     = BIAS;
+                count_next     = '0;
+                measured_next  = 1'b0;
+                retried_next   = 1'b0;
+                restarted_next = 1'b0;
             end
             BIAS: begin
                 count_next = count + 6'd1;
@@ -80,11 +96,29 @@ module sequencer #(
                 end else
                     state_next = HALT;
             end
+
+            // Wait in HOLD while a decision waits for the ring to stop
+            // The trial's go has already armed a start, so the ring may run once more on the old
+            // codes. HOLD keeps go low until the held decision is taken, then repeats the trial or
+            // the alignment from the new codes without a decision.
             TRIAL: begin
+                no_decision_next = 1'b0;
                 if (saturated)
                     state_next = HALT;
-                else
+                else if (decision_held) begin
+                    state_next        = HOLD;
+                    resume_align_next = 1'b0;
+                end else
                     state_next = WAIT;
+            end
+            HOLD: begin
+                if (!decision_held && resume_align) begin
+                    state_next       = ALIGN;
+                    no_decision_next = 1'b1;
+                end else if (!decision_held) begin
+                    state_next       = TRIAL;
+                    no_decision_next = 1'b1;
+                end
             end
             WAIT: begin
                 count_next = count + 6'd1;
@@ -95,22 +129,50 @@ module sequencer #(
                 else
                     state_next = TRIAL;
             end
-            ALIGN:   state_next = FIRST;
-            FIRST:   state_next = TRACK;
+            ALIGN: begin
+                no_decision_next = 1'b0;
+                if (decision_held) begin
+                    state_next        = HOLD;
+                    resume_align_next = 1'b1;
+                end else
+                    state_next = FIRST;
+            end
+            FIRST: begin
+                state_next   = TRACK;
+                carried_next = 1'b0;
+            end
+
+            // Restart from the TDC step on loss of lock, once without a lock in between
+            // A second loss of lock with no lock since the first means the ratio cannot be held.
             TRACK: begin
-                if (lost) begin
+                if (lost && restarted) begin
+                    state_next = HALT;
+                end else if (lost) begin
                     state_next          = STOP;
                     count_next          = '0;
                     stop_to_preset_next = 1'b0;
+                    restarted_next      = 1'b1;
+                end else if (carry_request) begin
+                    state_next   = CARRY;
+                    carried_next = 1'b1;
+                end
+            end
+
+            // Stop the ring for a carry, then make an aligned start from the carried codes
+            CARRY: begin
+                if (carry_applied) begin
+                    state_next       = ALIGN;
+                    no_decision_next = 1'b1;
                 end
             end
 
             // Wait for the ring to stop on its count before m or the codes change
             STOP: begin
-                count_next = count + 6'd1;
-                if (count == 6'(STOP_WAIT - 1) && stop_to_preset)
+                if (count != 6'(STOP_WAIT))
+                    count_next = count + 6'd1;
+                if (count >= 6'(STOP_WAIT - 1) && stopped_seen && stop_to_preset)
                     state_next = PRESET;
-                else if (count == 6'(STOP_WAIT - 1))
+                else if (count >= 6'(STOP_WAIT - 1) && stopped_seen)
                     state_next = CLEAR;
             end
             HALT: ;
@@ -124,6 +186,9 @@ module sequencer #(
             stop_to_preset_next = 1'b1;
             retried_next        = 1'b0;
             relock_next         = 1'b1;
+            restarted_next      = 1'b0;
+            no_decision_next    = 1'b0;
+            carried_next        = 1'b0;
         end
 
         if (!en)
@@ -141,6 +206,10 @@ module sequencer #(
             retried        <= 1'b0;
             relock         <= 1'b0;
             stop_to_preset <= 1'b0;
+            restarted      <= 1'b0;
+            resume_align   <= 1'b0;
+            no_decision    <= 1'b0;
+            carried        <= 1'b0;
             bias_pd        <= 1'b1;
             tdc_clear      <= 1'b0;
             tdc_go         <= 1'b0;
@@ -154,6 +223,8 @@ module sequencer #(
             load_gear      <= 1'b0;
             update         <= 1'b0;
             halted         <= 1'b0;
+            carrying       <= 1'b0;
+            hold_gear      <= 1'b0;
         end else begin
             state          <= state_next;
             count          <= count_next;
@@ -161,6 +232,10 @@ module sequencer #(
             retried        <= retried_next;
             relock         <= relock_next;
             stop_to_preset <= stop_to_preset_next;
+            restarted      <= restarted_next;
+            resume_align   <= resume_align_next;
+            no_decision    <= no_decision_next;
+            carried        <= carried_next;
             bias_pd        <= state_next == OFF;
             tdc_clear      <= state_next == CLEAR;
             tdc_go         <= state_next == TDC_GO;
@@ -170,10 +245,13 @@ module sequencer #(
             track          <= state_next == TRACK;
             load_preset    <= state_next == PRESET;
             use_stored     <= state_next == PRESET && relock_next;
-            decide         <= (state_next == TRIAL && count_next != 6'd0) || state_next == ALIGN;
-            load_gear      <= state_next == FIRST;
+            decide         <= ((state_next == TRIAL && count_next != 6'd0) || state_next == ALIGN)
+                              && !no_decision_next;
+            load_gear      <= state_next == FIRST && !carried_next;
             update         <= state_next == TRACK;
             halted         <= state_next == HALT;
+            carrying       <= state_next == CARRY;
+            hold_gear      <= carried_next;
 
             // Change the divider's ratio only at the preset, with the ring stopped
             if (state_next == PRESET)

@@ -36,7 +36,7 @@ module vertick_ctrl #(
 
     localparam int FINE2_LOADS = 48;
 
-    logic        load_preset, use_stored, decide, load_gear, update, halted;
+    logic        load_preset, use_stored, decide, load_gear, update, halted, carrying, hold_gear;
     logic [3:0]  state_code;
     logic [3:0]  ratio;
     logic [5:0]  k_offset, g_quarter;
@@ -50,6 +50,11 @@ module vertick_ctrl #(
     logic        preset_bad, saturated, lost;
     // Keep the coarse code a net, so a bench can force it onto the decoder
     wire  [5:0]  coarse_code;
+    logic [5:0]  search_coarse, carry_start, carry_fine1_step;
+    logic [3:0]  fine1_count;
+    logic [7:0]  coarse_step;
+    logic        carry_request, carry_apply, carry_applied, carried;
+    logic        decision_held, held_early, stopped_seen, search_decide, search_early;
     logic [5:0]  gear_word, gear_fine2_count, gear_start, search_result;
     logic [2:0]  gear_level, gear_run_next, gear_level_next, gear_floor_bound, gear_ceiling_bound;
     logic        gear_active, gear_deciding, gear_reversal, gear_pushed_end;
@@ -62,18 +67,39 @@ module vertick_ctrl #(
         .ref_clk, .rst_n, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
         .ratio, .k_offset, .g_quarter, .gear_floor, .gear_ceiling, .kick_ceiling, .kick_per_code, .lock_window,
         .lock_point, .fine1_step, .lock_drift,
-        .ratio_write, .learned_bias(bias), .coarse_step(8'd0), .lock, .lol,
-        .unreachable, .coarse_code, .fine1_count(search_fine1_count),
+        .ratio_write, .learned_bias(bias), .coarse_step, .lock, .lol,
+        .unreachable, .coarse_code, .fine1_count,
         .fine2_count, .gear_level, .state(state_code)
     );
 
     sequencer #(
         .BIAS_WAIT(BIAS_WAIT)
     ) sequencer (
-        .ref_clk, .rst_n, .en, .ratio, .ratio_write, .preset_bad, .saturated, .lost, .bias_pd,
+        .ref_clk, .rst_n, .en, .ratio, .ratio_write, .preset_bad, .saturated, .lost, .locked(lock),
+        .decision_held, .stopped_seen, .carry_request, .carry_applied, .bias_pd,
         .tdc_clear, .tdc_go, .go, .acq, .track, .m, .load_preset, .use_stored, .decide, .load_gear,
-        .update, .halted, .state_code
+        .update, .halted, .carrying, .hold_gear, .state_code
     );
+
+    // Hold a search decision until the ring has stopped
+    // A slow trial can still run on the falling edge that takes its decision. The detector sampled
+    // it on the rising edge, so the decision itself holds, and only the code change waits.
+    always_ff @(negedge ref_clk or negedge rst_n)
+        if (!rst_n) begin
+            decision_held <= 1'b0;
+            held_early    <= 1'b0;
+            stopped_seen  <= 1'b1;
+        end else begin
+            stopped_seen <= ring_stopped;
+            if (decide && !ring_stopped) begin
+                decision_held <= 1'b1;
+                held_early    <= early;
+            end else if (ring_stopped)
+                decision_held <= 1'b0;
+        end
+
+    assign search_decide = (decide || decision_held) && ring_stopped;
+    assign search_early  = decision_held ? held_early : early;
 
     tdc_decode tdc_decode (
         .ref_clk, .rst_n, .capture(load_preset && !use_stored), .use_stored, .laps, .taps, .ratio,
@@ -84,7 +110,8 @@ module vertick_ctrl #(
         .FINE2_LOW(FINE2_LOW),
         .LOADS(FINE2_LOADS)
     ) search (
-        .ref_clk, .rst_n, .load(load_preset), .decide, .early, .preset, .coarse(coarse_code),
+        .ref_clk, .rst_n, .load(load_preset), .decide(search_decide), .early(search_early), .preset,
+        .coarse(search_coarse),
         .fine1_count(search_fine1_count), .fine2_count(search_fine2_count), .saturated
     );
 
@@ -93,18 +120,19 @@ module vertick_ctrl #(
         .LOADS(FINE2_LOADS)
     ) learned_bias (
         .ref_clk, .rst_n, .clear(bias_pd), .ratio({1'b0, m} + 4'd1), .search_count(search_fine2_count),
-        .start(gear_start), .learn(settled && !lock_seen), .tracked(gear_word), .entered(search_result),
+        .start(gear_start), .learn(settled && !lock_seen && !carried), .tracked(gear_word),
+        .entered(search_result),
         .bias, .learned
     );
 
-    // Track on fine-2 alone from where the search left it
-    // Fine-1 holds its search result, because the ratio of the fine steps is not calibrated and
-    // every fine-1 change in tracking would land with that ratio's error as a phase step.
+    // Track on fine-2 from where the search left it, and carry into fine-1 or the coarse code
+    // Each carry reloads the gear at its ceiling, because the first fine-1 step is only an
+    // estimate and the word may land several codes off. The gear stays loaded through the carry.
     gear #(
         .LOADS(FINE2_LOADS)
     ) gear (
-        .ref_clk, .rst_n, .load(load_gear), .update, .leave(!track && !load_gear), .early,
-        .start(gear_start), .gear_floor, .gear_ceiling, .kick_ceiling, .kick_per_code,
+        .ref_clk, .rst_n, .load(load_gear || carry_apply), .update, .leave(!track && !load_gear && !hold_gear),
+        .early, .start(carry_apply ? carry_start : gear_start), .gear_floor, .gear_ceiling, .kick_ceiling, .kick_per_code,
         .fine2_count(gear_fine2_count), .kick_weight, .level(gear_level), .word(gear_word),
         .active(gear_active), .deciding(gear_deciding), .reversal(gear_reversal),
         .run_next(gear_run_next), .level_next(gear_level_next), .pushed_end(gear_pushed_end),
@@ -119,8 +147,22 @@ module vertick_ctrl #(
         .div_late, .learned, .window(lock_window), .lock, .lol, .lost, .settled
     );
 
+    // Carry at a fine-2 end while the ring is stopped
+    carry #(
+        .LOADS(FINE2_LOADS)
+    ) carry (
+        .ref_clk, .rst_n, .clear(load_preset), .power_down(bias_pd), .tracking(track && gear_active),
+        .carrying, .ring_stopped, .word(gear_word), .kick_weight, .kick_per_code, .level(gear_level),
+        .level_floor(gear_floor_bound), .search_coarse, .search_fine1(search_fine1_count),
+        .fine1_step_estimate(fine1_step), .request(carry_request), .apply(carry_apply),
+        .applied(carry_applied), .carried, .start(carry_start), .coarse(coarse_code), .fine1(fine1_count),
+        .fine1_step(carry_fine1_step), .coarse_step
+    );
+
     // Remember the search's own fine-2 result, and learn once the floor test of lock passes
     // The bias is taken against the uncorrected result, so each lock learns the whole bias again.
+    // A carry moves the word by a step that is only estimated, so no bias is learned after one until
+    // the next search.
     // The first reversal that locks a relock comes before the word has settled, so it learns nothing.
     always_ff @(negedge ref_clk or negedge rst_n)
         if (!rst_n) begin
@@ -138,7 +180,7 @@ module vertick_ctrl #(
     code_map #(
         .LOADS(FINE2_LOADS)
     ) code_map (
-        .coarse(coarse_code), .fine1_count(search_fine1_count), .fine2_count, .coarse_group,
+        .coarse(coarse_code), .fine1_count, .fine2_count, .coarse_group,
         .coarse_entry, .fine1, .fine2
     );
 

@@ -222,12 +222,17 @@ def check_unreachable(spec, trace):
 
 
 def carries(trace, start, stop):
-    """Cycles where the coarse code moved by one from tracking to tracking within CARRY_GAP cycles
-    out of tracking, with no TDC step and no loss of lock between, which a restart would show."""
-    coarse, track = trace["coarse"], trace["track"]
+    """Cycles where the fine-1 or the coarse code moved by exactly one from tracking to tracking,
+    within CARRY_GAP cycles out of tracking and with no TDC step and no loss of lock between, which
+    a restart would show. A coarse carry may move fine-1 by several codes at once."""
+    coarse, fine1, track = trace["coarse"], trace["fine1"], trace["track"]
     found = []
     for cycle in range(max(start, 1), stop):
-        if coarse[cycle] == coarse[cycle - 1]:
+        coarse_move = abs(coarse[cycle] - coarse[cycle - 1])
+        fine1_move = abs(fine1[cycle] - fine1[cycle - 1])
+        if coarse_move == 0 and fine1_move == 0:
+            continue
+        if coarse_move != 1 and not (coarse_move == 0 and fine1_move == 1):
             continue
         before = cycle - 1
         while before > start and not track[before]:
@@ -236,8 +241,7 @@ def carries(trace, start, stop):
         while after < stop - 1 and not track[after]:
             after += 1
         span = range(before, after + 1)
-        if (abs(coarse[cycle] - coarse[cycle - 1]) == 1 and track[before] and track[after]
-                and after - before - 1 <= CARRY_GAP
+        if (track[before] and track[after] and after - before - 1 <= CARRY_GAP
                 and not any(trace["tdc_go"][n] or trace["lol"][n] for n in span)):
             found.append(cycle)
     return found
@@ -248,7 +252,7 @@ def check_carry(spec, trace):
     reasons = []
     stop = len(trace["coarse"])
     if not carries(trace, TEMPERATURE_START, stop):
-        reasons.append("no carry: the coarse code did not move by one within tracking")
+        reasons.append("no carry: neither fine-1 nor the coarse code moved by one within tracking")
     error = settled_error(trace["phase_error"], stop)
     if error is None or error >= PHASE_LIMIT:
         reasons.append(f"phase error at the end {'ring stopped' if error is None else f'{error / 1e-12:.1f} ps'}")

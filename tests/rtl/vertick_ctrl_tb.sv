@@ -108,6 +108,18 @@ module vertick_ctrl_tb;
             code_changes_rising++;
     end
 
+    // Count coarse or fine-1 changes while the ring runs, and HOLD cycles of the search
+    int code_changes_running = 0;
+    int hold_cycles = 0;
+
+    always @(coarse_group or coarse_entry or fine1)
+        if (active && rst_n && $realtime > 0)
+            code_changes_running++;
+
+    always @(posedge ref_clk)
+        if (dut.sequencer.state == dut.sequencer.HOLD)
+            hold_cycles++;
+
     // Worst phase error in tracking after a settling count
     int  tracked = 0;
     real worst_error = 0.0;
@@ -153,6 +165,8 @@ module vertick_ctrl_tb;
         decode_failures = 0;
         code_changes_rising = 0;
         m_changes_running = 0;
+        code_changes_running = 0;
+        hold_cycles = 0;
         @(posedge ref_clk);
     endtask
 
@@ -292,6 +306,61 @@ module vertick_ctrl_tb;
         check({name, ": codes change only while the reference is low"}, code_changes_rising == 0);
     endtask
 
+    // Ramp the ring faster in lock until fine-1 carries, then let the step be learned
+    // The loop model's fine-1 step is 8 / 0.3 = 26.7 fine-2 codes, against the register's estimate.
+    task automatic carry_ramp_case();
+        int cycles, out_of_tracking, longest_out, clears, lol_seen, fine1_before, coarse_before;
+        int lock_cycles, step;
+        fine1_before = dut.fine1_count;
+        coarse_before = coarse;
+        out_of_tracking = 0;
+        longest_out = 0;
+        clears = 0;
+        lol_seen = 0;
+        code_changes_running = 0;
+        $display("fine-1 carry: ramp from fine-1 %0d, word %0d, fine-1 step %0d", fine1_before,
+                 dut.gear_word, dut.carry_fine1_step);
+        for (cycles = 0; cycles < 1500 && dut.fine1_count == fine1_before; cycles++) begin
+            if (!track)
+                out_of_tracking++;
+            else
+                out_of_tracking = 0;
+            if (out_of_tracking > longest_out)
+                longest_out = out_of_tracking;
+            @(posedge ref_clk);
+            fixed_half -= 0.01;
+            #1;
+        end
+        for (int n = 0; n < 10; n++) begin
+            if (!track)
+                out_of_tracking++;
+            else
+                out_of_tracking = 0;
+            if (out_of_tracking > longest_out)
+                longest_out = out_of_tracking;
+            if (tdc_clear)
+                clears++;
+            if (lol)
+                lol_seen++;
+            @(posedge ref_clk);
+            #1;
+        end
+        $display("fine-1 carry after %0d cycles: fine-1 %0d, coarse %0d, word %0d, %0d cycles out of tracking",
+                 cycles, dut.fine1_count, coarse, dut.gear_word, longest_out);
+        check("fine-1 carry: fine-1 moves up by one with the coarse code kept",
+              dut.fine1_count == fine1_before + 1 && coarse == coarse_before);
+        check("fine-1 carry: at most four cycles out of tracking, no TDC step, no lol",
+              longest_out >= 1 && longest_out <= 4 && clears == 0 && lol_seen == 0);
+        check("fine-1 carry: no code changes while the ring runs", code_changes_running == 0);
+        for (cycles = 0; cycles < 200 && !dut.carry.step_known; cycles++)
+            @(posedge ref_clk);
+        wait_lock(100, lock_cycles);
+        step = dut.carry_fine1_step;
+        $display("fine-1 carry: step learned as %0d fine-2 codes, lock %b", step, lock);
+        check("fine-1 carry: step learned within 4 codes of 26.7, and lock returns",
+              dut.carry.step_known && step >= 23 && step <= 30 && lock === 1'b1 && lol === 1'b0);
+    endtask
+
     // Cases
     initial begin
         int preset, nominal, fast, slow, cycles, clears, state, lock_cycles;
@@ -364,9 +433,11 @@ module vertick_ctrl_tb;
         wait_lock(80, lock_cycles);
         check("lock returns after the restart and clears lol", lock === 1'b1 && lol === 1'b0);
 
-        // Lose lock when the word is pushed past the end of fine-2, where a carry would be needed
+        // Lose lock when the word is pushed past the end of fine-2 where no carry can be made
+        // Forcing the carry's request low stands for fine-1 and the coarse code both at their ends.
         @(negedge ref_clk);
         #1;
+        force dut.carry_request = 1'b0;
         dut.gear.integral = 12'(47 * 32 + 31);
         force early = 1'b1;
         clears = 0;
@@ -377,11 +448,14 @@ module vertick_ctrl_tb;
                 clears++;
         end
         release early;
+        release dut.carry_request;
         $display("fine-2 end: lol %b, lock %b, %0d TDC clears", lol, lock, clears);
         check("a word pushed past the last fine-2 load raises lol and restarts from the TDC step",
               lol === 1'b1 && lock === 1'b0 && clears == 1);
         wait_lock(100, lock_cycles);
         check("lock returns after the fine-2 end", lock === 1'b1 && lol === 1'b0);
+
+        carry_ramp_case();
 
         run_case("fast DCO", 450.0, 60, preset, fast);
         check("fast DCO: coarse code moves up from the preset", fast > preset);
@@ -462,8 +536,35 @@ module vertick_ctrl_tb;
         check("DCO too slow at code 0: unreachable, ring stopped, lock low",
               unreachable === 1'b1 && coarse == 0 && go === 1'b0 && active === 1'b0 && lock === 1'b0
               && track === 1'b0);
+        check("DCO too slow: no code changes while the ring runs", code_changes_running == 0);
         fixed_half = 600.0;
         tdc_cell = 50.0;
+
+        // Raise unreachable on the second loss of lock without a lock, with the nominal TDC
+        // The preset then leaves code 0 outside the search's window, so the search ends above it,
+        // the carries run the codes down to code 0, and the word runs into its end twice.
+        fixed_half = 1350.0;
+        reset_logic();
+        #1000 en = 1'b1;
+        clears = 0;
+        for (cycles = 0; cycles < 400 && !unreachable; cycles++) begin
+            @(posedge ref_clk);
+            #1;
+            if (tdc_clear)
+                clears++;
+        end
+        repeat (3) @(posedge ref_clk);
+        #1;
+        $display("DCO too slow, nominal TDC: unreachable %b after %0d cycles, %0d TDC steps, coarse %0d, fine-1 %0d, ring %b",
+                 unreachable, cycles, clears, coarse, dut.fine1_count, active);
+        check("DCO too slow, nominal TDC: unreachable after one restart, ring stopped, lock low",
+              unreachable === 1'b1 && clears == 2 && go === 1'b0 && active === 1'b0 && lock === 1'b0
+              && reg_rdata[2] === 1'b1);
+        $display("DCO too slow, nominal TDC: %0d HOLD cycles, %0d coarse or fine-1 changes while the ring ran",
+                 hold_cycles, code_changes_running);
+        check("DCO too slow, nominal TDC: trials over 10 ns slow hold their decisions, and no code changes while the ring runs",
+              hold_cycles > 0 && code_changes_running == 0);
+        fixed_half = 600.0;
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed > 0)

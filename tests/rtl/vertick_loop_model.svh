@@ -170,3 +170,7 @@
         if (phase_error > REF_HALF)
             phase_error -= 2.0 * REF_HALF;
     end
+
+    // Run latch retimed for the logic, high while the ring is stopped
+    always @(active)
+        ring_stopped = !active;

@@ -80,7 +80,7 @@ module carry #(
     assign fine_up     = high && fine1 != 4'd8;
     assign coarse_down = low && fine1 == 4'd0 && coarse != 6'd0;
     assign coarse_up   = high && fine1 == 4'd8 && coarse != 6'd63;
-    assign request     = tracking && (fine_down || fine_up || coarse_down || coarse_up);
+    assign request     = tracking && !watching && (fine_down || fine_up || coarse_down || coarse_up);
 
     // Split the coarse step into whole fine-1 steps and a rest of fine-2 codes under one step
     assign remainder_five = $signed({2'b00, coarse_step}) - $signed(10'(COARSE_FINE1 * fine1_step));

@@ -131,10 +131,10 @@ def test_check_unreachable_wants_the_flag_a_stopped_ring_and_no_lock():
     assert "low at the end" in check_unreachable({}, trace_of(60))[0][2]
 
 
-def carry_trace(coarse, track, tdc_go=None, lol=None):
+def carry_trace(coarse, track, tdc_go=None, lol=None, fine1=None):
     cycles = len(coarse)
     return trace_of(cycles, coarse=coarse, track=track, lock=[1] * cycles, phase_error=[10 * PS] * cycles,
-                    tdc_go=tdc_go or [0] * cycles, lol=lol or [0] * cycles)
+                    tdc_go=tdc_go or [0] * cycles, lol=lol or [0] * cycles, fine1=fine1 or [4] * cycles)
 
 
 def test_check_carry_wants_a_coarse_step_of_one_within_tracking(monkeypatch):
@@ -159,6 +159,54 @@ def test_check_carry_refuses_a_restart(monkeypatch):
     tdc = [0] * 29 + [1] + [0] * 30
     assert "no carry" in check_carry({}, carry_trace([20] * 30 + [21] * 30, track, tdc_go=tdc))[0][2]
     assert "no carry" in check_carry({}, carry_trace([20] * 30 + [21] * 30, track, lol=tdc))[0][2]
+
+
+def test_carries_counts_a_fine1_carry_within_tracking():
+    track = [1] * 10 + [0] * 4 + [1] * 10
+    fine1 = [4] * 12 + [5] * 12
+    assert logic_bench.carries(carry_trace([20] * 24, track, fine1=fine1), 0, 24) == [12]
+    down = [4] * 12 + [3] * 12
+    assert logic_bench.carries(carry_trace([20] * 24, track, fine1=down), 0, 24) == [12]
+
+
+def test_carries_counts_a_coarse_carry_that_moves_fine1_by_several_codes():
+    track = [1] * 10 + [0] * 4 + [1] * 10
+    coarse = [20] * 12 + [19] * 12
+    fine1 = [0] * 12 + [5] * 12
+    assert logic_bench.carries(carry_trace(coarse, track, fine1=fine1), 0, 24) == [12]
+    up = [8] * 12 + [3] * 12
+    assert logic_bench.carries(carry_trace([20] * 12 + [21] * 12, track, fine1=up), 0, 24) == [12]
+
+
+def test_carries_refuses_a_fine1_move_through_a_restart_or_of_two_codes():
+    # A restart through a TDC step that lands one fine-1 code away is no carry
+    track = [1] * 10 + [0] * 4 + [1] * 10
+    fine1 = [4] * 12 + [5] * 12
+    tdc = [0] * 11 + [1] + [0] * 12
+    assert logic_bench.carries(carry_trace([20] * 24, track, tdc_go=tdc, fine1=fine1), 0, 24) == []
+    assert logic_bench.carries(carry_trace([20] * 24, track, lol=tdc, fine1=fine1), 0, 24) == []
+
+    # Nor is a move of two fine-1 codes, or one that stays out of tracking too long
+    two = [4] * 12 + [6] * 12
+    assert logic_bench.carries(carry_trace([20] * 24, track, fine1=two), 0, 24) == []
+    long_stop = [1] * 8 + [0] * 6 + [1] * 10
+    assert logic_bench.carries(carry_trace([20] * 24, long_stop, fine1=fine1), 0, 24) == []
+
+
+def test_check_carry_passes_a_fine1_carry_and_fails_without_one(monkeypatch):
+    monkeypatch.setattr(logic_bench, "TEMPERATURE_START", 10)
+    monkeypatch.setattr(logic_bench, "SETTLED_CYCLES", 10)
+    track = [1] * 29 + [0] * 4 + [1] * 27
+    fine1 = [4] * 31 + [3] * 29
+    assert check_carry({}, carry_trace([20] * 60, track, fine1=fine1))[0][1]
+    assert "no carry" in check_carry({}, carry_trace([20] * 60, track))[0][2]
+
+
+def test_carries_fails_on_a_trace_without_fine1():
+    trace = carry_trace([20] * 24, [1] * 24)
+    del trace["fine1"]
+    with pytest.raises(KeyError):
+        logic_bench.carries(trace, 0, 24)
 
 
 def test_judge_fails_a_run_without_a_trace_and_a_port_fault():

@@ -18,6 +18,7 @@ module carry #(
     input  logic [5:0]        search_coarse,
     input  logic [3:0]        search_fine1,
     input  logic [5:0]        fine1_step_estimate,
+    input  logic [7:0]        coarse_step_estimate,
     output logic              request,
     output logic              apply,
     output logic              applied,
@@ -50,9 +51,11 @@ module carry #(
     assign fine1  = 4'($signed({1'b0, search_fine1}) + fine1_offset);
 
     // Take the learned steps once a carry has measured them
-    // The coarse step starts at 5.5 fine-1 steps, the middle of the corners' ratios in the model.
-    assign fine1_step  = step_known ? step_learned : fine1_step_estimate;
-    assign coarse_estimate = (10'd11 * {4'd0, fine1_step}) >> 1;
+    // Without a written estimate the coarse step starts at 5.5 fine-1 steps, the middle of the
+    // corners' ratios in the model.
+    assign fine1_step      = step_known ? step_learned : fine1_step_estimate;
+    assign coarse_estimate = coarse_step_estimate != 8'd0 ? {2'd0, coarse_step_estimate}
+                                                          : (10'd11 * {4'd0, fine1_step}) >> 1;
     assign coarse_step     = coarse_known ? coarse_learned : coarse_estimate > 10'd255 ? 8'd255 : coarse_estimate[7:0];
 
     // Whole codes of the kick's mean, which the gear keeps off its word

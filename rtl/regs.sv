@@ -31,6 +31,7 @@ module regs #(
     output logic signed [7:0] lock_point,
     output logic [5:0] fine1_step,
     output logic [5:0] lock_drift,
+    output logic [7:0] coarse_step_estimate,
     output logic       ratio_write,
 
     // Read-only values
@@ -106,6 +107,7 @@ module regs #(
             lock_point     <= 8'(LOCK_POINT_RESET);
             fine1_step     <= 6'(FINE1_STEP_RESET);
             lock_drift     <= 6'(LOCK_DRIFT_RESET);
+            coarse_step_estimate <= '0;
             error          <= 1'b0;
         end else begin
             if (reg_we && !valid)
@@ -123,6 +125,7 @@ module regs #(
                     LOCK_POINT:  lock_point     <= reg_wdata;
                     FINE1_STEP:  fine1_step     <= reg_wdata[5:0];
                     LOCK_DRIFT:  lock_drift     <= reg_wdata[5:0];
+                    COARSE_STEP: coarse_step_estimate <= reg_wdata;
                     STATUS:
                         if (reg_wdata[4])
                             error <= 1'b0;

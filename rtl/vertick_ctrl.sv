@@ -52,7 +52,7 @@ module vertick_ctrl #(
     wire  [5:0]  coarse_code;
     logic [5:0]  search_coarse, carry_start, carry_fine1_step;
     logic [3:0]  fine1_count;
-    logic [7:0]  coarse_step;
+    logic [7:0]  coarse_step, coarse_step_estimate;
     logic        carry_request, carry_apply, carry_applied, carried;
     logic        decision_held, held_early, stopped_seen, search_decide, search_early;
     logic [5:0]  gear_word, gear_fine2_count, gear_start, search_result;
@@ -66,7 +66,7 @@ module vertick_ctrl #(
     regs regs (
         .ref_clk, .rst_n, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
         .ratio, .k_offset, .g_quarter, .gear_floor, .gear_ceiling, .kick_ceiling, .kick_per_code, .lock_window,
-        .lock_point, .fine1_step, .lock_drift,
+        .lock_point, .fine1_step, .lock_drift, .coarse_step_estimate,
         .ratio_write, .learned_bias(bias), .coarse_step, .lock, .lol,
         .unreachable, .coarse_code, .fine1_count,
         .fine2_count, .gear_level, .state(state_code)
@@ -154,7 +154,7 @@ module vertick_ctrl #(
         .ref_clk, .rst_n, .clear(load_preset), .power_down(bias_pd), .tracking(track && gear_active),
         .carrying, .ring_stopped, .word(gear_word), .kick_weight, .kick_per_code, .level(gear_level),
         .level_floor(gear_floor_bound), .search_coarse, .search_fine1(search_fine1_count),
-        .fine1_step_estimate(fine1_step), .request(carry_request), .apply(carry_apply),
+        .fine1_step_estimate(fine1_step), .coarse_step_estimate, .request(carry_request), .apply(carry_apply),
         .applied(carry_applied), .carried, .start(carry_start), .coarse(coarse_code), .fine1(fine1_count),
         .fine1_step(carry_fine1_step), .coarse_step
     );

@@ -361,6 +361,70 @@ module vertick_ctrl_tb;
               dut.carry.step_known && step >= 23 && step <= 30 && lock === 1'b1 && lol === 1'b0);
     endtask
 
+    // Ramp the ring slower from fine-1 0 until the coarse code carries
+    // The registers take the loop model's fine-1 step of 26.7 codes and coarse step of 166.7 codes,
+    // so the carry moves fine-1 by six and the word by five codes.
+    task automatic coarse_carry_case();
+        int cycles, out_of_tracking, longest_out, clears, lol_seen, fine1_before, coarse_before;
+        int lock_cycles, preset, final_coarse;
+        run_case("coarse boundary DCO", 645.0, 60, preset, final_coarse);
+        write_register(5'd17, 8'd27);
+        write_register(5'd8, 8'd167);
+        fine1_before = dut.fine1_count;
+        coarse_before = coarse;
+        out_of_tracking = 0;
+        longest_out = 0;
+        clears = 0;
+        lol_seen = 0;
+        code_changes_running = 0;
+        $display("coarse carry: ramp from coarse %0d, fine-1 %0d, word %0d, coarse step %0d", coarse_before,
+                 fine1_before, dut.gear_word, dut.coarse_step);
+        for (cycles = 0; cycles < 1500 && coarse == coarse_before; cycles++) begin
+            if (!track)
+                out_of_tracking++;
+            else
+                out_of_tracking = 0;
+            if (out_of_tracking > longest_out)
+                longest_out = out_of_tracking;
+            if (tdc_clear)
+                clears++;
+            if (lol)
+                lol_seen++;
+            @(posedge ref_clk);
+            fixed_half += 0.01;
+            #1;
+        end
+        for (int n = 0; n < 10; n++) begin
+            if (!track)
+                out_of_tracking++;
+            else
+                out_of_tracking = 0;
+            if (out_of_tracking > longest_out)
+                longest_out = out_of_tracking;
+            if (tdc_clear)
+                clears++;
+            if (lol)
+                lol_seen++;
+            @(posedge ref_clk);
+            #1;
+        end
+        $display("coarse carry after %0d cycles: coarse %0d, fine-1 %0d, word %0d, %0d cycles out of tracking",
+                 cycles, coarse, dut.fine1_count, dut.gear_word, longest_out);
+        check("coarse carry: the search left fine-1 at 0, and the coarse code moves down by one with fine-1 up by six",
+              fine1_before == 0 && coarse == coarse_before - 1 && dut.fine1_count == 6);
+        check("coarse carry: at most four cycles out of tracking, no TDC step, no lol",
+              longest_out >= 1 && longest_out <= 4 && clears == 0 && lol_seen == 0);
+        check("coarse carry: no code changes while the ring runs", code_changes_running == 0);
+        for (cycles = 0; cycles < 200 && !dut.carry.coarse_known; cycles++)
+            @(posedge ref_clk);
+        wait_lock(100, lock_cycles);
+        $display("coarse carry: coarse step learned as %0d fine-2 codes, lock %b", dut.coarse_step, lock);
+        check("coarse carry: coarse step learned within 8 codes of 166.7, and lock returns",
+              dut.carry.coarse_known && dut.coarse_step >= 159 && dut.coarse_step <= 175 && lock === 1'b1
+              && lol === 1'b0);
+        fixed_half = 600.0;
+    endtask
+
     // Cases
     initial begin
         int preset, nominal, fast, slow, cycles, clears, state, lock_cycles;
@@ -456,6 +520,7 @@ module vertick_ctrl_tb;
         check("lock returns after the fine-2 end", lock === 1'b1 && lol === 1'b0);
 
         carry_ramp_case();
+        coarse_carry_case();
 
         run_case("fast DCO", 450.0, 60, preset, fast);
         check("fast DCO: coarse code moves up from the preset", fast > preset);

@@ -1,6 +1,6 @@
 # Control logic
 
-The control logic, vertick_ctrl, is synthesisable SystemVerilog clocked by the 50 MHz reference. It powers up the bias, measures the reference period with the TDC, presets the coarse code, searches the DCO codes by successive approximation over aligned period comparisons, makes one aligned start and then tracks phase through the gear. It detects lock and loss of lock, relocks on a write of M with the stored TDC count, learns the search's bias once each lock has settled, and raises `unreachable` when the line cannot reach the ratio.
+The control logic, vertick_ctrl, is synthesisable SystemVerilog clocked by the 50 MHz reference. It powers up the bias, measures the reference period with the TDC, presets the coarse code, searches the DCO codes by successive approximation over aligned period comparisons, makes one aligned start and then tracks phase through the gear. It detects lock and loss of lock, carries the tracking word into fine-1 or the coarse code near a fine-2 end, relocks on a write of M with the stored TDC count, learns the search's bias once each lock has settled, and raises `unreachable` when the line cannot reach the ratio.
 
 The design is split into one module a file under rtl/.
 
@@ -13,10 +13,11 @@ The design is split into one module a file under rtl/.
 | gear | falling | integral word, gear level, sigma-delta and kick weight |
 | lock_detect | falling | lock, loss of lock and the restart request |
 | learned_bias | falling | the learned bias and the corrected start of the gear |
+| carry | falling | the carry zones, the fine-1 and coarse offsets since the search, and the learned fine-1 and coarse steps |
 | code_map | none | coarse code to one group and one entry, counts to thermometers |
 | vertick_ctrl | none | the top |
 
-The sequencer's outputs change on the rising reference edge. The codes (coarse, fine1, fine2, kick_weight) change only on the falling edge, and early and div_late are read there, so new codes settle while the ring is stopped and before the next aligned start.
+The sequencer's outputs change on the rising reference edge. The codes (coarse, fine1, fine2, kick_weight) change only on the falling edge, and early, div_late and ring_stopped are read there. The coarse and fine-1 codes change only on a falling edge that reads ring_stopped high, so the line never switches under a running edge.
 
 ## Ports
 
@@ -33,6 +34,7 @@ The reference port is named ref_clk, because ref is a SystemVerilog keyword.
 | reg_rdata | out | 8 | read data of reg_addr, combinational |
 | early | in | 1 | retimed detector decision, 1 when div came before the detector's clock (DCO fast) |
 | div_late | in | 1 | div sampled by the retime clock about 3 ns after the rising edge, for lock detection |
+| ring_stopped | in | 1 | the DCO's run latch retimed, 1 while the ring is stopped, read on the falling edge |
 | laps | in | 6 | TDC lap count, held after the TDC step |
 | taps | in | 8 | frozen TDC taps, taps[i] is ring tap i+1 |
 | tdc_go, tdc_clear | out | 1, 1 | run and clear the TDC |
@@ -60,13 +62,13 @@ A write outside a register's range is refused and sets the error bit. Writes to 
 | 5 | kick at the ceiling | read, write | 31 | 0 to 31, 0 disables the kick |
 | 6 | learned bias | read | 0 | signed, M times the fine-2 codes the gear moved from the search's result |
 | 7 | status | read, write | 0 | {3'b0, error, 1'b0, unreachable, lol, lock}. Writing 1 to bit 4 clears error. |
-| 8 | coarse step | read | 0 | the coarse step in fine-2 codes, not measured yet, reads 0 |
+| 8 | coarse step | read, write | 0 | 0 to 255. A write gives the coarse step in fine-2 codes for the first coarse carry, and 0 stands for 5.5 fine-1 steps. A read gives the step the carry uses, which a coarse carry measures. |
 | 9 | lock window | read, write | 16 | 4 to 63, decisions at the floor for the floor test of lock |
 | 10 | coarse code | read | | 0 to 63 |
 | 11 | fine-1 code | read | | 0 to 8 |
 | 12 | fine-2 code | read | | 0 to 48, the count on the fine2 port |
 | 13 | gear level | read | | 0 to 5 |
-| 14 | sequencer state | read | | OFF 0, BIAS 1, CLEAR 2, TDC_GO 3, TDC_RUN 4, PRESET 5, TRIAL 6, WAIT 7, ALIGN 8, FIRST 9, TRACK 10, STOP 11, HALT 12 |
+| 14 | sequencer state | read | | OFF 0, BIAS 1, CLEAR 2, TDC_GO 3, TDC_RUN 4, PRESET 5, TRIAL 6, WAIT 7, ALIGN 8, FIRST 9, TRACK 10, STOP 11, HALT 12, HOLD 13, CARRY 14 |
 | 15 | kick units a code | read, write | 4 | 0, 1, 2, 4, 8 or 16 kick units in one fine-2 load, for the kick's mean. 0 turns the compensation off. |
 
 The reset values of the gear floor, ceiling, kick and kick units are the tracking law the model chose (floor 0, ceiling 4, kick 31, a kick unit of a quarter of a fine-2 load).
@@ -93,11 +95,31 @@ Counts are reference cycles from the edge where en is seen high.
 | First | 1 | go | the gear loads its start word |
 | Tracking | from then on | go, track | the gear takes one decision a cycle |
 
+The sequencer's states are below. acq is high in every state but FIRST and TRACK, so a ring that runs outside tracking stops on its next terminal count.
+
+| State | Code | Outputs | Next |
+|---|---|---|---|
+| OFF | 0 | bias_pd | BIAS once en is high |
+| BIAS | 1 | | CLEAR after BIAS_WAIT cycles |
+| CLEAR | 2 | tdc_clear | TDC_GO |
+| TDC_GO | 3 | tdc_go | TDC_RUN |
+| TDC_RUN | 4 | | PRESET |
+| PRESET | 5 | m takes M - 1 | TRIAL, CLEAR for a first bad preset, HALT for a second |
+| TRIAL | 6 | go, and the decision of the last trial | WAIT, HOLD where the decision waits for the ring, HALT on saturation |
+| WAIT | 7 | | TRIAL, or ALIGN after the 13th trial |
+| HOLD | 13 | | TRIAL or ALIGN without a decision, once the held decision is taken |
+| ALIGN | 8 | go, and the 13th decision | FIRST, or HOLD where the decision waits for the ring |
+| FIRST | 9 | go, and the gear's load unless a carry loaded it | TRACK |
+| TRACK | 10 | go, track | CARRY on a carry request, STOP on loss of lock, HALT on a second loss of lock without a lock |
+| CARRY | 14 | | ALIGN without a decision, once the carry is applied |
+| STOP | 11 | | CLEAR after loss of lock or PRESET for a relock, after two cycles and a falling edge that reads ring_stopped |
+| HALT | 12 | unreachable | OFF on en low, STOP on a write of M |
+
 N = laps x (16 + G) + pos, with pos the number of zeros when taps[0] is 0, zero when every tap is 1, and otherwise 8 plus the number of ones. S(N, 2M) is N >> 3 for M = 4, N >> 4 for M = 8, and the mean of N >> 3 and N >> 4 for M = 5 to 7 (the shift-and-average estimate of Sheng, Chung and Lee, A Fast-Lock-In ADPLL with High-Resolution and Low-Power DCO, section III.A).
 
-A preset outside 0 to 63, or a count of fewer than 8 laps, repeats the TDC step once. A second failure stops the sequencer in HALT with `unreachable` high, go low and acq high, so the ring stays stopped and lock stays low. HALT is left by a write of M or by en low.
+A preset outside 0 to 63, or a count of fewer than 8 laps, repeats the TDC step once. A second failure stops the sequencer in HALT with `unreachable` high, go low and acq high, so the ring stays stopped and lock stays low. HALT is left by a write of M or by en low. The two other ways into HALT are the search's saturation rule below and a second loss of lock without a lock (see Tracking).
 
-Each search trial raises go with acq high for one cycle. The next reference edge starts the ring, the divider's terminal count stops it after M periods, and the detector samples div at the following reference edge. early = 1 keeps the trial bit.
+Each search trial raises go with acq high for one cycle. The next reference edge starts the ring, the divider's terminal count stops it after M periods, and the detector samples div at the following reference edge. early = 1 keeps the trial bit. The code register takes the decision on the falling edge after that sample, when ring_stopped reads 1 there, so a decision costs two cycles while the trial ends within 10 ns of the reference period. A trial that runs longer still holds early = 0 from its sample, which is the right decision for a slow trial. The logic keeps that decision and takes it on the first falling edge that reads ring_stopped high. The trial's go has already armed the next start, so the ring may run once more on the old codes, and the sequencer waits in HOLD with go low until the held decision is taken. It then repeats the trial, or the alignment after the 13th decision, from the new codes without a decision.
 
 | Decisions | Trial | Result |
 |---|---|---|
@@ -116,11 +138,40 @@ Fine-1 holds its search result in tracking and the integral word W acts on fine-
 3. A five-bit accumulator adds the new fraction of W, and its carry adds one load for this cycle. The fine-2 count is floor(W) + carry, and the carry is dropped at 48.
 4. kick_weight becomes max(1, KICK >> (ceiling - g)) with KICK from register 5, or 0 where KICK is 0.
 
-This is the model's stand-in of the law (model/law.py), and the tracking entry bench checks the gear against its own copy of it, decision by decision.
+This is the model's stand-in of the law (model/law.py), and the tracking entry bench checks the gear against its own copy of it, decision by decision. Fine-1 and the coarse code hold their search results until a carry moves them.
 
 The detector's latch gates kick_weight units of kick load onto the fine-2 node for the whole next reference period while track is high. kick_weight is KICK from the gear's load until its first decision.
 
 Lock rises when the gear has sat at its floor for the lock window (register 9) of decisions. Eight decisions one way would raise it, so the gear sits there only while reversals come at least every eight decisions. After a relock whose bias is learned, lock rises at the first reversal, because the gear cannot reach its floor by cycle 40 of a relock. A reversal is a phase crossing, so the phase error is then within one cycle's move of the kick and the frequency error.
+
+### Carry
+
+The carry keeps W inside fine-2 as the ring drifts. You can read the level word, W plus the kick's mean in whole codes, as the fine-2 code that sets the frequency. With S the fine-1 step in fine-2 codes, the carry zone reaches (48 - S) / 4 codes in from each end of fine-2. That is half of the (R - 1)/2 fine-1 steps of the architecture, with R = 48 / S, so a word carried from the zone's edge lands a quarter of the fine-2 range short of the opposite zone and a step still off by up to that much does not carry straight back. When the level word enters a zone in tracking, the sequencer goes to CARRY on the next rising edge and the following happens.
+
+| Cycle | State | What happens |
+|---|---|---|
+| 1 | CARRY | go and track fall and acq rises, so the ring stops on its next terminal count, near the next reference edge in lock |
+| 2 | CARRY | on the first falling edge that reads ring_stopped high, the carry moves the codes and reloads the gear at its ceiling with the carried word |
+| 3 | ALIGN | go with acq, with no decision, arms an aligned start |
+| 4 | FIRST | the ring starts on this cycle's rising edge, and the gear, already loaded, waits |
+| 5 | TRACK | the gear takes its first decision from the aligned start |
+
+track is low for four cycles when the ring stops within a cycle. Lock falls while track is low and returns by the lock rules. lol stays low, no TDC step runs and the learned bias is kept.
+
+| Level word | Codes | Move |
+|---|---|---|
+| in the high zone, fine-1 below 8 | fine-1 up by one | W down by S |
+| in the low zone, fine-1 above 0 | fine-1 down by one | W up by S |
+| in the high zone, fine-1 at 8, coarse below 63 | coarse up by one, fine-1 down by Q | W down by C - Q S |
+| in the low zone, fine-1 at 0, coarse above 0 | coarse down by one, fine-1 up by Q | W up by C - Q S |
+
+C is the coarse step in fine-2 codes (register 8). Q is 5 where C - 5S lies from 0 to S, and 4 or 6 where it falls below 0 or reaches S, so the rest stays under one fine-1 step. Where fine-1 and the coarse code are both at an end, no carry is made, the word runs into its end and loss of lock follows. The gear reloads at its ceiling after every carry because the step S is only an estimate until measured, and a word that lands several codes off needs the ceiling's slew.
+
+S starts at the fine-1 step register (register 17) and C at register 8, or at 5.5 S where register 8 is 0, the middle of the coarse to fine-1 ratios of 5.1 to 5.8 in the model's parameter sets. Each carry measures the step it used. When the gear first reaches its floor in tracking after a carry, the level word has settled where the ring needs it, and the distance from where the carry put it is the step's error. The logic adds that error to S after a fine-1 carry, or to C after a coarse carry, and uses the learned value from then on. Once a step is learned, a write of register 17 or 8 takes effect only after en falls, which clears the learned steps. The settled word also moves with any drift during the settling, so a fast ramp leaves the learned step a few codes off.
+
+A carry requested before the last one has settled is not made. The step is then off by more than the ceiling's slew can take up, and the word runs into its end, which drops lock and restarts the sequence. No bias is learned after a carry until the next search, because the carried word measures the step's error as well as the search's.
+
+### Loss of lock and unreachable
 
 Loss of lock drops lock, raises lol and restarts the sequencer from the TDC step through two cycles with go low and acq high. It is declared on any of these.
 
@@ -128,9 +179,9 @@ Loss of lock drops lock, raises lol and restarts the sequencer from the TDC step
 |---|---|
 | the gear at its ceiling for 16 decisions, or 48 before the first learned bias | a frequency error the gear cannot hold. The first search is biased, so it gets longer. |
 | div_late low when read on a falling edge in tracking | the phase has slipped past the retime clock, as a supply step does while the decisions still alternate |
-| a decision that would move W past 0 or 48 | the word needs a carry, which is not built yet |
+| a decision that would move W past 0 or 48 | a carry could not be made, or was held back |
 
-lol stays high until the next lock.
+lol stays high until the next lock. The sequencer counts these restarts from the last lock. A loss of lock that comes with no lock since the last restart stops the sequencer in HALT instead, with `unreachable` high, go low and acq high, so the ring stops on its next count and lock stays low. A write of M and en low clear the count. This catches a ratio that the search reaches only at the window's edge, where tracking then runs the word into its end, as a ring too slow at code 0 does when the preset leaves code 0 outside the search's window.
 
 A valid write of M, once N is known, starts a relock at the edge that takes the write. Lock falls, go falls and acq rises for two cycles, so the ring stops on its terminal count. The preset then reuses the stored N with the new M, m changes at the preset while the ring is stopped, and the search follows. No TDC step runs. Each time the floor test of lock passes, the logic stores M times the distance the gear's word moved from the search's own fine-2 result (register 6), and the next gear start adds that bias divided by the new M. The first reversal that locks a relock comes before the word has settled, so it learns nothing.
 
@@ -140,24 +191,23 @@ Every figure below comes from the RTL in Icarus 13 against behavioural models in
 
 | Run | Figure | CPU time |
 |---|---|---|
-| make rtl-test, smoke bench | 113 passed, 0 failed, and the same with the noise seed 1 to 10 each | 3.6 s |
+| make rtl-test, smoke bench | 137 passed, 0 failed, and the same with the noise seed 1 to 10 each | 4.9 s, 44.9 s for the ten seeds |
 | make rtl-test, tracking entry bench | 22 passed, 0 failed | 0.2 s |
 | make rtl-test, d_cosim top bench | 6 passed, 0 failed | 0.05 s |
 | make logic-reset | unknown_outputs = 0, lock 91 cycles after enable, 187 edges checked | 0.3 s |
-| make rtl-synth (Yosys synth -top vertick_ctrl) | passes, 2,499 cells, 176 flops, no latches | 5.2 s |
+| make rtl-synth (Yosys synth -top vertick_ctrl) | passes, 3,526 cells, 241 flops, no latches | 4.5 s |
 | python3 -m pytest tests/rtl | 12 passed | 1.0 s |
 
-The smoke bench runs the loop model in tests/rtl/vertick_loop_model.svh. Its DCO has a fixed half period, a coarse step of 50 ps, fine-1 and fine-2 steps of 8 and 0.3 ps and a kick unit of 0.075 ps (a quarter of a fine-2 load), all of half period. Its detector samples div 150 ps after the reference edge with 2 ps rms of seeded noise, and its TDC cell is 50 ps. The bench checks the reset values, the order of clear and TDC run, the 13 trials, that M periods at the search's codes lie within two fine-2 steps of the reference period with fine-2 inside 8 to 40, the first lock and the learned bias, the bias learned again after a relock, a phase error under 100 ps, that codes change only while the reference is low, and that the coarse ports decode to the code register at every edge. It runs nominal, fast and slow DCOs, reference duty cycles of 40 and 60%, and a detector offset of -20 ps, which gets 200 cycles for its first lock and 60 for the others. Relocks from 8 to 6, 6 to 4 and 4 to 8 check that the ring stops with go low, that m changes only while the ring is stopped, that no TDC step runs, and that lock is high by cycle 40 (cycles 33 to 34 with seed 1). Refused writes of M = 9 and 3, of a ceiling of 6 and of a K of 64, the error bit and its clearing, loss of lock on div_late low and on a word pushed past fine-2's end with the restart from the TDC step, unreachable after a TDC retry with too few laps, and unreachable on a DCO too slow at code 0 are each a case. The tracking entry bench compares the gear with a reference model of the law from the entry on and over 400 random decisions, with the compensation at 4 and 8 units a code and off, and checks loss of lock at the ceiling. The d_cosim top bench checks that the image's top writes M, K and G from its constant inputs and enters tracking at M = 6 with fine-2 at FINE2 less the kick's mean, that an image built with KICK_UNITS at 0 enters at FINE2, and that an image built with HOLD keeps fine-2, the kick and track over 20 toggled decisions.
+The smoke bench runs the loop model in tests/rtl/vertick_loop_model.svh. Its DCO has a fixed half period, a coarse step of 50 ps, fine-1 and fine-2 steps of 8 and 0.3 ps and a kick unit of 0.075 ps (a quarter of a fine-2 load), all of half period. Its detector samples div 150 ps after the reference edge with 2 ps rms of seeded noise, and its TDC cell is 50 ps. The bench checks the reset values, the order of clear and TDC run, the 13 trials, that M periods at the search's codes lie within two fine-2 steps of the reference period with fine-2 inside 8 to 40, the first lock and the learned bias, the bias learned again after a relock, a phase error under 100 ps, that codes change only while the reference is low, and that the coarse ports decode to the code register at every edge. It runs nominal, fast and slow DCOs, reference duty cycles of 40 and 60%, and a detector offset of -20 ps, which gets 200 cycles for its first lock and 60 for the others. Relocks from 8 to 6, 6 to 4 and 4 to 8 check that the ring stops with go low, that m changes only while the ring is stopped, that no TDC step runs, and that lock is high by cycle 40 (cycles 33 to 34 with seed 1). Refused writes of M = 9 and 3, of a ceiling of 6 and of a K of 64, the error bit and its clearing, loss of lock on div_late low and on a word pushed past fine-2's end where no carry can be made (the carry's request forced low) with the restart from the TDC step, unreachable after a TDC retry with too few laps, and unreachable on a DCO too slow at code 0 are each a case. A ramp of the fixed half period by -0.01 ps a cycle in lock must carry fine-1 up by one with the coarse code kept, at most four cycles out of tracking, no TDC step and no lol, and then learn the fine-1 step within 4 codes of the loop model's 26.7 (it learns 27) with lock back. A DCO whose search leaves fine-1 at 0, ramped by +0.01 ps a cycle with registers 17 and 8 at 27 and 167, must carry the coarse code down by one and fine-1 up by six under the same rules and learn the coarse step within 8 codes of 166.7 (it learns 169). The same DCO too slow at code 0 with the nominal TDC must raise unreachable after exactly one restart, with its trials over 10 ns slow held in HOLD. Every case since the last reset must show no coarse or fine-1 change while the loop model's ring runs. The tracking entry bench compares the gear with a reference model of the law from the entry on and over 400 random decisions, with the compensation at 4 and 8 units a code and off, and checks loss of lock at the ceiling. The d_cosim top bench checks that the image's top writes M, K and G from its constant inputs and enters tracking at M = 6 with fine-2 at FINE2 less the kick's mean, that an image built with KICK_UNITS at 0 enters at FINE2, and that an image built with HOLD keeps fine-2, the kick and track over 20 toggled decisions.
 
-The gear's structure alone, without the compensation of the kick's mean, hunted between levels 1 and 4 in this loop and seldom locked (note "Gear hunting in the smoke bench's loop"). A detector offset of +60 ps fails the first lock in the same loop, because the search then leaves fine-2 near its fast end and W runs into 0, while -60 ps locks 93 cycles into tracking (note "First lock at a detector offset of +60 ps").
+The gear's structure alone, without the compensation of the kick's mean, hunted between levels 1 and 4 in this loop and seldom locked (note "Gear hunting in the smoke bench's loop"). A detector offset of +60 ps failed the first lock in the same loop before the carry was built, because the search then leaves fine-2 near its fast end and W runs into 0, while -60 ps locked 93 cycles into tracking (note "First lock at a detector offset of +60 ps"). That case has not been run again with the carry.
 
 Not built yet:
 
 | Item | What is missing |
 |---|---|
-| carry | the coarse step in fine-2 codes is not measured by the search, register 8 reads 0, and W saturates, so a word at a fine-2 end raises lol instead of carrying |
-| codes only while the ring is stopped | ALIGN keeps acq high so a slow last trial stops, but a search trial more than about 10 ns slow still changes the code register on the falling edge while its ring runs |
-| saturation at a fine end | the saturation rule watches the coarse code at 0 and 63 only, not the search window's ends or the fine codes |
+| carry's first step | the first fine-1 carry uses register 17 and the first coarse carry register 8 or 5.5 fine-1 steps, since the search does not measure either step. A first step off by more than the ceiling's kick, such as 20 codes where the model's fast set has 10, runs the phase away after the carry, and lock is lost and restarted (note "First carry with an estimated fine-1 step") |
+| saturation at a fine end | the search's saturation rule watches the coarse code at 0 and 63 only. A ratio out of reach at the window's or the fine codes' end is caught by the second loss of lock in tracking instead |
 
 make loop-behavioural and make loop-behavioural-tracking were not run with these ports, and benches/loop_behavioural.sp still lists the old ctrl_cosim nodes.
 

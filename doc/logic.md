@@ -146,7 +146,7 @@ Lock rises when the gear has sat at its floor for the lock window (register 9) o
 
 ### Carry
 
-The carry keeps W inside fine-2 as the ring drifts. You can read the level word, W plus the kick's mean in whole codes, as the fine-2 code that sets the frequency. With S the fine-1 step in fine-2 codes, the carry zone reaches (48 - S) / 4 codes in from each end of fine-2. That is half of the (R - 1)/2 fine-1 steps of the architecture, with R = 48 / S, so a word carried from the zone's edge lands a quarter of the fine-2 range short of the opposite zone and a step still off by up to that much does not carry straight back. When the level word enters a zone in tracking, the sequencer goes to CARRY on the next rising edge and the following happens.
+The carry keeps W inside fine-2 as the ring drifts. You can read the level word, W plus the kick's mean in whole codes, as the fine-2 code that sets the frequency. With S the fine-1 step in fine-2 codes, the carry zone reaches (48 - S) / 4 codes in from each end of fine-2. That is half of the (R - 1)/2 fine-1 steps of the architecture, with R = 48 / S, so a word carried from the zone's edge lands (48 - S) / 2 codes short of the opposite zone, and a step still off by less than that does not carry straight back. When the level word enters a zone in tracking, the sequencer goes to CARRY on the next rising edge and the following happens.
 
 | Cycle | State | What happens |
 |---|---|---|

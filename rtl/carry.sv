@@ -61,18 +61,18 @@ module carry #(
     // Whole codes of the kick's mean, which the gear keeps off its word
     always_comb
         case (kick_per_code)
-            5'd1:    mean = 6'((kick_weight + 5'd1) >> 1);
-            5'd2:    mean = 6'((kick_weight + 5'd2) >> 2);
-            5'd4:    mean = 6'((kick_weight + 5'd4) >> 3);
-            5'd8:    mean = 6'((kick_weight + 5'd8) >> 4);
-            5'd16:   mean = 6'((6'(kick_weight) + 6'd16) >> 5);
+            5'd1:    mean = ({1'b0, kick_weight} + 6'd1) >> 1;
+            5'd2:    mean = ({1'b0, kick_weight} + 6'd2) >> 2;
+            5'd4:    mean = ({1'b0, kick_weight} + 6'd4) >> 3;
+            5'd8:    mean = ({1'b0, kick_weight} + 6'd8) >> 4;
+            5'd16:   mean = ({1'b0, kick_weight} + 6'd16) >> 5;
             default: mean = '0;
         endcase
 
     // Compare the word that sets the frequency with a zone at each end
-    // The zone is half of (R - 1)/2 fine-1 steps, R being the fine-2 range over the step in use. The
-    // other half is room for a step still off by that much, so a carried word settles outside the
-    // opposite zone and does not carry straight back.
+    // The zone is half of (R - 1)/2 fine-1 steps, R being the fine-2 range over the step in use, so a
+    // carried word lands (48 - S)/2 codes short of the opposite zone. That is room for a step that is
+    // still off, so the word settles outside the opposite zone and does not carry straight back.
     assign level_word = $signed({3'b000, word}) + $signed({3'b000, mean});
     assign zone       = $signed(9'((LOADS - fine1_step) >> 2));
     assign low        = level_word < zone;

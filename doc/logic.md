@@ -195,7 +195,7 @@ Every figure below comes from the RTL in Icarus 13 against behavioural models in
 | make rtl-test, tracking entry bench | 22 passed, 0 failed | 0.2 s |
 | make rtl-test, d_cosim top bench | 6 passed, 0 failed | 0.05 s |
 | make logic-reset | unknown_outputs = 0, lock 91 cycles after enable, 187 edges checked | 0.3 s |
-| make rtl-synth (Yosys synth -top vertick_ctrl) | passes, 3,526 cells, 241 flops, no latches | 4.5 s |
+| make rtl-synth (Yosys synth -top vertick_ctrl) | passes, 3,575 cells, 249 flops, no latches | 4.5 s |
 | python3 -m pytest tests/rtl | 12 passed | 1.0 s |
 
 The smoke bench runs the loop model in tests/rtl/vertick_loop_model.svh. Its DCO has a fixed half period, a coarse step of 50 ps, fine-1 and fine-2 steps of 8 and 0.3 ps and a kick unit of 0.075 ps (a quarter of a fine-2 load), all of half period. Its detector samples div 150 ps after the reference edge with 2 ps rms of seeded noise, and its TDC cell is 50 ps. The bench checks the reset values, the order of clear and TDC run, the 13 trials, that M periods at the search's codes lie within two fine-2 steps of the reference period with fine-2 inside 8 to 40, the first lock and the learned bias, the bias learned again after a relock, a phase error under 100 ps, that codes change only while the reference is low, and that the coarse ports decode to the code register at every edge. It runs nominal, fast and slow DCOs, reference duty cycles of 40 and 60%, and a detector offset of -20 ps, which gets 200 cycles for its first lock and 60 for the others. Relocks from 8 to 6, 6 to 4 and 4 to 8 check that the ring stops with go low, that m changes only while the ring is stopped, that no TDC step runs, and that lock is high by cycle 40 (cycles 33 to 34 with seed 1). Refused writes of M = 9 and 3, of a ceiling of 6 and of a K of 64, the error bit and its clearing, loss of lock on div_late low and on a word pushed past fine-2's end where no carry can be made (the carry's request forced low) with the restart from the TDC step, unreachable after a TDC retry with too few laps, and unreachable on a DCO too slow at code 0 are each a case. A ramp of the fixed half period by -0.01 ps a cycle in lock must carry fine-1 up by one with the coarse code kept, at most four cycles out of tracking, no TDC step and no lol, and then learn the fine-1 step within 4 codes of the loop model's 26.7 (it learns 27) with lock back. A DCO whose search leaves fine-1 at 0, ramped by +0.01 ps a cycle with registers 17 and 8 at 27 and 167, must carry the coarse code down by one and fine-1 up by six under the same rules and learn the coarse step within 8 codes of 166.7 (it learns 169). The same DCO too slow at code 0 with the nominal TDC must raise unreachable after exactly one restart, with its trials over 10 ns slow held in HOLD. Every case since the last reset must show no coarse or fine-1 change while the loop model's ring runs. The tracking entry bench compares the gear with a reference model of the law from the entry on and over 400 random decisions, with the compensation at 4 and 8 units a code and off, and checks loss of lock at the ceiling. The d_cosim top bench checks that the image's top writes M, K and G from its constant inputs and enters tracking at M = 6 with fine-2 at FINE2 less the kick's mean, that an image built with KICK_UNITS at 0 enters at FINE2, and that an image built with HOLD keeps fine-2, the kick and track over 20 toggled decisions.

@@ -1,6 +1,6 @@
 # Logic bench with the carry and the ring-stopped wait
 
-The logic bench ran on the logic sources 316f459658f0 against the model files 68dcf89cf408 at the tt, slow and fast parameter sets, with two simulations at once (`python3 scripts/logic_bench.py --pool 2`). It judged 198 cases in 60 simulations, took 111.4 s of CPU and 50 s of wall time, and ended with failures = 51. The logic sources of the parent commit, run by the same bench and model (`--rtl` on a copy of their rtl/ folder, sources 9867ddf025e1), ended with failures = 57 of 200 cases in 112.1 s of CPU. All figures are from the model with the RTL in Icarus.
+The logic bench ran on the logic sources 8eb3051002f7 against the model files 68dcf89cf408 at the tt, slow and fast parameter sets, with two simulations at once (`python3 scripts/logic_bench.py --pool 2`). It judged 198 cases in 60 simulations, took 113.3 s of CPU and 49 s of wall time, and ended with failures = 51. The logic sources of the parent commit, run by the same bench and model (`--rtl` on a copy of their rtl/ folder, sources 9867ddf025e1), ended with failures = 57 of 200 cases in 112.1 s of CPU. All figures are from the model with the RTL in Icarus.
 
 | Change against the parent sources | Cases |
 |---|---|

@@ -1,39 +1,88 @@
 // Learned search bias
-module learned_bias #(
-    parameter int LOADS = 48
-) (
+module learned_bias (
     input  logic              ref_clk,
     input  logic              rst_n,
     input  logic              clear,
+    input  logic signed [7:0] lock_point,
     input  logic [3:0]        ratio,
-    input  logic [5:0]        search_count,
-    output logic [5:0]        start,
+    input  logic [5:0]        window,
+    input  logic              counted,
+    input  logic [5:0]        held,
     input  logic              learn,
-    input  logic [5:0]        tracked,
-    input  logic [5:0]        entered,
+    input  logic [3:0]        fine1_count,
+    input  logic [5:0]        fine2_count,
+    input  logic [10:0]       kick_mean,
+    input  logic [3:0]        found_fine1,
+    input  logic [5:0]        found_fine2,
+    input  logic [5:0]        fine1_step,
     output logic signed [7:0] bias,
-    output logic              learned
+    output logic              learned,
+    output logic signed [6:0] correction,
+    output logic signed [5:0] trial_shift
 );
 
-    logic signed [7:0]  difference;
-    logic signed [11:0] product;
+    logic [2:0]         span_log;
+    logic [6:0]         span, position;
+    logic [10:0]        value;
+    logic [15:0]        sum, sum_next;
+    logic [10:0]        mean;
+    logic signed [4:0]  fine1_moved;
+    logic signed [16:0] difference;
+    logic signed [20:0] product, rounded;
+    logic signed [7:0]  bias_learned, bias_start;
     logic signed [7:0]  reciprocal;
     logic signed [15:0] scaled;
-    logic signed [8:0]  shifted;
 
-    // Store M times the distance the gear moved from the search's result
-    assign difference = $signed({2'b00, tracked}) - $signed({2'b00, entered});
-    assign product    = difference * $signed({1'b0, ratio});
+    // Average over the last power of two of the lock window's decisions
+    // The floor test passes on the window-th counted decision, so the sum restarts span decisions before it.
+    always_comb begin
+        if (window >= 6'd32)
+            span_log = 3'd5;
+        else if (window >= 6'd16)
+            span_log = 3'd4;
+        else if (window >= 6'd8)
+            span_log = 3'd3;
+        else
+            span_log = 3'd2;
+        span     = 7'd1 << span_log;
+        position = {1'b0, held} + 7'd1;
+    end
+
+    // Add this cycle's fine-2 count and kick mean, in 1/32 code
+    assign value    = {fine2_count, 5'd0} + kick_mean;
+    assign sum_next = (position + span == {1'b0, window} + 7'd1 ? 16'd0 : sum) + {5'd0, value};
+    assign mean     = 11'(sum_next >> span_log);
+
+    always_ff @(negedge ref_clk or negedge rst_n)
+        if (!rst_n)
+            sum <= '0;
+        else if (counted)
+            sum <= sum_next;
+
+    // Compare the mean with the search's own result as whole fine words, in 1/32 code
+    // A borrow or carry of the correction moved fine-1 by one, worth the fine-1 step register.
+    assign fine1_moved = $signed({1'b0, fine1_count}) - $signed({1'b0, found_fine1});
+    assign difference  = fine1_moved * $signed({1'b0, fine1_step, 5'd0})
+                         + $signed({6'd0, mean}) - $signed({6'd0, found_fine2, 5'd0});
+    assign product     = difference * $signed({1'b0, ratio});
+    assign rounded     = (product + 21'sd16) >>> 5;
+
+    // Store M times the whole fine word's move, in fine-2 codes
+    assign bias_learned = rounded > 21'sd127 ? 8'sd127 : rounded < -21'sd128 ? -8'sd128 : 8'(rounded);
+
+    // Start from the lock point register, in fine-2 period steps, with the bias's sign
+    // A lock point of lp makes the search end lp / (2 M t_fine2) codes long, so the bias is -lp in those steps.
+    assign bias_start = lock_point == -8'sd128 ? 8'sd127 : -lock_point;
 
     always_ff @(negedge ref_clk or negedge rst_n)
         if (!rst_n) begin
             bias    <= '0;
             learned <= 1'b0;
         end else if (clear) begin
-            bias    <= '0;
+            bias    <= bias_start;
             learned <= 1'b0;
         end else if (learn) begin
-            bias    <= product > 12'sd127 ? 8'sd127 : product < -12'sd128 ? -8'sd128 : product[7:0];
+            bias    <= bias_learned;
             learned <= 1'b1;
         end
 
@@ -46,11 +95,11 @@ module learned_bias #(
             4'd7:    reciprocal = 8'sd37;
             default: reciprocal = 8'sd32;
         endcase
-        scaled = bias * reciprocal + 16'sd128;
+        scaled = bias * reciprocal;
     end
 
-    // Start the gear from the corrected result, inside the fine-2 range
-    assign shifted = $signed({3'b000, search_count}) + 9'(scaled >>> 8);
-    assign start   = shifted < 0 ? 6'd0 : shifted > 9'(LOADS) ? 6'(LOADS) : shifted[5:0];
+    // Give the search the bias over M and half of it, both rounded
+    assign correction  = 7'((scaled + 16'sd128) >>> 8);
+    assign trial_shift = 6'((scaled + 16'sd256) >>> 9);
 
 endmodule

@@ -1,81 +1,116 @@
 // Lock and loss-of-lock detection
 module lock_detect #(
-    parameter int SHORT_WINDOW   = 1,
-    parameter int CEILING_WAIT   = 16,
+    parameter int CEILING_WAIT       = 16,
     parameter int FIRST_CEILING_WAIT = 48,
-    parameter int REGULAR_RUN    = 7
+    parameter int RUN_DROP           = 16
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,
     input  logic       tracking,
     input  logic       deciding,
     input  logic       reversal,
-    input  logic [2:0] run,
     input  logic [2:0] level,
     input  logic [2:0] level_floor,
     input  logic [2:0] level_ceiling,
     input  logic       pushed_end,
     input  logic       div_late,
+    input  logic       window_early,
+    input  logic       window_late,
     input  logic       learned,
     input  logic [5:0] window,
+    input  logic [10:0] tracked,
+    input  logic [5:0] drift_limit,
     output logic       lock,
     output logic       lol,
     output logic       lost,
-    output logic       settled
+    output logic       counted,
+    output logic [5:0] held,
+    output logic       learn
 );
 
-    logic [5:0] regular, reversals, at_ceiling;
-    logic       regular_now, floor_met, short_met, stuck, late;
+    logic [5:0]  at_ceiling, run_high;
+    logic [10:0] lock_tracked, drift;
+    logic       in_window, outside_last, clean, settled;
+    logic       near_floor, high, qualified, floor_met, short_met;
+    logic       slipped, running_away, drifted, stuck, late, restart, drop;
 
-    // Count decisions at the floor with a reversal at least every REGULAR_RUN + 1 decisions
-    // Eight decisions one way raise the gear, so 7 asks only that the gear sits at its floor. With the
-    // floor's kick of one unit, runs of five to seven came often in lock in the smoke bench's loop.
-    assign regular_now = level == level_floor && run <= 3'(REGULAR_RUN);
+    // Count decisions at the floor or one level above with the phase window held
+    // The window samplers flag div more than the window from the lock point on either side.
+    assign in_window     = !window_early && !window_late;
+    assign near_floor = level <= level_floor + 3'd1;
+    assign high       = level >= level_floor + 3'd2;
+    assign qualified  = near_floor && in_window;
+    assign counted    = deciding && !lost && qualified;
+    assign floor_met  = qualified && held + 6'd1 >= window;
 
-    // Lock on the floor test, or after a relock at the first reversal
-    // A relock has its bias learned, so the search ends near the tracked word, but the gear cannot
-    // reach its floor by cycle 40. A reversal is a phase crossing, so the phase error is then within
-    // one cycle's move of the kick and the frequency error.
-    assign floor_met = regular_now && regular + 6'd1 >= window;
-    assign short_met = learned && reversal && reversals + 6'd1 >= 6'(SHORT_WINDOW);
+    // Lock a relock with a learned bias at its first reversal, while the window has held since tracking began
+    // The gear cannot reach its floor by cycle 40 of a relock, and a reversal in_window the window
+    // is a phase crossing near the lock point.
+    assign short_met = learned && reversal && clean && in_window;
 
-    // Lose lock at the ceiling, when div reads low after the edge, or at an end of fine-2
+    // Drop lock without a restart, and let the gear pull the phase back
+    // Two samples outside the window in a row are a phase step. RUN_DROP equal decisions taken two or
+    // more levels above the floor are a slew that the gear has not turned. A word that has moved more
+    // than the drift limit since lock is a frequency step.
+    assign drift        = tracked > lock_tracked ? tracked - lock_tracked : lock_tracked - tracked;
+    assign slipped      = !in_window && outside_last;
+    assign running_away = high && !reversal && run_high + 6'd1 >= 6'(RUN_DROP);
+    assign drifted      = drift > {drift_limit, 5'd0};
+    assign drop         = lock && (slipped || running_away || drifted);
+
+    // Drop lock and restart from the TDC step at the ceiling, when div reads low after the edge, or at an end of fine-2
     // The ceiling waits longer before the first learned bias, because that search is biased.
-    assign stuck = level == level_ceiling
-                   && at_ceiling + 6'd1 >= 6'(learned ? CEILING_WAIT : FIRST_CEILING_WAIT);
-    assign late  = !div_late;
+    assign stuck   = level == level_ceiling
+                     && at_ceiling + 6'd1 >= 6'(learned ? CEILING_WAIT : FIRST_CEILING_WAIT);
+    assign late    = !div_late;
+    assign restart = stuck || late || pushed_end;
+
+    // Learn the bias when the floor test first passes in each tracking spell
+    assign learn = deciding && !lost && !restart && !drop && floor_met && !settled;
 
     // Judge each decision on the falling reference edge where the gear takes it
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            regular     <= '0;
-            reversals   <= '0;
-            at_ceiling  <= '0;
-            lock        <= 1'b0;
-            lol         <= 1'b0;
-            lost        <= 1'b0;
-            settled     <= 1'b0;
+            held         <= '0;
+            at_ceiling   <= '0;
+            run_high     <= '0;
+            lock_tracked <= '0;
+            outside_last <= 1'b0;
+            clean        <= 1'b1;
+            settled      <= 1'b0;
+            lock         <= 1'b0;
+            lol          <= 1'b0;
+            lost         <= 1'b0;
         end else if (!tracking) begin
-            regular     <= '0;
-            reversals   <= '0;
-            at_ceiling  <= '0;
-            lock        <= 1'b0;
-            lost        <= 1'b0;
-            settled     <= 1'b0;
+            held         <= '0;
+            at_ceiling   <= '0;
+            run_high     <= '0;
+            outside_last <= 1'b0;
+            clean        <= 1'b1;
+            settled      <= 1'b0;
+            lock         <= 1'b0;
+            lost         <= 1'b0;
         end else if (deciding && !lost) begin
-            regular     <= regular_now ? (regular == 6'd63 ? regular : regular + 6'd1) : '0;
-            if (reversal && reversals != 6'd63)
-                reversals <= reversals + 6'd1;
-            at_ceiling  <= level == level_ceiling ? (at_ceiling == 6'd63 ? at_ceiling : at_ceiling + 6'd1) : '0;
-            if (stuck || late || pushed_end) begin
+            held         <= qualified && !drop ? (held == 6'd63 ? held : held + 6'd1) : '0;
+            at_ceiling   <= level == level_ceiling ? (at_ceiling == 6'd63 ? at_ceiling : at_ceiling + 6'd1) : '0;
+            run_high     <= !high ? 6'd0 : reversal ? 6'd1 : (run_high == 6'd63 ? run_high : run_high + 6'd1);
+            outside_last <= !in_window;
+            if (!in_window)
+                clean <= 1'b0;
+            if (restart) begin
                 lock    <= 1'b0;
                 lol     <= 1'b1;
                 lost    <= 1'b1;
-                settled <= 1'b0;
+            end else if (drop) begin
+                lock    <= 1'b0;
+                lol     <= 1'b1;
+                clean   <= 1'b0;
             end else if (floor_met || short_met) begin
                 lock    <= 1'b1;
                 lol     <= 1'b0;
                 settled <= settled || floor_met;
+                if (!lock)
+                    lock_tracked <= tracked;
             end
         end
     end

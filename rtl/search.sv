@@ -2,18 +2,24 @@
 module search #(
     parameter int WINDOW_LOW = 12,
     parameter int FINE2_LOW  = 12,
-    parameter int LOADS      = 48
+    parameter int LOADS      = 48,
+    parameter int FINE1_TOP  = 8
 ) (
-    input  logic       ref_clk,
-    input  logic       rst_n,
-    input  logic       load,
-    input  logic       decide,
-    input  logic       early,
-    input  logic [5:0] preset,
-    output logic [5:0] coarse,
-    output logic [3:0] fine1_count,
-    output logic [5:0] fine2_count,
-    output logic       saturated
+    input  logic              ref_clk,
+    input  logic              rst_n,
+    input  logic              load,
+    input  logic              decide,
+    input  logic              early,
+    input  logic [5:0]        preset,
+    input  logic signed [6:0] correction,
+    input  logic signed [5:0] trial_shift,
+    input  logic [5:0]        fine1_step,
+    output logic [5:0]        coarse,
+    output logic [3:0]        fine1_count,
+    output logic [5:0]        fine2_count,
+    output logic [3:0]        found_fine1,
+    output logic [5:0]        found_fine2,
+    output logic              saturated
 );
 
     logic signed [7:0] base;
@@ -23,38 +29,80 @@ module search #(
     logic [5:0] fine2;
     logic signed [8:0] code;
     logic [1:0] past_end;
-    logic       beyond;
+    logic       at_bottom, fine_at_zero, beyond;
     logic [5:0] fine2_resolved;
     logic [6:0] fine2_end;
+    logic [5:0] fine2_found;
+    logic signed [7:0] point;
+    logic [5:0] trial_point;
+    logic signed [8:0] corrected, borrowed, carried, adjusted;
+    logic [3:0] fine1_final;
+    logic [5:0] fine2_final;
+
+    // Run the coarse and fine-1 trials at FINE2_LOW less half the bias over M
+    // The search ends bias / M codes long and the correction then takes the whole of it off, so the
+    // trials' half shift the other way keeps both the search's fine-2 and the corrected one in range.
+    assign point       = 8'(FINE2_LOW) - 8'(trial_shift);
+    assign trial_point = point < 0 ? 6'd0 : point > 8'(LOADS) ? 6'(LOADS) : point[5:0];
 
     // Count decisions that point past an end of the line while the code is already there
     // One clamped step alone is no proof, since the first steps of a low preset clamp at code 0.
-    assign beyond = index < 4'd5 && ((code <= 0 && !early) || (code >= 9'sd63 && early));
-    assign saturated = past_end == 2'd2;
+    // At the window's bottom the fine-2 trials of 8 and 4 loads with fine-1 at zero are the last
+    // two that the sequencer reads, so a ring too slow there is also past the end.
+    assign at_bottom    = trial == 5'd0 || code <= 0;
+    assign fine_at_zero = index >= 4'd10 && fine1 == 4'd0 && fine2 == 6'd1 << (4'd13 - index);
+    assign beyond       = (index < 4'd5 && ((code <= 0 && !early) || (code >= 9'sd63 && early)))
+                          || (at_bottom && fine_at_zero && !early);
+    assign saturated    = past_end == 2'd2;
 
     // Take the middle of the last pair of fine-2 codes, inside the loads
     assign fine2_resolved = early ? fine2 : fine2 & ~(6'd1 << (4'd13 - index));
     assign fine2_end      = {1'b0, fine2_resolved} + 7'd1;
+    assign fine2_found    = fine2_end > 7'(LOADS) ? 6'(LOADS) : fine2_end[5:0];
+
+    // Add the bias over M to the whole fine word, borrowing from or carrying into fine-1
+    // A fine-1 code is worth the fine-1 step register in fine-2 codes. The borrow or carry is the
+    // fallback, for a bias whose half shift could not keep fine-2 in range.
+    assign corrected = $signed({3'd0, fine2_found}) + 9'(correction);
+    assign borrowed  = corrected + $signed({3'd0, fine1_step});
+    assign carried   = corrected - $signed({3'd0, fine1_step});
+
+    always_comb begin
+        fine1_final = fine1;
+        adjusted    = corrected;
+        if (corrected < 0 && fine1 > 4'd0) begin
+            fine1_final = fine1 - 4'd1;
+            adjusted    = borrowed;
+        end else if (corrected > 9'(LOADS) && fine1 < 4'(FINE1_TOP)) begin
+            fine1_final = fine1 + 4'd1;
+            adjusted    = carried;
+        end
+    end
+
+    assign fine2_final = adjusted < 0 ? 6'd0 : adjusted > 9'(LOADS) ? 6'(LOADS) : adjusted[5:0];
 
     // Code register, clocked on the falling reference edge so codes settle while the ring is stopped
-    // Decisions 1 to 5 resolve the coarse code with the fine stages near their fast end, 6 to 8
-    // fine-1 with fine-2 at FINE2_LOW, and 9 to 13 fine-2 to two codes. FINE2_LOW is about half the
-    // fine-2 range less half a fine-1 step, so the fine-1 code chosen leaves fine-2 near its middle.
+    // Decisions 1 to 5 resolve the coarse code with fine-1 at zero and fine-2 at the trial point,
+    // 6 to 8 fine-1 with fine-2 at the trial point, and 9 to 13 fine-2 to two codes. FINE2_LOW is
+    // about half the fine-2 range less half a fine-1 step, so the fine-1 code chosen leaves fine-2
+    // near its middle. The last decision also corrects the codes by the bias, before the aligned start.
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            base     <= '0;
-            trial    <= '0;
-            index    <= '0;
-            fine1    <= '0;
-            fine2    <= 6'(FINE2_LOW);
-            past_end <= '0;
+            base        <= '0;
+            trial       <= '0;
+            index       <= '0;
+            fine1       <= '0;
+            fine2       <= 6'(FINE2_LOW);
+            past_end    <= '0;
+            found_fine1 <= '0;
+            found_fine2 <= 6'(FINE2_LOW);
         end else if (load) begin
-            base     <= $signed({2'b00, preset}) - 8'(WINDOW_LOW);
-            trial    <= 5'b10000;
-            index    <= '0;
-            fine1    <= '0;
-            fine2    <= 6'(FINE2_LOW);
-            past_end <= '0;
+            base        <= $signed({2'b00, preset}) - 8'(WINDOW_LOW);
+            trial       <= 5'b10000;
+            index       <= '0;
+            fine1       <= '0;
+            fine2       <= trial_point;
+            past_end    <= '0;
         end else if (decide && index < 4'd13) begin
             index <= index + 4'd1;
             if (beyond && past_end != 2'd2)
@@ -80,11 +128,17 @@ module search #(
                     fine2 <= 6'd32;
             end
 
-            // Resolve fine-2 down to two codes, then take the middle of the last pair
+            // Resolve fine-2 down to two codes
             else if (index < 4'd12)
                 fine2 <= fine2_resolved | (6'd1 << (4'd12 - index));
-            else
-                fine2 <= fine2_end > 7'(LOADS) ? 6'(LOADS) : fine2_end[5:0];
+
+            // Keep the middle of the last pair as the search's own result, and correct the codes by the bias
+            else begin
+                found_fine1 <= fine1;
+                found_fine2 <= fine2_found;
+                fine1       <= fine1_final;
+                fine2       <= fine2_final;
+            end
         end
     end
 

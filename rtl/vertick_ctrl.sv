@@ -50,13 +50,17 @@ module vertick_ctrl #(
     logic        preset_bad, saturated, lost;
     // Keep the coarse code a net, so a bench can force it onto the decoder
     wire  [5:0]  coarse_code;
-    logic [5:0]  gear_word, gear_fine2_count, gear_start, search_result;
+    logic [5:0]  gear_word, gear_fine2_count;
     logic [2:0]  gear_level, gear_run_next, gear_level_next, gear_floor_bound, gear_ceiling_bound;
     logic        gear_active, gear_deciding, gear_reversal, gear_pushed_end;
-    logic [3:0]  search_fine1_count;
-    logic [5:0]  search_fine2_count, fine2_count;
+    logic [3:0]  search_fine1_count, found_fine1;
+    logic [5:0]  search_fine2_count, found_fine2, fine2_count;
     logic signed [7:0] bias;
-    logic        learned, lock_seen, settled;
+    logic signed [6:0] correction;
+    logic signed [5:0] trial_shift;
+    logic        learned, learn, counted;
+    logic [5:0]  held;
+    logic [10:0] kick_mean, tracked;
 
     regs regs (
         .ref_clk, .rst_n, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
@@ -80,21 +84,37 @@ module vertick_ctrl #(
         .k_offset, .g_quarter, .preset, .preset_bad
     );
 
+    // Search with the trials shifted by half the bias over M, and correct its result by the whole of it
     search #(
         .FINE2_LOW(FINE2_LOW),
         .LOADS(FINE2_LOADS)
     ) search (
-        .ref_clk, .rst_n, .load(load_preset), .decide, .early, .preset, .coarse(coarse_code),
-        .fine1_count(search_fine1_count), .fine2_count(search_fine2_count), .saturated
+        .ref_clk, .rst_n, .load(load_preset), .decide, .early, .preset, .correction, .trial_shift,
+        .fine1_step, .coarse(coarse_code), .fine1_count(search_fine1_count),
+        .fine2_count(search_fine2_count), .found_fine1, .found_fine2, .saturated
     );
 
-    // Correct the search's fine-2 result by the learned bias over the new M
-    learned_bias #(
-        .LOADS(FINE2_LOADS)
-    ) learned_bias (
-        .ref_clk, .rst_n, .clear(bias_pd), .ratio({1'b0, m} + 4'd1), .search_count(search_fine2_count),
-        .start(gear_start), .learn(settled && !lock_seen), .tracked(gear_word), .entered(search_result),
-        .bias, .learned
+    // Take the kick's mean, half its weight, in 1/32 fine-2 code as the gear does
+    always_comb begin
+        case (kick_per_code)
+            5'd1:    kick_mean = {2'd0, kick_weight, 4'd0};
+            5'd2:    kick_mean = {3'd0, kick_weight, 3'd0};
+            5'd4:    kick_mean = {4'd0, kick_weight, 2'd0};
+            5'd8:    kick_mean = {5'd0, kick_weight, 1'd0};
+            5'd16:   kick_mean = {6'd0, kick_weight};
+            default: kick_mean = '0;
+        endcase
+    end
+
+    // Follow the ring's frequency as the gear's word with the kick's mean
+    assign tracked = {gear_word, 5'd0} + kick_mean;
+
+    // Learn the bias from the mean tracked word over the lock window, and start it from the lock point at enable
+    learned_bias learned_bias (
+        .ref_clk, .rst_n, .clear(bias_pd), .lock_point, .ratio({1'b0, m} + 4'd1), .window(lock_window),
+        .counted, .held, .learn, .fine1_count(search_fine1_count), .fine2_count(gear_fine2_count),
+        .kick_mean, .found_fine1, .found_fine2, .fine1_step, .bias, .learned,
+        .correction, .trial_shift
     );
 
     // Track on fine-2 alone from where the search left it
@@ -104,7 +124,7 @@ module vertick_ctrl #(
         .LOADS(FINE2_LOADS)
     ) gear (
         .ref_clk, .rst_n, .load(load_gear), .update, .leave(!track && !load_gear), .early,
-        .start(gear_start), .gear_floor, .gear_ceiling, .kick_ceiling, .kick_per_code,
+        .start(search_fine2_count), .gear_floor, .gear_ceiling, .kick_ceiling, .kick_per_code,
         .fine2_count(gear_fine2_count), .kick_weight, .level(gear_level), .word(gear_word),
         .active(gear_active), .deciding(gear_deciding), .reversal(gear_reversal),
         .run_next(gear_run_next), .level_next(gear_level_next), .pushed_end(gear_pushed_end),
@@ -113,24 +133,11 @@ module vertick_ctrl #(
 
     lock_detect lock_detect (
         .ref_clk, .rst_n, .tracking(track && gear_active), .deciding(gear_deciding),
-        .reversal(gear_reversal), .run(gear_run_next), .level(gear_level_next),
-        .level_floor(gear_floor_bound), .level_ceiling(gear_ceiling_bound),
-        .pushed_end(gear_pushed_end),
-        .div_late, .learned, .window(lock_window), .lock, .lol, .lost, .settled
+        .reversal(gear_reversal), .level(gear_level_next), .level_floor(gear_floor_bound),
+        .level_ceiling(gear_ceiling_bound), .pushed_end(gear_pushed_end), .div_late, .window_early,
+        .window_late, .learned, .window(lock_window), .tracked, .drift_limit(lock_drift), .lock,
+        .lol, .lost, .counted, .held, .learn
     );
-
-    // Remember the search's own fine-2 result, and learn once the floor test of lock passes
-    // The bias is taken against the uncorrected result, so each lock learns the whole bias again.
-    // The first reversal that locks a relock comes before the word has settled, so it learns nothing.
-    always_ff @(negedge ref_clk or negedge rst_n)
-        if (!rst_n) begin
-            search_result <= '0;
-            lock_seen     <= 1'b0;
-        end else begin
-            if (load_gear)
-                search_result <= search_fine2_count;
-            lock_seen <= settled;
-        end
 
     // Take fine-2 from the gear once it is loaded, which happens on a falling edge
     assign fine2_count = gear_active ? gear_fine2_count : search_fine2_count;

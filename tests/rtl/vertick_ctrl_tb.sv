@@ -74,6 +74,9 @@ module vertick_ctrl_tb;
         case (address)
             4'd0: read_register = dut.regs.ratio;
             4'd6: read_register = int'($signed(dut.bias));
+            5'd16: read_register = int'($signed(dut.regs.lock_point));
+            5'd17: read_register = dut.regs.fine1_step;
+            5'd18: read_register = dut.regs.lock_drift;
             default: ;
         endcase
     endfunction
@@ -209,13 +212,17 @@ module vertick_ctrl_tb;
 
         // Compare M periods at the search's codes with the reference period
         // A detector offset shifts the search by itself, so it is taken out.
-        search_error = 8.0 * 2.0 * (fixed_half + coarse * COARSE_STEP + dut.search_fine1_count * FINE1_STEP
-                                    + dut.search_fine2_count * FINE2_STEP) - 2.0 * REF_HALF - detector_offset;
+        // The search's own result is the one before the bias correction.
+        search_error = 8.0 * 2.0 * (fixed_half + coarse * COARSE_STEP + dut.found_fine1 * FINE1_STEP
+                                    + dut.found_fine2 * FINE2_STEP) - 2.0 * REF_HALF - detector_offset;
         $display("%s: M periods at the search's codes differ from the reference period by %0.1f ps", name,
                  search_error);
         check({name, ": search ends within two fine-2 steps of M periods, with fine-2 inside 8 to 40"},
               (search_error > 0 ? search_error : -search_error) <= 2.0 * 2.0 * FINE2_STEP * 8.0
-              && dut.search_fine2_count >= 8 && dut.search_fine2_count <= 40);
+              && dut.found_fine2 >= 8 && dut.found_fine2 <= 40);
+        check({name, ": the search's codes are its own result plus the bias over M, with no borrow"},
+              dut.search_fine1_count == dut.found_fine1
+              && int'(dut.search_fine2_count) == int'(dut.found_fine2) + int'(dut.correction));
         check({name, ": tracking within 40 cycles of the bias wait's end"}, cycles - dut.BIAS_WAIT <= 40);
 
         wait_lock(lock_limit, lock_cycles);
@@ -292,6 +299,49 @@ module vertick_ctrl_tb;
         check({name, ": codes change only while the reference is low"}, code_changes_rising == 0);
     endtask
 
+    // Step the ring's phase in lock and follow lock, lol and the gear
+    // Lock must be low by the second falling edge after div first lands 100 ps or more from the
+    // lock point, and the gear pulls the phase back without a restart.
+    task automatic phase_step_case(input string name, input real step);
+        int cycles, high_after, clears, relock_cycle;
+        bit beyond, dropped;
+        real error;
+        beyond = 1'b0;
+        dropped = 1'b0;
+        high_after = 0;
+        clears = 0;
+        relock_cycle = -1;
+        @(negedge ref_clk);
+        #1;
+        check({name, ": locked before the step"}, lock === 1'b1 && lol === 1'b0);
+        phase_step = step;
+        $display("%s: ring phase stepped by %0.1f ps at %0.1f ns", name, step, $realtime / 1000.0);
+        for (cycles = 1; cycles <= 200; cycles++) begin
+            @(negedge ref_clk);
+            #1;
+            error = phase_error - detector_offset;
+            if ((error > 0 ? error : -error) >= 100.0)
+                beyond = 1'b1;
+            if (beyond && lock && !dropped)
+                high_after++;
+            if (beyond && !lock)
+                dropped = 1'b1;
+            if (tdc_clear)
+                clears++;
+            if (cycles <= 6)
+                $display("%s: cycle %0d, phase error %0.1f ps, window %b%b, lock %b, lol %b, gear level %0d", name,
+                         cycles, error, window_early, window_late, lock, lol, dut.gear_level);
+            if (dropped && lock && relock_cycle < 0)
+                relock_cycle = cycles;
+        end
+        $display("%s: lock high on %0d falling edges after the error passed 100 ps, lock again at cycle %0d, %0d TDC clears",
+                 name, high_after, relock_cycle, clears);
+        check({name, ": the phase error passes 100 ps and lock is low within two cycles, with lol high"},
+              beyond && high_after <= 2);
+        check({name, ": the gear pulls the phase back without a restart, and lock returns"},
+              clears == 0 && track === 1'b1 && relock_cycle > 0 && lock === 1'b1 && lol === 1'b0);
+    endtask
+
     // Cases
     initial begin
         int preset, nominal, fast, slow, cycles, clears, state, lock_cycles;
@@ -307,6 +357,9 @@ module vertick_ctrl_tb;
               && dut.regs.gear_floor == 0 && dut.regs.gear_ceiling == 4 && dut.regs.kick_per_code == 4
               && dut.regs.kick_ceiling == 31 && dut.regs.lock_window == 16 && m == 3'd7
               && reg_rdata == 8'd0);
+
+        check("reset values: lock point 19 fine-2 period steps, fine-1 step 20 fine-2 codes, lock drift 4 codes",
+              read_register(5'd16) == 19 && read_register(5'd17) == 20 && read_register(5'd18) == 4);
 
         run_case("nominal DCO", 600.0, 60, preset, nominal);
         check("nominal DCO: search ends near code 13", nominal >= 12 && nominal <= 14);
@@ -341,6 +394,41 @@ module vertick_ctrl_tb;
         write_register(4'd7, 8'h10);
         #1;
         check("the error bit clears again", reg_rdata[4] === 1'b0 && lock === 1'b1);
+
+        // Drop lock on a phase step either way, and let the gear take it back
+        phase_step_case("phase step +150 ps", 150.0);
+        phase_step_case("phase step -150 ps", -150.0);
+
+        // Drop lock on a slow frequency drift that the gear follows inside the window
+        // The fixed half period grows by 0.01 ps a cycle, a fine-2 code every 30 cycles, until the
+        // word with its kick mean has moved more than the drift register's 4 codes since lock.
+        begin
+            int outside, drift;
+            outside = 0;
+            clears = 0;
+            wait_lock(100, lock_cycles);
+            check("frequency drift: locked before the drift", lock === 1'b1);
+            for (cycles = 0; cycles < 400 && lock; cycles++) begin
+                @(posedge ref_clk);
+                fixed_half += 0.01;
+                // Read the drift that the next falling edge judges
+                #1;
+                drift = int'(dut.lock_detect.drift);
+                @(negedge ref_clk);
+                #1;
+                if (window_early || window_late)
+                    outside++;
+                if (tdc_clear)
+                    clears++;
+            end
+            $display("frequency drift: lock fell after %0d cycles, %0.2f ps on the fixed half period, drift %0d/32 codes, %0d window samples outside",
+                     cycles, fixed_half - 600.0, drift, outside);
+            check("frequency drift: lock falls on a word moved more than 4 codes, with the window held and no restart",
+                  lock === 1'b0 && lol === 1'b1 && drift > 4 * 32 && outside == 0 && clears == 0
+                  && track === 1'b1);
+            wait_lock(100, lock_cycles);
+            check("frequency drift: lock returns without a restart", lock === 1'b1 && clears == 0 && track === 1'b1);
+        end
 
         // Lose lock when div reads low after the edge, then restart from the TDC step
         force div_late = 1'b0;
@@ -408,15 +496,15 @@ module vertick_ctrl_tb;
             @(posedge ref_clk);
         @(negedge ref_clk);
         #1;
-        search_count = dut.search_fine2_count;
-        start = dut.gear_start;
+        search_count = dut.found_fine2;
+        start = dut.search_fine2_count;
         $display("detector offset -20 ps: learned bias %0d, relock to M = 5 starts the gear at %0d from the search's %0d",
                  bias, start, search_count);
         check("detector offset -20 ps: a positive bias is learned, since an early sample ends the search fast", bias > 0);
         check("detector offset -20 ps: the relock starts the gear at the search's result plus the bias over M",
               start - search_count == (bias + 2) / 5 || start - search_count == bias / 5);
         wait_lock(60, lock_cycles);
-        for (cycles = 0; cycles < 80 && !dut.settled; cycles++)
+        for (cycles = 0; cycles < 80 && !dut.lock_detect.settled; cycles++)
             @(posedge ref_clk);
         @(posedge ref_clk);
         #1;
@@ -424,8 +512,44 @@ module vertick_ctrl_tb;
                  cycles, read_register(4'd6));
         check("detector offset -20 ps: lock after the relock", lock === 1'b1);
         check("detector offset -20 ps: the relock learns the whole bias again, not the residual",
-              dut.settled && read_register(4'd6) >= bias / 2);
+              dut.lock_detect.settled && read_register(4'd6) >= bias / 2);
         detector_offset = 0.0;
+
+        // Start the bias from the lock point register at enable, and borrow from fine-1 at M = 4
+        // A lock point of 127 steps gives a bias of -127, a correction of -32 codes at M = 4 and a trial
+        // point of 12 + 16. A fixed half period of 601 ps puts the target about two codes above the
+        // trial point, so the correction takes fine-2 below zero.
+        reset_logic();
+        write_register(5'd0, 8'd4);
+        write_register(5'd16, 8'd127);
+        fixed_half = 601.0;
+        #1000 en = 1'b1;
+        for (cycles = 0; cycles < 60 && !dut.load_preset; cycles++)
+            @(posedge ref_clk);
+        @(negedge ref_clk);
+        #1;
+        $display("lock point 127 at M = 4: bias %0d, correction %0d, trial shift %0d, fine-2 trial %0d at the preset",
+                 read_register(4'd6), dut.correction, dut.trial_shift, dut.search_fine2_count);
+        check("lock point 127: the bias starts at -127, and the trials run at fine-2 12 + 16",
+              read_register(4'd6) == -127 && dut.correction == -32 && dut.trial_shift == -16
+              && dut.search_fine2_count == 28 && dut.learned === 1'b0);
+        while (dut.load_gear !== 1'b1) begin
+            @(posedge ref_clk);
+            #1;
+        end
+        $display("lock point 127 at M = 4: search's own fine-1 %0d fine-2 %0d, corrected fine-1 %0d fine-2 %0d",
+                 dut.found_fine1, dut.found_fine2, dut.search_fine1_count, dut.search_fine2_count);
+        check("lock point 127: fine-2 plus the correction falls below zero, so fine-1 lends one step of 20 codes",
+              int'(dut.found_fine2) - 32 < 0 && dut.found_fine1 > 0
+              && dut.search_fine1_count == dut.found_fine1 - 1
+              && int'(dut.search_fine2_count) == int'(dut.found_fine2) - 32 + 20);
+        @(negedge ref_clk);
+        #1;
+        $display("lock point 127 at M = 4: gear word %0d and %0d/32 after its load, kick mean %0d/32, track %b",
+                 dut.gear.integral >> 5, dut.gear.integral % 32, dut.gear.mean_entry, track);
+        check("lock point 127: the gear starts from the corrected fine-2 code less the ceiling's kick mean",
+              int'(dut.gear.integral) == 32 * int'(dut.search_fine2_count) - int'(dut.gear.mean_entry));
+        fixed_half = 600.0;
 
         // Raise unreachable after a TDC retry when the TDC ring completes too few laps
         tdc_cell = 1000.0;
@@ -464,6 +588,24 @@ module vertick_ctrl_tb;
               && track === 1'b0);
         fixed_half = 600.0;
         tdc_cell = 50.0;
+
+        // Raise unreachable when the ring is too slow at the search window's bottom with the fine codes at zero
+        // With 50 ps TDC cells the preset is 13, so the window's bottom is code 1 and code 0 is never tried.
+        fixed_half = 1300.0;
+        reset_logic();
+        #1000 en = 1'b1;
+        for (cycles = 0; cycles < 80 && !unreachable; cycles++) begin
+            @(posedge ref_clk);
+            #1;
+        end
+        repeat (3) @(posedge ref_clk);
+        #1;
+        $display("DCO too slow at the window's bottom: unreachable %b after %0d cycles, coarse %0d, fine-1 %0d, ring %b",
+                 unreachable, cycles, coarse, dut.search_fine1_count, active);
+        check("DCO too slow at the window's bottom, code 1: unreachable, ring stopped, lock low",
+              unreachable === 1'b1 && coarse == 1 && go === 1'b0 && active === 1'b0 && lock === 1'b0
+              && track === 1'b0);
+        fixed_half = 600.0;
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed > 0)

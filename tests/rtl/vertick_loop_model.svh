@@ -10,6 +10,7 @@
     localparam real KICK_UNIT     = 0.075;
     localparam real START_LATENCY = 150.0;
     localparam real RETIME_DELAY  = 3000.0;
+    localparam real WINDOW        = 70.0;
     localparam int  G_QUARTER     = 4;
 
     // Case settings
@@ -18,6 +19,8 @@
     real detector_offset = 0.0;
     real detector_noise = 2.0;
     int  noise_seed = 1;
+    int  window_seed = 1001;
+    real phase_step = 0.0;
 
     // Take another noise seed from +seed=N
     initial
@@ -93,7 +96,12 @@
         active = 1'b1;
         #(START_LATENCY);
         do begin
-            #(half_period()) clk_dco = 1'b0;
+            real extra;
+
+            // Take a pending phase step on this half period
+            extra = phase_step;
+            phase_step = 0.0;
+            #(half_period() + extra) clk_dco = 1'b0;
             if (acq && tc)
                 latch = 1'b0;
             #(half_period()) clk_dco = 1'b1;
@@ -122,10 +130,30 @@
         sample = div;
     end
 
+    // Window samplers: div already high the window before the detector's sample, or still low the window after it
+    logic window_early_sample = 1'b0;
+    logic window_late_sample = 1'b0;
+
+    always @(posedge ref_clk) begin
+        real noise;
+        noise = $dist_normal(window_seed, 0, 1000) / 1000.0 * detector_noise;
+        #(START_LATENCY + detector_offset - WINDOW + noise);
+        window_early_sample = div;
+    end
+
+    always @(posedge ref_clk) begin
+        real noise;
+        noise = $dist_normal(window_seed, 0, 1000) / 1000.0 * detector_noise;
+        #(START_LATENCY + detector_offset + WINDOW + noise);
+        window_late_sample = !div;
+    end
+
     always @(posedge ref_clk) begin
         #(RETIME_DELAY);
         early = sample;
         div_late = div;
+        window_early = window_early_sample;
+        window_late = window_late_sample;
     end
 
     assign kick = sample && track;

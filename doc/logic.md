@@ -1,6 +1,6 @@
 # Control logic
 
-The control logic, vertick_ctrl, is synthesisable SystemVerilog clocked by the 50 MHz reference. It powers up the bias, measures the reference period with the TDC, presets the coarse code, searches the DCO codes by successive approximation over aligned period comparisons, makes one aligned start and then tracks phase through the gear. It detects lock and loss of lock, relocks on a write of M with the stored TDC count, learns the search's bias once each lock has settled, and raises `unreachable` when the line cannot reach the ratio.
+The control logic, vertick_ctrl, is synthesisable SystemVerilog clocked by the 50 MHz reference. It powers up the bias, measures the reference period with the TDC, presets the coarse code, searches the DCO codes by successive approximation over aligned period comparisons, makes one aligned start and then tracks phase through the gear. It detects lock from the gear's level and the detector's phase window, relocks on a write of M with the stored TDC count, corrects each search by a bias learned from the tracked word, and raises `unreachable` when the line cannot reach the ratio.
 
 The design is split into one module a file under rtl/.
 
@@ -9,10 +9,10 @@ The design is split into one module a file under rtl/.
 | regs | rising | the register block |
 | sequencer | rising | state, cycle counts and every output to the analog blocks but the codes, all registered |
 | tdc_decode | falling, for the stored count | edge position from the taps, N, the stored N and the shift-and-average preset |
-| search | falling | coarse, fine-1 and fine-2 trials and the code register |
+| search | falling | coarse, fine-1 and fine-2 trials, the code register and its correction by the bias |
 | gear | falling | integral word, gear level, sigma-delta and kick weight |
-| lock_detect | falling | lock, loss of lock and the restart request |
-| learned_bias | falling | the learned bias and the corrected start of the gear |
+| lock_detect | falling | lock, loss of lock, the restart request and the decisions that count toward lock |
+| learned_bias | falling | the bias, its mean over the lock window, and the bias over M for the search |
 | code_map | none | coarse code to one group and one entry, counts to thermometers |
 | vertick_ctrl | none | the top |
 
@@ -28,11 +28,14 @@ The reference port is named ref_clk, because ref is a SystemVerilog keyword.
 | rst_n | in | 1 | asynchronous reset, active low |
 | en | in | 1 | enable, whose fall returns to power-down |
 | reg_we | in | 1 | register write strobe, taken on the rising edge |
-| reg_addr | in | 4 | register address |
+| reg_addr | in | 5 | register address |
 | reg_wdata | in | 8 | write data |
 | reg_rdata | out | 8 | read data of reg_addr, combinational |
 | early | in | 1 | retimed detector decision, 1 when div came before the detector's clock (DCO fast) |
 | div_late | in | 1 | div sampled by the retime clock about 3 ns after the rising edge, for lock detection |
+| window_early | in | 1 | 1 when the early window sampler found div already high, div more than the window (about 70 ps) ahead of the lock point |
+| window_late | in | 1 | 1 when the late window sampler found div still low, div more than the window behind the lock point |
+| ring_stopped | in | 1 | the retimed run latch, 1 when the ring has stopped. The logic does not read it yet. |
 | laps | in | 6 | TDC lap count, held after the TDC step |
 | taps | in | 8 | frozen TDC taps, taps[i] is ring tap i+1 |
 | tdc_go, tdc_clear | out | 1, 1 | run and clear the TDC |
@@ -58,25 +61,30 @@ A write outside a register's range is refused and sets the error bit. Writes to 
 | 3 | gear floor | read, write | 0 | 0 to 5 |
 | 4 | gear ceiling | read, write | 4 | 0 to 5. The ceiling wins where the floor is above it. |
 | 5 | kick at the ceiling | read, write | 31 | 0 to 31, 0 disables the kick |
-| 6 | learned bias | read | 0 | signed, M times the fine-2 codes the gear moved from the search's result |
+| 6 | learned bias | read | 0, then minus register 16 | signed, M times the fine-2 codes from the search's own result to the mean tracked word. It takes minus register 16 on every falling edge while the bias is powered down. |
 | 7 | status | read, write | 0 | {3'b0, error, 1'b0, unreachable, lol, lock}. Writing 1 to bit 4 clears error. |
 | 8 | coarse step | read | 0 | the coarse step in fine-2 codes, not measured yet, reads 0 |
-| 9 | lock window | read, write | 16 | 4 to 63, decisions at the floor for the floor test of lock |
+| 9 | lock window | read, write | 16 | 4 to 63, decisions at the gear's floor or one level above, with the phase window held, for the floor test of lock |
 | 10 | coarse code | read | | 0 to 63 |
 | 11 | fine-1 code | read | | 0 to 8 |
 | 12 | fine-2 code | read | | 0 to 48, the count on the fine2 port |
 | 13 | gear level | read | | 0 to 5 |
 | 14 | sequencer state | read | | OFF 0, BIAS 1, CLEAR 2, TDC_GO 3, TDC_RUN 4, PRESET 5, TRIAL 6, WAIT 7, ALIGN 8, FIRST 9, TRACK 10, STOP 11, HALT 12 |
 | 15 | kick units a code | read, write | 4 | 0, 1, 2, 4, 8 or 16 kick units in one fine-2 load, for the kick's mean. 0 turns the compensation off. |
+| 16 | lock point | read, write | 19 | signed, the detector's total lock point in fine-2 period steps, lp / (2 t_fine2), from which the bias starts at enable |
+| 17 | fine-1 step | read, write | 20 | 1 to 48, one fine-1 step in fine-2 codes, for the borrow or carry of the search's correction and for the learned bias |
+| 18 | lock drift | read, write | 4 | 1 to 63, fine-2 codes that the tracked word may move from its value at lock before lock drops |
 
 The reset values of the gear floor, ceiling, kick and kick units are the tracking law the model chose (floor 0, ceiling 4, kick 31, a kick unit of a quarter of a fine-2 load).
+
+The reset values of registers 16 to 18 come from the model's parameter sets (model/parameters). The natural lock point, the aperture less the twin's lead, is 18.4, 29.4 and 16.7 ps at tt, slow and fast, which is 19.2, 25.0 and 10.3 fine-2 period steps of 0.956, 1.176 and 1.616 ps. Register 16 takes the typical set's 19, which starts the first search within 6 steps at slow and 9 at fast, or less than 1.2 codes at M = 8. The fine-1 steps span 9.7 to 29.0 fine-2 codes over the three sets (fast's 7.9 and 9.0 ps against its 0.808 ps fine-2 step, slow's 17.0 and 15.0 ps against 0.588 ps). Register 17 takes 20, near the middle, so a borrow or carry lands within about 10 codes at every corner. Register 18 takes 4 codes, which at M = 8 is a step of the period of 30 to 52 ps a reference cycle over the three sets. In the logic bench runs of the note "Logic bench with the phase window and the corrected search" no loss of lock came from this rule. Every drop there followed two window samples outside or a long run above the floor.
 
 ## Parameters
 
 | Parameter | Default | Meaning |
 |---|---|---|
 | BIAS_WAIT | 32 | reference cycles from bias power-up to the TDC clear, twice the bias bench's settling time at slow (291 ns, schematic) |
-| FINE2_LOW | 12 | fine-2 code while the coarse code and fine-1 are searched |
+| FINE2_LOW | 12 | fine-2 code while the coarse code and fine-1 are searched, before the shift by the bias |
 
 ## Sequence
 
@@ -84,11 +92,11 @@ Counts are reference cycles from the edge where en is seen high.
 
 | Step | Cycles | Outputs | What happens |
 |---|---|---|---|
-| Power-down | while en is low | bias_pd, acq | the ring stops on its next terminal count, and the learned bias is cleared |
+| Power-down | while en is low | bias_pd, acq | the ring stops on its next terminal count, and the bias takes minus the lock point register |
 | Bias | BIAS_WAIT | | the bias settles |
 | TDC | 3 | tdc_clear, then tdc_go | the counter clears, the ring runs for the next reference period, then stops |
 | Preset | 1 | m | coarse = S(N, 2M) - K, m takes M - 1, and N is stored |
-| Search | 26 | go with acq in every other cycle | 13 decisions, each taken on the falling edge one cycle after the trial |
+| Search | 26 | go with acq in every other cycle | 13 decisions, each taken on the falling edge one cycle after the trial. The last one also corrects the codes by the bias over M. |
 | Alignment | 1 | go, acq | one last aligned start, with acq still high so a slow last trial stops on its count |
 | First | 1 | go | the gear loads its start word |
 | Tracking | from then on | go, track | the gear takes one decision a cycle |
@@ -99,17 +107,33 @@ A preset outside 0 to 63, or a count of fewer than 8 laps, repeats the TDC step 
 
 Each search trial raises go with acq high for one cycle. The next reference edge starts the ring, the divider's terminal count stops it after M periods, and the detector samples div at the following reference edge. early = 1 keeps the trial bit.
 
+An aligned comparison is early when 2MH < T + lp, with lp the detector's total lock point, so the search ends b = lp / (2 M t_fine2) codes long. The search therefore ends on its own biased code, and its last decision then adds the bias over M (negative for a positive lock point) to the whole fine word. The coarse and fine-1 trials run with fine-2 at the trial point FINE2_LOW less half the bias over M, which moves the search's own result up by half the shift and the corrected code down by the other half.
+
 | Decisions | Trial | Result |
 |---|---|---|
-| 1 to 5 | coarse = preset - 12 + u, u from 16 down by bits, fine-1 at 0, fine-2 at FINE2_LOW | coarse within -12 to +19 of the preset |
-| 6 to 8 | fine-1 from 4 down by bits, fine-2 at FINE2_LOW | the fine-1 code below the target, so fine-2 lands between FINE2_LOW and FINE2_LOW plus one fine-1 step |
+| 1 to 5 | coarse = preset - 12 + u, u from 16 down by bits, fine-1 at 0, fine-2 at the trial point | coarse within -12 to +19 of the preset |
+| 6 to 8 | fine-1 from 4 down by bits, fine-2 at the trial point | the fine-1 code below the target, so fine-2 lands between the trial point and the trial point plus one fine-1 step |
 | 9 to 13 | fine-2 from 32 down by bits to bit 1 | fine-2 within two codes, then set to the middle of the last pair |
+| 13, on the same falling edge | the search's own result plus the bias over M | the corrected codes, kept by the code register before the aligned start |
 
-With FINE2_LOW at 12, a fine-1 step of 16 to 30 fine-2 codes leaves fine-2 between 12 and 42, near its middle, and the tracking word has room both ways. Two decisions that point past code 0 or 63 while the coarse code is already there stop the search in HALT with `unreachable` high. A first step that clamps at an end counts only when the decision points further out.
+With a fine-1 step of S1 fine-2 codes, the search's own fine-2 lies between FINE2_LOW + b/2 and FINE2_LOW + b/2 + S1, and the corrected one between FINE2_LOW - b/2 and FINE2_LOW - b/2 + S1. Both stay inside 0 to 48 while |b| / 2 <= FINE2_LOW and S1 + |b| / 2 <= 48 - FINE2_LOW. With FINE2_LOW at 12 that allows |b| up to 14 codes at slow's S1 of 29 and 18 at tt's 26.6, against the 12.8 and 15.7 codes that a total lock point of 60 ps gives at M = 4. Where the corrected fine-2 still falls outside 0 to 48, fine-1 lends or takes one step, worth register 17 in fine-2 codes, and fine-2 is then clamped to its range. The corrected fine-1 code changes on the same falling edge as the last decision, while the ring is stopped before the aligned start.
+
+The search keeps its own fine-1 and fine-2 result (found_fine1, found_fine2) for the learned bias.
+
+| Port | Direction | Width | Purpose |
+|---|---|---|---|
+| correction | in | 7, signed | the bias over M, rounded |
+| trial_shift | in | 6, signed | the bias over 2M, rounded, taken off FINE2_LOW at the load |
+| fine1_step | in | 6 | register 17 |
+| fine1_count, fine2_count | out | 4, 6 | the code register, corrected after the last decision |
+| found_fine1, found_fine2 | out | 4, 6 | the search's own result before the correction |
+| saturated | out | 1 | two decisions past an end, which stops the sequencer in HALT |
+
+Two decisions that point past an end stop the search in HALT with `unreachable` high. A decision points past an end when it is late with the coarse code at 0, or early at 63, while the coarse bits are searched. It also points past the end when it is late with the coarse code at the window's bottom, fine-1 at 0 and fine-2 at its trial of 8 or 4 loads with every higher bit cleared. These two fine-2 trials are the last that the sequencer reads before the alignment, and at fast the window's bottom is code 1, so the rule at code 0 alone never fires there. A first step that clamps at an end counts only when the decision points further out.
 
 ## Tracking
 
-Fine-1 holds its search result in tracking and the integral word W acts on fine-2. W is in fine-2 codes with five fractional bits. It starts from the search's fine-2 code plus the learned bias over M, less the mean of the ceiling's kick, and the gear level g starts at the ceiling. The kick only adds delay, so its mean is half its weight, which is weight / (2U) codes for U kick units a code (register 15). On each falling edge in tracking the gear does the following, in this order.
+Fine-1 holds its search result in tracking and the integral word W acts on fine-2. W is in fine-2 codes with five fractional bits. It starts from the search's corrected fine-2 code less the mean of the ceiling's kick, and the gear level g starts at the ceiling. The kick only adds delay, so its mean is half its weight, which is weight / (2U) codes for U kick units a code (register 15). On each falling edge in tracking the gear does the following, in this order.
 
 1. A reversal (early differs from the last decision) lowers g by one, down to the floor, and restarts the run count at 1. Otherwise the run count rises, and on the eighth decision in one direction g rises by one, up to the ceiling, and the count restarts at 0. The first decision after the gear loads is never a reversal.
 2. W moves by 2^g / 32 code with the new g, up when early and down when late. It also moves by the old kick's mean less the new kick's mean, so a change of level does not step the frequency, and it saturates at 0 and 48.
@@ -120,19 +144,62 @@ This is the model's stand-in of the law (model/law.py), and the tracking entry b
 
 The detector's latch gates kick_weight units of kick load onto the fine-2 node for the whole next reference period while track is high. kick_weight is KICK from the gear's load until its first decision.
 
-Lock rises when the gear has sat at its floor for the lock window (register 9) of decisions. Eight decisions one way would raise it, so the gear sits there only while reversals come at least every eight decisions. After a relock whose bias is learned, lock rises at the first reversal, because the gear cannot reach its floor by cycle 40 of a relock. A reversal is a phase crossing, so the phase error is then within one cycle's move of the kick and the frequency error.
+### Lock
 
-Loss of lock drops lock, raises lol and restarts the sequencer from the TDC step through two cycles with go low and acq high. It is declared on any of these.
+lock_detect judges each decision on the falling edge where the gear takes it. The window samplers read div about 70 ps before and after the sense flop's sample, so a window sample outside means div lay more than the window from the lock point.
 
-| Condition | Reason |
-|---|---|
-| the gear at its ceiling for 16 decisions, or 48 before the first learned bias | a frequency error the gear cannot hold. The first search is biased, so it gets longer. |
-| div_late low when read on a falling edge in tracking | the phase has slipped past the retime clock, as a supply step does while the decisions still alternate |
-| a decision that would move W past 0 or 48 | the word needs a carry, which is not built yet |
+| Port | Direction | Width | Purpose |
+|---|---|---|---|
+| tracking, deciding | in | 1, 1 | track with the gear loaded, and a decision on this edge |
+| reversal, level | in | 1, 3 | the gear's reversal and its level after this decision |
+| level_floor, level_ceiling | in | 3, 3 | the gear's bounds |
+| pushed_end | in | 1 | a decision that would take W past 0 or 48 |
+| div_late, window_early, window_late | in | 1 each | the detector's div check and window samples |
+| learned | in | 1 | a bias learned since enable |
+| window, drift_limit | in | 6, 6 | registers 9 and 18 |
+| tracked | in | 11 | W's whole codes plus the kick's mean, in 1/32 code |
+| lock, lol | out | 1, 1 | status |
+| lost | out | 1 | the restart request to the sequencer |
+| counted, held | out | 1, 6 | this decision counts toward lock, and the count before it |
+| learn | out | 1 | the floor test passes for the first time in this spell of tracking |
 
-lol stays high until the next lock.
+Lock rises when the gear has stayed at its floor or one level above for the lock window (register 9) of decisions and no window sample lay outside over them. These rules are written against the floor register, so they hold for any floor. After a relock whose bias is learned, lock also rises at the first reversal while no window sample has lain outside since tracking began, because the gear cannot reach its floor by cycle 40 of a relock. A reversal inside the window is a phase crossing near the lock point.
 
-A valid write of M, once N is known, starts a relock at the edge that takes the write. Lock falls, go falls and acq rises for two cycles, so the ring stops on its terminal count. The preset then reuses the stored N with the new M, m changes at the preset while the ring is stopped, and the search follows. No TDC step runs. Each time the floor test of lock passes, the logic stores M times the distance the gear's word moved from the search's own fine-2 result (register 6), and the next gear start adds that bias divided by the new M. The first reversal that locks a relock comes before the word has settled, so it learns nothing.
+Lock drops on the conditions below. Those that a gear can take back drop lock and raise lol but leave the sequencer in tracking, because a phase step or a slow drift needs no new search. The gear pulls the phase in, and lock rises again when its test passes once more. The others also restart the sequencer from the TDC step through two cycles with go low and acq high.
+
+| Condition | Restart | Reason |
+|---|---|---|
+| two window samples outside in a row | no | a phase step of about 70 ps or more. Lock is low by the second falling edge after div first lands past the window, within the bench's two cycles beyond 100 ps. |
+| 16 equal decisions taken two or more levels above the floor | no | a slew that the gear has not turned. Healthy lock shows runs of 16 to 18 at the floor, so the count starts only above floor + 1. |
+| W with the kick's mean moved more than register 18 since lock | no | a frequency step or drift. The kick's mean is included because the gear moves W against it at each change of level. |
+| the gear at its ceiling for 16 decisions, or 48 before the first learned bias | yes | a frequency error the gear cannot hold. The first search is biased, so it gets longer. |
+| div_late low when read on a falling edge in tracking | yes | the phase has slipped past the retime clock, several nanoseconds, as a supply step does while the decisions still alternate |
+| a decision that would move W past 0 or 48 | yes | the word needs a carry, which is not built yet |
+
+lol stays high until the next lock. The three rules that keep tracking act only while lock is high, and each restarts the count toward lock.
+
+### Learned bias
+
+The bias is M times the distance, in fine-2 codes, from the search's own result to the tracked word. A search with a positive lock point ends long, so the bias is then negative. At enable, and while the bias is powered down, it takes minus register 16. Each spell of tracking learns it once, when the floor test of lock first passes, from the mean over the lock window as below. The short lock of a relock comes before the word has settled, so it learns nothing. Relocks use the last bias learned, or the lock point register's where none has been.
+
+1. Each decision counted toward lock adds the fine-2 count of its cycle and the kick's mean, in 1/32 code, to a sum. The sum covers the last 2^k decisions of the lock window, with 2^k the largest power of two not above register 9 (16 at reset), and restarts 2^k decisions before the floor test passes.
+2. The mean is the sum shifted down by k. The sigma-delta's carry makes the fine-2 count's mean follow W's fraction.
+3. The bias is M x (mean + (fine-1 now - the search's own fine-1) x register 17 - the search's own fine-2), rounded and clamped to -128 to 127.
+
+The search takes round(bias / M) and round(bias / 2M) through 256 / M, rounded. A borrow or carry leaves the learned bias off by M times the error of register 17, and the next relock carries that error unless it borrows again.
+
+| Port | Direction | Width | Purpose |
+|---|---|---|---|
+| clear | in | 1 | bias_pd, which loads minus lock_point |
+| lock_point | in | 8, signed | register 16 |
+| ratio | in | 4 | M in force, m + 1 |
+| window, counted, held, learn | in | 6, 1, 6, 1 | the lock window and lock_detect's count |
+| fine1_count, fine2_count, kick_mean | in | 4, 6, 11 | the codes in force and the kick's mean in 1/32 code |
+| found_fine1, found_fine2, fine1_step | in | 4, 6, 6 | the search's own result and register 17 |
+| bias, learned | out | 8 signed, 1 | register 6, and a bias learned since enable |
+| correction, trial_shift | out | 7 signed, 6 signed | round(bias / M) and round(bias / 2M) |
+
+A valid write of M, once N is known, starts a relock at the edge that takes the write. Lock falls, go falls and acq rises for two cycles, so the ring stops on its terminal count. The preset then reuses the stored N with the new M, m changes at the preset while the ring is stopped, and the search follows. No TDC step runs.
 
 ## Results
 
@@ -140,16 +207,18 @@ Every figure below comes from the RTL in Icarus 13 against behavioural models in
 
 | Run | Figure | CPU time |
 |---|---|---|
-| make rtl-test, smoke bench | 113 passed, 0 failed, and the same with the noise seed 1 to 10 each | 3.6 s |
+| make rtl-test, smoke bench | 137 passed, 0 failed, and the same with the noise seed 1 to 10 each | 4.1 s |
 | make rtl-test, tracking entry bench | 22 passed, 0 failed | 0.2 s |
 | make rtl-test, d_cosim top bench | 6 passed, 0 failed | 0.05 s |
-| make logic-reset | unknown_outputs = 0, lock 91 cycles after enable, 187 edges checked | 0.3 s |
-| make rtl-synth (Yosys synth -top vertick_ctrl) | passes, 2,499 cells, 176 flops, no latches | 5.2 s |
-| python3 -m pytest tests/rtl | 12 passed | 1.0 s |
+| make logic-reset | unknown_outputs = 0, lock 94 cycles after enable, 193 edges checked | 0.1 s |
+| make rtl-synth (Yosys synth -top vertick_ctrl) | passes, 3,619 cells, 228 flops, no latches | 3.5 s |
+| python3 -m pytest tests/rtl | 12 passed | 0.6 s |
 
-The smoke bench runs the loop model in tests/rtl/vertick_loop_model.svh. Its DCO has a fixed half period, a coarse step of 50 ps, fine-1 and fine-2 steps of 8 and 0.3 ps and a kick unit of 0.075 ps (a quarter of a fine-2 load), all of half period. Its detector samples div 150 ps after the reference edge with 2 ps rms of seeded noise, and its TDC cell is 50 ps. The bench checks the reset values, the order of clear and TDC run, the 13 trials, that M periods at the search's codes lie within two fine-2 steps of the reference period with fine-2 inside 8 to 40, the first lock and the learned bias, the bias learned again after a relock, a phase error under 100 ps, that codes change only while the reference is low, and that the coarse ports decode to the code register at every edge. It runs nominal, fast and slow DCOs, reference duty cycles of 40 and 60%, and a detector offset of -20 ps, which gets 200 cycles for its first lock and 60 for the others. Relocks from 8 to 6, 6 to 4 and 4 to 8 check that the ring stops with go low, that m changes only while the ring is stopped, that no TDC step runs, and that lock is high by cycle 40 (cycles 33 to 34 with seed 1). Refused writes of M = 9 and 3, of a ceiling of 6 and of a K of 64, the error bit and its clearing, loss of lock on div_late low and on a word pushed past fine-2's end with the restart from the TDC step, unreachable after a TDC retry with too few laps, and unreachable on a DCO too slow at code 0 are each a case. The tracking entry bench compares the gear with a reference model of the law from the entry on and over 400 random decisions, with the compensation at 4 and 8 units a code and off, and checks loss of lock at the ceiling. The d_cosim top bench checks that the image's top writes M, K and G from its constant inputs and enters tracking at M = 6 with fine-2 at FINE2 less the kick's mean, that an image built with KICK_UNITS at 0 enters at FINE2, and that an image built with HOLD keeps fine-2, the kick and track over 20 toggled decisions.
+The smoke bench runs the loop model in tests/rtl/vertick_loop_model.svh. Its DCO has a fixed half period, a coarse step of 50 ps, fine-1 and fine-2 steps of 8 and 0.3 ps and a kick unit of 0.075 ps (a quarter of a fine-2 load), all of half period. Its detector samples div 150 ps after the reference edge with 2 ps rms of seeded noise, and its TDC cell is 50 ps. The bench checks the reset values, the order of clear and TDC run, the 13 trials, that M periods at the search's codes lie within two fine-2 steps of the reference period with fine-2 inside 8 to 40, the first lock and the learned bias, the bias learned again after a relock, a phase error under 100 ps, that codes change only while the reference is low, and that the coarse ports decode to the code register at every edge. It runs nominal, fast and slow DCOs, reference duty cycles of 40 and 60%, and a detector offset of -20 ps, which gets 200 cycles for its first lock and 60 for the others. Relocks from 8 to 6, 6 to 4 and 4 to 8 check that the ring stops with go low, that m changes only while the ring is stopped, that no TDC step runs, and that lock is high by cycle 40 (cycle 33 with seed 1). The loop model has the two window samplers, 70 ps either side of the detector's sample with their own seeded noise, and can step the ring's phase. Phase steps of +150 and -150 ps in lock must drop lock within two falling edges of the error passing 100 ps, with lol high, and the gear must take the step back without a restart (lock stayed high on one falling edge past 100 ps and rose again 50 to 72 cycles later, over seeds 1 to 10). A drift of the fixed half period of 0.01 ps a cycle must drop lock on register 18 alone, with no window sample outside and no restart (after 102 to 133 cycles over the seeds). A run with register 16 at 127 and M = 4 checks that the bias starts at -127, that the trials run at fine-2 28, that a search ending at fine-2 29 borrows one fine-1 step of 20 codes to fine-2 17, and that the gear starts from that code. The search check now uses the search's own result, and a check that the codes are that result plus the bias over M with no borrow runs in every case. Refused writes of M = 9 and 3, of a ceiling of 6 and of a K of 64, the error bit and its clearing, loss of lock on div_late low and on a word pushed past fine-2's end with the restart from the TDC step, unreachable after a TDC retry with too few laps, unreachable on a DCO too slow at code 0, and unreachable on a DCO too slow at the window's bottom of code 1 are each a case. The tracking entry bench compares the gear with a reference model of the law from the entry on and over 400 random decisions, with the compensation at 4 and 8 units a code and off, and checks loss of lock at the ceiling. The d_cosim top bench checks that the image's top writes M, K and G from its constant inputs and enters tracking at M = 6 with fine-2 at FINE2 less the kick's mean, that an image built with KICK_UNITS at 0 enters at FINE2, and that an image built with HOLD keeps fine-2, the kick and track over 20 toggled decisions.
 
-The gear's structure alone, without the compensation of the kick's mean, hunted between levels 1 and 4 in this loop and seldom locked (note "Gear hunting in the smoke bench's loop"). A detector offset of +60 ps fails the first lock in the same loop, because the search then leaves fine-2 near its fast end and W runs into 0, while -60 ps locks 93 cycles into tracking (note "First lock at a detector offset of +60 ps").
+The gear's structure alone, without the compensation of the kick's mean, hunted between levels 1 and 4 in this loop and seldom locked (note "Gear hunting in the smoke bench's loop"). A detector offset of +60 ps fails the first lock in the same loop, because the search then leaves fine-2 near its fast end and W runs into 0, while -60 ps locks 93 cycles into tracking (note "First lock at a detector offset of +60 ps"). With the corrected search it still fails with register 16 at its reset value, since the loop's fine-2 period step of 0.6 ps makes 60 ps a lock point of 100 steps, against the 19 of the register (one hand run of the smoke bench with the offset case at +60 ps, not kept as a case).
+
+The logic bench around the model, with its failures by name and cause, is in the note "Logic bench with the phase window and the corrected search". The search's correction at total lock points of -60, 0 and +60 ps at each corner is in the note "Search correction at total lock points of -60, 0 and +60 ps", and two drop rules that first fired in healthy tracking are in the note "Loss of lock in healthy tracking".
 
 Not built yet:
 
@@ -157,7 +226,8 @@ Not built yet:
 |---|---|
 | carry | the coarse step in fine-2 codes is not measured by the search, register 8 reads 0, and W saturates, so a word at a fine-2 end raises lol instead of carrying |
 | codes only while the ring is stopped | ALIGN keeps acq high so a slow last trial stops, but a search trial more than about 10 ns slow still changes the code register on the falling edge while its ring runs |
-| saturation at a fine end | the saturation rule watches the coarse code at 0 and 63 only, not the search window's ends or the fine codes |
+| saturation at the top of the window | the saturation rule watches the window's bottom with the fine codes at zero and the coarse code at 0 and 63, but not the window's top with the fine codes at their ends |
+| a measured fine-1 step | the borrow and carry of the search's correction take register 17, and the learned bias after one carries M times that register's error |
 
 make loop-behavioural and make loop-behavioural-tracking were not run with these ports, and benches/loop_behavioural.sp still lists the old ctrl_cosim nodes.
 

@@ -430,6 +430,43 @@ module vertick_ctrl_tb;
             check("frequency drift: lock returns without a restart", lock === 1'b1 && clears == 0 && track === 1'b1);
         end
 
+        // Drop lock on 16 equal decisions two levels above the floor, with the window and div check held
+        // The drift limit goes to 63 codes for the case, so only the run can drop lock.
+        begin
+            int decisions, level_seen, high_run;
+            clears = 0;
+            write_register(5'd18, 8'd63);
+            wait_lock(100, lock_cycles);
+            check("long run: locked before the run", lock === 1'b1);
+            @(posedge ref_clk);
+            #(RETIME_DELAY + 100.0);
+            force early = 1'b1;
+            force window_early = 1'b0;
+            force window_late = 1'b0;
+            force div_late = 1'b1;
+            for (decisions = 0; decisions < 40 && lock; decisions++) begin
+                @(posedge ref_clk);
+                #1;
+                level_seen = dut.gear_level_next;
+                high_run = int'(dut.lock_detect.run_high);
+                @(negedge ref_clk);
+                #1;
+                if (tdc_clear)
+                    clears++;
+            end
+            release early;
+            release window_early;
+            release window_late;
+            release div_late;
+            $display("long run: lock fell on decision %0d of the run, gear level %0d, %0d decisions before it at floor + 2 or above",
+                     decisions, level_seen, high_run);
+            check("long run: lock falls on the 16th early decision at floor + 2 or above, with lol high and no restart",
+                  lock === 1'b0 && lol === 1'b1 && high_run == 15 && level_seen >= 2 && clears == 0 && track === 1'b1);
+            write_register(5'd18, 8'd4);
+            wait_lock(200, lock_cycles);
+            check("long run: lock returns", lock === 1'b1 && lol === 1'b0);
+        end
+
         // Lose lock when div reads low after the edge, then restart from the TDC step
         force div_late = 1'b0;
         clears = 0;

@@ -16,6 +16,6 @@ Each corner ran the relock tour of every ordered pair of ratios (20 relocks afte
 | fast | 0 | 13 to 25 | 11 to 25 | 0 | -9 to 4 | 2.6 | +1.9 |
 | fast | +60 ps | 13 to 25 | 10 to 19 | 0 | -45 to -26 | 2.7 | -2.1 |
 
-The bias that a lock point of 60 ps should give is 60 / (2 t_fine2), 63, 51 and 37 at tt, slow and fast, and the learned values center within 4 of it, spread 10 to 14 either way. That spread is 1.2 to 1.8 codes at M = 8 and 2.4 to 3.5 at M = 4. The first lock from enable starts from register 16's 19 steps, so at -60 ps it starts 6 to 9 codes off. Before this change the search at slow ended 1.5 to 8.6 codes above the tracked word at the natural lock point alone (Design review of the plan, section "Review of the repaired DCO, the model and the complete logic", finding 44).
+The search's own fine-2 sits above the corrected code at +60 ps and below it at -60 ps, and the gear then moved at most 5 codes either way, so the correction has the RTL's sign. The bias that a lock point of 60 ps should give is 60 / (2 t_fine2), 63, 51 and 37 at tt, slow and fast, and the learned values center within 4 of it, spread 10 to 14 either way. That spread is 1.2 to 1.8 codes at M = 8 and 2.4 to 3.5 at M = 4. The first lock from enable starts from register 16's 19 steps, so at -60 ps it starts 6 to 9 codes off. Before this change the search at slow ended 1.5 to 8.6 codes above the tracked word at the natural lock point alone (Design review of the plan, section "Review of the repaired DCO, the model and the complete logic", finding 44).
 
 Relocks less the lock point stayed within 40 cycles in 172 of 180 pairs with the floor at 0 and in 175 with the floor at 1. The misses took 41 to 74 cycles, and one pair at tt with the floor at 0 did not settle within its hold. These come after a start within 5 codes, where the gear's entry at its ceiling and the floor's wander set the time. Lock was never high for more than two cycles after the phase error, less the lock point, passed 100 ps in any of the 18 runs (a check made outside the project on the runs' traces).

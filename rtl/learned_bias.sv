@@ -30,6 +30,7 @@ module learned_bias (
     logic signed [16:0] difference;
     logic signed [20:0] product, rounded;
     logic signed [7:0]  bias_learned, bias_start;
+    logic signed [8:0]  bias_average;
     logic signed [7:0]  reciprocal;
     logic signed [15:0] scaled;
 
@@ -70,6 +71,9 @@ module learned_bias (
     // Store M times the whole fine word's move, in fine-2 codes
     assign bias_learned = rounded > 21'sd127 ? 8'sd127 : rounded < -21'sd128 ? -8'sd128 : 8'(rounded);
 
+    // Average each later lock's bias with the one before, which halves the search's own noise in it
+    assign bias_average = ($signed({bias[7], bias}) + $signed({bias_learned[7], bias_learned}) + 9'sd1) >>> 1;
+
     // Start from the lock point register, in fine-2 period steps, with the bias's sign
     // A lock point of lp makes the search end lp / (2 M t_fine2) codes long, so the bias is -lp in those steps.
     assign bias_start = lock_point == -8'sd128 ? 8'sd127 : -lock_point;
@@ -82,7 +86,7 @@ module learned_bias (
             bias    <= bias_start;
             learned <= 1'b0;
         end else if (learn) begin
-            bias    <= bias_learned;
+            bias    <= learned ? 8'(bias_average) : bias_learned;
             learned <= 1'b1;
         end
 

@@ -8,7 +8,7 @@ module regs #(
     parameter int KICK_RESET         = 31,
     parameter int KICK_UNITS_RESET   = 4,
     parameter int LOCK_WINDOW_RESET  = 16,
-    parameter int LOCK_POINT_RESET   = 19,
+    parameter int LOCK_POINT_RESET   = 0,
     parameter int FINE1_STEP_RESET   = 20,
     parameter int LOCK_DRIFT_RESET   = 4
 ) (

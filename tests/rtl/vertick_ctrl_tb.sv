@@ -358,8 +358,8 @@ module vertick_ctrl_tb;
               && dut.regs.kick_ceiling == 31 && dut.regs.lock_window == 16 && m == 3'd7
               && reg_rdata == 8'd0);
 
-        check("reset values: lock point 19 fine-2 period steps, fine-1 step 20 fine-2 codes, lock drift 4 codes",
-              read_register(5'd16) == 19 && read_register(5'd17) == 20 && read_register(5'd18) == 4);
+        check("reset values: lock point 0 fine-2 period steps, fine-1 step 20 fine-2 codes, lock drift 4 codes",
+              read_register(5'd16) == 0 && read_register(5'd17) == 20 && read_register(5'd18) == 4);
 
         run_case("nominal DCO", 600.0, 60, preset, nominal);
         check("nominal DCO: search ends near code 13", nominal >= 12 && nominal <= 14);
@@ -555,7 +555,9 @@ module vertick_ctrl_tb;
         // Start the bias from the lock point register at enable, and borrow from fine-1 at M = 4
         // A lock point of 127 steps gives a bias of -127, a correction of -32 codes at M = 4 and a trial
         // point of 12 + 16. A fixed half period of 601 ps puts the target about two codes above the
-        // trial point, so the correction takes fine-2 below zero.
+        // trial point, so the correction takes fine-2 below zero. The detector's noise is off, so the
+        // search's own result does not depend on the seed.
+        detector_noise = 0.0;
         reset_logic();
         write_register(5'd0, 8'd4);
         write_register(5'd16, 8'd127);
@@ -587,6 +589,7 @@ module vertick_ctrl_tb;
         check("lock point 127: the gear starts from the corrected fine-2 code less the ceiling's kick mean",
               int'(dut.gear.integral) == 32 * int'(dut.search_fine2_count) - int'(dut.gear.mean_entry));
         fixed_half = 600.0;
+        detector_noise = 2.0;
 
         // Raise unreachable after a TDC retry when the TDC ring completes too few laps
         tdc_cell = 1000.0;

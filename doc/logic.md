@@ -77,7 +77,7 @@ A write outside a register's range is refused and sets the error bit. Writes to 
 
 The reset values of the gear floor, ceiling, kick and kick units are the tracking law the model chose (floor 0, ceiling 4, kick 31, a kick unit of a quarter of a fine-2 load).
 
-The reset values of registers 16 to 18 come from the model's parameter sets (model/parameters). The natural lock point, the aperture less the twin's lead, is 18.4, 29.4 and 16.7 ps at tt, slow and fast, which is 19.2, 25.0 and 10.3 fine-2 period steps of 0.956, 1.176 and 1.616 ps. A part's total lock point may lie anywhere from -60 to +60 ps, the static phase error row's limit, which is -63 to +63 steps at tt. Register 16 takes 0, the middle of that range, so the first search from enable starts at most 63, 51 and 37 steps from its bias, 7.8, 6.4 and 4.6 codes at M = 8. The typical set's 19 would leave 82 steps at -60 ps, and with it the first lock at tt never came in one relock run of the model, so no relock learned a bias (note "Lock point register at the natural lock point"). The fine-1 steps span 9.7 to 29.0 fine-2 codes over the three sets (fast's 7.9 and 9.0 ps against its 0.808 ps fine-2 step, slow's 17.0 and 15.0 ps against 0.588 ps). Register 17 takes 20, near the middle, so a borrow or carry lands within about 10 codes at every corner. Register 18 takes 4 codes, which at M = 8 is a step of the period of 30 to 52 ps a reference cycle over the three sets. In the logic bench runs of the note "Logic bench with the phase window and the corrected search" this rule dropped lock only in the temperature cases, whose ramp moves the period by 75 ps. Every other drop there followed two window samples outside.
+The reset values of registers 16 to 18 come from the model's parameter sets (model/parameters). The natural lock point, the aperture less the twin's lead, is 18.4, 29.4 and 16.7 ps at tt, slow and fast, which is 19.2, 25.0 and 10.3 fine-2 period steps of 0.956, 1.176 and 1.616 ps. A part's total lock point may lie anywhere from -60 to +60 ps, the static phase error row's limit, which is -63 to +63 steps at tt. Register 16 takes 0, the middle of that range, so the first search from enable starts at most 63, 51 and 37 steps from its bias, 7.8, 6.4 and 4.6 codes at M = 8. The typical set's 19 would leave 82 steps at -60 ps, and with it the first lock at tt never came in one relock run of the model, so no relock learned a bias (note "Lock point register at the natural lock point"). The fine-1 steps span 9.7 to 29.0 fine-2 codes over the three sets (fast's 7.9 and 9.0 ps against its 0.808 ps fine-2 step, slow's 17.0 and 15.0 ps against 0.588 ps). Register 17 takes 20, near the middle, so a borrow or carry lands within about 10 codes at every corner. Register 18 takes 4 codes, which at M = 8 is a step of the period of 30 to 52 ps a reference cycle over the three sets. In the logic bench runs of the note "Logic bench with the phase window and the corrected search" this rule, like the run rule, dropped lock only in the temperature cases, whose ramp moves the period by 75 ps. Every drop outside those cases followed two window samples outside.
 
 ## Parameters
 
@@ -217,7 +217,7 @@ Every figure below comes from the RTL in Icarus 13 against behavioural models in
 
 The smoke bench runs the loop model in tests/rtl/vertick_loop_model.svh. Its DCO has a fixed half period, a coarse step of 50 ps, fine-1 and fine-2 steps of 8 and 0.3 ps and a kick unit of 0.075 ps (a quarter of a fine-2 load), all of half period. Its detector samples div 150 ps after the reference edge with 2 ps rms of seeded noise, and its TDC cell is 50 ps. The bench checks the reset values, the order of clear and TDC run, the 13 trials, that M periods at the search's codes lie within two fine-2 steps of the reference period with fine-2 inside 8 to 40, the first lock and the learned bias, the bias learned again after a relock, a phase error under 100 ps, that codes change only while the reference is low, and that the coarse ports decode to the code register at every edge. It runs nominal, fast and slow DCOs, reference duty cycles of 40 and 60%, and a detector offset of -20 ps, which gets 200 cycles for its first lock and 60 for the others. Relocks from 8 to 6, 6 to 4 and 4 to 8 check that the ring stops with go low, that m changes only while the ring is stopped, that no TDC step runs, and that lock is high by cycle 40 (cycle 33 with seed 1). The loop model has the two window samplers, 70 ps either side of the detector's sample with their own seeded noise, and can step the ring's phase. Phase steps of +150 and -150 ps in lock must drop lock within two falling edges of the error passing 100 ps, with lol high, and the gear must take the step back without a restart (lock stayed high on one falling edge past 100 ps and rose again 54 to 73 cycles later, over seeds 1 to 10). A drift of the fixed half period of 0.01 ps a cycle must drop lock on register 18 alone, with no window sample outside and no restart (after 104 to 138 cycles over the seeds). Early decisions forced in lock, with the window, the div check and a drift limit of 63 held, must drop lock on the 16th decision at floor + 2 or above without a restart. A run with register 16 at 127, M = 4 and the detector's noise off checks that the bias starts at -127, that the trials run at fine-2 28, that a search ending at fine-2 29 borrows one fine-1 step of 20 codes to fine-2 17, and that the gear starts from that code. The search check now uses the search's own result, and a check that the codes are that result plus the bias over M with no borrow runs in every case. Refused writes of M = 9 and 3, of a ceiling of 6 and of a K of 64, the error bit and its clearing, loss of lock on div_late low and on a word pushed past fine-2's end with the restart from the TDC step, unreachable after a TDC retry with too few laps, unreachable on a DCO too slow at code 0, and unreachable on a DCO too slow at the window's bottom of code 1 are each a case. The tracking entry bench compares the gear with a reference model of the law from the entry on and over 400 random decisions, with the compensation at 4 and 8 units a code and off, and checks loss of lock at the ceiling. The d_cosim top bench checks that the image's top writes M, K and G from its constant inputs and enters tracking at M = 6 with fine-2 at FINE2 less the kick's mean, that an image built with KICK_UNITS at 0 enters at FINE2, and that an image built with HOLD keeps fine-2, the kick and track over 20 toggled decisions.
 
-The gear's structure alone, without the compensation of the kick's mean, hunted between levels 1 and 4 in this loop and seldom locked (note "Gear hunting in the smoke bench's loop"). A detector offset of +60 ps fails the first lock in the same loop, because the search then leaves fine-2 near its fast end and W runs into 0, while -60 ps locks 93 cycles into tracking (note "First lock at a detector offset of +60 ps"). With the corrected search it still fails with register 16 at its reset value, since the loop's fine-2 period step of 0.6 ps makes 60 ps a lock point of 100 steps, against the 19 of the register (one hand run of the smoke bench with the offset case at +60 ps, not kept as a case).
+The gear's structure alone, without the compensation of the kick's mean, hunted between levels 1 and 4 in this loop and seldom locked (note "Gear hunting in the smoke bench's loop"). A detector offset of +60 ps fails the first lock in the same loop, because the search then leaves fine-2 near its fast end and W runs into 0, while -60 ps locks 93 cycles into tracking (note "First lock at a detector offset of +60 ps"). With the corrected search it still fails with register 16 at its reset value of 0, since the loop's fine-2 period step of 0.6 ps makes 60 ps a lock point of 100 steps, 12.5 codes at M = 8 (one hand run of the smoke bench with the offset case at +60 ps, not kept as a case).
 
 The logic bench around the model, with its failures by name and cause, is in the note "Logic bench with the phase window and the corrected search". The search's correction at total lock points of -60, 0 and +60 ps at each corner is in the note "Search correction at total lock points of -60, 0 and +60 ps", and two drop rules that first fired in healthy tracking are in the note "Loss of lock in healthy tracking".
 

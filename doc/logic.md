@@ -212,7 +212,7 @@ Every figure below comes from the RTL in Icarus 13 against behavioural models in
 | make rtl-test, tracking entry bench | 22 passed, 0 failed | 0.2 s |
 | make rtl-test, d_cosim top bench | 6 passed, 0 failed | 0.05 s |
 | make logic-reset | unknown_outputs = 0, lock 86 cycles after enable, 177 edges checked | 0.1 s |
-| make rtl-synth (Yosys synth -top vertick_ctrl) | passes, 3,619 cells, 228 flops, no latches | 3.5 s |
+| make rtl-synth (Yosys synth -top vertick_ctrl) | passes, 3,705 cells, 228 flops, no latches | 3.8 s |
 | python3 -m pytest tests/rtl | 12 passed | 0.6 s |
 
 The smoke bench runs the loop model in tests/rtl/vertick_loop_model.svh. Its DCO has a fixed half period, a coarse step of 50 ps, fine-1 and fine-2 steps of 8 and 0.3 ps and a kick unit of 0.075 ps (a quarter of a fine-2 load), all of half period. Its detector samples div 150 ps after the reference edge with 2 ps rms of seeded noise, and its TDC cell is 50 ps. The bench checks the reset values, the order of clear and TDC run, the 13 trials, that M periods at the search's codes lie within two fine-2 steps of the reference period with fine-2 inside 8 to 40, the first lock and the learned bias, the bias learned again after a relock, a phase error under 100 ps, that codes change only while the reference is low, and that the coarse ports decode to the code register at every edge. It runs nominal, fast and slow DCOs, reference duty cycles of 40 and 60%, and a detector offset of -20 ps, which gets 200 cycles for its first lock and 60 for the others. Relocks from 8 to 6, 6 to 4 and 4 to 8 check that the ring stops with go low, that m changes only while the ring is stopped, that no TDC step runs, and that lock is high by cycle 40 (cycle 33 with seed 1). The loop model has the two window samplers, 70 ps either side of the detector's sample with their own seeded noise, and can step the ring's phase. Phase steps of +150 and -150 ps in lock must drop lock within two falling edges of the error passing 100 ps, with lol high, and the gear must take the step back without a restart (lock stayed high on one falling edge past 100 ps and rose again 54 to 73 cycles later, over seeds 1 to 10). A drift of the fixed half period of 0.01 ps a cycle must drop lock on register 18 alone, with no window sample outside and no restart (after 104 to 138 cycles over the seeds). Early decisions forced in lock, with the window, the div check and a drift limit of 63 held, must drop lock on the 16th decision at floor + 2 or above without a restart. A run with register 16 at 127, M = 4 and the detector's noise off checks that the bias starts at -127, that the trials run at fine-2 28, that a search ending at fine-2 29 borrows one fine-1 step of 20 codes to fine-2 17, and that the gear starts from that code. The search check now uses the search's own result, and a check that the codes are that result plus the bias over M with no borrow runs in every case. Refused writes of M = 9 and 3, of a ceiling of 6 and of a K of 64, the error bit and its clearing, loss of lock on div_late low and on a word pushed past fine-2's end with the restart from the TDC step, unreachable after a TDC retry with too few laps, unreachable on a DCO too slow at code 0, and unreachable on a DCO too slow at the window's bottom of code 1 are each a case. The tracking entry bench compares the gear with a reference model of the law from the entry on and over 400 random decisions, with the compensation at 4 and 8 units a code and off, and checks loss of lock at the ceiling. The d_cosim top bench checks that the image's top writes M, K and G from its constant inputs and enters tracking at M = 6 with fine-2 at FINE2 less the kick's mean, that an image built with KICK_UNITS at 0 enters at FINE2, and that an image built with HOLD keeps fine-2, the kick and track over 20 toggled decisions.

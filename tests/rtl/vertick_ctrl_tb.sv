@@ -74,6 +74,9 @@ module vertick_ctrl_tb;
         case (address)
             4'd0: read_register = dut.regs.ratio;
             4'd6: read_register = int'($signed(dut.bias));
+            5'd16: read_register = int'($signed(dut.regs.lock_point));
+            5'd17: read_register = dut.regs.fine1_step;
+            5'd18: read_register = dut.regs.lock_drift;
             default: ;
         endcase
     endfunction
@@ -223,13 +226,17 @@ module vertick_ctrl_tb;
 
         // Compare M periods at the search's codes with the reference period
         // A detector offset shifts the search by itself, so it is taken out.
-        search_error = 8.0 * 2.0 * (fixed_half + coarse * COARSE_STEP + dut.search_fine1_count * FINE1_STEP
-                                    + dut.search_fine2_count * FINE2_STEP) - 2.0 * REF_HALF - detector_offset;
+        // The search's own result is the one before the bias correction.
+        search_error = 8.0 * 2.0 * (fixed_half + coarse * COARSE_STEP + dut.found_fine1 * FINE1_STEP
+                                    + dut.found_fine2 * FINE2_STEP) - 2.0 * REF_HALF - detector_offset;
         $display("%s: M periods at the search's codes differ from the reference period by %0.1f ps", name,
                  search_error);
         check({name, ": search ends within two fine-2 steps of M periods, with fine-2 inside 8 to 40"},
               (search_error > 0 ? search_error : -search_error) <= 2.0 * 2.0 * FINE2_STEP * 8.0
-              && dut.search_fine2_count >= 8 && dut.search_fine2_count <= 40);
+              && dut.found_fine2 >= 8 && dut.found_fine2 <= 40);
+        check({name, ": the search's codes are its own result plus the bias over M, with no borrow"},
+              dut.search_fine1_count == dut.found_fine1
+              && int'(dut.search_fine2_count) == int'(dut.found_fine2) + int'(dut.correction));
         check({name, ": tracking within 40 cycles of the bias wait's end"}, cycles - dut.BIAS_WAIT <= 40);
 
         wait_lock(lock_limit, lock_cycles);
@@ -425,6 +432,49 @@ module vertick_ctrl_tb;
         fixed_half = 600.0;
     endtask
 
+    // Step the ring's phase in lock and follow lock, lol and the gear
+    // Lock must be low by the second falling edge after div first lands 100 ps or more from the
+    // lock point, and the gear pulls the phase back without a restart.
+    task automatic phase_step_case(input string name, input real step);
+        int cycles, high_after, clears, relock_cycle;
+        bit beyond, dropped;
+        real error;
+        beyond = 1'b0;
+        dropped = 1'b0;
+        high_after = 0;
+        clears = 0;
+        relock_cycle = -1;
+        @(negedge ref_clk);
+        #1;
+        check({name, ": locked before the step"}, lock === 1'b1 && lol === 1'b0);
+        phase_step = step;
+        $display("%s: ring phase stepped by %0.1f ps at %0.1f ns", name, step, $realtime / 1000.0);
+        for (cycles = 1; cycles <= 200; cycles++) begin
+            @(negedge ref_clk);
+            #1;
+            error = phase_error - detector_offset;
+            if ((error > 0 ? error : -error) >= 100.0)
+                beyond = 1'b1;
+            if (beyond && lock && !dropped)
+                high_after++;
+            if (beyond && !lock)
+                dropped = 1'b1;
+            if (tdc_clear)
+                clears++;
+            if (cycles <= 6)
+                $display("%s: cycle %0d, phase error %0.1f ps, window %b%b, lock %b, lol %b, gear level %0d", name,
+                         cycles, error, window_early, window_late, lock, lol, dut.gear_level);
+            if (dropped && lock && relock_cycle < 0)
+                relock_cycle = cycles;
+        end
+        $display("%s: lock high on %0d falling edges after the error passed 100 ps, lock again at cycle %0d, %0d TDC clears",
+                 name, high_after, relock_cycle, clears);
+        check({name, ": the phase error passes 100 ps and lock is low within two cycles, with lol high"},
+              beyond && high_after <= 2);
+        check({name, ": the gear pulls the phase back without a restart, and lock returns"},
+              clears == 0 && track === 1'b1 && relock_cycle > 0 && lock === 1'b1 && lol === 1'b0);
+    endtask
+
     // Cases
     initial begin
         int preset, nominal, fast, slow, cycles, clears, state, lock_cycles;
@@ -440,6 +490,9 @@ module vertick_ctrl_tb;
               && dut.regs.gear_floor == 1 && dut.regs.gear_ceiling == 4 && dut.regs.kick_per_code == 4
               && dut.regs.kick_ceiling == 31 && dut.regs.lock_window == 16 && m == 3'd7
               && reg_rdata == 8'd0);
+
+        check("reset values: lock point 0 fine-2 period steps, fine-1 step 20 fine-2 codes, lock drift 4 codes",
+              read_register(5'd16) == 0 && read_register(5'd17) == 20 && read_register(5'd18) == 4);
 
         run_case("nominal DCO", 600.0, 60, preset, nominal);
         check("nominal DCO: search ends near code 13", nominal >= 12 && nominal <= 14);
@@ -474,6 +527,108 @@ module vertick_ctrl_tb;
         write_register(4'd7, 8'h10);
         #1;
         check("the error bit clears again", reg_rdata[4] === 1'b0 && lock === 1'b1);
+
+        // Drop lock on a phase step either way, and let the gear take it back
+        phase_step_case("phase step +150 ps", 150.0);
+        phase_step_case("phase step -150 ps", -150.0);
+
+        // Keep lock on a slow frequency drift that the gear follows inside the window
+        // The fixed half period grows by 0.01 ps a cycle, a fine-2 code every 30 cycles, so the word
+        // moves 13 codes over the drift but less than the drift register's 4 codes in any lock window.
+        begin
+            int outside, high_cycles;
+            real start_half;
+            outside = 0;
+            clears = 0;
+            high_cycles = 0;
+            wait_lock(100, lock_cycles);
+            check("frequency drift: locked before the drift", lock === 1'b1);
+            start_half = fixed_half;
+            for (cycles = 0; cycles < 400; cycles++) begin
+                @(posedge ref_clk);
+                fixed_half += 0.01;
+                @(negedge ref_clk);
+                #1;
+                if (window_early || window_late)
+                    outside++;
+                if (tdc_clear)
+                    clears++;
+                if (lock)
+                    high_cycles++;
+            end
+            $display("frequency drift: %0.2f ps on the fixed half period, lock high in %0d of %0d cycles, %0d window samples outside",
+                     fixed_half - start_half, high_cycles, cycles, outside);
+            check("frequency drift: lock held through a drift of 13 codes with the window held and no restart",
+                  high_cycles == cycles && lol === 1'b0 && outside == 0 && clears == 0 && track === 1'b1);
+        end
+
+        // Drop lock on a frequency step that moves the word by five codes within a lock window
+        // 1.5 ps on the fixed half period is five fine-2 codes, 24 ps a reference cycle at M = 8.
+        begin
+            int drop_cycle, drift, worst_drift;
+            clears = 0;
+            drop_cycle = -1;
+            worst_drift = 0;
+            wait_lock(100, lock_cycles);
+            check("frequency step: locked before the step", lock === 1'b1);
+            @(posedge ref_clk);
+            fixed_half += 1.5;
+            for (cycles = 1; cycles <= 40 && drop_cycle < 0; cycles++) begin
+                #1;
+                drift = int'(dut.lock_detect.drift);
+                if (drift > worst_drift)
+                    worst_drift = drift;
+                @(negedge ref_clk);
+                #1;
+                if (tdc_clear)
+                    clears++;
+                if (!lock)
+                    drop_cycle = cycles;
+                @(posedge ref_clk);
+            end
+            $display("frequency step: lock fell after %0d cycles, drift up to %0d/32 codes", drop_cycle, worst_drift);
+            check("frequency step: lock falls within a lock window, with lol high and no restart",
+                  drop_cycle > 0 && drop_cycle <= 16 && lol === 1'b1 && clears == 0 && track === 1'b1);
+            wait_lock(200, lock_cycles);
+            check("frequency step: lock returns without a restart", lock === 1'b1 && clears == 0 && track === 1'b1);
+        end
+
+        // Drop lock on 16 equal decisions two levels above the floor, with the window and div check held
+        // The drift limit goes to 63 codes for the case, so only the run can drop lock.
+        begin
+            int decisions, level_seen, high_run;
+            clears = 0;
+            write_register(5'd18, 8'd63);
+            wait_lock(100, lock_cycles);
+            check("long run: locked before the run", lock === 1'b1);
+            @(posedge ref_clk);
+            #(RETIME_DELAY + 100.0);
+            force early = 1'b1;
+            force window_early = 1'b0;
+            force window_late = 1'b0;
+            force div_late = 1'b1;
+            for (decisions = 0; decisions < 40 && lock; decisions++) begin
+                @(posedge ref_clk);
+                #1;
+                level_seen = dut.gear_level_next;
+                high_run = int'(dut.lock_detect.run_high);
+                @(negedge ref_clk);
+                #1;
+                if (tdc_clear)
+                    clears++;
+            end
+            release early;
+            release window_early;
+            release window_late;
+            release div_late;
+            $display("long run: lock fell on decision %0d of the run, gear level %0d, %0d decisions before it at floor + 2 or above",
+                     decisions, level_seen, high_run);
+            check("long run: lock falls on the 16th early decision at floor + 2 or above, with lol high and no restart",
+                  lock === 1'b0 && lol === 1'b1 && high_run == 15 && level_seen >= 2 && clears == 0 && track === 1'b1);
+            write_register(5'd18, 8'd4);
+            wait_lock(200, lock_cycles);
+            check("long run: lock returns", lock === 1'b1 && lol === 1'b0);
+        end
 
         // Lose lock when div reads low after the edge, then restart from the TDC step
         force div_late = 1'b0;
@@ -547,15 +702,15 @@ module vertick_ctrl_tb;
             @(posedge ref_clk);
         @(negedge ref_clk);
         #1;
-        search_count = dut.search_fine2_count;
-        start = dut.gear_start;
+        search_count = dut.found_fine2;
+        start = dut.search_fine2_count;
         $display("detector offset -20 ps: learned bias %0d, relock to M = 5 starts the gear at %0d from the search's %0d",
                  bias, start, search_count);
         check("detector offset -20 ps: a positive bias is learned, since an early sample ends the search fast", bias > 0);
         check("detector offset -20 ps: the relock starts the gear at the search's result plus the bias over M",
               start - search_count == (bias + 2) / 5 || start - search_count == bias / 5);
         wait_lock(60, lock_cycles);
-        for (cycles = 0; cycles < 80 && !dut.settled; cycles++)
+        for (cycles = 0; cycles < 80 && !dut.lock_detect.settled; cycles++)
             @(posedge ref_clk);
         @(posedge ref_clk);
         #1;
@@ -563,8 +718,47 @@ module vertick_ctrl_tb;
                  cycles, read_register(4'd6));
         check("detector offset -20 ps: lock after the relock", lock === 1'b1);
         check("detector offset -20 ps: the relock learns the whole bias again, not the residual",
-              dut.settled && read_register(4'd6) >= bias / 2);
+              dut.lock_detect.settled && read_register(4'd6) >= bias / 2);
         detector_offset = 0.0;
+
+        // Start the bias from the lock point register at enable, and borrow from fine-1 at M = 4
+        // A lock point of 127 steps gives a bias of -127, a correction of -32 codes at M = 4 and a trial
+        // point of 12 + 16. A fixed half period of 601 ps puts the target about two codes above the
+        // trial point, so the correction takes fine-2 below zero. The detector's noise is off, so the
+        // search's own result does not depend on the seed.
+        detector_noise = 0.0;
+        reset_logic();
+        write_register(5'd0, 8'd4);
+        write_register(5'd16, 8'd127);
+        fixed_half = 601.0;
+        #1000 en = 1'b1;
+        for (cycles = 0; cycles < 60 && !dut.load_preset; cycles++)
+            @(posedge ref_clk);
+        @(negedge ref_clk);
+        #1;
+        $display("lock point 127 at M = 4: bias %0d, correction %0d, trial shift %0d, fine-2 trial %0d at the preset",
+                 read_register(4'd6), dut.correction, dut.trial_shift, dut.search_fine2_count);
+        check("lock point 127: the bias starts at -127, and the trials run at fine-2 12 + 16",
+              read_register(4'd6) == -127 && dut.correction == -32 && dut.trial_shift == -16
+              && dut.search_fine2_count == 28 && dut.learned === 1'b0);
+        while (dut.load_gear !== 1'b1) begin
+            @(posedge ref_clk);
+            #1;
+        end
+        $display("lock point 127 at M = 4: search's own fine-1 %0d fine-2 %0d, corrected fine-1 %0d fine-2 %0d",
+                 dut.found_fine1, dut.found_fine2, dut.search_fine1_count, dut.search_fine2_count);
+        check("lock point 127: fine-2 plus the correction falls below zero, so fine-1 lends one step of 20 codes",
+              int'(dut.found_fine2) - 32 < 0 && dut.found_fine1 > 0
+              && dut.search_fine1_count == dut.found_fine1 - 1
+              && int'(dut.search_fine2_count) == int'(dut.found_fine2) - 32 + 20);
+        @(negedge ref_clk);
+        #1;
+        $display("lock point 127 at M = 4: gear word %0d and %0d/32 after its load, kick mean %0d/32, track %b",
+                 dut.gear.integral >> 5, dut.gear.integral % 32, dut.gear.mean_entry, track);
+        check("lock point 127: the gear starts from the corrected fine-2 code less the ceiling's kick mean",
+              int'(dut.gear.integral) == 32 * int'(dut.search_fine2_count) - int'(dut.gear.mean_entry));
+        fixed_half = 600.0;
+        detector_noise = 2.0;
 
         // Raise unreachable after a TDC retry when the TDC ring completes too few laps
         tdc_cell = 1000.0;
@@ -605,9 +799,27 @@ module vertick_ctrl_tb;
         fixed_half = 600.0;
         tdc_cell = 50.0;
 
-        // Raise unreachable on the second loss of lock without a lock, with the nominal TDC
-        // The preset then leaves code 0 outside the search's window, so the search ends above it,
-        // the carries run the codes down to code 0, and the word runs into its end twice.
+        // Raise unreachable when the ring is too slow at the search window's bottom with the fine codes at zero
+        // With 50 ps TDC cells the preset is 13, so the window's bottom is code 1 and code 0 is never tried.
+        fixed_half = 1300.0;
+        reset_logic();
+        #1000 en = 1'b1;
+        for (cycles = 0; cycles < 80 && !unreachable; cycles++) begin
+            @(posedge ref_clk);
+            #1;
+        end
+        repeat (3) @(posedge ref_clk);
+        #1;
+        $display("DCO too slow at the window's bottom: unreachable %b after %0d cycles, coarse %0d, fine-1 %0d, ring %b",
+                 unreachable, cycles, coarse, dut.search_fine1_count, active);
+        check("DCO too slow at the window's bottom, code 1: unreachable, ring stopped, lock low",
+              unreachable === 1'b1 && coarse == 1 && go === 1'b0 && active === 1'b0 && lock === 1'b0
+              && track === 1'b0);
+        fixed_half = 600.0;
+
+        // Hold the search's decisions while a trial over 10 ns slow still runs, with the nominal TDC
+        // The preset then leaves code 0 below the search's window, so the trials run slow down to the
+        // window's bottom, where unreachable rises.
         fixed_half = 1350.0;
         reset_logic();
         #1000 en = 1'b1;
@@ -622,13 +834,34 @@ module vertick_ctrl_tb;
         #1;
         $display("DCO too slow, nominal TDC: unreachable %b after %0d cycles, %0d TDC steps, coarse %0d, fine-1 %0d, ring %b",
                  unreachable, cycles, clears, coarse, dut.fine1_count, active);
-        check("DCO too slow, nominal TDC: unreachable after one restart, ring stopped, lock low",
-              unreachable === 1'b1 && clears == 2 && go === 1'b0 && active === 1'b0 && lock === 1'b0
-              && reg_rdata[2] === 1'b1);
+        check("DCO too slow, nominal TDC: unreachable, ring stopped, lock low",
+              unreachable === 1'b1 && go === 1'b0 && active === 1'b0 && lock === 1'b0 && reg_rdata[2] === 1'b1);
         $display("DCO too slow, nominal TDC: %0d HOLD cycles, %0d coarse or fine-1 changes while the ring ran",
                  hold_cycles, code_changes_running);
         check("DCO too slow, nominal TDC: trials over 10 ns slow hold their decisions, and no code changes while the ring runs",
               hold_cycles > 0 && code_changes_running == 0);
+        fixed_half = 600.0;
+
+        // Raise unreachable on the second loss of lock without a lock between
+        // div held low after the edge restarts every tracking spell from the TDC step.
+        reset_logic();
+        #1000 en = 1'b1;
+        wait_lock(200, lock_cycles);
+        force div_late = 1'b0;
+        clears = 0;
+        for (cycles = 0; cycles < 400 && !unreachable; cycles++) begin
+            @(posedge ref_clk);
+            #1;
+            if (tdc_clear)
+                clears++;
+        end
+        release div_late;
+        repeat (3) @(posedge ref_clk);
+        #1;
+        $display("div held low: unreachable %b after %0d cycles, %0d TDC steps, ring %b", unreachable, cycles, clears,
+                 active);
+        check("div held low: one restart, then unreachable on the loss of lock that follows it without a lock, ring stopped",
+              unreachable === 1'b1 && clears == 1 && go === 1'b0 && active === 1'b0 && lock === 1'b0);
         fixed_half = 600.0;
 
         $display("%0d passed, %0d failed", passed, failed);

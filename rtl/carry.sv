@@ -37,6 +37,7 @@ module carry #(
     logic              step_known, coarse_known;
     logic [5:0]        mean;
     logic signed [8:0] level_word, zone;
+    logic              settled, at_edge;
     logic              low, high, fine_up, fine_down, coarse_up, coarse_down;
     logic signed [9:0] remainder_five, remainder;
     logic [3:0]        fine1_share;
@@ -78,12 +79,19 @@ module carry #(
     assign low        = level_word < zone;
     assign high       = level_word > 9'(LOADS) - zone;
 
+    // Wait for the gear to settle near its floor before a carry, unless the word is at an end
+    // A search can leave the word inside a zone while the gear still slews from its ceiling, and a
+    // carry then would land by an estimated step on a word that has not settled.
+    assign settled    = level <= level_floor + 3'd1;
+    assign at_edge    = level_word < 9'sd2 || level_word > 9'(LOADS - 2);
+
     // Carry into fine-1 where it has room, otherwise into the coarse code
     assign fine_down   = low && fine1 != 4'd0;
     assign fine_up     = high && fine1 != 4'd8;
     assign coarse_down = low && fine1 == 4'd0 && coarse != 6'd0;
     assign coarse_up   = high && fine1 == 4'd8 && coarse != 6'd63;
-    assign request     = tracking && !watching && (fine_down || fine_up || coarse_down || coarse_up);
+    assign request     = tracking && !watching && (settled || at_edge)
+                         && (fine_down || fine_up || coarse_down || coarse_up);
 
     // Split the coarse step into whole fine-1 steps and a rest of fine-2 codes under one step
     assign remainder_five = $signed({2'b00, coarse_step}) - $signed(10'(COARSE_FINE1 * fine1_step));

@@ -49,6 +49,10 @@ LIMIT_CYCLES = 500
 TEMPERATURE_SWING = 0.03
 TEMPERATURE_START = 160
 TEMPERATURE_CYCLES = 300
+
+# The same swing over ten times as many cycles, 0.02 to 0.03 fine-2 codes a cycle, which the gear's
+# floor follows, so these cases show the carry in a loop that stays locked
+TEMPERATURE_SLOW_CYCLES = 3000
 CARRY_GAP = 4
 RING_DELAYS = ("fixed", "coarse", "fine1_low", "fine1_high", "fine2")
 
@@ -142,6 +146,14 @@ def all_cases(corners):
             stop = TEMPERATURE_START + TEMPERATURE_CYCLES
             cases.append(case(f"temperature_{label}_{corner}", corner, seed, stop + HOLD, enable_events(),
                               "carry", ramps=ramp(RING_DELAYS, TEMPERATURE_START, stop, 1.0,
+                                                  1.0 + sign * TEMPERATURE_SWING)))
+
+        # Slower temperature ramp in lock, both ways
+        for sign, label in ((1, "slower"), (-1, "faster")):
+            seed += 1
+            stop = TEMPERATURE_START + TEMPERATURE_SLOW_CYCLES
+            cases.append(case(f"temperature_slow_ramp_{label}_{corner}", corner, seed, stop + HOLD, enable_events(),
+                              "clean_carry", ramps=ramp(RING_DELAYS, TEMPERATURE_START, stop, 1.0,
                                                   1.0 + sign * TEMPERATURE_SWING)))
 
         # Calibration that cannot succeed: the fastest code below 400 MHz at M = 8, by a long fixed
@@ -410,12 +422,33 @@ def check_carry(spec, trace):
     stop = len(trace["coarse"])
     if not carries(trace, TEMPERATURE_START, stop):
         reasons.append("no carry: neither fine-1 nor the coarse code moved by one within tracking")
-    error = settled_error(trace["phase_error"], stop)
+    error = settled_error(trace["phase_error"], stop, lock_point=trace["lock_point"])
     if error is None or error >= PHASE_LIMIT:
-        reasons.append(f"phase error at the end {'ring stopped' if error is None else f'{error / 1e-12:.1f} ps'}")
+        reasons.append(f"phase error at the end {describe(error)}")
     if not trace["lock"][-1]:
         reasons.append("lock low at the end")
     return [("carry", not reasons, "; ".join(reasons), None)]
+
+
+def check_clean_carries(spec, trace):
+    """As check_carry, and every code move from the ramp's start on a carry, with no lol and no TDC step."""
+    results = check_carry(spec, trace)
+    start = TEMPERATURE_START
+    stop = len(trace["coarse"])
+    clean = set(carries(trace, start, stop))
+    moves = [n for n in range(start, stop)
+             if trace["coarse"][n] != trace["coarse"][n - 1] or trace["fine1"][n] != trace["fine1"][n - 1]]
+    reasons = []
+    others = [n for n in moves if n not in clean]
+    if others:
+        reasons.append(f"{len(others)} code moves that are no clean carry, the first at cycle {others[0]}")
+    lol = [n for n in range(start, stop) if trace["lol"][n]]
+    if lol:
+        reasons.append(f"lol high in {len(lol)} cycles, the first {lol[0]}")
+    restarts = [n for n in range(start, stop) if trace["tdc_go"][n]]
+    if restarts:
+        reasons.append(f"{len(restarts)} TDC steps, the first at cycle {restarts[0]}")
+    return results + [("clean", not reasons, "; ".join(reasons), None)]
 
 
 def check_limit(spec, trace):
@@ -439,7 +472,7 @@ def check_limit(spec, trace):
 
 
 CHECKS = {"relock": check_relock, "unreachable": check_unreachable, "carry": check_carry,
-          "limit": check_limit, "step": check_step}
+          "clean_carry": check_clean_carries, "limit": check_limit, "step": check_step}
 
 
 def judge(spec, trace, error):

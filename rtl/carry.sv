@@ -1,7 +1,8 @@
 // Carry in tracking
 module carry #(
     parameter int LOADS = 48,
-    parameter int COARSE_FINE1 = 5
+    parameter int COARSE_FINE1 = 5,
+    parameter int ZONE_MOST = 4
 ) (
     input  logic              ref_clk,
     input  logic              rst_n,
@@ -75,15 +76,16 @@ module carry #(
     // carried word lands (48 - S)/2 codes short of the opposite zone. That is room for a step that is
     // still off, so the word settles outside the opposite zone and does not carry straight back.
     assign level_word = $signed({3'b000, word}) + $signed({3'b000, mean});
-    assign zone       = $signed(9'((LOADS - fine1_step) >> 2));
+    assign zone       = (LOADS - fine1_step) >> 2 > ZONE_MOST ? 9'(ZONE_MOST) : $signed(9'((LOADS - fine1_step) >> 2));
     assign low        = level_word < zone;
     assign high       = level_word > 9'(LOADS) - zone;
 
     // Wait for the gear to settle near its floor before a carry, unless the word is at an end
     // A search can leave the word inside a zone while the gear still slews from its ceiling, and a
-    // carry then would land by an estimated step on a word that has not settled.
+    // carry then would land by an estimated step on a word that has not settled. The end is judged
+    // on W itself, which saturates, since the level word holds up to four codes of kick mean above it.
     assign settled    = level <= level_floor + 3'd1;
-    assign at_edge    = level_word < 9'sd2 || level_word > 9'(LOADS - 2);
+    assign at_edge    = word < 6'd2 || word > 6'(LOADS - 2);
 
     // Carry into fine-1 where it has room, otherwise into the coarse code
     assign fine_down   = low && fine1 != 4'd0;

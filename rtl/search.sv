@@ -47,17 +47,17 @@ module search #(
 
     // Count decisions that point past an end of the line while the code is already there
     // One clamped step alone is no proof, since the first steps of a low preset clamp at code 0.
-    // At the window's bottom the fine-2 trials of 8 and 4 loads with fine-1 at zero are the last
-    // two that the sequencer reads, so a ring too slow there is also past the end.
+    // At the window's bottom the fine-2 trials of 8 down to 1 load with fine-1 at zero are the last
+    // that the sequencer reads, so a ring too slow there is also past the end.
     assign at_bottom    = trial == 5'd0 || code <= 0;
     assign fine_at_zero = index >= 4'd10 && fine1 == 4'd0 && fine2 == 6'd1 << (4'd13 - index);
     assign beyond       = (index < 4'd5 && ((code <= 0 && !early) || (code >= 9'sd63 && early)))
                           || (at_bottom && fine_at_zero && !early);
     assign saturated    = past_end == 2'd2;
 
-    // Take the middle of the last pair of fine-2 codes, inside the loads
+    // Take the last fine-2 code resolved, inside the loads
     assign fine2_resolved = early ? fine2 : fine2 & ~(6'd1 << (4'd13 - index));
-    assign fine2_end      = {1'b0, fine2_resolved} + 7'd1;
+    assign fine2_end      = {1'b0, fine2_resolved};
     assign fine2_found    = fine2_end > 7'(LOADS) ? 6'(LOADS) : fine2_end[5:0];
 
     // Add the bias over M to the whole fine word, borrowing from or carrying into fine-1
@@ -83,7 +83,7 @@ module search #(
 
     // Code register, clocked on the falling reference edge so codes settle while the ring is stopped
     // Decisions 1 to 5 resolve the coarse code with fine-1 at zero and fine-2 at the trial point,
-    // 6 to 8 fine-1 with fine-2 at the trial point, and 9 to 13 fine-2 to two codes. FINE2_LOW is
+    // 6 to 8 fine-1 with fine-2 at the trial point, and 9 to 14 fine-2 to one code. FINE2_LOW is
     // about half the fine-2 range less half a fine-1 step, so the fine-1 code chosen leaves fine-2
     // near its middle. The last decision also corrects the codes by the bias, before the aligned start.
     always_ff @(negedge ref_clk or negedge rst_n) begin
@@ -103,7 +103,7 @@ module search #(
             fine1       <= '0;
             fine2       <= trial_point;
             past_end    <= '0;
-        end else if (decide && index < 4'd13) begin
+        end else if (decide && index < 4'd14) begin
             index <= index + 4'd1;
             if (beyond && past_end != 2'd2)
                 past_end <= past_end + 2'd1;
@@ -128,11 +128,11 @@ module search #(
                     fine2 <= 6'd32;
             end
 
-            // Resolve fine-2 down to two codes
-            else if (index < 4'd12)
+            // Resolve fine-2 down to one code
+            else if (index < 4'd13)
                 fine2 <= fine2_resolved | (6'd1 << (4'd12 - index));
 
-            // Keep the middle of the last pair as the search's own result, and correct the codes by the bias
+            // Keep the resolved code as the search's own result, and correct the codes by the bias
             else begin
                 found_fine1 <= fine1;
                 found_fine2 <= fine2_found;

@@ -1,7 +1,7 @@
 // Enable to tracking sequencer
 module sequencer #(
     parameter int BIAS_WAIT = 32,
-    parameter int DECISIONS = 13,
+    parameter int DECISIONS = 14,
     parameter int STOP_WAIT = 2
 ) (
     input  logic       ref_clk,

@@ -105,7 +105,7 @@ module vertick_ctrl_tracking #(
         // Set the search's code register as a finished search leaves it
         ctrl.search.base     = 8'(COARSE);
         ctrl.search.trial    = '0;
-        ctrl.search.index    = 4'd13;
+        ctrl.search.index    = 4'd14;
         ctrl.search.fine1    = 4'(FINE1);
         ctrl.search.fine2    = 6'(FINE2);
         ctrl.search.past_end = '0;

@@ -222,7 +222,7 @@ module vertick_ctrl_tb;
                  name, cycles, trials, preset, coarse, dut.search_fine1_count, dut.search_fine2_count);
         check({name, ": clear, one TDC run, then a search from a stopped ring"},
               clears == 1 && starts == 1 && ordered);
-        check({name, ": thirteen aligned trials"}, trials == 13);
+        check({name, ": fourteen aligned trials"}, trials == 14);
 
         // Compare M periods at the search's codes with the reference period
         // A detector offset shifts the search by itself, so it is taken out.

@@ -95,7 +95,7 @@ The modules hold a few more constants, which the top leaves at their defaults.
 
 | Module | Parameter | Default | Meaning |
 |---|---|---|---|
-| sequencer | DECISIONS | 13 | search decisions |
+| sequencer | DECISIONS | 14 | search decisions |
 | sequencer | STOP_WAIT | 2 | cycles with go low before a restart or relock may leave STOP |
 | tdc_decode | MIN_LAPS | 8 | fewest TDC laps that a preset accepts |
 | search | WINDOW_LOW | 12 | coarse codes from the preset down to the window's bottom |
@@ -114,12 +114,12 @@ Counts are reference cycles from the edge where en is seen high.
 | Bias | BIAS_WAIT | | the bias settles |
 | TDC | 3 | tdc_clear, then tdc_go | the counter clears, the ring runs for the next reference period, then stops |
 | Preset | 1 | m | coarse = S(N, 2M) - K, m takes M - 1, and N is stored |
-| Search | 26 | go with acq in every other cycle | 13 decisions, each taken on the falling edge one cycle after the trial. The last one also corrects the codes by the bias over M. |
+| Search | 28 | go with acq in every other cycle | 14 decisions, each taken on the falling edge one cycle after the trial. The last one also corrects the codes by the bias over M. |
 | Alignment | 1 | go, acq | one last aligned start, with acq still high so a slow last trial stops on its count |
 | First | 1 | go | the gear loads its start word |
 | Tracking | from then on | go, track | the gear takes one decision a cycle |
 
-track therefore rises on the 64th rising edge after the one that sees en high, when no decision waits for the ring. The sequencer's states are below. acq is high in every state but FIRST and TRACK, so a ring that runs outside tracking stops on its next terminal count.
+track therefore rises on the 66th rising edge after the one that sees en high, when no decision waits for the ring. The sequencer's states are below. acq is high in every state but FIRST and TRACK, so a ring that runs outside tracking stops on its next terminal count.
 
 | State | Code | Outputs | Next |
 |---|---|---|---|
@@ -130,9 +130,9 @@ track therefore rises on the 64th rising edge after the one that sees en high, w
 | TDC_RUN | 4 | | PRESET |
 | PRESET | 5 | m takes M - 1 | TRIAL, CLEAR for a first bad preset, HALT for a second |
 | TRIAL | 6 | go, and the decision of the last trial | WAIT, HOLD where the decision waits for the ring, HALT on saturation |
-| WAIT | 7 | | TRIAL, or ALIGN after the 13th trial, HALT on saturation |
+| WAIT | 7 | | TRIAL, or ALIGN after the 14th trial, HALT on saturation |
 | HOLD | 13 | | TRIAL or ALIGN without a decision, once the held decision is taken |
-| ALIGN | 8 | go, and the 13th decision | FIRST, or HOLD where the decision waits for the ring |
+| ALIGN | 8 | go, and the 14th decision | FIRST, or HOLD where the decision waits for the ring |
 | FIRST | 9 | go, and the gear's load unless a carry loaded it | TRACK |
 | TRACK | 10 | go, track | CARRY on a carry request, STOP on loss of lock, HALT on a loss of lock that follows a restart with no lock between |
 | CARRY | 14 | | ALIGN without a decision, once the carry is applied |
@@ -149,7 +149,7 @@ A valid write of M, once N is known, starts a relock at the edge that takes the 
 
 Each search trial raises go with acq high for one cycle. The next reference edge starts the ring, the divider's terminal count stops it after M periods, and the detector samples div at the following reference edge. early = 1 keeps the trial bit. The code register takes the decision on the falling edge after that sample, when ring_stopped reads 1 there, so a decision costs two cycles while the trial ends within 10 ns of the reference period.
 
-A trial that runs longer still holds early = 0 from its sample, which is the right decision for a slow trial. The top keeps that decision and hands it to the search on the first falling edge that reads ring_stopped high. The trial's go has already armed the next start, so the ring may run once more on the old codes, and the sequencer waits in HOLD with go low until the held decision is taken. It then repeats the trial, or the alignment after the 13th decision, from the new codes without a decision.
+A trial that runs longer still holds early = 0 from its sample, which is the right decision for a slow trial. The top keeps that decision and hands it to the search on the first falling edge that reads ring_stopped high. The trial's go has already armed the next start, so the ring may run once more on the old codes, and the sequencer waits in HOLD with go low until the held decision is taken. It then repeats the trial, or the alignment after the 14th decision, from the new codes without a decision.
 
 An aligned comparison is early when 2MH < T + lp, with lp the detector's total lock point, so the search ends b = lp / (2 M t_fine2) codes long. The search therefore ends on its own biased code, and its last decision then adds the bias over M (negative for a positive lock point) to the whole fine word. The coarse and fine-1 trials run with fine-2 at the trial point FINE2_LOW less half the bias over M, clamped to 0 to 48. That moves the search's own result up by half the shift and the corrected code down by the other half.
 
@@ -157,8 +157,8 @@ An aligned comparison is early when 2MH < T + lp, with lp the detector's total l
 |---|---|---|
 | 1 to 5 | coarse = preset - 12 + u, u from 16 down by bits, fine-1 at 0, fine-2 at the trial point | coarse within -12 to +19 of the preset |
 | 6 to 8 | fine-1 from 4 down by bits, fine-2 at the trial point | the fine-1 code below the target, so fine-2 lands between the trial point and the trial point plus one fine-1 step |
-| 9 to 13 | fine-2 from 32 down by bits to bit 1 | fine-2 within two codes, then set to the middle of the last pair |
-| 13, on the same falling edge | the search's own result plus the bias over M | the corrected codes, kept by the code register before the aligned start |
+| 9 to 14 | fine-2 from 32 down by bits to bit 0 | fine-2 to one code |
+| 14, on the same falling edge | the search's own result plus the bias over M | the corrected codes, kept by the code register before the aligned start |
 
 With a fine-1 step of S1 fine-2 codes, the search's own fine-2 lies between FINE2_LOW + b/2 and FINE2_LOW + b/2 + S1, and the corrected one between FINE2_LOW - b/2 and FINE2_LOW - b/2 + S1. Both stay inside 0 to 48 while |b| / 2 <= FINE2_LOW and S1 + |b| / 2 <= 48 - FINE2_LOW. With FINE2_LOW at 12 that allows |b| up to 14 codes at slow's S1 of 29 and 18 at tt's 26.6, against the 12.8 and 15.7 codes that a total lock point of 60 ps gives at M = 4. Where the corrected fine-2 still falls outside 0 to 48, fine-1 lends or takes one step, worth register 17 in fine-2 codes, and fine-2 is then clamped to its range. The corrected fine-1 code changes on the same falling edge as the last decision, while the ring is stopped before the aligned start. The search keeps its own fine-1 and fine-2 result (found_fine1, found_fine2) for the learned bias.
 
@@ -248,9 +248,9 @@ The search takes round(bias / M) and round(bias / 2M) through 256 / M, rounded. 
 
 ### Carry
 
-The carry keeps W inside fine-2 as the ring drifts. You can read the level word, W plus the kick's mean in whole codes, as the fine-2 code that sets the frequency. With S the fine-1 step in fine-2 codes, the carry zone reaches (48 - S) / 4 codes in from each end of fine-2. That is half of the (R - 1)/2 fine-1 steps of the architecture, with R = 48 / S, so a word carried from the zone's edge lands (48 - S) / 2 codes short of the opposite zone, and a step still off by less than that does not carry straight back.
+The carry keeps W inside fine-2 as the ring drifts. You can read the level word, W plus the kick's mean in whole codes, as the fine-2 code that sets the frequency. With S the fine-1 step in fine-2 codes, the carry zone reaches (48 - S) / 4 codes in from each end of fine-2, and at most 4 codes. That is at most half of the (R - 1)/2 fine-1 steps of the architecture, with R = 48 / S, so a word carried from the zone's edge lands at least (48 - S) / 2 codes short of the opposite zone, and a step still off by less than that does not carry straight back. The zone stops at 4 codes because a relock's corrected word can lie 8 codes off the middle of fine-2 (half the correction of a lock point of 60 ps at M = 4), and at fast, where S is about 10 codes, a zone of (48 - S) / 4 made a carry right after such relocks (relock runs of the model over six seeds, note "Relock and the search's last code").
 
-The carry raises its request when the level word lies in a zone in tracking, no earlier carry is still settling, and either the gear's level is at its floor or one above or the level word is below 2 or above 46. A search can leave the word inside a zone while the gear still slews from its ceiling, and a carry then would land by an estimated step on a word that has not settled. On a request the sequencer goes to CARRY on the next rising edge and the following happens.
+The carry raises its request when the level word lies in a zone in tracking, no earlier carry is still settling, and either the gear's level is at its floor or one above or W itself is below 2 or above 46. The end is judged on W, which saturates, because the level word holds up to four codes of kick mean above it at the gear's upper levels. A search can leave the word inside a zone while the gear still slews from its ceiling, and a carry then would land by an estimated step on a word that has not settled. On a request the sequencer goes to CARRY on the next rising edge and the following happens.
 
 | Cycle | State | What happens |
 |---|---|---|
@@ -303,7 +303,7 @@ Every figure below comes from the RTL in Icarus 13 against behavioural models in
 | make rtl-synth (Yosys read_slang, synth -top vertick_ctrl) | passes, 4,739 cells, 287 flip-flops (187 on the falling edge, 100 on the rising), no latches | 4.5 s |
 | python3 -m pytest tests/rtl | 15 passed | 2.7 s |
 
-The smoke bench, tests/rtl/vertick_ctrl_tb.sv, runs the loop model in tests/rtl/vertick_loop_model.svh at M = 8 unless a case writes another. Its DCO has a fixed half period (600 ps nominal), a coarse step of 50 ps, fine-1 and fine-2 steps of 8 and 0.3 ps and a kick unit of 0.075 ps (a quarter of a fine-2 load), all of half period. Its detector samples div 150 ps after the reference edge with 2 ps rms of seeded noise, its window samplers sample 70 ps either side with their own seeded noise, its TDC cell is 50 ps, and ring_stopped follows the model's ring. The bench first drives every coarse code onto the decoder and reads it back from the one-hot ports, checks that the outputs are known and the ring disarmed in reset, and checks the reset values of registers 0 to 5, 7, 9 and 15 to 18. Its runs from enable (nominal, fast and slow DCOs, reference duty cycles of 40 and 60%, a detector offset of -20 ps and a DCO whose search leaves fine-1 at 0) each check the order of clear and TDC run, the 13 trials, that M periods at the search's own codes lie within two fine-2 steps of the reference period with fine-2 inside 8 to 40, that the codes are that result plus the bias over M with no borrow, tracking within 40 cycles of the bias wait's end, the first lock with the bias learned (within 60 cycles, 200 at -20 ps), a phase error under 100 ps with lock held, known outputs, the coarse ports against the code register at every edge, and codes that change only while the reference is low. The fast and slow DCOs must move the coarse code up and down from the preset. Relocks from 8 to 6, 6 to 4 and 4 to 8 check that the ring stops with go low, that m changes only while the ring is stopped, that no TDC step runs, and that lock is high by cycle 40 (cycle 33 at seed 1, 33 to 36 over seeds 1 to 10). Writes of M = 9 and 3, of a ceiling of 6 and of a K of 64 must be refused with the error bit, which a write to bit 4 clears. Phase steps of +150 and -150 ps in lock must drop lock within two falling edges of the error passing 100 ps, with lol high, and the gear must take the step back without a restart (lock stayed high on one falling edge past 100 ps and rose again 47 to 61 cycles later over seeds 1 to 10). A drift of the fixed half period by 0.01 ps a cycle over 400 cycles, 13 codes in all, must keep lock on every cycle with no window sample outside and no restart. A step of 1.5 ps, five fine-2 codes, must drop lock within a lock window with lol high and no restart, and lock must return (lock fell 5 or 6 cycles after the step over seeds 1 to 10). Early decisions forced in lock, with the window, the div check and a drift limit of 63 held, must drop lock on the 16th decision at floor + 2 or above without a restart. div_late low in tracking, and a word pushed past fine-2's end with the carry's request forced low, must each raise lol and restart from the TDC step, and lock must return. A ramp of -0.01 ps a cycle in lock must carry fine-1 up by one with the coarse code kept, at most four cycles out of tracking, no TDC step, no lol and no coarse or fine-1 change while the ring runs, and then learn the fine-1 step within 4 codes of the loop model's 26.7 with lock back (it learns 26 or 27). The DCO whose search leaves fine-1 at 0, ramped by +0.01 ps a cycle with registers 17 and 8 at 27 and 167, must carry the coarse code down by one and fine-1 up by six under the same rules and learn the coarse step within 8 codes of 166.7 (it learns 169). At -20 ps of detector offset a positive bias must be learned, the relock to M = 5 must start the gear at the search's result plus the bias over M, and the relock must learn the bias again. A run with register 16 at 127, M = 4 and the detector's noise off checks that the bias starts at -127, that the trials run at fine-2 28, that a search ending at fine-2 29 borrows one fine-1 step of 20 codes to fine-2 17, and that the gear starts from that code less the ceiling's kick mean. Each way into HALT is a case of its own. A TDC too slow for 8 laps must give one retry and then unreachable. A DCO too slow at code 0 with TDC cells of 75 ps, which brings code 0 into the window, must raise unreachable at code 0 by the line-end rule. A DCO too slow at the window's bottom of code 1 with the nominal TDC must raise it there by the window-bottom rule, and the same DCO slower still must reach it through that rule with its trials over 10 ns slow held in HOLD and no coarse or fine-1 change while the ring runs. div_late held low from lock must give one restart and then unreachable on the next loss of lock, with the ring stopped.
+The smoke bench, tests/rtl/vertick_ctrl_tb.sv, runs the loop model in tests/rtl/vertick_loop_model.svh at M = 8 unless a case writes another. Its DCO has a fixed half period (600 ps nominal), a coarse step of 50 ps, fine-1 and fine-2 steps of 8 and 0.3 ps and a kick unit of 0.075 ps (a quarter of a fine-2 load), all of half period. Its detector samples div 150 ps after the reference edge with 2 ps rms of seeded noise, its window samplers sample 70 ps either side with their own seeded noise, its TDC cell is 50 ps, and ring_stopped follows the model's ring. The bench first drives every coarse code onto the decoder and reads it back from the one-hot ports, checks that the outputs are known and the ring disarmed in reset, and checks the reset values of registers 0 to 5, 7, 9 and 15 to 18. Its runs from enable (nominal, fast and slow DCOs, reference duty cycles of 40 and 60%, a detector offset of -20 ps and a DCO whose search leaves fine-1 at 0) each check the order of clear and TDC run, the 14 trials, that M periods at the search's own codes lie within two fine-2 steps of the reference period with fine-2 inside 8 to 40, that the codes are that result plus the bias over M with no borrow, tracking within 40 cycles of the bias wait's end, the first lock with the bias learned (within 60 cycles, 200 at -20 ps), a phase error under 100 ps with lock held, known outputs, the coarse ports against the code register at every edge, and codes that change only while the reference is low. The fast and slow DCOs must move the coarse code up and down from the preset. Relocks from 8 to 6, 6 to 4 and 4 to 8 check that the ring stops with go low, that m changes only while the ring is stopped, that no TDC step runs, and that lock is high by cycle 40 (cycle 35 at seed 1, 35 to 37 over seeds 1 to 10). Writes of M = 9 and 3, of a ceiling of 6 and of a K of 64 must be refused with the error bit, which a write to bit 4 clears. Phase steps of +150 and -150 ps in lock must drop lock within two falling edges of the error passing 100 ps, with lol high, and the gear must take the step back without a restart (lock stayed high on one falling edge past 100 ps and rose again 47 to 61 cycles later over seeds 1 to 10). A drift of the fixed half period by 0.01 ps a cycle over 400 cycles, 13 codes in all, must keep lock on every cycle with no window sample outside and no restart. A step of 1.5 ps, five fine-2 codes, must drop lock within a lock window with lol high and no restart, and lock must return (lock fell 5 or 6 cycles after the step over seeds 1 to 10). Early decisions forced in lock, with the window, the div check and a drift limit of 63 held, must drop lock on the 16th decision at floor + 2 or above without a restart. div_late low in tracking, and a word pushed past fine-2's end with the carry's request forced low, must each raise lol and restart from the TDC step, and lock must return. A ramp of -0.01 ps a cycle in lock must carry fine-1 up by one with the coarse code kept, at most four cycles out of tracking, no TDC step, no lol and no coarse or fine-1 change while the ring runs, and then learn the fine-1 step within 4 codes of the loop model's 26.7 with lock back (it learns 26 or 27). The DCO whose search leaves fine-1 at 0, ramped by +0.01 ps a cycle with registers 17 and 8 at 27 and 167, must carry the coarse code down by one and fine-1 up by six under the same rules and learn the coarse step within 8 codes of 166.7 (it learns 169). At -20 ps of detector offset a positive bias must be learned, the relock to M = 5 must start the gear at the search's result plus the bias over M, and the relock must learn the bias again. A run with register 16 at 127, M = 4 and the detector's noise off checks that the bias starts at -127, that the trials run at fine-2 28, that a search ending at fine-2 29 borrows one fine-1 step of 20 codes to fine-2 17, and that the gear starts from that code less the ceiling's kick mean. Each way into HALT is a case of its own. A TDC too slow for 8 laps must give one retry and then unreachable. A DCO too slow at code 0 with TDC cells of 75 ps, which brings code 0 into the window, must raise unreachable at code 0 by the line-end rule. A DCO too slow at the window's bottom of code 1 with the nominal TDC must raise it there by the window-bottom rule, and the same DCO slower still must reach it through that rule with its trials over 10 ns slow held in HOLD and no coarse or fine-1 change while the ring runs. div_late held low from lock must give one restart and then unreachable on the next loss of lock, with the ring stopped.
 
 The tracking entry bench compares the gear with a reference model of the law from the entry on and over 400 random decisions, with the compensation at 4 and 8 units a code and off, checks that 3 units a code are refused, and checks loss of lock after 16 decisions at the ceiling with the restart from the TDC step. The d_cosim top bench checks that the image's top writes M, K and G from its constant inputs and enters tracking at M = 6 with fine-2 at FINE2 less the kick's mean, that an image built with KICK_UNITS at 0 enters at FINE2, and that an image built with HOLD keeps fine-2, the kick and track over 20 toggled decisions. It also checks entries at cycle 0 with KICK_UNITS 0, 4 and 8 (note "Tracking entry at cycle 0 took the reset registers"), and that an M of 9 there is not loaded and sets the error bit. tests/rtl/test_entry_cosim.py runs the same entry at cycle 0 in ngspice's d_cosim with the logic alone.
 
@@ -315,8 +315,7 @@ These parts are not built yet, or stay open.
 
 | Item | What is missing |
 |---|---|
-| a measured fine-1 and coarse step | the search measures neither, so the first fine-1 carry takes register 17 and the first coarse carry register 8, or 5.5 fine-1 steps. At slow and fast the first carry of a slow temperature ramp then loses lock and restarts (notes "First carry with an estimated fine-1 step" and "Logic bench around the model"). The search's correction and the learned bias take register 17 too. |
-| a carry at the low end while the gear is high | the exception for the ends cannot act at the low end at level 3 and above, so a word that falls through the low zone before the gear settles runs into 0 and restarts the sequence |
+| a measured fine-1 and coarse step | the search measures neither, so the first fine-1 carry takes register 17 and the first coarse carry register 8, or 5.5 fine-1 steps. The first carry of a slow temperature ramp then loses lock and restarts at five of the six corners and directions (notes "First carry with an estimated fine-1 step", "Fine-1 step measured after the search" and "Logic bench around the model"). The search's correction and the learned bias take register 17 too. |
 | saturation at the top of the window | the saturation rule watches the line's ends and the window's bottom with the fine codes at zero, but not the window's top with the fine codes at their ends |
 | window samplers and a retimed run latch in the analog top | the d_cosim top ties window_early and window_late low and ring_stopped high, so in the loop bench's runs the phase-window rules and the wait for the ring do nothing. The detector has no retimed copy of div either, and the ctrl_cosim wrapper holds div_late high. |
 | the behavioural loop | make loop-behavioural and make loop-behavioural-tracking were not run on this logic with its window and ring_stopped ports |

@@ -240,3 +240,60 @@ The loop bench's runs with the repaired fine-2 load showed the cases below.
      - Serious
      - None yet, as the cause is not found.
      - The loop bench judges such a run against the reference and prints settle_clock_stop_ns. No fix is built (pending key ``detector-twin-stop``).
+
+A review of the repaired DCO, the model and the complete logic, with a review of the plan's second revision, showed the cases below. They cover the tracking law, the search and the lock rules. The table keeps the review's numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - The loop bench's tracking entry at cycle 0 loaded the word 3.875 fine-2 codes low, because the entry took the register's reset kick units before the bench's value was written on the fourth reference edge.
+     - Serious
+     - The d_cosim top loads M, K, G and the kick units into the register block at the release of reset in the tracking image, so the entry takes the bench's values.
+     - The d_cosim top bench in Icarus at cycle 0 with kick units of 0, 4 and 8 and M = 6, and a d_cosim run of the logic alone (note "Tracking entry at cycle 0 took the reset registers"). The loop bench's transistor run at tt then showed early and late decisions, kick_sign_ok of 1 and 46.3 ps.
+   * - 43
+     - The gear's floor corrected 0.6 to 1.6 ps a cycle against the ring's walk of 6.3 ps rms, so runs of 16 to 27 equal decisions came in lock and lock was seldom declared.
+     - Serious
+     - The law was designed with the ring's and the detector's noise on. The floor is level 1, whose kick of 3 units moves an early decision about 6 to 10 ps more than a late one at M = 8, and lock rests on the gear's level (floor or one above) with the phase window held.
+     - The model's law sweep (note "Tracking law with the ring's and the detector's noise"), the bandwidth and limit-cycle rows through the RTL, and the logic bench. Runs of up to 17 equal decisions remain in healthy lock, and the note shows why a law with runs of 8 or fewer passes 6 MHz.
+   * - 44
+     - The search turned the detector's lock point into a frequency error of lp / (2M t_fine2) codes, up to 13 codes at slow and M = 4 for +60 ps.
+     - Serious
+     - The search ends on its biased code and its last decision adds the bias over M, with the trials run half a correction the other way so both codes stay in range. The bias starts at enable from the lock point register and is learned from the mean tracked word. The search resolves fine-2 to one code.
+     - The logic bench's lock_point cases at -60 and +60 ps and the model's relock over 20 pairs at three total lock points (note "Search correction at total lock points of -60, 0 and +60 ps"). The relock row stays pending at 79 and 58 cycles at tt and fast (note "Relock and the search's last code").
+   * - 45
+     - Lock stayed high while the phase error reached 469 to 686 ps in the temperature cases, and the logic bench judged lock only at the end of a hold.
+     - Serious
+     - Lock drops on two window samples outside, on a long run above the floor, on a word drift within one lock window and on the div check. The bench fails any case with lock high more than two cycles after the phase error, less the lock point, first passes 100 ps.
+     - The lock rule in every case of the logic bench, and its phase-step and frequency-step cases, which must raise lol.
+   * - 50
+     - The built kick unit is 0.154 to 0.173 of a fine-2 load where the law assumes a quarter.
+     - Minor
+     - The kick load is to be drawn as a quarter of a fine-2 load within 5%. The law holds with the unit 5% off either way, and with the built unit it misses, whatever the logic assumes.
+     - The model's kick-unit runs (note "Tracking law with the ring's and the detector's noise"). The bank is not in the DCO yet (pending key dco-kick-bank).
+   * - 51
+     - At fast the search window's bottom is code 1, so the saturation rule at code 0 never fired and the logic looped through loss of lock.
+     - Minor
+     - Saturation also at the window's bottom with the fine codes at zero, and unreachable on a loss of lock that follows a restart with no lock between.
+     - The logic bench's unreachable cases at every corner and two smoke-bench cases, one for each rule.
+   * - 54
+     - After a 150 ps phase step or a 30 ps-a-cycle frequency step no rule of the gear could drop lock before 7 to 13 cycles beyond 100 ps.
+     - Serious
+     - Two window samplers of div about 70 ps either side of the lock point, which the model provides, and lock dropped on two consecutive samples outside. The gear then pulls the phase back with lol high and no restart.
+     - The logic bench's phase-step and frequency-step cases at every corner. The samplers are not in the analog top yet (pending key logic-lock-detect).
+   * - 55
+     - Shifting the fine-2 trial point by the whole bias needs 53.7 of 48 loads at slow, M = 4 and +60 ps.
+     - Serious
+     - The trials shift by half the correction, and the whole correction is added to the search's result, with a borrow or carry into fine-1 as the fallback.
+     - The logic bench's lock_point cases, and a smoke-bench case that borrows at a lock point of 127 steps.
+   * - 56
+     - A floor of plus and minus the ring's walk, 12.6 ps early less late, gave a bandwidth near 7 MHz.
+     - Serious
+     - The floor is defined by the early-less-late difference and swept at the noise budget and at half of it.
+     - The model's floor sweep and the bandwidth row through the RTL, 2.90, 3.10 and 4.88 MHz at tt, slow and fast with the noise on, under the 5 MHz limit and over the 4 MHz aim at fast.

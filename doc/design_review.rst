@@ -296,4 +296,4 @@ A review of the repaired DCO, the model and the complete logic, with a review of
      - A floor of plus and minus the ring's walk, 12.6 ps early less late, gave a bandwidth near 7 MHz.
      - Serious
      - The floor is defined by the early-less-late difference and swept at the noise budget and at half of it.
-     - The model's floor sweep and the bandwidth row through the RTL, 2.90, 3.10 and 4.88 MHz at tt, slow and fast with the noise on, under the 5 MHz limit and over the 4 MHz aim at fast.
+     - The model's floor sweep and the bandwidth row through the RTL, 2.90, 3.10 and 4.82 MHz at tt, slow and fast with the noise on, under the 5 MHz limit and over the 4 MHz aim at fast.

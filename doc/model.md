@@ -7,7 +7,7 @@ You import it with the repository root on sys.path. Times are in seconds inside 
 ```python
 import model
 parameters = model.Parameters.load("tt")
-analog = model.Analog(parameters, ratio=8, offset=0.0, noise=None, seed=1, reference=None)
+analog = model.Analog(parameters, ratio=8, lock_point=None, noise=None, seed=1, reference=None)
 inputs = analog.posedge(controls)   # just after each rising reference edge
 analog.negedge(codes)               # just after each falling reference edge
 ```
@@ -17,8 +17,8 @@ analog.negedge(codes)               # just after each falling reference edge
 | Call | Takes | Returns |
 |---|---|---|
 | `Parameters.load(corner)` | tt, slow or fast, or SIGNOFF_CORNER when no corner is given | the corner's parameter set |
-| `Analog(parameters, ratio, offset, noise, seed, reference, bias_on=False)` | ratio M of 4 to 8, the detector's offset (s), noise as a dict of `detector` and `ring` (s rms) overriding the set's, a seed, and a callable giving reference edge n's offset (s) | the analog side at rest, bias down unless bias_on |
-| `analog.posedge(controls)` | go, acq, track, tdc_go, tdc_clear, bias_pd and m as they stood before the edge | early, div_late, laps, taps and phase_error (s, None where div did not rise near the edge) |
+| `Analog(parameters, ratio, lock_point, noise, seed, reference, bias_on=False)` | ratio M of 4 to 8, the detector's total lock point (s, None for the aperture less the twin's lead), noise as a dict of `detector` and `ring` (s rms) overriding the set's, a seed, and a callable giving reference edge n's offset (s) | the analog side at rest, bias down unless bias_on |
+| `analog.posedge(controls)` | go, acq, track, tdc_go, tdc_clear, bias_pd and m as they stood before the edge | early, div_late, window_early, window_late, ring_stopped, laps, taps and phase_error (s, None where div did not rise near the edge) |
 | `analog.negedge(codes)` | coarse 0 to 63, fine1 0 to 8, fine2 0 to 48, kick_weight 0 to 31 | nothing, and the codes hold from this falling edge |
 | `analog.lock_point` | | the phase error at which the detector's decisions balance |
 | `analog.shift(seconds)` | | delays the running ring, a phase step |
@@ -46,11 +46,13 @@ The divider counts rising clk edges from its wrap state. On the M-th it wraps, a
 
 The twin clocks the sense flop at t_ref + t_start + t_clk_to_div - t_twin, so div from an aligned start of exact periods reaches the flop t_twin after its clock, as in the twin bench. The flop decides early when div is high at
 
-t_sample = t_clock + t_aperture + offset + sigma_detector x N(0, 1)
+t_sample = t_ref + t_start + t_clk_to_div + lp + sigma_detector x N(0, 1)
 
 which compares div's last rising edge with that instant and wraps as a sampler does. early is what the retiming flop passes on, and div_late is div's level at t_clock + t_retime. The latch's decision holds from t_ref + t_kick_delay to the next reference edge's kick delay, and while track is high and the latch holds early, the ring carries kick_weight units of kick.
 
-The phase error is div's rising edge less t_ref + t_start + t_clk_to_div, so an aligned start of exact periods gives zero. The decisions balance at the lock point t_aperture + offset - t_twin, 18.4, 29.4 and 16.7 ps at tt, slow and fast with no offset. You judge tracking and relock by the error less the lock point.
+Here lp is the detector's total lock point, the phase error at which its decisions balance. It is given whole, and where it is not given it is t_aperture - t_twin, 18.4, 29.4 and 16.7 ps at tt, slow and fast, the twin's clock plus the aperture. The phase error is div's rising edge less t_ref + t_start + t_clk_to_div, so an aligned start of exact periods gives zero. You judge tracking and relock by the error less the lock point.
+
+Two window samplers read div at the same instant less and plus t_window (70 ps, a budget until the samplers are built), each with its own draw of the detector's noise. window_early is 1 when div is already high at the early one, div more than the window ahead of the lock point, and window_late is 1 when div is still low at the late one. ring_stopped is 1 when the run latch has stopped the ring by the falling reference edge, which is what the logic reads there.
 
 ### TDC
 
@@ -104,7 +106,7 @@ The kick unit must be a quarter of a fine-2 load within 5%. The built bank's uni
 
 ## Methods
 
-Every figure of the law is taken with the ring's and the detector's budget noise on, at total lock points of -60, 0 and +60 ps. The model's offset adds to the detector's own lock point, so the bench passes offset = lp - (t_aperture - t_twin) (model.run.offset_for), and every phase error is taken less the lock point. A bang-bang detector has no gain of its own. Its gain is set by the jitter at its input, so a loop measured without the noise shows a bandwidth and a limit cycle that it does not have in use.
+Every figure of the law is taken with the ring's and the detector's budget noise on, at total lock points of -60, 0 and +60 ps. The lock point is given whole to the model, and every phase error is taken less it. A bang-bang detector has no gain of its own. Its gain is set by the jitter at its input, so a loop measured without the noise shows a bandwidth and a limit cycle that it does not have in use.
 
 | Figure | Noise | Window |
 |---|---|---|
@@ -121,17 +123,16 @@ The bandwidth rises as the noise falls. At half the budget the chosen law gave 4
 
 ## Results
 
-The model bench (`python3 -m model.run`, run by signoff at each corner and by `make model CORNER=...`) prints the rows' figures from the shipped RTL, which cocotb runs in Icarus around the model with the corner's committed parameter set. Relock is the worst of the 20 ratio pairs from the write of M until the phase error stays under 100 ps, at detector offsets of -60, 0 and +60 ps, held for 80 cycles. The RTL's limit cycle and bandwidth are taken at M = 8, worst of the three offsets, with the ring silent over 500 and 2000 cycles (model.run.OFFSETS, LOCK_NOISE and LIMIT_CYCLES). The table's RTL figures come from the law with a floor of 0. With the floor of 1 under the same conditions the RTL gave relock 80 cycles (31 at zero offset at each corner), limit cycles of 16.0, 22.8 and 20.5 ps, and bandwidths of 7.56 and 8.97 MHz at tt and slow, while at fast the transfer stayed above -3 dB at 12.5 MHz and the bench failed. With the noise on at total lock points the RTL's bandwidth was 3.26, 3.75 and 4.80 MHz at worst, one seed a lock point (note "Tracking law with the ring's and the detector's noise"). The RTL's limit cycle and bandwidth must take the conditions of the methods above before the rows read them.
+The model bench (`python3 -m model.run`, run by signoff at each corner and by `make model CORNER=...`) prints the rows' figures from the shipped RTL, which cocotb runs in Icarus around the model with the corner's committed parameter set, by the methods above. Relock is the worst of the 20 ratio pairs from the write of M until the phase error, less the lock point, stays under 100 ps, in one ratio tour at each total lock point of -60, 0 and +60 ps with the noise on, each pair held for 80 cycles, so every relock starts from the bias that the lock before it learned. A pair that never settles within its hold counts as its hold. The limit cycle and the bandwidth are taken at M = 8, worst of the three lock points.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| relock_cycles | 80 | 80 | 80 | 40 |
-| relock_cycles at zero offset | 31 | 57 | 31 | |
-| limit_cycle_ps | 10.7 | 13.2 | 24.8 | 60 at slow |
-| bandwidth_mhz | 3.11 | 3.42 | 4.11 | 5 |
-| CPU time of the three | 66.6 s | 58.9 s | 57.8 s | |
+| relock_cycles | 79 | 33 | 58 | 40 |
+| limit_cycle_ps | 17.8 | 22.3 | 19.7 | 60 at slow |
+| bandwidth_mhz | 2.90 | 3.10 | 4.82 | 5 |
+| CPU time of the model bench, the stand-in's figures included | 164 s | 166 s | 187 s | |
 
-80 cycles is the hold of the run, so a relock that never settles within it prints 80. At -60 and +60 ps some pairs never settle, and at slow the search leaves fine-2 6 to 10 codes off, which the tracking then takes up to 57 cycles to remove (doc/notes/logic_bench_slow_relock.md).
+These are the output of `python3 -m model.run --corner C` on the logic of the note "Logic bench around the model". The relock misses at tt and fast come from one pair each, the first relock after enable from M = 8 to M = 4 at -60 ps at tt and 4 to 5 at +60 ps at fast. Every other pair at tt took 34 cycles or less, and at fast 33. Over six noise seeds, 5, 2 and 2 of 360 relocks at tt, slow and fast took more than 40 cycles (note "Relock and the search's last code"). The transfer peaks at 1.4 to 1.6 near 2 to 3 MHz at every corner. The rows stay in the pending list, because the model runs on committed parameter sets and reads no netlist of the corner.
 
 The bench also prints the Python stand-in's figures under the prefix law_, by the methods above, worst of the three lock points at M = 8 with the stand-in entered at the search's code. `python3 -m model.run --corner C --law-only` prints them alone. The figures below are from that command with `--ratios 8,7,6,5,4`, whose M = 8 lines give the same values.
 
@@ -155,4 +156,4 @@ The loop bench's settling run at tt (build/work/loop/tt_r, CI run of commit 1acc
 
 ## What was run and what was not
 
-The model's tests (tests/model) check the analog side against known answers and the figures against known signals. The law was designed in the Python stand-in with the ring's and the detector's budget noise on. The RTL ran in the model through cocotb for the relock between every pair of ratios, the limit cycle, the bandwidth and the logic bench's cases (doc/notes/logic_bench_results.md), with the earlier floor of 0 and the ring silent. The model bench's RTL figures have not been run with the floor of 1, while the Icarus benches and the comparison of the RTL gear with the stand-in (tests/logic/test_law_rtl.py) ran with it. The carry is not built in the RTL, so no run covers it. The model was compared with the behavioural settling run above, but not with a transistor loop on a phase step. The ring's jitter is a budget, not a simulated noise, and the detector's noise is a budget too. The crossings (slow and cold, fast and hot) have no parameter set.
+The model's tests (tests/model) check the analog side against known answers and the figures against known signals. The law was designed in the Python stand-in with the ring's and the detector's budget noise on. The RTL ran in the model through cocotb for the relock between every pair of ratios, the limit cycle, the bandwidth and the logic bench's cases, with the floor of 1, the carry and the lock rules. The model was compared with the behavioural settling run above, but not with a transistor loop on a phase step. The ring's jitter is a budget, not a simulated noise, and the detector's noise and the window samplers' 70 ps are budgets too. The crossings (slow and cold, fast and hot) have no parameter set.

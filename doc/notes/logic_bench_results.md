@@ -63,8 +63,8 @@ model/cocotb_loop.py gives the model command its relock, limit-cycle and bandwid
 |---|---|---|---|
 | relock_cycles | 79 (the first relock, 8 to 4 at -60 ps; every other pair 34 or less) | 33 | 58 (4 to 5 at +60 ps; 33 at -60 and 0 ps) |
 | limit_cycle_ps at M = 8 | 17.8 | 22.3 | 19.7 |
-| bandwidth_mhz | 2.90 | 3.10 | 4.88 |
-| CPU time of the model command, the stand-in's figures included | 194 s | 187 s | 207 s |
+| bandwidth_mhz | 2.90 | 3.10 | 4.82 |
+| CPU time of the model command, the stand-in's figures included | 164 s | 166 s | 187 s |
 
 These come from `python3 -m model.run --corner C` on the same logic sources. Over six noise seeds at each lock point, 5, 2 and 2 of 360 relocks at tt, slow and fast took more than 40 cycles (note "Relock and the search's last code").
 

@@ -132,7 +132,7 @@ The model bench (`python3 -m model.run`, run by signoff at each corner and by `m
 | bandwidth_mhz | 2.90 | 3.10 | 4.82 | 5 |
 | CPU time of the model bench, the stand-in's figures included | 164 s | 166 s | 187 s | |
 
-These are the output of `python3 -m model.run --corner C` on the logic of the note "Logic bench around the model". The relock misses at tt and fast come from one pair each, the first relock after enable from M = 8 to M = 4 at -60 ps at tt and 4 to 5 at +60 ps at fast. Every other pair at tt took 34 cycles or less, and at fast 33. Over six noise seeds, 5, 2 and 2 of 360 relocks at tt, slow and fast took more than 40 cycles (note "Relock and the search's last code"). The transfer peaks at 1.4 to 1.6 near 2 to 3 MHz at every corner. The rows stay in the pending list, because the model runs on committed parameter sets and reads no netlist of the corner.
+These are the output of `python3 -m model.run --corner C` on the logic of the note "Logic bench around the model". The relock misses at tt and fast come from one pair each, the first relock after enable from M = 8 to M = 4 at -60 ps at tt and 4 to 5 at +60 ps at fast. Every other pair at tt took 34 cycles or less, and at fast 33. Over six noise seeds, 5, 2 and 2 of 360 relocks at tt, slow and fast took more than 40 cycles (note "Relock and the search's last code"). The transfer peaks at 1.4 to 1.6 at 2 MHz at every corner. The rows stay in the pending list, because the model runs on committed parameter sets and reads no netlist of the corner.
 
 The bench also prints the Python stand-in's figures under the prefix law_, by the methods above, worst of the three lock points at M = 8 with the stand-in entered at the search's code. `python3 -m model.run --corner C --law-only` prints them alone. The figures below are from that command with `--ratios 8,7,6,5,4`, whose M = 8 lines give the same values.
 

@@ -70,4 +70,4 @@ These come from `python3 -m model.run --corner C` on the same logic sources. Ove
 
 ## Planted fault
 
-tests/faults/gear_no_halving.patch removes the gear's step down on a reversal. On a patched copy of the same sources the bench ended with failures = 193 of 201 cases (147.8 s of CPU), and 126 cases that pass without the patch failed, none the other way. The three tests of tests/logic/test_law_rtl.py, which feed the same decisions to the RTL and to the law's stand-in in model/law.py, failed on the copy as well. signoff's fault check was not run, and it needs the bench to pass on the clean logic first.
+tests/faults/gear_no_halving.patch removes the gear's step down on a reversal. On a patched copy of the logic of the run above (logic sources cfe6b55c1683 with the patch) the bench ended with failures = 228 of 312 cases, against 14 on the clean logic (132.1 s of CPU, 57 s of wall time). The three tests of tests/logic/test_law_rtl.py, which feed the same decisions to the RTL and to the law's stand-in in model/law.py, failed on an earlier patched copy as well. The fault does not enter signoff's configuration, because a planted fault must turn a passing check into a failing one and the bench does not pass on the clean logic. signoff's fault check was not run.

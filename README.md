@@ -42,12 +42,12 @@ Each figure names the run that made it. Every figure here is from the schematic 
 | Twin error, div against the detector's clock after an aligned start of 8 periods | 11.34, 13.38, 5.52 ps (limit 20 ps) | tt, slow, fast | twin bench in the CI run of doc/notes/loop_cpu_time.md | schematic |
 | Sense flop aperture | 29.7, 42.8, 22.2 ps | tt, slow, fast | detector_sign bench | schematic |
 | TDC count of one reference period against its period in cells | 284.6 against 285.9 | tt | tdc bench | schematic |
-| Logic's Icarus benches | 113, 22 and 6 passed, 0 failed | | make rtl-test | RTL |
+| Logic's Icarus benches | 170, 22 and 14 passed, 0 failed | | make rtl-test | RTL |
 | Logic's reset test, outputs unknown on a reference edge from reset through the first lock | 0 | | make logic-reset, logic bench in signoff | RTL |
-| Logic bench, failed cases around the model | 67 of 200 (listed in signoff/pending) | tt, slow, fast parameter sets | make logic | model with the RTL |
-| Relock, worst of the 20 ratio pairs at detector offsets of -60, 0 and +60 ps (limit 40 cycles) | 80 cycles, a floor, at every corner; 31, 57 and 31 cycles at zero offset | tt, slow, fast parameter sets | model bench (python3 -m model.run) | model with the RTL |
-| Limit cycle at M = 8, peak to peak (limit 60 ps at slow; the row waits for parameters from the corner's own runs) | 10.7, 13.2, 24.8 ps | tt, slow, fast parameter sets | model bench | model with the RTL |
-| Effective bandwidth from the jitter transfer of a 5 ps tone (limit 5 MHz; the row waits for parameters from the corner's own runs) | 3.11, 3.42, 4.11 MHz | tt, slow, fast parameter sets | model bench | model with the RTL |
+| Logic bench, failed cases around the model, every phase error judged less the detector's total lock point | 14 of 312 (listed in signoff/pending) | tt, slow, fast parameter sets | make logic | model with the RTL |
+| Relock, worst of the 20 ratio pairs at total lock points of -60, 0 and +60 ps with the ring's and the detector's noise on (limit 40 cycles) | 79, 33, 58 cycles, each miss one pair; every other pair 34 cycles or less | tt, slow, fast parameter sets | model bench (python3 -m model.run) on the committed logic | model with the RTL |
+| Limit cycle at M = 8, peak to peak, ring silent and detector noise on (limit 60 ps at slow; the row waits for parameters from the corner's own runs) | 17.8, 22.3, 19.7 ps | tt, slow, fast parameter sets | model bench | model with the RTL |
+| Effective bandwidth from the jitter transfer of a 5 ps tone with the noise on, four seeds (limit 5 MHz; the row waits for parameters from the corner's own runs) | 2.90, 3.10, 4.82 MHz | tt, slow, fast parameter sets | model bench | model with the RTL |
 | Behavioural loop, last ten cycles | 29.8 ps | tt | make loop-behavioural | behavioural blocks, RTL |
 
 The loop bench's calibration, now in the transistor run's own deck, measures a fine-2 period step of 1.082, 1.211 and 1.379 ps in the whole top at tt, slow and fast (loop bench in CI). The settling run still overshoots, and at fast the transistor run drifts early from calibrated codes for a cause not yet found (signoff/pending). signoff takes none of the model bench's figures as this circuit's, because the model runs on committed parameter sets and reads no netlist of the corner.
@@ -102,7 +102,7 @@ The fit's codes go to the first calibration round, with fine-2 placed by the log
 
 Every transistor run starts the same way. Its supplies ramp from zero over 1 ns, and the bench holds the bias nodes at their settled values and the run latches of the ring gate, the detector's twin and the TDC low, through 10 Ohm, until 8 ns. The first reference edge comes at 10 ns. Just before it the bench reads vbn, vbp, run, clk, div and the divider's bits, and the run fails unless the bias is within 1 mV of its settled value, the ring is stopped with clk high and the divider is in its wrap state.
 
-The logic runs as the tracking entry (benches/rtl/vertick_ctrl_tracking.sv inside benches/rtl/vertick_ctrl_cosim.sv), which leaves the sequencer in tracking with the given codes at the release of reset (ENTRY_CYCLE 0), so the ring starts on the first reference edge and the kick and the integral word both act. The bench compiles one image for each run into the run's own folder and loads it by the relative path ctrl.vvp, and it fails every run whose log says "Unable to open input file". The logic's bias_pd output is left open and the bench holds the bias on, because the logic raises bias_pd from reset to its first reference edge. The bench pulses rst_n low once the logic supply is up, because d_cosim passes no edge at time zero and the logic's registers would otherwise never reset. The word enters at the calibrated whole fine-2 code, and the gear's sigma-delta then carries its fraction onto fine-2. The DCO's kick is still two fixed fine-2 loads, so the bench builds the logic with its compensation of the kick's mean off (KICK_UNITS 0) and the logic's kick_weight drives no load. The logic's div_late input is tied high, since the detector has no retimed copy of div yet.
+The logic runs as the tracking entry (benches/rtl/vertick_ctrl_tracking.sv inside benches/rtl/vertick_ctrl_cosim.sv), which leaves the sequencer in tracking with the given codes at the release of reset (ENTRY_CYCLE 0), so the ring starts on the first reference edge and the kick and the integral word both act. The d_cosim top loads the bench's M, K, G and kick units into the register block at that same release, so the entry takes them and not the reset values (note "Tracking entry at cycle 0 took the reset registers"). It ties the logic's window inputs low and its ring_stopped input high, because the analog top has no window samplers and no retimed run latch yet. The bench compiles one image for each run into the run's own folder and loads it by the relative path ctrl.vvp, and it fails every run whose log says "Unable to open input file". The logic's bias_pd output is left open and the bench holds the bias on, because the logic raises bias_pd from reset to its first reference edge. The bench pulses rst_n low once the logic supply is up, because d_cosim passes no edge at time zero and the logic's registers would otherwise never reset. The word enters at the calibrated whole fine-2 code, and the gear's sigma-delta then carries its fraction onto fine-2. The DCO's kick is still two fixed fine-2 loads, so the bench builds the logic with its compensation of the kick's mean off (KICK_UNITS 0) and the logic's kick_weight drives no load. The logic's div_late input is tied high, since the detector has no retimed copy of div yet.
 
 | Figure | Run | Meaning |
 |---|---|---|

@@ -140,21 +140,14 @@ def all_cases(corners):
                           enable_events([(FIRST_WRITE + HOLD, 5), (FIRST_WRITE + 2 * HOLD, 8)]), "relock",
                           ramps=ramp(BIAS_DELAYS, ENABLE_CYCLE, ENABLE_CYCLE + BIAS_CYCLES, 1 + BIAS_SWING, 1.0)))
 
-        # Temperature ramp in lock, both ways
-        for sign, label in ((1, "slower"), (-1, "faster")):
-            seed += 1
-            stop = TEMPERATURE_START + TEMPERATURE_CYCLES
-            cases.append(case(f"temperature_{label}_{corner}", corner, seed, stop + HOLD, enable_events(),
-                              "carry", ramps=ramp(RING_DELAYS, TEMPERATURE_START, stop, 1.0,
-                                                  1.0 + sign * TEMPERATURE_SWING)))
-
-        # Slower temperature ramp in lock, both ways
-        for sign, label in ((1, "slower"), (-1, "faster")):
-            seed += 1
-            stop = TEMPERATURE_START + TEMPERATURE_SLOW_CYCLES
-            cases.append(case(f"temperature_slow_ramp_{label}_{corner}", corner, seed, stop + HOLD, enable_events(),
-                              "clean_carry", ramps=ramp(RING_DELAYS, TEMPERATURE_START, stop, 1.0,
-                                                  1.0 + sign * TEMPERATURE_SWING)))
+        # Temperature ramps in lock, fast and slow, both ways
+        for prefix, cycles, check in (("temperature", TEMPERATURE_CYCLES, "carry"),
+                                      ("temperature_slow_ramp", TEMPERATURE_SLOW_CYCLES, "clean_carry")):
+            for sign, label in ((1, "slower"), (-1, "faster")):
+                seed += 1
+                stop = TEMPERATURE_START + cycles
+                cases.append(case(f"{prefix}_{label}_{corner}", corner, seed, stop + HOLD, enable_events(), check,
+                                  ramps=ramp(RING_DELAYS, TEMPERATURE_START, stop, 1.0, 1.0 + sign * TEMPERATURE_SWING)))
 
         # Calibration that cannot succeed: the fastest code below 400 MHz at M = 8, by a long fixed
         # delay alone and by a ring and TDC slowed as a whole

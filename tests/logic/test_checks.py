@@ -202,6 +202,40 @@ def test_check_carry_passes_a_fine1_carry_and_fails_without_one(monkeypatch):
     assert "no carry" in check_carry({}, carry_trace([20] * 60, track))[0][2]
 
 
+def test_clean_carries_pass_carries_alone_and_fail_any_other_move(monkeypatch):
+    monkeypatch.setattr(logic_bench, "TEMPERATURE_START", 10)
+    monkeypatch.setattr(logic_bench, "SETTLED_CYCLES", 10)
+    track = [1] * 29 + [0] * 4 + [1] * 27
+    fine1 = [4] * 31 + [3] * 29
+    results = logic_bench.check_clean_carries({}, carry_trace([20] * 60, track, fine1=fine1))
+    assert [name for name, *_ in results] == ["carry", "clean"] and all(passed for _, passed, *_ in results)
+
+    # A second move of two codes after the carry is no carry, whichever comes first
+    two = [4] * 31 + [3] * 14 + [5] * 15
+    clean = logic_bench.check_clean_carries({}, carry_trace([20] * 60, track, fine1=two))[1]
+    assert not clean[1] and "1 code moves that are no clean carry, the first at cycle 45" in clean[2]
+    first = [4] * 20 + [6] * 11 + [5] * 29
+    clean = logic_bench.check_clean_carries({}, carry_trace([20] * 60, track, fine1=first))[1]
+    assert not clean[1] and "the first at cycle 20" in clean[2]
+
+
+@pytest.mark.parametrize("column, text", [("lol", "lol high in 1 cycles, the first 50"),
+                                          ("tdc_go", "1 TDC steps, the first at cycle 50")])
+def test_clean_carries_fail_on_lol_or_a_tdc_step_in_the_ramp(monkeypatch, column, text):
+    monkeypatch.setattr(logic_bench, "TEMPERATURE_START", 10)
+    monkeypatch.setattr(logic_bench, "SETTLED_CYCLES", 10)
+    track = [1] * 29 + [0] * 4 + [1] * 27
+    fine1 = [4] * 31 + [3] * 29
+    flag = [0] * 50 + [1] + [0] * 9
+    clean = logic_bench.check_clean_carries({}, carry_trace([20] * 60, track, fine1=fine1, **{column: flag}))[1]
+    assert not clean[1] and text in clean[2]
+
+    # The same flag before the ramp's start is not judged
+    early = [0] * 5 + [1] + [0] * 54
+    clean = logic_bench.check_clean_carries({}, carry_trace([20] * 60, track, fine1=fine1, **{column: early}))[1]
+    assert clean[1]
+
+
 def test_carries_fails_on_a_trace_without_fine1():
     trace = carry_trace([20] * 24, [1] * 24)
     del trace["fine1"]

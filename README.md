@@ -30,9 +30,9 @@ Each figure names the run that made it. Every figure here is from the schematic 
 
 | Figure | Value | Corner | Run | Source |
 |---|---|---|---|---|
-| Closed loop, largest phase error over the judged cycles (lock_typical, lock) | 32.4 ps, 43.9 ps, 179.9 ps (limit 100 ps) | tt, slow, fast | loop bench in CI, transistor run entered in tracking | schematic |
-| Closed loop, settling run, last ten cycles after 40 of tracking | 1069.6 ps, 1024.0 ps, 1110.3 ps (limit 100 ps) | tt, slow, fast | loop bench in CI, settling run | schematic bias, TDC and detector, behavioural ring and divider fitted at the corner |
-| Analog power at 400 MHz in lock, TDC stopped, both supplies | 0.463 mW, 0.398 mW, 0.549 mW (limit 10 mW at tt) | tt, slow, fast | loop bench in CI, transistor run | schematic |
+| Closed loop, largest phase error over the judged cycles (lock_typical, lock) | 46.3 ps, 66.0 ps, 174.8 ps (limit 100 ps) | tt, slow, fast | loop bench outside CI on this logic (runs tt_merged, slow_merged, fast_merged), transistor run entered in tracking | schematic |
+| Closed loop, settling run, last ten cycles after 40 of tracking | 1148.3 ps, 1047.0 ps, 1317.9 ps (limit 100 ps) | tt, slow, fast | the same runs, settling run | schematic bias, TDC and detector, behavioural ring and divider fitted at the corner |
+| Analog power at 400 MHz in lock, TDC stopped, both supplies | 0.463 mW, 0.399 mW, 0.550 mW (limit 10 mW at tt) | tt, slow, fast | the same runs, transistor run | schematic |
 | Ring frequency at code 0, fine codes at minimum | 778.2, 540.5, 1072.5, 560.9, 850.0 MHz | tt, slow, fast, slow-cold, fast-hot | dco_ring bench on bias_beta | schematic |
 | Ring frequency at code 63, fine codes at maximum | 113.1, 73.3, 158.0, 79.2, 122.1 MHz | tt, slow, fast, slow-cold, fast-hot | dco_ring bench on bias_beta | schematic |
 | Half period at code 0 | 925.8 ps at slow (budget 890 ps) | slow | dco_ring bench | schematic |
@@ -50,7 +50,7 @@ Each figure names the run that made it. Every figure here is from the schematic 
 | Effective bandwidth from the jitter transfer of a 5 ps tone with the noise on, four seeds (limit 5 MHz; the row waits for parameters from the corner's own runs) | 2.90, 3.10, 4.82 MHz | tt, slow, fast parameter sets | model bench | model with the RTL |
 | Behavioural loop, last ten cycles | 29.8 ps | tt | make loop-behavioural | behavioural blocks, RTL |
 
-The loop bench's calibration, now in the transistor run's own deck, measures a fine-2 period step of 1.082, 1.211 and 1.379 ps in the whole top at tt, slow and fast (loop bench in CI). The settling run still overshoots, and at fast the transistor run drifts early from calibrated codes for a cause not yet found (signoff/pending). signoff takes none of the model bench's figures as this circuit's, because the model runs on committed parameter sets and reads no netlist of the corner.
+The loop bench's calibration, in the transistor run's own deck, measures a fine-2 period step of 1.082, 1.211 and 1.379 ps in the whole top at tt, slow and fast (loop bench outside CI on this logic). The settling run still overshoots, and at fast the transistor run drifts early from calibrated codes, where the time step is not yet shown to resolve the fine-2 step (signoff/pending). signoff takes none of the model bench's figures as this circuit's, because the model runs on committed parameter sets and reads no netlist of the corner.
 
 ![Settling run and transistor run of the loop at typical](doc/img/lock_tt.png)
 
@@ -121,21 +121,22 @@ The logic runs as the tracking entry (benches/rtl/vertick_ctrl_tracking.sv insid
 | pool_runs | | ngspice runs at once: the machine's cores divided by the three corners that signoff runs at once, at least one |
 | cpu_fit_s, cpu_settle_s, cpu_calibrate_s, cpu_locked_s, cpu_s | | CPU time (user and system) of the runs of each kind, and of all |
 
-The figures below come from the loop bench in a clean clone's CI run, all schematic (doc/notes/loop_cpu_time.md gives its CPU time). doc/img/lock_tt.png plots an earlier typical run of the first gear (run tt_r).
+The figures below come from the loop bench run outside CI on this logic, one run at each corner with a pool of two (runs tt_merged, slow_merged and fast_merged), all schematic. The tt run took its fit from an earlier run of the same deck with the same figures. doc/img/lock_tt.png plots an earlier typical run of the first gear (run tt_r).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | fmax_fit_mhz | 776.5 | 543.6 | 1064.0 |
 | fine2_step_ps, whole top, transistor run's deck | 1.082 | 1.211 | 1.379 |
 | calibration_rounds, settled | 1, yes | 1, yes | 1, yes |
-| lock_error_ps (limit 100) | 32.4 | 43.9 | 179.9 |
+| lock_error_ps (limit 100) | 46.3 | 66.0 | 174.8 |
 | count_ok | 1 | 1 | 1 |
-| kick_sign_ok | 0 | 0 | 0 |
-| power_mw | 0.463 | 0.398 | 0.549 |
+| kick_sign_ok | 1 | 1 | 0 |
+| power_mw | 0.463 | 0.399 | 0.550 |
 | bias_start_mv (limit 1) | 0.107 | 0.048 | 0.167 |
-| settle_error_ps (limit 100) | 1069.6 | 1024.0 | 1110.3 |
+| settle_error_ps (limit 100) | 1148.3 | 1047.0 | 1317.9 |
+| cpu_s | 2306, the fit taken from the earlier run | 2182 | 2761 |
 
-The settling run misses its row because the gear, entered at its ceiling with the behavioural ring's fixed kick, overshoots a 1 ns phase error (doc/notes/loop_settling_overshoot.md). kick_sign_ok is 0 where every judged decision is early, which leaves the check nothing to compare. At fast the transistor run drifts early from codes that the calibration in the same deck put within 0.4 fine-2 step of zero drift, and it ends 179.9 ps off. The cause is not found.
+With the entry that takes the bench's kick units at cycle 0 the transistor runs at tt and slow show early and late decisions, and kick_sign_ok is 1 there. At fast all ten judged decisions are early, and the phase drifts early by 45, 32 and 25 ps a cycle over the first cycles from a code that the calibration in the same deck put 0.4 fine-2 step from zero drift. A 20 ps time step at fast moves the ring's period by 3.2% and hides the fine-2 step (design review, finding 40), and the study of the step at each corner is not made yet. The settling run misses its row because the gear, entered at its ceiling with the behavioural ring's fixed kick, overshoots a 1 ns phase error (note "Settling run overshoots a 1 ns phase error").
 
 Each run prints its CPU time as it ends, and the bench prints every figure that it has before it stops on a later failure. The leaf cells come from [library] cells in signoff/vertick.toml, whose loop bench must list the same cells. The bench's measurements have known-answer tests in tests/test_loop_measure.py and tests/test_loop_bench.py.
 

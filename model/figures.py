@@ -13,13 +13,19 @@ class NotSettledError(FigureError):
     """The phase error is still outside the limit at the end of the run."""
 
 
+def listed(values, least, what):
+    """Values as a list of at least least entries, refusing none or too few."""
+    if values is None:
+        raise FigureError(f"no {what}")
+    values = list(values)
+    if len(values) < least:
+        raise FigureError(f"{len(values)} {what}, {least} are needed")
+    return values
+
+
 def as_errors(phase_errors, least=2):
     """Phase errors as a finite float array, refusing a cycle without one."""
-    if phase_errors is None:
-        raise FigureError("no phase errors")
-    values = list(phase_errors)
-    if len(values) < least:
-        raise FigureError(f"{len(values)} phase errors, {least} are needed")
+    values = listed(phase_errors, least, "phase errors")
     if any(value is None for value in values):
         raise FigureError("a cycle has no phase error, the ring did not run")
     try:
@@ -126,11 +132,7 @@ def rms_ps(phase_errors):
 
 def as_decisions(decisions, least=2):
     """Decisions as a list of 0 and 1, refusing anything else."""
-    if decisions is None:
-        raise FigureError("no decisions")
-    values = list(decisions)
-    if len(values) < least:
-        raise FigureError(f"{len(values)} decisions, {least} are needed")
+    values = listed(decisions, least, "decisions")
     clean = []
     for value in values:
         if isinstance(value, (bool, np.bool_)):

@@ -313,6 +313,21 @@ module vertick_ctrl_tb;
         check({name, ": codes change only while the reference is low"}, code_changes_rising == 0);
     endtask
 
+    // Count one cycle of a carry case: the run out of tracking, its longest, TDC steps and lol
+    task automatic watch_carry(inout int out_of_tracking, inout int longest_out, inout int clears,
+                               inout int lol_seen);
+        if (!track)
+            out_of_tracking++;
+        else
+            out_of_tracking = 0;
+        if (out_of_tracking > longest_out)
+            longest_out = out_of_tracking;
+        if (tdc_clear)
+            clears++;
+        if (lol)
+            lol_seen++;
+    endtask
+
     // Ramp the ring faster in lock until fine-1 carries, then let the step be learned
     // The loop model's fine-1 step is 8 / 0.3 = 26.7 fine-2 codes, against the register's estimate.
     task automatic carry_ramp_case();
@@ -328,27 +343,13 @@ module vertick_ctrl_tb;
         $display("fine-1 carry: ramp from fine-1 %0d, word %0d, fine-1 step %0d", fine1_before,
                  dut.gear_word, dut.carry_fine1_step);
         for (cycles = 0; cycles < 1500 && dut.fine1_count == fine1_before; cycles++) begin
-            if (!track)
-                out_of_tracking++;
-            else
-                out_of_tracking = 0;
-            if (out_of_tracking > longest_out)
-                longest_out = out_of_tracking;
+            watch_carry(out_of_tracking, longest_out, clears, lol_seen);
             @(posedge ref_clk);
             fixed_half -= 0.01;
             #1;
         end
         for (int n = 0; n < 10; n++) begin
-            if (!track)
-                out_of_tracking++;
-            else
-                out_of_tracking = 0;
-            if (out_of_tracking > longest_out)
-                longest_out = out_of_tracking;
-            if (tdc_clear)
-                clears++;
-            if (lol)
-                lol_seen++;
+            watch_carry(out_of_tracking, longest_out, clears, lol_seen);
             @(posedge ref_clk);
             #1;
         end
@@ -387,31 +388,13 @@ module vertick_ctrl_tb;
         $display("coarse carry: ramp from coarse %0d, fine-1 %0d, word %0d, coarse step %0d", coarse_before,
                  fine1_before, dut.gear_word, dut.coarse_step);
         for (cycles = 0; cycles < 1500 && coarse == coarse_before; cycles++) begin
-            if (!track)
-                out_of_tracking++;
-            else
-                out_of_tracking = 0;
-            if (out_of_tracking > longest_out)
-                longest_out = out_of_tracking;
-            if (tdc_clear)
-                clears++;
-            if (lol)
-                lol_seen++;
+            watch_carry(out_of_tracking, longest_out, clears, lol_seen);
             @(posedge ref_clk);
             fixed_half += 0.01;
             #1;
         end
         for (int n = 0; n < 10; n++) begin
-            if (!track)
-                out_of_tracking++;
-            else
-                out_of_tracking = 0;
-            if (out_of_tracking > longest_out)
-                longest_out = out_of_tracking;
-            if (tdc_clear)
-                clears++;
-            if (lol)
-                lol_seen++;
+            watch_carry(out_of_tracking, longest_out, clears, lol_seen);
             @(posedge ref_clk);
             #1;
         end

@@ -73,3 +73,18 @@ The calibration now runs the transistor run's own deck (note "Calibration deck r
 The model bench took 85.1, 86.5 and 85.5 s of CPU at tt, slow and fast, and the logic bench 85.1 s as it printed it. The twin bench's three runs took 10.6 to 11.4 minutes of wall time each. For the first twelve minutes fourteen processes shared the eight cores, so the fast corner's calibration took 12 minutes of wall time for 612 s of CPU, and its transistor run began 16 minutes in and ended at 47.7 minutes. The fit's and calibration's CPU times rose by a third over the same runs made alone (104 s for a coarse fit run and 472 s for a calibration run at tt in run tt8).
 
 The model and logic benches now run at a lower scheduling priority, so the loop bench's runs take the cores first. A clean clone's CI on that commit, with the two rows back in signoff/pending, passed with SIGNOFF OPEN in 51 minutes 0 seconds (223.8 minutes of user CPU) and printed the same figures. The fast corner's transistor run again began 16.3 minutes in and took 1934 s of CPU, so the lower priority did not move the path. CI's wall time therefore lies above the 45 minutes that it must stay under. The next cuts are the twin bench, whose aligned start and drift the calibration runs already hold, and the fast corner's transistor run, which sets the path.
+
+## CI with the finished logic
+
+A clean clone's CI on the commit that brought the tracking law with the noise, the lock rules and the carry passed in 27 minutes 17 seconds of wall time with an empty HOME and nothing else running on the 8 cores, and took 7,943 s of CPU (7,897.5 s user and 45.3 s system by /usr/bin/time), 132.4 CPU minutes. signoff ended SIGNOFF OPEN with 6 of 25 spec items passed (power, lock_typical, logic_reset, loop_count, loop_start, twin_error) and every other item in signoff/pending. The benches printed these CPU times.
+
+| Run | tt | slow | fast |
+|---|---|---|---|
+| loop bench, fit | 187 s | 179 s | 205 s |
+| loop bench, calibration | 626 s | 538 s | 723 s |
+| loop bench, transistor run | 929 s | 801 s | 1106 s |
+| loop bench, settling run | 344 s | 331 s | 373 s |
+| loop bench, cpu_s | 2088 s | 1850 s | 2408 s |
+| model bench | 171 s | 169 s | 181 s |
+
+The logic bench printed 73.4 s of CPU for its 312 cases. The same runs' CPU times are 35 to 45% below those of the CI run recorded above on the earlier logic, for the same decks, so the machine's speed, not a change of the benches, accounts for most of the shorter wall time. A CI run on 2 cores was not made.

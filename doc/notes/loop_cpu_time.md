@@ -87,4 +87,4 @@ A clean clone's CI on the commit that brought the tracking law with the noise, t
 | loop bench, cpu_s | 2088 s | 1850 s | 2408 s |
 | model bench | 171 s | 169 s | 181 s |
 
-The logic bench printed 73.4 s of CPU for its 312 cases. Against the CI run recorded above on the earlier logic, the transistor runs took 41 to 45% less CPU time and the fits and calibrations 18 to 28% more, and the fast corner's transistor run, which sets the wall time, ended about 27 minutes in. The cause of the transistor runs' drop was not studied. The transistor run's deck differs from that run's in the logic's entry, which now takes the bench's kick units at cycle 0. A CI run on 2 cores was not made.
+The logic bench printed 73.4 s of CPU for its 312 cases. Against the CI run recorded above on the earlier logic, the transistor runs took 41 to 45% less CPU time and the fits and calibrations 18 to 30% more, and the fast corner's transistor run, which sets the wall time, ended about 27 minutes in. The cause of the transistor runs' drop was not studied. The transistor run's deck differs from that run's in the logic's entry, which now takes the bench's kick units at cycle 0. A CI run on 2 cores was not made.

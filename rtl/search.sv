@@ -31,7 +31,6 @@ module search #(
     logic [1:0] past_end;
     logic       at_bottom, fine_at_zero, beyond;
     logic [5:0] fine2_resolved;
-    logic [6:0] fine2_end;
     logic [5:0] fine2_found;
     logic signed [7:0] point;
     logic [5:0] trial_point;
@@ -57,8 +56,7 @@ module search #(
 
     // Take the last fine-2 code resolved, inside the loads
     assign fine2_resolved = early ? fine2 : fine2 & ~(6'd1 << (4'd13 - index));
-    assign fine2_end      = {1'b0, fine2_resolved};
-    assign fine2_found    = fine2_end > 7'(LOADS) ? 6'(LOADS) : fine2_end[5:0];
+    assign fine2_found    = fine2_resolved > 6'(LOADS) ? 6'(LOADS) : fine2_resolved;
 
     // Add the bias over M to the whole fine word, borrowing from or carrying into fine-1
     // A fine-1 code is worth the fine-1 step register in fine-2 codes. The borrow or carry is the

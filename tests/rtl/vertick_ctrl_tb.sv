@@ -183,6 +183,17 @@ module vertick_ctrl_tb;
         end
     endtask
 
+    // Wait up to limit cycles for unreachable, counting TDC clears on the way
+    task automatic wait_unreachable(input int limit, output int cycles, output int clears);
+        clears = 0;
+        for (cycles = 0; cycles < limit && !unreachable; cycles++) begin
+            @(posedge ref_clk);
+            #1;
+            if (tdc_clear)
+                clears++;
+        end
+    endtask
+
     // One run from enable to tracking, then on to the first lock
     task automatic run_case(input string name, input real fixed, input int lock_limit, output int preset,
                             output int final_coarse);
@@ -767,10 +778,7 @@ module vertick_ctrl_tb;
         tdc_cell = 75.0;
         reset_logic();
         #1000 en = 1'b1;
-        for (cycles = 0; cycles < 80 && !unreachable; cycles++) begin
-            @(posedge ref_clk);
-            #1;
-        end
+        wait_unreachable(80, cycles, clears);
         repeat (3) @(posedge ref_clk);
         #1;
         $display("DCO too slow: unreachable %b after %0d cycles, coarse %0d, ring %b", unreachable,
@@ -787,10 +795,7 @@ module vertick_ctrl_tb;
         fixed_half = 1300.0;
         reset_logic();
         #1000 en = 1'b1;
-        for (cycles = 0; cycles < 80 && !unreachable; cycles++) begin
-            @(posedge ref_clk);
-            #1;
-        end
+        wait_unreachable(80, cycles, clears);
         repeat (3) @(posedge ref_clk);
         #1;
         $display("DCO too slow at the window's bottom: unreachable %b after %0d cycles, coarse %0d, fine-1 %0d, ring %b",
@@ -806,13 +811,7 @@ module vertick_ctrl_tb;
         fixed_half = 1350.0;
         reset_logic();
         #1000 en = 1'b1;
-        clears = 0;
-        for (cycles = 0; cycles < 400 && !unreachable; cycles++) begin
-            @(posedge ref_clk);
-            #1;
-            if (tdc_clear)
-                clears++;
-        end
+        wait_unreachable(400, cycles, clears);
         repeat (3) @(posedge ref_clk);
         #1;
         $display("DCO too slow, nominal TDC: unreachable %b after %0d cycles, %0d TDC steps, coarse %0d, fine-1 %0d, ring %b",
@@ -831,13 +830,7 @@ module vertick_ctrl_tb;
         #1000 en = 1'b1;
         wait_lock(200, lock_cycles);
         force div_late = 1'b0;
-        clears = 0;
-        for (cycles = 0; cycles < 400 && !unreachable; cycles++) begin
-            @(posedge ref_clk);
-            #1;
-            if (tdc_clear)
-                clears++;
-        end
+        wait_unreachable(400, cycles, clears);
         release div_late;
         repeat (3) @(posedge ref_clk);
         #1;

@@ -1,6 +1,6 @@
 * digitally controlled ring oscillator
 * Written by scripts/make_dco.py. Edit the script and run it again rather than this file.
-.subckt dco ref go acq tc kick group0 group1 group2 group3 group4 group5 group6 group7 entry0 entry1 entry2 entry3 entry4 entry5 entry6 entry7 f1_0 f1_1 f1_2 f1_3 f1_4 f1_5 f1_6 f1_7
+.subckt dco ref go acq tc kick kick_weight0 kick_weight1 kick_weight2 kick_weight3 kick_weight4 group0 group1 group2 group3 group4 group5 group6 group7 entry0 entry1 entry2 entry3 entry4 entry5 entry6 entry7 f1_0 f1_1 f1_2 f1_3 f1_4 f1_5 f1_6 f1_7
 + f2_0 f2_1 f2_2 f2_3 f2_4 f2_5 f2_6 f2_7 f2_8 f2_9 f2_10 f2_11 f2_12 f2_13 f2_14 f2_15 f2_16 f2_17 f2_18 f2_19 f2_20 f2_21 f2_22 f2_23 f2_24 f2_25 f2_26 f2_27 f2_28 f2_29 f2_30 f2_31 f2_32 f2_33 f2_34 f2_35 f2_36 f2_37 f2_38 f2_39 f2_40 f2_41 f2_42 f2_43 f2_44 f2_45 f2_46 f2_47
 + vbn vbp clk run vdd vss
 
@@ -22,7 +22,7 @@ CF1_3 f1n3 vss 0.6f $ 3 um of Metal1 to the next stage
 * Drive the fine-2 node
 XDRV f1n3 node vbn vbp vdd vss fine2_driver
 
-* Fine-2 loads and kick loads
+* Fine-2 loads
 XF2_0 node f2_0 vbn vbp vdd vss fine2_load
 XF2_1 node f2_1 vbn vbp vdd vss fine2_load
 XF2_2 node f2_2 vbn vbp vdd vss fine2_load
@@ -71,9 +71,53 @@ XF2_44 node f2_44 vbn vbp vdd vss fine2_load
 XF2_45 node f2_45 vbn vbp vdd vss fine2_load
 XF2_46 node f2_46 vbn vbp vdd vss fine2_load
 XF2_47 node f2_47 vbn vbp vdd vss fine2_load
-XKICK0 node kick vbn vbp vdd vss fine2_load
-XKICK1 node kick vbn vbp vdd vss fine2_load
 CNODE node vss 7f $ 25 um along the fine-2 loads and 10 um across the group gates, at 0.2 fF/um
+
+* Kick bank
+* Bit i enables 2^i units, placed in a row beside the fine-2 loads.
+XKG0 kick kick_weight0 kick_en0 vdd vss kick_gate
+XKG1 kick kick_weight1 kick_en1 vdd vss kick_gate
+XKG2 kick kick_weight2 kick_en2 vdd vss kick_gate
+XKG3 kick kick_weight3 kick_en3 vdd vss kick_gate
+XKG4 kick kick_weight4 kick_en4 vdd vss kick_gate
+XKICK0_0 node kick_en0 vdd vss kick_load
+XKICK1_0 node kick_en1 vdd vss kick_load
+XKICK1_1 node kick_en1 vdd vss kick_load
+XKICK2_0 node kick_en2 vdd vss kick_load
+XKICK2_1 node kick_en2 vdd vss kick_load
+XKICK2_2 node kick_en2 vdd vss kick_load
+XKICK2_3 node kick_en2 vdd vss kick_load
+XKICK3_0 node kick_en3 vdd vss kick_load
+XKICK3_1 node kick_en3 vdd vss kick_load
+XKICK3_2 node kick_en3 vdd vss kick_load
+XKICK3_3 node kick_en3 vdd vss kick_load
+XKICK3_4 node kick_en3 vdd vss kick_load
+XKICK3_5 node kick_en3 vdd vss kick_load
+XKICK3_6 node kick_en3 vdd vss kick_load
+XKICK3_7 node kick_en3 vdd vss kick_load
+XKICK4_0 node kick_en4 vdd vss kick_load
+XKICK4_1 node kick_en4 vdd vss kick_load
+XKICK4_2 node kick_en4 vdd vss kick_load
+XKICK4_3 node kick_en4 vdd vss kick_load
+XKICK4_4 node kick_en4 vdd vss kick_load
+XKICK4_5 node kick_en4 vdd vss kick_load
+XKICK4_6 node kick_en4 vdd vss kick_load
+XKICK4_7 node kick_en4 vdd vss kick_load
+XKICK4_8 node kick_en4 vdd vss kick_load
+XKICK4_9 node kick_en4 vdd vss kick_load
+XKICK4_10 node kick_en4 vdd vss kick_load
+XKICK4_11 node kick_en4 vdd vss kick_load
+XKICK4_12 node kick_en4 vdd vss kick_load
+XKICK4_13 node kick_en4 vdd vss kick_load
+XKICK4_14 node kick_en4 vdd vss kick_load
+XKICK4_15 node kick_en4 vdd vss kick_load
+CKEN0 kick_en0 vss 0.70f $ 3.5 um, 3 um from the gate and 0.5 um a unit
+CKEN1 kick_en1 vss 0.80f $ 4 um, 3 um from the gate and 0.5 um a unit
+CKEN2 kick_en2 vss 1.00f $ 5 um, 3 um from the gate and 0.5 um a unit
+CKEN3 kick_en3 vss 1.40f $ 7 um, 3 um from the gate and 0.5 um a unit
+CKEN4 kick_en4 vss 2.20f $ 11 um, 3 um from the gate and 0.5 um a unit
+CKNODE node vss 3.1f $ 15.5 um along 31 units at 0.5 um
+CKICK kick vss 2f $ 10 um across the five gates
 
 * Broadcast the node to the group buses
 * The group gates sit together beside the node, and group 0's row is the nearest, so code 0 has the shortest bus.

@@ -112,9 +112,16 @@ SETTLE_PHASE_OFFSET = 1e-9
 SETTLE_TRACKING_CYCLES = 40
 
 # Kick units a fine-2 code in the logic's compensation of the kick's mean
-# The DCO's kick is still two fixed fine-2 loads that the detector's latch drives, and the logic's
-# kick_weight reaches no load, so the compensation stays off and the word enters at the codes.
-KICK_UNITS = 0
+# The DCO's kick bank takes the logic's kick_weight, and its unit is a quarter of a fine-2 load, so
+# the transistor run takes the law's 4 units a code.
+KICK_UNITS = 4
+
+# The settling run's behavioural ring adds one fine-2 step while kick is high, whatever the weight,
+# so its logic keeps the compensation off and its word enters at the codes.
+SETTLE_KICK_UNITS = 0
+
+# Kick bank's weight ports
+BANK_PORTS = [f"kick_weight{bit}" for bit in range(5)]
 
 # Transistor run
 # The ten edges after the start are judged, from the first whose sample means anything.
@@ -576,6 +583,7 @@ def ring_deck(setup, codes, stop):
     """The transistor ring with its bias, divider and output buffer at fixed codes."""
     levels = setup.codes.levels(codes)
     levels.update(dict(acq=0, kick=0, m0=1, m1=1, m2=1, pd=0))
+    levels.update({port: 0 for port in BANK_PORTS})
     vdd = setup.vdd
     return f"""* ring at coarse {codes['coarse']}, fine-1 {codes['fine1']}, fine-2 {codes['fine2']}
 .include {setup.header}
@@ -757,10 +765,10 @@ def calibrate(setup, fit, codes):
 
 # Logic runs
 
-def tracking_parameters(codes):
+def tracking_parameters(codes, kick_units=KICK_UNITS):
     """Parameters of the tracking entry: the entry cycle and the codes, with the gear at fine-2."""
     return dict(ENTRY_CYCLE=ENTRY_CYCLE, COARSE=codes["coarse"], FINE1=codes["fine1"], FINE2=codes["fine2"],
-                KICK_UNITS=KICK_UNITS)
+                KICK_UNITS=kick_units)
 
 
 def logic_runs(setup, logic, latches, load="cload clk_out 0 200f"):
@@ -818,6 +826,15 @@ def judge_locked(setup, folder):
 
 # Settling run
 
+def without_bank_ports(analog):
+    """The analog top's text with the oscillator's kick bank ports dropped, as the behavioural ring has none."""
+    analog, banks = re.subn(r"^(xdco .*) " + " ".join(BANK_PORTS) + "$", r"\g<1>", analog, flags=re.MULTILINE)
+    if banks != 1:
+        raise BenchError(f"the analog top holds {banks} oscillators with the kick bank's ports where "
+                         "the settling run expects one")
+    return analog
+
+
 def settle_deck(setup, fit, codes, logic, stop):
     """The loop in tracking, with the oscillator and divider behavioural and fitted."""
     behavioural = "".join((ROOT / "benches" / "behavioural" / f"{name}.sp").read_text()
@@ -829,6 +846,7 @@ def settle_deck(setup, fit, codes, logic, stop):
     uniform = codes["coarse"] * fit["coarse"] + codes["fine1"] * fit["fine1"] + codes["fine2"] * fit["fine2"]
     fixed = fit["fixed"] + setup.codes.delay(fit, codes) - uniform
     start = fit["start"] + SETTLE_PHASE_OFFSET
+    analog = without_bank_ports(analog)
     analog = re.sub(r"(\s)dco$", (
         rf"\g<1>dco_behavioural FIXED={fixed:.5e} COARSE={fit['coarse']:.5e} "
         rf"FINE1={fit['fine1']:.5e} FINE2={fit['fine2']:.5e} START={start:.5e}"),
@@ -888,7 +906,7 @@ def judge_settle(setup, folder):
 def settle_path(setup, fit, codes):
     """Build the logic for the settling run, run it and judge it."""
     folder = setup.folder_for("settle")
-    logic = build_logic(folder, tracking_parameters(codes))
+    logic = build_logic(folder, tracking_parameters(codes, SETTLE_KICK_UNITS))
     stop = run_stop(SETTLE_TRACKING_CYCLES + CYCLES_JUDGED - 1)
     setup.run("settle", settle_deck(setup, fit, codes, logic, stop), "settle")
     error, cycles = judge_settle(setup, folder)

@@ -5,7 +5,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 lines = []
 add = lines.append
-ports = ("ref go acq tc kick " + " ".join(f"group{g}" for g in range(8)) + " " +
+ports = ("ref go acq tc kick " + " ".join(f"kick_weight{b}" for b in range(5)) + " " + " ".join(f"group{g}" for g in range(8)) + " " +
          " ".join(f"entry{e}" for e in range(8)) + " " + " ".join(f"f1_{i}" for i in range(8)))
 f2 = " ".join(f"f2_{i}" for i in range(48))
 add("* digitally controlled ring oscillator")
@@ -30,12 +30,23 @@ add("")
 add("* Drive the fine-2 node")
 add("XDRV f1n3 node vbn vbp vdd vss fine2_driver")
 add("")
-add("* Fine-2 loads and kick loads")
+add("* Fine-2 loads")
 for i in range(48):
     add(f"XF2_{i} node f2_{i} vbn vbp vdd vss fine2_load")
-add("XKICK0 node kick vbn vbp vdd vss fine2_load")
-add("XKICK1 node kick vbn vbp vdd vss fine2_load")
 add("CNODE node vss 7f $ 25 um along the fine-2 loads and 10 um across the group gates, at 0.2 fF/um")
+add("")
+add("* Kick bank")
+add("* Bit i enables 2^i units, placed in a row beside the fine-2 loads.")
+for b in range(5):
+    add(f"XKG{b} kick kick_weight{b} kick_en{b} vdd vss kick_gate")
+for b in range(5):
+    for u in range(2 ** b):
+        add(f"XKICK{b}_{u} node kick_en{b} vdd vss kick_load")
+for b in range(5):
+    length = 3 + 0.5 * 2 ** b
+    add(f"CKEN{b} kick_en{b} vss {length*0.2:.2f}f $ {length:g} um, 3 um from the gate and 0.5 um a unit")
+add("CKNODE node vss 3.1f $ 15.5 um along 31 units at 0.5 um")
+add("CKICK kick vss 2f $ 10 um across the five gates")
 add("")
 add("* Broadcast the node to the group buses")
 add("* The group gates sit together beside the node, and group 0's row is the nearest, so code 0 has the shortest bus.")

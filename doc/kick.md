@@ -2,9 +2,9 @@
 
 The proportional kick of the tracking law adds kick_weight units of load to the fine-2 node while kick is high. kick comes from the detector's latch, already gated by track, so the added load acts from the decision to the next one, a whole reference period. Each unit is one kick_load cell. Bit i of kick_weight enables 2^i units through its own kick_gate, so the five bits give 0 to 31 units in binary weights. The units are repeated instances, and no instance carries m=.
 
-A kick_load is one nmos capacitor on the node, 0.15u by 0.13u, whose back plate (source and drain tied) a minimum local inverter drives. With the unit enabled the plate sits at vss, and the channel inverts while the node is high, so the unit loads both edges of the node. With the unit disabled the plate sits at vdd, and the channel cannot invert. Every node of the cell and of the gate is driven to a rail, so no charge depends on where a run starts, as with the fine-2 loads (note "Fine-2 loads with floating inner nodes").
+A kick_load holds two pairs of MOS capacitors on the node, each pair an nmos and a pmos capacitor whose back plates (source and drain tied) two local inverters drive, as in the fine-2 load. The longer pair has the fine-2 load's plates. With the unit enabled its nmos plate sits at vss and its pmos plate at vdd, so each capacitor inverts on its half of the swing. The shorter pair, of minimum length, has the plates swapped, so it inverts only while the unit is disabled. The step of a unit is therefore the charge of the longer pair less that of the shorter one. The edge charge of the two pairs cancels, and what is left is channel charge of the kind that makes the fine-2 step, so the unit follows the fine-2 load over corners. A single nmos capacitor, and a single pair of minimum size, did not (note "Kick unit of one capacitor did not track the fine-2 load").
 
-The unit has no pmos capacitor. One of the same size gave no consistent step in the sizing runs (note "pmos kick capacitor gave no consistent step").
+Every node of the cell and of the gate is driven to a rail, so no charge depends on where a run starts, as with the fine-2 loads (note "Fine-2 loads with floating inner nodes").
 
 ## Ports
 
@@ -18,30 +18,23 @@ The unit has no pmos capacitor. One of the same size gave no consistent step in 
 | kick_gate | en | out | high while kick and weight are both high, to 2^i units |
 | kick_gate | vdd, vss | supply | |
 
-In the DCO the bank adds the ports kick_weight0 to kick_weight4 beside kick, and replaces the two fine2_load instances that served as fixed kick loads.
+In the DCO (scripts/make_dco.py) the bank adds the ports kick_weight0 to kick_weight4 beside kick, and takes the place of the two fine2_load instances that served as the fixed kick. The analog top carries the five ports out to the logic's kick_weight.
 
 ## Sizes
 
 | Cell | Device | Size | Reason |
 |---|---|---|---|
-| kick_load | capacitor XMC | nmos 0.15u by 0.13u | the smallest device, about a seventh of a fine-2 load |
-| kick_load | plate inverter | 0.15u and 0.15u | static, and returns the channel charge of one 0.02 um2 gate |
+| kick_load | longer pair XMNC, XMPC | nmos 0.15u by 0.185u, pmos 0.15u by 0.18u | with the shorter pair, a quarter of a fine-2 load |
+| kick_load | shorter pair XMND, XMPD | nmos and pmos 0.15u by 0.13u | minimum, cancels the edge charge of the longer pair |
+| kick_load | two plate inverters | 0.15u and 0.15u each | static, as in the fine-2 load |
 | kick_gate | NAND2 | 0.3u for each of the four devices | no speed needed |
 | kick_gate | output inverter | 0.6u (p) and 0.3u (n) | a fan-out of about 6 into bit 4's sixteen unit inputs and wire |
 
-Wire estimates are Metal1 at 0.2 fF/um. Each unit's plate has 0.2 fF (1 um). In the bank, the row of 31 units adds 3.1 fF (15.5 um at 0.5 um a unit) to the fine-2 node, each enable net has 3 um from its gate and 0.5 um a unit, and kick has 2 fF (10 um) across the five gates.
+Wire estimates are Metal1 at 0.2 fF/um. Each of a unit's two plate nets has 0.3 fF (1.5 um to its two capacitors). In the bank, the row of 31 units adds 3.1 fF (15.5 um at 0.5 um a unit) to the fine-2 node, each enable net has 3 um from its gate and 0.5 um a unit, and kick has 2 fF (10 um) across the five gates. The row's pitch of 0.5 um was set for the earlier unit of three devices. The drawn unit has eight, as many as about 0.7 um of the fine-2 loads' row, which would add about 1.2 fF to the node, and the estimate was not raised.
 
 The architecture asks for starved kick loads. A capacitor unit carries no current of its own, and its step comes from the charge that the starved node driver must move, so it follows the bias as the fine-2 loads do.
 
-The unit's length sets its size. Hand runs of a copy of the fine2 bench at tt, with 24 fine-2 loads on and eight units added, gave the half-period path below (build/work/kick/size, schematic, 38 to 70 s of CPU each). One more fine-2 load moved the same path by 0.452 ps. These are sizing runs on an open chain, not the ring bench, which gave 0.158 of a fine-2 load for the drawn unit where the chain gave 0.163.
-
-| Capacitor length | Path change for 8 units | One unit over one fine-2 load |
-|---|---|---|
-| 0.13u (drawn) | 0.588 ps | 0.163 |
-| 0.16u | 0.977 ps | 0.270 |
-| 0.20u | 1.512 ps | 0.418 |
-
-A unit of a quarter of a fine-2 load would need about 0.155u, and near there one 5 nm step of length moves the ratio by about 0.018.
+The two lengths set the unit's size. Sizing runs of a copy of the kick bench cut to four settings gave 0.302 of a fine-2 load at tt for a plain pair of minimum size, 0.239 for a longer pair of 0.18u, and 0.257 at tt and 0.255 at fast for the drawn 0.185u and 0.18u (build/size, schematic, 409 to 449 s of CPU each, note "Kick unit of one capacitor did not track the fine-2 load"). Near the drawn size, 5 nm more on the longer nmos adds about 0.018 to the ratio at tt.
 
 ## Bench
 
@@ -65,33 +58,35 @@ The bench runs nine settings, each from its own operating point and a ref edge a
 
 ## Results
 
-Each figure below comes from `signoff sim` of the bench on the schematic with wire estimates, with kick_load and kick_gate added to the library's cells in a copy of the configuration (build/work/kick/runs/sim9_tt, sim9_slow and sim9_fast). Periods are in ps.
+Each figure below comes from `signoff sim signoff/vertick.toml kick --corner CORNER` on the schematic with wire estimates, with the drawn unit (runs build/kick/tt, build/kick/slow and build/kick/fast). Periods are in ps.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| kick_period_off_ps | 1319.78 | 1897.50 | 958.34 |
-| kick_unit_ps (weight 1) | 0.1431 | 0.1750 | 0.1282 |
-| kick_step_2_ps | 0.2915 | 0.3477 | 0.2526 |
-| kick_step_4_ps | 0.5849 | 0.6960 | 0.5031 |
-| kick_step_8_ps | 1.1682 | 1.3929 | 1.0038 |
-| kick_step_16_ps | 2.3330 | 2.7832 | 2.0068 |
-| kick_step_31_ps | 4.5161 | 5.3818 | 3.8679 |
-| kick_linearity_pct | 2.18 | 0.80 | 2.67 |
+| kick_period_off_ps | 1357.23 | 1948.44 | 986.45 |
+| kick_unit_ps (weight 1) | 0.2245 | 0.290 | 0.1824 |
+| kick_step_2_ps | 0.4453 | 0.577 | 0.3656 |
+| kick_step_4_ps | 0.895 | 1.152 | 0.7255 |
+| kick_step_8_ps | 1.791 | 2.304 | 1.4561 |
+| kick_step_16_ps | 3.5807 | 4.607 | 2.9076 |
+| kick_step_31_ps | 6.9366 | 8.925 | 5.6339 |
+| kick_linearity_pct | 0.82 | 0.72 | 0.56 |
 | kick_leak_ps | 0 | 0 | 0 |
-| kick_fine2_step_ps | 0.9037 | 1.1384 | 0.7397 |
-| kick_unit_over_fine2 | 0.158 | 0.154 | 0.173 |
-| Phase a reference cycle at M = 8, weight 1 (8 times the unit) | 1.14 | 1.40 | 1.03 |
-| kick_period_drift_ps | 0.008 | -0.021 | -0.010 |
-| kick_vbn_drift_mv, kick_vbp_drift_mv | -0.01, 0.18 | -0.05, 0.17 | 0.01, 0.23 |
+| kick_fine2_step_ps | 0.8754 | 1.111 | 0.7172 |
+| kick_unit_over_fine2 | 0.256 | 0.261 | 0.254 |
+| Error against a quarter of a fine-2 load | +2.6% | +4.4% | +1.7% |
+| kick_period_drift_ps | -0.011 | 0.038 | 0.004 |
+| kick_vbn_drift_mv, kick_vbp_drift_mv | -0.02, 0.19 | -0.06, 0.18 | 0.00, 0.25 |
 | kick_failures | 0 | 0 | 0 |
-| CPU time (user + sys) | 1081 s | 1464 s | 1047 s |
+| CPU time (user + sys) | 556 s | 903 s | 486 s |
 
-Every weight lies within 2.7% of its multiple of weight 1 at all three corners, against the 20% allowed. Weight 1 moves the phase by 1.14 ps a reference cycle at M = 8 at tt and 1.40 ps at slow, inside the 1 to 1.5 ps that the law's floor needs. At fast it gives 1.03 ps. In the same ring the unit is 0.158 of one fine-2 load at tt, 0.154 at slow and 0.173 at fast, so it follows the fine-2 step within 12% over the three corners.
+In the same ring the unit is 0.256 of one fine-2 load at tt, 0.261 at slow and 0.254 at fast, each within 5% of the quarter that the tracking law needs. Every weight lies within 0.9% of its multiple of weight 1. The periods print to 0.001 ps at slow, so the unit there is known to about 0.4%.
 
-The bench steps at 5 ps. A hand copy at a 2 ps step at tt gave 0.15 and 0.29 ps for weights 1 and 2, to the 0.01 ps that its progress lines print, and was stopped after four settings because it would not finish in an hour (build/work/kick/runs/tt_2p_partial.log, 1881 s of CPU). The period with kick low moves by 0.7 ps between the two steps, while the steps agree to 0.01 ps.
+The model takes the unit as this ratio times its own fine-2 step, which the loop bench's calibration measured in the whole top (model/parameters). The bench's ring runs at code 0, near 740 MHz at tt, where the node's edges are not those of the whole top at 400 MHz, so its ratio carries over and its picoseconds do not.
 
-The bank costs fixed load. Hand copies of the bench with the bank replaced by the two fine2_load instances it takes the place of gave 1303.96 ps at tt and 1875.15 ps at slow with those loads off (build/work/kick/old_kick, schematic, 239 s and 318 s of CPU). The disabled bank therefore lengthens the period at code 0 by 15.8 ps at tt and 22.4 ps at slow (note "Kick bank lengthens the fixed half period"). With both fine2 loads on, the copies gave 1.83 ps more at tt and 2.30 ps more at slow, near twice the bench's own fine-2 step.
+The bench steps at 5 ps. A hand copy of the earlier bench at a 2 ps step at tt gave the same steps to the 0.01 ps that its progress lines printed (build/work/kick/runs/tt_2p_partial.log, 1881 s of CPU). That check was not repeated for the drawn unit.
+
+The bank costs fixed load, since the shorter pair of every unit is on while the bank is off. Hand copies of the earlier bench with the bank replaced by the two fine2_load instances it takes the place of gave 1303.96 ps at tt and 1875.15 ps at slow with those loads off (build/work/kick/old_kick, schematic, 239 s and 318 s of CPU). The disabled bank therefore lengthens the period at code 0 by 53.3 ps at tt and 73.3 ps at slow, 26.6 and 36.6 ps of half period, against 15.8 and 22.4 ps of period for the earlier unit of one nmos capacitor (notes "Kick bank lengthens the fixed half period" and "Kick unit of one capacitor did not track the fine-2 load"). In the loop bench at tt the fit's frequency at code 0 fell from 776.5 to 745.8 MHz.
 
 ## What was not run
 
-The bench ran at tt, slow and fast on the schematic. It was not run at slow-cold, fast-hot or the other crossings, nor with mismatch, and no layout exists. The kick was held static in every setting. The delay from a detector decision to the units, and the charge that the plates inject into the node when kick switches under a running edge, were not measured. The fixed-load comparison ran at tt and slow only. The bench's measurement is written in the deck's own control language and has no pytest tests.
+The bench ran at tt, slow and fast on the schematic. It was not run at slow-cold, fast-hot or the other crossings, nor with mismatch, and no layout exists. The kick was held static in every setting. The delay from a detector decision to the units, and the charge that the plates inject into the node when kick switches under a running edge, were not measured. The fixed-load comparison with the two fine2_load instances comes from the earlier copies at tt and slow and was not rerun. The bench counts no failure for a unit outside 5% of a quarter load, so that check is made by reading kick_unit_over_fine2. The bench's measurement is written in the deck's own control language and has no pytest tests.

@@ -74,7 +74,7 @@ Each corner has one file in model/parameters/, with the run that made each numbe
 | t_fine2 | 0.478 ps | 0.588 ps | 0.808 ps | loop bench calibration in the whole top (0.956, 1.176, 1.616 ps a period) |
 | t_top | 2.079 ps | 0.284 ps | -14.993 ps | loop bench calibration, code of zero drift against the fit |
 | t_start | 338.657 ps | 509.140 ps | 227.416 ps | loop bench fit |
-| t_kick | 0.1195 ps | 0.1471 ps | 0.2021 ps | law design, a quarter of t_fine2 |
+| t_kick | 0.1226 ps | 0.1535 ps | 0.2055 ps | kick bench, the unit over a fine-2 load in its ring (0.256, 0.261, 0.254) times t_fine2 |
 | sigma_ring | 2.22 ps a 2.5 ns period | same | same | budget, -95 dBc/Hz at 1 MHz from 400 MHz |
 | t_clk_to_div | 105.920 ps | 145.448 ps | 78.963 ps | loop bench fit |
 | t_cell, t_gate | 64.9, 55.4 ps | 99.9, 81.8 ps | 47.3, 38.9 ps | TDC bench |
@@ -85,7 +85,7 @@ Each corner has one file in model/parameters/, with the run that made each numbe
 | sigma_detector | 1 ps | 1 ps | 1 ps | budget, no bench yet |
 | bias settling | 111 ns | 291 ns | 170 ns | bias bench |
 
-At fast the whole top runs 15 ps a half period faster than the ring bench's fit at the calibrated codes, about a third of a coarse step, and t_top carries that difference. At tt and slow the two agree within 2 ps. The twin's clock lands 433, 641 and 301 ps after the reference edge in the model, against 540, 768 and 385 ps in the detector sign bench, because the model places it by the start path less the twin error, which is what the loop sees. The kick unit has no leaf yet, since the DCO today carries two whole fine-2 loads as its kick.
+At fast the whole top runs 15 ps a half period faster than the ring bench's fit at the calibrated codes, about a third of a coarse step, and t_top carries that difference. At tt and slow the two agree within 2 ps. The twin's clock lands 433, 641 and 301 ps after the reference edge in the model, against 540, 768 and 385 ps in the detector sign bench, because the model places it by the start path less the twin error, which is what the loop sees. The kick unit is the kick bank's leaf in the DCO, and t_kick takes its ratio to a fine-2 load from the kick bench, since that bench's ring at code 0 does not run at the whole top's 400 MHz.
 
 ## Tracking law
 

@@ -30,7 +30,7 @@ In the DCO (scripts/make_dco.py) the bank adds the ports kick_weight0 to kick_we
 | kick_gate | NAND2 | 0.3u for each of the four devices | no speed needed |
 | kick_gate | output inverter | 0.6u (p) and 0.3u (n) | a fan-out of about 6 into bit 4's sixteen unit inputs and wire |
 
-Wire estimates are Metal1 at 0.2 fF/um. Each of a unit's two plate nets has 0.3 fF (1.5 um to its two capacitors). In the bank, the row of 31 units adds 3.1 fF (15.5 um at 0.5 um a unit) to the fine-2 node, each enable net has 3 um from its gate and 0.5 um a unit, and kick has 2 fF (10 um) across the five gates. The row's pitch of 0.5 um was set for the earlier unit of three devices. The drawn unit has eight, as many as about 0.7 um of the fine-2 loads' row, which would add about 1.2 fF to the node, and the estimate was not raised.
+Wire estimates are Metal1 at 0.2 fF/um. Each of a unit's two plate nets has 0.3 fF (1.5 um to its two capacitors). In the bank, the row of 31 units adds 3.1 fF (15.5 um at 0.5 um a unit) to the fine-2 node, each enable net has 3 um from its gate and 0.5 um a unit, and kick has 2 fF (10 um) across the five gates. The row's pitch of 0.5 um was set for the earlier unit of three devices. The drawn unit has eight devices, and at the fine-2 loads' density it would take about 0.7 um, which would add about 1.2 fF to the node. The estimate was not raised.
 
 The architecture asks for starved kick loads. A capacitor unit carries no current of its own, and its step comes from the charge that the starved node driver must move, so it follows the bias as the fine-2 loads do.
 
@@ -87,6 +87,27 @@ The bench steps at 5 ps. A hand copy of the earlier bench at a 2 ps step at tt g
 
 The bank costs fixed load, since the shorter pair of every unit is on while the bank is off. Hand copies of the earlier bench with the bank replaced by the two fine2_load instances it takes the place of gave 1303.96 ps at tt and 1875.15 ps at slow with those loads off (build/work/kick/old_kick, schematic, 239 s and 318 s of CPU). The disabled bank therefore lengthens the period at code 0 by 53.3 ps at tt and 73.3 ps at slow, 26.6 and 36.6 ps of half period, against 15.8 and 22.4 ps of period for the earlier unit of one nmos capacitor (notes "Kick bank lengthens the fixed half period" and "Kick unit of one capacitor did not track the fine-2 load"). In the loop bench at tt the fit's frequency at code 0 fell from 776.5 to 745.8 MHz.
 
+## In the loop
+
+The loop bench (scripts/loop_bench.py) connects the logic's kick_weight to the bank, and builds the logic with 4 kick units a fine-2 code, the law's value, so the transistor run's kick follows the gear and the entry takes the ceiling's mean off the word. Its calibration holds kick_weight at 0. The settling run keeps its behavioural ring, whose kick adds one fine-2 step while kick is high whatever the weight, so its logic keeps the compensation off (0 units a code) and its word enters at the codes.
+
+One run at tt gave the figures below (`python3 scripts/loop_bench.py --corner tt --folder build/loop/tt --pool 1`, schematic, 1700 s of CPU). A pool of one runs the same decks as a pool of two, one after the other.
+
+| Figure | tt |
+|---|---|
+| fmax_fit_mhz | 745.8 |
+| fine2_step_ps, whole top | 0.947 |
+| calibration_rounds, settled | 1, yes |
+| lock_error_ps (limit 100) | 62.7 |
+| count_ok | 1 |
+| kick_sign_ok | 1 |
+| power_mw | 0.480 |
+| bias_start_mv | 0.106 |
+| settle_error_ps (limit 100) | 1091.9 |
+| cpu_s | 1699 |
+
+The judged phase errors were 37.6, 62.7, 39.8, 19.1, 23.0, 26.4, 36.4, 37.3, 35.7 and 39.7 ps, with seven of the ten decisions early. The run saves neither kick_weight nor the node, so it shows the kick's sign and not its weight.
+
 ## What was not run
 
-The bench ran at tt, slow and fast on the schematic. It was not run at slow-cold, fast-hot or the other crossings, nor with mismatch, and no layout exists. The kick was held static in every setting. The delay from a detector decision to the units, and the charge that the plates inject into the node when kick switches under a running edge, were not measured. The fixed-load comparison with the two fine2_load instances comes from the earlier copies at tt and slow and was not rerun. The bench counts no failure for a unit outside 5% of a quarter load, so that check is made by reading kick_unit_over_fine2. The bench's measurement is written in the deck's own control language and has no pytest tests.
+The bench ran at tt, slow and fast on the schematic. It was not run at slow-cold, fast-hot or the other crossings, nor with mismatch, and no layout exists. The kick was held static in every setting. The delay from a detector decision to the units, and the charge that the plates inject into the node when kick switches under a running edge, were not measured. The fixed-load comparison with the two fine2_load instances comes from the earlier copies at tt and slow and was not rerun. The bench counts no failure for a unit outside 5% of a quarter load, so that check is made by reading kick_unit_over_fine2. The bench's measurement is written in the deck's own control language and has no pytest tests. The loop bench ran with the bank at tt only, and not at slow or fast.

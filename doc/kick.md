@@ -85,7 +85,7 @@ The model takes the unit as this ratio times its own fine-2 step, which the loop
 
 The bench steps at 5 ps. A hand copy of the earlier bench at a 2 ps step at tt gave the same steps to the 0.01 ps that its progress lines printed (build/work/kick/runs/tt_2p_partial.log, 1881 s of CPU). That check was not repeated for the drawn unit.
 
-The bank costs fixed load, since the shorter pair of every unit is on while the bank is off. Hand copies of the earlier bench with the bank replaced by the two fine2_load instances it takes the place of gave 1303.96 ps at tt and 1875.15 ps at slow with those loads off (build/work/kick/old_kick, schematic, 239 s and 318 s of CPU). The disabled bank therefore lengthens the period at code 0 by 53.3 ps at tt and 73.3 ps at slow, 26.6 and 36.6 ps of half period, against 15.8 and 22.4 ps of period for the earlier unit of one nmos capacitor (notes "Kick bank lengthens the fixed half period" and "Kick unit of one capacitor did not track the fine-2 load"). In the loop bench at tt the fit's frequency at code 0 fell from 776.5 to 745.8 MHz. The dco_ring bench at slow with the bank gave 519.6 MHz and a half period of 962.9 ps at code 0, against 540.5 MHz and 925.8 ps before, with 91.4 ps of coarse step as before and 72.9 MHz at code 63 with the fine codes at their maximum (build/ring/slow, schematic, 382 s of CPU). The twin bench at tt gave a twin error of 11.33 ps, against 11.34 ps before (build/twin/tt, schematic, 284 s of CPU).
+The bank costs fixed load, since the shorter pair of every unit is on while the bank is off. Hand copies of the earlier bench with the bank replaced by the two fine2_load instances it takes the place of gave 1303.96 ps at tt and 1875.15 ps at slow with those loads off (build/work/kick/old_kick, schematic, 239 s and 318 s of CPU). The disabled bank therefore lengthens the period at code 0 by 53.3 ps at tt and 73.3 ps at slow, 26.6 and 36.6 ps of half period, against 15.8 and 22.4 ps of period for the earlier unit of one nmos capacitor (notes "Kick bank lengthens the fixed half period" and "Kick unit of one capacitor did not track the fine-2 load"). In the loop bench at tt the fit's frequency at code 0 fell from 776.5 to 745.8 MHz. The dco_ring bench at slow with the bank gave 519.6 MHz and a half period of 962.9 ps at code 0, against 540.5 MHz and 925.8 ps before, with 91.4 ps of coarse step as before and 72.9 MHz at code 63 with the fine codes at their maximum (build/ring/slow, schematic, 382 s of CPU). The twin bench at tt gave a twin error of 11.33 ps, against 11.34 ps before (build/twin/tt, schematic, 285 s of CPU).
 
 ## In the loop
 

@@ -2,10 +2,10 @@
 .subckt dco_gate in out ref go acq tc run vdd vss
 
 * Close the ring
-XMPO1 out in vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matches a coarse inverter rise
-XMPO2 out run vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNO1 out in nx vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ twice the cell nmos for the stack
-XMNO2 nx run vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPO1 out in vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 0.3u cost 40 ps here, 1u slowed the entry cell more than it gained
+XMPO2 out run vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ only holds out high at rest, minimum drain on out
+XMNO1 out in nx vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as wide as the pmos, each 0.6u of gate on the line end
+XMNO2 nx run vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ static while running, so wide for a short stack
 
 * Invert the clocks
 XMPR refb ref vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ flop clocks need no speed

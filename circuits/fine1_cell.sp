@@ -1,5 +1,5 @@
 * fine-1 delay stage
-* An inverter with two switched starved inverters beside it, weighted 1 and 3.5 by width, chosen by measurement for equal steps.
+* An inverter with two switched starved inverters beside it, 0.25u and 0.44u wide, chosen by measurement for even steps.
 * A high enable turns its inverter off and lengthens the delay.
 .subckt fine1_cell in out en1 en2 vbn vbp vdd vss
 
@@ -12,10 +12,10 @@ XMNI2 enb2 en2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u
 * Main inverter, starved like a coarse cell
 * Heads wider than 10u are split into fingers, because the kit's pmos model loses current per um on wider single fingers.
 * A split device's junction areas are the whole device's, from the kit's formula for shared diffusions, since the model divides them by ng.
-XMPS vp vbp vdd vdd sg13_lv_pmos w=12.3u l=0.26u ng=2 as=4.182p ad=2.337p ps=25.96u pd=13.06u $ coarse cell ratio, head 27 times the switching width
-XMNS vn vbn vss vss sg13_lv_nmos w=6.1u l=0.26u as=2.074p ad=2.074p ps=12.88u pd=12.88u $ coarse cell ratio, foot 13 times the switching width
-XMP out in vp vdd sg13_lv_pmos w=0.46u l=0.13u as=0.1564p ad=0.1564p ps=1.6u pd=1.6u $ three times the narrow tri-state, sets the range near 118 ps at slow
-XMN out in vn vss sg13_lv_nmos w=0.46u l=0.13u as=0.1564p ad=0.1564p ps=1.6u pd=1.6u
+XMPS vp vbp vdd vdd sg13_lv_pmos w=13.2u l=0.26u ng=2 as=4.488p ad=2.508p ps=27.76u pd=13.96u $ 31 times the switching width, since 27 left the fine-1 steps too large at slow-cold
+XMNS vn vbn vss vss sg13_lv_nmos w=6.56u l=0.26u as=2.23p ad=2.23p ps=13.8u pd=13.8u $ 15 times the switching width
+XMP out in vp vdd sg13_lv_pmos w=0.43u l=0.13u as=0.1462p ad=0.1462p ps=1.54u pd=1.54u $ sets the fine-1 range, about 105 ps at slow
+XMN out in vn vss sg13_lv_nmos w=0.43u l=0.13u as=0.1462p ad=0.1462p ps=1.54u pd=1.54u
 
 * Switch the first starving pair
 * The head and foot are the tri-state's switches, so no stack sits in the ring path.
@@ -28,10 +28,10 @@ XMTN1P gn1 en1 vbn vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u 
 XMDN1 gn1 en1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * Tri-state inverter of weight 1, on while en1 is low
-XMPS1 vp1 gp1 vdd vdd sg13_lv_pmos w=4.0u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ coarse cell head, starved no harder than a coarse cell
-XMNS1 vn1 gn1 vss vss sg13_lv_nmos w=2.0u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ coarse cell foot
-XMP1 out in vp1 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum width, the unit step
-XMN1 out in vn1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMPS1 vp1 gp1 vdd vdd sg13_lv_pmos w=7.67u l=0.26u as=2.608p ad=2.608p ps=16.02u pd=16.02u $ 31 times the switch, as the main head
+XMNS1 vn1 gn1 vss vss sg13_lv_nmos w=3.83u l=0.26u as=1.302p ad=1.302p ps=8.34u pd=8.34u $ 15 times the switch
+XMP1 out in vp1 vdd sg13_lv_pmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u $ the later steps, widened until they match the wide one's
+XMN1 out in vn1 vss sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
 
 * Switch the second starving pair
 XMTP2N gp2 enb2 vbp vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static pass gate, no speed needed
@@ -42,8 +42,8 @@ XMTN2P gn2 en2 vbn vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u 
 XMDN2 gn2 en2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * Tri-state inverter of weight 3.5, on while en2 is low
-XMPS2 vp2 gp2 vdd vdd sg13_lv_pmos w=14.0u l=0.26u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u $ coarse cell ratio
-XMNS2 vn2 gn2 vss vss sg13_lv_nmos w=7.0u l=0.26u as=2.38p ad=2.38p ps=14.68u pd=14.68u $ coarse cell ratio
-XMP2 out in vp2 vdd sg13_lv_pmos w=0.52u l=0.13u as=0.1768p ad=0.1768p ps=1.72u pd=1.72u $ turned off first, 3.5 times the narrow one for an equal step
-XMN2 out in vn2 vss sg13_lv_nmos w=0.52u l=0.13u as=0.1768p ad=0.1768p ps=1.72u pd=1.72u
+XMPS2 vp2 gp2 vdd vdd sg13_lv_pmos w=13.6u l=0.26u ng=2 as=4.624p ad=2.584p ps=28.56u pd=14.36u $ 31 times the switch
+XMNS2 vn2 gn2 vss vss sg13_lv_nmos w=6.81u l=0.26u as=2.315p ad=2.315p ps=14.3u pd=14.3u $ 15 times the switch
+XMP2 out in vp2 vdd sg13_lv_pmos w=0.44u l=0.13u as=0.1496p ad=0.1496p ps=1.56u pd=1.56u $ turned off first, so narrowed until its steps no longer lead
+XMN2 out in vn2 vss sg13_lv_nmos w=0.44u l=0.13u as=0.1496p ad=0.1496p ps=1.56u pd=1.56u
 .ends fine1_cell

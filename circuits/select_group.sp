@@ -10,6 +10,6 @@ XMNG nx group vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u p
 
 * Drive the group bus
 * The bus carries eight entry gates and 28 to 63 um of wire, 8 to 15 fF in all.
-XMPB bus nb vdd vdd sg13_lv_pmos w=5.0u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ fan-out of about 2.5 from the NAND
-XMNB bus nb vss vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMPB bus nb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5u made the select path 23 ps slower at slow, from the NAND's load
+XMNB bus nb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends select_group

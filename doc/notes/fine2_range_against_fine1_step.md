@@ -1,0 +1,16 @@
+# Fine-2 range short of 1.6 fine-1 steps
+
+The fine-2 range of 48 loads was 1.26 times the largest fine-1 step at slow-cold (ss, 1.14 V, -40 C), against the 1.6 that the architecture now asks for so the fine-2 range survives the drawn fine stages. The fine-1 steps grow from slow to slow-cold by about a fifth while the fine-2 range shrinks by a tenth, and the steps that turn off the wide tri-state were a third larger than those of the narrow one. At the same time the fine range, fine-1 and fine-2 together, must stay 1.5 coarse steps or more at slow, where it was 1.68.
+
+Four attempts ran in the fine1 bench at slow and slow-cold, on the schematic, with hand copies of the leaves (build/work/dco/runs, 137 to 205 s of CPU each).
+
+| Attempt | Fine overlap at slow | Fine-2 over the largest fine-1 step at slow-cold | Result |
+|---|---|---|---|
+| fine-1 heads and feet 1.6 times wider | 1.31 | 1.62 | the fine-1 range fell by a quarter, below 1.5 coarse steps at slow |
+| heads 1.25 times wider, narrow tri-state 0.17u, wide 0.49u, node driver's output stage 0.87 | 1.46 | 1.63 | still short at slow |
+| main inverter 0.43u, narrow 0.21u, wide 0.48u | 1.53 | 1.55 | the wide tri-state's steps still led, step 4 the largest |
+| narrow 0.25u, wide 0.44u, output stage 0.83 | 1.52 | 1.73 | both held |
+
+Wider heads make the fine-1 stage less starved, so turning off a tri-state takes a smaller share of its current and every step shrinks, more at slow than at slow-cold. The steps are evened by moving width from the wide tri-state to the narrow one, and the fine-2 range grows as the node driver's output stage weakens, since the range is the loads' charge over that stage's current.
+
+The leaves now keep heads 1.15 times the earlier ratio, the 0.25u and 0.44u tri-states and the 0.83 output stage. A weaker output stage lengthens the fine-2 period step as well, to about 1.3 ps at slow against the 1.2 ps budget and the 1.5 ps limit (section "Fine stages" of the DCO's page).

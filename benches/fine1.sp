@@ -22,11 +22,13 @@ VF7 f1_7 0 {vdd*(setting>7)}
 VF2ON f2on 0 {vdd*(count>0)}
 
 * Shape a ring edge and stand in for the ring gate
-* Two coarse cells in parallel give the ring gate's 0.3u output devices.
+* Four coarse cells in parallel give the ring gate's 0.6u output devices.
 VIN src 0 pulse(0 {vdd} 0.5n 50p 50p 1.45n 3n)
 XDRV src drv vdd vss bench_driver
 XG1 drv vdd f0 vbn vbp vdd vss coarse_cell
 XG2 drv vdd f0 vbn vbp vdd vss coarse_cell
+XG3 drv vdd f0 vbn vbp vdd vss coarse_cell
+XG4 drv vdd f0 vbn vbp vdd vss coarse_cell
 
 * Fine-1 chain under test
 XF1 f0 f1 f1_4 f1_0 vbn vbp vdd vss fine1_cell
@@ -38,6 +40,16 @@ CW1 f1 vss 0.5f $ 2.5 um between abutted stages
 CW2 f2 vss 0.5f $ 2.5 um between abutted stages
 CW3 f3 vss 0.5f $ 2.5 um between abutted stages
 CW4 f4 vss 0.5f $ 2.5 um to the abutted node driver
+
+* Layout allowance, the DCO's values
+* allowance=1 slows the ring gate, each fine-1 stage and the node driver to 0.6 of their schematic speed at slow.
+.param allowance=0 kick_standin=1
+CALLOW_GATE f0 vss {allowance*8.7e-15}
+CALLOW_F1_0 f1 vss {allowance*4.7e-15}
+CALLOW_F1_1 f2 vss {allowance*4.7e-15}
+CALLOW_F1_2 f3 vss {allowance*4.7e-15}
+CALLOW_F1_3 f4 vss {allowance*4.7e-15}
+CALLOW_NODE node vss {allowance*123.0e-15}
 
 * Fine-2 node with its driver, 48 loads and two kick loads
 XD f4 node vbn vbp vdd vss fine2_driver
@@ -92,6 +104,8 @@ XL47 node f2on vbn vbp vdd vss fine2_load
 XK0 node vss vbn vbp vdd vss fine2_load
 XK1 node vss vbn vbp vdd vss fine2_load
 CNODE node vss 8f $ 40 um of Metal1 and Metal2 along 50 loads
+* Stand in for the kick bank's extra fixed load until the bank replaces the two kick loads
+CSTANDIN node vss {kick_standin*8e-15}
 
 * Broadcast to eight group gates, group 0 selected
 XB0 node vdd bus0 vdd vss select_group

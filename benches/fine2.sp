@@ -68,6 +68,13 @@ XF4 f3 f4 vss vss vbn vbp vdd vss fine1_cell
 CW3 f3 vss 0.5f $ 2.5 um between abutted stages
 CW4 f4 vss 0.5f $ 2.5 um to the abutted node driver
 
+* Layout allowance, the DCO's values
+* allowance=1 slows the last two fine-1 stages and the node driver to 0.6 of their schematic speed at slow.
+.param allowance=0 kick_standin=1
+CALLOW_F1_2 f3 vss {allowance*4.7e-15}
+CALLOW_F1_3 f4 vss {allowance*4.7e-15}
+CALLOW_NODE node vss {allowance*123.0e-15}
+
 * Fine-2 node with its driver, 48 loads and two kick loads
 XD f4 node vbn vbp vdd vss fine2_driver
 XL0 node f2_0 vbn vbp vdd vss fine2_load
@@ -121,6 +128,8 @@ XL47 node f2_47 vbn vbp vdd vss fine2_load
 XK0 node vss vbn vbp vdd vss fine2_load
 XK1 node vss vbn vbp vdd vss fine2_load
 CNODE node vss 8f $ 40 um of Metal1 and Metal2 along 50 loads
+* Stand in for the kick bank's extra fixed load until the bank replaces the two kick loads
+CSTANDIN node vss {kick_standin*8e-15}
 
 * Broadcast to eight group gates, group 0 selected
 XB0 node vdd bus0 vdd vss select_group

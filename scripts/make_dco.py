@@ -3,6 +3,12 @@
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+
+# Layout allowance in fF, sized at slow so each fine stage runs at 0.6 of its schematic speed
+ALLOWANCE = {"gate": 8.7, "fine1": 4.7, "node": 123.0}
+
+# Stand-in for the kick bank's extra fixed load on the fine-2 node, in fF
+KICK_STANDIN = 8.0
 lines = []
 add = lines.append
 ports = ("ref go acq tc kick " + " ".join(f"group{g}" for g in range(8)) + " " +
@@ -13,10 +19,19 @@ add("* Written by scripts/make_dco.py. Edit the script and run it again rather t
 add(f".subckt dco {ports}")
 add(f"+ {f2}")
 add("+ vbn vbp clk run vdd vss")
+add("+ allowance=0 kick_standin=0")
 add("")
 add("* Close the ring at the line end")
 add("XGATE line64 gate ref go acq tc run vdd vss dco_gate")
 add("CGATE gate vss 1f $ 5 um of Metal1 to the first fine-1 stage")
+add("")
+add("* Layout allowance on the fine-stage nodes")
+add("* allowance=1 slows the ring gate, each fine-1 stage and the node driver to 0.6 of their schematic speed at slow.")
+add("* The same capacitances hold at every corner, and the fine benches carry the same values.")
+add(f"CALLOW_GATE gate vss {{allowance*{ALLOWANCE['gate']}e-15}}")
+for s in range(4):
+    add(f"CALLOW_F1_{s} f1n{s} vss {{allowance*{ALLOWANCE['fine1']}e-15}}")
+add(f"CALLOW_NODE node vss {{allowance*{ALLOWANCE['node']}e-15}}")
 add("")
 add("* Fine-1 chain")
 add("* Thermometer bits f1_0 to f1_3 drive en2, the larger tri-state, of stages 0 to 3, and f1_4 to f1_7 drive en1.")
@@ -36,6 +51,8 @@ for i in range(48):
 add("XKICK0 node kick vbn vbp vdd vss fine2_load")
 add("XKICK1 node kick vbn vbp vdd vss fine2_load")
 add("CNODE node vss 7f $ 25 um along the fine-2 loads and 10 um across the group gates, at 0.2 fF/um")
+add("* kick_standin=1 adds the fixed load that the disabled kick bank brings beyond the two kick loads.")
+add(f"CSTANDIN node vss {{kick_standin*{KICK_STANDIN}e-15}}")
 add("")
 add("* Broadcast the node to the group buses")
 add("* The group gates sit together beside the node, and group 0's row is the nearest, so code 0 has the shortest bus.")

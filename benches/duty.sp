@@ -10,7 +10,7 @@ XBIAS vdd vss vss vbn vbp bias_beta
 * Ring codes
 * The coarse code is one-hot in a group of eight and an entry within it.
 * The corner's 400 MHz code comes in through --at code=N.
-.param code=0 fine1=4 fine2=24
+.param code=0 fine1=0 fine2=0
 VG0 group0 0 {vdd*(floor(code/8)==0)}
 VG1 group1 0 {vdd*(floor(code/8)==1)}
 VG2 group2 0 {vdd*(floor(code/8)==2)}

@@ -14,7 +14,7 @@ XMNI2 enb2 en2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u
 * A split device's junction areas are the whole device's, from the kit's formula for shared diffusions, since the model divides them by ng.
 XMPS vp vbp vdd vdd sg13_lv_pmos w=13.2u l=0.26u ng=2 as=4.488p ad=2.508p ps=27.76u pd=13.96u $ 31 times the switching width, since 27 left the fine-1 steps too large at slow-cold
 XMNS vn vbn vss vss sg13_lv_nmos w=6.56u l=0.26u as=2.23p ad=2.23p ps=13.8u pd=13.8u $ 15 times the switching width
-XMP out in vp vdd sg13_lv_pmos w=0.43u l=0.13u as=0.1462p ad=0.1462p ps=1.54u pd=1.54u $ sets the fine-1 range, about 105 ps at slow
+XMP out in vp vdd sg13_lv_pmos w=0.43u l=0.13u as=0.1462p ad=0.1462p ps=1.54u pd=1.54u $ sets the fine-1 range, about 110 ps at slow
 XMN out in vn vss sg13_lv_nmos w=0.43u l=0.13u as=0.1462p ad=0.1462p ps=1.54u pd=1.54u
 
 * Switch the first starving pair

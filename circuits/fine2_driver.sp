@@ -11,8 +11,8 @@ XMPS1 vp1 vbp vdd vdd sg13_lv_pmos w=75u l=0.26u ng=8 as=17.06p ad=14.25p ps=97.
 XMNS1 vn1 vbn vss vss sg13_lv_nmos w=30u l=0.26u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ 33 times the switch
 XMPS2 vp2 vbp vdd vdd sg13_lv_pmos w=175u l=0.26u ng=18 as=36.17p ad=33.25p ps=201.9u pd=181.8u
 XMNS2 vn2 vbn vss vss sg13_lv_nmos w=67.5u l=0.26u ng=7 as=14.27p ad=14.27p ps=80.1u pd=80.1u
-XMPS3 vp3 vbp vdd vdd sg13_lv_pmos w=107.4u l=0.26u ng=11 as=21.87p ad=21.87p ps=121.6u pd=121.6u $ coarse cell ratio, so the range follows the bias
-XMNS3 vn3 vbn vss vss sg13_lv_nmos w=41.3u l=0.26u ng=5 as=9.086p ad=9.086p ps=51.76u pd=51.76u
+XMPS3 vp3 vbp vdd vdd sg13_lv_pmos w=96.7u l=0.26u ng=10 as=21.27p ad=18.37p ps=120.4u pd=100.5u $ coarse cell ratio, so the range follows the bias
+XMNS3 vn3 vbn vss vss sg13_lv_nmos w=37.2u l=0.26u ng=4 as=9.858p ad=7.068p ps=57.92u pd=38.72u
 
 * Input stage, loading the fine-1 chain like a fine-1 stage
 XMP1 m1 in vp1 vdd sg13_lv_pmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u $ 2u of gate, near a fine1_cell input
@@ -25,6 +25,6 @@ XMN2 m2 m1 vn2 vss sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.6
 CW2 m2 vss 0.5f $ 2.5 um of Metal1
 
 * Output stage into about 40 fF
-XMP3 out m2 vp3 vdd sg13_lv_pmos w=4.13u l=0.13u as=1.404p ad=1.404p ps=8.94u pd=8.94u $ 0.83 of the earlier stage, which lengthens the fine-2 range to 1.6 fine-1 steps at slow-cold
-XMN3 out m2 vn3 vss sg13_lv_nmos w=3.14u l=0.13u as=1.068p ad=1.068p ps=6.96u pd=6.96u
+XMP3 out m2 vp3 vdd sg13_lv_pmos w=3.72u l=0.13u as=1.265p ad=1.265p ps=8.12u pd=8.12u $ 0.74 of the earlier stage, which lengthens the fine-2 range to 1.6 fine-1 steps at slow-cold
+XMN3 out m2 vn3 vss sg13_lv_nmos w=2.83u l=0.13u as=0.9622p ad=0.9622p ps=6.34u pd=6.34u
 .ends fine2_driver

@@ -49,7 +49,7 @@ CALLOW_F1_0 f1 vss {allowance*4.7e-15}
 CALLOW_F1_1 f2 vss {allowance*4.7e-15}
 CALLOW_F1_2 f3 vss {allowance*4.7e-15}
 CALLOW_F1_3 f4 vss {allowance*4.7e-15}
-CALLOW_NODE node vss {allowance*123.0e-15}
+CALLOW_NODE node vss {allowance*115.0e-15}
 
 * Fine-2 node with its driver, 48 loads and two kick loads
 XD f4 node vbn vbp vdd vss fine2_driver

@@ -73,7 +73,7 @@ CW4 f4 vss 0.5f $ 2.5 um to the abutted node driver
 .param allowance=0 kick_standin=1
 CALLOW_F1_2 f3 vss {allowance*4.7e-15}
 CALLOW_F1_3 f4 vss {allowance*4.7e-15}
-CALLOW_NODE node vss {allowance*123.0e-15}
+CALLOW_NODE node vss {allowance*115.0e-15}
 
 * Fine-2 node with its driver, 48 loads and two kick loads
 XD f4 node vbn vbp vdd vss fine2_driver

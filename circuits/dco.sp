@@ -17,7 +17,7 @@ CALLOW_F1_0 f1n0 vss {allowance*4.7e-15}
 CALLOW_F1_1 f1n1 vss {allowance*4.7e-15}
 CALLOW_F1_2 f1n2 vss {allowance*4.7e-15}
 CALLOW_F1_3 f1n3 vss {allowance*4.7e-15}
-CALLOW_NODE node vss {allowance*123.0e-15}
+CALLOW_NODE node vss {allowance*115.0e-15}
 
 * Fine-1 chain
 * Thermometer bits f1_0 to f1_3 drive en2, the larger tri-state, of stages 0 to 3, and f1_4 to f1_7 drive en1.

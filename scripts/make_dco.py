@@ -5,7 +5,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 # Layout allowance in fF, sized at slow so each fine stage runs at 0.6 of its schematic speed
-ALLOWANCE = {"gate": 8.7, "fine1": 4.7, "node": 123.0}
+ALLOWANCE = {"gate": 8.7, "fine1": 4.7, "node": 115.0}
 
 # Stand-in for the kick bank's extra fixed load on the fine-2 node, in fF
 KICK_STANDIN = 8.0

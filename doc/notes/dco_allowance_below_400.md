@@ -1,8 +1,8 @@
 # Code 0 below 400 MHz with the layout allowance
 
-With the layout allowance on the ring gate's output, the four fine-1 nodes and the fine-2 node, each sized so its stage runs at 0.6 of its schematic speed at slow, code 0 gives 393.5 MHz at slow against the 400 MHz that the architecture asks for (dco_ring bench, slow, schematic with the kick stand-in, 301 s of CPU). The half period is 1271.2 ps against 1250 ps. The allowance turns the 523.7 ps of gate, fine-1 chain and node driver into 872.2 ps, and the slower edge of the fine-2 node adds 47.7 ps to the select path, which carries no allowance of its own.
+With the layout allowance on the ring gate's output, the four fine-1 nodes and the fine-2 node, each sized so its stage runs at 0.6 of its schematic speed at slow, code 0 gives 389.9 MHz at slow against the 400 MHz that the architecture asks for (dco_ring bench, slow, schematic with the kick stand-in, 291 s of CPU, build/work/dco/final/ring_slow_on). The half period is 1283.0 ps against 1250 ps. The allowance turns the 527.3 ps of gate, fine-1 chain and node driver into 880.4 ps, and the slower edge of the fine-2 node adds 48.2 ps to the select path, which carries no allowance of its own.
 
-The schematic half period at code 0 went from 925.8 ps to 874.7 ps, with the 8 fF stand-in for the kick bank included. That is 51 ps, or about 62 ps without the stand-in's 11 ps, of the planned 130 ps. The trials below ran in a copy of the ring bench cut to its code 0 run (build/work/dco/iter/ring0.sp, slow, schematic, 40 to 84 s of CPU each). Each change is given against the leaves before it.
+The schematic half period at code 0 went from 925.8 ps to 881.4 ps, with the 8 fF stand-in for the kick bank included. That is 44 ps, or about 56 ps without the stand-in's 11 ps, of the planned 130 ps. The node driver's output stage gave back about 7 ps of it for the fine-2 range (note "Fine-2 range short of 1.6 fine-1 steps"). The trials below ran in a copy of the ring bench cut to its code 0 run (build/work/dco/iter/ring0.sp, slow, schematic, 40 to 84 s of CPU each). Each change is given against the leaves before it.
 
 | Change | Gate | Fine-1 chain | Node driver | Select path | Line end | Kept |
 |---|---|---|---|---|---|---|
@@ -19,4 +19,4 @@ The schematic half period at code 0 went from 925.8 ps to 874.7 ps, with the 8 f
 
 Each stage now runs near its self-loaded speed. Wider heads speed a fine-1 stage by 3% while shrinking its steps, and a wider gate or entry gate loads the coarse cell at the line end, which cannot change. The node driver's output stage must stay weak for the fine-2 range (note "Fine-2 range short of 1.6 fine-1 steps"), so its node delay stays near 200 ps.
 
-No fix is in place. About 13 ps more must leave the gate, fine-1 chain and node driver on the schematic, or 21 ps the select path and line end. One way is a fine-1 chain of two stages, each two fine1_cell instances in parallel, which drops two inversions, about 100 ps, and keeps the ring's parity and rest state. It needs unequal tri-states in the two cells of a stage to keep the steps even, and the ring copies in the kick and loop benches would have to follow.
+No fix is in place. About 20 ps more must leave the gate, fine-1 chain and node driver on the schematic, or 33 ps the select path and line end. One way is a fine-1 chain of two stages, each two fine1_cell instances in parallel, which drops two inversions, about 100 ps, and keeps the ring's parity and rest state. It needs unequal tri-states in the two cells of a stage to keep the steps even, and the ring copies in the kick and loop benches would have to follow.

@@ -149,9 +149,10 @@ CR3 r3 vss 0.5f $ 2.5 um between abutted cells
 CR4 r4 vss 0.5f $ 2.5 um between abutted cells
 
 * Use KLU, which gave the same delays as the default solver and ran up to seven times faster at slow-cold
+* Run to 8 ns, since with the allowance the slowest setting's second falling edge reaches line0 after 6.5 ns
 .csparam vmid={vdd/2}
 .option method=trap klu
-.tran 5p 6.5n
+.tran 5p 8n
 .save v(drv) v(f0) v(f4) v(node) v(line0) v(r2) v(r3)
 
 .control

@@ -34,12 +34,19 @@ The ring gate, the four fine-1 stages, the node driver and the entry gate make s
 
 Group g and entry e feed cell 64 - (8g + e), so code c = 8g + e leaves c cells after the entry cell. The fine-1 thermometer drives en2, the larger tri-state, of stages 0 to 3 first (f1_0 to f1_3) and then en1 of stages 0 to 3 (f1_4 to f1_7), so codes below the middle and above it have different steps. The fine-1 and fine-2 steps at each setting belong to their own benches, and the logic maps its word by the measured steps.
 
+| Parameter | Default | Purpose |
+|---|---|---|
+| allowance | 0 | 1 puts the layout allowance on the ring gate's output, the four fine-1 nodes and the fine-2 node |
+| kick_standin | 0 | 1 adds 8 fF to the fine-2 node for the kick bank's fixed load |
+
+The analog top instantiates the DCO without either, so the loop bench runs the plain schematic.
+
 ## Leaves of the select and the line
 
 | Leaf | Devices | Sizes and reasons |
 |---|---|---|
 | coarse_cell | 8 | NAND2 of the line input and inject, then an inverter, all switching devices 0.15u at l = 0.13u. One head of 6u and one foot of 3u at l = 0.26u, six times the bias diodes. |
-| select_group | 6 | NAND2 of the node and the group select with 1.2u node devices, then an inverter of 5u (p) and 2.5u (n) onto the group bus. Not starved. |
+| select_group | 6 | NAND2 of the node and the group select with 1.2u node devices, then an inverter of 2u (p) and 1u (n) onto the group bus. Not starved. |
 | select_entry | 4 | NAND2 of the group bus and the entry select, bus devices 0.15u, static select nmos 0.3u. Not starved. |
 | clk_buffer | 8 | Two starved inverters, 0.15u at the input and 1.6u (p) and 1.0u (n) at the output, each stage with its own head and foot. |
 
@@ -76,61 +83,90 @@ Each figure below comes from `signoff sim signoff/vertick.toml BENCH --corner sl
 
 Edge injection is the fastest at both corners, so the DCO uses it. None of the three meets the 330 ps that the budget gives the select path with its entry cell at slow. The injection bench at slow-cold costs ten times the CPU of slow, because of the 50 fine-2 loads on its node (a run without them took 26 s for what took 600 s with them), so it steps at 2 ps at most and stops after its second pulse. The 4:1 level is slower than two 2:1 levels because its output node carries twice the drains and a longer wire, as the design review's arithmetic for the 8:1 bus predicted. Both tree paths leave out the clk buffer and ring gate load at the top of the tree, so they are, if anything, optimistic.
 
-The injection's sizes came from four hand runs of the same bench at slow (build/work/dco, schematic, about 195 s of CPU each), all with one version of the fine-2 driver. Group gates of 0.5u and 2.4u gave a path of 376 ps and a node driver of 245 ps, gates of 0.8u and 3.6u gave 358 and 249 ps, and 1.2u and 5u gave 344 and 255 ps. A minimum pmos on the static group input then gave 341 ps. Larger gates still would load the node more for less gain.
+The injection's sizes came from four hand runs of the same bench at slow (build/work/dco, schematic, about 195 s of CPU each), all with one version of the fine-2 driver. Group gates of 0.5u and 2.4u gave a path of 376 ps and a node driver of 245 ps, gates of 0.8u and 3.6u gave 358 and 249 ps, and 1.2u and 5u gave 344 and 255 ps. A minimum pmos on the static group input then gave 341 ps. Larger gates still would load the node more for less gain. The group bus driver was later cut from 5u and 2.5u to 2u and 1u, which took 23 ps out of the select path at slow in the ring (section "Ring").
 
 ## Bias
 
-Every DCO bench uses the ring's own bias block, bias_beta, with pd tied low, and not the fixed bench current. The ring bench checks vbn and vbp at rest and at the third clk edge.
+Every DCO bench uses the ring's own bias block, bias_beta, with pd tied low, and not the fixed bench current. The ring bench checks vbn and vbp at rest and at the third clk edge. The figures come from the schematic ring runs of section "Ring".
 
 | Figure | tt | slow | fast | slow-cold | fast-hot |
 |---|---|---|---|---|---|
 | vbn at rest | 0.681 V | 0.718 V | 0.644 V | 0.700 V | 0.663 V |
 | vbp at rest | 0.383 V | 0.300 V | 0.484 V | 0.349 V | 0.329 V |
-| vbn and vbp drift to the third clk edge | +0.08 mV, -0.77 mV | +0.05 mV, -0.56 mV | +0.11 mV, -1.02 mV | +0.06 mV, -0.59 mV | +0.08 mV, -0.75 mV |
+| vbn and vbp drift to the third clk edge | 0.11 mV, -0.81 mV | 0.09 mV, -0.61 mV | 0.15 mV, -1.06 mV | 0.08 mV, -0.62 mV | 0.15 mV, -0.81 mV |
 
-At fast vbp moves by 1.02 mV to the third clk edge, just over the millivolt that the other conditions stay under.
+## Layout allowance
+
+The fine stages have no layout yet, so the DCO carries an allowance for it. allowance=1 adds a capacitor to ground on the ring gate's output, on each of the four fine-1 nodes and on the fine-2 node. The values were sized once at slow, in a copy of the ring bench cut to its code 0 run (build/work/dco/iter/ring0.sp), so that the ring gate, the fine-1 chain and the node driver each take 1/0.6 of their schematic delay in the bench's split. One run with trial values gave each stage's delay against its capacitor, a second bracketed the answer, and the values below were set by interpolation. The fine-2 node's value was set again from the same slope after the node driver's output stage was weakened, and the full ring bench confirmed all three. The same capacitors stay at every corner. The fine1 and fine2 benches put the same values on their copies of those nodes, and tests/test_allowance.py checks that the three decks agree with scripts/make_dco.py. The dco subcircuit leaves it off by default, so the analog top and the loop bench run without it.
+
+| Node | Capacitor | Stage | Schematic, slow | With the allowance, slow | Speed |
+|---|---|---|---|---|---|
+| gate output | 8.7 fF | ring gate | 105.9 ps | 176.5 ps | 0.600 |
+| each fine-1 node | 4.7 fF | fine-1 chain | 207.5 ps | 346.2 ps | 0.599 |
+| fine-2 node | 115 fF | node driver | 213.9 ps | 357.8 ps | 0.598 |
+
+The select path carries no allowance, but the slower edge of the fine-2 node lengthens it from 188.2 ps to 236.5 ps at slow.
+
+## Kick stand-in
+
+The kick bank that will replace the two fixed kick loads loads the fine-2 node even while disabled, which lengthens the half period at code 0 by about 11 ps at slow (note "Kick bank lengthens the fixed half period"). Every bench on this page stands in for that load with a capacitor on the node, kick_standin=1, the benches' default. A run of the earlier ring at slow with 10 fF more on the node lengthened the half period by 14.2 ps (build/work/dco/runs/cs10_slow, schematic, 84 s of CPU), so 7.7 fF gives the 11 ps, and the stand-in is 8 fF. Set kick_standin to 0 in the benches once the bank is in the DCO.
 
 ## Ring
 
-`signoff sim signoff/vertick.toml dco_ring --corner CORNER` runs the ring at code 0 with the fine codes at their minimum, at code 32 with the fine codes at their minimum, and at code 63 with the fine codes at their maximum, each free running with acq low. Slow-cold adds `--at temp=-40` to slow, and fast-hot adds `--at vdd=1.14 --at temp=125` to fast. The coarse step of the half period is the difference of the code 32 and code 0 periods over 64. clk drives the output buffer into 200 fF and the divider. All figures come from the schematic with wire estimates, with the leaves of section "Fine stages". The bench uses KLU, hints all five bias nodes and ties every node to ground through 1 Tohm, without which it could not start at slow-cold (note "Ring bench could not start at slow-cold"). Runs at tt, slow, fast and fast-hot without these options gave the same figures to 0.01 ps. The previous fine leaves gave 779.4 and 542.1 MHz at code 0 at tt and slow, and the same coarse step to 0.1 ps.
+`signoff sim signoff/vertick.toml dco_ring --corner CORNER` runs the ring at code 0 with the fine codes at their minimum, at code 32 with the fine codes at their minimum, and at code 63 with the fine codes at their maximum, each free running with acq low. Add `--at allowance=1` for the layout allowance. Slow-cold adds `--at temp=-40` to slow, and fast-hot adds `--at vdd=1.14 --at temp=125` to fast. The coarse step of the half period is the difference of the code 32 and code 0 periods over 64. clk drives the output buffer into 200 fF and the divider. All figures come from the schematic with wire estimates and the kick stand-in, with the leaves of section "Fine stages". The bench uses KLU, hints all five bias nodes and ties every node to ground through 1 Tohm, without which it could not start at slow-cold (note "Ring bench could not start at slow-cold").
 
-| Figure | tt | slow | fast | slow-cold | fast-hot | Budget |
+The ring gate's NAND has 0.6u devices on the line end and a 1.2u nmos on run, where it had 0.3u throughout. Its delay at slow fell by 40 ps, and the sharper edge into the first fine-1 stage took 24 ps off the chain, while the line end, which the coarse cell drives, grew by 16 ps. A 1u gate loaded the line end by more than it gained (note "Code 0 below 400 MHz with the layout allowance").
+
+| Figure, schematic | tt | slow | fast | slow-cold | fast-hot | Budget |
 |---|---|---|---|---|---|---|
-| Frequency at code 0, fine at minimum | 778.2 MHz | 540.5 MHz | 1072.5 MHz | 560.9 MHz | 850.0 MHz | 560 MHz or higher at slow |
-| Half period at code 0 | 643.0 ps | 925.8 ps | 466.7 ps | 892.0 ps | 588.8 ps | 890 ps or less at slow |
-| Frequency at code 32, fine at minimum | 199.3 MHz | 129.9 MHz | 278.3 MHz | 140.2 MHz | 216.0 MHz |  |
-| Frequency at code 63, fine at maximum | 113.1 MHz | 73.3 MHz | 158.0 MHz | 79.2 MHz | 122.1 MHz | 182 MHz or lower at fast |
-| Coarse step of the half period | 58.3 ps | 91.4 ps | 41.6 ps | 83.6 ps | 54.0 ps | 36 ps or more at fast, about 55 ps at tt, about 80 ps at slow |
-| CPU time of the run | 821 s | 799 s | 813 s | 819 s | 796 s |  |
+| Frequency at code 0, fine at minimum | 817.4 MHz | 567.7 MHz | 1127.0 MHz | 589.3 MHz | 896.7 MHz | 560 MHz or higher at slow |
+| Half period at code 0 | 612.3 ps | 881.4 ps | 444.1 ps | 849.0 ps | 558.2 ps | 890 ps or less at slow |
+| Frequency at code 32, fine at minimum | 201.4 MHz | 131.1 MHz | 281.3 MHz | 141.6 MHz | 218.4 MHz |  |
+| Frequency at code 63, fine at maximum | 113.9 MHz | 73.7 MHz | 159.2 MHz | 79.6 MHz | 123.1 MHz | 182 MHz or lower at fast |
+| Coarse step of the half period | 58.5 ps | 91.7 ps | 41.7 ps | 83.8 ps | 54.1 ps | 36 ps or more at fast, about 55 ps at tt, about 80 ps at slow |
+| CPU time of the run (user and system) | 325 s | 301 s | 306 s | 334 s | 315 s |  |
 
-The bench splits both half periods of the second cycle at code 0 along the ring and gives the mean of the two edges. The parts add up to the half period that the gate's own edges give.
-
-| Stage at code 0 | tt | slow | fast | slow-cold | fast-hot | Budget at slow |
+| Figure, with the allowance | tt | slow | fast | slow-cold | fast-hot | Need |
 |---|---|---|---|---|---|---|
-| Ring gate, line end to gate output | 100.6 ps | 146.4 ps | 72.8 ps | 138.7 ps | 94.4 ps | about 70 ps |
-| Fine-1 chain at its minimum | 156.6 ps | 224.7 ps | 111.3 ps | 227.0 ps | 137.5 ps | 250 ps or less |
-| Fine-2 driver to the node | 149.7 ps | 206.9 ps | 110.4 ps | 199.9 ps | 137.3 ps | 170 ps or less |
-| Select path, node to the inject input | 139.5 ps | 198.3 ps | 101.5 ps | 192.8 ps | 128.0 ps | 330 ps or less for these two rows |
-| Line end, the entry cell | 96.6 ps | 149.4 ps | 70.5 ps | 133.7 ps | 91.6 ps |  |
-| Half period | 643.0 ps | 925.8 ps | 466.7 ps | 892.0 ps | 588.8 ps | 890 ps or less |
-| clk buffer, outside the loop | 198.3 ps | 290.0 ps | 146.5 ps | 272.8 ps | 183.2 ps |  |
+| Frequency at code 0, fine at minimum | 561.9 MHz | 389.9 MHz | 783.1 MHz | 400.9 MHz | 623.5 MHz | 400 MHz or higher at slow |
+| Half period at code 0 | 890.4 ps | 1283.0 ps | 639.1 ps | 1247.7 ps | 802.5 ps | 1250 ps or less at slow |
+| Frequency at code 32, fine at minimum | 181.1 MHz | 118.6 MHz | 253.5 MHz | 127.2 MHz | 197.3 MHz |  |
+| Frequency at code 63, fine at maximum | 104.6 MHz | 68.1 MHz | 146.6 MHz | 73.1 MHz | 113.6 MHz | 182 MHz or lower at fast |
+| Coarse step of the half period | 58.5 ps | 91.7 ps | 41.7 ps | 83.8 ps | 54.1 ps |  |
+| CPU time of the run (user and system) | 340 s | 291 s | 310 s | 320 s | 293 s |  |
 
-The ring now reaches 200 MHz and 400 MHz at all five conditions. Code 63 with the fine codes at their maximum gives 158.0 MHz at fast against the 182 MHz budget, and code 0 gives 540.5 MHz at slow against 560 MHz. At slow the select path with its entry cell takes 347.7 ps, 17.7 ps over its budget, the ring gate is 76 ps over and the fine-2 driver 37 ps over. The ring gate drives the fine-1 stage, whose input carries the main inverter and both tri-states (note "Fixed half period still over budget after edge injection").
+The bench splits both half periods of the second cycle at code 0 along the ring and gives the mean of the two edges. The parts add up to the half period that the gate's own edges give. Each cell gives the schematic figure and, after the slash, the figure with the allowance.
 
-The coarse step in the ring is 58.3 ps at tt, 91.4 ps at slow and 41.6 ps at fast, near the coarse_cell bench's 56.4, 88.9 and 39.9 ps. Its spread from fast to slow is 2.2. A faster cell that brought slow to 80 ps would bring fast to about 36 ps, the least that lets code 63 reach 2.75 ns.
+| Stage at code 0, ps | tt | slow | fast | slow-cold | fast-hot | Budget at slow, schematic |
+|---|---|---|---|---|---|---|
+| Ring gate, line end to gate output | 73.9 / 122.3 | 105.9 / 176.5 | 53.9 / 88.7 | 105.0 / 167.8 | 66.4 / 112.8 | about 70 |
+| Fine-1 chain at its minimum | 146.2 / 241.9 | 207.5 / 346.2 | 104.5 / 170.2 | 206.7 / 347.6 | 129.6 / 211.0 | 250 or less |
+| Fine-2 driver to the node | 153.6 / 254.2 | 213.9 / 357.8 | 112.1 / 184.4 | 204.9 / 338.0 | 141.0 / 232.8 | 170 or less |
+| Select path, node to the inject input | 130.7 / 163.9 | 188.2 / 236.5 | 94.3 / 116.5 | 184.4 / 246.1 | 118.4 / 143.2 | 330 or less for these two rows |
+| Line end, the entry cell | 107.9 / 108.0 | 165.9 / 166.1 | 79.2 / 79.3 | 147.8 / 148.3 | 102.8 / 102.7 |  |
+| Half period | 612.3 / 890.4 | 881.4 / 1283.0 | 444.1 / 639.1 | 849.0 / 1247.7 | 558.2 / 802.5 | 890 or less |
+| clk buffer, outside the loop | 211.2 / 206.7 | 310.9 / 303.7 | 154.8 / 152.1 | 293.1 / 286.3 | 193.7 / 190.2 |  |
+
+On the schematic code 0 at slow gives 567.7 MHz, a half period of 881.4 ps against 925.8 ps before, with the 8 fF kick stand-in included. The stand-in's share is about 11 ps, so about 56 ps came out of the half period on a like-for-like basis, against the planned 130 ps. With the allowance code 0 gives 389.9 MHz at slow, below the 400 MHz that the architecture asks for (note "Code 0 below 400 MHz with the layout allowance"). The ring gate, the fine-1 chain and the node driver are each at their allowance of 1/0.6, and the select path grows by the slower node edge.
+
+The ring still reaches 200 MHz and 400 MHz on the schematic at all five conditions. Code 63 with the fine codes at their maximum gives 159.2 MHz at fast against the 182 MHz budget. The select path and its entry cell take 188.2 and 165.9 ps at slow, 24 ps over their 330 ps, because the wider ring gate loads the entry cell. The ring gate is still over its share of about 70 ps and the node driver over its 170 ps, while the fine-1 chain is within its 250 ps.
+
+The coarse step in the ring is 58.5 ps at tt, 91.7 ps at slow and 41.7 ps at fast, as before, since the line did not change.
 
 ## Stop without a runt
 
-The stop run starts the ring at code 0 on the ref edge at 2 ns with go high, drops go at 5 ns and raises acq. A bench pulse on tc, placed a quarter period after the 7th and after the 8th rising clk edge, stands in for the divider's terminal count. The bench times the 16 crossings that a clean stop leaves on the gate output and on clk. A pulse shorter than 0.375 of the code-0 period (0.75 of a half period) counts as a runt, and so does any crossing after the 16th. The bench prints that threshold as runt_limit_ps. The figures come from the ring runs above.
+The stop run starts the ring at code 0 on the ref edge at 2 ns with go high, drops go at 5 ns and raises acq. A bench pulse on tc, placed a quarter period after the 7th and after the 8th rising clk edge, stands in for the divider's terminal count. The bench times the 16 crossings that a clean stop leaves on the gate output and on clk. A pulse shorter than 0.375 of the code-0 period (0.75 of a half period) counts as a runt, and so does any crossing after the 16th. The bench prints that threshold as runt_limit_ps. The figures come from the schematic ring runs above.
 
 | Figure | tt | slow | fast | slow-cold | fast-hot |
 |---|---|---|---|---|---|
-| runt_limit_ps | 481.9 | 693.8 | 349.7 | 668.6 | 441.2 |
+| runt_limit_ps | 458.8 | 660.6 | 332.7 | 636.3 | 418.2 |
 | runt_count | 0 | 0 | 0 | 0 | 0 |
-| min_pulse_ps | 603.5 | 860.5 | 433.9 | 837.1 | 539.8 |
+| min_pulse_ps | 572.3 | 820.5 | 413.2 | 794.0 | 515.3 |
 | run at the end | 0.00 V | 0.00 V | 0.00 V | 0.00 V | 0.00 V |
 | clk at the end | 1.200 V | 1.140 V | 1.260 V | 1.140 V | 1.140 V |
 | line nodes below 0.9 vdd, before the start and after the stop | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 |
+
+With the allowance the stop was clean too. The slow run gave runt_count 0 and a shortest pulse of 1200.1 ps against a limit of 961.8 ps.
 
 ## Coarse cell
 
@@ -146,38 +182,52 @@ The TDC ring uses the same cell with inject tied to vdd. Its bench at tt after t
 
 ## Fine stages
 
-The fine-1 stage is a starved inverter with two switched starved inverters beside it, drawn 1 and 3.5 by width, and a high enable turns a switched inverter off. The weights follow the steps measured in the chain rather than the architecture's 1 and 1.6, so the eight steps are unequal by the ratios below, and the logic maps its word by the measured steps. fine2_driver is three starved inverters tapered by about 2.3, each head and foot at the coarse cell's ratio to its switch.
+The fine-1 stage is a starved inverter of 0.43u with two switched starved inverters beside it, 0.25u and 0.44u wide, and a high enable turns a switched inverter off. Every head and foot is 31 and 15 times its switch. The widths follow the steps measured in the chain, so that the steps of the wide inverter, which the thermometer turns off first, no longer lead those of the narrow one, and the logic maps its word by the measured steps. fine2_driver is three starved inverters. Its output stage of 3.72u and 2.83u has heads at the coarse cell's ratio, and its weaker current lengthens the fine-2 range to 1.6 fine-1 steps at slow-cold. The two input stages have heads 2.5 times that ratio, since they do not set the range (note "Fine-2 range short of 1.6 fine-1 steps").
 
 fine2_load is a pair of MOS capacitors of 0.15u by 0.27u on the node. The load's enable inverter drives the nmos capacitor's source and drain, and a second minimum inverter drives the pmos capacitor's. Enabled, the nmos plate sits at vss and the pmos plate at vdd, so each capacitor inverts on its half of the node's swing. Disabled, the plates swap rails and neither can invert. No node of the load floats, so its charge does not depend on where a run starts (note "Fine-2 loads with floating inner nodes"). vbn and vbp stay in its port list and are unused.
 
 Every head and foot wider than 10u in fine1_cell and fine2_driver is split into fingers of 10u or less with ng, because the kit's model gives a single finger much wider than that far less pmos current than its width (note "Wide single-finger heads in the node driver"). The model divides as, ad, ps and pd by ng, so a split device carries the whole device's junction areas, from the kit's own formula for shared diffusions (note "Junction areas of the split heads given per finger").
 
-The figures below are half-period terms in ps, on bias_beta and the schematic with wire estimates, with the leaves of this page. The fine1 bench loads the chain with the fine-2 node's 48 + 2 loads and the group gates, and the coarse step beside its ratios comes from its own chain of coarse cells. Each run is `signoff sim signoff/vertick.toml BENCH --corner CORNER`, with `--at temp=-40` for slow-cold (ss, 1.14 V, -40 C) and `--at vdd=1.14 --at temp=125` on fast for fast-hot (ff, 1.14 V, 125 C).
+The figures below are half-period terms in ps, on bias_beta and the schematic with wire estimates and the kick stand-in, with the leaves of this page. The fine1 bench drives the chain from four coarse cells in parallel, which give the ring gate's 0.6u output devices, and loads it with the fine-2 node's 48 + 2 loads and the group gates. The coarse step beside its ratios comes from its own chain of coarse cells. Each run is `signoff sim signoff/vertick.toml BENCH --corner CORNER`, with `--at temp=-40` for slow-cold (ss, 1.14 V, -40 C), `--at vdd=1.14 --at temp=125` on fast for fast-hot (ff, 1.14 V, 125 C), and `--at allowance=1` for the layout allowance.
 
-| Figure (fine1 bench) | tt | slow | fast | slow-cold | fast-hot | Target |
+| Figure (fine1 bench), schematic | tt | slow | fast | slow-cold | fast-hot | Target |
 |---|---|---|---|---|---|---|
-| fine-1 chain at its minimum | 135.0 | 194.1 | 97.1 | 190.7 | 120.5 | |
-| fine-1 range | 88.2 | 121.5 | 64.3 | 144.1 | 84.9 | |
-| largest and smallest fine-1 step | 12.5, 9.7 | 18.4, 12.6 | 9.4, 7.0 | 19.7, 16.0 | 12.3, 9.3 | |
-| fine-2 range | 21.8 | 27.5 | 17.9 | 24.9 | 22.0 | |
+| fine-1 chain at its minimum | 130.4 | 185.8 | 93.3 | 183.1 | 116.4 | |
+| fine-1 range | 78.7 | 109.9 | 56.5 | 133.7 | 73.6 | |
+| largest and smallest fine-1 step | 10.8, 8.9 | 15.0, 12.7 | 8.2, 6.2 | 18.2, 15.0 | 10.5, 7.9 | |
+| fine-2 range | 26.0 | 32.9 | 21.2 | 30.3 | 25.6 | |
 | coarse step | 56.5 | 89.0 | 40.0 | 81.3 | 52.3 | |
-| fine range over the coarse step | 1.95 | 1.68 | 2.06 | 2.08 | 2.05 | 1.5 or more |
-| fine-2 range over the largest fine-1 step | 1.75 | 1.50 | 1.90 | 1.26 | 1.79 | 1.25 or more |
-| CPU time | 315 s | 313 s | 293 s | 311 s | 305 s | |
+| fine range over the coarse step | 1.85 | 1.61 | 1.94 | 2.02 | 1.90 | 1.5 or more |
+| fine-2 range over the largest fine-1 step | 2.41 | 2.20 | 2.59 | 1.66 | 2.44 | 1.25 or more, 1.6 or more at slow-cold |
+| CPU time (user and system) | 114 s | 108 s | 122 s | 108 s | 111 s | |
 
-| Figure (fine2 bench) | tt | slow | fast | slow-cold | fast-hot | Target |
-|---|---|---|---|---|---|---|
-| path at count 0, last fine-1 output to entry cell output | 354.1 | 507.9 | 257.5 | 485.4 | 325.5 | |
-| node driver at count 0 | 151.2 | 209.2 | 111.3 | 201.9 | 138.8 | |
-| node rise and fall, 10 to 90% | 104.5, 69.2 | 142.0, 96.3 | 76.7, 54.2 | 127.1, 83.0 | 97.4, 74.9 | |
-| fine-2 range, 48 loads | 21.8 | 27.5 | 17.9 | 24.9 | 22.0 | |
-| largest and smallest step | 0.469, 0.444 | 0.583, 0.564 | 0.392, 0.360 | 0.526, 0.510 | 0.474, 0.449 | |
-| largest period step | 0.94 ps | 1.17 ps | 0.78 ps | 1.05 ps | 0.95 ps | 1.2 ps or less at slow |
-| CPU time | 1055 s | 1113 s | 1012 s | 1098 s | 986 s | |
+| Figure (fine1 bench), with the allowance | slow | slow-cold |
+|---|---|---|
+| fine-1 chain at its minimum | 318.3 | 314.5 |
+| fine-1 range | 263.8 | 300.3 |
+| largest and smallest fine-1 step | 38.8, 28.7 | 45.5, 31.7 |
+| fine-2 range | 29.3 | 27.3 |
+| fine range over the coarse step | 3.30 | 4.03 |
+| fine-2 range over the largest fine-1 step | 0.76 | 0.60 |
+| CPU time (user and system) | 173 s | 168 s |
 
-The fine2 run at fast came before the bench's bias hint, which only guides the operating point, and the slow-cold run gave the same range to 0.001 ps with and without it. Every target holds at all five conditions. The tightest are the fine-2 overlap at slow-cold, 1.26 against 1.25, where the fine-1 steps are largest and the fine-2 range is smaller than at slow, and the period step at slow, 1.17 ps against 1.2 ps. The 48 steps of each fine2 run differ by less than 10%, and fine-1 and fine-2 are monotonic at every condition.
+| Figure (fine2 bench), schematic | slow | fast | slow-cold | Target |
+|---|---|---|---|---|
+| path at count 0, last fine-1 output to entry cell output | 505.8 | 252.5 | 483.1 |  |
+| node driver at count 0 | 216.9 | 113.6 | 207.6 |  |
+| node rise and fall, 10 to 90% | 204.0, 128.9 | 109.3, 72.1 | 184.8, 110.7 |  |
+| fine-2 range, 48 loads | 32.9 | 21.2 | 30.3 |  |
+| largest and smallest step | 0.699, 0.672 | 0.456, 0.429 | 0.645, 0.620 |  |
+| largest period step | 1.40 ps | 0.91 ps | 1.29 ps | 1.2 ps or less at slow with wire estimates, 1.5 ps in the specification |
+| CPU time (user and system) | 410 s | 392 s | 406 s |  |
+
+Every schematic target of the fine stages holds at the five conditions. The fine-2 range at slow-cold is 1.66 times the largest fine-1 step against 1.6, and the fine range at slow is 1.61 coarse steps against 1.5. The fine-2 period step at slow is 1.40 ps, within the specification's 1.5 ps and over the architecture's budget of 1.2 ps with wire estimates, because the weaker output stage that gives the fine-2 range also lengthens each step.
+
+With the allowance the fine-1 steps grow with the fine-1 stages, while the fine-2 range, the loads' charge over the output stage's current, stays about the same. The fine-2 range then falls to 0.60 of the largest fine-1 step at slow-cold, as the design review's finding on the DCO's room for layout expected.
 
 ### Fine-2 from a supply ramp
+
+The runs of this subsection used the leaves before the changes of this page's fixed-delay and fine-2 range work, and were not repeated.
 
 The loop bench's fit of the whole ring at fast had found that 24 more fine-2 loads lengthened the period by 1.7 ps (note "Fine-2 step nearly vanishes at the fast corner"). The load of that run left its inner nodes floating, so its charge depended on where they started. Two hand decks check the new load over many pulses from the loop bench's start, a supply ramp over 1 ns with vbn, vbp and the bias block's inner nodes held at their operating point until 8 ns and released over 200 ps.
 
@@ -202,6 +252,23 @@ The second is the whole ring from the same start at the fit's codes, coarse 17 a
 
 24 more loads now lengthen the period at fast by 18.3 ps, against 1.7 ps in the loop bench's fit with the old load, and 48 by 36.3 ps. At both conditions the fine2 bench's range, doubled to a period, agrees with the ring to 0.5 ps (35.8 against 36.3 ps at fast, 49.7 against 50.0 ps at slow-cold).
 
+## Duty
+
+`signoff sim signoff/vertick.toml clk_duty --corner CORNER --at code=N` starts the ring on the ref edge at 2 ns with the layout allowance on, the fine codes at their minimum and coarse code N, and lets it run to 40 ns. clk drives the output buffer into 200 fF and the divider. benches/duty.py reads the waves and takes each net's high time over its period at mid-rail, summed over the 8 periods after the first 3. tests/test_duty.py checks it on known waves.
+
+The codes are the nearest to 400 MHz in the ring runs with the allowance. At slow code 0 is the fastest code and gives 389.9 MHz, so the slow run is at code 0.
+
+| Figure, with the allowance | tt, code 6 | slow, code 0 | fast, code 15 | Limit |
+|---|---|---|---|---|
+| clk_out frequency | 405.8 MHz | 389.7 MHz | 397.9 MHz | |
+| duty at the line end | 49.60% | 51.16% | 48.15% | |
+| duty of clk, after the clk buffer | 50.48% | 52.62% | 48.94% | |
+| duty of clk_out, into 200 fF | 49.67% | 51.63% | 48.32% | 45 to 55%, with mismatch |
+| shift by the output buffer | -0.81 points | -1.00 points | -0.62 points | |
+| CPU time (user and system) | 109 s | 95 s | 105 s | |
+
+clk_out stays within 45 to 55% at the three corners on the nominal schematic with the allowance, and the output buffer moves it by -0.62 to -1.00 points. The earlier ring gave 47.6% at fast at code 18 and 50.2% at slow at code 3. The allowance lengthens the fixed half period, so 400 MHz takes fewer coarse cells, whose rise is longer than their fall (coarse_cell bench), and fast moves toward 50%. On the schematic without the allowance, fast would need about 19 cells again. The clk buffer adds 0.8 to 1.5 points, and the line itself sits 48.15% at fast and 51.16% at slow. Mismatch, the row's ten samples, and the extracted fine stages and buffer were not run.
+
 ## Benches
 
 | Bench | Deck | What it prints |
@@ -210,16 +277,23 @@ The second is the whole ring from the same start at the fit's codes, coarse 17 a
 | mux_level | benches/mux_level.sp | mux_delay_ps, mux_path_ps for six 2:1 levels |
 | tap_select_mux4 | benches/tap_select_mux4.sp | mux4_delay_ps, mux4_path_ps for three 4:1 levels |
 | tap_select_inject | benches/tap_select_inject.sp | inject_broadcast_ps, inject_entry_gate_ps, inject_entry_cell_ps, inject_path_ps, inject_node_driver_ps |
+| fine1 | benches/fine1.sp | each fine-1 setting and step, fine1_range_ps, fine2_range_ps, coarse_step_ps, fine_overlap, fine2_overlap |
+| fine2 | benches/fine2.sp | each fine-2 step, fine2_range_ps, fine2_period_step_ps, the node's delay and edges |
 | dco_ring | benches/dco_ring.sp | frequencies at codes 0, 32 and 63, coarse_step_ps, the split at code 0, runt_count |
+| clk_duty | benches/duty.sp, benches/duty.py | duty_line_pct, duty_clk_pct, duty_out_pct, the buffers' shifts, freq_out_mhz |
 
-The ring bench needs a hint for its operating point (note "Ring bench failed its operating point on bias_beta"), and at slow-cold also KLU and a 1 Tohm tie on every node (note "Ring bench could not start at slow-cold"). The fine benches hint the bias too (note "Fine-2 bench lost its bias at slow-cold").
+The fine1, fine2 and dco_ring benches take allowance (default 0) and kick_standin (default 1). The clk_duty bench takes the same two, with the allowance on by default, and the coarse code as code. It is not the duty_cycle row's bench, which takes mismatch samples at the 400 MHz code on the extracted fine stages. The ring bench needs a hint for its operating point (note "Ring bench failed its operating point on bias_beta"), and at slow-cold also KLU and a 1 Tohm tie on every node (note "Ring bench could not start at slow-cold"). The fine benches hint the bias too (note "Fine-2 bench lost its bias at slow-cold").
 
 ## What was not run
 
-The ring and the fine benches ran at tt, slow, fast, slow-cold and fast-hot. The crossings at the other supply limit (ss at 1.26 V and -40 C, ff at 1.26 V and 125 C) were not run, nor were power, phase noise and mismatch, and no extracted layout exists. The fine-2 step in the whole ring was measured only from a supply ramp at coarse 17 and fine-1 4, at fast and slow-cold, and the fine-1 step in the ring was not measured here. The loop bench was not rerun with these leaves. The coarse_cell bench was not run at fast-hot, and the 4:1 candidate exists only inside its bench.
+On the present leaves, the dco_ring bench ran at all five conditions with and without the allowance, the fine1 bench at all five without it and at slow and slow-cold with it, the fine2 bench at slow, fast and slow-cold without it, and the clk_duty bench at tt, slow and fast with it. The fine2 bench did not run at tt or fast-hot, nor with the allowance. The fine1 runs without the allowance ended at 6.5 ns, before the bench was lengthened to 8 ns (note "Fine1 bench too short for the layout allowance"). Each run's CPU time is in its table.
+
+The crossings at the other supply limit (ss at 1.26 V and -40 C, ff at 1.26 V and 125 C) were not run, nor were power, phase noise and mismatch, and no extracted layout exists. The fine-2 step in the whole ring was measured only from a supply ramp with the earlier leaves, and the fine-1 step in the ring was not measured. The loop bench was not rerun with these leaves. The kick bench builds its own ring from the leaves, so its fixed delay follows these leaves, and it was not rerun. The coarse_cell bench was not run at fast-hot, and the 4:1 candidate exists only inside its bench.
 
 ## Open items
 
-The fixed half period at slow is 925.8 ps against 890 ps, so code 0 gives 540.5 MHz against 560 MHz. The ring gate and the fine-2 driver are the largest excesses, and the select path with its entry cell is 17.7 ps over. The coarse step at slow is 91.4 ps against about 80 ps.
+With the layout allowance, code 0 at slow gives 389.9 MHz against 400 MHz (note "Code 0 below 400 MHz with the layout allowance"). On the schematic it gives 567.7 MHz, above the 560 MHz budget, with a half period of 881.4 ps within 890 ps. The ring gate and the node driver are over their shares, and the select path with its entry cell is 24 ps over. The coarse step at slow is 91.7 ps against about 80 ps.
 
-Two fine targets hold with little room on the schematic. The fine-2 range at slow-cold is 1.26 times the largest fine-1 step against 1.25, and the fine-2 period step at slow is 1.17 ps against 1.2 ps, with layout still to add its capacitance to the node. At fast vbp drifts by 1.02 mV to the third clk edge. The two kick loads are fine2_load instances and so are no longer starved, where the architecture asks for starved kick loads.
+The fine-2 period step at slow is 1.40 ps, over the 1.2 ps budget and within the specification's 1.5 ps. With the allowance the fine-2 range falls to 0.60 of the largest fine-1 step at slow-cold, below the overlap row's 1.25, so that row holds on the drawn fine stages only if they come in faster than the allowance. At fast vbp falls by 1.06 mV to the third clk edge. The two kick loads are still fine2_load instances, and the benches stand in for the kick bank's extra load with 8 fF. The ring gate's new sizes also reach the detector's twin, which instantiates dco_gate, and the twin bench was not rerun with them.
+
+The duty of clk_out at 400 MHz holds nominally with 48.32% at fast as the worst, 3.3 points inside the limit, and the duty_cycle row waits for mismatch and the drawn fine stages and buffer.

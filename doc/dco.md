@@ -211,17 +211,17 @@ The figures below are half-period terms in ps, on bias_beta and the schematic wi
 | fine-2 range over the largest fine-1 step | 0.76 | 0.60 |
 | CPU time (user and system) | 173 s | 168 s |
 
-| Figure (fine2 bench), schematic | slow | fast | slow-cold | Target |
-|---|---|---|---|---|
-| path at count 0, last fine-1 output to entry cell output | 505.8 | 252.5 | 483.1 |  |
-| node driver at count 0 | 216.9 | 113.6 | 207.6 |  |
-| node rise and fall, 10 to 90% | 204.0, 128.9 | 109.3, 72.1 | 184.8, 110.7 |  |
-| fine-2 range, 48 loads | 32.9 | 21.2 | 30.3 |  |
-| largest and smallest step | 0.699, 0.672 | 0.456, 0.429 | 0.645, 0.620 |  |
-| largest period step | 1.40 ps | 0.91 ps | 1.29 ps | 1.2 ps or less at slow with wire estimates, 1.5 ps in the specification |
-| CPU time (user and system) | 410 s | 392 s | 406 s |  |
+| Figure (fine2 bench), schematic | tt | slow | fast | slow-cold | fast-hot | Target |
+|---|---|---|---|---|---|---|
+| path at count 0, last fine-1 output to entry cell output | 350.0 | 505.8 | 252.5 | 483.1 | 320.1 |  |
+| node driver at count 0 | 155.6 | 216.9 | 113.6 | 207.6 | 142.8 |  |
+| node rise and fall, 10 to 90% | 150.2, 91.8 | 204.0, 128.9 | 109.3, 72.1 | 184.8, 110.7 | 137.1, 100.7 |  |
+| fine-2 range, 48 loads | 26.0 | 32.9 | 21.2 | 30.3 | 25.7 |  |
+| largest and smallest step | 0.556, 0.528 | 0.699, 0.672 | 0.456, 0.429 | 0.645, 0.620 | 0.557, 0.518 |  |
+| largest period step | 1.11 ps | 1.40 ps | 0.91 ps | 1.29 ps | 1.11 ps | 1.2 ps or less at slow with wire estimates, 1.5 ps in the specification |
+| CPU time (user and system) | 390 s | 410 s | 392 s | 406 s | 389 s |  |
 
-Every schematic target of the fine stages holds at the five conditions. The fine-2 range at slow-cold is 1.66 times the largest fine-1 step against 1.6, and the fine range at slow is 1.61 coarse steps against 1.5. The fine-2 period step at slow is 1.40 ps, within the specification's 1.5 ps and over the architecture's budget of 1.2 ps with wire estimates, because the weaker output stage that gives the fine-2 range also lengthens each step.
+Every schematic target of the fine stages holds at the five conditions. The fine-2 range at slow-cold is 1.66 times the largest fine-1 step against 1.6, and the fine range at slow is 1.61 coarse steps against 1.5. The fine-2 period step at slow is 1.40 ps, within the specification's 1.5 ps and over the architecture's budget of 1.2 ps with wire estimates, because the weaker output stage that gives the fine-2 range also lengthens each step. The 48 steps of each fine2 run differ by less than 8%, and fine-1 and fine-2 are monotonic at every condition.
 
 With the allowance the fine-1 steps grow with the fine-1 stages, while the fine-2 range, the loads' charge over the output stage's current, stays about the same. The fine-2 range then falls to 0.60 of the largest fine-1 step at slow-cold, as the design review's finding on the DCO's room for layout expected.
 
@@ -286,7 +286,7 @@ The fine1, fine2 and dco_ring benches take allowance (default 0) and kick_standi
 
 ## What was not run
 
-On the present leaves, the dco_ring bench ran at all five conditions with and without the allowance, the fine1 bench at all five without it and at slow and slow-cold with it, the fine2 bench at slow, fast and slow-cold without it, and the clk_duty bench at tt, slow and fast with it. The fine2 bench did not run at tt or fast-hot, nor with the allowance. The fine1 runs without the allowance ended at 6.5 ns, before the bench was lengthened to 8 ns (note "Fine1 bench too short for the layout allowance"). Each run's CPU time is in its table.
+On the present leaves, the dco_ring bench ran at all five conditions with and without the allowance, the fine1 bench at all five without it and at slow and slow-cold with it, the fine2 bench at all five without it, and the clk_duty bench at tt, slow and fast with it. The fine2 bench did not run with the allowance. The fine1 runs without the allowance ended at 6.5 ns, before the bench was lengthened to 8 ns (note "Fine1 bench too short for the layout allowance"). Each run's CPU time is in its table.
 
 The crossings at the other supply limit (ss at 1.26 V and -40 C, ff at 1.26 V and 125 C) were not run, nor were power, phase noise and mismatch, and no extracted layout exists. The fine-2 step in the whole ring was measured only from a supply ramp with the earlier leaves, and the fine-1 step in the ring was not measured. The loop bench was not rerun with these leaves. The kick bench builds its own ring from the leaves, so its fixed delay follows these leaves, and it was not rerun. The coarse_cell bench was not run at fast-hot, and the 4:1 candidate exists only inside its bench.
 

@@ -32,8 +32,8 @@ Vdiv divsrc 0 pwl(0 {vdd} {tzero-20n+first} {vdd} {tzero-20n+first+50p} 0
 + {tzero-15n+first} 0 {tzero-15n+first+50p} {vdd}
 + {tzero+skew} {vdd} {tzero+skew+50p} 0 {tzero+skew+5n} 0 {tzero+skew+5.05n} {vdd})
 Xdiv_driver divsrc divb_source vdd 0 bench_driver
-XMDP div divb_source vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ the divider's output inverter
-XMDN div divb_source 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMDP div divb_source vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ the divider's output inverter
+XMDN div divb_source 0 0 sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * Load div like the divider's bit 1 input and the wire to the detector
 Xdiv_load div vdd 0 gate_load
@@ -43,18 +43,22 @@ Cdiv_wire div 0 3f $ 15 um of Metal2 at 0.2 fF/um
 Vtrack tracksrc 0 pwl(0 {vdd} {tzero+9n} {vdd} {tzero+9.05n} 0)
 Xtrack_driver tracksrc track vdd 0 bench_driver
 
-Xdet ref div track early kick vbn vbp vdet 0 detector
+Xdet ref div track early window_early window_late kick vbn vbp vdet 0 detector
 
 * Start the twin stopped, its clock copy low and its output stage reset
 * With its start latch set, the twin and its delay chain form a ring of seven inversions, and the
 * operating point would rest on that ring's metastable midpoint until the stop catches it. The
 * output stage's qb floats while the clock copy is low, so the operating point sets it too.
 .ic v(xdet.twin_run)=0 v(xdet.twin_qb)={vdd}
+.ic v(xdet.twin_clk)=0 v(xdet.dly1)=0 v(xdet.dly3)=0
+.ic v(xdet.chain0)={vdd} v(xdet.dly2)={vdd} v(xdet.twin_in)={vdd}
 
 * Load kick like the enables of two fine-2 kick loads and early like a logic input
 Xkick_load kick vdd 0 gate_load
 Ckick_wire kick 0 4f $ 20 um of Metal2 at 0.2 fF/um
 Xearly_load early vdd 0 gate_load
+Xwindow_early_load window_early vdd 0 gate_load
+Xwindow_late_load window_late vdd 0 gate_load
 Cearly_wire early 0 10f $ 50 um to the logic at 0.2 fF/um
 
 .option method=trap

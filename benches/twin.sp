@@ -118,7 +118,7 @@ XDCO ref go acq tc kick group0 group1 group2 group3 group4 group5 group6 group7 
 + f2_24 f2_25 f2_26 f2_27 f2_28 f2_29 f2_30 f2_31 f2_32 f2_33 f2_34 f2_35 f2_36 f2_37 f2_38 f2_39 f2_40 f2_41 f2_42 f2_43 f2_44 f2_45 f2_46 f2_47
 + vbn vbp clk run vdd vss dco
 XDIV clk m0 m1 m2 run div tc vdd vss div_tspc
-XDET ref div track early kick vbn vbp vdd vss detector
+XDET ref div track early window_early window_late kick vbn vbp vdd vss detector
 XOUT clk clk_out vddo vsso out_buffer
 CLOAD clk_out vsso 200f
 
@@ -131,11 +131,15 @@ CWIRE_KICK kick vss 4f $ 20 um from the detector to the fine-2 node
 CWIRE_VBN vbn vss 20f $ 100 um across the ring and the TDC
 CWIRE_VBP vbp vss 20f $ 100 um across the ring and the TDC
 CEARLY early vss 10f $ 50 um to the logic
+CWINDOW_EARLY window_early vss 10f $ 50 um to the logic
+CWINDOW_LATE window_late vss 10f $ 50 um to the logic
 
-* Start with the ring and the twin stopped and the twin's output stage reset
+* Start with the ring and the twin stopped, the twin's output stage reset and its chain at rest
 * The operating point would otherwise rest on a running ring's metastable midpoint, and the twin's
 * qb floats while its clock copy is low.
 .ic v(run)=0 v(clk)={vdd} v(xdet.twin_run)=0 v(xdet.twin_qb)={vdd}
+.ic v(xdet.twin_clk)=0 v(xdet.dly1)=0 v(xdet.dly3)=0
+.ic v(xdet.chain0)={vdd} v(xdet.dly2)={vdd} v(xdet.twin_in)={vdd}
 
 .option method=trap
 .tran 5p 34.5n

@@ -2,18 +2,19 @@
 .subckt sa_flop clk d db q qb vdd vss
 
 * Tail
-XMT tail clk vss vss sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMT tail clk vss vss sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as wide as each input device
 
 * Input pair
-* The pair is four times minimum area to keep its share of the offset under 1 ps at div's slew.
-XM1 xd d tail vss sg13_lv_nmos w=1.0u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM2 xdb db tail vss sg13_lv_nmos w=1.0u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The pair keeps 0.26 um2 each, so its share of the offset stays under 1 ps at div's slew, at
+* minimum length, which doubles its current and shortens the aperture.
+XM1 xd d tail vss sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2 xdb db tail vss sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Cross-coupled latch
-XM3 setb resetb xd vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM4 resetb setb xdb vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM5 setb resetb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM6 resetb setb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM3 setb resetb xd vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice wider, so the latch's offset moves the decision less
+XM4 resetb setb xdb vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM5 setb resetb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM6 resetb setb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Precharge outputs and pair drains while clk is low
 XMP1 setb clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

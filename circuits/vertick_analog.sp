@@ -7,7 +7,7 @@
 + f2_16 f2_17 f2_18 f2_19 f2_20 f2_21 f2_22 f2_23 f2_24 f2_25 f2_26 f2_27 f2_28 f2_29 f2_30 f2_31
 + f2_32 f2_33 f2_34 f2_35 f2_36 f2_37 f2_38 f2_39 f2_40 f2_41 f2_42 f2_43 f2_44 f2_45 f2_46 f2_47
 + go acq track m0 m1 m2 bias_pd
-+ early l0 l1 l2 l3 l4 l5 t0 t1 t2 t3 t4 t5 t6 t7 clk_out
++ early window_early window_late l0 l1 l2 l3 l4 l5 t0 t1 t2 t3 t4 t5 t6 t7 clk_out
 + vdd vss vddo vsso
 
 * Bias
@@ -27,7 +27,7 @@ xdco ref go acq tc kick
 xdiv clk m0 m1 m2 run div tc vdd vss div_tspc
 
 * Phase detector
-xdet ref div track early kick vbn vbp vdd vss detector
+xdet ref div track early window_early window_late kick vbn vbp vdd vss detector
 
 * Period converter
 xtdc ref tdc_go tdc_clear vbn vbp l0 l1 l2 l3 l4 l5 t0 t1 t2 t3 t4 t5 t6 t7 vdd vss tdc

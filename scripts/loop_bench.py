@@ -492,7 +492,8 @@ def build_logic(folder, parameters):
     if result.returncode != 0:
         raise BenchError(f"iverilog failed for {folder}: {result.stderr.strip()[:400]}")
 
-    result = subprocess.run([sys.executable, str(COSIM_WRITER), "--image", "ctrl.vvp",
+    # Bring the window inputs out, so the analog top's window samplers drive them
+    result = subprocess.run([sys.executable, str(COSIM_WRITER), "--image", "ctrl.vvp", "--window",
                              "--output", str(folder / "ctrl_cosim.sp")], capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"the d_cosim writer failed: {result.stderr.strip()[:400]}")

@@ -6,7 +6,8 @@ Run it after any change to the logic's ports:
     python3 benches/lib/ctrl_cosim.py
 
 A bench that loads another image of the same ports, such as the tracking entry, writes its own
-copy with --image and --output. Keep the image path relative or in lower case, because d_cosim
+copy with --image and --output. --window brings the logic's window inputs out as ports for the
+analog top's window samplers; without it they are tied low inside, as in the behavioural loop. Keep the image path relative or in lower case, because d_cosim
 lower-cases it.
 """
 
@@ -29,7 +30,7 @@ def bus(prefix, count):
 # top, vertick_ctrl_cosim, splits fine2 into fine2_high and fine2_low, which gives the same vector.
 # The register port stays inside the image, whose top writes M, K and G from the constant inputs.
 INPUTS = [
-    ["ref"], ["rst_n"], ["en"], ["early"], ["div_late"], bus("l", 6), bus("t", 8),
+    ["ref"], ["rst_n"], ["en"], ["early"], ["div_late"], ["window_early"], ["window_late"], bus("l", 6), bus("t", 8),
     bus("m_bit", 4), bus("k_bit", 6), bus("g_bit", 6),
 ]
 OUTPUTS = [
@@ -68,16 +69,20 @@ def msb_first(ports):
     return [node for port in ports for node in reversed(port)]
 
 
-def subcircuit_ports():
+# Window inputs, ports only where a bench drives them
+WINDOW = ["window_early", "window_late"]
+
+
+def subcircuit_ports(window=False):
     """Port list of ctrl_cosim: the logic's nodes, without the constant inputs and status."""
-    ports = ["ref", "rst_n", "en", "early", "div_late"] + bus("l", 6) + bus("t", 8)
+    ports = ["ref", "rst_n", "en", "early", "div_late"] + (WINDOW if window else []) + bus("l", 6) + bus("t", 8)
     for port in OUTPUTS:
         if port[0] not in STATUS:
             ports += port
     return ports + ["vdd", "vss"]
 
 
-def deck(image):
+def deck(image, window=False):
     """Text of the ctrl_cosim subcircuit that loads the given Icarus image."""
     inputs = msb_first(INPUTS)
     outputs = msb_first(OUTPUTS)
@@ -91,7 +96,7 @@ def deck(image):
         "* d_cosim passes no input edge at time zero, so pulse rst_n low after time zero.",
         "",
     ]
-    lines += wrap(subcircuit_ports(), ".subckt ctrl_cosim")
+    lines += wrap(subcircuit_ports(window), ".subckt ctrl_cosim")
     lines += ["+ M=8 K=12 G=4", ""]
 
     # Constant levels
@@ -110,6 +115,11 @@ def deck(image):
         "* The detector has no retimed copy of div yet. An open div_late would float, and a low one",
         "* reads as a lost lock in tracking, so the tie keeps the lock detector's div check idle.",
         "Rdiv_late_tie div_late vdd 100k",
+        "",
+        "* Hold the window inputs low through 100 kOhm, which reads as inside the window",
+        "* Where they are ports, the detector's retiming flops drive them and the ties do nothing.",
+        "Rwindow_early_tie window_early vss 100k",
+        "Rwindow_late_tie window_late vss 100k",
         "",
     ]
 
@@ -153,13 +163,15 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--image", default=DEFAULT_IMAGE, help="Icarus image that d_cosim loads")
     parser.add_argument("--output", type=Path, default=HERE / "ctrl_cosim.sp")
+    parser.add_argument("--window", action="store_true", help="bring window_early and window_late out as ports")
     arguments = parser.parse_args()
     # Check the path after $ROOT, which the bench fills in
     rest = arguments.image.replace("$ROOT", "")
     if rest != rest.lower():
         parser.error(f"image path {arguments.image} has capitals, which d_cosim lower-cases")
-    arguments.output.write_text(deck(arguments.image))
-    print(f"ctrl_cosim: wrote {arguments.output} loading {arguments.image}")
+    arguments.output.write_text(deck(arguments.image, arguments.window))
+    ports = "with" if arguments.window else "without"
+    print(f"ctrl_cosim: wrote {arguments.output} loading {arguments.image}, {ports} window ports")
 
 
 if __name__ == "__main__":

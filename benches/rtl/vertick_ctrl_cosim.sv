@@ -21,6 +21,8 @@ module vertick_ctrl_cosim #(
     input  logic        en,
     input  logic        early,
     input  logic        div_late,
+    input  logic        window_early,
+    input  logic        window_late,
     input  logic [5:0]  laps,
     input  logic [7:0]  taps,
     input  logic [3:0]  m_ratio,
@@ -74,15 +76,15 @@ module vertick_ctrl_cosim #(
     end
 
     // Run the logic or its tracking entry
-    // The analog top has no window samplers and no retimed run latch yet, so the window reads
-    // inside and the ring reads stopped, which leaves every code change and alignment unheld.
+    // The analog top has no retimed run latch yet, so the ring reads stopped, which leaves every
+    // code change and alignment unheld.
     if (TRACKING != 0) begin : entry
         vertick_ctrl_tracking #(
             .ENTRY_CYCLE(ENTRY_CYCLE), .COARSE(COARSE), .FINE1(FINE1), .FINE2(FINE2), .HOLD(HOLD),
             .BIAS_WAIT(BIAS_WAIT)
         ) logic_top (
             .ref_clk, .rst_n, .en, .reg_we, .reg_addr, .reg_wdata, .reg_rdata, .early, .div_late,
-            .window_early(1'b0), .window_late(1'b0), .ring_stopped(1'b1), .laps, .taps, .tdc_go, .tdc_clear, .coarse_group, .coarse_entry, .fine1, .fine2,
+            .window_early, .window_late, .ring_stopped(1'b1), .laps, .taps, .tdc_go, .tdc_clear, .coarse_group, .coarse_entry, .fine1, .fine2,
             .kick_weight, .go, .acq, .track, .m, .bias_pd, .lock, .lol, .unreachable
         );
 
@@ -117,7 +119,7 @@ module vertick_ctrl_cosim #(
             .BIAS_WAIT(BIAS_WAIT)
         ) logic_top (
             .ref_clk, .rst_n, .en, .reg_we, .reg_addr, .reg_wdata, .reg_rdata, .early, .div_late,
-            .window_early(1'b0), .window_late(1'b0), .ring_stopped(1'b1), .laps, .taps, .tdc_go, .tdc_clear, .coarse_group, .coarse_entry, .fine1, .fine2,
+            .window_early, .window_late, .ring_stopped(1'b1), .laps, .taps, .tdc_go, .tdc_clear, .coarse_group, .coarse_entry, .fine1, .fine2,
             .kick_weight, .go, .acq, .track, .m, .bias_pd, .lock, .lol, .unreachable
         );
     end

@@ -81,8 +81,8 @@ def test_image_ports_fit_the_icarus_shim():
 REGISTER_PORT = [("input", "reg_we", 1), ("input", "reg_addr", 5), ("input", "reg_wdata", 8),
                  ("output", "reg_rdata", 8)]
 SETTINGS = [("input", "m_ratio", 4), ("input", "k_offset", 6), ("input", "g_quarter", 6)]
-# The analog top has no window samplers or retimed run latch yet, so the image top ties them inside
-TIED = [("input", "window_early", 1), ("input", "window_late", 1), ("input", "ring_stopped", 1)]
+# The analog top has no retimed run latch yet, so the image top ties it inside
+TIED = [("input", "ring_stopped", 1)]
 
 
 def test_image_top_splits_fine2_and_replaces_the_register_port():
@@ -151,3 +151,16 @@ def test_missing_instance_fails(missing):
     text = DECK.read_text().replace(missing, "Xnothing")
     with pytest.raises(StopIteration):
         deck_words(text, missing)
+
+
+def test_window_ports_reach_the_logic_vector():
+    # The loop bench's deck brings the window inputs out, the committed deck ties them inside
+    windowed = ctrl_cosim.deck(ctrl_cosim.DEFAULT_IMAGE, window=True)
+    ports = deck_words(windowed, ".subckt ctrl_cosim")
+    assert ports[:7] == ["ref", "rst_n", "en", "early", "div_late", "window_early", "window_late"]
+    assert "window_early" not in deck_words(DECK.read_text(), ".subckt ctrl_cosim")
+    for text in (windowed, DECK.read_text()):
+        inputs, _ = vectors(deck_words(text, "Alogic"))
+        assert inputs[3:7] == ["d_early", "d_div_late", "d_window_early", "d_window_late"]
+        assert "Rwindow_early_tie window_early vss 100k" in text
+        assert "Rwindow_late_tie window_late vss 100k" in text

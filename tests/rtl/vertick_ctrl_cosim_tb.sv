@@ -10,6 +10,8 @@ module vertick_ctrl_cosim_tb;
     logic        en = 1'b0;
     logic        early = 1'b0;
     logic        div_late = 1'b1;
+    logic        window_early = 1'b0;
+    logic        window_late = 1'b0;
     logic [5:0]  laps = '0;
     logic [7:0]  taps = '1;
     logic [3:0]  m_ratio = 4'd6;
@@ -35,7 +37,7 @@ module vertick_ctrl_cosim_tb;
     vertick_ctrl_cosim #(
         .TRACKING(1), .ENTRY_CYCLE(10), .COARSE(20), .FINE1(3), .FINE2(30)
     ) dut (
-        .ref_clk, .rst_n, .en, .early, .div_late, .laps, .taps, .m_ratio, .k_offset, .g_quarter,
+        .ref_clk, .rst_n, .en, .early, .div_late, .window_early, .window_late, .laps, .taps, .m_ratio, .k_offset, .g_quarter,
         .tdc_go, .tdc_clear, .coarse_group, .coarse_entry, .fine1, .fine2_high, .fine2_low,
         .kick_weight, .go, .acq, .track, .m, .bias_pd, .lock, .lol, .unreachable
     );
@@ -44,7 +46,7 @@ module vertick_ctrl_cosim_tb;
     vertick_ctrl_cosim #(
         .TRACKING(1), .ENTRY_CYCLE(10), .COARSE(20), .FINE1(3), .FINE2(30), .HOLD(1)
     ) holding (
-        .ref_clk, .rst_n, .en, .early, .div_late, .laps, .taps, .m_ratio, .k_offset, .g_quarter,
+        .ref_clk, .rst_n, .en, .early, .div_late, .window_early, .window_late, .laps, .taps, .m_ratio, .k_offset, .g_quarter,
         .tdc_go(hold_tdc_go), .tdc_clear(hold_tdc_clear), .coarse_group(hold_group),
         .coarse_entry(hold_entry), .fine1(hold_fine1), .fine2_high(hold_fine2_high),
         .fine2_low(hold_fine2_low), .kick_weight(hold_kick), .go(hold_go), .acq(hold_acq),
@@ -58,7 +60,7 @@ module vertick_ctrl_cosim_tb;
     vertick_ctrl_cosim #(
         .TRACKING(1), .ENTRY_CYCLE(10), .COARSE(20), .FINE1(3), .FINE2(30), .KICK_UNITS(0)
     ) plain (
-        .ref_clk, .rst_n, .en, .early, .div_late, .laps, .taps, .m_ratio, .k_offset, .g_quarter,
+        .ref_clk, .rst_n, .en, .early, .div_late, .window_early, .window_late, .laps, .taps, .m_ratio, .k_offset, .g_quarter,
         .tdc_go(), .tdc_clear(), .coarse_group(), .coarse_entry(), .fine1(),
         .fine2_high(plain_fine2_high), .fine2_low(plain_fine2_low), .kick_weight(), .go(), .acq(),
         .track(), .m(), .bias_pd(), .lock(), .lol(), .unreachable()
@@ -92,7 +94,7 @@ module vertick_ctrl_cosim_tb;
             .TRACKING(1), .ENTRY_CYCLE(0), .COARSE(20), .FINE1(3), .FINE2(ZERO_FINE2),
             .KICK_UNITS(4 * image)
         ) entry_image (
-            .ref_clk, .rst_n(zero_rst_n), .en(zero_en), .early, .div_late, .laps, .taps, .m_ratio,
+            .ref_clk, .rst_n(zero_rst_n), .en(zero_en), .early, .div_late, .window_early, .window_late, .laps, .taps, .m_ratio,
             .k_offset, .g_quarter, .tdc_go(), .tdc_clear(zero_tdc_clear[image]), .coarse_group(),
             .coarse_entry(), .fine1(), .fine2_high(zero_fine2_high[image]),
             .fine2_low(zero_fine2_low[image]), .kick_weight(zero_kick[image]), .go(), .acq(),
@@ -131,7 +133,7 @@ module vertick_ctrl_cosim_tb;
     vertick_ctrl_cosim #(
         .TRACKING(1), .ENTRY_CYCLE(0), .COARSE(20), .FINE1(3), .FINE2(ZERO_FINE2), .KICK_UNITS(0)
     ) refused (
-        .ref_clk, .rst_n(zero_rst_n), .en(zero_en), .early, .div_late, .laps, .taps,
+        .ref_clk, .rst_n(zero_rst_n), .en(zero_en), .early, .div_late, .window_early, .window_late, .laps, .taps,
         .m_ratio(bad_ratio), .k_offset, .g_quarter, .tdc_go(), .tdc_clear(), .coarse_group(),
         .coarse_entry(), .fine1(), .fine2_high(), .fine2_low(), .kick_weight(), .go(), .acq(),
         .track(), .m(bad_m), .bias_pd(), .lock(), .lol(), .unreachable()

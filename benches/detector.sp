@@ -1,0 +1,228 @@
+* detector offset bench
+.include $ROOT/benches/lib/driver.sp
+.include $ROOT/circuits/detector.sp
+
+* Stand-in for the reference period and the line end's extra delay, which the search moves
+* The twin's reference is an exact copy of the ring gate's, delayed by the stand-in. The ring's
+* line end rises the stand-in plus the shift after run, so M exact periods against one reference
+* period become the stand-in against itself, and one short run holds both starts.
+.param standin = 0.6n
+.param shift = 0
+
+* Supplies, the output buffer on its own pair
+Vdd vdd 0 {vdd}
+Vddo vddo 0 {vdd}
+
+* Bias for the clk buffers and the last coarse cell
+Xbias vdd 0 0 vbn vbp bias_beta
+Cwire_vbn vbn 0 20f $ 100 um across the ring and the TDC
+Cwire_vbp vbp 0 20f $ 100 um across the ring and the TDC
+
+* Gate load of one small inverter
+.subckt gate_load node vdd vss
+XMP out node vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN out node vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends gate_load
+
+* Reference rising at 0.2 ns, and its exact copy for the twin
+Vref refsrc 0 pwl(0 0 0.2n 0 0.25n {vdd})
+Xref_driver refsrc ref vdd 0 bench_driver
+Xref_load ref vdd 0 gate_load
+ECOPY_REF ref_copy 0 ref 0 1
+RREF_SOURCE ref_copy ref_in 50
+TREF ref_in 0 ref_out 0 Z0=50 TD={standin}
+RREF ref_out 0 50
+ETWIN_REF ref_twin 0 ref_out 0 2
+
+* Ring gate, armed and never stopped
+XGATE line_end gate ref vdd vdd 0 run vdd 0 dco_gate
+CGATE gate 0 1f $ 5 um of Metal1 to the first fine-1 stage
+XFINE gate fine_next 0 0 vbn vbp vdd 0 fine1_cell
+XFINE_LOAD fine_next vdd 0 gate_load
+
+* Load run like the divider's run input
+XMRH vdd run vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ the hold pull-up on y0
+XMRP runb run vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMRN runb run 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+CRUN run 0 2f $ 10 um to the divider
+
+* Stand in for the M ring periods
+* A copy of run goes through lossless lines, so the line's input falls 150 ps after run rises and
+* rises again the stand-in plus the shift after it, with run's own edge. The last coarse cell then
+* gives the line end its real edge.
+ECOPY copy 0 run 0 1
+RHALF_SOURCE copy half_in 50
+THALF half_in 0 half_out 0 Z0=50 TD=150p
+RHALF half_out 0 50
+RFULL_SOURCE copy full_in 50
+TFULL full_in 0 full_out 0 Z0=50 TD={standin+shift}
+RFULL full_out 0 50
+BLINE line_in 0 V = v(vdd) - 2*v(half_out) + 2*v(full_out)
+XLAST line_in vdd line_end vbn vbp vdd 0 coarse_cell
+CLINE line_end 0 1f $ 5 um to the ring gate and the clk buffer
+
+* Clock buffer loaded like clk
+XCLK line_end clk vbn vbp vdd 0 clk_buffer
+CCLK clk 0 10f $ 30 um in the ring and 20 um in the analog top
+XMKP vdd clk vdd vdd sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ bit 0 first stage 0.6u and bits 1 to 3 1.0u each
+XMKN 0 clk 0 0 sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ bits 1 to 3 0.8u each
+XMOP out_in clk vddo vddo sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ the output buffer's input stage
+XMON out_in clk 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMOLP out_next out_in vddo vddo sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u
+XMOLN out_next out_in 0 0 sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* Divider's output stage
+* x0 is high at rest, which holds qb0 high and div low, and falls 300 ps after run, while clk is
+* low, so qb0 falls on the counting edge.
+RX_SOURCE copy x_in 50
+TX x_in 0 x_out 0 Z0=50 TD=300p
+RX x_out 0 50
+BX xsrcb 0 V = 2*v(x_out)
+XMXP x0 xsrcb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ the divider's bit 0 first stage
+XMXN x0 xsrcb 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XOUTPUT clk x0 y0 qb0 div vdd 0 divider_output
+XMYH y0 run vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ off while run is high
+XMTP vdd qb0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ the tc gate
+XMTN 0 qb0 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRTAP qb0 qb0_tap 0 rppd w=0.5u l=30u $ the window tap's copy
+XMTAPP qb0_tapb qb0_tap vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMTAPN qb0_tapb qb0_tap 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* Load div like the divider's bit 1 input and the wire to the detector
+XDIV_LOAD div vdd 0 gate_load
+CDIV div 0 3f $ 15 um to the detector
+
+Vtrack track 0 0
+XDET ref_twin div track early window_early window_late kick vbn vbp vdd 0 detector
+XEARLY_LOAD early vdd 0 gate_load
+XWINDOW_EARLY_LOAD window_early vdd 0 gate_load
+XWINDOW_LATE_LOAD window_late vdd 0 gate_load
+XKICK_LOAD kick vdd 0 gate_load
+
+* Start both latches stopped, the chain at rest and the output stages in known states
+.ic v(run)=0 v(xdet.twin_run)=0 v(xdet.twin_qb)={vdd} v(y0)=0 v(qb0)={vdd} v(x0)={vdd}
+.ic v(xdet.twin_clk)=0 v(xdet.dly1)=0 v(xdet.dly3)=0
+.ic v(xdet.chain0)={vdd} v(xdet.dly2)={vdd} v(xdet.twin_in)={vdd}
+
+.option method=trap
+.tran 10p 2.1n
+
+.control
+set num_threads=1
+set failed = 0
+
+* Skew of one run and the decision after it
+* The skew is the time from the gate's fall at the start to its fall after the line end rises,
+* less the twin's reference delay, so it counts the exact periods' error as the twin sees it.
+* The decision is the sense flop's latch 1.2 ns after the twin's reference edge.
+
+* Find the shift that gives no skew
+alterparam shift=0
+reset
+run
+let vmid_v = 0.5*v(vdd)[0]
+set vmid = $&vmid_v
+let t_ref1 = -99
+let t_ref2 = -99
+let t_fall1 = -99
+let t_fall2 = -99
+let t_clk = -99
+let t_div = -99
+meas tran t_ref1 when v(ref)=$vmid rise=1
+meas tran t_ref2 when v(ref_twin)=$vmid rise=1
+meas tran t_fall1 when v(gate)=$vmid fall=1
+meas tran t_fall2 when v(gate)=$vmid fall=2
+meas tran t_clk when v(xdet.sa_clk)=$vmid rise=1
+meas tran t_div when v(div)=$vmid rise=1
+if t_ref1 lt -90 or t_ref2 lt -90 or t_fall1 lt -90 or t_fall2 lt -90 or t_clk lt -90 or t_div lt -90
+  echo "offset_failed = 1"
+  quit 1
+end
+let skew0 = (t_fall2 - t_fall1) - (t_ref2 - t_ref1)
+let path_ps = (t_div - t_fall2)*1e12
+let twin_ps = (t_clk - t_ref2)*1e12
+let lead0 = (t_div - t_clk)*1e12
+let skew0_ps = skew0*1e12
+echo "skew $&skew0_ps ps: line end's fall to div $&path_ps ps, ref to sa_clk $&twin_ps ps, div after sa_clk $&lead0 ps"
+let t_read_v = t_clk + 0.35e-9
+set t_read = $&t_read_v
+let t_stop_v = t_clk + 0.4e-9
+set t_stop = $&t_stop_v
+set skew0 = $&skew0
+
+* Take the first run as the first step of the search
+* The search bisects the skew between -80 and 160 ps. Each end must be seen as a decision, or the
+* flip lies outside the bracket and the run fails. The first run's decision moves one end.
+set low = -80
+set high = 160
+set low_seen = -999
+set high_seen = -999
+let q_read = -99
+meas tran q_read find v(xdet.q) at=$t_read
+if q_read lt -90
+  set failed = 1
+end
+let early_v = q_read gt $vmid
+echo "offset search: skew $&skew0_ps ps, early $&early_v"
+if skew0_ps gt -80 and skew0_ps lt 160
+  if early_v eq 1
+    set low = $&skew0_ps
+    set low_seen = $&skew0_ps
+  else
+    set high = $&skew0_ps
+    set high_seen = $&skew0_ps
+  end
+end
+
+* Bisect, each run stopping once the flop has decided
+repeat 6
+  let middle_v = ($low + $high)/2
+  set target = $&middle_v
+  let shift_v = $target*1e-12 - $skew0
+  alterparam shift=$&shift_v
+  reset
+  tran 10p $t_stop
+  let t_ref1 = -99
+  let t_ref2 = -99
+  let t_fall1 = -99
+  let t_fall2 = -99
+  let q_read = -99
+  meas tran t_ref1 when v(ref)=$vmid rise=1
+  meas tran t_ref2 when v(ref_twin)=$vmid rise=1
+  meas tran t_fall1 when v(gate)=$vmid fall=1
+  meas tran t_fall2 when v(gate)=$vmid fall=2
+  meas tran q_read find v(xdet.q) at=$t_read
+  if t_ref1 lt -90 or t_ref2 lt -90 or t_fall1 lt -90 or t_fall2 lt -90 or q_read lt -90
+    set failed = 1
+  end
+  let skew_v = ((t_fall2 - t_fall1) - (t_ref2 - t_ref1))*1e12
+  let early_v = q_read gt $vmid
+  echo "offset search: skew $&skew_v ps, early $&early_v"
+
+  * Move the bracket's end to this run, kept as the measured skew
+  if early_v eq 1
+    set low = $target
+    set low_seen = $&skew_v
+  else
+    set high = $target
+    set high_seen = $&skew_v
+  end
+end
+
+* Report figures
+if $failed gt 0
+  echo "offset_failed = 1"
+  quit 1
+end
+if $low_seen lt -900 or $high_seen lt -900
+  echo "offset_outside_bracket = 1"
+  quit 1
+end
+let offset_signed_ps = ($low_seen + $high_seen)/2
+let offset_ps = abs(offset_signed_ps)
+let offset_interval_ps = $high_seen - $low_seen
+echo "offset_signed_ps = $&offset_signed_ps"
+echo "offset_ps = $&offset_ps"
+echo "offset_interval_ps = $&offset_interval_ps"
+.endc
+.end

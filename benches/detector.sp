@@ -5,8 +5,11 @@
 * Stand-in for the reference period and the line end's extra delay, which the search moves
 * The twin's reference is an exact copy of the ring gate's, delayed by the stand-in. The ring's
 * line end rises the stand-in plus the shift after run, so M exact periods against one reference
-* period become the stand-in against itself, and one short run holds both starts.
-.param standin = 0.6n
+* period become the stand-in against itself, and one short run holds both starts. The line end is
+* low for about half a 400 MHz period before its edge, and x0 falls just after it, as in the ring.
+* With 450 ps of low time and x0 falling 170 ps before the edge the offset read 6 ps and 4 ps
+* higher at tt.
+.param standin = 1.5n
 .param shift = 0
 
 * Supplies, the output buffer on its own pair
@@ -47,12 +50,12 @@ XMRN runb run 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0
 CRUN run 0 2f $ 10 um to the divider
 
 * Stand in for the M ring periods
-* A copy of run goes through lossless lines, so the line's input falls 150 ps after run rises and
+* A copy of run goes through lossless lines, so the line's input falls 250 ps after run rises and
 * rises again the stand-in plus the shift after it, with run's own edge. The last coarse cell then
 * gives the line end its real edge.
 ECOPY copy 0 run 0 1
 RHALF_SOURCE copy half_in 50
-THALF half_in 0 half_out 0 Z0=50 TD=150p
+THALF half_in 0 half_out 0 Z0=50 TD=250p
 RHALF half_out 0 50
 RFULL_SOURCE copy full_in 50
 TFULL full_in 0 full_out 0 Z0=50 TD={standin+shift}
@@ -72,10 +75,10 @@ XMOLP out_next out_in vddo vddo sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p 
 XMOLN out_next out_in 0 0 sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * Divider's output stage
-* x0 is high at rest, which holds qb0 high and div low, and falls 300 ps after run, while clk is
-* low, so qb0 falls on the counting edge.
+* x0 is high at rest, which holds qb0 high and div low, and falls 350 ps after run, just after
+* clk has fallen, so qb0 falls on the counting edge.
 RX_SOURCE copy x_in 50
-TX x_in 0 x_out 0 Z0=50 TD=300p
+TX x_in 0 x_out 0 Z0=50 TD=350p
 RX x_out 0 50
 BX xsrcb 0 V = 2*v(x_out)
 XMXP x0 xsrcb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ the divider's bit 0 first stage
@@ -105,7 +108,7 @@ XKICK_LOAD kick vdd 0 gate_load
 .ic v(xdet.chain0)={vdd} v(xdet.dly2)={vdd} v(xdet.twin_in)={vdd}
 
 .option method=trap
-.tran 10p 2.1n
+.tran 10p 3.7n
 
 .control
 set num_threads=1
@@ -114,7 +117,8 @@ set failed = 0
 * Skew of one run and the decision after it
 * The skew is the time from the gate's fall at the start to its fall after the line end rises,
 * less the twin's reference delay, so it counts the exact periods' error as the twin sees it.
-* The decision is the sense flop's latch 1.2 ns after the twin's reference edge.
+* The decision is the sense flop's latch 1 ns after its clock. Near the flip point at slow the
+* latch still sat between the rails 0.35 ns after its clock, and those reads scattered the search.
 
 * Find the shift that gives no skew
 alterparam shift=0
@@ -144,9 +148,9 @@ let twin_ps = (t_clk - t_ref2)*1e12
 let lead0 = (t_div - t_clk)*1e12
 let skew0_ps = skew0*1e12
 echo "skew $&skew0_ps ps: line end's fall to div $&path_ps ps, ref to sa_clk $&twin_ps ps, div after sa_clk $&lead0 ps"
-let t_read_v = t_clk + 0.35e-9
+let t_read_v = t_clk + 1e-9
 set t_read = $&t_read_v
-let t_stop_v = t_clk + 0.4e-9
+let t_stop_v = t_clk + 1.05e-9
 set t_stop = $&t_stop_v
 set skew0 = $&skew0
 
@@ -174,7 +178,7 @@ if skew0_ps gt -80 and skew0_ps lt 160
   end
 end
 
-* Bisect, each run stopping once the flop has decided
+* Bisect, each run stopping once the flop's latch has settled
 repeat 6
   let middle_v = ($low + $high)/2
   set target = $&middle_v

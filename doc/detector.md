@@ -1,6 +1,6 @@
 # Phase detector
 
-The detector (circuits/detector.sp) decides once per reference period whether div rose before or after the instant at which it would arrive if M DCO periods equalled one reference period. It holds a twin of the ring's start path, a StrongARM sense flop, a retiming flop and the kick gate.
+The detector (circuits/detector.sp) decides once per reference period whether div rose before or after the instant at which it would arrive if M DCO periods equalled one reference period. It holds a twin of the ring's start path, a StrongARM sense flop, two window samplers that read div about 70 ps either side of the lock point, three retiming flops and the kick gate.
 
 | Port | Direction | Purpose |
 |---|---|---|
@@ -8,6 +8,8 @@ The detector (circuits/detector.sp) decides once per reference period whether di
 | div | in | divider output |
 | track | in | enables the kick in tracking |
 | early | out | retimed decision for the logic, 1 when div was early (the DCO is fast) |
+| window_early | out | retimed, 1 when div had risen already at the early sampler, so div leads the lock point by more than the early window |
+| window_late | out | retimed, 1 when div was still low at the late sampler, so div lags the lock point by more than the late window |
 | kick | out | q and track, drives the two kick loads on the fine-2 node |
 | vbn, vbp | in | ring bias, for the twin's copy of the clk buffer |
 | vdd, vss | supply | |
@@ -22,80 +24,156 @@ After an aligned start, div rises on the M-th rising edge of clk. That edge is t
 | clk_buffer, loaded by the divider's clock inputs, the output buffer's input and 50 um of wire | rising | the same leaf clk_buffer on vbn and vbp, with gate loads for the divider's other clock inputs, a copy of the output buffer's input stage and 10 fF | rising |
 | divider_output of the divider's bit 0, y0 precharged high | qb0 falls, div rises | the same leaf divider_output, x low at the start so y stays high | qb falls, sa_clk rises |
 
-The twin's run carries the same 10 um of wire as the real run. The clk buffer copy's input stands in for the divider's hold pull-up on run (0.3u of gate each), and the divider's run inverter is copied at 0.35u where it has 0.45u. That trim lets sa_clk lead div by a third to a half of the sense flop's aperture, and the rest of the aperture is left to the learned bias (Results). A chain from the gate's output through an inverter into the clk buffer would come late by the gate's fall and by the inverter (note "Detector: twin shorter than the start path").
+The twin's run carries the same 10 um of wire as the real run. The clk buffer copy's input (0.3u of gate each) stands in for the divider's hold pull-up on run, and the divider's run inverter is left out as a trim. run rises more slowly than the line end, and with that inverter copied (and the clk buffer's input at 0.6u) the twin lagged div by 19.9 ps at tt. Without it sa_clk leads div by 7 to 8.5 ps over the corners (Results). A chain from the gate's output through an inverter into the clk buffer would come late by the gate's fall and by the inverter (note "Detector: twin shorter than the start path").
 
-The clock copy also drives the delay chain through a minimum inverter, and the divider clock loads are made smaller by that tap. The chain is three long-channel inverters (pmos l = 1.3u, nmos l = 2.6u) and two squaring stages, and delays the clock about 3.4 ns at tt to clock the retiming flop. Its first long stage, dly1, rises about 1 ns after the clock copy and pulls the output stage's x high, so y falls and sa_clk falls again. dly1 is also the twin gate's tc. The squared output twin_in returns to the twin gate's ring input, where its falling edge stops the twin as a falling ring edge stops the real gate after the terminal count. tc is high when twin_in falls and low again well before the next ref edge, which clears the gate's stop flop. When the twin stops, the clock copy falls, y precharges high, and qb holds high until the next start, as qb0 does in the divider while clk is low.
+The clock copy also drives the delay chain through a minimum inverter, and the divider clock loads are made smaller by that tap. The chain is three long-channel inverters (pmos l = 1.3u, nmos l = 2.6u) and two squaring stages, and delays the clock about 3.4 ns at tt to clock the retiming flops. Its first long stage, dly1, rises about 1 ns after the clock copy and pulls the output stage's x high, so y falls and sa_clk falls again. dly1 is also the twin gate's tc.
 
-The twin's qb floats while the clock copy is low, so at power-up the first decision may come without a clock edge. Benches set it high in the operating point.
+## Twin stop
+
+twin_in, the twin gate's ring input, is a NAND of the chain's third stage dly3 and the inverted reference. While ref is high twin_in is held high, which arms the stop flop's master. On the falling ref edge twin_in falls, and since tc (dly1) is high by then, the stop flop stops the twin as a falling ring edge stops the real gate after the terminal count. tc falls again about 1 ns after the clock copy, well before the next rising edge, which clears the stop flop. When the twin stops, the clock copy falls, y precharges high, and qb holds high until the next start, as qb0 does in the divider while clk is low.
+
+The gate makes the twin restart from any state within one reference cycle. Before it, twin_in came from the chain alone, and a twin whose run latch was set while twin_in was low and the master cleared stayed running with a static chain, so the sense flop lost its clock for good (note "Detector twin stuck running"). The retiming clock keeps its own squaring stage on the ungated dly3, because the logic samples early on the falling reference edge. If ref falls before dly1 has risen, which takes a high time below about 1.5 ns at slow, the stop falls back to the chain's own falling edge of dly3.
+
+The twin's qb floats while the clock copy is low, so at power-up the first decision may come without a clock edge. Benches set it high in the operating point, together with the chain's rest state (note "Detector benches started with the twin's chain near mid-rail").
 
 ## Sense flop and retiming
 
 sa_flop is a StrongARM latch with precharged outputs and a NAND set-reset latch, so q holds the decision for the whole reference period. d is div and db is div's complement from a small inverter in the detector. A mid-rail reference from an rppd divider was tried first and rejected, because with db at half the supply the flop decided 60 to 130 ps after its clock over the corners (note "Detector: late decisions with a mid-rail reference"). The complement gives a shorter and steadier aperture, and it costs no static current and no decoupling capacitor.
 
-retime_flop is a static master-slave flop of clocked inverters. Its output early changes about 3 ns after the decision and holds until the next, well before the logic samples it on the falling reference edge.
+The input pair is 2u at minimum length, the same 0.26 um2 of gate as the earlier 1u at 0.26u, so the pair's share of the offset stays small while its current doubles. The tail is as wide as each input device and the cross-coupled latch is 1u, twice its first width.
+
+retime_flop is a static master-slave flop of clocked inverters. Three of them, on the same retiming clock, retime q into early and the window samplers' outputs into window_early and window_late. Each output changes about 3 ns after the decision and holds until the next, well before the logic samples it on the falling reference edge.
 
 The kick gate is one mux2_tri with a = vdd, b = qb and sel = track, which gives kick = track AND q. The kick follows the latch directly, in the same reference period as the decision.
 
+## Phase window
+
+Two more sa_flop samplers read div, and the logic's lock rules read their retimed outputs (Control logic, section Lock and loss of lock). The early sampler is clocked by sa_clk and reads div through an rppd of 20 um (10.4 kOhm) into its own input pair and complement inverter, so it reads div as it stood the rppd's delay before the sense flop's instant. The late sampler reads div directly, and its clock comes from the twin's qb through an rppd of 30 um (15.6 kOhm) into an inverter the size of the output stage's, so it samples after the sense flop's instant. window_early is the early sampler's q retimed, and window_late the late sampler's qb retimed.
+
+Each window is the rppd's delay into the next gate. A window made of gate delays alone would scale with the corners by about a factor of two, since the twin's clock delay at slow is about twice that at fast, and could not hold the 50 to 90 ps band at all three corners (note "Window delays made of gate delays"). The rppd's sheet resistance moves by about 10% over the corners.
+
+The samplers load div and the twin's output stage alike, so the twin still copies the divider's output stage edge for edge. div drives the early rppd and the late sampler's pair and complement, and sa_clk drives the early sampler's clock, so each node carries a dummy of the other's load (a sampler's tail and precharge gates on div, and an rppd tap with a pair gate and inverter plus a pair gate and inverter on sa_clk). The late tap on the twin's qb is copied on the divider's qb0 in div_tspc.
+
+## Sizes for matching
+
+The ring's start path and the twin are separate copies of the same leaves, so their mismatch sets the detector's offset sigma. A mismatch run at tt with the sizes before this change gave a sigma of 18.8 ps over 18 samples (run det30_tt, stopped there, with an earlier form of the bench whose line end was low for 450 ps). Runs with the kit's mismatch on one leaf at a time (five seeds each, detector bench at tt, a diagnostic outside signoff) gave about 8.8 ps from dco_gate, 6.9 ps from clk_buffer, 8.2 ps from divider_output and 5.7 ps from sa_flop, and under 1 ps from the rest of the detector and the bench. The leaves were then resized as below. Each size carries its reason beside the device.
+
+| Leaf | Devices | Before | Now | Reason |
+|---|---|---|---|---|
+| dco_gate | ref inverter XMPR, XMNR | 0.15u, 0.15u | 1.2u, 0.6u | the refb edge opens the run slave |
+| dco_gate | slave pass gate XMNS, XMPS | 0.15u | 1.2u | ref to run, matched between the ring and the twin |
+| dco_gate | run stage XMPSA, XMPSB, XMNSA, XMNSB | 0.3u, 0.15u | 1.2u, 0.6u | drives run, a faster edge into the clk buffer |
+| dco_gate | master feedback XMPMF, XMPMFE, XMNMF, XMNMFE | 0.15u | 0.6u | sinks the wider slave's charge at the ref edge |
+| clk_buffer | input stage XMP1, XMN1 | 0.15u | 0.3u | they limit the starved stage's current, so their mismatch sets most of the buffer's |
+| divider_output | every device | 0.4u, 0.6u, 1.2u and 0.6u | twice each | keeps the y stack's ratio to the qb stack (note "Divider output stage raced its own precharge node") |
+| sa_flop | input pair, tail, latch | 1u at 0.26u, 1u, 0.5u | 2u at 0.13u, 2u, 1u | shorter aperture at the same pair area |
+
+The clk buffer's input stage is a compromise. At 0.15u the offset's sigma was about 25 ps at tt (six samples), and at 0.6u the ring's period at coarse code 10 grew from 2562 to 2634 ps at tt, because the input loads the line end. Heads and feet of the clk buffer four and sixteen times larger at the same ratio moved no sample by more than 0.2 ps (two samples at tt) and were left as they were. The ring gate's NAND and its ring input inverter belong to the DCO and were left as they were. One start latch shared by the ring and the twin was not built, because in tracking the ring runs without stopping while the twin must restart on every reference edge.
+
 ## Results
 
-Every figure below comes from the schematic with wire estimates. No layout was extracted, and no mismatch sample was run.
+Every figure below comes from the schematic with wire estimates. No layout was extracted, and the crossings (slow and cold, fast and hot) were not run. Each CPU time is the user and system time of the whole `signoff sim` run.
+
+### Twin started stuck
+
+The twin stuck bench (benches/twin_stuck.sp) holds the detector alone with its bias, a 50 MHz reference that starts low and rises at 2 ns and 22 ns, and div held low. Its operating point sets the twin in the state that stalled the loop: twin_run, the clock copy, dly1 and dly3 high, twin_in low and the stop flop's master cleared. The deck fails unless the twin is still in that state at 1.5 ns. twin_stop_ns is the time from the first reference edge to twin_run falling, twin_recover_ns the time until dly1 falls and clears the stop flop, and twin_restart_ok is 1 when sa_clk first rises within 1.5 ns after the second reference edge. Run it with `signoff sim signoff/vertick.toml twin_stuck --corner CORNER`.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| twin_stop_ns | 10.41 | 10.59 | 10.29 |
+| twin_recover_ns (row twin_recover, at most 20) | 11.89 | 12.93 | 11.34 |
+| sa_clk_after_second_edge_ps | 455.0 | 630.5 | 334.5 |
+| twin_restart_ok (row twin_restart) | 1 | 1 | 1 |
+| CPU time of the run | 9.7 s | 8.5 s | 9.1 s |
+
+With the detector before the gate, the same bench found no falling edge of twin_run at fast within 24 ns (note "Detector twin stuck running").
+
+### Phase window
+
+The window bench (benches/window.sp) drives div through an inverter the size of the divider's output from one source edge, at a skew from the flop clock that the bench moves, and reads each sampler's latch 1 ns after the flop clock. It bisects the skew at which the sense flop flips between a lead of 40 ps and a lag of 120 ps (lock_point_ps), then the early sampler's flip in the 160 ps before it and the late sampler's in the 160 ps after it, eight runs each, so each edge is known to 0.6 ps. window_early_ps and window_late_ps are each sampler's flip less the sense flop's, as magnitudes. window_flags_ok is 1 when the retimed early, window_early and window_late read 0, 0 and 1 with div 3 ns late and 1, 1 and 0 with div 400 ps early. Run it with `signoff sim signoff/vertick.toml window --corner CORNER`.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| lock_point_ps, the sense flop's flip after its clock | 44.06 | 57.19 | 30.31 |
+| window_early_ps (row window_early, 50 to 90) | 60.94 | 67.19 | 55.31 |
+| window_late_ps (row window_late, 50 to 90) | 55.94 | 61.56 | 54.69 |
+| late_clock_delay_ps, late sampler's clock after sa_clk | 59.9 | 61.7 | 55.8 |
+| twin_delay_ps, ref to sa_clk | 453.4 | 628.6 | 333.2 |
+| window_flags_ok (row window_flags) | 1 | 1 | 1 |
+| CPU time of the run | 75 s | 87 s | 81 s |
+
+### Offset with mismatch
+
+The detector bench (benches/detector.sp) runs the ring's start path and the detector in one short deck a sample. The ring's dco_gate is started by the reference edge, and a copy of its run goes through two lossless lines, which stand for the M ring periods, into the last coarse cell. The line end falls about half a 400 MHz period before it rises, the stand-in (1.5 ns) plus a shift after run. The real clk_buffer, loaded like clk, and the real divider_output, with x0 falling just after clk falls, drive div into the detector. The detector's reference is an exact copy of the ring gate's, delayed by the same stand-in, so one reference edge starts both. The skew of a run is the time from the ring gate's fall at the start to its fall after the line end rises, less the stand-in, so it counts the error of the exact periods as the twin sees it. The search bisects that skew between -80 and 160 ps in seven runs (the first one full, the rest stopped 1.05 ns after the flop clock) and reads the sense flop's latch 1 ns after its clock. offset_signed_ps is the middle of the last lead and lag, positive when a start of exact periods reads as early, and offset_ps its magnitude, which the row static_phase_error takes as the worst of 30 samples. A sample fails when either end of the bracket is never seen or a measure fails. Run the mismatch set with `signoff sim signoff/vertick.toml detector --corner CORNER --samples 30`, and the nominal circuit with `--samples 0`.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| samples with a figure | 30 of 30 | 29 of 30 | 30 of 30 |
+| offset_signed_ps, mean | 27.8 | 34.9 | 21.4 |
+| offset_signed_ps, sigma | 12.6 | 17.2 | 8.8 |
+| offset_signed_ps, lowest and highest | 6.5, 57.9 | 0.5, 64.3 | 6.2, 42.9 |
+| worst offset_ps (row static_phase_error, at most 60) | 57.9, sample 5 | 64.3, samples 10 and 16 | 42.9, sample 5 |
+| samples above 60 ps | 0 | 2, and sample 5 without a figure | 0 |
+| the sense flop's flip after its clock, mean and sigma | 48.2, 1.8 | 65.1, 2.8 | 35.0, 1.2 |
+| the twin's lead at no skew, mean and sigma | 20.4, 12.0 | 30.2, 16.2 | 13.7, 8.3 |
+| CPU time of the 30 samples | 1318 s | 1009 s | 1547 s |
+
+These are runs final_det_tt, final_det_slow and final_det_fast. The nominal circuit at tt (run final_det_nominal_tt, 57 s of CPU) gave offset_signed_ps 24.7, with sa_clk leading div by 24.1 ps at no skew. The flop's flip and the twin's lead are each sample's own, from its first run, and they show that the sigma comes from the two start paths and hardly from the flop.
+
+Slow sample 5 has no figure. Its first run stopped at 2.87 ns with "Timestep too small" on the output buffer copy's supply, after the skew and the clocks had been measured but before the decision was read, so the bench failed it. Its six later runs ran through and put the flip between 77.6 and 81.4 ps, which is past the row too. The output buffer copy's second stage drives no load in this bench, and a load on it may avoid that step, but this was not tried. With samples 10 and 16 at 64.3 ps the row static_phase_error is missed at slow and stays pending.
+
+The bench's twin leads by more than the twin bench's. The nominal lead at tt is 24.1 ps here against 7.0 ps in the twin bench, and the means over the samples are 13 to 22 ps above the twin bench's leads at the three corners. The stand-in's line end comes from one coarse cell driven by a copy of run's edge, and the clk load is made of gate loads, where the twin bench has the whole ring and divider. The bench's systematic part may therefore be optimistic by about that much, and the cause is not found. The bench's sigma does not depend on it.
+
+The bench takes about 34 to 52 s of CPU a sample against the 10 s that the architecture's CPU table allows (note "Detector bench over its CPU budget").
 
 ### Twin against the start path
 
-The twin bench (benches/twin.sp, with benches/twin.py as its measurement) runs the real dco, div_tspc at M = 8, the detector, bias_beta and the output buffer into 200 fF on its own supply pair, with the wire loads of the analog top. The ring starts stopped and the divider in its wrap state from the operating point. go rises before the reference edge at 12 ns, acq is high, so the ring runs exactly M periods and stops on the terminal count. The measurement checks the start (run low, clk high, div high, tc low, and vbn and vbp within 1 mV of their operating point at the start edge) and fails otherwise. It takes the ring's period from the first M - 1 rising clk edges, because the counting edge meets the divider in its last state and its buffer delay belongs to the path. It checks that div's first rising edge follows the M-th clk edge and that div fell during the count. twin_error_ps is div's rising edge less sa_clk's rising edge after the reference edge at 32 ns, less M times the period less the reference period. Positive means div comes after the detector's clock.
-
-The coarse code is set in the deck by the corner's supply, from a first run at each corner: 10 at tt, 3 at slow and 18 at fast, with fine-1 at 4 and fine-2 at 24. Run with `signoff sim signoff/vertick.toml twin --corner CORNER`.
+The twin bench (benches/twin.sp, with benches/twin.py as its measurement) runs the real dco, div_tspc at M = 8, the detector, bias_beta and the output buffer into 200 fF on its own supply pair, with the wire loads of the analog top. The ring starts stopped and the divider in its wrap state from the operating point. go rises before the reference edge at 12 ns, acq is high, so the ring runs exactly M periods and stops on the terminal count. The measurement checks the start (run low, clk high, div high, tc low, and vbn and vbp within 1 mV of their operating point at the start edge) and fails otherwise. It takes the ring's period from the first M - 1 rising clk edges, because the counting edge meets the divider in its last state and its buffer delay belongs to the path. It checks that div's first rising edge follows the M-th clk edge and that div fell during the count. twin_error_ps is div's rising edge less sa_clk's rising edge after the reference edge at 32 ns, less M times the period less the reference period, as a magnitude, and twin_error_signed_ps keeps its sign, positive when div comes after the detector's clock. The coarse code is 10 at tt, 3 at slow and 18 at fast, with fine-1 at 4 and fine-2 at 24. Run with `signoff sim signoff/vertick.toml twin --corner CORNER`.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| coarse code (fine-1 4, fine-2 24) | 10 | 3 | 18 |
-| clk_period_ps, ring alone | 2551.95 | 2541.80 | 2490.97 |
-| ring_error_ps (8 periods less 20 ns) | 415.54 | 334.55 | -72.30 |
-| start_path_ps (div after the start edge, less 8 periods) | 554.82 | 785.17 | 392.67 |
-| sa_clk_after_ref_ps | 542.13 | 770.09 | 385.15 |
-| div_after_ref_ps | 970.36 | 1119.72 | 320.37 |
-| counting_edge_shift_ps (last clk period less the ring's) | -14.56 | -21.51 | -10.79 |
-| clk_period_spread_ps (first 7 periods) | 2.15 | 2.45 | 1.94 |
-| vbn_drift_mv, vbp_drift_mv at the start edge | 0.00, 0.00 | 0.00, 0.01 | 0.00, 0.00 |
-| twin_error_ps (row twin_error, at most 20) | 12.68 | 15.08 | 7.53 |
-| CPU time of the run (user and sys) | 663 s | 755 s | 673 s |
+| twin_error_signed_ps (row twin_error, magnitude at most 20) | 6.99 | 8.48 | 7.14 |
+| sa_clk_after_ref_ps | 462.02 | 642.22 | 339.45 |
+| start_path_ps (div after the start edge, less 8 periods) | 469.01 | 650.70 | 346.59 |
+| clk_period_ps, ring alone | 2583.5 | 2595.7 | 2510.3 |
+| counting_edge_shift_ps | -15.34 | -21.57 | -11.81 |
+| clk_period_spread_ps (first 7 periods) | 2.34 | 2.87 | 2.04 |
+| vbn_drift_mv, vbp_drift_mv at the start edge | 0.00, 0.00 | 0.00, 0.00 | 0.00, 0.00 |
+| CPU time of the run | 237 s | 242 s | 253 s |
 
-The table comes from the leaves before the fine-2 load became a pair of MOS capacitors. With the repaired load the twin bench in the CI run of the note "CPU time of the loop bench" gave twin_error_ps of 11.34, 13.38 and 5.52 at tt, slow and fast. The twin leads div by 5 to 15 ps over the corners, so the row holds with 5 ps or more to spare at slow. All three columns come from the same circuit files, checked by checksum, and the tt run came last. An earlier run at tt, started while the fine-1 and fine-2 leaves were being replaced, gave 12.84 ps. The counting edge comes 11 to 22 ps before the ring's period would put it, since the divider's state at that edge changes the load on clk (the cause was not examined further). The twin's clock copy carries its gate loads as they sit at the counting edge, so that shift is part of what the twin must match.
-
-The crossings (fast and hot, slow and cold) and mismatch were not run.
+These are runs twin3_tt, twin3_slow and twin3_fast. The same deck with the clk buffer's input at 0.15u (runs twin2) gave 12.30, 18.37 and 6.15 ps, and a ring period shorter by 21.5, 32.7 and 15.8 ps at tt, slow and fast, which is what the wider input costs the ring through the line end's load.
 
 ### Decision against the flop clock
 
-The detector sign bench (benches/detector_sign.sp) drives ref at 50 MHz and div through the bench driver and an inverter sized like the divider's output, loaded like the divider's bit 1 input and 15 um of wire. Its first run finds the sense flop's clock edge. It then places the second div edge at known skews from that edge, with the first edge placed to give the opposite decision, and reads early after each. sign_ok is 1 when early is 1 for leads of 100 and 20 ps and 0 for lags of 100 and 200 ps, and each decision differs from the one before it. Six more runs bisect the skew at which the decision flips between the lead of 20 ps and the lag of 100 ps. That is the flop's aperture, the time after its clock edge at which div leaves it balanced. The kick is read on the 100 ps lead with track high and after track falls.
+The detector sign bench (benches/detector_sign.sp) drives ref at 50 MHz and div through the bench driver and an inverter sized like the divider's output (2.4u and 1.2u), loaded like the divider's bit 1 input and 15 um of wire. Its first run finds the sense flop's clock edge. It then places the second div edge at known skews from that edge, with the first edge placed to give the opposite decision, and reads early after each. sign_ok is 1 when early is 1 for leads of 100 and 20 ps and 0 for lags of 100 and 200 ps, and each decision differs from the one before it. Six more runs bisect the skew at which the decision flips between the lead of 20 ps and the lag of 100 ps, the flop's aperture, to an interval of 1.9 ps. The kick is read on the 100 ps lead with track high and after track falls. Run with `signoff sim signoff/vertick.toml detector_sign --corner CORNER`.
 
-Run with `signoff sim signoff/vertick.toml detector_sign --corner CORNER`. The bisection ends on an interval of 1.9 ps, and aperture_ps is its middle.
+It ran at tt only on the final circuit (run final_sign_tt, 167 s of CPU).
+
+| Figure | tt |
+|---|---|
+| early_at_m100ps, early_at_m20ps | 1, 1 |
+| early_at_p100ps, early_at_p200ps | 0, 0 |
+| sign_ok | 1 |
+| aperture_ps | 44.69 |
+| clock_copy_delay_ps (ref to the twin's clock copy) | 309.6 |
+| twin_delay_ps (ref to the flop clock) | 454.7 |
+| retime_delay_ns (flop clock to retiming clock) | 3.64 |
+| kick_track1, kick_track0 | 1, 0 |
+| kick_delay_ps (ref to kick) | 798.8 |
+| supply_ua (detector, mean over one period) | 19.5 |
+
+The detector now draws about 23 uW at tt, within its 0.05 mW power budget, against 13 uW before the window samplers and the wider flops. The aperture grew from 29.7 to 44.7 ps at tt, because div and sa_clk each carry about twice the load they had, the samplers' own and the dummies that keep them alike.
+
+### Lock point
+
+The lock point is the skew at which the sense flop's decisions balance, the aperture less the twin's lead. The figures below put the window bench's aperture (lock_point_ps, div from a bench inverter) and the twin bench's lead together, and give the detector bench's nominal offset beside them, whose div comes from the real output stage.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| early_at_m100ps, early_at_m20ps | 1, 1 | 1, 1 | 1, 1 |
-| early_at_p100ps, early_at_p200ps | 0, 0 | 0, 0 | 0, 0 |
-| sign_ok | 1 | 1 | 1 |
-| aperture_ps | 29.69 | 42.81 | 22.19 |
-| clock_copy_delay_ps (ref to the twin's clock copy) | 421.4 | 603.9 | 296.2 |
-| twin_delay_ps (ref to the flop clock) | 540.5 | 768.3 | 384.6 |
-| retime_delay_ns (flop clock to retiming clock) | 3.45 | 5.26 | 2.47 |
-| kick_track1, kick_track0 | 1, 0 | 1, 0 | 1, 0 |
-| kick_delay_ps (ref to kick) | 890 | 1290 | 633 |
-| supply_ua (detector, mean over one period) | 11.2 | 10.3 | 12.4 |
-| CPU time of the run (user and sys) | 247 s | 283 s | 264 s |
+| aperture, window bench lock_point_ps | 44.1 | 57.2 | 30.3 |
+| aperture, detector_sign bench aperture_ps | 44.7 | not run | not run |
+| twin's lead, twin bench twin_error_signed_ps | 7.0 | 8.5 | 7.1 |
+| lock point, aperture less the lead | 37.1 | 48.7 | 23.2 |
+| detector bench, mean offset_signed_ps over 30 samples | 27.8 | 34.9 | 21.4 |
 
-The detector draws about 13 uW at tt, within its 0.05 mW power budget (7.4 uA before the twin held its clk buffer and output stage copies). In the twin bench, whose ref also drives the ring's gate, sa_clk comes 0.6 to 1.8 ps later than twin_delay_ps here.
-
-After an aligned start of exact periods, div reaches the flop twin_error_ps after its clock, and the flop is balanced aperture_ps after its clock. Their difference is the detector's systematic offset at an aligned start, positive when a start of exact periods reads as early. The search takes it as a bias, and the logic learns and subtracts it at each lock.
-
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| aperture_ps (detector sign bench) | 29.69 | 42.81 | 22.19 |
-| twin_error_ps (twin bench) | 12.68 | 15.08 | 7.53 |
-| offset at an aligned start, ps | 17.0 | 27.7 | 14.7 |
-| twin_error_ps with the repaired fine-2 load (twin bench in CI) | 11.34 | 13.38 | 5.52 |
-| offset at an aligned start with it, ps | 18.4 | 29.4 | 16.7 |
-
-The twin row holds at every corner, but the offset at slow is 8 to 9 ps past the 20 ps of systematic offset that the detector's budget allows. A twin that led by the whole aperture would leave no offset and would read about 30 ps at tt and 43 ps at slow in the twin bench, past that row's 20 ps. The two limits cannot both hold with this sense flop, whose aperture alone is 22 to 43 ps. The trim sits where the twin row keeps 5 ps in hand at slow.
-
-The twin's gate output carries no load of its own, since it lies off the clock path. The mismatch offset (the detector bench with 30 samples), the crossings and the noise of the flop were not run.
+The detector's budget allows 20 ps of systematic lock point. The twin row caps the twin's lead at 20 ps, so the aperture would have to be 40 ps or less at every corner, and it is not, so the pending row detector-aperture stays open.

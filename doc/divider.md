@@ -10,7 +10,7 @@ The feedback divider (circuits/div_tspc.sp) counts rising edges of the DCO clock
 | 7 | 110 | q2, q3 | 1000 1100 1110 0111 0011 0001 0000 |
 | 8 | 111 | q3, q3 | 1000 1100 1110 1111 0111 0011 0001 0000 |
 
-Bit 0's second and third stages and its output inverter form their own leaf, divider_output (circuits/divider_output.sp, ports clk x y qb out vdd vss). The detector's twin instantiates the same leaf, so its copy of the clock-to-div path holds the very devices that drive div. The split changes no device size or connection of the divider.
+Bit 0's second and third stages and its output inverter form their own leaf, divider_output (circuits/divider_output.sp, ports clk x y qb out vdd vss). The detector's twin instantiates the same leaf, so its copy of the clock-to-div path holds the very devices that drive div. Every device of the leaf is twice its first width, for matching with the twin, and the output inverter (2.4u and 1.2u) drives div to the detector's sense flop and two window samplers. qb0 also carries an rppd of 30 um into an inverter, a copy of the tap that the detector's late window sampler takes from the twin's qb, so the two output stages stay alike.
 
 div is q0, so it rises when the ring wraps and stays high for 2, 2, 3, 3 and 4 counts at M = 4 to 8. tc is the feedback bit AND NOT q0, which is high only in the last state of the count. Bits beyond the selected length are shifted along and ignored.
 
@@ -42,6 +42,8 @@ Every figure comes from the schematic, run with `signoff sim signoff/vertick.tom
 | CPU time of the run | 234 s | 667 s | 583 s |
 
 After bit 0's output stage became the leaf divider_output, the bench was rerun at tt. It gave clk_to_div_ps 95.97 free-running and 97.24 from rest (worst M), early_div_count 0, div_held 1 and div_failures 0, the figures of the table within 0.1 ps, in 351 s of CPU. Slow and fast were not rerun after the split.
+
+With the resized output stage and the qb0 tap the bench was rerun at tt (run build/runs/div_tt, 123 s of CPU). It gave clk_to_div_ps 91.8 free-running and 92.9 from rest at M = 8 (91.8 and 92.9 worst over M), early_div_count 0, div_held 1 and div_failures 0. Slow and fast were not rerun. A first resizing with only the qb stack three times wider glitched div on every clock edge of the count (note "Divider output stage raced its own precharge node").
 
 The divider's clock-to-div delay lies on the ring's start path, and the detector's twin copies it with its own divider_output (Phase detector, section Clock path).
 

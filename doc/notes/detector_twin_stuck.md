@@ -16,9 +16,9 @@ In normal operation the twin now runs for the reference's high time and stops on
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| twin_stop_ns | 10.36 | 10.53 | 10.25 |
-| twin_recover_ns (row twin_recover, at most 20) | 11.76 | 12.75 | 11.25 |
-| sa_clk_after_second_edge_ps | 564.3 | 799.4 | 402.1 |
+| twin_stop_ns | 10.41 | 10.59 | 10.29 |
+| twin_recover_ns (row twin_recover, at most 20) | 11.89 | 12.93 | 11.34 |
+| sa_clk_after_second_edge_ps | 455.0 | 630.5 | 334.5 |
 | twin_restart_ok | 1 | 1 | 1 |
 
-These are the runs of the first version with the gate (stuck_tt, stuck_slow and stuck_fast), before the start path was resized. The detector's documentation gives the figures of the final circuit. The loop bench's settling run has not been run again with the gated twin.
+These are the runs of the final circuit (final_twin_stuck_tt, final_twin_stuck_slow and final_twin_stuck_fast, 8.5 to 9.7 s of CPU each). The loop bench's settling run has not been run again with the gated twin.

@@ -30,7 +30,7 @@ The clock copy also drives the delay chain through a minimum inverter, and the d
 
 ## Twin stop
 
-twin_in, the twin gate's ring input, is a NAND of the chain's third stage dly3 and the inverted reference. While ref is high twin_in is held high, which arms the stop flop's master. On the falling ref edge twin_in falls, and since tc (dly1) is high by then, the stop flop stops the twin as a falling ring edge stops the real gate after the terminal count. tc falls again about 1 ns after the clock copy, well before the next rising edge, which clears the stop flop. When the twin stops, the clock copy falls, y precharges high, and qb holds high until the next start, as qb0 does in the divider while clk is low.
+twin_in, the twin gate's ring input, is a NAND of the chain's third stage dly3 and the inverted reference. While ref is high twin_in is held high, which arms the stop flop's master. On the falling ref edge twin_in falls, and since tc (dly1) is high by then, the stop flop stops the twin as a falling ring edge stops the real gate after the terminal count. tc falls again about 1 ns after the clock copy falls, well before the next rising edge, which clears the stop flop. When the twin stops, the clock copy falls, y precharges high, and qb holds high until the next start, as qb0 does in the divider while clk is low.
 
 The gate makes the twin restart from any state within one reference cycle. Before it, twin_in came from the chain alone, and a twin whose run latch was set while twin_in was low and the master cleared stayed running with a static chain, so the sense flop lost its clock for good (note "Detector twin stuck running"). The retiming clock keeps its own squaring stage on the ungated dly3, because the logic samples early on the falling reference edge. If ref falls before dly1 has risen, which takes a high time below about 1.5 ns at slow, the stop falls back to the chain's own falling edge of dly3.
 
@@ -56,7 +56,7 @@ The samplers load div and the twin's output stage alike, so the twin still copie
 
 ## Sizes for matching
 
-The ring's start path and the twin are separate copies of the same leaves, so their mismatch sets the detector's offset sigma. A mismatch run at tt with the sizes before this change gave a sigma of 18.8 ps over 18 samples (run det30_tt, stopped there, with an earlier form of the bench whose line end was low for 450 ps). Runs with the kit's mismatch on one leaf at a time (five seeds each, detector bench at tt, a diagnostic outside signoff) gave about 8.8 ps from dco_gate, 6.9 ps from clk_buffer, 8.2 ps from divider_output and 5.7 ps from sa_flop, and under 1 ps from the rest of the detector and the bench. The leaves were then resized as below. Each size carries its reason beside the device.
+The ring's start path and the twin are separate copies of the same leaves, so their mismatch sets the detector's offset sigma. A mismatch run at tt with the sizes before this change gave a sigma of 18.8 ps over 18 samples (run det30_tt, stopped there, with an earlier form of the bench whose line end was low for 450 ps). After a first, smaller resizing, runs with the kit's mismatch on one leaf at a time (five seeds each, detector bench at tt, a diagnostic outside signoff) gave about 8.8 ps from dco_gate, 6.9 ps from clk_buffer, 8.2 ps from divider_output and 5.7 ps from sa_flop, and under 1 ps from the rest of the detector and the bench. The leaves now have the sizes below. Each size carries its reason beside the device.
 
 | Leaf | Devices | Before | Now | Reason |
 |---|---|---|---|---|

@@ -9,8 +9,10 @@ XMPS2 vp2 vbp vdd vdd sg13_lv_pmos w=16.0u l=0.26u as=5.44p ad=5.44p ps=32.68u p
 XMNS2 vn2 vbn vss vss sg13_lv_nmos w=8.0u l=0.26u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ four coarse cell feet
 
 * Input stage
-XMP1 mid in vp1 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, the line end also drives the ring gate
-XMN1 mid in vn1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Its devices limit the starved stage's current, so their mismatch sets most of the buffer's.
+* At 0.15u the offset's sigma was about 25 ps at tt, and at 0.6u the ring's period grew by 72 ps.
+XMP1 mid in vp1 vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ twice minimum for matching with the twin, the line end also drives the ring gate
+XMN1 mid in vn1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Output stage into about 15 fF
 XMP2 out mid vp2 vdd sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ fan-out of about 9; clk latency is outside the ring

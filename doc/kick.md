@@ -91,23 +91,24 @@ The bank costs fixed load, since the shorter pair of every unit is on while the 
 
 The loop bench (scripts/loop_bench.py) connects the logic's kick_weight to the bank, and builds the logic with 4 kick units a fine-2 code, the law's value, so the transistor run's kick follows the gear and the entry takes the ceiling's mean off the word. Its calibration holds kick_weight at 0. The settling run keeps its behavioural ring, whose kick adds one fine-2 step while kick is high whatever the weight, so its logic keeps the compensation off (0 units a code) and its word enters at the codes.
 
-One run at tt gave the figures below (`python3 scripts/loop_bench.py --corner tt --folder build/loop/tt --pool 1`, schematic, 1700 s of CPU). A pool of one runs the same decks as a pool of two, one after the other.
+One run at tt and one at slow gave the figures below (`python3 scripts/loop_bench.py --corner CORNER --folder build/loop/CORNER --pool 1`, schematic). A pool of one runs the same decks as a pool of two, one after the other.
 
-| Figure | tt |
-|---|---|
-| fmax_fit_mhz | 745.8 |
-| fine2_step_ps, whole top | 0.947 |
-| calibration_rounds, settled | 1, yes |
-| lock_error_ps (limit 100) | 62.7 |
-| count_ok | 1 |
-| kick_sign_ok | 1 |
-| power_mw | 0.480 |
-| bias_start_mv | 0.106 |
-| settle_error_ps (limit 100) | 1091.9 |
-| cpu_s | 1699 |
+| Figure | tt | slow |
+|---|---|---|
+| fmax_fit_mhz | 745.8 | 522.4 |
+| fine2_step_ps, whole top | 0.947 | 1.062 |
+| calibration_rounds, settled | 1, yes | 2, yes |
+| lock_error_ps (limit 100) | 62.7 | 64.5 |
+| count_ok | 1 | 1 |
+| kick_sign_ok | 1 | 1 |
+| power_mw | 0.480 | 0.414 |
+| bias_start_mv | 0.106 | 0.050 |
+| settle_error_ps (limit 100) | 1091.9 | 1062.4 |
+| cosim_reversals | 0 | 32 |
+| cpu_s | 1699 | 1780 |
 
-The judged phase errors were 37.6, 62.7, 39.8, 19.1, 23.0, 26.4, 36.4, 37.3, 35.7 and 39.7 ps, with seven of the ten decisions early. The run saves neither kick_weight nor the node, so it shows the kick's sign and not its weight.
+At tt the judged phase errors were 37.6, 62.7, 39.8, 19.1, 23.0, 26.4, 36.4, 37.3, 35.7 and 39.7 ps, with seven of the ten decisions early. At slow they were 56.5, 18.3, 37.5, 58.1, 51.7, 62.7, 62.3, 62.3, 64.5 and 58.7 ps, with three early. At slow the calibration ended at coarse code 3 and fine-1 code 0. The runs save neither kick_weight nor the node, so they show the kick's sign and not its weight.
 
 ## What was not run
 
-The bench ran at tt, slow and fast on the schematic. It was not run at slow-cold, fast-hot or the other crossings, nor with mismatch, and no layout exists. The kick was held static in every setting. The delay from a detector decision to the units, and the charge that the plates inject into the node when kick switches under a running edge, were not measured. The fixed-load comparison with the two fine2_load instances comes from the earlier copies at tt and slow and was not rerun. The bench counts no failure for a unit outside 5% of a quarter load, so that check is made by reading kick_unit_over_fine2. The bench's measurement is written in the deck's own control language and has no pytest tests. The loop bench ran with the bank at tt only, and not at slow or fast.
+The bench ran at tt, slow and fast on the schematic. It was not run at slow-cold, fast-hot or the other crossings, nor with mismatch, and no layout exists. The kick was held static in every setting. The delay from a detector decision to the units, and the charge that the plates inject into the node when kick switches under a running edge, were not measured. The fixed-load comparison with the two fine2_load instances comes from the earlier copies at tt and slow and was not rerun. The bench counts no failure for a unit outside 5% of a quarter load, so that check is made by reading kick_unit_over_fine2. The bench's measurement is written in the deck's own control language and has no pytest tests. The loop bench ran with the bank at tt and slow, and not at fast.

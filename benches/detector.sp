@@ -10,11 +10,21 @@
 * With 450 ps of low time and x0 falling 170 ps before the edge the offset read 6 ps and 4 ps
 * higher at tt.
 .param standin = 1.5n
-.param shift = 0
+
+* Start of the search
+* The first run's shift and the flop's expected aperture are the means of the earlier 30-sample
+* runs at each corner (tt at 1.2 V, slow at 1.14 V, fast at 1.26 V). They only save runs, since
+* the search brackets the flip itself.
+.param shift = {vdd > 1.23 ? -84p : (vdd < 1.17 ? -188p : -116p)}
+.param aperture_guess = {vdd > 1.23 ? 35 : (vdd < 1.17 ? 65 : 48)}
+Vshift_probe shift_probe 0 {shift*1e12}
+Vaperture_probe aperture_probe 0 {aperture_guess}
 
 * Supplies, the output buffer on its own pair
+* vddo hangs on vdd through a wire. As an ideal source that carried only the copied input stage's
+* leakage, its branch current failed to converge at slow and stopped a run on "Timestep too small".
 Vdd vdd 0 {vdd}
-Vddo vddo 0 {vdd}
+Rddo vdd vddo 1 $ the output buffer's supply wire
 
 * Bias for the clk buffers and the last coarse cell
 Xbias vdd 0 0 vbn vbp bias_beta
@@ -108,125 +118,7 @@ XKICK_LOAD kick vdd 0 gate_load
 .ic v(xdet.chain0)={vdd} v(xdet.dly2)={vdd} v(xdet.twin_in)={vdd}
 
 .option method=trap
-.tran 10p 3.7n
 
-.control
-set num_threads=1
-set failed = 0
-
-* Skew of one run and the decision after it
-* The skew is the time from the gate's fall at the start to its fall after the line end rises,
-* less the twin's reference delay, so it counts the exact periods' error as the twin sees it.
-* The decision is the sense flop's latch 1 ns after its clock. Near the flip point at slow the
-* latch still sat between the rails 0.35 ns after its clock, and those reads scattered the search.
-
-* Find the shift that gives no skew
-alterparam shift=0
-reset
-run
-let vmid_v = 0.5*v(vdd)[0]
-set vmid = $&vmid_v
-let t_ref1 = -99
-let t_ref2 = -99
-let t_fall1 = -99
-let t_fall2 = -99
-let t_clk = -99
-let t_div = -99
-meas tran t_ref1 when v(ref)=$vmid rise=1
-meas tran t_ref2 when v(ref_twin)=$vmid rise=1
-meas tran t_fall1 when v(gate)=$vmid fall=1
-meas tran t_fall2 when v(gate)=$vmid fall=2
-meas tran t_clk when v(xdet.sa_clk)=$vmid rise=1
-meas tran t_div when v(div)=$vmid rise=1
-if t_ref1 lt -90 or t_ref2 lt -90 or t_fall1 lt -90 or t_fall2 lt -90 or t_clk lt -90 or t_div lt -90
-  echo "offset_failed = 1"
-  quit 1
-end
-let skew0 = (t_fall2 - t_fall1) - (t_ref2 - t_ref1)
-let path_ps = (t_div - t_fall2)*1e12
-let twin_ps = (t_clk - t_ref2)*1e12
-let lead0 = (t_div - t_clk)*1e12
-let skew0_ps = skew0*1e12
-echo "skew $&skew0_ps ps: line end's fall to div $&path_ps ps, ref to sa_clk $&twin_ps ps, div after sa_clk $&lead0 ps"
-let t_read_v = t_clk + 1e-9
-set t_read = $&t_read_v
-let t_stop_v = t_clk + 1.05e-9
-set t_stop = $&t_stop_v
-set skew0 = $&skew0
-
-* Take the first run as the first step of the search
-* The search bisects the skew between -80 and 160 ps. Each end must be seen as a decision, or the
-* flip lies outside the bracket and the run fails. The first run's decision moves one end.
-set low = -80
-set high = 160
-set low_seen = -999
-set high_seen = -999
-let q_read = -99
-meas tran q_read find v(xdet.q) at=$t_read
-if q_read lt -90
-  set failed = 1
-end
-let early_v = q_read gt $vmid
-echo "offset search: skew $&skew0_ps ps, early $&early_v"
-if skew0_ps gt -80 and skew0_ps lt 160
-  if early_v eq 1
-    set low = $&skew0_ps
-    set low_seen = $&skew0_ps
-  else
-    set high = $&skew0_ps
-    set high_seen = $&skew0_ps
-  end
-end
-
-* Bisect, each run stopping once the flop's latch has settled
-repeat 6
-  let middle_v = ($low + $high)/2
-  set target = $&middle_v
-  let shift_v = $target*1e-12 - $skew0
-  alterparam shift=$&shift_v
-  reset
-  tran 10p $t_stop
-  let t_ref1 = -99
-  let t_ref2 = -99
-  let t_fall1 = -99
-  let t_fall2 = -99
-  let q_read = -99
-  meas tran t_ref1 when v(ref)=$vmid rise=1
-  meas tran t_ref2 when v(ref_twin)=$vmid rise=1
-  meas tran t_fall1 when v(gate)=$vmid fall=1
-  meas tran t_fall2 when v(gate)=$vmid fall=2
-  meas tran q_read find v(xdet.q) at=$t_read
-  if t_ref1 lt -90 or t_ref2 lt -90 or t_fall1 lt -90 or t_fall2 lt -90 or q_read lt -90
-    set failed = 1
-  end
-  let skew_v = ((t_fall2 - t_fall1) - (t_ref2 - t_ref1))*1e12
-  let early_v = q_read gt $vmid
-  echo "offset search: skew $&skew_v ps, early $&early_v"
-
-  * Move the bracket's end to this run, kept as the measured skew
-  if early_v eq 1
-    set low = $target
-    set low_seen = $&skew_v
-  else
-    set high = $target
-    set high_seen = $&skew_v
-  end
-end
-
-* Report figures
-if $failed gt 0
-  echo "offset_failed = 1"
-  quit 1
-end
-if $low_seen lt -900 or $high_seen lt -900
-  echo "offset_outside_bracket = 1"
-  quit 1
-end
-let offset_signed_ps = ($low_seen + $high_seen)/2
-let offset_ps = abs(offset_signed_ps)
-let offset_interval_ps = $high_seen - $low_seen
-echo "offset_signed_ps = $&offset_signed_ps"
-echo "offset_ps = $&offset_ps"
-echo "offset_interval_ps = $&offset_interval_ps"
-.endc
+* Search the flip
+.include $ROOT/benches/detector_search.sp
 .end

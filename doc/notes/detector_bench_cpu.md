@@ -1,7 +1,16 @@
 # Detector bench over its CPU budget
 
-The architecture's CPU table allows 15 CPU minutes for the detector's 30 samples at three corners, about 10 s a sample. A sample of the detector bench takes 7 short transients of about 3 ns (the first one full, the six bisection steps stopped 0.4 ns after the flop clock), and each costs about 1 s for its operating point and 2 to 4 s of transient with 10 ps maximum steps. A sample therefore takes about 30 s of CPU and the 90 samples about 45 minutes.
+The architecture's CPU table allows 15 CPU minutes for the detector's 30 samples at three corners, about 10 s a sample. The first form of the bench took seven short transients a sample, one to 3.7 ns and six bisection steps to 1.05 ns after the flop clock, each with its own operating point. A run took about 6 s, a sample about 44 s, and the three corners 65 CPU minutes (runs final_det_tt, final_det_slow and final_det_fast).
 
-A first cut with a bench reference period of 8 ns and 10 bisection runs took 32 s a run and 323 s a sample. Starting the twin from an exact delayed copy of the ring gate's reference removed the second reference edge and cut a run to about 2 ns, and taking the first run as the first bisection step cut the runs to seven. The operating point needs gmin stepping in every run and a nodeset of the bias did not shorten it. A maximum step of 10 ps in place of 5 ps moved the offset of one run by 2 ps (24.7 to 22.6 ps at tt) and was kept. Lengthening the line end's low time to half a 400 MHz period, as the ring has it, moved the nominal offset by up to 6 ps and added about 1 ns a run.
+A run costs about 0.8 s of operating point and about 3.7 s of transient at tt, over about 720 time points, nearly all of them forced by edges and not by the 10 ps step limit. A step limit of 25 ps saved only 10% of the points and moved the lead by up to 1.4 ps, so it was not kept. The latch's differential voltage at a fixed time after its clock was tried as a continuous measure of the decision. At tt it changed sign 100 ps and 150 ps after the clock at skews 2 to 5 ps away from where the settled decision flips, because div is still rising while the latch regenerates, so it cannot steer an interpolating search (nominal tt, 11 runs, build/scratch/lin).
 
-The bench stays above its budget. Fewer runs would need a continuous measure of the flop's decision in place of its bisection, which is not built.
+The bench now cuts the number of runs and their length.
+
+| Change | Effect |
+|---|---|
+| The first run starts at the corner's mean flip of the earlier runs | it lands within about 20 ps of the flip |
+| The second run goes where the first run's lead meets the corner's mean aperture | the aperture varies by 1.2 to 2.7 ps between samples, the start path by 10 to 20 ps |
+| Later runs step 3, 6, 12 ps towards the flip and bisect a bracket of up to twice the step | the search ends once the bracket is 3 ps or less |
+| Each run stops 0.3 ns after the flop clock, unless the latch is still between the rails | an unsettled run resumes to 1.05 ns in the same transient |
+
+The nominal run at tt took 2 runs and 14.5 s of CPU for the whole `signoff sim` call and gave 24.0 ps with an interval of 0.8 ps, against 24.7 ps with an interval of 3.4 ps from the first form (runs new_nom_tt and final_det_nominal_tt). The figures of the 30-sample runs are in Phase detector, section Offset with mismatch.

@@ -56,6 +56,8 @@ while $done eq 0
   resume
 
   * Read the decision 0.28 ns after the clock
+  * At slow the latch can have resolved while its NAND outputs still hold the last decision, so
+  * a read where they disagree counts as unsettled.
   let t_read_v = $t_clk_s + 0.28e-9
   let q_read = -99
   let qb_read = -99
@@ -72,7 +74,8 @@ while $done eq 0
     set failed = 1
     break
   end
-  let settled = abs(set_read - reset_read) gt $vmid and abs(q_read - qb_read) gt $vmid and t_div gt -90
+  let agree = (q_read gt qb_read) eq (set_read lt reset_read)
+  let settled = abs(set_read - reset_read) gt $vmid and abs(q_read - qb_read) gt $vmid and agree and t_div gt -90
   if settled eq 0
 
     * Continue to 1.05 ns and read at 1 ns
@@ -160,10 +163,11 @@ while $done eq 0
 
   * Choose the next skew
   * The second run goes where the first run's lead meets the expected aperture, unless the first
-  * run has already ruled that side out. Later runs step from the last run towards the flip,
-  * doubling the step, and bisect once the bracket is narrow.
+  * run has already ruled that side out. The lead moved 1.0 to 1.2 ps for each ps of skew in the
+  * first 30-sample runs of this search at the three corners. Later runs step from the last run towards the flip, doubling the step, and bisect
+  * once the bracket is narrow.
   if $runs eq 1
-    let target_v = skew_v + v(aperture_probe)[0] - lead_v
+    let target_v = skew_v + (v(aperture_probe)[0] - lead_v)/1.1
   else
     if early_v eq 1
       let target_v = $skew + $step

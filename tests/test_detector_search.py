@@ -58,6 +58,14 @@ def test_good_estimate_takes_few_runs(tmp_path):
     assert figures["offset_runs"] <= 4
 
 
+def test_outputs_behind_the_latch_are_read_later(tmp_path):
+    # q still holds its last state at the short read, so the run must go on to 1 ns.
+    figures, code, output = run_search(tmp_path, offset_true=-40, q_delay="0.5n")
+    assert code == 0, output
+    assert "read again 1 ns after the clock" in output
+    assert figures["offset_signed_ps"] == pytest.approx(-40, abs=1.6)
+
+
 # Missing or garbled inputs
 
 def test_missing_div_edge_fails(tmp_path):

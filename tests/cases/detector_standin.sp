@@ -3,13 +3,15 @@
 * edge is a ramp of 20 ps at a time set by the parameters. The skew is the shift in ps, early is
 * 1 while the skew is below offset_true, and div follows sa_clk by the skew plus the expected
 * aperture less offset_true plus lead_error, so lead_error moves the search's first estimate off
-* the flip. div_missing holds div low, and latch_stuck holds the latch at mid-rail.
+* the flip. div_missing holds div low, latch_stuck holds the latch at mid-rail, and q_delay
+* holds q and qb in their last state for that long after the clock.
 .param vdd = 1.2
 .param shift = 0
 .param offset_true = 25
 .param lead_error = 0
 .param div_missing = 0
 .param latch_stuck = 0
+.param q_delay = 0.1n
 .param aperture_guess = 48
 .param early = {shift*1e12 < offset_true ? 1 : 0}
 .param t_clk = 2.2n
@@ -41,10 +43,10 @@ Vdiv div 0 pwl(0 0 {t_div} 0 {t_div + 20p} {div_end})
 Vset setb vss pwl(0 {vdd} {t_decide} {vdd} {t_decide + 20p} {set_end})
 Vreset resetb vss pwl(0 {vdd} {t_decide} {vdd} {t_decide + 20p} {reset_end})
 .ends standin_latch
-.subckt standin_detector vss params: t_clk=1n t_decide=1n q_end=0 qb_end=0 vdd=1.2
+.subckt standin_detector vss params: t_clk=1n t_decide=1n t_output=1n q_end=0 qb_end=0 vdd=1.2
 Vclk sa_clk vss pwl(0 0 {t_clk} 0 {t_clk + 20p} {vdd})
-Vq q vss pwl(0 0 {t_decide} 0 {t_decide + 20p} {q_end})
-Vqb qb vss pwl(0 {vdd} {t_decide} {vdd} {t_decide + 20p} {qb_end})
+Vq q vss pwl(0 0 {t_output} 0 {t_output + 20p} {q_end})
+Vqb qb vss pwl(0 {vdd} {t_output} {vdd} {t_output + 20p} {qb_end})
 Xsense vss standin_latch set_end={qb_end} reset_end={q_end} t_decide={t_decide} vdd={vdd}
 .ends standin_detector
-XDET 0 standin_detector t_clk={t_clk} t_decide={t_decide} q_end={q_end} qb_end={qb_end} vdd={vdd}
+XDET 0 standin_detector t_clk={t_clk} t_decide={t_decide} t_output={t_clk + q_delay} q_end={q_end} qb_end={qb_end} vdd={vdd}

@@ -25,6 +25,7 @@ set high_seen = -999
 set offset_base = 0
 set shift_next = 0
 set target = 0
+set flip_at = -999
 
 while $done eq 0
 
@@ -69,6 +70,21 @@ while $done eq 0
   meas tran set_read find v(xdet.xsense.setb) at=$&t_read_v
   meas tran reset_read find v(xdet.xsense.resetb) at=$&t_read_v
   meas tran t_div when v(div)=$vmid rise=1
+  let t_ref1 = -99
+  let t_ref2 = -99
+  let t_fall1 = -99
+  let t_fall2 = -99
+  meas tran t_ref1 when v(ref)=$vmid rise=1
+  meas tran t_ref2 when v(ref_twin)=$vmid rise=1
+  meas tran t_fall1 when v(gate)=$vmid fall=1
+  meas tran t_fall2 when v(gate)=$vmid fall=2
+  if t_ref1 lt -90 or t_ref2 lt -90 or t_fall1 lt -90 or t_fall2 lt -90
+    echo "offset search: run $runs lacks an edge"
+    set failed = 1
+    break
+  end
+  let skew_v = ((t_fall2 - t_fall1) - (t_ref2 - t_ref1))*1e12
+  set skew_s = $&skew_v
   if q_read lt -90 or qb_read lt -90 or set_read lt -90 or reset_read lt -90
     echo "offset search: run $runs has no latch reading"
     set failed = 1
@@ -93,9 +109,22 @@ while $done eq 0
       set failed = 1
       break
     end
+    * Take a latch still between the rails inside the bracket as the flip itself
     if abs(q_read - qb_read) lt $vmid
-      echo "offset search: run $runs left the latch between the rails"
-      set failed = 1
+      set inside = 0
+      if $low_seen gt -900 and $high_seen gt -900
+        if $skew_s gt $low_seen and $skew_s lt $high_seen
+          set inside = 1
+        end
+      end
+      if $inside eq 0
+        echo "offset search: run $runs left the latch between the rails"
+        set failed = 1
+        break
+      end
+      echo "offset search: run $runs, skew $skew_s ps, latch between the rails 1 ns after the clock, taken as the flip"
+      set flip_at = $skew_s
+      set done = 1
       break
     end
     let set_read = qb_read
@@ -103,21 +132,12 @@ while $done eq 0
     echo "offset search: run $runs read again 1 ns after the clock"
   end
 
-  * Measure the edges
-  let t_ref1 = -99
-  let t_ref2 = -99
-  let t_fall1 = -99
-  let t_fall2 = -99
-  meas tran t_ref1 when v(ref)=$vmid rise=1
-  meas tran t_ref2 when v(ref_twin)=$vmid rise=1
-  meas tran t_fall1 when v(gate)=$vmid fall=1
-  meas tran t_fall2 when v(gate)=$vmid fall=2
-  if t_ref1 lt -90 or t_ref2 lt -90 or t_fall1 lt -90 or t_fall2 lt -90 or t_div lt -90
-    echo "offset search: run $runs lacks an edge"
+  * Measure div
+  if t_div lt -90
+    echo "offset search: run $runs has no div edge"
     set failed = 1
     break
   end
-  let skew_v = ((t_fall2 - t_fall1) - (t_ref2 - t_ref1))*1e12
   let lead_v = (t_div - $t_clk_s)*1e12
   let shift_v = v(shift_probe)[0]
   set skew = $&skew_v
@@ -213,7 +233,11 @@ if $failed gt 0
   echo "offset_failed = 1"
   quit 1
 end
-let offset_signed_ps = ($low_seen + $high_seen)/2
+if $flip_at lt -900
+  let offset_signed_ps = ($low_seen + $high_seen)/2
+else
+  let offset_signed_ps = $flip_at
+end
 let offset_ps = abs(offset_signed_ps)
 let offset_interval_ps = $high_seen - $low_seen
 echo "offset_signed_ps = $&offset_signed_ps"

@@ -66,6 +66,15 @@ def test_outputs_behind_the_latch_are_read_later(tmp_path):
     assert figures["offset_signed_ps"] == pytest.approx(-40, abs=1.6)
 
 
+def test_latch_hanging_inside_the_bracket_is_the_flip(tmp_path):
+    # A latch still at mid-rail 1 ns after its clock, within 1 ps of the flip, ends the search there.
+    figures, code, output = run_search(tmp_path, offset_true=25, lead_error=3, latch_stuck=1,
+                                       stuck_band=1.1)
+    assert code == 0, output
+    assert "taken as the flip" in output
+    assert figures["offset_signed_ps"] == pytest.approx(25, abs=1.6)
+
+
 # Missing or garbled inputs
 
 def test_missing_div_edge_fails(tmp_path):

@@ -26,6 +26,8 @@ set offset_base = 0
 set shift_next = 0
 set target = 0
 set flip_at = -999
+set hung_at = -999
+set hangs = 0
 
 while $done eq 0
 
@@ -85,6 +87,10 @@ while $done eq 0
   end
   let skew_v = ((t_fall2 - t_fall1) - (t_ref2 - t_ref1))*1e12
   set skew_s = $&skew_v
+  let base_v = skew_v - v(shift_probe)[0]
+  set offset_base = $&base_v
+  let t_long_v = $t_clk_s + 1.05e-9
+  set t_long = $&t_long_v
   if q_read lt -90 or qb_read lt -90 or set_read lt -90 or reset_read lt -90
     echo "offset search: run $runs has no latch reading"
     set failed = 1
@@ -118,9 +124,25 @@ while $done eq 0
         end
       end
       if $inside eq 0
-        echo "offset search: run $runs left the latch between the rails"
-        set failed = 1
-        break
+
+        * Step 1.5 ps to a side, since a hang outside a bracket may also be a broken latch
+        let hangs_v = $hangs + 1
+        set hangs = $&hangs_v
+        if $hangs gt 2 or $runs ge $max_runs
+          echo "offset search: run $runs left the latch between the rails"
+          set failed = 1
+          break
+        end
+        echo "offset search: run $runs, skew $skew_s ps, latch between the rails 1 ns after the clock"
+        set hung_at = $skew_s
+        let target_v = $skew_s - 1.5
+        if $low_seen gt -900
+          let target_v = $skew_s + 1.5
+        end
+        set target = $&target_v
+        let shift_next_v = ($target - $offset_base)*1e-12
+        set shift_next = $&shift_next_v
+        continue
       end
       echo "offset search: run $runs, skew $skew_s ps, latch between the rails 1 ns after the clock, taken as the flip"
       set flip_at = $skew_s
@@ -139,7 +161,6 @@ while $done eq 0
     break
   end
   let lead_v = (t_div - $t_clk_s)*1e12
-  let shift_v = v(shift_probe)[0]
   set skew = $&skew_v
 
   * Check that the latch and its outputs agree
@@ -157,10 +178,6 @@ while $done eq 0
     let path_ps = (t_div - t_fall2)*1e12
     let twin_ps = ($t_clk_s - t_ref2)*1e12
     echo "skew $skew ps: line end's fall to div $&path_ps ps, ref to sa_clk $&twin_ps ps, div after sa_clk $&lead_v ps"
-    let base_v = skew_v - shift_v
-    set offset_base = $&base_v
-    let t_long_v = $t_clk_s + 1.05e-9
-    set t_long = $&t_long_v
   end
 
   * Move the bracket's end to this run
@@ -184,8 +201,9 @@ while $done eq 0
   * Choose the next skew
   * The second run goes where the first run's lead meets the expected aperture, unless the first
   * run has already ruled that side out. The lead moved 1.0 to 1.2 ps for each ps of skew in the
-  * first 30-sample runs of this search at the three corners. Later runs step from the last run towards the flip, doubling the step, and bisect
-  * once the bracket is narrow.
+  * first 30-sample runs of this search at the three corners. Later runs step from the last run
+  * towards the flip, doubling the step, and bisect once the bracket is narrow. After a hang they
+  * go 1.5 ps to the hang's unseen side.
   if $runs eq 1
     let target_v = skew_v + (v(aperture_probe)[0] - lead_v)/1.1
   else
@@ -196,6 +214,14 @@ while $done eq 0
     end
     let step_v = 2*$step
     set step = $&step_v
+  end
+  if $hung_at gt -900
+    if $low_seen gt -900 and $high_seen lt -900
+      let target_v = $hung_at + 1.5
+    end
+    if $high_seen gt -900 and $low_seen lt -900
+      let target_v = $hung_at - 1.5
+    end
   end
   if $low_seen gt -900 and $high_seen lt -900
     if target_v le $low_seen

@@ -75,6 +75,15 @@ def test_latch_hanging_inside_the_bracket_is_the_flip(tmp_path):
     assert figures["offset_signed_ps"] == pytest.approx(25, abs=1.6)
 
 
+def test_latch_hanging_before_a_bracket_is_stepped_around(tmp_path):
+    # The second run lands on the flip with only the early side seen, so the search steps past it.
+    figures, code, output = run_search(tmp_path, offset_true=25, lead_error=-2.5, latch_stuck=1,
+                                       stuck_band=0.5)
+    assert code == 0, output
+    assert "latch between the rails 1 ns after the clock" in output
+    assert figures["offset_signed_ps"] == pytest.approx(25, abs=1.6)
+
+
 # Missing or garbled inputs
 
 def test_missing_div_edge_fails(tmp_path):

@@ -60,7 +60,8 @@ while $done eq 0
 
   * Read the decision 0.28 ns after the clock
   * At slow the latch can have resolved while its NAND outputs still hold the last decision, so
-  * a read where they disagree counts as unsettled.
+  * a read where they disagree, or where either pair has both nodes on one side of mid-rail,
+  * counts as unsettled.
   let t_read_v = $t_clk_s + 0.28e-9
   let q_read = -99
   let qb_read = -99
@@ -96,8 +97,10 @@ while $done eq 0
     set failed = 1
     break
   end
+  let latch_apart = (abs(set_read - reset_read) gt $vmid) and ((set_read gt $vmid) ne (reset_read gt $vmid))
+  let outputs_apart = (abs(q_read - qb_read) gt $vmid) and ((q_read gt $vmid) ne (qb_read gt $vmid))
   let agree = (q_read gt qb_read) eq (set_read lt reset_read)
-  let settled = abs(set_read - reset_read) gt $vmid and abs(q_read - qb_read) gt $vmid and agree and t_div gt -90
+  let settled = latch_apart and outputs_apart and agree and t_div gt -90
   if settled eq 0
 
     * Continue to 1.05 ns and read at 1 ns
@@ -116,7 +119,9 @@ while $done eq 0
       break
     end
     * Take a latch still between the rails inside the bracket as the flip itself
-    if abs(q_read - qb_read) lt $vmid
+    * A slow NAND latch may also leave q and qb on the same side of mid-rail.
+    let apart = (abs(q_read - qb_read) gt $vmid) and ((q_read gt $vmid) ne (qb_read gt $vmid))
+    if apart eq 0
       set inside = 0
       if $low_seen gt -900 and $high_seen gt -900
         if $skew_s gt $low_seen and $skew_s lt $high_seen

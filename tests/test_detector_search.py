@@ -101,6 +101,16 @@ def test_latch_left_at_mid_rail_fails(tmp_path):
     assert "offset_signed_ps" not in figures
 
 
+def test_q_and_qb_both_high_count_as_a_hang(tmp_path):
+    # q just above mid-rail with qb kicked above the supply is no decision, though they are more
+    # than vmid apart, as a slow sample's NAND latch once left them.
+    figures, code, output = run_search(tmp_path, offset_true=25, latch_stuck=1, stuck_split=0.02,
+                                       stuck_qb=1.3)
+    assert code != 0
+    assert figures.get("offset_failed") == 1
+    assert "between the rails" in output
+
+
 def test_flip_beyond_the_run_limit_fails(tmp_path):
     # A flip 5 ns away is never bracketed within ten runs.
     figures, code, output = run_search(tmp_path, offset_true=5000, lead_error=4950)

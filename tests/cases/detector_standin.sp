@@ -3,8 +3,8 @@
 * edge is a ramp of 20 ps at a time set by the parameters. The skew is the shift in ps, early is
 * 1 while the skew is below offset_true, and div follows sa_clk by the skew plus the expected
 * aperture less offset_true plus lead_error, so lead_error moves the search's first estimate off
-* the flip. div_missing holds div low, latch_stuck holds the latch at mid-rail
-* within stuck_band ps of the flip, and q_delay
+* the flip. div_missing holds div low, latch_stuck holds the latch's nodes and q at mid-rail plus
+* stuck_split, and qb at stuck_qb, within stuck_band ps of the flip, and q_delay
 * holds q and qb in their last state for that long after the clock.
 .param vdd = 1.2
 .param shift = 0
@@ -13,6 +13,8 @@
 .param div_missing = 0
 .param latch_stuck = 0
 .param stuck_band = 1e6
+.param stuck_split = 0
+.param stuck_qb = 1.2
 .param q_delay = 0.1n
 .param aperture_guess = 48
 .param early = {shift*1e12 < offset_true ? 1 : 0}
@@ -21,8 +23,8 @@
 .param t_div = {t_clk + (shift*1e12 + aperture_guess - offset_true + lead_error)*1e-12}
 .param t_decide = {t_clk + 0.1n}
 .param stuck = {latch_stuck > 0 && abs(shift*1e12 - offset_true) < stuck_band ? 1 : 0}
-.param q_end = {stuck > 0 ? 0.5*vdd : early*vdd}
-.param qb_end = {stuck > 0 ? 0.5*vdd : (1 - early)*vdd}
+.param q_end = {stuck > 0 ? 0.5*vdd + stuck_split : early*vdd}
+.param qb_end = {stuck > 0 ? stuck_qb : (1 - early)*vdd}
 .param div_end = {div_missing > 0 ? 0 : vdd}
 
 * Supply and probes

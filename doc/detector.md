@@ -104,27 +104,40 @@ The window bench (benches/window.sp) drives div through an inverter the size of 
 
 ### Offset with mismatch
 
-The detector bench (benches/detector.sp) runs the ring's start path and the detector in one short deck a sample. The ring's dco_gate is started by the reference edge, and a copy of its run goes through two lossless lines, which stand for the M ring periods, into the last coarse cell. The line end falls about half a 400 MHz period before it rises, the stand-in (1.5 ns) plus a shift after run. The real clk_buffer, loaded like clk, and the real divider_output, with x0 falling just after clk falls, drive div into the detector. The detector's reference is an exact copy of the ring gate's, delayed by the same stand-in, so one reference edge starts both. The skew of a run is the time from the ring gate's fall at the start to its fall after the line end rises, less the stand-in, so it counts the error of the exact periods as the twin sees it. The search bisects that skew between -80 and 160 ps in seven runs (the first one full, the rest stopped 1.05 ns after the flop clock) and reads the sense flop's latch 1 ns after its clock. offset_signed_ps is the middle of the last lead and lag, positive when a start of exact periods reads as early, and offset_ps its magnitude, which the row static_phase_error takes as the worst of 30 samples. A sample fails when either end of the bracket is never seen or a measure fails. Run the mismatch set with `signoff sim signoff/vertick.toml detector --corner CORNER --samples 30`, and the nominal circuit with `--samples 0`.
+The detector bench (benches/detector.sp) runs the ring's start path and the detector in one short deck a sample. The ring's dco_gate is started by the reference edge, and a copy of its run goes through two lossless lines, which stand for the M ring periods, into the last coarse cell. The line end falls about half a 400 MHz period before it rises, the stand-in (1.5 ns) plus a shift after run. The real clk_buffer, loaded like clk, and the real divider_output, with x0 falling just after clk falls, drive div into the detector. The detector's reference is an exact copy of the ring gate's, delayed by the same stand-in, so one reference edge starts both. The skew of a run is the time from the ring gate's fall at the start to its fall after the line end rises, less the stand-in, so it counts the error of the exact periods as the twin sees it.
+
+The search (benches/detector_search.sp, the bench's control script) works on that skew.
+
+| Step | What it does |
+|---|---|
+| first run | at the corner's mean flip from the earlier runs, reads the skew, div's lead after sa_clk and the decision |
+| second run | where the first run's lead meets the corner's mean flip after the clock, taking 1.1 ps of lead a ps of skew |
+| later runs | step 3, 6, 12 ps from the last run towards the flip, and bisect once the bracket is at most twice the step |
+| end | the bracket of an early and a late run is 3 ps or less, or a latch inside the bracket still hangs 1 ns after its clock |
+| each run | stops 0.3 ns after the flop clock and reads the latch at 0.28 ns, and runs on to 1.05 ns and reads q at 1 ns when the latch, q and qb have not settled and agreed |
+| failure | a missing edge or reading, q against the latch, a latch hanging three times outside a bracket, an early run above a late one, or no bracket within ten runs |
+
+offset_signed_ps is the middle of the bracket, positive when a start of exact periods reads as early, and offset_ps its magnitude, which the row static_phase_error takes as the worst of 30 samples. offset_interval_ps is the bracket's width and offset_runs the number of runs. Run the mismatch set with `signoff sim signoff/vertick.toml detector --corner CORNER`, and the nominal circuit with `--samples 0`. The tests in tests/test_detector_search.py run the same control script on a stand-in comparator with known offsets of +25 and -40 ps (tests/cases/detector_standin.sp).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| samples with a figure | 30 of 30 | 29 of 30 | 30 of 30 |
-| offset_signed_ps, mean | 27.8 | 34.9 | 21.4 |
-| offset_signed_ps, sigma | 12.6 | 17.2 | 8.8 |
-| offset_signed_ps, lowest and highest | 6.5, 57.9 | 0.5, 64.3 | 6.2, 42.9 |
-| worst offset_ps (row static_phase_error, at most 60) | 57.9, sample 5 | 64.3, samples 10 and 16 | 42.9, sample 5 |
-| samples above 60 ps | 0 | 2, and sample 5 without a figure | 0 |
-| the sense flop's flip after its clock, mean and sigma | 48.2, 1.8 | 65.1, 2.8 | 35.0, 1.2 |
-| the twin's lead at no skew, mean and sigma | 20.4, 12.0 | 30.2, 16.2 | 13.7, 8.3 |
-| CPU time of the 30 samples | 1318 s | 1009 s | 1547 s |
+| samples with a figure | 30 of 30 | 30 of 30 | 30 of 30 |
+| offset_signed_ps, mean | 28.2 | 36.2 | 20.9 |
+| offset_signed_ps, sigma | 12.5 | 18.7 | 8.6 |
+| offset_signed_ps, lowest and highest | 6.5, 56.6 | 2.6, 78.2 | 6.1, 40.8 |
+| worst offset_ps (row static_phase_error, at most 60) | 56.6, sample 5 | 78.2, sample 5 | 40.8, sample 5 |
+| samples above 60 ps | 0 | 3 | 0 |
+| the sense flop's flip after its clock, mean and sigma | 48.5, 1.8 | 68.2, 2.7 | 34.1, 1.1 |
+| runs a sample, mean and most | 3.5, 5 | 4.3, 6 | 3.3, 6 |
+| CPU time of the 30 samples | 645 s | 618 s | 636 s |
 
-These are runs final_det_tt, final_det_slow and final_det_fast. The nominal circuit at tt (run final_det_nominal_tt, 57 s of CPU) gave offset_signed_ps 24.7, with sa_clk leading div by 24.1 ps at no skew. The flop's flip and the twin's lead are each sample's own, from its first run, and they show that the sigma comes from the two start paths and hardly from the flop.
+These are runs lean_det_tt, lean2_det_slow and lean_det_fast. The flop's flip after its clock is the mean lead of div after sa_clk in the two runs nearest each sample's flip. Its sigma is small against the offset's, so the sigma comes from the two start paths and hardly from the flop.
 
-Slow sample 5 has no figure. Its first run stopped at 2.87 ns with "Timestep too small" on the output buffer copy's supply, after the skew and the clocks had been measured but before the decision was read, so the bench failed it. Its six later runs ran through and put the flip between 77.6 and 81.4 ps, which is past the row too. The output buffer copy's second stage drives no load in this bench, and a load on it may avoid that step, but this was not tried. With samples 10 and 16 at 64.3 ps the row static_phase_error is missed at slow and stays pending.
+The new search agrees with the first form of the bench, which bisected the skew in seven runs of up to 3.7 ns. Over the samples that both gave a figure, each new figure lies within the two brackets' half widths of the old one, the difference having a mean of 0.35, 0.09 and -0.42 ps and at most 1.9, 2.2 and 2.3 ps at tt, slow and fast (runs final_det_tt, final_det_slow and final_det_fast against the new runs). The new brackets are 2.4, 3.2 and 2.2 ps wide on average, against 3.5, 3.8 and 2.9 ps.
 
-The bench's twin leads by more than the twin bench's. The nominal lead at tt is 24.1 ps here against 7.0 ps in the twin bench, and the means over the samples are 13 to 22 ps above the twin bench's leads at the three corners. The stand-in's line end comes from one coarse cell driven by a copy of run's edge, and the clk load is made of gate loads, where the twin bench has the whole ring and divider. The bench's systematic part may therefore be optimistic by about that much, and the cause is not found. The bench's sigma does not depend on it.
+Slow sample 5 now has a figure, 78.2 ps, where the first form's later runs had put the flip between 77.6 and 81.4 ps. Its first run in the first form stopped on "Timestep too small", and the deck now feeds the output buffer's supply through a wire (note "Detector bench stopped on a tiny time step at slow"). At slow the sense flop's latch still hung between the rails 1 ns after its clock in 10 runs of 9 samples, each within a few ps of the flip. The search takes such a run inside a bracket as the flip, and steps 1.5 ps to each side of one outside a bracket. The runs at tt and fast were made before that step was added, and none of their runs hung.
 
-The bench takes about 34 to 52 s of CPU a sample against the 10 s that the architecture's CPU table allows (note "Detector bench over its CPU budget").
+The bench takes about 21 s of CPU a sample, 32 CPU minutes for the three corners, against 65 before and the 15 minutes that the architecture's CPU table allows (note "Detector bench over its CPU budget").
 
 ### Twin against the start path
 

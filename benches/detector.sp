@@ -12,11 +12,12 @@
 .param standin = 1.5n
 
 * Start of the search
-* The first run's shift and the flop's expected aperture are the means of the earlier 30-sample
-* runs at each corner (tt at 1.2 V, slow at 1.14 V, fast at 1.26 V). They only save runs, since
-* the search brackets the flip itself.
+* The first run's shift is the mean flip of the 30-sample runs at each corner (tt at 1.2 V, slow
+* at 1.14 V, fast at 1.26 V) with the divider output stage at half its width. The flop's expected
+* aperture is the slow run's mean with the present stage, and at tt and fast the earlier means
+* scaled by the same ratio. They only save runs, since the search brackets the flip itself.
 .param shift = {vdd > 1.23 ? -84p : (vdd < 1.17 ? -188p : -116p)}
-.param aperture_guess = {vdd > 1.23 ? 35 : (vdd < 1.17 ? 65 : 48)}
+.param aperture_guess = {vdd > 1.23 ? 28 : (vdd < 1.17 ? 56 : 40)}
 Vshift_probe shift_probe 0 {shift*1e12}
 Vaperture_probe aperture_probe 0 {aperture_guess}
 

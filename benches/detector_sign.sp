@@ -32,8 +32,8 @@ Vdiv divsrc 0 pwl(0 {vdd} {tzero-20n+first} {vdd} {tzero-20n+first+50p} 0
 + {tzero-15n+first} 0 {tzero-15n+first+50p} {vdd}
 + {tzero+skew} {vdd} {tzero+skew+50p} 0 {tzero+skew+5n} 0 {tzero+skew+5.05n} {vdd})
 Xdiv_driver divsrc divb_source vdd 0 bench_driver
-XMDP div divb_source vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ the divider's output inverter
-XMDN div divb_source 0 0 sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMDP div divb_source vdd vdd sg13_lv_pmos w=4.8u l=0.13u as=1.632p ad=1.632p ps=10.28u pd=10.28u $ the divider's output inverter
+XMDN div divb_source 0 0 sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 
 * Load div like the divider's bit 1 input and the wire to the detector
 Xdiv_load div vdd 0 gate_load

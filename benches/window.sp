@@ -28,8 +28,8 @@ Xref_driver refsrc ref vdd 0 bench_driver
 * Divider output rising once, through an inverter sized like the divider's output
 Vdiv divsrc 0 pwl(0 {vdd} {tzero+skew} {vdd} {tzero+skew+50p} 0)
 Xdiv_driver divsrc divb_source vdd 0 bench_driver
-XMDP div divb_source vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ the divider's output inverter
-XMDN div divb_source 0 0 sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMDP div divb_source vdd vdd sg13_lv_pmos w=4.8u l=0.13u as=1.632p ad=1.632p ps=10.28u pd=10.28u $ the divider's output inverter
+XMDN div divb_source 0 0 sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 Xdiv_load div vdd 0 gate_load
 Cdiv_wire div 0 3f $ 15 um of Metal2 at 0.2 fF/um
 

@@ -65,8 +65,10 @@ The ring's start path and the twin are separate copies of the same leaves, so th
 | dco_gate | run stage XMPSA, XMPSB, XMNSA, XMNSB | 0.3u, 0.15u | 1.2u, 0.6u | drives run, a faster edge into the clk buffer |
 | dco_gate | master feedback XMPMF, XMPMFE, XMNMF, XMNMFE | 0.15u | 0.6u | sinks the wider slave's charge at the ref edge |
 | clk_buffer | input stage XMP1, XMN1 | 0.15u | 0.3u | they limit the starved stage's current, so their mismatch sets most of the buffer's |
-| divider_output | every device | 0.4u, 0.6u, 1.2u and 0.6u | twice each | keeps the y stack's ratio to the qb stack (note "Divider output stage raced its own precharge node") |
+| divider_output | every device | 0.4u, 0.6u, 1.2u and 0.6u | four times each | keeps the y stack's ratio to the qb stack (note "Divider output stage raced its own precharge node"), and the second doubling sharpens div and sa_clk (note "Detector offset above its budget after three matching attempts") |
 | sa_flop | input pair, tail, latch | 1u at 0.26u, 1u, 0.5u | 2u at 0.13u, 2u, 1u | shorter aperture at the same pair area |
+
+A second round tried three more changes at slow, the worst corner, and kept one, the divider output stage at four times its first width, which lowered the mean offset there by 3.9 ps and its sigma by 0.6 ps. Wider master feedback in the start latch, and a wider run stage, moved neither (note "Detector offset above its budget after three matching attempts").
 
 The clk buffer's input stage is a compromise. At 0.15u the offset's sigma was about 25 ps at tt (six samples), and at 0.6u the ring's period at coarse code 10 grew from 2562 to 2634 ps at tt, because the input loads the line end. Heads and feet of the clk buffer four and sixteen times larger at the same ratio moved no sample by more than 0.2 ps (two samples at tt) and were left as they were. The ring gate's NAND and its ring input inverter belong to the DCO and were left as they were. One start latch shared by the ring and the twin was not built, because in tracking the ring runs without stopping while the twin must restart on every reference edge.
 

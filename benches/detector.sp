@@ -98,7 +98,7 @@ XOUTPUT clk x0 y0 qb0 div vdd 0 divider_output
 XMYH y0 run vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ off while run is high
 XMTP vdd qb0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ the tc gate
 XMTN 0 qb0 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XRTAP qb0 qb0_tap 0 rppd w=0.5u l=30u $ the window tap's copy
+XRTAP qb0 qb0_tap 0 rppd w=0.5u l=24u $ the window tap's copy
 XMTAPP qb0_tapb qb0_tap vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMTAPN qb0_tapb qb0_tap 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 

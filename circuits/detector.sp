@@ -59,7 +59,7 @@ XMEBP early_rcb early_rc vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p
 XMEBN early_rcb early_rc vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xearly_sampler sa_clk early_rc early_rcb window_early_q window_early_qb vdd vss sa_flop
 
-XRLATE twin_qb late_rc vss rppd w=0.5u l=30u $ 15.6 kOhm into the inverter sets the late window, and qb0 carries the same tap
+XRLATE twin_qb late_rc vss rppd w=0.5u l=24u $ 12.5 kOhm into the inverter sets the late window, and qb0 carries the same tap
 XMLOP late_clk late_rc vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ as the output stage's inverter
 XMLON late_clk late_rc vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMLBP divb_late div vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u

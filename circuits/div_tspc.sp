@@ -56,7 +56,7 @@ Xout clk x0 y0 qb0 div vdd vss divider_output
 * Load qb0 like the twin's qb
 * The detector's late window clock taps the twin's qb through an rppd into an inverter, so qb0
 * carries the same tap and the two output stages stay alike.
-XRTAP qb0 qb0_tap vss rppd w=0.5u l=30u
+XRTAP qb0 qb0_tap vss rppd w=0.5u l=24u
 XMTAPP qb0_tapb qb0_tap vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMTAPN qb0_tapb qb0_tap vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 

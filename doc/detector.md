@@ -48,7 +48,7 @@ The kick gate is one mux2_tri with a = vdd, b = qb and sel = track, which gives 
 
 ## Phase window
 
-Two more sa_flop samplers read div, and the logic's lock rules read their retimed outputs (Control logic, section Lock and loss of lock). The early sampler is clocked by sa_clk and reads div through an rppd of 20 um (10.4 kOhm) into its own input pair and complement inverter, so it reads div as it stood the rppd's delay before the sense flop's instant. The late sampler reads div directly, and its clock comes from the twin's qb through an rppd of 30 um (15.6 kOhm) into an inverter the size of the output stage's, so it samples after the sense flop's instant. window_early is the early sampler's q retimed, and window_late the late sampler's qb retimed.
+Two more sa_flop samplers read div, and the logic's lock rules read their retimed outputs (Control logic, section Lock and loss of lock). The early sampler is clocked by sa_clk and reads div through an rppd of 20 um (10.4 kOhm) into its own input pair and complement inverter, so it reads div as it stood the rppd's delay before the sense flop's instant. The late sampler reads div directly, and its clock comes from the twin's qb through an rppd of 24 um (12.5 kOhm) into an inverter the size of the output stage's, so it samples after the sense flop's instant. window_early is the early sampler's q retimed, and window_late the late sampler's qb retimed.
 
 Each window is the rppd's delay into the next gate. A window made of gate delays alone would scale with the corners by about a factor of two, since the twin's clock delay at slow is about twice that at fast, and could not hold the 50 to 90 ps band at all three corners (note "Window delays made of gate delays"). The rppd's sheet resistance moves by about 10% over the corners.
 
@@ -147,16 +147,16 @@ The twin bench (benches/twin.sp, with benches/twin.py as its measurement) runs t
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| twin_error_signed_ps (row twin_error, magnitude at most 20) | 6.99 | 8.48 | 7.14 |
-| sa_clk_after_ref_ps | 462.02 | 642.22 | 339.45 |
-| start_path_ps (div after the start edge, less 8 periods) | 469.01 | 650.70 | 346.59 |
-| clk_period_ps, ring alone | 2583.5 | 2595.7 | 2510.3 |
-| counting_edge_shift_ps | -15.34 | -21.57 | -11.81 |
-| clk_period_spread_ps (first 7 periods) | 2.34 | 2.87 | 2.04 |
+| twin_error_signed_ps (row twin_error, magnitude at most 20) | 2.32 | -0.33 | 0.70 |
+| sa_clk_after_ref_ps | 449.82 | 622.93 | 331.36 |
+| start_path_ps (div after the start edge, less 8 periods) | 452.14 | 622.60 | 332.06 |
+| clk_period_ps, ring alone | 2583.6 | 2595.8 | 2510.4 |
+| counting_edge_shift_ps | -15.85 | -22.28 | -12.41 |
+| clk_period_spread_ps (first 7 periods) | 2.79 | 3.47 | 2.49 |
 | vbn_drift_mv, vbp_drift_mv at the start edge | 0.00, 0.00 | 0.00, 0.00 | 0.00, 0.00 |
-| CPU time of the run | 237 s | 242 s | 253 s |
+| CPU time of the run | 245 s | 243 s | 232 s |
 
-These are runs twin3_tt, twin3_slow and twin3_fast. The same deck with the clk buffer's input at 0.15u (runs twin2) gave 12.30, 18.37 and 6.15 ps, and a ring period shorter by 21.5, 32.7 and 15.8 ps at tt, slow and fast, which is what the wider input costs the ring through the line end's load.
+These are runs fin_twin_tt, fin_twin_slow and fin_twin_fast, on the final circuit. With the divider output stage at half its present width (runs twin3_tt, twin3_slow and twin3_fast) the twin's lead was 6.99, 8.48 and 7.14 ps and the ring's period 2583.5, 2595.7 and 2510.3 ps, so the wider stage costs the ring's period 0.1 ps. The same deck with the clk buffer's input at 0.15u (runs twin2) gave 12.30, 18.37 and 6.15 ps, and a ring period shorter by 21.5, 32.7 and 15.8 ps at tt, slow and fast, which is what the wider input costs the ring through the line end's load.
 
 ### Decision against the flop clock
 

@@ -10,7 +10,7 @@ The feedback divider (circuits/div_tspc.sp) counts rising edges of the DCO clock
 | 7 | 110 | q2, q3 | 1000 1100 1110 0111 0011 0001 0000 |
 | 8 | 111 | q3, q3 | 1000 1100 1110 1111 0111 0011 0001 0000 |
 
-Bit 0's second and third stages and its output inverter form their own leaf, divider_output (circuits/divider_output.sp, ports clk x y qb out vdd vss). The detector's twin instantiates the same leaf, so its copy of the clock-to-div path holds the very devices that drive div. Every device of the leaf is four times its first width, for matching with the twin, and the output inverter (4.8u and 2.4u) drives div to the detector's sense flop and two window samplers. qb0 also carries an rppd of 30 um into an inverter, a copy of the tap that the detector's late window sampler takes from the twin's qb, so the two output stages stay alike.
+Bit 0's second and third stages and its output inverter form their own leaf, divider_output (circuits/divider_output.sp, ports clk x y qb out vdd vss). The detector's twin instantiates the same leaf, so its copy of the clock-to-div path holds the very devices that drive div. Every device of the leaf is four times its first width, for matching with the twin, and the output inverter (4.8u and 2.4u) drives div to the detector's sense flop and two window samplers. qb0 also carries an rppd of 24 um into an inverter, a copy of the tap that the detector's late window sampler takes from the twin's qb, so the two output stages stay alike.
 
 div is q0, so it rises when the ring wraps and stays high for 2, 2, 3, 3 and 4 counts at M = 4 to 8. tc is the feedback bit AND NOT q0, which is high only in the last state of the count. Bits beyond the selected length are shifted along and ignored.
 

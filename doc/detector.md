@@ -124,22 +124,22 @@ offset_signed_ps is the middle of the bracket, positive when a start of exact pe
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | samples with a figure | 30 of 30 | 30 of 30 | 30 of 30 |
-| offset_signed_ps, mean | 23.8 | 32.3 | 18.6 |
-| offset_signed_ps, sigma | 12.4 | 18.1 | 8.6 |
-| offset_signed_ps, lowest and highest | 2.9, 52.8 | -0.7, 72.0 | 5.0, 37.9 |
-| worst offset_ps (row static_phase_error, at most 60) | 52.8, sample 5 | 72.0, sample 5 | 37.9, sample 5 |
+| offset_signed_ps, mean | 23.7 | 32.0 | 18.6 |
+| offset_signed_ps, sigma | 12.3 | 18.2 | 8.5 |
+| offset_signed_ps, lowest and highest | 3.2, 52.1 | -0.5, 71.9 | 5.4, 37.1 |
+| worst offset_ps (row static_phase_error, at most 60) | 52.1, sample 5 | 71.9, sample 5 | 37.1, sample 5 |
 | samples above 60 ps | 0 | 1 | 0 |
-| the sense flop's flip after its clock, mean and sigma | 40.3, 1.2 | 57.4, 2.2 | 29.1, 1.1 |
-| runs a sample, mean and most | 3.4, 5 | 3.8, 6 | 3.5, 4 |
-| CPU time of the 30 samples | 591 s | 554 s | 628 s |
+| the sense flop's flip after its clock, mean and sigma | 40.2, 1.2 | 57.2, 2.2 | 29.1, 1.2 |
+| runs a sample, mean and most | 3.3, 6 | 3.5, 6 | 3.5, 4 |
+| CPU time of the 30 samples | 570 s | 508 s | 631 s |
 
-These are runs fin_det_tt, fin_det_slow and fin_det_fast, on the final circuit. The flop's flip after its clock is the mean lead of div after sa_clk in the two runs nearest each sample's flip. Its sigma is small against the offset's, so the sigma comes from the two start paths and hardly from the flop. The mean is likely optimistic by about 12 to 17 ps, because the bench's clk load delays div on the counting edge more than the divider does (note "Detector bench's twin leading more than the twin bench's").
+These are runs fin2_det_tt, fin2_det_slow and fin2_det_fast, on the final circuit. With the late window's rppd still at 30 um (runs fin_det_tt, fin_det_slow and fin_det_fast) every figure of the table was within 0.8 ps of these. The flop's flip after its clock is the mean lead of div after sa_clk in the two runs nearest each sample's flip. Its sigma is small against the offset's, so the sigma comes from the two start paths and hardly from the flop. The mean is likely optimistic by about 12 to 17 ps, because the bench's clk load delays div on the counting edge more than the divider does (note "Detector bench's twin leading more than the twin bench's").
 
 On the circuit before the divider output stage was widened a second time, the new search gave a mean of 28.2, 36.2 and 20.9 ps, a sigma of 12.5, 18.7 and 8.6 ps and worst offsets of 56.6, 78.2 and 40.8 ps at tt, slow and fast (runs lean_det_tt, lean2_det_slow and lean_det_fast, 645, 618 and 636 s of CPU). There it agrees with the first form of the bench, which bisected the skew in seven runs of up to 3.7 ns. Over the samples that both gave a figure, each new figure lies within the two brackets' half widths of the old one, the difference having a mean of 0.35, 0.09 and -0.42 ps and at most 1.9, 2.2 and 2.3 ps at tt, slow and fast (runs final_det_tt, final_det_slow and final_det_fast against the new runs). The new brackets are 2.4, 3.2 and 2.2 ps wide on average, against 3.5, 3.8 and 2.9 ps.
 
-Slow sample 5 now has a figure, 78.2 ps on the earlier circuit (72.0 ps on the final one), where the first form's later runs had put the flip between 77.6 and 81.4 ps. Its first run in the first form stopped on "Timestep too small", and the deck now feeds the output buffer's supply through a wire (note "Detector bench stopped on a tiny time step at slow"). In the earlier run at slow the sense flop's latch still hung between the rails 1 ns after its clock in 10 runs of 9 samples, each within a few ps of the flip. The search takes such a run inside a bracket as the flip, and steps 1.5 ps to each side of one outside a bracket. The earlier runs at tt and fast were made before that step was added, and none of their runs hung. In the final runs, 4 runs hung at slow and none at tt or fast.
+Slow sample 5 now has a figure, 78.2 ps on the earlier circuit (71.9 ps on the final one), where the first form's later runs had put the flip between 77.6 and 81.4 ps. Its first run in the first form stopped on "Timestep too small", and the deck now feeds the output buffer's supply through a wire (note "Detector bench stopped on a tiny time step at slow"). In the earlier run at slow the sense flop's latch still hung between the rails 1 ns after its clock in 10 runs of 9 samples, each within a few ps of the flip. The search takes such a run inside a bracket as the flip, and steps 1.5 ps to each side of one outside a bracket. The earlier runs at tt and fast were made before that step was added, and none of their runs hung. In the final runs, runs hung in 2 samples at slow and in none at tt or fast.
 
-The bench takes about 20 s of CPU a sample, 30 CPU minutes for the three corners, against 65 before and the 15 minutes that the architecture's CPU table allows (note "Detector bench over its CPU budget").
+The bench takes 17 to 21 s of CPU a sample, 28.5 CPU minutes for the three corners, against 65 before and the 15 minutes that the architecture's CPU table allows (note "Detector bench over its CPU budget").
 
 ### Twin against the start path
 

@@ -13,4 +13,4 @@ The bench now cuts the number of runs and their length.
 | Later runs step 3, 6, 12 ps towards the flip and bisect a bracket of up to twice the step | the search ends once the bracket is 3 ps or less |
 | Each run stops 0.3 ns after the flop clock, unless the latch is still between the rails | an unsettled run resumes to 1.05 ns in the same transient |
 
-The nominal run at tt took 2 runs and 14.5 s of CPU for the whole `signoff sim` call and gave 24.0 ps with an interval of 0.8 ps, against 24.7 ps with an interval of 3.4 ps from the first form (runs new_nom_tt and final_det_nominal_tt). On the final circuit the 30-sample runs took 3.4 to 3.8 runs and about 20 s of CPU a sample, 29.6 CPU minutes for the three corners (runs fin_det_tt, fin_det_slow and fin_det_fast). The bench stays above its 15 minutes. A run costs about 5 s, most of it the transient up to the flop clock that every run repeats, so the budget would take two runs a sample, which a bracketing search cannot promise while the flop's flip after its clock varies by 1 to 2 ps and the first estimate by more. The figures are in Phase detector, section Offset with mismatch.
+The nominal run at tt took 2 runs and 14.5 s of CPU for the whole `signoff sim` call and gave 24.0 ps with an interval of 0.8 ps, against 24.7 ps with an interval of 3.4 ps from the first form (runs new_nom_tt and final_det_nominal_tt). On the final circuit the 30-sample runs took 3.3 to 3.5 runs and 17 to 21 s of CPU a sample, 28.5 CPU minutes for the three corners (runs fin2_det_tt, fin2_det_slow and fin2_det_fast). The bench stays above its 15 minutes. A run costs about 5 s, most of it the transient up to the flop clock that every run repeats, so the budget would take two runs a sample, which a bracketing search cannot promise while the flop's flip after its clock varies by 1 to 2 ps and the first estimate by more. The figures are in Phase detector, section Offset with mismatch.

@@ -147,16 +147,16 @@ The twin bench (benches/twin.sp, with benches/twin.py as its measurement) runs t
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| twin_error_signed_ps (row twin_error, magnitude at most 20) | 2.32 | -0.33 | 0.70 |
-| sa_clk_after_ref_ps | 449.82 | 622.93 | 331.36 |
-| start_path_ps (div after the start edge, less 8 periods) | 452.14 | 622.60 | 332.06 |
+| twin_error_signed_ps (row twin_error, magnitude at most 20) | 2.30 | -0.34 | 1.30 |
+| sa_clk_after_ref_ps | 449.62 | 622.51 | 331.24 |
+| start_path_ps (div after the start edge, less 8 periods) | 451.91 | 622.17 | 332.54 |
 | clk_period_ps, ring alone | 2583.6 | 2595.8 | 2510.4 |
 | counting_edge_shift_ps | -15.85 | -22.28 | -12.41 |
 | clk_period_spread_ps (first 7 periods) | 2.79 | 3.47 | 2.49 |
 | vbn_drift_mv, vbp_drift_mv at the start edge | 0.00, 0.00 | 0.00, 0.00 | 0.00, 0.00 |
-| CPU time of the run | 245 s | 243 s | 232 s |
+| CPU time of the run | 234 s | 269 s | 250 s |
 
-These are runs fin_twin_tt, fin_twin_slow and fin_twin_fast, on the final circuit. With the divider output stage at half its present width (runs twin3_tt, twin3_slow and twin3_fast) the twin's lead was 6.99, 8.48 and 7.14 ps and the ring's period 2583.5, 2595.7 and 2510.3 ps, so the wider stage costs the ring's period 0.1 ps. The same deck with the clk buffer's input at 0.15u (runs twin2) gave 12.30, 18.37 and 6.15 ps, and a ring period shorter by 21.5, 32.7 and 15.8 ps at tt, slow and fast, which is what the wider input costs the ring through the line end's load.
+These are runs fin2_twin_tt, fin2_twin_slow and fin2_twin_fast, on the final circuit. With the late rppd at 30 um (runs fin_twin_tt, fin_twin_slow and fin_twin_fast) the lead was 2.32, -0.33 and 0.70 ps. With the divider output stage at half its present width (runs twin3_tt, twin3_slow and twin3_fast) the twin's lead was 6.99, 8.48 and 7.14 ps and the ring's period 2583.5, 2595.7 and 2510.3 ps, so the wider stage costs the ring's period 0.1 ps. The same deck with the clk buffer's input at 0.15u (runs twin2) gave 12.30, 18.37 and 6.15 ps, and a ring period shorter by 21.5, 32.7 and 15.8 ps at tt, slow and fast, which is what the wider input costs the ring through the line end's load.
 
 ### Decision against the flop clock
 

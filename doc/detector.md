@@ -96,13 +96,15 @@ The window bench (benches/window.sp) drives div through an inverter the size of 
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| lock_point_ps, the sense flop's flip after its clock | 44.06 | 57.19 | 30.31 |
-| window_early_ps (row window_early, 50 to 90) | 60.94 | 67.19 | 55.31 |
-| window_late_ps (row window_late, 50 to 90) | 55.94 | 61.56 | 54.69 |
-| late_clock_delay_ps, late sampler's clock after sa_clk | 59.9 | 61.7 | 55.8 |
-| twin_delay_ps, ref to sa_clk | 453.4 | 628.6 | 333.2 |
+| lock_point_ps, the sense flop's flip after its clock | 38.44 | 50.94 | 27.19 |
+| window_early_ps (row window_early, 50 to 90) | 54.06 | 60.31 | 50.31 |
+| window_late_ps (row window_late, 50 to 90) | 63.44 | 72.19 | 54.69 |
+| late_clock_delay_ps, late sampler's clock after sa_clk | 58.3 | 64.2 | 52.2 |
+| twin_delay_ps, ref to sa_clk | 439.9 | 606.4 | 324.1 |
 | window_flags_ok (row window_flags) | 1 | 1 | 1 |
-| CPU time of the run | 75 s | 87 s | 81 s |
+| CPU time of the run | 74 s | 84 s | 77 s |
+
+These are runs fin2_window_tt, win24_slow and win24_fast, on the final circuit. The early window at fast sits 0.3 ps above the row's floor, within the bench's resolution of 0.6 ps, because the sharper div of the wider output stage brought the sense flop's flip 3.1 ps sooner there while the early rppd stayed. Before the output stage was widened a second time the windows were 60.9, 67.2 and 55.3 ps early and 55.9, 61.6 and 54.7 ps late (runs final_window_tt, final_window_slow and final_window_fast), and with the wider stage and the late rppd at 30 um the late window at slow came to 93.4 ps (note "Late window widened by the wider divider output stage").
 
 ### Offset with mismatch
 
@@ -185,10 +187,12 @@ The lock point is the skew at which the sense flop's decisions balance, the aper
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| aperture, window bench lock_point_ps | 44.1 | 57.2 | 30.3 |
-| aperture, detector_sign bench aperture_ps | 44.7 | not run | not run |
-| twin's lead, twin bench twin_error_signed_ps | 7.0 | 8.5 | 7.1 |
-| lock point, aperture less the lead | 37.1 | 48.7 | 23.2 |
-| detector bench, mean offset_signed_ps over 30 samples | 27.8 | 34.9 | 21.4 |
+| aperture, window bench lock_point_ps | 38.4 | 50.9 | 27.2 |
+| aperture, detector bench, mean flip after the clock over 30 samples | 40.2 | 57.2 | 29.1 |
+| twin's lead, twin bench twin_error_signed_ps | 2.3 | -0.3 | 1.3 |
+| lock point, window bench aperture less the lead | 36.1 | 51.2 | 25.9 |
+| detector bench, mean offset_signed_ps over 30 samples | 23.7 | 32.0 | 18.6 |
+
+The two benches' lock points differ by 12 to 19 ps, mostly because the detector bench's clk load delays div on the counting edge more than the divider does (note "Detector bench's twin leading more than the twin bench's"). The twin bench runs the real ring and divider, so its lead is the better guide to the systematic part. The detector_sign bench's aperture_ps is in Decision against the flop clock.
 
 The detector's budget allows 20 ps of systematic lock point. The twin row caps the twin's lead at 20 ps, so the aperture would have to be 40 ps or less at every corner, and it is not, so the pending row detector-aperture stays open.

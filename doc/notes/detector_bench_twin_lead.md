@@ -20,4 +20,4 @@ Times are in ps at tt, schematic. The gate's periods in the ring were 2583.1 ps,
 
 Most of the gap is the clk buffer's delay on the counting edge. In the ring the buffer drives the divider in its last state, and that edge comes 6.6 to 11 ps sooner than the others. The detector bench loads clk with fixed gate loads whose channels sit at the rails, which stands for a heavier clk than the divider presents on that edge, so the bench's div comes about 12.5 ps late and its twin seems to lead by as much. The sharper reference edge of the detector bench, which drives no twin, shortens both starts alike and cancels within 0.7 ps. The twin's clock to sa_clk is 3.6 ps shorter in the detector bench, and this was not traced further.
 
-The bench's clk load was not mended in this round, so its mean offset is optimistic by about 12 to 17 ps at tt, and its sigma does not depend on it. A mend would take the clk loads from the divider's state on the counting edge, checked against the twin bench at each corner.
+The bench's clk load was not mended in this round, so its mean offset is optimistic by about 17 ps at tt before the second widening, and by 7 to 19 ps over the corners after it (Phase detector, section Lock point). Its sigma does not depend on it. A mend would take the clk loads from the divider's state on the counting edge, checked against the twin bench at each corner.

@@ -135,7 +135,7 @@ offset_signed_ps is the middle of the bracket, positive when a start of exact pe
 | runs a sample, mean and most | 3.3, 6 | 3.5, 6 | 3.5, 4 |
 | CPU time of the 30 samples | 570 s | 508 s | 631 s |
 
-These are runs fin2_det_tt, fin2_det_slow and fin2_det_fast, on the final circuit. With the late window's rppd still at 30 um (runs fin_det_tt, fin_det_slow and fin_det_fast) every figure of the table was within 0.8 ps of these. The flop's flip after its clock is the mean lead of div after sa_clk in the two runs nearest each sample's flip. Its sigma is small against the offset's, so the sigma comes from the two start paths and hardly from the flop. The mean is likely optimistic by about 7 to 19 ps (Lock point), because the bench's clk load delays div on the counting edge more than the divider does (note "Detector bench's twin leading more than the twin bench's").
+These are runs fin2_det_tt, fin2_det_slow and fin2_det_fast, on the final circuit. With the late window's rppd still at 30 um (runs fin_det_tt, fin_det_slow and fin_det_fast) every figure of the table was within 0.8 ps of these. The flop's flip after its clock is the mean lead of div after sa_clk in the two runs nearest each sample's flip. Its sigma is small against the offset's, so the sigma comes from the two start paths and hardly from the flop. The mean is likely optimistic by about 7 to 19 ps (section Lock point), because the bench's clk load delays div on the counting edge more than the divider does (note "Detector bench's twin leading more than the twin bench's").
 
 On the circuit before the divider output stage was widened a second time, the new search gave a mean of 28.2, 36.2 and 20.9 ps, a sigma of 12.5, 18.7 and 8.6 ps and worst offsets of 56.6, 78.2 and 40.8 ps at tt, slow and fast (runs lean_det_tt, lean2_det_slow and lean_det_fast, 645, 618 and 636 s of CPU). There it agrees with the first form of the bench, which bisected the skew in seven runs of up to 3.7 ns. Over the samples that both gave a figure, each new figure lies within the two brackets' half widths of the old one, the difference having a mean of 0.35, 0.09 and -0.42 ps and at most 1.9, 2.2 and 2.3 ps at tt, slow and fast (runs final_det_tt, final_det_slow and final_det_fast against the new runs). The new brackets are 2.4, 3.2 and 2.2 ps wide on average, against 3.5, 3.8 and 2.9 ps.
 

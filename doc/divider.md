@@ -45,6 +45,8 @@ After bit 0's output stage became the leaf divider_output, the bench was rerun a
 
 With the resized output stage and the qb0 tap the bench was rerun at tt (run build/runs/div_tt, 123 s of CPU). It gave clk_to_div_ps 91.8 free-running and 92.9 from rest at M = 8 (91.8 and 92.9 worst over M), early_div_count 0, div_held 1 and div_failures 0. Slow and fast were not rerun. A first resizing with only the qb stack three times wider glitched div on every clock edge of the count (note "Divider output stage raced its own precharge node").
 
+With every device of the output stage at four times its first width and the qb0 tap's rppd at 24 um, the bench was rerun at tt (run fin2_div_tt, 128 s of CPU). It gave clk_to_div_ps 79.8 free-running and 80.2 from rest at M = 8, 78.7 to 79.9 free-running over M = 4 to 8, early_div_count 0, div_held 1 and div_failures 0. Slow and fast were not rerun.
+
 The divider's clock-to-div delay lies on the ring's start path, and the detector's twin copies it with its own divider_output (Phase detector, section Clock path).
 
 The crossings (slow and cold, fast and hot at low supply) were not run.

@@ -36,6 +36,7 @@ while $done eq 0
     alterparam shift=$shift_next
     reset
   end
+  * Stop at 1.0 V on sa_clk, above mid-rail and below the supply at every corner
   delete all
   stop when v(xdet.sa_clk) > 1.0
   tran 10p $t_long

@@ -164,22 +164,22 @@ These are runs fin2_twin_tt, fin2_twin_slow and fin2_twin_fast, on the final cir
 
 The detector sign bench (benches/detector_sign.sp) drives ref at 50 MHz and div through the bench driver and an inverter sized like the divider's output (2.4u and 1.2u), loaded like the divider's bit 1 input and 15 um of wire. Its first run finds the sense flop's clock edge. It then places the second div edge at known skews from that edge, with the first edge placed to give the opposite decision, and reads early after each. sign_ok is 1 when early is 1 for leads of 100 and 20 ps and 0 for lags of 100 and 200 ps, and each decision differs from the one before it. Six more runs bisect the skew at which the decision flips between the lead of 20 ps and the lag of 100 ps, the flop's aperture, to an interval of 1.9 ps. The kick is read on the 100 ps lead with track high and after track falls. Run with `signoff sim signoff/vertick.toml detector_sign --corner CORNER`.
 
-It ran at tt only on the final circuit (run final_sign_tt, 167 s of CPU).
+It ran at tt only on the final circuit (run fin2_sign_tt, 144 s of CPU).
 
 | Figure | tt |
 |---|---|
 | early_at_m100ps, early_at_m20ps | 1, 1 |
 | early_at_p100ps, early_at_p200ps | 0, 0 |
 | sign_ok | 1 |
-| aperture_ps | 44.69 |
-| clock_copy_delay_ps (ref to the twin's clock copy) | 309.6 |
-| twin_delay_ps (ref to the flop clock) | 454.7 |
-| retime_delay_ns (flop clock to retiming clock) | 3.64 |
+| aperture_ps | 37.19 |
+| clock_copy_delay_ps (ref to the twin's clock copy) | 321.0 |
+| twin_delay_ps (ref to the flop clock) | 442.4 |
+| retime_delay_ns (flop clock to retiming clock) | 3.90 |
 | kick_track1, kick_track0 | 1, 0 |
-| kick_delay_ps (ref to kick) | 798.8 |
-| supply_ua (detector, mean over one period) | 19.5 |
+| kick_delay_ps (ref to kick) | 774.5 |
+| supply_ua (detector, mean over one period) | 21.4 |
 
-The detector now draws about 23 uW at tt, within its 0.05 mW power budget, against 13 uW before the window samplers and the wider flops. The aperture grew from 29.7 to 44.7 ps at tt, because div and sa_clk each carry about twice the load they had, the samplers' own and the dummies that keep them alike.
+The detector now draws about 26 uW at tt, within its 0.05 mW power budget, against 13 uW before the window samplers and the wider flops and 23 uW before the divider output stage was widened a second time. The aperture was 29.7 ps before the window samplers, 44.7 ps with them (run final_sign_tt), and is 37.2 ps with the wider output stage, whose sharper div and sa_clk make up for part of the samplers' loads.
 
 ### Lock point
 
@@ -188,11 +188,12 @@ The lock point is the skew at which the sense flop's decisions balance, the aper
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | aperture, window bench lock_point_ps | 38.4 | 50.9 | 27.2 |
+| aperture, detector_sign bench aperture_ps | 37.2 | not run | not run |
 | aperture, detector bench, mean flip after the clock over 30 samples | 40.2 | 57.2 | 29.1 |
 | twin's lead, twin bench twin_error_signed_ps | 2.3 | -0.3 | 1.3 |
 | lock point, window bench aperture less the lead | 36.1 | 51.2 | 25.9 |
 | detector bench, mean offset_signed_ps over 30 samples | 23.7 | 32.0 | 18.6 |
 
-The two benches' lock points differ by 7 to 19 ps, mostly because the detector bench's clk load delays div on the counting edge more than the divider does (note "Detector bench's twin leading more than the twin bench's"). The twin bench runs the real ring and divider, so its lead is the better guide to the systematic part. The detector_sign bench's aperture_ps is in Decision against the flop clock.
+The two benches' lock points differ by 7 to 19 ps, mostly because the detector bench's clk load delays div on the counting edge more than the divider does (note "Detector bench's twin leading more than the twin bench's"). The twin bench runs the real ring and divider, so its lead is the better guide to the systematic part.
 
 The detector's budget allows 20 ps of systematic lock point. The twin row caps the twin's lead at 20 ps, so the aperture would have to be 40 ps or less at every corner, and it is not, so the pending row detector-aperture stays open.

@@ -11,7 +11,7 @@ The detector's budget asks for an offset sigma of 10 ps or less and a mean offse
 
 Figures are in ps, from the schematic at slow. For the stopped attempts the second figure is the kept circuit's on the same samples.
 
-Attempt 1 sharpens div and the twin's sa_clk alike. The sense flop's flip came 11.8 ps sooner after its clock, the twin's lead shrank by about 8 ps, and the mean fell by 3.9 ps on the same samples. Sigma fell by only 0.6 ps, so the output stage was not the main source of the spread at slow. The stage hangs on clk behind the clk buffer, outside the ring, so it does not lengthen the ring's period, but this was not measured on the ring. The run took 5.5 runs a sample, because the bench's aperture guess still held the old 65 ps.
+Attempt 1 sharpens div and the twin's sa_clk alike. The sense flop's flip came 11.8 ps sooner after its clock, the twin's lead shrank by about 8 ps, and the mean fell by 3.9 ps on the same samples. Sigma fell by only 0.6 ps, so the output stage was not the main source of the spread at slow. The stage hangs on clk behind the clk buffer, outside the ring, and the twin bench's ring period moved by 0.1 ps at each corner (runs fin2_twin_tt, fin2_twin_slow and fin2_twin_fast against twin3). The wider stage also slowed the twin's qb and moved the late window to 93.4 ps at slow, so the late rppd is now 24 um (note "Late window widened by the wider divider output stage"). With that the final run at slow gave a mean of 32.0 ps, a sigma of 18.2 ps and a worst offset of 71.9 ps (run fin2_det_slow, 508 s of CPU). The run took 5.5 runs a sample, because the bench's aperture guess still held the old 65 ps.
 
 Attempt 2 moved no sample's figure by more than 3.4 ps, and their mean by 0.1 ps (runs att2_slow). The master's feedback sinks the slave's charge at the reference edge, and its width does not set the run edge's timing. It was stopped after 16 samples and dropped.
 

@@ -48,7 +48,7 @@ The kick gate is one mux2_tri with a = vdd, b = qb and sel = track, which gives 
 
 ## Phase window
 
-Two more sa_flop samplers read div, and the logic's lock rules read their retimed outputs (Control logic, section Lock and loss of lock). The early sampler is clocked by sa_clk and reads div through an rppd of 20 um (10.4 kOhm) into its own input pair and complement inverter, so it reads div as it stood the rppd's delay before the sense flop's instant. The late sampler reads div directly, and its clock comes from the twin's qb through an rppd of 30 um (15.6 kOhm) into an inverter the size of the output stage's, so it samples after the sense flop's instant. window_early is the early sampler's q retimed, and window_late the late sampler's qb retimed.
+Two more sa_flop samplers read div, and the logic's lock rules read their retimed outputs (Control logic, section Lock and loss of lock). The early sampler is clocked by sa_clk and reads div through an rppd of 20 um (10.4 kOhm) into its own input pair and complement inverter, so it reads div as it stood the rppd's delay before the sense flop's instant. The late sampler reads div directly, and its clock comes from the twin's qb through an rppd of 24 um (12.5 kOhm) into an inverter the size of the output stage's, so it samples after the sense flop's instant. window_early is the early sampler's q retimed, and window_late the late sampler's qb retimed.
 
 Each window is the rppd's delay into the next gate. A window made of gate delays alone would scale with the corners by about a factor of two, since the twin's clock delay at slow is about twice that at fast, and could not hold the 50 to 90 ps band at all three corners (note "Window delays made of gate delays"). The rppd's sheet resistance moves by about 10% over the corners.
 
@@ -65,8 +65,10 @@ The ring's start path and the twin are separate copies of the same leaves, so th
 | dco_gate | run stage XMPSA, XMPSB, XMNSA, XMNSB | 0.3u, 0.15u | 1.2u, 0.6u | drives run, a faster edge into the clk buffer |
 | dco_gate | master feedback XMPMF, XMPMFE, XMNMF, XMNMFE | 0.15u | 0.6u | sinks the wider slave's charge at the ref edge |
 | clk_buffer | input stage XMP1, XMN1 | 0.15u | 0.3u | they limit the starved stage's current, so their mismatch sets most of the buffer's |
-| divider_output | every device | 0.4u, 0.6u, 1.2u and 0.6u | twice each | keeps the y stack's ratio to the qb stack (note "Divider output stage raced its own precharge node") |
+| divider_output | every device | 0.4u, 0.6u, 1.2u and 0.6u | four times each | keeps the y stack's ratio to the qb stack (note "Divider output stage raced its own precharge node"), and the second doubling sharpens div and sa_clk (note "Detector offset above its budget after three matching attempts") |
 | sa_flop | input pair, tail, latch | 1u at 0.26u, 1u, 0.5u | 2u at 0.13u, 2u, 1u | shorter aperture at the same pair area |
+
+A second round tried three more changes at slow, the worst corner, and kept one, the divider output stage at four times its first width, which lowered the mean offset there by 3.9 ps and its sigma by 0.6 ps. Wider master feedback in the start latch, and a wider run stage, moved neither (note "Detector offset above its budget after three matching attempts").
 
 The clk buffer's input stage is a compromise. At 0.15u the offset's sigma was about 25 ps at tt (six samples), and at 0.6u the ring's period at coarse code 10 grew from 2562 to 2634 ps at tt, because the input loads the line end. Heads and feet of the clk buffer four and sixteen times larger at the same ratio moved no sample by more than 0.2 ps (two samples at tt) and were left as they were. The ring gate's NAND and its ring input inverter belong to the DCO and were left as they were. One start latch shared by the ring and the twin was not built, because in tracking the ring runs without stopping while the twin must restart on every reference edge.
 
@@ -94,37 +96,52 @@ The window bench (benches/window.sp) drives div through an inverter the size of 
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| lock_point_ps, the sense flop's flip after its clock | 44.06 | 57.19 | 30.31 |
-| window_early_ps (row window_early, 50 to 90) | 60.94 | 67.19 | 55.31 |
-| window_late_ps (row window_late, 50 to 90) | 55.94 | 61.56 | 54.69 |
-| late_clock_delay_ps, late sampler's clock after sa_clk | 59.9 | 61.7 | 55.8 |
-| twin_delay_ps, ref to sa_clk | 453.4 | 628.6 | 333.2 |
+| lock_point_ps, the sense flop's flip after its clock | 38.44 | 50.94 | 27.19 |
+| window_early_ps (row window_early, 50 to 90) | 54.06 | 60.31 | 50.31 |
+| window_late_ps (row window_late, 50 to 90) | 63.44 | 72.19 | 54.69 |
+| late_clock_delay_ps, late sampler's clock after sa_clk | 58.3 | 64.2 | 52.2 |
+| twin_delay_ps, ref to sa_clk | 439.9 | 606.4 | 324.1 |
 | window_flags_ok (row window_flags) | 1 | 1 | 1 |
-| CPU time of the run | 75 s | 87 s | 81 s |
+| CPU time of the run | 74 s | 84 s | 77 s |
+
+These are runs fin2_window_tt, win24_slow and win24_fast, on the final circuit. The early window at fast sits 0.3 ps above the row's floor, within the bench's resolution of 0.6 ps, because the sharper div of the wider output stage brought the sense flop's flip 3.1 ps sooner there while the early rppd stayed. Before the output stage was widened a second time the windows were 60.9, 67.2 and 55.3 ps early and 55.9, 61.6 and 54.7 ps late (runs final_window_tt, final_window_slow and final_window_fast), and with the wider stage and the late rppd at 30 um the late window at slow came to 93.4 ps (note "Late window widened by the wider divider output stage").
 
 ### Offset with mismatch
 
-The detector bench (benches/detector.sp) runs the ring's start path and the detector in one short deck a sample. The ring's dco_gate is started by the reference edge, and a copy of its run goes through two lossless lines, which stand for the M ring periods, into the last coarse cell. The line end falls about half a 400 MHz period before it rises, the stand-in (1.5 ns) plus a shift after run. The real clk_buffer, loaded like clk, and the real divider_output, with x0 falling just after clk falls, drive div into the detector. The detector's reference is an exact copy of the ring gate's, delayed by the same stand-in, so one reference edge starts both. The skew of a run is the time from the ring gate's fall at the start to its fall after the line end rises, less the stand-in, so it counts the error of the exact periods as the twin sees it. The search bisects that skew between -80 and 160 ps in seven runs (the first one full, the rest stopped 1.05 ns after the flop clock) and reads the sense flop's latch 1 ns after its clock. offset_signed_ps is the middle of the last lead and lag, positive when a start of exact periods reads as early, and offset_ps its magnitude, which the row static_phase_error takes as the worst of 30 samples. A sample fails when either end of the bracket is never seen or a measure fails. Run the mismatch set with `signoff sim signoff/vertick.toml detector --corner CORNER --samples 30`, and the nominal circuit with `--samples 0`.
+The detector bench (benches/detector.sp) runs the ring's start path and the detector in one short deck a sample. The ring's dco_gate is started by the reference edge, and a copy of its run goes through two lossless lines, which stand for the M ring periods, into the last coarse cell. The line end falls about half a 400 MHz period before it rises, the stand-in (1.5 ns) plus a shift after run. The real clk_buffer, loaded like clk, and the real divider_output, with x0 falling just after clk falls, drive div into the detector. The detector's reference is an exact copy of the ring gate's, delayed by the same stand-in, so one reference edge starts both. The skew of a run is the time from the ring gate's fall at the start to its fall after the line end rises, less the stand-in, so it counts the error of the exact periods as the twin sees it.
+
+The search (benches/detector_search.sp, the bench's control script) works on that skew.
+
+| Step | What it does |
+|---|---|
+| first run | at the corner's mean flip from the earlier runs, reads the skew, div's lead after sa_clk and the decision |
+| second run | where the first run's lead meets the corner's mean flip after the clock, taking 1.1 ps of lead a ps of skew |
+| later runs | step 3, 6, 12 ps from the last run towards the flip, and bisect once the bracket is at most twice the step |
+| end | the bracket of an early and a late run is 3 ps or less, or a latch inside the bracket still hangs 1 ns after its clock |
+| each run | stops 0.3 ns after the flop clock and reads the latch at 0.28 ns, and runs on to 1.05 ns and reads q at 1 ns when the latch, q and qb have not settled and agreed |
+| failure | a missing edge or reading, q against the latch, a latch hanging three times outside a bracket, an early run above a late one, or no bracket within ten runs |
+
+offset_signed_ps is the middle of the bracket, positive when a start of exact periods reads as early, and offset_ps its magnitude, which the row static_phase_error takes as the worst of 30 samples. offset_interval_ps is the bracket's width and offset_runs the number of runs. Run the mismatch set with `signoff sim signoff/vertick.toml detector --corner CORNER`, and the nominal circuit with `--samples 0`. The tests in tests/test_detector_search.py run the same control script on a stand-in comparator with known offsets of +25 and -40 ps (tests/cases/detector_standin.sp).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| samples with a figure | 30 of 30 | 29 of 30 | 30 of 30 |
-| offset_signed_ps, mean | 27.8 | 34.9 | 21.4 |
-| offset_signed_ps, sigma | 12.6 | 17.2 | 8.8 |
-| offset_signed_ps, lowest and highest | 6.5, 57.9 | 0.5, 64.3 | 6.2, 42.9 |
-| worst offset_ps (row static_phase_error, at most 60) | 57.9, sample 5 | 64.3, samples 10 and 16 | 42.9, sample 5 |
-| samples above 60 ps | 0 | 2, and sample 5 without a figure | 0 |
-| the sense flop's flip after its clock, mean and sigma | 48.2, 1.8 | 65.1, 2.8 | 35.0, 1.2 |
-| the twin's lead at no skew, mean and sigma | 20.4, 12.0 | 30.2, 16.2 | 13.7, 8.3 |
-| CPU time of the 30 samples | 1318 s | 1009 s | 1547 s |
+| samples with a figure | 30 of 30 | 30 of 30 | 30 of 30 |
+| offset_signed_ps, mean | 23.7 | 32.0 | 18.6 |
+| offset_signed_ps, sigma | 12.3 | 18.2 | 8.5 |
+| offset_signed_ps, lowest and highest | 3.2, 52.1 | -0.5, 71.9 | 5.4, 37.1 |
+| worst offset_ps (row static_phase_error, at most 60) | 52.1, sample 5 | 71.9, sample 5 | 37.1, sample 5 |
+| samples above 60 ps | 0 | 1 | 0 |
+| the sense flop's flip after its clock, mean and sigma | 40.2, 1.2 | 57.2, 2.2 | 29.1, 1.2 |
+| runs a sample, mean and most | 3.3, 6 | 3.5, 6 | 3.5, 4 |
+| CPU time of the 30 samples | 570 s | 508 s | 631 s |
 
-These are runs final_det_tt, final_det_slow and final_det_fast. The nominal circuit at tt (run final_det_nominal_tt, 57 s of CPU) gave offset_signed_ps 24.7, with sa_clk leading div by 24.1 ps at no skew. The flop's flip and the twin's lead are each sample's own, from its first run, and they show that the sigma comes from the two start paths and hardly from the flop.
+These are runs fin2_det_tt, fin2_det_slow and fin2_det_fast, on the final circuit. With the late window's rppd still at 30 um (runs fin_det_tt, fin_det_slow and fin_det_fast) every figure of the table was within 0.8 ps of these. The flop's flip after its clock is the mean lead of div after sa_clk in the two runs nearest each sample's flip. Its sigma is small against the offset's, so the sigma comes from the two start paths and hardly from the flop. The mean is likely optimistic by about 7 to 19 ps (section Lock point), because the bench's clk load delays div on the counting edge more than the divider does (note "Detector bench's twin leading more than the twin bench's").
 
-Slow sample 5 has no figure. Its first run stopped at 2.87 ns with "Timestep too small" on the output buffer copy's supply, after the skew and the clocks had been measured but before the decision was read, so the bench failed it. Its six later runs ran through and put the flip between 77.6 and 81.4 ps, which is past the row too. The output buffer copy's second stage drives no load in this bench, and a load on it may avoid that step, but this was not tried. With samples 10 and 16 at 64.3 ps the row static_phase_error is missed at slow and stays pending.
+On the circuit before the divider output stage was widened a second time, the new search gave a mean of 28.2, 36.2 and 20.9 ps, a sigma of 12.5, 18.7 and 8.6 ps and worst offsets of 56.6, 78.2 and 40.8 ps at tt, slow and fast (runs lean_det_tt, lean2_det_slow and lean_det_fast, 645, 618 and 636 s of CPU). There it agrees with the first form of the bench, which bisected the skew in seven runs of up to 3.7 ns. Over the samples that both gave a figure, each new figure lies within the two brackets' half widths of the old one, the difference having a mean of 0.35, 0.09 and -0.42 ps and at most 1.9, 2.2 and 2.3 ps at tt, slow and fast (runs final_det_tt, final_det_slow and final_det_fast against the new runs). The new brackets are 2.4, 3.2 and 2.2 ps wide on average, against 3.5, 3.8 and 2.9 ps.
 
-The bench's twin leads by more than the twin bench's. The nominal lead at tt is 24.1 ps here against 7.0 ps in the twin bench, and the means over the samples are 13 to 22 ps above the twin bench's leads at the three corners. The stand-in's line end comes from one coarse cell driven by a copy of run's edge, and the clk load is made of gate loads, where the twin bench has the whole ring and divider. The bench's systematic part may therefore be optimistic by about that much, and the cause is not found. The bench's sigma does not depend on it.
+Slow sample 5 now has a figure, 78.2 ps on the earlier circuit (71.9 ps on the final one), where the first form's later runs had put the flip between 77.6 and 81.4 ps. Its first run in the first form stopped on "Timestep too small", and the deck now feeds the output buffer's supply through a wire (note "Detector bench stopped on a tiny time step at slow"). In the earlier run at slow the sense flop's latch still hung between the rails 1 ns after its clock in 10 runs of 9 samples, each within a few ps of the flip. The search takes such a run inside a bracket as the flip, and steps 1.5 ps to each side of one outside a bracket. The earlier runs at tt and fast were made before that step was added, and none of their runs hung. In the final runs, runs hung in 2 samples at slow and in none at tt or fast.
 
-The bench takes about 34 to 52 s of CPU a sample against the 10 s that the architecture's CPU table allows (note "Detector bench over its CPU budget").
+The bench takes 17 to 21 s of CPU a sample, 28.5 CPU minutes for the three corners, against 65 before and the 15 minutes that the architecture's CPU table allows (note "Detector bench over its CPU budget").
 
 ### Twin against the start path
 
@@ -132,37 +149,37 @@ The twin bench (benches/twin.sp, with benches/twin.py as its measurement) runs t
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| twin_error_signed_ps (row twin_error, magnitude at most 20) | 6.99 | 8.48 | 7.14 |
-| sa_clk_after_ref_ps | 462.02 | 642.22 | 339.45 |
-| start_path_ps (div after the start edge, less 8 periods) | 469.01 | 650.70 | 346.59 |
-| clk_period_ps, ring alone | 2583.5 | 2595.7 | 2510.3 |
-| counting_edge_shift_ps | -15.34 | -21.57 | -11.81 |
-| clk_period_spread_ps (first 7 periods) | 2.34 | 2.87 | 2.04 |
+| twin_error_signed_ps (row twin_error, magnitude at most 20) | 2.30 | -0.34 | 1.30 |
+| sa_clk_after_ref_ps | 449.62 | 622.51 | 331.24 |
+| start_path_ps (div after the start edge, less 8 periods) | 451.91 | 622.17 | 332.54 |
+| clk_period_ps, ring alone | 2583.6 | 2595.8 | 2510.4 |
+| counting_edge_shift_ps | -15.85 | -22.28 | -12.41 |
+| clk_period_spread_ps (first 7 periods) | 2.79 | 3.47 | 2.49 |
 | vbn_drift_mv, vbp_drift_mv at the start edge | 0.00, 0.00 | 0.00, 0.00 | 0.00, 0.00 |
-| CPU time of the run | 237 s | 242 s | 253 s |
+| CPU time of the run | 234 s | 269 s | 250 s |
 
-These are runs twin3_tt, twin3_slow and twin3_fast. The same deck with the clk buffer's input at 0.15u (runs twin2) gave 12.30, 18.37 and 6.15 ps, and a ring period shorter by 21.5, 32.7 and 15.8 ps at tt, slow and fast, which is what the wider input costs the ring through the line end's load.
+These are runs fin2_twin_tt, fin2_twin_slow and fin2_twin_fast, on the final circuit. With the late rppd at 30 um (runs fin_twin_tt, fin_twin_slow and fin_twin_fast) the lead was 2.32, -0.33 and 0.70 ps. With the divider output stage at half its present width (runs twin3_tt, twin3_slow and twin3_fast) the twin's lead was 6.99, 8.48 and 7.14 ps and the ring's period 2583.5, 2595.7 and 2510.3 ps, so the wider stage costs the ring's period 0.1 ps. The same deck with the clk buffer's input at 0.15u (runs twin2) gave 12.30, 18.37 and 6.15 ps, and a ring period shorter by 21.5, 32.7 and 15.8 ps at tt, slow and fast, which is what the wider input costs the ring through the line end's load.
 
 ### Decision against the flop clock
 
 The detector sign bench (benches/detector_sign.sp) drives ref at 50 MHz and div through the bench driver and an inverter sized like the divider's output (2.4u and 1.2u), loaded like the divider's bit 1 input and 15 um of wire. Its first run finds the sense flop's clock edge. It then places the second div edge at known skews from that edge, with the first edge placed to give the opposite decision, and reads early after each. sign_ok is 1 when early is 1 for leads of 100 and 20 ps and 0 for lags of 100 and 200 ps, and each decision differs from the one before it. Six more runs bisect the skew at which the decision flips between the lead of 20 ps and the lag of 100 ps, the flop's aperture, to an interval of 1.9 ps. The kick is read on the 100 ps lead with track high and after track falls. Run with `signoff sim signoff/vertick.toml detector_sign --corner CORNER`.
 
-It ran at tt only on the final circuit (run final_sign_tt, 167 s of CPU).
+It ran at tt only on the final circuit (run fin2_sign_tt, 144 s of CPU).
 
 | Figure | tt |
 |---|---|
 | early_at_m100ps, early_at_m20ps | 1, 1 |
 | early_at_p100ps, early_at_p200ps | 0, 0 |
 | sign_ok | 1 |
-| aperture_ps | 44.69 |
-| clock_copy_delay_ps (ref to the twin's clock copy) | 309.6 |
-| twin_delay_ps (ref to the flop clock) | 454.7 |
-| retime_delay_ns (flop clock to retiming clock) | 3.64 |
+| aperture_ps | 37.19 |
+| clock_copy_delay_ps (ref to the twin's clock copy) | 321.0 |
+| twin_delay_ps (ref to the flop clock) | 442.4 |
+| retime_delay_ns (flop clock to retiming clock) | 3.90 |
 | kick_track1, kick_track0 | 1, 0 |
-| kick_delay_ps (ref to kick) | 798.8 |
-| supply_ua (detector, mean over one period) | 19.5 |
+| kick_delay_ps (ref to kick) | 774.5 |
+| supply_ua (detector, mean over one period) | 21.4 |
 
-The detector now draws about 23 uW at tt, within its 0.05 mW power budget, against 13 uW before the window samplers and the wider flops. The aperture grew from 29.7 to 44.7 ps at tt, because div and sa_clk each carry about twice the load they had, the samplers' own and the dummies that keep them alike.
+The detector now draws about 26 uW at tt, within its 0.05 mW power budget, against 13 uW before the window samplers and the wider flops and 23 uW before the divider output stage was widened a second time. The aperture was 29.7 ps before the window samplers, 44.7 ps with them (run final_sign_tt), and is 37.2 ps with the wider output stage, whose sharper div and sa_clk make up for part of the samplers' loads.
 
 ### Lock point
 
@@ -170,10 +187,13 @@ The lock point is the skew at which the sense flop's decisions balance, the aper
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| aperture, window bench lock_point_ps | 44.1 | 57.2 | 30.3 |
-| aperture, detector_sign bench aperture_ps | 44.7 | not run | not run |
-| twin's lead, twin bench twin_error_signed_ps | 7.0 | 8.5 | 7.1 |
-| lock point, aperture less the lead | 37.1 | 48.7 | 23.2 |
-| detector bench, mean offset_signed_ps over 30 samples | 27.8 | 34.9 | 21.4 |
+| aperture, window bench lock_point_ps | 38.4 | 50.9 | 27.2 |
+| aperture, detector_sign bench aperture_ps | 37.2 | not run | not run |
+| aperture, detector bench, mean flip after the clock over 30 samples | 40.2 | 57.2 | 29.1 |
+| twin's lead, twin bench twin_error_signed_ps | 2.3 | -0.3 | 1.3 |
+| lock point, window bench aperture less the lead | 36.1 | 51.2 | 25.9 |
+| detector bench, mean offset_signed_ps over 30 samples | 23.7 | 32.0 | 18.6 |
+
+The two benches' lock points differ by 7 to 19 ps, mostly because the detector bench's clk load delays div on the counting edge more than the divider does (note "Detector bench's twin leading more than the twin bench's"). The twin bench runs the real ring and divider, so its lead is the better guide to the systematic part.
 
 The detector's budget allows 20 ps of systematic lock point. The twin row caps the twin's lead at 20 ps, so the aperture would have to be 40 ps or less at every corner, and it is not, so the pending row detector-aperture stays open.

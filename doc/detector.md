@@ -83,10 +83,12 @@ The twin stuck bench (benches/twin_stuck.sp) holds the detector alone with its b
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | twin_stop_ns | 10.41 | 10.59 | 10.29 |
-| twin_recover_ns (row twin_recover, at most 20) | 11.89 | 12.93 | 11.34 |
-| sa_clk_after_second_edge_ps | 455.0 | 630.5 | 334.5 |
+| twin_recover_ns (row twin_recover, at most 20) | 12.10 | 13.28 | 11.48 |
+| sa_clk_after_second_edge_ps | 442.5 | 609.8 | 326.2 |
 | twin_restart_ok (row twin_restart) | 1 | 1 | 1 |
-| CPU time of the run | 9.7 s | 8.5 s | 9.1 s |
+| CPU time of the run | 9.0 s | 9.3 s | 9.2 s |
+
+These are runs mend_stuck_tt, mend_stuck_slow and mend_stuck_fast, on the final circuit. Before the divider output stage was widened a second time the recovery took 11.89, 12.93 and 11.34 ns and sa_clk came 455.0, 630.5 and 334.5 ps after the second edge.
 
 With the detector before the gate, the same bench found no falling edge of twin_run at fast within 24 ns (note "Detector twin stuck running").
 

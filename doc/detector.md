@@ -137,7 +137,7 @@ offset_signed_ps is the middle of the bracket, positive when a start of exact pe
 | runs a sample, mean and most | 3.3, 6 | 3.5, 6 | 3.5, 4 |
 | CPU time of the 30 samples | 570 s | 508 s | 631 s |
 
-These are runs fin2_det_tt, fin2_det_slow and fin2_det_fast, on the final circuit. With the late window's rppd still at 30 um (runs fin_det_tt, fin_det_slow and fin_det_fast) every figure of the table was within 0.8 ps of these. The flop's flip after its clock is the mean lead of div after sa_clk in the two runs nearest each sample's flip. Its sigma is small against the offset's, so the sigma comes from the two start paths and hardly from the flop. The mean is likely optimistic by about 7 to 19 ps (section Lock point), because the bench's clk load delays div on the counting edge more than the divider does (note "Detector bench's twin leading more than the twin bench's").
+These are runs fin2_det_tt, fin2_det_slow and fin2_det_fast, on the final circuit. With the late window's rppd still at 30 um (runs fin_det_tt, fin_det_slow and fin_det_fast) every figure of the table was within 0.8 ps of these. The flop's flip after its clock is the mean lead of div after sa_clk in the two runs nearest each sample's flip. Its sigma is small against the offset's, so the sigma comes from the two start paths and hardly from the flop. The mean is optimistic by about 9 to 21 ps (section Lock point), because the bench's line end carries the running ring gate on the counting edge, where the ring's gate has stopped (note "Detector bench's twin leading more than the twin bench's").
 
 On the circuit before the divider output stage was widened a second time, the new search gave a mean of 28.2, 36.2 and 20.9 ps, a sigma of 12.5, 18.7 and 8.6 ps and worst offsets of 56.6, 78.2 and 40.8 ps at tt, slow and fast (runs lean_det_tt, lean2_det_slow and lean_det_fast, 645, 618 and 636 s of CPU). There it agrees with the first form of the bench, which bisected the skew in seven runs of up to 3.7 ns. Over the samples that both gave a figure, each new figure lies within the two brackets' half widths of the old one, the difference having a mean of 0.35, 0.09 and -0.42 ps and at most 1.9, 2.2 and 2.3 ps at tt, slow and fast (runs final_det_tt, final_det_slow and final_det_fast against the new runs). The new brackets are 2.4, 3.2 and 2.2 ps wide on average, against 3.5, 3.8 and 2.9 ps.
 
@@ -166,20 +166,21 @@ These are runs fin2_twin_tt, fin2_twin_slow and fin2_twin_fast, on the final cir
 
 The detector sign bench (benches/detector_sign.sp) drives ref at 50 MHz and div through the bench driver and an inverter sized like the divider's output (2.4u and 1.2u), loaded like the divider's bit 1 input and 15 um of wire. Its first run finds the sense flop's clock edge. It then places the second div edge at known skews from that edge, with the first edge placed to give the opposite decision, and reads early after each. sign_ok is 1 when early is 1 for leads of 100 and 20 ps and 0 for lags of 100 and 200 ps, and each decision differs from the one before it. Six more runs bisect the skew at which the decision flips between the lead of 20 ps and the lag of 100 ps, the flop's aperture, to an interval of 1.9 ps. The kick is read on the 100 ps lead with track high and after track falls. Run with `signoff sim signoff/vertick.toml detector_sign --corner CORNER`.
 
-It ran at tt only on the final circuit (run fin2_sign_tt, 144 s of CPU).
+It ran on the final circuit at tt (run fin2_sign_tt) and at slow and fast (runs mend_sign_slow and mend_sign_fast).
 
-| Figure | tt |
-|---|---|
-| early_at_m100ps, early_at_m20ps | 1, 1 |
-| early_at_p100ps, early_at_p200ps | 0, 0 |
-| sign_ok | 1 |
-| aperture_ps | 37.19 |
-| clock_copy_delay_ps (ref to the twin's clock copy) | 321.0 |
-| twin_delay_ps (ref to the flop clock) | 442.4 |
-| retime_delay_ns (flop clock to retiming clock) | 3.90 |
-| kick_track1, kick_track0 | 1, 0 |
-| kick_delay_ps (ref to kick) | 774.5 |
-| supply_ua (detector, mean over one period) | 21.4 |
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| early_at_m100ps, early_at_m20ps | 1, 1 | 1, 1 | 1, 1 |
+| early_at_p100ps, early_at_p200ps | 0, 0 | 0, 0 | 0, 0 |
+| sign_ok | 1 | 1 | 1 |
+| aperture_ps | 37.19 | 48.44 | 25.94 |
+| clock_copy_delay_ps (ref to the twin's clock copy) | 321.0 | 443.8 | 236.7 |
+| twin_delay_ps (ref to the flop clock) | 442.4 | 609.3 | 326.2 |
+| retime_delay_ns (flop clock to retiming clock) | 3.90 | 5.93 | 2.79 |
+| kick_track1, kick_track0 | 1, 0 | 1, 0 | 1, 0 |
+| kick_delay_ps (ref to kick) | 774.5 | 1102 | 563.3 |
+| supply_ua (detector, mean over one period) | 21.4 | 19.9 | 23.5 |
+| CPU time of the run | 144 s | 153 s | 141 s |
 
 The detector now draws about 26 uW at tt, within its 0.05 mW power budget, against 13 uW before the window samplers and the wider flops and 23 uW before the divider output stage was widened a second time. The aperture was 29.7 ps before the window samplers, 44.7 ps with them (run final_sign_tt), and is 37.2 ps with the wider output stage, whose sharper div and sa_clk make up for part of the samplers' loads.
 
@@ -190,12 +191,14 @@ The lock point is the skew at which the sense flop's decisions balance, the aper
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | aperture, window bench lock_point_ps | 38.4 | 50.9 | 27.2 |
-| aperture, detector_sign bench aperture_ps | 37.2 | not run | not run |
+| aperture, detector_sign bench aperture_ps | 37.2 | 48.4 | 25.9 |
 | aperture, detector bench, mean flip after the clock over 30 samples | 40.2 | 57.2 | 29.1 |
 | twin's lead, twin bench twin_error_signed_ps | 2.3 | -0.3 | 1.3 |
 | lock point, window bench aperture less the lead | 36.1 | 51.2 | 25.9 |
 | detector bench, mean offset_signed_ps over 30 samples | 23.7 | 32.0 | 18.6 |
+| detector bench, nominal offset_signed_ps | 18.5 | 24.5 | 16.3 |
+| detector bench with the counting edge's line end, nominal offset_signed_ps | 32.5 | 45.1 | 25.6 |
 
-The two benches' lock points differ by 7 to 19 ps, mostly because the detector bench's clk load delays div on the counting edge more than the divider does (note "Detector bench's twin leading more than the twin bench's"). The twin bench runs the real ring and divider, so its lead is the better guide to the systematic part.
+The two benches' lock points differ by 7 to 19 ps. On the final circuit the cause is the line end on the counting edge, not the divider's clock load. The ring gate has stopped by then, so the line end rises sharper and sooner and the clk buffer is faster, and at tt div comes 13.6 ps sooner after the mark of exact periods than in the detector bench (note "Detector bench's twin leading more than the twin bench's"). A scratch form of the bench that gave the line end a stopped gate's load, and marked the periods on a second copy of the last coarse cell, read 14.0, 20.6 and 9.3 ps higher at nominal (runs nom_det_two_lane and nom_det_head at each corner, 17 to 30 s of CPU each). It was not kept, because the two coarse cells' mismatch adds a term of 7.75 ps sigma that the ring does not have. The twin bench runs the real ring and divider, so its lead is the better guide to the systematic part.
 
 The detector's budget allows 20 ps of systematic lock point. The twin row caps the twin's lead at 20 ps, so the aperture would have to be 40 ps or less at every corner, and it is not, so the pending row detector-aperture stays open.

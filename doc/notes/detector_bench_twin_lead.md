@@ -20,4 +20,28 @@ Times are in ps at tt, schematic. The gate's periods in the ring were 2583.1 ps,
 
 Most of the gap is the clk buffer's delay on the counting edge. In the ring the buffer drives the divider in its last state, and that edge comes 6.6 to 11 ps sooner than the others. The detector bench loads clk with fixed gate loads whose channels sit at the rails, which stands for a heavier clk than the divider presents on that edge, so the bench's div comes about 12.5 ps late and its twin seems to lead by as much. The sharper reference edge of the detector bench, which drives no twin, shortens both starts alike and cancels within 0.7 ps. The twin's clock to sa_clk is 3.6 ps shorter in the detector bench, and this was not traced further.
 
-The bench's clk load was not mended in this round, so its mean offset is optimistic by about 17 ps at tt before the second widening, and by 7 to 19 ps over the corners after it (Phase detector, section Lock point). Its sigma does not depend on it. A mend would take the clk loads from the divider's state on the counting edge, checked against the twin bench at each corner.
+## Cause on the final circuit, and a mend that was not kept
+
+The circuit has since changed, so the pieces were measured again on the final circuit at tt, in the twin bench with probes (build/scratch/twin_probe.sp, 220 s of CPU) and in short runs of the detector bench's circuit at the nominal skew with the same probes (build/scratch/det_probe.sp, about 7 s of CPU each). All are schematic runs. These scratch decks are not kept in the project.
+
+The twin bench showed that the fast counting edge starts at the line end, not at the divider. The ring gate stops on the falling ring edge after the terminal count, about 1 ns before the counting edge, so its output holds high and its input pair no longer pulls against the rising line end. The line end then rises in 102.4 ps (20 to 80%) against 116.9 ps on the running edges and crosses mid-rail 4.0 ps sooner after the last coarse cell's input, and the clk buffer, fed the sharper edge, is 7 to 11 ps faster. The divider's run also falls with the stop, which turns its holds on.
+
+Three forms of the bench were tried at tt.
+
+| Form | line end to clk | clk to div | div after the gate's fall that marks the skew |
+|---|---|---|---|
+| twin bench, the ring on its counting edge | 214.6 | 124.3 | 214.2 |
+| detector bench as committed | 226.9 | 122.6 | 227.8 |
+| real div_tspc at M = 8 in its last count, its run falling 100 ps after clk falls | 224.0 | 126.1 | 228.4 |
+| the same, the line end loaded by a stopped dco_gate, and the marking gate on a second copy of the last coarse cell | 215.7 | 125.8 | 218.2 |
+| the same, the marking gate reading the one line end through an ideal copy | 215.8 | 125.9 | 227.7 |
+
+Times are in ps. In the ring the marking fall is the running gate's fall 120.7 ps after a running edge's line end, which puts the counting edge's line end 124.7 ps before it.
+
+The real divider's clock inputs alone do not move div against the skew's mark, so the fixed gate loads were not the cause. A stopped gate on the line end brings the clk buffer's delay within 1.1 ps of the ring's, but the gate that marks the skew must then see a running edge. On a second coarse cell it brings div within 4.0 ps of the ring's mark, but the two coarse cells' mismatch adds a term the ring does not have, with a sigma of 7.75 ps over 12 samples at tt (run lanes_tt, 76 s of CPU). Through an ideal copy of the one line end, the marking gate sees the sharper edge and falls 6.7 ps sooner after it, which gives back the whole gain. Neither was kept, and the bench is as it was.
+
+A bench that keeps the one coarse cell would let it make two edges, a running edge while the gate runs, which marks the skew, and the counting edge one exact stand-in period later, after the real divider's tc has stopped the gate, as in the ring. Its line input would need a latched copy of run's first rise, since the stop makes run fall before the counting edge. That was not built in this round.
+
+The twin's clock to sa_clk is 4.8 ps shorter in the detector bench on the final circuit (116.5 against 121.3 ps), which makes the bench's twin lead by as much more, and this was not traced further. The bench's sharper reference edge shortens the ring's ref to run by 6.6 ps and the twin's by 4.2 ps.
+
+So the detector bench's mean offset still reads low. On the final circuit at tt its div comes 13.6 ps late against the skew's mark, and the twin's 4.8 ps shorter clock path adds to the same side. The shift is common to all samples, so it moves the mean and not the sigma.

@@ -40,7 +40,7 @@ Times are in ps. In the ring the marking fall is the running gate's fall 120.7 p
 
 The real divider's clock inputs alone do not move div against the skew's mark, so the fixed gate loads were not the cause. A stopped gate on the line end brings the clk buffer's delay within 1.1 ps of the ring's, but the gate that marks the skew must then see a running edge. On a second coarse cell it brings div within 4.0 ps of the ring's mark, but the two coarse cells' mismatch adds a term the ring does not have, with a sigma of 7.75 ps over 12 samples at tt (run lanes_tt, 76 s of CPU). Through an ideal copy of the one line end, the marking gate sees the sharper edge and falls 6.7 ps sooner after it, which gives back the whole gain. Neither was kept, and the bench is as it was.
 
-A bench that keeps the one coarse cell would let it make two edges, a running edge while the gate runs, which marks the skew, and the counting edge one exact stand-in period later, after the real divider's tc has stopped the gate, as in the ring. Its line input would need a latched copy of run's first rise, since the stop makes run fall before the counting edge. That was not built in this round.
+A bench that keeps the one coarse cell can let it make two edges, a running edge while the gate runs, which marks the skew, and the counting edge one exact period of 2.5 ns later, after the real divider's tc has stopped the gate, as in the ring. A scratch deck of that form (build/scratch/det_two_edge_probe.sp) feeds its lines from a peak-hold copy of run, a behavioural source that takes the larger of run and its own copy 20 ps earlier, since the stop makes run fall before the counting edge. The divider starts in the count 0001 and its run follows the gate's run after the start. At tt it gave 214.5 ps from the line end to clk and 125.9 ps from clk to div on the counting edge, and div 221.4 ps after the mark, 7.1 ps later than in the ring, because its counting edge's line end came 2.6 ps late where the ring's comes 4.0 ps early. The first edge's shorter low time (1.13 ns against 1.25 ns) may account for that, and it was not tried further. The run took 65 s of CPU for 5.3 ns, against about 7 s for the committed bench's 2.6 ns, so the search's 30 samples would take more than an hour a corner. It was not made a bench.
 
 The twin's clock to sa_clk is 4.8 ps shorter in the detector bench on the final circuit (116.5 against 121.3 ps), which makes the bench's twin lead by as much more, and this was not traced further. The bench's sharper reference edge shortens the ring's ref to run by 6.6 ps and the twin's by 4.2 ps.
 

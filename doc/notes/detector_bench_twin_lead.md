@@ -22,16 +22,16 @@ Most of the gap is the clk buffer's delay on the counting edge. In the ring the 
 
 ## Cause on the final circuit, and a mend that was not kept
 
-The circuit has since changed, so the pieces were measured again on the final circuit at tt, in the twin bench with probes (build/scratch/twin_probe.sp, 220 s of CPU) and in short runs of the detector bench's circuit at the nominal skew with the same probes (build/scratch/det_probe.sp, about 7 s of CPU each). All are schematic runs. These scratch decks are not kept in the project.
+The diagnosis above, from the fixed clk loads, did not hold on the final circuit. The circuit has since changed, so the pieces were measured again on the final circuit at tt, in the twin bench with probes (build/scratch/twin_probe.sp, 220 s of CPU) and in short runs of the detector bench's circuit at the nominal skew with the same probes (build/scratch/det_probe.sp, about 7 s of CPU each). All are schematic runs. These scratch decks are not kept in the project.
 
 The twin bench showed that the fast counting edge starts at the line end, not at the divider. The ring gate stops on the falling ring edge after the terminal count, about 1 ns before the counting edge, so its output holds high and its input pair no longer pulls against the rising line end. The line end then rises in 102.4 ps (20 to 80%) against 116.9 ps on the running edges and crosses mid-rail 4.0 ps sooner after the last coarse cell's input, and the clk buffer, fed the sharper edge, is 7 to 11 ps faster. The divider's run also falls with the stop, which turns its holds on.
 
-Three forms of the bench were tried at tt.
+Besides the committed bench, three forms of it were tried at tt.
 
 | Form | line end to clk | clk to div | div after the gate's fall that marks the skew |
 |---|---|---|---|
 | twin bench, the ring on its counting edge | 214.6 | 124.3 | 214.2 |
-| detector bench as committed | 226.9 | 122.6 | 227.8 |
+| detector bench as committed | 226.9 | 122.6 | 227.9 |
 | real div_tspc at M = 8 in its last count, its run falling 100 ps after clk falls | 224.0 | 126.1 | 228.4 |
 | the same, the line end loaded by a stopped dco_gate, and the marking gate on a second copy of the last coarse cell | 215.7 | 125.8 | 218.2 |
 | the same, the marking gate reading the one line end through an ideal copy | 215.8 | 125.9 | 227.7 |
@@ -44,4 +44,4 @@ A bench that keeps the one coarse cell can let it make two edges, a running edge
 
 The twin's clock to sa_clk is 4.8 ps shorter in the detector bench on the final circuit (116.5 against 121.3 ps), which makes the bench's twin lead by as much more, and this was not traced further. The bench's sharper reference edge shortens the ring's ref to run by 6.6 ps and the twin's by 4.2 ps.
 
-So the detector bench's mean offset still reads low. On the final circuit at tt its div comes 13.6 ps late against the skew's mark, and the twin's 4.8 ps shorter clock path adds to the same side. The shift is common to all samples, so it moves the mean and not the sigma.
+So the detector bench's mean offset still reads low. On the final circuit at tt its div comes 13.7 ps late against the skew's mark, and the twin's 4.8 ps shorter clock path adds to the same side. The shift is common to all samples, so it moves the mean and not the sigma.

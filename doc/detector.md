@@ -197,7 +197,7 @@ The lock point is the skew at which the sense flop's decisions balance, the aper
 | lock point, window bench aperture less the lead | 36.1 | 51.2 | 25.9 |
 | detector bench, mean offset_signed_ps over 30 samples | 23.7 | 32.0 | 18.6 |
 | detector bench, nominal offset_signed_ps | 18.5 | 24.5 | 16.3 |
-| detector bench with the counting edge's line end, nominal offset_signed_ps | 32.5 | 45.1 | 25.6 |
+| scratch form with a stopped gate on the line end (not kept), nominal offset_signed_ps | 32.5 | 45.1 | 25.6 |
 
 The two benches' lock points differ by 7 to 19 ps. On the final circuit the cause is the line end on the counting edge, not the divider's clock load. The ring gate has stopped by then, so the line end rises sharper and sooner and the clk buffer is faster, and at tt div comes 13.7 ps sooner after the mark of exact periods than in the detector bench (note "Detector bench's twin leading more than the twin bench's"). A scratch form of the bench that gave the line end a stopped gate's load, and marked the periods on a second copy of the last coarse cell, read 14.0, 20.6 and 9.3 ps higher at nominal (runs nom_det_two_lane and nom_det_head at each corner, 17 to 30 s of CPU each). It was not kept, because the two coarse cells' mismatch adds a term of 7.75 ps sigma that the ring does not have. The twin bench runs the real ring and divider, so its lead is the better guide to the systematic part.
 

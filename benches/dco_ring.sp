@@ -100,11 +100,10 @@ XDTC tcs tc vdd vss bench_driver
 
 * Ring under test
 * allowance=1 puts the layout allowance on the fine-stage nodes.
-* kick_standin=1 stands in for the kick bank's extra fixed load until the bank replaces the two kick loads.
-.param allowance=0 kick_standin=1
+.param allowance=0
 XDCO ref go acq tc kick vss vss vss vss vss group0 group1 group2 group3 group4 group5 group6 group7 entry0 entry1 entry2 entry3 entry4 entry5 entry6 entry7 f1_0 f1_1 f1_2 f1_3 f1_4 f1_5 f1_6 f1_7
 + f2_0 f2_1 f2_2 f2_3 f2_4 f2_5 f2_6 f2_7 f2_8 f2_9 f2_10 f2_11 f2_12 f2_13 f2_14 f2_15 f2_16 f2_17 f2_18 f2_19 f2_20 f2_21 f2_22 f2_23 f2_24 f2_25 f2_26 f2_27 f2_28 f2_29 f2_30 f2_31 f2_32 f2_33 f2_34 f2_35 f2_36 f2_37 f2_38 f2_39 f2_40 f2_41 f2_42 f2_43 f2_44 f2_45 f2_46 f2_47
-+ vbn vbp clk run vdd vss dco allowance={allowance} kick_standin={kick_standin}
++ vbn vbp clk run vdd vss dco allowance={allowance}
 
 * Load clk with the output buffer and the divider
 XBUF clk clk_out vdd vss out_buffer
@@ -122,7 +121,7 @@ XDIV clk vdd vdd vdd run div div_tc vdd vss div_tspc
 * Tie every node to ground through 1 Tohm, because at slow-cold the matrix was singular at the start and gmin stepping ran the bias to nan at one code or another.
 .option method=trap klu rshunt=1e12
 .tran 10p 12n
-.save v(clk) v(run) v(vbn) v(vbp) v(xdco.line64) v(xdco.gate) v(xdco.f1n3) v(xdco.node) v(xdco.inj64)
+.save v(clk) v(run) v(vbn) v(vbp) v(xdco.line64) v(xdco.gate) v(xdco.f1n1) v(xdco.node) v(xdco.inj64)
 .save v(xdco.line1) v(xdco.line2) v(xdco.line3) v(xdco.line4) v(xdco.line5) v(xdco.line6) v(xdco.line7) v(xdco.line8) v(xdco.line9) v(xdco.line10) v(xdco.line11) v(xdco.line12) v(xdco.line13) v(xdco.line14) v(xdco.line15) v(xdco.line16) v(xdco.line17) v(xdco.line18) v(xdco.line19) v(xdco.line20) v(xdco.line21) v(xdco.line22) v(xdco.line23) v(xdco.line24) v(xdco.line25) v(xdco.line26) v(xdco.line27) v(xdco.line28) v(xdco.line29) v(xdco.line30) v(xdco.line31) v(xdco.line32) v(xdco.line33) v(xdco.line34) v(xdco.line35) v(xdco.line36) v(xdco.line37) v(xdco.line38) v(xdco.line39) v(xdco.line40) v(xdco.line41) v(xdco.line42) v(xdco.line43) v(xdco.line44) v(xdco.line45) v(xdco.line46) v(xdco.line47) v(xdco.line48) v(xdco.line49) v(xdco.line50) v(xdco.line51) v(xdco.line52) v(xdco.line53) v(xdco.line54) v(xdco.line55) v(xdco.line56) v(xdco.line57) v(xdco.line58) v(xdco.line59) v(xdco.line60) v(xdco.line61) v(xdco.line62) v(xdco.line63) v(xdco.line64)
 
 .control
@@ -172,12 +171,12 @@ let const.bias[3] = vbp_late
 
 * Split both half periods of the second cycle along the ring
 meas tran g_f2 when v(xdco.gate)=$&vmid fall=2
-meas tran f_f2 when v(xdco.f1n3)=$&vmid fall=2
+meas tran f_f2 when v(xdco.f1n1)=$&vmid fall=2
 meas tran n_r2 when v(xdco.node)=$&vmid rise=2
 meas tran i_f2 when v(xdco.inj64)=$&vmid fall=2
 meas tran l_f2 when v(xdco.line64)=$&vmid fall=2
 meas tran g_r2 when v(xdco.gate)=$&vmid rise=2
-meas tran f_r2 when v(xdco.f1n3)=$&vmid rise=2
+meas tran f_r2 when v(xdco.f1n1)=$&vmid rise=2
 meas tran n_f2 when v(xdco.node)=$&vmid fall=2
 meas tran i_r2 when v(xdco.inj64)=$&vmid rise=2
 meas tran l_r2 when v(xdco.line64)=$&vmid rise=2

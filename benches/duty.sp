@@ -94,10 +94,10 @@ VACQ acq 0 0
 VTC tc 0 0
 
 * Ring under test, with the layout allowance on by default
-.param allowance=1 kick_standin=1
+.param allowance=1
 XDCO ref go acq tc kick vss vss vss vss vss group0 group1 group2 group3 group4 group5 group6 group7 entry0 entry1 entry2 entry3 entry4 entry5 entry6 entry7 f1_0 f1_1 f1_2 f1_3 f1_4 f1_5 f1_6 f1_7
 + f2_0 f2_1 f2_2 f2_3 f2_4 f2_5 f2_6 f2_7 f2_8 f2_9 f2_10 f2_11 f2_12 f2_13 f2_14 f2_15 f2_16 f2_17 f2_18 f2_19 f2_20 f2_21 f2_22 f2_23 f2_24 f2_25 f2_26 f2_27 f2_28 f2_29 f2_30 f2_31 f2_32 f2_33 f2_34 f2_35 f2_36 f2_37 f2_38 f2_39 f2_40 f2_41 f2_42 f2_43 f2_44 f2_45 f2_46 f2_47
-+ vbn vbp clk run vdd vss dco allowance={allowance} kick_standin={kick_standin}
++ vbn vbp clk run vdd vss dco allowance={allowance}
 
 * Load clk with the output buffer into 200 fF and the divider
 XBUF clk clk_out vdd vss out_buffer

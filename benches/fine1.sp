@@ -9,7 +9,7 @@ XBIAS vdd vss vss vbn vbp bias_beta
 .nodeset v(vbn)=0.7 v(vbp)=0.35
 
 * Set the fine-1 thermometer and the fine-2 count
-* f1_0 to f1_3 turn off the wide tri-state of stages 1 to 4, f1_4 to f1_7 the narrow one.
+* The bits alternate between the two stages, and each stage turns off its widest tri-state first.
 .param setting=0 count=0
 VF0 f1_0 0 {vdd*(setting>0)}
 VF1 f1_1 0 {vdd*(setting>1)}
@@ -22,37 +22,34 @@ VF7 f1_7 0 {vdd*(setting>7)}
 VF2ON f2on 0 {vdd*(count>0)}
 
 * Shape a ring edge and stand in for the ring gate
-* Four coarse cells in parallel give the ring gate's 0.6u output devices.
+* Seven coarse cells in parallel give about the ring gate's 1.0u output devices.
 VIN src 0 pulse(0 {vdd} 0.5n 50p 50p 1.45n 3n)
 XDRV src drv vdd vss bench_driver
 XG1 drv vdd f0 vbn vbp vdd vss coarse_cell
 XG2 drv vdd f0 vbn vbp vdd vss coarse_cell
 XG3 drv vdd f0 vbn vbp vdd vss coarse_cell
 XG4 drv vdd f0 vbn vbp vdd vss coarse_cell
+XG5 drv vdd f0 vbn vbp vdd vss coarse_cell
+XG6 drv vdd f0 vbn vbp vdd vss coarse_cell
+XG7 drv vdd f0 vbn vbp vdd vss coarse_cell
 
 * Fine-1 chain under test
-XF1 f0 f1 f1_4 f1_0 vbn vbp vdd vss fine1_cell
-XF2 f1 f2 f1_5 f1_1 vbn vbp vdd vss fine1_cell
-XF3 f2 f3 f1_6 f1_2 vbn vbp vdd vss fine1_cell
-XF4 f3 f4 f1_7 f1_3 vbn vbp vdd vss fine1_cell
+XF1 f0 f1 f1_0 f1_2 f1_4 f1_6 vbn vbp vdd vss fine1_stage
+XF2 f1 f2 f1_1 f1_3 f1_5 f1_7 vbn vbp vdd vss fine1_stage
 CW0 f0 vss 0.5f $ 2.5 um from the ring gate
 CW1 f1 vss 0.5f $ 2.5 um between abutted stages
-CW2 f2 vss 0.5f $ 2.5 um between abutted stages
-CW3 f3 vss 0.5f $ 2.5 um between abutted stages
-CW4 f4 vss 0.5f $ 2.5 um to the abutted node driver
+CW2 f2 vss 0.5f $ 2.5 um to the abutted node driver
 
 * Layout allowance, the DCO's values
 * allowance=1 slows the ring gate, each fine-1 stage and the node driver to 0.6 of their schematic speed at slow.
-.param allowance=0 kick_standin=1
-CALLOW_GATE f0 vss {allowance*8.7e-15}
-CALLOW_F1_0 f1 vss {allowance*4.7e-15}
-CALLOW_F1_1 f2 vss {allowance*4.7e-15}
-CALLOW_F1_2 f3 vss {allowance*4.7e-15}
-CALLOW_F1_3 f4 vss {allowance*4.7e-15}
-CALLOW_NODE node vss {allowance*115.0e-15}
+.param allowance=0
+CALLOW_GATE f0 vss {allowance*17.6e-15}
+CALLOW_F1_0 f1 vss {allowance*9.9e-15}
+CALLOW_F1_1 f2 vss {allowance*9.9e-15}
+CALLOW_NODE node vss {allowance*125.0e-15}
 
-* Fine-2 node with its driver, 48 loads and two kick loads
-XD f4 node vbn vbp vdd vss fine2_driver
+* Fine-2 node with its driver and 48 loads
+XD f2 node vbn vbp vdd vss fine2_driver
 XL0 node f2on vbn vbp vdd vss fine2_load
 XL1 node f2on vbn vbp vdd vss fine2_load
 XL2 node f2on vbn vbp vdd vss fine2_load
@@ -101,11 +98,51 @@ XL44 node f2on vbn vbp vdd vss fine2_load
 XL45 node f2on vbn vbp vdd vss fine2_load
 XL46 node f2on vbn vbp vdd vss fine2_load
 XL47 node f2on vbn vbp vdd vss fine2_load
-XK0 node vss vbn vbp vdd vss fine2_load
-XK1 node vss vbn vbp vdd vss fine2_load
-CNODE node vss 8f $ 40 um of Metal1 and Metal2 along 50 loads
-* Stand in for the kick bank's extra fixed load until the bank replaces the two kick loads
-CSTANDIN node vss {kick_standin*8e-15}
+CNODE node vss 8f $ 40 um of Metal1 and Metal2 along the 48 loads
+
+* Kick bank, every weight low
+XKG0 vss vss kick_en0 vdd vss kick_gate
+XKG1 vss vss kick_en1 vdd vss kick_gate
+XKG2 vss vss kick_en2 vdd vss kick_gate
+XKG3 vss vss kick_en3 vdd vss kick_gate
+XKG4 vss vss kick_en4 vdd vss kick_gate
+XKICK0_0 node kick_en0 vdd vss kick_load
+XKICK1_0 node kick_en1 vdd vss kick_load
+XKICK1_1 node kick_en1 vdd vss kick_load
+XKICK2_0 node kick_en2 vdd vss kick_load
+XKICK2_1 node kick_en2 vdd vss kick_load
+XKICK2_2 node kick_en2 vdd vss kick_load
+XKICK2_3 node kick_en2 vdd vss kick_load
+XKICK3_0 node kick_en3 vdd vss kick_load
+XKICK3_1 node kick_en3 vdd vss kick_load
+XKICK3_2 node kick_en3 vdd vss kick_load
+XKICK3_3 node kick_en3 vdd vss kick_load
+XKICK3_4 node kick_en3 vdd vss kick_load
+XKICK3_5 node kick_en3 vdd vss kick_load
+XKICK3_6 node kick_en3 vdd vss kick_load
+XKICK3_7 node kick_en3 vdd vss kick_load
+XKICK4_0 node kick_en4 vdd vss kick_load
+XKICK4_1 node kick_en4 vdd vss kick_load
+XKICK4_2 node kick_en4 vdd vss kick_load
+XKICK4_3 node kick_en4 vdd vss kick_load
+XKICK4_4 node kick_en4 vdd vss kick_load
+XKICK4_5 node kick_en4 vdd vss kick_load
+XKICK4_6 node kick_en4 vdd vss kick_load
+XKICK4_7 node kick_en4 vdd vss kick_load
+XKICK4_8 node kick_en4 vdd vss kick_load
+XKICK4_9 node kick_en4 vdd vss kick_load
+XKICK4_10 node kick_en4 vdd vss kick_load
+XKICK4_11 node kick_en4 vdd vss kick_load
+XKICK4_12 node kick_en4 vdd vss kick_load
+XKICK4_13 node kick_en4 vdd vss kick_load
+XKICK4_14 node kick_en4 vdd vss kick_load
+XKICK4_15 node kick_en4 vdd vss kick_load
+CKEN0 kick_en0 vss 0.70f $ 3.5 um, 3 um from the gate and 0.5 um a unit
+CKEN1 kick_en1 vss 0.80f $ 4 um, 3 um from the gate and 0.5 um a unit
+CKEN2 kick_en2 vss 1.00f $ 5 um, 3 um from the gate and 0.5 um a unit
+CKEN3 kick_en3 vss 1.40f $ 7 um, 3 um from the gate and 0.5 um a unit
+CKEN4 kick_en4 vss 2.20f $ 11 um, 3 um from the gate and 0.5 um a unit
+CKNODE node vss 3.1f $ 15.5 um along 31 units at 0.5 um
 
 * Broadcast to eight group gates, group 0 selected
 XB0 node vdd bus0 vdd vss select_group
@@ -153,7 +190,7 @@ CR4 r4 vss 0.5f $ 2.5 um between abutted cells
 .csparam vmid={vdd/2}
 .option method=trap klu
 .tran 5p 8n
-.save v(drv) v(f0) v(f4) v(node) v(line0) v(r2) v(r3)
+.save v(drv) v(f0) v(f2) v(node) v(line0) v(r2) v(r3)
 
 .control
 set num_threads=1
@@ -188,10 +225,10 @@ while k < 10
   let rf = -1
   meas tran pr trig v(drv) val=$&vmid rise=2 targ v(line0) val=$&vmid rise=2
   meas tran pf trig v(drv) val=$&vmid fall=2 targ v(line0) val=$&vmid fall=2
-  meas tran cr trig v(f0) val=$&vmid rise=2 targ v(f4) val=$&vmid rise=2
-  meas tran cf trig v(f0) val=$&vmid fall=2 targ v(f4) val=$&vmid fall=2
-  meas tran nr trig v(f4) val=$&vmid rise=2 targ v(node) val=$&vmid fall=2
-  meas tran nf trig v(f4) val=$&vmid fall=2 targ v(node) val=$&vmid rise=2
+  meas tran cr trig v(f0) val=$&vmid rise=2 targ v(f2) val=$&vmid rise=2
+  meas tran cf trig v(f0) val=$&vmid fall=2 targ v(f2) val=$&vmid fall=2
+  meas tran nr trig v(f2) val=$&vmid rise=2 targ v(node) val=$&vmid fall=2
+  meas tran nf trig v(f2) val=$&vmid fall=2 targ v(node) val=$&vmid rise=2
   meas tran rr trig v(r2) val=$&vmid rise=2 targ v(r3) val=$&vmid rise=2
   meas tran rf trig v(r2) val=$&vmid fall=2 targ v(r3) val=$&vmid fall=2
   * Count a measure that failed or went backwards

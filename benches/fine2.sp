@@ -60,22 +60,22 @@ VF45 f2_45 0 {vdd*(count>45)}
 VF46 f2_46 0 {vdd*(count>46)}
 VF47 f2_47 0 {vdd*(count>47)}
 
-* Shape a ring edge through the last two fine-1 stages at their minimum delay
+* Shape a ring edge through the two fine-1 stages at their minimum delay
 VIN src 0 pulse(0 {vdd} 0.5n 50p 50p 1.15n 2.4n)
 XDRV src drv vdd vss bench_driver
-XF3 drv f3 vss vss vbn vbp vdd vss fine1_cell
-XF4 f3 f4 vss vss vbn vbp vdd vss fine1_cell
+XF3 drv f3 vss vss vss vss vbn vbp vdd vss fine1_stage
+XF4 f3 f4 vss vss vss vss vbn vbp vdd vss fine1_stage
 CW3 f3 vss 0.5f $ 2.5 um between abutted stages
 CW4 f4 vss 0.5f $ 2.5 um to the abutted node driver
 
 * Layout allowance, the DCO's values
-* allowance=1 slows the last two fine-1 stages and the node driver to 0.6 of their schematic speed at slow.
-.param allowance=0 kick_standin=1
-CALLOW_F1_2 f3 vss {allowance*4.7e-15}
-CALLOW_F1_3 f4 vss {allowance*4.7e-15}
-CALLOW_NODE node vss {allowance*115.0e-15}
+* allowance=1 slows the two fine-1 stages and the node driver to 0.6 of their schematic speed at slow.
+.param allowance=0
+CALLOW_F1_0 f3 vss {allowance*9.9e-15}
+CALLOW_F1_1 f4 vss {allowance*9.9e-15}
+CALLOW_NODE node vss {allowance*125.0e-15}
 
-* Fine-2 node with its driver, 48 loads and two kick loads
+* Fine-2 node with its driver and 48 loads
 XD f4 node vbn vbp vdd vss fine2_driver
 XL0 node f2_0 vbn vbp vdd vss fine2_load
 XL1 node f2_1 vbn vbp vdd vss fine2_load
@@ -125,11 +125,51 @@ XL44 node f2_44 vbn vbp vdd vss fine2_load
 XL45 node f2_45 vbn vbp vdd vss fine2_load
 XL46 node f2_46 vbn vbp vdd vss fine2_load
 XL47 node f2_47 vbn vbp vdd vss fine2_load
-XK0 node vss vbn vbp vdd vss fine2_load
-XK1 node vss vbn vbp vdd vss fine2_load
-CNODE node vss 8f $ 40 um of Metal1 and Metal2 along 50 loads
-* Stand in for the kick bank's extra fixed load until the bank replaces the two kick loads
-CSTANDIN node vss {kick_standin*8e-15}
+CNODE node vss 8f $ 40 um of Metal1 and Metal2 along the 48 loads
+
+* Kick bank, every weight low
+XKG0 vss vss kick_en0 vdd vss kick_gate
+XKG1 vss vss kick_en1 vdd vss kick_gate
+XKG2 vss vss kick_en2 vdd vss kick_gate
+XKG3 vss vss kick_en3 vdd vss kick_gate
+XKG4 vss vss kick_en4 vdd vss kick_gate
+XKICK0_0 node kick_en0 vdd vss kick_load
+XKICK1_0 node kick_en1 vdd vss kick_load
+XKICK1_1 node kick_en1 vdd vss kick_load
+XKICK2_0 node kick_en2 vdd vss kick_load
+XKICK2_1 node kick_en2 vdd vss kick_load
+XKICK2_2 node kick_en2 vdd vss kick_load
+XKICK2_3 node kick_en2 vdd vss kick_load
+XKICK3_0 node kick_en3 vdd vss kick_load
+XKICK3_1 node kick_en3 vdd vss kick_load
+XKICK3_2 node kick_en3 vdd vss kick_load
+XKICK3_3 node kick_en3 vdd vss kick_load
+XKICK3_4 node kick_en3 vdd vss kick_load
+XKICK3_5 node kick_en3 vdd vss kick_load
+XKICK3_6 node kick_en3 vdd vss kick_load
+XKICK3_7 node kick_en3 vdd vss kick_load
+XKICK4_0 node kick_en4 vdd vss kick_load
+XKICK4_1 node kick_en4 vdd vss kick_load
+XKICK4_2 node kick_en4 vdd vss kick_load
+XKICK4_3 node kick_en4 vdd vss kick_load
+XKICK4_4 node kick_en4 vdd vss kick_load
+XKICK4_5 node kick_en4 vdd vss kick_load
+XKICK4_6 node kick_en4 vdd vss kick_load
+XKICK4_7 node kick_en4 vdd vss kick_load
+XKICK4_8 node kick_en4 vdd vss kick_load
+XKICK4_9 node kick_en4 vdd vss kick_load
+XKICK4_10 node kick_en4 vdd vss kick_load
+XKICK4_11 node kick_en4 vdd vss kick_load
+XKICK4_12 node kick_en4 vdd vss kick_load
+XKICK4_13 node kick_en4 vdd vss kick_load
+XKICK4_14 node kick_en4 vdd vss kick_load
+XKICK4_15 node kick_en4 vdd vss kick_load
+CKEN0 kick_en0 vss 0.70f $ 3.5 um, 3 um from the gate and 0.5 um a unit
+CKEN1 kick_en1 vss 0.80f $ 4 um, 3 um from the gate and 0.5 um a unit
+CKEN2 kick_en2 vss 1.00f $ 5 um, 3 um from the gate and 0.5 um a unit
+CKEN3 kick_en3 vss 1.40f $ 7 um, 3 um from the gate and 0.5 um a unit
+CKEN4 kick_en4 vss 2.20f $ 11 um, 3 um from the gate and 0.5 um a unit
+CKNODE node vss 3.1f $ 15.5 um along 31 units at 0.5 um
 
 * Broadcast to eight group gates, group 0 selected
 XB0 node vdd bus0 vdd vss select_group

@@ -32,15 +32,11 @@ XDGO gos go vdd vss bench_driver
 * Cell 64's line input is tied high, where line63 rests high in the ring.
 XGATE line64 gate ref go vss vss run vdd vss dco_gate
 CGATE gate vss 1f $ 5 um of Metal1 to the first fine-1 stage
-XF1_0 gate f1n0 vss vss vbn vbp vdd vss fine1_cell
-XF1_1 f1n0 f1n1 vss vss vbn vbp vdd vss fine1_cell
-XF1_2 f1n1 f1n2 vss vss vbn vbp vdd vss fine1_cell
-XF1_3 f1n2 f1n3 vss vss vbn vbp vdd vss fine1_cell
+XF1_0 gate f1n0 vss vss vss vss vbn vbp vdd vss fine1_stage
+XF1_1 f1n0 f1n1 vss vss vss vss vbn vbp vdd vss fine1_stage
 CF1_0 f1n0 vss 0.6f $ 3 um of Metal1 to the next stage
 CF1_1 f1n1 vss 0.6f $ 3 um of Metal1 to the next stage
-CF1_2 f1n2 vss 0.6f $ 3 um of Metal1 to the next stage
-CF1_3 f1n3 vss 0.6f $ 3 um of Metal1 to the next stage
-XDRV f1n3 node vbn vbp vdd vss fine2_driver
+XDRV f1n1 node vbn vbp vdd vss fine2_driver
 
 * Fine-2 loads, 24 of 48 on, and the 25th for the reference step
 .param fine2_extra=0

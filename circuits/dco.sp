@@ -3,7 +3,7 @@
 .subckt dco ref go acq tc kick kick_weight0 kick_weight1 kick_weight2 kick_weight3 kick_weight4 group0 group1 group2 group3 group4 group5 group6 group7 entry0 entry1 entry2 entry3 entry4 entry5 entry6 entry7 f1_0 f1_1 f1_2 f1_3 f1_4 f1_5 f1_6 f1_7
 + f2_0 f2_1 f2_2 f2_3 f2_4 f2_5 f2_6 f2_7 f2_8 f2_9 f2_10 f2_11 f2_12 f2_13 f2_14 f2_15 f2_16 f2_17 f2_18 f2_19 f2_20 f2_21 f2_22 f2_23 f2_24 f2_25 f2_26 f2_27 f2_28 f2_29 f2_30 f2_31 f2_32 f2_33 f2_34 f2_35 f2_36 f2_37 f2_38 f2_39 f2_40 f2_41 f2_42 f2_43 f2_44 f2_45 f2_46 f2_47
 + vbn vbp clk run vdd vss
-+ allowance=0 kick_standin=0
++ allowance=0
 
 * Close the ring at the line end
 XGATE line64 gate ref go acq tc run vdd vss dco_gate
@@ -12,26 +12,21 @@ CGATE gate vss 1f $ 5 um of Metal1 to the first fine-1 stage
 * Layout allowance on the fine-stage nodes
 * allowance=1 slows the ring gate, each fine-1 stage and the node driver to 0.6 of their schematic speed at slow.
 * The same capacitances hold at every corner, and the fine benches carry the same values.
-CALLOW_GATE gate vss {allowance*8.7e-15}
-CALLOW_F1_0 f1n0 vss {allowance*4.7e-15}
-CALLOW_F1_1 f1n1 vss {allowance*4.7e-15}
-CALLOW_F1_2 f1n2 vss {allowance*4.7e-15}
-CALLOW_F1_3 f1n3 vss {allowance*4.7e-15}
-CALLOW_NODE node vss {allowance*115.0e-15}
+CALLOW_GATE gate vss {allowance*17.6e-15}
+CALLOW_F1_0 f1n0 vss {allowance*9.9e-15}
+CALLOW_F1_1 f1n1 vss {allowance*9.9e-15}
+CALLOW_NODE node vss {allowance*125.0e-15}
 
 * Fine-1 chain
-* Thermometer bits f1_0 to f1_3 drive en2, the larger tri-state, of stages 0 to 3, and f1_4 to f1_7 drive en1.
-XF1_0 gate f1n0 f1_4 f1_0 vbn vbp vdd vss fine1_cell
-XF1_1 f1n0 f1n1 f1_5 f1_1 vbn vbp vdd vss fine1_cell
-XF1_2 f1n1 f1n2 f1_6 f1_2 vbn vbp vdd vss fine1_cell
-XF1_3 f1n2 f1n3 f1_7 f1_3 vbn vbp vdd vss fine1_cell
+* The thermometer alternates between the two stages and turns off each stage's widest tri-state first.
+* Bit 2k + s drives enable k of stage s, so f1_0 and f1_1 take the widest and f1_6 and f1_7 the narrowest.
+XF1_0 gate f1n0 f1_0 f1_2 f1_4 f1_6 vbn vbp vdd vss fine1_stage
+XF1_1 f1n0 f1n1 f1_1 f1_3 f1_5 f1_7 vbn vbp vdd vss fine1_stage
 CF1_0 f1n0 vss 0.6f $ 3 um of Metal1 to the next stage
 CF1_1 f1n1 vss 0.6f $ 3 um of Metal1 to the next stage
-CF1_2 f1n2 vss 0.6f $ 3 um of Metal1 to the next stage
-CF1_3 f1n3 vss 0.6f $ 3 um of Metal1 to the next stage
 
 * Drive the fine-2 node
-XDRV f1n3 node vbn vbp vdd vss fine2_driver
+XDRV f1n1 node vbn vbp vdd vss fine2_driver
 
 * Fine-2 loads
 XF2_0 node f2_0 vbn vbp vdd vss fine2_load
@@ -83,8 +78,6 @@ XF2_45 node f2_45 vbn vbp vdd vss fine2_load
 XF2_46 node f2_46 vbn vbp vdd vss fine2_load
 XF2_47 node f2_47 vbn vbp vdd vss fine2_load
 CNODE node vss 7f $ 25 um along the fine-2 loads and 10 um across the group gates, at 0.2 fF/um
-* kick_standin=1 adds the fixed load that the disabled kick bank brings beyond the two kick loads.
-CSTANDIN node vss {kick_standin*8.0e-15}
 
 * Kick bank
 * Bit i enables 2^i units, placed in a row beside the fine-2 loads.

@@ -5,10 +5,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 # Layout allowance in fF, sized at slow so each fine stage runs at 0.6 of its schematic speed
-ALLOWANCE = {"gate": 8.7, "fine1": 4.7, "node": 115.0}
+ALLOWANCE = {"gate": 17.6, "fine1": 9.9, "node": 125.0}
 
-# Stand-in for the kick bank's extra fixed load on the fine-2 node, in fF
-KICK_STANDIN = 8.0
 lines = []
 add = lines.append
 ports = ("ref go acq tc kick " + " ".join(f"kick_weight{b}" for b in range(5)) + " " + " ".join(f"group{g}" for g in range(8)) + " " +
@@ -19,7 +17,7 @@ add("* Written by scripts/make_dco.py. Edit the script and run it again rather t
 add(f".subckt dco {ports}")
 add(f"+ {f2}")
 add("+ vbn vbp clk run vdd vss")
-add("+ allowance=0 kick_standin=0")
+add("+ allowance=0")
 add("")
 add("* Close the ring at the line end")
 add("XGATE line64 gate ref go acq tc run vdd vss dco_gate")
@@ -29,28 +27,28 @@ add("* Layout allowance on the fine-stage nodes")
 add("* allowance=1 slows the ring gate, each fine-1 stage and the node driver to 0.6 of their schematic speed at slow.")
 add("* The same capacitances hold at every corner, and the fine benches carry the same values.")
 add(f"CALLOW_GATE gate vss {{allowance*{ALLOWANCE['gate']}e-15}}")
-for s in range(4):
+for s in range(2):
     add(f"CALLOW_F1_{s} f1n{s} vss {{allowance*{ALLOWANCE['fine1']}e-15}}")
 add(f"CALLOW_NODE node vss {{allowance*{ALLOWANCE['node']}e-15}}")
 add("")
 add("* Fine-1 chain")
-add("* Thermometer bits f1_0 to f1_3 drive en2, the larger tri-state, of stages 0 to 3, and f1_4 to f1_7 drive en1.")
+add("* The thermometer alternates between the two stages and turns off each stage's widest tri-state first.")
+add("* Bit 2k + s drives enable k of stage s, so f1_0 and f1_1 take the widest and f1_6 and f1_7 the narrowest.")
 prev = "gate"
-for s in range(4):
-    add(f"XF1_{s} {prev} f1n{s} f1_{s+4} f1_{s} vbn vbp vdd vss fine1_cell")
+for s in range(2):
+    enables = " ".join(f"f1_{2 * k + s}" for k in range(4))
+    add(f"XF1_{s} {prev} f1n{s} {enables} vbn vbp vdd vss fine1_stage")
     prev = f"f1n{s}"
-for s in range(4):
+for s in range(2):
     add(f"CF1_{s} f1n{s} vss 0.6f $ 3 um of Metal1 to the next stage")
 add("")
 add("* Drive the fine-2 node")
-add("XDRV f1n3 node vbn vbp vdd vss fine2_driver")
+add("XDRV f1n1 node vbn vbp vdd vss fine2_driver")
 add("")
 add("* Fine-2 loads")
 for i in range(48):
     add(f"XF2_{i} node f2_{i} vbn vbp vdd vss fine2_load")
 add("CNODE node vss 7f $ 25 um along the fine-2 loads and 10 um across the group gates, at 0.2 fF/um")
-add("* kick_standin=1 adds the fixed load that the disabled kick bank brings beyond the two kick loads.")
-add(f"CSTANDIN node vss {{kick_standin*{KICK_STANDIN}e-15}}")
 add("")
 add("* Kick bank")
 add("* Bit i enables 2^i units, placed in a row beside the fine-2 loads.")

@@ -1,4 +1,4 @@
-# Layout allowance and kick stand-in, one set of values in every deck
+# Layout allowance, one set of values in every deck
 
 import ast
 import re
@@ -10,13 +10,13 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def script_values():
-    """ALLOWANCE and KICK_STANDIN as scripts/make_dco.py sets them."""
+    """ALLOWANCE as scripts/make_dco.py sets it."""
     tree = ast.parse((ROOT / "scripts" / "make_dco.py").read_text())
     values = {}
     for node in tree.body:
         if isinstance(node, ast.Assign) and isinstance(node.targets[0], ast.Name):
             name = node.targets[0].id
-            if name in ("ALLOWANCE", "KICK_STANDIN"):
+            if name == "ALLOWANCE":
                 values[name] = ast.literal_eval(node.value)
     return values
 
@@ -47,7 +47,6 @@ def test_allowance_is_sized():
     allowance = values["ALLOWANCE"]
     assert set(allowance) == {"gate", "fine1", "node"}
     assert all(value > 0 for value in allowance.values())
-    assert values["KICK_STANDIN"] > 0
 
 
 def test_dco_carries_the_script_values():
@@ -55,15 +54,14 @@ def test_dco_carries_the_script_values():
     allowance = capacitors(ROOT / "circuits" / "dco.sp", "allowance")
     print(allowance)
     assert allowance["CALLOW_GATE"] == ("gate", values["ALLOWANCE"]["gate"])
-    for stage in range(4):
+    for stage in range(2):
         assert allowance[f"CALLOW_F1_{stage}"] == (f"f1n{stage}", values["ALLOWANCE"]["fine1"])
     assert allowance["CALLOW_NODE"] == ("node", values["ALLOWANCE"]["node"])
-    standin = capacitors(ROOT / "circuits" / "dco.sp", "kick_standin")
-    assert standin == {"CSTANDIN": ("node", values["KICK_STANDIN"])}
+    assert len(allowance) == 4
 
 
 @pytest.mark.parametrize("deck, nodes", [
-    ("fine1.sp", {"f0": "gate", "f1": "fine1", "f2": "fine1", "f3": "fine1", "f4": "fine1", "node": "node"}),
+    ("fine1.sp", {"f0": "gate", "f1": "fine1", "f2": "fine1", "node": "node"}),
     ("fine2.sp", {"f3": "fine1", "f4": "fine1", "node": "node"}),
 ])
 def test_fine_benches_carry_the_script_values(deck, nodes):
@@ -72,15 +70,13 @@ def test_fine_benches_carry_the_script_values(deck, nodes):
     print(deck, allowance)
     seen = {node: value for node, value in allowance.values()}
     assert seen == {node: values["ALLOWANCE"][kind] for node, kind in nodes.items()}
-    standin = capacitors(ROOT / "benches" / deck, "kick_standin")
-    assert list(standin.values()) == [("node", values["KICK_STANDIN"])]
 
 
 # Defaults
 
-def test_dco_defaults_leave_both_off():
+def test_dco_default_leaves_the_allowance_off():
     text = (ROOT / "circuits" / "dco.sp").read_text()
-    assert re.search(r"^\+ allowance=0 kick_standin=0$", text, re.M)
+    assert re.search(r"^\+ allowance=0$", text, re.M)
 
 
 def test_loop_top_passes_no_allowance():
@@ -94,11 +90,31 @@ def test_loop_top_passes_no_allowance():
 def test_bench_defaults(deck, allowance):
     path = ROOT / "benches" / deck
     assert deck_default(path, "allowance") == allowance
-    assert deck_default(path, "kick_standin") == 1
+
+
+# Kick stand-in
+
+@pytest.mark.parametrize("path", [
+    "circuits/dco.sp", "scripts/make_dco.py", "benches/fine1.sp", "benches/fine2.sp",
+    "benches/dco_ring.sp", "benches/duty.sp",
+])
+def test_no_kick_standin_is_left(path):
+    assert "standin" not in (ROOT / path).read_text().lower()
+
+
+@pytest.mark.parametrize("deck", ["fine1.sp", "fine2.sp"])
+def test_fine_benches_carry_the_kick_bank(deck):
+    text = (ROOT / "benches" / deck).read_text()
+    gates = re.findall(r"^XKG\d (\S+) (\S+) kick_en\d vdd vss kick_gate$", text, re.M)
+    units = re.findall(r"^XKICK\d_\d+ node kick_en\d vdd vss kick_load$", text, re.M)
+    print(deck, len(gates), "gates", len(units), "units")
+    assert gates == [("vss", "vss")] * 5
+    assert len(units) == 31
+    assert "fine2_load" not in "".join(re.findall(r"^XK\d.*$", text, re.M))
 
 
 def test_a_missing_parameter_is_caught(tmp_path):
     path = tmp_path / "deck.sp"
-    path.write_text("* deck\n.param kick_standin=1\n")
+    path.write_text("* deck\n.param count=1\n")
     with pytest.raises(AssertionError):
         deck_default(path, "allowance")

@@ -1,28 +1,29 @@
 # DCO
 
-The DCO is a ring of the ring gate, a fine-1 chain of four stages, the fine-2 node driver with its loads, a coarse select that injects the ring edge into one cell of a coarse line, and the line itself. The edge entering at the selected cell runs to the line's end, which closes the ring into the ring gate and feeds the clk buffer. Code 0 enters the last cell, so the fixed path holds one coarse cell and three select gates in place of the six-level mux tree of the first loop.
+The DCO is a ring of the ring gate, a fine-1 chain of two stages, the fine-2 node driver with its loads and the kick bank, a coarse select that injects the ring edge into one cell of a coarse line, and the line itself. The edge entering at the selected cell runs to the line's end, which closes the ring into the ring gate and feeds the clk buffer. Code 0 enters the last cell, so the fixed path holds one coarse cell and three select gates in place of the six-level mux tree of the first loop.
 
 Every ring stage except the ring gate and the select gates is lightly starved from vbn and vbp, so the coarse and fine steps follow one bias over corners. At rest (run low) the gate output is high, every line node is high and clk is high, so a code change while the ring is stopped moves no line node.
 
 | Order | Stage | Leaf | Instances | Inverts |
 |---|---|---|---|---|
 | 1 | Ring gate and start latch | dco_gate | 1 | yes |
-| 2 | Fine-1 chain | fine1_cell | 4 in series | yes, each |
+| 2 | Fine-1 chain | fine1_stage | 2 in series | yes, each |
 | 3 | Fine-2 node driver | fine2_driver | 1 | yes |
-| 4 | Fine-2 loads and kick loads | fine2_load | 48 and 2 on the node | |
+| 4 | Fine-2 loads and kick bank | fine2_load, kick_load, kick_gate | 48 and 31 on the node, 5 gates | |
 | 5 | Group gates, NAND2 and inverter | select_group | 8 on the node | no |
 | 6 | Entry gates, NAND2 | select_entry | 8 on each group bus | yes |
 | 7 | Coarse line, first input tied high | coarse_cell | 64 in series | no |
 | 8 | clk buffer, outside the loop | clk_buffer | 1 | no |
 
-The ring gate, the four fine-1 stages, the node driver and the entry gate make seven inversions, so the ring has an odd count. Between the fine-2 node and a cell's inject input there are three (group NAND, group inverter, entry NAND), and a node resting low leaves every group bus low and every inject input high.
+The ring gate, the two fine-1 stages, the node driver and the entry gate make five inversions, so the ring has an odd count. Between the fine-2 node and a cell's inject input there are three (group NAND, group inverter, entry NAND), and a node resting low leaves every group bus low and every inject input high.
 
 ## Ports
 
 | Port | Direction | Purpose |
 |---|---|---|
 | ref, go, acq, tc | in | start and stop, as in dco_gate |
-| kick | in | high enables the two kick loads and lengthens the period |
+| kick | in | high enables the kick units that kick_weight selects and lengthens the period |
+| kick_weight0 .. kick_weight4 | in | binary weight of the kick, 0 to 31 units (Kick loads) |
 | group0 .. group7 | in | one-hot, coarse code divided by 8 |
 | entry0 .. entry7 | in | one-hot, coarse code modulo 8 |
 | f1_0 .. f1_7 | in | fine-1 thermometer, more ones give a longer period |
@@ -32,14 +33,13 @@ The ring gate, the four fine-1 stages, the node driver and the entry gate make s
 | run | out | the start latch's state |
 | vdd, vss | supply | |
 
-Group g and entry e feed cell 64 - (8g + e), so code c = 8g + e leaves c cells after the entry cell. The fine-1 thermometer drives en2, the larger tri-state, of stages 0 to 3 first (f1_0 to f1_3) and then en1 of stages 0 to 3 (f1_4 to f1_7), so codes below the middle and above it have different steps. The fine-1 and fine-2 steps at each setting belong to their own benches, and the logic maps its word by the measured steps.
+Group g and entry e feed cell 64 - (8g + e), so code c = 8g + e leaves c cells after the entry cell. Each fine-1 stage has four enables, en0 for its widest tri-state to en3 for its narrowest. Bit 2k + s drives en k of stage s, so the thermometer alternates between the stages and turns off the wide tri-states first. The steps are nearly equal at slow-cold and lead early in the thermometer at slow (section "Fine stages"). The fine-1 and fine-2 steps at each setting belong to their own benches, and the logic maps its word by the measured steps.
 
 | Parameter | Default | Purpose |
 |---|---|---|
-| allowance | 0 | 1 puts the layout allowance on the ring gate's output, the four fine-1 nodes and the fine-2 node |
-| kick_standin | 0 | 1 adds 8 fF to the fine-2 node for the kick bank's fixed load |
+| allowance | 0 | 1 puts the layout allowance on the ring gate's output, the two fine-1 nodes and the fine-2 node |
 
-The analog top instantiates the DCO without either, so the loop bench runs the plain schematic.
+The analog top instantiates the DCO without it, so the loop bench runs the plain schematic.
 
 ## Leaves of the select and the line
 
@@ -107,9 +107,19 @@ The fine stages have no layout yet, so the DCO carries an allowance for it. allo
 
 The select path carries no allowance, but the slower edge of the fine-2 node lengthens it from 188.2 ps to 236.5 ps at slow.
 
-## Kick stand-in
+## Kick bank in the ring
 
-The kick bank that will replace the two fixed kick loads loads the fine-2 node even while disabled, which lengthens the half period at code 0 by about 11 ps at slow (note "Kick bank lengthens the fixed half period"). Every bench on this page stands in for that load with a capacitor on the node, kick_standin=1, the benches' default. A run of the earlier ring at slow with 10 fF more on the node lengthened the half period by 14.2 ps (build/work/dco/runs/cs10_slow, schematic, 84 s of CPU), so 7.7 fF gives the 11 ps, and the stand-in is 8 fF. Set kick_standin to 0 in the benches once the bank is in the DCO.
+The kick bank's disabled units load the fine-2 node. The DCO carries the bank itself, and the fine1 and fine2 benches carry their own copy with every weight low, five kick_gate and 31 kick_load instances with the DCO's wire estimates. The 8 fF that stood in for the bank before it arrived is gone from every deck.
+
+You can see what the bank and the clk buffer's wider input stage (Phase detector, section "Sizes for matching") cost in the ring with the four-stage fine-1 chain, before the chain changed. Each cell gives the schematic figure and, after the slash, the figure with the allowance of that chain (dco_ring, slow, build/runs/ring_merged_slow_a0 and ring_merged_slow_a1, 358 and 357 s of CPU).
+
+| Figure at slow, four-stage chain | Value |
+|---|---|
+| Frequency at code 0 | 540.4 / 377.0 MHz |
+| Half period at code 0 | 925.9 / 1326.8 ps |
+| Ring gate, fine-1 chain, node driver | 110.3, 209.0, 234.9 / 183.8, 347.8, 378.5 ps |
+| Select path, line end | 198.0, 173.8 / 242.7, 174.0 ps |
+| Coarse step of the half period | 91.7 / 91.7 ps |
 
 ## Ring
 

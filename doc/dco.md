@@ -91,21 +91,21 @@ Every DCO bench uses the ring's own bias block, bias_beta, with pd tied low, and
 
 | Figure | tt | slow | fast | slow-cold | fast-hot |
 |---|---|---|---|---|---|
-| vbn at rest | 0.681 V | 0.718 V | 0.644 V | 0.700 V | 0.663 V |
-| vbp at rest | 0.383 V | 0.300 V | 0.484 V | 0.349 V | 0.329 V |
-| vbn and vbp drift to the third clk edge | 0.11 mV, -0.81 mV | 0.09 mV, -0.61 mV | 0.15 mV, -1.06 mV | 0.08 mV, -0.62 mV | 0.15 mV, -0.81 mV |
+| vbn at rest | 0.681 V | 0.718 V | 0.644 V | not rerun | not rerun |
+| vbp at rest | 0.383 V | 0.300 V | 0.484 V | not rerun | not rerun |
+| vbn and vbp drift to the third clk edge | 0.21 mV, -1.06 mV | 0.19 mV, -0.81 mV | 0.28 mV, -1.39 mV | not rerun | not rerun |
 
 ## Layout allowance
 
-The fine stages have no layout yet, so the DCO carries an allowance for it. allowance=1 adds a capacitor to ground on the ring gate's output, on each of the four fine-1 nodes and on the fine-2 node. The values were sized once at slow, in a copy of the ring bench cut to its code 0 run (build/work/dco/iter/ring0.sp), so that the ring gate, the fine-1 chain and the node driver each take 1/0.6 of their schematic delay in the bench's split. One run with trial values gave each stage's delay against its capacitor, a second bracketed the answer, and the values below were set by interpolation. The fine-2 node's value was set again from the same slope after the node driver's output stage was weakened, and the full ring bench confirmed all three. The same capacitors stay at every corner. The fine1 and fine2 benches put the same values on their copies of those nodes, and tests/test_allowance.py checks that the three decks agree with scripts/make_dco.py. The dco subcircuit leaves it off by default, so the analog top and the loop bench run without it.
+The fine stages have no layout yet, so the DCO carries an allowance for it. allowance=1 adds a capacitor to ground on the ring gate's output, on each of the two fine-1 nodes and on the fine-2 node. The values were sized at slow for the two-stage chain and the 1.0u ring gate, in a copy of the ring bench cut to its code 0 run (build/work/ring0.tmpl, with the three capacitors as parameters, 37 to 41 s of CPU a run), so that the ring gate, the fine-1 chain and the node driver each take 1/0.6 of their schematic delay in the bench's split. You can repeat it the same way. One run without the allowance gives each stage's schematic delay, two runs with trial values give each stage's delay against its capacitor, and the values below come from a straight line through them. The ring gate's capacitor also moves the chain by about 1.5 ps a fF, which the fine-1 value takes into account. The same capacitors stay at every corner. The fine1 and fine2 benches put the same values on their copies of those nodes, and tests/test_allowance.py checks that the three decks agree with scripts/make_dco.py. The dco subcircuit leaves it off by default, so the analog top and the loop bench run without it.
 
 | Node | Capacitor | Stage | Schematic, slow | With the allowance, slow | Speed |
 |---|---|---|---|---|---|
-| gate output | 8.7 fF | ring gate | 105.9 ps | 176.5 ps | 0.600 |
-| each fine-1 node | 4.7 fF | fine-1 chain | 207.5 ps | 346.2 ps | 0.599 |
-| fine-2 node | 115 fF | node driver | 213.9 ps | 357.8 ps | 0.598 |
+| gate output | 17.6 fF | ring gate | 131.2 ps | 218.3 ps | 0.601 |
+| each fine-1 node | 9.9 fF | fine-1 chain | 112.0 ps | 186.2 ps | 0.601 |
+| fine-2 node | 125 fF | node driver | 229.0 ps | 382.0 ps | 0.599 |
 
-The select path carries no allowance, but the slower edge of the fine-2 node lengthens it from 188.2 ps to 236.5 ps at slow.
+The delays in the table come from the full ring bench at slow (section "Ring"). The earlier values of 8.7, 4.7 and 115 fF belonged to the four-stage chain, the 0.6u ring gate and the node without the kick bank. The select path carries no allowance, but the slower edge of the fine-2 node lengthens it from 198.0 ps to 245.9 ps at slow.
 
 ## Kick bank in the ring
 
@@ -123,60 +123,51 @@ You can see what the bank and the clk buffer's wider input stage (Phase detector
 
 ## Ring
 
-`signoff sim signoff/vertick.toml dco_ring --corner CORNER` runs the ring at code 0 with the fine codes at their minimum, at code 32 with the fine codes at their minimum, and at code 63 with the fine codes at their maximum, each free running with acq low. Add `--at allowance=1` for the layout allowance. Slow-cold adds `--at temp=-40` to slow, and fast-hot adds `--at vdd=1.14 --at temp=125` to fast. The coarse step of the half period is the difference of the code 32 and code 0 periods over 64. clk drives the output buffer into 200 fF and the divider. All figures come from the schematic with wire estimates and the kick stand-in, with the leaves of section "Fine stages". The bench uses KLU, hints all five bias nodes and ties every node to ground through 1 Tohm, without which it could not start at slow-cold (note "Ring bench could not start at slow-cold").
+`signoff sim signoff/vertick.toml dco_ring --corner CORNER` runs the ring at code 0 with the fine codes at their minimum, at code 32 with the fine codes at their minimum, and at code 63 with the fine codes at their maximum, each free running with acq low, and then the stop. Add `--at allowance=1` for the layout allowance. Slow-cold adds `--at temp=-40` to slow, and fast-hot adds `--at vdd=1.14 --at temp=125` to fast. The coarse step of the half period is the difference of the code 32 and code 0 periods over 64. clk drives the output buffer into 200 fF and the divider. All figures come from the schematic with wire estimates and the kick bank, with the two-stage fine-1 chain and the leaves of section "Fine stages". The bench uses KLU, hints all five bias nodes and ties every node to ground through 1 Tohm, without which it could not start at slow-cold (note "Ring bench could not start at slow-cold"). A condition marked "not rerun" was not run with these leaves.
 
-The ring gate's NAND has 0.6u devices on the line end and a 1.2u nmos on run, where it had 0.3u throughout. Its delay at slow fell by 40 ps, and the sharper edge into the first fine-1 stage took 24 ps off the chain, while the line end, which the coarse cell drives, grew by 16 ps. A 1u gate loaded the line end by more than it gained (note "Code 0 below 400 MHz with the layout allowance").
+The ring gate's NAND has 1.0u devices on the line end and a 2.0u nmos on run. With the two-stage chain the gate drives a stage input of 2.7u of gate, where the four-stage chain's was 1.1u. Against the 0.6u gate at slow, the 1.0u gate took 21.9 ps off the gate and 12.1 ps off the chain, and added 21.7 ps to the line end, which the coarse cell drives and which carries no allowance (build/work/RD4 and build/work/RG4, code 0 only, 39 s of CPU each). With the allowance, which scales the gate and chain by 1/0.6 but not the line end, that comes to about 35 ps less in the half period, an estimate from those two runs. A 0.8u gate gave about three quarters of that (build/work/RG3, 41 s of CPU).
 
 | Figure, schematic | tt | slow | fast | slow-cold | fast-hot | Budget |
 |---|---|---|---|---|---|---|
-| Frequency at code 0, fine at minimum | 817.4 MHz | 567.7 MHz | 1127.0 MHz | 589.3 MHz | 896.7 MHz | 560 MHz or higher at slow |
-| Half period at code 0 | 612.3 ps | 881.4 ps | 444.1 ps | 849.0 ps | 558.2 ps | 890 ps or less at slow |
-| Frequency at code 32, fine at minimum | 201.4 MHz | 131.1 MHz | 281.3 MHz | 141.6 MHz | 218.4 MHz |  |
-| Frequency at code 63, fine at maximum | 113.9 MHz | 73.7 MHz | 159.2 MHz | 79.6 MHz | 123.1 MHz | 182 MHz or lower at fast |
-| Coarse step of the half period | 58.5 ps | 91.7 ps | 41.7 ps | 83.8 ps | 54.1 ps | 36 ps or more at fast, about 55 ps at tt, about 80 ps at slow |
-| CPU time of the run (user and system) | 325 s | 301 s | 306 s | 334 s | 315 s |  |
+| Frequency at code 0, fine at minimum | 832.1 MHz | 578.1 MHz | 1138.4 MHz | not rerun | not rerun | 560 MHz or higher at slow |
+| Half period at code 0 | 601.5 ps | 865.6 ps | 439.8 ps | not rerun | not rerun | 890 ps or less at slow |
+| Frequency at code 32, fine at minimum | 202.2 MHz | 131.6 MHz | 282.0 MHz | not rerun | not rerun |  |
+| Frequency at code 63, fine at maximum | 114.3 MHz | 73.9 MHz | 159.6 MHz | not rerun | not rerun | 182 MHz or lower at fast |
+| Coarse step of the half period | 58.5 ps | 91.7 ps | 41.7 ps | not rerun | not rerun | 36 ps or more at fast, about 55 ps at tt, about 80 ps at slow |
+| Shortest pulse in the stop, against the runt limit | 566.9 against 450.7 ps | 831.6 against 648.7 ps | 414.8 against 329.4 ps | not rerun | not rerun |  |
+| Runts in the stop | 0 | 0 | 0 | not rerun | not rerun |  |
+| CPU time of the run (user and system) | 356 s | 359 s | 378 s | not rerun | not rerun |  |
 
 | Figure, with the allowance | tt | slow | fast | slow-cold | fast-hot | Need |
 |---|---|---|---|---|---|---|
-| Frequency at code 0, fine at minimum | 561.9 MHz | 389.9 MHz | 783.1 MHz | 400.9 MHz | 623.5 MHz | 400 MHz or higher at slow |
-| Half period at code 0 | 890.4 ps | 1283.0 ps | 639.1 ps | 1247.7 ps | 802.5 ps | 1250 ps or less at slow |
-| Frequency at code 32, fine at minimum | 181.1 MHz | 118.6 MHz | 253.5 MHz | 127.2 MHz | 197.3 MHz |  |
-| Frequency at code 63, fine at maximum | 104.6 MHz | 68.1 MHz | 146.6 MHz | 73.1 MHz | 113.6 MHz | 182 MHz or lower at fast |
-| Coarse step of the half period | 58.5 ps | 91.7 ps | 41.7 ps | 83.8 ps | 54.1 ps |  |
-| CPU time of the run (user and system) | 340 s | 291 s | 310 s | 320 s | 293 s |  |
+| Frequency at code 0, fine at minimum | 586.8 MHz | 407.4 MHz | 811.8 MHz | not rerun | not rerun | 400 MHz or higher at slow |
+| Half period at code 0 | 852.5 ps | 1227.9 ps | 616.4 ps | not rerun | not rerun | 1250 ps or less at slow |
+| Frequency at code 32, fine at minimum | 183.5 MHz | 120.2 MHz | 256.4 MHz | not rerun | not rerun |  |
+| Frequency at code 63, fine at maximum | 104.7 MHz | 68.1 MHz | 146.3 MHz | not rerun | not rerun | 182 MHz or lower at fast |
+| Coarse step of the half period | 58.5 ps | 91.7 ps | 41.7 ps | not rerun | not rerun |  |
+| Shortest pulse in the stop, against the runt limit | 802.2 against 639.0 ps | 1173.1 against 920.4 ps | 580.5 against 461.9 ps | not rerun | not rerun |  |
+| Runts in the stop | 0 | 0 | 0 | not rerun | not rerun |  |
+| CPU time of the run (user and system) | 354 s | 371 s | 371 s | not rerun | not rerun |  |
 
 The bench splits both half periods of the second cycle at code 0 along the ring and gives the mean of the two edges. The parts add up to the half period that the gate's own edges give. Each cell gives the schematic figure and, after the slash, the figure with the allowance.
 
-| Stage at code 0, ps | tt | slow | fast | slow-cold | fast-hot | Budget at slow, schematic |
-|---|---|---|---|---|---|---|
-| Ring gate, line end to gate output | 73.9 / 122.3 | 105.9 / 176.5 | 53.9 / 88.7 | 105.0 / 167.8 | 66.4 / 112.8 | about 70 |
-| Fine-1 chain at its minimum | 146.2 / 241.9 | 207.5 / 346.2 | 104.5 / 170.2 | 206.7 / 347.6 | 129.6 / 211.0 | 250 or less |
-| Fine-2 driver to the node | 153.6 / 254.2 | 213.9 / 357.8 | 112.1 / 184.4 | 204.9 / 338.0 | 141.0 / 232.8 | 170 or less |
-| Select path, node to the inject input | 130.7 / 163.9 | 188.2 / 236.5 | 94.3 / 116.5 | 184.4 / 246.1 | 118.4 / 143.2 | 330 or less for these two rows |
-| Line end, the entry cell | 107.9 / 108.0 | 165.9 / 166.1 | 79.2 / 79.3 | 147.8 / 148.3 | 102.8 / 102.7 |  |
-| Half period | 612.3 / 890.4 | 881.4 / 1283.0 | 444.1 / 639.1 | 849.0 / 1247.7 | 558.2 / 802.5 | 890 or less |
-| clk buffer, outside the loop | 211.2 / 206.7 | 310.9 / 303.7 | 154.8 / 152.1 | 293.1 / 286.3 | 193.7 / 190.2 |  |
+| Stage at code 0, ps | tt | slow | fast | slow-cold | fast-hot |
+|---|---|---|---|---|---|
+| Ring gate, line end to gate output | 92.2 / 152.0 | 131.2 / 218.3 | 68.1 / 111.0 | not rerun / not rerun | not rerun / not rerun |
+| Fine-1 chain at its minimum | 78.5 / 130.2 | 112.0 / 186.2 | 56.3 / 91.8 | not rerun / not rerun | not rerun / not rerun |
+| Fine-2 driver to the node | 165.0 / 271.7 | 229.0 / 382.0 | 121.3 / 197.8 | not rerun / not rerun | not rerun / not rerun |
+| Select path, node to the inject input | 137.9 / 170.6 | 198.0 / 245.9 | 99.4 / 121.1 | not rerun / not rerun | not rerun / not rerun |
+| Line end, the entry cell | 127.9 / 128.1 | 195.5 / 195.5 | 94.7 / 94.8 | not rerun / not rerun | not rerun / not rerun |
+| Half period | 601.5 / 852.5 | 865.6 / 1227.9 | 439.8 / 616.4 | not rerun / not rerun | not rerun / not rerun |
+| clk buffer, outside the loop | 227.2 / 219.7 | 320.6 / 308.8 | 167.4 / 162.5 | not rerun / not rerun | not rerun / not rerun |
 
-On the schematic code 0 at slow gives 567.7 MHz, a half period of 881.4 ps against 925.8 ps before, with the 8 fF kick stand-in included. The stand-in's share is about 11 ps, so about 56 ps came out of the half period on a like-for-like basis, against the planned 130 ps. With the allowance code 0 gives 389.9 MHz at slow, below the 400 MHz that the architecture asks for (note "Code 0 below 400 MHz with the layout allowance"). The ring gate, the fine-1 chain and the node driver are each at their allowance of 1/0.6, and the select path grows by the slower node edge.
+With the allowance code 0 at slow gives 407.4 MHz, a half period of 1227.9 ps against the 1250 ps that 400 MHz allows. That is 1.9% of margin, short of the 10% that the architecture's Range budget wants. On the schematic code 0 at slow gives 578.1 MHz, a half period of 865.6 ps, against 925.9 ps with the four-stage chain, the kick bank and the clk buffer's wider input. The ring gate, the fine-1 chain and the node driver run at 0.601, 0.601 and 0.599 of their schematic speed at slow with the allowance, and the slower edge of the fine-2 node lengthens the select path by 47.9 ps.
 
-The ring still reaches 200 MHz and 400 MHz on the schematic at all five conditions. Code 63 with the fine codes at their maximum gives 159.2 MHz at fast against the 182 MHz budget. The select path and its entry cell take 188.2 and 165.9 ps at slow, 24 ps over their 330 ps, because the wider ring gate loads the entry cell. The ring gate is still over its share of about 70 ps and the node driver over its 170 ps, while the fine-1 chain is within its 250 ps.
-
-The coarse step in the ring is 58.5 ps at tt, 91.7 ps at slow and 41.7 ps at fast, as before, since the line did not change.
+The two-stage chain takes 112.0 ps at slow against 209.0 ps for four stages, but its wider input slows the ring gate from 110.3 ps to 131.2 ps, and the 1.0u gate loads the line end, which grew from 173.8 ps to 195.5 ps and carries no allowance. The clk buffer, outside the loop, grew from 300.9 ps to 320.6 ps with the same load. The coarse step in the ring is 58.5 ps at tt and 91.7 ps at slow, as before, since the line did not change.
 
 ## Stop without a runt
 
-The stop run starts the ring at code 0 on the ref edge at 2 ns with go high, drops go at 5 ns and raises acq. A bench pulse on tc, placed a quarter period after the 7th and after the 8th rising clk edge, stands in for the divider's terminal count. The bench times the 16 crossings that a clean stop leaves on the gate output and on clk. A pulse shorter than 0.375 of the code-0 period (0.75 of a half period) counts as a runt, and so does any crossing after the 16th. The bench prints that threshold as runt_limit_ps. The figures come from the schematic ring runs above.
-
-| Figure | tt | slow | fast | slow-cold | fast-hot |
-|---|---|---|---|---|---|
-| runt_limit_ps | 458.8 | 660.6 | 332.7 | 636.3 | 418.2 |
-| runt_count | 0 | 0 | 0 | 0 | 0 |
-| min_pulse_ps | 572.3 | 820.5 | 413.2 | 794.0 | 515.3 |
-| run at the end | 0.00 V | 0.00 V | 0.00 V | 0.00 V | 0.00 V |
-| clk at the end | 1.200 V | 1.140 V | 1.260 V | 1.140 V | 1.140 V |
-| line nodes below 0.9 vdd, before the start and after the stop | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 |
-
-With the allowance the stop was clean too. The slow run gave runt_count 0 and a shortest pulse of 1200.1 ps against a limit of 961.8 ps.
+The stop run starts the ring at code 0 on the ref edge at 2 ns with go high, drops go at 5 ns and raises acq. A bench pulse on tc, placed a quarter period after the 7th and after the 8th rising clk edge, stands in for the divider's terminal count. The bench times the 16 crossings that a clean stop leaves on the gate output and on clk. A pulse shorter than 0.375 of the code-0 period (0.75 of a half period) counts as a runt, and so does any crossing after the 16th. The bench prints that threshold as runt_limit_ps. The ring tables above give the shortest pulse, the threshold and the count of runts. Every line node was high before the start and after the stop, and run ended low and clk high, in each run of this page.
 
 ## Coarse cell
 
@@ -192,34 +183,28 @@ The TDC ring uses the same cell with inject tied to vdd. Its bench at tt after t
 
 ## Fine stages
 
-The fine-1 stage is a starved inverter of 0.43u with two switched starved inverters beside it, 0.25u and 0.44u wide, and a high enable turns a switched inverter off. Every head and foot is 31 and 15 times its switch. The widths follow the steps measured in the chain, so that the steps of the wide inverter, which the thermometer turns off first, no longer lead those of the narrow one, and the logic maps its word by the measured steps. fine2_driver is three starved inverters. Its output stage of 3.72u and 2.83u has heads at the coarse cell's ratio, and its weaker current lengthens the fine-2 range to 1.6 fine-1 steps at slow-cold. The two input stages have heads 2.5 times that ratio, since they do not set the range (note "Fine-2 range short of 1.6 fine-1 steps").
+fine1_stage is a starved inverter of 0.37u with four switched starved inverters beside it, 1.339u, 0.575u, 0.304u and 0.15u wide, and a high enable turns a switched inverter off. Every head and foot is 31 and 15 times its switch, except that the narrowest tri-state is 0.15u wide and 0.2u long with a head of 31 times 0.1u, a weaker branch than minimum width allows, because its step led the others at slow-cold. Each stage carries four of the eight thermometer bits, so its slowest setting must be about twice its fastest. The sizes come from eight trials in the fine1 bench, and the note "Fine-1 chain of two stages, first sizes short of range or overlap" gives them. The first stage drives the second stage's input and the second only the node driver's, so the odd steps run larger than the even ones, and the logic maps its word by the measured steps. fine1_cell, the leaf of the four-stage chain, stays in the library because the detector bench still loads the ring gate with it. fine2_driver is three starved inverters. Its output stage of 3.72u and 2.83u has heads at the coarse cell's ratio, and its weaker current lengthens the fine-2 range to 1.6 fine-1 steps at slow-cold. The two input stages have heads 2.5 times that ratio, since they do not set the range (note "Fine-2 range short of 1.6 fine-1 steps").
 
 fine2_load is a pair of MOS capacitors of 0.15u by 0.27u on the node. The load's enable inverter drives the nmos capacitor's source and drain, and a second minimum inverter drives the pmos capacitor's. Enabled, the nmos plate sits at vss and the pmos plate at vdd, so each capacitor inverts on its half of the node's swing. Disabled, the plates swap rails and neither can invert. No node of the load floats, so its charge does not depend on where a run starts (note "Fine-2 loads with floating inner nodes"). vbn and vbp stay in its port list and are unused.
 
-Every head and foot wider than 10u in fine1_cell and fine2_driver is split into fingers of 10u or less with ng, because the kit's model gives a single finger much wider than that far less pmos current than its width (note "Wide single-finger heads in the node driver"). The model divides as, ad, ps and pd by ng, so a split device carries the whole device's junction areas, from the kit's own formula for shared diffusions (note "Junction areas of the split heads given per finger").
+Every head and foot wider than 10u in fine1_stage and fine2_driver is split into fingers of 10u or less with ng, because the kit's model gives a single finger much wider than that far less pmos current than its width (note "Wide single-finger heads in the node driver"). The model divides as, ad, ps and pd by ng, so a split device carries the whole device's junction areas, from the kit's own formula for shared diffusions (note "Junction areas of the split heads given per finger").
 
-The figures below are half-period terms in ps, on bias_beta and the schematic with wire estimates and the kick stand-in, with the leaves of this page. The fine1 bench drives the chain from four coarse cells in parallel, which give the ring gate's 0.6u output devices, and loads it with the fine-2 node's 48 + 2 loads and the group gates. The coarse step beside its ratios comes from its own chain of coarse cells. Each run is `signoff sim signoff/vertick.toml BENCH --corner CORNER`, with `--at temp=-40` for slow-cold (ss, 1.14 V, -40 C), `--at vdd=1.14 --at temp=125` on fast for fast-hot (ff, 1.14 V, 125 C), and `--at allowance=1` for the layout allowance.
+The figures below are half-period terms in ps, on bias_beta and the schematic with wire estimates and the kick bank, with the leaves of this page. The fine1 bench drives the chain from seven coarse cells in parallel, which give about the ring gate's 1.0u output devices, and loads it with the fine-2 node's 48 loads, the kick bank with every weight low and the group gates. The coarse step beside its ratios comes from its own chain of coarse cells. Each run is `signoff sim signoff/vertick.toml BENCH --corner CORNER`, with `--at temp=-40` for slow-cold (ss, 1.14 V, -40 C), `--at vdd=1.14 --at temp=125` on fast for fast-hot (ff, 1.14 V, 125 C), and `--at allowance=1` for the layout allowance.
 
 | Figure (fine1 bench), schematic | tt | slow | fast | slow-cold | fast-hot | Target |
 |---|---|---|---|---|---|---|
-| fine-1 chain at its minimum | 130.4 | 185.8 | 93.3 | 183.1 | 116.4 | |
-| fine-1 range | 78.7 | 109.9 | 56.5 | 133.7 | 73.6 | |
-| largest and smallest fine-1 step | 10.8, 8.9 | 15.0, 12.7 | 8.2, 6.2 | 18.2, 15.0 | 10.5, 7.9 | |
-| fine-2 range | 26.0 | 32.9 | 21.2 | 30.3 | 25.6 | |
-| coarse step | 56.5 | 89.0 | 40.0 | 81.3 | 52.3 | |
-| fine range over the coarse step | 1.85 | 1.61 | 1.94 | 2.02 | 1.90 | 1.5 or more |
-| fine-2 range over the largest fine-1 step | 2.41 | 2.20 | 2.59 | 1.66 | 2.44 | 1.25 or more, 1.6 or more at slow-cold |
-| CPU time (user and system) | 114 s | 108 s | 122 s | 108 s | 111 s | |
+| fine-1 chain at its minimum | 60.5 | 86.8 | 43.7 | 84.6 | not rerun |  |
+| fine-1 range | 70.4 | 102.3 | 51.2 | 127.3 | not rerun |  |
+| steps 1 to 8 | 11.0, 10.6, 9.6, 8.5, 8.4, 6.4, 8.3, 7.6 | 16.0, 15.7, 14.0, 12.6, 12.3, 9.7, 11.6, 10.3 | 7.7, 7.6, 6.7, 6.1, 6.1, 4.8, 6.3, 5.9 | 18.4, 16.8, 17.6, 14.4, 16.0, 11.5, 17.2, 15.3 | not rerun |  |
+| fine-2 range | 25.3 | 32.1 | 20.6 | 29.6 | not rerun |  |
+| coarse step | 56.5 | 89.0 | 40.0 | 81.3 | not rerun |  |
+| fine range over the coarse step | 1.69 | 1.51 | 1.80 | 1.93 | not rerun | 1.5 or more |
+| fine-2 range over the largest fine-1 step | 2.30 | 2.00 | 2.68 | 1.60 | not rerun | 1.25 or more, 1.6 or more at slow-cold |
+| CPU time (user and system) | 200 s | 195 s | 190 s | 193 s | not rerun |  |
 
-| Figure (fine1 bench), with the allowance | slow | slow-cold |
-|---|---|---|
-| fine-1 chain at its minimum | 318.3 | 314.5 |
-| fine-1 range | 263.8 | 300.3 |
-| largest and smallest fine-1 step | 38.8, 28.7 | 45.5, 31.7 |
-| fine-2 range | 29.3 | 27.3 |
-| fine range over the coarse step | 3.30 | 4.03 |
-| fine-2 range over the largest fine-1 step | 0.76 | 0.60 |
-| CPU time (user and system) | 173 s | 168 s |
+Every fine target holds on the schematic at the conditions that ran (tt, slow, fast, slow-cold). The fine range is 1.51 coarse steps at slow against 1.5, and 1.69 at tt, 1.80 at fast, 1.93 at slow-cold. The fine-2 range is 1.60 of the largest fine-1 step at slow-cold against 1.6. The steps lead early in the thermometer at slow, 16.0 ps for the first and 9.7 ps for the sixth, and lie between 11.5 and 18.4 ps at slow-cold. Fine-1 is monotonic at each of them, and no measure failed. The fine1 bench was not run with the allowance on these leaves. With the allowance the fine-1 steps grow with the fine-1 stages while the fine-2 range, the loads' charge over the output stage's current, stays about the same, so the fine-2 range over the largest fine-1 step falls well below 1.25, as it did with the four-stage chain (0.60 at slow-cold).
+
+The fine2 bench drives the fine-2 node through the two fine-1 stages at their minimum. Its figures below were measured with the four-stage chain, whose last two stages fed the node driver, and with the 8 fF stand-in for the kick bank, and were not rerun with these leaves,.
 
 | Figure (fine2 bench), schematic | tt | slow | fast | slow-cold | fast-hot | Target |
 |---|---|---|---|---|---|---|
@@ -231,9 +216,7 @@ The figures below are half-period terms in ps, on bias_beta and the schematic wi
 | largest period step | 1.11 ps | 1.40 ps | 0.91 ps | 1.29 ps | 1.11 ps | 1.2 ps or less at slow with wire estimates, 1.5 ps in the specification |
 | CPU time (user and system) | 390 s | 410 s | 392 s | 406 s | 389 s |  |
 
-Every schematic target of the fine stages holds at the five conditions. The fine-2 range at slow-cold is 1.66 times the largest fine-1 step against 1.6, and the fine range at slow is 1.61 coarse steps against 1.5. The fine-2 period step at slow is 1.40 ps, within the specification's 1.5 ps and over the architecture's budget of 1.2 ps with wire estimates, because the weaker output stage that gives the fine-2 range also lengthens each step. The 48 steps of each fine2 run differ by less than 8%, and fine-1 and fine-2 are monotonic at every condition.
-
-With the allowance the fine-1 steps grow with the fine-1 stages, while the fine-2 range, the loads' charge over the output stage's current, stays about the same. The fine-2 range then falls to 0.60 of the largest fine-1 step at slow-cold, as the design review's finding on the DCO's room for layout expected.
+At the time of those runs the fine-2 period step at slow was 1.40 ps, within the specification's 1.5 ps and over the architecture's budget of 1.2 ps with wire estimates, because the weaker output stage that gives the fine-2 range also lengthens each step. The 48 steps of each run differed by less than 8%, and fine-2 was monotonic at every condition. The fine1 bench's fine-2 range with the real bank, 32.1 ps at slow against 32.9 ps before, suggests the step moved by about 2%.
 
 ### Fine-2 from a supply ramp
 
@@ -266,18 +249,19 @@ The second is the whole ring from the same start at the fit's codes, coarse 17 a
 
 `signoff sim signoff/vertick.toml clk_duty --corner CORNER --at code=N` starts the ring on the ref edge at 2 ns with the layout allowance on, the fine codes at their minimum and coarse code N, and lets it run to 40 ns. clk drives the output buffer into 200 fF and the divider. benches/duty.py reads the waves and takes each net's high time over its period at mid-rail, summed over the 8 periods after the first 3. tests/test_duty.py checks it on known waves.
 
-The codes are the nearest to 400 MHz in the ring runs with the allowance. At slow code 0 is the fastest code and gives 389.9 MHz, so the slow run is at code 0.
+The codes are the nearest to 400 MHz in the ring runs with the allowance. At slow code 0 is the fastest code and gives 407.4 MHz, so the slow run is at code 0. These runs use the two-stage chain and the 1.0u ring gate.
 
-| Figure, with the allowance | tt, code 6 | slow, code 0 | fast, code 15 | Limit |
+| Figure, with the allowance | tt, code 7 | slow, code 0 | fast, code 15 | Limit |
 |---|---|---|---|---|
-| clk_out frequency | 405.8 MHz | 389.7 MHz | 397.9 MHz | |
-| duty at the line end | 49.60% | 51.16% | 48.15% | |
-| duty of clk, after the clk buffer | 50.48% | 52.62% | 48.94% | |
-| duty of clk_out, into 200 fF | 49.67% | 51.63% | 48.32% | 45 to 55%, with mismatch |
-| shift by the output buffer | -0.81 points | -1.00 points | -0.62 points | |
-| CPU time (user and system) | 109 s | 95 s | 105 s | |
+| clk_out frequency | 399.4 MHz | 407.2 MHz | 404.9 MHz |  |
+| duty at the line end | 49.52% | 51.36% | 48.19% |  |
+| duty of clk, after the clk buffer | 49.69% | 51.18% | 48.40% |  |
+| duty of clk_out, into 200 fF | 48.72% | 49.85% | 47.67% | 45 to 55%, with mismatch |
+| shift by the clk buffer | +0.17 points | -0.18 points | +0.21 points |  |
+| shift by the output buffer | -0.96 points | -1.33 points | -0.73 points |  |
+| CPU time (user and system) | 114 s | 102 s | 130 s |  |
 
-clk_out stays within 45 to 55% at the three corners on the nominal schematic with the allowance, and the output buffer moves it by -0.62 to -1.00 points. The earlier ring gave 47.6% at fast at code 18 and 50.2% at slow at code 3. The allowance lengthens the fixed half period, so 400 MHz takes fewer coarse cells, whose rise is longer than their fall (coarse_cell bench), and fast moves toward 50%. On the schematic without the allowance, fast would need about 19 cells again. The clk buffer adds 0.8 to 1.5 points, and the line itself sits 48.15% at fast and 51.16% at slow. Mismatch, the row's ten samples, and the extracted fine stages and buffer were not run.
+clk_out stays within 45 to 55% at the corners that ran on the nominal schematic with the allowance, with 47.67% at fast as the worst, 2.7 points inside the limit. The ring with the four-stage chain gave 49.67%, 51.63% and 48.32% at tt (code 6), slow (code 0) and fast (code 15). Mismatch, the row's ten samples, and the extracted fine stages and buffer were not run.
 
 ## Benches
 
@@ -292,18 +276,20 @@ clk_out stays within 45 to 55% at the three corners on the nominal schematic wit
 | dco_ring | benches/dco_ring.sp | frequencies at codes 0, 32 and 63, coarse_step_ps, the split at code 0, runt_count |
 | clk_duty | benches/duty.sp, benches/duty.py | duty_line_pct, duty_clk_pct, duty_out_pct, the buffers' shifts, freq_out_mhz |
 
-The fine1, fine2 and dco_ring benches take allowance (default 0) and kick_standin (default 1). The clk_duty bench takes the same two, with the allowance on by default, and the coarse code as code. It is not the duty_cycle row's bench, which takes mismatch samples at the 400 MHz code on the extracted fine stages. The ring bench needs a hint for its operating point (note "Ring bench failed its operating point on bias_beta"), and at slow-cold also KLU and a 1 Tohm tie on every node (note "Ring bench could not start at slow-cold"). The fine benches hint the bias too (note "Fine-2 bench lost its bias at slow-cold").
+The fine1, fine2 and dco_ring benches take allowance (default 0). The clk_duty bench takes it too, on by default, and the coarse code as code. It is not the duty_cycle row's bench, which takes mismatch samples at the 400 MHz code on the extracted fine stages. The ring bench needs a hint for its operating point (note "Ring bench failed its operating point on bias_beta"), and at slow-cold also KLU and a 1 Tohm tie on every node (note "Ring bench could not start at slow-cold"). The fine benches hint the bias too (note "Fine-2 bench lost its bias at slow-cold").
 
 ## What was not run
 
-On the present leaves, the dco_ring bench ran at all five conditions with and without the allowance, the fine1 bench at all five without it and at slow and slow-cold with it, the fine2 bench at all five without it, and the clk_duty bench at tt, slow and fast with it. The fine2 bench did not run with the allowance. The fine1 runs without the allowance ended at 6.5 ns, before the bench was lengthened to 8 ns (note "Fine1 bench too short for the layout allowance"). Each run's CPU time is in its table.
+On the present leaves, the dco_ring bench ran at tt, slow and fast with and without the allowance, and not at slow-cold and fast-hot. The fine1 bench ran at tt, slow, fast, slow-cold without the allowance, and not with it. The fine2 bench ran at no condition, and its other figures are from the four-stage chain. The clk_duty bench ran at tt, slow, fast with the allowance. Each run's CPU time is in its table, and its folder is build/runs/NAME in the worktree that made it, named by bench, corner and allowance (for example ring_slow_a1).
 
-The crossings at the other supply limit (ss at 1.26 V and -40 C, ff at 1.26 V and 125 C) were not run, nor were power, phase noise and mismatch, and no extracted layout exists. The fine-2 step in the whole ring was measured only from a supply ramp with the earlier leaves, and the fine-1 step in the ring was not measured. The loop bench was not rerun with these leaves. The kick bench builds its own ring from the leaves, so its fixed delay follows these leaves, and it was not rerun. The coarse_cell bench was not run at fast-hot, and the 4:1 candidate exists only inside its bench.
+The crossings at the other supply limit (ss at 1.26 V and -40 C, ff at 1.26 V and 125 C) were not run, nor were power, phase noise and mismatch, and no extracted layout exists. The fine-2 step in the whole ring was measured only from a supply ramp with the earlier leaves, and the fine-1 step in the ring was not measured. The loop bench was not rerun with these leaves. The kick bench's ring copy now holds the two-stage chain, and the kick bench was not rerun. The detector bench still loads the ring gate with one fine1_cell, where the ring now has a fine1_stage, and the twin bench was not rerun with the 1.0u ring gate. The coarse_cell bench was not run at fast-hot, and the 4:1 candidate exists only inside its bench.
 
 ## Open items
 
-With the layout allowance, code 0 at slow gives 389.9 MHz against 400 MHz (note "Code 0 below 400 MHz with the layout allowance"). On the schematic it gives 567.7 MHz, above the 560 MHz budget, with a half period of 881.4 ps within 890 ps. The ring gate and the node driver are over their shares, and the select path with its entry cell is 24 ps over. The coarse step at slow is 91.7 ps against about 80 ps.
+Code 0 at slow gives 407.4 MHz with the layout allowance, 1.9% above 400 MHz, where the architecture's Range budget wants 10%. The fine range at slow is 1.51 coarse steps against 1.5, and the fine-2 range at slow-cold is 1.60 of the largest fine-1 step against 1.6, so neither fine target has margin. A larger fine-1 range or a shorter largest step costs ring gate load, because the stage's narrowest branch is already at minimum width. The coarse step at slow is 91.7 ps against about 80 ps, and the line end at slow is 195.5 ps with the 1.0u ring gate.
 
-The fine-2 period step at slow is 1.40 ps, over the 1.2 ps budget and within the specification's 1.5 ps. With the allowance the fine-2 range falls to 0.60 of the largest fine-1 step at slow-cold, below the overlap row's 1.25, so that row holds on the drawn fine stages only if they come in faster than the allowance. At fast vbp falls by 1.06 mV to the third clk edge. The two kick loads are still fine2_load instances, and the benches stand in for the kick bank's extra load with 8 fF. The ring gate's new sizes also reach the detector's twin, which instantiates dco_gate, and the twin bench was not rerun with them.
+The loop bench's fit takes the fine-1 step as 0.19 of the coarse step. The two-stage chain's mean step at slow is about 0.14 of it (12.8 ps against 89.0 ps in the fine1 bench). The fit treats the first four bits and the last four as two step sizes, which still fits the new order, since the early steps lead. The share was left as it is, and the loop bench was not run.
 
-The duty of clk_out at 400 MHz holds nominally with 48.32% at fast as the worst, 3.3 points inside the limit, and the duty_cycle row waits for mismatch and the drawn fine stages and buffer.
+The fine-2 period step at slow was 1.40 ps with the four-stage chain, over the 1.2 ps budget and within the specification's 1.5 ps. At fast vbp falls by about 1 mV to the third clk edge.The ring gate's new NAND also reaches the detector's twin, which instantiates dco_gate.
+
+The duty of clk_out at 400 MHz holds nominally with 47.67% at fast as the worst, 2.7 points inside the limit, and the duty_cycle row waits for mismatch and the drawn fine stages and buffer.

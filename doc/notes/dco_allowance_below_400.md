@@ -20,3 +20,7 @@ The schematic half period at code 0 went from 925.8 ps to 881.4 ps, with the 8 f
 Each stage now runs near its self-loaded speed. Wider heads speed a fine-1 stage by 3% while shrinking its steps, and a wider gate or entry gate loads the coarse cell at the line end, which cannot change. The node driver's output stage must stay weak for the fine-2 range (note "Fine-2 range short of 1.6 fine-1 steps"), so its node delay stays near 200 ps.
 
 No fix is in place. About 20 ps more must leave the gate, fine-1 chain and node driver on the schematic, or 33 ps the select path and line end. One way is a fine-1 chain of two stages, each two fine1_cell instances in parallel, which drops two inversions, about 100 ps, and keeps the ring's parity and rest state. It needs unequal tri-states in the two cells of a stage to keep the steps even, and the ring copies in the kick and loop benches would have to follow.
+
+## Fix
+
+The fine-1 chain of two stages, with sizes found in the fine1 bench (note "Fine-1 chain of two stages, first sizes short of range, overlap or speed"), and a ring gate NAND of 1.0u in place of 0.6u brought code 0 at slow to 407.4 MHz with the allowance resized for the new nodes, and to 578.1 MHz on the schematic (dco_ring, slow, build/runs/ring_slow_a1 and ring_slow_a0, 371 and 359 s of CPU). The kick bank and the clk buffer's wider input had taken the earlier ring down to 377.0 MHz with the allowance before that change.

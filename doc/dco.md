@@ -111,7 +111,7 @@ The delays in the table come from the full ring bench at slow (section "Ring"). 
 
 The kick bank's disabled units load the fine-2 node. The DCO carries the bank itself, and the fine1 and fine2 benches carry their own copy with every weight low, five kick_gate and 31 kick_load instances with the DCO's wire estimates. The 8 fF that stood in for the bank before it arrived is gone from every deck.
 
-You can see what the bank and the clk buffer's wider input stage (Phase detector, section "Sizes for matching") cost in the ring with the four-stage fine-1 chain, before the chain changed. Each cell gives the schematic figure and, after the slash, the figure with the allowance of that chain (dco_ring, slow, build/runs/ring_merged_slow_a0 and ring_merged_slow_a1, 358 and 357 s of CPU).
+You can see what the bank and the clk buffer's wider input stage (Phase detector, section "Sizes for matching") cost in the ring with the four-stage fine-1 chain, before the chain changed. Each cell gives the schematic figure and, after the slash, the figure with the allowance of that chain (dco_ring, slow, build/runs/ring_merged_slow_a0 and ring_merged_slow_a1, 359 and 358 s of CPU).
 
 | Figure at slow, four-stage chain | Value |
 |---|---|
@@ -163,7 +163,7 @@ The bench splits both half periods of the second cycle at code 0 along the ring 
 
 With the allowance code 0 at slow gives 407.4 MHz, a half period of 1227.9 ps against the 1250 ps that 400 MHz allows. That is 1.9% of margin, short of the 10% that the architecture's Range budget wants. On the schematic code 0 at slow gives 578.1 MHz, a half period of 865.6 ps, against 925.9 ps with the four-stage chain, the kick bank and the clk buffer's wider input. The ring gate, the fine-1 chain and the node driver run at 0.601, 0.601 and 0.599 of their schematic speed at slow with the allowance, and the slower edge of the fine-2 node lengthens the select path by 47.9 ps.
 
-The two-stage chain takes 112.0 ps at slow against 209.0 ps for four stages, but its wider input slows the ring gate from 110.3 ps to 131.2 ps, and the 1.0u gate loads the line end, which grew from 173.8 ps to 195.5 ps and carries no allowance. The clk buffer, outside the loop, grew from 300.9 ps to 320.6 ps with the same load. The coarse step in the ring is 58.5 ps at tt and 91.7 ps at slow, as before, since the line did not change.
+The two-stage chain takes 112.0 ps at slow against 209.0 ps for four stages, but its wider input slows the ring gate from 110.3 ps to 131.2 ps, and the 1.0u gate loads the line end, which grew from 173.8 ps to 195.5 ps and carries no allowance. The clk buffer, outside the loop, grew from 300.9 ps to 320.6 ps with the slower line end edge. The coarse step in the ring is 58.5 ps at tt and 91.7 ps at slow, as before, since the line did not change.
 
 ## Stop without a runt
 
@@ -183,7 +183,7 @@ The TDC ring uses the same cell with inject tied to vdd. Its bench at tt after t
 
 ## Fine stages
 
-fine1_stage is a starved inverter of 0.37u with four switched starved inverters beside it, 1.339u, 0.575u, 0.304u and 0.15u wide, and a high enable turns a switched inverter off. Every head and foot is 31 and 15 times its switch, except that the narrowest tri-state is 0.15u wide and 0.2u long with a head of 31 times 0.1u, a weaker branch than minimum width allows, because its step led the others at slow-cold. Each stage carries four of the eight thermometer bits, so its slowest setting must be about twice its fastest. The sizes come from eight trials in the fine1 bench, and the note "Fine-1 chain of two stages, first sizes short of range or overlap" gives them. The first stage drives the second stage's input and the second only the node driver's, so the odd steps run larger than the even ones, and the logic maps its word by the measured steps. fine1_cell, the leaf of the four-stage chain, stays in the library because the detector bench still loads the ring gate with it. fine2_driver is three starved inverters. Its output stage of 3.72u and 2.83u has heads at the coarse cell's ratio, and its weaker current lengthens the fine-2 range to 1.6 fine-1 steps at slow-cold. The two input stages have heads 2.5 times that ratio, since they do not set the range (note "Fine-2 range short of 1.6 fine-1 steps").
+fine1_stage is a starved inverter of 0.37u with four switched starved inverters beside it, 1.339u, 0.575u, 0.304u and 0.15u wide, and a high enable turns a switched inverter off. Every head and foot is 31 and 15 times its switch, except that the narrowest tri-state is 0.15u wide and 0.2u long with a head of 31 times 0.1u, a weaker branch than minimum width allows, because its step led the others at slow-cold. Each stage carries four of the eight thermometer bits, so its slowest setting must be about twice its fastest. The sizes come from eleven trials in the fine1 bench and the ring bench's code 0 run, and the note "Fine-1 chain of two stages, first sizes short of range, overlap or speed" gives them. The first stage drives the second stage's input and the second only the node driver's, so the odd steps run larger than the even ones, and the logic maps its word by the measured steps. fine1_cell, the leaf of the four-stage chain, stays in the library because the detector bench still loads the ring gate with it. fine2_driver is three starved inverters. Its output stage of 3.72u and 2.83u has heads at the coarse cell's ratio, and its weaker current lengthens the fine-2 range to 1.6 fine-1 steps at slow-cold. The two input stages have heads 2.5 times that ratio, since they do not set the range (note "Fine-2 range short of 1.6 fine-1 steps").
 
 fine2_load is a pair of MOS capacitors of 0.15u by 0.27u on the node. The load's enable inverter drives the nmos capacitor's source and drain, and a second minimum inverter drives the pmos capacitor's. Enabled, the nmos plate sits at vss and the pmos plate at vdd, so each capacitor inverts on its half of the node's swing. Disabled, the plates swap rails and neither can invert. No node of the load floats, so its charge does not depend on where a run starts (note "Fine-2 loads with floating inner nodes"). vbn and vbp stay in its port list and are unused.
 
@@ -202,9 +202,9 @@ The figures below are half-period terms in ps, on bias_beta and the schematic wi
 | fine-2 range over the largest fine-1 step | 2.30 | 2.00 | 2.68 | 1.60 | not rerun | 1.25 or more, 1.6 or more at slow-cold |
 | CPU time (user and system) | 200 s | 195 s | 190 s | 193 s | not rerun |  |
 
-Every fine target holds on the schematic at the conditions that ran (tt, slow, fast, slow-cold). The fine range is 1.51 coarse steps at slow against 1.5, and 1.69 at tt, 1.80 at fast, 1.93 at slow-cold. The fine-2 range is 1.60 of the largest fine-1 step at slow-cold against 1.6. The steps lead early in the thermometer at slow, 16.0 ps for the first and 9.7 ps for the sixth, and lie between 11.5 and 18.4 ps at slow-cold. Fine-1 is monotonic at each of them, and no measure failed. The fine1 bench was not run with the allowance on these leaves. With the allowance the fine-1 steps grow with the fine-1 stages while the fine-2 range, the loads' charge over the output stage's current, stays about the same, so the fine-2 range over the largest fine-1 step falls well below 1.25, as it did with the four-stage chain (0.60 at slow-cold).
+Every fine target holds on the schematic at the conditions that ran (tt, slow, fast and slow-cold). The fine range is 1.51 coarse steps at slow against 1.5, and 1.69 at tt, 1.80 at fast, 1.93 at slow-cold. The fine-2 range is 1.60 of the largest fine-1 step at slow-cold against 1.6. The steps lead early in the thermometer at slow, 16.0 ps for the first and 9.7 ps for the sixth, and lie between 11.5 and 18.4 ps at slow-cold. Fine-1 is monotonic at each of them, and no measure failed. The fine1 bench was not run with the allowance on these leaves. With the allowance the fine-1 steps grow with the fine-1 stages while the fine-2 range, the loads' charge over the output stage's current, stays about the same, so the fine-2 range over the largest fine-1 step falls well below 1.25, as it did with the four-stage chain (0.60 at slow-cold).
 
-The fine2 bench drives the fine-2 node through the two fine-1 stages at their minimum. Its figures below were measured with the four-stage chain, whose last two stages fed the node driver, and with the 8 fF stand-in for the kick bank, and were not rerun with these leaves,.
+The fine2 bench drives the fine-2 node through the two fine-1 stages at their minimum. Its figures below were measured with the four-stage chain, whose last two stages fed the node driver, and with the 8 fF stand-in for the kick bank, and were not rerun with these leaves, except for the slow run below.
 
 | Figure (fine2 bench), schematic | tt | slow | fast | slow-cold | fast-hot | Target |
 |---|---|---|---|---|---|---|
@@ -217,6 +217,8 @@ The fine2 bench drives the fine-2 node through the two fine-1 stages at their mi
 | CPU time (user and system) | 390 s | 410 s | 392 s | 406 s | 389 s |  |
 
 At the time of those runs the fine-2 period step at slow was 1.40 ps, within the specification's 1.5 ps and over the architecture's budget of 1.2 ps with wire estimates, because the weaker output stage that gives the fine-2 range also lengthens each step. The 48 steps of each run differed by less than 8%, and fine-2 was monotonic at every condition. The fine1 bench's fine-2 range with the real bank, 32.1 ps at slow against 32.9 ps before, suggests the step moved by about 2%.
+
+With the two-stage chain and the kick bank, the fine2 bench at slow gives a fine-2 range of 32.1 ps and a largest period step of 1.36 ps, with the node driver at 231.5 ps (build/runs/fine2_slow, schematic, 675 s of CPU).
 
 ### Fine-2 from a supply ramp
 
@@ -280,7 +282,7 @@ The fine1, fine2 and dco_ring benches take allowance (default 0). The clk_duty b
 
 ## What was not run
 
-On the present leaves, the dco_ring bench ran at tt, slow and fast with and without the allowance, and not at slow-cold and fast-hot. The fine1 bench ran at tt, slow, fast, slow-cold without the allowance, and not with it. The fine2 bench ran at no condition, and its other figures are from the four-stage chain. The clk_duty bench ran at tt, slow, fast with the allowance. Each run's CPU time is in its table, and its folder is build/runs/NAME in the worktree that made it, named by bench, corner and allowance (for example ring_slow_a1).
+On the present leaves, the dco_ring bench ran at tt, slow and fast with and without the allowance, and not at slow-cold and fast-hot. The fine1 bench ran at tt, slow, fast and slow-cold without the allowance, and not with it. The fine2 bench ran at slow without the allowance, and its other figures are from the four-stage chain. The clk_duty bench ran at tt, slow and fast with the allowance. Each run's CPU time is in its table, and its folder is build/runs/NAME in the worktree that made it, named by bench, corner and allowance (for example ring_slow_a1).
 
 The crossings at the other supply limit (ss at 1.26 V and -40 C, ff at 1.26 V and 125 C) were not run, nor were power, phase noise and mismatch, and no extracted layout exists. The fine-2 step in the whole ring was measured only from a supply ramp with the earlier leaves, and the fine-1 step in the ring was not measured. The loop bench was not rerun with these leaves. The kick bench's ring copy now holds the two-stage chain, and the kick bench was not rerun. The detector bench still loads the ring gate with one fine1_cell, where the ring now has a fine1_stage, and the twin bench was not rerun with the 1.0u ring gate. The coarse_cell bench was not run at fast-hot, and the 4:1 candidate exists only inside its bench.
 
@@ -290,6 +292,6 @@ Code 0 at slow gives 407.4 MHz with the layout allowance, 1.9% above 400 MHz, wh
 
 The loop bench's fit takes the fine-1 step as 0.19 of the coarse step. The two-stage chain's mean step at slow is about 0.14 of it (12.8 ps against 89.0 ps in the fine1 bench). The fit treats the first four bits and the last four as two step sizes, which still fits the new order, since the early steps lead. The share was left as it is, and the loop bench was not run.
 
-The fine-2 period step at slow was 1.40 ps with the four-stage chain, over the 1.2 ps budget and within the specification's 1.5 ps. At fast vbp falls by about 1 mV to the third clk edge.The ring gate's new NAND also reaches the detector's twin, which instantiates dco_gate.
+The fine-2 period step at slow is 1.36 ps with the two-stage chain and the kick bank, over the 1.2 ps budget and within the specification's 1.5 ps. At fast vbp falls by 1.39 mV to the third clk edge. The ring gate's new NAND also reaches the detector's twin, which instantiates dco_gate.
 
 The duty of clk_out at 400 MHz holds nominally with 47.67% at fast as the worst, 2.7 points inside the limit, and the duty_cycle row waits for mismatch and the drawn fine stages and buffer.

@@ -193,16 +193,16 @@ The figures below are half-period terms in ps, on bias_beta and the schematic wi
 
 | Figure (fine1 bench), schematic | tt | slow | fast | slow-cold | fast-hot | Target |
 |---|---|---|---|---|---|---|
-| fine-1 chain at its minimum | 60.5 | 86.8 | 43.7 | 84.6 | not rerun |  |
-| fine-1 range | 70.4 | 102.3 | 51.2 | 127.3 | not rerun |  |
-| steps 1 to 8 | 11.0, 10.6, 9.6, 8.5, 8.4, 6.4, 8.3, 7.6 | 16.0, 15.7, 14.0, 12.6, 12.3, 9.7, 11.6, 10.3 | 7.7, 7.6, 6.7, 6.1, 6.1, 4.8, 6.3, 5.9 | 18.4, 16.8, 17.6, 14.4, 16.0, 11.5, 17.2, 15.3 | not rerun |  |
-| fine-2 range | 25.3 | 32.1 | 20.6 | 29.6 | not rerun |  |
-| coarse step | 56.5 | 89.0 | 40.0 | 81.3 | not rerun |  |
-| fine range over the coarse step | 1.69 | 1.51 | 1.80 | 1.93 | not rerun | 1.5 or more |
-| fine-2 range over the largest fine-1 step | 2.30 | 2.00 | 2.68 | 1.60 | not rerun | 1.25 or more, 1.6 or more at slow-cold |
-| CPU time (user and system) | 200 s | 195 s | 190 s | 193 s | not rerun |  |
+| fine-1 chain at its minimum | 60.5 | 86.8 | 43.7 | 84.6 | 54.5 |  |
+| fine-1 range | 70.4 | 102.3 | 51.2 | 127.3 | 75.2 |  |
+| steps 1 to 8 | 11.0, 10.6, 9.6, 8.5, 8.4, 6.4, 8.3, 7.6 | 16.0, 15.7, 14.0, 12.6, 12.3, 9.7, 11.6, 10.3 | 7.7, 7.6, 6.7, 6.1, 6.1, 4.8, 6.3, 5.9 | 18.4, 16.8, 17.6, 14.4, 16.0, 11.5, 17.2, 15.3 | 10.3, 11.1, 9.5, 9.4, 9.5, 7.9, 9.7, 7.8 |  |
+| fine-2 range | 25.3 | 32.1 | 20.6 | 29.6 | 25.0 |  |
+| coarse step | 56.5 | 89.0 | 40.0 | 81.3 | 52.3 |  |
+| fine range over the coarse step | 1.69 | 1.51 | 1.80 | 1.93 | 1.92 | 1.5 or more |
+| fine-2 range over the largest fine-1 step | 2.30 | 2.00 | 2.68 | 1.60 | 2.24 | 1.25 or more, 1.6 or more at slow-cold |
+| CPU time (user and system) | 200 s | 195 s | 190 s | 193 s | 171 s |  |
 
-Every fine target holds on the schematic at the conditions that ran (tt, slow, fast and slow-cold). The fine range is 1.51 coarse steps at slow against 1.5, and 1.69 at tt, 1.80 at fast, 1.93 at slow-cold. The fine-2 range is 1.60 of the largest fine-1 step at slow-cold against 1.6. The steps lead early in the thermometer at slow, 16.0 ps for the first and 9.7 ps for the sixth, and lie between 11.5 and 18.4 ps at slow-cold. Fine-1 is monotonic at each of them, and no measure failed. The fine1 bench was not run with the allowance on these leaves. With the allowance the fine-1 steps grow with the fine-1 stages while the fine-2 range, the loads' charge over the output stage's current, stays about the same, so the fine-2 range over the largest fine-1 step falls well below 1.25, as it did with the four-stage chain (0.60 at slow-cold).
+Every fine target holds on the schematic at the conditions that ran (tt, slow, fast, slow-cold and fast-hot). The fine range is 1.51 coarse steps at slow against 1.5, and 1.69 at tt, 1.80 at fast, 1.93 at slow-cold, 1.92 at fast-hot. The fine-2 range is 1.60 of the largest fine-1 step at slow-cold against 1.6. The steps lead early in the thermometer at slow, 16.0 ps for the first and 9.7 ps for the sixth, and lie between 11.5 and 18.4 ps at slow-cold. Fine-1 is monotonic at each of them, and no measure failed. The fine1 bench was not run with the allowance on these leaves. With the allowance the fine-1 steps grow with the fine-1 stages while the fine-2 range, the loads' charge over the output stage's current, stays about the same, so the fine-2 range over the largest fine-1 step falls well below 1.25, as it did with the four-stage chain (0.60 at slow-cold).
 
 The fine2 bench drives the fine-2 node through the two fine-1 stages at their minimum. Its figures below were measured with the four-stage chain, whose last two stages fed the node driver, and with the 8 fF stand-in for the kick bank, and were not rerun with these leaves, except for the slow run below.
 
@@ -282,7 +282,7 @@ The fine1, fine2 and dco_ring benches take allowance (default 0). The clk_duty b
 
 ## What was not run
 
-On the present leaves, the dco_ring bench ran at tt, slow and fast with and without the allowance, and not at slow-cold and fast-hot. The fine1 bench ran at tt, slow, fast and slow-cold without the allowance, and not with it. The fine2 bench ran at slow without the allowance, and its other figures are from the four-stage chain. The clk_duty bench ran at tt, slow and fast with the allowance. Each run's CPU time is in its table, and its folder is build/runs/NAME in the worktree that made it, named by bench, corner and allowance (for example ring_slow_a1).
+On the present leaves, the dco_ring bench ran at tt, slow and fast with and without the allowance, and not at slow-cold and fast-hot. The fine1 bench ran at tt, slow, fast, slow-cold and fast-hot without the allowance, and not with it. The fine2 bench ran at slow without the allowance, and its other figures are from the four-stage chain. The clk_duty bench ran at tt, slow and fast with the allowance. Each run's CPU time is in its table, and its folder is build/runs/NAME in the worktree that made it, named by bench, corner and allowance (for example ring_slow_a1).
 
 The crossings at the other supply limit (ss at 1.26 V and -40 C, ff at 1.26 V and 125 C) were not run, nor were power, phase noise and mismatch, and no extracted layout exists. The fine-2 step in the whole ring was measured only from a supply ramp with the earlier leaves, and the fine-1 step in the ring was not measured. The loop bench was not rerun with these leaves. The kick bench's ring copy now holds the two-stage chain, and the kick bench was not rerun. The detector bench still loads the ring gate with one fine1_cell, where the ring now has a fine1_stage, and the twin bench was not rerun with the 1.0u ring gate. The coarse_cell bench was not run at fast-hot, and the 4:1 candidate exists only inside its bench.
 

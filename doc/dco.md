@@ -140,26 +140,26 @@ The ring gate's NAND has 1.0u devices on the line end and a 2.0u nmos on run. Wi
 
 | Figure, with the allowance | tt | slow | fast | slow-cold | fast-hot | Need |
 |---|---|---|---|---|---|---|
-| Frequency at code 0, fine at minimum | 586.8 MHz | 407.4 MHz | 811.8 MHz | not rerun | not rerun | 400 MHz or higher at slow |
-| Half period at code 0 | 852.5 ps | 1227.9 ps | 616.4 ps | not rerun | not rerun | 1250 ps or less at slow |
-| Frequency at code 32, fine at minimum | 183.5 MHz | 120.2 MHz | 256.4 MHz | not rerun | not rerun |  |
-| Frequency at code 63, fine at maximum | 104.7 MHz | 68.1 MHz | 146.3 MHz | not rerun | not rerun | 182 MHz or lower at fast |
-| Coarse step of the half period | 58.5 ps | 91.7 ps | 41.7 ps | not rerun | not rerun |  |
-| Shortest pulse in the stop, against the runt limit | 802.2 against 639.0 ps | 1173.1 against 920.4 ps | 580.5 against 461.9 ps | not rerun | not rerun |  |
-| Runts in the stop | 0 | 0 | 0 | not rerun | not rerun |  |
-| CPU time of the run (user and system) | 354 s | 371 s | 371 s | not rerun | not rerun |  |
+| Frequency at code 0, fine at minimum | 586.8 MHz | 407.4 MHz | 811.8 MHz | 420.8 MHz | not rerun | 400 MHz or higher at slow |
+| Half period at code 0 | 852.5 ps | 1227.9 ps | 616.4 ps | 1188.9 ps | not rerun | 1250 ps or less at slow |
+| Frequency at code 32, fine at minimum | 183.5 MHz | 120.2 MHz | 256.4 MHz | 129.1 MHz | not rerun |  |
+| Frequency at code 63, fine at maximum | 104.7 MHz | 68.1 MHz | 146.3 MHz | 73.0 MHz | not rerun | 182 MHz or lower at fast |
+| Coarse step of the half period | 58.5 ps | 91.7 ps | 41.7 ps | 83.9 ps | not rerun |  |
+| Shortest pulse in the stop, against the runt limit | 802.2 against 639.0 ps | 1173.1 against 920.4 ps | 580.5 against 461.9 ps | 1118.0 against 891.2 ps | not rerun |  |
+| Runts in the stop | 0 | 0 | 0 | 0 | not rerun |  |
+| CPU time of the run (user and system) | 354 s | 371 s | 371 s | 349 s | not rerun |  |
 
 The bench splits both half periods of the second cycle at code 0 along the ring and gives the mean of the two edges. The parts add up to the half period that the gate's own edges give. Each cell gives the schematic figure and, after the slash, the figure with the allowance.
 
 | Stage at code 0, ps | tt | slow | fast | slow-cold | fast-hot |
 |---|---|---|---|---|---|
-| Ring gate, line end to gate output | 92.2 / 152.0 | 131.2 / 218.3 | 68.1 / 111.0 | not rerun / not rerun | not rerun / not rerun |
-| Fine-1 chain at its minimum | 78.5 / 130.2 | 112.0 / 186.2 | 56.3 / 91.8 | not rerun / not rerun | not rerun / not rerun |
-| Fine-2 driver to the node | 165.0 / 271.7 | 229.0 / 382.0 | 121.3 / 197.8 | not rerun / not rerun | not rerun / not rerun |
-| Select path, node to the inject input | 137.9 / 170.6 | 198.0 / 245.9 | 99.4 / 121.1 | not rerun / not rerun | not rerun / not rerun |
-| Line end, the entry cell | 127.9 / 128.1 | 195.5 / 195.5 | 94.7 / 94.8 | not rerun / not rerun | not rerun / not rerun |
-| Half period | 601.5 / 852.5 | 865.6 / 1227.9 | 439.8 / 616.4 | not rerun / not rerun | not rerun / not rerun |
-| clk buffer, outside the loop | 227.2 / 219.7 | 320.6 / 308.8 | 167.4 / 162.5 | not rerun / not rerun | not rerun / not rerun |
+| Ring gate, line end to gate output | 92.2 / 152.0 | 131.2 / 218.3 | 68.1 / 111.0 | not rerun / 207.1 | not rerun / not rerun |
+| Fine-1 chain at its minimum | 78.5 / 130.2 | 112.0 / 186.2 | 56.3 / 91.8 | not rerun / 190.2 | not rerun / not rerun |
+| Fine-2 driver to the node | 165.0 / 271.7 | 229.0 / 382.0 | 121.3 / 197.8 | not rerun / 358.5 | not rerun / not rerun |
+| Select path, node to the inject input | 137.9 / 170.6 | 198.0 / 245.9 | 99.4 / 121.1 | not rerun / 258.8 | not rerun / not rerun |
+| Line end, the entry cell | 127.9 / 128.1 | 195.5 / 195.5 | 94.7 / 94.8 | not rerun / 174.3 | not rerun / not rerun |
+| Half period | 601.5 / 852.5 | 865.6 / 1227.9 | 439.8 / 616.4 | not rerun / 1188.9 | not rerun / not rerun |
+| clk buffer, outside the loop | 227.2 / 219.7 | 320.6 / 308.8 | 167.4 / 162.5 | not rerun / 305.7 | not rerun / not rerun |
 
 With the allowance code 0 at slow gives 407.4 MHz, a half period of 1227.9 ps against the 1250 ps that 400 MHz allows. That is 1.9% of margin, short of the 10% that the architecture's Range budget wants. On the schematic code 0 at slow gives 578.1 MHz, a half period of 865.6 ps, against 925.9 ps with the four-stage chain, the kick bank and the clk buffer's wider input. The ring gate, the fine-1 chain and the node driver run at 0.601, 0.601 and 0.599 of their schematic speed at slow with the allowance, and the slower edge of the fine-2 node lengthens the select path by 47.9 ps.
 
@@ -282,7 +282,7 @@ The fine1, fine2 and dco_ring benches take allowance (default 0). The clk_duty b
 
 ## What was not run
 
-On the present leaves, the dco_ring bench ran at tt, slow and fast with and without the allowance, and not at slow-cold and fast-hot. The fine1 bench ran at tt, slow, fast, slow-cold and fast-hot without the allowance, and not with it. The fine2 bench ran at slow without the allowance, and its other figures are from the four-stage chain. The clk_duty bench ran at tt, slow and fast with the allowance. Each run's CPU time is in its table, and its folder is build/runs/NAME in the worktree that made it, named by bench, corner and allowance (for example ring_slow_a1).
+On the present leaves, the dco_ring bench ran at tt, slow and fast with and without the allowance, and at slow-cold with the allowance only. The fine1 bench ran at tt, slow, fast, slow-cold and fast-hot without the allowance, and not with it. The fine2 bench ran at slow without the allowance, and its other figures are from the four-stage chain. The clk_duty bench ran at tt, slow and fast with the allowance. Each run's CPU time is in its table, and its folder is build/runs/NAME in the worktree that made it, named by bench, corner and allowance (for example ring_slow_a1).
 
 The crossings at the other supply limit (ss at 1.26 V and -40 C, ff at 1.26 V and 125 C) were not run, nor were power, phase noise and mismatch, and no extracted layout exists. The fine-2 step in the whole ring was measured only from a supply ramp with the earlier leaves, and the fine-1 step in the ring was not measured. The loop bench was not rerun with these leaves. The kick bench's ring copy now holds the two-stage chain, and the kick bench was not rerun. The detector bench still loads the ring gate with one fine1_cell, where the ring now has a fine1_stage, and the twin bench was not rerun with the 1.0u ring gate. The coarse_cell bench was not run at fast-hot, and the 4:1 candidate exists only inside its bench.
 

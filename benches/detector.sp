@@ -51,7 +51,7 @@ ETWIN_REF ref_twin 0 ref_out 0 2
 * Ring gate, armed and never stopped
 XGATE line_end gate ref vdd vdd 0 run vdd 0 dco_gate
 CGATE gate 0 1f $ 5 um of Metal1 to the first fine-1 stage
-XFINE gate fine_next 0 0 vbn vbp vdd 0 fine1_cell
+XFINE gate fine_next 0 0 0 0 vbn vbp vdd 0 fine1_stage
 XFINE_LOAD fine_next vdd 0 gate_load
 
 * Load run like the divider's run input

@@ -15,7 +15,7 @@ XMPS3 vp3 vbp vdd vdd sg13_lv_pmos w=96.7u l=0.26u ng=10 as=21.27p ad=18.37p ps=
 XMNS3 vn3 vbn vss vss sg13_lv_nmos w=37.2u l=0.26u ng=4 as=9.858p ad=7.068p ps=57.92u pd=38.72u
 
 * Input stage, loading the fine-1 chain like a fine-1 stage
-XMP1 m1 in vp1 vdd sg13_lv_pmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u $ 2u of gate, near a fine1_cell input
+XMP1 m1 in vp1 vdd sg13_lv_pmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u $ 2u of gate, near a fine-1 stage input of the four-stage chain
 XMN1 m1 in vn1 vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 CW1 m1 vss 0.3f $ 1.5 um of Metal1
 

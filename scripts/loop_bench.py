@@ -76,11 +76,11 @@ BIAS_DRIFT = 0.1e-3
 # fine-2 at zero, and give the base period there, the start latency and the clk-to-div delay.
 # The fine-1 step is taken as a share of the coarse step, because the calibration in the whole
 # top measures where the codes must lie and only needs fine-1 near enough for fine-2 to reach.
-# The loop bench's earlier fits at tt, slow and fast (doc/notes/loop_fit_fine1_share.md) gave
-# fine-1 steps of 0.16 to 0.21 of the coarse step below and above the middle.
+# The two-stage fine-1 chain's mean step is 0.156, 0.144 and 0.160 of the coarse step at tt, slow
+# and fast in the fine1 bench (doc/dco.md, "Fine stages"), where the four-stage chain gave 0.16 to 0.21.
 FIT_COARSE = (4, 20)
 FIT_COARSE_STOP = 35e-9
-FINE1_PER_COARSE = 0.19
+FINE1_PER_COARSE = 0.15
 
 # Fine-2 codes that the logic's code map takes for one fine-1 code, which place the first
 # calibration codes before the fine-2 step is measured

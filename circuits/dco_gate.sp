@@ -5,7 +5,7 @@
 XMPO1 out in vdd vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the two-stage fine-1 chain, 0.6u left the gate 22 ps slower and the entry cell 11 ps faster
 XMPO2 out run vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ only holds out high at rest, minimum drain on out
 XMNO1 out in nx vss sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as wide as the pmos, each 1.0u of gate on the line end
-XMNO2 nx run vss vss sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ static while running, so wide for a short stack
+XMNO2 nx run vss vss sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as wide as the line end nmos, so run starts the ring as the line end passes the gate and the twin still matches
 
 * Invert the clocks
 XMPR refb ref vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ the refb edge opens the slave, wide for matching of ref to run

@@ -238,8 +238,8 @@ The loop bench's runs with the repaired fine-2 load showed the cases below.
    * - 38
      - The settling run at fast. The detector's twin started on the reference edge at 430 ns and never stopped, so the detector's clock stopped and the loop ran open.
      - Serious
-     - None yet, as the cause is not found.
-     - The loop bench judges such a run against the reference and prints settle_clock_stop_ns. No fix is built (pending key ``detector-twin-stop``).
+     - The cause is the stuck state of finding 46, and its fix is the same: the twin's squaring stage is gated by ref.
+     - The twin_stuck bench at tt, slow and fast (rows twin_recover and twin_restart), and the loop bench, which still judges a run whose detector clock stops against the reference and prints settle_clock_stop_ns.
 
 A review of the repaired DCO, the model and the complete logic, with a review of the plan's second revision, showed the cases below. They cover the tracking law, the search and the lock rules. The table keeps the review's numbering.
 
@@ -272,11 +272,26 @@ A review of the repaired DCO, the model and the complete logic, with a review of
      - Serious
      - Lock drops on two window samples outside, on a long run above the floor, on a word drift within one lock window and on the div check. The bench fails any case with lock high more than two cycles after the phase error, less the lock point, first passes 100 ps.
      - The lock rule in every case of the logic bench, and its phase-step and frequency-step cases, which must raise lol.
+   * - 46
+     - The detector's twin can stop for good. From twin_in low with the stop flop's master cleared, each reference edge only sets run again, so the sense flop is never clocked and the loop runs open. This was the stall of the fast settling run, and the benches hid it with .ic twin_run=0.
+     - Serious
+     - The twin's squaring stage is gated by ref, so the twin arms while ref is high and stops on ref's falling edge, and every reference cycle restarts its stop flop.
+     - The twin_stuck bench, which starts the twin in that state, at tt, slow and fast. It recovers within 12.1, 13.3 and 11.5 ns (row twin_recover, 20 ns), and sa_clk rises after the second reference edge at each corner (note "Detector twin stuck running").
+   * - 47
+     - Mismatch between the ring's start path and the twin's gave the offset a sigma of about 17 ps, and with the systematic lock point the worst of 30 samples was about 53 ps at tt and 64 ps at slow.
+     - Serious
+     - The start latch, the clk buffer's input stage, the divider's output stage and the sense flop's pair were sized for matching, with the reason beside each device. Three recorded attempts did not reach the sigma of 10 ps and the systematic lock point of 20 ps at tt and slow (note "Detector offset above its budget after three matching attempts").
+     - The detector bench, 30 fixed-seed samples at tt, slow and fast in CI, which prints offset_ps (row static_phase_error, pending with the worst sample at each corner). The bench reads the mean low by about 9 to 21 ps, and the note "Detector bench's twin leading more than the twin bench's" gives the cause and the two-edge form that would mend it.
+   * - 48
+     - The DCO had no room for layout. With the drawn fine stages at 0.58 of their schematic speed code 0 at slow falls to 400 MHz, and fine-2 over the largest fine-1 step (1.26 at slow-cold) falls below 1.0.
+     - Serious
+     - A layout allowance on the fine-stage nodes in the fine and ring benches, a fine-1 chain of two stages in place of four, a wider ring gate, a weaker fine-2 node driver and narrower group bus drivers. Code 0 at slow gives 400.7 MHz with the allowance, and fine-2 spans 1.60 of the largest fine-1 step at slow-cold (doc/dco.md, schematic, notes "Code 0 below 400 MHz with the layout allowance" and "Fine-1 chain of two stages, first sizes short of range, overlap or speed").
+     - The dco_ring and fine1 benches with and without the allowance, until range_high and fine2_overlap are judged on the extracted fine stages. Neither target has margin (0.2% above 400 MHz, and 1.60 against 1.6), and the note "Wide run nmos in the ring gate moved the twin out of its row" gives the ring gate's last change.
    * - 50
      - The built kick unit is 0.154 to 0.173 of a fine-2 load where the law assumes a quarter.
      - Minor
      - The kick load is to be drawn as a quarter of a fine-2 load within 5%. The law holds with the unit 5% off either way, and with the built unit it misses, whatever the logic assumes.
-     - The model's kick-unit runs (note "Tracking law with the ring's and the detector's noise"). The bank is not in the DCO yet (pending key dco-kick-bank).
+     - The model's kick-unit runs (note "Tracking law with the ring's and the detector's noise"). The unit is now drawn as the difference of two capacitor pairs and the kick bench gives 0.256, 0.261 and 0.254 of a fine-2 load at tt, slow and fast (doc/kick.md, schematic). The bank is in the DCO, driven by the logic's kick_weight in the loop bench's transistor run.
    * - 51
      - At fast the search window's bottom is code 1, so the saturation rule at code 0 never fired and the logic looped through loss of lock.
      - Minor
@@ -286,7 +301,7 @@ A review of the repaired DCO, the model and the complete logic, with a review of
      - After a 150 ps phase step or a 30 ps-a-cycle frequency step no rule of the gear could drop lock before 7 to 13 cycles beyond 100 ps.
      - Serious
      - Two window samplers of div about 70 ps either side of the lock point, which the model provides, and lock dropped on two consecutive samples outside. The gear then pulls the phase back with lol high and no restart.
-     - The logic bench's phase-step and frequency-step cases at every corner. The samplers are not in the analog top yet (pending key logic-lock-detect).
+     - The logic bench's phase-step and frequency-step cases at every corner, and the window bench at tt, slow and fast, whose rows window_early and window_late hold each edge 50 to 90 ps from the lock point. The samplers are in the detector and reach the logic in the loop bench's transistor run.
    * - 55
      - Shifting the fine-2 trial point by the whole bias needs 53.7 of 48 loads at slow, M = 4 and +60 ps.
      - Serious

@@ -10,9 +10,9 @@ Every analog block is a hand-written SPICE subcircuit of sg13_lv devices under c
    |         +---^-------------^---------------------|-----------------------------------------------+
    |        early|   laps, taps|     tdc_go, tdc_clear, coarse group and entry, fine1, fine2, kick_weight, go, acq, track, m
    |   +---------+--------+  +-+----------+   +------v---------------------------------+   +------------+
-   +-->| detector: twin,  |  | tdc: gate, |   | dco: dco_gate -> fine-1 (4) -> fine-2  |-->| out_buffer |--> clk_out
-   +-->| sa_flop, retime, |  | 8 coarse,  |   | node (48 + 2 kick loads) -> entry tree |   | vddo, vsso |    200 fF
-   |   | kick gate        |  | captures,  |   | -> coarse line (64) -> clk_buffer      |   +------------+
+   +-->| detector: twin,  |  | tdc: gate, |   | dco: dco_gate -> fine-1 (2) -> fine-2  |-->| out_buffer |--> clk_out
+   +-->| sa_flop, window, |  | 8 coarse,  |   | node (48 loads, 31-unit kick bank)     |   | vddo, vsso |    200 fF
+   |   | retime, kick     |  | captures,  |   | -> entry tree -> coarse line (64)      |   +------------+
    |   +---^-------+------+  | laps       |   +-------------^---------------+----------+
    |    div|       | kick    +-----^------+                 | vbn, vbp      | clk
    |   +---+-------v--+            |                        |               |
@@ -93,7 +93,7 @@ The closed transistor loop from enable would take hours of ngspice at each corne
 | Run | Blocks | What it gives |
 |---|---|---|
 | bias | bias_beta alone, 800 ns | the settled vbn, vbp and inner bias nodes, which start every larger run |
-| fit, two runs at once | DCO, divider, output buffer and bias as transistors, static codes | the coarse step from two runs of 35 ns at codes 4 and 20, with fine-1 at its middle and fine-2 at zero, the base period at the coarse code nearest 400 MHz taken between them, the start latency and the clk-to-div delay; the fine-1 steps are taken as 0.19 of the coarse step (doc/notes/loop_fit_fine1_share.md) |
+| fit, two runs at once | DCO, divider, output buffer and bias as transistors, static codes | the coarse step from two runs of 35 ns at codes 4 and 20, with fine-1 at its middle and fine-2 at zero, the base period at the coarse code nearest 400 MHz taken between them, the start latency and the clk-to-div delay; the fine-1 steps are taken as 0.15 of the coarse step (note "Fit takes the fine-1 step as a share of the coarse step") |
 | calibration, one or two rounds of two runs at once | the transistor run's deck, with the logic holding the codes and the kick off | the drift of div against the detector's clock over three reference cycles after an aligned start, at two fine-2 codes eight apart, which gives the fine-2 step in the whole top and the code of zero drift |
 | transistor run | the whole analog top as transistors, the RTL through d_cosim | the loop entered in tracking at the calibrated codes at the release of reset, with the ring started on the first reference edge and the ten cycles after it judged |
 | settling run | the RTL through d_cosim, the ring and divider behavioural and fitted, bias, TDC and detector as transistors, the output buffer left out | the loop entered in tracking four fine-2 steps long with its start 1 ns late, judged over its last ten cycles after 40 cycles of tracking |
@@ -102,7 +102,7 @@ The fit's codes go to the first calibration round, with fine-2 placed by the log
 
 Every transistor run starts the same way. Its supplies ramp from zero over 1 ns, and the bench holds the bias nodes at their settled values and the run latches of the ring gate, the detector's twin and the TDC low, through 10 Ohm, until 8 ns. The first reference edge comes at 10 ns. Just before it the bench reads vbn, vbp, run, clk, div and the divider's bits, and the run fails unless the bias is within 1 mV of its settled value, the ring is stopped with clk high and the divider is in its wrap state.
 
-The logic runs as the tracking entry (benches/rtl/vertick_ctrl_tracking.sv inside benches/rtl/vertick_ctrl_cosim.sv), which leaves the sequencer in tracking with the given codes at the release of reset (ENTRY_CYCLE 0), so the ring starts on the first reference edge and the kick and the integral word both act. The d_cosim top loads the bench's M, K, G and kick units into the register block at that same release, so the entry takes them and not the reset values (note "Tracking entry at cycle 0 took the reset registers"). It ties the logic's window inputs low and its ring_stopped input high, because the analog top has no window samplers and no retimed run latch yet. The bench compiles one image for each run into the run's own folder and loads it by the relative path ctrl.vvp, and it fails every run whose log says "Unable to open input file". The logic's bias_pd output is left open and the bench holds the bias on, because the logic raises bias_pd from reset to its first reference edge. The bench pulses rst_n low once the logic supply is up, because d_cosim passes no edge at time zero and the logic's registers would otherwise never reset. The word enters at the calibrated whole fine-2 code, and the gear's sigma-delta then carries its fraction onto fine-2. The DCO's kick is still two fixed fine-2 loads, so the bench builds the logic with its compensation of the kick's mean off (KICK_UNITS 0) and the logic's kick_weight drives no load. The logic's div_late input is tied high, since the detector has no retimed copy of div yet.
+The logic runs as the tracking entry (benches/rtl/vertick_ctrl_tracking.sv inside benches/rtl/vertick_ctrl_cosim.sv), which leaves the sequencer in tracking with the given codes at the release of reset (ENTRY_CYCLE 0), so the ring starts on the first reference edge and the kick and the integral word both act. The d_cosim top loads the bench's M, K, G and kick units into the register block at that same release, so the entry takes them and not the reset values (note "Tracking entry at cycle 0 took the reset registers"). It passes the detector's window_early and window_late to the logic, and ties its ring_stopped input high, because the analog top has no retimed run latch yet. The bench compiles one image for each run into the run's own folder and loads it by the relative path ctrl.vvp, and it fails every run whose log says "Unable to open input file". The logic's bias_pd output is left open and the bench holds the bias on, because the logic raises bias_pd from reset to its first reference edge. The bench pulses rst_n low once the logic supply is up, because d_cosim passes no edge at time zero and the logic's registers would otherwise never reset. The word enters at the calibrated whole fine-2 code, and the gear's sigma-delta then carries its fraction onto fine-2. The logic's kick_weight drives the DCO's kick bank, and the bench builds the logic with 4 kick units a fine-2 code, the tracking law's value, so the kick follows the gear. The settling run's behavioural ring adds one fine-2 step while kick is high, whatever the weight, so its logic keeps that compensation off. The logic's div_late input is tied high, since the detector has no retimed copy of div yet.
 
 | Figure | Run | Meaning |
 |---|---|---|

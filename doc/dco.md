@@ -125,7 +125,7 @@ You can see what the bank and the clk buffer's wider input stage (Phase detector
 
 `signoff sim signoff/vertick.toml dco_ring --corner CORNER` runs the ring at code 0 with the fine codes at their minimum, at code 32 with the fine codes at their minimum, and at code 63 with the fine codes at their maximum, each free running with acq low, and then the stop. Add `--at allowance=1` for the layout allowance. Slow-cold adds `--at temp=-40` to slow, and fast-hot adds `--at vdd=1.14 --at temp=125` to fast. The coarse step of the half period is the difference of the code 32 and code 0 periods over 64. clk drives the output buffer into 200 fF and the divider. All figures come from the schematic with wire estimates and the kick bank, with the two-stage fine-1 chain and the leaves of section "Fine stages". The bench uses KLU, hints all five bias nodes and ties every node to ground through 1 Tohm, without which it could not start at slow-cold (note "Ring bench could not start at slow-cold"). A condition marked "not rerun" was not run with these leaves.
 
-The ring gate's NAND has 1.0u devices on the line end and a 2.0u nmos on run. With the two-stage chain the gate drives a stage input of 2.7u of gate, where the four-stage chain's was 1.1u. Against the 0.6u gate at slow, the 1.0u gate took 21.9 ps off the gate and 12.1 ps off the chain, and added 21.7 ps to the line end, which the coarse cell drives and which carries no allowance (build/work/RD4 and build/work/RG4, code 0 only, 39 s of CPU each). With the allowance, which scales the gate and chain by 1/0.6 but not the line end, that comes to about 35 ps less in the half period, an estimate from those two runs. A 0.8u gate gave about three quarters of that (build/work/RG3, 41 s of CPU).
+The ring gate's NAND has 1.0u devices on the line end and a 1.0u nmos on run. A 2.0u run nmos gave 6.7 MHz more at slow with the allowance but started the ring sooner than the twin assumes, and failed the twin_error row (note "Wide run nmos in the ring gate moved the twin out of its row"). The figures below come from the 2.0u run nmos, except the slow column with the allowance, which is rerun with the 1.0u nmos. With the two-stage chain the gate drives a stage input of 2.7u of gate, where the four-stage chain's was 1.1u. Against the 0.6u gate at slow, the 1.0u gate took 21.9 ps off the gate and 12.1 ps off the chain, and added 21.7 ps to the line end, which the coarse cell drives and which carries no allowance (build/work/RD4 and build/work/RG4, code 0 only, 39 s of CPU each). With the allowance, which scales the gate and chain by 1/0.6 but not the line end, that comes to about 35 ps less in the half period, an estimate from those two runs. A 0.8u gate gave about three quarters of that (build/work/RG3, 41 s of CPU).
 
 | Figure, schematic | tt | slow | fast | slow-cold | fast-hot | Budget |
 |---|---|---|---|---|---|---|
@@ -140,28 +140,28 @@ The ring gate's NAND has 1.0u devices on the line end and a 2.0u nmos on run. Wi
 
 | Figure, with the allowance | tt | slow | fast | slow-cold | fast-hot | Need |
 |---|---|---|---|---|---|---|
-| Frequency at code 0, fine at minimum | 586.8 MHz | 407.4 MHz | 811.8 MHz | 420.8 MHz | not rerun | 400 MHz or higher at slow |
-| Half period at code 0 | 852.5 ps | 1227.9 ps | 616.4 ps | 1188.9 ps | not rerun | 1250 ps or less at slow |
-| Frequency at code 32, fine at minimum | 183.5 MHz | 120.2 MHz | 256.4 MHz | 129.1 MHz | not rerun |  |
-| Frequency at code 63, fine at maximum | 104.7 MHz | 68.1 MHz | 146.3 MHz | 73.0 MHz | not rerun | 182 MHz or lower at fast |
+| Frequency at code 0, fine at minimum | 586.8 MHz | 400.7 MHz | 811.8 MHz | 420.8 MHz | not rerun | 400 MHz or higher at slow |
+| Half period at code 0 | 852.5 ps | 1248.6 ps | 616.4 ps | 1188.9 ps | not rerun | 1250 ps or less at slow |
+| Frequency at code 32, fine at minimum | 183.5 MHz | 119.6 MHz | 256.4 MHz | 129.1 MHz | not rerun |  |
+| Frequency at code 63, fine at maximum | 104.7 MHz | 67.9 MHz | 146.3 MHz | 73.0 MHz | not rerun | 182 MHz or lower at fast |
 | Coarse step of the half period | 58.5 ps | 91.7 ps | 41.7 ps | 83.9 ps | not rerun |  |
-| Shortest pulse in the stop, against the runt limit | 802.2 against 639.0 ps | 1173.1 against 920.4 ps | 580.5 against 461.9 ps | 1118.0 against 891.2 ps | not rerun |  |
+| Shortest pulse in the stop, against the runt limit | 802.2 against 639.0 ps | 1175.1 against 935.9 ps | 580.5 against 461.9 ps | 1118.0 against 891.2 ps | not rerun |  |
 | Runts in the stop | 0 | 0 | 0 | 0 | not rerun |  |
-| CPU time of the run (user and system) | 354 s | 371 s | 371 s | 349 s | not rerun |  |
+| CPU time of the run (user and system) | 354 s | 360 s | 371 s | 349 s | not rerun |  |
 
 The bench splits both half periods of the second cycle at code 0 along the ring and gives the mean of the two edges. The parts add up to the half period that the gate's own edges give. Each cell gives the schematic figure and, after the slash, the figure with the allowance.
 
 | Stage at code 0, ps | tt | slow | fast | slow-cold | fast-hot |
 |---|---|---|---|---|---|
-| Ring gate, line end to gate output | 92.2 / 152.0 | 131.2 / 218.3 | 68.1 / 111.0 | not rerun / 207.1 | not rerun / not rerun |
-| Fine-1 chain at its minimum | 78.5 / 130.2 | 112.0 / 186.2 | 56.3 / 91.8 | not rerun / 190.2 | not rerun / not rerun |
-| Fine-2 driver to the node | 165.0 / 271.7 | 229.0 / 382.0 | 121.3 / 197.8 | not rerun / 358.5 | not rerun / not rerun |
+| Ring gate, line end to gate output | 92.2 / 152.0 | 131.2 / 232.1 | 68.1 / 111.0 | not rerun / 207.1 | not rerun / not rerun |
+| Fine-1 chain at its minimum | 78.5 / 130.2 | 112.0 / 193.0 | 56.3 / 91.8 | not rerun / 190.2 | not rerun / not rerun |
+| Fine-2 driver to the node | 165.0 / 271.7 | 229.0 / 382.3 | 121.3 / 197.8 | not rerun / 358.5 | not rerun / not rerun |
 | Select path, node to the inject input | 137.9 / 170.6 | 198.0 / 245.9 | 99.4 / 121.1 | not rerun / 258.8 | not rerun / not rerun |
-| Line end, the entry cell | 127.9 / 128.1 | 195.5 / 195.5 | 94.7 / 94.8 | not rerun / 174.3 | not rerun / not rerun |
-| Half period | 601.5 / 852.5 | 865.6 / 1227.9 | 439.8 / 616.4 | not rerun / 1188.9 | not rerun / not rerun |
-| clk buffer, outside the loop | 227.2 / 219.7 | 320.6 / 308.8 | 167.4 / 162.5 | not rerun / 305.7 | not rerun / not rerun |
+| Line end, the entry cell | 127.9 / 128.1 | 195.5 / 195.3 | 94.7 / 94.8 | not rerun / 174.3 | not rerun / not rerun |
+| Half period | 601.5 / 852.5 | 865.6 / 1248.6 | 439.8 / 616.4 | not rerun / 1188.9 | not rerun / not rerun |
+| clk buffer, outside the loop | 227.2 / 219.7 | 320.6 / 322.2 | 167.4 / 162.5 | not rerun / 305.7 | not rerun / not rerun |
 
-With the allowance code 0 at slow gives 407.4 MHz, a half period of 1227.9 ps against the 1250 ps that 400 MHz allows. That is 1.9% of margin, short of the 10% that the architecture's Range budget wants. On the schematic code 0 at slow gives 578.1 MHz, a half period of 865.6 ps, against 925.9 ps with the four-stage chain, the kick bank and the clk buffer's wider input. The ring gate, the fine-1 chain and the node driver run at 0.601, 0.601 and 0.599 of their schematic speed at slow with the allowance, and the slower edge of the fine-2 node lengthens the select path by 47.9 ps.
+With the allowance code 0 at slow gives 400.7 MHz, a half period of 1248.6 ps against the 1250 ps that 400 MHz allows (dco_ring bench, slow, allowance, 1.0u run nmos, 360 s of CPU). That is 0.2% of margin, far short of the 10% that the architecture's Range budget wants. On the schematic code 0 at slow gives 578.1 MHz, a half period of 865.6 ps, against 925.9 ps with the four-stage chain, the kick bank and the clk buffer's wider input. The ring gate, the fine-1 chain and the node driver run at 0.601, 0.601 and 0.599 of their schematic speed at slow with the allowance, and the slower edge of the fine-2 node lengthens the select path by 47.9 ps.
 
 The two-stage chain takes 112.0 ps at slow against 209.0 ps for four stages, but its wider input slows the ring gate from 110.3 ps to 131.2 ps, and the 1.0u gate loads the line end, which grew from 173.8 ps to 195.5 ps and carries no allowance. The clk buffer, outside the loop, grew from 300.9 ps to 320.6 ps with the slower line end edge. The coarse step in the ring is 58.5 ps at tt and 91.7 ps at slow, as before, since the line did not change.
 
@@ -251,7 +251,7 @@ The second is the whole ring from the same start at the fit's codes, coarse 17 a
 
 `signoff sim signoff/vertick.toml clk_duty --corner CORNER --at code=N` starts the ring on the ref edge at 2 ns with the layout allowance on, the fine codes at their minimum and coarse code N, and lets it run to 40 ns. clk drives the output buffer into 200 fF and the divider. benches/duty.py reads the waves and takes each net's high time over its period at mid-rail, summed over the 8 periods after the first 3. tests/test_duty.py checks it on known waves.
 
-The codes are the nearest to 400 MHz in the ring runs with the allowance. At slow code 0 is the fastest code and gives 407.4 MHz, so the slow run is at code 0. These runs use the two-stage chain and the 1.0u ring gate.
+The codes are the nearest to 400 MHz in the ring runs with the allowance. At slow code 0 is the fastest code and gave 407.4 MHz with the 2.0u run nmos, so the slow run is at code 0. These runs use the two-stage chain and the 1.0u ring gate.
 
 | Figure, with the allowance | tt, code 7 | slow, code 0 | fast, code 15 | Limit |
 |---|---|---|---|---|
@@ -288,7 +288,7 @@ The crossings at the other supply limit (ss at 1.26 V and -40 C, ff at 1.26 V an
 
 ## Open items
 
-Code 0 at slow gives 407.4 MHz with the layout allowance, 1.9% above 400 MHz, where the architecture's Range budget wants 10%. The fine range at slow is 1.51 coarse steps against 1.5, and the fine-2 range at slow-cold is 1.60 of the largest fine-1 step against 1.6, so neither fine target has margin. A larger fine-1 range or a shorter largest step costs ring gate load, because the stage's narrowest branch is already at minimum width. The coarse step at slow is 91.7 ps against about 80 ps, and the line end at slow is 195.5 ps with the 1.0u ring gate.
+Code 0 at slow gives 400.7 MHz with the layout allowance, 0.2% above 400 MHz, where the architecture's Range budget wants 10%. The fine range at slow is 1.51 coarse steps against 1.5, and the fine-2 range at slow-cold is 1.60 of the largest fine-1 step against 1.6, so neither fine target has margin. A larger fine-1 range or a shorter largest step costs ring gate load, because the stage's narrowest branch is already at minimum width. The coarse step at slow is 91.7 ps against about 80 ps, and the line end at slow is 195.5 ps with the 1.0u ring gate.
 
 The loop bench's fit takes the fine-1 step as 0.19 of the coarse step. The two-stage chain's mean step at slow is about 0.14 of it (12.8 ps against 89.0 ps in the fine1 bench). The fit treats the first four bits and the last four as two step sizes, which still fits the new order, since the early steps lead. The share was left as it is, and the loop bench was not run.
 

@@ -24,3 +24,4 @@ No fix is in place. About 20 ps more must leave the gate, fine-1 chain and node 
 ## Fix
 
 The fine-1 chain of two stages, with sizes found in the fine1 bench (note "Fine-1 chain of two stages, first sizes short of range, overlap or speed"), and a ring gate NAND of 1.0u in place of 0.6u brought code 0 at slow to 407.4 MHz with the allowance resized for the new nodes, and to 578.1 MHz on the schematic (dco_ring, slow, build/runs/ring_slow_a1 and ring_slow_a0, 371 and 359 s of CPU). The kick bank and the clk buffer's wider input had taken the earlier ring down to 377.0 MHz with the allowance before that change.
+With the run nmos then brought back to 1.0u for the twin (note "Wide run nmos in the ring gate moved the twin out of its row"), code 0 at slow gives 400.7 MHz with the allowance (dco_ring, slow, allowance, 360 s of CPU).

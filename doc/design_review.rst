@@ -276,12 +276,12 @@ A review of the repaired DCO, the model and the complete logic, with a review of
      - The detector's twin can stop for good. From twin_in low with the stop flop's master cleared, each reference edge only sets run again, so the sense flop is never clocked and the loop runs open. This was the stall of the fast settling run, and the benches hid it with .ic twin_run=0.
      - Serious
      - The twin's squaring stage is gated by ref, so the twin arms while ref is high and stops on ref's falling edge, and every reference cycle restarts its stop flop.
-     - The twin_stuck bench, which starts the twin in that state, at tt, slow and fast. It recovers within 12.1, 13.3 and 11.5 ns (row twin_recover, 20 ns), and sa_clk rises after the second reference edge at each corner (note "Detector twin stuck running").
+     - The twin_stuck bench, which starts the twin in that state, at tt, slow and fast. It recovers within 12.2, 13.4 and 11.5 ns in CI (row twin_recover, 20 ns), and sa_clk rises after the second reference edge at each corner (note "Detector twin stuck running").
    * - 47
      - Mismatch between the ring's start path and the twin's gave the offset a sigma of about 17 ps, and with the systematic lock point the worst of 30 samples was about 53 ps at tt and 64 ps at slow.
      - Serious
      - The start latch, the clk buffer's input stage, the divider's output stage and the sense flop's pair were sized for matching, with the reason beside each device. Three recorded attempts did not reach the sigma of 10 ps and the systematic lock point of 20 ps at tt and slow (note "Detector offset above its budget after three matching attempts").
-     - The detector bench, 30 fixed-seed samples at tt, slow and fast in CI, which prints offset_ps (row static_phase_error, pending with the worst sample at each corner). The bench reads the mean low by about 9 to 21 ps, and the note "Detector bench's twin leading more than the twin bench's" gives the cause and the two-edge form that would mend it.
+     - The detector bench, 30 fixed-seed samples at tt, slow and fast in CI, which prints offset_ps. CI gives worst samples of 25.9, 32.8 and 22.7 ps (rows static_phase_error and static_phase_error_corners), with a sigma still over 10 ps at tt and slow (pending key detector-aperture). The bench reads the mean low by about 9 to 21 ps, and the note "Detector bench's twin leading more than the twin bench's" gives the cause and the two-edge form that would mend it.
    * - 48
      - The DCO had no room for layout. With the drawn fine stages at 0.58 of their schematic speed code 0 at slow falls to 400 MHz, and fine-2 over the largest fine-1 step (1.26 at slow-cold) falls below 1.0.
      - Serious

@@ -30,17 +30,22 @@ Each figure names the run that made it. Every figure here is from the schematic 
 
 | Figure | Value | Corner | Run | Source |
 |---|---|---|---|---|
-| Closed loop, largest phase error over the judged cycles (lock_typical, lock) | 46.3 ps, 66.0 ps, 174.8 ps (limit 100 ps) | tt, slow, fast | loop bench outside CI on this logic (runs tt_merged, slow_merged, fast_merged), transistor run entered in tracking | schematic |
-| Closed loop, settling run, last ten cycles after 40 of tracking | 1148.3 ps, 1047.0 ps, 1317.9 ps (limit 100 ps) | tt, slow, fast | the same runs, settling run | schematic bias, TDC and detector, behavioural ring and divider fitted at the corner |
-| Analog power at 400 MHz in lock, TDC stopped, both supplies | 0.463 mW, 0.399 mW, 0.550 mW (limit 10 mW at tt) | tt, slow, fast | the same runs, transistor run | schematic |
-| Ring frequency at code 0, fine codes at minimum | 778.2, 540.5, 1072.5, 560.9, 850.0 MHz | tt, slow, fast, slow-cold, fast-hot | dco_ring bench on bias_beta | schematic |
-| Ring frequency at code 63, fine codes at maximum | 113.1, 73.3, 158.0, 79.2, 122.1 MHz | tt, slow, fast, slow-cold, fast-hot | dco_ring bench on bias_beta | schematic |
-| Half period at code 0 | 925.8 ps at slow (budget 890 ps) | slow | dco_ring bench | schematic |
-| Coarse step of the half period | 58.3, 91.4, 41.6, 83.6, 54.0 ps | tt, slow, fast, slow-cold, fast-hot | dco_ring bench | schematic |
+| Closed loop, largest phase error over the judged cycles (lock_typical, lock) | 73.5 ps, 107.2 ps, 55.4 ps (limit 100 ps) | tt, slow, fast | loop bench in CI (note "CPU time of the loop bench", last section), transistor run entered in tracking with the kick bank | schematic |
+| Closed loop, settling run, last ten cycles after 40 of tracking | 1159.0 ps, 1306.9 ps, 474.7 ps (limit 100 ps) | tt, slow, fast | the same runs, settling run | schematic bias, TDC and detector, behavioural ring and divider fitted at the corner |
+| Analog power at 400 MHz in lock, TDC stopped, both supplies | 0.503 mW, 0.431 mW, 0.586 mW (limit 10 mW at tt) | tt, slow, fast | the same runs, transistor run | schematic |
+| Ring frequency at code 0, fine codes at minimum | 832.1, 578.1, 1138.4 MHz, and 400.7 MHz at slow with the layout allowance | tt, slow, fast | dco_ring bench on bias_beta (doc/dco.md) | schematic, the allowance standing in for layout |
+| Ring frequency at code 63, fine codes at maximum | 114.3, 73.9, 159.6 MHz | tt, slow, fast | dco_ring bench on bias_beta | schematic |
+| Half period at code 0 | 865.6 ps on the schematic, 1248.6 ps with the layout allowance (1250 ps for 400 MHz) | slow | dco_ring bench | schematic |
+| Coarse step of the half period | 58.5, 91.7, 41.7 ps | tt, slow, fast | dco_ring bench | schematic |
+| Fine-2 range over the largest fine-1 step | 2.30, 2.00, 2.68, 1.60, 2.24 | tt, slow, fast, slow-cold, fast-hot | fine1 bench | schematic |
+| Kick unit over one fine-2 load | 0.256, 0.261, 0.254 | tt, slow, fast | kick bench | schematic |
 | Tap select path for 64 codes: 2:1 tree, 4:1 tree, injection | 713.5, 637.9 and 344.3 ps | slow | mux_level and tap_select benches | schematic |
 | Pulses shorter than 0.375 of the code-0 period when the ring stops | 0 | tt, slow | dco_ring bench | schematic |
-| Twin error, div against the detector's clock after an aligned start of 8 periods | 11.34, 13.38, 5.52 ps (limit 20 ps) | tt, slow, fast | twin bench in the CI run of doc/notes/loop_cpu_time.md | schematic |
-| Sense flop aperture | 29.7, 42.8, 22.2 ps | tt, slow, fast | detector_sign bench | schematic |
+| Twin error, div against the detector's clock after an aligned start of 8 periods | 7.26, 11.40, 9.31 ps (limit 20 ps) | tt, slow, fast | twin bench in CI | schematic |
+| Detector offset, worst of 30 mismatch samples | 25.9, 32.8, 22.7 ps (limit 60 ps), reading low by about 9 to 21 ps (signoff/pending) | tt, slow, fast | detector bench in CI | schematic |
+| Twin started stuck, time to stop and clear | 12.16, 13.37, 11.52 ns (limit 20 ns) | tt, slow, fast | twin_stuck bench in CI | schematic |
+| Phase window edges from the lock point, early and late | 54.1 and 63.4, 60.3 and 72.2, 50.3 and 54.7 ps | tt, slow, fast | window bench in CI | schematic |
+| Sense flop aperture | 37.2, 48.4, 25.9 ps | tt, slow, fast | detector_sign bench, before the ring gate's last change | schematic |
 | TDC count of one reference period against its period in cells | 284.6 against 285.9 | tt | tdc bench | schematic |
 | Logic's Icarus benches | 170, 22 and 14 passed, 0 failed | | make rtl-test | RTL |
 | Logic's reset test, outputs unknown on a reference edge from reset through the first lock | 0 | | make logic-reset, logic bench in signoff | RTL |
@@ -121,7 +126,7 @@ The logic runs as the tracking entry (benches/rtl/vertick_ctrl_tracking.sv insid
 | pool_runs | | ngspice runs at once: the machine's cores divided by the three corners that signoff runs at once, at least one |
 | cpu_fit_s, cpu_settle_s, cpu_calibrate_s, cpu_locked_s, cpu_s | | CPU time (user and system) of the runs of each kind, and of all |
 
-The figures below come from the loop bench run outside CI on this logic, one run at each corner with a pool of two (runs tt_merged, slow_merged and fast_merged), all schematic. The tt run took its fit from an earlier run of the same deck with the same figures. doc/img/lock_tt.png plots an earlier typical run of the first gear (run tt_r).
+The figures below come from the loop bench run outside CI on the logic before the kick bank, the gated twin and the two-stage fine-1 chain, one run at each corner with a pool of two (runs tt_merged, slow_merged and fast_merged), all schematic. The Results table above gives CI's figures on the present circuit. The tt run took its fit from an earlier run of the same deck with the same figures. doc/img/lock_tt.png plots an earlier typical run of the first gear (run tt_r).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|

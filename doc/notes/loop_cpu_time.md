@@ -88,3 +88,17 @@ A clean clone's CI on the commit that brought the tracking law with the noise, t
 | model bench | 171 s | 169 s | 181 s |
 
 The logic bench printed 73.4 s of CPU for its 312 cases. Against the CI run recorded above on the earlier logic, the transistor runs took 41 to 45% less CPU time and the fits and calibrations 18 to 30% more, and the fast corner's transistor run, which sets the wall time, ended about 27 minutes in. The cause of the transistor runs' drop was not studied. The transistor run's deck differs from that run's in the logic's entry, which now takes the bench's kick units at cycle 0. A CI run on 2 cores was not made.
+
+## CI with the repaired analog blocks
+
+A clean clone's CI on the commit that brought the gated twin with its window samplers, the matched start path, the detector bench at three corners, the kick bank in the DCO and the two-stage fine-1 chain ran 28 minutes 44 seconds of wall time with an empty HOME on the 8 cores, and took 9,787 s of CPU (9,738.3 s user and 49.2 s system by /usr/bin/time), 163.1 CPU minutes. signoff ended SIGNOFF FAIL on the lock row alone, 107.2 ps at slow, which then went back into signoff/pending. The loop bench printed these CPU times.
+
+| Run | tt | slow | fast |
+|---|---|---|---|
+| loop bench, fit | 134 s | 126 s | 145 s |
+| loop bench, calibration | 512 s | 427 s | 584 s |
+| loop bench, transistor run | 849 s | 675 s | 970 s |
+| loop bench, settling run | 322 s | 311 s | 332 s |
+| loop bench, cpu_s | 1817 s | 1539 s | 2031 s |
+
+The decks of signoff print no CPU time of their own. Runs of the same decks outside CI with /usr/bin/time gave about 9 s a corner for twin_stuck, 74 to 84 s a corner for window, 259 to 272 s a corner for twin, and 508 to 631 s a corner for the detector bench's 30 samples (detector bench's own note, on the detector before the ring gate's last change). Against the earlier CI run, CI rose by 30.7 CPU minutes, most of it the detector bench's 90 samples.

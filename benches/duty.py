@@ -1,7 +1,6 @@
 """Duty cycle of the free-running ring, from the duty bench's waves."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
-from phase_error import MeasurementError, column, read_waves, rising_edges  # noqa: E402
+from phase_error import MeasurementError, column, print_bench_figures, rising_edges  # noqa: E402
 
 SKIPPED = 3
 JUDGED = 8
@@ -68,24 +67,7 @@ def main(argv=None):
     parser.add_argument("waves", nargs="?", help="wrdata file of the duty bench")
     args = parser.parse_args(argv)
 
-    path = args.waves
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("duty: no wave file and no SIGNOFF_DIR", file=sys.stderr)
-            return 1
-        path = os.path.join(folder, "duty.dat")
-
-    print(f"duty: measuring {path}", flush=True)
-    try:
-        figures = measure(read_waves(path))
-    except MeasurementError as error:
-        print(f"duty: {error}", file=sys.stderr)
-        print("duty_measure_failed = 1")
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.2f}")
-    return 0
+    return print_bench_figures("duty", args.waves, "duty.dat", measure)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 """Detector twin against the real start path, from the twin bench's waves."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
-from phase_error import MeasurementError, column, read_waves, rising_edges  # noqa: E402
+from phase_error import MeasurementError, column, print_bench_figures, rising_edges  # noqa: E402
 
 BIAS_SETTLED_V = 1e-3
 BIAS_ON_V = 0.3
@@ -149,24 +148,7 @@ def main(argv=None):
     parser.add_argument("--ratio", type=int, default=8)
     args = parser.parse_args(argv)
 
-    path = args.waves
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("twin: no wave file and no SIGNOFF_DIR", file=sys.stderr)
-            return 1
-        path = os.path.join(folder, "twin.dat")
-
-    print(f"twin: measuring {path}", flush=True)
-    try:
-        figures = measure(read_waves(path), args.ratio)
-    except MeasurementError as error:
-        print(f"twin: {error}", file=sys.stderr)
-        print("twin_measure_failed = 1")
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.2f}")
-    return 0
+    return print_bench_figures("twin", args.waves, "twin.dat", lambda waves: measure(waves, args.ratio))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Loop phase error and supply power from ngspice wrdata files."""
 
 import argparse
+import os
 import sys
 
 import numpy as np
@@ -37,6 +38,30 @@ def read_waves(path):
         raise MeasurementError(f"{path}: time runs backwards")
 
     return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def print_bench_figures(bench, path, file_name, measure):
+    """Measure a bench's wave file and print its figures, as a signoff post script does.
+
+    Without a path the file is file_name in $SIGNOFF_DIR. Returns the exit status.
+    """
+    if path is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print(f"{bench}: no wave file and no SIGNOFF_DIR", file=sys.stderr)
+            return 1
+        path = os.path.join(folder, file_name)
+
+    print(f"{bench}: measuring {path}", flush=True)
+    try:
+        figures = measure(read_waves(path))
+    except MeasurementError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        print(f"{bench}_measure_failed = 1")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.2f}")
+    return 0
 
 
 def column(waves, name):

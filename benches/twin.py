@@ -62,8 +62,11 @@ def check_start(waves, time, start, vdd):
 
 # Twin error
 
-def measure(waves, ratio):
+def measure(waves, ratio, start=None):
     """Figures of one aligned start of ratio ring periods.
+
+    The start edge is the one reference edge that finds go high, or the given start, the first
+    reference edge at or after it, where go stays high for a free-running ring.
 
     The ring's period comes from its first ratio - 1 rising clk edges. The start edge is the one reference edge that finds go high. div's first rising edge after it
     must follow the ratio-th rising clk edge within half a clk period. sa_clk's edge is the first
@@ -79,11 +82,17 @@ def measure(waves, ratio):
 
     # Find the start and the judged reference edge
     references = edges(waves, "ref", vdd)
-    go = column(waves, "go")
-    armed = [t for t in references if value_at(time, go, t) > 0.5 * vdd]
-    if len(armed) != 1:
-        raise MeasurementError(f"{len(armed)} reference edges find go high, one was expected")
-    start = armed[0]
+    if start is None:
+        go = column(waves, "go")
+        armed = [t for t in references if value_at(time, go, t) > 0.5 * vdd]
+        if len(armed) != 1:
+            raise MeasurementError(f"{len(armed)} reference edges find go high, one was expected")
+        start = armed[0]
+    else:
+        after = references[references >= start]
+        if len(after) == 0:
+            raise MeasurementError("no reference edge at or after the given start")
+        start = after[0]
     later = references[references > start]
     if len(later) == 0:
         raise MeasurementError("no reference edge after the start")

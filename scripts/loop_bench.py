@@ -2,6 +2,7 @@
 
 import argparse
 import concurrent.futures
+import importlib.util
 import json
 import os
 import re
@@ -32,6 +33,7 @@ COSIM_WRITER = ROOT / "benches" / "lib" / "ctrl_cosim.py"
 RTL = ROOT / "rtl"
 LOGIC_TOP = ROOT / "benches" / "rtl" / "vertick_ctrl_cosim.sv"
 TRACKING = ROOT / "benches" / "rtl" / "vertick_ctrl_tracking.sv"
+TWIN_POST = ROOT / "benches" / "twin.py"
 BEHAVIOURAL = {"dco": "dco_behavioural", "div_tspc": "div_behavioural"}
 
 CORNERS = {
@@ -49,9 +51,13 @@ RATIO = 8
 CYCLES_JUDGED = 10
 
 # Time steps
-# The ring's period moves by about 1% between 50 ps and 5 ps steps, so every transistor run that
-# fits, calibrates or judges the ring uses the same step, and its codes stay consistent.
-RING_STEP = 20e-12
+# The ring's period moves with the largest time step, so every transistor run that fits,
+# calibrates or judges the ring at a corner uses that corner's step, and its codes stay consistent.
+# Each corner takes the cheapest step whose 8-period means scatter by less than half a fine-2 step
+# and whose kick matches the finest step's within 20% (note "Time step and tolerances of the whole
+# top at each corner"). At fast a 20 ps step made the period 3% long and scattered 8-period means
+# by 4.6 ps.
+RING_STEP = {"tt": 20e-12, "slow": 20e-12, "fast": 10e-12}
 SETTLE_STEP = 100e-12
 
 # Start of every run
@@ -87,15 +93,20 @@ FINE1_PER_COARSE = 0.15
 FINE2_PER_FINE1 = 20
 
 # Calibration in the whole top
-# Each round makes two runs at once, at fine-2 codes CALIBRATION_SPAN apart, and each run measures
-# the drift of div against the detector clock over three cycles at static codes, M times finer
-# than a ring period. The two drifts give the fine-2 step in the whole top and the code of zero
-# drift. A ring fit's fine-2 step missed the whole top's by a factor of 1.7 at fast, so the
-# calibration does not take it from the fit. Where the code of zero drift keeps the coarse and
-# fine-1 codes, the calibration ends, and otherwise a second round runs about the new codes.
-CALIBRATION_ROUNDS = 2
+# The first round makes two runs at once, at fine-2 codes CALIBRATION_SPAN apart, and each run
+# measures the drift of div against the detector clock over three cycles at static codes, M times
+# finer than a ring period. The two drifts give the fine-2 step in the whole top and the code of
+# zero drift. A ring fit's fine-2 step missed the whole top's by a factor of 1.7 at fast, so the
+# calibration does not take it from the fit. Each later round runs the code of zero drift alone,
+# because the transistor run may start only at codes that a run measured, and the calibration ends
+# once that code drifts less than a fine-2 step's worth.
+CALIBRATION_ROUNDS = 3
 CALIBRATION_CYCLES = 3
 CALIBRATION_SPAN = 8
+
+# A run's drift may move from cycle to cycle by at most this share of a fine-2 step's drift, or
+# the time step hides the step and the calibration fails
+CALIBRATION_SCATTER = 1 / 3
 
 # A calibration run ends this long after its last sample, which leaves room for div's edge
 CALIBRATION_TAIL = 4e-9
@@ -129,6 +140,28 @@ LOCKED_CYCLES = CYCLES_JUDGED
 
 # The retimed decision of an edge is read this long after it
 DECISION_DELAY = 0.4 * REFERENCE_PERIOD
+
+# Entry of the transistor run
+# The loop enters tracking as it does after alignment, with div late at the first sample, past
+# the detector's lock point (about 40, 55 and 30 ps at tt, slow and fast in the last runs), so
+# the first decisions are late. The first reference edge, which starts the ring, moves by the
+# bench source to put div ENTRY_LATE late, from the first error of the calibration run at the
+# same codes and the word's entry below them by the ceiling's kick mean.
+ENTRY_LATE = 72e-12
+ENTRY_WINDOW = (50e-12, 80e-12)
+ENTRY_SHIFT_LIMIT = 1.5e-9
+
+# The kick ceiling and the gear's entry at the ceiling, as the register block resets them
+KICK_CEILING = 31
+
+# The sense flop samples div in its wrap state as the supplies come up, so its latch rests early
+# and the kick acts through the first cycle. The bench holds the latch there until the release, so
+# the entry does not hang on that sample.
+DETECTOR_REST = {"xdet.q": 1, "xdet.qb": 0}
+
+# The phase change after early decisions less that after late ones must reach this share of the
+# kick's weight times its unit times M
+KICK_SHARE = 0.5
 
 
 class BenchError(Exception):
@@ -604,7 +637,7 @@ xdiv clk m0 m1 m2 run div tc vdd 0 div_tspc
 xout clk clk_out vddo 0 out_buffer
 cload clk_out 0 200f
 {hold("", held_nodes(setup.bias, ["run"]))}
-.tran 10p {stop:.4g} 0 {RING_STEP:.4g}
+.tran 10p {stop:.4g} 0 {RING_STEP[setup.corner]:.4g}
 {control([], "v(ref) v(clk) v(div) " + start_vectors(""))}"""
 
 
@@ -676,13 +709,34 @@ def analog_instance(setup):
                     dict(vdd="vdda", vss="0", vddo="vddo", vsso="0"))
 
 
-def top_sources(vdd):
+def reference_source(vdd, shift=0.0, stop=None):
+    """The reference through the bench driver, its first edge moved by shift where it is not zero.
+
+    With a shift the source is a piecewise-linear wave to stop with every later edge on time, so
+    only the first cycle, the one that starts the ring, is shortened or lengthened.
+    """
+    if shift == 0.0:
+        wave = f"pulse(0 {vdd} {FIRST_EDGE:.4g} 50p 50p 9.95n {REFERENCE_PERIOD:.4g})"
+    else:
+        if abs(shift) > ENTRY_SHIFT_LIMIT or stop is None:
+            raise BenchError(f"a first reference edge moved by {shift * 1e12:.0f} ps cannot start the run")
+        points = ["0 0"]
+        edge, index = FIRST_EDGE + shift, 0
+        while edge < stop:
+            fall = FIRST_EDGE + index * REFERENCE_PERIOD + 50e-12 + 9.95e-9
+            points += [f"{edge:.6e} 0", f"{edge + 50e-12:.6e} {vdd}", f"{fall:.6e} {vdd}", f"{fall + 50e-12:.6e} 0"]
+            index += 1
+            edge = FIRST_EDGE + index * REFERENCE_PERIOD
+        wave = "pwl(" + " ".join(points) + ")"
+    return f"vreference reference_source 0 {wave}\nxreference reference_source ref vddl 0 bench_driver"
+
+
+def top_sources(vdd, shift=0.0, stop=None):
     """Supplies and reference, with the analog blocks and the output buffer on their own sources."""
     return f"""vanalog vdda 0 {ramp(vdd)}
 vbuffer vddo 0 {ramp(vdd)}
 vlogic vddl 0 {ramp(vdd)}
-vreference reference_source 0 pulse(0 {vdd} {FIRST_EDGE:.4g} 50p 50p 9.95n {REFERENCE_PERIOD:.4g})
-xreference reference_source ref vddl 0 bench_driver"""
+{reference_source(vdd, shift, stop)}"""
 
 
 TOP_LATCHES = ["run", "xdet.twin_run", "xtdc.run"]
@@ -693,8 +747,8 @@ def calibration_deck(setup, name, codes, stop):
 
     The ring's period moves with the time steps that ngspice takes, and the logic's XSPICE
     instances add and reject steps, so a deck without them ran about 4 ps a period slower at the
-    same codes (doc/notes/calibration_deck_steps.md). The calibration therefore runs the same deck
-    as the transistor run.
+    same codes (note "Calibration deck ran slower than the transistor run at the same codes"). The
+    calibration therefore runs the same deck as the transistor run, with an aligned start.
     """
     logic = build_logic(setup.folder / name, dict(tracking_parameters(codes), HOLD=1))
     return locked_deck(setup, logic, stop)
@@ -710,58 +764,100 @@ def top_drift(setup, folder):
     return waves, loop_measure.drift(sample, divided, REFERENCE_PERIOD)
 
 
+def twin_waves(waves, vdd):
+    """A calibration run's vectors under the twin bench's names, from the bias's release on.
+
+    The twin bench reads the settled bias from its first point, so the supply ramp and the held
+    bias before the release are left out.
+    """
+    keep = waves["time"] >= HOLD_RELEASE + 300e-12
+    names = dict(ref="v(ref)", run="v(xana.run)", clk="v(xana.clk)", div="v(xana.div)",
+                 tc="v(xana.tc)", vbn="v(xana.vbn)", vbp="v(xana.vbp)")
+    twin_names = {"time": waves["time"][keep], "xdet.sa_clk": waves["v(xana.xdet.sa_clk)"][keep],
+                  "vdd": np.full(int(keep.sum()), vdd)}
+    for name, vector in names.items():
+        twin_names[name] = waves[vector][keep]
+    return twin_names
+
+
+def twin_error(waves, vdd):
+    """The twin bench's figures from a calibration run's aligned start (benches/twin.py)."""
+    spec = importlib.util.spec_from_file_location("twin_bench", TWIN_POST)
+    twin = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(twin)
+    return twin.measure(twin_waves(waves, vdd), RATIO, start=FIRST_EDGE - REFERENCE_PERIOD / 4)
+
+
 def calibration_pair(setup, codes):
     """The codes and the same codes with fine-2 CALIBRATION_SPAN nearer its middle."""
     direction = 1 if codes["fine2"] <= setup.codes.fine2_loads // 2 else -1
     return codes, dict(codes, fine2=codes["fine2"] + direction * CALIBRATION_SPAN)
 
 
-def calibrate(setup, fit, codes):
-    """Measure the fine-2 step and correct the codes in the whole top from the drift of div.
+def calibration_round(setup, index, codes_list, stop):
+    """Run the calibration deck at each codes at once and return a record of each run."""
+    names = [f"calibrate{index}{letter}" for letter in "ab"[:len(codes_list)]]
+    for name in names:
+        setup.folder_for(name)
+    folders = setup.run_all({name: calibration_deck(setup, name, codes, stop)
+                             for name, codes in zip(names, codes_list)}, "calibrate")
+    records = []
+    for name, codes in zip(names, codes_list):
+        waves, (slope, errors) = top_drift(setup, folders[name])
+        check_start(setup, waves, "xana.", name)
+        scatter = loop_measure.drift_scatter(errors)
+        print(f"loop: {name} at {codes}: phase errors " + ", ".join(f"{e * 1e12:.1f}" for e in errors)
+              + f" ps, drift {slope * 1e12:+.2f} ps a cycle, moving {scatter * 1e12:.2f} ps from cycle to cycle",
+              flush=True)
+        records.append(dict(name=name, codes=codes, slope=slope, errors=errors, scatter=scatter,
+                            waves=waves))
+    return records
 
-    Returns the fit with the measured fine-2 step, the codes, the fine-2 steps that they still lie
-    from the target, and a record.
+
+def calibrate(setup, fit, codes):
+    """Measure the fine-2 step and find codes of zero drift in the whole top, each code run.
+
+    Returns the fit with the measured fine-2 step, the codes of the measured run nearest zero drift,
+    the fine-2 steps that its drift still lies from zero, and a record with that run's first phase
+    error, the worst scatter of the drift in fine-2 steps and the twin's figures.
     """
     stop = FIRST_EDGE + CALIBRATION_CYCLES * REFERENCE_PERIOD + CALIBRATION_TAIL
-    measured = []
-    for attempt in range(CALIBRATION_ROUNDS):
-        pair = calibration_pair(setup, codes)
-        names = [f"calibrate{attempt}{letter}" for letter in "ab"]
-        for name in names:
-            setup.folder_for(name)
-        folders = setup.run_all({name: calibration_deck(setup, name, run_codes, stop)
-                                 for name, run_codes in zip(names, pair)}, "calibrate")
-        slopes = []
-        for name, run_codes in zip(names, pair):
-            waves, (slope, errors) = top_drift(setup, folders[name])
-            check_start(setup, waves, "xana.", name)
-            slopes.append(slope)
-            print(f"loop: {name} at {run_codes}: phase errors " + ", ".join(f"{e * 1e12:.1f}" for e in errors)
-                  + f" ps, drift {slope * 1e12:+.2f} ps a cycle", flush=True)
+    pair = calibration_pair(setup, codes)
+    runs = calibration_round(setup, 0, list(pair), stop)
 
-        # Take the step and the code of zero drift from the two runs
-        step, zero = loop_measure.fine2_from_drifts(slopes[0], pair[0]["fine2"], slopes[1], pair[1]["fine2"], RATIO)
-        fit = with_fine2(fit, step)
-        print(f"loop: fine-2 step {2 * step * 1e12:.3f} ps in the whole top, zero drift at fine-2 {zero:.2f}", flush=True)
-        for slope, run_codes in zip(slopes, pair):
-            measured.append((abs(slope), run_codes, slope))
+    # Take the step and the code of zero drift from the pair
+    step, zero = loop_measure.fine2_from_drifts(runs[0]["slope"], pair[0]["fine2"], runs[1]["slope"],
+                                                pair[1]["fine2"], RATIO)
+    fit = with_fine2(fit, step)
+    print(f"loop: fine-2 step {2 * step * 1e12:.3f} ps in the whole top, zero drift at fine-2 {zero:.2f}",
+          flush=True)
+    total = setup.codes.units(fit, codes) + zero - codes["fine2"]
 
-        # The logic's fraction never reaches the DCO, so the codes take the nearest whole step
-        total = setup.codes.units(fit, codes) + zero - codes["fine2"]
-        corrected = setup.codes.nearest(fit, total, around=codes)
-        rest = total - setup.codes.units(fit, corrected)
-        if all(corrected[name] == codes[name] for name in ["coarse", "fine1"]):
-            return fit, corrected, rest, dict(rounds=attempt + 1, settled=True)
-        print(f"loop: zero drift needs codes {corrected}, so the calibration runs about them", flush=True)
-        codes = corrected
+    # Run the code of zero drift, and again from its own drift where it still lies a step off
+    rounds = 1
+    while rounds < CALIBRATION_ROUNDS:
+        nearest = setup.codes.nearest(fit, total, around=codes)
+        if any(run["codes"] == nearest for run in runs):
+            break
+        print(f"loop: zero drift needs codes {nearest}, so the calibration runs them", flush=True)
+        runs += calibration_round(setup, rounds, [nearest], stop)
+        rounds += 1
+        rest = loop_measure.drift_steps(runs[-1]["slope"], RATIO, step)
+        if abs(rest) <= 1:
+            break
+        total = setup.codes.units(fit, nearest) + rest
+        codes = nearest
 
-    # Go on from the measured codes nearest the target, so the transistor run still shows what
-    # the loop does with the rest, and print how far off they are
-    _, codes, slope = min(measured, key=lambda run: run[0])
-    rest = loop_measure.drift_steps(slope, RATIO, fit["fine2"])
-    print(f"loop: the ring is still off after {CALIBRATION_ROUNDS} calibration rounds; the transistor run "
-          f"takes {codes}, measured {rest:+.1f} fine-2 steps off", flush=True)
-    return fit, codes, rest, dict(rounds=CALIBRATION_ROUNDS, settled=False)
+    # Start from the measured run nearest zero drift
+    best = min(runs, key=lambda run: abs(run["slope"]))
+    rest = loop_measure.drift_steps(best["slope"], RATIO, step)
+    scatter = max(run["scatter"] for run in runs) / (RATIO * 2 * step)
+    twin = twin_error(best["waves"], setup.vdd)
+    record = dict(rounds=rounds, settled=abs(rest) <= 1, scatter_steps=scatter, first_error=best["errors"][0],
+                  twin=twin, run=best["name"])
+    print(f"loop: the transistor run takes {best['codes']} from {best['name']}, {rest:+.2f} fine-2 steps "
+          f"of drift; the drift moves by up to {scatter:.2f} fine-2 steps from cycle to cycle", flush=True)
+    return fit, best["codes"], rest, record
 
 
 # Logic runs
@@ -772,13 +868,16 @@ def tracking_parameters(codes, kick_units=KICK_UNITS):
                 KICK_UNITS=kick_units)
 
 
-def logic_runs(setup, logic, latches, load="cload clk_out 0 200f"):
+def logic_runs(setup, logic, latches, load="cload clk_out 0 200f", rest=None):
     """Reset, enable, the logic and the start of a run that enters tracking.
 
     The logic's bias_pd stays unconnected and the bench holds the bias on, because the logic
-    raises it from reset to the first reference edge, which would lose the held bias.
+    raises it from reset to the first reference edge, which would lose the held bias. rest maps
+    more nodes of the analog top to the logic level they are held at until the release.
     """
     vdd = setup.vdd
+    held = held_nodes(setup.bias, latches)
+    held.update({node: level * vdd for node, level in (rest or {}).items()})
     return f"""* Pulse reset low once the logic supply is up, because d_cosim passes no edge at time zero and
 * a reset that is low from the start never resets the registers that the tracking entry leaves
 vreset reset_source 0 pwl(0 0 0.1n {vdd} 0.75n {vdd} 0.8n 0 1n 0 1.05n {vdd})
@@ -790,23 +889,46 @@ rbias_pd bias_pd_level bias_pd 1k
 {logic_instance(logic, f"M={RATIO}")}
 {analog_instance(setup)}
 {load}
-{hold("xana.", held_nodes(setup.bias, latches))}"""
+{hold("xana.", held)}"""
 
 
-def locked_deck(setup, logic, stop):
-    """Every analog block as transistors, with the logic entered in tracking."""
+def locked_vectors(setup):
+    """Vectors of a whole-top run: phase, decision, kick, weight, supply currents and start state."""
+    return " ".join(["v(ref) v(xana.xdet.sa_clk) v(early) v(track) v(xana.kick) v(xana.tc)",
+                     *(f"v({port})" for port in BANK_PORTS), "i(vanalog) i(vbuffer)", start_vectors("xana.")])
+
+
+def locked_deck(setup, logic, stop, shift=0.0):
+    """Every analog block as transistors, with the logic entered in tracking.
+
+    The detector's latch rests late until the release, and shift moves the first reference edge.
+    """
+    codes = " ".join(f"v({name})" for name in setup.codes.names())
     return f"""* transistor loop entered in tracking
 {setup.preamble()}
 {logic}
 .option method=trap klu
-{top_sources(setup.vdd)}
-{logic_runs(setup, logic, TOP_LATCHES)}
-.tran 10p {stop:.4g} 0 {RING_STEP:.4g}
-{control([], "v(ref) v(xana.xdet.sa_clk) v(early) v(track) i(vanalog) i(vbuffer) " + start_vectors("xana."))}"""
+{top_sources(setup.vdd, shift, stop)}
+{logic_runs(setup, logic, TOP_LATCHES, rest=DETECTOR_REST)}
+.tran 10p {stop:.4g} 0 {RING_STEP[setup.corner]:.4g}
+{control(["linearize " + codes, "wrdata codes.dat " + codes], locked_vectors(setup))}"""
 
 
-def judge_locked(setup, folder):
-    """Phase error, count, kick sign and power over the last cycles of the transistor run."""
+def entry_shift(first_error, fine2_half):
+    """First reference edge's shift that puts div ENTRY_LATE late at the first sample.
+
+    first_error is the first phase error of the calibration run at the transistor run's codes, with
+    the kick off. In the first cycle the word sits below those codes by half the ceiling's kick, and
+    the latch's early rest turns the whole ceiling's kick on, so the ring runs slow by half the
+    ceiling's kick until the first sample.
+    """
+    kick_codes = KICK_CEILING / KICK_UNITS
+    slow_codes = kick_codes - kick_codes / 2
+    return ENTRY_LATE - first_error - slow_codes * RATIO * 2 * fine2_half
+
+
+def judge_locked(setup, folder, fine2_half):
+    """Phase error, count, decisions, kick and power over the cycles of the transistor run."""
     waves = read_waves(folder)
     time, vdd = waves["time"], setup.vdd
     sample = loop_measure.rising(time, waves["v(xana.xdet.sa_clk)"], vdd)
@@ -814,15 +936,27 @@ def judge_locked(setup, folder):
     judged = loop_measure.judged_edges(sample, time[-1], REFERENCE_PERIOD, CYCLES_JUDGED)
     errors = phase_error.phase_errors(judged, divided, REFERENCE_PERIOD)
     early = loop_measure.decisions(time, waves["v(early)"], judged, vdd, DECISION_DELAY)
+
+    # Expect the kick to lengthen each period by its weight in quarter codes for as long as it acts
+    weight = loop_measure.weight_wave(time, [waves[f"v({port})"] for port in BANK_PORTS], vdd)
+    scale = (2 * fine2_half / KICK_UNITS) * RATIO / REFERENCE_PERIOD
+    expected = loop_measure.kick_phase(time, waves["v(xana.kick)"], weight, judged, vdd, scale)
+    ratio = loop_measure.kick_ratio(errors, early, expected)
+
     current = waves["i(vanalog)"] + waves["i(vbuffer)"]
     power = phase_error.average_power(time, current, vdd, judged[0], judged[-1])
     figures = dict(
         lock_error_ps=phase_error.worst_magnitude(errors) * 1e12,
+        entry_error_ps=errors[0] * 1e12,
         count_ok=int(loop_measure.count_ok(judged, divided, REFERENCE_PERIOD, RATIO)),
-        kick_sign_ok=int(loop_measure.kick_sign_ok(errors, early)),
+        early_decisions=int(early.sum()),
+        late_decisions=int((~early).sum()),
+        decision_reversals=loop_measure.reversals(early),
+        kick_ratio=ratio if ratio is not None else 0.0,
+        kick_sign_ok=int(ratio is not None and ratio >= KICK_SHARE),
         power_mw=power * 1e3,
     )
-    return waves, figures, errors, early
+    return waves, figures, errors, early, expected
 
 
 # Settling run
@@ -917,13 +1051,19 @@ def settle_path(setup, fit, codes):
     return folder
 
 
-def transistor_path(setup, fit, codes):
-    """Run the loop on transistors at calibrated codes and judge it."""
+def transistor_path(setup, fit, codes, first_error):
+    """Run the loop on transistors at calibrated codes, entered with div late, and judge it."""
     folder = setup.folder_for("locked")
     logic = build_logic(folder, tracking_parameters(codes))
     stop = run_stop(LOCKED_CYCLES)
-    setup.run("locked", locked_deck(setup, logic, stop), "locked")
-    waves, figures, errors, early = judge_locked(setup, folder)
+    shift = entry_shift(first_error, fit["fine2"])
+    print(f"loop: the transistor run's first reference edge comes {shift * 1e12:+.1f} ps off, for div "
+          f"{ENTRY_LATE * 1e12:.0f} ps late at the first sample", flush=True)
+    setup.run("locked", locked_deck(setup, logic, stop, shift), "locked")
+    waves, figures, errors, early, expected = judge_locked(setup, folder, fit["fine2"])
+    print("loop: phase errors " + ", ".join(f"{error * 1e12:.1f}" for error in errors) + " ps, early "
+          + "".join("1" if decision else "0" for decision in early) + ", kick " 
+          + ", ".join(f"{phase * 1e12:.1f}" for phase in expected) + " ps expected a cycle", flush=True)
     for name, value in figures.items():
         setup.report(name, value)
     check_start(setup, waves, "xana.", "locked")
@@ -999,10 +1139,10 @@ def plot(settle_folder, locked_errors, setup, image):
 
 def check_probes():
     """Fail where a node that the bench probes or holds is missing from the netlists."""
-    check_nodes(ANALOG, "vertick_analog", ["vbn", "vbp", "run", "clk", "div"])
+    check_nodes(ANALOG, "vertick_analog", ["vbn", "vbp", "run", "clk", "div", "kick", "tc"])
     check_nodes(ROOT / "circuits" / "bias_beta.sp", "bias_beta", ["pdb", "src", "stup"])
     check_nodes(ROOT / "circuits" / "div_tspc.sp", "div_tspc", ["q1", "q2", "q3"])
-    check_nodes(DETECTOR, "detector", ["sa_clk", "twin_run"])
+    check_nodes(DETECTOR, "detector", ["sa_clk", "twin_run", "q", "qb"])
     check_nodes(TDC, "tdc", ["run"])
 
 
@@ -1036,6 +1176,9 @@ def run_bench(setup, arguments):
     setup.report("fine2_step_ps", 2 * fit["fine2"] * 1e12)
     setup.report("calibration_rounds", calibration["rounds"])
     setup.report("calibration_settled", int(calibration["settled"]))
+    setup.report("calibration_scatter_steps", calibration["scatter_steps"])
+    for name in ["twin_error_ps", "twin_error_signed_ps"]:
+        setup.report(name, calibration["twin"][name])
     setup.report("calibration_rest_steps", rest)
     print(f"loop: calibrated codes {codes}, {rest:+.2f} fine-2 steps from the target", flush=True)
 
@@ -1051,7 +1194,7 @@ def run_bench(setup, arguments):
 
     failures = []
     try:
-        locked_errors = setup.pool.submit(transistor_path, setup, fit, codes).result()
+        locked_errors = setup.pool.submit(transistor_path, setup, fit, codes, calibration["first_error"]).result()
     except (BenchError, MeasurementError, KeyError, OSError) as error:
         failures.append(error)
     if arguments.skip_settle:
@@ -1071,7 +1214,8 @@ def judge_again(folder, corner):
     """Print the figures of an earlier transistor run without running it again."""
     setup = argparse.Namespace(vdd=CORNERS[corner]["vdd"])
     try:
-        _, figures, errors, early = judge_locked(setup, folder.resolve())
+        fit = json.loads((folder.resolve().parent / "fit.json").read_text())
+        _, figures, errors, early, _ = judge_locked(setup, folder.resolve(), fit["fine2"])
     except (BenchError, MeasurementError, KeyError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

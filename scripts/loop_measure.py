@@ -126,6 +126,14 @@ def drift(sample_edges, divided_edges, period):
     return float(slope), errors
 
 
+def drift_scatter(errors):
+    """Largest less smallest phase change a cycle over consecutive phase errors."""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < 3:
+        raise MeasurementError(f"{len(errors)} cycles give no scatter of the drift, 3 are needed")
+    return float(np.ptp(np.diff(errors)))
+
+
 def fine2_from_drifts(slope_a, code_a, slope_b, code_b, ratio):
     """Half-period fine-2 step and the fine-2 code of zero drift, from the drifts at two codes.
 
@@ -215,3 +223,67 @@ def decisions(time, early, judged, vdd, delay):
     if judged[-1] + delay > time[-1]:
         raise MeasurementError("the run ends before the last decision is retimed")
     return np.interp(judged + delay, time, early) > vdd / 2
+
+
+# Kick against its expected size
+
+def weight_wave(time, bits, vdd):
+    """The kick weight in units at each time point, from its binary bit waves, least first."""
+    if not bits:
+        raise MeasurementError("no kick weight bit")
+    weight = np.zeros(len(time))
+    for index, bit in enumerate(bits):
+        if len(bit) != len(time):
+            raise MeasurementError(f"kick weight bit {index} has {len(bit)} points, the run {len(time)}")
+        weight += (np.asarray(bit) > vdd / 2) * 2 ** index
+    return weight
+
+
+def kick_phase(time, kick, weight, edges, vdd, scale):
+    """Phase that the kick adds between consecutive edges.
+
+    The kick lengthens the period by scale times its weight in units, as a share of the period,
+    for as long as it is high, so each cycle's phase is scale times the integral of the weight
+    over the time the kick was high.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 2:
+        raise MeasurementError("the kick's phase needs two edges")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasurementError("an edge lies outside the run")
+    acting = (np.asarray(kick) > vdd / 2) * np.asarray(weight, dtype=float)
+    grid = np.union1d(time, edges)
+    cumulative = np.concatenate([[0.0], np.cumsum(np.diff(grid) * np.interp(grid[:-1], time, acting,
+                                                                              left=0.0, right=0.0))])
+    at_edges = np.interp(edges, grid, cumulative)
+    return scale * np.diff(at_edges)
+
+
+def kick_ratio(errors, early, expected):
+    """Measured over expected difference of the phase change after early and after late decisions.
+
+    errors holds the phase error at each judged edge, early the decision taken at it, and expected
+    the phase that the kick should add in each cycle that follows an edge. Returns None where the
+    decisions all went one way, since then no difference shows.
+    """
+    errors = np.asarray(errors, dtype=float)
+    early = np.asarray(early, dtype=bool)
+    expected = np.asarray(expected, dtype=float)
+    if len(errors) != len(early) or len(expected) != len(errors) - 1 or len(errors) < 3:
+        raise MeasurementError("the kick check needs a decision at every judged edge and a kick "
+                               "between each pair")
+    change = np.diff(errors)
+    decided = early[:-1]
+    if decided.all() or not decided.any():
+        return None
+    predicted = expected[decided].mean() - expected[~decided].mean()
+    if predicted <= 0:
+        raise MeasurementError(f"the kick after early decisions is expected to add {predicted * 1e12:.2f} ps, "
+                               "not more than after late ones")
+    return float((change[decided].mean() - change[~decided].mean()) / predicted)
+
+
+def reversals(early):
+    """Count of changes of decision between consecutive judged edges."""
+    early = np.asarray(early, dtype=bool)
+    return int(np.sum(early[1:] != early[:-1]))

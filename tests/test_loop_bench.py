@@ -195,8 +195,11 @@ class SyncPool:
         return Done(function(*arguments))
 
 
-def calibration_setup(monkeypatch, tmp_path, true_fit, target):
-    """A setup whose runs measure the drift of a ring that true_fit describes, target in fine-2 steps."""
+def calibration_setup(monkeypatch, tmp_path, true_fit, target, wobble=0.0):
+    """A setup whose runs measure the drift of a ring that true_fit describes, target in fine-2 steps.
+
+    Each run's phase errors follow its drift, with the middle cycle's change moved by wobble.
+    """
     setup = loop_bench.argparse.Namespace(codes=loop_bench.Codes(DCO_PORTS), folder=tmp_path, vdd=1.2,
                                           start_errors=[], runs=[])
     setup.folder_for = lambda name: tmp_path / name
@@ -205,14 +208,16 @@ def calibration_setup(monkeypatch, tmp_path, true_fit, target):
 
     def drift(setup, codes):
         setup.runs.append(dict(codes))
-        error = setup.codes.units(true_fit, codes) - target
-        return {}, (8 * 2 * true_fit["fine2"] * error, [0.0, 0.0, 0.0])
+        slope = 8 * 2 * true_fit["fine2"] * (setup.codes.units(true_fit, codes) - target)
+        errors = [20e-12, 20e-12 + slope + wobble, 20e-12 + 2 * slope]
+        return {"codes": dict(codes)}, (slope, errors)
     monkeypatch.setattr(loop_bench, "top_drift", drift)
     monkeypatch.setattr(loop_bench, "check_start", lambda *arguments: None)
+    monkeypatch.setattr(loop_bench, "twin_error", lambda waves, vdd: dict(codes=waves["codes"]))
     return setup
 
 
-def test_calibration_measures_the_step_and_settles_in_one_round(monkeypatch, tmp_path):
+def test_calibration_measures_the_step_and_runs_the_code_of_zero_drift(monkeypatch, tmp_path):
     # The whole top's fine-2 step is 1.7 times the ring fit's, as found at fast
     true_fit = dict(FIT, fine2=1.7 * FIT["fine2"])
     codes = loop_bench.Codes(DCO_PORTS)
@@ -220,10 +225,24 @@ def test_calibration_measures_the_step_and_settles_in_one_round(monkeypatch, tmp
     target = codes.units(true_fit, dict(start, fine2=27)) + 0.3
     setup = calibration_setup(monkeypatch, tmp_path, true_fit, target)
     fit, found, rest, record = loop_bench.calibrate(setup, dict(FIT, fine2=0.0), start)
-    assert setup.runs == [start, dict(start, fine2=32)]
+    assert setup.runs == [start, dict(start, fine2=32), dict(start, fine2=27)]
     assert fit["fine2"] == pytest.approx(true_fit["fine2"])
     assert found == dict(start, fine2=27)
     assert rest == pytest.approx(0.3)
+    assert record["rounds"] == 2 and record["settled"]
+    assert record["twin"]["codes"] == found
+    assert record["first_error"] == pytest.approx(20e-12)
+
+
+def test_calibration_ends_on_a_measured_code(monkeypatch, tmp_path):
+    # The code of zero drift is one of the pair, so no more run is needed
+    codes = loop_bench.Codes(DCO_PORTS)
+    start = dict(coarse=9, fine1=4, fine2=24)
+    target = codes.units(FIT, dict(start, fine2=32)) - 0.2
+    setup = calibration_setup(monkeypatch, tmp_path, FIT, target)
+    fit, found, rest, record = loop_bench.calibrate(setup, dict(FIT, fine2=0.0), start)
+    assert setup.runs == [start, dict(start, fine2=32)]
+    assert found == dict(start, fine2=32) and rest == pytest.approx(-0.2)
     assert record["rounds"] == 1 and record["settled"]
 
 
@@ -234,21 +253,73 @@ def test_calibration_runs_a_second_round_where_fine1_must_move(monkeypatch, tmp_
     setup = calibration_setup(monkeypatch, tmp_path, FIT, target)
     fit, found, rest, record = loop_bench.calibrate(setup, dict(FIT, fine2=0.0), start)
     assert setup.runs[:2] == [start, dict(start, fine2=32)]
-    assert len(setup.runs) == 4 and setup.runs[2]["fine1"] != 4
+    assert len(setup.runs) == 3 and setup.runs[2]["fine1"] != 4
+    assert found == setup.runs[2]
     assert codes.units(FIT, found) == pytest.approx(target, abs=0.5)
     assert record["rounds"] == 2 and record["settled"]
 
 
 def test_calibration_goes_on_from_the_nearest_measured_codes(monkeypatch, tmp_path):
-    # Fine-1 steps twice the fit's keep the second round off as well
+    # Fine-1 steps twice the fit's keep every later round off as well
     true_fit = dict(FIT, fine1_low=2 * FIT["fine1_low"], fine1=2 * FIT["fine1"])
     codes = loop_bench.Codes(DCO_PORTS)
     start = dict(coarse=9, fine1=4, fine2=40)
     target = codes.units(true_fit, dict(start, fine1=1, fine2=20))
     setup = calibration_setup(monkeypatch, tmp_path, true_fit, target)
     fit, found, rest, record = loop_bench.calibrate(setup, dict(FIT, fine2=0.0), start)
-    assert len(setup.runs) == 4
+    assert len(setup.runs) == 2 + loop_bench.CALIBRATION_ROUNDS - 1
     nearest = min(setup.runs, key=lambda run: abs(codes.units(true_fit, run) - target))
     assert found == nearest
     assert rest == pytest.approx(target - codes.units(true_fit, nearest))
-    assert record["rounds"] == 2 and not record["settled"]
+    assert record["rounds"] == loop_bench.CALIBRATION_ROUNDS and record["settled"] == (abs(rest) <= 1)
+
+
+@pytest.mark.parametrize("share", [0.25, 0.5])
+def test_calibration_scatter_in_fine2_steps(monkeypatch, tmp_path, share):
+    # Move the middle cycle's change by a share of a step's drift, which moves two changes apart by twice that
+    codes = loop_bench.Codes(DCO_PORTS)
+    start = dict(coarse=9, fine1=4, fine2=24)
+    target = codes.units(FIT, dict(start, fine2=32))
+    wobble = share * 8 * 2 * FIT["fine2"]
+    setup = calibration_setup(monkeypatch, tmp_path, FIT, target, wobble)
+    fit, found, rest, record = loop_bench.calibrate(setup, dict(FIT, fine2=0.0), start)
+    assert record["scatter_steps"] == pytest.approx(2 * share, rel=0.02)
+
+
+# Entry of the transistor run
+
+def pwl_rises(source, vdd):
+    """Times where a pwl source's value reaches vdd after being low."""
+    values = [float(word) for word in source.split("pwl(")[1].split(")")[0].split()]
+    points = list(zip(values[0::2], values[1::2]))
+    return [time for (time, value), (_, before) in zip(points[1:], points[:-1]) if value == vdd and before == 0]
+
+
+@pytest.mark.parametrize("shift", [65e-12, -40e-12])
+def test_reference_moves_only_its_first_edge(shift):
+    source = loop_bench.reference_source(1.2, shift, stop=75e-9)
+    rises = pwl_rises(source, 1.2)
+    first = loop_bench.FIRST_EDGE
+    assert rises[0] == pytest.approx(first + shift + 50e-12)
+    assert rises[1:] == pytest.approx([first + k * loop_bench.REFERENCE_PERIOD + 50e-12 for k in range(1, 4)])
+
+
+def test_reference_without_a_shift_is_the_pulse_and_a_large_shift_fails():
+    assert "pulse(" in loop_bench.reference_source(1.2)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.reference_source(1.2, 2e-9, stop=75e-9)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.reference_source(1.2, 50e-12)
+
+
+def test_entry_shift_puts_div_late_after_the_slow_first_cycle():
+    # The kick of 7.75 codes over a word 3.875 codes low runs the first cycle 3.875 x 8 x 1 ps slow at a 1 ps step
+    half = 0.5e-12
+    shift = loop_bench.entry_shift(20e-12, half)
+    assert shift == pytest.approx(loop_bench.ENTRY_LATE - 20e-12 - 31 / 2 / 4 * 8 * 1e-12)
+    assert loop_bench.entry_shift(30e-12, half) == pytest.approx(shift - 10e-12)
+
+
+def test_kick_ceiling_is_the_register_block_reset():
+    text = (loop_bench.ROOT / "rtl" / "regs.sv").read_text()
+    assert f"KICK_RESET         = {loop_bench.KICK_CEILING}," in text

@@ -73,7 +73,7 @@ def test_fit_ring_holds_every_weight_bit_low_and_kick_low():
     ports = loop_bench.subckt_ports(loop_bench.DCO, "dco")
     setup = loop_bench.argparse.Namespace(codes=loop_bench.Codes(ports), dco_ports=ports, vdd=1.2,
                                           header="header.spice", netlist="cells.spice",
-                                          bias=dict(vbn=0.68, vbp=0.38), levels=lambda: "")
+                                          bias=dict(vbn=0.68, vbp=0.38), levels=lambda: "", corner="tt")
     deck = loop_bench.ring_deck(setup, dict(coarse=4, fine1=4, fine2=0), 35e-9)
     for port in loop_bench.BANK_PORTS + ["kick"]:
         assert f"v{port} {port}_level 0 0\n" in deck

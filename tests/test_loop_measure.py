@@ -283,3 +283,86 @@ def test_decisions_are_read_after_each_edge():
     assert list(decided) == [True, False, False, True, False]
     with pytest.raises(MeasurementError):
         loop_measure.decisions(time[time < 90e-9], early[time < 90e-9], judged, VDD, 8e-9)
+
+
+# Scatter of the drift
+
+def test_drift_scatter_known_answer_in_both_orders():
+    # Changes of 10, 13 and 11 ps a cycle spread by 3 ps, whichever way the errors run
+    errors = np.array([0.0, 10.0, 23.0, 34.0]) * 1e-12
+    assert loop_measure.drift_scatter(errors) == pytest.approx(3e-12)
+    assert loop_measure.drift_scatter(errors[::-1]) == pytest.approx(3e-12)
+    with pytest.raises(MeasurementError):
+        loop_measure.drift_scatter(errors[:2])
+
+
+# Kick against its expected size
+
+def kick_waves(levels, weights, first=5e-9, edge_delay=0.5e-9):
+    """Kick and weight bits over cycles of the reference: the kick high for a whole cycle where its level is 1."""
+    time = np.arange(0, first + PERIOD * (len(levels) + 1), 10e-12)
+    judged = first + PERIOD * np.arange(len(levels) + 1)
+    kick = np.zeros_like(time)
+    bits = [np.zeros_like(time) for _ in range(5)]
+    for index, (level, weight) in enumerate(zip(levels, weights)):
+        inside = (time >= judged[index] + edge_delay) & (time < judged[index + 1] + edge_delay)
+        kick[inside] = VDD * level
+        for bit in range(5):
+            bits[bit][inside] = VDD * ((weight >> bit) & 1)
+    return time, kick, bits, judged
+
+
+def test_weight_wave_reads_the_bits_least_first():
+    time, _, bits, _ = kick_waves([1, 1], [1, 20])
+    weight = loop_measure.weight_wave(time, bits, VDD)
+    assert weight[np.searchsorted(time, 6e-9)] == 1
+    assert weight[np.searchsorted(time, 26e-9)] == 20
+    with pytest.raises(MeasurementError):
+        loop_measure.weight_wave(time, [], VDD)
+    with pytest.raises(MeasurementError):
+        loop_measure.weight_wave(time, [bits[0][:-1]], VDD)
+
+
+def test_kick_phase_known_answer():
+    # A kick of weight 31 for a whole cycle, then none, then weight 3 for half a cycle
+    time, kick, bits, judged = kick_waves([1, 0, 1], [31, 31, 3], edge_delay=0.0)
+    kick[(time >= judged[2] + PERIOD / 2) & (time < judged[3])] = 0.0
+    weight = loop_measure.weight_wave(time, bits, VDD)
+    scale = 0.25e-12 * 8 / PERIOD
+    phase = loop_measure.kick_phase(time, kick, weight, judged, VDD, scale)
+    assert phase == pytest.approx([31 * 0.25e-12 * 8, 0.0, 1.5 * 0.25e-12 * 8], abs=0.02e-12)
+    with pytest.raises(MeasurementError):
+        loop_measure.kick_phase(time, kick, weight, judged[:1], VDD, scale)
+    with pytest.raises(MeasurementError):
+        loop_measure.kick_phase(time, kick, weight, judged + 30e-9, VDD, scale)
+
+
+def ratio_case(effect, expected_size, drift=3e-12):
+    """Errors whose change after early decisions is effect more than after late ones."""
+    early = np.array([0, 0, 1, 1, 0, 1, 0, 0, 1, 0], dtype=bool)
+    errors = [60e-12]
+    for decision in early[:-1]:
+        errors.append(errors[-1] + drift + (effect / 2 if decision else -effect / 2))
+    expected = np.where(early[:-1], expected_size, 0.0)
+    return np.array(errors), early, expected
+
+
+@pytest.mark.parametrize("effect, ratio", [(40e-12, 1.0), (20e-12, 0.5), (-40e-12, -1.0), (80e-12, 2.0)])
+def test_kick_ratio_known_answer_and_sign(effect, ratio):
+    errors, early, expected = ratio_case(effect, 40e-12)
+    assert loop_measure.kick_ratio(errors, early, expected) == pytest.approx(ratio)
+
+
+def test_kick_ratio_needs_both_decisions_and_an_expected_kick():
+    errors, early, expected = ratio_case(40e-12, 40e-12)
+    assert loop_measure.kick_ratio(errors, np.ones(10, dtype=bool), expected) is None
+    assert loop_measure.kick_ratio(errors, np.zeros(10, dtype=bool), expected) is None
+    with pytest.raises(MeasurementError):
+        loop_measure.kick_ratio(errors, early, expected[:-1])
+    with pytest.raises(MeasurementError):
+        loop_measure.kick_ratio(errors, early, -expected)
+
+
+def test_reversals_count_changes_of_decision():
+    assert loop_measure.reversals([0, 0, 1, 1, 0, 1]) == 3
+    assert loop_measure.reversals([1, 1, 1]) == 0

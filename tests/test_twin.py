@@ -164,6 +164,17 @@ def test_two_armed_edges_fail():
         twin.measure(waves, RATIO)
 
 
+def test_a_given_start_serves_a_free_running_ring():
+    # With go high throughout, the start comes from the caller, and the figures stay the same
+    expected = twin.measure(bench_waves(), RATIO)
+    waves = bench_waves()
+    waves["v(go)"] = np.full_like(waves["time"], VDD)
+    figures = twin.measure(waves, RATIO, start=START - 1e-9)
+    assert figures["twin_error_signed_ps"] == pytest.approx(expected["twin_error_signed_ps"])
+    with pytest.raises(twin.MeasurementError):
+        twin.measure(waves, RATIO, start=50e-9)
+
+
 # Files
 
 def test_file_round_trip_and_command_line(tmp_path, capsys):

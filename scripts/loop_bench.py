@@ -106,19 +106,22 @@ CALIBRATION_TAIL = 4e-9
 ENTRY_CYCLE = 0
 
 # Settling run
-# It enters tracking a few fine-2 steps off, with its start a nanosecond late.
+# It enters tracking a few fine-2 steps off, with its start about 200 ps late. Larger phase errors
+# are loss-of-lock cases, which the logic bench holds.
 SETTLE_CODE_OFFSET = 4
-SETTLE_PHASE_OFFSET = 1e-9
+SETTLE_PHASE_OFFSET = 200e-12
 SETTLE_TRACKING_CYCLES = 40
+
+# Kick unit over one fine-2 load at each corner
+# These are the kick bench's kick_unit_over_fine2 on the schematic (page "Kick loads", section
+# Results). The bench's ring runs at code 0, so its ratio carries over to 400 MHz and its
+# picoseconds do not, and the behavioural ring takes the ratio times the fitted fine-2 step.
+SETTLE_KICK_RATIO = dict(tt=0.256, slow=0.261, fast=0.254)
 
 # Kick units a fine-2 code in the logic's compensation of the kick's mean
 # The DCO's kick bank takes the logic's kick_weight, and its unit is a quarter of a fine-2 load, so
 # the transistor run takes the law's 4 units a code.
 KICK_UNITS = 4
-
-# The settling run's behavioural ring adds one fine-2 step while kick is high, whatever the weight,
-# so its logic keeps the compensation off and its word enters at the codes.
-SETTLE_KICK_UNITS = 0
 
 # Kick bank's weight ports
 BANK_PORTS = [f"kick_weight{bit}" for bit in range(5)]
@@ -827,13 +830,30 @@ def judge_locked(setup, folder):
 
 # Settling run
 
-def without_bank_ports(analog):
-    """The analog top's text with the oscillator's kick bank ports dropped, as the behavioural ring has none."""
-    analog, banks = re.subn(r"^(xdco .*) " + " ".join(BANK_PORTS) + "$", r"\g<1>", analog, flags=re.MULTILINE)
+def check_bank_ports(analog):
+    """Fail unless the analog top holds one oscillator with the kick bank's ports after kick."""
+    banks = len(re.findall(r"^xdco .* kick " + " ".join(BANK_PORTS) + "$", analog, flags=re.MULTILINE))
     if banks != 1:
         raise BenchError(f"the analog top holds {banks} oscillators with the kick bank's ports where "
                          "the settling run expects one")
-    return analog
+
+
+def check_behavioural_ports():
+    """Fail where a behavioural model's ports differ from those of the cell it stands for."""
+    for cell, model in BEHAVIOURAL.items():
+        ports = subckt_ports(ROOT / "circuits" / f"{cell}.sp", cell)
+        stand_in = subckt_ports(ROOT / "benches" / "behavioural" / f"{model}.sp", model)
+        if stand_in != ports:
+            raise BenchError(f"{model} has ports {stand_in}, where {cell} has {ports}")
+
+
+def kick_unit(corner, fine2):
+    """The behavioural ring's kick unit, the kick bench's ratio at the corner times the fine-2 step."""
+    if corner not in SETTLE_KICK_RATIO:
+        raise BenchError(f"the kick bench gives no kick unit at {corner}")
+    if fine2 <= 0:
+        raise BenchError(f"the fitted fine-2 step {fine2 * 1e12:.4f} ps is not positive")
+    return SETTLE_KICK_RATIO[corner] * fine2
 
 
 def settle_deck(setup, fit, codes, logic, stop):
@@ -847,13 +867,24 @@ def settle_deck(setup, fit, codes, logic, stop):
     uniform = codes["coarse"] * fit["coarse"] + codes["fine1"] * fit["fine1"] + codes["fine2"] * fit["fine2"]
     fixed = fit["fixed"] + setup.codes.delay(fit, codes) - uniform
     start = fit["start"] + SETTLE_PHASE_OFFSET
-    analog = without_bank_ports(analog)
-    analog = re.sub(r"(\s)dco$", (
+
+    # Keep the kick bank's ports, which the behavioural ring takes as the DCO does
+    check_bank_ports(analog)
+    check_behavioural_ports()
+    kick = kick_unit(setup.corner, fit["fine2"])
+    print(f"loop: the settling run's kick unit is {kick * 1e15:.1f} fs of half period, "
+          f"{SETTLE_KICK_RATIO[setup.corner]} of the fine-2 step", flush=True)
+
+    # Swap the models on instance lines only, since the DCO's .ends line also ends in dco
+    analog, rings = re.subn(r"^([^.*\n].*\s)dco$", (
         rf"\g<1>dco_behavioural FIXED={fixed:.5e} COARSE={fit['coarse']:.5e} "
-        rf"FINE1={fit['fine1']:.5e} FINE2={fit['fine2']:.5e} START={start:.5e}"),
+        rf"FINE1={fit['fine1']:.5e} FINE2={fit['fine2']:.5e} KICK={kick:.5e} START={start:.5e}"),
         analog, flags=re.MULTILINE)
-    analog = re.sub(r"(\s)div_tspc$", rf"\g<1>div_behavioural DELAY={fit['clk_to_div']:.5e}",
-                    analog, flags=re.MULTILINE)
+    analog, dividers = re.subn(r"^([^.*\n].*\s)div_tspc$", rf"\g<1>div_behavioural DELAY={fit['clk_to_div']:.5e}",
+                               analog, flags=re.MULTILINE)
+    if (rings, dividers) != (1, 1):
+        raise BenchError(f"the analog top holds {rings} rings and {dividers} dividers where the settling "
+                         "run expects one of each")
 
     # Leave out the output buffer, which lies outside the loop and cannot act on it here, because
     # the behavioural ring drives clk as an ideal source. Its edges into 200 fF cost 44% of the CPU
@@ -877,7 +908,11 @@ def settle_deck(setup, fit, codes, logic, stop):
 
 
 def judge_settle(setup, folder):
-    """Worst phase error of the last ten cycles, after at least 40 cycles of tracking."""
+    """Worst phase error of the last ten cycles, after at least 40 cycles of tracking.
+
+    Returns the worst magnitude, the tracking cycles before the first judged edge and the judged
+    phase errors, positive where div is late.
+    """
     waves = read_waves(folder)
     time, vdd = waves["time"], setup.vdd
     sample = loop_measure.rising(time, waves["v(xana.xdet.sa_clk)"], vdd)
@@ -899,7 +934,7 @@ def judge_settle(setup, folder):
         raise BenchError(f"the settling run judges after {cycles:.0f} tracking cycles, "
                          f"{SETTLE_TRACKING_CYCLES} are needed")
     errors = phase_error.phase_errors(judged, divided, REFERENCE_PERIOD)
-    return phase_error.worst_magnitude(errors), cycles
+    return phase_error.worst_magnitude(errors), cycles, errors
 
 
 # Paths that go at once
@@ -907,11 +942,14 @@ def judge_settle(setup, folder):
 def settle_path(setup, fit, codes):
     """Build the logic for the settling run, run it and judge it."""
     folder = setup.folder_for("settle")
-    logic = build_logic(folder, tracking_parameters(codes, SETTLE_KICK_UNITS))
+
+    # Compensate the kick's mean as the transistor run does, at the law's units a code
+    logic = build_logic(folder, tracking_parameters(codes))
     stop = run_stop(SETTLE_TRACKING_CYCLES + CYCLES_JUDGED - 1)
     setup.run("settle", settle_deck(setup, fit, codes, logic, stop), "settle")
-    error, cycles = judge_settle(setup, folder)
-    print(f"loop: settling run judged after {cycles:.0f} tracking cycles", flush=True)
+    error, cycles, errors = judge_settle(setup, folder)
+    print(f"loop: settling run judged after {cycles:.0f} tracking cycles, phase errors "
+          + ", ".join(f"{value * 1e12:.1f}" for value in errors) + " ps", flush=True)
     setup.report("settle_error_ps", error * 1e12)
     setup.report("cosim_reversals", int((folder / "reversals").read_text()))
     return folder

@@ -1,12 +1,13 @@
 * behavioural DCO
 .subckt dco_behavioural
-+ ref go acq tc kick group0 group1 group2 group3 group4 group5 group6 group7 entry0 entry1
++ ref go acq tc kick kick_weight0 kick_weight1 kick_weight2 kick_weight3 kick_weight4 group0
++ group1 group2 group3 group4 group5 group6 group7 entry0 entry1
 + entry2 entry3 entry4 entry5 entry6 entry7 f1_0 f1_1 f1_2 f1_3 f1_4 f1_5 f1_6 f1_7 f2_0 f2_1
 + f2_2 f2_3 f2_4 f2_5 f2_6 f2_7 f2_8 f2_9 f2_10 f2_11 f2_12 f2_13 f2_14 f2_15 f2_16 f2_17 f2_18
 + f2_19 f2_20 f2_21 f2_22 f2_23 f2_24 f2_25 f2_26 f2_27 f2_28 f2_29 f2_30 f2_31 f2_32 f2_33
 + f2_34 f2_35 f2_36 f2_37 f2_38 f2_39 f2_40 f2_41 f2_42 f2_43 f2_44 f2_45 f2_46 f2_47 vbn vbp
 + clk run vdd vss
-+ FIXED=600p COARSE=50p FINE1=8p FINE2=0.3p START=1p
++ FIXED=600p COARSE=50p FINE1=8p FINE2=0.3p KICK=0.075p START=1p
 
 * Bridge and gate models
 * XSPICE defaults to 1 ns edges and delays, so every model here sets its own picosecond delays.
@@ -27,8 +28,9 @@
 .model path_select d_lut rise_delay=1p fall_delay=1p table_values="00011011"
 
 * Stage delays
-* Every stage adds its select delay, and each fine-2 stage 1 ps more, so the fixed delay is cut by all of them.
-.model fixed_delay d_buffer rise_delay={FIXED - 25p} fall_delay={FIXED - 25p}
+* Every stage adds its select delay, and each fine-2 and kick stage 1 ps more, so the fixed delay
+* is cut by all of them.
+.model fixed_delay d_buffer rise_delay={FIXED - 33p} fall_delay={FIXED - 33p}
 .model coarse_delay0 d_buffer rise_delay={1 * COARSE} fall_delay={1 * COARSE}
 .model coarse_delay1 d_buffer rise_delay={2 * COARSE} fall_delay={2 * COARSE}
 .model coarse_delay2 d_buffer rise_delay={4 * COARSE} fall_delay={4 * COARSE}
@@ -46,15 +48,23 @@
 .model fine2_delay3 d_buffer rise_delay={1p + 8 * FINE2} fall_delay={1p + 8 * FINE2}
 .model fine2_delay4 d_buffer rise_delay={1p + 16 * FINE2} fall_delay={1p + 16 * FINE2}
 .model fine2_delay5 d_buffer rise_delay={1p + 32 * FINE2} fall_delay={1p + 32 * FINE2}
+* KICK is one unit of the kick bank, which adds to the half period while kick and its weight bit are high.
+.model kick_delay0 d_buffer rise_delay={1p + 1 * KICK} fall_delay={1p + 1 * KICK}
+.model kick_delay1 d_buffer rise_delay={1p + 2 * KICK} fall_delay={1p + 2 * KICK}
+.model kick_delay2 d_buffer rise_delay={1p + 4 * KICK} fall_delay={1p + 4 * KICK}
+.model kick_delay3 d_buffer rise_delay={1p + 8 * KICK} fall_delay={1p + 8 * KICK}
+.model kick_delay4 d_buffer rise_delay={1p + 16 * KICK} fall_delay={1p + 16 * KICK}
 
 * Sample the inputs
 Ainputs
-+ [ ref go acq tc kick group0 group1 group2 group3 group4 group5 group6 group7 entry0 entry1
++ [ ref go acq tc kick kick_weight0 kick_weight1 kick_weight2 kick_weight3 kick_weight4 group0
++ group1 group2 group3 group4 group5 group6 group7 entry0 entry1
 + entry2 entry3 entry4 entry5 entry6 entry7 f1_0 f1_1 f1_2 f1_3 f1_4 f1_5 f1_6 f1_7 f2_0 f2_1
 + f2_2 f2_3 f2_4 f2_5 f2_6 f2_7 f2_8 f2_9 f2_10 f2_11 f2_12 f2_13 f2_14 f2_15 f2_16 f2_17 f2_18
 + f2_19 f2_20 f2_21 f2_22 f2_23 f2_24 f2_25 f2_26 f2_27 f2_28 f2_29 f2_30 f2_31 f2_32 f2_33
 + f2_34 f2_35 f2_36 f2_37 f2_38 f2_39 f2_40 f2_41 f2_42 f2_43 f2_44 f2_45 f2_46 f2_47 ]
-+ [ d_ref d_go d_acq d_tc d_kick d_group0 d_group1 d_group2 d_group3 d_group4 d_group5 d_group6
++ [ d_ref d_go d_acq d_tc d_kick d_kick_weight0 d_kick_weight1 d_kick_weight2 d_kick_weight3
++ d_kick_weight4 d_group0 d_group1 d_group2 d_group3 d_group4 d_group5 d_group6
 + d_group7 d_entry0 d_entry1 d_entry2 d_entry3 d_entry4 d_entry5 d_entry6 d_entry7 d_f1_0
 + d_f1_1 d_f1_2 d_f1_3 d_f1_4 d_f1_5 d_f1_6 d_f1_7 d_f2_0 d_f2_1 d_f2_2 d_f2_3 d_f2_4 d_f2_5
 + d_f2_6 d_f2_7 d_f2_8 d_f2_9 d_f2_10 d_f2_11 d_f2_12 d_f2_13 d_f2_14 d_f2_15 d_f2_16 d_f2_17
@@ -207,9 +217,29 @@ Afine2_4_select [fine2_bit4 fine2_4_long fine2_4_short] fine2_4_out path_select
 Afine2_5_long fine2_4_out fine2_5_long fine2_delay5
 Afine2_5_short fine2_4_out fine2_5_short gate_buf
 Afine2_5_select [fine2_bit5 fine2_5_long fine2_5_short] fine2_5_out path_select
-Akick_long fine2_5_out kick_long fine2_delay0
-Akick_short fine2_5_out kick_short gate_buf
-Akick_select [d_kick kick_long kick_short] clk_d path_select
+* Enable each binary group of kick units while kick is high
+Akick_enable0 [d_kick d_kick_weight0] kick_on0 gate_and
+Akick_enable1 [d_kick d_kick_weight1] kick_on1 gate_and
+Akick_enable2 [d_kick d_kick_weight2] kick_on2 gate_and
+Akick_enable3 [d_kick d_kick_weight3] kick_on3 gate_and
+Akick_enable4 [d_kick d_kick_weight4] kick_on4 gate_and
+
+* Add the enabled units in binary stages, like the fine-2 stages
+Akick0_long fine2_5_out kick0_long kick_delay0
+Akick0_short fine2_5_out kick0_short gate_buf
+Akick0_select [kick_on0 kick0_long kick0_short] kick0_out path_select
+Akick1_long kick0_out kick1_long kick_delay1
+Akick1_short kick0_out kick1_short gate_buf
+Akick1_select [kick_on1 kick1_long kick1_short] kick1_out path_select
+Akick2_long kick1_out kick2_long kick_delay2
+Akick2_short kick1_out kick2_short gate_buf
+Akick2_select [kick_on2 kick2_long kick2_short] kick2_out path_select
+Akick3_long kick2_out kick3_long kick_delay3
+Akick3_short kick2_out kick3_short gate_buf
+Akick3_select [kick_on3 kick3_long kick3_short] kick3_out path_select
+Akick4_long kick3_out kick4_long kick_delay4
+Akick4_short kick3_out kick4_short gate_buf
+Akick4_select [kick_on4 kick4_long kick4_short] clk_d path_select
 
 * Report the ring as running until its last rising edge has passed
 Arun [latch clk_n] run_d gate_or

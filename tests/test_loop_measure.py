@@ -132,6 +132,24 @@ def test_start_state_reports_the_divider_and_the_ring():
     assert [item.split()[0] for item in wrong] == ["run"]
 
 
+def test_start_state_reports_a_bias_error_on_vbp_alone():
+    time, reference, waves = start_waves()
+    waves["vbp"] = waves["vbp"] + 1.5e-3
+    error, wrong = check_start(time, reference, waves)
+    assert error == pytest.approx(1.5e-3, abs=1e-9)
+    assert wrong == []
+
+
+def test_start_state_takes_the_worst_bias_error_in_either_order():
+    # The larger error lies on the second vector, then on the first
+    for vbn_error, vbp_error in [(0.3e-3, -1.2e-3), (1.2e-3, 0.3e-3)]:
+        time, reference, waves = start_waves(bias_error=vbn_error)
+        waves["vbp"] = waves["vbp"] + vbp_error
+        error, _ = check_start(time, reference, waves)
+        print(f"vbn {vbn_error * 1e3:+.1f} mV, vbp {vbp_error * 1e3:+.1f} mV: worst {error * 1e3:.3f} mV")
+        assert error == pytest.approx(1.2e-3, abs=1e-9)
+
+
 def test_start_state_without_a_reference_edge_fails():
     time, reference, waves = start_waves()
     with pytest.raises(MeasurementError, match="reference edge"):
@@ -240,6 +258,37 @@ def test_count_rejects_a_wrong_count():
     # A missing and an extra div edge
     assert not loop_measure.count_ok(judged, np.delete(judged, 4) + 30e-12, PERIOD, 8)
     assert not loop_measure.count_ok(judged, np.sort(np.append(judged, judged[3] + 5e-9)), PERIOD, 8)
+
+
+def test_count_rejects_a_right_count_with_a_wrong_spacing():
+    judged = 45e-9 + PERIOD * np.arange(10)
+    divided = judged + 30e-12
+    # Move one div edge 2 ns late, which leaves one edge in every cycle
+    divided[6] += 2e-9
+    assert not loop_measure.count_ok(judged, divided, PERIOD, 8)
+    # Move two neighbouring edges, one early and one late, which keeps the count as well
+    divided = judged + 30e-12
+    divided[3] -= 1.6e-9
+    divided[4] += 1.6e-9
+    assert not loop_measure.count_ok(judged, divided, PERIOD, 8)
+
+
+def test_count_rejects_a_missing_last_edge_with_right_spacings():
+    judged = 45e-9 + PERIOD * np.arange(10)
+    assert not loop_measure.count_ok(judged, judged[:9] + 30e-12, PERIOD, 8)
+
+
+@pytest.mark.parametrize("ratio", [4, 8])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_count_spacing_tolerance_is_half_a_count(ratio, sign):
+    # Every other div edge is moved, so every spacing is off by the same share of period / (2M)
+    judged = 45e-9 + PERIOD * np.arange(10)
+    tolerance = PERIOD / (2 * ratio)
+    for share, expected in [(0.96, True), (1.04, False)]:
+        offset = sign * share * tolerance
+        divided = judged + 30e-12 + offset * (np.arange(10) % 2)
+        print(f"M = {ratio}, spacing off by {offset * 1e12:+.0f} ps: count_ok {expected}")
+        assert loop_measure.count_ok(judged, divided, PERIOD, ratio) is expected
 
 
 # Kick sign

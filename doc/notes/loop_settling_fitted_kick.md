@@ -16,6 +16,6 @@ You get these figures from a settling run alone, started from CI's last calibrat
 
 The phase holds for a few cycles while the gear undoes the four codes, then falls within 100 ps and stays near the detector's lock point, about 35, 52 and 25 ps at tt, slow and fast, and it never crosses zero. The same start from CI's fit with the earlier ring and settings gave 1158.976 ps at tt, CI's figure to the last digit (build/runs/baseline_tt, 308 s of CPU).
 
-These runs take the fit and codes of CI's last run and do not run the fit or the calibration. The entry with the codes four below, which the bench takes where fine-2 has no room above, was not run.
+These runs take the fit and codes of CI's last run and do not run the fit or the calibration. The whole loop bench at tt with the fit taken from CI's fit.json ran the calibration again, came to CI's codes and rest of -0.491 fine-2 steps, and gave the same 41.087 ps (build/runs/bench_tt, 296 s of CPU for the settling run, 1551 s for the bench), with the transistor run's 73.509 ps unchanged. The entry with the codes four below, which the bench takes where fine-2 has no room above, was not run.
 
 tests/test_dco_behavioural.py runs the behavioural ring alone in ngspice and checks its period at fixed codes with kick low, kick high with no weight, weight without kick, and weights 1, 2, 4, 8, 16, 31, 21 and 10, each to 0.02 ps. Four faults planted in copies of the ring (stage 3 at half its weight, two weight bits swapped, bit 4 on without kick, and the fixed delay not cut for the new stages) each failed 1 to 12 of its 13 tests.

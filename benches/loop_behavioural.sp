@@ -48,7 +48,8 @@ Xtdc
 + ref tdc_go tdc_clear vbn vbp l0 l1 l2 l3 l4 l5 t0 t1 t2 t3 t4 t5 t6 t7 vdd 0
 + tdc_behavioural
 Xdco
-+ ref go acq tc kick group0 group1 group2 group3 group4 group5 group6 group7 entry0 entry1
++ ref go acq tc kick kick_weight0 kick_weight1 kick_weight2 kick_weight3 kick_weight4
++ group0 group1 group2 group3 group4 group5 group6 group7 entry0 entry1
 + entry2 entry3 entry4 entry5 entry6 entry7 f1_0 f1_1 f1_2 f1_3 f1_4 f1_5 f1_6 f1_7 f2_0 f2_1
 + f2_2 f2_3 f2_4 f2_5 f2_6 f2_7 f2_8 f2_9 f2_10 f2_11 f2_12 f2_13 f2_14 f2_15 f2_16 f2_17 f2_18
 + f2_19 f2_20 f2_21 f2_22 f2_23 f2_24 f2_25 f2_26 f2_27 f2_28 f2_29 f2_30 f2_31 f2_32 f2_33

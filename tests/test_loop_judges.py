@@ -27,6 +27,11 @@ CLOCK_DELAY = 300e-12
 ERRORS = np.array([40, -25, 60, -10, 35, -55, 20, -70, 15, -30]) * 1e-12
 CURRENT_ANALOG, CURRENT_BUFFER = -0.30e-3, -0.12e-3
 
+# A fine-2 step of 1 ps a period and the ceiling's kick of 31 quarter codes, which adds 62 ps a
+# cycle at M = 8 while it acts
+FINE2_HALF = 0.5e-12
+KICK_WEIGHT = 31
+
 
 def setup():
     return argparse.Namespace(vdd=VDD, report=lambda name, value: print(f"{name} = {value:.3f}"))
@@ -67,8 +72,13 @@ def write_locked(path, errors=ERRORS, early=None):
     stop = loop_bench.run_stop(loop_bench.LOCKED_CYCLES)
     vectors, judged = loop_vectors(loop_bench.LOCKED_CYCLES + 1, errors)
     early = errors < 0 if early is None else early
+
+    # Act with the kick from each early decision to the next edge
+    kicks = [(edge + 0.3e-9, int(level)) for edge, level in zip(judged, early)] + [(judged[-1] + 1e-9, 0)]
+    vectors.update({f"v({port})": VDD * ((KICK_WEIGHT >> bit) & 1) for bit, port in enumerate(loop_bench.BANK_PORTS)})
     vectors.update({
         "v(early)": decision_wave(judged, early),
+        "v(xana.kick)": loop_waves.level_wave(kicks),
         "v(track)": loop_waves.level_wave([(1.1e-9, 1)]),
         "i(vanalog)": CURRENT_ANALOG,
         "i(vbuffer)": CURRENT_BUFFER,
@@ -83,7 +93,7 @@ def write_locked(path, errors=ERRORS, early=None):
 
 def test_locked_judge_known_errors_and_decisions(tmp_path):
     write_locked(tmp_path)
-    _, figures, errors, early = loop_bench.judge_locked(setup(), tmp_path)
+    _, figures, errors, early, _ = loop_bench.judge_locked(setup(), tmp_path, FINE2_HALF)
     print("errors " + ", ".join(f"{value * 1e12:+.2f}" for value in errors) + f" ps, figures {figures}")
     assert errors == pytest.approx(ERRORS, abs=0.01e-12)
     assert list(early) == list(ERRORS < 0)
@@ -93,10 +103,32 @@ def test_locked_judge_known_errors_and_decisions(tmp_path):
     assert figures["power_mw"] == pytest.approx(VDD * 0.42, rel=1e-6)
 
 
+def test_locked_judge_kick_against_its_weight_unit_and_ratio(tmp_path):
+    # After early decisions the phase moves 72.5 ps on average, after late ones -72 ps, so 144.5 ps
+    # against 62 ps expected; with a fine-2 step five times larger, 310 ps are expected and half
+    # of that is not reached
+    judged = write_locked(tmp_path)
+    _, figures, _, early, expected = loop_bench.judge_locked(setup(), tmp_path, FINE2_HALF)
+    # The kick acts from 0.3 ns after its edge to 0.3 ns after the next, so 0.3 ns of it falls in
+    # the cycle after a late decision where a late one follows an early one
+    spill = 62e-12 * 0.3e-9 / REFERENCE_PERIOD
+    assert expected[early[:-1]] == pytest.approx(62e-12 - spill, rel=0.01)
+    assert expected[~early[:-1]][1:] == pytest.approx(spill, rel=0.05)
+    predicted = expected[early[:-1]].mean() - expected[~early[:-1]].mean()
+    assert figures["kick_ratio"] == pytest.approx(144.5e-12 / predicted, rel=0.01)
+    assert 2.2 < figures["kick_ratio"] < 2.5
+    assert figures["entry_error_ps"] == pytest.approx(40.0, abs=0.01)
+    assert (figures["early_decisions"], figures["late_decisions"], figures["decision_reversals"]) == (5, 5, 9)
+    _, figures, _, _, _ = loop_bench.judge_locked(setup(), tmp_path, 5 * FINE2_HALF)
+    assert figures["kick_ratio"] == pytest.approx(144.5e-12 / (5 * predicted), rel=0.01)
+    assert figures["kick_sign_ok"] == 0
+    assert len(judged) == 10
+
+
 def test_locked_judge_of_a_kick_the_wrong_way(tmp_path):
     # The same errors with every decision inverted show a kick that pushes the phase further out
     write_locked(tmp_path, early=ERRORS > 0)
-    _, figures, errors, early = loop_bench.judge_locked(setup(), tmp_path)
+    _, figures, errors, early, _ = loop_bench.judge_locked(setup(), tmp_path, FINE2_HALF)
     assert errors == pytest.approx(ERRORS, abs=0.01e-12)
     assert list(early) == list(ERRORS > 0)
     assert figures["kick_sign_ok"] == 0
@@ -107,7 +139,7 @@ def test_locked_judge_of_div_late_in_every_cycle(tmp_path):
     # Late errors only, the largest first, and a count that holds
     late = np.array([90, 80, 70, 60, 50, 40, 30, 20, 10, 5]) * 1e-12
     write_locked(tmp_path, errors=late, early=np.zeros(10, dtype=bool))
-    _, figures, errors, early = loop_bench.judge_locked(setup(), tmp_path)
+    _, figures, errors, early, _ = loop_bench.judge_locked(setup(), tmp_path, FINE2_HALF)
     assert errors == pytest.approx(late, abs=0.01e-12)
     assert np.all(errors > 0)
     assert figures["lock_error_ps"] == pytest.approx(90.0, abs=0.01)
@@ -120,7 +152,7 @@ def test_locked_judge_of_a_missing_div_edge(tmp_path):
     errors[4] = 10.5e-9
     write_locked(tmp_path, errors=errors)
     with pytest.raises(MeasurementError, match="half a period"):
-        loop_bench.judge_locked(setup(), tmp_path)
+        loop_bench.judge_locked(setup(), tmp_path, FINE2_HALF)
 
 
 def test_locked_judge_of_a_wrong_spacing(tmp_path):
@@ -128,7 +160,7 @@ def test_locked_judge_of_a_wrong_spacing(tmp_path):
     errors = ERRORS.copy()
     errors[5] = 1.5e-9
     write_locked(tmp_path, errors=errors)
-    _, figures, found, _ = loop_bench.judge_locked(setup(), tmp_path)
+    _, figures, found, _, _ = loop_bench.judge_locked(setup(), tmp_path, FINE2_HALF)
     assert found[5] == pytest.approx(1.5e-9, abs=0.01e-12)
     assert figures["count_ok"] == 0
 
@@ -141,7 +173,7 @@ def test_locked_judge_without_a_vector_fails(tmp_path):
     rows = [" ".join(word for index, word in enumerate(line.split()) if index != column) for line in text]
     (tmp_path / "waves.dat").write_text("\n".join(rows) + "\n")
     with pytest.raises(KeyError):
-        loop_bench.judge_locked(setup(), tmp_path)
+        loop_bench.judge_locked(setup(), tmp_path, FINE2_HALF)
 
 
 def test_locked_judge_of_a_garbled_file_fails(tmp_path):
@@ -150,7 +182,7 @@ def test_locked_judge_of_a_garbled_file_fails(tmp_path):
     lines[40] = lines[40].replace("e", "x", 1)
     (tmp_path / "waves.dat").write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasurementError, match="unparsed"):
-        loop_bench.judge_locked(setup(), tmp_path)
+        loop_bench.judge_locked(setup(), tmp_path, FINE2_HALF)
 
 
 # Settling run

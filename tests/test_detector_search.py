@@ -12,7 +12,11 @@ ROOT = Path(__file__).resolve().parents[1]
 SEARCH = ROOT / "benches" / "detector_search.sp"
 STANDIN = ROOT / "tests" / "cases" / "detector_standin.sp"
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+
+
+def test_ngspice_is_on_path():
+    # Fail, never skip, where the simulator that the search runs in is missing
+    assert shutil.which("ngspice") is not None, "ngspice is not on PATH"
 
 
 def run_search(tmp_path, **params):

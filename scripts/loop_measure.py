@@ -200,24 +200,6 @@ def count_ok(judged, divided_edges, period, ratio):
     return bool(np.all(np.abs(spacing - period) < period / (2 * ratio)))
 
 
-def kick_sign_ok(errors, early):
-    """Whether div moves later after early decisions than after late ones.
-
-    errors holds the phase error at each judged edge and early the decision taken at it. A
-    residual frequency error adds the same drift after both, so only their difference shows the
-    sign of the correction.
-    """
-    errors = np.asarray(errors)
-    early = np.asarray(early, dtype=bool)
-    if len(errors) != len(early) or len(errors) < 3:
-        raise MeasurementError("the kick check needs a decision at every judged edge")
-    change = np.diff(errors)
-    decided = early[:-1]
-    if decided.all() or not decided.any():
-        return False
-    return bool(change[decided].mean() > change[~decided].mean())
-
-
 def decisions(time, early, judged, vdd, delay):
     """The retimed decision of each judged edge, read delay after it."""
     if judged[-1] + delay > time[-1]:

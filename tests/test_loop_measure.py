@@ -291,35 +291,6 @@ def test_count_spacing_tolerance_is_half_a_count(ratio, sign):
         assert loop_measure.count_ok(judged, divided, PERIOD, ratio) is expected
 
 
-# Kick sign
-
-def kick_case(effect):
-    """Phase errors that move by effect after an early decision and against it after a late one."""
-    early = np.array([1, 0, 1, 1, 0, 0, 1, 0, 1, 0], dtype=bool)
-    errors = [0.0]
-    for decision in early[:-1]:
-        errors.append(errors[-1] + 2e-12 + (effect if decision else -effect))
-    return np.array(errors), early
-
-
-def test_kick_sign_of_a_right_correction():
-    errors, early = kick_case(5e-12)
-    assert loop_measure.kick_sign_ok(errors, early)
-
-
-def test_kick_sign_of_a_swapped_correction():
-    errors, early = kick_case(-5e-12)
-    assert not loop_measure.kick_sign_ok(errors, early)
-
-
-def test_kick_sign_needs_both_decisions():
-    errors, _ = kick_case(5e-12)
-    assert not loop_measure.kick_sign_ok(errors, np.ones(10, dtype=bool))
-    assert not loop_measure.kick_sign_ok(errors, np.zeros(10, dtype=bool))
-    with pytest.raises(MeasurementError):
-        loop_measure.kick_sign_ok(errors, np.ones(9, dtype=bool))
-
-
 def test_decisions_are_read_after_each_edge():
     time = np.arange(0, 120e-9, 10e-12)
     judged = 5.3e-9 + PERIOD * np.arange(5)

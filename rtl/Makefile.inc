@@ -3,8 +3,8 @@ RTL_SOURCES := $(wildcard rtl/*.sv)
 RTL_BUILD := build/rtl
 LOOP_RUN := build/loop_behavioural
 LOOP_TRACKING_RUN := build/loop_behavioural_tracking
-IVERILOG ?= /usr/local/bin/iverilog
-VVP ?= /usr/local/bin/vvp
+IVERILOG ?= iverilog
+VVP ?= vvp
 NGSPICE ?= ngspice
 
 # d_cosim images run the logic under a top whose ports are 32 bits wide at most

@@ -19,7 +19,7 @@
 .model gate_inv d_inverter rise_delay=1p fall_delay=1p
 .model gate_buf d_buffer rise_delay=1p fall_delay=1p
 * The start pulse is 100 ps wide. A 20 ps pulse through the start delay was lost at one pair of
-* start and ring delays, and the ring never started (doc/notes/behavioural_start_pulse.md).
+* start and ring delays, and the ring never started (note "Behavioural ring that never started").
 .model gate_late d_inverter rise_delay=100p fall_delay=100p
 .model gate_late_buf d_buffer rise_delay=20p fall_delay=20p
 .model flop d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0

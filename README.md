@@ -76,7 +76,7 @@ Two commands do all the work on a fresh machine. Each first installs the Python 
 | `make lock` | runs the loop bench at the typical corner, prints its figures and writes doc/img/lock_tt.png |
 | `make test` | runs the unit tests and the logic's benches, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-`make lock` takes about an hour of wall time on an 8-core machine (doc/notes/loop_cpu_time.md). To run the loop bench at another corner, or in a folder of your own, call it directly, for example `python3 scripts/loop_bench.py --corner slow --folder build/work/loop/slow`. `--judge FOLDER` prints the figures of an earlier transistor run again from its waves. While designing, `--pool N` runs fewer ngspice processes at once, `--fit FILE` takes the fit from an earlier run's fit.json, and `--skip-settle` leaves out the settling run, after which the bench fails.
+`make lock` takes about an hour of wall time on an 8-core machine (note "CPU time of the loop bench"). To run the loop bench at another corner, or in a folder of your own, call it directly, for example `python3 scripts/loop_bench.py --corner slow --folder build/work/loop/slow`. `--judge FOLDER` prints the figures of an earlier transistor run again from its waves. While designing, `--pool N` runs fewer ngspice processes at once, `--fit FILE` takes the fit from an earlier run's fit.json, and `--skip-settle` leaves out the settling run, after which the bench fails.
 
 Other targets serve the design work.
 
@@ -103,7 +103,7 @@ The closed transistor loop from enable would take hours of ngspice at each corne
 | transistor run | the whole analog top as transistors, the RTL through d_cosim | the loop entered in tracking at the calibrated codes at the release of reset, with the ring started on the first reference edge and the ten cycles after it judged |
 | settling run | the RTL through d_cosim, the ring and divider behavioural and fitted, bias, TDC and detector as transistors, the output buffer left out | the loop entered in tracking four fine-2 steps long with its start 1 ns late, judged over its last ten cycles after 40 cycles of tracking |
 
-The fit's codes go to the first calibration round, with fine-2 placed by the logic's code map of 20 fine-2 codes to a fine-1 code. A round whose code of zero drift keeps the coarse and fine-1 codes ends the calibration with that code rounded to a whole step. Otherwise a second round runs about the corrected codes. Where two rounds do not settle, the transistor run takes the measured codes nearest 400 MHz, and the bench prints calibration_settled as 0 with the steps still off. The calibration measures the fine-2 step itself, because at fast the ring fit's step missed the whole top's by a factor of 1.7. The calibration runs the transistor run's own deck, because the logic's XSPICE instances change ngspice's time steps and with them the ring's period by about 4 ps at typical (doc/notes/calibration_deck_steps.md). After the calibration the settling run and the transistor run go at once. The settling run's behavioural ring takes the fine-2 step of the whole top, and its fixed delay is set so that it runs at 400 MHz at the calibration's code of zero drift.
+The fit's codes go to the first calibration round, with fine-2 placed by the logic's code map of 20 fine-2 codes to a fine-1 code. A round whose code of zero drift keeps the coarse and fine-1 codes ends the calibration with that code rounded to a whole step. Otherwise a second round runs about the corrected codes. Where two rounds do not settle, the transistor run takes the measured codes nearest 400 MHz, and the bench prints calibration_settled as 0 with the steps still off. The calibration measures the fine-2 step itself, because at fast the ring fit's step missed the whole top's by a factor of 1.7. The calibration runs the transistor run's own deck, because the logic's XSPICE instances change ngspice's time steps and with them the ring's period by about 4 ps at typical (note "Calibration deck ran slower than the transistor run at the same codes"). After the calibration the settling run and the transistor run go at once. The settling run's behavioural ring takes the fine-2 step of the whole top, and its fixed delay is set so that it runs at 400 MHz at the calibration's code of zero drift.
 
 Every transistor run starts the same way. Its supplies ramp from zero over 1 ns, and the bench holds the bias nodes at their settled values and the run latches of the ring gate, the detector's twin and the TDC low, through 10 Ohm, until 8 ns. The first reference edge comes at 10 ns. Just before it the bench reads vbn, vbp, run, clk, div and the divider's bits, and the run fails unless the bias is within 1 mV of its settled value, the ring is stopped with clk high and the divider is in its wrap state.
 
@@ -121,7 +121,7 @@ The logic runs as the tracking entry (benches/rtl/vertick_ctrl_tracking.sv insid
 | kick_sign_ok | transistor run | 1 where div moves later after the detector's early decisions than after its late ones, both present |
 | power_mw | transistor run | the analog supply and the output buffer's vddo over the judged cycles, TDC stopped |
 | settle_error_ps | settling run | largest phase error over its last ten cycles |
-| cosim_reversals | settling run | d_cosim's time reversals (doc/notes/cosim_time_reversal.md) |
+| cosim_reversals | settling run | d_cosim's time reversals (note "Time reversals between ngspice and Icarus") |
 | bias_start_mv | every transistor run | the largest distance of vbn or vbp from its settled value at the first reference edge |
 | pool_runs | | ngspice runs at once: the machine's cores divided by the three corners that signoff runs at once, at least one |
 | cpu_fit_s, cpu_settle_s, cpu_calibrate_s, cpu_locked_s, cpu_s | | CPU time (user and system) of the runs of each kind, and of all |

@@ -2,7 +2,7 @@
 
 The transistor run's kick_sign_ok compares the phase change of div after the detector's early decisions with the change after its late ones, read from the retimed decision on the early port. It is 1 only where both decisions occur and div moves later after early ones.
 
-The check was run once against a deliberate test bug. tests/cases/kick_sign_swapped.patch, applied to a copy of scripts/, makes the bench read every decision with its sign swapped, which is how a kick of the wrong sign looks to it. The patched copy judged the waves of the typical transistor run of doc/notes/loop_cpu_time.md again (`python3 scripts/loop_bench.py --judge FOLDER`, schematic, no new simulation).
+The check was run once against a deliberate test bug. tests/cases/kick_sign_swapped.patch, applied to a copy of scripts/, makes the bench read every decision with its sign swapped, which is how a kick of the wrong sign looks to it. The patched copy judged the waves of the typical transistor run of the note "CPU time of the loop bench" again (`python3 scripts/loop_bench.py --judge FOLDER`, schematic, no new simulation).
 
 | Bench | Decisions read, cycles 1 to 10 | kick_sign_ok | lock_error_ps | count_ok |
 |---|---|---|---|---|

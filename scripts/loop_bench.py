@@ -1215,8 +1215,10 @@ def run_bench(setup, arguments):
     setup.report("calibration_rounds", calibration["rounds"])
     setup.report("calibration_settled", int(calibration["settled"]))
     setup.report("calibration_scatter_steps", calibration["scatter_steps"])
-    for name in ["twin_error_ps", "twin_error_signed_ps"]:
-        setup.report(name, calibration["twin"][name])
+    # Print the twin's error in the free-running ring, where acq stays low as in tracking
+    # It differs from the twin bench's, whose ring stops on its terminal count (note "Twin figure
+    # from the calibration runs differs at tt").
+    setup.report("calibration_twin_signed_ps", calibration["twin"]["twin_error_signed_ps"])
     setup.report("calibration_rest_steps", rest)
     print(f"loop: calibrated codes {codes}, {rest:+.2f} fine-2 steps from the target", flush=True)
 

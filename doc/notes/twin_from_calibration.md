@@ -1,6 +1,6 @@
 # Twin figure from the calibration runs differs at tt
 
-The loop bench's calibration runs start the ring on a reference edge with the codes held, so each one holds an aligned start. The bench reads the twin bench's figures from the run at the transistor run's codes (benches/twin.py's measure, with the start given, since go stays high in a free-running ring), and prints them as twin_error_ps and twin_error_signed_ps. The aim was to take the twin_error row from these runs and drop the twin bench from CI.
+The loop bench's calibration runs start the ring on a reference edge with the codes held, so each one holds an aligned start. The bench reads the twin bench's figures from the run at the transistor run's codes (benches/twin.py's measure, with the start given, since go stays high in a free-running ring), and prints the signed error as calibration_twin_signed_ps. The aim was to take the twin_error row from these runs and drop the twin bench from CI.
 
 ## Failure
 
@@ -14,7 +14,7 @@ The two do not agree at tt. Runs of the calibration deck at static codes (schema
 | fast | 12.5 ps | -10.8 ps | | |
 | fast | 10 ps | -6.5 ps | 334.5 ps | -2.5 ps |
 
-The tt twin bench gives a start path of 453.2 ps and a counting edge 37.0 ps early, against 495.3 ps and 2.4 ps here. The runs are the time-step study's (note "Time step and tolerances of the whole top at each corner") and the loop bench's fast run fast17, which printed -6.19 ps.
+The tt twin bench gives a start path of 453.2 ps and a counting edge 37.0 ps early, against 495.3 ps and 2.4 ps here. The runs are the time-step study's (note "Time step and tolerances of the whole top at each corner"). The loop bench's own runs at the 10 ps step, tt17b, slow17 and fast17, gave +36.2, +51.7 and -6.2 ps at their calibrated codes.
 
 ## Cause
 

@@ -1105,7 +1105,7 @@ def transistor_path(setup, fit, codes, first_error):
     for name, value in figures.items():
         setup.report(name, value)
     check_start(setup, waves, "xana.", "locked")
-    return errors
+    return errors, early
 
 
 def run_stop(cycles):
@@ -1120,7 +1120,7 @@ def run_stop(cycles):
 
 # Plot
 
-def plot(settle_folder, locked_errors, setup, image):
+def plot(settle_folder, locked, setup, image):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -1154,20 +1154,26 @@ def plot(settle_folder, locked_errors, setup, image):
     top.plot(cycles, errors, "o-", markersize=3)
     top.set_ylabel("phase error (ps)")
     top.set_title(f"Settling run at {setup.corner}: fitted behavioural ring and divider, RTL, "
-                  "schematic bias, TDC and detector, no output buffer", fontsize=8)
+                  "schematic bias, TDC and detector, no output buffer", fontsize=7)
     for name in ["coarse", "fine1", "fine2"]:
         middle.step(code_cycles, [codes_now[name] for codes_now in decoded], where="post",
                     label={"coarse": "coarse code", "fine1": "fine-1 ones", "fine2": "fine-2 ones"}[name])
     middle.set_xlabel("reference cycles")
     middle.set_ylabel("code")
     middle.legend(loc="upper left", fontsize=7)
-    bottom.plot(np.arange(len(locked_errors)), np.array(locked_errors) * 1e12, "o-", markersize=3)
+    # Mark each judged cycle by its decision
+    locked_errors, early = np.array(locked[0]) * 1e12, np.array(locked[1], dtype=bool)
+    cycles_judged = np.arange(len(locked_errors))
+    bottom.plot(cycles_judged, locked_errors, "-", color="grey", linewidth=1)
+    bottom.plot(cycles_judged[early], locked_errors[early], "o", markersize=4, label="early decision")
+    bottom.plot(cycles_judged[~early], locked_errors[~early], "s", markersize=4, label="late decision")
+    bottom.legend(loc="upper right", fontsize=7)
     bottom.axhline(100, color="grey", linestyle=":")
     bottom.axhline(-100, color="grey", linestyle=":")
     bottom.set_xlabel("judged reference cycles")
     bottom.set_ylabel("phase error (ps)")
-    bottom.set_title("Transistor run entered in tracking: every analog block as schematic transistors, RTL",
-                     fontsize=8)
+    bottom.set_title("Transistor run entered in tracking with div late: every analog block as schematic transistors, RTL",
+                     fontsize=7)
     figure.tight_layout()
     figure.savefig(image, dpi=80)
     print(f"loop: wrote {image}", flush=True)
@@ -1234,7 +1240,7 @@ def run_bench(setup, arguments):
 
     failures = []
     try:
-        locked_errors = setup.pool.submit(transistor_path, setup, fit, codes, calibration["first_error"]).result()
+        locked = setup.pool.submit(transistor_path, setup, fit, codes, calibration["first_error"]).result()
     except (BenchError, MeasurementError, KeyError, OSError) as error:
         failures.append(error)
     if arguments.skip_settle:
@@ -1247,7 +1253,7 @@ def run_bench(setup, arguments):
     if failures:
         raise BenchError("; ".join(str(failure) for failure in failures))
     if arguments.plot:
-        plot(settle_folder, locked_errors, setup, ROOT / arguments.plot)
+        plot(settle_folder, locked, setup, ROOT / arguments.plot)
 
 
 def judge_again(folder, corner):

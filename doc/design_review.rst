@@ -23,7 +23,7 @@ A second reading of the plan and the specification added the cases 14 to 19. The
      - Lock at M = 8, slow, proportional gain of one and one cycle of delay. The limit cycle reaches 1 to 2 ns and the gear diverges.
      - Serious
      - A zero-delay proportional kick of one fine-2 step from the detector's latch onto two kick loads, and an integral word between 1/16 step and half the kick.
-     - The limit_cycle row, which the model bench takes from the RTL at slow, and the logic bench's limit_cycle case at every corner. The kick follows the gear in the model, but not yet in the DCO (pending key ``dco-kick-bank``).
+     - The limit_cycle row, which the model bench takes from the RTL at slow, and the logic bench's limit_cycle case at every corner. The row stands pending, since the model bench runs on committed parameter sets (pending key ``model``). The kick bank is in the DCO and follows the gear in the loop bench's transistor run.
    * - 3
      - Relock to M = 4 at typical with a 20 ps detector offset, or with the go flop's delay outside the detector's replica. Pull-in takes 28 to over 400 cycles.
      - Serious
@@ -68,7 +68,7 @@ A second reading of the plan and the specification added the cases 14 to 19. The
      - M = 8 at slow with a preset of 4. The first step clamps at code 0 and looks like saturation.
      - Minor
      - Saturation is two decisions past an end while the code is there.
-     - The saturation rule in the logic at coarse codes 0 and 63 and the logic bench's unreachable cases. The rule does not watch the search window's ends (pending key ``logic-unreachable``).
+     - The saturation rule in the logic at coarse codes 0 and 63 and the logic bench's unreachable cases. The rule also counts the search window's bottom with both fine codes at zero as saturation (finding 51).
    * - 12
      - Starved cells are fastest when hot, so the range limits lie at the crossings.
      - Minor
@@ -124,8 +124,8 @@ A review of the first transistor loop read its netlists, benches, logic and runs
    * - 20
      - Code 0 at ss, 1.14 V, 125 C. The loop bench's fit gave a fixed half period of 1485 ps (337 MHz), of which the six-level mux tree was 610 ps and the eight fine-1 cells 406 ps.
      - Serious
-     - The ring's edge is injected at the selected cell of the coarse line through a two-level gated tree, and fine-1 is four stages of an inverter with two weighted tri-states.
-     - The dco_ring bench at tt and slow, and the loop bench's fit (``fmax_fit_mhz``) at every corner. The range rows themselves wait for the model bench (pending key ``model``).
+     - The ring's edge is injected at the selected cell of the coarse line through a two-level gated tree, fine-1 is now two stages of fine1_stage, and the ring gate and the fine-2 node driver were resized for speed.
+     - The dco_ring bench and the loop bench's fit (fmax_fit_mhz). Code 0 at slow reaches 400.7 MHz with the layout allowance on the schematic, 0.2% over 400 MHz (doc/dco.md). The range_high row is not met yet: it stands pending, because the model bench does not simulate the blocks at the corner (pending key range_high).
    * - 21
      - Two 8:1 tri-state levels carry 16 drains on each bus node and cost about as much as six 2:1 levels.
      - Serious
@@ -150,12 +150,12 @@ A review of the first transistor loop read its netlists, benches, logic and runs
      - A kick of one fine-2 step for all M periods at M = 8 with 2 ps of jitter at the detector gives about 16 MHz of bandwidth at tt and 29 MHz at slow.
      - Serious
      - The gear sets the kick's size too, and the finest kick acts for a fraction of the M periods or the fine-2 step becomes finer.
-     - The law scales the kick with the gear down to a quarter of a fine-2 load (doc/model.md), and the bandwidth row, which the model bench takes from the RTL, is met at tt, slow and fast. The kick loads are not yet in the DCO (pending key ``dco-kick-bank``).
+     - The law scales the kick with the gear down to one unit, a quarter of a fine-2 load (doc/model.md), and the kick bank is in the DCO, driven by the logic's kick_weight. The bandwidth row is not met yet: the model bench prints 2.90, 3.10 and 4.82 MHz through the RTL on committed parameter sets, and the row stands pending until the model bench measures its parameters and the noise at the corner (pending key bandwidth).
    * - 26
      - M = 8 with a detector offset of 10 to 20 ps. A gear whose ceiling is half a kick cannot slew the frequency error, and the loop limit-cycles at 649 ps at tt.
      - Serious
      - A 32:1 gear acting on both paths that starts tracking at its ceiling, and the learned bias.
-     - The gear of the RTL (16:1 on the integral, 31:1 on the kick, starting at its ceiling) and the learned bias, with the limit_cycle row from the model bench and the logic bench's offset cases.
+     - The gear of the RTL (16:1 on the integral, 31:1 on the kick, starting at its ceiling) and the learned bias. The limit_cycle row is not met yet: the model bench prints 22.3 ps at slow through the RTL on committed parameters, and the row stands pending with the model's parameter sets (pending key limit_cycle). The logic bench's offset cases pass, and the transistor run enters at the ceiling and reverses within three cycles at every corner.
    * - 27
      - A carry with a fine range of 1.25 coarse steps lands past the end or inside the opposite zone, and a fixed coarse-to-fine ratio is 20 codes off.
      - Serious
@@ -180,7 +180,7 @@ A review of the first transistor loop read its netlists, benches, logic and runs
      - Trial 13 at least 6% slow at M = 8. ALIGN drops acq before the ring has stopped, so no aligned start happens.
      - Minor
      - Code changes and ALIGN wait for run low.
-     - The alignment keeps acq high, so a slow last trial stops. The logic cannot see the ring stop, and the logic bench catches a coarse change while the ring runs (pending key ``logic-search-stop``).
+     - The alignment keeps acq high, so a slow last trial stops. The logic cannot see the ring stop in the loop bench, whose analog top has no ring_stopped output yet, and the logic bench catches a coarse change while the ring runs (pending key ``logic-lock-detect``).
    * - 32
      - A write of M. The sequencer restarts only through en, and m follows the register while the ring runs.
      - Minor
@@ -241,7 +241,7 @@ The loop bench's runs with the repaired fine-2 load showed the cases below.
      - The cause is the stuck state of finding 46, and its fix is the same: the twin's squaring stage is gated by ref.
      - The twin_stuck bench at tt, slow and fast (rows twin_recover and twin_restart), and the loop bench, which still judges a run whose detector clock stops against the reference and prints settle_clock_stop_ns.
 
-A review of the repaired DCO, the model and the complete logic, with a review of the plan's second revision, showed the cases below. They cover the tracking law, the search and the lock rules. The table keeps the review's numbering.
+A review of the repaired DCO, the model and the complete logic, with a review of the plan's second revision, showed the cases below. They cover the tracking law, the search, the lock rules and the loop bench. The table keeps the review's numbering.
 
 .. list-table::
    :header-rows: 1
@@ -257,6 +257,21 @@ A review of the repaired DCO, the model and the complete logic, with a review of
      - Serious
      - The d_cosim top loads M, K, G and the kick units into the register block at the release of reset in the tracking image, so the entry takes the bench's values.
      - The d_cosim top bench in Icarus at cycle 0 with kick units of 0, 4 and 8 and M = 6, and a d_cosim run of the logic alone (note "Tracking entry at cycle 0 took the reset registers"). The loop bench's transistor run at tt then showed early and late decisions, kick_sign_ok of 1 and 46.3 ps.
+   * - 40
+     - A 20 ps largest step hid the fine-2 step and the kick at fast. The period read 3.2% long, 8-period means spread by 1.5 to 2 ps, and the kick read the wrong sign. The calibration's chosen code was never run, and it drifted -13.0 ps a cycle.
+     - Serious
+     - A study of step and tolerances in the whole top at each corner (note "Time step and tolerances of the whole top at each corner"). Every corner's fit, calibration and transistor run take the step that the study chose. The calibration runs the code of zero drift itself before the transistor run takes it, and it fails where a run's drift moves by more than a third of a fine-2 step from one cycle to the next.
+     - The note of the study, the row loop_calibration at tt, slow and fast, and the loop bench's calibration, which only hands the transistor run codes that one of its runs measured (tests in tests/test_loop_bench.py). At 20 ps the last CI's calibrations moved by up to 0.64 fine-2 steps at tt, and at 10 ps the loop bench's runs tt17b and fast17 gave 0.15 and 0.29.
+   * - 41
+     - No transistor run showed lock or a correction. All 30 judged decisions of the three runs were early, and the phase traced the parabola of a word entered low.
+     - Serious
+     - The transistor run enters as the loop does after alignment, with the gear at its ceiling, the word at a measured code and div about 72 ps late at the first sample. The bench moves the first reference edge, which starts the ring, from the calibration run's first error at the same codes. The kick check compares the phase change after early decisions with that after late ones against the kick's weight times its unit times M, from the kick and weight vectors that the run saves, and needs half of it with the right sign.
+     - The rows lock_typical, lock, loop_kick_sign and loop_entry at tt, slow and fast. Runs tt17b, slow17 and fast17 at the 10 ps step gave early and late decisions at every corner, kick ratios of 1.05, 1.69 and 1.75, and 72.1, 75.2 and 74.4 ps, the entry's own error (notes "Transistor run entered 58 ps later than aimed" and "Swapped kick in the transistor run", where a copy with the kick's sign swapped gave kick_sign_ok 0).
+   * - 42
+     - The settling run's overshoot was the law's. Entered at +933 ps, the phase crossed zero with the ring about 10 codes fast and peaked at -1069.6 ps at tt, and the behavioural kick was one fine-2 step where the ring has two loads.
+     - Serious
+     - The settling run enters with 200 ps of phase error and four fine-2 codes off. Its behavioural ring carries the kick bank, each unit the kick bench's share of a fine-2 load times the calibrated step, and its logic compensates the kick's mean as the transistor run's does.
+     - The row loop_settling at tt, slow and fast (note "Settling run from 200 ps with the fitted kick bank"). Runs tt17b and slow17 gave 39.2 and 61.5 ps.
    * - 43
      - The gear's floor corrected 0.6 to 1.6 ps a cycle against the ring's walk of 6.3 ps rms, so runs of 16 to 27 equal decisions came in lock and lock was seldom declared.
      - Serious
@@ -287,6 +302,11 @@ A review of the repaired DCO, the model and the complete logic, with a review of
      - Serious
      - A layout allowance on the fine-stage nodes in the fine and ring benches, a fine-1 chain of two stages in place of four, a wider ring gate, a weaker fine-2 node driver and narrower group bus drivers. Code 0 at slow gives 400.7 MHz with the allowance, and fine-2 spans 1.60 of the largest fine-1 step at slow-cold (doc/dco.md, schematic, notes "Code 0 below 400 MHz with the layout allowance" and "Fine-1 chain of two stages, first sizes short of range, overlap or speed").
      - The dco_ring and fine1 benches with and without the allowance, until range_high and fine2_overlap are judged on the extracted fine stages. Neither target has margin (0.2% above 400 MHz, and 1.60 against 1.6), and the note "Wide run nmos in the ring gate moved the twin out of its row" gives the ring gate's last change.
+   * - 49
+     - The measurement tests missed planted bugs. count_ok returning true, a factor of 2 in its spacing tolerance, start_state returning the first error, and judge_locked with the detector clock and div swapped each passed every test.
+     - Minor
+     - Tests with a right count at a wrong spacing, spacings just inside and outside the tolerance, a bias error on vbp alone and in either order, and synthetic wave files with known errors, signs and decisions for judge_locked and judge_settle.
+     - tests/test_loop_measure.py and tests/test_loop_judges.py. Each of the six mutants, planted in a copy, fails at least two tests (note "Measurement tests against planted mutants").
    * - 50
      - The built kick unit is 0.154 to 0.173 of a fine-2 load where the law assumes a quarter.
      - Minor
@@ -297,6 +317,16 @@ A review of the repaired DCO, the model and the complete logic, with a review of
      - Minor
      - Saturation also at the window's bottom with the fine codes at zero, and unreachable on a loss of lock that follows a restart with no lock between.
      - The logic bench's unreachable cases at every corner and two smoke-bench cases, one for each rule.
+   * - 52
+     - Records disagreed with the run. Pending rows and documents carried figures of earlier runs, the review table called the bandwidth row met while it stood pending, notes were cited by file name, and Icarus was called by a fixed path.
+     - Minor
+     - Figures from the run that the text names, rows stated plainly, notes cited by title, and every tool called from PATH.
+     - signoff/pending and the README's results, written from the CI run named there, and the rows 20, 25 and 26 of this table.
+   * - 53
+     - CI took 161.5 CPU minutes before the corners' samples, the model's block runs and a finer step at fast, where a 2-core machine must still finish in 120 minutes.
+     - Minor
+     - A budget of 200 CPU minutes for the whole of CI, with a share for each bench (architecture, "Simulation time"), and the CPU time of each run printed in CI's log.
+     - The loop bench's cpu figures at each corner, and the note "CPU time of the loop bench", which records each CI run against the budget.
    * - 54
      - After a 150 ps phase step or a 30 ps-a-cycle frequency step no rule of the gear could drop lock before 7 to 13 cycles beyond 100 ps.
      - Serious
@@ -311,4 +341,9 @@ A review of the repaired DCO, the model and the complete logic, with a review of
      - A floor of plus and minus the ring's walk, 12.6 ps early less late, gave a bandwidth near 7 MHz.
      - Serious
      - The floor is defined by the early-less-late difference and swept at the noise budget and at half of it.
-     - The model's floor sweep and the bandwidth row through the RTL, 2.90, 3.10 and 4.82 MHz at tt, slow and fast with the noise on, under the 5 MHz limit and over the 4 MHz aim at fast.
+     - The model's floor sweep and the bandwidth row through the RTL, 2.90, 3.10 and 4.82 MHz at tt, slow and fast with the noise on, under the 5 MHz limit and over the 4 MHz aim at fast. The row stands pending, since those figures come from committed parameter sets (pending key bandwidth).
+   * - 57
+     - The CPU budget could not hold once fast needed a finer step, which roughly doubles the transistor run.
+     - Minor
+     - A converged step first, tolerances tried before a smaller step, and the excess over the budget recorded with what was cut.
+     - The note "Time step and tolerances of the whole top at each corner" (tolerances cost 1.8 to 2.4 times the 20 ps run at fast and missed, 10 ps cost 1.3 times) and the note "CPU time of the loop bench" for CI's totals.

@@ -57,7 +57,7 @@ CYCLES_JUDGED = 10
 # and whose kick matches the finest step's within 20% (note "Time step and tolerances of the whole
 # top at each corner"). At fast a 20 ps step made the period 3% long and scattered 8-period means
 # by 4.6 ps.
-RING_STEP = {"tt": 10e-12, "slow": 10e-12, "fast": 10e-12}
+RING_STEP = {"tt": 10e-12, "slow": 12.5e-12, "fast": 10e-12}
 SETTLE_STEP = 100e-12
 
 # Start of every run

@@ -93,32 +93,39 @@ Other targets serve the design work.
 
 ## The loop bench
 
-The closed transistor loop from enable would take hours of ngspice at each corner, so the bench `loop` (scripts/loop_bench.py) uses the specification's two-run form. `signoff` runs it at tt, slow and fast, and `make lock` at tt. At each corner it makes the runs below.
+The closed transistor loop from enable would take hours of ngspice at each corner, so the bench `loop` (scripts/loop_bench.py) uses the specification's two-run form. `signoff` runs it at tt, slow and fast, and `make lock` at tt. At each corner it makes the runs below, each at that corner's largest time step, 10 ps at tt and fast and 12.5 ps at slow (note "Time step and tolerances of the whole top at each corner").
 
 | Run | Blocks | What it gives |
 |---|---|---|
 | bias | bias_beta alone, 800 ns | the settled vbn, vbp and inner bias nodes, which start every larger run |
 | fit, two runs at once | DCO, divider, output buffer and bias as transistors, static codes | the coarse step from two runs of 35 ns at codes 4 and 20, with fine-1 at its middle and fine-2 at zero, the base period at the coarse code nearest 400 MHz taken between them, the start latency and the clk-to-div delay; the fine-1 steps are taken as 0.15 of the coarse step (note "Fit takes the fine-1 step as a share of the coarse step") |
-| calibration, one or two rounds of two runs at once | the transistor run's deck, with the logic holding the codes and the kick off | the drift of div against the detector's clock over three reference cycles after an aligned start, at two fine-2 codes eight apart, which gives the fine-2 step in the whole top and the code of zero drift |
-| transistor run | the whole analog top as transistors, the RTL through d_cosim | the loop entered in tracking at the calibrated codes at the release of reset, with the ring started on the first reference edge and the ten cycles after it judged |
-| settling run | the RTL through d_cosim, the ring and divider behavioural and fitted, bias, TDC and detector as transistors, the output buffer left out | the loop entered in tracking four fine-2 steps long with its start 1 ns late, judged over its last ten cycles after 40 cycles of tracking |
+| calibration, a round of two runs at once, then one run a round | the transistor run's deck, with the logic holding the codes and the kick off | the drift of div against the detector's clock over three reference cycles after an aligned start; the first round's two fine-2 codes eight apart give the fine-2 step in the whole top and the code of zero drift, and each later round runs that code |
+| transistor run | the whole analog top as transistors, the RTL through d_cosim | the loop entered in tracking at the calibrated codes with div late, and the ten cycles after the start judged |
+| settling run | the RTL through d_cosim, the ring and divider behavioural and fitted, bias, TDC and detector as transistors, the output buffer left out | the loop entered in tracking four fine-2 steps long with its start 200 ps late, judged over its last ten cycles after 40 cycles of tracking |
 
-The fit's codes go to the first calibration round, with fine-2 placed by the logic's code map of 20 fine-2 codes to a fine-1 code. A round whose code of zero drift keeps the coarse and fine-1 codes ends the calibration with that code rounded to a whole step. Otherwise a second round runs about the corrected codes. Where two rounds do not settle, the transistor run takes the measured codes nearest 400 MHz, and the bench prints calibration_settled as 0 with the steps still off. The calibration measures the fine-2 step itself, because at fast the ring fit's step missed the whole top's by a factor of 1.7. The calibration runs the transistor run's own deck, because the logic's XSPICE instances change ngspice's time steps and with them the ring's period by about 4 ps at typical (note "Calibration deck ran slower than the transistor run at the same codes"). After the calibration the settling run and the transistor run go at once. The settling run's behavioural ring takes the fine-2 step of the whole top, and its fixed delay is set so that it runs at 400 MHz at the calibration's code of zero drift.
+The fit's codes go to the first calibration round, with fine-2 placed by the logic's code map of 20 fine-2 codes to a fine-1 code. The round's two drifts give the fine-2 step and the code of zero drift, and the next round runs that code. The calibration ends when the code it would run next has already run, or when the run's drift lies within one fine-2 step of zero, and after three rounds at most. The transistor run then takes the measured code with the least drift, so it starts only at codes that a run measured. The calibration measures the fine-2 step itself, because at fast the ring fit's step missed the whole top's by a factor of 1.7, and it runs the transistor run's own deck, because the logic's XSPICE instances change ngspice's time steps and with them the ring's period (note "Calibration deck ran slower than the transistor run at the same codes"). A run's drift that moves from one cycle to the next by more than a third of a fine-2 step's drift shows a time step that hides the step, and the row loop_calibration fails on it. The settling run and the transistor run then go at once. The settling run's behavioural ring takes the fine-2 step of the whole top, its fixed delay is set so that it runs at 400 MHz at the calibration's code of zero drift, and its kick bank adds the kick bench's share of a fine-2 load for each unit (note "Settling run from 200 ps with the fitted kick bank").
 
-Every transistor run starts the same way. Its supplies ramp from zero over 1 ns, and the bench holds the bias nodes at their settled values and the run latches of the ring gate, the detector's twin and the TDC low, through 10 Ohm, until 8 ns. The first reference edge comes at 10 ns. Just before it the bench reads vbn, vbp, run, clk, div and the divider's bits, and the run fails unless the bias is within 1 mV of its settled value, the ring is stopped with clk high and the divider is in its wrap state.
+Every transistor run starts the same way. Its supplies ramp from zero over 1 ns, and the bench holds the bias nodes at their settled values, the run latches of the ring gate, the detector's twin and the TDC low, and the detector's latch at early, its own rest state, through 10 Ohm, until 8 ns. The first reference edge comes at 10 ns. Just before it the bench reads vbn, vbp, run, clk, div and the divider's bits, and the run fails unless the bias is within 1 mV of its settled value, the ring is stopped with clk high and the divider is in its wrap state.
 
-The logic runs as the tracking entry (benches/rtl/vertick_ctrl_tracking.sv inside benches/rtl/vertick_ctrl_cosim.sv), which leaves the sequencer in tracking with the given codes at the release of reset (ENTRY_CYCLE 0), so the ring starts on the first reference edge and the kick and the integral word both act. The d_cosim top loads the bench's M, K, G and kick units into the register block at that same release, so the entry takes them and not the reset values (note "Tracking entry at cycle 0 took the reset registers"). It passes the detector's window_early and window_late to the logic, and ties its ring_stopped input high, because the analog top has no retimed run latch yet. The bench compiles one image for each run into the run's own folder and loads it by the relative path ctrl.vvp, and it fails every run whose log says "Unable to open input file". The logic's bias_pd output is left open and the bench holds the bias on, because the logic raises bias_pd from reset to its first reference edge. The bench pulses rst_n low once the logic supply is up, because d_cosim passes no edge at time zero and the logic's registers would otherwise never reset. The word enters at the calibrated whole fine-2 code, and the gear's sigma-delta then carries its fraction onto fine-2. The logic's kick_weight drives the DCO's kick bank, and the bench builds the logic with 4 kick units a fine-2 code, the tracking law's value, so the kick follows the gear. The settling run's behavioural ring adds one fine-2 step while kick is high, whatever the weight, so its logic keeps that compensation off. The logic's div_late input is tied high, since the detector has no retimed copy of div yet.
+The transistor run enters tracking as the loop does after alignment. The gear sits at its ceiling, the word at the calibrated code less the ceiling's kick mean, and div comes late at the first sample, past the detector's lock point, so the first decisions are late. The bench moves the first reference edge, which starts the ring, so that div lands 72 ps late at the first sample. It takes the shift from the first phase error of the calibration run at the same codes, and from the first cycle's kick, which acts with the latch's early rest over a word 3.875 fine-2 codes low (note "Transistor run entered 58 ps later than aimed"). The row loop_entry holds that first error between 50 and 80 ps. The run saves the kick, the kick weight, the decision and the codes. The kick check takes the phase that the kick should add in each cycle, from the time the kick is high times its weight times a quarter of the calibrated fine-2 step over the DCO period, and compares the phase change after early decisions less that after late ones with the same difference of the expected kick. kick_sign_ok is 1 where both decisions come and the ratio is 0.5 or more. A copy with the kick's sign swapped gave 0 (note "Swapped kick in the transistor run").
+
+The logic runs as the tracking entry (benches/rtl/vertick_ctrl_tracking.sv inside benches/rtl/vertick_ctrl_cosim.sv), which leaves the sequencer in tracking with the given codes at the release of reset (ENTRY_CYCLE 0), so the ring starts on the first reference edge and the kick and the integral word both act. The d_cosim top loads the bench's M, K, G and kick units into the register block at that same release, so the entry takes them and not the reset values (note "Tracking entry at cycle 0 took the reset registers"). It passes the detector's window_early and window_late to the logic, and ties its ring_stopped input high, because the analog top has no retimed run latch yet. The bench compiles one image for each run into the run's own folder and loads it by the relative path ctrl.vvp, and it fails every run whose log says "Unable to open input file". The logic's bias_pd output is left open and the bench holds the bias on, because the logic raises bias_pd from reset to its first reference edge. The bench pulses rst_n low once the logic supply is up, because d_cosim passes no edge at time zero and the logic's registers would otherwise never reset. The logic's kick_weight drives the DCO's kick bank, and both runs build the logic with 4 kick units a fine-2 code, the tracking law's value. The logic's div_late input is tied high, since the detector has no retimed copy of div yet.
 
 | Figure | Run | Meaning |
 |---|---|---|
 | fmax_fit_mhz | fit | frequency at code 0 with the fine codes at zero, from the fitted fixed half period of the ring alone |
-| fine2_step_ps | calibration | fine-2 step of the period in the whole top, from the drifts of one round |
+| fine2_step_ps | calibration | fine-2 step of the period in the whole top, from the first round's drifts |
 | calibration_rounds | calibration | rounds made |
-| calibration_settled | calibration | 1 where a round ended the calibration, 0 where the transistor run took the nearest measured codes |
-| calibration_rest_steps | calibration | fine-2 steps that the transistor run's codes still lie from 400 MHz, by the measured step |
+| calibration_settled | calibration | 1 where the transistor run's codes drift by less than one fine-2 step |
+| calibration_scatter_steps | calibration | largest move of a run's drift from one cycle to the next, in fine-2 steps' drift, worst of the runs (row loop_calibration, a third) |
+| calibration_twin_signed_ps | calibration | the twin bench's figure read from the run at the transistor run's codes, where the ring runs free with acq low (note "Twin figure from the calibration runs differs at tt") |
+| calibration_rest_steps | calibration | fine-2 steps of drift that the transistor run's codes still have, by the measured step |
 | lock_error_ps | transistor run | largest phase error of div against the detector's clock over the judged cycles |
+| entry_error_ps | transistor run | the phase error at the first judged sample (row loop_entry) |
 | count_ok | transistor run | 1 where div rises exactly once a reference period, a whole period apart within 1/(2M) |
-| kick_sign_ok | transistor run | 1 where div moves later after the detector's early decisions than after its late ones, both present |
+| early_decisions, late_decisions, decision_reversals | transistor run | decisions at the judged edges, and changes between them |
+| kick_ratio | transistor run | phase change after early decisions less that after late ones, over the same difference of the expected kick |
+| kick_sign_ok | transistor run | 1 where both decisions come and kick_ratio is 0.5 or more |
 | power_mw | transistor run | the analog supply and the output buffer's vddo over the judged cycles, TDC stopped |
 | settle_error_ps | settling run | largest phase error over its last ten cycles |
 | cosim_reversals | settling run | d_cosim's time reversals (note "Time reversals between ngspice and Icarus") |
@@ -126,24 +133,9 @@ The logic runs as the tracking entry (benches/rtl/vertick_ctrl_tracking.sv insid
 | pool_runs | | ngspice runs at once: the machine's cores divided by the three corners that signoff runs at once, at least one |
 | cpu_fit_s, cpu_settle_s, cpu_calibrate_s, cpu_locked_s, cpu_s | | CPU time (user and system) of the runs of each kind, and of all |
 
-The figures below come from the loop bench run outside CI on the logic before the kick bank, the gated twin and the two-stage fine-1 chain, one run at each corner with a pool of two (runs tt_merged, slow_merged and fast_merged), all schematic. The Results table above gives CI's figures on the present circuit. The tt run took its fit from an earlier run of the same deck with the same figures. doc/img/lock_tt.png plots an earlier typical run of the first gear (run tt_r).
+@@LOOP_FIGURES@@
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| fmax_fit_mhz | 776.5 | 543.6 | 1064.0 |
-| fine2_step_ps, whole top, transistor run's deck | 1.082 | 1.211 | 1.379 |
-| calibration_rounds, settled | 1, yes | 1, yes | 1, yes |
-| lock_error_ps (limit 100) | 46.3 | 66.0 | 174.8 |
-| count_ok | 1 | 1 | 1 |
-| kick_sign_ok | 1 | 1 | 0 |
-| power_mw | 0.463 | 0.399 | 0.550 |
-| bias_start_mv (limit 1) | 0.107 | 0.048 | 0.167 |
-| settle_error_ps (limit 100) | 1148.3 | 1047.0 | 1317.9 |
-| cpu_s | 2306, the fit taken from the earlier run | 2182 | 2761 |
-
-With the entry that takes the bench's kick units at cycle 0 the transistor runs at tt and slow show early and late decisions, and kick_sign_ok is 1 there. At fast all ten judged decisions are early, and the phase drifts early by 45, 32 and 25 ps a cycle over the first cycles from a code that the calibration in the same deck put 0.4 fine-2 step from zero drift. A 20 ps time step at fast moves the ring's period by 3.2% and hides the fine-2 step (design review, finding 40), and the study of the step at each corner is not made yet. The settling run misses its row because the gear, entered at its ceiling with the behavioural ring's fixed kick, overshoots a 1 ns phase error (note "Settling run overshoots a 1 ns phase error").
-
-Each run prints its CPU time as it ends, and the bench prints every figure that it has before it stops on a later failure. The leaf cells come from [library] cells in signoff/vertick.toml, whose loop bench must list the same cells. The bench's measurements have known-answer tests in tests/test_loop_measure.py and tests/test_loop_bench.py.
+Each run prints its CPU time as it ends, and the bench prints every figure that it has before it stops on a later failure. The leaf cells come from [library] cells in signoff/vertick.toml, whose loop bench must list the same cells. The bench's measurements have known-answer tests in tests/test_loop_measure.py, tests/test_loop_bench.py and tests/test_loop_judges.py, and the note "Measurement tests against planted mutants" shows each of six planted mutants failing them.
 
 ## Layout
 

@@ -102,3 +102,18 @@ A clean clone's CI on the commit that brought the gated twin with its window sam
 | loop bench, cpu_s | 1817 s | 1539 s | 2031 s |
 
 The decks of signoff print no CPU time of their own. Runs of the same decks outside CI with /usr/bin/time gave about 9 s a corner for twin_stuck, 74 to 84 s a corner for window, 259 to 272 s a corner for twin, and 508 to 631 s a corner for the detector bench's 30 samples (detector bench's own note, on the detector before the ring gate's last change). Against the earlier CI run, CI rose by 30.7 CPU minutes, most of it the detector bench's 90 samples.
+
+## Converged step and the transistor run entered with div late
+
+The time-step study set 10 ps at tt and fast and 12.5 ps at slow (note "Time step and tolerances of the whole top at each corner"). The calibration now makes a first round of two runs and then runs the code of zero drift alone, so it holds three runs where it held two, and the transistor run enters with div late. The loop bench ran once at each corner outside CI, with a pool of two runs, every corner at 10 ps (runs tt17b, slow17 and fast17), while up to eight other ngspice processes shared the machine. The fast run's settling run failed at once on a deck of a half-merged working copy and is left out.
+
+| Run | tt | slow | fast |
+|---|---|---|---|
+| fit, two coarse runs at once | 108 + 118 s | 99 + 101 s | 98 + 100 s |
+| calibration, first round of two runs at once | 370 + 368 s | 311 + 315 s | 354 + 358 s |
+| calibration, second round, one run | 360 s | 338 s | 350 s |
+| transistor run, 222 ns | 1053 s | 940 s | 1128 s |
+| settling run, 1.00 us at 100 ps | 290 s | 298 s | not run |
+| cpu_s | 2667 s | 2402 s | 2388 s, and about 330 s more with its settling run |
+
+Against the architecture's shares for three corners (Simulation time), these runs give 62.4 minutes for the fit and calibration against 35, 52.0 minutes for the transistor runs against 90, and about 15.3 minutes for the settling runs against 20. The loop as a whole, about 130 minutes, lies within the 145 minutes of its three shares. The calibration breaks its own share by the third run a corner, which the transistor run's start on a measured code needs, and by the finer step, which costs it 1.3 to 1.4 times the 20 ps runs. The transistor runs took 11 to 39% more than in the last CI at 20 ps, far less than the doubling that the review expected.

@@ -13,6 +13,7 @@ module vertick_ctrl_cosim #(
     parameter int FINE1           = 4,
     parameter int FINE2           = 24,
     parameter int HOLD            = 0,
+    parameter int HOLD_KICK_WEIGHT = 0,
     parameter int KICK_UNITS      = 4,
     parameter int BIAS_WAIT       = 32
 ) (
@@ -81,7 +82,7 @@ module vertick_ctrl_cosim #(
     if (TRACKING != 0) begin : entry
         vertick_ctrl_tracking #(
             .ENTRY_CYCLE(ENTRY_CYCLE), .COARSE(COARSE), .FINE1(FINE1), .FINE2(FINE2), .HOLD(HOLD),
-            .BIAS_WAIT(BIAS_WAIT)
+            .HOLD_KICK_WEIGHT(HOLD_KICK_WEIGHT), .BIAS_WAIT(BIAS_WAIT)
         ) logic_top (
             .ref_clk, .rst_n, .en, .reg_we, .reg_addr, .reg_wdata, .reg_rdata, .early, .div_late,
             .window_early, .window_late, .ring_stopped(1'b1), .laps, .taps, .tdc_go, .tdc_clear, .coarse_group, .coarse_entry, .fine1, .fine2,

@@ -10,6 +10,7 @@ module vertick_ctrl_tracking #(
     parameter int FINE1           = 4,
     parameter int FINE2           = 24,
     parameter int HOLD            = 0,
+    parameter int HOLD_KICK_WEIGHT = 0,
     parameter int BIAS_WAIT       = 32
 ) (
     input  logic        ref_clk,
@@ -55,7 +56,7 @@ module vertick_ctrl_tracking #(
     // Check the parameters
     initial begin
         if (ENTRY_CYCLE < 0 || COARSE < 0 || COARSE > 63 || FINE1 < 0 || FINE1 > 8
-            || FINE2 < 0 || FINE2 > 48 || BIAS_WAIT < 2)
+            || FINE2 < 0 || FINE2 > 48 || BIAS_WAIT < 2 || HOLD_KICK_WEIGHT < 0 || HOLD_KICK_WEIGHT > 31)
             $fatal(1, "vertick_ctrl_tracking: error, parameters out of range");
     end
 
@@ -130,6 +131,14 @@ module vertick_ctrl_tracking #(
             ctrl.gear.kick_weight = '0;
             force ctrl.sequencer.track  = 1'b0;
             force ctrl.sequencer.update = 1'b0;
+
+            // Hold the kick bank's weight where HOLD_KICK_WEIGHT is set, so a bench that drives the kick
+            // node itself sees the bank act. The gear clears its weight on every edge with track low,
+            // so the weight is forced.
+            if (HOLD_KICK_WEIGHT != 0) begin
+                force ctrl.gear.kick_weight = 5'(HOLD_KICK_WEIGHT);
+                $display("vertick_ctrl_tracking: holding the kick weight at %0d", HOLD_KICK_WEIGHT);
+            end
             $display("vertick_ctrl_tracking: holding at %0.3f ns, coarse %0d, fine-1 %0d, fine-2 %0d",
                      $realtime / 1000.0, COARSE, FINE1, FINE2);
         end

@@ -63,21 +63,26 @@ KICK_TOLERANCE = 0.2
 # ngspice's default option line in the bench's decks
 BENCH_OPTIONS = ".option method=trap klu"
 
-# Settings, cheapest expected first within a corner's list
-# Each is a largest step, extra option text, and whether the run raises fine-2 with the kick off.
+# Settings
+# Each is a largest step, extra option text, whether the run raises fine-2, and whether it switches
+# the kick on. A run without the kick ends at the switch.
 SETTINGS = {
-    "step20": dict(step=20e-12, options="", raised=False),
-    "step20_reltol": dict(step=20e-12, options="reltol=1e-4", raised=False),
-    "step20_trtol": dict(step=20e-12, options="trtol=0.2", raised=False),
-    "step12p5": dict(step=12.5e-12, options="", raised=False),
-    "step10": dict(step=10e-12, options="", raised=False),
-    "step10_raised": dict(step=10e-12, options="", raised=True),
+    "step20": dict(step=20e-12, options="", raised=False, kick=True),
+    "step20_reltol": dict(step=20e-12, options="reltol=1e-4", raised=False, kick=True),
+    "step20_trtol": dict(step=20e-12, options="trtol=0.2", raised=False, kick=True),
+    "step12p5": dict(step=12.5e-12, options="", raised=False, kick=True),
+    "step10": dict(step=10e-12, options="", raised=False, kick=True),
+    "step10_raised": dict(step=10e-12, options="", raised=True, kick=False),
+    "step10_reltol": dict(step=10e-12, options="reltol=1e-4", raised=False, kick=False),
 }
 FINEST = "step10"
 RAISED = "step10_raised"
 
 # Order of the runs at each corner, the finest first, so the reference ends first
 RUN_ORDER = ["step10", "step10_raised", "step20", "step20_reltol", "step12p5", "step20_trtol"]
+
+# A check of the finest setting against tighter tolerances, run by choice
+CHECKS = ["step10_reltol"]
 
 # Vectors added to the bench's own, to check the kick and its weight
 KICK_VECTORS = "v(xana.kick) " + " ".join(f"v({port})" for port in loop_bench.BANK_PORTS)
@@ -143,7 +148,7 @@ def study_deck(setup, name, codes, setting, stop):
     if deck != bench_deck:
         raise BenchError("the study's deck differs from the bench's calibration deck")
 
-    switch = None if setting["raised"] else SWITCH
+    switch = SWITCH if setting["kick"] else None
     deck = with_driven_kick(deck, setup.vdd, switch)
     deck = with_options(deck, setting["options"])
     deck = with_step(deck, setting["step"])
@@ -258,12 +263,12 @@ def check_kick(time, waves, vdd, switch, start):
             raise MeasurementError(f"{port} is not held high while the ring runs")
 
 
-def measure(folder, vdd, raised):
-    """Every figure of one run from its waves."""
+def measure(folder, vdd, kick):
+    """Every figure of one run from its waves, with the kick switched on halfway where kick is set."""
     waves = read_waves(folder)
     time = vector(waves, "time")
     start = loop_bench.FIRST_EDGE
-    switch = None if raised else SWITCH
+    switch = SWITCH if kick else None
     check_kick(time, waves, vdd, switch, start + loop_bench.REFERENCE_PERIOD / 2)
     rises = loop_measure.rising(time, vector(waves, "v(xana.clk)"), vdd)
     first, second = half_edges(rises, start, switch, GUARD)
@@ -352,7 +357,7 @@ class Study:
         """Run one setting at one corner and measure it."""
         setup = self.setups[corner]
         setting = self.settings[name]
-        stop = SWITCH if setting["raised"] else STOP
+        stop = STOP if setting["kick"] else SWITCH
         setup.folder_for(name)
         deck = study_deck(setup, name, self.codes(corner, name), setting, stop)
         folder = setup.run(name, deck, name)
@@ -363,7 +368,7 @@ class Study:
     def measure(self, corner, name):
         setup_vdd = loop_bench.CORNERS[corner]["vdd"]
         folder = self.folder / corner / name
-        figures = measure(folder, setup_vdd, self.settings[name]["raised"])
+        figures = measure(folder, setup_vdd, self.settings[name]["kick"])
         figures["cpu"] = self.cpu(corner, name)
         figures["codes"] = self.codes(corner, name)
         with self.lock:
@@ -394,7 +399,7 @@ def corner_table(corner, runs):
              "| Setting | Period off | Period on | Single spread | 8-period spread off, on | Kick | "
              "Drift off, on | Drift spread off, on | CPU |",
              "|---|---|---|---|---|---|---|---|---|"]
-    for name in RUN_ORDER:
+    for name in RUN_ORDER + CHECKS:
         if name not in runs:
             continue
         run = runs[name]
@@ -419,6 +424,10 @@ def corner_table(corner, runs):
         lines.append(f"Fine-2 step of the period at the finest setting {step * 1e12:.3f} ps, half of it "
                      f"{SPREAD_SHARE * step * 1e12:.3f} ps. Expected kick {expected * 1e12:+.2f} ps "
                      f"({KICK_WEIGHT} units of {KICK_UNIT[corner]} fine-2 loads).")
+        missing = [describe(name) for name in RUN_ORDER if name not in runs]
+        if missing:
+            lines.append("No choice yet, runs missing: " + ", ".join(missing) + ".")
+            return lines, None
         choice, reasons = choose(runs, step)
         for name, reason in reasons.items():
             lines.append(f"- {describe(name)} fails on {reason}.")
@@ -439,7 +448,9 @@ def describe(name):
     if setting["options"]:
         text += " " + setting["options"]
     if setting["raised"]:
-        text += f", fine-2 +{FINE2_RAISE}, kick off"
+        text += f", fine-2 +{FINE2_RAISE}"
+    if not setting["kick"]:
+        text += ", kick off"
     return text
 
 
@@ -467,7 +478,7 @@ def write_tables(study):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", nargs="+", default=CORNER_ORDER, choices=CORNER_ORDER)
-    parser.add_argument("--settings", nargs="+", default=RUN_ORDER, choices=RUN_ORDER)
+    parser.add_argument("--settings", nargs="+", default=RUN_ORDER, choices=RUN_ORDER + CHECKS)
     parser.add_argument("--processes", type=int, default=4, help="ngspice runs at once")
     parser.add_argument("--folder", type=Path, default=FOLDER)
     parser.add_argument("--measure", action="store_true", help="measure the runs in the folder again without running")

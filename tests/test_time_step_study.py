@@ -69,7 +69,7 @@ def write_waves(folder, period, kick, drift_late=0.0, drop=None, switch=study.SW
 @pytest.mark.parametrize("kick", [10e-12, -6e-12])
 def test_measure_known_period_and_kick(tmp_path, kick):
     folder = write_waves(tmp_path / "run", PERIOD, kick)
-    figures = study.measure(folder, VDD, raised=False)
+    figures = study.measure(folder, VDD, kick=True)
     print(f"period off {figures['off']['period'] * 1e12:.3f} ps, on {figures['on']['period'] * 1e12:.3f} ps, "
           f"kick {figures['kick'] * 1e12:+.3f} ps, windows {figures['off']['windows']}, {figures['on']['windows']}")
     assert figures["off"]["period"] == pytest.approx(PERIOD, abs=0.05e-12)
@@ -81,7 +81,7 @@ def test_measure_known_period_and_kick(tmp_path, kick):
 
 def test_measure_known_drift(tmp_path):
     folder = write_waves(tmp_path / "run", PERIOD, 0.0, drift_late=30e-12)
-    figures = study.measure(folder, VDD, raised=False)
+    figures = study.measure(folder, VDD, kick=True)
     print(f"drift {figures['off']['drift'] * 1e12:+.3f} and {figures['on']['drift'] * 1e12:+.3f} ps a cycle")
     assert figures["off"]["drift"] == pytest.approx(30e-12, abs=0.2e-12)
     assert figures["on"]["drift"] == pytest.approx(30e-12, abs=0.2e-12)
@@ -90,7 +90,7 @@ def test_measure_known_drift(tmp_path):
 
 def test_measure_raised_run_has_no_kick(tmp_path):
     folder = write_waves(tmp_path / "run", PERIOD, 0.0, switch=None)
-    figures = study.measure(folder, VDD, raised=True)
+    figures = study.measure(folder, VDD, kick=False)
     assert "kick" not in figures and "on" not in figures
     assert figures["off"]["period"] == pytest.approx(PERIOD, abs=0.05e-12)
 
@@ -99,18 +99,18 @@ def test_measure_raised_run_has_no_kick(tmp_path):
 def test_measure_missing_vector_fails(tmp_path, vector):
     folder = write_waves(tmp_path / "run", PERIOD, 5e-12, drop=vector)
     with pytest.raises(MeasurementError):
-        study.measure(folder, VDD, raised=False)
+        study.measure(folder, VDD, kick=True)
 
 
 def test_measure_kick_never_on_fails(tmp_path):
     folder = write_waves(tmp_path / "run", PERIOD, 0.0, switch=None)
     with pytest.raises(MeasurementError):
-        study.measure(folder, VDD, raised=False)
+        study.measure(folder, VDD, kick=True)
 
 
 def test_measure_missing_file_fails(tmp_path):
     with pytest.raises(MeasurementError):
-        study.measure(tmp_path, VDD, raised=False)
+        study.measure(tmp_path, VDD, kick=True)
 
 
 # Halves and window means
@@ -355,3 +355,21 @@ def test_tracking_entry_holds_the_kick_weight(tmp_path):
 
     # Raise fine-2 by the study's eight codes, which the ports must show
     assert held_entry(tmp_path, 31, 30 + study.FINE2_RAISE) == (31, "0", default[2] + study.FINE2_RAISE, 0)
+
+
+# Table
+
+def test_table_withholds_the_choice_while_runs_are_missing():
+    figures = dict(period=PERIOD, single_spread=1e-12, window_spread=0.1e-12, drift=0.0, drift_spread=0.0)
+    runs = {
+        "step10": dict(cpu=2000, kick=8e-12, off=figures, on=figures),
+        "step10_raised": dict(cpu=600, off=dict(figures, period=PERIOD + 8e-12)),
+    }
+    lines, choice = study.corner_table("tt", runs)
+    print("\n".join(lines))
+    assert choice is None
+    assert any("runs missing" in line for line in lines)
+    for cpu, name in enumerate(study.RUN_ORDER):
+        runs.setdefault(name, dict(cpu=1000 - 100 * (name == "step20") + cpu, kick=8e-12, off=figures, on=figures))
+    lines, choice = study.corner_table("tt", runs)
+    assert choice == "step20"

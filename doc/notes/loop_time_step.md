@@ -1,0 +1,53 @@
+# Time step and tolerances of the whole top at each corner
+
+At a 20 ps largest step the whole top at fast runs 3.2% long, its 8-period means spread by several fine-2 steps, and the kick reads 26% large. At 10 ps the same deck resolves the fine-2 step and gives the kick that the kick bench predicts. This note gives the runs that show it and the setting chosen at each corner.
+
+## Runs
+
+`make time-step` runs scripts/time_step_study.py. It builds each deck with the loop bench's own `calibration_deck` and `locked_deck`, so you run the deck that the calibration runs, with the logic in d_cosim holding the codes with track low. The study then changes the deck's text in four places only.
+
+| Change | How |
+|---|---|
+| largest step | the `.tran` line's last field |
+| tolerances | words added to `.option method=trap klu` |
+| kick | the detector's kick output moved to a node of its own, and `vkick` drives `xana.kick`, low until 120 ns and high after it |
+| kick bank | the tracking entry's HOLD_KICK_WEIGHT holds kick_weight at 31, the gear's ceiling |
+| vectors | v(xana.kick) and kick_weight0 to kick_weight4 added to the waves, which the study checks |
+
+The codes are the last CI's calibrated codes, coarse, fine-1 and fine-2 of 10, 3, 24 at tt, 3, 6, 25 at slow and 17, 7, 12 at fast, at M = 8. The ring starts on the reference edge at 10 ns. The kick switches on at 120 ns, halfway between two reference edges, and the run ends at 234 ns. The study skips the ring's first period and every period within 1 ns of the switch. Each half then holds 41 to 45 periods, five non-overlapping 8-period windows. The drift of div against the detector clock is the calibration's straight line (loop_measure.drift) over the five clock edges of the first half and the six of the second.
+
+One more run at 10 ps raises fine-2 by 8 codes with the kick off and ends at 120 ns. The difference of its period from the 10 ps run's first half, over 8, is the fine-2 step of the period at that corner.
+
+In an Icarus run of the held entry at M = 8 with the deck's K and G, the fine-2 ports show two codes more than the FINE2 parameter, 32 ones for 30 (tests/test_time_step_study.py). The calibration deck does the same, so the codes above are the parameters that CI printed, not the count of loads that the ring saw.
+
+## Criteria
+
+At each corner you take the cheapest setting by CPU time that meets both of these.
+
+| Criterion | Limit |
+|---|---|
+| spread of the 8-period means, the larger of the two halves | under half the fine-2 step of the 10 ps runs |
+| kick effect, mean period with the kick on less off | within 20% of the 10 ps run's |
+
+The expected kick is 31 units of the kick bench's unit, 0.256, 0.261 and 0.254 of a fine-2 load at tt, slow and fast (doc/kick.md), times the fine-2 step.
+
+## Results
+
+Every figure comes from the schematic, every analog block as transistors, in the runs build/time_step/CORNER/SETTING of the study. Periods and spreads are in ps, drifts in ps a reference cycle (positive when div falls behind). CPU is user and system time of the ngspice process from wait4, one thread, while up to eight ngspice processes shared the 8 cores.
+
+### fast
+
+| Setting | Period off | Period on | Single spread | 8-period spread off, on | Kick | Drift off, on | Drift spread off, on | CPU |
+|---|---|---|---|---|---|---|---|---|
+| 10 ps | 2416.88 | 2423.86 | 4.11 | 0.10, 0.12 | +6.97 | -665.1, -609.1 | 1.21, 0.48 | 1244 s |
+| 10 ps, fine-2 +8, kick off | 2423.94 | | 4.22 | 0.21 | | -608.9 | 1.20 | 623 s |
+| 20 ps | 2493.15 | 2501.92 | 27.89 | 4.59, 4.87 | +8.77 | -57.8, +12.6 | 24.96, 52.14 | 947 s |
+| 20 ps reltol=1e-4 | 2406.38 | 2413.15 | 6.29 | 0.49, 0.44 | +6.77 | -749.3, -694.8 | 4.71, 3.07 | 2270 s |
+| 12.5 ps | 2431.27 | 2437.90 | 7.37 | 0.40, 1.08 | +6.63 | -550.4, -496.0 | 6.92, 5.16 | 1126 s |
+| 20 ps trtol=0.2 | 2417.64 | 2424.29 | 7.69 | 0.51, 0.47 | +6.66 | -660.0, -605.4 | 3.56, 4.84 | 1713 s |
+
+The fine-2 step of the period is 0.882 ps, so the spread limit is 0.441 ps, and the expected kick is +6.94 ps. The 10 ps run's kick of +6.97 ps lies within 0.5% of it.
+
+At 20 ps the period runs 76 ps long, the 8-period means fall by 4.6 ps across the first half, and the kick reads +8.77 ps, 26% over the 10 ps run's. The drift then moves by 25 to 52 ps from one cycle to the next, more than the 12 to 21 ps that the last CI's fast calibration showed over its three cycles. 12.5 ps fails on its second half's spread, and both tolerance settings miss the spread limit by 0.05 and 0.07 ps at 2.4 and 1.8 times the 20 ps run's CPU time. The chosen setting at fast is 10 ps with the bench's options, 1244 s of CPU against 947 s at 20 ps for the same 234 ns.
+
+reltol=1e-4 at 20 ps runs 10.5 ps shorter than 10 ps at the default tolerances, while trtol=0.2 lands within 0.8 ps of it. The 10 ps run is therefore not converged in its absolute period, by about 0.4%. The calibration and the transistor run share the setting, so the codes still hold from one to the other, but a figure that takes the absolute period from a run carries that error.

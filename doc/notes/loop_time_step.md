@@ -51,3 +51,16 @@ The fine-2 step of the period is 0.882 ps, so the spread limit is 0.441 ps, and 
 At 20 ps the period runs 76 ps long, the 8-period means fall by 4.6 ps across the first half, and the kick reads +8.77 ps, 26% over the 10 ps run's. The drift then moves by 25 to 52 ps from one cycle to the next, more than the 12 to 21 ps that the last CI's fast calibration showed over its three cycles. 12.5 ps fails on its second half's spread, and both tolerance settings miss the spread limit by 0.05 and 0.07 ps at 2.4 and 1.8 times the 20 ps run's CPU time. The chosen setting at fast is 10 ps with the bench's options, 1244 s of CPU against 947 s at 20 ps for the same 234 ns.
 
 reltol=1e-4 at 20 ps runs 10.5 ps shorter than 10 ps at the default tolerances, while trtol=0.2 lands within 0.8 ps of it. The 10 ps run is therefore not converged in its absolute period, by about 0.4%. The calibration and the transistor run share the setting, so the codes still hold from one to the other, but a figure that takes the absolute period from a run carries that error.
+
+### tt
+
+| Setting | Period off | Period on | Single spread | 8-period spread off, on | Kick | Drift off, on | Drift spread off, on | CPU |
+|---|---|---|---|---|---|---|---|---|
+| 10 ps | 2473.62 | 2481.95 | 3.94 | 0.15, 0.18 | +8.33 | -210.7, -144.1 | 0.64, 1.16 | 1070 s |
+| 10 ps, fine-2 +8, kick off | 2482.09 | | 3.84 | 0.11 | | -143.6 | 1.55 | 533 s |
+| 20 ps | 2500.81 | 2509.75 | 6.71 | 0.68, 0.92 | +8.95 | +6.0, +78.9 | 0.86, 6.88 | 765 s |
+| 20 ps reltol=1e-4 | 2475.31 | 2483.61 | 6.23 | 0.36, 0.21 | +8.29 | -197.7, -130.6 | 4.31, 1.97 | 1758 s |
+| 12.5 ps | 2479.19 | 2488.12 | 5.83 | 0.46, 0.66 | +8.94 | -166.4, -94.8 | 1.94, 8.58 | 906 s |
+| 20 ps trtol=0.2 | 2483.55 | 2491.42 | 10.67 | 2.23, 1.48 | +7.87 | -129.9, -69.9 | 5.51, 10.17 | 1319 s |
+
+The fine-2 step of the period is 1.059 ps, so the spread limit is 0.529 ps, and the expected kick is +8.40 ps, 0.8% from the 10 ps run's +8.33 ps. 20 ps runs 1.1% long and fails on a spread of 0.92 ps, though its kick lies within 7.4%. 12.5 ps fails on 0.66 ps. reltol=1e-4 at 20 ps meets both criteria, with a kick within 0.5% and a period 1.7 ps from the 10 ps run's, but it costs 1758 s against 1070 s. trtol=0.2 spread more than the bench's own 20 ps. The chosen setting at tt is 10 ps with the bench's options, 1070 s of CPU against 765 s at 20 ps.

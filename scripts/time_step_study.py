@@ -272,7 +272,7 @@ def measure(folder, vdd, kick):
     check_kick(time, waves, vdd, switch, start + loop_bench.REFERENCE_PERIOD / 2)
     rises = loop_measure.rising(time, vector(waves, "v(xana.clk)"), vdd)
     first, second = half_edges(rises, start, switch, GUARD)
-    figures = {"off": period_figures(first)}
+    figures = {"off": period_figures(first), "points": int(len(time))}
 
     # Take the drift over the detector clock edges of each half, after the ring's start
     sample = loop_measure.rising(time, vector(waves, "v(xana.xdet.sa_clk)"), vdd)
@@ -397,8 +397,8 @@ def corner_table(corner, runs):
     """The corner's table and choice as Markdown lines."""
     lines = [f"### {corner}", "",
              "| Setting | Period off | Period on | Single spread | 8-period spread off, on | Kick | "
-             "Drift off, on | Drift spread off, on | CPU |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "Drift off, on | Drift spread off, on | Time points | CPU |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for name in RUN_ORDER + CHECKS:
         if name not in runs:
             continue
@@ -414,6 +414,7 @@ def corner_table(corner, runs):
             f"{run['kick'] * 1e12:+.2f}" if on else "",
             f"{off['drift'] * 1e12:+.1f}, {on['drift'] * 1e12:+.1f}" if on else f"{off['drift'] * 1e12:+.1f}",
             f"{ps(off['drift_spread'])}, {ps(on['drift_spread'])}" if on else ps(off["drift_spread"]),
+            str(run["points"]),
             f"{run['cpu']:.0f} s",
         ]) + " |")
     lines.append("")

@@ -77,6 +77,7 @@ def test_measure_known_period_and_kick(tmp_path, kick):
     assert figures["kick"] == pytest.approx(kick, abs=0.1e-12)
     assert figures["off"]["windows"] >= study.MIN_WINDOWS
     assert figures["on"]["windows"] >= study.MIN_WINDOWS
+    assert figures["points"] == len(np.arange(0, study.STOP, STEP))
 
 
 def test_measure_known_drift(tmp_path):
@@ -362,14 +363,15 @@ def test_tracking_entry_holds_the_kick_weight(tmp_path):
 def test_table_withholds_the_choice_while_runs_are_missing():
     figures = dict(period=PERIOD, single_spread=1e-12, window_spread=0.1e-12, drift=0.0, drift_spread=0.0)
     runs = {
-        "step10": dict(cpu=2000, kick=8e-12, off=figures, on=figures),
-        "step10_raised": dict(cpu=600, off=dict(figures, period=PERIOD + 8e-12)),
+        "step10": dict(cpu=2000, points=24000, kick=8e-12, off=figures, on=figures),
+        "step10_raised": dict(cpu=600, points=12000, off=dict(figures, period=PERIOD + 8e-12)),
     }
     lines, choice = study.corner_table("tt", runs)
     print("\n".join(lines))
     assert choice is None
     assert any("runs missing" in line for line in lines)
     for cpu, name in enumerate(study.RUN_ORDER):
-        runs.setdefault(name, dict(cpu=1000 - 100 * (name == "step20") + cpu, kick=8e-12, off=figures, on=figures))
+        runs.setdefault(name, dict(cpu=1000 - 100 * (name == "step20") + cpu, points=15000, kick=8e-12,
+                                   off=figures, on=figures))
     lines, choice = study.corner_table("tt", runs)
     assert choice == "step20"

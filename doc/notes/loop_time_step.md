@@ -1,6 +1,6 @@
 # Time step and tolerances of the whole top at each corner
 
-At a 20 ps largest step the whole top at fast runs 3.2% long, its 8-period means spread by several fine-2 steps, and the kick reads 26% large. At 10 ps the same deck resolves the fine-2 step and gives the kick that the kick bench predicts. This note gives the runs that show it and the setting chosen at each corner.
+At a 20 ps largest step the whole top at fast runs 3.2% long, its 8-period means spread by several fine-2 steps, and the kick reads 26% large. At 10 ps the same deck resolves the fine-2 step and gives the kick that the kick bench predicts. This note gives the runs that show it and the setting chosen at each corner, 10 ps at fast and tt and 12.5 ps at slow.
 
 ## Runs
 
@@ -18,7 +18,7 @@ The codes are the last CI's calibrated codes, coarse, fine-1 and fine-2 of 10, 3
 
 One more run at 10 ps raises fine-2 by 8 codes with the kick off and ends at 120 ns. The difference of its period from the 10 ps run's first half, over 8, is the fine-2 step of the period at that corner.
 
-In an Icarus run of the held entry at M = 8 with the deck's K and G, the fine-2 ports show two codes more than the FINE2 parameter, 32 ones for 30 (tests/test_time_step_study.py). The calibration deck does the same, so the codes above are the parameters that CI printed, not the count of loads that the ring saw.
+In an Icarus run of the held entry at M = 8 with the deck's K and G, the fine-2 ports show two codes more than the FINE2 parameter, 32 ones for 30 (tests/test_time_step_study.py). The calibration runs the same entry, so the codes above are the parameters that CI printed, not the count of loads that the ring saw.
 
 ## Criteria
 
@@ -33,18 +33,18 @@ The expected kick is 31 units of the kick bench's unit, 0.256, 0.261 and 0.254 o
 
 ## Results
 
-Every figure comes from the schematic, every analog block as transistors, in the runs build/time_step/CORNER/SETTING of the study. Periods and spreads are in ps, drifts in ps a reference cycle (positive when div falls behind). CPU is user and system time of the ngspice process from wait4, one thread, while up to eight ngspice processes shared the 8 cores.
+Every figure comes from the schematic, every analog block as transistors, in the runs build/time_step/CORNER/SETTING of the study. Periods and spreads are in ps, drifts in ps a reference cycle (positive when div falls behind). Time points are the rows that ngspice wrote, one for each accepted step, which do not depend on the machine's load. CPU is user and system time of the ngspice process from wait4, one thread, while up to eight ngspice processes shared the 8 cores.
 
 ### fast
 
-| Setting | Period off | Period on | Single spread | 8-period spread off, on | Kick | Drift off, on | Drift spread off, on | CPU |
-|---|---|---|---|---|---|---|---|---|
-| 10 ps | 2416.88 | 2423.86 | 4.11 | 0.10, 0.12 | +6.97 | -665.1, -609.1 | 1.21, 0.48 | 1244 s |
-| 10 ps, fine-2 +8, kick off | 2423.94 | | 4.22 | 0.21 | | -608.9 | 1.20 | 623 s |
-| 20 ps | 2493.15 | 2501.92 | 27.89 | 4.59, 4.87 | +8.77 | -57.8, +12.6 | 24.96, 52.14 | 947 s |
-| 20 ps reltol=1e-4 | 2406.38 | 2413.15 | 6.29 | 0.49, 0.44 | +6.77 | -749.3, -694.8 | 4.71, 3.07 | 2270 s |
-| 12.5 ps | 2431.27 | 2437.90 | 7.37 | 0.40, 1.08 | +6.63 | -550.4, -496.0 | 6.92, 5.16 | 1126 s |
-| 20 ps trtol=0.2 | 2417.64 | 2424.29 | 7.69 | 0.51, 0.47 | +6.66 | -660.0, -605.4 | 3.56, 4.84 | 1713 s |
+| Setting | Period off | Period on | Single spread | 8-period spread off, on | Kick | Drift off, on | Drift spread off, on | Time points | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| 10 ps | 2416.88 | 2423.86 | 4.11 | 0.10, 0.12 | +6.97 | -665.1, -609.1 | 1.21, 0.48 | 24686 | 1244 s |
+| 10 ps, fine-2 +8, kick off | 2423.94 | | 4.22 | 0.21 | | -608.9 | 1.20 | 12643 | 623 s |
+| 20 ps | 2493.15 | 2501.92 | 27.89 | 4.59, 4.87 | +8.77 | -57.8, +12.6 | 24.96, 52.14 | 15151 | 947 s |
+| 20 ps reltol=1e-4 | 2406.38 | 2413.15 | 6.29 | 0.49, 0.44 | +6.77 | -749.3, -694.8 | 4.71, 3.07 | 36098 | 2270 s |
+| 12.5 ps | 2431.27 | 2437.90 | 7.37 | 0.40, 1.08 | +6.63 | -550.4, -496.0 | 6.92, 5.16 | 20699 | 1126 s |
+| 20 ps trtol=0.2 | 2417.64 | 2424.29 | 7.69 | 0.51, 0.47 | +6.66 | -660.0, -605.4 | 3.56, 4.84 | 27900 | 1713 s |
 
 The fine-2 step of the period is 0.882 ps, so the spread limit is 0.441 ps, and the expected kick is +6.94 ps. The 10 ps run's kick of +6.97 ps lies within 0.5% of it.
 
@@ -54,13 +54,52 @@ reltol=1e-4 at 20 ps runs 10.5 ps shorter than 10 ps at the default tolerances, 
 
 ### tt
 
-| Setting | Period off | Period on | Single spread | 8-period spread off, on | Kick | Drift off, on | Drift spread off, on | CPU |
-|---|---|---|---|---|---|---|---|---|
-| 10 ps | 2473.62 | 2481.95 | 3.94 | 0.15, 0.18 | +8.33 | -210.7, -144.1 | 0.64, 1.16 | 1070 s |
-| 10 ps, fine-2 +8, kick off | 2482.09 | | 3.84 | 0.11 | | -143.6 | 1.55 | 533 s |
-| 20 ps | 2500.81 | 2509.75 | 6.71 | 0.68, 0.92 | +8.95 | +6.0, +78.9 | 0.86, 6.88 | 765 s |
-| 20 ps reltol=1e-4 | 2475.31 | 2483.61 | 6.23 | 0.36, 0.21 | +8.29 | -197.7, -130.6 | 4.31, 1.97 | 1758 s |
-| 12.5 ps | 2479.19 | 2488.12 | 5.83 | 0.46, 0.66 | +8.94 | -166.4, -94.8 | 1.94, 8.58 | 906 s |
-| 20 ps trtol=0.2 | 2483.55 | 2491.42 | 10.67 | 2.23, 1.48 | +7.87 | -129.9, -69.9 | 5.51, 10.17 | 1319 s |
+| Setting | Period off | Period on | Single spread | 8-period spread off, on | Kick | Drift off, on | Drift spread off, on | Time points | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| 10 ps | 2473.62 | 2481.95 | 3.94 | 0.15, 0.18 | +8.33 | -210.7, -144.1 | 0.64, 1.16 | 24077 | 1070 s |
+| 10 ps, fine-2 +8, kick off | 2482.09 | | 3.84 | 0.11 | | -143.6 | 1.55 | 12346 | 533 s |
+| 20 ps | 2500.81 | 2509.75 | 6.71 | 0.68, 0.92 | +8.95 | +6.0, +78.9 | 0.86, 6.88 | 14181 | 765 s |
+| 20 ps reltol=1e-4 | 2475.31 | 2483.61 | 6.23 | 0.36, 0.21 | +8.29 | -197.7, -130.6 | 4.31, 1.97 | 28622 | 1758 s |
+| 12.5 ps | 2479.19 | 2488.12 | 5.83 | 0.46, 0.66 | +8.94 | -166.4, -94.8 | 1.94, 8.58 | 19805 | 906 s |
+| 20 ps trtol=0.2 | 2483.55 | 2491.42 | 10.67 | 2.23, 1.48 | +7.87 | -129.9, -69.9 | 5.51, 10.17 | 22092 | 1319 s |
 
 The fine-2 step of the period is 1.059 ps, so the spread limit is 0.529 ps, and the expected kick is +8.40 ps, 0.8% from the 10 ps run's +8.33 ps. 20 ps runs 1.1% long and fails on a spread of 0.92 ps, though its kick lies within 7.4%. 12.5 ps fails on 0.66 ps. reltol=1e-4 at 20 ps meets both criteria, with a kick within 0.5% and a period 1.7 ps from the 10 ps run's, but it costs 1758 s against 1070 s. trtol=0.2 spread more than the bench's own 20 ps. The chosen setting at tt is 10 ps with the bench's options, 1070 s of CPU against 765 s at 20 ps.
+
+### slow
+
+| Setting | Period off | Period on | Single spread | 8-period spread off, on | Kick | Drift off, on | Drift spread off, on | Time points | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| 10 ps | 2492.07 | 2502.79 | 4.99 | 0.12, 0.03 | +10.72 | -63.4, +22.3 | 0.80, 0.22 | 23772 | 963 s |
+| 10 ps, fine-2 +8, kick off | 2502.73 | | 5.17 | 0.15 | | +21.6 | 1.85 | 12198 | 495 s |
+| 20 ps | 2500.98 | 2511.35 | 7.26 | 1.34, 0.59 | +10.37 | +9.2, +90.8 | 6.17, 7.96 | 13005 | 651 s |
+| 20 ps reltol=1e-4 | 2495.52 | 2506.59 | 6.77 | 0.20, 0.28 | +11.07 | -35.8, +53.7 | 2.64, 5.69 | 21264 | 1320 s |
+| 12.5 ps | 2493.89 | 2504.66 | 5.37 | 0.09, 0.04 | +10.76 | -48.8, +37.4 | 1.15, 0.51 | 19260 | 881 s |
+| 20 ps trtol=0.2 | 2497.91 | 2509.33 | 7.00 | 0.72, 0.71 | +11.42 | -16.7, +74.5 | 4.21, 2.74 | 17305 | 988 s |
+
+The fine-2 step of the period is 1.333 ps, so the spread limit is 0.666 ps, and the expected kick is +10.79 ps, 0.7% from the 10 ps run's +10.72 ps. 20 ps fails on a spread of 1.34 ps in its first half, and trtol=0.2 on 0.72 ps. 12.5 ps meets both criteria with spreads of 0.09 and 0.04 ps and a kick within 0.4%, and takes 19% fewer time points than 10 ps. reltol=1e-4 at 20 ps meets them too at 1320 s. The chosen setting at slow is 12.5 ps with the bench's options, 881 s of CPU against 651 s at 20 ps.
+
+## Choice
+
+| Corner | Largest step | Options | CPU of a 234 ns run | Against 20 ps |
+|---|---|---|---|---|
+| fast | 10 ps | method=trap klu | 1244 s | +31% |
+| tt | 10 ps | method=trap klu | 1070 s | +40% |
+| slow | 12.5 ps | method=trap klu | 881 s | +35% |
+
+The study prints the choice as a dict that you can paste into the loop bench.
+
+```python
+TIME_STEPS = {
+    "fast": {"step": 1e-11, "options": "method=trap klu"},
+    "tt": {"step": 1e-11, "options": "method=trap klu"},
+    "slow": {"step": 1.25e-11, "options": "method=trap klu"},
+}
+```
+
+Tighter tolerances at 20 ps never came cheaper than a smaller step. reltol=1e-4 met both criteria at tt and slow, and missed the spread at fast by 0.05 ps, but it took 1.6 to 2.4 times the time points of 20 ps and more CPU than 10 ps at every corner. trtol=0.2 was cheaper than reltol=1e-4 but spread more than the bench's own 20 ps at tt.
+
+The loop bench's calibration and transistor runs take the same setting, so its codes still hold from one to the other. At 20 ps and fast the calibration reads the fine-2 step from drifts that move by 25 to 52 ps from cycle to cycle, where one fine-2 code moves the drift by 7 ps. With the chosen settings each calibration and transistor run would cost about a third more CPU time. This is an estimate from the study's runs, not a run of the bench, and it adds to the CPU budget that CI must hold.
+
+## Not done
+
+The loop bench was not changed or run with the chosen settings. A 5 ps run, which would show how far 10 ps lies from a converged step, was not made.

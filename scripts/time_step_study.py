@@ -74,6 +74,8 @@ SETTINGS = {
     "step10": dict(step=10e-12, options="", raised=False, kick=True),
     "step10_raised": dict(step=10e-12, options="", raised=True, kick=False),
     "step10_reltol": dict(step=10e-12, options="reltol=1e-4", raised=False, kick=False),
+    "step5": dict(step=5e-12, options="", raised=False, kick=False),
+    "step5_reltol": dict(step=5e-12, options="reltol=1e-4", raised=False, kick=False),
 }
 FINEST = "step10"
 RAISED = "step10_raised"
@@ -81,8 +83,8 @@ RAISED = "step10_raised"
 # Order of the runs at each corner, the finest first, so the reference ends first
 RUN_ORDER = ["step10", "step10_raised", "step20", "step20_reltol", "step12p5", "step20_trtol"]
 
-# A check of the finest setting against tighter tolerances, run by choice
-CHECKS = ["step10_reltol"]
+# Checks of the finest setting against tighter tolerances and a smaller step, run by choice
+CHECKS = ["step10_reltol", "step5", "step5_reltol"]
 
 # Vectors added to the bench's own, to check the kick and its weight
 KICK_VECTORS = "v(xana.kick) " + " ".join(f"v({port})" for port in loop_bench.BANK_PORTS)

@@ -1,10 +1,10 @@
 # Time step and tolerances of the whole top at each corner
 
-At a 20 ps largest step the whole top at fast runs 3.2% long, its 8-period means spread by several fine-2 steps, and the kick reads 26% large. At 10 ps the same deck resolves the fine-2 step and gives the kick that the kick bench predicts. This note gives the runs that show it and the setting chosen at each corner, 10 ps at fast and tt and 12.5 ps at slow.
+At a 20 ps largest step the whole top at fast runs 3.2% long, its 8-period means spread by five fine-2 steps, and the kick reads 26% over the kick of a 10 ps step. At 10 ps the same deck resolves the fine-2 step and gives the kick that the kick bench predicts. This note gives the runs that show it and the setting chosen at each corner, 10 ps at fast and tt and 12.5 ps at slow.
 
 ## Runs
 
-`make time-step` runs scripts/time_step_study.py. It builds each deck with the loop bench's own `calibration_deck` and `locked_deck`, so you run the deck that the calibration runs, with the logic in d_cosim holding the codes with track low. The study then changes the deck's text in four places only.
+`make time-step` runs scripts/time_step_study.py. It builds each deck with the loop bench's own `calibration_deck` and `locked_deck`, so you run the deck that the calibration runs, with the logic in d_cosim holding the codes with track low. The study then changes the deck in these places only.
 
 | Change | How |
 |---|---|
@@ -29,7 +29,7 @@ At each corner you take the cheapest setting by CPU time that meets both of thes
 | spread of the 8-period means, the larger of the two halves | under half the fine-2 step of the 10 ps runs |
 | kick effect, mean period with the kick on less off | within 20% of the 10 ps run's |
 
-The expected kick is 31 units of the kick bench's unit, 0.256, 0.261 and 0.254 of a fine-2 load at tt, slow and fast (doc/kick.md), times the fine-2 step.
+The expected kick is 31 units of the kick bench's unit, 0.256, 0.261 and 0.254 of a fine-2 load at tt, slow and fast ("Kick loads", Results), times the fine-2 step.
 
 ## Results
 
@@ -50,7 +50,7 @@ The fine-2 step of the period is 0.882 ps, so the spread limit is 0.441 ps, and 
 
 At 20 ps the period runs 76 ps long, the 8-period means fall by 4.6 ps across the first half, and the kick reads +8.77 ps, 26% over the 10 ps run's. The drift then moves by 25 to 52 ps from one cycle to the next, more than the 12 to 21 ps that the last CI's fast calibration showed over its three cycles. 12.5 ps fails on its second half's spread, and both tolerance settings miss the spread limit by 0.05 and 0.07 ps at 2.4 and 1.8 times the 20 ps run's CPU time. The chosen setting at fast is 10 ps with the bench's options, 1244 s of CPU against 947 s at 20 ps for the same 234 ns.
 
-reltol=1e-4 at 20 ps runs 10.5 ps shorter than 10 ps at the default tolerances, while trtol=0.2 lands within 0.8 ps of it. The 10 ps run is therefore not converged in its absolute period, by about 0.4%. The calibration and the transistor run share the setting, so the codes still hold from one to the other, but a figure that takes the absolute period from a run carries that error.
+reltol=1e-4 at 20 ps runs 10.5 ps shorter than 10 ps at the default tolerances, while trtol=0.2 lands within 0.8 ps of it. The checks below show that the 10 ps run's absolute period is not converged. The calibration and the transistor run share the setting, so the codes still hold from one to the other, but a figure that takes the absolute period from a run carries that error.
 
 ### tt
 

@@ -1,6 +1,6 @@
 # Time step and tolerances of the whole top at each corner
 
-At a 20 ps largest step the whole top at fast runs 3.2% long, its 8-period means spread by five fine-2 steps, and the kick reads 26% over the kick of a 10 ps step. At 10 ps the same deck resolves the fine-2 step and gives the kick that the kick bench predicts. This note gives the runs that show it and the setting chosen at each corner, 10 ps at fast and tt and 12.5 ps at slow.
+At a 20 ps largest step the whole top at fast runs 3.2% long, its 8-period means spread by more than five fine-2 steps, and the kick reads 26% over the kick of a 10 ps step. At 10 ps the same deck resolves the fine-2 step and gives the kick that the kick bench predicts. This note gives the runs that show it and the setting chosen at each corner, 10 ps at fast and tt and 12.5 ps at slow.
 
 ## Runs
 

@@ -76,6 +76,7 @@ SETTINGS = {
     "step10_reltol": dict(step=10e-12, options="reltol=1e-4", raised=False, kick=False),
     "step5": dict(step=5e-12, options="", raised=False, kick=False),
     "step5_reltol": dict(step=5e-12, options="reltol=1e-4", raised=False, kick=False),
+    "step5_raised": dict(step=5e-12, options="", raised=True, kick=False),
 }
 FINEST = "step10"
 RAISED = "step10_raised"
@@ -84,7 +85,7 @@ RAISED = "step10_raised"
 RUN_ORDER = ["step10", "step10_raised", "step20", "step20_reltol", "step12p5", "step20_trtol"]
 
 # Checks of the finest setting against tighter tolerances and a smaller step, run by choice
-CHECKS = ["step10_reltol", "step5", "step5_reltol"]
+CHECKS = ["step10_reltol", "step5", "step5_reltol", "step5_raised"]
 
 # Vectors added to the bench's own, to check the kick and its weight
 KICK_VECTORS = "v(xana.kick) " + " ".join(f"v({port})" for port in loop_bench.BANK_PORTS)

@@ -85,8 +85,12 @@ These runs hold the kick off and end at 120 ns, like the raised run, so they giv
 | Setting | Run | Period | Single spread | 8-period spread | Drift | Drift spread | Time points | CPU |
 |---|---|---|---|---|---|---|---|---|
 | 10 ps reltol=1e-4 | build/time_step_check/fast/step10_reltol | 2405.76 | 6.39 | 0.47 | -754.2 | 4.26 | 18620 | 1091 s |
+| 5 ps | build/time_step_check5/fast/step5 | 2396.54 | 3.55 | 0.06 | -827.9 | 0.47 | 24174 | 985 s |
+| 5 ps reltol=1e-4 | build/time_step_check5/fast/step5_reltol | 2396.34 | 3.53 | 0.06 | -829.4 | 0.52 | 25745 | 1166 s |
 
-reltol=1e-4 shortens the period by 11.1 ps at 10 ps as it does at 20 ps, while the step hardly moves it at that tolerance (2405.76 against 2406.38 ps). At fast the default reltol of 1e-3 therefore puts about 0.46% into the absolute period even at 10 ps. The 8-period means of the 10 ps run spread by 0.10 ps at the default tolerance and by 0.47 ps at reltol=1e-4, with no trend in either, so the tighter run would miss the spread limit that it is meant to set. Whether that spread is the circuit's, for example the detector's and the logic's activity at each reference edge meeting the ring at a new phase every cycle, was not studied.
+At 5 ps the tolerance no longer matters, 2396.54 against 2396.34 ps, so the period there is converged to about 0.2 ps. Against it the bench's 20 ps runs 96.6 ps long (4.0%), 12.5 ps 34.7 ps, 10 ps 20.3 ps (0.85%), and 10 ps with reltol=1e-4 9.2 ps. The errors of 10, 12.5 and 20 ps go about as the square of the step, as trapezoidal integration's should. The 8-period means at 5 ps spread by 0.06 ps at either tolerance. At 10 ps they spread by 0.10 ps at the default reltol and by 0.47 ps at reltol=1e-4, with no trend in either.
+
+The criteria above take the 10 ps run as the reference, as the study was set up. The 10 ps run is not converged in its period, but its kick lies within 0.5% of the kick bench's prediction, which that bench makes at a 5 ps step. Only the fast corner was checked at 5 ps, and the 5 ps kick run was not made.
 
 ## Choice
 
@@ -112,4 +116,4 @@ The loop bench's calibration and transistor runs take the same setting, so its c
 
 ## Not done
 
-The loop bench was not changed or run with the chosen settings. The checks against a tighter tolerance and a smaller step were made at fast only.
+The loop bench was not changed or run with the chosen settings. The checks against a tighter tolerance and a 5 ps step were made at fast only, without the kick. A figure that takes the ring's absolute period from a run at the chosen settings still carries its error, about 0.85% at fast at 10 ps.

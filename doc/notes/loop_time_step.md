@@ -91,7 +91,7 @@ These runs hold the kick off and end at 120 ns, like the raised run, so they giv
 
 At 5 ps the tolerance no longer matters, 2396.54 against 2396.34 ps, so the period there is converged to about 0.2 ps. Against it the bench's 20 ps runs 96.6 ps long (4.0%), 12.5 ps 34.7 ps, 10 ps 20.3 ps (0.85%), and 10 ps with reltol=1e-4 9.2 ps. The errors of 10, 12.5 and 20 ps go about as the square of the step, as trapezoidal integration's should. The 8-period means at 5 ps spread by 0.06 ps at either tolerance. At 10 ps they spread by 0.10 ps at the default reltol and by 0.47 ps at reltol=1e-4, with no trend in either.
 
-The criteria above take the 10 ps run as the reference, as the study was set up. The 10 ps run is not converged in its period, but the fine-2 step at 5 ps is 0.869 ps against 0.882 ps at 10 ps, 1.5% apart, and the 10 ps run's kick lies within 0.5% of the kick bench's prediction, which that bench makes at a 5 ps step. The choice at fast therefore stands against 5 ps. Only the fast corner was checked at 5 ps, and the 5 ps kick run was not made.
+The criteria above take the 10 ps run as the reference, as the study was set up. The 10 ps run is not converged in its period, but the fine-2 step at 5 ps is 0.869 ps against 0.882 ps at 10 ps, 1.5% apart, and the 10 ps run's kick lies within 0.5% of the kick bench's prediction, which that bench makes at a 5 ps step. The fine-2 step, and with it the spread limit, therefore holds against 5 ps. Only the fast corner was checked at 5 ps, and the 5 ps kick run was not made.
 
 ## Choice
 

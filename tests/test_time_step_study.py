@@ -347,8 +347,9 @@ def held_entry(folder, weight, code):
     return int(words[1]), words[3], int(words[6]), int(words[8])
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_tracking_entry_holds_the_kick_weight(tmp_path):
+    # Fail, never skip, where Icarus is missing
+    assert shutil.which("iverilog") is not None, "iverilog is not on PATH"
     default = held_entry(tmp_path, 0, 30)
     assert default[0] == 0 and default[1] == "0" and default[3] == 0
     for weight in [31, 5]:

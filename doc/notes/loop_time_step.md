@@ -18,7 +18,7 @@ The codes are the last CI's calibrated codes, coarse, fine-1 and fine-2 of 10, 3
 
 One more run at 10 ps raises fine-2 by 8 codes with the kick off and ends at 120 ns. The difference of its period from the 10 ps run's first half, over 8, is the fine-2 step of the period at that corner.
 
-In an Icarus run of the held entry at M = 8 with the deck's K and G, the fine-2 ports show two codes more than the FINE2 parameter, 32 ones for 30 (tests/test_time_step_study.py). The calibration runs the same entry, so the codes above are the parameters that CI printed, not the count of loads that the ring saw.
+In an Icarus run of the held entry at M = 8 with the deck's K and G, entered at cycle 2, the fine-2 ports show two codes more than the FINE2 parameter, 32 ones for 30 (tests/test_time_step_study.py). The loop bench's calibration deck, which enters at cycle 0, shows the parameter itself: the codes.dat files of the calibration runs of tt17b, slow17 and fast17 hold 26, 18, 15, 31 and 14 loads for the same FINE2. Why the entry at cycle 2 adds two was not studied.
 
 ## Criteria
 

@@ -89,7 +89,7 @@ The bank costs fixed load, since the shorter pair of every unit is on while the 
 
 ## In the loop
 
-The loop bench (scripts/loop_bench.py) connects the logic's kick_weight to the bank, and builds the logic with 4 kick units a fine-2 code, the law's value, so the transistor run's kick follows the gear and the entry takes the ceiling's mean off the word. Its calibration holds kick_weight at 0. The settling run keeps its behavioural ring, whose kick adds one fine-2 step while kick is high whatever the weight, so its logic keeps the compensation off (0 units a code) and its word enters at the codes.
+The loop bench (scripts/loop_bench.py) connects the logic's kick_weight to the bank, and builds the logic with 4 kick units a fine-2 code, the law's value, so the transistor run's kick follows the gear and the entry takes the ceiling's mean off the word. Its calibration holds kick_weight at 0. The settling run's behavioural ring carries the same bank, each unit the ratio above times the calibrated fine-2 step, so its logic takes the law's 4 units a code as well (note "Settling run from 200 ps with the fitted kick bank").
 
 One run at tt and one at slow gave the figures below (`python3 scripts/loop_bench.py --corner CORNER --folder build/loop/CORNER --pool 1`, schematic). A pool of one runs the same decks as a pool of two, one after the other.
 

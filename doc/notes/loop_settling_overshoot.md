@@ -10,3 +10,7 @@ The settling run enters tracking four fine-2 codes above the code that the fit p
 The gear enters at its ceiling, half a fine-2 code a cycle, and never moves faster. It takes eight cycles to undo the four codes of frequency error, while the phase grows, and then drives the phase through zero with the ring twelve codes fast. After the zero crossing each reversal halves the step, so the integral turns back more slowly than it went out, and the phase swings past -1 ns. An earlier run with the DCO's previous sizing ended 772 ps off the same way.
 
 The cause is the tracking law, not the bench: a gear whose largest step is half a code cannot pull in a 1 ns error within 40 cycles without overshooting. The architecture's gear starts at a step large enough to slew the search's residual error and ends at 1/32 code. The settling row stays open until the logic's gear and kick are designed in the model against that case.
+
+## Outcome
+
+The design review put a 1 ns error among the logic bench's loss-of-lock cases. The settling run now enters 200 ps late with the behavioural ring carrying the fitted kick bank (note "Settling run from 200 ps with the fitted kick bank").

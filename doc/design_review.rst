@@ -261,17 +261,17 @@ A review of the repaired DCO, the model and the complete logic, with a review of
      - A 20 ps largest step hid the fine-2 step and the kick at fast. The period read 3.2% long, 8-period means spread by 1.5 to 2 ps, and the kick read the wrong sign. The calibration's chosen code was never run, and it drifted -13.0 ps a cycle.
      - Serious
      - A study of step and tolerances in the whole top at each corner (note "Time step and tolerances of the whole top at each corner"). Every corner's fit, calibration and transistor run take the step that the study chose. The calibration runs the code of zero drift itself before the transistor run takes it, and it fails where a run's drift moves by more than a third of a fine-2 step from one cycle to the next.
-     - The note of the study, the row loop_calibration at tt, slow and fast, and the loop bench's calibration, which only hands the transistor run codes that one of its runs measured (tests in tests/test_loop_bench.py). At 20 ps the last CI's calibrations moved by up to 0.64 fine-2 steps at tt, and at 10 ps the loop bench's runs tt17b and fast17 gave 0.15 and 0.29.
+     - The note of the study, the row loop_calibration at tt, slow and fast, and the loop bench's calibration, which only hands the transistor run codes that one of its runs measured (tests in tests/test_loop_bench.py). At 20 ps a calibration at tt moved by up to 0.64 fine-2 steps (run tt17), and CI gives 0.148, 0.274 and 0.288 at tt, slow and fast at 10, 12.5 and 10 ps.
    * - 41
      - No transistor run showed lock or a correction. All 30 judged decisions of the three runs were early, and the phase traced the parabola of a word entered low.
      - Serious
      - The transistor run enters as the loop does after alignment, with the gear at its ceiling, the word at a measured code and div about 72 ps late at the first sample. The bench moves the first reference edge, which starts the ring, from the calibration run's first error at the same codes. The kick check compares the phase change after early decisions with that after late ones against the kick's weight times its unit times M, from the kick and weight vectors that the run saves, and needs half of it with the right sign.
-     - The rows lock_typical, lock, loop_kick_sign and loop_entry at tt, slow and fast. Runs tt17b, slow17 and fast17 at the 10 ps step gave early and late decisions at every corner, kick ratios of 1.05, 1.69 and 1.75, and 72.1, 75.2 and 74.4 ps, the entry's own error (notes "Transistor run entered 58 ps later than aimed" and "Swapped kick in the transistor run", where a copy with the kick's sign swapped gave kick_sign_ok 0).
+     - The rows lock_typical, lock, loop_kick_sign and loop_entry at tt, slow and fast. CI gives early and late decisions at every corner, kick ratios of 1.05, 1.52 and 1.75 at tt, slow and fast, and 72.1, 75.1 and 74.4 ps, the entry's own error (notes "Transistor run entered 58 ps later than aimed" and "Swapped kick in the transistor run", where a copy with the kick's sign swapped gave kick_sign_ok 0).
    * - 42
      - The settling run's overshoot was the law's. Entered at +933 ps, the phase crossed zero with the ring about 10 codes fast and peaked at -1069.6 ps at tt, and the behavioural kick was one fine-2 step where the ring has two loads.
      - Serious
      - The settling run enters with 200 ps of phase error and four fine-2 codes off. Its behavioural ring carries the kick bank, each unit the kick bench's share of a fine-2 load times the calibrated step, and its logic compensates the kick's mean as the transistor run's does.
-     - The row loop_settling at tt, slow and fast (note "Settling run from 200 ps with the fitted kick bank"). Runs tt17b and slow17 gave 39.2 and 61.5 ps.
+     - The row loop_settling at tt, slow and fast (note "Settling run from 200 ps with the fitted kick bank"). CI gives 39.2, 59.5 and 30.2 ps at tt, slow and fast.
    * - 43
      - The gear's floor corrected 0.6 to 1.6 ps a cycle against the ring's walk of 6.3 ps rms, so runs of 16 to 27 equal decisions came in lock and lock was seldom declared.
      - Serious
@@ -346,4 +346,4 @@ A review of the repaired DCO, the model and the complete logic, with a review of
      - The CPU budget could not hold once fast needed a finer step, which roughly doubles the transistor run.
      - Minor
      - A converged step first, tolerances tried before a smaller step, and the excess over the budget recorded with what was cut.
-     - The note "Time step and tolerances of the whole top at each corner" (tolerances cost 1.8 to 2.4 times the 20 ps run at fast and missed, 10 ps cost 1.3 times) and the note "CPU time of the loop bench" for CI's totals.
+     - The note "Time step and tolerances of the whole top at each corner" (tolerances cost 1.8 to 2.4 times the 20 ps run at fast and missed, 10 ps cost 1.3 times) and the note "CPU time of the loop bench", where CI at the converged steps took 190.0 CPU minutes and 37.8 minutes of wall time.

@@ -30,9 +30,9 @@ Each figure names the run that made it. Every figure here is from the schematic 
 
 | Figure | Value | Corner | Run | Source |
 |---|---|---|---|---|
-| Closed loop, largest phase error over the judged cycles (lock_typical, lock) | 73.5 ps, 107.2 ps, 55.4 ps (limit 100 ps) | tt, slow, fast | loop bench in CI (note "CPU time of the loop bench", last section), transistor run entered in tracking with the kick bank | schematic |
-| Closed loop, settling run, last ten cycles after 40 of tracking | 1159.0 ps, 1306.9 ps, 474.7 ps (limit 100 ps) | tt, slow, fast | the same runs, settling run | schematic bias, TDC and detector, behavioural ring and divider fitted at the corner |
-| Analog power at 400 MHz in lock, TDC stopped, both supplies | 0.503 mW, 0.431 mW, 0.586 mW (limit 10 mW at tt) | tt, slow, fast | the same runs, transistor run | schematic |
+| Closed loop, largest phase error over the judged cycles (lock_typical, lock) | 72.1 ps, 75.1 ps, 74.4 ps (limit 100 ps), each the entry's own error with div put 72 ps late | tt, slow, fast | loop bench in CI (note "CPU time of the loop bench", last section), transistor run entered in tracking with div late, at a 10, 12.5 and 10 ps step | schematic |
+| Closed loop, settling run, last ten cycles after 40 of tracking | 39.2 ps, 59.5 ps, 30.2 ps (limit 100 ps) | tt, slow, fast | the same runs, settling run from 200 ps late | schematic bias, TDC and detector, behavioural ring and divider fitted at the corner |
+| Analog power at 400 MHz in lock, TDC stopped, both supplies | 0.501 mW, 0.433 mW, 0.587 mW (limit 10 mW at tt) | tt, slow, fast | the same runs, transistor run | schematic |
 | Ring frequency at code 0, fine codes at minimum | 832.1, 578.1, 1138.4 MHz, and 400.7 MHz at slow with the layout allowance | tt, slow, fast | dco_ring bench on bias_beta (doc/dco.md) | schematic, the allowance standing in for layout |
 | Ring frequency at code 63, fine codes at maximum | 114.3, 73.9, 159.6 MHz | tt, slow, fast | dco_ring bench on bias_beta | schematic |
 | Half period at code 0 | 865.6 ps on the schematic, 1248.6 ps with the layout allowance (1250 ps for 400 MHz) | slow | dco_ring bench | schematic |
@@ -55,7 +55,7 @@ Each figure names the run that made it. Every figure here is from the schematic 
 | Effective bandwidth from the jitter transfer of a 5 ps tone with the noise on, four seeds (limit 5 MHz; the row waits for parameters from the corner's own runs) | 2.90, 3.10, 4.82 MHz | tt, slow, fast parameter sets | model bench | model with the RTL |
 | Behavioural loop, last ten cycles | 29.8 ps | tt | make loop-behavioural | behavioural blocks, RTL |
 
-The loop bench's calibration, in the transistor run's own deck, measures a fine-2 period step of 1.082, 1.211 and 1.379 ps in the whole top at tt, slow and fast (loop bench outside CI on this logic). The settling run still overshoots, and at fast the transistor run drifts early from calibrated codes, where the time step is not yet shown to resolve the fine-2 step (signoff/pending). signoff takes none of the model bench's figures as this circuit's, because the model runs on committed parameter sets and reads no netlist of the corner.
+The loop bench's calibration, in the transistor run's own deck, measures a fine-2 period step of 1.049, 1.325 and 0.862 ps in the whole top at tt, slow and fast (loop bench in CI). The transistor runs show early and late decisions and a kick of the right sign at every corner. signoff takes none of the model bench's figures as this circuit's, because the model runs on committed parameter sets and reads no netlist of the corner.
 
 ![Settling run and transistor run of the loop at typical](doc/img/lock_tt.png)
 
@@ -133,7 +133,29 @@ The logic runs as the tracking entry (benches/rtl/vertick_ctrl_tracking.sv insid
 | pool_runs | | ngspice runs at once: the machine's cores divided by the three corners that signoff runs at once, at least one |
 | cpu_fit_s, cpu_settle_s, cpu_calibrate_s, cpu_locked_s, cpu_s | | CPU time (user and system) of the runs of each kind, and of all |
 
-@@LOOP_FIGURES@@
+The figures below come from the loop bench in the clean-clone CI run that the note "CPU time of the loop bench" records last, one run at each corner with a pool of two, all schematic, the settling run with its behavioural ring and divider. doc/img/lock_tt.png plots the run tt17b outside CI, which gave the same figures at tt to the last digit.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| largest time step | 10 ps | 12.5 ps | 10 ps |
+| fmax_fit_mhz | 819.5 | 572.8 | 1118.5 |
+| fine2_step_ps, whole top | 1.049 | 1.325 | 0.862 |
+| calibration_rounds, settled | 2, yes | 2, yes | 2, yes |
+| calibrated codes, coarse, fine-1, fine-2 | 10, 5, 15 | 3, 6, 30 | 18, 7, 14 |
+| calibration_rest_steps | -0.37 | -0.49 | +0.30 |
+| calibration_scatter_steps (row loop_calibration, 0.333) | 0.148 | 0.274 | 0.288 |
+| calibration_twin_signed_ps, ring free | +36.2 | +51.3 | -6.2 |
+| entry_error_ps (row loop_entry, 50 to 80) | 72.1 | 75.1 | 74.4 |
+| lock_error_ps (limit 100) | 72.1 | 75.1 | 74.4 |
+| decisions, early as 1 | 0011100101 | 0100110110 | 0011101111 |
+| kick_ratio (0.5 or more) | 1.05 | 1.52 | 1.75 |
+| count_ok, kick_sign_ok | 1, 1 | 1, 1 | 1, 1 |
+| power_mw | 0.501 | 0.433 | 0.587 |
+| bias_start_mv (limit 1) | 0.086 | 0.064 | 0.104 |
+| settle_error_ps (limit 100) | 39.2 | 59.5 | 30.2 |
+| cpu_s | 2485 | 1985 | 2693 |
+
+In every transistor run the largest error is the entry's own, and the loop then reverses within two or three cycles and settles near the detector's lock point in tracking, about 35 to 40 ps at tt, 50 to 60 ps at slow and 20 to 25 ps at fast. That lock point lies later than the twin bench shows at tt and slow, because the free-running ring's counting edge keeps its place where the stopping ring's comes early (signoff/pending, tracking-lock-point).
 
 Each run prints its CPU time as it ends, and the bench prints every figure that it has before it stops on a later failure. The leaf cells come from [library] cells in signoff/vertick.toml, whose loop bench must list the same cells. The bench's measurements have known-answer tests in tests/test_loop_measure.py, tests/test_loop_bench.py and tests/test_loop_judges.py, and the note "Measurement tests against planted mutants" shows each of six planted mutants failing them.
 

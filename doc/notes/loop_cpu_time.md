@@ -117,3 +117,20 @@ The time-step study set 10 ps at tt and fast and 12.5 ps at slow (note "Time ste
 | cpu_s | 2667 s | 2402 s | 2388 s, and about 330 s more with its settling run |
 
 Against the architecture's shares for three corners (Simulation time), these runs give 62.4 minutes for the fit and calibration against 35, 52.0 minutes for the transistor runs against 90, and about 15.3 minutes for the settling runs against 20. The loop as a whole, about 130 minutes, lies within the 145 minutes of its three shares. The calibration breaks its own share by the third run a corner, which the transistor run's start on a measured code needs, and by the finer step, which costs it 1.3 to 1.4 times the 20 ps runs. The transistor runs took 11 to 39% more than in the last CI at 20 ps, far less than the doubling that the review expected.
+
+## CI at the converged steps
+
+A clean clone's CI on the commit that brought the converged steps, the calibration on measured codes, the transistor run entered with div late and the settling run from 200 ps ran 37 minutes 45 seconds of wall time with an empty HOME on the 8 cores, and took 11,400 s of CPU (11,345.5 s user and 54.3 s system by /usr/bin/time), 190.0 CPU minutes. signoff ended SIGNOFF OPEN with every item outside signoff/pending met. The loop bench printed these CPU times.
+
+| Run | tt, 10 ps | slow, 12.5 ps | fast, 10 ps |
+|---|---|---|---|
+| fit, two coarse runs at once | 107 + 109 s | 88 + 90 s | 111 + 112 s |
+| calibration, first round of two runs at once | 342 + 341 s | 263 + 261 s | 366 + 371 s |
+| calibration, second round, one run | 335 s | 271 s | 366 s |
+| transistor run, 222 ns | 969 s | 739 s | 1090 s |
+| settling run, 1.00 us at 100 ps | 281 s | 272 s | 278 s |
+| cpu_s | 2485 s | 1985 s | 2693 s |
+
+Against the architecture's shares for three corners (Simulation time), the fit and calibration took 58.9 minutes against 35, the transistor runs 46.6 minutes against 90, and the settling runs 13.9 minutes against 20. The loop bench took 119.4 minutes against the 145 minutes of those three shares together, and CI as a whole 190.0 against 200. The calibration's excess is its third run a corner, which lets the transistor run start only at measured codes, and the finer step, which costs each run about 1.3 times the 20 ps run. Nothing was cut from the loop bench for it. The rest of CI, about 70.6 minutes by difference, holds the detector bench's 90 samples, about 28.5 minutes against its 15 (signoff/pending, detector-bench-cpu), and the twin bench at a 5 ps step, about 13 minutes against the 5 that assumed its figure would come from the calibration runs. The calibration's twin figure differs at tt and slow (note "Twin figure from the calibration runs differs at tt"), so the twin bench stays.
+
+Against the last CI at 20 ps, the loop bench rose by 29.6 CPU minutes and CI by 26.9. The fast corner's transistor run, which sets the wall time, took 1090 s of CPU, 12% more than at 20 ps. A CI run on 2 cores was not made; 190.0 CPU minutes would take about 95 minutes on two cores if the work packed perfectly, an estimate only.

@@ -14,7 +14,7 @@ The two do not agree at tt. Runs of the calibration deck at static codes (schema
 | fast | 12.5 ps | -10.8 ps | | |
 | fast | 10 ps | -6.5 ps | 334.5 ps | -2.5 ps |
 
-The tt twin bench gives a start path of 453.2 ps and a counting edge 37.0 ps early, against 495.3 ps and 2.4 ps here. The runs are the time-step study's (note "Time step and tolerances of the whole top at each corner"). The loop bench's own runs at the 10 ps step, tt17b, slow17 and fast17, gave +36.2, +51.7 and -6.2 ps at their calibrated codes.
+The tt twin bench gives a start path of 453.2 ps and a counting edge 37.0 ps early, against 495.3 ps and 2.4 ps here. The runs are the time-step study's (note "Time step and tolerances of the whole top at each corner"). The loop bench's own runs at the 10 ps step, tt17b, slow17 and fast17, gave +36.2, +51.7 and -6.2 ps at their calibrated codes, and CI's runs at 10, 12.5 and 10 ps gave +36.2, +51.3 and -6.2 ps.
 
 ## Cause
 

@@ -149,6 +149,8 @@ The bench takes 17 to 21 s of CPU a sample, 28.5 CPU minutes for the three corne
 
 The twin bench (benches/twin.sp, with benches/twin.py as its measurement) runs the real dco, div_tspc at M = 8, the detector, bias_beta and the output buffer into 200 fF on its own supply pair, with the wire loads of the analog top. The ring starts stopped and the divider in its wrap state from the operating point. go rises before the reference edge at 12 ns, acq is high, so the ring runs exactly M periods and stops on the terminal count. The measurement checks the start (run low, clk high, div high, tc low, and vbn and vbp within 1 mV of their operating point at the start edge) and fails otherwise. It takes the ring's period from the first M - 1 rising clk edges, because the counting edge meets the divider in its last state and its buffer delay belongs to the path. It checks that div's first rising edge follows the M-th clk edge and that div fell during the count. twin_error_ps is div's rising edge less sa_clk's rising edge after the reference edge at 32 ns, less M times the period less the reference period, as a magnitude, and twin_error_signed_ps keeps its sign, positive when div comes after the detector's clock. The coarse code is 10 at tt, 3 at slow and 18 at fast, with fine-1 at 4 and fine-2 at 24. Run with `signoff sim signoff/vertick.toml twin --corner CORNER`.
 
+The twin matches the stopping ring of the search. In tracking the ring runs free with acq low, and its counting edge keeps its place. The loop bench reads the twin bench's figure from its calibration run at the transistor run's codes and prints it as calibration_twin_signed_ps, +36.2, +51.3 and -6.2 ps at tt, slow and fast in CI, against the twin bench's -7.26, -11.40 and -9.31 ps. div therefore sits that much later at the lock point in tracking at tt and slow (note "Twin figure from the calibration runs differs at tt", signoff/pending tracking-lock-point).
+
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | twin_error_signed_ps (row twin_error, magnitude at most 20) | 2.30 | -0.34 | 1.30 |

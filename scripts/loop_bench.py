@@ -104,9 +104,8 @@ CALIBRATION_ROUNDS = 3
 CALIBRATION_CYCLES = 3
 CALIBRATION_SPAN = 8
 
-# A run's drift may move from cycle to cycle by at most this share of a fine-2 step's drift, or
-# the time step hides the step and the calibration fails
-CALIBRATION_SCATTER = 1 / 3
+# The row loop_calibration fails a calibration whose run's drift moves from cycle to cycle by
+# more than a third of a fine-2 step's drift, where the time step hides the step.
 
 # A calibration run ends this long after its last sample, which leaves room for div's edge
 CALIBRATION_TAIL = 4e-9
@@ -146,12 +145,12 @@ DECISION_DELAY = 0.4 * REFERENCE_PERIOD
 
 # Entry of the transistor run
 # The loop enters tracking as it does after alignment, with div late at the first sample, past
-# the detector's lock point (about 40, 55 and 30 ps at tt, slow and fast in the last runs), so
-# the first decisions are late. The first reference edge, which starts the ring, moves by the
-# bench source to put div ENTRY_LATE late, from the first error of the calibration run at the
-# same codes and the word's entry below them by the ceiling's kick mean.
+# the detector's lock point (about 35 to 40, 50 to 60 and 20 to 25 ps at tt, slow and fast in
+# CI), so the first decisions are late. The first reference edge, which starts the ring, moves by
+# the bench source to put div ENTRY_LATE late, from the first error of the calibration run at the
+# same codes and the first cycle's kick over the word's entry. The row loop_entry holds the first
+# error between 50 and 80 ps.
 ENTRY_LATE = 72e-12
-ENTRY_WINDOW = (50e-12, 80e-12)
 ENTRY_SHIFT_LIMIT = 1.5e-9
 
 # The kick ceiling and the gear's entry at the ceiling, as the register block resets them
@@ -857,7 +856,7 @@ def calibrate(setup, fit, codes):
     scatter = max(run["scatter"] for run in runs) / (RATIO * 2 * step)
     twin = twin_error(best["waves"], setup.vdd)
     record = dict(rounds=rounds, settled=abs(rest) <= 1, scatter_steps=scatter, first_error=best["errors"][0],
-                  twin=twin, run=best["name"])
+                  twin=twin)
     print(f"loop: the transistor run takes {best['codes']} from {best['name']}, {rest:+.2f} fine-2 steps "
           f"of drift; the drift moves by up to {scatter:.2f} fine-2 steps from cycle to cycle", flush=True)
     return fit, best["codes"], rest, record
@@ -904,7 +903,7 @@ def locked_vectors(setup):
 def locked_deck(setup, logic, stop, shift=0.0):
     """Every analog block as transistors, with the logic entered in tracking.
 
-    The detector's latch rests late until the release, and shift moves the first reference edge.
+    The detector's latch rests early until the release, and shift moves the first reference edge.
     """
     codes = " ".join(f"v({name})" for name in setup.codes.names())
     return f"""* transistor loop entered in tracking
@@ -1100,7 +1099,7 @@ def transistor_path(setup, fit, codes, first_error):
     setup.run("locked", locked_deck(setup, logic, stop, shift), "locked")
     waves, figures, errors, early, expected = judge_locked(setup, folder, fit["fine2"])
     print("loop: phase errors " + ", ".join(f"{error * 1e12:.1f}" for error in errors) + " ps, early "
-          + "".join("1" if decision else "0" for decision in early) + ", kick " 
+          + "".join("1" if decision else "0" for decision in early) + ", kick "
           + ", ".join(f"{phase * 1e12:.1f}" for phase in expected) + " ps expected a cycle", flush=True)
     for name, value in figures.items():
         setup.report(name, value)

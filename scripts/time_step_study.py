@@ -222,7 +222,7 @@ def drift_figures(sample, divided, start, stop, period):
     # Fail where the nearest div edge changed, which makes the error jump by a divided period
     if np.any(np.abs(steps - np.median(steps)) > 0.25 * period):
         raise MeasurementError("the phase error jumps by a large part of a reference period between cycles")
-    return dict(drift=slope, drift_spread=float(np.ptp(steps)), drift_cycles=int(len(steps)))
+    return dict(drift=slope, drift_spread=loop_measure.drift_scatter(errors), drift_cycles=int(len(steps)))
 
 
 def kick_effect(off, on):

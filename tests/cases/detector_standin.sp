@@ -1,57 +1,93 @@
 * stand-in detector for the offset search
-* An ideal comparator with a known offset, for the tests of the detector bench's search. Every
-* edge is a ramp of 20 ps at a time set by the parameters. The skew is the shift in ps, early is
-* 1 while the skew is below offset_true, and div follows sa_clk by the skew plus the expected
-* aperture less offset_true plus lead_error, so lead_error moves the search's first estimate off
-* the flip. div_missing holds div low, latch_stuck holds the latch's nodes and q at mid-rail plus
-* stuck_split, and qb at stuck_qb, within stuck_band ps of the flip, and q_delay
-* holds q and qb in their last state for that long after the clock.
+* An ideal ring and comparator with a known flip, for the tests of the detector bench's search.
+* The gate falls every ring period from 0.23 ns after the first reference edge, div starts its
+* rise d_div after every fourth fall, and sa_clk follows ref by twin_delay. The comparator reads
+* early when div crosses mid-rail before sa_clk delayed by the flop's aperture, so early is 1
+* while the skew is below offset_true. aperture_guess is the true aperture plus lead_error, which moves the search's
+* estimate off the flip. div_missing holds div low, clock_missing holds sa_clk low, swap inverts
+* the decision, garble turns q against the latch, q_delay holds q and qb back after the latch,
+* and latch_stuck holds the latch and q at mid-rail plus stuck_split, with qb at stuck_qb, where
+* div and the delayed clock lie within stuck_band ps.
 .param vdd = 1.2
-.param shift = 0
 .param offset_true = 25
 .param lead_error = 0
+.param flip_guess = 0
+.param period = 2.5n
+.param d_div = 0.21n
+.param twin_delay = 0.3n
 .param div_missing = 0
+.param clock_missing = 0
+.param swap = 0
+.param garble = 0
+.param q_delay = 0
 .param latch_stuck = 0
 .param stuck_band = 1e6
 .param stuck_split = 0
 .param stuck_qb = 1.2
-.param q_delay = 0.1n
-.param aperture_guess = 48
-.param early = {shift*1e12 < offset_true ? 1 : 0}
-.param t_clk = 2.2n
-.param t_fall2 = {2.0n + shift}
-.param t_div = {t_clk + (shift*1e12 + aperture_guess - offset_true + lead_error)*1e-12}
-.param t_decide = {t_clk + 0.1n}
-.param stuck = {latch_stuck > 0 && abs(shift*1e12 - offset_true) < stuck_band ? 1 : 0}
-.param q_end = {stuck > 0 ? 0.5*vdd + stuck_split : early*vdd}
-.param qb_end = {stuck > 0 ? stuck_qb : (1 - early)*vdd}
-.param div_end = {div_missing > 0 ? 0 : vdd}
+.param tstart = 0.2n
+.param thigh = 5n
+.param ramp = 1n
+.param t_fall0 = {tstart + 0.23n}
+.param aperture_true = {offset_true + (0.23n + d_div - twin_delay)*1e12}
+.param aperture_guess = {aperture_true + lead_error}
 
 * Supply and probes
 Vdd vdd 0 {vdd}
-Vshift_probe shift_probe 0 {shift*1e12}
+Vperiods_probe periods_probe 0 4
+Vflip_probe flip_probe 0 {flip_guess}
 Vaperture_probe aperture_probe 0 {aperture_guess}
+Vstart_probe start_probe 0 {tstart*1e9}
+Vhigh_probe high_probe 0 {thigh*1e9}
+Vramp_probe ramp_probe 0 {ramp*1e12}
 
-* Reference and its copy 1.5 ns later
-Vref ref 0 pwl(0 0 0.2n 0 0.22n {vdd})
-Vref_twin ref_twin 0 pwl(0 0 1.7n 0 1.72n {vdd})
+* Reference, with the first edge and eight unplaced edges
+Vref ref 0 pwl(0 0 {tstart} 0 {tstart+ramp} {vdd} {tstart+thigh} {vdd} {tstart+thigh+ramp} 0
++ 1.00000u 0 1.00005u {vdd} 1.00500u {vdd} 1.00505u 0 1.01000u 0 1.01005u {vdd} 1.01500u {vdd} 1.01505u 0
++ 1.02000u 0 1.02005u {vdd} 1.02500u {vdd} 1.02505u 0 1.03000u 0 1.03005u {vdd} 1.03500u {vdd} 1.03505u 0
++ 1.04000u 0 1.04005u {vdd} 1.04500u {vdd} 1.04505u 0 1.05000u 0 1.05005u {vdd} 1.05500u {vdd} 1.05505u 0
++ 1.06000u 0 1.06005u {vdd} 1.06500u {vdd} 1.06505u 0 1.07000u 0 1.07005u {vdd} 1.07500u {vdd} 1.07505u 0)
 
-* Ring gate falling at the start and after the stand-in plus the shift
-Vgate gate 0 pwl(0 {vdd} 0.5n {vdd} 0.52n 0 0.8n 0 0.82n {vdd} {t_fall2} {vdd} {t_fall2 + 20p} 0)
-
-* div
-Vdiv div 0 pwl(0 0 {t_div} 0 {t_div + 20p} {div_end})
+* Ring gate and div
+Vgate gate 0 pulse({vdd} 0 {t_fall0} 100p 100p {period/2 - 100p} {period})
+Vdiv div 0 pulse(0 {vdd*(1 - div_missing)} {t_fall0 + 4*period + d_div} {ramp} {ramp} {2*period - ramp} {4*period})
 
 * Comparator
+* div and the delayed clock rise at the same slope, on ramps of 1 ns that keep every crossing
+* exact at the search's 10 ps time step, so the sign of their difference at any time
+* point of the clock's edge tells which crossed mid-rail first, whatever the time step. The hold
+* keeps that difference from the time point at which the clock passes mid-rail.
 * The probed nodes are internal to the instances, as in the detector.
-.subckt standin_latch vss params: set_end=0 reset_end=0 t_decide=1n vdd=1.2
-Vset setb vss pwl(0 {vdd} {t_decide} {vdd} {t_decide + 20p} {set_end})
-Vreset resetb vss pwl(0 {vdd} {t_decide} {vdd} {t_decide + 20p} {reset_end})
+.subckt standin_latch hold vdd vss params: vmid=0.6 ramp=2000 band=1e6 stuck_on=0 split=0 swap=0
+Bstuck stuck vss V = {stuck_on}*(abs(v(hold)) < {band*2*vmid/ramp} ? 1 : 0)
+Bdecision decision vss V = (v(hold) > 0 ? 1 : 0)*(1 - {swap}) + (v(hold) > 0 ? 0 : 1)*{swap}
+Bset setb vss V = v(stuck) > 0.5 ? {vmid + split} : {2*vmid}*(1 - v(decision))
+Breset resetb vss V = v(stuck) > 0.5 ? {vmid + split} : {2*vmid}*v(decision)
 .ends standin_latch
-.subckt standin_detector vss params: t_clk=1n t_decide=1n t_output=1n q_end=0 qb_end=0 vdd=1.2
-Vclk sa_clk vss pwl(0 0 {t_clk} 0 {t_clk + 20p} {vdd})
-Vq q vss pwl(0 0 {t_output} 0 {t_output + 20p} {q_end})
-Vqb qb vss pwl(0 {vdd} {t_output} {vdd} {t_output + 20p} {qb_end})
-Xsense vss standin_latch set_end={qb_end} reset_end={q_end} t_decide={t_decide} vdd={vdd}
+
+.subckt standin_detector ref div vdd vss params: vmid=0.6 ramp=2000 twin=0.3n aperture=40 clock_off=0
++ band=1e6 stuck_on=0 split=0 qb_stuck=1.2 swap=0 garble=0 q_delay=0
+Rtwin_source ref twin_in 50
+Ttwin twin_in vss twin_out vss Z0=50 TD={twin}
+Rtwin twin_out vss 50
+Bclk sa_clk vss V = 2*v(twin_out)*(1 - {clock_off})
+Rsample_source sa_clk sample_in 50
+Tsample sample_in vss sample_out vss Z0=50 TD={aperture*1e-12}
+Rsample sample_out vss 50
+Bsample sample vss V = 2*v(sample_out)
+Bdifference difference vss V = v(div) - v(sample)
+Strack difference hold vss sample track_switch
+.model track_switch sw vt={-vmid} vh=0 ron=500 roff=1e15
+Chold hold vss 10f $ 5 ps through the closed switch, which the trapezoidal rule damps at a 10 ps step
+Xsense hold vdd vss standin_latch vmid={vmid} ramp={ramp} band={band} stuck_on={stuck_on} split={split} swap={swap}
+Bstuck stuck vss V = {stuck_on}*(abs(v(hold)) < {band*2*vmid/ramp} ? 1 : 0)
+Bdecision decision vss V = (v(hold) > 0 ? 1 : 0)*(1 - {swap}) + (v(hold) > 0 ? 0 : 1)*{swap}
+Bshown shown_in vss V = {2*vmid}*(v(decision)*(1 - {garble}) + (1 - v(decision))*{garble})
+Rq_source shown_in q_line 50
+Tq q_line vss q_out vss Z0=50 TD={q_delay + 1p}
+Rq q_out vss 50
+Bq q vss V = v(stuck) > 0.5 ? {vmid + split} : 2*v(q_out)
+Bqb qb vss V = v(stuck) > 0.5 ? {qb_stuck} : {2*vmid} - 2*v(q_out)
 .ends standin_detector
-XDET 0 standin_detector t_clk={t_clk} t_decide={t_decide} t_output={t_clk + q_delay} q_end={q_end} qb_end={qb_end} vdd={vdd}
+XDET ref div vdd 0 standin_detector vmid={vdd/2} ramp={ramp*1e12} twin={twin_delay} aperture={aperture_true}
++ clock_off={clock_missing} band={stuck_band} stuck_on={latch_stuck} split={stuck_split}
++ qb_stuck={stuck_qb} swap={swap} garble={garble} q_delay={q_delay}

@@ -17,8 +17,8 @@
 .param periods = {vdd < 1.17 ? 5 : 4}
 .param thigh = 5n
 .param tstart = 0.2n
-.param flip_guess = {vdd > 1.23 ? 12 : (vdd < 1.17 ? 4 : 14)}
-.param aperture_guess = {vdd > 1.23 ? 26 : (vdd < 1.17 ? 55 : 38)}
+.param flip_guess = {vdd > 1.23 ? 16 : (vdd < 1.17 ? 4 : 14)}
+.param aperture_guess = {vdd > 1.23 ? 28 : (vdd < 1.17 ? 55 : 38)}
 Vperiods_probe periods_probe 0 {periods}
 Vflip_probe flip_probe 0 {flip_guess}
 Vaperture_probe aperture_probe 0 {aperture_guess}
@@ -65,7 +65,8 @@ CRUN run 0 2f $ 10 um to the divider
 * Chain of coarse cells, about 400 MHz at each corner
 * The cells stand for the fine stages, the entry and the coarse line, so the line end has the
 * ring's low time before each edge. Each cell's inject input rests high, as in every cell but the
-* entry. 21, 11 and 26 cells gave periods of 2.49, 2.47 and 2.51 ns at tt, slow and fast.
+* entry, and each output starts high, as the stopped ring leaves it. 18, 10 and 24 cells gave
+* periods of 2.47, 2.38 and 2.26 ns at tt, slow and fast.
 XC1 gate vdd line1 vbn vbp vdd 0 coarse_cell
 CL1 line1 0 0.5f $ 2.5 um to the next cell
 .ic v(line1)={vdd}

@@ -110,40 +110,46 @@ These are runs fin2_window_tt, win24_slow and win24_fast, on the final circuit. 
 
 ### Offset with mismatch
 
-The detector bench (benches/detector.sp) runs the ring's start path and the detector in one short deck a sample. The ring's dco_gate is started by the reference edge, and a copy of its run goes through two lossless lines, which stand for the M ring periods, into the last coarse cell. The line end falls about half a 400 MHz period before it rises, the stand-in (1.5 ns) plus a shift after run. The real clk_buffer, loaded like clk, and the real divider_output, with x0 falling just after clk falls, drive div into the detector. The detector's reference is an exact copy of the ring gate's, delayed by the same stand-in, so one reference edge starts both. The skew of a run is the time from the ring gate's fall at the start to its fall after the line end rises, less the stand-in, so it counts the error of the exact periods as the twin sees it.
+The detector bench (benches/detector.sp) runs the ring as it runs in tracking and clocks the detector on successive reference edges, all in one transient a sample. One reference net, from the bench driver, feeds the ring gate and the detector. The ring gate is armed with acq low and closes a ring through a chain of coarse cells on bias_beta, 18, 10 and 24 cells at tt, slow and fast for a period of 2.47, 2.38 and 2.26 ns. The gate carries a fine-1 stage as its load, as in the DCO. The line end drives the real clk_buffer, which is loaded by the real div_tspc and the output buffer's input stage, and div_tspc drives div into the detector. The divider counts M = 4, and M = 5 at slow, where the twin needs about 10 ns to clear between edges (note "Detector bench's twin without a clock at slow with four periods"). The first reference edge starts the ring, which then runs free, so every counting edge meets a running gate and a running divider.
 
-The search (benches/detector_search.sp, the bench's control script) works on that skew.
+The skew of cycle k is read from the waves.
+
+| Term | Definition |
+|---|---|
+| start | the gate's first fall, after the first reference edge |
+| counting edge of cycle k | the gate's fall kM periods after the start, with div rising within 1 ns after it |
+| skew of cycle k | the time from the start to that fall, less the time from the first reference edge to the k-th edge after it |
+| offset_signed_ps | the skew at which the decision flips, positive where div must come late |
+
+A perfect aligned start of exact periods has zero skew. The chain's delay lies inside both gate falls, so it drops out. The offset keeps the meaning that it had on the earlier bench, but it is now taken in the tracking form, with the gate and the divider running on the counting edge.
+
+The search (benches/detector_search.sp, the bench's control script) places each reference edge during the run by altering the reference source.
 
 | Step | What it does |
 |---|---|
-| first run | at the corner's mean flip from the earlier runs, reads the skew, div's lead after sa_clk and the decision |
-| second run | where the first run's lead meets the corner's mean flip after the clock, taking 1.1 ps of lead a ps of skew |
-| later runs | step 3, 6, 12 ps from the last run towards the flip, and bisect once the bracket is at most twice the step |
-| end | the bracket of an early and a late run is 3 ps or less, or a latch inside the bracket still hangs 1 ns after its clock |
-| each run | stops 0.3 ns after the flop clock and reads the latch at 0.28 ns, and runs on to 1.05 ns and reads q at 1 ns when the latch, q and qb have not settled and agreed |
-| failure | a missing edge or reading, q against the latch, a latch hanging three times outside a bracket, an early run above a late one, or no bracket within ten runs |
+| start | runs to 6.5 ns and reads the first reference edge, the start and the ring's period |
+| placing an edge | predicts the cycle's counting edge and places the reference edge for the chosen skew, then places it again 1 ns before it from the last fall and the mean of the two periods before that, less the last cycle's miss |
+| each cycle | reads the decision 0.28 ns after the flop clock, or 1 ns after it where the latch, q and qb have not settled and agreed, and reads the skew and div's lead after sa_clk |
+| first cycle | at the corner's nominal flip, 14, 4 and 16 ps at tt, slow and fast |
+| later cycles | 0.8 ps past the point where the lead meets the corner's expected aperture (38, 55 and 28 ps), on the side not yet seen, then steps of 2, 4 and 8 ps, and bisection in a bracket of 4 ps or less |
+| end | a bracket of an early and a late cycle 2 ps or less wide, or a latch still between the rails 1 ns after its clock inside the bracket |
+| failure | a ring that does not start, an edge that cannot be placed in time, a missing flop clock, reading or div edge, q against the latch, a decision 40 ps or more against div's lead, three hangs outside a bracket, an early cycle above a late one, or no flip within eight cycles |
 
-offset_signed_ps is the middle of the bracket, positive when a start of exact periods reads as early, and offset_ps its magnitude, which the row static_phase_error takes as the worst of 30 samples. offset_interval_ps is the bracket's width and offset_runs the number of runs. Run the mismatch set with `signoff sim signoff/vertick.toml detector --corner CORNER`, and the nominal circuit with `--samples 0`. The tests in tests/test_detector_search.py run the same control script on a stand-in comparator with known offsets of +25 and -40 ps (tests/cases/detector_standin.sp).
+offset_ps is the magnitude of offset_signed_ps, which the locked row static_phase_error takes as the worst of 30 samples at tt and the project row static_phase_error_corners as the worst of 10 at slow and at fast. The bench also prints offset_interval_ps (the bracket, 0 where a hang ended the search), offset_cycles, offset_hangs, flop_flip_ps (div's lead after sa_clk at the flip), ring_period_ps and start_delay_ps. Every run holds the 10 ps time step of the other detector benches, because 25 ps moved the nominal flip by 1.3 ps and saved only 10% of the CPU (note "Detector bench at a 25 ps time step"). Run the mismatch set with `signoff sim signoff/vertick.toml detector --corner CORNER --samples N`, and the nominal circuit with `--samples 0`. The tests in tests/test_detector_search.py run the same control script on a stand-in ring and comparator (tests/cases/detector_standin.sp) with known flips of +25 and -40 ps, and check a swapped decision, a missing clock, div or reading, a latch at mid-rail and q against the latch.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| samples with a figure | 30 of 30 | 30 of 30 | 30 of 30 |
-| offset_signed_ps, mean | 23.7 | 32.0 | 18.6 |
-| offset_signed_ps, sigma | 12.3 | 18.2 | 8.5 |
-| offset_signed_ps, lowest and highest | 3.2, 52.1 | -0.5, 71.9 | 5.4, 37.1 |
-| worst offset_ps (row static_phase_error, at most 60) | 52.1, sample 5 | 71.9, sample 5 | 37.1, sample 5 |
-| samples above 60 ps | 0 | 1 | 0 |
-| the sense flop's flip after its clock, mean and sigma | 40.2, 1.2 | 57.2, 2.2 | 29.1, 1.2 |
-| runs a sample, mean and most | 3.3, 6 | 3.5, 6 | 3.5, 4 |
-| CPU time of the 30 samples | 570 s | 508 s | 631 s |
+| samples with a figure | 30 of 30 | 10 of 10 | 9 of 10, sample 9 failed |
+| offset_signed_ps, mean | 11.3 | -4.2 | 12.1 |
+| offset_signed_ps, sigma | 14.2 | 14.9 | 8.0 |
+| offset_signed_ps, lowest and highest | -15.1, 44.4 | -29.7, 23.6 | 2.5, 27.8 |
+| worst offset_ps (limit 60) | 44.4, sample 23 | 29.7, sample 7 | 27.8, sample 8 |
+| nominal offset_signed_ps | 14.1 | 3.7 | 15.9 |
+| flop_flip_ps, mean and sigma | 38.0, 1.6 | 54.2, 1.4 | 27.0, 0.8 |
+| cycles a sample, mean and most | 4.33, 7 | 4.10, 5 | 3.56, 5 |
+| CPU time of the samples | 1687 s | 502 s | 495 s |
 
-These are runs fin2_det_tt, fin2_det_slow and fin2_det_fast, on the final circuit. With the late window's rppd still at 30 um (runs fin_det_tt, fin_det_slow and fin_det_fast) every figure of the table was within 0.8 ps of these. The flop's flip after its clock is the mean lead of div after sa_clk in the two runs nearest each sample's flip. Its sigma is small against the offset's, so the sigma comes from the two start paths and hardly from the flop. The mean is optimistic by about 9 to 21 ps (section Lock point), because the bench's line end carries the running ring gate on the counting edge, where the ring's gate has stopped (note "Detector bench's twin leading more than the twin bench's").
-
-On the circuit before the divider output stage was widened a second time, the new search gave a mean of 28.2, 36.2 and 20.9 ps, a sigma of 12.5, 18.7 and 8.6 ps and worst offsets of 56.6, 78.2 and 40.8 ps at tt, slow and fast (runs lean_det_tt, lean2_det_slow and lean_det_fast, 645, 618 and 636 s of CPU). There it agrees with the first form of the bench, which bisected the skew in seven runs of up to 3.7 ns. Over the samples that both gave a figure, each new figure lies within the two brackets' half widths of the old one, the difference having a mean of 0.35, 0.09 and -0.42 ps and at most 1.9, 2.2 and 2.3 ps at tt, slow and fast (runs final_det_tt, final_det_slow and final_det_fast against the new runs). The new brackets are 2.4, 3.2 and 2.2 ps wide on average, against 3.5, 3.8 and 2.9 ps.
-
-Slow sample 5 now has a figure, 78.2 ps on the earlier circuit (71.9 ps on the final one), where the first form's later runs had put the flip between 77.6 and 81.4 ps. Its first run in the first form stopped on "Timestep too small", and the deck now feeds the output buffer's supply through a wire (note "Detector bench stopped on a tiny time step at slow"). In the earlier run at slow the sense flop's latch still hung between the rails 1 ns after its clock in 10 runs of 9 samples, each within a few ps of the flip. The search takes such a run inside a bracket as the flip, and steps 1.5 ps to each side of one outside a bracket. The earlier runs at tt and fast were made before that step was added, and none of their runs hung. In the final runs, runs hung in 2 samples at slow and in none at tt or fast.
-
-The bench takes 17 to 21 s of CPU a sample, 28.5 CPU minutes for the three corners, against 65 before and the 15 minutes that the architecture's CPU table allows (note "Detector bench over its CPU budget").
+These are runs det30_tt, det10_slow and det10_fast and the nominal runs nom5_tt, nom5_slow and nom5_fast, schematic, on the circuit of this branch. Fast sample 9 failed on "early at 12.01 ps but late at 11.88 ps", two cycles 0.13 ps apart that read the other way round, which the search counts as a failure; it stays a listed miss, so the project row static_phase_error_corners fails at fast until it is resolved. The bench takes 2684 s of CPU for its 50 samples, about 25 units, against the 3 units of the architecture's CPU table, because each cycle is M ring periods of a running ring (note "Detector bench of real parts").
 
 ### Twin against the start path
 

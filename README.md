@@ -42,7 +42,7 @@ Each figure names the run that made it. Every figure here is from the schematic 
 | Tap select path for 64 codes: 2:1 tree, 4:1 tree, injection | 713.5, 637.9 and 344.3 ps | slow | mux_level and tap_select benches | schematic |
 | Pulses shorter than 0.375 of the code-0 period when the ring stops | 0 | tt, slow | dco_ring bench | schematic |
 | Twin error, div against the detector's clock after an aligned start of 8 periods | 7.26, 11.40, 9.31 ps (limit 20 ps) | tt, slow, fast | twin bench in CI | schematic |
-| Detector offset, worst of 30 mismatch samples | 25.9, 32.8, 22.7 ps (limit 60 ps), reading low by about 9 to 21 ps (signoff/pending) | tt, slow, fast | detector bench in CI | schematic |
+| Detector offset, worst of the mismatch samples, on the bench of real parts with the ring running free as in tracking | 44.4 ps over 30 samples, 29.7 ps over 10, 27.8 ps over 9 of 10 with sample 9 failing (limit 60 ps) | tt, slow, fast | detector bench runs det30_tt, det10_slow and det10_fast outside CI (note "Detector bench of real parts") | schematic |
 | Twin started stuck, time to stop and clear | 12.16, 13.37, 11.52 ns (limit 20 ns) | tt, slow, fast | twin_stuck bench in CI | schematic |
 | Phase window edges from the lock point, early and late | 54.1 and 63.4, 60.3 and 72.2, 50.3 and 54.7 ps | tt, slow, fast | window bench in CI | schematic |
 | Sense flop aperture | 37.2, 48.4, 25.9 ps | tt, slow, fast | detector_sign bench, before the ring gate's last change | schematic |
@@ -75,6 +75,7 @@ Two commands do all the work on a fresh machine. Each first installs the Python 
 |---|---|
 | `make lock` | runs the loop bench at the typical corner, prints its figures and writes doc/img/lock_tt.png |
 | `make test` | runs the unit tests and the logic's benches, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `bash .ci/run` | installs what CI uses, runs the reference deck (the loop bench's ring fit at coarse 4 at tt) alone, runs `make test`, and prints CI's whole CPU in units of the reference run's CPU (budget 55 units) |
 
 `make lock` takes about an hour of wall time on an 8-core machine (note "CPU time of the loop bench"). To run the loop bench at another corner, or in a folder of your own, call it directly, for example `python3 scripts/loop_bench.py --corner slow --folder build/work/loop/slow`. `--judge FOLDER` prints the figures of an earlier transistor run again from its waves. While designing, `--pool N` runs fewer ngspice processes at once, `--fit FILE` takes the fit from an earlier run's fit.json, and `--skip-settle` leaves out the settling run, after which the bench fails.
 

@@ -15,7 +15,7 @@ from phase_error import MeasurementError
 CORNER = "tt"
 COARSE = 4
 
-# A ring slower than this ran without its transistors or stalled, so the unit means nothing
+# A ring period outside this range means the deck lost its transistors or stalled, so the unit means nothing
 PERIOD_RANGE = (0.5e-9, 2.5e-9)
 
 

@@ -93,22 +93,23 @@ FINE1_PER_COARSE = 0.15
 FINE2_PER_FINE1 = 20
 
 # Calibration in the whole top
-# The first round makes two runs at once, at fine-2 codes CALIBRATION_SPAN apart, and each run
-# measures the drift of div against the detector clock over three cycles at static codes, M times
-# finer than a ring period. The two drifts give the fine-2 step in the whole top and the code of
-# zero drift. A ring fit's fine-2 step missed the whole top's by a factor of 1.7 at fast, so the
-# calibration does not take it from the fit. Each later round runs the code of zero drift alone,
-# because the transistor run may start only at codes that a run measured, and the calibration ends
-# once that code drifts less than a fine-2 step's worth.
-CALIBRATION_ROUNDS = 3
-CALIBRATION_CYCLES = 3
+# One round makes two runs at once, at fine-2 codes CALIBRATION_SPAN apart, and each run measures
+# the ring's period from its clk edges after an aligned start. The two periods give the fine-2 step
+# in the whole top and the code of zero frequency error. A ring fit's fine-2 step missed the whole
+# top's by a factor of 1.7 at fast, so the calibration does not take it from the fit.
 CALIBRATION_SPAN = 8
 
-# The row loop_calibration fails a calibration whose run's drift moves from cycle to cycle by
-# more than a third of a fine-2 step's drift, where the time step hides the step.
+# A run measures the M periods after the ring's first one, which span one count of the divider,
+# whose last state loads clk on one edge in M. That takes ten falling clk edges, the last about
+# 34.2 ns in at 400 MHz, and div and the detector clock's first sample come about 30.6 ns in, so
+# a run ends 8 ns after the second reference edge.
+CALIBRATION_PERIODS = RATIO
+CALIBRATION_STOP = FIRST_EDGE + REFERENCE_PERIOD + 8e-9
 
-# A calibration run ends this long after its last sample, which leaves room for div's edge
-CALIBRATION_TAIL = 4e-9
+# The row loop_calibration takes the fine-2 step from each of the pair's single periods, the
+# same period of each run, and fails where those steps spread by more than a third of the step.
+# A time step too coarse scatters the periods and hides the step. A run's own single periods
+# cannot show it, since the divider's count moves one period in M by about 8 fine-2 steps.
 
 # Tracking entry
 # The logic enters tracking at the release of reset, before the first reference edge, and the ring
@@ -120,7 +121,11 @@ ENTRY_CYCLE = 0
 # are loss-of-lock cases, which the logic bench holds.
 SETTLE_CODE_OFFSET = 4
 SETTLE_PHASE_OFFSET = 200e-12
-SETTLE_TRACKING_CYCLES = 40
+
+# The ten judged cycles follow 15 cycles of tracking, which keeps the run near 500 ns. The runs of
+# 40 tracking cycles came within 100 ps 11 cycles in at tt (doc/img/lock_tt.png), as the
+# architecture's 7 cycles or fewer to 100 ps expect.
+SETTLE_TRACKING_CYCLES = 15
 
 # Kick unit over one fine-2 load at each corner
 # These are the kick bench's kick_unit_over_fine2 on the schematic (page "Kick loads", section
@@ -428,10 +433,11 @@ class Setup:
         self.codes = Codes(self.dco_ports)
 
         # Share the cores with the other corners, which signoff runs at once
+        # A pool given by hand may take up to every core, since you then share them yourself.
         cores = len(os.sched_getaffinity(0))
         self.pool_size = max(1, cores // CONCURRENT_CORNERS)
         if pool:
-            self.pool_size = max(1, min(pool, self.pool_size))
+            self.pool_size = max(1, min(pool, cores))
         self.pool = concurrent.futures.ThreadPoolExecutor(max_workers=self.pool_size)
         self.cores = cores
         self.cpu = {}
@@ -704,6 +710,12 @@ def check_start(setup, waves, prefix, name):
                          f"({error * 1e3:.3f} mV, {wrong})")
 
 
+def report_start(setup):
+    """Print the largest bias error at the start of any transistor run made."""
+    if setup.start_errors:
+        setup.report("bias_start_mv", max(setup.start_errors) * 1e3)
+
+
 # Whole top
 
 def analog_instance(setup):
@@ -756,14 +768,26 @@ def calibration_deck(setup, name, codes, stop):
     return locked_deck(setup, logic, stop)
 
 
-def top_drift(setup, folder):
-    """Drift of div against the detector clock after the start on the first reference edge."""
+def top_periods(setup, folder):
+    """Single ring periods and the first phase error of a calibration run's aligned start.
+
+    The first phase error is div less the detector clock at its first sample after the start on
+    the first reference edge, positive where div is late.
+    """
     waves = read_waves(folder)
     time = waves["time"]
+    references = loop_measure.rising(time, waves["v(ref)"], setup.vdd)
+    if len(references) == 0:
+        raise MeasurementError(f"the calibration run in {folder} has no reference edge")
+    periods = loop_measure.ring_periods(time, waves["v(xana.clk)"], references[0], setup.vdd,
+                                        CALIBRATION_PERIODS)
     sample = loop_measure.rising(time, waves["v(xana.xdet.sa_clk)"], setup.vdd)
+    sample = sample[sample > references[0] + 0.5 * REFERENCE_PERIOD]
+    if len(sample) == 0:
+        raise MeasurementError(f"the detector clock never sampled after the start in {folder}")
     divided = loop_measure.rising(time, waves["v(xana.div)"], setup.vdd)
-    sample = sample[(sample > FIRST_EDGE + 0.5 * REFERENCE_PERIOD) & (sample < time[-1] - 0.5 * CALIBRATION_TAIL)]
-    return waves, loop_measure.drift(sample, divided, REFERENCE_PERIOD)
+    first_error = float(phase_error.phase_errors(sample[:1], divided, REFERENCE_PERIOD)[0])
+    return waves, periods, first_error
 
 
 def twin_waves(waves, vdd):
@@ -796,70 +820,88 @@ def calibration_pair(setup, codes):
     return codes, dict(codes, fine2=codes["fine2"] + direction * CALIBRATION_SPAN)
 
 
-def calibration_round(setup, index, codes_list, stop):
+def calibration_round(setup, index, codes_list):
     """Run the calibration deck at each codes at once and return a record of each run."""
     names = [f"calibrate{index}{letter}" for letter in "ab"[:len(codes_list)]]
     for name in names:
         setup.folder_for(name)
-    folders = setup.run_all({name: calibration_deck(setup, name, codes, stop)
+    folders = setup.run_all({name: calibration_deck(setup, name, codes, CALIBRATION_STOP)
                              for name, codes in zip(names, codes_list)}, "calibrate")
     records = []
     for name, codes in zip(names, codes_list):
-        waves, (slope, errors) = top_drift(setup, folders[name])
+        waves, periods, first_error = top_periods(setup, folders[name])
         check_start(setup, waves, "xana.", name)
-        scatter = loop_measure.drift_scatter(errors)
-        print(f"loop: {name} at {codes}: phase errors " + ", ".join(f"{e * 1e12:.1f}" for e in errors)
-              + f" ps, drift {slope * 1e12:+.2f} ps a cycle, moving {scatter * 1e12:.2f} ps from cycle to cycle",
-              flush=True)
-        records.append(dict(name=name, codes=codes, slope=slope, errors=errors, scatter=scatter,
+        period = float(np.mean(periods))
+        print(f"loop: {name} at {codes}: period {period * 1e12:.2f} ps, single periods "
+              + ", ".join(f"{value * 1e12:.1f}" for value in periods)
+              + f" ps, first phase error {first_error * 1e12:.1f} ps", flush=True)
+        records.append(dict(name=name, codes=codes, period=period, periods=periods, first_error=first_error,
                             waves=waves))
     return records
 
 
-def calibrate(setup, fit, codes):
-    """Measure the fine-2 step and find codes of zero drift in the whole top, each code run.
+def kick_turn():
+    """Fine-2 codes of frequency error that the ceiling's kick turns in each cycle.
 
-    Returns the fit with the measured fine-2 step, the codes of the measured run nearest zero drift,
-    the fine-2 steps that its drift still lies from zero, and a record with that run's first phase
-    error, the worst scatter of the drift in fine-2 steps and the twin's figures.
+    The logic keeps the kick's mean off the word, so the kick moves the period by half the
+    ceiling's codes either way, and a run entered within that error holds its phase over the ten
+    judged cycles.
     """
-    stop = FIRST_EDGE + CALIBRATION_CYCLES * REFERENCE_PERIOD + CALIBRATION_TAIL
+    return KICK_CEILING / KICK_UNITS / 2
+
+
+def calibrate(setup, fit, codes):
+    """Measure the fine-2 step and the code of zero frequency error in the whole top in one round.
+
+    Returns the fit with the measured fine-2 step, the codes of the transistor run, the fine-2
+    steps that they still lie from zero error, and a record with their first phase error, the
+    spread of the fine-2 step over the pair's single periods and the twin's figures.
+    """
+    target = REFERENCE_PERIOD / RATIO
     pair = calibration_pair(setup, codes)
-    runs = calibration_round(setup, 0, list(pair), stop)
+    runs = calibration_round(setup, 0, list(pair))
 
-    # Take the step and the code of zero drift from the pair
-    step, zero = loop_measure.fine2_from_drifts(runs[0]["slope"], pair[0]["fine2"], runs[1]["slope"],
-                                                pair[1]["fine2"], RATIO)
-    fit = with_fine2(fit, step)
-    print(f"loop: fine-2 step {2 * step * 1e12:.3f} ps in the whole top, zero drift at fine-2 {zero:.2f}",
+    # Take the step and the code of zero error from the pair
+    step, zero = loop_measure.fine2_from_periods(runs[0]["period"], pair[0]["fine2"], runs[1]["period"],
+                                                 pair[1]["fine2"], target)
+    fit = with_fine2(fit, step / 2)
+    print(f"loop: fine-2 step {step * 1e12:.3f} ps in the whole top, zero error at fine-2 {zero:.2f}",
           flush=True)
-    total = setup.codes.units(fit, codes) + zero - codes["fine2"]
 
-    # Run the code of zero drift, and again from its own drift where it still lies a step off
+    # Keep the pair's coarse and fine-1, whose fine-2 steps the pair measured, with room for the
+    # word to sit half the ceiling's kick below the code
+    room = int(np.ceil(kick_turn()))
+    fine2 = int(np.clip(round(zero), room, setup.codes.fine2_loads - room))
+    chosen = dict(codes, fine2=fine2)
+    rest = zero - fine2
+    nearer = min(runs, key=lambda run: abs(run["codes"]["fine2"] - fine2))
+    first_error = nearer["first_error"] + RATIO * step * (fine2 - nearer["codes"]["fine2"])
+    twin_run = nearer
     rounds = 1
-    while rounds < CALIBRATION_ROUNDS:
-        nearest = setup.codes.nearest(fit, total, around=codes)
-        if any(run["codes"] == nearest for run in runs):
-            break
-        print(f"loop: zero drift needs codes {nearest}, so the calibration runs them", flush=True)
-        runs += calibration_round(setup, rounds, [nearest], stop)
-        rounds += 1
-        rest = loop_measure.drift_steps(runs[-1]["slope"], RATIO, step)
-        if abs(rest) <= 1:
-            break
-        total = setup.codes.units(fit, nearest) + rest
-        codes = nearest
 
-    # Start from the measured run nearest zero drift
-    best = min(runs, key=lambda run: abs(run["slope"]))
-    rest = loop_measure.drift_steps(best["slope"], RATIO, step)
-    scatter = max(run["scatter"] for run in runs) / (RATIO * 2 * step)
-    twin = twin_error(best["waves"], setup.vdd)
-    record = dict(rounds=rounds, settled=abs(rest) <= 1, scatter_steps=scatter, first_error=best["errors"][0],
-                  twin=twin)
-    print(f"loop: the transistor run takes {best['codes']} from {best['name']}, {rest:+.2f} fine-2 steps "
-          f"of drift; the drift moves by up to {scatter:.2f} fine-2 steps from cycle to cycle", flush=True)
-    return fit, best["codes"], rest, record
+    # Run a second round only where fine-2 cannot come within the kick's turn of zero error
+    # Only there do the codes move coarse or fine-1, whose steps come from the ring fit, which
+    # missed the whole top by 18.6 fine-2 codes at fast.
+    if abs(rest) > kick_turn():
+        total = setup.codes.units(fit, codes) + zero - codes["fine2"]
+        chosen = setup.codes.nearest(fit, total, around=codes)
+        print(f"loop: zero error lies {rest:+.2f} fine-2 steps beyond fine-2's reach, so the calibration "
+              f"runs {chosen}", flush=True)
+        second = calibration_round(setup, 1, [chosen])[0]
+        runs.append(second)
+        rest = (target - second["period"]) / step
+        first_error = second["first_error"]
+        twin_run = second
+        rounds = 2
+
+    spread = loop_measure.step_spread(runs[0]["periods"], pair[0]["fine2"], runs[1]["periods"], pair[1]["fine2"])
+    twin = twin_error(twin_run["waves"], setup.vdd)
+    record = dict(rounds=rounds, settled=abs(rest) <= kick_turn(), step_spread=spread,
+                  first_error=first_error, twin=twin)
+    print(f"loop: the transistor run takes {chosen}, {rest:+.2f} fine-2 steps from zero error, first phase "
+          f"error {first_error * 1e12:.1f} ps; the single periods give fine-2 steps {spread:.3f} of the step apart",
+          flush=True)
+    return fit, chosen, rest, record
 
 
 # Logic runs
@@ -1041,7 +1083,7 @@ def settle_deck(setup, fit, codes, logic, stop):
 
 
 def judge_settle(setup, folder):
-    """Worst phase error of the last ten cycles, after at least 40 cycles of tracking.
+    """Worst phase error of the last ten cycles, after at least SETTLE_TRACKING_CYCLES of tracking.
 
     Returns the worst magnitude, the tracking cycles before the first judged edge and the judged
     phase errors, positive where div is late.
@@ -1219,7 +1261,7 @@ def run_bench(setup, arguments):
     setup.report("fine2_step_ps", 2 * fit["fine2"] * 1e12)
     setup.report("calibration_rounds", calibration["rounds"])
     setup.report("calibration_settled", int(calibration["settled"]))
-    setup.report("calibration_scatter_steps", calibration["scatter_steps"])
+    setup.report("calibration_step_spread", calibration["step_spread"])
     # Print the twin's error in the free-running ring, where acq stays low as in tracking
     # It differs from the twin bench's, whose ring stops on its terminal count (note "Twin figure
     # from the calibration runs differs at tt").
@@ -1227,19 +1269,20 @@ def run_bench(setup, arguments):
     setup.report("calibration_rest_steps", rest)
     print(f"loop: calibrated codes {codes}, {rest:+.2f} fine-2 steps from the target", flush=True)
 
-    # Anchor the behavioural ring's fixed delay where the calibration found zero drift
+    # Anchor the behavioural ring's fixed delay where the calibration found zero error
     anchored = dict(fit, fixed=target / 2 - (setup.codes.units(fit, codes) + rest) * fit["fine2"])
 
-    # Run the settling run beside the transistor run, a few fine-2 steps long where there is room
+    # Submit the transistor run first, the critical path, and the settling run beside it
     offset = SETTLE_CODE_OFFSET if codes["fine2"] + SETTLE_CODE_OFFSET <= setup.codes.fine2_loads else -SETTLE_CODE_OFFSET
     settle_codes = dict(codes, fine2=codes["fine2"] + offset)
+    locked = setup.pool.submit(transistor_path, setup, fit, codes, calibration["first_error"])
     print(f"loop: the settling run enters at {settle_codes}", flush=True)
     if not arguments.skip_settle:
         settle = setup.pool.submit(settle_path, setup, anchored, settle_codes)
 
     failures = []
     try:
-        locked = setup.pool.submit(transistor_path, setup, fit, codes, calibration["first_error"]).result()
+        locked = locked.result()
     except (BenchError, MeasurementError, KeyError, OSError) as error:
         failures.append(error)
     if arguments.skip_settle:
@@ -1276,7 +1319,8 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=list(CORNERS))
     parser.add_argument("--folder", help="run folder outside signoff (default build/loop/CORNER)")
     parser.add_argument("--plot", help="image of the settling and transistor runs to write")
-    parser.add_argument("--pool", type=int, help="fewer ngspice runs at once than the cores allow")
+    parser.add_argument("--pool", type=int, help="ngspice runs at once, up to the cores, where you share "
+                        "the cores by hand")
     parser.add_argument("--judge", type=Path, help="judge the waves of an earlier transistor run's folder")
     parser.add_argument("--fit", type=Path, help="take the fit from an earlier run's fit.json while designing")
     parser.add_argument("--skip-settle", action="store_true",
@@ -1304,8 +1348,7 @@ def main():
     finally:
         setup.pool.shutdown()
 
-    if setup.start_errors:
-        setup.report("bias_start_mv", max(setup.start_errors) * 1e3)
+    report_start(setup)
     for kind in ["fit", "settle", "calibrate", "locked"]:
         setup.report(f"cpu_{kind}_s", setup.cpu.get(kind, 0.0))
     setup.report("cpu_s", sum(setup.cpu.values()))

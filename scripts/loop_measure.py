@@ -155,6 +155,56 @@ def drift_steps(slope, ratio, fine2_half):
     return -slope / (ratio * 2 * fine2_half)
 
 
+# Ring period in the whole top
+
+def ring_periods(time, clock, start_edge, vdd, count):
+    """Single periods of a ring started on start_edge, between its falling clk edges after its first period.
+
+    The ring starts from rest with clk high, so its first falling clk edge ends the start latency
+    and its second ends the first period, which starts from rest and is left out. Returns count
+    periods from the second falling edge on.
+    """
+    falls = falling(time, clock, vdd)
+    falls = falls[falls > start_edge][1:]
+    if len(falls) < count + 1:
+        raise MeasurementError(f"{len(falls)} falling clk edges after the ring's first period, "
+                               f"{count + 1} are needed")
+    return np.diff(falls[:count + 1])
+
+
+def fine2_from_periods(period_a, code_a, period_b, code_b, target):
+    """Period step of one fine-2 code and the fine-2 code whose period is target, from two runs."""
+    if code_a == code_b:
+        raise MeasurementError("two periods at one fine-2 code give no step")
+    step = (period_b - period_a) / (code_b - code_a)
+    if not step > 0:
+        raise MeasurementError(f"a longer fine-2 code does not slow the ring ({step * 1e12:+.3f} ps a code)")
+    return step, code_a + (target - period_a) / step
+
+
+def step_spread(periods_a, code_a, periods_b, code_b):
+    """Largest less smallest fine-2 step that the single periods of two runs give, over the mean step.
+
+    Both runs start on the same reference edge, so each period of one run meets the divider in the
+    same state as the same period of the other, and the load of the divider's count cancels from
+    their difference. What is left is the scatter that the time step adds.
+    """
+    periods_a = np.asarray(periods_a, dtype=float)
+    periods_b = np.asarray(periods_b, dtype=float)
+    if len(periods_a) != len(periods_b) or len(periods_a) < 2:
+        raise MeasurementError(f"runs of {len(periods_a)} and {len(periods_b)} periods give no spread of "
+                               "the step, two equal counts of 2 or more are needed")
+    if not (np.all(np.isfinite(periods_a)) and np.all(np.isfinite(periods_b))):
+        raise MeasurementError("a single period is not a number")
+    if code_a == code_b:
+        raise MeasurementError("two runs at one fine-2 code give no step")
+    steps = (periods_b - periods_a) / (code_b - code_a)
+    mean = float(np.mean(steps))
+    if not mean > 0:
+        raise MeasurementError(f"a longer fine-2 code does not slow the ring ({mean * 1e12:+.3f} ps a code)")
+    return float(np.ptp(steps) / mean)
+
+
 # Judged cycles
 
 def complete_clock(sample_edges, reference_edges, stop, period):

@@ -45,8 +45,11 @@ FINE2_RAISE = 8
 # reference edges. Each half holds HALF_CYCLES reference cycles, about 44 ring periods at 400 MHz,
 # which leaves five 8-period windows after the ring's first period and the guard.
 HALF_CYCLES = 5
+
+# A run ends this long after its last sample, which leaves room for div's edge
+TAIL = 4e-9
 SWITCH = loop_bench.FIRST_EDGE + (HALF_CYCLES + 0.5) * loop_bench.REFERENCE_PERIOD
-STOP = loop_bench.FIRST_EDGE + (2 * HALF_CYCLES + 1) * loop_bench.REFERENCE_PERIOD + loop_bench.CALIBRATION_TAIL
+STOP = loop_bench.FIRST_EDGE + (2 * HALF_CYCLES + 1) * loop_bench.REFERENCE_PERIOD + TAIL
 KICK_EDGE = 50e-12
 
 # Ring periods that touch this much time either side of the switch are judged in neither half
@@ -281,7 +284,7 @@ def measure(folder, vdd, kick):
     sample = loop_measure.rising(time, vector(waves, "v(xana.xdet.sa_clk)"), vdd)
     divided = loop_measure.rising(time, vector(waves, "v(xana.div)"), vdd)
     period = loop_bench.REFERENCE_PERIOD
-    end = time[-1] - 0.5 * loop_bench.CALIBRATION_TAIL
+    end = time[-1] - 0.5 * TAIL
     figures["off"].update(drift_figures(sample, divided, start + 0.5 * period, min(end, switch or end), period))
     if switch is not None:
         figures["on"] = period_figures(second)

@@ -3,12 +3,16 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 import loop_bench  # noqa: E402
 from loop_bench import BenchError  # noqa: E402
+from phase_error import MeasurementError  # noqa: E402
+
+REAL_TOP_PERIODS = loop_bench.top_periods
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -195,10 +199,23 @@ class SyncPool:
         return Done(function(*arguments))
 
 
-def calibration_setup(monkeypatch, tmp_path, true_fit, target, wobble=0.0):
-    """A setup whose runs measure the drift of a ring that true_fit describes, target in fine-2 steps.
+# The divider's count loads one period in eight, the same in every run
+PATTERN = np.array([0.0, 0.5, -4.5, 0.0, 0.0, -0.8, 4.4, 0.4]) * 1e-12
+TARGET = loop_bench.REFERENCE_PERIOD / loop_bench.RATIO
+FIRST_ERROR = 20e-12
 
-    Each run's phase errors follow its drift, with the middle cycle's change moved by wobble.
+
+def true_period(true_fit, target, codes):
+    """Period of a ring that true_fit describes at codes, zero error target fine-2 steps above code 0."""
+    return TARGET + 2 * true_fit["fine2"] * (loop_bench.Codes(DCO_PORTS).units(true_fit, codes) - target)
+
+
+def calibration_setup(monkeypatch, tmp_path, true_fit, target, wobble=None):
+    """A setup whose runs measure the periods of a ring that true_fit describes, target in fine-2 steps.
+
+    Each run's single periods follow its codes over the divider's pattern, and wobble maps a run's
+    index to a (place, seconds) that moves one of its periods. The first phase error follows the
+    ring's error over M periods.
     """
     setup = loop_bench.argparse.Namespace(codes=loop_bench.Codes(DCO_PORTS), folder=tmp_path, vdd=1.2,
                                           start_errors=[], runs=[])
@@ -206,18 +223,21 @@ def calibration_setup(monkeypatch, tmp_path, true_fit, target, wobble=0.0):
     setup.run_all = lambda decks, kind: {name: deck for name, deck in decks.items()}
     monkeypatch.setattr(loop_bench, "calibration_deck", lambda setup, name, codes, stop: codes)
 
-    def drift(setup, codes):
+    def periods(setup, codes):
         setup.runs.append(dict(codes))
-        slope = 8 * 2 * true_fit["fine2"] * (setup.codes.units(true_fit, codes) - target)
-        errors = [20e-12, 20e-12 + slope + wobble, 20e-12 + 2 * slope]
-        return {"codes": dict(codes)}, (slope, errors)
-    monkeypatch.setattr(loop_bench, "top_drift", drift)
+        period = true_period(true_fit, target, codes)
+        singles = period + PATTERN
+        place, seconds = (wobble or {}).get(len(setup.runs) - 1, (0, 0.0))
+        singles[place] += seconds
+        first = FIRST_ERROR + loop_bench.RATIO * (period - TARGET)
+        return {"codes": dict(codes)}, singles, first
+    monkeypatch.setattr(loop_bench, "top_periods", periods)
     monkeypatch.setattr(loop_bench, "check_start", lambda *arguments: None)
     monkeypatch.setattr(loop_bench, "twin_error", lambda waves, vdd: dict(codes=waves["codes"]))
     return setup
 
 
-def test_calibration_measures_the_step_and_runs_the_code_of_zero_drift(monkeypatch, tmp_path):
+def test_calibration_measures_the_step_and_takes_the_code_of_zero_error_in_one_round(monkeypatch, tmp_path):
     # The whole top's fine-2 step is 1.7 times the ring fit's, as found at fast
     true_fit = dict(FIT, fine2=1.7 * FIT["fine2"])
     codes = loop_bench.Codes(DCO_PORTS)
@@ -225,17 +245,19 @@ def test_calibration_measures_the_step_and_runs_the_code_of_zero_drift(monkeypat
     target = codes.units(true_fit, dict(start, fine2=27)) + 0.3
     setup = calibration_setup(monkeypatch, tmp_path, true_fit, target)
     fit, found, rest, record = loop_bench.calibrate(setup, dict(FIT, fine2=0.0), start)
-    assert setup.runs == [start, dict(start, fine2=32), dict(start, fine2=27)]
+    assert setup.runs == [start, dict(start, fine2=32)]
     assert fit["fine2"] == pytest.approx(true_fit["fine2"])
     assert found == dict(start, fine2=27)
     assert rest == pytest.approx(0.3)
-    assert record["rounds"] == 2 and record["settled"]
-    assert record["twin"]["codes"] == found
-    assert record["first_error"] == pytest.approx(20e-12)
+    assert record["rounds"] == 1 and record["settled"]
+    assert record["step_spread"] == pytest.approx(0.0, abs=1e-6)
+    # Take the twin from the run nearer the codes, and the entry's error at the codes themselves
+    assert record["twin"]["codes"] == start
+    expected = FIRST_ERROR + loop_bench.RATIO * (true_period(true_fit, target, found) - TARGET)
+    assert record["first_error"] == pytest.approx(expected, abs=1e-15)
 
 
-def test_calibration_ends_on_a_measured_code(monkeypatch, tmp_path):
-    # The code of zero drift is one of the pair, so no more run is needed
+def test_calibration_takes_a_measured_code_where_zero_lies_on_it(monkeypatch, tmp_path):
     codes = loop_bench.Codes(DCO_PORTS)
     start = dict(coarse=9, fine1=4, fine2=24)
     target = codes.units(FIT, dict(start, fine2=32)) - 0.2
@@ -244,46 +266,126 @@ def test_calibration_ends_on_a_measured_code(monkeypatch, tmp_path):
     assert setup.runs == [start, dict(start, fine2=32)]
     assert found == dict(start, fine2=32) and rest == pytest.approx(-0.2)
     assert record["rounds"] == 1 and record["settled"]
+    assert record["twin"]["codes"] == found
+    assert record["first_error"] == pytest.approx(FIRST_ERROR + loop_bench.RATIO * 2 * FIT["fine2"] * 0.2,
+                                                  abs=1e-15)
 
 
-def test_calibration_runs_a_second_round_where_fine1_must_move(monkeypatch, tmp_path):
+def test_calibration_stays_in_one_round_within_the_kick_turn_of_an_end(monkeypatch, tmp_path):
+    # Zero error 2.5 codes beyond the room that the word needs below fine-2's top is left to the kick
     codes = loop_bench.Codes(DCO_PORTS)
     start = dict(coarse=9, fine1=4, fine2=40)
-    target = codes.units(FIT, dict(start, fine1=2, fine2=30))
+    top = codes.fine2_loads - 4
+    target = codes.units(FIT, dict(start, fine2=top)) + 2.5
+    setup = calibration_setup(monkeypatch, tmp_path, FIT, target)
+    fit, found, rest, record = loop_bench.calibrate(setup, dict(FIT, fine2=0.0), start)
+    assert setup.runs == [start, dict(start, fine2=32)]
+    assert found == dict(start, fine2=top) and rest == pytest.approx(2.5)
+    assert record["rounds"] == 1 and record["settled"]
+
+
+def test_calibration_runs_a_second_round_beyond_the_kick_turn(monkeypatch, tmp_path):
+    # Zero error lies where fine-1 must move, twelve fine-2 codes beyond the top of fine-2
+    codes = loop_bench.Codes(DCO_PORTS)
+    start = dict(coarse=9, fine1=4, fine2=40)
+    target = codes.units(FIT, dict(start, fine2=48)) + 12
     setup = calibration_setup(monkeypatch, tmp_path, FIT, target)
     fit, found, rest, record = loop_bench.calibrate(setup, dict(FIT, fine2=0.0), start)
     assert setup.runs[:2] == [start, dict(start, fine2=32)]
     assert len(setup.runs) == 3 and setup.runs[2]["fine1"] != 4
     assert found == setup.runs[2]
-    assert codes.units(FIT, found) == pytest.approx(target, abs=0.5)
+    assert rest == pytest.approx(target - codes.units(FIT, found))
+    assert abs(rest) <= 0.5
     assert record["rounds"] == 2 and record["settled"]
+    assert record["twin"]["codes"] == found
+    expected = FIRST_ERROR + loop_bench.RATIO * (true_period(FIT, target, found) - TARGET)
+    assert record["first_error"] == pytest.approx(expected, abs=1e-15)
 
 
-def test_calibration_goes_on_from_the_nearest_measured_codes(monkeypatch, tmp_path):
-    # Fine-1 steps twice the fit's keep every later round off as well
+def test_calibration_second_round_reports_what_its_run_measured(monkeypatch, tmp_path):
+    # Fine-1 steps twice the fit's put the second round's codes off, which its own period shows
     true_fit = dict(FIT, fine1_low=2 * FIT["fine1_low"], fine1=2 * FIT["fine1"])
     codes = loop_bench.Codes(DCO_PORTS)
     start = dict(coarse=9, fine1=4, fine2=40)
-    target = codes.units(true_fit, dict(start, fine1=1, fine2=20))
+    target = codes.units(true_fit, dict(start, fine2=48)) + 12
     setup = calibration_setup(monkeypatch, tmp_path, true_fit, target)
     fit, found, rest, record = loop_bench.calibrate(setup, dict(FIT, fine2=0.0), start)
-    assert len(setup.runs) == 2 + loop_bench.CALIBRATION_ROUNDS - 1
-    nearest = min(setup.runs, key=lambda run: abs(codes.units(true_fit, run) - target))
-    assert found == nearest
-    assert rest == pytest.approx(target - codes.units(true_fit, nearest))
-    assert record["rounds"] == loop_bench.CALIBRATION_ROUNDS and record["settled"] == (abs(rest) <= 1)
+    assert len(setup.runs) == 3 and found == setup.runs[2]
+    assert rest == pytest.approx(target - codes.units(true_fit, found))
+    assert record["settled"] == (abs(rest) <= loop_bench.kick_turn())
 
 
-@pytest.mark.parametrize("share", [0.25, 0.5])
-def test_calibration_scatter_in_fine2_steps(monkeypatch, tmp_path, share):
-    # Move the middle cycle's change by a share of a step's drift, which moves two changes apart by twice that
+def test_kick_turn_is_half_the_ceiling_in_codes():
+    assert loop_bench.kick_turn() == pytest.approx(31 / 4 / 2)
+
+
+@pytest.mark.parametrize("run", [0, 1])
+@pytest.mark.parametrize("place", [1, 6])
+def test_calibration_step_spread_whichever_run_holds_the_scatter(monkeypatch, tmp_path, run, place):
+    # One period 2.1 ps off moves its place's step by a quarter of a 1.05 ps step in either run
+    codes = loop_bench.Codes(DCO_PORTS)
+    true_fit = dict(FIT, fine2=0.525e-12)
+    start = dict(coarse=9, fine1=4, fine2=24)
+    target = codes.units(true_fit, dict(start, fine2=28))
+    setup = calibration_setup(monkeypatch, tmp_path, true_fit, target, wobble={run: (place, 2.1e-12)})
+    fit, found, rest, record = loop_bench.calibrate(setup, dict(FIT, fine2=0.0), start)
+    print(f"run {run}, period {place} moved: spread {record['step_spread']:.4f} of the step")
+    moved = 2.1e-12 / 8 * (1 if run == 0 else -1)
+    assert record["step_spread"] == pytest.approx(abs(moved) / (1.05e-12 - moved / 8), rel=1e-6)
+
+
+def test_calibration_of_a_garbled_run_fails(monkeypatch, tmp_path):
     codes = loop_bench.Codes(DCO_PORTS)
     start = dict(coarse=9, fine1=4, fine2=24)
-    target = codes.units(FIT, dict(start, fine2=32))
-    wobble = share * 8 * 2 * FIT["fine2"]
-    setup = calibration_setup(monkeypatch, tmp_path, FIT, target, wobble)
-    fit, found, rest, record = loop_bench.calibrate(setup, dict(FIT, fine2=0.0), start)
-    assert record["scatter_steps"] == pytest.approx(2 * share, rel=0.02)
+    setup = calibration_setup(monkeypatch, tmp_path, FIT, codes.units(FIT, start))
+    monkeypatch.setattr(loop_bench, "top_periods", REAL_TOP_PERIODS)
+    folder = tmp_path / "calibrate0a"
+    folder.mkdir()
+    (folder / "waves.dat").write_text("time v(ref) v(xana.clk)\n0 0 x\n")
+    setup.run_all = lambda decks, kind: {name: tmp_path / name for name in decks}
+    with pytest.raises(MeasurementError, match="unparsed|number"):
+        loop_bench.calibrate(setup, dict(FIT, fine2=0.0), start)
+
+
+def test_calibration_of_a_missing_run_fails(monkeypatch, tmp_path):
+    codes = loop_bench.Codes(DCO_PORTS)
+    start = dict(coarse=9, fine1=4, fine2=24)
+    setup = calibration_setup(monkeypatch, tmp_path, FIT, codes.units(FIT, start))
+    monkeypatch.setattr(loop_bench, "top_periods", REAL_TOP_PERIODS)
+    setup.run_all = lambda decks, kind: {name: tmp_path / name for name in decks}
+    with pytest.raises(MeasurementError, match="cannot read"):
+        loop_bench.calibrate(setup, dict(FIT, fine2=0.0), start)
+
+
+# Start record
+
+@pytest.mark.parametrize("errors", [(0.2e-3, 0.7e-3, 0.1e-3), (0.7e-3, 0.2e-3, 0.1e-3), (0.1e-3, 0.2e-3, 0.7e-3)])
+def test_bias_start_is_the_worst_run_whichever_holds_it(monkeypatch, capsys, errors):
+    setup = loop_bench.argparse.Namespace(start_errors=[], lock=loop_bench.threading.Lock())
+    setup.report = lambda name, value: loop_bench.Setup.report(setup, name, value)
+    replies = iter(errors)
+    monkeypatch.setattr(loop_bench, "start_checks", lambda *arguments: (next(replies), []))
+    for index in range(len(errors)):
+        loop_bench.check_start(setup, None, "xana.", f"run{index}")
+    loop_bench.report_start(setup)
+    assert "bias_start_mv = 0.700" in capsys.readouterr().out
+
+
+def test_bias_start_over_the_limit_fails_and_is_still_reported(monkeypatch, capsys):
+    setup = loop_bench.argparse.Namespace(start_errors=[], lock=loop_bench.threading.Lock())
+    setup.report = lambda name, value: loop_bench.Setup.report(setup, name, value)
+    monkeypatch.setattr(loop_bench, "start_checks", lambda *arguments: (1.5e-3, []))
+    with pytest.raises(BenchError, match="1.500 mV"):
+        loop_bench.check_start(setup, None, "xana.", "run0")
+    loop_bench.report_start(setup)
+    assert "bias_start_mv = 1.500" in capsys.readouterr().out
+
+
+def test_bias_start_without_a_run_reports_nothing(capsys):
+    setup = loop_bench.argparse.Namespace(start_errors=[], lock=loop_bench.threading.Lock())
+    setup.report = lambda name, value: loop_bench.Setup.report(setup, name, value)
+    loop_bench.report_start(setup)
+    assert "bias_start_mv" not in capsys.readouterr().out
 
 
 # Entry of the transistor run

@@ -226,10 +226,10 @@ def test_settle_judge_carries_a_stopped_detector_clock_on_from_the_reference(tmp
     assert worst == pytest.approx(70e-12, abs=0.01e-12)
 
 
-def test_settle_judge_needs_forty_tracking_cycles(tmp_path):
-    # Tracking that starts two cycles late leaves 38 cycles before the judged ones
+def test_settle_judge_needs_its_tracking_cycles(tmp_path):
+    # Tracking that starts two cycles late leaves two cycles too few before the judged ones
     write_settle(tmp_path, track=TRACK_RISE + 2 * REFERENCE_PERIOD)
-    with pytest.raises(loop_bench.BenchError, match="40 are needed"):
+    with pytest.raises(loop_bench.BenchError, match=f"{loop_bench.SETTLE_TRACKING_CYCLES} are needed"):
         loop_bench.judge_settle(setup(), tmp_path)
 
 

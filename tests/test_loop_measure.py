@@ -386,3 +386,108 @@ def test_kick_ratio_needs_both_decisions_and_an_expected_kick():
 def test_reversals_count_changes_of_decision():
     assert loop_measure.reversals([0, 0, 1, 1, 0, 1]) == 3
     assert loop_measure.reversals([1, 1, 1]) == 0
+
+
+# Ring period in the whole top
+
+def test_ring_periods_skip_the_first_period_and_take_count():
+    # The first period runs 40 ps long from rest, which the measurement must leave out
+    time = np.arange(0, 40e-9, STEP)
+    first, start, period = 5e-9, 300e-12, 2.5e-9
+    falls = first + start + period / 2 + period * np.arange(14)
+    falls[1:] += 40e-12
+    reference = edges_to_wave(time, [first], [first + PERIOD / 2])
+    clock = edges_to_wave(time, falls + period / 2, falls, start_high=True)
+    periods = loop_measure.ring_periods(time, clock, first, VDD, 8)
+    print("single periods " + ", ".join(f"{value * 1e12:.2f}" for value in periods) + " ps")
+    assert len(periods) == 8
+    assert periods == pytest.approx(np.full(8, period), abs=0.05e-12)
+
+
+def test_ring_periods_keep_each_period_in_its_place():
+    # One longer period in the middle of the count stays at its place
+    time = np.arange(0, 40e-9, STEP)
+    first, period = 5e-9, 2.5e-9
+    falls = first + 1.5e-9 + period * np.arange(14)
+    falls[5:] += 20e-12
+    clock = edges_to_wave(time, falls + period / 2, falls, start_high=True)
+    periods = loop_measure.ring_periods(time, clock, first, VDD, 8)
+    assert periods[3] == pytest.approx(period + 20e-12, abs=0.05e-12)
+    assert np.delete(periods, 3) == pytest.approx(np.full(7, period), abs=0.05e-12)
+
+
+def test_ring_periods_with_one_falling_edge_too_few_fail():
+    # A run that ends just before the tenth falling edge gives 8 edges after the first period
+    time = np.arange(0, 40e-9, STEP)
+    first, period = 5e-9, 2.5e-9
+    falls = first + 1.5e-9 + period * np.arange(14)
+    stop = falls[9] - 0.2e-9
+    time = time[time < stop]
+    clock = edges_to_wave(time, falls + period / 2, falls, start_high=True)
+    with pytest.raises(MeasurementError, match="8 falling clk edges after the ring's first period, 9 are needed"):
+        loop_measure.ring_periods(time, clock, first, VDD, 8)
+
+
+def test_fine2_from_periods_known_answer_in_either_order():
+    # Codes 16 and 24 at 2496.0 and 2504.4 ps give 1.05 ps a code and zero error at 19.81
+    step, zero = loop_measure.fine2_from_periods(2496.0e-12, 16, 2504.4e-12, 24, 2.5e-9)
+    assert step == pytest.approx(1.05e-12)
+    assert zero == pytest.approx(16 + 4.0 / 1.05)
+    assert loop_measure.fine2_from_periods(2504.4e-12, 24, 2496.0e-12, 16, 2.5e-9) == pytest.approx((step, zero))
+
+
+def test_fine2_from_periods_of_a_step_the_wrong_way_or_one_code_fail():
+    with pytest.raises(MeasurementError, match="does not slow"):
+        loop_measure.fine2_from_periods(2504.4e-12, 16, 2496.0e-12, 24, 2.5e-9)
+    with pytest.raises(MeasurementError, match="one fine-2 code"):
+        loop_measure.fine2_from_periods(2496.0e-12, 16, 2504.4e-12, 16, 2.5e-9)
+
+
+# The divider's count loads one period in eight, which both runs share
+PATTERN = np.array([0.0, 0.5, -4.5, 0.0, 0.0, -0.8, 4.4, 0.4]) * 1e-12
+
+
+def test_step_spread_cancels_the_divider_pattern():
+    low = 2496e-12 + PATTERN
+    high = low + 8 * 1.05e-12
+    assert loop_measure.step_spread(low, 16, high, 24) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("moved", ["low", "high"])
+@pytest.mark.parametrize("place", [0, 7])
+def test_step_spread_known_answer_whichever_run_holds_the_scatter(moved, place):
+    # A period 2.1 ps off in either run moves that place's step by 2.1 / 8 ps, a quarter of 1.05 ps,
+    # and the mean step by an eighth of that
+    low = 2496e-12 + PATTERN
+    high = low + 8 * 1.05e-12
+    runs = dict(low=low.copy(), high=high.copy())
+    runs[moved][place] += 2.1e-12
+    spread = loop_measure.step_spread(runs["low"], 16, runs["high"], 24)
+    print(f"{moved} run, period {place} moved: spread {spread:.4f} of the step")
+    moved_step = 2.1e-12 / 8 * (1 if moved == "low" else -1)
+    assert spread == pytest.approx(abs(moved_step) / (1.05e-12 - moved_step / 8), rel=1e-6)
+    assert 0.24 < spread < 0.26
+    # The same pair handed over the other way round gives the same figure
+    assert loop_measure.step_spread(runs["high"], 24, runs["low"], 16) == pytest.approx(spread)
+
+
+def test_step_spread_of_a_coarse_time_step_exceeds_a_third():
+    # Periods of the tt probe at a 20 ps step, where single steps ran 0.82 to 1.52 ps
+    steps = np.array([0.82, 1.52, 1.24, 0.89, 0.86, 0.84, 1.26, 0.83]) * 1e-12
+    low = 2528e-12 + PATTERN
+    assert loop_measure.step_spread(low, 15, low + 8 * steps, 23) > 1 / 3
+
+
+def test_step_spread_of_missing_or_garbled_periods_fails():
+    low = 2496e-12 + PATTERN
+    high = low + 8 * 1.05e-12
+    with pytest.raises(MeasurementError, match="equal counts"):
+        loop_measure.step_spread(low, 16, high[:7], 24)
+    with pytest.raises(MeasurementError, match="equal counts"):
+        loop_measure.step_spread([], 16, [], 24)
+    garbled = high.copy()
+    garbled[4] = np.nan
+    with pytest.raises(MeasurementError, match="not a number"):
+        loop_measure.step_spread(low, 16, garbled, 24)
+    with pytest.raises(MeasurementError, match="does not slow"):
+        loop_measure.step_spread(high, 16, low, 24)

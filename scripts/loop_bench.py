@@ -961,8 +961,8 @@ def locked_deck(setup, logic, stop, shift=0.0):
 def entry_shift(first_error, fine2_half):
     """First reference edge's shift that puts div ENTRY_LATE late at the first sample.
 
-    first_error is the first phase error of the calibration run at the transistor run's codes, with
-    the kick off. In the first cycle the word sits below those codes by half the ceiling's kick, and
+    first_error is the calibration's first phase error at the transistor run's codes, with the kick
+    off. In the first cycle the word sits below those codes by half the ceiling's kick, and
     the latch's early rest turns the whole ceiling's kick on, so the ring runs slow by half the
     ceiling's kick until the first sample.
     """

@@ -80,6 +80,8 @@ SETTINGS = {
     "step5": dict(step=5e-12, options="", raised=False, kick=False),
     "step5_reltol": dict(step=5e-12, options="reltol=1e-4", raised=False, kick=False),
     "step5_raised": dict(step=5e-12, options="", raised=True, kick=False),
+    "step12p5_loose": dict(step=12.5e-12, options="abstol=1e-11 vntol=1e-5 chgtol=1e-13 xtrtol=7",
+                           raised=False, kick=True),
 }
 FINEST = "step10"
 RAISED = "step10_raised"

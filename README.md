@@ -77,7 +77,7 @@ Two commands do all the work on a fresh machine. Each first installs the Python 
 | `make test` | runs the unit tests and the logic's benches, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `bash .ci/run` | installs what CI uses, runs the reference deck (the loop bench's ring fit at coarse 4 at tt) alone, runs `make test`, and prints CI's whole CPU in units of the reference run's CPU (budget 55 units) |
 
-`make lock` takes about an hour of wall time on an 8-core machine (note "CPU time of the loop bench"). To run the loop bench at another corner, or in a folder of your own, call it directly, for example `python3 scripts/loop_bench.py --corner slow --folder build/work/loop/slow`. `--judge FOLDER` prints the figures of an earlier transistor run again from its waves. While designing, `--pool N` runs fewer ngspice processes at once, `--fit FILE` takes the fit from an earlier run's fit.json, and `--skip-settle` leaves out the settling run, after which the bench fails.
+`make lock` takes about an hour of wall time on an 8-core machine (note "CPU time of the loop bench"). To run the loop bench at another corner, or in a folder of your own, call it directly, for example `python3 scripts/loop_bench.py --corner slow --folder build/work/loop/slow`. `--judge FOLDER` prints the figures of an earlier transistor run again from its waves. `--pool N` runs N ngspice processes at once, up to the cores, where you share the cores by hand. While designing, `--fit FILE` takes the fit from an earlier run's fit.json, and `--skip-settle` leaves out the settling run, after which the bench fails.
 
 Other targets serve the design work.
 
@@ -100,27 +100,27 @@ The closed transistor loop from enable would take hours of ngspice at each corne
 |---|---|---|
 | bias | bias_beta alone, 800 ns | the settled vbn, vbp and inner bias nodes, which start every larger run |
 | fit, two runs at once | DCO, divider, output buffer and bias as transistors, static codes | the coarse step from two runs of 35 ns at codes 4 and 20, with fine-1 at its middle and fine-2 at zero, the base period at the coarse code nearest 400 MHz taken between them, the start latency and the clk-to-div delay; the fine-1 steps are taken as 0.15 of the coarse step (note "Fit takes the fine-1 step as a share of the coarse step") |
-| calibration, a round of two runs at once, then one run a round | the transistor run's deck, with the logic holding the codes and the kick off | the drift of div against the detector's clock over three reference cycles after an aligned start; the first round's two fine-2 codes eight apart give the fine-2 step in the whole top and the code of zero drift, and each later round runs that code |
+| calibration, one round of two runs of 38 ns at once | the transistor run's deck, with the logic holding the codes and the kick off | the ring's period over the eight periods after its first one, from the falling clk edges after an aligned start, and the first phase error; the two fine-2 codes eight apart give the fine-2 step in the whole top and the code of zero frequency error |
 | transistor run | the whole analog top as transistors, the RTL through d_cosim | the loop entered in tracking at the calibrated codes with div late, and the ten cycles after the start judged |
-| settling run | the RTL through d_cosim, the ring and divider behavioural and fitted, bias, TDC and detector as transistors, the output buffer left out | the loop entered in tracking four fine-2 steps long with its start 200 ps late, judged over its last ten cycles after 40 cycles of tracking |
+| settling run | the RTL through d_cosim, the ring and divider behavioural and fitted, bias, TDC and detector as transistors, the output buffer left out | the loop entered in tracking four fine-2 steps long with its start 200 ps late, judged over its last ten cycles after 15 cycles of tracking, 502 ns in all |
 
-The fit's codes go to the first calibration round, with fine-2 placed by the logic's code map of 20 fine-2 codes to a fine-1 code. The round's two drifts give the fine-2 step and the code of zero drift, and the next round runs that code. The calibration ends when the code it would run next has already run, or when the run's drift lies within one fine-2 step of zero, and after three rounds at most. The transistor run then takes the measured code with the least drift, so it starts only at codes that a run measured. The calibration measures the fine-2 step itself, because at fast the ring fit's step missed the whole top's by a factor of 1.7, and it runs the transistor run's own deck, because the logic's XSPICE instances change ngspice's time steps and with them the ring's period (note "Calibration deck ran slower than the transistor run at the same codes"). A run's drift that moves from one cycle to the next by more than a third of a fine-2 step's drift shows a time step that hides the step, and the row loop_calibration fails on it. The settling run and the transistor run then go at once. The settling run's behavioural ring takes the fine-2 step of the whole top, its fixed delay is set so that it runs at 400 MHz at the calibration's code of zero drift, and its kick bank adds the kick bench's share of a fine-2 load for each unit (note "Settling run from 200 ps with the fitted kick bank").
+The fit's codes go to the calibration, with fine-2 placed by the logic's code map of 20 fine-2 codes to a fine-1 code. The calibration runs them and the same codes with fine-2 eight codes nearer its middle. Each run measures its period over the eight ring periods after the first, one whole count of the divider, whose last state loads clk on one edge in eight. The two periods give the fine-2 step and the code of zero frequency error, and the transistor run takes the pair's coarse and fine-1 codes with fine-2 at that code, rounded. Fine-2 stays four codes from each end, because the word enters 3.875 codes below the code. Its first phase error comes from the run of the pair nearer in fine-2, moved by M times the measured step for each code between them. A second round runs one more code only where zero error lies more than 3.875 fine-2 codes beyond that reach, since the ceiling's kick, with its mean kept off the word, turns that much frequency error in every cycle. There the codes move fine-1 or coarse, whose steps come only from the ring fit, and the transistor run takes the second run's codes and its own period and first error. The calibration measures the fine-2 step itself, because at fast the ring fit's step missed the whole top's by a factor of 1.7, and it runs the transistor run's own deck, because the logic's XSPICE instances change ngspice's time steps and with them the ring's period (note "Calibration deck ran slower than the transistor run at the same codes"). Each of the eight single periods of the pair gives a fine-2 step of its own, the period against the same period of the other run, so the divider's load cancels. Where those steps spread by more than a third of their mean, the time step hides the step, and the row loop_calibration fails. The bench then submits the transistor run, which is the longest path, and the settling run beside it. The settling run's behavioural ring takes the fine-2 step of the whole top, its fixed delay is set so that it runs at 400 MHz at the calibration's code of zero error, and its kick bank adds the kick bench's share of a fine-2 load for each unit (note "Settling run from 200 ps with the fitted kick bank").
 
 Every transistor run starts the same way. Its supplies ramp from zero over 1 ns, and the bench holds the bias nodes at their settled values, the run latches of the ring gate, the detector's twin and the TDC low, and the detector's latch at early, its own rest state, through 10 Ohm, until 8 ns. The first reference edge comes at 10 ns. Just before it the bench reads vbn, vbp, run, clk, div and the divider's bits, and the run fails unless the bias is within 1 mV of its settled value, the ring is stopped with clk high and the divider is in its wrap state.
 
-The transistor run enters tracking as the loop does after alignment. The gear sits at its ceiling, the word at the calibrated code less the ceiling's kick mean, and div comes late at the first sample, past the detector's lock point, so the first decisions are late. The bench moves the first reference edge, which starts the ring, so that div lands 72 ps late at the first sample. It takes the shift from the first phase error of the calibration run at the same codes, and from the first cycle's kick, which acts with the latch's early rest over a word 3.875 fine-2 codes low (note "Transistor run entered 58 ps later than aimed"). The row loop_entry holds that first error between 50 and 80 ps. The run saves the kick, the kick weight, the decision and the codes. The kick check takes the phase that the kick should add in each cycle, from the time the kick is high times its weight times a quarter of the calibrated fine-2 step over the DCO period, and compares the phase change after early decisions less that after late ones with the same difference of the expected kick. kick_sign_ok is 1 where both decisions come and the ratio is 0.5 or more. A copy with the kick's sign swapped gave 0 (note "Swapped kick in the transistor run").
+The transistor run enters tracking as the loop does after alignment. The gear sits at its ceiling, the word at the calibrated code less the ceiling's kick mean, and div comes late at the first sample, past the detector's lock point, so the first decisions are late. The bench moves the first reference edge, which starts the ring, so that div lands 72 ps late at the first sample. It takes the shift from the calibration's first phase error at the same codes, and from the first cycle's kick, which acts with the latch's early rest over a word 3.875 fine-2 codes low (note "Transistor run entered 58 ps later than aimed"). The row loop_entry holds that first error between 50 and 80 ps. The run saves the kick, the kick weight, the decision and the codes. The kick check takes the phase that the kick should add in each cycle, from the time the kick is high times its weight times a quarter of the calibrated fine-2 step over the DCO period, and compares the phase change after early decisions less that after late ones with the same difference of the expected kick. kick_sign_ok is 1 where both decisions come and the ratio is 0.5 or more. A copy with the kick's sign swapped gave 0 (note "Swapped kick in the transistor run").
 
 The logic runs as the tracking entry (benches/rtl/vertick_ctrl_tracking.sv inside benches/rtl/vertick_ctrl_cosim.sv), which leaves the sequencer in tracking with the given codes at the release of reset (ENTRY_CYCLE 0), so the ring starts on the first reference edge and the kick and the integral word both act. The d_cosim top loads the bench's M, K, G and kick units into the register block at that same release, so the entry takes them and not the reset values (note "Tracking entry at cycle 0 took the reset registers"). It passes the detector's window_early and window_late to the logic, and ties its ring_stopped input high, because the analog top has no retimed run latch yet. The bench compiles one image for each run into the run's own folder and loads it by the relative path ctrl.vvp, and it fails every run whose log says "Unable to open input file". The logic's bias_pd output is left open and the bench holds the bias on, because the logic raises bias_pd from reset to its first reference edge. The bench pulses rst_n low once the logic supply is up, because d_cosim passes no edge at time zero and the logic's registers would otherwise never reset. The logic's kick_weight drives the DCO's kick bank, and both runs build the logic with 4 kick units a fine-2 code, the tracking law's value. The logic's div_late input is tied high, since the detector has no retimed copy of div yet.
 
 | Figure | Run | Meaning |
 |---|---|---|
 | fmax_fit_mhz | fit | frequency at code 0 with the fine codes at zero, from the fitted fixed half period of the ring alone |
-| fine2_step_ps | calibration | fine-2 step of the period in the whole top, from the first round's drifts |
-| calibration_rounds | calibration | rounds made |
-| calibration_settled | calibration | 1 where the transistor run's codes drift by less than one fine-2 step |
-| calibration_scatter_steps | calibration | largest move of a run's drift from one cycle to the next, in fine-2 steps' drift, worst of the runs (row loop_calibration, a third) |
-| calibration_twin_signed_ps | calibration | the twin bench's figure read from the run at the transistor run's codes, where the ring runs free with acq low (note "Twin figure from the calibration runs differs at tt") |
-| calibration_rest_steps | calibration | fine-2 steps of drift that the transistor run's codes still have, by the measured step |
+| fine2_step_ps | calibration | fine-2 step of the period in the whole top, from the pair's periods |
+| calibration_rounds | calibration | rounds made, 1 unless zero error lies beyond fine-2's reach by more than the kick turns |
+| calibration_settled | calibration | 1 where the transistor run's codes lie within 3.875 fine-2 steps of zero error, which the ceiling's kick turns |
+| calibration_step_spread | calibration | largest less smallest fine-2 step given by the pair's single periods, each against the same period of the other run, over the mean step (row loop_calibration, a third) |
+| calibration_twin_signed_ps | calibration | the twin bench's figure read from the calibration run nearest the transistor run's codes, where the ring runs free with acq low (note "Twin figure from the calibration runs differs at tt") |
+| calibration_rest_steps | calibration | fine-2 codes that the transistor run's codes still lie from zero frequency error, by the measured step |
 | lock_error_ps | transistor run | largest phase error of div against the detector's clock over the judged cycles |
 | entry_error_ps | transistor run | the phase error at the first judged sample (row loop_entry) |
 | count_ok | transistor run | 1 where div rises exactly once a reference period, a whole period apart within 1/(2M) |
@@ -131,7 +131,7 @@ The logic runs as the tracking entry (benches/rtl/vertick_ctrl_tracking.sv insid
 | settle_error_ps | settling run | largest phase error over its last ten cycles |
 | cosim_reversals | settling run | d_cosim's time reversals (note "Time reversals between ngspice and Icarus") |
 | bias_start_mv | every transistor run | the largest distance of vbn or vbp from its settled value at the first reference edge |
-| pool_runs | | ngspice runs at once: the machine's cores divided by the three corners that signoff runs at once, at least one |
+| pool_runs | | ngspice runs at once: the machine's cores divided by the three corners that signoff runs at once, at least one, or --pool up to the cores |
 | cpu_fit_s, cpu_settle_s, cpu_calibrate_s, cpu_locked_s, cpu_s | | CPU time (user and system) of the runs of each kind, and of all |
 
 The figures below come from the loop bench in the clean-clone CI run that the note "CPU time of the loop bench" records last, one run at each corner with a pool of two, all schematic, the settling run with its behavioural ring and divider. doc/img/lock_tt.png plots the run tt17b outside CI, which gave the same figures at tt to the last digit.

@@ -58,7 +58,14 @@ CYCLES_JUDGED = 10
 # top at each corner"). At fast a 20 ps step made the period 3% long and scattered 8-period means
 # by 4.6 ps.
 RING_STEP = {"tt": 10e-12, "slow": 12.5e-12, "fast": 10e-12}
+
+# The settling run's ring and divider are behavioural, so their edges come from events and no
+# step moves the period. ngspice cuts the truncation tolerance to 1 for a deck with XSPICE
+# instances, and xtrtol=7 restores the default, which takes 30% fewer time points. It moved the
+# worst settled error by 5.5, 5.6 and 4.3 ps at tt, slow and fast, and a 50 ps largest step in
+# place of 100 ps moved it by 2.8 ps at tt (note "Settling run's length and tolerance").
 SETTLE_STEP = 100e-12
+SETTLE_OPTIONS = "xtrtol=7"
 
 # Start of every run
 # The supplies ramp from zero, where the operating point is trivial, because uic loses the PSP
@@ -1074,7 +1081,7 @@ def settle_deck(setup, fit, codes, logic, stop):
     return f"""* settling run entered in tracking
 {analog}
 {logic}
-.option method=trap
+.option method=trap {SETTLE_OPTIONS}
 {top_sources(setup.vdd)}
 {logic_runs(setup, logic, ["xdet.twin_run", "xtdc.run"], "rclk_out clk_out 0 1meg")}
 .tran 1n {stop:.4g} 0 {SETTLE_STEP:.4g}

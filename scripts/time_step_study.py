@@ -92,6 +92,9 @@ RUN_ORDER = ["step10", "step10_raised", "step20", "step20_reltol", "step12p5", "
 # Checks of the finest setting against tighter tolerances and a smaller step, run by choice
 CHECKS = ["step10_reltol", "step5", "step5_reltol", "step5_raised"]
 
+# Looser tolerances at slow's chosen step, with XSPICE's truncation tolerance at the default, run by choice
+LOOSE = ["step12p5_loose"]
+
 # Vectors added to the bench's own, to check the kick and its weight
 KICK_VECTORS = "v(xana.kick) " + " ".join(f"v({port})" for port in loop_bench.BANK_PORTS)
 
@@ -407,7 +410,7 @@ def corner_table(corner, runs):
              "| Setting | Period off | Period on | Single spread | 8-period spread off, on | Kick | "
              "Drift off, on | Drift spread off, on | Time points | CPU |",
              "|---|---|---|---|---|---|---|---|---|---|"]
-    for name in RUN_ORDER + CHECKS:
+    for name in RUN_ORDER + CHECKS + LOOSE:
         if name not in runs:
             continue
         run = runs[name]
@@ -487,7 +490,7 @@ def write_tables(study):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", nargs="+", default=CORNER_ORDER, choices=CORNER_ORDER)
-    parser.add_argument("--settings", nargs="+", default=RUN_ORDER, choices=RUN_ORDER + CHECKS)
+    parser.add_argument("--settings", nargs="+", default=RUN_ORDER, choices=RUN_ORDER + CHECKS + LOOSE)
     parser.add_argument("--processes", type=int, default=4, help="ngspice runs at once")
     parser.add_argument("--folder", type=Path, default=FOLDER)
     parser.add_argument("--measure", action="store_true", help="measure the runs in the folder again without running")

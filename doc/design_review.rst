@@ -260,12 +260,12 @@ A review of the repaired DCO, the model and the complete logic, with a review of
    * - 40
      - A 20 ps largest step hid the fine-2 step and the kick at fast. The period read 3.2% long, 8-period means spread by 1.5 to 2 ps, and the kick read the wrong sign. The calibration's chosen code was never run, and it drifted -13.0 ps a cycle.
      - Serious
-     - A study of step and tolerances in the whole top at each corner (note "Time step and tolerances of the whole top at each corner"). Every corner's fit, calibration and transistor run take the step that the study chose. The calibration runs the code of zero drift itself before the transistor run takes it, and it fails where a run's drift moves by more than a third of a fine-2 step from one cycle to the next.
-     - The note of the study, the row loop_calibration at tt, slow and fast, and the loop bench's calibration, which only hands the transistor run codes that one of its runs measured (tests in tests/test_loop_bench.py). At 20 ps a calibration at tt moved by up to 0.64 fine-2 steps (run tt17), and CI gives 0.148, 0.274 and 0.288 at tt, slow and fast at 10, 12.5 and 10 ps.
+     - A study of step and tolerances in the whole top at each corner (note "Time step and tolerances of the whole top at each corner"). Every corner's fit, calibration and transistor run take the step that the study chose. The calibration's two runs measure the ring's period in the transistor run's own deck, and it fails where the fine-2 steps that their single periods give spread by more than a third of the step.
+     - The note of the study, the row loop_calibration at tt, slow and fast, and the loop bench's calibration, which hands the transistor run the pair's coarse and fine-1 codes, or a second run's codes where fine-1 or coarse must move (tests in tests/test_loop_bench.py). At 20 ps the spread of the step reads 0.672, 0.566 and 13.1 at tt, slow and fast, against 0.020 to 0.092 at 10, 12.5 and 10 ps (note "Calibration from the ring's clk periods in one round").
    * - 41
      - No transistor run showed lock or a correction. All 30 judged decisions of the three runs were early, and the phase traced the parabola of a word entered low.
      - Serious
-     - The transistor run enters as the loop does after alignment, with the gear at its ceiling, the word at a measured code and div about 72 ps late at the first sample. The bench moves the first reference edge, which starts the ring, from the calibration run's first error at the same codes. The kick check compares the phase change after early decisions with that after late ones against the kick's weight times its unit times M, from the kick and weight vectors that the run saves, and needs half of it with the right sign.
+     - The transistor run enters as the loop does after alignment, with the gear at its ceiling, the word at a measured code and div about 72 ps late at the first sample. The bench moves the first reference edge, which starts the ring, from the calibration's first error at the same codes. The kick check compares the phase change after early decisions with that after late ones against the kick's weight times its unit times M, from the kick and weight vectors that the run saves, and needs half of it with the right sign.
      - The rows lock_typical, lock, loop_kick_sign and loop_entry at tt, slow and fast. CI gives early and late decisions at every corner, kick ratios of 1.05, 1.52 and 1.75 at tt, slow and fast, and 72.1, 75.1 and 74.4 ps, the entry's own error (notes "Transistor run entered 58 ps later than aimed" and "Swapped kick in the transistor run", where a copy with the kick's sign swapped gave kick_sign_ok 0).
    * - 42
      - The settling run's overshoot was the law's. Entered at +933 ps, the phase crossed zero with the ring about 10 codes fast and peaked at -1069.6 ps at tt, and the behavioural kick was one fine-2 step where the ring has two loads.

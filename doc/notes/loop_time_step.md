@@ -118,3 +118,13 @@ The loop bench's calibration and transistor runs take the same setting, so its c
 ## Not done
 
 The loop bench was not changed or run with the chosen settings. The checks against a tighter tolerance and a 5 ps step were made at fast only, without the kick. A figure that takes the ring's absolute period from a run at the chosen settings still carries its error, about 0.85% at fast at 10 ps.
+
+## Looser tolerances at slow
+
+One run at slow took slow's chosen 12.5 ps step with abstol=1e-11 vntol=1e-5 chgtol=1e-13 and xtrtol=7, the last restoring the default truncation tolerance that ngspice cuts to 1 for a deck with XSPICE instances (build/time_step_loose/slow/step12p5_loose, schematic, `python3 scripts/time_step_study.py --corners slow --settings step12p5_loose`).
+
+| Setting | Period off | Period on | Single spread | 8-period spread off, on | Kick | Drift off, on | Drift spread off, on | Time points | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| 12.5 ps, the looser tolerances | 2494.00 | 2504.67 | 5.26 | 0.10, 0.05 | +10.67 | -48.0, +37.6 | 1.16, 0.81 | 18893 | 914 s |
+
+It meets both criteria, with 8-period spreads of 0.10 and 0.05 ps against the limit of 0.666 ps and a kick 0.5% from the 10 ps run's +10.72 ps, and its period lies 0.1 ps from the bench's 12.5 ps run. It takes 18893 time points against that run's 19260, 1.9% fewer, and its CPU time of 914 s, taken while eight ngspice processes shared the 8 cores, shows no saving against the 881 s above. The setting was therefore not taken, and the bench keeps method=trap klu at every corner.

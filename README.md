@@ -30,9 +30,9 @@ Each figure names the run that made it. Every figure here is from the schematic 
 
 | Figure | Value | Corner | Run | Source |
 |---|---|---|---|---|
-| Closed loop, largest phase error over the judged cycles (lock_typical, lock) | 72.1 ps, 75.1 ps, 74.4 ps (limit 100 ps), each the entry's own error with div put 72 ps late | tt, slow, fast | loop bench in CI (note "CPU time of the loop bench", last section), transistor run entered in tracking with div late, at a 10, 12.5 and 10 ps step | schematic |
-| Closed loop, settling run, last ten cycles after 40 of tracking | 39.2 ps, 59.5 ps, 30.2 ps (limit 100 ps) | tt, slow, fast | the same runs, settling run from 200 ps late | schematic bias, TDC and detector, behavioural ring and divider fitted at the corner |
-| Analog power at 400 MHz in lock, TDC stopped, both supplies | 0.501 mW, 0.433 mW, 0.587 mW (limit 10 mW at tt) | tt, slow, fast | the same runs, transistor run | schematic |
+| Closed loop, largest phase error over the judged cycles (lock_typical, lock) | 71.6 ps, 75.2 ps, 71.5 ps (limit 100 ps), each the entry's own error with div put 72 ps late | tt, slow, fast | loop bench runs tt_b, slow_b and fast_b outside CI (note "CPU time of the loop bench", last section), transistor run entered in tracking with div late, at a 10, 12.5 and 10 ps step | schematic |
+| Closed loop, settling run, last ten cycles after 15 of tracking | 21.5 ps, 66.2 ps, 31.4 ps (limit 100 ps) | tt, slow, fast | the same runs, settling run from 200 ps late | schematic bias, TDC and detector, behavioural ring and divider fitted at the corner |
+| Analog power at 400 MHz in lock, TDC stopped, both supplies | 0.500 mW, 0.432 mW, 0.587 mW (limit 10 mW at tt) | tt, slow, fast | the same runs, transistor run | schematic |
 | Ring frequency at code 0, fine codes at minimum | 832.1, 578.1, 1138.4 MHz, and 400.7 MHz at slow with the layout allowance | tt, slow, fast | dco_ring bench on bias_beta (doc/dco.md) | schematic, the allowance standing in for layout |
 | Ring frequency at code 63, fine codes at maximum | 114.3, 73.9, 159.6 MHz | tt, slow, fast | dco_ring bench on bias_beta | schematic |
 | Half period at code 0 | 865.6 ps on the schematic, 1248.6 ps with the layout allowance (1250 ps for 400 MHz) | slow | dco_ring bench | schematic |
@@ -77,7 +77,7 @@ Two commands do all the work on a fresh machine. Each first installs the Python 
 | `make test` | runs the unit tests and the logic's benches, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `bash .ci/run` | installs what CI uses, runs the reference deck (the loop bench's ring fit at coarse 4 at tt) alone, runs `make test`, and prints CI's whole CPU in units of the reference run's CPU (budget 55 units) |
 
-`make lock` takes about an hour of wall time on an 8-core machine (note "CPU time of the loop bench"). To run the loop bench at another corner, or in a folder of your own, call it directly, for example `python3 scripts/loop_bench.py --corner slow --folder build/work/loop/slow`. `--judge FOLDER` prints the figures of an earlier transistor run again from its waves. `--pool N` runs N ngspice processes at once, up to the cores, where you share the cores by hand. While designing, `--fit FILE` takes the fit from an earlier run's fit.json, and `--skip-settle` leaves out the settling run, after which the bench fails.
+`make lock` takes about half an hour of wall time on an 8-core machine (note "CPU time of the loop bench"). To run the loop bench at another corner, or in a folder of your own, call it directly, for example `python3 scripts/loop_bench.py --corner slow --folder build/work/loop/slow`. `--judge FOLDER` prints the figures of an earlier transistor run again from its waves. `--pool N` runs N ngspice processes at once, up to the cores, where you share the cores by hand. While designing, `--fit FILE` takes the fit from an earlier run's fit.json, and `--skip-settle` leaves out the settling run, after which the bench fails.
 
 Other targets serve the design work.
 
@@ -102,7 +102,7 @@ The closed transistor loop from enable would take hours of ngspice at each corne
 | fit, two runs at once | DCO, divider, output buffer and bias as transistors, static codes | the coarse step from two runs of 35 ns at codes 4 and 20, with fine-1 at its middle and fine-2 at zero, the base period at the coarse code nearest 400 MHz taken between them, the start latency and the clk-to-div delay; the fine-1 steps are taken as 0.15 of the coarse step (note "Fit takes the fine-1 step as a share of the coarse step") |
 | calibration, one round of two runs of 38 ns at once | the transistor run's deck, with the logic holding the codes and the kick off | the ring's period over the eight periods after its first one, from the falling clk edges after an aligned start, and the first phase error; the two fine-2 codes eight apart give the fine-2 step in the whole top and the code of zero frequency error |
 | transistor run | the whole analog top as transistors, the RTL through d_cosim | the loop entered in tracking at the calibrated codes with div late, and the ten cycles after the start judged |
-| settling run | the RTL through d_cosim, the ring and divider behavioural and fitted, bias, TDC and detector as transistors, the output buffer left out | the loop entered in tracking four fine-2 steps long with its start 200 ps late, judged over its last ten cycles after 15 cycles of tracking, 502 ns in all |
+| settling run | the RTL through d_cosim, the ring and divider behavioural and fitted, bias, TDC and detector as transistors, the output buffer left out | the loop entered in tracking four fine-2 steps long with its start 200 ps late, judged over its last ten cycles after 15 cycles of tracking, 502 ns in all, with XSPICE's truncation tolerance at ngspice's default (note "Settling run's length and tolerance") |
 
 The fit's codes go to the calibration, with fine-2 placed by the logic's code map of 20 fine-2 codes to a fine-1 code. The calibration runs them and the same codes with fine-2 eight codes nearer its middle. Each run measures its period over the eight ring periods after the first, one whole count of the divider, whose last state loads clk on one edge in eight. The two periods give the fine-2 step and the code of zero frequency error, and the transistor run takes the pair's coarse and fine-1 codes with fine-2 at that code, rounded. Fine-2 stays four codes from each end, because the word enters 3.875 codes below the code. Its first phase error comes from the run of the pair nearer in fine-2, moved by M times the measured step for each code between them. A second round runs one more code only where zero error lies more than 3.875 fine-2 codes beyond that reach, since the ceiling's kick, with its mean kept off the word, turns that much frequency error in every cycle. There the codes move fine-1 or coarse, whose steps come only from the ring fit, and the transistor run takes the second run's codes and its own period and first error. The calibration measures the fine-2 step itself, because at fast the ring fit's step missed the whole top's by a factor of 1.7, and it runs the transistor run's own deck, because the logic's XSPICE instances change ngspice's time steps and with them the ring's period (note "Calibration deck ran slower than the transistor run at the same codes"). Each of the eight single periods of the pair gives a fine-2 step of its own, the period against the same period of the other run, so the divider's load cancels. Where those steps spread by more than a third of their mean, the time step hides the step, and the row loop_calibration fails. The bench then submits the transistor run, which is the longest path, and the settling run beside it. The settling run's behavioural ring takes the fine-2 step of the whole top, its fixed delay is set so that it runs at 400 MHz at the calibration's code of zero error, and its kick bank adds the kick bench's share of a fine-2 load for each unit (note "Settling run from 200 ps with the fitted kick bank").
 
@@ -134,27 +134,28 @@ The logic runs as the tracking entry (benches/rtl/vertick_ctrl_tracking.sv insid
 | pool_runs | | ngspice runs at once: the machine's cores divided by the three corners that signoff runs at once, at least one, or --pool up to the cores |
 | cpu_fit_s, cpu_settle_s, cpu_calibrate_s, cpu_locked_s, cpu_s | | CPU time (user and system) of the runs of each kind, and of all |
 
-The figures below come from the loop bench in the clean-clone CI run that the note "CPU time of the loop bench" records last, one run at each corner with a pool of two, all schematic, the settling run with its behavioural ring and divider. doc/img/lock_tt.png plots the run tt17b outside CI, which gave the same figures at tt to the last digit.
+The figures below come from the loop bench runs tt_b, slow_b and fast_b (build/loopruns/), one at each corner outside CI with a pool of two, all schematic, the settling run with its behavioural ring and divider. doc/img/lock_tt.png plots the run tt_b.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | largest time step | 10 ps | 12.5 ps | 10 ps |
 | fmax_fit_mhz | 819.5 | 572.8 | 1118.5 |
-| fine2_step_ps, whole top | 1.049 | 1.325 | 0.862 |
-| calibration_rounds, settled | 2, yes | 2, yes | 2, yes |
-| calibrated codes, coarse, fine-1, fine-2 | 10, 5, 15 | 3, 6, 30 | 18, 7, 14 |
-| calibration_rest_steps | -0.37 | -0.49 | +0.30 |
-| calibration_scatter_steps (row loop_calibration, 0.333) | 0.148 | 0.274 | 0.288 |
-| calibration_twin_signed_ps, ring free | +36.2 | +51.3 | -6.2 |
-| entry_error_ps (row loop_entry, 50 to 80) | 72.1 | 75.1 | 74.4 |
-| lock_error_ps (limit 100) | 72.1 | 75.1 | 74.4 |
-| decisions, early as 1 | 0011100101 | 0100110110 | 0011101111 |
-| kick_ratio (0.5 or more) | 1.05 | 1.52 | 1.75 |
+| fine2_step_ps, whole top | 1.050 | 1.348 | 0.860 |
+| calibration_rounds, settled | 1, yes | 1, yes | 1, yes |
+| calibration pair's fine-2 codes, code of zero error | 26 and 18, 14.57 | 27 and 19, 29.50 | 30 and 22, 14.08 |
+| calibrated codes, coarse, fine-1, fine-2 | 10, 5, 15 | 3, 6, 29 | 18, 7, 14 |
+| calibration_rest_steps | -0.43 | +0.50 | +0.08 |
+| calibration_step_spread (row loop_calibration, 0.333) | 0.020 | 0.045 | 0.092 |
+| calibration_twin_signed_ps, ring free | +37.0 | +50.0 | -4.8 |
+| entry_error_ps (row loop_entry, 50 to 80) | 71.6 | 75.2 | 71.5 |
+| lock_error_ps (limit 100) | 71.6 | 75.2 | 71.5 |
+| decisions, early as 1 | 0011100110 | 0110111111 | 0011101111 |
+| kick_ratio (0.5 or more) | 1.30 | 2.07 | 1.74 |
 | count_ok, kick_sign_ok | 1, 1 | 1, 1 | 1, 1 |
-| power_mw | 0.501 | 0.433 | 0.587 |
-| bias_start_mv (limit 1) | 0.086 | 0.064 | 0.104 |
-| settle_error_ps (limit 100) | 39.2 | 59.5 | 30.2 |
-| cpu_s | 2485 | 1985 | 2693 |
+| power_mw | 0.500 | 0.432 | 0.587 |
+| bias_start_mv (limit 1) | 0.087 | 0.064 | 0.104 |
+| settle_error_ps (limit 100) | 21.5 | 66.2 | 31.4 |
+| cpu_s, and in units of the reference run made beside them (138.3 s) | 2279, 16.5 | 1790, 12.9 | 2387, 17.3 |
 
 In every transistor run the largest error is the entry's own, and the loop then reverses within two or three cycles and settles near the detector's lock point in tracking, about 35 to 40 ps at tt, 50 to 60 ps at slow and 20 to 25 ps at fast. That lock point lies later than the twin bench shows at tt and slow, because the free-running ring's counting edge keeps its place where the stopping ring's comes early (signoff/pending, tracking-lock-point).
 

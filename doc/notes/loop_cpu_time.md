@@ -134,3 +134,28 @@ A clean clone's CI on the commit that brought the converged steps, the calibrati
 Against the architecture's shares for three corners (Simulation time), the fit and calibration took 58.9 minutes against 35, the transistor runs 46.6 minutes against 90, and the settling runs 13.9 minutes against 20. The loop bench took 119.4 minutes against the 145 minutes of those three shares together, and CI as a whole 190.0 against 200. The calibration's excess is its third run a corner, which lets the transistor run start only at measured codes, and the finer step, which costs each run about 1.3 times the 20 ps run. Nothing was cut from the loop bench for it. The rest of CI, about 70.6 minutes by difference, holds the detector bench's 90 samples, about 28.5 minutes against its 15 (signoff/pending, detector-bench-cpu), and the twin bench at a 5 ps step, about 13 minutes against the 5 that assumed its figure would come from the calibration runs. The calibration's twin figure differs at tt and slow (note "Twin figure from the calibration runs differs at tt"), so the twin bench stays.
 
 Against the last CI at 20 ps, the loop bench rose by 29.6 CPU minutes and CI by 26.9. The fast corner's transistor run, which sets the wall time, took 1090 s of CPU, 12% more than at 20 ps. A CI run on 2 cores was not made; 190.0 CPU minutes would take about 95 minutes on two cores if the work packed perfectly, an estimate only.
+
+## One calibration round and a shorter settling run
+
+The calibration now makes one round of two runs of 38 ns, which measure the ring's period from its clk edges (note "Calibration from the ring's clk periods in one round"). The settling run takes 15 tracking cycles before its ten judged ones, 502 ns, with XSPICE's truncation tolerance at the default (note "Settling run's length and tolerance"). The bench submits the transistor run before the settling run. It ran once at each corner outside CI with a pool of two runs (runs build/loopruns/tt_b, slow_b and fast_b), tt and slow at once and fast after them, while up to eight ngspice processes shared the 8 cores.
+
+The reference run alone on the machine at the start took 105.3 s (build/reference_a). The same deck took 137 s as the fit's coarse 4 run in tt_b, and 138.3 s as the reference run beside fast_b (build/reference_b), so these runs took about 1.3 times the CPU that they take on an idle machine. The units below divide by the reference run made beside the bench runs, 138.3 s.
+
+| Run | tt | slow | fast |
+|---|---|---|---|
+| fit, two coarse runs at once | 137 + 143 s | 114 + 116 s | 150 + 148 s |
+| calibration, one round of two runs of 38 ns at once | 235 + 237 s | 183 + 182 s | 234 + 238 s |
+| transistor run, 222 ns | 1387 s | 1052 s | 1485 s |
+| settling run, 502 ns | 140 s | 143 s | 132 s |
+| cpu_s | 2279 s, 16.5 units | 1790 s, 12.9 units | 2387 s, 17.3 units |
+| wall time of the bench | 29.5 min | 22.6 min | 31.3 min |
+
+| Part, three corners | Units | The architecture's budget |
+|---|---|---|
+| transistor runs | 28.4 | 24 |
+| settling runs | 3.0 | 4 |
+| fit | 5.8 | 5 |
+| calibration | 9.5 | 3 |
+| loop bench | 46.7 | 36 |
+
+The calibration's two runs of 38 ns take 2.6 to 3.4 units a corner where its rounds of 74 ns took 7.5 to 10.3 in the last CI, and the settling run about 1.0 unit where it took about 2.6. The settling run came to 1.3 units by the reference run alone. The calibration stays above its share of one unit a corner, since it makes two runs of the whole top, and each spends its first 10 ns, a quarter of its points, on the held start at the ring's step. The transistor runs, 7.6 to 10.7 units a corner, hold most of the bench. The loop bench as a whole took 46.7 units against about 67 in the last CI (signoff/pending, ci-cpu), and 61.3 by the reference run alone. The earlier table's transistor runs took 969, 739 and 1090 s in CI, so these took 1.36 to 1.43 times as long under the load, near the reference run's 1.3.

@@ -128,3 +128,5 @@ One run at slow took slow's chosen 12.5 ps step with abstol=1e-11 vntol=1e-5 chg
 | 12.5 ps, the looser tolerances | 2494.00 | 2504.67 | 5.26 | 0.10, 0.05 | +10.67 | -48.0, +37.6 | 1.16, 0.81 | 18893 | 914 s |
 
 It meets both criteria, with 8-period spreads of 0.10 and 0.05 ps against the limit of 0.666 ps and a kick 0.5% from the 10 ps run's +10.72 ps, and its period lies 0.1 ps from the bench's 12.5 ps run. It takes 18893 time points against that run's 19260, 1.9% fewer, and its CPU time of 914 s, taken while eight ngspice processes shared the 8 cores, shows no saving against the 881 s above. The setting was therefore not taken, and the bench keeps method=trap klu at every corner.
+
+The largest step sets nearly every time point of the whole top. The transistor runs of build/loopruns/tt_b, slow_b and fast_b wrote 22855, 18293 and 23428 points over 222 ns, 3.0, 3.0 and 5.5% above the 22201 and 17761 points that the largest step alone gives at 10 and 12.5 ps, and the calibration runs write one point every 12.5 ps at slow all through, the held start included. No tolerance can therefore save more than those few percent of a transistor run's points, and only a larger step, which the criteria above refuse, or fewer nanoseconds cut its CPU.

@@ -100,7 +100,7 @@ The closed transistor loop from enable would take hours of ngspice at each corne
 |---|---|---|
 | bias | bias_beta alone, 800 ns | the settled vbn, vbp and inner bias nodes, which start every larger run |
 | fit, two runs at once | DCO, divider, output buffer and bias as transistors, static codes | the coarse step from two runs of 35 ns at codes 4 and 20, with fine-1 at its middle and fine-2 at zero, the base period at the coarse code nearest 400 MHz taken between them, the start latency and the clk-to-div delay; the fine-1 steps are taken as 0.15 of the coarse step (note "Fit takes the fine-1 step as a share of the coarse step") |
-| calibration, one round of two runs of 38 ns at once | the transistor run's deck, with the logic holding the codes and the kick off | the ring's period over the eight periods after its first one, from the falling clk edges after an aligned start, and the first phase error; the two fine-2 codes eight apart give the fine-2 step in the whole top and the code of zero frequency error |
+| calibration, one round of two runs of 38 ns at once | the transistor run's deck, with the logic holding the codes and the kick off | the ring's period over the eight periods after its first one, from the falling clk edges after an aligned start, and the first phase error. The two fine-2 codes eight apart give the fine-2 step in the whole top and the code of zero frequency error |
 | transistor run | the whole analog top as transistors, the RTL through d_cosim | the loop entered in tracking at the calibrated codes with div late, and the ten cycles after the start judged |
 | settling run | the RTL through d_cosim, the ring and divider behavioural and fitted, bias, TDC and detector as transistors, the output buffer left out | the loop entered in tracking four fine-2 steps long with its start 200 ps late, judged over its last ten cycles after 15 cycles of tracking, 502 ns in all, with XSPICE's truncation tolerance at ngspice's default (note "Settling run's length and tolerance") |
 

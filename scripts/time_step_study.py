@@ -45,8 +45,11 @@ FINE2_RAISE = 8
 # reference edges. Each half holds HALF_CYCLES reference cycles, about 44 ring periods at 400 MHz,
 # which leaves five 8-period windows after the ring's first period and the guard.
 HALF_CYCLES = 5
+
+# A run ends this long after its last sample, which leaves room for div's edge
+TAIL = 4e-9
 SWITCH = loop_bench.FIRST_EDGE + (HALF_CYCLES + 0.5) * loop_bench.REFERENCE_PERIOD
-STOP = loop_bench.FIRST_EDGE + (2 * HALF_CYCLES + 1) * loop_bench.REFERENCE_PERIOD + loop_bench.CALIBRATION_TAIL
+STOP = loop_bench.FIRST_EDGE + (2 * HALF_CYCLES + 1) * loop_bench.REFERENCE_PERIOD + TAIL
 KICK_EDGE = 50e-12
 
 # Ring periods that touch this much time either side of the switch are judged in neither half
@@ -77,6 +80,8 @@ SETTINGS = {
     "step5": dict(step=5e-12, options="", raised=False, kick=False),
     "step5_reltol": dict(step=5e-12, options="reltol=1e-4", raised=False, kick=False),
     "step5_raised": dict(step=5e-12, options="", raised=True, kick=False),
+    "step12p5_loose": dict(step=12.5e-12, options="abstol=1e-11 vntol=1e-5 chgtol=1e-13 xtrtol=7",
+                           raised=False, kick=True),
 }
 FINEST = "step10"
 RAISED = "step10_raised"
@@ -86,6 +91,9 @@ RUN_ORDER = ["step10", "step10_raised", "step20", "step20_reltol", "step12p5", "
 
 # Checks of the finest setting against tighter tolerances and a smaller step, run by choice
 CHECKS = ["step10_reltol", "step5", "step5_reltol", "step5_raised"]
+
+# Looser tolerances at slow's chosen step, with XSPICE's truncation tolerance at the default, run by choice
+LOOSE = ["step12p5_loose"]
 
 # Vectors added to the bench's own, to check the kick and its weight
 KICK_VECTORS = "v(xana.kick) " + " ".join(f"v({port})" for port in loop_bench.BANK_PORTS)
@@ -281,7 +289,7 @@ def measure(folder, vdd, kick):
     sample = loop_measure.rising(time, vector(waves, "v(xana.xdet.sa_clk)"), vdd)
     divided = loop_measure.rising(time, vector(waves, "v(xana.div)"), vdd)
     period = loop_bench.REFERENCE_PERIOD
-    end = time[-1] - 0.5 * loop_bench.CALIBRATION_TAIL
+    end = time[-1] - 0.5 * TAIL
     figures["off"].update(drift_figures(sample, divided, start + 0.5 * period, min(end, switch or end), period))
     if switch is not None:
         figures["on"] = period_figures(second)
@@ -402,7 +410,7 @@ def corner_table(corner, runs):
              "| Setting | Period off | Period on | Single spread | 8-period spread off, on | Kick | "
              "Drift off, on | Drift spread off, on | Time points | CPU |",
              "|---|---|---|---|---|---|---|---|---|---|"]
-    for name in RUN_ORDER + CHECKS:
+    for name in RUN_ORDER + CHECKS + LOOSE:
         if name not in runs:
             continue
         run = runs[name]
@@ -482,7 +490,7 @@ def write_tables(study):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", nargs="+", default=CORNER_ORDER, choices=CORNER_ORDER)
-    parser.add_argument("--settings", nargs="+", default=RUN_ORDER, choices=RUN_ORDER + CHECKS)
+    parser.add_argument("--settings", nargs="+", default=RUN_ORDER, choices=RUN_ORDER + CHECKS + LOOSE)
     parser.add_argument("--processes", type=int, default=4, help="ngspice runs at once")
     parser.add_argument("--folder", type=Path, default=FOLDER)
     parser.add_argument("--measure", action="store_true", help="measure the runs in the folder again without running")

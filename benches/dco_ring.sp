@@ -91,7 +91,8 @@ XDREF refs ref vdd vss bench_driver
 VGO gos 0 pwl(0 {vdd} 5n {vdd} 5.05n 0)
 XDGO gos go vdd vss bench_driver
 
-* Stop on a bench terminal count placed after the 7th and 8th rising edges
+* Stop on a bench terminal count placed after the 8th and 9th rising edges, as the divider's
+* registered tc is high from the counting edge to the next clk edge
 .param acqv=0 tcrise=1u tcfall=1.1u
 VACQ acqs 0 {vdd*acqv}
 XDACQ acqs acq vdd vss bench_driver
@@ -271,9 +272,9 @@ alterparam code = 0
 alterparam fine1 = 0
 alterparam fine2 = 0
 alterparam acqv = 1
-let tc_on = t_first + 6.25*t_period
-let tc_off = t_first + 7.25*t_period
-let stop_time = t_first + 8*t_period + 3e-9
+let tc_on = t_first + 7.25*t_period
+let tc_off = t_first + 8.25*t_period
+let stop_time = t_first + 9*t_period + 3e-9
 let end_time = stop_time - 20e-12
 alterparam tcrise = $&tc_on
 alterparam tcfall = $&tc_off
@@ -281,16 +282,18 @@ reset
 echo "dco_ring: stop on the terminal count at code 0"
 tran 10p $&stop_time
 
-* Time the 16 crossings that a clean stop leaves on each node
+* Time the 18 crossings that a clean stop leaves on each node
+* Run clears on the falling line end after the 8th rising edge, when the gate's output has already
+* risen, so the ring makes one more full period and stops with the gate's output high.
 * A pulse shorter than 0.75 of a half period counts as a runt, which leaves room for the ring's duty error.
-* A crossing after the 16th is an extra pulse and counts as a runt too.
+* A crossing after the 18th is an extra pulse and counts as a runt too.
 let runt_limit = 0.375*t_period
 let runt_count = 0
 let min_pulse_ps = 1e6
 foreach node xdco.gate clk
   let k = 1
   let previous = 0
-  while k <= 16
+  while k <= 18
     meas tran t_cross when v($node)=$&vmid cross=$&k
     if k > 1
       let width = t_cross - previous

@@ -16,18 +16,12 @@ CWIRE node vss 3f $ 15 um of Metal2 at 0.2 fF/um
 VCA casrc 0 pulse({vdd} 0 3.225n 50p 50p 1.2n 2.5n)
 VRA rasrc 0 pwl(0 0 1.975n 0 2.025n {vdd})
 
-* Bursts of exactly M periods from rest, stopped on the M-th falling edge
+* Bursts of M + 1 periods from rest, stopped after the counting edge
+* The ring gate clears run on the falling edge after the M-th rising edge, since tc is registered
+* one clk edge later, and the ring then makes one more rising edge, which the held divider must
+* not count. The second burst must count M again.
 * M = 4
 VCB4 cbsrc4 0 pwl(
-+ 0.000n {vdd} 3.225n {vdd} 3.275n 0 4.475n 0 4.525n {vdd} 5.725n {vdd}
-+ 5.775n 0 6.975n 0 7.025n {vdd} 8.225n {vdd} 8.275n 0 9.475n 0
-+ 9.525n {vdd} 10.725n {vdd} 10.775n 0 11.975n 0 12.025n {vdd} 41.225n {vdd}
-+ 41.275n 0 42.475n 0 42.525n {vdd} 43.725n {vdd} 43.775n 0 44.975n 0
-+ 45.025n {vdd} 46.225n {vdd} 46.275n 0 47.475n 0 47.525n {vdd} 48.725n {vdd}
-+ 48.775n 0 49.975n 0 50.025n {vdd})
-VRB4 rbsrc4 0 pwl(0 0 1.975n 0 2.025n {vdd} 10.785n {vdd} 10.835n 0 39.975n 0 40.025n {vdd} 48.785n {vdd} 48.835n 0)
-* M = 5
-VCB5 cbsrc5 0 pwl(
 + 0.000n {vdd} 3.225n {vdd} 3.275n 0 4.475n 0 4.525n {vdd} 5.725n {vdd}
 + 5.775n 0 6.975n 0 7.025n {vdd} 8.225n {vdd} 8.275n 0 9.475n 0
 + 9.525n {vdd} 10.725n {vdd} 10.775n 0 11.975n 0 12.025n {vdd} 13.225n {vdd}
@@ -35,9 +29,9 @@ VCB5 cbsrc5 0 pwl(
 + 42.525n {vdd} 43.725n {vdd} 43.775n 0 44.975n 0 45.025n {vdd} 46.225n {vdd}
 + 46.275n 0 47.475n 0 47.525n {vdd} 48.725n {vdd} 48.775n 0 49.975n 0
 + 50.025n {vdd} 51.225n {vdd} 51.275n 0 52.475n 0 52.525n {vdd})
-VRB5 rbsrc5 0 pwl(0 0 1.975n 0 2.025n {vdd} 13.285n {vdd} 13.335n 0 39.975n 0 40.025n {vdd} 51.285n {vdd} 51.335n 0)
-* M = 6
-VCB6 cbsrc6 0 pwl(
+VRB4 rbsrc4 0 pwl(0 0 1.975n 0 2.025n {vdd} 13.285n {vdd} 13.335n 0 39.975n 0 40.025n {vdd} 51.285n {vdd} 51.335n 0)
+* M = 5
+VCB5 cbsrc5 0 pwl(
 + 0.000n {vdd} 3.225n {vdd} 3.275n 0 4.475n 0 4.525n {vdd} 5.725n {vdd}
 + 5.775n 0 6.975n 0 7.025n {vdd} 8.225n {vdd} 8.275n 0 9.475n 0
 + 9.525n {vdd} 10.725n {vdd} 10.775n 0 11.975n 0 12.025n {vdd} 13.225n {vdd}
@@ -47,9 +41,9 @@ VCB6 cbsrc6 0 pwl(
 + 47.525n {vdd} 48.725n {vdd} 48.775n 0 49.975n 0 50.025n {vdd} 51.225n {vdd}
 + 51.275n 0 52.475n 0 52.525n {vdd} 53.725n {vdd} 53.775n 0 54.975n 0
 + 55.025n {vdd})
-VRB6 rbsrc6 0 pwl(0 0 1.975n 0 2.025n {vdd} 15.785n {vdd} 15.835n 0 39.975n 0 40.025n {vdd} 53.785n {vdd} 53.835n 0)
-* M = 7
-VCB7 cbsrc7 0 pwl(
+VRB5 rbsrc5 0 pwl(0 0 1.975n 0 2.025n {vdd} 15.785n {vdd} 15.835n 0 39.975n 0 40.025n {vdd} 53.785n {vdd} 53.835n 0)
+* M = 6
+VCB6 cbsrc6 0 pwl(
 + 0.000n {vdd} 3.225n {vdd} 3.275n 0 4.475n 0 4.525n {vdd} 5.725n {vdd}
 + 5.775n 0 6.975n 0 7.025n {vdd} 8.225n {vdd} 8.275n 0 9.475n 0
 + 9.525n {vdd} 10.725n {vdd} 10.775n 0 11.975n 0 12.025n {vdd} 13.225n {vdd}
@@ -60,9 +54,9 @@ VCB7 cbsrc7 0 pwl(
 + 48.775n 0 49.975n 0 50.025n {vdd} 51.225n {vdd} 51.275n 0 52.475n 0
 + 52.525n {vdd} 53.725n {vdd} 53.775n 0 54.975n 0 55.025n {vdd} 56.225n {vdd}
 + 56.275n 0 57.475n 0 57.525n {vdd})
-VRB7 rbsrc7 0 pwl(0 0 1.975n 0 2.025n {vdd} 18.285n {vdd} 18.335n 0 39.975n 0 40.025n {vdd} 56.285n {vdd} 56.335n 0)
-* M = 8
-VCB8 cbsrc8 0 pwl(
+VRB6 rbsrc6 0 pwl(0 0 1.975n 0 2.025n {vdd} 18.285n {vdd} 18.335n 0 39.975n 0 40.025n {vdd} 56.285n {vdd} 56.335n 0)
+* M = 7
+VCB7 cbsrc7 0 pwl(
 + 0.000n {vdd} 3.225n {vdd} 3.275n 0 4.475n 0 4.525n {vdd} 5.725n {vdd}
 + 5.775n 0 6.975n 0 7.025n {vdd} 8.225n {vdd} 8.275n 0 9.475n 0
 + 9.525n {vdd} 10.725n {vdd} 10.775n 0 11.975n 0 12.025n {vdd} 13.225n {vdd}
@@ -74,7 +68,23 @@ VCB8 cbsrc8 0 pwl(
 + 50.025n {vdd} 51.225n {vdd} 51.275n 0 52.475n 0 52.525n {vdd} 53.725n {vdd}
 + 53.775n 0 54.975n 0 55.025n {vdd} 56.225n {vdd} 56.275n 0 57.475n 0
 + 57.525n {vdd} 58.725n {vdd} 58.775n 0 59.975n 0 60.025n {vdd})
-VRB8 rbsrc8 0 pwl(0 0 1.975n 0 2.025n {vdd} 20.785n {vdd} 20.835n 0 39.975n 0 40.025n {vdd} 58.785n {vdd} 58.835n 0)
+VRB7 rbsrc7 0 pwl(0 0 1.975n 0 2.025n {vdd} 20.785n {vdd} 20.835n 0 39.975n 0 40.025n {vdd} 58.785n {vdd} 58.835n 0)
+* M = 8
+VCB8 cbsrc8 0 pwl(
++ 0.000n {vdd} 3.225n {vdd} 3.275n 0 4.475n 0 4.525n {vdd} 5.725n {vdd}
++ 5.775n 0 6.975n 0 7.025n {vdd} 8.225n {vdd} 8.275n 0 9.475n 0
++ 9.525n {vdd} 10.725n {vdd} 10.775n 0 11.975n 0 12.025n {vdd} 13.225n {vdd}
++ 13.275n 0 14.475n 0 14.525n {vdd} 15.725n {vdd} 15.775n 0 16.975n 0
++ 17.025n {vdd} 18.225n {vdd} 18.275n 0 19.475n 0 19.525n {vdd} 20.725n {vdd}
++ 20.775n 0 21.975n 0 22.025n {vdd} 23.225n {vdd} 23.275n 0 24.475n 0
++ 24.525n {vdd} 41.225n {vdd} 41.275n 0 42.475n 0 42.525n {vdd} 43.725n {vdd}
++ 43.775n 0 44.975n 0 45.025n {vdd} 46.225n {vdd} 46.275n 0 47.475n 0
++ 47.525n {vdd} 48.725n {vdd} 48.775n 0 49.975n 0 50.025n {vdd} 51.225n {vdd}
++ 51.275n 0 52.475n 0 52.525n {vdd} 53.725n {vdd} 53.775n 0 54.975n 0
++ 55.025n {vdd} 56.225n {vdd} 56.275n 0 57.475n 0 57.525n {vdd} 58.725n {vdd}
++ 58.775n 0 59.975n 0 60.025n {vdd} 61.225n {vdd} 61.275n 0 62.475n 0
++ 62.525n {vdd})
+VRB8 rbsrc8 0 pwl(0 0 1.975n 0 2.025n {vdd} 23.285n {vdd} 23.335n 0 39.975n 0 40.025n {vdd} 61.285n {vdd} 61.335n 0)
 
 * M = 4, m = 3
 XDCA4 casrc clka4 vdd vss bench_driver
@@ -176,13 +186,13 @@ foreach mm 4 5 6 7 8
       let failures = failures + 1
     end
 
-    * Check tc high in the last count only
+    * Check tc high from the M-th clock edge to the next only
     let tc_last = -1
     let tc_before = -1
     let tc_after = -1
-    let t_last = t_edge - 1.25e-9
-    let t_before = t_edge - 3.75e-9
-    let t_after = t_edge + 1.25e-9
+    let t_last = t_edge + 1.25e-9
+    let t_before = t_edge - 1.25e-9
+    let t_after = t_edge + 3.75e-9
     meas tran tc_last find v(tca$mm) at=$&t_last
     meas tran tc_before find v(tca$mm) at=$&t_before
     meas tran tc_after find v(tca$mm) at=$&t_after
@@ -197,7 +207,7 @@ foreach mm 4 5 6 7 8
   let t_bdiv = -1
   let t_bedge2 = -1
   let t_bdiv2 = -1
-  let nedge2 = 2*nedge
+  let nedge2 = 2*nedge + 1
   meas tran t_bedge when v(clkb$mm)=$&vmid rise=$&nedge
   meas tran t_bdiv when v(divb$mm)=$&vmid rise=1
   meas tran t_bedge2 when v(clkb$mm)=$&vmid rise=$&nedge2
@@ -216,15 +226,32 @@ foreach mm 4 5 6 7 8
     let late = (t_bdiv2 - t_bedge2)*1e12
     echo "burst_clk_to_div_ps_m$mm = $&late"
     let early_total = early_total + early
+
+    * Check that the second burst's div comes on its M-th edge, not one edge later
+    if late > 1e3
+      echo "second burst of M = $mm counted more than M edges"
+      let failures = failures + 1
+    end
+
+    * Check tc high after the M-th edge of the first burst, when the ring gate clears run
+    let tc_stop = -1
+    let t_stop = t_bedge + 1.0e-9
+    meas tran tc_stop find v(tcb$mm) at=$&t_stop
+    if tc_stop < 1.8*vmid
+      echo "tc low after the counting edge of the burst for M = $mm"
+      let failures = failures + 1
+    end
   end
 end
 
-* Check that div holds high between the bursts
+* Check that div holds high and tc low between the bursts, after the extra edge
 let held = 1
 foreach mm 4 5 6 7 8
   let v_hold = -1
+  let tc_hold = -1
   meas tran v_hold find v(divb$mm) at=39n
-  if v_hold < 1.8*vmid
+  meas tran tc_hold find v(tcb$mm) at=39n
+  if v_hold < 1.8*vmid or tc_hold > 0.2*vmid
     let held = 0
   end
 end

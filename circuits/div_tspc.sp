@@ -78,8 +78,8 @@ XM1N5 c1 y1 vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=
 XM1P5 q1 qb1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XM1N6 q1 qb1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* Hold bit 1 at zero while clk is high and run is low
-XM1H y1 runb b1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Hold bit 1 at zero while run is low, in either clock phase
+XM1H y1 runb vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ holds y1 near ground against the 0.4u precharge while clk is low, and runb, not run, carries its gate
 
 * Bit 2, d = q1
 XM2P1 a2 q1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -94,8 +94,8 @@ XM2N5 c2 y2 vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=
 XM2P5 q2 qb2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XM2N6 q2 qb2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* Hold bit 2 at zero while clk is high and run is low
-XM2H y2 runb b2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Hold bit 2 at zero while run is low, in either clock phase
+XM2H y2 runb vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ holds y2 near ground against the 0.4u precharge while clk is low, and runb, not run, carries its gate
 
 * Bit 3, d = q2
 XM3P1 a3 q2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -110,14 +110,36 @@ XM3N5 c3 y3 vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=
 XM3P5 q3 qb3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XM3N6 q3 qb3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* Hold bit 3 at zero while clk is high and run is low
-XM3H y3 runb b3 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Hold bit 3 at zero while run is low, in either clock phase
+XM3H y3 runb vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ holds y3 near ground against the 0.4u precharge while clk is low, and runb, not run, carries its gate
 
-* Flag the last count, tc = feed AND NOT div
-XMTP1 tcb feed vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMTP2 tcb qb0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMTN1 tcb feed tcn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Flag the last count, last = feed AND NOT div
+XMTP1 lastb feed vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMTP2 lastb qb0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMTN1 lastb feed tcn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMTN2 tcn qb0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMTP3 tc tcb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMTN3 tc tcb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMTP3 last lastb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMTN3 last lastb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* Register the last count one clk edge later, tc = last delayed
+* tc is high from the counting edge to the next clk edge, so the ring gate's stop flop clears run
+* on the falling ring edge after the counting edge. The counting edge then meets a running gate and
+* divider, as in tracking, and the gate's output is already high when run clears. The ring still
+* makes one more rising clk edge, which the held divider does not count.
+XM4P1 a4 last vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as bits 1 to 3
+XM4P2 x4 clk a4 vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM4N1 x4 last vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM4P3 y4 clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XM4N2 y4 x4 b4 vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XM4N3 b4 clk vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XM4P4 qb4 y4 vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XM4N4 qb4 clk c4 vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XM4N5 c4 y4 vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XM4P5 tc qb4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ drives the wire back to the ring gate, as the old tc inverter
+XM4N6 tc qb4 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* Hold tc low while clk is high and run is low
+* Unlike the count bits, tc is held only while clk is high. A hold in the clk-low phase would clear
+* the stop flop as soon as run falls, before the run latch has latched the stop.
+XM4H y4 runb b4 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends div_tspc

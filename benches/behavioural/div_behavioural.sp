@@ -27,12 +27,15 @@ Acount2 next_2 d_clk zero run_n count2 count2_n flop
 Azero zero low
 .model low d_pulldown
 
-* Decode the next count, div and tc
+* Decode the next count, div and the last count
 Anext0 [count0 count1 count2 d_m0 d_m1 d_m2] next_0 next0
 Anext1 [count0 count1 count2 d_m0 d_m1 d_m2] next_1 next1
 Anext2 [count0 count1 count2 d_m0 d_m1 d_m2] next_2 next2
 Ahigh [count0 count1 count2 d_m0 d_m1 d_m2] div_d high
-Alast [count0 count1 count2 d_m0 d_m1 d_m2] tc_d last
+Alast [count0 count1 count2 d_m0 d_m1 d_m2] last_d last
+
+* Register the last count one clk edge later, as the transistor divider does
+Atc last_d d_clk zero zero tc_d tc_n flop
 
 * Drive the outputs
 Aoutputs [div_d tc_d] [div tc] logic_dac

@@ -23,8 +23,8 @@ Xtwin_buffer twin_run twin_clk vbn vbp vdd vss clk_buffer
 * Load twin_clk like clk
 * Gate loads stand for the divider's other clock inputs, with their channels at the rail they sit
 * at on the counting edge. The chain tap's 0.3u and 0.15u are taken off them.
-XMKP vdd twin_clk vdd vdd sg13_lv_pmos w=3.3u l=0.13u as=1.122p ad=1.122p ps=6.68u pd=6.68u $ bit 0 first stage 0.6u and bits 1 to 3 1.0u each, less the tap
-XMKN vss twin_clk vss vss sg13_lv_nmos w=2.25u l=0.13u as=0.765p ad=0.765p ps=5.18u pd=5.18u $ bits 1 to 3 0.8u each, less the tap
+XMKP vdd twin_clk vdd vdd sg13_lv_pmos w=4.3u l=0.13u as=1.462p ad=1.462p ps=9.28u pd=9.28u $ bit 0 first stage 0.6u, bits 1 to 3 and the tc register 1.0u each, less the tap
+XMKN vss twin_clk vss vss sg13_lv_nmos w=3.05u l=0.13u as=1.037p ad=1.037p ps=6.78u pd=6.78u $ bits 1 to 3 and the tc register 0.8u each, less the tap
 
 * Copy the output buffer's input stage and its load
 XMOP out_in twin_clk vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u

@@ -155,9 +155,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waves", nargs="?", help="wrdata file of the twin bench")
     parser.add_argument("--ratio", type=int, default=8)
+    parser.add_argument("--start", type=float, help="judge the first reference edge at or after this time in s")
     args = parser.parse_args(argv)
 
-    return print_bench_figures("twin", args.waves, "twin.dat", lambda waves: measure(waves, args.ratio))
+    return print_bench_figures("twin", args.waves, "twin.dat",
+                               lambda waves: measure(waves, args.ratio, start=args.start))
 
 
 if __name__ == "__main__":

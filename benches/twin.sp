@@ -90,21 +90,25 @@ VF2_45 f2_45 0 {vdd*(fine2 > 45)}
 VF2_46 f2_46 0 {vdd*(fine2 > 46)}
 VF2_47 f2_47 0 {vdd*(fine2 > 47)}
 
-* Ratio 8
+* Ratio 4 for the first run, then 8
+* The divider's m changes at 18 ns, while the ring is stopped, as the logic changes it at a preset.
 VM0 m0 0 {vdd}
 VM1 m1 0 {vdd}
-VM2 m2 0 {vdd}
+VM2 m2 0 pwl(0 0 18n 0 18.05n {vdd})
 
-* Reference rising at 2, 12 and 32 ns
-* The edge at 2 ns runs the twin once with the ring at rest, the edge at 12 ns starts the ring,
-* and the edge at 32 ns, one 50 MHz period later, clocks the sense flop on which div's first edge
-* is judged. The twin stops about 3 ns after the first edge, so 10 ns lets it rest before the start.
-VREF refsrc 0 pwl(0 0 2n 0 2.05n {vdd} 7n {vdd} 7.05n 0 12n 0 12.05n {vdd} 22n {vdd} 22.05n 0
-+ 32n 0 32.05n {vdd})
+* Reference rising at 2, 22 and 42 ns
+* The edge at 2 ns runs the ring once for M = 4, which stops by about 15 ns, and runs the twin. The
+* edge at 22 ns starts the judged run, and the edge at 42 ns, one 50 MHz period later, clocks the
+* sense flop on which div's first edge is judged. Every aligned start of the search and the
+* alignment follows a run of the ring, and a ring started from the operating point ran its first
+* period 13.4 ps longer at fast (note "Twin bench started from the operating point").
+VREF refsrc 0 pwl(0 0 2n 0 2.05n {vdd} 12n {vdd} 12.05n 0 22n 0 22.05n {vdd} 32n {vdd} 32.05n 0
++ 42n 0 42.05n {vdd})
 XREF refsrc ref vdd vss bench_driver
 
-* Arm one start, stop on the count, no kick
-VGO gosrc 0 pwl(0 0 10n 0 10.05n {vdd} 20n {vdd} 20.05n 0)
+* Arm two starts, stop on the count, no kick
+* The bench's post script takes the start at 22 ns (its --start in signoff/vertick.toml).
+VGO gosrc 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0 20n 0 20.05n {vdd} 30n {vdd} 30.05n 0)
 XGO gosrc go vdd vss bench_driver
 VACQ acqsrc 0 {vdd}
 XACQ acqsrc acq vdd vss bench_driver
@@ -142,7 +146,7 @@ CWINDOW_LATE window_late vss 10f $ 50 um to the logic
 .ic v(xdet.chain0)={vdd} v(xdet.dly2)={vdd} v(xdet.twin_in)={vdd}
 
 .option method=trap
-.tran 5p 34.5n
+.tran 5p 44.5n
 
 .control
 set num_threads=1

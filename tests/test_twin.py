@@ -185,6 +185,19 @@ def test_file_round_trip_and_command_line(tmp_path, capsys):
     assert "twin_error_ps = 80.0" in printed
 
 
+def test_command_line_start_judges_the_later_of_two_armed_edges(tmp_path, capsys):
+    # The bench runs the ring once before the judged start, so two edges find go high
+    waves = bench_waves(start_path=500e-12, sample_delay=420e-12)
+    waves["v(go)"] = wave(waves["time"], [1e-9, 5e-9, 20e-9, 30e-9], 0)
+    path = tmp_path / "twin.dat"
+    write_waves(path, waves)
+    assert twin.main([str(path)]) == 1
+    capsys.readouterr()
+    assert twin.main([str(path), "--start", "21e-9"]) == 0
+    assert "twin_error_ps = 80.0" in capsys.readouterr().out
+    assert twin.main([str(path), "--start", "23e-9"]) == 1
+
+
 def test_missing_column_fails(tmp_path):
     waves = bench_waves()
     del waves["v(xdet.sa_clk)"]

@@ -141,7 +141,7 @@ CWINDOW_LATE window_late vss 10f $ 50 um to the logic
 * Start with the ring and the twin stopped, the twin's output stage reset and its chain at rest
 * The operating point would otherwise rest on a running ring's metastable midpoint, and the twin's
 * qb floats while its clock copy is low.
-.ic v(run)=0 v(clk)={vdd} v(xdet.twin_run)=0 v(xdet.twin_qb)={vdd}
+.ic v(run)=0 v(clk)={vdd} v(xdet.twin_run)=0 v(xdet.twin_run_rc)=0 v(xdet.twin_qb)={vdd}
 .ic v(xdet.twin_clk)=0 v(xdet.dly1)=0 v(xdet.dly3)=0
 .ic v(xdet.chain0)={vdd} v(xdet.dly2)={vdd} v(xdet.twin_in)={vdd}
 

@@ -40,7 +40,7 @@ Xkick_load kick vdd 0 gate_load
 * Start the twin stuck
 * twin_run is high with the clock copy and the chain static behind it, twin_in is low and the stop
 * flop's master is cleared (sm high, smb low), so no edge of the ring input can reach the stop.
-.ic v(xdet.twin_run)={vdd} v(xdet.twin_clk)={vdd} v(xdet.chain0)=0 v(xdet.dly1)={vdd}
+.ic v(xdet.twin_run)={vdd} v(xdet.twin_run_rc)={vdd} v(xdet.twin_clk)={vdd} v(xdet.chain0)=0 v(xdet.dly1)={vdd}
 + v(xdet.dly2)=0 v(xdet.dly3)={vdd} v(xdet.twin_in)=0 v(xdet.xtwin.sm)={vdd} v(xdet.xtwin.smb)=0
 + v(xdet.xtwin.ss)={vdd} v(xdet.xtwin.stop)=0 v(xdet.twin_qb)={vdd}
 

@@ -45,7 +45,7 @@ Xkick_load kick vdd 0 gate_load
 
 * Start the twin stopped with its output stage reset and its chain at rest
 * At slow the operating point left the chain near mid-rail without these.
-.ic v(xdet.twin_run)=0 v(xdet.twin_qb)={vdd} v(xdet.twin_clk)=0 v(xdet.dly1)=0 v(xdet.dly3)=0
+.ic v(xdet.twin_run)=0 v(xdet.twin_run_rc)=0 v(xdet.twin_qb)={vdd} v(xdet.twin_clk)=0 v(xdet.dly1)=0 v(xdet.dly3)=0
 .ic v(xdet.chain0)={vdd} v(xdet.dly2)={vdd} v(xdet.twin_in)={vdd}
 
 .option method=trap

@@ -167,7 +167,7 @@ The two-stage chain takes 112.0 ps at slow against 209.0 ps for four stages, but
 
 ## Stop without a runt
 
-The stop run starts the ring at code 0 on the ref edge at 2 ns with go high, drops go at 5 ns and raises acq. A bench pulse on tc, placed a quarter period after the 7th and after the 8th rising clk edge, stands in for the divider's terminal count. The bench times the 16 crossings that a clean stop leaves on the gate output and on clk. A pulse shorter than 0.375 of the code-0 period (0.75 of a half period) counts as a runt, and so does any crossing after the 16th. The bench prints that threshold as runt_limit_ps. The ring tables above give the shortest pulse, the threshold and the count of runts. Every line node was high before the start and after the stop, and run ended low and clk high, in each run of this page.
+The stop run starts the ring at code 0 on the ref edge at 2 ns with go high, drops go at 5 ns and raises acq. A bench pulse on tc, placed a quarter period after the 8th and after the 9th rising clk edge, stands in for the divider's registered terminal count, which is high from the counting edge to the next clk edge. Run then clears on the falling line end after the 8th rising edge, when the gate's output has already risen, and the ring makes one more full period before it rests (note "Ring stopped after the counting edge"). The bench times the 18 crossings that a clean stop leaves on the gate output and on clk. A pulse shorter than 0.375 of the code-0 period (0.75 of a half period) counts as a runt, and so does any crossing after the 18th. The bench prints that threshold as runt_limit_ps. The ring tables above give the shortest pulse, the threshold and the count of runts with the stop before the counting edge, and the table below with the stop after it. Every line node was high before the start and after the stop, and run ended low and clk high, in each run of this page.
 
 ## Coarse cell
 

@@ -12,9 +12,9 @@ The feedback divider (circuits/div_tspc.sp) counts rising edges of the DCO clock
 
 Bit 0's second and third stages and its output inverter form their own leaf, divider_output (circuits/divider_output.sp, ports clk x y qb out vdd vss). The detector's twin instantiates the same leaf, so its copy of the clock-to-div path holds the very devices that drive div. Every device of the leaf is four times its first width, for matching with the twin, and the output inverter (4.8u and 2.4u) drives div to the detector's sense flop and two window samplers. qb0 also carries an rppd of 24 um into an inverter, a copy of the tap that the detector's late window sampler takes from the twin's qb, so the two output stages stay alike.
 
-div is q0, so it rises when the ring wraps and stays high for 2, 2, 3, 3 and 4 counts at M = 4 to 8. tc is the feedback bit AND NOT q0, which is high only in the last state of the count. Bits beyond the selected length are shifted along and ignored.
+div is q0, so it rises when the ring wraps and stays high for 2, 2, 3, 3 and 4 counts at M = 4 to 8. The last count, the feedback bit AND NOT q0, is high only in the last state of the count. A fifth TSPC flop registers it one clk edge later as tc, so tc is high from the counting edge, the M-th rising edge, to the next. The ring gate's stop flop then clears run on the falling ring edge after the counting edge, so the counting edge meets a running gate and divider in the search as in tracking (note "Ring stopped after the counting edge"). Bits beyond the selected length are shifted along and ignored.
 
-While run is low, the wrap state (q0 high, q1 to q3 low) is forced. Bits 1 to 3 are pulled low through the clock-gated foot of their second stage, so that force acts only while clk is high. Bit 0 has its first-stage node pulled low and its second-stage node pulled high, but its output stage can only change while clk is high. A stop on the falling ring edge after tc therefore cannot raise div early, and the M-th rising edge still moves the divider to the wrap state. The force also sets the state at power-up and keeps the dynamic nodes static while the ring rests with clk high.
+While run is low, the wrap state (q0 high, q1 to q3 low, tc low) is held. Bits 1 to 3 have their second-stage node pulled to ground by a 0.6u nmos on runb in either clock phase, so each reads zero whatever the clock does. Bit 0 has its first-stage node pulled low and its second-stage node pulled high, and its output stage can only change while clk is high. The tc register is pulled low only through the clock-gated foot of its second stage, so it clears the stop flop on the next rising clk edge and not as soon as run falls. The ring makes one more rising clk edge after run clears, and the held divider does not count it, so the next start counts M again. The hold also sets the state at power-up and keeps the dynamic nodes static while the ring rests with clk high. Every hold device hangs on runb or on the existing run inverter's input, so run, which starts the ring, carries no more load (note "Divider hold on run delayed the ring's start").
 
 | Port | Direction | Purpose |
 |---|---|---|
@@ -22,12 +22,12 @@ While run is low, the wrap state (q0 high, q1 to q3 low) is forced. Bits 1 to 3 
 | m0, m1, m2 | in | M - 1, from 3 to 7 |
 | run | in | run latch of the ring gate, low holds the wrap state |
 | div | out | divided clock to the detector, rises on the M-th rising clk edge after a start |
-| tc | out | high during the last count, from edge M - 1 to edge M |
+| tc | out | registered last count, high from edge M to edge M + 1 |
 | vdd, vss | supply | |
 
 ## Results
 
-The divider bench (benches/divider.sp) holds ten copies of the divider, two for each M. The first copy of each pair gets a free-running 400 MHz clock that starts from rest 1.25 ns after run rises. The second gets two bursts of exactly M periods from rest, with run falling 60 ps after the M-th falling clock edge, as the ring gate clears it. Every clock and run signal comes from a pulse or PWL source with 50 ps edges through the bench driver, and div and tc are each loaded with an inverter and a wire estimate. The bench checks the count, checks that tc is high in the last count only, checks that div holds high between the bursts, and counts div edges that come before the M-th clock edge of a burst.
+The divider bench (benches/divider.sp) holds ten copies of the divider, two for each M. The first copy of each pair gets a free-running 400 MHz clock that starts from rest 1.25 ns after run rises. The second gets two bursts of M + 1 rising edges from rest, with run falling 60 ps after the falling edge that follows the M-th rising edge, as the ring gate clears it, so the last edge of each burst is the extra one that the held divider must not count. Every clock and run signal comes from a pulse or PWL source with 50 ps edges through the bench driver, and div and tc are each loaded with an inverter and a wire estimate. The bench checks the count, checks that tc is high from the M-th edge to the next only, checks that tc is high after the counting edge of a burst and low between the bursts, checks that div holds high between the bursts, counts div edges that come before the M-th clock edge of a burst, and fails where the second burst's div comes late.
 
 Every figure comes from the schematic, run with `signoff sim signoff/vertick.toml divider --corner CORNER`. No layout was extracted and no mismatch was run. clk_to_div_ps is taken from the mid-rail crossing of clk at the divider to that of div. The tt column comes from the deck as committed, with a 10 ps step. The slow and fast columns come from an earlier run of the same deck with a 2 ps step, which at tt gave the same figures within 0.1 ps, and were not rerun.
 

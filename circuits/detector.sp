@@ -19,9 +19,9 @@ Crun twin_run vss 2.0f $ 10 um to the divider at 0.2 fF/um
 
 * Copy the clk buffer behind a trim
 * Without the rppd, div came 7.1, 23.3 and -0.4 ps after sa_clk at tt, slow and fast (twin bench),
-* over the twin row's 20 ps at slow. The rppd delays the copy's input by a near-constant RC, where a
-* gate load on twin_run moved sa_clk 8 ps a femtofarad and scaled with the corners.
-XRTRIM twin_run twin_run_rc vss rppd w=0.5u l=1.8u $ about 0.9 kOhm into the buffer's input, about 5 ps at slow, puts div at most 20 ps after sa_clk at every corner
+* over the twin row's 20 ps at slow. The rppd delays the copy's input by an RC that moves less over
+* the corners than a gate load, of which an nmos gate of 1.0 by 0.5 um on twin_run moved sa_clk 43 ps.
+XRTRIM twin_run twin_run_rc vss rppd w=0.5u l=1.8u $ about 0.9 kOhm into the buffer's input, 5.4 ps at slow, puts div at most 20 ps after sa_clk at every corner
 Xtwin_buffer twin_run_rc twin_clk vbn vbp vdd vss clk_buffer
 
 * Load twin_clk like clk

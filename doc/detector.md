@@ -24,7 +24,7 @@ After an aligned start, div rises on the M-th rising edge of clk. That edge is t
 | clk_buffer, loaded by the divider's clock inputs, the output buffer's input and 50 um of wire | rising | the same leaf clk_buffer on vbn and vbp, with gate loads for the divider's other clock inputs, a copy of the output buffer's input stage and 10 fF | rising |
 | divider_output of the divider's bit 0, y0 precharged high | qb0 falls, div rises | the same leaf divider_output, x low at the start so y stays high | qb falls, sa_clk rises |
 
-The twin's run carries the same 10 um of wire as the real run. The clk buffer copy's input (0.3u of gate each) stands in for the divider's hold pull-up on run, and the divider's run inverter is left out as a trim. run rises more slowly than the line end, and with that inverter copied (and the clk buffer's input at 0.6u) the twin lagged div by 19.9 ps at tt. Without it sa_clk leads div by 7 to 8.5 ps over the corners (Results). A chain from the gate's output through an inverter into the clk buffer would come late by the gate's fall and by the inverter (note "Detector: twin shorter than the start path").
+The twin's run carries the same 10 um of wire as the real run. The clk buffer copy's input (0.3u of gate each) stands in for the divider's hold pull-up on run, and the divider's run inverter is left out as a trim. run rises more slowly than the line end, and with that inverter copied (and the clk buffer's input at 0.6u) the twin lagged div by 19.9 ps at tt. The clk buffer copy takes twin_run through an rppd of 1.8 um (about 0.9 kOhm), a trim that delays sa_clk by 4.2, 5.4 and 3.0 ps at tt, slow and fast and keeps the twin's lead within the twin row at slow (note "Twin trim cannot hold the twin row and the lock point at slow"). The clock-load copy carries the divider's tc register as well as its count bits, since the ring now stops after the counting edge and the counting edge meets the running divider (note "Ring stopped after the counting edge"). A chain from the gate's output through an inverter into the clk buffer would come late by the gate's fall and by the inverter (note "Detector: twin shorter than the start path").
 
 The clock copy also drives the delay chain through a minimum inverter, and the divider clock loads are made smaller by that tap. The chain is three long-channel inverters (pmos l = 1.3u, nmos l = 2.6u) and two squaring stages, and delays the clock about 3.4 ns at tt to clock the retiming flops. Its first long stage, dly1, rises about 1 ns after the clock copy and pulls the output stage's x high, so y falls and sa_clk falls again. dly1 is also the twin gate's tc.
 
@@ -82,13 +82,13 @@ The twin stuck bench (benches/twin_stuck.sp) holds the detector alone with its b
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| twin_stop_ns | 10.41 | 10.59 | 10.29 |
-| twin_recover_ns (row twin_recover, at most 20) | 12.10 | 13.28 | 11.48 |
-| sa_clk_after_second_edge_ps | 442.5 | 609.8 | 326.2 |
+| twin_stop_ns | 10.47 | 10.68 | 10.33 |
+| twin_recover_ns (row twin_recover, at most 20) | 12.17 | 13.39 | 11.53 |
+| sa_clk_after_second_edge_ps | 468.1 | 643.6 | 345.1 |
 | twin_restart_ok (row twin_restart) | 1 | 1 | 1 |
-| CPU time of the run | 9.0 s | 9.3 s | 9.2 s |
+| CPU time of the run | 9.3 s | 10.2 s | 8.9 s |
 
-These are runs mend_stuck_tt, mend_stuck_slow and mend_stuck_fast, on the final circuit. Before the divider output stage was widened a second time the recovery took 11.89, 12.93 and 11.34 ns and sa_clk came 455.0, 630.5 and 334.5 ps after the second edge.
+These are runs a2g_stuck_tt, a2g_stuck_slow and a2g_stuck_fast, with the tc register's clock-load copy and the rppd trim, schematic. Runs mend_stuck_tt, mend_stuck_slow and mend_stuck_fast gave a recovery of 12.10, 13.28 and 11.48 ns before. Before the divider output stage was widened a second time the recovery took 11.89, 12.93 and 11.34 ns and sa_clk came 455.0, 630.5 and 334.5 ps after the second edge.
 
 With the detector before the gate, the same bench found no falling edge of twin_run at fast within 24 ns (note "Detector twin stuck running").
 
@@ -98,15 +98,15 @@ The window bench (benches/window.sp) drives div through an inverter the size of 
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| lock_point_ps, the sense flop's flip after its clock | 38.44 | 50.94 | 27.19 |
+| lock_point_ps, the sense flop's flip after its clock | 38.44 | 51.56 | 27.19 |
 | window_early_ps (row window_early, 50 to 90) | 54.06 | 60.31 | 50.31 |
-| window_late_ps (row window_late, 50 to 90) | 63.44 | 72.19 | 54.69 |
-| late_clock_delay_ps, late sampler's clock after sa_clk | 58.3 | 64.2 | 52.2 |
-| twin_delay_ps, ref to sa_clk | 439.9 | 606.4 | 324.1 |
+| window_late_ps (row window_late, 50 to 90) | 63.44 | 70.31 | 54.69 |
+| late_clock_delay_ps, late sampler's clock after sa_clk | 58.0 | 63.8 | 51.9 |
+| twin_delay_ps, ref to sa_clk | 466.0 | 641.0 | 343.3 |
 | window_flags_ok (row window_flags) | 1 | 1 | 1 |
-| CPU time of the run | 74 s | 84 s | 77 s |
+| CPU time of the run | 80 s | 90 s | 79 s |
 
-These are runs fin2_window_tt, win24_slow and win24_fast, on the final circuit. The early window at fast sits 0.3 ps above the row's floor, within the bench's resolution of 0.6 ps, because the sharper div of the wider output stage brought the sense flop's flip 3.1 ps sooner there while the early rppd stayed. Before the output stage was widened a second time the windows were 60.9, 67.2 and 55.3 ps early and 55.9, 61.6 and 54.7 ps late (runs final_window_tt, final_window_slow and final_window_fast), and with the wider stage and the late rppd at 30 um the late window at slow came to 93.4 ps (note "Late window widened by the wider divider output stage").
+These are runs a2g_window_tt, a2g_window_slow and a2g_window_fast, with the twin's clock-load copy of the tc register and the rppd trim, schematic. The twin's delay grew by 26, 35 and 19 ps over the runs fin2_window_tt, win24_slow and win24_fast, and the windows kept their figures but for the late window at slow, 1.9 ps narrower. The early window at fast sits 0.3 ps above the row's floor, within the bench's resolution of 0.6 ps, because the sharper div of the wider output stage brought the sense flop's flip 3.1 ps sooner there while the early rppd stayed. Before the output stage was widened a second time the windows were 60.9, 67.2 and 55.3 ps early and 55.9, 61.6 and 54.7 ps late (runs final_window_tt, final_window_slow and final_window_fast), and with the wider stage and the late rppd at 30 um the late window at slow came to 93.4 ps (note "Late window widened by the wider divider output stage").
 
 ### Offset with mismatch
 
@@ -153,22 +153,24 @@ These are runs det30_tt, det10_slow and det10_fast and the nominal runs nom5_tt,
 
 ### Twin against the start path
 
-The twin bench (benches/twin.sp, with benches/twin.py as its measurement) runs the real dco, div_tspc at M = 8, the detector, bias_beta and the output buffer into 200 fF on its own supply pair, with the wire loads of the analog top. The ring starts stopped and the divider in its wrap state from the operating point. go rises before the reference edge at 12 ns, acq is high, so the ring runs exactly M periods and stops on the terminal count. The measurement checks the start (run low, clk high, div high, tc low, and vbn and vbp within 1 mV of their operating point at the start edge) and fails otherwise. It takes the ring's period from the first M - 1 rising clk edges, because the counting edge meets the divider in its last state and its buffer delay belongs to the path. It checks that div's first rising edge follows the M-th clk edge and that div fell during the count. twin_error_ps is div's rising edge less sa_clk's rising edge after the reference edge at 32 ns, less M times the period less the reference period, as a magnitude, and twin_error_signed_ps keeps its sign, positive when div comes after the detector's clock. The coarse code is 10 at tt, 3 at slow and 18 at fast, with fine-1 at 4 and fine-2 at 24. Run with `signoff sim signoff/vertick.toml twin --corner CORNER`.
+The twin bench (benches/twin.sp, with benches/twin.py as its measurement) runs the real dco, div_tspc, the detector, bias_beta and the output buffer into 200 fF on its own supply pair, with the wire loads of the analog top. The ring starts stopped and the divider in its wrap state from the operating point. The reference edge at 2 ns runs the ring once at M = 4, m changes to M = 8 at 18 ns while the ring is stopped, and the edge at 22 ns starts the judged run, since every start of the search and the alignment follows a run of the ring (note "Twin bench started from the operating point"). acq is high, so the divider's registered terminal count stops the ring on the falling edge after the counting edge, and the ring rests after one more clk edge. The measurement takes the judged start from its --start argument and checks it (run low, clk high, div high, tc low, and vbn and vbp within 1 mV of their operating point at the start edge), and fails otherwise. It takes the ring's period from the first M - 1 rising clk edges and checks that div's first rising edge follows the M-th clk edge and that div fell during the count. twin_error_ps is div's rising edge less sa_clk's rising edge after the reference edge at 42 ns, less M times the period less the reference period, as a magnitude, and twin_error_signed_ps keeps its sign, positive when div comes after the detector's clock. The coarse code is 10 at tt, 3 at slow and 18 at fast, with fine-1 at 4 and fine-2 at 24. Run with `signoff sim signoff/vertick.toml twin --corner CORNER`.
 
-The twin matches the stopping ring of the search. In tracking the ring runs free with acq low, and its counting edge keeps its place. The loop bench reads the twin bench's figure from its calibration run at the transistor run's codes and prints it as calibration_twin_signed_ps, +36.2, +51.3 and -6.2 ps at tt, slow and fast in CI, against the twin bench's -7.26, -11.40 and -9.31 ps. div therefore sits that much later at the lock point in tracking at tt and slow (note "Twin figure from the calibration runs differs at tt", signoff/pending tracking-lock-point).
+The counting edge now meets a running gate and divider in the search as in tracking. The twin bench's counting edge comes 3.4 to 4.6 ps before the mark of the earlier periods, against 12 to 37 ps with the stop before it, and a free ring in the whole top gives 3.3 to 4.9 ps. The whole top's free-running aligned start still differs from the twin bench by more than 10 ps at tt and slow, through the ring's first period after a start from the supply ramp (note "Twin bench and the whole top still differ at tt and slow").
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| twin_error_signed_ps (row twin_error, magnitude at most 20) | 2.30 | -0.34 | 1.30 |
-| sa_clk_after_ref_ps | 449.62 | 622.51 | 331.24 |
-| start_path_ps (div after the start edge, less 8 periods) | 451.91 | 622.17 | 332.54 |
-| clk_period_ps, ring alone | 2583.6 | 2595.8 | 2510.4 |
-| counting_edge_shift_ps | -15.85 | -22.28 | -12.41 |
-| clk_period_spread_ps (first 7 periods) | 2.79 | 3.47 | 2.49 |
-| vbn_drift_mv, vbp_drift_mv at the start edge | 0.00, 0.00 | 0.00, 0.00 | 0.00, 0.00 |
-| CPU time of the run | 234 s | 269 s | 250 s |
+| twin_error_signed_ps (row twin_error, magnitude at most 20) | 2.90 | 17.98 | -3.50 |
+| sa_clk_after_ref_ps | 476.58 | 655.09 | 350.93 |
+| start_path_ps (div after the start edge, less 8 periods) | 479.48 | 673.06 | 347.43 |
+| clk_period_ps, ring alone | 2491.4 | 2451.1 | 2454.0 |
+| counting_edge_shift_ps | -3.85 | -4.58 | -3.46 |
+| clk_period_spread_ps (first 7 periods) | 3.10 | 3.77 | 2.73 |
+| vbn_drift_mv, vbp_drift_mv at the start edge | 0.01, 0.06 | 0.01, 0.06 | 0.01, 0.06 |
+| CPU time of the run | 448 s | 421 s | 447 s |
+| calibration_twin_signed_ps, one whole-top run at the same codes, ring free | 25.06 | 43.12 | -2.69 |
+| CPU time of that run | 204 s | 167 s | 218 s |
 
-These are runs fin2_twin_tt, fin2_twin_slow and fin2_twin_fast, on the final circuit. With the late rppd at 30 um (runs fin_twin_tt, fin_twin_slow and fin_twin_fast) the lead was 2.32, -0.33 and 0.70 ps. With the divider output stage at half its present width (runs twin3_tt, twin3_slow and twin3_fast) the twin's lead was 6.99, 8.48 and 7.14 ps and the ring's period 2583.5, 2595.7 and 2510.3 ps, so the wider stage costs the ring's period 0.1 ps. The same deck with the clk buffer's input at 0.15u (runs twin2) gave 12.30, 18.37 and 6.15 ps, and a ring period shorter by 21.5, 32.7 and 15.8 ps at tt, slow and fast, which is what the wider input costs the ring through the line end's load.
+These are runs a2g_twin_tt, a2g_twin_slow and a2h_twin_fast, and the whole-top runs a2g_cal_tt, a2g_cal_slow and a2g_cal_fast from scripts/calibration_twin.py, schematic. The runs at tt and slow were made before the bench set the trim's input node in its operating point, which the fast run needed and which pins that node at the value it takes anyway. Before the ring stopped after the counting edge, the twin bench gave 2.30, -0.34 and 1.30 ps (runs fin2_twin_tt, fin2_twin_slow and fin2_twin_fast, an older ring gate), and CI -7.26, -11.40 and -9.31 ps, with the counting edge 12 to 37 ps early.
 
 ### Decision against the flop clock
 
@@ -194,19 +196,17 @@ The detector now draws about 26 uW at tt, within its 0.05 mW power budget, again
 
 ### Lock point
 
-The lock point is the skew at which the sense flop's decisions balance, the aperture less the twin's lead. The figures below put the window bench's aperture (lock_point_ps, div from a bench inverter) and the twin bench's lead together, and give the detector bench's nominal offset beside them, whose div comes from the real output stage.
+The lock point is the skew at which the sense flop's decisions balance, the aperture less the twin's lead. The figures below put the window bench's aperture (lock_point_ps, div from a bench inverter) and the twin bench's lead together. The detector bench's figures come from the circuit before the stop moved and were not rerun.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| aperture, window bench lock_point_ps | 38.4 | 50.9 | 27.2 |
-| aperture, detector_sign bench aperture_ps | 37.2 | 48.4 | 25.9 |
-| aperture, detector bench, mean flip after the clock over 30 samples | 40.2 | 57.2 | 29.1 |
-| twin's lead, twin bench twin_error_signed_ps | 2.3 | -0.3 | 1.3 |
-| lock point, window bench aperture less the lead | 36.1 | 51.2 | 25.9 |
-| detector bench, mean offset_signed_ps over 30 samples | 23.7 | 32.0 | 18.6 |
-| detector bench, nominal offset_signed_ps | 18.5 | 24.5 | 16.3 |
-| scratch form with a stopped gate on the line end (not kept), nominal offset_signed_ps | 32.5 | 45.1 | 25.6 |
+| aperture, window bench lock_point_ps | 38.44 | 51.56 | 27.19 |
+| twin's lead, twin bench twin_error_signed_ps | 2.90 | 17.98 | -3.50 |
+| lock point, window bench aperture less the lead | 35.5 | 33.6 | 30.7 |
+| aperture, detector_sign bench aperture_ps, before the stop moved | 37.2 | 48.4 | 25.9 |
+| detector bench, mean offset_signed_ps over 30 samples, before the stop moved | 23.7 | 32.0 | 18.6 |
+| detector bench, nominal offset_signed_ps, before the stop moved | 18.5 | 24.5 | 16.3 |
 
-The two benches' lock points differ by 7 to 19 ps. On the final circuit the cause is the line end on the counting edge, not the divider's clock load. The ring gate has stopped by then, so the line end rises sharper and sooner and the clk buffer is faster, and at tt div comes 13.7 ps sooner after the mark of exact periods than in the detector bench (note "Detector bench's twin leading more than the twin bench's"). A scratch form of the bench that gave the line end a stopped gate's load, and marked the periods on a second copy of the last coarse cell, read 14.0, 20.6 and 9.3 ps higher at nominal (runs nom_det_two_lane and nom_det_head at each corner, 17 to 30 s of CPU each). It was not kept, because the two coarse cells' mismatch adds a term of 7.75 ps sigma that the ring does not have. The twin bench runs the real ring and divider, so its lead is the better guide to the systematic part.
+The windows are runs a2g_window_tt, a2g_window_slow and a2g_window_fast. The detector's budget allows 20 ps of systematic lock point, and the architecture asks the twin to be trimmed to within 20 ps of zero. A lead within the twin row's 20 ps leaves a lock point of at least the aperture less 20 ps, over 20 ps wherever the aperture passes 40 ps, as it does at slow. The trim keeps the twin row, and the lock point stays outside 20 ps at every corner (note "Twin trim cannot hold the twin row and the lock point at slow", pending row detector-aperture).
 
-The detector's budget allows 20 ps of systematic lock point. The twin row caps the twin's lead at 20 ps, so the aperture would have to be 40 ps or less at every corner, and it is not, so the pending row detector-aperture stays open.
+Before the stop moved, the detector bench's lock point lay 7 to 19 ps below the twin bench's, because the twin bench's counting edge met a stopped gate, whose line end rose sharper and sooner (note "Detector bench's twin leading more than the twin bench's"). The detector bench runs the ring free, as tracking does, so its offsets are the form that both benches now share.

@@ -23,3 +23,7 @@ The twin bench runs with acq high, so the terminal count stops the ring and the 
 ## Outcome
 
 The twin bench stays in CI and keeps the twin_error row. The loop bench prints the calibration's figures beside it, so the lock point in tracking is on record at every corner.
+
+## Later
+
+The ring now stops after the counting edge, so the counting edge meets a running gate in both forms and the shift above is gone (note "Ring stopped after the counting edge"). The whole top's run and the twin bench still differ at tt and slow, through the ring's first period after a start from the supply ramp (note "Twin bench and the whole top still differ at tt and slow").

@@ -4,16 +4,16 @@ Once the ring stops after the counting edge, one lock point serves the search an
 
 ## Failure
 
-Both cannot hold at slow. The window bench's aperture is APERTURE_TT, APERTURE_SLOW and APERTURE_FAST ps at tt, slow and fast. A lock point of 20 ps or less needs a lead of at least the aperture less 20 ps, which is above the twin row's 20 ps wherever the aperture passes 40 ps, as it does at slow. At tt the two leave a lead between 18.4 and 20 ps.
+Both cannot hold at slow. The window bench's aperture is 38.44, 51.56 and 27.19 ps at tt, slow and fast. A lock point of 20 ps or less needs a lead of at least the aperture less 20 ps, which is above the twin row's 20 ps wherever the aperture passes 40 ps, as it does at slow. At tt the two leave a lead between 18.4 and 20 ps.
 
 | Twin | Lead tt | Lead slow | Lead fast | Lock point tt | Lock point slow | Lock point fast | Runs |
 |---|---|---|---|---|---|---|---|
-| untrimmed, ring started from the operating point | 24.62 | 37.79 | 13.02 | 13.8 | 13.2 | 14.2 | a2b_twin_tt, a2b_twin_slow, a2b_twin_fast |
-| untrimmed, ring run once before the start | 7.06 | 23.34 | -0.36 | 31.4 | 27.6 | 27.6 | a2p_twin_tt, a2p_twin_slow, scratch copy twin_prior_fast |
-| rppd of 2.6 to 2.8 um on the clock copy, from the operating point | 18.72 (2.8 um) | 30.68 (2.6 um) | | 19.7 | 20.3 | | a2r28_twin_tt, a2r26_twin_slow |
-| rppd of 1.8 um, ring run once before the start (kept) | LEAD_TT | LEAD_SLOW | LEAD_FAST | LP_TT | LP_SLOW | LP_FAST | a2g_twin_tt, a2g_twin_slow, a2g_twin_fast |
+| untrimmed, ring started from the operating point | 24.62 | 37.79 | 13.02 | 13.8 | 13.8 | 14.2 | a2b_twin_tt, a2b_twin_slow, a2b_twin_fast |
+| untrimmed, ring run once before the start | 7.06 | 23.34 | -0.36 | 31.4 | 28.2 | 27.6 | a2p_twin_tt, a2p_twin_slow, scratch copy twin_prior_fast |
+| rppd of 2.6 to 2.8 um on the clock copy, from the operating point | 18.72 (2.8 um) | 30.68 (2.6 um) | | 19.7 | 20.9 | | a2r28_twin_tt, a2r26_twin_slow |
+| rppd of 1.8 um, ring run once before the start (kept) | 2.90 | 17.98 | -3.50 | 35.5 | 33.6 | 30.7 | a2g_twin_tt, a2g_twin_slow, a2h_twin_fast |
 
-Leads and lock points are in ps, schematic, with the aperture of the kept circuit's window runs. The start from the operating point was the twin bench's until this change (note "Twin bench started from the operating point"), and it is not the search's start.
+Leads and lock points are in ps, schematic, with the aperture of the kept circuit's window runs (a2g_window_tt, a2g_window_slow and a2g_window_fast). The start from the operating point was the twin bench's until this change (note "Twin bench started from the operating point"), and it is not the search's start.
 
 ## Cause
 
@@ -21,4 +21,4 @@ The aperture grows from fast to slow by 24 ps and the twin's lead by 24 ps as we
 
 ## Outcome
 
-The twin row stays met. The rppd of 1.8 um brings the slow lead under 20 ps, and the lock point then sits at LP_TT, LP_SLOW and LP_FAST ps, outside 20 ps at every corner. A twin that sped up by about 12 ps at tt (the run wire's 2 fF taken off twin_run is about that much) would bring tt and fast within 20 ps of zero, at about 40 ps of lead at slow. Either the aperture comes down to 40 ps or less at slow (signoff/pending detector-aperture), or the twin row is restated as the lock point, which the project's rows do not yet hold.
+The twin row stays met. The rppd of 1.8 um brings the slow lead under 20 ps, and the lock point then sits at 35.5, 33.6 and 30.7 ps, outside 20 ps at every corner. A twin about 12 ps faster at tt, from a lighter twin_run, would bring tt and fast within 20 ps of zero and leave about 40 ps of lead at slow, an estimate from a gate load's scaling over the corners that was not run. Either the aperture comes down to 40 ps or less at slow (signoff/pending detector-aperture), or the twin row is restated as the lock point, which the project's rows do not yet hold.

@@ -24,7 +24,7 @@ After an aligned start, div rises on the M-th rising edge of clk. That edge is t
 | clk_buffer, loaded by the divider's clock inputs, the output buffer's input and 50 um of wire | rising | the same leaf clk_buffer on vbn and vbp, with gate loads for the divider's other clock inputs, a copy of the output buffer's input stage and 10 fF | rising |
 | divider_output of the divider's bit 0, y0 precharged high | qb0 falls, div rises | the same leaf divider_output, x low at the start so y stays high | qb falls, sa_clk rises |
 
-The twin's run carries the same 10 um of wire as the real run. The clk buffer copy's input (0.3u of gate each) stands in for the divider's hold pull-up on run, and the divider's run inverter is left out as a trim. run rises more slowly than the line end, and with that inverter copied (and the clk buffer's input at 0.6u) the twin lagged div by 19.9 ps at tt. The clk buffer copy takes twin_run through an rppd of 1.8 um (about 0.9 kOhm), a trim that delays sa_clk by 4.2, 5.4 and 3.0 ps at tt, slow and fast and keeps the twin's lead within the twin row at slow (note "Twin trim cannot hold the twin row and the lock point at slow"). The clock-load copy carries the divider's tc register as well as its count bits, since the ring now stops after the counting edge and the counting edge meets the running divider (note "Ring stopped after the counting edge"). A chain from the gate's output through an inverter into the clk buffer would come late by the gate's fall and by the inverter (note "Detector: twin shorter than the start path").
+The twin's run carries the same 10 um of wire as the real run. The clk buffer copy's input (0.3u of gate each) stands in for the divider's hold pull-up on run, and the divider's run inverter is left out as a trim. run rises more slowly than the line end, and with that inverter copied (and the clk buffer's input at 0.6u) the twin lagged div by 19.9 ps at tt. The clk buffer copy takes twin_run through an rppd of 1.8 um (about 0.9 kOhm), a trim that delays sa_clk by 4.2, 5.4 and 3.1 ps at tt, slow and fast and keeps the twin's lead within the twin row at slow (note "Twin trim cannot hold the twin row and the lock point at slow"). The clock-load copy carries the divider's tc register as well as its count bits, since the ring now stops after the counting edge and the counting edge meets the running divider (note "Ring stopped after the counting edge"). A chain from the gate's output through an inverter into the clk buffer would come late by the gate's fall and by the inverter (note "Detector: twin shorter than the start path").
 
 The clock copy also drives the delay chain through a minimum inverter, and the divider clock loads are made smaller by that tap. The chain is three long-channel inverters (pmos l = 1.3u, nmos l = 2.6u) and two squaring stages, and delays the clock about 3.4 ns at tt to clock the retiming flops. Its first long stage, dly1, rises about 1 ns after the clock copy and pulls the output stage's x high, so y falls and sa_clk falls again. dly1 is also the twin gate's tc.
 

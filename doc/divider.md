@@ -47,6 +47,20 @@ With the resized output stage and the qb0 tap the bench was rerun at tt (run bui
 
 With every device of the output stage at four times its first width and the qb0 tap's rppd at 24 um, the bench was rerun at tt (run fin2_div_tt, 128 s of CPU). It gave clk_to_div_ps 79.8 free-running and 80.2 from rest at M = 8, 78.7 to 79.9 free-running over M = 4 to 8, early_div_count 0, div_held 1 and div_failures 0. Slow and fast were not rerun.
 
+With tc registered one clk edge later and every count bit held in either clock phase, the bench was rerun at tt, slow and fast (runs a2f_div_tt, a2f_div_slow and a2f_div_fast, schematic, 10 ps step). The bursts now end with the extra clk edge after run falls.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| div_period_ns at M = 4, 5, 6, 7, 8 | 10, 12.5, 15, 17.5, 20 | 10, 12.5, 15, 17.5, 20 | 10, 12.5, 15, 17.5, 20 |
+| clk_to_div_ps, free-running (worst M) | 82.87 | 115.13 | 60.47 |
+| clk_to_div_ps, second burst after the extra edge (worst M) | 82.87 | 115.13 | 60.47 |
+| early_div_count | 0 | 0 | 0 |
+| div_held (div high and tc low between the bursts) | 1 | 1 | 1 |
+| div_failures (count, tc, second burst late) | 0 | 0 | 0 |
+| CPU time of the run | 150 s | 173 s | 178 s |
+
+clk_to_div_ps grew by about 3 ps at tt over run fin2_div_tt, because the tc register's clock inputs load the bench's clock driver. A first form of the hold, with pull-ups on run, also passed at every corner (runs a2_div_tt, a2_div_slow and a2_div_fast) but delayed the ring's start (note "Divider hold on run delayed the ring's start").
+
 The divider's clock-to-div delay lies on the ring's start path, and the detector's twin copies it with its own divider_output (Phase detector, section Clock path).
 
 The crossings (slow and cold, fast and hot at low supply) were not run.

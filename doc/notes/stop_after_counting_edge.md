@@ -16,8 +16,8 @@ All from the schematic. The divider bench now gives each copy bursts of M + 1 cl
 
 | Figure | tt | slow | fast | Runs |
 |---|---|---|---|---|
-| divider: early_div_count, div_held, div_failures | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | DIVIDER_RUNS |
-| divider: clk_to_div_ps, worst M | DIV_TT | DIV_SLOW | DIV_FAST | |
-| twin bench: counting_edge_shift_ps | -3.80 | -4.66 | -3.43 | a2b_twin_tt, a2b_twin_slow, a2b_twin_fast |
+| divider: early_div_count, div_held, div_failures | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | a2f_div_tt, a2f_div_slow, a2f_div_fast |
+| divider: clk_to_div_ps, worst M | 82.87 | 115.13 | 60.47 | |
+| twin bench: counting_edge_shift_ps | -3.85 | -4.58 | -3.46 | a2g_twin_tt, a2g_twin_slow, a2h_twin_fast |
 | twin bench before this change: counting_edge_shift_ps | -37.0 at tt in the earlier note | | | note "Twin figure from the calibration runs differs at tt" |
 | dco_ring stop check: runt_count, min_pulse_ps | RING_TT | RING_SLOW | RING_FAST | RING_RUNS |

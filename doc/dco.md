@@ -169,6 +169,15 @@ The two-stage chain takes 112.0 ps at slow against 209.0 ps for four stages, but
 
 The stop run starts the ring at code 0 on the ref edge at 2 ns with go high, drops go at 5 ns and raises acq. A bench pulse on tc, placed a quarter period after the 8th and after the 9th rising clk edge, stands in for the divider's registered terminal count, which is high from the counting edge to the next clk edge. Run then clears on the falling line end after the 8th rising edge, when the gate's output has already risen, and the ring makes one more full period before it rests (note "Ring stopped after the counting edge"). The bench times the 18 crossings that a clean stop leaves on the gate output and on clk. A pulse shorter than 0.375 of the code-0 period (0.75 of a half period) counts as a runt, and so does any crossing after the 18th. The bench prints that threshold as runt_limit_ps. The ring tables above give the shortest pulse, the threshold and the count of runts with the stop before the counting edge, and the table below with the stop after it. Every line node was high before the start and after the stop, and run ended low and clk high, in each run of this page.
 
+With the stop after the counting edge (bench tc after the 8th and 9th rising edges), runs a2f_ring_tt, a2f_ring_slow and a2f_ring_fast gave the figures below, schematic, without the allowance.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Shortest pulse in the stop, against the runt limit | 564.5 against 455.6 ps | 826.7 against 655.4 ps | 412.6 against 333.3 ps |
+| Runts in the stop | 0 | 0 | 0 |
+| Line nodes low after the stop, run and clk at the end | 0, low, high | 0, low, high | 0, low, high |
+| CPU time of the run (user and system) | 513 s | 471 s | 550 s |
+
 ## Coarse cell
 
 `signoff sim signoff/vertick.toml coarse_cell --corner CORNER` drives a chain of four cells, each loaded by the next cell and 0.5 fF of wire, and times the third on its second pulse. It also times an entry cell from its inject input. The bias is bias_beta.

@@ -31,7 +31,7 @@ The twin's clock (sa_clk after the reference edge) agrees within 3 ps and the co
 | twin bench, after one run of the ring | 479.48 | 673.06 | 347.43 | a2p_twin_tt, a2p_twin_slow, scratch copy twin_prior_fast |
 | whole top, after the supply ramp with the latches held | 503.33 | 700.97 | 349.44 | a2g_cal_tt, a2g_cal_slow, a2g_cal_fast |
 
-At fast the whole top's start agrees with the twin bench's start after a run within 2 ps, and attempt one's difference of -20.8 ps there was the twin bench's start from the operating point (note "Twin bench started from the operating point"). At tt and slow the whole top's first period is longer still, 24 to 28 ps over the start after a run, and 6.5 to 12 ps over the start from the operating point. A whole top at tt with a 5 ps step gave TT5_SP ps (run a2g_cal_tt_5ps), so the time step is not the cause. The node that holds the state was not traced in the time available. The likely place is the ring gate's NAND, whose node between the line end's nmos and run's nmos rests precharged near vdd less a threshold while the ring is stopped, and is discharged on every fall while it runs, so only the first fall after a start carries its charge, and how far it has charged depends on the time and temperature since the last run.
+At fast the whole top's start agrees with the twin bench's start after a run within 2 ps, and attempt one's difference of -20.8 ps there was the twin bench's start from the operating point (note "Twin bench started from the operating point"). At tt and slow the whole top's first period is longer still, 24 to 28 ps over the start after a run, and 6.5 to 12 ps over the start from the operating point. A whole top at tt with a 5 ps step gave a start path of 503.61 ps and a twin error of 25.30 ps (run a2g_cal_tt_5ps, 376 s of CPU), against 503.33 and 25.06 ps at 10 ps, so the time step is not the cause. The node that holds the state was not traced in the time available. The likely place is the ring gate's NAND, whose node between the line end's nmos and run's nmos rests precharged near vdd less a threshold while the ring is stopped, and is discharged on every fall while it runs, so only the first fall after a start carries its charge, and how far it has charged depends on the time and temperature since the last run.
 
 ## Outcome
 

@@ -31,8 +31,18 @@ The twin's clock (sa_clk after the reference edge) agrees within 3 ps and the co
 | twin bench, after one run of the ring | 479.48 | 673.06 | 347.43 | a2p_twin_tt, a2p_twin_slow, scratch copy twin_prior_fast |
 | whole top, after the supply ramp with the latches held | 503.33 | 700.97 | 349.44 | a2g_cal_tt, a2g_cal_slow, a2g_cal_fast |
 
-At fast the whole top's start agrees with the twin bench's start after a run within 2 ps, and attempt one's difference of -20.8 ps there was the twin bench's start from the operating point (note "Twin bench started from the operating point"). At tt and slow the whole top's first period is longer still, 24 to 28 ps over the start after a run, and 6.5 to 12 ps over the start from the operating point. A whole top at tt with a 5 ps step gave a start path of 503.61 ps and a twin error of 25.30 ps (run a2g_cal_tt_5ps, 376 s of CPU), against 503.33 and 25.06 ps at 10 ps, so the time step is not the cause. The node that holds the state was not traced in the time available. The likely place is the ring gate's NAND, whose node between the line end's nmos and run's nmos rests precharged near vdd less a threshold while the ring is stopped, and is discharged on every fall while it runs, so only the first fall after a start carries its charge, and how far it has charged depends on the time and temperature since the last run.
+At fast the whole top's start agrees with the twin bench's start after a run within 2 ps, and attempt one's difference of -20.8 ps there was the twin bench's start from the operating point (note "Twin bench started from the operating point"). At tt and slow the whole top's first period is longer still, 24 to 28 ps over the start after a run, and 6.5 to 12 ps over the start from the operating point. A whole top at tt with a 5 ps step gave a start path of 503.61 ps and a twin error of 25.30 ps (run a2g_cal_tt_5ps, 376 s of CPU), against 503.33 and 25.06 ps at 10 ps, so the time step is not the cause. Scratch runs that saved the ring's inner nodes at tt (twin bench deck nx_tt, plain ngspice, 481 s, and a calibration run nx_top_tt, 204 s, both schematic) trace the state to the fine-1 tri-states that the code turns off. Their starved head and foot nodes float, and hold the charge that the supply ramp, the operating point or the last run left on them. The first edges after a start share that charge with the stage's output, and the later edges pump it to a steady level.
+
+| Node just before the start, tt | Operating point (bench, 1.9 ns) | After one run (bench, 21.9 ns) | After the supply ramp (whole top, 9.9 ns) |
+|---|---|---|---|
+| first fine-1 stage, head of tri-state 0 (xf1_0.vp0) | 1.193 V | 1.246 V | 1.008 V |
+| first fine-1 stage, head of tri-state 1 (xf1_0.vp1) | 1.192 V | 1.248 V | 1.100 V |
+| second fine-1 stage, foot of tri-state 0 (xf1_1.vn0) | 0.001 V | -0.079 V | -0.102 V |
+| ring gate, NAND stack node (xgate.nx) | 1.032 V | 0.861 V | 0.849 V |
+| start_path_ps of the same start | 496.8 | 479.5 | 503.3 |
+
+The start path grows as the first stage's floating heads sit lower, from 479.5 ps after a run to 503.3 ps after the supply ramp, so the whole top's ramp leaves the ring in a state that no later start sees. The ring gate's stack node also differs, by 0.17 V between the operating point and a start after a run, but it is the same after a run and after the ramp, where the start paths differ most.
 
 ## Outcome
 
-The search's trials and the alignment each start a ring that ran and stopped a cycle or two before, which the twin bench now copies. The loop bench's calibration runs start from the supply ramp, so their twin figure carries a start that the loop never makes, and they cannot stand in for the twin bench until their ring has run once before the aligned start. The two forms still disagree by more than 10 ps at tt and slow by this measure, the second of three recorded attempts (signoff/pending tracking-lock-point).
+The search's trials and the alignment each start a ring that ran and stopped a cycle or two before, which the twin bench now copies. The first start after power-up, or after a long stop at 125 C where the floating nodes leak, starts from another state, and its first period differs by up to about 24 ps at tt. The loop bench's calibration runs start from the supply ramp, so their twin figure carries a start that the loop never makes, and they cannot stand in for the twin bench until their ring has run once before the aligned start. The two forms still disagree by more than 10 ps at tt and slow by this measure, the second of three recorded attempts (signoff/pending tracking-lock-point). A third attempt would make the first period independent of the rest state, which lies in the fine-1 stage, a DCO leaf: a switch that turns a tri-state off at its input rather than at its starved head and foot leaves no node floating, at a cost in the fine-1 steps that the fine1 bench would have to measure again. Until then the calibration runs can serve as the twin's figure only once their ring has run once before the aligned start.

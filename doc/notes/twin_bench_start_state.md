@@ -15,7 +15,7 @@ The two benches differed by 12.7 to 13.0 ps, over the 10 ps that one lock point 
 
 ## Cause
 
-The twin bench started the ring from its DC operating point, and the ring's first period after that start ran 13.4 ps longer than in a ring that had run before (2627.0 ps from run's rise to the first clk edge against 2608.5 ps less the 6.9 ps shorter period of the top). The later periods and the counting edge agreed. The time step was not the cause, since the whole top moved by 0.4 ps from 10 to 5 ps. Each search trial and the alignment start a ring that ran and stopped in an earlier cycle, and the whole top's start after its supply ramp and held latches behaves as that ring does. The node that keeps the difference was not traced.
+The twin bench started the ring from its DC operating point, and the ring's first period after that start ran 13.4 ps longer than in a ring that had run before (2627.0 ps from run's rise to the first clk edge against 2608.5 ps less the 6.9 ps shorter period of the top). The later periods and the counting edge agreed. The time step was not the cause, since the whole top moved by 0.4 ps from 10 to 5 ps. Each search trial and the alignment start a ring that ran and stopped in an earlier cycle, and at fast the whole top's start after its supply ramp and held latches behaves as that ring does. The state sits on the floating head and foot nodes of the fine-1 tri-states that the code turns off (note "Twin bench and the whole top still differ at tt and slow").
 
 ## Fix
 

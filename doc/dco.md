@@ -178,6 +178,8 @@ With the stop after the counting edge (bench tc after the 8th and 9th rising edg
 | Line nodes low after the stop, run and clk at the end | 0, low, high | 0, low, high | 0, low, high |
 | CPU time of the run (user and system) | 513 s | 471 s | 550 s |
 
+With the allowance at slow (run a2f_ring_slow_allow, 529 s of CPU) the stop left no runt, with a shortest pulse of 1168.6 against 935.9 ps, and code 0 still ran at 400.7 MHz.
+
 ## Coarse cell
 
 `signoff sim signoff/vertick.toml coarse_cell --corner CORNER` drives a chain of four cells, each loaded by the next cell and 0.5 fF of wire, and times the third on its second pulse. It also times an entry cell from its inject input. The bias is bias_beta.

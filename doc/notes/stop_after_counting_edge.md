@@ -21,3 +21,4 @@ All from the schematic. The divider bench now gives each copy bursts of M + 1 cl
 | twin bench: counting_edge_shift_ps | -3.85 | -4.58 | -3.46 | a2g_twin_tt, a2g_twin_slow, a2h_twin_fast |
 | twin bench before this change: counting_edge_shift_ps | -37.0 at tt in the earlier note | | | note "Twin figure from the calibration runs differs at tt" |
 | dco_ring stop check: runt_count, min_pulse_ps against the runt limit | 0, 564.5 against 455.6 | 0, 826.7 against 655.4 | 0, 412.6 against 333.3 | a2f_ring_tt, a2f_ring_slow, a2f_ring_fast |
+| dco_ring stop check with the layout allowance | | 0, 1168.6 against 935.9 | | a2f_ring_slow_allow |

@@ -1,10 +1,10 @@
 # Ring stopped after the counting edge
 
-With acq high the divider's terminal count used to stop the ring gate on the falling ring edge before the counting edge. That edge's line end then met a gate whose output could not fall, and the clk buffer and divider behind it ran faster, so div came 27 to 37 ps early. The twin copied that stopping form, and in tracking the ring runs free, so the search and tracking balanced at two lock points, 41 ps apart at tt and 69 ps at slow (Design review, finding 59).
+With acq high the divider's terminal count used to stop the ring gate on the falling ring edge before the counting edge. That edge's line end then met a gate whose output could not fall, and the clk buffer and divider behind it ran faster, so div came 27 to 37 ps early. The twin copied that stopping form, and in tracking the ring runs free, so the search and tracking balanced at two lock points, 41 ps apart at tt and 69 ps at slow (Design review of the plan, finding 59).
 
 ## Fix
 
-The divider registers its last count one clk edge later. A fifth TSPC flop takes last = feed AND NOT div and drives tc, so tc is high from the counting edge to the next clk edge. The ring gate's stop flop, unchanged, clears run on the falling line end after the counting edge. The gate's output has already risen on that edge, so it is left high and no runt leaves the gate (finding 74). The counting edge meets a running gate and divider in both forms.
+The divider registers its last count one clk edge later. A fifth TSPC flop takes last = feed AND NOT div and drives tc, so tc is high from the counting edge to the next clk edge. The ring gate's stop flop, unchanged, clears run on the falling line end after the counting edge. The gate's output has already risen on that edge, so it is left high and no runt leaves the gate, as finding 74 of the same review asks. The counting edge meets a running gate and divider in both forms.
 
 The ring then makes one more rising clk edge, which the divider must not count. Every count bit is now held in either clock phase while run is low (note "Divider hold on run delayed the ring's start"), so the divider rests in its wrap state and the next trial counts M again. The tc register is held only while clk is high, so it clears the stop flop on the extra edge and not before the run latch has latched the stop. The twin's clock-load copy carries the new register's clock gates.
 

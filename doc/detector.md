@@ -166,11 +166,11 @@ The counting edge now meets a running gate and divider in the search as in track
 | counting_edge_shift_ps | -3.85 | -4.58 | -3.46 |
 | clk_period_spread_ps (first 7 periods) | 3.10 | 3.77 | 2.73 |
 | vbn_drift_mv, vbp_drift_mv at the start edge | 0.01, 0.06 | 0.01, 0.06 | 0.01, 0.06 |
-| CPU time of the run | 448 s | 421 s | 447 s |
+| CPU time of the run | 459 s | 433 s | 447 s |
 | calibration_twin_signed_ps, one whole-top run at the same codes, ring free | 25.06 | 43.12 | -2.69 |
 | CPU time of that run | 204 s | 167 s | 218 s |
 
-These are runs a2g_twin_tt, a2g_twin_slow and a2h_twin_fast, and the whole-top runs a2g_cal_tt, a2g_cal_slow and a2g_cal_fast from scripts/calibration_twin.py, schematic. The runs at tt and slow were made before the bench set the trim's input node in its operating point, which the fast run needed and which pins that node at the value it takes anyway. Before the ring stopped after the counting edge, the twin bench gave 2.30, -0.34 and 1.30 ps (runs fin2_twin_tt, fin2_twin_slow and fin2_twin_fast, an older ring gate), and CI -7.26, -11.40 and -9.31 ps, with the counting edge 12 to 37 ps early.
+These are runs a2i_twin_tt, a2i_twin_slow and a2h_twin_fast, and the whole-top runs a2g_cal_tt, a2g_cal_slow and a2g_cal_fast from scripts/calibration_twin.py, schematic. Runs a2g_twin_tt and a2g_twin_slow, made before the bench set the trim's input node in its operating point, which the fast run needed, gave the same figures within 0.01 ps. Before the ring stopped after the counting edge, the twin bench gave 2.30, -0.34 and 1.30 ps (runs fin2_twin_tt, fin2_twin_slow and fin2_twin_fast, an older ring gate), and CI -7.26, -11.40 and -9.31 ps, with the counting edge 12 to 37 ps early.
 
 ### Decision against the flop clock
 

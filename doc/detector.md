@@ -151,6 +151,8 @@ offset_ps is the magnitude of offset_signed_ps, which the locked row static_phas
 
 These are runs det30_tt, det10_slow and det10_fast and the nominal runs nom5_tt, nom5_slow and nom5_fast, schematic, on the circuit of this branch. Fast sample 9 failed on "early at 12.01 ps but late at 11.88 ps", two cycles 0.13 ps apart that read the other way round, which the search counts as a failure; it stays a listed miss, so the project row static_phase_error_corners fails at fast until it is resolved. The bench takes 2684 s of CPU for its 50 samples, about 25 units, against the 3 units of the architecture's CPU table, because each cycle is M ring periods of a running ring (note "Detector bench of real parts").
 
+With tc registered one clk edge later and the twin's rppd trim, the nominal circuit gave offset_signed_ps of 20.70, 12.63 and 20.91 ps at tt, slow and fast (runs a2i_det_tt, a2i_det_slow and a2i_det_fast, flop_flip_ps 39.0, 56.1 and 28.1, 56, 54 and 62 s of CPU), 6.6, 8.9 and 5.0 ps above the nominal runs nom5_tt, nom5_slow and nom5_fast. The trim delays sa_clk by 4.2, 5.4 and 3.1 ps of that. The mismatch samples were not rerun.
+
 ### Twin against the start path
 
 The twin bench (benches/twin.sp, with benches/twin.py as its measurement) runs the real dco, div_tspc, the detector, bias_beta and the output buffer into 200 fF on its own supply pair, with the wire loads of the analog top. The ring starts stopped and the divider in its wrap state from the operating point. The reference edge at 2 ns runs the ring once at M = 4, m changes to M = 8 at 18 ns while the ring is stopped, and the edge at 22 ns starts the judged run, since every start of the search and the alignment follows a run of the ring (note "Twin bench started from the operating point"). acq is high, so the divider's registered terminal count stops the ring on the falling edge after the counting edge, and the ring rests after one more clk edge. The measurement takes the judged start from its --start argument and checks it (run low, clk high, div high, tc low, and vbn and vbp within 1 mV of their operating point at the start edge), and fails otherwise. It takes the ring's period from the first M - 1 rising clk edges and checks that div's first rising edge follows the M-th clk edge and that div fell during the count. twin_error_ps is div's rising edge less sa_clk's rising edge after the reference edge at 42 ns, less M times the period less the reference period, as a magnitude, and twin_error_signed_ps keeps its sign, positive when div comes after the detector's clock. The coarse code is 10 at tt, 3 at slow and 18 at fast, with fine-1 at 4 and fine-2 at 24. Run with `signoff sim signoff/vertick.toml twin --corner CORNER`.

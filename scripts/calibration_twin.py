@@ -23,8 +23,8 @@ TWIN_BENCH_CODES = {
     "fast": dict(coarse=18, fine1=4, fine2=24),
 }
 
-# One reference period after the start edge, then room for div's edge
-STOP = loop_bench.FIRST_EDGE + loop_bench.REFERENCE_PERIOD + loop_bench.CALIBRATION_TAIL
+# Stop where the loop bench's calibration runs stop, one reference period after the start edge and room for div's edge
+STOP = loop_bench.CALIBRATION_STOP
 
 
 def parse_codes(text):

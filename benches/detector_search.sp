@@ -13,7 +13,17 @@ set num_threads=1
 * The ring runs free through one transient. Every cycle places the next reference edge from the
 * ring's measured period, so that the counting edge lands at the chosen skew, and then reads the
 * decision 0.28 ns after the flop clock, or 1 ns after it where the latch has not settled.
+* The search ends on an early and a late cycle at most tolerance apart. crossing is the largest
+* early cycle above a late one that still counts as a bracket, because the sense flop keeps its
+* last decision over a narrow band of skew, and at the 10 ps step the band reads up to 0.7 ps
+* wide (note "Detector bench's fast sample 9 read early above late"). margin keeps a placed
+* edge inside the bracket it should close, past is how far a cycle goes beyond the estimate, and
+* slope is div's lead after the flop clock a ps of skew.
 set tolerance = 2
+set crossing = 1
+set margin = 0.4
+set past = 0.8
+set slope = 1.0
 set max_cycles = 8
 set cycles = 0
 set done = 0
@@ -22,7 +32,7 @@ set low_seen = -999
 set high_seen = -999
 set flip_at = -999
 set hangs = 0
-set step = 2
+set step = 1
 set lead_low = 0
 set lead_high = 0
 set miss = 0
@@ -305,7 +315,7 @@ while $done eq 0
     break
   end
   set early = $&early_v
-  echo "offset search: cycle $cycles, skew $skew ps, div after sa_clk $lead ps, early $early"
+  echo "offset search: cycle $cycles, skew $skew ps, aimed at $target ps, div after sa_clk $lead ps, early $early"
 
   * Check the decision against div's lead
   * A flop whose flip lies 40 ps from its expected aperture, far beyond its spread, is taken as a
@@ -330,12 +340,16 @@ while $done eq 0
     end
   end
   if $low_seen gt -900 and $high_seen gt -900
-    if $low_seen ge $high_seen
+    let width_v = $high_seen - $low_seen
+    let beyond_v = width_v + $crossing
+    if beyond_v lt 0
       echo "offset search: early at $low_seen ps but late at $high_seen ps"
       set failed = 1
       break
     end
-    let width_v = $high_seen - $low_seen
+    if width_v lt 0
+      echo "offset search: early at $low_seen ps above late at $high_seen ps, within the flop's band"
+    end
     if width_v le $tolerance
       set done = 1
       break
@@ -348,29 +362,51 @@ while $done eq 0
   end
 
   * Choose the next skew
-  * The estimate is where this cycle's lead would meet the expected aperture, taking 1.1 ps of lead
-  * a ps of skew, as in the first runs of the search at the three corners. The next cycle goes
-  * 0.8 ps past it on the side not yet seen, or steps 2, 4, 8 ps on when the estimate lies behind
-  * this cycle. Inside a bracket of at most twice the tolerance it bisects.
-  let estimate = skew_v + (aperture_guess - lead_v)/1.1
-  if $early eq 1
-    let target_v = estimate + 0.8
-    if target_v lt skew_v + 0.8
-      let target_v = skew_v + $step
-      let step_v = 2*$step
-      set step = $&step_v
+  * The estimate is where this cycle's lead would meet the expected aperture. With one side seen,
+  * the next cycle closes a bracket at once where the estimate lies within the tolerance,
+  * goes past the estimate where it lies further, and steps on by 1.6, 3.2, 6.4 ps where it
+  * lies behind. Within a bracket it bisects where the halves fit the tolerance, and otherwise
+  * closes the end nearer the estimate.
+  let estimate = skew_v + (aperture_guess - lead_v)/$slope
+  let reach = $tolerance - $margin
+  if $low_seen gt -900 and $high_seen gt -900
+    if width_v le 2*reach
+      let target_v = ($low_seen + $high_seen)/2
+    else
+      let nearer_low = (estimate - $low_seen) lt ($high_seen - estimate)
+      if nearer_low
+        let target_v = $low_seen + reach
+      else
+        let target_v = $high_seen - reach
+      end
     end
   else
-    let target_v = estimate - 0.8
-    if target_v gt skew_v - 0.8
-      let target_v = skew_v - $step
-      let step_v = 2*$step
-      set step = $&step_v
-    end
-  end
-  if $low_seen gt -900 and $high_seen gt -900
-    if width_v le 2*$tolerance or target_v le $low_seen + 0.3 or target_v ge $high_seen - 0.3
-      let target_v = ($low_seen + $high_seen)/2
+    if $early eq 1
+      let ahead = estimate - $low_seen
+      if ahead lt 0
+        let target_v = $low_seen + $step*reach
+        let step_v = 2*$step
+        set step = $&step_v
+      else
+        if ahead le reach
+          let target_v = $low_seen + reach
+        else
+          let target_v = estimate + $past
+        end
+      end
+    else
+      let ahead = $high_seen - estimate
+      if ahead lt 0
+        let target_v = $high_seen - $step*reach
+        let step_v = 2*$step
+        set step = $&step_v
+      else
+        if ahead le reach
+          let target_v = $high_seen - reach
+        else
+          let target_v = estimate - $past
+        end
+      end
     end
   end
   set target = $&target_v

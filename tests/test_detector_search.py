@@ -112,6 +112,27 @@ def test_latch_hanging_before_a_bracket_is_stepped_around(tmp_path):
     assert_flip(figures, code, output, 25)
 
 
+@pytest.mark.parametrize("band", [0.6, 1.5])
+def test_flop_band_reads_within_it(tmp_path, band):
+    # A flop that keeps its last decision over a band of skew flips at either edge of the band.
+    figures, code, output = run_search(tmp_path, offset_true=25, band_ps=band)
+    assert code == 0, output
+    assert figures["offset_interval_ps"] <= RESOLUTION
+    assert figures["offset_signed_ps"] == pytest.approx(25, abs=(band + RESOLUTION) / 2)
+
+
+@pytest.mark.parametrize("flip_guess, nudge, middle", [(24, -2, 23.8), (26, 2, 26.2)])
+def test_early_just_above_late_counts_as_a_bracket(tmp_path, flip_guess, nudge, middle):
+    # The second cycle's skew reads 2 ps off its decision, 0.4 ps past the first cycle, in
+    # either order, which stays within the allowance for the flop's band.
+    figures, code, output = run_search(tmp_path, offset_true=25, flip_guess=flip_guess,
+                                       nudge_ps=nudge)
+    assert code == 0, output
+    assert "within the flop's band" in output
+    assert figures["offset_interval_ps"] == pytest.approx(-0.4, abs=0.05)
+    assert figures["offset_signed_ps"] == pytest.approx(middle, abs=0.05)
+
+
 # Swapped, missing or garbled inputs
 
 def assert_failed(figures, code, output, message):
@@ -148,6 +169,14 @@ def test_q_and_qb_both_high_count_as_a_hang(tmp_path):
     figures, code, output = run_search(tmp_path, offset_true=25, latch_stuck=1, stuck_split=0.02,
                                        stuck_qb=1.3)
     assert_failed(figures, code, output, "between the rails")
+
+
+@pytest.mark.parametrize("flip_guess, nudge", [(24, -3.5), (26, 3.5)])
+def test_early_well_above_late_fails(tmp_path, flip_guess, nudge):
+    # A crossing of 1.9 ps is beyond the flop's band and fails in either order.
+    figures, code, output = run_search(tmp_path, offset_true=25, flip_guess=flip_guess,
+                                       nudge_ps=nudge)
+    assert_failed(figures, code, output, "but late at")
 
 
 def test_q_against_the_latch_fails(tmp_path):

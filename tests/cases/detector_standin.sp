@@ -7,7 +7,10 @@
 * estimate off the flip. div_missing holds div low, clock_missing holds sa_clk low, swap inverts
 * the decision, garble turns q against the latch, q_delay holds q and qb back after the latch,
 * and latch_stuck holds the latch and q at mid-rail plus stuck_split, with qb at stuck_qb, where
-* div and the delayed clock lie within stuck_band ps.
+* div and the delayed clock lie within stuck_band ps. band_ps moves the flip by half its value
+* towards the last decision, as a flop that keeps its last decision over a band of skew.
+* nudge_ps moves the gate's counting fall of cycle nudge_cycle alone, and div not, so that
+* cycle's skew reads nudge_ps off the skew that its decision saw.
 .param vdd = 1.2
 .param offset_true = 25
 .param lead_error = 0
@@ -24,6 +27,9 @@
 .param stuck_band = 1e6
 .param stuck_split = 0
 .param stuck_qb = 1.2
+.param band_ps = 0
+.param nudge_ps = 0
+.param nudge_cycle = 2
 .param tstart = 0.2n
 .param thigh = 5n
 .param ramp = 1n
@@ -48,7 +54,13 @@ Vref ref 0 pwl(0 0 {tstart} 0 {tstart+ramp} {vdd} {tstart+thigh} {vdd} {tstart+t
 + 1.06000u 0 1.06005u {vdd} 1.06500u {vdd} 1.06505u 0 1.07000u 0 1.07005u {vdd} 1.07500u {vdd} 1.07505u 0)
 
 * Ring gate and div
-Vgate gate 0 pulse({vdd} 0 {t_fall0} 100p 100p {period/2 - 100p} {period})
+Vgate gate_ring 0 pulse({vdd} 0 {t_fall0} 100p 100p {period/2 - 100p} {period})
+
+* Nudge one counting fall
+* A step of nudge_ps times the fall's slope, held over that fall alone, moves its crossing.
+.param t_nudge = {t_fall0 + 4*nudge_cycle*period}
+Vnudge gate gate_ring pwl(0 0 {t_nudge - 60p} 0 {t_nudge - 50p} {nudge_ps*vdd/100} {t_nudge + 150p} {nudge_ps*vdd/100}
++ {t_nudge + 160p} 0)
 Vdiv div 0 pulse(0 {vdd*(1 - div_missing)} {t_fall0 + 4*period + d_div} {ramp} {ramp} {2*period - ramp} {4*period})
 
 * Comparator
@@ -65,7 +77,7 @@ Breset resetb vss V = v(stuck) > 0.5 ? {vmid + split} : {2*vmid}*v(decision)
 .ends standin_latch
 
 .subckt standin_detector ref div vdd vss params: vmid=0.6 ramp=2000 twin=0.3n aperture=40 clock_off=0
-+ band=1e6 stuck_on=0 split=0 qb_stuck=1.2 swap=0 garble=0 q_delay=0
++ band=1e6 stuck_on=0 split=0 qb_stuck=1.2 swap=0 garble=0 q_delay=0 memory=0
 Rtwin_source ref twin_in 50
 Ttwin twin_in vss twin_out vss Z0=50 TD={twin}
 Rtwin twin_out vss 50
@@ -74,7 +86,8 @@ Rsample_source sa_clk sample_in 50
 Tsample sample_in vss sample_out vss Z0=50 TD={aperture*1e-12}
 Rsample sample_out vss 50
 Bsample sample vss V = 2*v(sample_out)
-Bdifference difference vss V = v(div) - v(sample)
+* Shift the difference towards the last decision, which q still holds at the clock
+Bdifference difference vss V = v(div) - v(sample) + {memory*vmid/ramp}*(v(q) > {vmid} ? 1 : -1)
 Strack difference hold vss sample track_switch
 .model track_switch sw vt={-vmid} vh=0 ron=500 roff=1e15
 Chold hold vss 10f $ 5 ps through the closed switch, which the trapezoidal rule damps at a 10 ps step
@@ -90,4 +103,4 @@ Bqb qb vss V = v(stuck) > 0.5 ? {qb_stuck} : {2*vmid} - 2*v(q_out)
 .ends standin_detector
 XDET ref div vdd 0 standin_detector vmid={vdd/2} ramp={ramp*1e12} twin={twin_delay} aperture={aperture_true}
 + clock_off={clock_missing} band={stuck_band} stuck_on={latch_stuck} split={stuck_split}
-+ qb_stuck={stuck_qb} swap={swap} garble={garble} q_delay={q_delay}
++ qb_stuck={stuck_qb} swap={swap} garble={garble} q_delay={q_delay} memory={band_ps}

@@ -11,14 +11,14 @@
 * is the skew at which the decision flips, positive where div must come late.
 
 * Search settings
-* flip_guess is the first cycle's skew and aperture_guess the sense flop's flip in div after its
-* clock, both from the first nominal runs of this bench at each corner. They only save cycles,
-* since the search brackets the flip itself.
+* flip_guess is the first cycle's skew, the mean offset of the mismatch runs det30_tt, det10_slow
+* and det10_fast, and aperture_guess the sense flop's mean flip in div after its clock in those
+* runs. They only save cycles, since the search brackets the flip itself.
 .param periods = {vdd < 1.17 ? 5 : 4}
 .param thigh = 5n
 .param tstart = 0.2n
-.param flip_guess = {vdd > 1.23 ? 16 : (vdd < 1.17 ? 4 : 14)}
-.param aperture_guess = {vdd > 1.23 ? 28 : (vdd < 1.17 ? 55 : 38)}
+.param flip_guess = {vdd > 1.23 ? 12 : (vdd < 1.17 ? -4 : 11)}
+.param aperture_guess = {vdd > 1.23 ? 27 : (vdd < 1.17 ? 54 : 38)}
 Vperiods_probe periods_probe 0 {periods}
 Vflip_probe flip_probe 0 {flip_guess}
 Vaperture_probe aperture_probe 0 {aperture_guess}
@@ -187,7 +187,9 @@ CKICK kick 0 4f $ 20 um to the fine-2 node
 .ic v(xdet.twin_clk)=0 v(xdet.dly1)=0 v(xdet.dly3)=0
 .ic v(xdet.chain0)={vdd} v(xdet.dly2)={vdd} v(xdet.twin_in)={vdd}
 
-.option method=trap
+* Solve with KLU, and skip the plain Newton start of the operating point
+* The plain start never converged and cost about 100 iterations before gmin stepping.
+.option method=trap klu noopiter
 
 * Search the flip
 .include $ROOT/benches/detector_search.sp

@@ -13,14 +13,12 @@ set num_threads=1
 * The ring runs free through one transient. Every cycle places the next reference edge from the
 * ring's measured period, so that the counting edge lands at the chosen skew, and then reads the
 * decision 0.28 ns after the flop clock, or 1 ns after it where the latch has not settled.
-* The search ends on an early and a late cycle at most tolerance apart. crossing is the largest
-* early cycle above a late one that still counts as a bracket, because the sense flop keeps its
-* last decision over a narrow band of skew, and at the 10 ps step the band reads up to 0.7 ps
-* wide (note "Detector bench's fast sample 9 read early above late"). margin keeps a placed
-* edge inside the bracket it should close, past is how far a cycle goes beyond the estimate, and
-* slope is div's lead after the flop clock a ps of skew.
+* The search ends on an early and a late cycle at most tolerance apart, in either order. The
+* sense flop keeps its last decision over a band of skew at least 0.9 ps wide, so an early cycle
+* may lie above a late one (note "Detector bench's fast sample 9 read early above late").
+* margin keeps a placed edge inside the bracket it should close, past is how far a cycle goes
+* beyond the estimate, and slope is div's lead after the flop clock a ps of skew.
 set tolerance = 2
-set crossing = 1
 set margin = 0.4
 set past = 0.8
 set slope = 1.0
@@ -341,7 +339,7 @@ while $done eq 0
   end
   if $low_seen gt -900 and $high_seen gt -900
     let width_v = $high_seen - $low_seen
-    let beyond_v = width_v + $crossing
+    let beyond_v = width_v + $tolerance
     if beyond_v lt 0
       echo "offset search: early at $low_seen ps but late at $high_seen ps"
       set failed = 1

@@ -2,7 +2,8 @@
 * The control script of the detector offset bench. The bench includes it after its circuit, and
 * the search's tests include it after a stand-in with a known flip. The circuit must provide ref
 * from the source vref, whose pwl holds the first edge and eight unplaced edges after 1 us, gate,
-* div, xdet.sa_clk, xdet.q, xdet.qb, xdet.xsense.setb, xdet.xsense.resetb, and as voltages
+* line4 (a node of the chain that the wave passes about 1 ns before the gate's fall), div,
+* xdet.sa_clk, xdet.q, xdet.qb, xdet.xsense.setb, xdet.xsense.resetb, and as voltages
 * periods_probe (ring periods a reference cycle), flip_probe (first skew in ps), aperture_probe
 * (the flop's expected flip in div after its clock, in ps), start_probe and high_probe (the first
 * edge and the reference's high time, in ns) and ramp_probe (the source's edge, in ps).
@@ -34,6 +35,7 @@ set step = 1
 set lead_low = 0
 set lead_high = 0
 set miss = 0
+set misses = 0
 
 * Run past the operating point and read the settings
 stop when time > 0.1n
@@ -96,8 +98,8 @@ while $done eq 0
 
   * Predict again from the fall one period before the counting edge
   * The edge is placed again 1 ns before it, from the last fall and the mean of the two periods
-  * before it, less the last cycle's miss. The reference edge itself slows the ring's last period
-  * through the shared bias, and a single period also moves by a few ps at the search's step.
+  * before it, less the mean miss of the cycles so far. The reference edge itself slows the ring's
+  * last period through the shared bias, and a single period also moves by a few ps at the step.
   let t_stop_v = r_v - 1e-9
   delete all
   stop when time > $&t_stop_v
@@ -112,6 +114,29 @@ while $done eq 0
     let predicted = t_near + (t_near - t_near_b)/2
     let r_v = t_start + (predicted - t_fall1) - ($target - $miss)*1e-12
   end
+
+  * Predict once more from the wave in the chain
+  * At 0.6 ns before the counting edge its wave has passed line4, so the edge follows line4's
+  * rise by the time that the wave before it took from line4 to the gate's fall. Under mismatch
+  * this missed by 0.38 ps from cycle to cycle where the fall a period before missed by less
+  * than half that at nominal (note "Detector bench of real parts over its CPU share").
+  let t_stop_v = predicted - 0.6e-9
+  delete all
+  stop when time > $&t_stop_v
+  resume
+  let t_line = -99
+  let t_line_b = -99
+  let index_v = $index - 1
+  meas tran t_line when v(line4)=$vmid rise=$&index_v
+  let index_v = $index - 2
+  meas tran t_line_b when v(line4)=$vmid rise=$&index_v
+  if t_line lt -90 or t_line_b lt -90 or t_near lt -90
+    echo "offset search: cycle $cycles has no wave in the chain"
+    set failed = 1
+    break
+  end
+  let predicted = t_line + (t_near - t_line_b)
+  let r_v = t_start + (predicted - t_fall1) - ($target - $miss)*1e-12
   let now_v = time[length(time) - 1]
   if r_v lt now_v + 0.1e-9
     echo "offset search: cycle $cycles cannot place its reference edge in time"
@@ -262,7 +287,12 @@ while $done eq 0
   set skew = $&skew_v
   let lead_v = (t_div - t_clk)*1e12
   set lead = $&lead_v
-  let miss_v = skew_v - $target + $miss
+  * Keep the mean placement error of the cycles so far
+  * Each cycle misses by about 0.8 ps at tt, and by 0.35 ps more or less from cycle to cycle, so
+  * the mean corrects the next edge better than the last cycle's miss alone.
+  let misses_v = $misses + skew_v - ($target - $miss)
+  set misses = $&misses_v
+  let miss_v = $misses/$cycles
   set miss = $&miss_v
 
   * Take the newest falls for the period

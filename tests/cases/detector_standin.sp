@@ -56,6 +56,10 @@ Vref ref 0 pwl(0 0 {tstart} 0 {tstart+ramp} {vdd} {tstart+thigh} {vdd} {tstart+t
 * Ring gate and div
 Vgate gate_ring 0 pulse({vdd} 0 {t_fall0} 100p 100p {period/2 - 100p} {period})
 
+* Chain node
+* line4 rises 1 ns before every fall of the gate after the first, as the ring's wave passes it.
+Vline4 line4 0 pulse(0 {vdd} {t_fall0 + period - 1n} 100p 100p {period/2 - 100p} {period})
+
 * Nudge one counting fall
 * A step of nudge_ps times the fall's slope, held over that fall alone, moves its crossing.
 .param t_nudge = {t_fall0 + 4*nudge_cycle*period}

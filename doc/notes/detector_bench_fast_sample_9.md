@@ -1,3 +1,17 @@
 # Detector bench's fast sample 9 read early above late
 
-Fast sample 9 of the detector bench failed on "early at 12.01 ps but late at 11.88 ps" (run det10_fast, schematic). Two cycles 0.13 ps apart read the other way round. The 0.13 ps is below the 10 ps step's resolution of one edge, so the cause may be the step or a decision of this sample's sense flop that depends on the cycle before it. It was not traced. The search counts it as a failure and no figure is given, so the sample stays a listed miss and the row static_phase_error_corners fails at fast.
+Fast sample 9 of the detector bench failed on "early at 12.01 ps but late at 11.88 ps" (run det10_fast, schematic). Its search read late at 16.44 and 11.88 ps, then early at 9.42, 9.57 and 12.01 ps, and it took any early cycle above a late one as a failure.
+
+The sample was traced with the same deck and seed, run by hand with fixed skews in place of the search (scratch runs f9_hyst, f9_hyst2p and f9_band2p under build/scratch, schematic). Each cycle's decision settled by 0.28 ns or by 1 ns after the flop clock, and q always agreed with the latch, so no read was metastable or too early.
+
+| Run | Step | Cycle before | Skew | Decision |
+|---|---|---|---|---|
+| f9_hyst2p | 2.5 ps | late | 11.92, 11.95 | late, late |
+| f9_hyst2p | 2.5 ps | early | 11.94, 11.95 | early, early |
+| f9_band2p | 2.5 ps | late | 11.66, 11.50 | late, late |
+| f9_band2p | 2.5 ps | early | 12.20, 12.39 | early, early |
+| f9_hyst | 10 ps | early | 12.56, 11.71 | early, early |
+
+Skews are in ps. The sense flop keeps its last decision over a band of skew at least 0.89 ps wide at the 2.5 ps step, from 11.50 to 12.39 ps, so the cause is in the circuit. The search read late at 11.88 ps after a late cycle and early at 12.01 ps after an early one, both inside that band. The 10 ps step also placed these cycles up to 1.1 ps from their aims, where the 2.5 ps step placed them within 0.03 ps.
+
+The search now ends on an early and a late cycle at most its 2 ps tolerance apart in either order, and reports their middle. offset_interval_ps is then negative, and an early cycle more than 2 ps above a late one still fails. The band's width was not measured on other samples or corners, and what in sa_flop holds the last decision was not traced.

@@ -14,12 +14,15 @@ set num_threads=1
 * The ring runs free through one transient. Every cycle places the next reference edge from the
 * ring's measured period, so that the counting edge lands at the chosen skew, and then reads the
 * decision 0.28 ns after the flop clock, or 1 ns after it where the latch has not settled.
-* The search ends on an early and a late cycle at most tolerance apart, in either order. The
-* sense flop keeps its last decision over a band of skew at least 0.9 ps wide, so an early cycle
-* may lie above a late one (note "Detector bench's fast sample 9 read early above late").
+* The search ends on an early and a late cycle at most tolerance apart, or with the early cycle
+* above the late one. The sense flop keeps its last decision over a band of skew, 0.9 ps wide or
+* more at fast sample 9 and up to about 2.6 ps in other samples, so an early cycle may lie above a
+* late one inside that band (note "Detector bench's fast sample 9 read early above late"). An
+* early cycle more than band above a late one is taken as a misread.
 * margin keeps a placed edge inside the bracket it should close, past is how far a cycle goes
 * beyond the estimate, and slope is div's lead after the flop clock a ps of skew.
 set tolerance = 2
+set band = 4
 set margin = 0.4
 set past = 0.8
 set slope = 1.0
@@ -116,11 +119,11 @@ while $done eq 0
   end
 
   * Predict once more from the wave in the chain
-  * At 0.6 ns before the counting edge its wave has passed line4, so the edge follows line4's
-  * rise by the time that the wave before it took from line4 to the gate's fall. Under mismatch
-  * this missed by 0.38 ps from cycle to cycle where the fall a period before missed by less
-  * than half that at nominal (note "Detector bench of real parts over its CPU share").
-  let t_stop_v = predicted - 0.6e-9
+  * 0.15 ns before the placed edge the counting edge's wave has passed line4, at least 0.2 ns
+  * earlier at every corner, so the edge follows line4's rise by the time that the wave before it
+  * took from line4 to the gate's fall. The fall a period before missed by 0.38 ps from cycle to cycle
+  * under mismatch (note "Detector bench of real parts over its CPU share").
+  let t_stop_v = r_v - 0.15e-9
   delete all
   stop when time > $&t_stop_v
   resume
@@ -369,7 +372,7 @@ while $done eq 0
   end
   if $low_seen gt -900 and $high_seen gt -900
     let width_v = $high_seen - $low_seen
-    let beyond_v = width_v + $tolerance
+    let beyond_v = width_v + $band
     if beyond_v lt 0
       echo "offset search: early at $low_seen ps but late at $high_seen ps"
       set failed = 1

@@ -122,12 +122,12 @@ def test_flop_band_reads_within_it(tmp_path, band):
 
 
 @pytest.mark.parametrize("flip_guess, nudge, crossing, middle",
-                         [(24, -2, 0.4, 23.8), (26, 2, 0.4, 26.2), (24, -3.5, 1.9, 23.05),
-                          (26, 3.5, 1.9, 26.95)])
-def test_early_above_late_within_the_tolerance_is_a_bracket(tmp_path, flip_guess, nudge,
-                                                           crossing, middle):
-    # The second cycle's skew reads 2 or 3.5 ps off its decision, past the first cycle, in
-    # either order, which leaves the two cycles within the tolerance.
+                         [(24, -2, 0.4, 23.8), (26, 2, 0.4, 26.2), (24, -4.5, 2.9, 22.55),
+                          (26, 4.5, 2.9, 27.45)])
+def test_early_above_late_within_the_band_is_a_bracket(tmp_path, flip_guess, nudge, crossing,
+                                                       middle):
+    # The second cycle's skew reads 2 or 4.5 ps off its decision, past the first cycle, in
+    # either order, which leaves the early cycle less than the 4 ps band above the late one.
     figures, code, output = run_search(tmp_path, offset_true=25, flip_guess=flip_guess,
                                        nudge_ps=nudge)
     assert code == 0, output
@@ -174,9 +174,9 @@ def test_q_and_qb_both_high_count_as_a_hang(tmp_path):
     assert_failed(figures, code, output, "between the rails")
 
 
-@pytest.mark.parametrize("flip_guess, nudge", [(24, -4.5), (26, 4.5)])
+@pytest.mark.parametrize("flip_guess, nudge", [(24, -6), (26, 6)])
 def test_early_well_above_late_fails(tmp_path, flip_guess, nudge):
-    # A crossing of 2.9 ps lies beyond the tolerance and fails in either order.
+    # A crossing of 4.4 ps lies beyond the band and fails in either order.
     figures, code, output = run_search(tmp_path, offset_true=25, flip_guess=flip_guess,
                                        nudge_ps=nudge)
     assert_failed(figures, code, output, "but late at")

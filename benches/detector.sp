@@ -58,8 +58,14 @@ Cref ref 0 10f $ 50 um to the ring gate, the twin and the TDC gate
 * acq is low as in tracking, so the divider's tc reaches the stop flop and never stops the ring.
 XGATE line_end gate ref vdd 0 tc run vdd 0 dco_gate
 CGATE gate 0 1f $ 5 um of Metal1 to the first fine-1 stage
-XFINE gate fine_next 0 0 0 0 vbn vbp vdd 0 fine1_stage
-XFINE_LOAD fine_next vdd 0 gate_load
+
+* Load the gate with the first fine-1 stage's inputs
+* One inverter of the stage's summed input widths stands for its 52 devices, which took about a
+* tenth of the CPU. It moved div against the flop clock by 0.2 ps at tt and fast and 0.4 ps at
+* slow (note "Detector bench of real parts over its CPU share").
+XFINE_P fine_next gate vdd vdd sg13_lv_pmos w=2.74u l=0.13u as=0.93p ad=0.93p ps=6.2u pd=6.2u $ the five input pmos, 0.37u, 1.339u, 0.575u, 0.304u and 0.15u
+XFINE_N fine_next gate 0 0 sg13_lv_nmos w=2.74u l=0.13u as=0.93p ad=0.93p ps=6.2u pd=6.2u $ the five input nmos of the same widths
+CFINE fine_next 0 2f $ the stage's output node
 CRUN run 0 2f $ 10 um to the divider
 
 * Chain of coarse cells, about 400 MHz at each corner

@@ -14,4 +14,6 @@ The sample was traced with the same deck and seed, run by hand with fixed skews 
 
 Skews are in ps. The sense flop keeps its last decision over a band of skew at least 0.89 ps wide at the 2.5 ps step, from 11.50 to 12.39 ps, so the cause is in the circuit. The search read late at 11.88 ps after a late cycle and early at 12.01 ps after an early one, both inside that band. The 10 ps step also placed these cycles up to 1.1 ps from their aims, where the 2.5 ps step placed them within 0.03 ps.
 
-The search now ends on an early and a late cycle at most its 2 ps tolerance apart in either order, and reports their middle. offset_interval_ps is then negative, and an early cycle more than 2 ps above a late one still fails. The band's width was not measured on other samples or corners, and what in sa_flop holds the last decision was not traced.
+Other samples show the same at the bench's 10 ps step, where the step's own scatter of about 0.5 ps adds to the band. Tt sample 12 read late at -8.08 ps after a late cycle (run fin_det30_tt_v1), and its latch hung between the rails at -5.45 ps after an early one (run fin2_det30_tt), so its band there is about 2.6 ps wide. Slow sample 8 hung at 24.88 ps after an early cycle and read late at 23.22 ps and early at 21.64 ps after late ones (scratch run fix_slow8).
+
+The search now ends on an early and a late cycle at most its 2 ps tolerance apart, or with the early cycle above the late one, and reports their middle. offset_interval_ps is then negative. Both cycles of such a pair lie inside the band, so their middle does too. An early cycle more than 4 ps above a late one still fails, as a misread. What in sa_flop holds the last decision was not traced. One candidate is its NAND latch, whose load on setb and resetb depends on the state that it holds.

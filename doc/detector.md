@@ -110,7 +110,7 @@ These are runs fin2_window_tt, win24_slow and win24_fast, on the final circuit. 
 
 ### Offset with mismatch
 
-The detector bench (benches/detector.sp) runs the ring as it runs in tracking and clocks the detector on successive reference edges, all in one transient a sample. One reference net, from the bench driver, feeds the ring gate and the detector. The ring gate is armed with acq low and closes a ring through a chain of coarse cells on bias_beta, 18, 10 and 24 cells at tt, slow and fast for a period of 2.47, 2.38 and 2.26 ns. The gate carries a fine-1 stage as its load, as in the DCO. The line end drives the real clk_buffer, which is loaded by the real div_tspc and the output buffer's input stage, and div_tspc drives div into the detector. The divider counts M = 4, and M = 5 at slow, where the twin needs about 10 ns to clear between edges (note "Detector bench's twin without a clock at slow with four periods"). The first reference edge starts the ring, which then runs free, so every counting edge meets a running gate and a running divider.
+The detector bench (benches/detector.sp) runs the ring as it runs in tracking and clocks the detector on successive reference edges, all in one transient a sample. One reference net, from the bench driver, feeds the ring gate and the detector. The ring gate is armed with acq low and closes a ring through a chain of coarse cells on bias_beta, 18, 10 and 24 cells at tt, slow and fast for a period of 2.47, 2.38 and 2.26 ns. The gate carries the first fine-1 stage's input devices as its load, one inverter of their summed width, which stands for the whole stage within 0.4 ps (note "Detector bench of real parts over its CPU share"). The line end drives the real clk_buffer, which is loaded by the real div_tspc and the output buffer's input stage, and div_tspc drives div into the detector. The divider counts M = 4, and M = 5 at slow, where the twin needs about 10 ns to clear between edges (note "Detector bench's twin without a clock at slow with four periods"). The first reference edge starts the ring, which then runs free, so every counting edge meets a running gate and a running divider.
 
 The skew of cycle k is read from the waves.
 
@@ -123,33 +123,35 @@ The skew of cycle k is read from the waves.
 
 A perfect aligned start of exact periods has zero skew. The chain's delay lies inside both gate falls, so it drops out. The offset keeps the meaning that it had on the earlier bench, but it is now taken in the tracking form, with the gate and the divider running on the counting edge.
 
-The search (benches/detector_search.sp, the bench's control script) places each reference edge during the run by altering the reference source.
+The search (benches/detector_search.sp, the bench's control script) places each reference edge during the run by altering the reference source. The sense flop keeps its last decision over a band of skew, at least 0.9 ps wide and up to about 2.6 ps at the bench's step, so an early cycle may lie above a late one, and the bracket's middle lies inside the band (note "Detector bench's fast sample 9 read early above late").
 
 | Step | What it does |
 |---|---|
 | start | runs to 6.5 ns and reads the first reference edge, the start and the ring's period |
-| placing an edge | predicts the cycle's counting edge and places the reference edge for the chosen skew, then places it again 1 ns before it from the last fall and the mean of the two periods before that, less the last cycle's miss |
+| placing an edge | predicts the cycle's counting edge from the ring's period, again 1 ns before it from the last fall and the mean of the two periods before that, and once more 0.15 ns before the reference edge from the wave's rise at line4 and the time that the wave before took from line4 to the gate's fall, and places the reference edge for the chosen skew less the mean miss of the cycles so far |
 | each cycle | reads the decision 0.28 ns after the flop clock, or 1 ns after it where the latch, q and qb have not settled and agreed, and reads the skew and div's lead after sa_clk |
-| first cycle | at the corner's nominal flip, 14, 4 and 16 ps at tt, slow and fast |
-| later cycles | 0.8 ps past the point where the lead meets the corner's expected aperture (38, 55 and 28 ps), on the side not yet seen, then steps of 2, 4 and 8 ps, and bisection in a bracket of 4 ps or less |
-| end | a bracket of an early and a late cycle 2 ps or less wide, or a latch still between the rails 1 ns after its clock inside the bracket |
-| failure | a ring that does not start, an edge that cannot be placed in time, a missing flop clock, reading or div edge, q against the latch, a decision 40 ps or more against div's lead, three hangs outside a bracket, an early cycle above a late one, or no flip within eight cycles |
+| first cycle | at the corner's mean offset in the earlier mismatch runs, 11, -4 and 12 ps at tt, slow and fast |
+| later cycles | the estimate is where the cycle's lead meets the corner's mean aperture (38, 54 and 27 ps) at 1 ps of lead a ps of skew. With one side seen, the next cycle goes 1.6 ps past that side's end where the estimate lies within 1.6 ps, 0.8 ps past the estimate where it lies further, and steps 1.6, 3.2, 6.4 ps on where it lies behind. Within a bracket it bisects where the halves fit 1.6 ps, and otherwise moves the end nearer the estimate in by 1.6 ps |
+| end | an early and a late cycle at most 2 ps apart, or an early cycle above a late one, or a latch still between the rails 1 ns after its clock inside the bracket |
+| failure | a ring that does not start, an edge that cannot be placed in time, a missing flop clock, reading or div edge, q against the latch, a decision 40 ps or more against div's lead, three hangs outside a bracket, an early cycle more than 4 ps above a late one, no wave at line4, or no flip within eight cycles |
 
-offset_ps is the magnitude of offset_signed_ps, which the locked row static_phase_error takes as the worst of 30 samples at tt and the project row static_phase_error_corners as the worst of 10 at slow and at fast. The bench also prints offset_interval_ps (the bracket, 0 where a hang ended the search), offset_cycles, offset_hangs, flop_flip_ps (div's lead after sa_clk at the flip), ring_period_ps and start_delay_ps. Every run holds the 10 ps time step of the other detector benches, because 25 ps moved the nominal flip by 1.3 ps and saved only 10% of the CPU (note "Detector bench at a 25 ps time step"). Run the mismatch set with `signoff sim signoff/vertick.toml detector --corner CORNER --samples N`, and the nominal circuit with `--samples 0`. The tests in tests/test_detector_search.py run the same control script on a stand-in ring and comparator (tests/cases/detector_standin.sp) with known flips of +25 and -40 ps, and check a swapped decision, a missing clock, div or reading, a latch at mid-rail and q against the latch.
+offset_ps is the magnitude of offset_signed_ps, which the locked row static_phase_error takes as the worst of 30 samples at tt and the project row static_phase_error_corners as the worst of 10 at slow and at fast. The bench also prints offset_interval_ps (the late cycle's skew less the early one's, negative where the early one lies above, and 0 where a hang ended the search), offset_cycles, offset_hangs, flop_flip_ps (div's lead after sa_clk at the flip), ring_period_ps and start_delay_ps. Every run holds the 10 ps time step of the other detector benches, because 25 ps moved the nominal flip by 1.3 ps and saved only 10% of the CPU (note "Detector bench at a 25 ps time step"), and 15 ps placed edges at fast up to 3.7 ps from their aims (note "Detector bench of real parts over its CPU share"). Run the mismatch set with `signoff sim signoff/vertick.toml detector --corner CORNER --samples N`, and the nominal circuit with `--samples 0`. The tests in tests/test_detector_search.py run the same control script on a stand-in ring and comparator (tests/cases/detector_standin.sp) with known flips of +25 and -40 ps, and check a flop that keeps its last decision over a band, an early cycle above a late one within and beyond the 4 ps allowance in either order, a swapped decision, a missing clock, div or reading, a latch at mid-rail and q against the latch.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| samples with a figure | 30 of 30 | 10 of 10 | 9 of 10, sample 9 failed |
-| offset_signed_ps, mean | 11.3 | -4.2 | 12.1 |
-| offset_signed_ps, sigma | 14.2 | 14.9 | 8.0 |
-| offset_signed_ps, lowest and highest | -15.1, 44.4 | -29.7, 23.6 | 2.5, 27.8 |
-| worst offset_ps (limit 60) | 44.4, sample 23 | 29.7, sample 7 | 27.8, sample 8 |
-| nominal offset_signed_ps | 14.1 | 3.7 | 15.9 |
-| flop_flip_ps, mean and sigma | 38.0, 1.6 | 54.2, 1.4 | 27.0, 0.8 |
-| cycles a sample, mean and most | 4.33, 7 | 4.10, 5 | 3.56, 5 |
-| CPU time of the samples | 1687 s | 502 s | 495 s |
+| samples with a figure | 30 of 30 | 10 of 10 | 10 of 10 |
+| offset_signed_ps, mean | 14.8 | 6.9 | 16.8 |
+| offset_signed_ps, sigma | 11.5 | 17.8 | 9.3 |
+| offset_signed_ps, lowest and highest | -9.3, 44.5 | -14.8, 44.5 | 4.4, 36.6 |
+| worst offset_ps (limit 60) | 44.5, sample 8 | 44.5, sample 8 | 36.6, sample 8 |
+| nominal offset_signed_ps | 15.2 | 4.4 | 16.1 |
+| flop_flip_ps, mean and sigma | 38.5, 1.8 | 55.6, 2.4 | 28.2, 0.9 |
+| cycles a sample, mean and most | 3.67, 6 | 4.40, 6 | 3.80, 5 |
+| CPU time of the samples | 1580 s | 585 s | 505 s |
 
-These are runs det30_tt, det10_slow and det10_fast and the nominal runs nom5_tt, nom5_slow and nom5_fast, schematic, on the circuit of this branch. Fast sample 9 failed on "early at 12.01 ps but late at 11.88 ps", two cycles 0.13 ps apart that read the other way round, which the search counts as a failure; it stays a listed miss, so the project row static_phase_error_corners fails at fast until it is resolved. The bench takes 2684 s of CPU for its 50 samples, about 25 units, against the 3 units of the architecture's CPU table, because each cycle is M ring periods of a running ring (note "Detector bench of real parts").
+These are runs fin3_det30_tt, fin3_det10_slow and fin3_det10_fast and the nominal runs fin3_nom_tt, fin3_nom_slow and fin3_nom_fast, schematic, on the bench of this branch. Every sample gave a figure, and no search ended on an early cycle above a late one. The gate's lighter load changed the bench's device list, so each seed now draws another mismatch sample than it did in runs det30_tt, det10_slow and det10_fast, and the two sets compare as sets, not sample by sample. Run fin2_det30_tt, with the same search and the whole fine-1 stage, holds the earlier draws at tt and gave a mean of 11.3 ps, a sigma of 13.4 ps and a worst of 43.3 ps in sample 23 over 4.07 cycles a sample, against 11.3, 14.2 and 44.4 ps in sample 23 over 4.33 cycles in run det30_tt.
+
+The bench took 2670 s of CPU for its 50 samples on a machine whose other six cores were busy, about 25 units of 107 s, where the earlier bench took 2684 s (runs det30_tt, det10_slow and det10_fast). The nominal run at tt took 37 s. Side by side on the same machine, tt samples 1 to 6 took 433 s over 23 cycles on the earlier bench and 355 s over 23 cycles on this one, 18% less (scratch runs side_old and side_new under build/scratch, schematic). Each cycle is still M ring periods of the whole circuit at the 10 ps step, about 10 ns and 11 to 15 s of CPU, and a sample needs three or four, so the bench stays far above the 3 units of the architecture's CPU table (note "Detector bench of real parts over its CPU share").
 
 ### Twin against the start path
 

@@ -16,4 +16,4 @@ Skews are in ps. The sense flop keeps its last decision over a band of skew at l
 
 Other samples show the same at the bench's 10 ps step, where the step's own scatter of about 0.5 ps adds to the band. Tt sample 12 read late at -8.08 ps after a late cycle (run fin_det30_tt_v1), and its latch hung between the rails at -5.45 ps after an early one (run fin2_det30_tt), so its band there is about 2.6 ps wide. Slow sample 8 hung at 24.88 ps after an early cycle and read late at 23.22 ps and early at 21.64 ps after late ones (scratch run fix_slow8).
 
-The search now ends on an early and a late cycle at most its 2 ps tolerance apart, or with the early cycle above the late one, and reports their middle. offset_interval_ps is then negative. Both cycles of such a pair lie inside the band, so their middle does too. An early cycle more than 4 ps above a late one still fails, as a misread. What in sa_flop holds the last decision was not traced. One candidate is its NAND latch, whose load on setb and resetb depends on the state that it holds.
+The search now ends on an early and a late cycle at most its 2 ps tolerance apart, or with the early cycle above the late one, and reports their middle. offset_interval_ps is then negative. Both cycles of such a pair lie inside the band, so their middle does too. An early cycle more than 4 ps above a late one still fails, as a misread. On this sample's draw, with the whole fine-1 stage on the gate, the final search read early at 12.69 ps and late at 13.54 ps and gave 13.11 ps in 4 cycles (scratch run f9_final). The final bench draws another sample for seed 9, and all 10 fast samples gave a figure (run fin3_det10_fast). What in sa_flop holds the last decision was not traced. One candidate is its NAND latch, whose load on setb and resetb depends on the state that it holds.

@@ -63,8 +63,8 @@ CGATE gate 0 1f $ 5 um of Metal1 to the first fine-1 stage
 * One inverter of the stage's summed input widths stands for its 52 devices, which took about a
 * tenth of the CPU. It moved div against the flop clock by 0.2 ps at tt and fast and 0.4 ps at
 * slow (note "Detector bench of real parts over its CPU share").
-XFINE_P fine_next gate vdd vdd sg13_lv_pmos w=2.74u l=0.13u as=0.93p ad=0.93p ps=6.2u pd=6.2u $ the five input pmos, 0.37u, 1.339u, 0.575u, 0.304u and 0.15u
-XFINE_N fine_next gate 0 0 sg13_lv_nmos w=2.74u l=0.13u as=0.93p ad=0.93p ps=6.2u pd=6.2u $ the five input nmos of the same widths
+XFINE_P fine_next gate vdd vdd sg13_lv_pmos w=2.74u l=0.13u as=0.93p ad=0.93p ps=6.2u pd=6.2u $ the stage's five input pmos, 0.15u to 1.339u
+XFINE_N fine_next gate 0 0 sg13_lv_nmos w=2.74u l=0.13u as=0.93p ad=0.93p ps=6.2u pd=6.2u $ its five input nmos
 CFINE fine_next 0 2f $ the stage's output node
 CRUN run 0 2f $ 10 um to the divider
 

@@ -121,8 +121,8 @@ while $done eq 0
   * Predict once more from the wave in the chain
   * 0.15 ns before the placed edge the counting edge's wave has passed line4, at least 0.2 ns
   * earlier at every corner, so the edge follows line4's rise by the time that the wave before it
-  * took from line4 to the gate's fall. The fall a period before missed by 0.38 ps from cycle to cycle
-  * under mismatch (note "Detector bench of real parts over its CPU share").
+  * took from line4 to the gate's fall. The fall a period before missed by 0.38 ps from cycle to
+  * cycle under mismatch (note "Detector bench of real parts over its CPU share").
   let t_stop_v = r_v - 0.15e-9
   delete all
   stop when time > $&t_stop_v
@@ -291,7 +291,7 @@ while $done eq 0
   let lead_v = (t_div - t_clk)*1e12
   set lead = $&lead_v
   * Keep the mean placement error of the cycles so far
-  * Each cycle misses by about 0.8 ps at tt, and by 0.35 ps more or less from cycle to cycle, so
+  * Each cycle misses by about 0.8 ps at tt, and by 0.4 ps more or less from cycle to cycle, so
   * the mean corrects the next edge better than the last cycle's miss alone.
   let misses_v = $misses + skew_v - ($target - $miss)
   set misses = $&misses_v
@@ -394,10 +394,10 @@ while $done eq 0
 
   * Choose the next skew
   * The estimate is where this cycle's lead would meet the expected aperture. With one side seen,
-  * the next cycle closes a bracket at once where the estimate lies within the tolerance,
-  * goes past the estimate where it lies further, and steps on by 1.6, 3.2, 6.4 ps where it
-  * lies behind. Within a bracket it bisects where the halves fit the tolerance, and otherwise
-  * closes the end nearer the estimate.
+  * the next cycle goes reach past that side's end where the estimate lies within reach, past the
+  * estimate by past where it lies further, and steps on by 1, 2, 4 times reach where it lies
+  * behind. Within a bracket it bisects where the halves fit reach, and otherwise moves the end
+  * nearer the estimate in by reach.
   let estimate = skew_v + (aperture_guess - lead_v)/$slope
   let reach = $tolerance - $margin
   if $low_seen gt -900 and $high_seen gt -900

@@ -151,7 +151,7 @@ offset_ps is the magnitude of offset_signed_ps, which the locked row static_phas
 
 These are runs fin3_det30_tt, fin3_det10_slow and fin3_det10_fast and the nominal runs fin3_nom_tt, fin3_nom_slow and fin3_nom_fast, schematic, on the bench of this branch. Every sample gave a figure, and no search ended on an early cycle above a late one. The gate's lighter load changed the bench's device list, so each seed now draws another mismatch sample than it did in runs det30_tt, det10_slow and det10_fast, and the two sets compare as sets, not sample by sample. Run fin2_det30_tt, with the same search and the whole fine-1 stage, holds the earlier draws at tt and gave a mean of 11.3 ps, a sigma of 13.4 ps and a worst of 43.3 ps in sample 23 over 4.07 cycles a sample, against 11.3, 14.2 and 44.4 ps in sample 23 over 4.33 cycles in run det30_tt.
 
-The bench took 2670 s of CPU for its 50 samples on a machine whose other six cores were busy, about 25 units of 107 s, where the earlier bench took 2684 s (runs det30_tt, det10_slow and det10_fast). The nominal run at tt took 37 s. Side by side on the same machine, tt samples 1 to 6 took 433 s over 23 cycles on the earlier bench and 355 s over 23 cycles on this one, 18% less (scratch runs side_old and side_new under build/scratch, schematic). Each cycle is still M ring periods of the whole circuit at the 10 ps step, about 10 ns and 11 to 15 s of CPU, and a sample needs three or four, so the bench stays far above the 3 units of the architecture's CPU table (note "Detector bench of real parts over its CPU share").
+The bench took 2670 s of CPU for its 50 samples on a machine whose other six cores were busy, about 25 units of 107 s, where the earlier bench took 2684 s (runs det30_tt, det10_slow and det10_fast). The nominal run at tt took 37 s, and 58 s when run again later with the same result (run fin4_nom_tt), which shows how far the machine's load moves the CPU. Side by side on the same machine, tt samples 1 to 6 took 433 s over 23 cycles on the earlier bench and 355 s over 23 cycles on this one, 18% less (scratch runs side_old and side_new under build/scratch, schematic). Each cycle is still M ring periods of the whole circuit at the 10 ps step, about 10 ns and 11 to 15 s of CPU, and a sample needs three or four, so the bench stays far above the 3 units of the architecture's CPU table (note "Detector bench of real parts over its CPU share").
 
 ### Twin against the start path
 

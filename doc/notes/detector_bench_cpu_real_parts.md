@@ -34,4 +34,4 @@ The search needs at least two cycles after the first to close a bracket of 2 ps 
 | fin2_det30_tt | edges placed from line4 | 4.07 | 1825 s |
 | fin3_det30_tt | the gate's lighter load, final | 3.67 | 1580 s |
 
-Each run shared the machine with six or more other simulations, and the CPU of one run swings by more than its changes. Side by side, tt samples 1 to 6 took 433 s over 23 cycles on the earlier bench and 355 s over 23 cycles on the final one (scratch runs side_old_1 to side_old_6 and side_new_1 to side_new_6), 18% less, from the cheaper cycle alone. The side-by-side pairs above give the changes, and the sets give the figures, in Phase detector, section Offset with mismatch. A CPU share of 3 units, about 6.4 s a sample over 50 samples, is less than one reference cycle of 11 s or more, and a bracketing search needs three or four, so no search can meet it while the flop's own spread and band are each about as wide as the 2 ps it must resolve.
+Each run shared the machine with six or more other simulations, and the CPU of one run swings by more than its changes. The final nominal deck at tt took 37 s in run fin3_nom_tt and 58 s in run fin4_nom_tt, with the same figure and cycles. Side by side, tt samples 1 to 6 took 433 s over 23 cycles on the earlier bench and 355 s over 23 cycles on the final one (scratch runs side_old_1 to side_old_6 and side_new_1 to side_new_6), 18% less, from the cheaper cycle alone. The side-by-side pairs above give the changes, and the sets give the figures, in Phase detector, section Offset with mismatch. A CPU share of 3 units, about 6.4 s a sample over 50 samples, is less than one reference cycle of 11 s or more, and a bracketing search needs three or four, so no search can meet it while the flop's own spread and band are each about as wide as the 2 ps it must resolve.

@@ -4,7 +4,7 @@ The bench of real parts took 1687, 502 and 495 s of CPU for 30 samples at tt and
 
 A nominal run at tt spends about 1.8 s reading and expanding the netlist, 1.7 s on the operating point and 1.1 to 1.8 s of CPU a ns of transient, as the machine's load varies. Every time point sits at the 10 ps step limit with no rejected step, and each takes about 3.8 Newton iterations, nearly all of it in the devices' load. The transient is therefore the start, M periods to the first counting edge, and M periods more for each later cycle.
 
-Each change below was tried on its own at tt nominal, where it could move the flip with a search at a 0.3 ps tolerance, and at slow or fast where tt could not show its effect. All runs are schematic scratch runs under build/scratch, named as in the table.
+Each change below was tried on its own at tt nominal, and at slow or fast where tt could not show its effect, with a search at a 0.3 ps tolerance or at fixed skews. All runs are schematic scratch runs under build/scratch, named as in the table.
 
 | Change | Runs | Result | Kept |
 |---|---|---|---|
@@ -33,5 +33,7 @@ The search needs at least two cycles after the first to close a bracket of 2 ps 
 | fin_det30_tt_v1 | first new search, KLU | 4.17 | 1664 s |
 | fin2_det30_tt | edges placed from line4 | 4.07 | 1825 s |
 | fin3_det30_tt | the gate's lighter load, final | 3.67 | 1580 s |
+
+The final sets took 4.40 cycles a sample at slow and 3.80 at fast (runs fin3_det10_slow and fin3_det10_fast), against 4.10 and 3.56 in runs det10_slow and det10_fast, on other draws of 10 samples, so the search saves cycles at tt alone, if at all.
 
 Each run shared the machine with six or more other simulations, and the CPU of one run swings by more than its changes. The final nominal deck at tt took 37 s in run fin3_nom_tt and 58 s in run fin4_nom_tt, with the same figure and cycles. Side by side, tt samples 1 to 6 took 433 s over 23 cycles on the earlier bench and 355 s over 23 cycles on the final one (scratch runs side_old_1 to side_old_6 and side_new_1 to side_new_6), 18% less, from the cheaper cycle alone. The side-by-side pairs above give the changes, and the sets give the figures, in Phase detector, section Offset with mismatch. A CPU share of 3 units, about 6.4 s a sample over 50 samples, is less than one reference cycle of 11 s or more, and a bracketing search needs three or four, so no search can meet it while the flop's own spread and band are each about as wide as the 2 ps it must resolve.

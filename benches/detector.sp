@@ -11,14 +11,14 @@
 * is the skew at which the decision flips, positive where div must come late.
 
 * Search settings
-* flip_guess is the first cycle's skew and aperture_guess the sense flop's flip in div after its
-* clock, both from the first nominal runs of this bench at each corner. They only save cycles,
-* since the search brackets the flip itself.
+* flip_guess is the first cycle's skew, the mean offset of the mismatch runs det30_tt, det10_slow
+* and det10_fast, and aperture_guess the sense flop's mean flip in div after its clock in those
+* runs. They only save cycles, since the search brackets the flip itself.
 .param periods = {vdd < 1.17 ? 5 : 4}
 .param thigh = 5n
 .param tstart = 0.2n
-.param flip_guess = {vdd > 1.23 ? 16 : (vdd < 1.17 ? 4 : 14)}
-.param aperture_guess = {vdd > 1.23 ? 28 : (vdd < 1.17 ? 55 : 38)}
+.param flip_guess = {vdd > 1.23 ? 12 : (vdd < 1.17 ? -4 : 11)}
+.param aperture_guess = {vdd > 1.23 ? 27 : (vdd < 1.17 ? 54 : 38)}
 Vperiods_probe periods_probe 0 {periods}
 Vflip_probe flip_probe 0 {flip_guess}
 Vaperture_probe aperture_probe 0 {aperture_guess}
@@ -58,8 +58,14 @@ Cref ref 0 10f $ 50 um to the ring gate, the twin and the TDC gate
 * acq is low as in tracking, so the divider's tc reaches the stop flop and never stops the ring.
 XGATE line_end gate ref vdd 0 tc run vdd 0 dco_gate
 CGATE gate 0 1f $ 5 um of Metal1 to the first fine-1 stage
-XFINE gate fine_next 0 0 0 0 vbn vbp vdd 0 fine1_stage
-XFINE_LOAD fine_next vdd 0 gate_load
+
+* Load the gate with the first fine-1 stage's inputs
+* One inverter of the stage's summed input widths stands for its 52 devices, which took about a
+* tenth of the CPU. It moved div against the flop clock by 0.2 ps at tt and fast and 0.4 ps at
+* slow (note "Detector bench of real parts over its CPU share").
+XFINE_P fine_next gate vdd vdd sg13_lv_pmos w=2.74u l=0.13u as=0.93p ad=0.93p ps=6.2u pd=6.2u $ the stage's five input pmos, 0.15u to 1.339u
+XFINE_N fine_next gate 0 0 sg13_lv_nmos w=2.74u l=0.13u as=0.93p ad=0.93p ps=6.2u pd=6.2u $ its five input nmos
+CFINE fine_next 0 2f $ the stage's output node
 CRUN run 0 2f $ 10 um to the divider
 
 * Chain of coarse cells, about 400 MHz at each corner
@@ -187,7 +193,9 @@ CKICK kick 0 4f $ 20 um to the fine-2 node
 .ic v(xdet.twin_clk)=0 v(xdet.dly1)=0 v(xdet.dly3)=0
 .ic v(xdet.chain0)={vdd} v(xdet.dly2)={vdd} v(xdet.twin_in)={vdd}
 
-.option method=trap
+* Solve with KLU, and skip the plain Newton start of the operating point
+* The plain start never converged and cost about 100 iterations before gmin stepping.
+.option method=trap klu noopiter
 
 * Search the flip
 .include $ROOT/benches/detector_search.sp

@@ -2,7 +2,8 @@
 * The control script of the detector offset bench. The bench includes it after its circuit, and
 * the search's tests include it after a stand-in with a known flip. The circuit must provide ref
 * from the source vref, whose pwl holds the first edge and eight unplaced edges after 1 us, gate,
-* div, xdet.sa_clk, xdet.q, xdet.qb, xdet.xsense.setb, xdet.xsense.resetb, and as voltages
+* line4 (a node of the chain that the wave passes about 1 ns before the gate's fall), div,
+* xdet.sa_clk, xdet.q, xdet.qb, xdet.xsense.setb, xdet.xsense.resetb, and as voltages
 * periods_probe (ring periods a reference cycle), flip_probe (first skew in ps), aperture_probe
 * (the flop's expected flip in div after its clock, in ps), start_probe and high_probe (the first
 * edge and the reference's high time, in ns) and ramp_probe (the source's edge, in ps).
@@ -13,7 +14,18 @@ set num_threads=1
 * The ring runs free through one transient. Every cycle places the next reference edge from the
 * ring's measured period, so that the counting edge lands at the chosen skew, and then reads the
 * decision 0.28 ns after the flop clock, or 1 ns after it where the latch has not settled.
+* The search ends on an early and a late cycle at most tolerance apart, or with the early cycle
+* above the late one. The sense flop keeps its last decision over a band of skew, 0.9 ps wide or
+* more at fast sample 9 and up to about 2.6 ps in other samples, so an early cycle may lie above a
+* late one inside that band (note "Detector bench's fast sample 9 read early above late"). An
+* early cycle more than band above a late one is taken as a misread.
+* margin keeps a placed edge inside the bracket it should close, past is how far a cycle goes
+* beyond the estimate, and slope is div's lead after the flop clock a ps of skew.
 set tolerance = 2
+set band = 4
+set margin = 0.4
+set past = 0.8
+set slope = 1.0
 set max_cycles = 8
 set cycles = 0
 set done = 0
@@ -22,10 +34,11 @@ set low_seen = -999
 set high_seen = -999
 set flip_at = -999
 set hangs = 0
-set step = 2
+set step = 1
 set lead_low = 0
 set lead_high = 0
 set miss = 0
+set misses = 0
 
 * Run past the operating point and read the settings
 stop when time > 0.1n
@@ -88,8 +101,8 @@ while $done eq 0
 
   * Predict again from the fall one period before the counting edge
   * The edge is placed again 1 ns before it, from the last fall and the mean of the two periods
-  * before it, less the last cycle's miss. The reference edge itself slows the ring's last period
-  * through the shared bias, and a single period also moves by a few ps at the search's step.
+  * before it, less the mean miss of the cycles so far. The reference edge itself slows the ring's
+  * last period through the shared bias, and a single period also moves by a few ps at the step.
   let t_stop_v = r_v - 1e-9
   delete all
   stop when time > $&t_stop_v
@@ -104,6 +117,29 @@ while $done eq 0
     let predicted = t_near + (t_near - t_near_b)/2
     let r_v = t_start + (predicted - t_fall1) - ($target - $miss)*1e-12
   end
+
+  * Predict once more from the wave in the chain
+  * 0.15 ns before the placed edge the counting edge's wave has passed line4, at least 0.2 ns
+  * earlier at every corner, so the edge follows line4's rise by the time that the wave before it
+  * took from line4 to the gate's fall. The fall a period before missed by 0.38 ps from cycle to
+  * cycle under mismatch (note "Detector bench of real parts over its CPU share").
+  let t_stop_v = r_v - 0.15e-9
+  delete all
+  stop when time > $&t_stop_v
+  resume
+  let t_line = -99
+  let t_line_b = -99
+  let index_v = $index - 1
+  meas tran t_line when v(line4)=$vmid rise=$&index_v
+  let index_v = $index - 2
+  meas tran t_line_b when v(line4)=$vmid rise=$&index_v
+  if t_line lt -90 or t_line_b lt -90 or t_near lt -90
+    echo "offset search: cycle $cycles has no wave in the chain"
+    set failed = 1
+    break
+  end
+  let predicted = t_line + (t_near - t_line_b)
+  let r_v = t_start + (predicted - t_fall1) - ($target - $miss)*1e-12
   let now_v = time[length(time) - 1]
   if r_v lt now_v + 0.1e-9
     echo "offset search: cycle $cycles cannot place its reference edge in time"
@@ -254,7 +290,12 @@ while $done eq 0
   set skew = $&skew_v
   let lead_v = (t_div - t_clk)*1e12
   set lead = $&lead_v
-  let miss_v = skew_v - $target + $miss
+  * Keep the mean placement error of the cycles so far
+  * Each cycle misses by about 0.8 ps at tt, and by 0.4 ps more or less from cycle to cycle, so
+  * the mean corrects the next edge better than the last cycle's miss alone.
+  let misses_v = $misses + skew_v - ($target - $miss)
+  set misses = $&misses_v
+  let miss_v = $misses/$cycles
   set miss = $&miss_v
 
   * Take the newest falls for the period
@@ -305,7 +346,7 @@ while $done eq 0
     break
   end
   set early = $&early_v
-  echo "offset search: cycle $cycles, skew $skew ps, div after sa_clk $lead ps, early $early"
+  echo "offset search: cycle $cycles, skew $skew ps, aimed at $target ps, div after sa_clk $lead ps, early $early"
 
   * Check the decision against div's lead
   * A flop whose flip lies 40 ps from its expected aperture, far beyond its spread, is taken as a
@@ -330,12 +371,16 @@ while $done eq 0
     end
   end
   if $low_seen gt -900 and $high_seen gt -900
-    if $low_seen ge $high_seen
+    let width_v = $high_seen - $low_seen
+    let beyond_v = width_v + $band
+    if beyond_v lt 0
       echo "offset search: early at $low_seen ps but late at $high_seen ps"
       set failed = 1
       break
     end
-    let width_v = $high_seen - $low_seen
+    if width_v lt 0
+      echo "offset search: early at $low_seen ps above late at $high_seen ps, within the flop's band"
+    end
     if width_v le $tolerance
       set done = 1
       break
@@ -348,29 +393,51 @@ while $done eq 0
   end
 
   * Choose the next skew
-  * The estimate is where this cycle's lead would meet the expected aperture, taking 1.1 ps of lead
-  * a ps of skew, as in the first runs of the search at the three corners. The next cycle goes
-  * 0.8 ps past it on the side not yet seen, or steps 2, 4, 8 ps on when the estimate lies behind
-  * this cycle. Inside a bracket of at most twice the tolerance it bisects.
-  let estimate = skew_v + (aperture_guess - lead_v)/1.1
-  if $early eq 1
-    let target_v = estimate + 0.8
-    if target_v lt skew_v + 0.8
-      let target_v = skew_v + $step
-      let step_v = 2*$step
-      set step = $&step_v
+  * The estimate is where this cycle's lead would meet the expected aperture. With one side seen,
+  * the next cycle goes reach past that side's end where the estimate lies within reach, past the
+  * estimate by past where it lies further, and steps on by 1, 2, 4 times reach where it lies
+  * behind. Within a bracket it bisects where the halves fit reach, and otherwise moves the end
+  * nearer the estimate in by reach.
+  let estimate = skew_v + (aperture_guess - lead_v)/$slope
+  let reach = $tolerance - $margin
+  if $low_seen gt -900 and $high_seen gt -900
+    if width_v le 2*reach
+      let target_v = ($low_seen + $high_seen)/2
+    else
+      let nearer_low = (estimate - $low_seen) lt ($high_seen - estimate)
+      if nearer_low
+        let target_v = $low_seen + reach
+      else
+        let target_v = $high_seen - reach
+      end
     end
   else
-    let target_v = estimate - 0.8
-    if target_v gt skew_v - 0.8
-      let target_v = skew_v - $step
-      let step_v = 2*$step
-      set step = $&step_v
-    end
-  end
-  if $low_seen gt -900 and $high_seen gt -900
-    if width_v le 2*$tolerance or target_v le $low_seen + 0.3 or target_v ge $high_seen - 0.3
-      let target_v = ($low_seen + $high_seen)/2
+    if $early eq 1
+      let ahead = estimate - $low_seen
+      if ahead lt 0
+        let target_v = $low_seen + $step*reach
+        let step_v = 2*$step
+        set step = $&step_v
+      else
+        if ahead le reach
+          let target_v = $low_seen + reach
+        else
+          let target_v = estimate + $past
+        end
+      end
+    else
+      let ahead = $high_seen - estimate
+      if ahead lt 0
+        let target_v = $high_seen - $step*reach
+        let step_v = 2*$step
+        set step = $&step_v
+      else
+        if ahead le reach
+          let target_v = $high_seen - reach
+        else
+          let target_v = estimate - $past
+        end
+      end
     end
   end
   set target = $&target_v

@@ -33,19 +33,19 @@ Each figure names the run that made it. Every figure here is from the schematic 
 | Closed loop, largest phase error over the judged cycles (lock_typical, lock) | 71.6 ps, 75.2 ps, 71.5 ps (limit 100 ps), each the entry's own error with div put 72 ps late | tt, slow, fast | loop bench runs tt_b, slow_b and fast_b outside CI (note "CPU time of the loop bench", last section), transistor run entered in tracking with div late, at a 10, 12.5 and 10 ps step | schematic |
 | Closed loop, settling run, last ten cycles after 15 of tracking | 21.5 ps, 66.2 ps, 31.4 ps (limit 100 ps) | tt, slow, fast | the same runs, settling run from 200 ps late | schematic bias, TDC and detector, behavioural ring and divider fitted at the corner |
 | Analog power at 400 MHz in lock, TDC stopped, both supplies | 0.500 mW, 0.432 mW, 0.587 mW (limit 10 mW at tt) | tt, slow, fast | the same runs, transistor run | schematic |
-| Ring frequency at code 0, fine codes at minimum | 832.1, 578.1, 1138.4 MHz, and 400.7 MHz at slow with the layout allowance | tt, slow, fast | dco_ring bench on bias_beta (doc/dco.md) | schematic, the allowance standing in for layout |
-| Ring frequency at code 63, fine codes at maximum | 114.3, 73.9, 159.6 MHz | tt, slow, fast | dco_ring bench on bias_beta | schematic |
-| Half period at code 0 | 865.6 ps on the schematic, 1248.6 ps with the layout allowance (1250 ps for 400 MHz) | slow | dco_ring bench | schematic |
-| Coarse step of the half period | 58.5, 91.7, 41.7 ps | tt, slow, fast | dco_ring bench | schematic |
+| Ring frequency at code 0, fine codes at minimum | 823.1, 572.1, 1125.1 MHz, and 400.7 MHz at slow with the layout allowance | tt, slow, fast | dco_ring bench on bias_beta, runs a2f_ring_tt, a2f_ring_slow, a2f_ring_fast and a2f_ring_slow_allow (doc/dco.md) | schematic, the allowance standing in for layout |
+| Ring frequency at code 63, fine codes at maximum | 114.1, 73.8, 159.3 MHz | tt, slow, fast | the same dco_ring runs | schematic |
+| Half period at code 0 | 874.7 ps on the schematic, 1248.6 ps with the layout allowance (1250 ps for 400 MHz) | slow | the same dco_ring runs | schematic |
+| Coarse step of the half period | 58.5, 91.7, 41.7 ps | tt, slow, fast | the same dco_ring runs | schematic |
 | Fine-2 range over the largest fine-1 step | 2.30, 2.00, 2.68, 1.60, 2.24 | tt, slow, fast, slow-cold, fast-hot | fine1 bench | schematic |
 | Kick unit over one fine-2 load | 0.256, 0.261, 0.254 | tt, slow, fast | kick bench | schematic |
 | Tap select path for 64 codes: 2:1 tree, 4:1 tree, injection | 713.5, 637.9 and 344.3 ps | slow | mux_level and tap_select benches | schematic |
-| Pulses shorter than 0.375 of the code-0 period when the ring stops | 0 | tt, slow | dco_ring bench | schematic |
-| Twin error, div against the detector's clock after an aligned start of 8 periods | 7.26, 11.40, 9.31 ps (limit 20 ps) | tt, slow, fast | twin bench in CI | schematic |
+| Pulses shorter than 0.375 of the code-0 period when the ring stops one clk edge after the counting edge | 0 | tt, slow, fast, and slow with the layout allowance | the same dco_ring runs | schematic |
+| Twin error, div against the detector's clock after an aligned start of 8 periods, the ring run once before | 2.90, 17.98, -3.50 ps (limit 20 ps) | tt, slow, fast | twin bench runs a2i_twin_tt, a2i_twin_slow and a2h_twin_fast (doc/detector.md) | schematic |
 | Detector offset, worst of the mismatch samples, on the bench of real parts with the ring running free as in tracking | 44.4 ps over 30 samples, 29.7 ps over 10, 27.8 ps over 9 of 10 with sample 9 failing (limit 60 ps) | tt, slow, fast | detector bench runs det30_tt, det10_slow and det10_fast outside CI (note "Detector bench of real parts") | schematic |
-| Twin started stuck, time to stop and clear | 12.16, 13.37, 11.52 ns (limit 20 ns) | tt, slow, fast | twin_stuck bench in CI | schematic |
-| Phase window edges from the lock point, early and late | 54.1 and 63.4, 60.3 and 72.2, 50.3 and 54.7 ps | tt, slow, fast | window bench in CI | schematic |
-| Sense flop aperture | 37.2, 48.4, 25.9 ps | tt, slow, fast | detector_sign bench, before the ring gate's last change | schematic |
+| Twin started stuck, time to stop and clear | 12.17, 13.39, 11.53 ns (limit 20 ns) | tt, slow, fast | twin_stuck bench runs a2g_stuck_tt, a2g_stuck_slow and a2g_stuck_fast | schematic |
+| Phase window edges from the sense flop's flip, early and late | 54.1 and 63.4, 60.3 and 70.3, 50.3 and 54.7 ps | tt, slow, fast | window bench runs a2g_window_tt, a2g_window_slow and a2g_window_fast | schematic |
+| Sense flop aperture | 37.2, 48.4, 25.9 ps | tt, slow, fast | detector_sign bench runs detector_sign_tt, detector_sign_slow and detector_sign_fast, before the divider's tc register and the twin's trim | schematic |
 | TDC count of one reference period against its period in cells | 284.6 against 285.9 | tt | tdc bench | schematic |
 | Logic's Icarus benches | 170, 22 and 14 passed, 0 failed | | make rtl-test | RTL |
 | Logic's reset test, outputs unknown on a reference edge from reset through the first lock | 0 | | make logic-reset, logic bench in signoff | RTL |
@@ -53,7 +53,6 @@ Each figure names the run that made it. Every figure here is from the schematic 
 | Relock, worst of the 20 ratio pairs at total lock points of -60, 0 and +60 ps with the ring's and the detector's noise on (limit 40 cycles) | 79, 33, 58 cycles, each miss one pair; every other pair 34 cycles or less | tt, slow, fast parameter sets | model bench (python3 -m model.run) on the committed logic | model with the RTL |
 | Limit cycle at M = 8, peak to peak, ring silent and detector noise on (limit 60 ps at slow; the row waits for parameters from the corner's own runs) | 17.8, 22.3, 19.7 ps | tt, slow, fast parameter sets | model bench | model with the RTL |
 | Effective bandwidth from the jitter transfer of a 5 ps tone with the noise on, four seeds (limit 5 MHz; the row waits for parameters from the corner's own runs) | 2.90, 3.10, 4.82 MHz | tt, slow, fast parameter sets | model bench | model with the RTL |
-| Behavioural loop, last ten cycles | 29.8 ps | tt | make loop-behavioural | behavioural blocks, RTL |
 
 The loop bench's calibration, in the transistor run's own deck, measures a fine-2 period step of 1.049, 1.325 and 0.862 ps in the whole top at tt, slow and fast (loop bench in CI). The transistor runs show early and late decisions and a kick of the right sign at every corner. signoff takes none of the model bench's figures as this circuit's, because the model runs on committed parameter sets and reads no netlist of the corner.
 
@@ -86,7 +85,7 @@ Other targets serve the design work.
 | `make rtl` | compiles the logic for d_cosim into build/rtl/ |
 | `make rtl-test` | runs the logic's Icarus benches |
 | `make rtl-synth` | synthesises the logic with Yosys |
-| `make loop-behavioural` | runs the loop with behavioural blocks and the RTL through d_cosim |
+| `make loop-behavioural` | runs the loop with behavioural blocks and the RTL through d_cosim; it no longer reaches tracking (note "Behavioural loop no longer reaches tracking") |
 | `make logic` | runs the logic's reset test in Icarus and its bench around the model at every corner's parameter set, as the signoff bench `logic` does |
 | `make model CORNER=tt` | prints the model's relock, limit cycle and bandwidth through the RTL at one corner, as the signoff bench `model` does |
 | `make tables` | remakes the gm/ID and delay tables in tables/ at the corners and crossings |

@@ -347,3 +347,50 @@ A review of the repaired DCO, the model and the complete logic, with a review of
      - Minor
      - A converged step first, tolerances tried before a smaller step, and the excess over the budget recorded with what was cut.
      - The note "Time step and tolerances of the whole top at each corner" (tolerances cost 1.8 to 2.4 times the 20 ps run at fast and missed, 10 ps cost 1.3 times) and the note "CPU time of the loop bench", where CI at the converged steps took 190.0 CPU minutes and 37.8 minutes of wall time.
+
+A review of the loop on transistors at every corner, and of the plan's third revision, showed the cases below. The table keeps the review's numbering and gives the cases of CI's cost, the lock point, the detector bench and the records. The review's other cases (58, 61 to 66, 68 and 71 to 73) belong to the window, the layout room, the calibration at enable and the relock, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 59
+     - With acq high the ring gate stops before the counting edge, so div comes 27 to 37 ps early, and the search and tracking balance 41 ps (tt) and 69 ps (slow) apart while the model gives both one lock point.
+     - Serious
+     - The divider registers its terminal count one clk edge later in a fifth TSPC flop, so the run latch clears on the falling edge after the counting edge and the counting edge meets a running gate and divider in both forms. The twin's clock-load copy holds the same register, and an rppd of 1.8 um on its clk buffer copy trims it so the twin row holds at slow (note "Ring stopped after the counting edge").
+     - The twin bench and scripts/calibration_twin.py, one calibration run of the whole top. The counting edge now comes 3.9, 4.6 and 3.5 ps early in the twin bench and 4.2, 4.9 and 3.3 ps in a free ring at tt, slow and fast, where it came 27 to 37 ps early. Two parts stay open after two of three attempts (signoff/pending, tracking-lock-point and detector-aperture). The twin bench and the whole top still differ by 22.2 and 25.1 ps at tt and slow, through the ring's first period after a start from the supply ramp (note "Twin bench and the whole top still differ at tt and slow"), and the lock point is 35.5, 33.6 and 30.7 ps, since a trim that brings it within 20 ps at slow breaks the twin row (note "Twin trim cannot hold the twin row and the lock point at slow"). The twin bench therefore stays in CI.
+   * - 60
+     - The detector bench gave the twin an ideally delayed copy of ref, and let an ideal delay and a behavioural source stand for the line, its M periods and the divider's first stage.
+     - Serious
+     - One ref net from one bench driver into the ring gate and the detector, the ring gate running free through a chain of coarse cells into the real clk buffer, divider and detector, and each reference edge placed in the same run (note "Detector bench of real parts").
+     - The rows static_phase_error (30 samples at tt) and static_phase_error_corners (10 at slow and fast) on the repaired bench in CI. The search now counts an early cycle up to 4 ps above a late one as a bracket, because the sense flop keeps its last decision over a band of skew (note "Detector bench's fast sample 9 read early above late", and signoff/pending, detector-flop-band).
+   * - 67
+     - A clean clone's CI took 77.1 minutes of wall time and 392.8 CPU minutes on 8 cores, on a machine that ran each deck about twice as slowly as the one the project's CPU figures came from, with the model's block runs, the duty samples, the noise estimate and the layout still to come.
+     - Serious
+     - CI's CPU counted in units of a reference run that CI makes first (the loop bench's ring fit at coarse 4 at tt), a budget of 55 units, a loop bench with one calibration round and a shorter settling run, and a detector bench of fewer cycles a sample.
+     - The reference run and the units that CI prints at its end (scripts/reference_run.py and scripts/ci_units.py, with tests), and the loop bench's cpu figures. The loop bench took 46.7 units at three corners in runs tt_b, slow_b and fast_b against about 67 before (note "CPU time of the loop bench"), and the detector bench about 25. CI stands over its 55 units (signoff/pending, ci-cpu).
+   * - 69
+     - Records described earlier circuits: twin errors and offsets "on the final circuit" that CI did not give, ring frequencies from the 2.0u run nmos, a behavioural loop figure with no recorded run, and pending reasons that named built parts as missing.
+     - Minor
+     - Every figure rewritten from the run that the text names.
+     - The README's results, doc/detector.md and signoff/pending, with the runs named beside each figure. The behavioural loop's figure had no run, and its target no longer reaches tracking, so the figure is withdrawn (note "Behavioural loop no longer reaches tracking", signoff/pending, loop-behavioural).
+   * - 70
+     - Planted copies that took calibration_scatter_steps from the first or the last run, and bias_start_mv from the first run, passed every test, since every test run had the same value.
+     - Minor
+     - Tests with unequal values in both orders for both worst-of figures.
+     - calibration_scatter_steps is gone with the one-round calibration, and its replacement calibration_step_spread has tests that move one period in either run at either place (tests/test_loop_measure.py, tests/test_loop_bench.py). bias_start_mv has a test that takes the worst run whichever run holds it.
+   * - 74
+     - Clearing the run latch one ring edge later leaves the gate's output to the 0.15u hold pmos, a slow runt at slow, and clearing two edges later clocks the divider once more, which holds only bit 0, so the next trial counts M - 1 periods.
+     - Serious
+     - The stop comes on the falling edge after the counting edge, when the gate's output is already high, so no hold device pulls against the fine-1 input. Count bits 1 to 3 are held low in either clock phase by a 0.6u nmos on the complement of run, and the tc register is held while clk is high only, since a hold in the other phase cut the stop pulse short (note "Divider hold on run delayed the ring's start").
+     - The dco_ring stop check gives no pulse shorter than its limit at tt, slow and fast and at slow with the layout allowance, the shortest 564.5, 826.7 and 412.6 ps against 455.6, 655.4 and 333.3 ps (runs a2f_ring_tt, a2f_ring_slow and a2f_ring_fast), and the divider bench gives no early div, the bits held and no failure at three corners (runs a2f_div_tt, a2f_div_slow and a2f_div_fast). A scratch divider bench with the bit holds removed gave 10 early div edges and 15 failures.
+   * - 75
+     - The CPU table's shares could not hold: the leaf benches that the model bench would run cost about 16 units at three corners against 5, and without a calibration round the fast fit misses the whole top by 18.6 fine-2 codes, more than the ceiling's kick turns in ten cycles.
+     - Minor
+     - One calibration round of two short whole-top runs, which measures the ring's period from its own clk edges in the deck that is judged, and short block decks of their own for the model bench.
+     - The row loop_calibration and the loop bench at three corners, where no corner needed a second round. The second round has unit tests only (signoff/pending, loop-second-round). The model bench's block runs are not built yet (signoff/pending, model).

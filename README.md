@@ -30,9 +30,9 @@ Each figure names the run that made it. Every figure here is from the schematic 
 
 | Figure | Value | Corner | Run | Source |
 |---|---|---|---|---|
-| Closed loop, largest phase error over the judged cycles (lock_typical, lock) | 71.6 ps, 75.2 ps, 71.5 ps (limit 100 ps), each the entry's own error with div put 72 ps late | tt, slow, fast | loop bench runs tt_b, slow_b and fast_b outside CI (note "CPU time of the loop bench", last section), transistor run entered in tracking with div late, at a 10, 12.5 and 10 ps step | schematic |
-| Closed loop, settling run, last ten cycles after 15 of tracking | 21.5 ps, 66.2 ps, 31.4 ps (limit 100 ps) | tt, slow, fast | the same runs, settling run from 200 ps late | schematic bias, TDC and detector, behavioural ring and divider fitted at the corner |
-| Analog power at 400 MHz in lock, TDC stopped, both supplies | 0.500 mW, 0.432 mW, 0.587 mW (limit 10 mW at tt) | tt, slow, fast | the same runs, transistor run | schematic |
+| Closed loop, largest phase error over the judged cycles (lock_typical, lock) | 72.4 ps, 75.8 ps, 71.2 ps (limit 100 ps), each the entry's own error with div put 72 ps late | tt, slow, fast | loop bench runs validate/tt, validate/slow and validate/fast outside CI (section The loop bench below), transistor run entered in tracking with div late, at a 10, 12.5 and 10 ps step | schematic |
+| Closed loop, settling run, last ten cycles after 15 of tracking | 36.2 ps, 57.5 ps, 33.7 ps (limit 100 ps) | tt, slow, fast | the same runs, settling run from 200 ps late | schematic bias, TDC and detector, behavioural ring and divider fitted at the corner |
+| Analog power at 400 MHz in lock, TDC stopped, both supplies | 0.505 mW, 0.437 mW, 0.593 mW (limit 10 mW at tt) | tt, slow, fast | the same runs, transistor run | schematic |
 | Ring frequency at code 0, fine codes at minimum | 823.1, 572.1, 1125.1 MHz, and 400.7 MHz at slow with the layout allowance | tt, slow, fast | dco_ring bench on bias_beta, runs a2f_ring_tt, a2f_ring_slow, a2f_ring_fast and a2f_ring_slow_allow (doc/dco.md) | schematic, the allowance standing in for layout |
 | Ring frequency at code 63, fine codes at maximum | 114.1, 73.8, 159.3 MHz | tt, slow, fast | the same dco_ring runs | schematic |
 | Half period at code 0 | 874.7 ps on the schematic, 1248.6 ps with the layout allowance (1250 ps for 400 MHz) | slow | the same dco_ring runs | schematic |
@@ -42,10 +42,10 @@ Each figure names the run that made it. Every figure here is from the schematic 
 | Tap select path for 64 codes: 2:1 tree, 4:1 tree, injection | 713.5, 637.9 and 344.3 ps | slow | mux_level and tap_select benches | schematic |
 | Pulses shorter than 0.375 of the code-0 period when the ring stops one clk edge after the counting edge | 0 | tt, slow, fast, and slow with the layout allowance | the same dco_ring runs | schematic |
 | Twin error, div against the detector's clock after an aligned start of 8 periods, the ring run once before | 2.90, 17.98, -3.50 ps (limit 20 ps) | tt, slow, fast | twin bench runs a2i_twin_tt, a2i_twin_slow and a2h_twin_fast (doc/detector.md) | schematic |
-| Detector offset, worst of the mismatch samples, on the bench of real parts with the ring running free as in tracking | 44.4 ps over 30 samples, 29.7 ps over 10, 27.8 ps over 9 of 10 with sample 9 failing (limit 60 ps) | tt, slow, fast | detector bench runs det30_tt, det10_slow and det10_fast outside CI (note "Detector bench of real parts") | schematic |
+| Detector offset, worst of the mismatch samples, on the bench of real parts with the ring running free as in tracking | 41.6 ps over 30 samples, 33.8 ps over 10, 30.6 ps over 10 (limit 60 ps) | tt, slow, fast | detector bench runs det_tt, det_slow and det_fast outside CI (doc/detector.md, Offset with mismatch) | schematic |
 | Twin started stuck, time to stop and clear | 12.17, 13.39, 11.53 ns (limit 20 ns) | tt, slow, fast | twin_stuck bench runs a2g_stuck_tt, a2g_stuck_slow and a2g_stuck_fast | schematic |
 | Phase window edges from the sense flop's flip, early and late | 54.1 and 63.4, 60.3 and 70.3, 50.3 and 54.7 ps | tt, slow, fast | window bench runs a2g_window_tt, a2g_window_slow and a2g_window_fast | schematic |
-| Sense flop aperture | 37.2, 48.4, 25.9 ps | tt, slow, fast | detector_sign bench runs detector_sign_tt, detector_sign_slow and detector_sign_fast, before the divider's tc register and the twin's trim | schematic |
+| Sense flop aperture | 37.2, 48.4, 25.9 ps | tt, slow, fast | detector_sign bench runs sign_tt, sign_slow and sign_fast | schematic |
 | TDC count of one reference period against its period in cells | 284.6 against 285.9 | tt | tdc bench | schematic |
 | Logic's Icarus benches | 170, 22 and 14 passed, 0 failed | | make rtl-test | RTL |
 | Logic's reset test, outputs unknown on a reference edge from reset through the first lock | 0 | | make logic-reset, logic bench in signoff | RTL |
@@ -54,7 +54,7 @@ Each figure names the run that made it. Every figure here is from the schematic 
 | Limit cycle at M = 8, peak to peak, ring silent and detector noise on (limit 60 ps at slow; the row waits for parameters from the corner's own runs) | 17.8, 22.3, 19.7 ps | tt, slow, fast parameter sets | model bench | model with the RTL |
 | Effective bandwidth from the jitter transfer of a 5 ps tone with the noise on, four seeds (limit 5 MHz; the row waits for parameters from the corner's own runs) | 2.90, 3.10, 4.82 MHz | tt, slow, fast parameter sets | model bench | model with the RTL |
 
-The loop bench's calibration, in the transistor run's own deck, measures a fine-2 period step of 1.049, 1.325 and 0.862 ps in the whole top at tt, slow and fast (loop bench in CI). The transistor runs show early and late decisions and a kick of the right sign at every corner. signoff takes none of the model bench's figures as this circuit's, because the model runs on committed parameter sets and reads no netlist of the corner.
+The loop bench's calibration, in the transistor run's own deck, measures a fine-2 period step of 1.044, 1.340 and 0.853 ps in the whole top at tt, slow and fast (runs validate/tt, validate/slow and validate/fast). The transistor runs show early and late decisions and a kick of the right sign at every corner. signoff takes none of the model bench's figures as this circuit's, because the model runs on committed parameter sets and reads no netlist of the corner.
 
 ![Settling run and transistor run of the loop at typical](doc/img/lock_tt.png)
 
@@ -133,30 +133,32 @@ The logic runs as the tracking entry (benches/rtl/vertick_ctrl_tracking.sv insid
 | pool_runs | | ngspice runs at once: the machine's cores divided by the three corners that signoff runs at once, at least one, or --pool up to the cores |
 | cpu_fit_s, cpu_settle_s, cpu_calibrate_s, cpu_locked_s, cpu_s | | CPU time (user and system) of the runs of each kind, and of all |
 
-The figures below come from the loop bench runs tt_b, slow_b and fast_b (build/loopruns/), one at each corner outside CI with a pool of two, all schematic, the settling run with its behavioural ring and divider. doc/img/lock_tt.png plots the run tt_b.
+The figures below come from the loop bench runs validate/tt, validate/slow and validate/fast (build/validate/), one at each corner outside CI with a pool of two, on the circuit with the divider's tc register and the twin's trim, all schematic, the settling run with its behavioural ring and divider. doc/img/lock_tt.png plots the run tt_b, made before the divider's tc register, with the same calibration and entry.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | largest time step | 10 ps | 12.5 ps | 10 ps |
-| fmax_fit_mhz | 819.5 | 572.8 | 1118.5 |
-| fine2_step_ps, whole top | 1.050 | 1.348 | 0.860 |
+| fmax_fit_mhz | 819.5 | 572.8 | 1118.6 |
+| fine2_step_ps, whole top | 1.044 | 1.340 | 0.853 |
 | calibration_rounds, settled | 1, yes | 1, yes | 1, yes |
-| calibration pair's fine-2 codes, code of zero error | 26 and 18, 14.57 | 27 and 19, 29.50 | 30 and 22, 14.08 |
-| calibrated codes, coarse, fine-1, fine-2 | 10, 5, 15 | 3, 6, 29 | 18, 7, 14 |
-| calibration_rest_steps | -0.43 | +0.50 | +0.08 |
-| calibration_step_spread (row loop_calibration, 0.333) | 0.020 | 0.045 | 0.092 |
-| calibration_twin_signed_ps, ring free | +37.0 | +50.0 | -4.8 |
-| entry_error_ps (row loop_entry, 50 to 80) | 71.6 | 75.2 | 71.5 |
-| lock_error_ps (limit 100) | 71.6 | 75.2 | 71.5 |
-| decisions, early as 1 | 0011100110 | 0110111111 | 0011101111 |
-| kick_ratio (0.5 or more) | 1.30 | 2.07 | 1.74 |
+| code of zero error, fine-2 | 14.41 | 29.59 | 14.19 |
+| calibrated codes, coarse, fine-1, fine-2 | 10, 5, 14 | 3, 6, 30 | 18, 7, 14 |
+| calibration_rest_steps | +0.41 | -0.41 | +0.19 |
+| calibration_step_spread (row loop_calibration, 0.333) | 0.032 | 0.047 | 0.187 |
+| calibration_twin_signed_ps, ring free | +30.6 | +41.7 | -9.2 |
+| entry_error_ps (row loop_entry, 50 to 80) | 72.4 | 75.8 | 71.2 |
+| lock_error_ps (limit 100) | 72.4 | 75.8 | 71.2 |
+| decisions, early as 1 | 0101111111 | 0101110000 | 0011101111 |
+| kick_ratio (0.5 or more) | 2.23 | 1.01 | 1.73 |
 | count_ok, kick_sign_ok | 1, 1 | 1, 1 | 1, 1 |
-| power_mw | 0.500 | 0.432 | 0.587 |
-| bias_start_mv (limit 1) | 0.087 | 0.064 | 0.104 |
-| settle_error_ps (limit 100) | 21.5 | 66.2 | 31.4 |
-| cpu_s, and in units of the reference run made beside them (138.3 s) | 2279, 16.5 | 1790, 12.9 | 2387, 17.3 |
+| power_mw | 0.505 | 0.437 | 0.593 |
+| bias_start_mv (limit 1) | 0.080 | 0.061 | 0.104 |
+| settle_error_ps (limit 100) | 36.2 | 57.5 | 33.7 |
+| cpu_s | 2447 | 1971 | 2572 |
 
-In every transistor run the largest error is the entry's own, and the loop then reverses within two or three cycles and settles near the detector's lock point in tracking, about 35 to 40 ps at tt, 50 to 60 ps at slow and 20 to 25 ps at fast. That lock point lies later than the twin bench shows at tt and slow, because the free-running ring's counting edge keeps its place where the stopping ring's comes early (signoff/pending, tracking-lock-point).
+The three runs went at once on six cores while the detector bench's samples ran on two more, so their CPU times run above those of runs tt_b, slow_b and fast_b (2279, 1790 and 2387 s, note "CPU time of the loop bench").
+
+In every transistor run the largest error is the entry's own, and the loop then reverses within two or three cycles and settles near the detector's lock point in tracking, about 15 to 30 ps at tt, 55 to 60 ps at slow and about 20 ps at fast. At tt and slow the whole top's aligned start puts div 27.7 and 23.7 ps later than the twin bench does, through the ring's first period after a start from the supply ramp (signoff/pending, tracking-lock-point and ring-first-period).
 
 Each run prints its CPU time as it ends, and the bench prints every figure that it has before it stops on a later failure. The leaf cells come from [library] cells in signoff/vertick.toml, whose loop bench must list the same cells. The bench's measurements have known-answer tests in tests/test_loop_measure.py, tests/test_loop_bench.py and tests/test_loop_judges.py, and the note "Measurement tests against planted mutants" shows each of six planted mutants failing them.
 

@@ -140,20 +140,18 @@ offset_ps is the magnitude of offset_signed_ps, which the locked row static_phas
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | samples with a figure | 30 of 30 | 10 of 10 | 10 of 10 |
-| offset_signed_ps, mean | 14.8 | 6.9 | 16.8 |
-| offset_signed_ps, sigma | 11.5 | 17.8 | 9.3 |
-| offset_signed_ps, lowest and highest | -9.3, 44.5 | -14.8, 44.5 | 4.4, 36.6 |
-| worst offset_ps (limit 60) | 44.5, sample 8 | 44.5, sample 8 | 36.6, sample 8 |
-| nominal offset_signed_ps | 15.2 | 4.4 | 16.1 |
-| flop_flip_ps, mean and sigma | 38.5, 1.8 | 55.6, 2.4 | 28.2, 0.9 |
-| cycles a sample, mean and most | 3.67, 6 | 4.40, 6 | 3.80, 5 |
-| CPU time of the samples | 1580 s | 585 s | 505 s |
+| offset_signed_ps, mean | 18.7 | 12.3 | 20.5 |
+| offset_signed_ps, sigma | 10.7 | 14.5 | 7.0 |
+| offset_signed_ps, lowest and highest | -4.7, 41.6 | -11.5, 33.8 | 10.2, 30.6 |
+| worst offset_ps (limit 60) | 41.6, sample 15 | 33.8, sample 5 | 30.6, sample 5 |
+| cycles a sample, mean and most | 4.30, 6 | 5.20, 6 | 4.00, 5 |
+| CPU time of the samples | 1989 s | 691 s | 538 s |
 
-These are runs fin3_det30_tt, fin3_det10_slow and fin3_det10_fast and the nominal runs fin3_nom_tt, fin3_nom_slow and fin3_nom_fast, schematic, on the bench of this branch. Every sample gave a figure, and no search ended on an early cycle above a late one. The gate's lighter load changed the bench's device list, so each seed now draws another mismatch sample than it did in runs det30_tt, det10_slow and det10_fast, and the two sets compare as sets, not sample by sample. Run fin2_det30_tt, with the same search and the whole fine-1 stage, holds the earlier draws at tt and gave a mean of 11.3 ps, a sigma of 13.4 ps and a worst of 43.3 ps in sample 23 over 4.07 cycles a sample, against 11.3, 14.2 and 44.4 ps in sample 23 over 4.33 cycles in run det30_tt.
+These are runs det_tt, det_slow and det_fast, schematic, with tc registered one clk edge later and the twin's rppd trim, made with `signoff sim --samples` on two cores while six others ran the loop bench. Every sample gave a figure. The same bench on the circuit before the stop moved (runs fin3_det30_tt, fin3_det10_slow and fin3_det10_fast) gave a mean of 14.8, 6.9 and 16.8 ps, a sigma of 11.5, 17.8 and 9.3 ps and a worst of 44.5, 44.5 and 36.6 ps, and its nominal runs fin3_nom_tt, fin3_nom_slow and fin3_nom_fast gave 15.2, 4.4 and 16.1 ps. The gate's lighter load changed the bench's device list, so each seed draws another mismatch sample than it did in runs det30_tt, det10_slow and det10_fast, and the sets compare as sets, not sample by sample.
 
 The bench took 2670 s of CPU for its 50 samples on a machine whose other six cores were busy, about 25 units of 107 s, where the earlier bench took 2684 s (runs det30_tt, det10_slow and det10_fast). The nominal run at tt took 37 s, and 58 s when run again later with the same result (run fin4_nom_tt), which shows how far the machine's load moves the CPU. Side by side on the same machine, tt samples 1 to 6 took 433 s over 23 cycles on the earlier bench and 355 s over 23 cycles on this one, 18% less (scratch runs side_old and side_new under build/scratch, schematic). Each cycle is still M ring periods of the whole circuit at the 10 ps step, about 10 ns and 11 to 15 s of CPU, and a sample needs three or four, so the bench stays far above the 3 units of the architecture's CPU table (note "Detector bench of real parts over its CPU share").
 
-With tc registered one clk edge later and the twin's rppd trim, the nominal circuit gave offset_signed_ps of 20.70, 12.63 and 20.91 ps at tt, slow and fast (runs a2i_det_tt, a2i_det_slow and a2i_det_fast, flop_flip_ps 39.0, 56.1 and 28.1, 56, 54 and 62 s of CPU), 6.6, 8.9 and 5.0 ps above the nominal runs nom5_tt, nom5_slow and nom5_fast. The trim delays sa_clk by 4.2, 5.4 and 3.1 ps of that. The mismatch samples were not rerun.
+With tc registered one clk edge later and the twin's rppd trim, the nominal circuit gave offset_signed_ps of 20.70, 12.63 and 20.91 ps at tt, slow and fast (runs a2i_det_tt, a2i_det_slow and a2i_det_fast, flop_flip_ps 39.0, 56.1 and 28.1, 56, 54 and 62 s of CPU), 6.6, 8.9 and 5.0 ps above the nominal runs nom5_tt, nom5_slow and nom5_fast. The trim delays sa_clk by 4.2, 5.4 and 3.1 ps of that. The mismatch runs det_tt, det_slow and det_fast above are on this circuit.
 
 ### Twin against the start path
 
@@ -200,16 +198,15 @@ The detector now draws about 26 uW at tt, within its 0.05 mW power budget, again
 
 ### Lock point
 
-The lock point is the skew at which the sense flop's decisions balance, the aperture less the twin's lead. The figures below put the window bench's aperture (lock_point_ps, div from a bench inverter) and the twin bench's lead together. The detector bench's figures come from the circuit before the stop moved and were not rerun.
+The lock point is the skew at which the sense flop's decisions balance, the aperture less the twin's lead. The figures below put the window bench's aperture (lock_point_ps, div from a bench inverter) and the twin bench's lead together. The detector bench's mean comes from the mismatch runs on this circuit.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | aperture, window bench lock_point_ps | 38.44 | 51.56 | 27.19 |
 | twin's lead, twin bench twin_error_signed_ps | 2.90 | 17.98 | -3.50 |
 | lock point, window bench aperture less the lead | 35.5 | 33.6 | 30.7 |
-| aperture, detector_sign bench aperture_ps, before the stop moved | 37.2 | 48.4 | 25.9 |
-| detector bench, mean offset_signed_ps over 30 samples, before the stop moved | 23.7 | 32.0 | 18.6 |
-| detector bench, nominal offset_signed_ps, before the stop moved | 18.5 | 24.5 | 16.3 |
+| aperture, detector_sign bench aperture_ps (runs sign_tt, sign_slow, sign_fast) | 37.2 | 48.4 | 25.9 |
+| detector bench, mean offset_signed_ps over 30, 10 and 10 samples (runs det_tt, det_slow, det_fast) | 18.7 | 12.3 | 20.5 |
 
 The windows are runs a2g_window_tt, a2g_window_slow and a2g_window_fast. The detector's budget allows 20 ps of systematic lock point, and the architecture asks the twin to be trimmed to within 20 ps of zero. A lead within the twin row's 20 ps leaves a lock point of at least the aperture less 20 ps, over 20 ps wherever the aperture passes 40 ps, as it does at slow. The trim keeps the twin row, and the lock point stays outside 20 ps at every corner (note "Twin trim cannot hold the twin row and the lock point at slow", pending row detector-aperture).
 

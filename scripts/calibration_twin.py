@@ -23,9 +23,6 @@ TWIN_BENCH_CODES = {
     "fast": dict(coarse=18, fine1=4, fine2=24),
 }
 
-# Stop where the loop bench's calibration runs stop, one reference period after the start edge and room for div's edge
-STOP = loop_bench.CALIBRATION_STOP
-
 
 def parse_codes(text):
     """Codes given as coarse,fine1,fine2."""
@@ -66,7 +63,7 @@ def main():
               flush=True)
         name = "calibrate"
         setup.folder_for(name)
-        deck = loop_bench.calibration_deck(setup, name, codes, STOP)
+        deck = loop_bench.calibration_deck(setup, name, codes, loop_bench.CALIBRATION_STOP)
         folder = setup.run(name, deck, "calibrate")
 
         # Check the start and read the twin's figures

@@ -134,27 +134,6 @@ def drift_scatter(errors):
     return float(np.ptp(np.diff(errors)))
 
 
-def fine2_from_drifts(slope_a, code_a, slope_b, code_b, ratio):
-    """Half-period fine-2 step and the fine-2 code of zero drift, from the drifts at two codes.
-
-    Each drift is in seconds a cycle, positive when div falls behind, and is ratio times the
-    period's error, so a longer code gives a larger drift.
-    """
-    if code_a == code_b:
-        raise MeasurementError("two drifts at one fine-2 code give no step")
-    step = (slope_b - slope_a) / (ratio * 2 * (code_b - code_a))
-    if step <= 0:
-        raise MeasurementError(f"a longer fine-2 code does not slow the ring ({2 * step * 1e12:+.3f} ps a code)")
-    return step, code_a - slope_a / (ratio * 2 * step)
-
-
-def drift_steps(slope, ratio, fine2_half):
-    """Fine-2 codes that cancel a drift, from the fitted half-period step."""
-    if fine2_half <= 0:
-        raise MeasurementError("the fine-2 step is not positive")
-    return -slope / (ratio * 2 * fine2_half)
-
-
 # Ring period in the whole top
 
 def ring_periods(time, clock, start_edge, vdd, count):

@@ -178,31 +178,6 @@ def test_drift_known_answer(slope):
     assert errors[0] == pytest.approx(40e-12, abs=1e-15)
 
 
-def test_drift_steps_sign_and_scale():
-    # A slow ring lets div fall behind, and fewer fine-2 loads shorten its period
-    assert loop_measure.drift_steps(4.8e-12, 8, 0.3e-12) == pytest.approx(-1.0)
-    assert loop_measure.drift_steps(-9.6e-12, 8, 0.3e-12) == pytest.approx(2.0)
-    with pytest.raises(MeasurementError):
-        loop_measure.drift_steps(1e-12, 8, 0.0)
-
-
-def test_fine2_from_drifts_known_answer_in_both_orders():
-    # A half-period step of 0.5 ps at M = 8 moves the drift by 8 ps a cycle for each code
-    step, zero = 0.5e-12, 30.3
-    slope = lambda code: 8 * 2 * step * (code - zero)
-    for first, second in [(28, 36), (36, 28)]:
-        found, crossing = loop_measure.fine2_from_drifts(slope(first), first, slope(second), second, 8)
-        assert found == pytest.approx(step, rel=1e-9)
-        assert crossing == pytest.approx(zero, rel=1e-9)
-
-
-def test_fine2_from_drifts_fails_on_a_swapped_sign_or_one_code():
-    with pytest.raises(MeasurementError, match="does not slow"):
-        loop_measure.fine2_from_drifts(20e-12, 28, -20e-12, 36, 8)
-    with pytest.raises(MeasurementError, match="one fine-2 code"):
-        loop_measure.fine2_from_drifts(20e-12, 28, 30e-12, 28, 8)
-
-
 def test_complete_clock_carries_a_stopped_clock_on_from_the_reference():
     reference = 10e-9 + PERIOD * np.arange(12)
     sample = reference[:5] + np.array([330e-12, 331e-12, 329e-12, 330e-12, 332e-12])

@@ -41,8 +41,12 @@ XLT5 t5 vdd vss logic_load
 XLT6 t6 vdd vss logic_load
 XLT7 t7 vdd vss logic_load
 
+* Hint the bias, since at slow-cold the operating point failed without it
+.nodeset v(vbn)=0.7 v(vbp)=0.35 v(xbias.src)=0.1 v(xbias.stup)=0.02 v(xbias.pdb)={vdd}
+
 .csparam vmid={vdd/2}
-.option method=trap
+* Use KLU and tie every node to ground through 1 Tohm, as the ring bench does at slow-cold
+.option method=trap klu rshunt=1e12
 .tran 20p 115n
 
 .control

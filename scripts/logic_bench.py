@@ -74,6 +74,23 @@ FREQUENCY_STEP_PS = 30.0
 STEP_DELAYS = RING_DELAYS + ("top", "kick_unit")
 STEP_SEED = 500
 
+# Enable at each ratio, with M written in the cycle before enable so the first preset reads it
+# These cases take their seeds from ENABLE_SEED on, so the other cases keep the seeds they had.
+ENABLE_SEED = 600
+ENABLE_CYCLES = FIRST_WRITE
+
+# Crossings of the specification's ranges, each on the parameter set of the corner it leaves
+# The TDC's cell and gate delays are those of the tdc bench at the crossing. The ring's fixed half
+# period and coarse step are the set's own, scaled by the dco_ring bench's code 0 half period and
+# coarse step at the crossing over those at the corner. Every other delay is the corner's. All runs
+# are schematic, and doc/tdc.md (Preset) gives them.
+CROSSINGS = {
+    "slow_cold": dict(corner="slow", tdc_cell=98.9e-12, tdc_gate=79.9e-12,
+                      fixed_ratio=838.3 / 873.9, coarse_ratio=83.82 / 91.67),
+    "fast_hot": dict(corner="fast", tdc_cell=65.4e-12, tdc_gate=46.9e-12,
+                     fixed_ratio=558.3 / 444.4, coarse_ratio=54.12 / 41.68),
+}
+
 
 # Case lists
 
@@ -158,6 +175,24 @@ def all_cases(corners):
         cases.append(case(f"unreachable_slow_ring_{corner}", corner, seed, 300, enable_events(), "unreachable",
                           fastest_mhz=UNREACHABLE_MHZ, scale_all=True))
         cases.extend(step_cases(corner, STEP_SEED + 10 * CORNERS.index(corner)))
+        cases.extend(enable_cases(corner, ENABLE_SEED + 10 * CORNERS.index(corner)))
+
+    # Enable at each ratio at the crossings that leave these corners
+    for index, (crossing, settings) in enumerate(CROSSINGS.items()):
+        if settings["corner"] in corners:
+            cases.extend(enable_cases(settings["corner"], ENABLE_SEED + 10 * (len(CORNERS) + index), crossing))
+    return cases
+
+
+def enable_cases(corner, seed, crossing=None):
+    """Lock from enable at each ratio, M written before enable, at the corner or one of its crossings."""
+    cases = []
+    where = crossing or corner
+    for ratio in cocotb_loop.RATIOS:
+        seed += 1
+        events = enable_events() + [{"cycle": ENABLE_CYCLE - 1, "write": [REGISTER_M, ratio]}]
+        cases.append(case(f"enable_m{ratio}_{where}", corner, seed, ENABLE_CYCLES, events, "enable",
+                          ratio=ratio, crossing=crossing))
     return cases
 
 
@@ -204,6 +239,12 @@ def resolve(case_spec):
     elif fastest is not None:
         # Lengthen the fixed half period until code 0 with both fine codes at zero runs at fastest
         values["fixed"] = 0.5 / (fastest * 1e6) - parameters.top
+    crossing = spec.pop("crossing", None)
+    if crossing is not None:
+        settings = CROSSINGS[crossing]
+        values.update(tdc_cell=settings["tdc_cell"], tdc_gate=settings["tdc_gate"],
+                      fixed=parameters.fixed * settings["fixed_ratio"],
+                      coarse=parameters.coarse * settings["coarse_ratio"])
     spec["values_s"] = values
     return spec
 
@@ -263,6 +304,24 @@ def check_relock(spec, trace):
             reasons.append(f"m reads {trace['m'][stop - 1]} for M = {relock['target']}")
         results.append((f"{relock['source']}_to_{relock['target']}", not reasons, "; ".join(reasons), cycles))
     return results
+
+
+def check_enable(spec, trace):
+    """Lock from enable at the ratio written before it, held with the phase error settled at the end."""
+    reasons = []
+    errors = trace["phase_error"]
+    stop = len(errors)
+    error = settled_error(errors, stop, lock_point=lock_point_of(trace))
+    if error is None or error >= PHASE_LIMIT:
+        reasons.append(f"phase error at the end {describe(error)}")
+    low = sum(1 for high in trace["lock"][stop - SETTLED_CYCLES:] if not high)
+    if low:
+        reasons.append(f"lock low in {low} of the last {SETTLED_CYCLES} cycles")
+    if trace["unreachable"][-1]:
+        reasons.append("unreachable high")
+    if trace["m"][-1] != spec["ratio"] - 1:
+        reasons.append(f"m reads {trace['m'][-1]} for M = {spec['ratio']}")
+    return [("lock", not reasons, "; ".join(reasons), None)]
 
 
 def lock_phase_misses(trace):
@@ -464,7 +523,7 @@ def check_limit(spec, trace):
     return [("limit", not reasons, "; ".join(reasons), None)]
 
 
-CHECKS = {"relock": check_relock, "unreachable": check_unreachable, "carry": check_carry,
+CHECKS = {"enable": check_enable, "relock": check_relock, "unreachable": check_unreachable, "carry": check_carry,
           "clean_carry": check_clean_carries, "limit": check_limit, "step": check_step}
 
 

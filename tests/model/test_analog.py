@@ -165,7 +165,7 @@ def test_bias_power_down_stops_the_ring():
     assert analog.posedge(controls(go=1, acq=0, bias_pd=1))["phase_error"] is None
 
 
-@pytest.mark.parametrize("corner, bench_count", [("tt", 306.0), ("slow", 199.0), ("fast", 418.8)])
+@pytest.mark.parametrize("corner, bench_count", [("tt", 284.6), ("slow", 182.7), ("fast", 390.8)])
 def test_tdc_step_counts_the_reference_period(corner, bench_count):
     # The counts are the tdc bench's n_cells at each corner (schematic)
     p = Parameters.load(corner)

@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LEAF_BENCHES := coarse_cell mux_level tap_select_mux4 tap_select_inject fine1 fine2 dco_ring tdc divider detector_sign twin bias buffer kick
 CORNER ?= tt
 
-.PHONY: all test pytest lock time-step benches signoff pending python-packages logic logic-bench model
+.PHONY: all test pytest lock time-step preset-table benches signoff pending python-packages logic logic-bench model
 
 all: rtl
 
@@ -36,6 +36,10 @@ lock: python-packages
 # Time step and tolerances of the whole top at each corner, outside CI
 time-step: python-packages
 	$(PYTHON) scripts/time_step_study.py
+
+# TDC preset against the search's code at the corners and crossings, outside CI
+preset-table: python-packages
+	$(PYTHON) scripts/preset_table.py --run
 
 # Logic closed around the model at every corner's parameter set, after its reset test
 logic: rtl python-packages

@@ -150,12 +150,12 @@ A review of the first transistor loop read its netlists, benches, logic and runs
      - A kick of one fine-2 step for all M periods at M = 8 with 2 ps of jitter at the detector gives about 16 MHz of bandwidth at tt and 29 MHz at slow.
      - Serious
      - The gear sets the kick's size too, and the finest kick acts for a fraction of the M periods or the fine-2 step becomes finer.
-     - The law scales the kick with the gear down to one unit, a quarter of a fine-2 load (doc/model.md), and the kick bank is in the DCO, driven by the logic's kick_weight. The bandwidth row is not met yet: the model bench prints 2.90, 3.10 and 4.82 MHz through the RTL on committed parameter sets, and the row stands pending until the model bench measures its parameters and the noise at the corner (pending key bandwidth).
+     - The law scales the kick with the gear down to one unit, a quarter of a fine-2 load (doc/model.md), and the kick bank is in the DCO, driven by the logic's kick_weight. The bandwidth row is not met yet: the model bench prints 2.94, 3.11 and 4.73 MHz through the RTL on committed parameter sets, and the row stands pending until the model bench measures its parameters and the noise at the corner (pending key bandwidth).
    * - 26
      - M = 8 with a detector offset of 10 to 20 ps. A gear whose ceiling is half a kick cannot slew the frequency error, and the loop limit-cycles at 649 ps at tt.
      - Serious
      - A 32:1 gear acting on both paths that starts tracking at its ceiling, and the learned bias.
-     - The gear of the RTL (16:1 on the integral, 31:1 on the kick, starting at its ceiling) and the learned bias. The limit_cycle row is not met yet: the model bench prints 22.3 ps at slow through the RTL on committed parameters, and the row stands pending with the model's parameter sets (pending key limit_cycle). The logic bench's offset cases pass, and the transistor run enters at the ceiling and reverses within three cycles at every corner.
+     - The gear of the RTL (16:1 on the integral, 31:1 on the kick, starting at its ceiling) and the learned bias. The limit_cycle row is not met yet: the model bench prints 23.3 ps at slow through the RTL on committed parameters, and the row stands pending with the model's parameter sets (pending key limit_cycle). The logic bench's offset cases pass, and the transistor run enters at the ceiling and reverses within three cycles at every corner.
    * - 27
      - A carry with a fine range of 1.25 coarse steps lands past the end or inside the opposite zone, and a fixed coarse-to-fine ratio is 20 codes off.
      - Serious
@@ -341,7 +341,7 @@ A review of the repaired DCO, the model and the complete logic, with a review of
      - A floor of plus and minus the ring's walk, 12.6 ps early less late, gave a bandwidth near 7 MHz.
      - Serious
      - The floor is defined by the early-less-late difference and swept at the noise budget and at half of it.
-     - The model's floor sweep and the bandwidth row through the RTL, 2.90, 3.10 and 4.82 MHz at tt, slow and fast with the noise on, under the 5 MHz limit and over the 4 MHz aim at fast. The row stands pending, since those figures come from committed parameter sets (pending key bandwidth).
+     - The model's floor sweep and the bandwidth row through the RTL, 2.94, 3.11 and 4.73 MHz at tt, slow and fast with the noise on, under the 5 MHz limit and over the 4 MHz aim at fast. The row stands pending, since those figures come from committed parameter sets (pending key bandwidth).
    * - 57
      - The CPU budget could not hold once fast needed a finer step, which roughly doubles the transistor run.
      - Minor
@@ -394,3 +394,8 @@ A review of the loop on transistors at every corner, and of the plan's third rev
      - Minor
      - One calibration round of two short whole-top runs, which measures the ring's period from its own clk edges in the deck that is judged, and short block decks of their own for the model bench.
      - The row loop_calibration and the loop bench at three corners, where no corner needed a second round. The second round has unit tests only (signoff/pending, loop-second-round). The model bench's block runs are not built yet (signoff/pending, model).
+   * - 76
+     - Enable at M = 8, slow: preset -1 refused, unreachable raised, though code 4 gives 400 MHz.
+     - Serious
+     - Clamp the preset, refusing only windows off the line. G resets to 6.
+     - Logic bench enable cases, M 4 to 8, corners and crossings.

@@ -56,6 +56,10 @@ $(RTL_BUILD)/vertick_ctrl_cosim_tb.vvp: $(COSIM_SOURCES) tests/rtl/vertick_ctrl_
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -s vertick_ctrl_cosim_tb -o $@ tests/rtl/vertick_ctrl_cosim_tb.sv $(COSIM_SOURCES)
 
+$(RTL_BUILD)/tdc_decode_tb.vvp: rtl/tdc_decode.sv tests/rtl/tdc_decode_tb.sv
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -s tdc_decode_tb -o $@ tests/rtl/tdc_decode_tb.sv rtl/tdc_decode.sv
+
 $(RTL_BUILD)/vertick_ctrl_reset_tb.vvp: $(RTL_SOURCES) tests/rtl/vertick_ctrl_reset_tb.sv tests/rtl/vertick_loop_model.svh
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -I tests/rtl -s vertick_ctrl_reset_tb -o $@ tests/rtl/vertick_ctrl_reset_tb.sv $(RTL_SOURCES)
@@ -66,7 +70,9 @@ logic-reset: $(RTL_BUILD)/vertick_ctrl_reset_tb.vvp
 	$(VVP) -n $(RTL_BUILD)/vertick_ctrl_reset_tb.vvp
 
 rtl-test: $(RTL_BUILD)/vertick_ctrl_tb.vvp $(RTL_BUILD)/vertick_ctrl_tracking_tb.vvp \
-	  $(RTL_BUILD)/vertick_ctrl_cosim_tb.vvp
+	  $(RTL_BUILD)/vertick_ctrl_cosim_tb.vvp $(RTL_BUILD)/tdc_decode_tb.vvp
+	@echo "rtl-test: TDC decode bench"
+	$(VVP) -n $(RTL_BUILD)/tdc_decode_tb.vvp
 	@echo "rtl-test: smoke bench"
 	$(VVP) -n $(RTL_BUILD)/vertick_ctrl_tb.vvp
 	@echo "rtl-test: tracking entry bench"

@@ -2,7 +2,7 @@
 module regs #(
     parameter int RATIO_RESET        = 8,
     parameter int K_RESET            = 12,
-    parameter int G_RESET            = 4,
+    parameter int G_RESET            = 6,
     parameter int FLOOR_RESET        = 1,
     parameter int CEILING_RESET      = 4,
     parameter int KICK_RESET         = 31,

@@ -84,7 +84,7 @@ module sequencer #(
                 relock_next   = 1'b0;
             end
 
-            // Repeat the TDC step once for a preset off the line, then give up
+            // Repeat the TDC step once for a preset whose window misses the line, then give up
             PRESET: begin
                 count_next = '0;
                 if (!preset_bad) begin

@@ -1,6 +1,8 @@
 // TDC decode and preset
 module tdc_decode #(
-    parameter int MIN_LAPS = 8
+    parameter int MIN_LAPS     = 8,
+    parameter int WINDOW_LOW   = 12,
+    parameter int WINDOW_CODES = 32
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -66,8 +68,12 @@ module tdc_decode #(
     // Subtract the fixed delay and clamp to the line
     assign difference = $signed({2'b00, estimate}) - $signed({7'd0, k_offset});
 
-    // Refuse a preset off the line, or a count from too few laps for a running ring
-    assign preset_bad = difference < 0 || difference > 13'sd63 || used_laps < 6'(MIN_LAPS);
+    // Refuse a preset whose search window misses the line, or a count from too few laps for a running ring
+    // The estimate can fall several codes short of the ratio's code, so a preset a little below 0
+    // still has its ratio on the line. It is clamped to the line's end, which only adds codes of
+    // the line to its window, and the search's saturation rule then judges the ratio.
+    assign preset_bad = difference < -13'(WINDOW_CODES - 1 - WINDOW_LOW) || difference > 13'(63 + WINDOW_LOW)
+                        || used_laps < 6'(MIN_LAPS);
 
     assign preset = difference < 0       ? 6'd0 :
                     difference > 13'sd63 ? 6'd63 :

@@ -35,6 +35,7 @@ module vertick_ctrl #(
 );
 
     localparam int FINE2_LOADS = 48;
+    localparam int WINDOW_LOW  = 12;
 
     logic        load_preset, use_stored, decide, load_gear, update, halted, carrying, hold_gear;
     logic [3:0]  state_code;
@@ -105,13 +106,16 @@ module vertick_ctrl #(
     assign search_decide = (decide || decision_held) && ring_stopped;
     assign search_early  = decision_held ? held_early : early;
 
-    tdc_decode tdc_decode (
+    tdc_decode #(
+        .WINDOW_LOW(WINDOW_LOW)
+    ) tdc_decode (
         .ref_clk, .rst_n, .capture(load_preset && !use_stored), .use_stored, .laps, .taps, .ratio,
         .k_offset, .g_quarter, .preset, .preset_bad
     );
 
     // Search with the trials shifted by half the bias over M, and correct its result by the whole of it
     search #(
+        .WINDOW_LOW(WINDOW_LOW),
         .FINE2_LOW(FINE2_LOW),
         .LOADS(FINE2_LOADS)
     ) search (

@@ -97,7 +97,7 @@ def deck(image, window=False):
         "",
     ]
     lines += wrap(subcircuit_ports(window), ".subckt ctrl_cosim")
-    lines += ["+ M=8 K=12 G=4", ""]
+    lines += ["+ M=8 K=12 G=6", ""]
 
     # Constant levels
     lines.append("* Ratio, fixed delay and gate delay as constant logic levels")

@@ -120,7 +120,7 @@ def test_subcircuit_ports_match_the_dco_names():
     assert [f"group{i}" for i in range(8)] + [f"entry{i}" for i in range(8)] == ports[21:37]
     assert ports[45:93] == [f"f2_{i}" for i in range(48)]
     assert ports[93:98] == [f"kick_weight{i}" for i in range(5)]
-    assert ports[-5:] == ["vdd", "vss", "M=8", "K=12", "G=4"]
+    assert ports[-5:] == ["vdd", "vss", "M=8", "K=12", "G=6"]
 
 
 def test_every_driven_output_has_a_driver():

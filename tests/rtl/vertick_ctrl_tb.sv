@@ -479,8 +479,8 @@ module vertick_ctrl_tb;
 
         // Reset values
         reset_logic();
-        check("reset values: M 8, K 12, G 4, floor 1, ceiling 4, kick 31, 4 kick units a code, window 16",
-              dut.regs.ratio == 8 && dut.regs.k_offset == 12 && dut.regs.g_quarter == 4
+        check("reset values: M 8, K 12, G 6, floor 1, ceiling 4, kick 31, 4 kick units a code, window 16",
+              dut.regs.ratio == 8 && dut.regs.k_offset == 12 && dut.regs.g_quarter == 6
               && dut.regs.gear_floor == 1 && dut.regs.gear_ceiling == 4 && dut.regs.kick_per_code == 4
               && dut.regs.kick_ceiling == 31 && dut.regs.lock_window == 16 && m == 3'd7
               && reg_rdata == 8'd0);

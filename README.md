@@ -46,13 +46,14 @@ Each figure names the run that made it. Every figure here is from the schematic 
 | Twin started stuck, time to stop and clear | 12.17, 13.39, 11.53 ns (limit 20 ns) | tt, slow, fast | twin_stuck bench runs a2g_stuck_tt, a2g_stuck_slow and a2g_stuck_fast | schematic |
 | Phase window edges from the sense flop's flip, early and late | 54.1 and 63.4, 60.3 and 70.3, 50.3 and 54.7 ps | tt, slow, fast | window bench runs a2g_window_tt, a2g_window_slow and a2g_window_fast | schematic |
 | Sense flop aperture | 37.2, 48.4, 25.9 ps | tt, slow, fast | detector_sign bench runs sign_tt, sign_slow and sign_fast | schematic |
-| TDC count of one reference period against its period in cells | 284.6 against 285.9 | tt | tdc bench | schematic |
-| Logic's Icarus benches | 170, 22 and 14 passed, 0 failed | | make rtl-test | RTL |
+| TDC count of one reference period against its period in cells | 284.6 against 285.8 | tt | tdc bench, run build/preset/tdc_tt of make preset-table (doc/tdc.md) | schematic |
+| TDC preset at M = 4 to 8: presets refused, and the least room between the search's code and an end of its window | 0 refused, 6 codes | tt, slow, fast, slow-cold, fast-hot | tdc and dco_ring benches, make preset-table (doc/tdc.md, Preset) | schematic |
+| Logic's Icarus benches | 30, 170, 22 and 14 passed, 0 failed | | make rtl-test | RTL |
 | Logic's reset test, outputs unknown on a reference edge from reset through the first lock | 0 | | make logic-reset, logic bench in signoff | RTL |
-| Logic bench, failed cases around the model, every phase error judged less the detector's total lock point | 14 of 312 (listed in signoff/pending) | tt, slow, fast parameter sets | make logic | model with the RTL |
+| Logic bench, failed cases around the model, every phase error judged less the detector's total lock point | 12 of 362 (listed in signoff/pending), none of them among the 25 cases that enable at each M | tt, slow, fast parameter sets, and the enable cases at slow-cold and fast-hot | make logic | model with the RTL |
 | Relock, worst of the 20 ratio pairs at total lock points of -60, 0 and +60 ps with the ring's and the detector's noise on (limit 40 cycles) | 79, 33, 58 cycles, each miss one pair; every other pair 34 cycles or less | tt, slow, fast parameter sets | model bench (python3 -m model.run) on the committed logic | model with the RTL |
-| Limit cycle at M = 8, peak to peak, ring silent and detector noise on (limit 60 ps at slow; the row waits for parameters from the corner's own runs) | 17.8, 22.3, 19.7 ps | tt, slow, fast parameter sets | model bench | model with the RTL |
-| Effective bandwidth from the jitter transfer of a 5 ps tone with the noise on, four seeds (limit 5 MHz; the row waits for parameters from the corner's own runs) | 2.90, 3.10, 4.82 MHz | tt, slow, fast parameter sets | model bench | model with the RTL |
+| Limit cycle at M = 8, peak to peak, ring silent and detector noise on (limit 60 ps at slow; the row waits for parameters from the corner's own runs) | 16.8, 23.3, 20.7 ps | tt, slow, fast parameter sets | model bench | model with the RTL |
+| Effective bandwidth from the jitter transfer of a 5 ps tone with the noise on, four seeds (limit 5 MHz; the row waits for parameters from the corner's own runs) | 2.94, 3.11, 4.73 MHz | tt, slow, fast parameter sets | model bench | model with the RTL |
 
 The loop bench's calibration, in the transistor run's own deck, measures a fine-2 period step of 1.044, 1.340 and 0.853 ps in the whole top at tt, slow and fast (runs validate/tt, validate/slow and validate/fast). The transistor runs show early and late decisions and a kick of the right sign at every corner. signoff takes none of the model bench's figures as this circuit's, because the model runs on committed parameter sets and reads no netlist of the corner.
 
@@ -88,6 +89,7 @@ Other targets serve the design work.
 | `make loop-behavioural` | runs the loop with behavioural blocks and the RTL through d_cosim; it no longer reaches tracking (note "Behavioural loop no longer reaches tracking") |
 | `make logic` | runs the logic's reset test in Icarus and its bench around the model at every corner's parameter set, as the signoff bench `logic` does |
 | `make model CORNER=tt` | prints the model's relock, limit cycle and bandwidth through the RTL at one corner, as the signoff bench `model` does |
+| `make preset-table` | runs the tdc and dco_ring benches at tt, slow, fast, slow-cold and fast-hot and prints each ratio's TDC preset against the search's code (doc/tdc.md, Preset) |
 | `make tables` | remakes the gm/ID and delay tables in tables/ at the corners and crossings |
 | `make benches CORNER=tt` | runs every leaf bench at one corner with `signoff sim` |
 

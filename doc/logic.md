@@ -58,7 +58,7 @@ A write outside a register's range is refused and sets the error bit. Writes to 
 |---|---|---|---|---|
 | 0 | M | read, write | 8 | 4 to 8. A valid write once N is known starts a relock. |
 | 1 | K | read, write | 12 | 0 to 63, the ring's fixed delay in coarse cells |
-| 2 | G | read, write | 4 | 0 to 63, the TDC gate delay in quarter cells |
+| 2 | G | read, write | 6 | 0 to 63, the TDC gate delay in quarter cells |
 | 3 | gear floor | read, write | 1 | 0 to 5 |
 | 4 | gear ceiling | read, write | 4 | 0 to 5. The ceiling wins where the floor is above it. |
 | 5 | kick at the ceiling | read, write | 31 | 0 to 31, 0 disables the kick |
@@ -75,6 +75,8 @@ A write outside a register's range is refused and sets the error bit. Writes to 
 | 16 | lock point | read, write | 0 | signed, the detector's total lock point in fine-2 period steps, lp / (2 t_fine2), from which the bias starts at enable |
 | 17 | fine-1 step | read, write | 20 | 1 to 48, one fine-1 step in fine-2 codes, for the borrow or carry of the search's correction, for the learned bias and for the first fine-1 carry |
 | 18 | lock drift | read, write | 4 | 1 to 63, fine-2 codes that the tracked word may move within one lock window of decisions before lock drops |
+
+The reset values of K and G come from the tdc and dco_ring benches on the schematic at tt, slow, fast, slow-cold and fast-hot (doc/tdc.md, Preset). The TDC's gate measures 1.43 to 1.62 cells there, so G resets to 6 quarter cells. With K at 12 each ratio's code lies from 1 below to 13 above its preset, at least 6 codes inside the search's window at every one of those conditions.
 
 The reset values of the gear floor, ceiling, kick and kick units are the tracking law that the model chose with the ring's and the detector's budget noise on (floor 1, ceiling 4, kick 31, a kick unit of a quarter of a fine-2 load). At the floor of 1 the integral step is 2/32 code and the kick 3 units, so an early decision moves the phase about 6 to 10 ps more than a late one at M = 8, about the ring's walk in a reference cycle.
 
@@ -98,7 +100,8 @@ The modules hold a few more constants, which the top leaves at their defaults.
 | sequencer | DECISIONS | 14 | search decisions |
 | sequencer | STOP_WAIT | 2 | cycles with go low before a restart or relock may leave STOP |
 | tdc_decode | MIN_LAPS | 8 | fewest TDC laps that a preset accepts |
-| search | WINDOW_LOW | 12 | coarse codes from the preset down to the window's bottom |
+| tdc_decode | WINDOW_CODES | 32 | codes in the search window, which the refusal of a preset takes with WINDOW_LOW |
+| vertick_ctrl | WINDOW_LOW | 12 | coarse codes from the preset down to the search window's bottom, given to search and tdc_decode |
 | lock_detect | CEILING_WAIT | 16 | decisions at the ceiling before loss of lock, once a bias is learned |
 | lock_detect | FIRST_CEILING_WAIT | 48 | the same before the first learned bias |
 | lock_detect | RUN_DROP | 16 | equal decisions at floor + 2 or above that drop lock |
@@ -128,7 +131,7 @@ track therefore rises on the 66th rising edge after the one that sees en high, w
 | CLEAR | 2 | tdc_clear | TDC_GO |
 | TDC_GO | 3 | tdc_go | TDC_RUN |
 | TDC_RUN | 4 | | PRESET |
-| PRESET | 5 | m takes M - 1 | TRIAL, CLEAR for a first bad preset, HALT for a second |
+| PRESET | 5 | m takes M - 1 | TRIAL, CLEAR for a first refused preset, HALT for a second |
 | TRIAL | 6 | go, and the decision of the last trial | WAIT, HOLD where the decision waits for the ring, HALT on saturation |
 | WAIT | 7 | | TRIAL, or ALIGN after the 14th trial, HALT on saturation |
 | HOLD | 13 | | TRIAL or ALIGN without a decision, once the held decision is taken |
@@ -141,7 +144,7 @@ track therefore rises on the 66th rising edge after the one that sees en high, w
 
 N = floor(laps x (16 + G/4) + pos), with pos the number of zeros when taps[0] is 0, zero when every tap is 1, and otherwise 8 plus the number of ones. S(N, 2M) is N >> 3 for M = 4, N >> 4 for M = 8, and the mean of N >> 3 and N >> 4, rounded down, for M = 5 to 7 (the shift-and-average estimate of Sheng, Chung and Lee, "A Fast-Lock-In ADPLL with High-Resolution and Low-Power DCO for SoC Applications", section III.A).
 
-A preset outside 0 to 63, or a count of fewer than 8 laps, repeats the TDC step once. A second failure stops the sequencer in HALT (see Unreachable).
+The preset is clamped to the line, 0 to 63, and the search's window of 32 codes runs from 12 below the clamped preset. The estimate can fall several codes short of the ratio's code (doc/tdc.md, Preset), so a preset a little below 0 still has its ratio on the line, and the search starts from code 0 and lets its saturation rule judge the ratio. A preset is refused only where its own window, from 12 below it to 19 above, holds no code of the line (below -19 or above 75), or where the count has fewer than 8 laps. A refused preset repeats the TDC step once, and a second refusal stops the sequencer in HALT (see Unreachable).
 
 A valid write of M, once N is known, starts a relock at the edge that takes the write, from any state but OFF and STOP. go falls and acq rises for at least two cycles, so the ring stops on its terminal count, and lock falls on the next falling edge. The preset then reuses the stored N with the new M, m changes at the preset while the ring is stopped, and the search follows. No TDC step runs. A write of M before the first TDC step starts no relock, because the preset reads M anyway.
 
@@ -283,7 +286,7 @@ The sequencer stops in HALT on any of the three conditions below. In HALT `unrea
 
 | Condition | Where it is caught |
 |---|---|
-| a preset outside 0 to 63, or fewer than 8 laps, after one TDC retry | PRESET |
+| a preset whose window holds no code of the line (below -19 or above 75), or fewer than 8 laps, after one TDC retry | PRESET |
 | two search decisions that point past an end of the line, or below the window's bottom with both fine codes at zero (see Search) | TRIAL or WAIT |
 | a loss of lock that follows a restart with no lock between | TRACK |
 
@@ -295,13 +298,16 @@ Every figure below comes from the RTL in Icarus 13 against behavioural models in
 
 | Run | Figure | CPU time |
 |---|---|---|
-| make rtl-test, smoke bench, seed 1 | 170 passed, 0 failed | 6.3 s for the whole of make rtl-test, builds included |
+| make rtl-test, TDC decode bench | 30 passed, 0 failed | 7.4 s for the whole of make rtl-test, builds included |
+| make rtl-test, smoke bench, seed 1 | 170 passed, 0 failed | in the row above |
 | make rtl-test, tracking entry bench | 22 passed, 0 failed | in the row above |
 | make rtl-test, d_cosim top bench | 14 passed, 0 failed | in the row above |
-| vvp -n build/rtl/vertick_ctrl_tb.vvp +seed=N, N = 2 to 10 | 170 passed, 0 failed at every seed | 82.2 s for the nine |
-| make logic-reset | unknown_outputs = 0, 171 reference edges checked, lock 83 cycles after enable | 0.1 s |
-| make rtl-synth (Yosys read_slang, synth -top vertick_ctrl) | passes, 4,739 cells, 287 flip-flops (187 on the falling edge, 100 on the rising), no latches | 4.5 s |
-| python3 -m pytest tests/rtl | 15 passed | 2.7 s |
+| vvp -n build/rtl/vertick_ctrl_tb.vvp +seed=N, N = 2 to 10 | 170 passed, 0 failed at every seed | 58.2 s for the nine |
+| make logic-reset | unknown_outputs = 0, 175 reference edges checked, lock 85 cycles after enable | 0.1 s |
+| make rtl-synth (Yosys read_slang, synth -top vertick_ctrl) | passes, 4,736 cells, 287 flip-flops (187 on the falling edge, 100 on the rising), no latches | 4.5 s |
+| python3 -m pytest tests/rtl | 16 passed | 1.3 s |
+
+The TDC decode bench, tests/rtl/tdc_decode_tb.sv, drives tdc_decode alone. It checks N at every edge position within a lap, G in quarter cells, the estimate at M = 4, 5, 7 and 8, a preset clamped to code 0 from -1 and from -19 and refused at -20, a preset clamped to code 63 from 74 and 75 and refused at 76, the refusal of 7 laps, and the stored N at a new M.
 
 The smoke bench, tests/rtl/vertick_ctrl_tb.sv, runs the loop model in tests/rtl/vertick_loop_model.svh at M = 8 unless a case writes another. Its DCO has a fixed half period (600 ps nominal), a coarse step of 50 ps, fine-1 and fine-2 steps of 8 and 0.3 ps and a kick unit of 0.075 ps (a quarter of a fine-2 load), all of half period. Its detector samples div 150 ps after the reference edge with 2 ps rms of seeded noise, its window samplers sample 70 ps either side with their own seeded noise, its TDC cell is 50 ps, and ring_stopped follows the model's ring. The bench first drives every coarse code onto the decoder and reads it back from the one-hot ports, checks that the outputs are known and the ring disarmed in reset, and checks the reset values of registers 0 to 5, 7, 9 and 15 to 18. Its runs from enable (nominal, fast and slow DCOs, reference duty cycles of 40 and 60%, a detector offset of -20 ps and a DCO whose search leaves fine-1 at 0) each check the order of clear and TDC run, the 14 trials, that M periods at the search's own codes lie within two fine-2 steps of the reference period with fine-2 inside 8 to 40, that the codes are that result plus the bias over M with no borrow, tracking within 40 cycles of the bias wait's end, the first lock with the bias learned (within 60 cycles, 200 at -20 ps), a phase error under 100 ps with lock held, known outputs, the coarse ports against the code register at every edge, and codes that change only while the reference is low. The fast and slow DCOs must move the coarse code up and down from the preset. Relocks from 8 to 6, 6 to 4 and 4 to 8 check that the ring stops with go low, that m changes only while the ring is stopped, that no TDC step runs, and that lock is high by cycle 40 (cycle 35 at seed 1, 35 to 37 over seeds 1 to 10). Writes of M = 9 and 3, of a ceiling of 6 and of a K of 64 must be refused with the error bit, which a write to bit 4 clears. Phase steps of +150 and -150 ps in lock must drop lock within two falling edges of the error passing 100 ps, with lol high, and the gear must take the step back without a restart (lock stayed high on one falling edge past 100 ps and rose again 47 to 61 cycles later over seeds 1 to 10). A drift of the fixed half period by 0.01 ps a cycle over 400 cycles, 13 codes in all, must keep lock on every cycle with no window sample outside and no restart. A step of 1.5 ps, five fine-2 codes, must drop lock within a lock window with lol high and no restart, and lock must return (lock fell 5 or 6 cycles after the step over seeds 1 to 10). Early decisions forced in lock, with the window, the div check and a drift limit of 63 held, must drop lock on the 16th decision at floor + 2 or above without a restart. div_late low in tracking, and a word pushed past fine-2's end with the carry's request forced low, must each raise lol and restart from the TDC step, and lock must return. A ramp of -0.01 ps a cycle in lock must carry fine-1 up by one with the coarse code kept, at most four cycles out of tracking, no TDC step, no lol and no coarse or fine-1 change while the ring runs, and then learn the fine-1 step within 4 codes of the loop model's 26.7 with lock back (it learns 26 or 27). The DCO whose search leaves fine-1 at 0, ramped by +0.01 ps a cycle with registers 17 and 8 at 27 and 167, must carry the coarse code down by one and fine-1 up by six under the same rules and learn the coarse step within 8 codes of 166.7 (it learns 169). At -20 ps of detector offset a positive bias must be learned, the relock to M = 5 must start the gear at the search's result plus the bias over M, and the relock must learn the bias again. A run with register 16 at 127, M = 4 and the detector's noise off checks that the bias starts at -127, that the trials run at fine-2 28, that a search ending at fine-2 29 borrows one fine-1 step of 20 codes to fine-2 17, and that the gear starts from that code less the ceiling's kick mean. Each way into HALT is a case of its own. A TDC too slow for 8 laps must give one retry and then unreachable. A DCO too slow at code 0 with TDC cells of 75 ps, which brings code 0 into the window, must raise unreachable at code 0 by the line-end rule. A DCO too slow at the window's bottom of code 1 with the nominal TDC must raise it there by the window-bottom rule, and the same DCO slower still must reach it through that rule with its trials over 10 ns slow held in HOLD and no coarse or fine-1 change while the ring runs. div_late held low from lock must give one restart and then unreachable on the next loss of lock, with the ring stopped.
 

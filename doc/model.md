@@ -56,7 +56,7 @@ Two window samplers read div at the same instant less and plus t_window (70 ps, 
 
 ### TDC
 
-tdc_go high before an edge starts the TDC ring on it, and the ring stops on the first edge before which tdc_go was low. A lap takes 2 (8 t_cell + t_gate). Within a lap the falling wave leaves the gate after t_gate and clears tap i + 1 after i + 1 more cells, and the rising wave follows a gate delay after the last tap falls. The lap counter adds whole laps and wraps at 64, and tdc_clear high before an edge empties it. N = laps (16 + G) + pos with G = 2 t_gate / t_cell, as the logic decodes it. The model gives N of 307.0, 199.0 and 420.8 against the TDC bench's 306.0, 199.0 and 418.8.
+tdc_go high before an edge starts the TDC ring on it, and the ring stops on the first edge before which tdc_go was low. A lap takes 2 (8 t_cell + t_gate). Within a lap the falling wave leaves the gate after t_gate and clears tap i + 1 after i + 1 more cells, and the rising wave follows a gate delay after the last tap falls. The lap counter adds whole laps and wraps at 64, and tdc_clear high before an edge empties it. N = laps (16 + G) + pos with G = 2 t_gate / t_cell, as the logic decodes it. The model gives N of 285.6, 182.7 and 390.8 against the TDC bench's 284.6, 182.7 and 390.8 (runs in build/preset, doc/tdc.md).
 
 ### Bias
 
@@ -77,7 +77,7 @@ Each corner has one file in model/parameters/, with the run that made each numbe
 | t_kick | 0.1226 ps | 0.1535 ps | 0.2055 ps | kick bench, the unit over a fine-2 load in its ring (0.256, 0.261, 0.254) times t_fine2 |
 | sigma_ring | 2.22 ps a 2.5 ns period | same | same | budget, -95 dBc/Hz at 1 MHz from 400 MHz |
 | t_clk_to_div | 105.920 ps | 145.448 ps | 78.963 ps | loop bench fit |
-| t_cell, t_gate | 64.9, 55.4 ps | 99.9, 81.8 ps | 47.3, 38.9 ps | TDC bench |
+| t_cell, t_gate | 69.8, 53.6 ps | 108.1, 79.7 ps | 51.0, 36.9 ps | TDC bench on the present circuit (doc/tdc.md) |
 | t_twin | 11.34 ps | 13.38 ps | 5.52 ps | twin bench in the same CI run |
 | t_aperture | 29.69 ps | 42.81 ps | 22.19 ps | detector sign bench |
 | t_kick_delay | 890 ps | 1290 ps | 633 ps | detector sign bench, ref to kick |
@@ -128,11 +128,11 @@ The model bench (`python3 -m model.run`, run by signoff at each corner and by `m
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | relock_cycles | 79 | 33 | 58 | 40 |
-| limit_cycle_ps | 17.8 | 22.3 | 19.7 | 60 at slow |
-| bandwidth_mhz | 2.90 | 3.10 | 4.82 | 5 |
-| CPU time of the model bench, the stand-in's figures included | 164 s | 166 s | 187 s | |
+| limit_cycle_ps | 16.8 | 23.3 | 20.7 | 60 at slow |
+| bandwidth_mhz | 2.94 | 3.11 | 4.73 | 5 |
+| CPU time of the model bench, the stand-in's figures included | 145 s | 145 s | 154 s | |
 
-These are the output of `python3 -m model.run --corner C` on the logic of the note "Logic bench around the model". The relock misses at tt and fast come from one pair each, the first relock after enable from M = 8 to M = 4 at -60 ps at tt and 4 to 5 at +60 ps at fast. Every other pair at tt took 34 cycles or less, and at fast 33. Over six noise seeds, 5, 2 and 2 of 360 relocks at tt, slow and fast took more than 40 cycles (note "Relock and the search's last code"). The transfer peaks at 1.4 to 1.6 at 2 MHz at every corner. The rows stay in the pending list, because the model runs on committed parameter sets and reads no netlist of the corner.
+These are the output of `python3 -m model.run --corner C` on the logic of the note "Logic bench around the model" (runs build/runs/model_tt, model_slow and model_fast). The relock misses at tt and fast come from one pair each, the first relock after enable from M = 8 to M = 4 at -60 ps at tt and 4 to 5 at +60 ps at fast. Every other pair at tt took 34 cycles or less, and at fast 33. Over six noise seeds, 5, 2 and 2 of 360 relocks at tt, slow and fast took more than 40 cycles (note "Relock and the search's last code"). The transfer peaks at 1.4 to 1.6 at 2 MHz at every corner. The rows stay in the pending list, because the model runs on committed parameter sets and reads no netlist of the corner.
 
 The bench also prints the Python stand-in's figures under the prefix law_, by the methods above, worst of the three lock points at M = 8 with the stand-in entered at the search's code. `python3 -m model.run --corner C --law-only` prints them alone. The figures below are from that command with `--ratios 8,7,6,5,4`, whose M = 8 lines give the same values.
 
@@ -156,4 +156,4 @@ The loop bench's settling run at tt (build/work/loop/tt_r, CI run of commit 1acc
 
 ## What was run and what was not
 
-The model's tests (tests/model) check the analog side against known answers and the figures against known signals. The law was designed in the Python stand-in with the ring's and the detector's budget noise on. The RTL ran in the model through cocotb for the relock between every pair of ratios, the limit cycle, the bandwidth and the logic bench's cases, with the floor of 1, the carry and the lock rules. The model was compared with the behavioural settling run above, but not with a transistor loop on a phase step. The ring's jitter is a budget, not a simulated noise, and the detector's noise and the window samplers' 70 ps are budgets too. The crossings (slow and cold, fast and hot) have no parameter set.
+The model's tests (tests/model) check the analog side against known answers and the figures against known signals. The law was designed in the Python stand-in with the ring's and the detector's budget noise on. The RTL ran in the model through cocotb for the relock between every pair of ratios, the limit cycle, the bandwidth and the logic bench's cases, with the floor of 1, the carry and the lock rules. The model was compared with the behavioural settling run above, but not with a transistor loop on a phase step. The ring's jitter is a budget, not a simulated noise, and the detector's noise and the window samplers' 70 ps are budgets too. The crossings (slow and cold, fast and hot) have no parameter set. The logic bench's enable cases there take the TDC's delays and the ring's code 0 half period and coarse step of the crossing's block runs onto the slow or fast set.

@@ -6,7 +6,7 @@ The harness (model/cocotb_loop.py) steps the logic one reference cycle at a time
 
 ## Cases
 
-Every case runs at tt, slow and fast, each with a fixed seed and the noise of its parameter set (the ring's jitter and the detector's noise, both budgets). The three step cases draw their seeds from their own range, so the other cases keep the seeds they had before the step cases came.
+Every case runs at tt, slow and fast, each with a fixed seed and the noise of its parameter set (the ring's jitter and the detector's noise, both budgets). The enable cases also run at slow-cold and fast-hot. The step cases and the enable cases draw their seeds from ranges of their own, so the other cases keep the seeds they had before them.
 
 Every phase error is judged less the detector's total lock point, the phase error at which its decisions balance, which the trace records. Where a case gives none, it is the aperture less the twin's lead, 18.4, 29.4 and 16.7 ps at tt, slow and fast. The first lock, each relock, the step cases' ends and the limit cycle all take the error less the lock point.
 
@@ -26,6 +26,7 @@ Every phase error is judged less the detector's total lock point, the phase erro
 | unreachable_slow_ring | slows every ring and TDC delay alike until code 0 runs at 390 MHz | as laps_zero |
 | phase_step, +150 and -150 ps | locks at M = 8 from enable and delays the ring by 150 ps, or advances it, on the rising edge of cycle 160, then runs 160 more cycles. It tests that lock and loss of lock follow a sudden phase error. | the phase error holds under 100 ps over the 20 cycles before the step with lock high, the step finds the ring running, lol rises after the step, and lock is high with the phase error under 100 ps over the last 20 cycles |
 | frequency_step, 30 ps | locks at M = 8 from enable, then slows every ring delay by 0.15% from cycle 160 on, which drifts div 30 ps a reference cycle, and runs 160 more cycles. It tests that lock and loss of lock follow a frequency error that the gear's floor cannot hold. | as phase_step |
+| enable, M = 4 to 8 | writes M in the cycle before enable, so the first preset reads it, and runs 160 cycles. At slow-cold and fast-hot it runs on the slow or fast set with the TDC's cell and gate delays of the tdc bench at the crossing, and the ring's fixed half period and coarse step scaled by the dco_ring bench's code 0 half period and coarse step at the crossing over those at the corner (doc/tdc.md, Preset) | the phase error holds under 100 ps over the last 20 cycles with lock high, unreachable is low and m reads M - 1 at the end |
 
 The model takes new codes at half the reference period whatever the duty, so the duty cases test the logic's own timing. The bias and temperature ramps and the frequency step are parameter changes in the model, and no bench measured their rates. The frequency step slows the ring's fixed, coarse, fine-1, fine-2, top and kick delays alike, so M = 8 periods at the lock codes grow by 30 ps.
 
@@ -43,15 +44,15 @@ Logic that drops lock on two consecutive samples outside the window, on its fall
 
 ## Results
 
-The run below simulated the logic sources with digest cfe6b55c1683 against the model files with digest 844d9d1166bd (RTL in Icarus, model parameters from schematic benches and budgets), with two simulations at once: `python3 scripts/logic_bench.py --pool 2`. It made 312 cases in 75 simulations, took 117.9 s of CPU by its own count and 54 s of wall time, and ended with failures = 14, 3 at tt, 6 at slow and 5 at fast. Every case not named below passed, the lock rule included in every case, and so did all nine step cases.
+The run below simulated the logic sources with digest 711ccc95a3ca against the model files with digest 5a2ffcadbb9c (RTL in Icarus, model parameters from schematic benches and budgets), with two simulations at once: `python3 scripts/logic_bench.py --pool 2` (run build/runs/logic_after). It made 362 cases in 100 simulations, took 163.6 s of CPU by its own count and 47 s of wall time, and ended with failures = 12, 3 at tt, 4 at slow and 5 at fast. Every case not named below passed, the lock rule included in every case, and so did all nine step cases and all 25 enable cases.
 
 | Failed case | Cause |
 |---|---|
 | temperature_slower and temperature_faster, tt, slow and fast (6) | the ramp needs the word to move 0.15 to 0.26 codes a cycle, beyond the gear's floor, and the phase passes 100 ps before a carry, so lol rises and no clean carry is made (note "Temperature ramp faster than the gear can follow") |
 | temperature_slow_ramp_slower at tt, slow and fast, and temperature_slow_ramp_faster at slow and fast, each on its clean check (5) | the first carry takes the fine-1 step register's 20 codes where the parameter sets have about 10, 24 and 27 at fast, tt and slow, so the word lands off, the phase runs away and the sequence restarts (note "First carry with an estimated fine-1 step"). temperature_slow_ramp_faster_tt made three clean carries with lock held |
 | relock_fast, 5 to 4 (1) | 54 cycles. The relock started about two codes off, the residual that the search's last code and the learned bias leave (note "Relock and the search's last code") |
-| bias_ramp_slow, 8 to 5 (1) | 45 cycles, from the same residual |
-| bias_ramp_slow, first lock (1) | the TDC step at cycle 34 still sees the ring about 9% slow while the ramp settles over 60 cycles, twice the bias wait, so the preset falls off the line twice and unreachable rises, as the specification's rule of one TDC retry wants. The case's ramp is four times the bias bench's settling at slow, against the bias wait of two |
+
+The same bench on the logic before the TDC preset's change and with the same model files (run build/runs/logic_before) ended with failures = 63. Every slow case that must lock from enable at M = 8 failed there, the enable case at slow and M = 8 among them, because the preset of -1 was refused twice (note "TDC preset below the line at slow"). bias_ramp_slow, whose first lock and relock from 8 to 5 failed before the change, passes after it, since its first preset below the line is now searched from code 0.
 
 Earlier runs of this bench, on logic sources 9867ddf025e1 before the lock rules were built and on 0654637cd286 before the carry, ended with failures = 80 of 296 and 67 of 200. Their causes (lock held beyond 100 ps after the step cases, lock missed at the floor, the search's lock point, no carry, the coarse code changed under a running ring) are gone in the run above, except the temperature cases.
 

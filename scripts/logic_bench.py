@@ -306,8 +306,8 @@ def check_relock(spec, trace):
     return results
 
 
-def check_enable(spec, trace):
-    """Lock from enable at the ratio written before it, held with the phase error settled at the end."""
+def settled_at_end(trace):
+    """Reasons against a phase error settled under PHASE_LIMIT with lock high over the last cycles."""
     reasons = []
     errors = trace["phase_error"]
     stop = len(errors)
@@ -317,6 +317,12 @@ def check_enable(spec, trace):
     low = sum(1 for high in trace["lock"][stop - SETTLED_CYCLES:] if not high)
     if low:
         reasons.append(f"lock low in {low} of the last {SETTLED_CYCLES} cycles")
+    return reasons
+
+
+def check_enable(spec, trace):
+    """Lock from enable at the ratio written before it, held with the phase error settled at the end."""
+    reasons = settled_at_end(trace)
     if trace["unreachable"][-1]:
         reasons.append("unreachable high")
     if trace["m"][-1] != spec["ratio"] - 1:
@@ -419,13 +425,7 @@ def check_step(spec, trace):
     results.append(("lol", raised, "" if raised else "lol did not rise after the step", None))
 
     # Lock again, with the phase error settled over the last cycles
-    reasons = []
-    error = settled_error(errors, stop, lock_point=lock_point)
-    if error is None or error >= PHASE_LIMIT:
-        reasons.append(f"phase error at the end {describe(error)}")
-    low = sum(1 for high in lock[stop - SETTLED_CYCLES:] if not high)
-    if low:
-        reasons.append(f"lock low in {low} of the last {SETTLED_CYCLES} cycles")
+    reasons = settled_at_end(trace)
     results.append(("relocked", not reasons, "; ".join(reasons), None))
     return results
 

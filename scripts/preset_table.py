@@ -131,10 +131,10 @@ def condition_figures(folder, name):
         values.update(read_figures(bench_log(Path(folder) / f"{bench}_{name}", bench), FIGURES[bench]))
     if values["tdc_failures"] != 0:
         raise TableError(f"the tdc bench at {name} reports {values['tdc_failures']:.0f} failures")
-    for name_int in ("laps", "pos"):
-        if values[name_int] != int(values[name_int]) or values[name_int] < 0:
-            raise TableError(f"{name_int} = {values[name_int]} at {name} is not a count")
-        values[name_int] = int(values[name_int])
+    for figure in ("laps", "pos"):
+        if values[figure] != int(values[figure]) or values[figure] < 0:
+            raise TableError(f"{figure} = {values[figure]} at {name} is not a count")
+        values[figure] = int(values[figure])
     if values["period_ns_code0"] <= 0 or values["coarse_step_ps"] <= 0:
         raise TableError(f"the ring at {name} gives no positive period and step")
     return values
@@ -156,7 +156,7 @@ def simulate(folder, bench, name):
 
 
 def run_all(folder, pool):
-    """Every bench at every condition, the slow ring runs first, each run's CPU printed as it ends."""
+    """Every bench at every condition, the longer ring runs first, each run's CPU printed as it ends."""
     Path(folder).mkdir(parents=True, exist_ok=True)
     jobs = [(bench, name) for bench in reversed(BENCHES) for name in CONDITIONS]
     failed = []

@@ -270,6 +270,44 @@ def test_every_case_name_is_unique_and_seeded():
             assert name in names
 
 
+def test_enable_cases_write_each_ratio_before_enable_at_the_corners_and_crossings():
+    cases = [spec for spec in logic_bench.all_cases(logic_bench.CORNERS) if spec["check"] == "enable"]
+    assert len(cases) == 5 * (len(logic_bench.CORNERS) + len(logic_bench.CROSSINGS))
+    for spec in cases:
+        writes = [event for event in spec["events"] if "write" in event]
+        enable = [event for event in spec["events"] if "en" in event]
+        assert writes == [{"cycle": enable[0]["cycle"] - 1, "write": [0, spec["ratio"]]}]
+    names = {spec["name"]: spec for spec in cases}
+    assert names["enable_m4_slow_cold"]["corner"] == "slow"
+    assert names["enable_m8_fast_hot"]["crossing"] == "fast_hot"
+
+
+def test_enable_cases_are_listed_only_where_their_corner_runs():
+    names = [spec["name"] for spec in logic_bench.all_cases(("tt",))]
+    assert "enable_m6_tt" in names
+    assert not any("slow_cold" in name or "fast_hot" in name for name in names)
+
+
+def test_check_enable_wants_lock_the_phase_settled_no_flag_and_the_ratio(monkeypatch):
+    monkeypatch.setattr(logic_bench, "SETTLED_CYCLES", 5)
+    good = dict(phase_error=[None] * 5 + [10 * PS] * 15, lock=[0] * 10 + [1] * 10, m=[3] * 20)
+    assert logic_bench.check_enable({"ratio": 4}, trace_of(20, **good))[0][1]
+    for change, text in ((dict(m=[7] * 20), "m reads 7 for M = 4"),
+                         (dict(unreachable=[0] * 19 + [1]), "unreachable high"),
+                         (dict(lock=[1] * 17 + [0] * 3), "lock low in 3 of the last 5"),
+                         (dict(phase_error=[10 * PS] * 18 + [150 * PS, 10 * PS]), "phase error at the end 150.0 ps"),
+                         (dict(phase_error=[10 * PS] * 19 + [None]), "ring stopped")):
+        name, passed, reason, _ = logic_bench.check_enable({"ratio": 4}, trace_of(20, **dict(good, **change)))[0]
+        assert not passed and text in reason, change
+
+
+def test_check_enable_judges_the_phase_less_the_lock_point(monkeypatch):
+    monkeypatch.setattr(logic_bench, "SETTLED_CYCLES", 5)
+    late = dict(phase_error=[150 * PS] * 20, lock=[1] * 20, m=[7] * 20)
+    assert not logic_bench.check_enable({"ratio": 8}, trace_of(20, **late))[0][1]
+    assert logic_bench.check_enable({"ratio": 8}, trace_of(20, lock_point=100 * PS, **late))[0][1]
+
+
 def test_check_limit_takes_the_peak_to_peak_of_the_last_window(monkeypatch):
     monkeypatch.setattr(logic_bench, "LIMIT_WINDOW", 4)
     base = dict(track=[1] * 10, lock=[1] * 10)
@@ -307,6 +345,18 @@ def test_resolve_sets_the_fine_ratio_the_boundary_and_the_fastest_code():
         spec = dict(name="case", corner="slow", fastest_mhz=390.0, scale_all=scale_all)
         changed = parameters.with_values(**logic_bench.resolve(spec)["values_s"])
         assert 1 / Dco(changed).period(0, 0, 0) == pytest.approx(390e6)
+
+
+def test_resolve_takes_a_crossing_onto_its_corner():
+    import model
+
+    parameters = model.Parameters.load("fast")
+    crossing = logic_bench.CROSSINGS["fast_hot"]
+    values = logic_bench.resolve(dict(name="case", corner="fast", crossing="fast_hot"))["values_s"]
+    assert values["tdc_cell"] == crossing["tdc_cell"] and values["tdc_gate"] == crossing["tdc_gate"]
+    assert values["fixed"] == pytest.approx(parameters.fixed * crossing["fixed_ratio"])
+    assert values["coarse"] == pytest.approx(parameters.coarse * crossing["coarse_ratio"])
+    assert values["fixed"] > parameters.fixed and values["coarse"] > parameters.coarse
 
 
 # Lock against the phase, the lock point, and the step cases

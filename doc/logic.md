@@ -116,7 +116,7 @@ Counts are reference cycles from the edge where en is seen high.
 | Power-down | while en is low | bias_pd, acq | the ring stops on its next terminal count, the bias takes minus the lock point register, and the carry forgets its learned steps |
 | Bias | BIAS_WAIT | | the bias settles |
 | TDC | 3 | tdc_clear, then tdc_go | the counter clears, the ring runs for the next reference period, then stops |
-| Preset | 1 | m | coarse = S(N, 2M) - K, m takes M - 1, and N is stored |
+| Preset | 1 | m | coarse = S(N, 2M) - K clamped to 0 to 63, m takes M - 1, and N is stored |
 | Search | 28 | go with acq in every other cycle | 14 decisions, each taken on the falling edge one cycle after the trial. The last one also corrects the codes by the bias over M. |
 | Alignment | 1 | go, acq | one last aligned start, with acq still high so a slow last trial stops on its count |
 | First | 1 | go | the gear loads its start word |

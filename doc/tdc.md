@@ -43,7 +43,7 @@ Only one stop phase was simulated at each condition. A sweep of the stop across 
 
 The logic presets the coarse code to S(N, 2M) - K, with N decoded from the count with G at 6 quarter cells and K at 12 (doc/logic.md, Sequence). The search then tries 32 codes, from 12 below the preset clamped to the line to 19 above it. A preset a little below 0 is clamped to code 0 and searched, and a preset is refused only where its own window holds no code of the line.
 
-Because the TDC cells run slower than the line's, the estimate falls short of the ratio's code, most at M = 4, and the shift-and-average estimate is 31% long at M = 7. The table gives the preset and the search's code at each ratio, from the TDC reading above and the dco_ring bench's code 0 half period and coarse step at the same condition (runs in build/preset, schematic). The search's code is the highest coarse code whose ring, with the fine codes at zero, still runs faster than M times the output period. The search's trials hold fine-2 at 12 codes, which adds about a tenth of a coarse step and can move that code down by one. The last two columns count the window's codes below and above it. Below code 0 they include codes off the line, which the search clamps.
+Because the TDC cells run slower than the line's, the estimate falls short of the ratio's code, most at M = 4, and the shift-and-average estimate is 31% long at M = 7. The table gives the preset and the search's code at each ratio, from the TDC reading above and the dco_ring bench's code 0 half period and coarse step at the same condition (runs in build/preset, schematic). The search's code is the highest coarse code whose M periods, with the fine codes at zero, are still shorter than the reference period. The search's trials hold fine-2 at 12 codes, which adds about a tenth of a coarse step and can move that code down by one. The last two columns count the window's codes below and above it. Below code 0 they include codes off the line, which the search clamps.
 
 | Condition | Code 0 half period | Coarse step | N | M | Preset | Search's code | Codes below it | Codes above it |
 |---|---|---|---|---|---|---|---|---|

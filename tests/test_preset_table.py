@@ -136,3 +136,14 @@ def test_a_garbled_ring_log_fails(tmp_path, ring):
     write_condition(tmp_path, "slow", ring=ring)
     with pytest.raises(TableError):
         preset_table.condition_figures(tmp_path, "slow")
+
+
+def test_constants_are_the_logic_s():
+    rtl = preset_table.ROOT / "rtl"
+    regs = (rtl / "regs.sv").read_text()
+    assert f"K_RESET            = {preset_table.K_RESET}," in regs
+    assert f"G_RESET            = {preset_table.G_RESET}," in regs
+    decode = (rtl / "tdc_decode.sv").read_text()
+    assert f"MIN_LAPS     = {preset_table.MIN_LAPS}," in decode
+    assert f"WINDOW_CODES = {preset_table.WINDOW_CODES}\n" in decode
+    assert f"localparam int WINDOW_LOW  = {preset_table.WINDOW_LOW};" in (rtl / "vertick_ctrl.sv").read_text()

@@ -399,3 +399,8 @@ A review of the loop on transistors at every corner, and of the plan's third rev
      - Serious
      - Clamp the preset, refusing only windows off the line. G resets to 6.
      - Logic bench enable cases, M 4 to 8, corners and crossings.
+   * - 77
+     - Enable at M = 4, lock point +60 ps: the word hits fine-2's end, the restart repeats the search, HALT.
+     - Serious
+     - The restart takes the bias from the tracked word.
+     - Logic bench cases at lock points, smoke bench case.

@@ -9,6 +9,8 @@ module learned_bias (
     input  logic              counted,
     input  logic [5:0]        held,
     input  logic              learn,
+    input  logic              guess,
+    input  logic [10:0]       tracked,
     input  logic [3:0]        fine1_count,
     input  logic [5:0]        fine2_count,
     input  logic [10:0]       kick_mean,
@@ -25,7 +27,7 @@ module learned_bias (
     logic [6:0]         span, position;
     logic [10:0]        value;
     logic [15:0]        sum, sum_next;
-    logic [10:0]        mean;
+    logic [10:0]        mean, word;
     logic signed [4:0]  fine1_moved;
     logic signed [16:0] difference;
     logic signed [20:0] product, rounded;
@@ -60,11 +62,14 @@ module learned_bias (
         else if (counted)
             sum <= sum_next;
 
-    // Compare the mean with the search's own result as whole fine words, in 1/32 code
+    // Take the tracked word itself where a spell gave up before the floor test
+    assign word = guess ? tracked : mean;
+
+    // Compare the word with the search's own result as whole fine words, in 1/32 code
     // A borrow or carry of the correction moved fine-1 by one, worth the fine-1 step register.
     assign fine1_moved = $signed({1'b0, fine1_count}) - $signed({1'b0, found_fine1});
     assign difference  = fine1_moved * $signed({1'b0, fine1_step, 5'd0})
-                         + $signed({6'd0, mean}) - $signed({6'd0, found_fine2, 5'd0});
+                         + $signed({6'd0, word}) - $signed({6'd0, found_fine2, 5'd0});
     assign product     = difference * $signed({1'b0, ratio});
     assign rounded     = (product + 21'sd16) >>> 5;
 
@@ -89,6 +94,13 @@ module learned_bias (
             bias    <= learned ? 8'(bias_average) : bias_learned;
             learned <= 1'b1;
         end
+
+        // Estimate the bias from where the word stood when a spell before the first learning gave up
+        // The first search from enable starts at register 16, not at the part's lock point, and a
+        // restart with the same bias repeats the same search. The estimate is not a learning, so the
+        // ceiling's longer wait and the floor test still hold for the next spell.
+        else if (guess && !learned)
+            bias <= bias_learned;
 
     // Divide by the new M through 256 / M, rounded
     always_comb begin

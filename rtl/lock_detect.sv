@@ -26,7 +26,8 @@ module lock_detect #(
     output logic       lost,
     output logic       counted,
     output logic [5:0] held,
-    output logic       learn
+    output logic       learn,
+    output logic       gave_up
 );
 
     logic [5:0]  at_ceiling, run_high, since_anchor;
@@ -70,6 +71,9 @@ module lock_detect #(
 
     // Learn the bias when the floor test first passes in each tracking spell
     assign learn = deciding && !lost && !restart && !drop && floor_met && !settled;
+
+    // Flag a restart at an end of fine-2 or at the ceiling, where the word shows the search's bias
+    assign gave_up = deciding && !lost && (stuck || pushed_end);
 
     // Judge each decision on the falling reference edge where the gear takes it
     always_ff @(negedge ref_clk or negedge rst_n) begin

@@ -64,7 +64,7 @@ module vertick_ctrl #(
     logic signed [7:0] bias;
     logic signed [6:0] correction;
     logic signed [5:0] trial_shift;
-    logic        learned, learn, counted;
+    logic        learned, learn, gave_up, counted;
     logic [5:0]  held;
     logic [10:0] kick_mean, tracked;
 
@@ -140,11 +140,12 @@ module vertick_ctrl #(
     assign tracked = {gear_word, 5'd0} + kick_mean;
 
     // Learn the bias from the mean tracked word over the lock window, and start it from the lock point at enable
-    // A carry moves the word by a step that is only estimated, so no bias is learned after one until
-    // the next search.
+    // A carry moves the word by a step that is only estimated, so no bias is learned or estimated after
+    // one until the next search.
     learned_bias learned_bias (
         .ref_clk, .rst_n, .clear(bias_pd), .lock_point, .ratio({1'b0, m} + 4'd1), .window(lock_window),
-        .counted, .held, .learn(learn && !carried), .fine1_count(search_fine1_count),
+        .counted, .held, .learn(learn && !carried), .guess(gave_up && !carried), .tracked,
+        .fine1_count(search_fine1_count),
         .fine2_count(gear_fine2_count), .kick_mean, .found_fine1, .found_fine2, .fine1_step, .bias, .learned,
         .correction, .trial_shift
     );
@@ -170,7 +171,7 @@ module vertick_ctrl #(
         .reversal(gear_reversal), .level(gear_level_next), .level_floor(gear_floor_bound),
         .level_ceiling(gear_ceiling_bound), .pushed_end(gear_pushed_end), .div_late, .window_early,
         .window_late, .learned, .carried, .window(lock_window), .tracked, .drift_limit(lock_drift), .lock,
-        .lol, .lost, .counted, .held, .learn
+        .lol, .lost, .counted, .held, .learn, .gave_up
     );
 
     // Carry at a fine-2 end while the ring is stopped

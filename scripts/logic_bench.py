@@ -79,6 +79,17 @@ STEP_SEED = 500
 ENABLE_SEED = 600
 ENABLE_CYCLES = FIRST_WRITE
 
+# Enable at each ratio with the detector's total lock point across its range and the target moved
+# across a coarse step in tenths, so the search's fine-2 lands at every place within a fine-1 step.
+# The search's lock point of one mismatch sample at slow lay between 62 and 64 ps on transistors,
+# above the static phase error row's 60 ps, so the cases reach 64 ps. The runs are long enough for
+# a restart and a second search to lock or stop in HALT. These cases take their seeds from
+# ENABLE_LOCK_SEED on.
+ENABLE_LOCK_SEED = 700
+ENABLE_LOCK_POINTS_PS = (-60.0, 0.0, 60.0, 64.0)
+ENABLE_SHARES = tuple(round(0.1 * step, 1) for step in range(-5, 6))
+ENABLE_LOCK_CYCLES = 300
+
 # Crossings of the specification's ranges, each on the parameter set of the corner it leaves
 # The TDC's cell and gate delays are those of the tdc bench at the crossing. The ring's fixed half
 # period and coarse step are the set's own, scaled by the dco_ring bench's code 0 half period and
@@ -176,6 +187,7 @@ def all_cases(corners):
                           fastest_mhz=UNREACHABLE_MHZ, scale_all=True))
         cases.extend(step_cases(corner, STEP_SEED + 10 * CORNERS.index(corner)))
         cases.extend(enable_cases(corner, ENABLE_SEED + 10 * CORNERS.index(corner)))
+        cases.extend(enable_lock_point_cases(corner, ENABLE_LOCK_SEED + 1000 * CORNERS.index(corner)))
 
     # Enable at each ratio at the crossings that leave these corners
     for index, (crossing, settings) in enumerate(CROSSINGS.items()):
@@ -193,6 +205,20 @@ def enable_cases(corner, seed, crossing=None):
         events = enable_events() + [{"cycle": ENABLE_CYCLE - 1, "write": [REGISTER_M, ratio]}]
         cases.append(case(f"enable_m{ratio}_{where}", corner, seed, ENABLE_CYCLES, events, "enable",
                           ratio=ratio, crossing=crossing))
+    return cases
+
+
+def enable_lock_point_cases(corner, seed):
+    """Lock from enable at each ratio, M written before enable, at each lock point and coarse share."""
+    cases = []
+    for ratio in cocotb_loop.RATIOS:
+        for lock_point in ENABLE_LOCK_POINTS_PS:
+            for share in ENABLE_SHARES:
+                seed += 1
+                events = enable_events() + [{"cycle": ENABLE_CYCLE - 1, "write": [REGISTER_M, ratio]}]
+                cases.append(case(f"enable_m{ratio}_{lock_point:+.0f}ps_{share:+.1f}_{corner}", corner, seed,
+                                  ENABLE_LOCK_CYCLES, events, "enable", ratio=ratio, lock_point_ps=lock_point,
+                                  coarse_share=share))
     return cases
 
 

@@ -271,7 +271,8 @@ def test_every_case_name_is_unique_and_seeded():
 
 
 def test_enable_cases_write_each_ratio_before_enable_at_the_corners_and_crossings():
-    cases = [spec for spec in logic_bench.all_cases(logic_bench.CORNERS) if spec["check"] == "enable"]
+    cases = [spec for spec in logic_bench.all_cases(logic_bench.CORNERS)
+             if spec["check"] == "enable" and "lock_point_ps" not in spec]
     assert len(cases) == 5 * (len(logic_bench.CORNERS) + len(logic_bench.CROSSINGS))
     for spec in cases:
         writes = [event for event in spec["events"] if "write" in event]
@@ -280,6 +281,36 @@ def test_enable_cases_write_each_ratio_before_enable_at_the_corners_and_crossing
     names = {spec["name"]: spec for spec in cases}
     assert names["enable_m4_slow_cold"]["corner"] == "slow"
     assert names["enable_m8_fast_hot"]["crossing"] == "fast_hot"
+
+
+def test_enable_lock_point_cases_cover_each_ratio_lock_point_and_share_at_each_corner():
+    cases = [spec for spec in logic_bench.all_cases(logic_bench.CORNERS)
+             if spec["check"] == "enable" and "lock_point_ps" in spec]
+    assert logic_bench.ENABLE_SHARES == (-0.5, -0.4, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4, 0.5)
+    assert {-60.0, 0.0, 60.0} <= set(logic_bench.ENABLE_LOCK_POINTS_PS)
+    grid = {(spec["corner"], spec["ratio"], spec["lock_point_ps"], spec["coarse_share"]) for spec in cases}
+    assert len(grid) == len(cases) == (len(logic_bench.CORNERS) * 5 * len(logic_bench.ENABLE_LOCK_POINTS_PS)
+                                       * len(logic_bench.ENABLE_SHARES))
+    for spec in cases:
+        assert spec["cycles"] == logic_bench.ENABLE_LOCK_CYCLES
+        writes = [event for event in spec["events"] if "write" in event]
+        enable = [event for event in spec["events"] if "en" in event]
+        assert writes == [{"cycle": enable[0]["cycle"] - 1, "write": [0, spec["ratio"]]}]
+    names = {spec["name"]: spec for spec in cases}
+    spec = names["enable_m4_+60ps_-0.3_slow"]
+    assert (spec["corner"], spec["ratio"], spec["lock_point_ps"], spec["coarse_share"]) == ("slow", 4, 60.0, -0.3)
+
+
+def test_enable_lock_point_cases_move_the_fixed_half_period_by_the_share_of_a_coarse_step():
+    import model
+
+    parameters = model.Parameters.load("fast")
+    cases = {spec["name"]: spec for spec in logic_bench.all_cases(("fast",))}
+    low = logic_bench.resolve(cases["enable_m5_-60ps_-0.5_fast"])
+    high = logic_bench.resolve(cases["enable_m5_-60ps_+0.2_fast"])
+    assert low["values_s"]["fixed"] == pytest.approx(parameters.fixed - 0.5 * parameters.coarse)
+    assert high["values_s"]["fixed"] == pytest.approx(parameters.fixed + 0.2 * parameters.coarse)
+    assert low["lock_point_ps"] == high["lock_point_ps"] == -60.0
 
 
 def test_enable_cases_are_listed_only_where_their_corner_runs():

@@ -471,7 +471,7 @@ module vertick_ctrl_tb;
 
     // Cases
     initial begin
-        int preset, nominal, fast, slow, cycles, clears, state, lock_cycles;
+        int preset, nominal, fast, slow, cycles, clears, state, lock_cycles, expected;
         int bias, search_count, start;
 
         $display("vertick_ctrl smoke bench at M = 8");
@@ -753,6 +753,40 @@ module vertick_ctrl_tb;
               int'(dut.gear.integral) == 32 * int'(dut.search_fine2_count) - int'(dut.gear.mean_entry));
         fixed_half = 600.0;
         detector_noise = 2.0;
+
+        // Estimate the bias where the first spell from enable gives up, and lock on the next search
+        // An offset of +60 ps is 100 fine-2 period steps of this loop, 12.5 codes at M = 8, and the
+        // first search starts from register 16 at 0. Its word runs into fine-2's end or stays at the
+        // ceiling, which restarts the sequence. The restart must take the bias from the word.
+        detector_offset = 60.0;
+        reset_logic();
+        #1000 en = 1'b1;
+        for (cycles = 0; cycles < 300 && !(dut.gave_up && !dut.carried && !dut.learned); cycles++) begin
+            @(negedge ref_clk);
+            #1;
+        end
+        expected = 8 * (int'(dut.tracked) + 32 * ((int'(dut.search_fine1_count) - int'(dut.found_fine1))
+                                                  * int'(dut.fine1_step) - int'(dut.found_fine2)));
+        expected = expected >= 0 ? (expected + 16) / 32 : -((-expected + 15) / 32);
+        expected = expected > 127 ? 127 : expected < -128 ? -128 : expected;
+        @(negedge ref_clk);
+        #1;
+        $display("detector offset +60 ps: the first spell gave up after %0d falling edges, word %0d/32 against the search's %0d, bias %0d (expected %0d)",
+                 cycles, dut.tracked, dut.found_fine2, read_register(4'd6), expected);
+        check("detector offset +60 ps: the first spell gives up and the bias takes the word's estimate, not a learning",
+              cycles < 300 && read_register(4'd6) == expected && expected < 0 && dut.learned === 1'b0);
+        clears = 0;
+        for (cycles = 0; cycles < 300 && !lock && !unreachable; cycles++) begin
+            @(posedge ref_clk);
+            #1;
+            if (tdc_clear)
+                clears++;
+        end
+        $display("detector offset +60 ps: lock %0d cycles after the estimate, %0d TDC clears, unreachable %b, learned bias %0d",
+                 cycles, clears, unreachable, read_register(4'd6));
+        check("detector offset +60 ps: lock after one restart, with the bias learned and unreachable low",
+              lock === 1'b1 && unreachable === 1'b0 && clears == 1 && dut.learned === 1'b1);
+        detector_offset = 0.0;
 
         // Raise unreachable after a TDC retry when the TDC ring completes too few laps
         tdc_cell = 1000.0;

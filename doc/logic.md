@@ -62,7 +62,7 @@ A write outside a register's range is refused and sets the error bit. Writes to 
 | 3 | gear floor | read, write | 1 | 0 to 5 |
 | 4 | gear ceiling | read, write | 4 | 0 to 5. The ceiling wins where the floor is above it. |
 | 5 | kick at the ceiling | read, write | 31 | 0 to 31, 0 disables the kick |
-| 6 | learned bias | read | 0 | signed, M times the fine-2 codes from the search's own result to the mean tracked word. It takes minus register 16 on every falling edge while the bias is powered down. |
+| 6 | learned bias | read | 0 | signed, M times the fine-2 codes from the search's own result to the mean tracked word. It takes minus register 16 on every falling edge while the bias is powered down, and an estimate from the tracked word where a spell before the first learning restarts (see Learned bias). |
 | 7 | status | read, write | 0 | {3'b0, error, 1'b0, unreachable, lol, lock}. Writing 1 to bit 4 clears error. |
 | 8 | coarse step | read, write | 0 written, reads 110 | 0 to 255. A write gives the coarse step in fine-2 codes for the first coarse carry, and 0 stands for 5.5 fine-1 steps. A read gives the step the carry uses, which is the written value, 5.5 times the carry's fine-1 step (rounded down) where that is 0, or the step that a coarse carry measured. |
 | 9 | lock window | read, write | 16 | 4 to 63, decisions at the gear's floor or one level above, with the phase window held, for the floor test of lock |
@@ -80,7 +80,7 @@ The reset values of K and G come from the tdc and dco_ring benches on the schema
 
 The reset values of the gear floor, ceiling, kick and kick units are the tracking law that the model chose with the ring's and the detector's budget noise on (floor 1, ceiling 4, kick 31, a kick unit of a quarter of a fine-2 load). At the floor of 1 the integral step is 2/32 code and the kick 3 units, so an early decision moves the phase about 6 to 10 ps more than a late one at M = 8, about the ring's walk in a reference cycle.
 
-The reset values of registers 16 to 18 come from the model's parameter sets (model/parameters). The natural lock point, the aperture less the twin's lead, is 18.4, 29.4 and 16.7 ps at tt, slow and fast, which is 19.2, 25.0 and 10.3 fine-2 period steps of 0.956, 1.176 and 1.616 ps. A part's total lock point may lie anywhere from -60 to +60 ps, the static phase error row's limit, which is -63 to +63 steps at tt. Register 16 takes 0, the middle of that range, so the first search from enable starts at most 63, 51 and 37 steps from its bias, 7.8, 6.4 and 4.6 codes at M = 8. The typical set's 19 would leave 82 steps at -60 ps, and with it the first lock at tt never came in one relock run of the model, so no relock learned a bias (note "Lock point register at the natural lock point").
+The reset values of registers 16 to 18 come from the model's parameter sets (model/parameters). The natural lock point, the aperture less the twin's lead, is 18.4, 29.4 and 16.7 ps at tt, slow and fast, which is 19.2, 25.0 and 10.3 fine-2 period steps of 0.956, 1.176 and 1.616 ps. Register 16 takes 0. The typical set's 19 would leave the first search 82 steps from its bias at -60 ps, and with it the first lock at tt never came in one relock run of the model, so no relock learned a bias (note "Lock point register at the natural lock point"). With register 16 at 0 the first lock from enable comes at every M from 4 to 8 at tt, slow and fast, at every tenth of a coarse step, for total lock points from -105 to +60 ps (logic bench at -60, 0 and +60 ps, and runs by hand at -105 ps at every M and at -90 and -75 ps at M = 4, note "First lock from enable at a large lock point"). Above +60 ps some positions at M = 4 and 5 stop in HALT, 2 of the 55 runs at tt at +64 ps. A search that starts from the wrong bias can end its word out of fine-2's reach, and the restart then takes its bias from the tracked word (see Learned bias).
 
 The fine-1 steps span 9.7 to 29.0 fine-2 codes over the three sets (fast's 7.9 and 9.0 ps against its 0.808 ps fine-2 step, slow's 17.0 and 15.0 ps against 0.588 ps). Register 17 takes 20, near the middle, so a borrow or carry lands within about 10 codes at every corner.
 
@@ -224,12 +224,15 @@ The three rules that keep tracking act only while lock is high, and each restart
 | tracked | in | 11 | W's whole codes plus the kick's mean, in 1/32 code |
 | lock, lol | out | 1, 1 | status |
 | lost | out | 1 | the restart request to the sequencer |
+| gave_up | out | 1 | this decision restarts at a fine-2 end or at the ceiling, for the learned bias's estimate |
 | counted, held | out | 1, 6 | this decision counts toward lock, and the count before it |
 | learn | out | 1 | the floor test passes for the first time in this spell of tracking |
 
 ### Learned bias
 
-The bias is M times the distance, in fine-2 codes, from the search's own result to the tracked word. A search with a positive lock point ends long, so the bias is then negative. At enable, and while the bias is powered down, it takes minus register 16. Each spell of tracking learns it once, when the floor test of lock first passes, from the mean over the lock window as below. The first bias learned after enable replaces the register's, and each later one is averaged with the bias before it, which halves the weight of any one search's noise. The short lock comes before the word has settled, so it learns nothing. No bias is learned after a carry until the next search, because the carried word holds the step's error as well as the search's. Relocks use the last bias learned, or the lock point register's where none has been.
+The bias is M times the distance, in fine-2 codes, from the search's own result to the tracked word. A search with a positive lock point ends long, so the bias is then negative. At enable, and while the bias is powered down, it takes minus register 16.
+
+The first search from enable starts from that register, not from the part's lock point, and at M = 4 it can end 16 codes long for a lock point of 60 ps. Its word may then run into an end of fine-2 while the gear is high, or stay at the ceiling, and either restarts the sequence. A restart with the same bias would repeat the same search. So where a spell gives up at a fine-2 end or at the ceiling before the first learning since enable, with no carry since its search, the bias takes M times the tracked word of that decision less the search's own result, by step 3 below with that word in place of the mean. This estimate is not a learning. The next spell keeps the ceiling's longer wait and the floor test, and its first learning replaces the estimate. Each spell of tracking learns it once, when the floor test of lock first passes, from the mean over the lock window as below. The first bias learned after enable replaces the register's, and each later one is averaged with the bias before it, which halves the weight of any one search's noise. The short lock comes before the word has settled, so it learns nothing. No bias is learned after a carry until the next search, because the carried word holds the step's error as well as the search's. Relocks use the last bias learned, or the lock point register's where none has been.
 
 1. Each decision counted toward lock adds the fine-2 count of its cycle and the kick's mean, in 1/32 code, to a sum. The sum covers the last 2^k decisions of the lock window, with 2^k the largest power of two not above register 9 (16 at reset), and restarts 2^k decisions before the floor test passes.
 2. The mean is the sum shifted down by k. The sigma-delta's carry makes the fine-2 count's mean follow W's fraction.
@@ -244,6 +247,7 @@ The search takes round(bias / M) and round(bias / 2M) through 256 / M, rounded. 
 | lock_point | in | 8, signed | register 16 |
 | ratio | in | 4 | M in force, m + 1 |
 | window, counted, held, learn | in | 6, 1, 6, 1 | the lock window and lock_detect's count, with learn held low after a carry |
+| guess, tracked | in | 1, 11 | lock_detect's gave_up, held low after a carry, and the tracked word in 1/32 code |
 | fine1_count, fine2_count, kick_mean | in | 4, 6, 11 | the search's corrected fine-1, the gear's fine-2 count and the kick's mean in 1/32 code |
 | found_fine1, found_fine2, fine1_step | in | 4, 6, 6 | the search's own result and register 17 |
 | bias, learned | out | 8 signed, 1 | register 6, and a bias learned since enable |
@@ -274,7 +278,7 @@ track is low for four cycles when the ring stops within a cycle. Lock falls whil
 
 C is the coarse step in fine-2 codes (register 8). Q is 5 where C - 5S lies from 0 to S, and 4 or 6 where it falls below 0 or reaches S, so the rest stays under one fine-1 step. Where fine-1 and the coarse code are both at an end, no carry is made, the word runs into its end and loss of lock follows. The gear reloads at its ceiling after every carry because the step S is only an estimate until measured, and a word that lands several codes off needs the ceiling's slew.
 
-With the reset kick and kick units the kick's mean is 2 codes or more at level 3 and above (4 at the ceiling), so the level word cannot fall below 2 while W stays at 0 or above. The exception for the ends therefore acts only at the high end at those levels. A word that falls through the low zone while the gear is still high runs into 0 and restarts the sequence instead of carrying.
+With the reset kick and kick units the kick's mean is 2 codes or more at level 3 and above (4 at the ceiling), so the level word cannot fall below 2 while W stays at 0 or above. The exception for the ends therefore acts only at the high end at those levels. A word that falls through the low zone while the gear is still high runs into 0 and restarts the sequence instead of carrying. Before the first learned bias that restart also estimates the bias from the word, so the next search ends where the ring needs it.
 
 S starts at the fine-1 step register (register 17) and C at register 8, or at 5.5 S where register 8 is 0, the middle of the coarse to fine-1 ratios of 5.1 to 5.8 in the model's parameter sets. Each carry measures the step it used. When the gear first reaches its floor in tracking after a carry, the level word has settled where the ring needs it, and the distance from where the carry put it is the step's error. The logic adds that error to S after a fine-1 carry, or to C after a coarse carry, and uses the learned value from then on. Once a step is learned, a write of register 17 or 8 reaches the carry only after en falls, which clears the learned steps. The search's correction and the learned bias always take register 17 as written. The settled word also moves with any drift during the settling, so a fast ramp leaves the learned step a few codes off.
 
@@ -294,26 +298,26 @@ The sequencer remembers a restart until lock next rises, and a write of M or en 
 
 ## Results
 
-Every figure below comes from the RTL in Icarus 13 against behavioural models in SystemVerilog, from ngspice's d_cosim running the logic alone, or from Yosys. None of them comes from a transistor run. Each CPU time comes from one run on a machine shared with other jobs, at a load of about 10 on 8 cores. A second run of the smoke bench alone at seed 1 took 10.4 s, so read the times as rough.
+Every figure below comes from the RTL in Icarus 13 against behavioural models in SystemVerilog, from ngspice's d_cosim running the logic alone, or from Yosys. None of them comes from a transistor run. Each CPU time comes from one run on an 8-core machine at a load of about 1 to 2.
 
 | Run | Figure | CPU time |
 |---|---|---|
-| make rtl-test, TDC decode bench | 30 passed, 0 failed | 7.4 s for the whole of make rtl-test, builds included |
-| make rtl-test, smoke bench, seed 1 | 170 passed, 0 failed | in the row above |
+| make rtl-test, TDC decode bench | 30 passed, 0 failed | 9.4 s for the whole of make rtl-test, builds included |
+| make rtl-test, smoke bench, seed 1 | 174 passed, 0 failed | in the row above |
 | make rtl-test, tracking entry bench | 22 passed, 0 failed | in the row above |
 | make rtl-test, d_cosim top bench | 14 passed, 0 failed | in the row above |
-| vvp -n build/rtl/vertick_ctrl_tb.vvp +seed=N, N = 2 to 10 | 170 passed, 0 failed at every seed | 58.2 s for the nine |
+| vvp -n build/rtl/vertick_ctrl_tb.vvp +seed=N, N = 2 to 10 | 174 passed, 0 failed at every seed | 82.6 s for the nine |
 | make logic-reset | unknown_outputs = 0, 175 reference edges checked, lock 85 cycles after enable | 0.1 s |
-| make rtl-synth (Yosys read_slang, synth -top vertick_ctrl) | passes, 4,736 cells, 287 flip-flops (187 on the falling edge, 100 on the rising), no latches | 4.5 s |
-| python3 -m pytest tests/rtl | 16 passed | 1.3 s |
+| make rtl-synth (Yosys read_slang, synth -top vertick_ctrl) | passes, 4,740 cells, 287 flip-flops (187 on the falling edge, 100 on the rising), no latches | 4.6 s |
+| python3 -m pytest tests/rtl | 16 passed | 3.2 s |
 
 The TDC decode bench, tests/rtl/tdc_decode_tb.sv, drives tdc_decode alone. It checks N at every edge position within a lap, G in quarter cells, the estimate at M = 4, 5, 7 and 8, a preset clamped to code 0 from -1 and from -19 and refused at -20, a preset clamped to code 63 from 74 and 75 and refused at 76, the refusal of 7 laps, and the stored N at a new M.
 
-The smoke bench, tests/rtl/vertick_ctrl_tb.sv, runs the loop model in tests/rtl/vertick_loop_model.svh at M = 8 unless a case writes another. Its DCO has a fixed half period (600 ps nominal), a coarse step of 50 ps, fine-1 and fine-2 steps of 8 and 0.3 ps and a kick unit of 0.075 ps (a quarter of a fine-2 load), all of half period. Its detector samples div 150 ps after the reference edge with 2 ps rms of seeded noise, its window samplers sample 70 ps either side with their own seeded noise, its TDC cell is 50 ps, and ring_stopped follows the model's ring. The bench first drives every coarse code onto the decoder and reads it back from the one-hot ports, checks that the outputs are known and the ring disarmed in reset, and checks the reset values of registers 0 to 5, 7, 9 and 15 to 18. Its runs from enable (nominal, fast and slow DCOs, reference duty cycles of 40 and 60%, a detector offset of -20 ps and a DCO whose search leaves fine-1 at 0) each check the order of clear and TDC run, the 14 trials, that M periods at the search's own codes lie within two fine-2 steps of the reference period with fine-2 inside 8 to 40, that the codes are that result plus the bias over M with no borrow, tracking within 40 cycles of the bias wait's end, the first lock with the bias learned (within 60 cycles, 200 at -20 ps), a phase error under 100 ps with lock held, known outputs, the coarse ports against the code register at every edge, and codes that change only while the reference is low. The fast and slow DCOs must move the coarse code up and down from the preset. Relocks from 8 to 6, 6 to 4 and 4 to 8 check that the ring stops with go low, that m changes only while the ring is stopped, that no TDC step runs, and that lock is high by cycle 40 (cycle 35 at seed 1, 35 to 37 over seeds 1 to 10). Writes of M = 9 and 3, of a ceiling of 6 and of a K of 64 must be refused with the error bit, which a write to bit 4 clears. Phase steps of +150 and -150 ps in lock must drop lock within two falling edges of the error passing 100 ps, with lol high, and the gear must take the step back without a restart (lock stayed high on one falling edge past 100 ps and rose again 47 to 61 cycles later over seeds 1 to 10). A drift of the fixed half period by 0.01 ps a cycle over 400 cycles, 13 codes in all, must keep lock on every cycle with no window sample outside and no restart. A step of 1.5 ps, five fine-2 codes, must drop lock within a lock window with lol high and no restart, and lock must return (lock fell 5 or 6 cycles after the step over seeds 1 to 10). Early decisions forced in lock, with the window, the div check and a drift limit of 63 held, must drop lock on the 16th decision at floor + 2 or above without a restart. div_late low in tracking, and a word pushed past fine-2's end with the carry's request forced low, must each raise lol and restart from the TDC step, and lock must return. A ramp of -0.01 ps a cycle in lock must carry fine-1 up by one with the coarse code kept, at most four cycles out of tracking, no TDC step, no lol and no coarse or fine-1 change while the ring runs, and then learn the fine-1 step within 4 codes of the loop model's 26.7 with lock back (it learns 26 or 27). The DCO whose search leaves fine-1 at 0, ramped by +0.01 ps a cycle with registers 17 and 8 at 27 and 167, must carry the coarse code down by one and fine-1 up by six under the same rules and learn the coarse step within 8 codes of 166.7 (it learns 169). At -20 ps of detector offset a positive bias must be learned, the relock to M = 5 must start the gear at the search's result plus the bias over M, and the relock must learn the bias again. A run with register 16 at 127, M = 4 and the detector's noise off checks that the bias starts at -127, that the trials run at fine-2 28, that a search ending at fine-2 29 borrows one fine-1 step of 20 codes to fine-2 17, and that the gear starts from that code less the ceiling's kick mean. Each way into HALT is a case of its own. A TDC too slow for 8 laps must give one retry and then unreachable. A DCO too slow at code 0 with TDC cells of 75 ps, which brings code 0 into the window, must raise unreachable at code 0 by the line-end rule. A DCO too slow at the window's bottom of code 1 with the nominal TDC must raise it there by the window-bottom rule, and the same DCO slower still must reach it through that rule with its trials over 10 ns slow held in HOLD and no coarse or fine-1 change while the ring runs. div_late held low from lock must give one restart and then unreachable on the next loss of lock, with the ring stopped.
+The smoke bench, tests/rtl/vertick_ctrl_tb.sv, runs the loop model in tests/rtl/vertick_loop_model.svh at M = 8 unless a case writes another. Its DCO has a fixed half period (600 ps nominal), a coarse step of 50 ps, fine-1 and fine-2 steps of 8 and 0.3 ps and a kick unit of 0.075 ps (a quarter of a fine-2 load), all of half period. Its detector samples div 150 ps after the reference edge with 2 ps rms of seeded noise, its window samplers sample 70 ps either side with their own seeded noise, its TDC cell is 50 ps, and ring_stopped follows the model's ring. The bench first drives every coarse code onto the decoder and reads it back from the one-hot ports, checks that the outputs are known and the ring disarmed in reset, and checks the reset values of registers 0 to 5, 7, 9 and 15 to 18. Its runs from enable (nominal, fast and slow DCOs, reference duty cycles of 40 and 60%, a detector offset of -20 ps and a DCO whose search leaves fine-1 at 0) each check the order of clear and TDC run, the 14 trials, that M periods at the search's own codes lie within two fine-2 steps of the reference period with fine-2 inside 8 to 40, that the codes are that result plus the bias over M with no borrow, tracking within 40 cycles of the bias wait's end, the first lock with the bias learned (within 60 cycles, 200 at -20 ps), a phase error under 100 ps with lock held, known outputs, the coarse ports against the code register at every edge, and codes that change only while the reference is low. The fast and slow DCOs must move the coarse code up and down from the preset. Relocks from 8 to 6, 6 to 4 and 4 to 8 check that the ring stops with go low, that m changes only while the ring is stopped, that no TDC step runs, and that lock is high by cycle 40 (cycle 35 at seed 1, 35 to 37 over seeds 1 to 10). Writes of M = 9 and 3, of a ceiling of 6 and of a K of 64 must be refused with the error bit, which a write to bit 4 clears. Phase steps of +150 and -150 ps in lock must drop lock within two falling edges of the error passing 100 ps, with lol high, and the gear must take the step back without a restart (lock stayed high on one falling edge past 100 ps and rose again 47 to 61 cycles later over seeds 1 to 10). A drift of the fixed half period by 0.01 ps a cycle over 400 cycles, 13 codes in all, must keep lock on every cycle with no window sample outside and no restart. A step of 1.5 ps, five fine-2 codes, must drop lock within a lock window with lol high and no restart, and lock must return (lock fell 5 or 6 cycles after the step over seeds 1 to 10). Early decisions forced in lock, with the window, the div check and a drift limit of 63 held, must drop lock on the 16th decision at floor + 2 or above without a restart. div_late low in tracking, and a word pushed past fine-2's end with the carry's request forced low, must each raise lol and restart from the TDC step, and lock must return. A ramp of -0.01 ps a cycle in lock must carry fine-1 up by one with the coarse code kept, at most four cycles out of tracking, no TDC step, no lol and no coarse or fine-1 change while the ring runs, and then learn the fine-1 step within 4 codes of the loop model's 26.7 with lock back (it learns 26 or 27). The DCO whose search leaves fine-1 at 0, ramped by +0.01 ps a cycle with registers 17 and 8 at 27 and 167, must carry the coarse code down by one and fine-1 up by six under the same rules and learn the coarse step within 8 codes of 166.7 (it learns 169). At -20 ps of detector offset a positive bias must be learned, the relock to M = 5 must start the gear at the search's result plus the bias over M, and the relock must learn the bias again. A run with register 16 at 127, M = 4 and the detector's noise off checks that the bias starts at -127, that the trials run at fine-2 28, that a search ending at fine-2 29 borrows one fine-1 step of 20 codes to fine-2 17, and that the gear starts from that code less the ceiling's kick mean. At +60 ps of detector offset from enable, with register 16 at 0, the first spell must give up before 300 falling edges with the bias at M times the tracked word less the search's own result, rounded, and not learned, and lock must then come after one TDC step with the bias learned and unreachable low (the spell gave up after 86 to 90 falling edges with estimates of -57 to -73, and lock came 69 to 85 cycles later, over seeds 1 to 10). Each way into HALT is a case of its own. A TDC too slow for 8 laps must give one retry and then unreachable. A DCO too slow at code 0 with TDC cells of 75 ps, which brings code 0 into the window, must raise unreachable at code 0 by the line-end rule. A DCO too slow at the window's bottom of code 1 with the nominal TDC must raise it there by the window-bottom rule, and the same DCO slower still must reach it through that rule with its trials over 10 ns slow held in HOLD and no coarse or fine-1 change while the ring runs. div_late held low from lock must give one restart and then unreachable on the next loss of lock, with the ring stopped.
 
 The tracking entry bench compares the gear with a reference model of the law from the entry on and over 400 random decisions, with the compensation at 4 and 8 units a code and off, checks that 3 units a code are refused, and checks loss of lock after 16 decisions at the ceiling with the restart from the TDC step. The d_cosim top bench checks that the image's top writes M, K and G from its constant inputs and enters tracking at M = 6 with fine-2 at FINE2 less the kick's mean, that an image built with KICK_UNITS at 0 enters at FINE2, and that an image built with HOLD keeps fine-2, the kick and track over 20 toggled decisions. It also checks entries at cycle 0 with KICK_UNITS 0, 4 and 8 (note "Tracking entry at cycle 0 took the reset registers"), and that an M of 9 there is not loaded and sets the error bit. tests/rtl/test_entry_cosim.py runs the same entry at cycle 0 in ngspice's d_cosim with the logic alone.
 
-The gear's structure alone, without the compensation of the kick's mean, hunted between levels 1 and 4 in this loop and seldom locked (note "Gear hunting in the smoke bench's loop"). A detector offset of +60 ps is 100 of the loop's fine-2 period steps of 0.6 ps, 12.5 codes at M = 8, and it still fails the first lock in this loop with register 16 at its reset value of 0. In one hand run of the smoke bench with the offset case at +60 ps and seed 1 on this logic, not kept as a case, the search ended at fine-1 0 and fine-2 13. The word then ran into 0 with the gear at its ceiling, where the low zone's carry cannot act (see Carry), and the sequence restarted. The second search ended at coarse 12 and fine-1 6, its word ran into 0 in the same way, and the logic stopped in HALT. The cause before the carry was built is in the note "First lock at a detector offset of +60 ps".
+The gear's structure alone, without the compensation of the kick's mean, hunted between levels 1 and 4 in this loop and seldom locked (note "Gear hunting in the smoke bench's loop"). A detector offset of +60 ps is 100 of the loop's fine-2 period steps of 0.6 ps, 12.5 codes at M = 8. With register 16 at its reset value of 0, the first spell from enable gives up with its word at fine-2's 0 and the gear at its ceiling, and the bias takes the word's estimate. The smoke bench's case at +60 ps checks that estimate against the learning's formula and the lock after one restart (note "First lock from enable at a large lock point"). The cause before the carry was built is in the note "First lock at a detector offset of +60 ps".
 
 The logic bench around the model, with its failures by name and cause, is in the note "Logic bench around the model". The search's correction at total lock points of -60, 0 and +60 ps at each corner, run on an earlier build of this logic, is in the note "Search correction at total lock points of -60, 0 and +60 ps".
 

@@ -6,7 +6,7 @@ The harness (model/cocotb_loop.py) steps the logic one reference cycle at a time
 
 ## Cases
 
-Every case runs at tt, slow and fast, each with a fixed seed and the noise of its parameter set (the ring's jitter and the detector's noise, both budgets). The enable cases also run at slow-cold and fast-hot. The step cases and the enable cases draw their seeds from ranges of their own, so the other cases keep the seeds they had before them.
+Every case runs at tt, slow and fast, each with a fixed seed and the noise of its parameter set (the ring's jitter and the detector's noise, both budgets). The enable cases also run at slow-cold and fast-hot. The step cases, the enable cases and the enable cases at a lock point draw their seeds from ranges of their own, so the other cases keep the seeds they had before them.
 
 Every phase error is judged less the detector's total lock point, the phase error at which its decisions balance, which the trace records. Where a case gives none, it is the aperture less the twin's lead, 18.4, 29.4 and 16.7 ps at tt, slow and fast. The first lock, each relock, the step cases' ends and the limit cycle all take the error less the lock point.
 
@@ -27,6 +27,7 @@ Every phase error is judged less the detector's total lock point, the phase erro
 | phase_step, +150 and -150 ps | locks at M = 8 from enable and delays the ring by 150 ps, or advances it, on the rising edge of cycle 160, then runs 160 more cycles. It tests that lock and loss of lock follow a sudden phase error. | the phase error holds under 100 ps over the 20 cycles before the step with lock high, the step finds the ring running, lol rises after the step, and lock is high with the phase error under 100 ps over the last 20 cycles |
 | frequency_step, 30 ps | locks at M = 8 from enable, then slows every ring delay by 0.15% from cycle 160 on, which drifts div 30 ps a reference cycle, and runs 160 more cycles. It tests that lock and loss of lock follow a frequency error that the gear's floor cannot hold. | as phase_step |
 | enable, M = 4 to 8 | writes M in the cycle before enable, so the first preset reads it, and runs 160 cycles. At slow-cold and fast-hot it runs on the slow or fast set with the TDC's cell and gate delays of the tdc bench at the crossing, and the ring's fixed half period and coarse step scaled by the dco_ring bench's code 0 half period and coarse step at the crossing over those at the corner (doc/tdc.md, Preset) | the phase error holds under 100 ps over the last 20 cycles with lock high, unreachable is low and m reads M - 1 at the end |
+| enable at a lock point, M = 4 to 8 | writes M in the cycle before enable, gives the detector a total lock point of -60, 0, +60 or +64 ps, moves the ring's fixed half period by -0.5 to +0.5 of a coarse step in tenths, and runs 300 cycles, 220 runs at each corner. The search's lock point of one mismatch sample at slow lay between 62 and 64 ps on transistors. | as enable |
 
 The model takes new codes at half the reference period whatever the duty, so the duty cases test the logic's own timing. The bias and temperature ramps and the frequency step are parameter changes in the model, and no bench measured their rates. The frequency step slows the ring's fixed, coarse, fine-1, fine-2, top and kick delays alike, so M = 8 periods at the lock codes grow by 30 ps.
 
@@ -44,15 +45,23 @@ Logic that drops lock on two consecutive samples outside the window, on its fall
 
 ## Results
 
-The run below simulated the logic sources with digest 711ccc95a3ca against the model files with digest 5a2ffcadbb9c (RTL in Icarus, model parameters from schematic benches and budgets), with two simulations at once: `python3 scripts/logic_bench.py --pool 2` (run build/runs/logic_after). It made 362 cases in 100 simulations, took 163.6 s of CPU by its own count and 47 s of wall time, and ended with failures = 12, 3 at tt, 4 at slow and 5 at fast. Every case not named below passed, the lock rule included in every case, and so did all nine step cases and all 25 enable cases.
+The run below simulated the logic sources with digest 9cd39973964f against the model files with digest 5a2ffcadbb9c (RTL in Icarus, model parameters from schematic benches and budgets), with two simulations at once, one corner at a time: `python3 scripts/logic_bench.py --corner C --pool 2` (runs rec_tt, rec_slow and rec_fast). It made 1,682 cases in 760 simulations, took 459, 476 and 434 s of CPU at tt, slow and fast by its own count and 140, 137 and 139 s of wall time, and ended with failures = 16, 7 at tt, 4 at slow and 5 at fast. Every case not named below passed, the lock rule included in every case, and so did all nine step cases and all 25 enable cases.
 
 | Failed case | Cause |
 |---|---|
-| temperature_slower and temperature_faster, tt, slow and fast (6) | the ramp needs the word to move 0.15 to 0.26 codes a cycle, beyond the gear's floor, and the phase passes 100 ps before a carry, so lol rises and no clean carry is made (note "Temperature ramp faster than the gear can follow") |
+| temperature_slower and temperature_faster, tt and slow, and temperature_faster, fast (5) | the ramp needs the word to move 0.15 to 0.26 codes a cycle, beyond the gear's floor, and the phase passes 100 ps before a carry, so lol rises and no clean carry is made (note "Temperature ramp faster than the gear can follow") |
 | temperature_slow_ramp_slower at tt, slow and fast, and temperature_slow_ramp_faster at slow and fast, each on its clean check (5) | the first carry takes the fine-1 step register's 20 codes where the parameter sets have about 10, 24 and 27 at fast, tt and slow, so the word lands off, the phase runs away and the sequence restarts (note "First carry with an estimated fine-1 step"). temperature_slow_ramp_faster_tt made three clean carries with lock held |
-| relock_fast, 5 to 4 (1) | 54 cycles. The relock started about two codes off, the residual that the search's last code and the learned bias leave (note "Relock and the search's last code") |
+| bias_ramp_fast, 8 to 5, and boundary_+0.50_fast, 5 to 8 (2) | 42 and 47 cycles, the residual that the search's last code and the learned bias leave (note "Relock and the search's last code") |
+| enable_m4_+64ps_-0.1_tt and enable_m5_+64ps_-0.5_tt (2) | the first lock never came and the sequencer stopped in HALT. Above +60 ps the second search's corrected fine-2 can fall within the ceiling's kick mean of 0 (note "First lock from enable at a large lock point") |
+| enable_m4_-60ps_+0.1_tt and enable_m5_-60ps_-0.3_tt (2) | the first lock came at cycles 184 and 160, and lock dropped 109 and 95 cycles later on two window samples outside in a row, with the phase error at -84 and -77 ps. The ring's budget jitter carries the phase past the 70 ps window. Over all 660 enable runs at a lock point, lock dropped 5, 2 and 1 times at tt, slow and fast in 36,700, 39,200 and 42,100 cycles after the first lock, three of the drops at 0 ps |
 
-The same bench on the logic before the TDC preset's change and with the same model files (run build/runs/logic_before) ended with failures = 63. Every slow case that must lock from enable at M = 8 failed there, the enable case at slow and M = 8 among them, because the preset of -1 was refused twice (note "TDC preset below the line at slow"). bias_ramp_slow, whose first lock and relock from 8 to 5 failed before the change, passes after it, since its first preset below the line is now searched from code 0.
+In the enable runs at a lock point the first lock came 130, 122 and 105 cycles after enable at the median and 231, 192 and 176 at worst, at tt, slow and fast. 58, 25 and 17 of the 220 runs at each corner took it after one restart, where the first spell gave up at a fine-2 end or at the ceiling and the bias took the tracked word's estimate.
+
+On the logic before that estimate (sources 711ccc95a3ca), 42 of the 495 enable runs at -60, 0 and +60 ps stopped in HALT, 27 at tt, 9 at slow and 6 at fast, in 300-cycle runs before_tt, before_slow and before_fast (note "First lock from enable at a large lock point"). The rest of the bench gave the same failures on both logics on this machine, run one corner at a time (runs headfull_tt, headfull_slow and headfull_fast on 711ccc95a3ca, and rec_tt, rec_slow and rec_fast).
+
+An earlier run of the bench on the logic sources 711ccc95a3ca and the same model files, on another machine (run build/runs/logic_after), ended with failures = 12 of 362. Its misses at tt and slow were those above. At fast it missed temperature_slower_fast and relock_fast from 5 to 4 in 54 cycles, and passed bias_ramp_fast and boundary_+0.50_fast, where this machine gives 33 cycles for relock_fast from 5 to 4. The cause of the difference between the machines was not traced. The package versions and the processor of that run were not recorded.
+
+The same bench on the logic before the TDC preset's change and with the same model files (run build/runs/logic_before) ended with failures = 63. Every slow case that must lock from enable at M = 8 failed there, the enable case at slow and M = 8 among them, because the preset of -1 was refused twice (note "TDC preset below the line at slow").
 
 Earlier runs of this bench, on logic sources 9867ddf025e1 before the lock rules were built and on 0654637cd286 before the carry, ended with failures = 80 of 296 and 67 of 200. Their causes (lock held beyond 100 ps after the step cases, lock missed at the floor, the search's lock point, no carry, the coarse code changed under a running ring) are gone in the run above, except the temperature cases.
 
@@ -63,11 +72,11 @@ model/cocotb_loop.py gives the model command its relock, limit-cycle and bandwid
 | Figure, worst of the lock points | tt | slow | fast |
 |---|---|---|---|
 | relock_cycles | 79 (the first relock, 8 to 4 at -60 ps; every other pair 34 or less) | 33 | 58 (4 to 5 at +60 ps; 33 at -60 and 0 ps) |
-| limit_cycle_ps at M = 8 | 17.8 | 22.3 | 19.7 |
-| bandwidth_mhz | 2.90 | 3.10 | 4.82 |
-| CPU time of the model command, the stand-in's figures included | 164 s | 166 s | 187 s |
+| limit_cycle_ps at M = 8 | 16.8 | 23.3 | 20.7 |
+| bandwidth_mhz | 2.94 | 3.11 | 4.73 |
+| CPU time of the model command, the stand-in's figures included | 275 s | 241 s | 228 s |
 
-These come from `python3 -m model.run --corner C` on the same logic sources. Over six noise seeds at each lock point, 5, 2 and 2 of 360 relocks at tt, slow and fast took more than 40 cycles (note "Relock and the search's last code").
+These come from `python3 -m model.run --corner C` on the logic sources 9cd39973964f (runs model_tt, model_slow and model_fast), one corner at a time. They equal the figures that signoff/pending held from the logic before the bias's estimate. Over six noise seeds at each lock point, 5, 2 and 2 of 360 relocks at tt, slow and fast took more than 40 cycles on that earlier logic, and those seeds were not run again (note "Relock and the search's last code").
 
 ## Planted fault
 

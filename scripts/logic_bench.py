@@ -196,14 +196,18 @@ def all_cases(corners):
     return cases
 
 
+def enable_at(ratio):
+    """Enable with M written in the cycle before, so the first preset reads it."""
+    return enable_events() + [{"cycle": ENABLE_CYCLE - 1, "write": [REGISTER_M, ratio]}]
+
+
 def enable_cases(corner, seed, crossing=None):
     """Lock from enable at each ratio, M written before enable, at the corner or one of its crossings."""
     cases = []
     where = crossing or corner
     for ratio in cocotb_loop.RATIOS:
         seed += 1
-        events = enable_events() + [{"cycle": ENABLE_CYCLE - 1, "write": [REGISTER_M, ratio]}]
-        cases.append(case(f"enable_m{ratio}_{where}", corner, seed, ENABLE_CYCLES, events, "enable",
+        cases.append(case(f"enable_m{ratio}_{where}", corner, seed, ENABLE_CYCLES, enable_at(ratio), "enable",
                           ratio=ratio, crossing=crossing))
     return cases
 
@@ -215,10 +219,9 @@ def enable_lock_point_cases(corner, seed):
         for lock_point in ENABLE_LOCK_POINTS_PS:
             for share in ENABLE_SHARES:
                 seed += 1
-                events = enable_events() + [{"cycle": ENABLE_CYCLE - 1, "write": [REGISTER_M, ratio]}]
                 cases.append(case(f"enable_m{ratio}_{lock_point:+.0f}ps_{share:+.1f}_{corner}", corner, seed,
-                                  ENABLE_LOCK_CYCLES, events, "enable", ratio=ratio, lock_point_ps=lock_point,
-                                  coarse_share=share))
+                                  ENABLE_LOCK_CYCLES, enable_at(ratio), "enable", ratio=ratio,
+                                  lock_point_ps=lock_point, coarse_share=share))
     return cases
 
 

@@ -45,21 +45,21 @@ Logic that drops lock on two consecutive samples outside the window, on its fall
 
 ## Results
 
-The run below simulated the logic sources with digest 9cd39973964f against the model files with digest 5a2ffcadbb9c (RTL in Icarus, model parameters from schematic benches and budgets), with two simulations at once, one corner at a time: `python3 scripts/logic_bench.py --corner C --pool 2` (runs rec_tt, rec_slow and rec_fast). It made 1,682 cases in 760 simulations, took 459, 476 and 434 s of CPU at tt, slow and fast by its own count and 140, 137 and 139 s of wall time, and ended with failures = 16, 7 at tt, 4 at slow and 5 at fast. Every case not named below passed, the lock rule included in every case, and so did all nine step cases and all 25 enable cases.
+The run below is CI's, on a clean clone of the logic sources with digest 9cd39973964f and the model files with digest 5a2ffcadbb9c (RTL in Icarus, model parameters from schematic benches and budgets), run by signoff's logic bench at every corner in one invocation with two simulations at once. It made 1,682 cases in 760 simulations, took 633.0 s of CPU by its own count and 1,261 s of wall time beside the transistor benches, and ended with failures = 16, 7 at tt, 4 at slow and 5 at fast. Every case not named below passed, the lock rule included in every case, and so did all nine step cases and all 25 enable cases.
 
 | Failed case | Cause |
 |---|---|
-| temperature_slower and temperature_faster, tt and slow, and temperature_faster, fast (5) | the ramp needs the word to move 0.15 to 0.26 codes a cycle, beyond the gear's floor, and the phase passes 100 ps before a carry, so lol rises and no clean carry is made (note "Temperature ramp faster than the gear can follow") |
+| temperature_slower and temperature_faster, tt, slow and fast (6) | the ramp needs the word to move 0.15 to 0.26 codes a cycle, beyond the gear's floor, and the phase passes 100 ps before a carry, so lol rises and no clean carry is made (note "Temperature ramp faster than the gear can follow") |
 | temperature_slow_ramp_slower at tt, slow and fast, and temperature_slow_ramp_faster at slow and fast, each on its clean check (5) | the first carry takes the fine-1 step register's 20 codes where the parameter sets have about 10, 24 and 27 at fast, tt and slow, so the word lands off, the phase runs away and the sequence restarts (note "First carry with an estimated fine-1 step"). temperature_slow_ramp_faster_tt made three clean carries with lock held |
-| bias_ramp_fast, 8 to 5, and boundary_+0.50_fast, 5 to 8 (2) | 42 and 47 cycles, the residual that the search's last code and the learned bias leave (note "Relock and the search's last code") |
+| relock_fast, 5 to 4 (1) | 54 cycles. The relock started about two codes off, the residual that the search's last code and the learned bias leave (note "Relock and the search's last code") |
 | enable_m4_+64ps_-0.1_tt and enable_m5_+64ps_-0.5_tt (2) | the first lock never came and the sequencer stopped in HALT. Above +60 ps the second search's corrected fine-2 can fall within the ceiling's kick mean of 0 (note "First lock from enable at a large lock point") |
-| enable_m4_-60ps_+0.1_tt and enable_m5_-60ps_-0.3_tt (2) | the first lock came at cycles 184 and 160, and lock dropped 109 and 95 cycles later on two window samples outside in a row, with the phase error at -84 and -77 ps. The ring's budget jitter carries the phase past the 70 ps window. Over all 660 enable runs at a lock point, lock dropped 5, 2 and 1 times at tt, slow and fast in 36,700, 39,200 and 42,100 cycles after the first lock, three of the drops at 0 ps |
+| enable_m4_-60ps_+0.1_tt and enable_m5_-60ps_-0.3_tt (2) | the first lock came at cycles 184 and 160, and lock dropped 109 and 95 cycles later on two window samples outside in a row, with the phase error at -84 and -77 ps. The ring's budget jitter carries the phase past the 70 ps window |
 
-In the enable runs at a lock point the first lock came 130, 122 and 105 cycles after enable at the median and 231, 192 and 176 at worst, at tt, slow and fast. 58, 25 and 17 of the 220 runs at each corner took it after one restart, where the first spell gave up at a fine-2 end or at the ceiling and the bias took the tracked word's estimate.
+The cases that enable at a lock point draw their seeds by corner, so a run of one corner gives the same cases. Runs rec_tt, rec_slow and rec_fast, one corner at a time on the same sources, gave the same results for them. Over their 660 runs lock dropped after the first lock 5, 2 and 1 times at tt, slow and fast, in 36,700, 39,200 and 42,100 cycles, three of the drops at 0 ps. The first lock came 130, 122 and 105 cycles after enable at the median and 231, 192 and 176 at worst. 58, 25 and 17 of the 220 runs at each corner took it after one restart, where the first spell gave up at a fine-2 end or at the ceiling and the bias took the tracked word's estimate.
 
-On the logic before that estimate (sources 711ccc95a3ca), 42 of the 495 enable runs at -60, 0 and +60 ps stopped in HALT, 27 at tt, 9 at slow and 6 at fast, in 300-cycle runs before_tt, before_slow and before_fast (note "First lock from enable at a large lock point"). The rest of the bench gave the same failures on both logics on this machine, run one corner at a time (runs headfull_tt, headfull_slow and headfull_fast on 711ccc95a3ca, and rec_tt, rec_slow and rec_fast).
+The older cases take their seeds in turn across the corners that a run lists, so a run with `--corner slow` or `--corner fast` gives them other seeds than a run of every corner. The runs one corner at a time therefore differ from CI's at fast, where bias_ramp_fast from 8 to 5 took 42 cycles and boundary_+0.50_fast from 5 to 8 took 47, and temperature_slower_fast and relock_fast passed. A subset of corners does not reproduce the full run's older cases.
 
-An earlier run of the bench on the logic sources 711ccc95a3ca and the same model files, on another machine (run build/runs/logic_after), ended with failures = 12 of 362. Its misses at tt and slow were those above. At fast it missed temperature_slower_fast and relock_fast from 5 to 4 in 54 cycles, and passed bias_ramp_fast and boundary_+0.50_fast, where this machine gives 33 cycles for relock_fast from 5 to 4. The cause of the difference between the machines was not traced. The package versions and the processor of that run were not recorded.
+On the logic before the bias's estimate (sources 711ccc95a3ca), 42 of the 495 enable runs at -60, 0 and +60 ps stopped in HALT, 27 at tt, 9 at slow and 6 at fast, in 300-cycle runs before_tt, before_slow and before_fast (note "First lock from enable at a large lock point"). The earlier run of the whole bench on those sources (run build/runs/logic_after) ended with failures = 12 of 362, the twelve older cases above.
 
 The same bench on the logic before the TDC preset's change and with the same model files (run build/runs/logic_before) ended with failures = 63. Every slow case that must lock from enable at M = 8 failed there, the enable case at slow and M = 8 among them, because the preset of -1 was refused twice (note "TDC preset below the line at slow").
 

@@ -315,7 +315,7 @@ A review of the repaired DCO, the model and the complete logic, with a review of
    * - 51
      - At fast the search window's bottom is code 1, so the saturation rule at code 0 never fired and the logic looped through loss of lock.
      - Minor
-     - Saturation also at the window's bottom with the fine codes at zero, and unreachable on a loss of lock that follows a restart with no lock between.
+     - Saturation also at the window's bottom with the fine codes at zero, and unreachable on a loss of lock that follows the restarts allowed with no lock between.
      - The logic bench's unreachable cases at every corner and two smoke-bench cases, one for each rule.
    * - 52
      - Records disagreed with the run. Pending rows and documents carried figures of earlier runs, the review table called the bandwidth row met while it stood pending, notes were cited by file name, and Icarus was called by a fixed path.
@@ -404,3 +404,8 @@ A review of the loop on transistors at every corner, and of the plan's third rev
      - Serious
      - The restart takes the bias from the tracked word.
      - Logic bench cases at lock points, smoke bench case.
+   * - 78
+     - Enable at M = 4, +45 to +60 ps: the corrected fine-2 lands near the kick's mean, the word hits 0 again, HALT.
+     - Serious
+     - Trials raised 3 codes for a downward correction, and a second restart.
+     - Logic bench enable_near cases.

@@ -2,6 +2,7 @@
 module search #(
     parameter int WINDOW_LOW = 12,
     parameter int FINE2_LOW  = 12,
+    parameter int FINE2_ROOM = 6,
     parameter int LOADS      = 48,
     parameter int FINE1_TOP  = 8
 ) (
@@ -41,7 +42,10 @@ module search #(
     // Run the coarse and fine-1 trials at FINE2_LOW less half the bias over M
     // The search ends bias / M codes long and the correction then takes the whole of it off, so the
     // trials' half shift the other way keeps both the search's fine-2 and the corrected one in range.
-    assign point       = 8'(FINE2_LOW) - 8'(trial_shift);
+    // A correction downward also moves the trials up by half of FINE2_ROOM. The gear enters at its
+    // ceiling with the kick's mean, about 4 codes, taken off the word and then slews past its target,
+    // so a corrected fine-2 within about 4 codes of 0 runs the word into fine-2's end.
+    assign point       = 8'(FINE2_LOW) - 8'(trial_shift) + (correction < 0 ? 8'(FINE2_ROOM / 2) : 8'd0);
     assign trial_point = point < 0 ? 6'd0 : point > 8'(LOADS) ? 6'(LOADS) : point[5:0];
 
     // Count decisions that point past an end of the line while the code is already there

@@ -2,7 +2,8 @@
 module sequencer #(
     parameter int BIAS_WAIT = 32,
     parameter int DECISIONS = 14,
-    parameter int STOP_WAIT = 2
+    parameter int STOP_WAIT = 2,
+    parameter int RESTARTS  = 2
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -45,7 +46,7 @@ module sequencer #(
     logic       retried, retried_next;
     logic       relock, relock_next;
     logic       stop_to_preset, stop_to_preset_next;
-    logic       restarted, restarted_next;
+    logic [1:0] restarts, restarts_next;
     logic       resume_align, resume_align_next;
     logic       no_decision, no_decision_next;
     logic       carried, carried_next;
@@ -59,7 +60,7 @@ module sequencer #(
         retried_next        = retried;
         relock_next         = relock;
         stop_to_preset_next = stop_to_preset;
-        restarted_next      = restarted && !locked;
+        restarts_next       = locked ? 2'd0 : restarts;
         resume_align_next   = resume_align;
         no_decision_next    = no_decision;
         carried_next        = carried;
@@ -69,7 +70,7 @@ module sequencer #(
                 count_next     = '0;
                 measured_next  = 1'b0;
                 retried_next   = 1'b0;
-                restarted_next = 1'b0;
+                restarts_next  = 2'd0;
             end
             BIAS: begin
                 count_next = count + 6'd1;
@@ -142,16 +143,18 @@ module sequencer #(
                 carried_next = 1'b0;
             end
 
-            // Restart from the TDC step on loss of lock, once without a lock in between
-            // A second loss of lock with no lock since the first means the ratio cannot be held.
+            // Restart from the TDC step on loss of lock, up to RESTARTS times without a lock in between
+            // Each restart before the first learned bias takes a new estimate from where the word gave up.
+            // A word stopped at a fine-2 end only bounds the bias, so a second estimate can be needed.
+            // One more loss of lock after that means the ratio cannot be held.
             TRACK: begin
-                if (lost && restarted) begin
+                if (lost && restarts == 2'(RESTARTS)) begin
                     state_next = HALT;
                 end else if (lost) begin
                     state_next          = STOP;
                     count_next          = '0;
                     stop_to_preset_next = 1'b0;
-                    restarted_next      = 1'b1;
+                    restarts_next       = restarts + 2'd1;
                 end else if (carry_request) begin
                     state_next   = CARRY;
                     carried_next = 1'b1;
@@ -186,7 +189,7 @@ module sequencer #(
             stop_to_preset_next = 1'b1;
             retried_next        = 1'b0;
             relock_next         = 1'b1;
-            restarted_next      = 1'b0;
+            restarts_next       = 2'd0;
             no_decision_next    = 1'b0;
             carried_next        = 1'b0;
         end
@@ -206,7 +209,7 @@ module sequencer #(
             retried        <= 1'b0;
             relock         <= 1'b0;
             stop_to_preset <= 1'b0;
-            restarted      <= 1'b0;
+            restarts       <= 2'd0;
             resume_align   <= 1'b0;
             no_decision    <= 1'b0;
             carried        <= 1'b0;
@@ -232,7 +235,7 @@ module sequencer #(
             retried        <= retried_next;
             relock         <= relock_next;
             stop_to_preset <= stop_to_preset_next;
-            restarted      <= restarted_next;
+            restarts       <= restarts_next;
             resume_align   <= resume_align_next;
             no_decision    <= no_decision_next;
             carried        <= carried_next;

@@ -90,6 +90,22 @@ ENABLE_LOCK_POINTS_PS = (-60.0, 0.0, 60.0, 64.0)
 ENABLE_SHARES = tuple(round(0.1 * step, 1) for step in range(-5, 6))
 ENABLE_LOCK_CYCLES = 300
 
+# Enable at M = 4 with the total lock point from +45 to +60 ps and the target moved across a coarse
+# step in twentieths, with the noise off and with the parameter set's noise at three seeds. At M = 4
+# the search's bias and a fine-1 step together nearly fill fine-2, so the corrected fine-2 can land
+# near its low end. These cases take their seeds from ENABLE_NEAR_SEED on. Runs at shares of -0.10
+# and +0.10 that stopped in HALT on the logic before the search left room above fine-2's 0 are kept
+# with their own seeds as well (note "First lock from enable near fine-2's low end").
+ENABLE_NEAR_SEED = 2000
+ENABLE_NEAR_POINTS_PS = (45.0, 50.0, 55.0, 60.0)
+ENABLE_NEAR_SHARES = tuple(round(0.05 * step, 2) for step in range(-10, 11))
+ENABLE_NEAR_NOISY = 3
+ENABLE_NEAR_RERUN_SHARES = (-0.1, 0.1)
+ENABLE_NEAR_RERUN_SEEDS = {"tt": tuple(range(100, 110)), "slow": tuple(range(100, 106)),
+                           "fast": tuple(range(100, 106))}
+ENABLE_NEAR_RERUN_EXTRA = ("tt", 45.0, -0.1, 9038)
+QUIET = {"ring": 0.0, "detector": 0.0}
+
 # Crossings of the specification's ranges, each on the parameter set of the corner it leaves
 # The TDC's cell and gate delays are those of the tdc bench at the crossing. The ring's fixed half
 # period and coarse step are the set's own, scaled by the dco_ring bench's code 0 half period and
@@ -188,6 +204,7 @@ def all_cases(corners):
         cases.extend(step_cases(corner, STEP_SEED + 10 * CORNERS.index(corner)))
         cases.extend(enable_cases(corner, ENABLE_SEED + 10 * CORNERS.index(corner)))
         cases.extend(enable_lock_point_cases(corner, ENABLE_LOCK_SEED + 1000 * CORNERS.index(corner)))
+        cases.extend(enable_near_cases(corner, ENABLE_NEAR_SEED + 1000 * CORNERS.index(corner)))
 
     # Enable at each ratio at the crossings that leave these corners
     for index, (crossing, settings) in enumerate(CROSSINGS.items()):
@@ -222,6 +239,32 @@ def enable_lock_point_cases(corner, seed):
                 cases.append(case(f"enable_m{ratio}_{lock_point:+.0f}ps_{share:+.1f}_{corner}", corner, seed,
                                   ENABLE_LOCK_CYCLES, enable_at(ratio), "enable", ratio=ratio,
                                   lock_point_ps=lock_point, coarse_share=share))
+    return cases
+
+
+def enable_near_cases(corner, seed):
+    """Lock from enable at M = 4 near fine-2's low end, quiet, at fresh seeds and at the kept reruns."""
+    cases = []
+
+    # Name each run by its lock point, share and noise
+    def near(lock_point, share, seed, quiet=False, rerun=False):
+        label = "quiet" if quiet else f"seed{seed}"
+        return case(f"enable_near_m4_{lock_point:+.0f}ps_{share:+.2f}_{label}_{corner}", corner, seed,
+                    ENABLE_LOCK_CYCLES, enable_at(4), "enable", ratio=4, lock_point_ps=lock_point,
+                    coarse_share=share, rerun=rerun, **({"noise_ps": dict(QUIET)} if quiet else {}))
+
+    for lock_point in ENABLE_NEAR_POINTS_PS:
+        for share in ENABLE_NEAR_SHARES:
+            seed += 1
+            cases.append(near(lock_point, share, seed, quiet=True))
+            for _ in range(ENABLE_NEAR_NOISY):
+                seed += 1
+                cases.append(near(lock_point, share, seed))
+            if share in ENABLE_NEAR_RERUN_SHARES:
+                cases.extend(near(lock_point, share, kept, rerun=True) for kept in ENABLE_NEAR_RERUN_SEEDS[corner])
+    where, lock_point, share, kept = ENABLE_NEAR_RERUN_EXTRA
+    if corner == where:
+        cases.append(near(lock_point, share, kept, rerun=True))
     return cases
 
 

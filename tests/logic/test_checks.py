@@ -261,8 +261,11 @@ def test_every_case_name_is_unique_and_seeded():
     cases = logic_bench.all_cases(logic_bench.CORNERS)
     names = [spec["name"] for spec in cases]
     assert len(names) == len(set(names))
-    seeds = [spec["seed"] for spec in cases]
+    seeds = [spec["seed"] for spec in cases if not spec.get("rerun")]
     assert len(seeds) == len(set(seeds))
+    reruns = [spec for spec in cases if spec.get("rerun")]
+    assert len(reruns) == 4 * 2 * (10 + 6 + 6) + 1
+    assert {spec["seed"] for spec in reruns} == set(range(100, 110)) | {9038}
     assert sum(name.startswith("relock_") for name in names) == 3
     for corner in logic_bench.CORNERS:
         for name in (f"lock_point_-60ps_{corner}", f"lock_point_+60ps_{corner}", f"phase_step_+150ps_{corner}",
@@ -285,7 +288,7 @@ def test_enable_cases_write_each_ratio_before_enable_at_the_corners_and_crossing
 
 def test_enable_lock_point_cases_cover_each_ratio_lock_point_and_share_at_each_corner():
     cases = [spec for spec in logic_bench.all_cases(logic_bench.CORNERS)
-             if spec["check"] == "enable" and "lock_point_ps" in spec]
+             if spec["check"] == "enable" and "lock_point_ps" in spec and not spec["name"].startswith("enable_near")]
     assert logic_bench.ENABLE_SHARES == (-0.5, -0.4, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4, 0.5)
     assert {-60.0, 0.0, 60.0} <= set(logic_bench.ENABLE_LOCK_POINTS_PS)
     grid = {(spec["corner"], spec["ratio"], spec["lock_point_ps"], spec["coarse_share"]) for spec in cases}
@@ -311,6 +314,53 @@ def test_enable_lock_point_cases_move_the_fixed_half_period_by_the_share_of_a_co
     assert low["values_s"]["fixed"] == pytest.approx(parameters.fixed - 0.5 * parameters.coarse)
     assert high["values_s"]["fixed"] == pytest.approx(parameters.fixed + 0.2 * parameters.coarse)
     assert low["lock_point_ps"] == high["lock_point_ps"] == -60.0
+
+
+def test_enable_near_cases_run_m4_quiet_and_at_each_seed_over_the_lock_points_and_twentieths():
+    cases = [spec for spec in logic_bench.all_cases(logic_bench.CORNERS) if spec["name"].startswith("enable_near")]
+    assert logic_bench.ENABLE_NEAR_POINTS_PS == (45.0, 50.0, 55.0, 60.0)
+    assert len(logic_bench.ENABLE_NEAR_SHARES) == 21
+    assert logic_bench.ENABLE_NEAR_SHARES[0] == -0.5 and logic_bench.ENABLE_NEAR_SHARES[-1] == 0.5
+    assert logic_bench.ENABLE_NEAR_SHARES[9] == -0.05
+    assert len({spec["name"] for spec in cases}) == len(cases)
+
+    # Count one quiet run and three fresh seeds at each point, and the reruns at two shares
+    for corner, kept in (("tt", 10), ("slow", 6), ("fast", 6)):
+        at_corner = [spec for spec in cases if spec["corner"] == corner]
+        quiet = [spec for spec in at_corner if "noise_ps" in spec]
+        assert len(quiet) == 4 * 21
+        assert all(spec["noise_ps"] == {"ring": 0.0, "detector": 0.0} for spec in quiet)
+        fresh = [spec for spec in at_corner if "noise_ps" not in spec and not spec["rerun"]]
+        assert len(fresh) == 4 * 21 * 3
+        reruns = [spec for spec in at_corner if spec["rerun"]]
+        assert len(reruns) == 4 * 2 * kept + (corner == "tt")
+        assert {spec["coarse_share"] for spec in reruns} == {-0.1, 0.1}
+    for spec in cases:
+        assert (spec["ratio"], spec["cycles"], spec["check"]) == (4, logic_bench.ENABLE_LOCK_CYCLES, "enable")
+        writes = [event for event in spec["events"] if "write" in event]
+        enable = [event for event in spec["events"] if "en" in event]
+        assert writes == [{"cycle": enable[0]["cycle"] - 1, "write": [0, 4]}]
+
+    # Name the runs that halted before the fix
+    names = {spec["name"]: spec for spec in cases}
+    assert names["enable_near_m4_+60ps_-0.10_quiet_tt"]["coarse_share"] == -0.1
+    assert names["enable_near_m4_+60ps_+0.15_quiet_tt"]["lock_point_ps"] == 60.0
+    assert names["enable_near_m4_+60ps_-0.10_seed109_tt"]["seed"] == 109
+    assert names["enable_near_m4_+45ps_-0.10_seed9038_tt"]["seed"] == 9038
+    assert "enable_near_m4_+60ps_-0.10_seed106_slow" not in names
+
+
+def test_enable_near_cases_move_the_fixed_half_period_by_the_share():
+    import model
+
+    parameters = model.Parameters.load("slow")
+    cases = {spec["name"]: spec for spec in logic_bench.all_cases(("slow",))}
+    low = logic_bench.resolve(cases["enable_near_m4_+55ps_-0.45_seed3175_slow"])
+    high = logic_bench.resolve(cases["enable_near_m4_+55ps_+0.05_quiet_slow"])
+    assert low["values_s"]["fixed"] == pytest.approx(parameters.fixed - 0.45 * parameters.coarse)
+    assert high["values_s"]["fixed"] == pytest.approx(parameters.fixed + 0.05 * parameters.coarse)
+    assert low["seed"] == 3175 and "noise_ps" not in low
+    assert high["noise_ps"] == {"ring": 0.0, "detector": 0.0}
 
 
 def test_enable_cases_are_listed_only_where_their_corner_runs():

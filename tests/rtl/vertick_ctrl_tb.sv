@@ -717,14 +717,15 @@ module vertick_ctrl_tb;
 
         // Start the bias from the lock point register at enable, and borrow from fine-1 at M = 4
         // A lock point of 127 steps gives a bias of -127, a correction of -32 codes at M = 4 and a trial
-        // point of 12 + 16. A fixed half period of 601 ps puts the target about two codes above the
-        // trial point, so the correction takes fine-2 below zero. The detector's noise is off, so the
-        // search's own result does not depend on the seed.
+        // point of 12 + 16 + 3, the last for the room that a downward correction leaves. A fixed half
+        // period of 600.55 ps puts the target half a code above the trial point, so the correction takes
+        // fine-2 below zero. The detector's noise is off, so the search's own result does not depend on
+        // the seed.
         detector_noise = 0.0;
         reset_logic();
         write_register(5'd0, 8'd4);
         write_register(5'd16, 8'd127);
-        fixed_half = 601.0;
+        fixed_half = 600.55;
         #1000 en = 1'b1;
         for (cycles = 0; cycles < 60 && !dut.load_preset; cycles++)
             @(posedge ref_clk);
@@ -732,9 +733,9 @@ module vertick_ctrl_tb;
         #1;
         $display("lock point 127 at M = 4: bias %0d, correction %0d, trial shift %0d, fine-2 trial %0d at the preset",
                  read_register(4'd6), dut.correction, dut.trial_shift, dut.search_fine2_count);
-        check("lock point 127: the bias starts at -127, and the trials run at fine-2 12 + 16",
+        check("lock point 127: the bias starts at -127, and the trials run at fine-2 12 + 16 + 3",
               read_register(4'd6) == -127 && dut.correction == -32 && dut.trial_shift == -16
-              && dut.search_fine2_count == 28 && dut.learned === 1'b0);
+              && dut.search_fine2_count == 31 && dut.learned === 1'b0);
         while (dut.load_gear !== 1'b1) begin
             @(posedge ref_clk);
             #1;
@@ -858,7 +859,7 @@ module vertick_ctrl_tb;
               hold_cycles > 0 && code_changes_running == 0);
         fixed_half = 600.0;
 
-        // Raise unreachable on the second loss of lock without a lock between
+        // Raise unreachable on the third loss of lock without a lock between
         // div held low after the edge restarts every tracking spell from the TDC step.
         reset_logic();
         #1000 en = 1'b1;
@@ -870,8 +871,8 @@ module vertick_ctrl_tb;
         #1;
         $display("div held low: unreachable %b after %0d cycles, %0d TDC steps, ring %b", unreachable, cycles, clears,
                  active);
-        check("div held low: one restart, then unreachable on the loss of lock that follows it without a lock, ring stopped",
-              unreachable === 1'b1 && clears == 1 && go === 1'b0 && active === 1'b0 && lock === 1'b0);
+        check("div held low: two restarts, then unreachable on the loss of lock that follows them without a lock, ring stopped",
+              unreachable === 1'b1 && clears == 2 && go === 1'b0 && active === 1'b0 && lock === 1'b0);
         fixed_half = 600.0;
 
         $display("%0d passed, %0d failed", passed, failed);

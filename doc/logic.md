@@ -80,7 +80,7 @@ The reset values of K and G come from the tdc and dco_ring benches on the schema
 
 The reset values of the gear floor, ceiling, kick and kick units are the tracking law that the model chose with the ring's and the detector's budget noise on (floor 1, ceiling 4, kick 31, a kick unit of a quarter of a fine-2 load). At the floor of 1 the integral step is 2/32 code and the kick 3 units, so an early decision moves the phase about 6 to 10 ps more than a late one at M = 8, about the ring's walk in a reference cycle.
 
-The reset values of registers 16 to 18 come from the model's parameter sets (model/parameters). The natural lock point, the aperture less the twin's lead, is 18.4, 29.4 and 16.7 ps at tt, slow and fast, which is 19.2, 25.0 and 10.3 fine-2 period steps of 0.956, 1.176 and 1.616 ps. Register 16 takes 0. The typical set's 19 would leave the first search 82 steps from its bias at -60 ps, and with it the first lock at tt never came in one relock run of the model, so no relock learned a bias (note "Lock point register at the natural lock point"). With register 16 at 0 the first lock from enable comes at every M from 4 to 8 at tt, slow and fast, at every tenth of a coarse step, for total lock points from -105 to +60 ps (logic bench at -60, 0 and +60 ps, and runs by hand at -105 ps at every M and at -90 and -75 ps at M = 4, note "First lock from enable at a large lock point"). Above +60 ps some positions at M = 4 and 5 stop in HALT, 2 of the 55 runs at tt at +64 ps. A search that starts from the wrong bias can end its word out of fine-2's reach, and the restart then takes its bias from the tracked word (see Learned bias).
+The reset values of registers 16 to 18 come from the model's parameter sets (model/parameters). The natural lock point, the aperture less the twin's lead, is 18.4, 29.4 and 16.7 ps at tt, slow and fast, which is 19.2, 25.0 and 10.3 fine-2 period steps of 0.956, 1.176 and 1.616 ps. Register 16 takes 0. The typical set's 19 would leave the first search 82 steps from its bias at -60 ps, and with it the first lock at tt never came in one relock run of the model, so no relock learned a bias (note "Lock point register at the natural lock point"). With register 16 at 0 the logic bench shows the first lock from enable at tt, slow and fast at every M from 4 to 8 and every tenth of a coarse step for total lock points of -60, 0, +60 and +64 ps, and at M = 4 at every twentieth of a coarse step for +45, +50, +55 and +60 ps, with the noise off and at every seed that it runs (notes "First lock from enable at a large lock point" and "First lock from enable near fine-2's low end"). No run between these lock points was made on this logic. A search that starts from the wrong bias can end its word out of fine-2's reach, and the restart then takes its bias from the tracked word (see Learned bias).
 
 The fine-1 steps span 9.7 to 29.0 fine-2 codes over the three sets (fast's 7.9 and 9.0 ps against its 0.808 ps fine-2 step, slow's 17.0 and 15.0 ps against 0.588 ps). Register 17 takes 20, near the middle, so a borrow or carry lands within about 10 codes at every corner.
 
@@ -99,6 +99,8 @@ The modules hold a few more constants, which the top leaves at their defaults.
 |---|---|---|---|
 | sequencer | DECISIONS | 14 | search decisions |
 | sequencer | STOP_WAIT | 2 | cycles with go low before a restart or relock may leave STOP |
+| sequencer | RESTARTS | 2 | restarts from the TDC step without a lock between, before a loss of lock gives HALT |
+| search | FINE2_ROOM | 6 | fine-2 codes of room above 0 for the gear's entry at its ceiling and its first slew, half of which raises the trials where the correction is downward |
 | tdc_decode | MIN_LAPS | 8 | fewest TDC laps that a preset accepts |
 | tdc_decode | WINDOW_CODES | 32 | codes in the search window, which the refusal of a preset takes with WINDOW_LOW |
 | vertick_ctrl | WINDOW_LOW | 12 | coarse codes from the preset down to the search window's bottom, given to search and tdc_decode |
@@ -137,7 +139,7 @@ track therefore rises on the 66th rising edge after the one that sees en high, w
 | HOLD | 13 | | TRIAL or ALIGN without a decision, once the held decision is taken |
 | ALIGN | 8 | go, and the 14th decision | FIRST, or HOLD where the decision waits for the ring |
 | FIRST | 9 | go, and the gear's load unless a carry loaded it | TRACK |
-| TRACK | 10 | go, track | CARRY on a carry request, STOP on loss of lock, HALT on a loss of lock that follows a restart with no lock between |
+| TRACK | 10 | go, track | CARRY on a carry request, STOP on loss of lock, HALT on a loss of lock that follows two restarts with no lock between |
 | CARRY | 14 | | ALIGN without a decision, once the carry is applied |
 | STOP | 11 | | CLEAR after loss of lock or PRESET for a relock, after at least two cycles and a falling edge that reads ring_stopped high |
 | HALT | 12 | unreachable | OFF on en low, STOP on a write of M |
@@ -154,7 +156,7 @@ Each search trial raises go with acq high for one cycle. The next reference edge
 
 A trial that runs longer still holds early = 0 from its sample, which is the right decision for a slow trial. The top keeps that decision and hands it to the search on the first falling edge that reads ring_stopped high. The trial's go has already armed the next start, so the ring may run once more on the old codes, and the sequencer waits in HOLD with go low until the held decision is taken. It then repeats the trial, or the alignment after the 14th decision, from the new codes without a decision.
 
-An aligned comparison is early when 2MH < T + lp, with lp the detector's total lock point, so the search ends b = lp / (2 M t_fine2) codes long. The search therefore ends on its own biased code, and its last decision then adds the bias over M (negative for a positive lock point) to the whole fine word. The coarse and fine-1 trials run with fine-2 at the trial point FINE2_LOW less half the bias over M, clamped to 0 to 48. That moves the search's own result up by half the shift and the corrected code down by the other half.
+An aligned comparison is early when 2MH < T + lp, with lp the detector's total lock point, so the search ends b = lp / (2 M t_fine2) codes long. The search therefore ends on its own biased code, and its last decision then adds the bias over M (negative for a positive lock point) to the whole fine word. The coarse and fine-1 trials run with fine-2 at the trial point FINE2_LOW less half the bias over M, clamped to 0 to 48. That moves the search's own result up by half the shift and the corrected code down by the other half. Where the bias over M is negative the trial point rises by another FINE2_ROOM / 2, 3 codes. The gear enters at its ceiling with the kick's mean, about 4 codes, taken off its word and then slews past the ring's need by about its entry error, so a corrected code near 4 runs the word into fine-2's 0.
 
 | Decisions | Trial | Result |
 |---|---|---|
@@ -163,7 +165,7 @@ An aligned comparison is early when 2MH < T + lp, with lp the detector's total l
 | 9 to 14 | fine-2 from 32 down by bits to bit 0 | fine-2 to one code |
 | 14, on the same falling edge | the search's own result plus the bias over M | the corrected codes, kept by the code register before the aligned start |
 
-With a fine-1 step of S1 fine-2 codes, the search's own fine-2 lies between FINE2_LOW + b/2 and FINE2_LOW + b/2 + S1, and the corrected one between FINE2_LOW - b/2 and FINE2_LOW - b/2 + S1. Both stay inside 0 to 48 while |b| / 2 <= FINE2_LOW and S1 + |b| / 2 <= 48 - FINE2_LOW. With FINE2_LOW at 12 that allows |b| up to 14 codes at slow's S1 of 29 and 18 at tt's 26.6, against the 12.8 and 15.7 codes that a total lock point of 60 ps gives at M = 4. Where the corrected fine-2 still falls outside 0 to 48, fine-1 lends or takes one step, worth register 17 in fine-2 codes, and fine-2 is then clamped to its range. The corrected fine-1 code changes on the same falling edge as the last decision, while the ring is stopped before the aligned start. The search keeps its own fine-1 and fine-2 result (found_fine1, found_fine2) for the learned bias.
+With a fine-1 step of S1 fine-2 codes and a raise r (0, or 3 for a negative b), the search's own fine-2 lies between FINE2_LOW + r + |b|/2 and that plus S1, and the corrected one between FINE2_LOW + r - |b|/2 and that plus S1. For a total lock point of 60 ps at M = 4, |b| is 15.7 codes at tt and 12.8 at slow, so the corrected code starts at 7.2 and 8.6. The search's own code can then reach 49.5 at tt's S1 of 26.6 and 50.4 at slow's 29. It clamps at 48 there, and the corrected code lies up to 2.4 codes under the ring's need, which the gear takes up away from the low end. Where the corrected fine-2 still falls outside 0 to 48, fine-1 lends or takes one step, worth register 17 in fine-2 codes, and fine-2 is then clamped to its range. The corrected fine-1 code changes on the same falling edge as the last decision, while the ring is stopped before the aligned start. The search keeps its own fine-1 and fine-2 result (found_fine1, found_fine2) for the learned bias.
 
 | Port | Direction | Width | Purpose |
 |---|---|---|---|
@@ -232,7 +234,7 @@ The three rules that keep tracking act only while lock is high, and each restart
 
 The bias is M times the distance, in fine-2 codes, from the search's own result to the tracked word. A search with a positive lock point ends long, so the bias is then negative. At enable, and while the bias is powered down, it takes minus register 16.
 
-The first search from enable starts from that register, not from the part's lock point, and at M = 4 it can end 16 codes long for a lock point of 60 ps. Its word may then run into an end of fine-2 while the gear is high, or stay at the ceiling, and either restarts the sequence. A restart with the same bias would repeat the same search. So where a spell gives up at a fine-2 end or at the ceiling before the first learning since enable, with no carry since its search, the bias takes M times the tracked word of that decision less the search's own result, by step 3 below with that word in place of the mean. This estimate is not a learning. The next spell keeps the ceiling's longer wait and the floor test, and its first learning replaces the estimate. Each spell of tracking learns it once, when the floor test of lock first passes, from the mean over the lock window as below. The first bias learned after enable replaces the register's, and each later one is averaged with the bias before it, which halves the weight of any one search's noise. The short lock comes before the word has settled, so it learns nothing. No bias is learned after a carry until the next search, because the carried word holds the step's error as well as the search's. Relocks use the last bias learned, or the lock point register's where none has been.
+The first search from enable starts from that register, not from the part's lock point, and at M = 4 it can end 16 codes long for a lock point of 60 ps. Its word may then run into an end of fine-2 while the gear is high, or stay at the ceiling, and either restarts the sequence. A word that ran into an end only bounds the bias, so the estimate can fall short by several codes, and the sequencer allows a second restart for a second estimate (see Unreachable). A restart with the same bias would repeat the same search. So where a spell gives up at a fine-2 end or at the ceiling before the first learning since enable, with no carry since its search, the bias takes M times the tracked word of that decision less the search's own result, by step 3 below with that word in place of the mean. This estimate is not a learning. The next spell keeps the ceiling's longer wait and the floor test, and its first learning replaces the estimate. Each spell of tracking learns it once, when the floor test of lock first passes, from the mean over the lock window as below. The first bias learned after enable replaces the register's, and each later one is averaged with the bias before it, which halves the weight of any one search's noise. The short lock comes before the word has settled, so it learns nothing. No bias is learned after a carry until the next search, because the carried word holds the step's error as well as the search's. Relocks use the last bias learned, or the lock point register's where none has been.
 
 1. Each decision counted toward lock adds the fine-2 count of its cycle and the kick's mean, in 1/32 code, to a sum. The sum covers the last 2^k decisions of the lock window, with 2^k the largest power of two not above register 9 (16 at reset), and restarts 2^k decisions before the floor test passes.
 2. The mean is the sum shifted down by k. The sigma-delta's carry makes the fine-2 count's mean follow W's fraction.
@@ -292,9 +294,9 @@ The sequencer stops in HALT on any of the three conditions below. In HALT `unrea
 |---|---|
 | a preset whose window holds no code of the line (below -19 or above 75), or fewer than 8 laps, after one TDC retry | PRESET |
 | two search decisions that point past an end of the line, or below the window's bottom with both fine codes at zero (see Search) | TRIAL or WAIT |
-| a loss of lock that follows a restart with no lock between | TRACK |
+| a loss of lock that follows two restarts with no lock between | TRACK |
 
-The sequencer remembers a restart until lock next rises, and a write of M or en low clears it. A second loss of lock with no lock since the first means the ratio cannot be held. This catches a ratio that the search reaches only at the window's edge, where tracking then runs the word into its end.
+The sequencer counts restarts until lock next rises, and a write of M or en low clears the count. A third loss of lock with no lock since the first means the ratio cannot be held. This catches a ratio that the search reaches only at the window's edge, where tracking then runs the word into its end.
 
 ## Results
 
@@ -308,12 +310,12 @@ Every figure below comes from the RTL in Icarus 13 against behavioural models in
 | make rtl-test, d_cosim top bench | 14 passed, 0 failed | in the row above |
 | vvp -n build/rtl/vertick_ctrl_tb.vvp +seed=N, N = 2 to 10 | 174 passed, 0 failed at every seed | 82.6 s for the nine |
 | make logic-reset | unknown_outputs = 0, 175 reference edges checked, lock 85 cycles after enable | 0.1 s |
-| make rtl-synth (Yosys read_slang, synth -top vertick_ctrl) | passes, 4,740 cells, 287 flip-flops (187 on the falling edge, 100 on the rising), no latches | 4.6 s |
+| make rtl-synth (Yosys read_slang, synth -top vertick_ctrl) | passes, 4,755 cells, 288 flip-flops (187 on the falling edge, 101 on the rising), no latches | 4.6 s |
 | python3 -m pytest tests/rtl | 16 passed | 3.2 s |
 
 The TDC decode bench, tests/rtl/tdc_decode_tb.sv, drives tdc_decode alone. It checks N at every edge position within a lap, G in quarter cells, the estimate at M = 4, 5, 7 and 8, a preset clamped to code 0 from -1 and from -19 and refused at -20, a preset clamped to code 63 from 74 and 75 and refused at 76, the refusal of 7 laps, and the stored N at a new M.
 
-The smoke bench, tests/rtl/vertick_ctrl_tb.sv, runs the loop model in tests/rtl/vertick_loop_model.svh at M = 8 unless a case writes another. Its DCO has a fixed half period (600 ps nominal), a coarse step of 50 ps, fine-1 and fine-2 steps of 8 and 0.3 ps and a kick unit of 0.075 ps (a quarter of a fine-2 load), all of half period. Its detector samples div 150 ps after the reference edge with 2 ps rms of seeded noise, its window samplers sample 70 ps either side with their own seeded noise, its TDC cell is 50 ps, and ring_stopped follows the model's ring. The bench first drives every coarse code onto the decoder and reads it back from the one-hot ports, checks that the outputs are known and the ring disarmed in reset, and checks the reset values of registers 0 to 5, 7, 9 and 15 to 18. Its runs from enable (nominal, fast and slow DCOs, reference duty cycles of 40 and 60%, a detector offset of -20 ps and a DCO whose search leaves fine-1 at 0) each check the order of clear and TDC run, the 14 trials, that M periods at the search's own codes lie within two fine-2 steps of the reference period with fine-2 inside 8 to 40, that the codes are that result plus the bias over M with no borrow, tracking within 40 cycles of the bias wait's end, the first lock with the bias learned (within 60 cycles, 200 at -20 ps), a phase error under 100 ps with lock held, known outputs, the coarse ports against the code register at every edge, and codes that change only while the reference is low. The fast and slow DCOs must move the coarse code up and down from the preset. Relocks from 8 to 6, 6 to 4 and 4 to 8 check that the ring stops with go low, that m changes only while the ring is stopped, that no TDC step runs, and that lock is high by cycle 40 (cycle 35 at seed 1, 35 to 37 over seeds 1 to 10). Writes of M = 9 and 3, of a ceiling of 6 and of a K of 64 must be refused with the error bit, which a write to bit 4 clears. Phase steps of +150 and -150 ps in lock must drop lock within two falling edges of the error passing 100 ps, with lol high, and the gear must take the step back without a restart (lock stayed high on one falling edge past 100 ps and rose again 47 to 61 cycles later over seeds 1 to 10). A drift of the fixed half period by 0.01 ps a cycle over 400 cycles, 13 codes in all, must keep lock on every cycle with no window sample outside and no restart. A step of 1.5 ps, five fine-2 codes, must drop lock within a lock window with lol high and no restart, and lock must return (lock fell 5 or 6 cycles after the step over seeds 1 to 10). Early decisions forced in lock, with the window, the div check and a drift limit of 63 held, must drop lock on the 16th decision at floor + 2 or above without a restart. div_late low in tracking, and a word pushed past fine-2's end with the carry's request forced low, must each raise lol and restart from the TDC step, and lock must return. A ramp of -0.01 ps a cycle in lock must carry fine-1 up by one with the coarse code kept, at most four cycles out of tracking, no TDC step, no lol and no coarse or fine-1 change while the ring runs, and then learn the fine-1 step within 4 codes of the loop model's 26.7 with lock back (it learns 26 or 27). The DCO whose search leaves fine-1 at 0, ramped by +0.01 ps a cycle with registers 17 and 8 at 27 and 167, must carry the coarse code down by one and fine-1 up by six under the same rules and learn the coarse step within 8 codes of 166.7 (it learns 169). At -20 ps of detector offset a positive bias must be learned, the relock to M = 5 must start the gear at the search's result plus the bias over M, and the relock must learn the bias again. A run with register 16 at 127, M = 4 and the detector's noise off checks that the bias starts at -127, that the trials run at fine-2 28, that a search ending at fine-2 29 borrows one fine-1 step of 20 codes to fine-2 17, and that the gear starts from that code less the ceiling's kick mean. At +60 ps of detector offset from enable, with register 16 at 0, the first spell must give up before 300 falling edges with the bias at M times the tracked word less the search's own result, rounded, and not learned, and lock must then come after one TDC step with the bias learned and unreachable low (the spell gave up after 86 to 90 falling edges with estimates of -57 to -73, and lock came 69 to 85 cycles later, over seeds 1 to 10). Each way into HALT is a case of its own. A TDC too slow for 8 laps must give one retry and then unreachable. A DCO too slow at code 0 with TDC cells of 75 ps, which brings code 0 into the window, must raise unreachable at code 0 by the line-end rule. A DCO too slow at the window's bottom of code 1 with the nominal TDC must raise it there by the window-bottom rule, and the same DCO slower still must reach it through that rule with its trials over 10 ns slow held in HOLD and no coarse or fine-1 change while the ring runs. div_late held low from lock must give one restart and then unreachable on the next loss of lock, with the ring stopped.
+The smoke bench, tests/rtl/vertick_ctrl_tb.sv, runs the loop model in tests/rtl/vertick_loop_model.svh at M = 8 unless a case writes another. Its DCO has a fixed half period (600 ps nominal), a coarse step of 50 ps, fine-1 and fine-2 steps of 8 and 0.3 ps and a kick unit of 0.075 ps (a quarter of a fine-2 load), all of half period. Its detector samples div 150 ps after the reference edge with 2 ps rms of seeded noise, its window samplers sample 70 ps either side with their own seeded noise, its TDC cell is 50 ps, and ring_stopped follows the model's ring. The bench first drives every coarse code onto the decoder and reads it back from the one-hot ports, checks that the outputs are known and the ring disarmed in reset, and checks the reset values of registers 0 to 5, 7, 9 and 15 to 18. Its runs from enable (nominal, fast and slow DCOs, reference duty cycles of 40 and 60%, a detector offset of -20 ps and a DCO whose search leaves fine-1 at 0) each check the order of clear and TDC run, the 14 trials, that M periods at the search's own codes lie within two fine-2 steps of the reference period with fine-2 inside 8 to 40, that the codes are that result plus the bias over M with no borrow, tracking within 40 cycles of the bias wait's end, the first lock with the bias learned (within 60 cycles, 200 at -20 ps), a phase error under 100 ps with lock held, known outputs, the coarse ports against the code register at every edge, and codes that change only while the reference is low. The fast and slow DCOs must move the coarse code up and down from the preset. Relocks from 8 to 6, 6 to 4 and 4 to 8 check that the ring stops with go low, that m changes only while the ring is stopped, that no TDC step runs, and that lock is high by cycle 40 (cycle 35 at seed 1, 35 to 37 over seeds 1 to 10). Writes of M = 9 and 3, of a ceiling of 6 and of a K of 64 must be refused with the error bit, which a write to bit 4 clears. Phase steps of +150 and -150 ps in lock must drop lock within two falling edges of the error passing 100 ps, with lol high, and the gear must take the step back without a restart (lock stayed high on one falling edge past 100 ps and rose again 47 to 61 cycles later over seeds 1 to 10). A drift of the fixed half period by 0.01 ps a cycle over 400 cycles, 13 codes in all, must keep lock on every cycle with no window sample outside and no restart. A step of 1.5 ps, five fine-2 codes, must drop lock within a lock window with lol high and no restart, and lock must return (lock fell 5 or 6 cycles after the step over seeds 1 to 10). Early decisions forced in lock, with the window, the div check and a drift limit of 63 held, must drop lock on the 16th decision at floor + 2 or above without a restart. div_late low in tracking, and a word pushed past fine-2's end with the carry's request forced low, must each raise lol and restart from the TDC step, and lock must return. A ramp of -0.01 ps a cycle in lock must carry fine-1 up by one with the coarse code kept, at most four cycles out of tracking, no TDC step, no lol and no coarse or fine-1 change while the ring runs, and then learn the fine-1 step within 4 codes of the loop model's 26.7 with lock back (it learns 26 or 27). The DCO whose search leaves fine-1 at 0, ramped by +0.01 ps a cycle with registers 17 and 8 at 27 and 167, must carry the coarse code down by one and fine-1 up by six under the same rules and learn the coarse step within 8 codes of 166.7 (it learns 169). At -20 ps of detector offset a positive bias must be learned, the relock to M = 5 must start the gear at the search's result plus the bias over M, and the relock must learn the bias again. A run with register 16 at 127, M = 4 and the detector's noise off checks that the bias starts at -127, that the trials run at fine-2 31, that a search ending at fine-2 31 borrows one fine-1 step of 20 codes to fine-2 19, and that the gear starts from that code less the ceiling's kick mean. At +60 ps of detector offset from enable, with register 16 at 0, the first spell must give up before 300 falling edges with the bias at M times the tracked word less the search's own result, rounded, and not learned, and lock must then come after one TDC step with the bias learned and unreachable low (the spell gave up after 86 to 90 falling edges with estimates of -57 to -73, and lock came 69 to 85 cycles later, over seeds 1 to 10). Each way into HALT is a case of its own. A TDC too slow for 8 laps must give one retry and then unreachable. A DCO too slow at code 0 with TDC cells of 75 ps, which brings code 0 into the window, must raise unreachable at code 0 by the line-end rule. A DCO too slow at the window's bottom of code 1 with the nominal TDC must raise it there by the window-bottom rule, and the same DCO slower still must reach it through that rule with its trials over 10 ns slow held in HOLD and no coarse or fine-1 change while the ring runs. div_late held low from lock must give two restarts and then unreachable on the next loss of lock, with the ring stopped.
 
 The tracking entry bench compares the gear with a reference model of the law from the entry on and over 400 random decisions, with the compensation at 4 and 8 units a code and off, checks that 3 units a code are refused, and checks loss of lock after 16 decisions at the ceiling with the restart from the TDC step. The d_cosim top bench checks that the image's top writes M, K and G from its constant inputs and enters tracking at M = 6 with fine-2 at FINE2 less the kick's mean, that an image built with KICK_UNITS at 0 enters at FINE2, and that an image built with HOLD keeps fine-2, the kick and track over 20 toggled decisions. It also checks entries at cycle 0 with KICK_UNITS 0, 4 and 8 (note "Tracking entry at cycle 0 took the reset registers"), and that an M of 9 there is not loaded and sets the error bit. tests/rtl/test_entry_cosim.py runs the same entry at cycle 0 in ngspice's d_cosim with the logic alone.
 

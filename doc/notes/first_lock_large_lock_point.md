@@ -53,3 +53,5 @@ Three changes aimed at lock points above +60 ps, each run on the enable case by 
 1. A carry at fine-2's low end at any gear level, taking W below 2 as in the low zone. With a margin of 3 codes at each end and a ceiling wait of 63 decisions, and without the fix above, every case at tt passed but enable_m7_+60ps_+0.1_fast stopped in HALT. The carry came during the gear's overshoot with fine-1 at 0, so it moved the coarse code. Its estimated rest of 10 codes, from registers 17 and 8, stood against about 1.6 codes at fast, the ring still needed a word below fine-2, and the carry still settling held back a second one. With the fix above and W below 2 alone, +75 ps passed at M = 4 at tt and slow, but enable_m4_+60ps_+0.3_slow and temperature_slower_fast_carry failed.
 2. A borrow from fine-1 wherever the corrected fine-2 lies below 4, the ceiling's kick mean, so the gear does not enter at 0. At M = 4 and tt 1 position of 11 failed at +60 ps, 1 at +66 ps and 2 at +75 ps.
 3. The estimate taken from W alone, without the kick's mean, with and without the borrow of attempt 2. At M = 4 2 positions failed at +64 ps at tt, and 1 or 2 at slow.
+
+The halts that remained at M = 4 from +45 to +60 ps, and their fix, are in the note "First lock from enable near fine-2's low end".

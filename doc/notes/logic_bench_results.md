@@ -6,7 +6,7 @@ The harness (model/cocotb_loop.py) steps the logic one reference cycle at a time
 
 ## Cases
 
-Every case runs at tt, slow and fast, each with a fixed seed and the noise of its parameter set (the ring's jitter and the detector's noise, both budgets). The enable cases also run at slow-cold and fast-hot. The step cases, the enable cases and the enable cases at a lock point draw their seeds from ranges of their own, so the other cases keep the seeds they had before them.
+Every case runs at tt, slow and fast, each with a fixed seed and the noise of its parameter set (the ring's jitter and the detector's noise, both budgets). The enable cases also run at slow-cold and fast-hot. The step cases, the enable cases, the enable cases at a lock point and the fresh seeds of the cases near fine-2's low end draw their seeds from ranges of their own, so the other cases keep the seeds they had before them. The reruns near fine-2's low end keep the seeds of the runs that halted before the fix, which other cases also use.
 
 Every phase error is judged less the detector's total lock point, the phase error at which its decisions balance, which the trace records. Where a case gives none, it is the aperture less the twin's lead, 18.4, 29.4 and 16.7 ps at tt, slow and fast. The first lock, each relock, the step cases' ends and the limit cycle all take the error less the lock point.
 
@@ -28,6 +28,7 @@ Every phase error is judged less the detector's total lock point, the phase erro
 | frequency_step, 30 ps | locks at M = 8 from enable, then slows every ring delay by 0.15% from cycle 160 on, which drifts div 30 ps a reference cycle, and runs 160 more cycles. It tests that lock and loss of lock follow a frequency error that the gear's floor cannot hold. | as phase_step |
 | enable, M = 4 to 8 | writes M in the cycle before enable, so the first preset reads it, and runs 160 cycles. At slow-cold and fast-hot it runs on the slow or fast set with the TDC's cell and gate delays of the tdc bench at the crossing, and the ring's fixed half period and coarse step scaled by the dco_ring bench's code 0 half period and coarse step at the crossing over those at the corner (doc/tdc.md, Preset) | the phase error holds under 100 ps over the last 20 cycles with lock high, unreachable is low and m reads M - 1 at the end |
 | enable at a lock point, M = 4 to 8 | writes M in the cycle before enable, gives the detector a total lock point of -60, 0, +60 or +64 ps, moves the ring's fixed half period by -0.5 to +0.5 of a coarse step in tenths, and runs 300 cycles, 220 runs at each corner. The search's lock point of one mismatch sample at slow lay between 62 and 64 ps on transistors. | as enable |
+| enable near fine-2's low end, M = 4 | writes M = 4 in the cycle before enable, gives the detector a total lock point of +45, +50, +55 or +60 ps, moves the fixed half period by -0.50 to +0.50 of a coarse step in twentieths, and runs 300 cycles once with the noise off and at three fresh seeds. Shares of -0.10 and +0.10 also rerun seeds 100 to 109 at tt and 100 to 105 at slow and fast, and +45 ps at -0.10 reruns seed 9038 at tt, 417, 384 and 384 runs at tt, slow and fast (note "First lock from enable near fine-2's low end") | as enable |
 
 The model takes new codes at half the reference period whatever the duty, so the duty cases test the logic's own timing. The bias and temperature ramps and the frequency step are parameter changes in the model, and no bench measured their rates. The frequency step slows the ring's fixed, coarse, fine-1, fine-2, top and kick delays alike, so M = 8 periods at the lock codes grow by 30 ps.
 

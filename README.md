@@ -50,7 +50,7 @@ Each figure names the run that made it. Every figure here is from the schematic 
 | TDC preset at M = 4 to 8: presets refused, and the least room between the search's code and an end of its window | 0 refused, 6 codes | tt, slow, fast, slow-cold, fast-hot | tdc and dco_ring benches, make preset-table (doc/tdc.md, Preset) | schematic |
 | Logic's Icarus benches | 30, 174, 22 and 14 passed, 0 failed | | make rtl-test | RTL |
 | Logic's reset test, outputs unknown on a reference edge from reset through the first lock | 0 | | make logic-reset, logic bench in signoff | RTL |
-| Logic bench, failed cases around the model, every phase error judged less the detector's total lock point | 16 of 1,682 (listed in signoff/pending), none of them among the 25 cases that enable at each M; of the 660 that enable at a total lock point of -60, 0, +60 or +64 ps, two at +64 ps never locked and two at -60 ps dropped lock after their first lock | tt, slow, fast parameter sets, and the enable cases at slow-cold and fast-hot | make logic | model with the RTL |
+| Logic bench, failed cases around the model, every phase error judged less the detector's total lock point | 22 of 4,052 (listed in signoff/pending), none of them among the 25 cases that enable at each M; no case that enables at a total lock point stops in HALT, and two of the 660 at -60 to +64 ps and eight of the 1,185 at M = 4 near fine-2's low end dropped lock after their first lock | tt, slow, fast parameter sets, and the enable cases at slow-cold and fast-hot | make logic | model with the RTL |
 | Relock, worst of the 20 ratio pairs at total lock points of -60, 0 and +60 ps with the ring's and the detector's noise on (limit 40 cycles) | 79, 33, 58 cycles, each miss one pair; every other pair 34 cycles or less | tt, slow, fast parameter sets | model bench (python3 -m model.run) on the committed logic | model with the RTL |
 | Limit cycle at M = 8, peak to peak, ring silent and detector noise on (limit 60 ps at slow; the row waits for parameters from the corner's own runs) | 16.8, 23.3, 20.7 ps | tt, slow, fast parameter sets | model bench | model with the RTL |
 | Effective bandwidth from the jitter transfer of a 5 ps tone with the noise on, four seeds (limit 5 MHz; the row waits for parameters from the corner's own runs) | 2.94, 3.11, 4.73 MHz | tt, slow, fast parameter sets | model bench | model with the RTL |

@@ -80,7 +80,7 @@ The reset values of K and G come from the tdc and dco_ring benches on the schema
 
 The reset values of the gear floor, ceiling, kick and kick units are the tracking law that the model chose with the ring's and the detector's budget noise on (floor 1, ceiling 4, kick 31, a kick unit of a quarter of a fine-2 load). At the floor of 1 the integral step is 2/32 code and the kick 3 units, so an early decision moves the phase about 6 to 10 ps more than a late one at M = 8, about the ring's walk in a reference cycle.
 
-The reset values of registers 16 to 18 come from the model's parameter sets (model/parameters). The natural lock point, the aperture less the twin's lead, is 18.4, 29.4 and 16.7 ps at tt, slow and fast, which is 19.2, 25.0 and 10.3 fine-2 period steps of 0.956, 1.176 and 1.616 ps. Register 16 takes 0. The typical set's 19 would leave the first search 82 steps from its bias at -60 ps, and with it the first lock at tt never came in one relock run of the model, so no relock learned a bias (note "Lock point register at the natural lock point"). With register 16 at 0 the logic bench shows the first lock from enable at tt, slow and fast at every M from 4 to 8 and every tenth of a coarse step for total lock points of -60, 0, +60 and +64 ps, and at M = 4 at every twentieth of a coarse step for +45, +50, +55 and +60 ps, with the noise off and at every seed that it runs (notes "First lock from enable at a large lock point" and "First lock from enable near fine-2's low end"). No run between these lock points was made on this logic. A search that starts from the wrong bias can end its word out of fine-2's reach, and the restart then takes its bias from the tracked word (see Learned bias).
+The reset values of registers 16 to 18 come from the model's parameter sets (model/parameters). The natural lock point, the aperture less the twin's lead, is 18.4, 29.4 and 16.7 ps at tt, slow and fast, which is 19.2, 25.0 and 10.3 fine-2 period steps of 0.956, 1.176 and 1.616 ps. Register 16 takes 0. The typical set's 19 would leave the first search 82 steps from its bias at -60 ps, and with it the first lock at tt never came in one relock run of the model, so no relock learned a bias (note "Lock point register at the natural lock point"). With register 16 at 0 the logic bench shows the first lock from enable at tt, slow and fast at every M from 4 to 8 and every tenth of a coarse step for total lock points of -60, 0, +60 and +64 ps, and at M = 4 at every twentieth of a coarse step for +45, +50, +55 and +60 ps, with the noise off and at every seed that it runs (notes "First lock from enable at a large lock point" and "First lock from enable near fine-2's low end"). No run stops in HALT. A few runs with the budget noise lose lock again after their first lock, when the ring's jitter carries the phase past the window (note "Logic bench around the model"). No run at other lock points was made on this logic. A search that starts from the wrong bias can end its word out of fine-2's reach, and the restart then takes its bias from the tracked word (see Learned bias).
 
 The fine-1 steps span 9.7 to 29.0 fine-2 codes over the three sets (fast's 7.9 and 9.0 ps against its 0.808 ps fine-2 step, slow's 17.0 and 15.0 ps against 0.588 ps). Register 17 takes 20, near the middle, so a borrow or carry lands within about 10 codes at every corner.
 

@@ -46,17 +46,19 @@ Logic that drops lock on two consecutive samples outside the window, on its fall
 
 ## Results
 
-The run below is CI's, on a clean clone of the logic sources with digest 9cd39973964f and the model files with digest 5a2ffcadbb9c (RTL in Icarus, model parameters from schematic benches and budgets), run by signoff's logic bench at every corner in one invocation with two simulations at once. It made 1,682 cases in 760 simulations, took 633.0 s of CPU by its own count and 1,261 s of wall time beside the transistor benches, and ended with failures = 16, 7 at tt, 4 at slow and 5 at fast. Every case not named below passed, the lock rule included in every case, and so did all nine step cases and all 25 enable cases.
+The run below is CI's, on a clean clone of the logic sources with digest 4ff7c0fd327a and the model files with digest 5a2ffcadbb9c (RTL in Icarus, model parameters from schematic benches and budgets), run by signoff's logic bench at every corner in one invocation with two simulations at once. It made 4,052 cases in 1,945 simulations, took 2,132.5 s of CPU by its own count and 2,262 s of wall time beside the transistor benches, and ended with failures = 22, 6 at tt, 8 at slow and 8 at fast. Every case not named below passed, the lock rule included in every case, and so did all nine step cases and all 25 enable cases. No case stopped in HALT.
 
 | Failed case | Cause |
 |---|---|
 | temperature_slower and temperature_faster, tt, slow and fast (6) | the ramp needs the word to move 0.15 to 0.26 codes a cycle, beyond the gear's floor, and the phase passes 100 ps before a carry, so lol rises and no clean carry is made (note "Temperature ramp faster than the gear can follow") |
 | temperature_slow_ramp_slower at tt, slow and fast, and temperature_slow_ramp_faster at slow and fast, each on its clean check (5) | the first carry takes the fine-1 step register's 20 codes where the parameter sets have about 10, 24 and 27 at fast, tt and slow, so the word lands off, the phase runs away and the sequence restarts (note "First carry with an estimated fine-1 step"). temperature_slow_ramp_faster_tt made three clean carries with lock held |
 | relock_fast, 5 to 4 (1) | 54 cycles. The relock started about two codes off, the residual that the search's last code and the learned bias leave (note "Relock and the search's last code") |
-| enable_m4_+64ps_-0.1_tt and enable_m5_+64ps_-0.5_tt (2) | the first lock never came and the sequencer stopped in HALT. Above +60 ps the second search's corrected fine-2 can fall within the ceiling's kick mean of 0 (note "First lock from enable at a large lock point") |
 | enable_m4_-60ps_+0.1_tt and enable_m5_-60ps_-0.3_tt (2) | the first lock came at cycles 184 and 160, and lock dropped 109 and 95 cycles later on two window samples outside in a row, with the phase error at -84 and -77 ps. The ring's budget jitter carries the phase past the 70 ps window |
+| enable_near_m4 at +45 ps -0.10 seed 103 at tt, +45 and +50 ps +0.10 seeds 101 and 102 at slow, +45, +55 and +60 ps -0.10 seed 103 at fast (8) | the first lock came, and lock dropped at cycles 253 to 293 on two window samples outside in a row, with the phase 69 to 78 ps from the lock point, as above (note "First lock from enable near fine-2's low end") |
 
-The cases that enable at a lock point draw their seeds by corner, so a run of one corner gives the same cases. Runs rec_tt, rec_slow and rec_fast, one corner at a time on the same sources, gave the same results for them. Over their 660 runs lock dropped after the first lock 5, 2 and 1 times at tt, slow and fast, in 36,700, 39,200 and 42,100 cycles, three of the drops at 0 ps. The first lock came 130, 122 and 105 cycles after enable at the median and 231, 192 and 176 at worst. 58, 25 and 17 of the 220 runs at each corner took it after one restart, where the first spell gave up at a fine-2 end or at the ceiling and the bias took the tracked word's estimate.
+enable_m4_+64ps_-0.1_tt and enable_m5_+64ps_-0.5_tt, which stopped in HALT in the CI before, now lock.
+
+The cases that enable at a lock point and near fine-2's low end draw their seeds by corner, so a run of one corner gives the same cases. Runs after_tt, after_slow and after_fast, one corner at a time on sources that differ only in one comment, gave the same results for the cases near fine-2's low end. The rest of this paragraph is from runs rec_tt, rec_slow and rec_fast of the cases at a lock point on the logic before the room above fine-2's 0, and those figures were not made again. Over their 660 runs lock dropped after the first lock 5, 2 and 1 times at tt, slow and fast, in 36,700, 39,200 and 42,100 cycles, three of the drops at 0 ps. The first lock came 130, 122 and 105 cycles after enable at the median and 231, 192 and 176 at worst. 58, 25 and 17 of the 220 runs at each corner took it after one restart, where the first spell gave up at a fine-2 end or at the ceiling and the bias took the tracked word's estimate.
 
 The older cases take their seeds in turn across the corners that a run lists, so a run with `--corner slow` or `--corner fast` gives them other seeds than a run of every corner. The runs one corner at a time therefore differ from CI's at fast, where bias_ramp_fast from 8 to 5 took 42 cycles and boundary_+0.50_fast from 5 to 8 took 47, and temperature_slower_fast and relock_fast passed. A subset of corners does not reproduce the full run's older cases.
 
@@ -75,9 +77,9 @@ model/cocotb_loop.py gives the model command its relock, limit-cycle and bandwid
 | relock_cycles | 79 (the first relock, 8 to 4 at -60 ps; every other pair 34 or less) | 33 | 58 (4 to 5 at +60 ps; 33 at -60 and 0 ps) |
 | limit_cycle_ps at M = 8 | 16.8 | 23.3 | 20.7 |
 | bandwidth_mhz | 2.94 | 3.11 | 4.73 |
-| CPU time of the model command, the stand-in's figures included | 275 s | 241 s | 228 s |
+| CPU time of the model command, the stand-in's figures included, three runs side by side | 285 s | 290 s | 297 s |
 
-These come from `python3 -m model.run --corner C` on the logic sources 9cd39973964f (runs model_tt, model_slow and model_fast), one corner at a time. They equal the figures that signoff/pending held from the logic before the bias's estimate. Over six noise seeds at each lock point, 5, 2 and 2 of 360 relocks at tt, slow and fast took more than 40 cycles on that earlier logic, and those seeds were not run again (note "Relock and the search's last code").
+These come from `python3 -m model.run --corner C` on the logic sources 0752780c3f06, which differ from 4ff7c0fd327a only in one comment (runs model_tt, model_slow and model_fast), one corner at a time. They equal the figures of the logic before the room above fine-2's 0 and before the bias's estimate. Over six noise seeds at each lock point, 5, 2 and 2 of 360 relocks at tt, slow and fast took more than 40 cycles on that earlier logic, and those seeds were not run again (note "Relock and the search's last code").
 
 ## Planted fault
 

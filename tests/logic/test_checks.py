@@ -304,16 +304,29 @@ def test_enable_lock_point_cases_cover_each_ratio_lock_point_and_share_at_each_c
     assert (spec["corner"], spec["ratio"], spec["lock_point_ps"], spec["coarse_share"]) == ("slow", 4, 60.0, -0.3)
 
 
-def test_enable_lock_point_cases_move_the_fixed_half_period_by_the_share_of_a_coarse_step():
+@pytest.mark.parametrize("corner, low_name, low_share, high_name, high_share, lock_point", [
+    ("fast", "enable_m5_-60ps_-0.5_fast", -0.5, "enable_m5_-60ps_+0.2_fast", 0.2, -60.0),
+    ("slow", "enable_near_m4_+55ps_-0.45_seed3175_slow", -0.45, "enable_near_m4_+55ps_+0.05_quiet_slow", 0.05, 55.0),
+])
+def test_enable_cases_at_a_lock_point_move_the_fixed_half_period_by_the_share_of_a_coarse_step(
+        corner, low_name, low_share, high_name, high_share, lock_point):
     import model
 
-    parameters = model.Parameters.load("fast")
-    cases = {spec["name"]: spec for spec in logic_bench.all_cases(("fast",))}
-    low = logic_bench.resolve(cases["enable_m5_-60ps_-0.5_fast"])
-    high = logic_bench.resolve(cases["enable_m5_-60ps_+0.2_fast"])
-    assert low["values_s"]["fixed"] == pytest.approx(parameters.fixed - 0.5 * parameters.coarse)
-    assert high["values_s"]["fixed"] == pytest.approx(parameters.fixed + 0.2 * parameters.coarse)
-    assert low["lock_point_ps"] == high["lock_point_ps"] == -60.0
+    parameters = model.Parameters.load(corner)
+    cases = {spec["name"]: spec for spec in logic_bench.all_cases((corner,))}
+    low = logic_bench.resolve(cases[low_name])
+    high = logic_bench.resolve(cases[high_name])
+    assert low["values_s"]["fixed"] == pytest.approx(parameters.fixed + low_share * parameters.coarse)
+    assert high["values_s"]["fixed"] == pytest.approx(parameters.fixed + high_share * parameters.coarse)
+    assert low["lock_point_ps"] == high["lock_point_ps"] == lock_point
+
+
+def test_enable_near_cases_run_quiet_or_with_the_set_noise():
+    cases = {spec["name"]: spec for spec in logic_bench.all_cases(("slow",))}
+    low = logic_bench.resolve(cases["enable_near_m4_+55ps_-0.45_seed3175_slow"])
+    high = logic_bench.resolve(cases["enable_near_m4_+55ps_+0.05_quiet_slow"])
+    assert low["seed"] == 3175 and "noise_ps" not in low
+    assert high["noise_ps"] == {"ring": 0.0, "detector": 0.0}
 
 
 def test_enable_near_cases_run_m4_quiet_and_at_each_seed_over_the_lock_points_and_twentieths():
@@ -348,19 +361,6 @@ def test_enable_near_cases_run_m4_quiet_and_at_each_seed_over_the_lock_points_an
     assert names["enable_near_m4_+60ps_-0.10_seed109_tt"]["seed"] == 109
     assert names["enable_near_m4_+45ps_-0.10_seed9038_tt"]["seed"] == 9038
     assert "enable_near_m4_+60ps_-0.10_seed106_slow" not in names
-
-
-def test_enable_near_cases_move_the_fixed_half_period_by_the_share():
-    import model
-
-    parameters = model.Parameters.load("slow")
-    cases = {spec["name"]: spec for spec in logic_bench.all_cases(("slow",))}
-    low = logic_bench.resolve(cases["enable_near_m4_+55ps_-0.45_seed3175_slow"])
-    high = logic_bench.resolve(cases["enable_near_m4_+55ps_+0.05_quiet_slow"])
-    assert low["values_s"]["fixed"] == pytest.approx(parameters.fixed - 0.45 * parameters.coarse)
-    assert high["values_s"]["fixed"] == pytest.approx(parameters.fixed + 0.05 * parameters.coarse)
-    assert low["seed"] == 3175 and "noise_ps" not in low
-    assert high["noise_ps"] == {"ring": 0.0, "detector": 0.0}
 
 
 def test_enable_cases_are_listed_only_where_their_corner_runs():

@@ -40,13 +40,15 @@ module sequencer #(
         OFF, BIAS, CLEAR, TDC_GO, TDC_RUN, PRESET, TRIAL, WAIT, ALIGN, FIRST, TRACK, STOP, HALT, HOLD, CARRY
     } state_t;
 
+    localparam int RESTART_BITS = $clog2(RESTARTS + 1);
+
     state_t     state, state_next;
     logic [5:0] count, count_next;
     logic       measured, measured_next;
     logic       retried, retried_next;
     logic       relock, relock_next;
     logic       stop_to_preset, stop_to_preset_next;
-    logic [1:0] restarts, restarts_next;
+    logic [RESTART_BITS-1:0] restarts, restarts_next;
     logic       resume_align, resume_align_next;
     logic       no_decision, no_decision_next;
     logic       carried, carried_next;
@@ -60,7 +62,7 @@ module sequencer #(
         retried_next        = retried;
         relock_next         = relock;
         stop_to_preset_next = stop_to_preset;
-        restarts_next       = locked ? 2'd0 : restarts;
+        restarts_next       = locked ? '0 : restarts;
         resume_align_next   = resume_align;
         no_decision_next    = no_decision;
         carried_next        = carried;
@@ -70,7 +72,7 @@ module sequencer #(
                 count_next     = '0;
                 measured_next  = 1'b0;
                 retried_next   = 1'b0;
-                restarts_next  = 2'd0;
+                restarts_next  = '0;
             end
             BIAS: begin
                 count_next = count + 6'd1;
@@ -148,13 +150,13 @@ module sequencer #(
             // A word stopped at a fine-2 end only bounds the bias, so a second estimate can be needed.
             // One more loss of lock after that means the ratio cannot be held.
             TRACK: begin
-                if (lost && restarts == 2'(RESTARTS)) begin
+                if (lost && restarts == RESTART_BITS'(RESTARTS)) begin
                     state_next = HALT;
                 end else if (lost) begin
                     state_next          = STOP;
                     count_next          = '0;
                     stop_to_preset_next = 1'b0;
-                    restarts_next       = restarts + 2'd1;
+                    restarts_next       = restarts + 1'b1;
                 end else if (carry_request) begin
                     state_next   = CARRY;
                     carried_next = 1'b1;
@@ -189,7 +191,7 @@ module sequencer #(
             stop_to_preset_next = 1'b1;
             retried_next        = 1'b0;
             relock_next         = 1'b1;
-            restarts_next       = 2'd0;
+            restarts_next       = '0;
             no_decision_next    = 1'b0;
             carried_next        = 1'b0;
         end
@@ -209,7 +211,7 @@ module sequencer #(
             retried        <= 1'b0;
             relock         <= 1'b0;
             stop_to_preset <= 1'b0;
-            restarts       <= 2'd0;
+            restarts       <= '0;
             resume_align   <= 1'b0;
             no_decision    <= 1'b0;
             carried        <= 1'b0;
